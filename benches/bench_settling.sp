@@ -1,0 +1,92 @@
+* bench_settling: a 0.5 V step at the pixel output (column line), through the
+* nmos switch onto the reset hold cap, column bias at 5 uA; error at 1 us.
+* Template: @KEY@ fields are filled per corner by lib/bench.tcl from spec/spec.tcl.
+* corner @CORNER@ view @VIEW@
+.lib @MODELS@/cornerMOSlv.lib @MOS@
+.lib @MODELS@/cornerCAP.lib @CAP@
+.lib @MODELS@/cornerDIO.lib @DIO@
+.include @NETLIST@
+.include @REFNET@
+.temp @TEMP@
+.options num_threads=1
+.param vdd=@VDD@
+* the step: row 0 is in reset (PMOS on), so pd follows vrst. vrst falls by the
+* amount that moves the column 0.5 V (found on a slow ramp first, since pd has
+* no DC definition once the reset PMOS is in weak inversion), holds 10 us, and
+* comes back. tr is the edge time: 40 us for the ramp, 1 ns for the step.
+.param vlo=0.3 t1=2u tr=40u t2=60u
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vrst vrst 0 pwl(0 {vdd} {t1} {vdd} {t1+tr} {vlo} {t2} {vlo} {t2+tr} {vdd})
+* bias: bench reference current into the bench-only reference (col_bias_ref)
+Iref vdd vbn @IREF@
+Xref vbn vss col_bias_ref
+* controls: row 0 selected and in reset, other rows idle; reset switch tracking
+@ROWSRC@
+Vshr shr 0 {vdd}
+Vshs shs 0 0
+X1 @PORTCONN@ @TOP@
+.control
+set noaskquit
+* 1. operating point at the reset level: column level, supply currents
+op
+let colhi = v(@OUT@)
+let ivdd = -i(vdd)
+let ivrst = -i(vrst)
+let target = colhi - @STEP@
+* shell variables outlive the op plot
+set target = $&target
+set colhi = $&colhi
+echo "ZT colhi $&colhi"
+echo "ZT ivdd $&ivdd"
+echo "ZT ivrst $&ivrst"
+@OPPRINT@
+* 2. slow ramp of vrst from vdd to 0.3 V: the vrst that puts the column 0.5 V down
+tran 20n 44u
+let vlo = -1
+meas tran tlo when v(@OUT@)=$target fall=1
+let vlo = @VDD@ - (@VDD@ - 0.3) * (tlo - 2u) / 40u
+echo "ZT vlo $&vlo"
+if vlo < 0
+  echo "ZT swing_short 1"
+  let vlo = 0.3
+end
+* 3. the step both ways; final values taken 10 us after each edge
+alterparam vlo = $&vlo
+alterparam tr = 1n
+alterparam t2 = 12u
+reset
+@TRANSAVE@
+tran 2n 22u
+meas tran vhi0 find v(@OUT@) at=1.99u
+meas tran vf_fall find v(@OUT@) at=11.99u
+meas tran v_fall find v(@OUT@) at=3u
+meas tran vf_rise find v(@OUT@) at=21.99u
+meas tran v_rise find v(@OUT@) at=13u
+let step = vhi0 - vf_fall
+let err_fall = abs(v_fall - vf_fall)
+let err_rise = abs(v_rise - vf_rise)
+echo "ZT step $&step"
+echo "ZT err_fall $&err_fall"
+echo "ZT err_rise $&err_rise"
+* settling time to within the limit, each direction (for the hand check)
+let lim = @LIMIT_V@
+let efall = abs(v(@OUT@) - vf_fall)
+let erise = abs(v(@OUT@) - vf_rise)
+meas tran ts_fall when efall=$&lim fall=LAST from=2u to=11.9u
+meas tran ts_rise when erise=$&lim fall=LAST from=12u to=21.9u
+let tsf = ts_fall - 2u
+let tsr = ts_rise - 12u
+echo "ZT ts_fall $&tsf"
+echo "ZT ts_rise $&tsr"
+* falling slew between 80 % and 20 % of the step (bias current over hold cap)
+let v80 = vf_fall + 0.8 * step
+let v20 = vf_fall + 0.2 * step
+meas tran t80 when v(@OUT@)=$&v80 fall=1 from=2u
+meas tran t20 when v(@OUT@)=$&v20 fall=1 from=2u
+let slew = 0.6 * step / (t20 - t80)
+echo "ZT slew_fall $&slew"
+@TRANPRINT@
+echo "ZT done 1"
+.endc
+.end

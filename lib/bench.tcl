@@ -1,0 +1,172 @@
+# bench.tcl: fill a bench template for one corner and view, run ngspice in a
+# fresh run folder (one thread), and write the figures as a result file the
+# checker reads. Benches take every limit and condition from spec/spec.tcl.
+namespace eval zt::bench {}
+source [file join [file dirname [info script]] leafspice.tcl]
+
+# Ports of the top subckt in a netlist file (schematic or extracted): the bench
+# connects by name, so either view drops in.
+proc zt::bench::top_ports {netlist top} {
+    foreach l [zt::leafspice::lines [zt::read_file $netlist]] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $top} {
+            return [lrange $w 2 end]
+        }
+    }
+    error "no .subckt $top in $netlist"
+}
+
+# Rows from the port list (rst_n_<r>).
+proc zt::bench::rows_of {ports} {
+    return [llength [lsearch -all -regexp $ports {^rst_n_[0-9]+$}]]
+}
+proc zt::bench::cols_of {ports} {
+    return [llength [lsearch -all -regexp $ports {^col_[0-9]+$}]]
+}
+
+# Fill bench_settling for a corner. opts: dict of overrides used by tests
+# (iref: bias reference current; limit_mv: the error used for settling time).
+proc zt::bench::settling_deck {corner view netlist top opts} {
+    set kit [zt::kit]
+    set c [zt::corner $corner]
+    set row [zt::row settling]
+    set col [dict get [zt::spec] column]
+    set ports [top_ports $netlist $top]
+    set rows [rows_of $ports]
+    set iref [dict get $col iref]
+    if {[dict exists $opts iref]} { set iref [dict get $opts iref] }
+    # Every row is held in reset: a pixel out of reset has a floating pd whose
+    # DC level the kit's diode model (a breakdown fit) cannot settle, and the
+    # operating point fails at SS 125 C. Row 0 alone is selected.
+    set rowsrc ""
+    for {set r 0} {$r < $rows} {incr r} {
+        append rowsrc "Vrstn$r rst_n_$r 0 0\n"
+        append rowsrc "Vsel$r sel_$r 0 [expr {$r == 0 ? {{vdd}} : 0}]\n"
+    }
+    # Operating-point figures for the hand check: only the schematic keeps
+    # the hierarchical device names.
+    set opprint ""
+    if {$view eq "schematic"} {
+        set cols [cols_of $ports]
+        set n "@n.x1.xpix_0_0.xmsf.nsg13_lv_nmos"
+        append opprint "let gm_sf = $n\[gm\]\necho \"ZT gm_sf \$&gm_sf\"\n"
+        set n "@n.x1.xshr_0.xmsw.nsg13_lv_nmos"
+        append opprint "let gds_sw = $n\[gds\]\necho \"ZT gds_sw \$&gds_sw\"\n"
+        append opprint "let isink = 0\n"
+        for {set k 0} {$k < $cols} {incr k} {
+            append opprint "let isink = isink + @n.x1.xbias_$k.xmsink.nsg13_lv_nmos\[ids\]\n"
+        }
+        append opprint "echo \"ZT isink \$&isink\"\n"
+        append opprint "let ibias0 = @n.x1.xbias_0.xmsink.nsg13_lv_nmos\[ids\]\necho \"ZT ibias0 \$&ibias0\"\n"
+    }
+    # small-signal figures at the end of each level, for the hand check
+    set transave ""; set tranprint ""
+    if {$view eq "schematic"} {
+        set gm "@n.x1.xpix_0_0.xmsf.nsg13_lv_nmos\[gm\]"
+        set gds "@n.x1.xshr_0.xmsw.nsg13_lv_nmos\[gds\]"
+        set ids "@n.x1.xbias_0.xmsink.nsg13_lv_nmos\[ids\]"
+        set transave "save v(vr_0) v(col_0) $gm $gds $ids"
+        foreach {k v} [list gm_lo $gm gds_lo $gds ib_lo $ids] {
+            append tranprint "meas tran $k find $v at=11.99u\necho \"ZT $k \$&$k\"\n"
+        }
+        foreach {k v} [list gm_hi $gm gds_hi $gds ib_hi $ids] {
+            append tranprint "meas tran $k find $v at=21.99u\necho \"ZT $k \$&$k\"\n"
+        }
+    }
+    set limit_v [expr {[dict get $row limit] * 1e-3}]
+    if {[dict exists $opts limit_mv]} { set limit_v [expr {[dict get $opts limit_mv] * 1e-3}] }
+    set map [list \
+        @CORNER@ $corner @VIEW@ $view \
+        @MODELS@ [file join $kit libs.tech ngspice models] \
+        @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] @DIO@ [dict get $c dio] \
+        @NETLIST@ [file normalize $netlist] @LEAVES@ [file join $::zt::root leaves] \
+        @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] @IREF@ $iref \
+        @ROWSRC@ $rowsrc @PORTCONN@ [join $ports { }] @TOP@ $top @OUT@ vr_0 \
+        @STEP@ [dict get $row cond step_v] @LIMIT_V@ $limit_v \
+        @REFNET@ [file normalize [file join [file dirname $netlist] col_bias_ref.spice]] \
+        @OPPRINT@ $opprint @TRANSAVE@ $transave @TRANPRINT@ $tranprint]
+    return [string map $map [zt::read_file [file join $::zt::root benches bench_settling.sp]]]
+}
+
+# Parse "ZT key value" lines from ngspice output.
+proc zt::bench::parse_out {text} {
+    set d [dict create]
+    foreach l [split $text \n] {
+        if {[regexp {^ZT\s+(\S+)\s+(\S+)} $l -> k v]} { dict set d $k $v }
+    }
+    return $d
+}
+
+# Start ngspice on a deck in its own run folder; return the channel. The caller
+# collects with finish. Running several at once is how corners run in parallel.
+proc zt::bench::start {rundir deck} {
+    zt::fresh_dir $rundir
+    zt::spiceinit $rundir
+    zt::write_file [file join $rundir deck.sp] $deck
+    set cwd [pwd]
+    cd $rundir
+    set ch [open "|ngspice -b deck.sp 2>@1" r]
+    cd $cwd
+    return $ch
+}
+proc zt::bench::finish {ch rundir} {
+    set out [read $ch]
+    catch {close $ch}
+    zt::write_file [file join $rundir ngspice.out] $out
+    return [parse_out $out]
+}
+
+# Figures of bench_settling in spec units, from the raw ZT values.
+proc zt::bench::settling_figures {raw ncols} {
+    set f [dict create]
+    foreach k {done step err_fall err_rise ivdd ivrst} {
+        if {![dict exists $raw $k] || ![string is double -strict [dict get $raw $k]]} {
+            return [dict create settling failed current failed note "bench gave no $k"]
+        }
+    }
+    set ef [dict get $raw err_fall]; set er [dict get $raw err_rise]
+    set err [expr {max($ef, $er)}]
+    # A column that cannot swing the full step has not met the row at all.
+    if {[dict exists $raw swing_short] || [dict get $raw step] < 0.99 * [dict get [zt::row settling] cond step_v]} {
+        dict set f settling_note "column swing [format %.3f [dict get $raw step]] V < step"
+        dict set f settling failed
+    } else {
+        dict set f settling [expr {$err * 1e3}]
+    }
+    # Column current: all that the supplies give (vdd, which also feeds the
+    # bias reference, and vrst where it sources), over the number of columns.
+    set ivrst [dict get $raw ivrst]
+    set itot [expr {[dict get $raw ivdd] + ($ivrst > 0 ? $ivrst : 0)}]
+    dict set f current [expr {$itot / $ncols * 1e6}]
+    return $f
+}
+
+# Write one result file: {bench corner view figures raw}.
+proc zt::bench::write_result {path bench corner view figures raw} {
+    zt::write_file $path [list bench $bench corner $corner view $view figures $figures raw $raw]\n
+}
+
+# Run bench_settling at the given corners, in parallel, for one netlist.
+# Returns dict corner -> {figures raw}; writes results/<bench>_<corner>_<view>.tcl
+proc zt::bench::run_settling {netlist top view corners rundir resultdir {opts {}}} {
+    set ports [top_ports $netlist $top]
+    set chans {}
+    # the bench-only bias reference, copied beside the netlist from its leaf
+    zt::write_file [file join [file dirname $netlist] col_bias_ref.spice] \
+        [zt::netlist::subckt_text [zt::leafspice::leaf_path $::zt::root col_bias] col_bias_ref]
+    foreach corner $corners {
+        set rd [file join $rundir settling_${view}_$corner]
+        dict set chans $corner [list [start $rd [settling_deck $corner $view $netlist $top $opts]] $rd]
+    }
+    set out [dict create]
+    dict for {corner cr} $chans {
+        lassign $cr ch rd
+        set raw [finish $ch $rd]
+        set fig [settling_figures $raw [cols_of $ports]]
+        if {$resultdir ne ""} {
+            write_result [file join $resultdir bench_settling_${corner}_$view.tcl] bench_settling $corner $view $fig $raw
+        }
+        dict set out $corner [dict create figures $fig raw $raw]
+    }
+    return $out
+}

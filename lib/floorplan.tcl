@@ -1,0 +1,76 @@
+# floorplan.tcl: the one list of instances and connections of an array.
+# The netlister writes the schematic from it and Magic places the layout from
+# it (the way OpenRAM does), so LVS compares two views of one description.
+#
+# A column is a stack of tiles, bottom to top:
+#   0 cds_caps     reset/signal hold caps (vr, vs)
+#   1 col_sh_nmos  signal switch shs, mirrored so its output lands on the vs track
+#   2 col_sh_nmos  reset switch shr
+#   3 col_bias     column current sink
+#   4.. pix3t      one per row, row 0 nearest the column circuits
+# Columns abut at the 10 um pitch; every net is joined by abutment.
+namespace eval zt::floorplan {
+    variable styles {nmos}
+    variable known_styles {nmos cmos nmos_diff}
+    variable max_side 256
+}
+
+# Check rows/cols/style; return "" when good, else a one-line reason.
+proc zt::floorplan::validate {rows cols style} {
+    variable styles; variable known_styles; variable max_side
+    foreach {what v} [list rows $rows cols $cols] {
+        if {![string is integer -strict $v]} { return "$what must be a whole number, got '$v'" }
+        if {$v < 1 || $v > $max_side} { return "$what must be 1..$max_side, got $v" }
+    }
+    if {$style ni $known_styles} {
+        return "unknown style '$style' (styles: [join $known_styles {, }])"
+    }
+    if {$style ni $styles} {
+        return "style '$style' is not built yet (built: [join $styles {, }])"
+    }
+    return ""
+}
+
+proc zt::floorplan::top_name {rows cols style} { return "zt_${rows}x${cols}_${style}" }
+
+# Top-level ports, in the order the netlist and the benches use.
+proc zt::floorplan::ports {rows cols} {
+    set p {vdd vss vrst vbn shr shs}
+    for {set r 0} {$r < $rows} {incr r} { lappend p rst_n_$r }
+    for {set r 0} {$r < $rows} {incr r} { lappend p sel_$r }
+    foreach n {col vr vs} {
+        for {set c 0} {$c < $cols} {incr c} { lappend p ${n}_$c }
+    }
+    return $p
+}
+
+# The instance list: dicts {name leaf col stack flip conn {leafport net ...}}.
+proc zt::floorplan::instances {rows cols style} {
+    set insts {}
+    for {set c 0} {$c < $cols} {incr c} {
+        lappend insts [dict create name caps_$c leaf cds_caps col $c stack 0 flip 0 \
+            conn [list vr vr_$c vs vs_$c vss vss]]
+        lappend insts [dict create name shs_$c leaf col_sh_nmos col $c stack 1 flip 1 \
+            conn [list in col_$c out vs_$c g shs vss vss]]
+        lappend insts [dict create name shr_$c leaf col_sh_nmos col $c stack 2 flip 0 \
+            conn [list in col_$c out vr_$c g shr vss vss]]
+        lappend insts [dict create name bias_$c leaf col_bias col $c stack 3 flip 0 \
+            conn [list col col_$c vbn vbn vss vss]]
+        for {set r 0} {$r < $rows} {incr r} {
+            lappend insts [dict create name pix_${r}_$c leaf pix3t col $c stack [expr {4 + $r}] flip 0 \
+                conn [list vdd vdd vrst vrst rst_n rst_n_$r sel sel_$r col col_$c pd pd_${r}_$c vss vss]]
+        }
+    }
+    return $insts
+}
+
+# The instance file Magic reads (lib/layout.tcl): three Tcl variables.
+proc zt::floorplan::instfile_text {rows cols style} {
+    set t "# written by compile.tcl: one list of instances for netlist and layout\n"
+    append t [list set zt_top [top_name $rows $cols $style]] \n
+    append t [list set zt_ports [ports $rows $cols]] \n
+    append t "set zt_instances \{\n"
+    foreach i [instances $rows $cols $style] { append t "  [list $i]\n" }
+    append t "\}\n"
+    return $t
+}

@@ -1,0 +1,380 @@
+# layout.tcl: build the leaf tiles and place them by abutment (runs inside Magic).
+#
+#   zt::layout::build_leaves root    source leafspice + the four leaf scripts, draw the leaf cells
+#   zt::layout::tile_size leaf       -> {w h} in um (from the leaf's params dict)
+#   zt::layout::place instfile gds   read the compiler's instance file, build the top cell, write GDS
+#   zt::layout::extract top outdir   flat LVS netlist <top>.lvs.spice and C-extracted <top>.pex.spice
+#
+# The tiling contract (every leaf keeps it, so any stack of tiles connects by abutment):
+#   - every tile is 10.0 um wide (the column pitch); its bounding box is exactly the tile;
+#   - vss: Metal2 half-tracks 0.4 um wide on the left and right edges (full height) and
+#     Metal3 half-rails 0.4 um tall on the bottom and top edges (full width), tied by Via2
+#     at the four corners, so vss is one grid over the array;
+#   - vertical signals on Metal2 at x = 2.5 (out/vr), 5.0 (col/in), 7.5 (pass/vs);
+#   - horizontal signals on Metal3 rails crossing the full tile width;
+#   - Metal4 carries the pixel-row supplies (vdd, vrst) vertically through the pixel stack;
+#   - Metal5/TopMetal1 only inside cds_caps (MIM bottom/top plates);
+#   - FEOL (active, poly, wells, implants) stays >= 0.4 um inside the tile; other metal
+#     stays clear of the edge tracks/rails by at least the wide-metal spacing.
+# Coordinates are in um and snapped to the 5 nm grid.
+
+namespace eval zt::layout {
+    variable W 10.0                 ;# tile width = column pitch (um)
+    variable grid 0.005             ;# manufacturing grid (um)
+    variable leaves {pix3t col_bias col_sh_nmos cds_caps}
+    variable root ""
+    variable scratch ""
+    # Shared edge contract (see header); the leaves read these.
+    variable edge {
+        vss_m2_half 0.4
+        vss_m3_half 0.4
+        corner_via  0.25
+        feol_margin 0.4
+        trk_out     2.5
+        trk_col     5.0
+        trk_pass    7.5
+        trk_width   0.3
+    }
+    # Per leaf: port -> {layer x0 y0 x1 y1} of its label (tile coordinates).
+    variable pins
+    array set pins {}
+}
+
+# ---------------------------------------------------------------- geometry helpers
+
+proc zt::layout::snap {v} {
+    variable grid
+    return [format %.3f [expr {round(double($v) / $grid) * $grid}]]
+}
+
+proc zt::layout::setbox {x0 y0 x1 y1} {
+    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+}
+
+proc zt::layout::rect {layer x0 y0 x1 y1} {
+    setbox $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# Rectangle centred on (x, y).
+proc zt::layout::crect {layer x y w h} {
+    rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
+}
+
+proc zt::layout::cx {r} {return [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]}
+proc zt::layout::cy {r} {return [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]}
+proc zt::layout::shift {r dx dy} {
+    lassign $r x0 y0 x1 y1
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+# Map a rectangle through a Magic instance transform: "" (none), "90" (clockwise,
+# (x,y) -> (y,-x)) or "h" (mirror x), then shift by the placement origin.
+proc zt::layout::xform {r xf ox oy} {
+    lassign $r x0 y0 x1 y1
+    switch -- $xf {
+        ""  {set q [list $x0 $y0 $x1 $y1]}
+        90  {set q [list $y0 [expr {-$y1}] $y1 [expr {-$y0}]]}
+        h   {set q [list [expr {-$x1}] $y0 [expr {-$x0}] $y1]}
+        default {error "zt::layout::xform: transform $xf not handled"}
+    }
+    return [shift $q $ox $oy]
+}
+
+# Via sizes in Magic's contact-area terms (the cut is the area less the border):
+# via1..via4: 0.20 area (0.19 cut); via5 (TopVia1): 0.62 area (0.42 cut).
+# Pads: 0.05 um metal beyond the via area on all sides (covers the 0.05 end-cap
+# rules M1.c1..M5.c1/V*.c1), intermediate pads stretched to 0.5 um for the
+# 0.144 um2 minimum area of Metal2..Metal5 (M2.d..M5.d).  TopVia1 gets a
+# 1.64 um TopMetal1 pad (TM1.a) and the via area itself as Metal5 (TV1.c 0.10).
+proc zt::layout::via_stack {x y from to {dir v}} {
+    for {set m $from} {$m <= $to} {incr m} {
+        if {$m == 1} {
+            crect m1 $x $y 0.3 0.3
+        } elseif {$m == 6} {
+            crect m6 $x $y 1.64 1.64
+        } elseif {$m == 5 && $to == 6} {
+            crect m5 $x $y 0.82 0.82
+        } elseif {$dir eq "v"} {
+            crect m$m $x $y 0.3 0.5
+        } else {
+            crect m$m $x $y 0.5 0.3
+        }
+        if {$m < $to} {
+            if {$m < 5} {crect via$m $x $y 0.2 0.2} else {crect via5 $x $y 0.62 0.62}
+        }
+    }
+}
+
+# Pin label on the given metal, made a port (Magic writes it as text on datatype 25
+# and pin shapes on datatype 2, which KLayout's LVS reads).
+proc zt::layout::pin {leaf name layer x0 y0 x1 y1} {
+    variable pins
+    setbox $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+    dict set pins($leaf) $name [list $layer [snap $x0] [snap $y0] [snap $x1] [snap $y1]]
+}
+
+# Bounding box of the paint of `type` inside region {x0 y0 x1 y1} of `cell` (cell
+# coordinates, um), or {} when there is none.  Loads `cell` for editing.
+proc zt::layout::find {cell type region} {
+    load $cell
+    setbox {*}$region
+    select clear
+    select area $type
+    set have [llength [lindex [what -list] 0]]
+    set bb [expr {$have ? [select bbox] : {}}]
+    select clear
+    return $bb
+}
+
+# Make a device with a kit generator and measure it.  Returns a dict:
+#   cell   generated cell name (kit naming: <device>_<hash of parameters>)
+#   bbox   cell bounding box
+#   d s    left and right source/drain contact areas (MOS), in cell coordinates
+#   gt gb  top and bottom poly contact areas (MOS; {} when absent)
+proc zt::layout::mos {device args} {
+    set cell [magic::gencell_makecell sg13g2::$device {*}$args]
+    load $cell
+    select top cell
+    set bb [box values]
+    lassign $bb bx0 by0 bx1 by1
+    set dc [expr {[string match *pmos $device] ? "pdiffc" : "ndiffc"}]
+    set g [dict create cell $cell bbox $bb]
+    dict set g d  [find $cell $dc [list $bx0 $by0 0 $by1]]
+    dict set g s  [find $cell $dc [list 0 $by0 $bx1 $by1]]
+    dict set g gt [find $cell pc [list $bx0 0 $bx1 $by1]]
+    dict set g gb [find $cell pc [list $bx0 $by0 $bx1 0]]
+    return $g
+}
+
+# Place a generated cell with its origin at (ox, oy) and transform xf ("", 90, h).
+proc zt::layout::put {cell inst ox oy {xf ""}} {
+    setbox $ox $oy $ox $oy
+    if {$xf eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $xf child 0 0
+    }
+    identify $inst
+    select clear
+}
+
+# Start (or restart) editing cell `name`: load it and remove everything in it.
+proc zt::layout::fresh_cell {name} {
+    variable pins
+    load $name -silent
+    box values -10000um -10000um 10000um 10000um
+    select area
+    delete
+    select clear
+    set pins($name) [dict create]
+}
+
+# The shared vss frame of a tile: edge half-tracks (Metal2), half-rails (Metal3),
+# corner Via2s.  Also fixes the tile's bounding box to exactly {0 0 w h}.
+proc zt::layout::vss_frame {leaf w h} {
+    variable edge
+    set t2 [dict get $edge vss_m2_half]
+    set t3 [dict get $edge vss_m3_half]
+    set cv [dict get $edge corner_via]
+    rect m2 0 0 $t2 $h
+    rect m2 [expr {$w - $t2}] 0 $w $h
+    rect m3 0 0 $w $t3
+    rect m3 0 [expr {$h - $t3}] $w $h
+    foreach x [list $cv [expr {$w - $cv}]] {
+        foreach y [list $cv [expr {$h - $cv}]] {
+            crect via2 $x $y 0.2 0.2
+        }
+    }
+    pin $leaf vss m3 0 0 $w $t3
+}
+
+# Tie a Metal1 shape at height y (spanning x0..x1 somewhere inside the tile) to the
+# left and right vss edge tracks with Via1.
+proc zt::layout::vss_tie_m1 {w y x0 x1 {hw 0.15}} {
+    variable edge
+    set cv [dict get $edge corner_via]
+    rect m1 [expr {$cv - 0.15}] [expr {$y - $hw}] $x0 [expr {$y + $hw}]
+    rect m1 $x1 [expr {$y - $hw}] [expr {$w - $cv + 0.15}] [expr {$y + $hw}]
+    foreach x [list $cv [expr {$w - $cv}]] {
+        crect via1 $x $y 0.2 0.2
+        crect m1 $x $y 0.3 [expr {max(0.3, 2*$hw)}]
+    }
+}
+
+# ---------------------------------------------------------------- leaves
+
+proc zt::layout::build_leaves {rootdir} {
+    variable root
+    variable leaves
+    set root [file normalize $rootdir]
+    source [file join $root lib leafspice.tcl]
+    foreach leaf $leaves {
+        source [file join $root leaves $leaf $leaf.tcl]
+    }
+    foreach leaf $leaves {
+        zt::lay::${leaf}::draw $root
+    }
+    return
+}
+
+proc zt::layout::tile_size {leaf} {
+    set p [set zt::lay::${leaf}::params]
+    return [list [dict get $p width] [dict get $p height]]
+}
+
+# ---------------------------------------------------------------- placement
+
+# Read the compiler's instance file in a throw-away interpreter.
+proc zt::layout::read_instfile {path} {
+    set f [open $path r]; set text [read $f]; close $f
+    set i [interp create]
+    try {
+        $i eval $text
+        set d [dict create top [$i eval {set zt_top}] ports [$i eval {set zt_ports}] \
+                   instances [$i eval {set zt_instances}]]
+    } finally {
+        interp delete $i
+    }
+    return $d
+}
+
+proc zt::layout::scratch_dir {} {
+    variable scratch
+    if {$scratch eq "" || ![file isdirectory $scratch]} {
+        set tmp [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+        set scratch [file join $tmp zt_magic_[pid]]
+        file mkdir $scratch
+    }
+    return $scratch
+}
+
+proc zt::layout::place {instfile gdsout} {
+    variable W
+    variable pins
+    set d [read_instfile $instfile]
+    set top [dict get $d top]
+    set insts [dict get $d instances]
+
+    # Tile heights per column, bottom to top, by stack index.
+    set stacks [dict create]
+    foreach inst $insts {
+        set col [dict get $inst col]
+        set leaf [dict get $inst leaf]
+        if {![info exists pins($leaf)]} {error "place: leaf $leaf not built"}
+        dict set stacks $col [dict get $inst stack] [lindex [tile_size $leaf] 1]
+    }
+    set ybase [dict create]
+    dict for {col st} $stacks {
+        set y 0.0
+        foreach s [lsort -integer [dict keys $st]] {
+            dict set ybase $col $s $y
+            set y [expr {$y + [dict get $st $s]}]
+        }
+    }
+
+    fresh_cell $top
+    set placed [dict create]
+    foreach inst $insts {
+        dict with inst {
+            set x0 [expr {$col * $W}]
+            set y0 [dict get $ybase $col $stack]
+            if {$flip} {
+                put $leaf $name [expr {$x0 + $W}] $y0 h
+            } else {
+                put $leaf $name $x0 $y0
+            }
+            dict set placed $name [list $leaf $x0 $y0 $flip $conn]
+        }
+    }
+
+    # Top-level port labels: for each top port, the first instance pin on that net.
+    foreach port [dict get $d ports] {
+        set done 0
+        foreach inst $insts {
+            set name [dict get $inst name]
+            lassign [dict get $placed $name] leaf x0 y0 flip conn
+            dict for {lp net} $conn {
+                if {$net ne $port} continue
+                if {![dict exists $pins($leaf) $lp]} {
+                    error "place: leaf $leaf has no pin $lp (net $port)"
+                }
+                lassign [dict get $pins($leaf) $lp] layer px0 py0 px1 py1
+                if {$flip} {
+                    set r [list [expr {$x0 + $W - $px1}] $py0 [expr {$x0 + $W - $px0}] $py1]
+                } else {
+                    set r [list [expr {$x0 + $px0}] $py0 [expr {$x0 + $px1}] $py1]
+                }
+                set r [shift $r 0 $y0]
+                setbox {*}$r
+                label $port c $layer
+                port make
+                set done 1
+                break
+            }
+            if {$done} break
+        }
+        if {!$done} {error "place: top port $port is on no instance"}
+    }
+
+    set here [pwd]
+    cd [scratch_dir]
+    try {
+        writeall force
+    } finally {
+        cd $here
+    }
+    load $top
+    gds write [file normalize $gdsout]
+    return
+}
+
+# ---------------------------------------------------------------- extraction
+
+# Flat extraction of the placed top cell.  The hierarchical cell is renamed
+# <top>_hier and flattened into <top> (flatten -dotoplabels keeps only the top
+# port labels, so internal nets get generated names), then:
+#   <top>.lvs.spice  ext2spice lvs (X-prefixed kit devices, no parasitics) for netgen;
+#   <top>.pex.spice  the same plus every coupling/ground capacitance (cthresh 0 after
+#                    "ext2spice lvs", which resets it), MOS lines given pre_layout=0 since
+#                    the extracted AS/AD/PS/PD and wiring C replace the model's estimate.
+# Resistance is not extracted: extresist segfaults on a cell holding a dantenna diode
+# (kit-notes), so the .pex.spice is C-only.
+proc zt::layout::extract {top outdir} {
+    file mkdir $outdir
+    set outdir [file normalize $outdir]
+    set here [pwd]
+    cd [scratch_dir]
+    try {
+        load $top
+        cellname rename $top ${top}_hier
+        flatten -dotoplabels $top
+        load $top
+        select top cell
+        extract style ngspice()
+        extract all
+        ext2spice lvs
+        ext2spice -o [file join $outdir $top.lvs.spice]
+        ext2spice lvs
+        ext2spice cthresh 0
+        ext2spice -o [file join $outdir $top.pex.tmp]
+    } finally {
+        cd $here
+    }
+    set tmp [file join $outdir $top.pex.tmp]
+    set f [open $tmp r]; set text [read $f]; close $f
+    file delete $tmp
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^X\S+ .* sg13_(lv|hv)_(n|p)mos } $line]} {
+            append line " pre_layout=0"
+        }
+        lappend out $line
+    }
+    set f [open [file join $outdir $top.pex.spice] w]
+    puts -nonewline $f [join $out \n]
+    close $f
+    return
+}

@@ -1,0 +1,71 @@
+# zt.tcl: what every zinnia-tiler script shares: the repository root, the spec,
+# the kit check, one-line fatal errors, fresh run folders and atomic output.
+namespace eval zt {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# Print one line on stderr and exit non-zero. Every script's bad-input path.
+proc zt::die {msg {code 2}} {
+    puts stderr "error: $msg"
+    exit $code
+}
+
+# The spec dict (spec/spec.tcl), read fresh so a test can point ZT_SPEC elsewhere.
+proc zt::spec {} {
+    variable root
+    set path [expr {[info exists ::env(ZT_SPEC)] ? $::env(ZT_SPEC) : [file join $root spec spec.tcl]}]
+    set zt_spec ""
+    source $path
+    return $zt_spec
+}
+proc zt::row {name} { return [dict get [zt::spec] rows $name] }
+proc zt::corner {name} { return [dict get [zt::spec] corners $name] }
+
+# The kit: $PDK_ROOT/ihp-sg13g2 with its ngspice models. Returns the kit folder
+# or dies with a message that says nokit (tests grep for it).
+proc zt::kit {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        zt::die "nokit: PDK_ROOT is not set (want \$PDK_ROOT/ihp-sg13g2)"
+    }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory [file join $kit libs.tech ngspice models]]} {
+        zt::die "nokit: IHP SG13G2 kit not found at $kit"
+    }
+    return $kit
+}
+
+# A tool on PATH, or a one-line error naming it.
+proc zt::need_tool {name} {
+    if {[auto_execok $name] eq ""} { zt::die "missing tool: $name is not on PATH" }
+}
+
+# Write text to a file through a temporary name so a reader never sees half.
+proc zt::write_file {path text} {
+    file mkdir [file dirname $path]
+    set tmp $path.tmp[pid]
+    set f [open $tmp w]; puts -nonewline $f $text; close $f
+    file rename -force $tmp $path
+}
+proc zt::read_file {path} {
+    set f [open $path r]; set t [read $f]; close $f; return $t
+}
+
+# A fresh, empty run folder (old contents removed). Runs are never committed.
+proc zt::fresh_dir {path} {
+    file delete -force $path
+    file mkdir $path
+    return [file normalize $path]
+}
+
+# The ngspice start-up file for a run folder: the kit's four OSDI models as
+# absolute paths (so PDK in the environment does not matter) and one thread.
+proc zt::spiceinit {dir} {
+    set kit [zt::kit]
+    set o [file join $kit libs.tech ngspice osdi]
+    set t "* written by zinnia-tiler: kit OSDI models, one thread per run\n"
+    append t "set num_threads=1\n"
+    foreach m {psp103 psp103_nqs r3_cmc mosvar} {
+        append t "osdi '[file join $o $m.osdi]'\n"
+    }
+    zt::write_file [file join $dir .spiceinit] $t
+}

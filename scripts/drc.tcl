@@ -1,0 +1,180 @@
+# drc.tcl GDS TOPCELL RUNDIR ?--density?
+#
+# Runs the IHP SG13G2 KLayout DRC (the kit's run_drc.py: main tables plus the
+# maximal deck; density only with --density) and counts what it found by
+# reading every .lyrdb it wrote, never by its exit code.
+#
+#   options passed: --run_mode=deep --density_thr=1 --mp=$ZT_DRC_MP (default 1:
+#   the fastest measured for small cells) and --no_density unless --density.
+#
+# Prints one line:  DRC <top> errors=N [rule=count ...] (T s)
+# Writes RUNDIR/drc_summary.tcl, a Tcl dict:
+#   errors N rules {name count ...} top T gds G reports {files} seconds S
+# Exit: 0 no violation, 1 violations, 2 tool error / bad arguments / no kit
+# (one line on stderr; it says "nokit" when $PDK_ROOT/ihp-sg13g2 is absent).
+#
+# Note: in deep mode one physical violation can be reported more than once
+# (e.g. once in the top cell and once in a subcell's context) and a violation
+# inside a subcell is reported once however often the subcell is placed:
+# N counts report items, not places.
+
+proc fail {msg} {
+    puts stderr "drc.tcl: $msg"
+    exit 2
+}
+
+proc python_exe {} {
+    global env
+    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
+        set py $env(PYTHON_EXE)
+    } else {
+        set py python3
+    }
+    if {[auto_execok $py] eq ""} { fail "missing tool: python ($py) not found" }
+    if {[catch {exec $py -c "import klayout.db, klayout.rdb" 2>@1} err]} {
+        fail "missing tool: $py has no klayout module ([lindex [split $err \n] end])"
+    }
+    return $py
+}
+
+set usage "usage: tclsh drc.tcl GDS TOPCELL RUNDIR ?--density?"
+set density 0
+if {[llength $argv] == 4} {
+    if {[lindex $argv 3] ne "--density"} { fail "unknown option [lindex $argv 3]; $usage" }
+    set density 1
+} elseif {[llength $argv] != 3} {
+    fail $usage
+}
+lassign $argv gds top rundir
+if {$top eq "" || [string match -* $top]} { fail "bad TOPCELL '$top'; $usage" }
+
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    fail "nokit: PDK_ROOT is not set (want \$PDK_ROOT/ihp-sg13g2)"
+}
+set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+if {![file isdirectory $kit]} { fail "nokit: no kit at $kit" }
+set rundrc [file join $kit libs.tech klayout tech drc run_drc.py]
+if {![file isfile $rundrc]} { fail "nokit: kit has no $rundrc" }
+
+set gds [file normalize $gds]
+if {![file isfile $gds]} { fail "no such layout file: $gds" }
+if {[auto_execok klayout] eq ""} { fail "missing tool: klayout not on PATH" }
+set py [python_exe]
+
+set mp 1
+if {[info exists env(ZT_DRC_MP)] && $env(ZT_DRC_MP) ne ""} {
+    set mp $env(ZT_DRC_MP)
+    if {![string is integer -strict $mp] || $mp < 1} { fail "bad ZT_DRC_MP '$mp'" }
+}
+
+# The top cell must be in the layout (run_drc.py would crash later on it).
+set code {
+import sys, klayout.db as db
+ly = db.Layout()
+ly.read(sys.argv[1])
+print("FOUND" if ly.has_cell(sys.argv[2]) else "MISSING")
+}
+if {[catch {exec $py -c $code $gds $top 2>@1} res]} {
+    fail "cannot read $gds: [lindex [split $res \n] end]"
+}
+if {[lindex [split [string trim $res] \n] end] ne "FOUND"} {
+    fail "cell $top not in $gds"
+}
+
+set rundir [file normalize $rundir]
+if {[catch {file mkdir $rundir} err]} { fail "cannot make $rundir: $err" }
+# Old results would be counted again: clear what a run writes.
+foreach f [concat [glob -nocomplain -directory $rundir *.lyrdb] \
+              [glob -nocomplain -directory $rundir *.log] \
+              [list [file join $rundir drc_summary.tcl] [file join $rundir run_drc.out]]] {
+    file delete -force $f
+}
+
+set cmd [list $py $rundrc --path=$gds --topcell=$top --run_dir=$rundir \
+             --run_mode=deep --density_thr=1 --mp=$mp]
+if {!$density} { lappend cmd --no_density }
+set outf [file join $rundir run_drc.out]
+set t0 [clock milliseconds]
+set rc 0
+if {[catch {exec {*}$cmd > $outf 2>@1} err opts]} {
+    set ec [lindex [dict get $opts -errorcode] 0]
+    if {$ec eq "CHILDSTATUS"} {
+        set rc [lindex [dict get $opts -errorcode] 2]
+    } else {
+        fail "run_drc.py did not run: $err"
+    }
+}
+set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+set f [open $outf]; set out [read $f]; close $f
+
+# A crash is not a clean result: run_drc.py's exit code is 1 both for
+# violations and for a failed deck, and with --mp>1 a failed deck is only
+# logged while the merged report just lacks it.
+foreach {pat why} {
+    "Traceback (most recent call last)" "python traceback"
+    "generated an exception" "a deck raised an exception"
+    "did not generate any result database" "no result database"
+    ". Skipping." "an unreadable partial report was skipped in the merge"
+} {
+    if {[string first $pat $out] >= 0} { fail "tool error: $why (see $outf)" }
+}
+if {$rc != 0 && $rc != 1} { fail "tool error: run_drc.py exit $rc (see $outf)" }
+set stem [file rootname [file tail $gds]]
+set decklogs [glob -nocomplain -directory $rundir -- "${stem}_${top}_*.log"]
+if {[llength $decklogs] == 0} { fail "tool error: no deck ran (see $outf)" }
+foreach lf $decklogs {
+    set f [open $lf]; set t [read $f]; close $f
+    if {[string first "completed in" $t] < 0} {
+        fail "tool error: deck did not complete: $lf"
+    }
+}
+set reports [lsort [glob -nocomplain -directory $rundir *.lyrdb]]
+if {[llength $reports] == 0} { fail "tool error: no .lyrdb written (see $outf)" }
+
+# Count the items of every report, by rule (category name).
+set code {
+import sys, klayout.rdb as rdb
+for path in sys.argv[1:]:
+    db = rdb.ReportDatabase()
+    db.load(path)
+    n = 0
+    counts = {}
+    for it in db.each_item():
+        name = db.category_by_id(it.category_id()).name()
+        counts[name] = counts.get(name, 0) + 1
+        n += 1
+    print("FILE\t%d\t%s" % (n, path))
+    for name, c in counts.items():
+        print("RULE\t%s\t%d" % (name, c))
+}
+if {[catch {exec $py -c $code {*}$reports 2>@1} res]} {
+    fail "tool error: cannot read the reports: [lindex [split $res \n] end]"
+}
+set errors 0
+set rules [dict create]
+foreach line [split $res \n] {
+    set parts [split $line \t]
+    switch -- [lindex $parts 0] {
+        FILE { incr errors [lindex $parts 1] }
+        RULE { dict incr rules [lindex $parts 1] [lindex $parts 2] }
+    }
+}
+# Cross-check with run_drc.py's own verdict: violations with exit 0, or a
+# clean count with exit 1, mean the reports are not what it checked.
+if {($errors > 0) != ($rc == 1)} {
+    fail "tool error: counted $errors items but run_drc.py exit $rc (see $outf)"
+}
+
+set sorted [lsort -stride 2 -index 1 -integer -decreasing $rules]
+set shown {}
+foreach {r c} [lrange $sorted 0 9] { lappend shown "$r=$c" }
+if {[dict size $rules] > 5} { lappend shown ... }
+set line "DRC $top errors=$errors"
+if {$errors > 0} { append line " [join $shown { }]" }
+append line " ($secs s)"
+puts $line
+
+set f [open [file join $rundir drc_summary.tcl] w]
+puts $f [list errors $errors rules $sorted top $top gds $gds reports $reports seconds $secs]
+close $f
+exit [expr {$errors > 0 ? 1 : 0}]

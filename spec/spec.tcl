@@ -1,0 +1,84 @@
+# spec.tcl: the per-column specification of zinnia-tiler, as data.
+# Every bench, gate and test reads limits, conditions and corners from here;
+# nothing else holds a figure. Rows follow ../shared/brief.md ("Per-column table").
+#
+# Each row: brief = the brief's figure (never edited), limit = the figure gated
+# (equal to brief until the first milestone revises it, once, by at most 2x,
+# with the reason written in revised), side = max|min, unit, kind = binding|stretch,
+# measure = which bench yields it, cond = conditions it is measured at
+# (corners: the spec corners the row is held at; all of them must be measured).
+# Result files carry values in the row's unit.
+set zt_spec [dict create]
+
+dict set zt_spec rows settling {
+    title "settling error at 1 us after a 0.5 V column step, 5 uA bias"
+    brief 0.5 limit 0.5 side max unit mV kind binding revised ""
+    measure bench_settling
+    cond {step_v 0.5 t_settle 1e-6 ibias 5e-6 corners {tt ss ff}}
+}
+dict set zt_spec rows cds_noise {
+    title "CDS output noise, rms, at 125 C"
+    brief 150 limit 150 side max unit uV kind binding revised ""
+    measure bench_noise
+    cond {temp 125 corners {ss ff_hot}}
+}
+dict set zt_spec rows offset_sigma {
+    title "column offset sigma after CDS"
+    brief 1.0 limit 1.0 side max unit mV kind binding revised ""
+    measure bench_mc
+    cond {seeds_ci 40 seeds_full 500 corners {tt}}
+}
+dict set zt_spec rows droop {
+    title "hold droop over 5 us at 125 C, FF"
+    brief 5.0 limit 5.0 side max unit mV kind binding revised ""
+    measure bench_droop
+    cond {t_hold 5e-6 corners {ff_hot}}
+}
+dict set zt_spec rows cds_inl {
+    title "CDS INL over a 0.5 V input range"
+    brief 1.0 limit 1.0 side max unit % kind binding revised ""
+    measure bench_inl
+    cond {range_v 0.5 corners {tt ss ff}}
+}
+dict set zt_spec rows current {
+    title "column supply current at 1.32 V"
+    brief 8.0 limit 8.0 side max unit uA kind binding revised ""
+    measure bench_settling
+    cond {vdd 1.32 corners {ff}}
+}
+dict set zt_spec rows sdr_nmos_diff {
+    title "nmos_diff sampling SDR at A*w*tTR/Vdd = 0.05"
+    brief 82.1 limit 82.1 side min unit dB kind stretch revised ""
+    measure bench_sdr
+    cond {x 0.05 style nmos_diff corners {tt}}
+}
+dict set zt_spec rows cell_height {
+    title "column S/H cell height"
+    brief 250 limit 250 side max unit um kind stretch revised ""
+    measure layout
+    cond {corners {layout}}
+}
+
+# Corners. mos/cap/dio name the .lib sections of cornerMOSlv.lib, cornerCAP.lib
+# and cornerDIO.lib; rc names the Magic extraction style paired with the corner
+# (slow devices with high R and C, fast devices with low R and C).
+dict set zt_spec corners tt     {mos mos_tt cap cap_typ dio dio_tt vdd 1.20 temp 27  rc ngspice()}
+dict set zt_spec corners ss     {mos mos_ss cap cap_wcs dio dio_ss vdd 1.08 temp 125 rc ngspice(hrhc)}
+dict set zt_spec corners ff     {mos mos_ff cap cap_bcs dio dio_ff vdd 1.32 temp -40 rc ngspice(lrlc)}
+dict set zt_spec corners ff_hot {mos mos_ff cap cap_bcs dio dio_ff vdd 1.32 temp 125 rc ngspice(lrlc)}
+
+# The corners CI runs on every landing.
+dict set zt_spec ci_corners {tt ss ff}
+
+# The full grid that `make corners` runs (models x supplies x temperatures).
+dict set zt_spec grid {
+    mos {mos_tt mos_ss mos_ff mos_sf mos_fs}
+    vdd {1.08 1.20 1.32}
+    temp {-40 27 125}
+}
+
+# Column geometry and bias: 1 uA into the 1/5 reference sets 5 uA per column.
+dict set zt_spec column {pitch_um 10.0 ibias 5e-6 iref 1e-6 mirror_ratio 5}
+
+# Set to 1 by the first release: from then on a missed binding row fails CI.
+dict set zt_spec released 0
