@@ -60,9 +60,9 @@ reset
 tran 2n 22u
 meas tran vhi0 find v(@OUT@) at=1.99u
 meas tran vf_fall find v(@OUT@) at=11.99u
-meas tran v_fall find v(@OUT@) at=3u
+meas tran v_fall find v(@OUT@) at=@TFALL@
 meas tran vf_rise find v(@OUT@) at=21.99u
-meas tran v_rise find v(@OUT@) at=13u
+meas tran v_rise find v(@OUT@) at=@TRISE@
 let step = vhi0 - vf_fall
 let err_fall = abs(v_fall - vf_fall)
 let err_rise = abs(v_rise - vf_rise)

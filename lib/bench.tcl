@@ -84,7 +84,9 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
         @ROWSRC@ $rowsrc @PORTCONN@ [join $ports { }] @TOP@ $top @OUT@ vr_0 \
         @STEP@ [dict get $row cond step_v] @LIMIT_V@ $limit_v \
         @REFNET@ [file normalize [file join [file dirname $netlist] col_bias_ref.spice]] \
-        @OPPRINT@ $opprint @TRANSAVE@ $transave @TRANPRINT@ $tranprint]
+        @OPPRINT@ $opprint @TRANSAVE@ $transave @TRANPRINT@ $tranprint \
+        @TFALL@ [expr {2e-6 + [dict get $row cond t_settle]}] \
+        @TRISE@ [expr {12e-6 + [dict get $row cond t_settle]}]]
     return [string map $map [zt::read_file [file join $::zt::root benches bench_settling.sp]]]
 }
 
@@ -141,6 +143,17 @@ proc zt::bench::settling_figures {raw ncols} {
     return $f
 }
 
+# The conditions a run used, kept in its result for the spec-consistency test.
+proc zt::bench::used {corner opts} {
+    set u [zt::corner $corner]
+    set row [zt::row settling]
+    dict set u step_v [dict get $row cond step_v]
+    dict set u t_settle [dict get $row cond t_settle]
+    dict set u limit [dict get $row limit]
+    dict set u iref [expr {[dict exists $opts iref] ? [dict get $opts iref] : [dict get [zt::spec] column iref]}]
+    return $u
+}
+
 # Write one result file: {bench corner view figures raw}.
 proc zt::bench::write_result {path bench corner view figures raw} {
     zt::write_file $path [list bench $bench corner $corner view $view figures $figures raw $raw]\n
@@ -163,6 +176,7 @@ proc zt::bench::run_settling {netlist top view corners rundir resultdir {opts {}
         lassign $cr ch rd
         set raw [finish $ch $rd]
         set fig [settling_figures $raw [cols_of $ports]]
+        dict set raw used [used $corner $opts]
         if {$resultdir ne ""} {
             write_result [file join $resultdir bench_settling_${corner}_$view.tcl] bench_settling $corner $view $fig $raw
         }

@@ -40,6 +40,18 @@ namespace eval zt::layout {
     array set pins {}
 }
 
+# A dict written with comments: everything from "#" (or ";#") to the end of a line
+# is dropped, so rule and parameter tables can say what each number is for.
+proc zt::layout::cdict {text} {
+    set out {}
+    foreach line [split $text \n] {
+        regsub {;?\s*#.*$} $line {} line
+        append out $line \n
+    }
+    if {[catch {dict size $out}]} {error "zt::layout::cdict: not a dict: $out"}
+    return [dict create {*}$out]
+}
+
 # ---------------------------------------------------------------- geometry helpers
 
 proc zt::layout::snap {v} {
@@ -95,6 +107,8 @@ proc zt::layout::via_stack {x y from to {dir v}} {
             crect m6 $x $y 1.64 1.64
         } elseif {$m == 5 && $to == 6} {
             crect m5 $x $y 0.82 0.82
+        } elseif {$m == $from || $m == $to} {
+            crect m$m $x $y 0.3 0.3
         } elseif {$dir eq "v"} {
             crect m$m $x $y 0.3 0.5
         } else {
@@ -149,6 +163,43 @@ proc zt::layout::mos {device args} {
     return $g
 }
 
+# Devices of subckt `sub` in leaves/<leaf>/<leaf>.spice, as a dict name -> device
+# (zt::leafspice form: name model nets params).
+proc zt::layout::spice_devices {root leaf sub} {
+    set d [zt::leafspice::parse [zt::leafspice::leaf_path $root $leaf]]
+    if {![dict exists $d $sub]} {error "$leaf.spice has no subckt $sub"}
+    set out [dict create]
+    foreach dev [dict get $d $sub devices] {
+        dict set out [dict get $dev name] $dev
+    }
+    return $out
+}
+
+# Kit generator arguments for a MOS device line: SPICE w is the total width, Magic's
+# w is per finger.  ng/m default to 1.
+proc zt::layout::mos_args {dev} {
+    set p [dict get $dev params]
+    set ng [expr {[dict exists $p ng] ? int([dict get $p ng]) : 1}]
+    set m  [expr {[dict exists $p m]  ? int([dict get $p m])  : 1}]
+    set w [expr {[zt::leafspice::um [dict get $p w]] / $ng}]
+    set l [zt::leafspice::um [dict get $p l]]
+    return [list w [snap $w] l [snap $l] nf $ng m $m]
+}
+
+# Look up device `name` in a device dict; with `single`, insist on ng=1 and m=1
+# (a leaf whose wiring assumes one finger says so instead of drawing nonsense).
+proc zt::layout::need_dev {devs name leaf {single 1}} {
+    if {![dict exists $devs $name]} {error "$leaf layout: device $name not in $leaf.spice"}
+    set dev [dict get $devs $name]
+    if {$single} {
+        set a [mos_args $dev]
+        if {[dict get $a nf] != 1 || [dict get $a m] != 1} {
+            error "$leaf layout: $name must have ng=1 m=1 (got ng=[dict get $a nf] m=[dict get $a m])"
+        }
+    }
+    return $dev
+}
+
 # Place a generated cell with its origin at (ox, oy) and transform xf ("", 90, h).
 proc zt::layout::put {cell inst ox oy {xf ""}} {
     setbox $ox $oy $ox $oy
@@ -191,16 +242,20 @@ proc zt::layout::vss_frame {leaf w h} {
     pin $leaf vss m3 0 0 $w $t3
 }
 
-# Tie a Metal1 shape at height y (spanning x0..x1 somewhere inside the tile) to the
-# left and right vss edge tracks with Via1.
-proc zt::layout::vss_tie_m1 {w y x0 x1 {hw 0.15}} {
+# Tie Metal1 at height y to the vss edge tracks with Via1: from the left edge track
+# to x0 and/or from x1 to the right edge track (sides: left, right or both).
+proc zt::layout::vss_tie_m1 {w y x0 x1 {sides both} {hw 0.15}} {
     variable edge
     set cv [dict get $edge corner_via]
-    rect m1 [expr {$cv - 0.15}] [expr {$y - $hw}] $x0 [expr {$y + $hw}]
-    rect m1 $x1 [expr {$y - $hw}] [expr {$w - $cv + 0.15}] [expr {$y + $hw}]
-    foreach x [list $cv [expr {$w - $cv}]] {
-        crect via1 $x $y 0.2 0.2
-        crect m1 $x $y 0.3 [expr {max(0.3, 2*$hw)}]
+    if {$sides in {left both}} {
+        rect m1 [expr {$cv - 0.15}] [expr {$y - $hw}] $x0 [expr {$y + $hw}]
+        crect via1 $cv $y 0.2 0.2
+        crect m1 $cv $y 0.3 [expr {max(0.3, 2*$hw)}]
+    }
+    if {$sides in {right both}} {
+        rect m1 $x1 [expr {$y - $hw}] [expr {$w - $cv + 0.15}] [expr {$y + $hw}]
+        crect via1 [expr {$w - $cv}] $y 0.2 0.2
+        crect m1 [expr {$w - $cv}] $y 0.3 [expr {max(0.3, 2*$hw)}]
     }
 }
 

@@ -1,0 +1,124 @@
+# hand.tcl: hand analysis of the column, as claims the benches test.
+#   kT/C      the hold cap the 150 uV CDS-noise row asks for at 125 C
+#   slew      bias current over hold cap on the falling step
+#   settling  slew, then a single pole C*(1/gm + Ron) down to the limit
+#   SDR       input-dependent sampling-time error, closed forms of the seed paper
+# Sources only the spec and the leaf netlists; numbers printed by `tclsh hand/hand.tcl`.
+namespace eval zt::hand {
+    variable k 1.380649e-23
+    variable q 1.602176634e-19
+    # weak-inversion slope factor for gm ~ I/(n Ut) of the source follower
+    variable n_slope 1.35
+    # the follower leaves slewing when its error is about 2 n Ut (~70 mV)
+    variable vlin 0.07
+}
+if {![namespace exists ::zt] || ![info exists ::zt::root]} {
+    source [file join [file dirname [info script]] .. lib zt.tcl]
+}
+source [file join $::zt::root lib leafspice.tcl]
+
+proc zt::hand::kelvin {tc} { return [expr {$tc + 273.15}] }
+
+# CDS takes two kT/C samples (reset and signal) and subtracts them.
+proc zt::hand::cds_ktc_noise {c tc} {
+    variable k
+    return [expr {sqrt(2.0 * $k * [kelvin $tc] / $c)}]
+}
+proc zt::hand::cds_cmin {vn tc} {
+    variable k
+    return [expr {2.0 * $k * [kelvin $tc] / ($vn * $vn)}]
+}
+
+# Area and edge density of cap_cmim in a cornerCAP.lib section, read from the
+# kit (cap_carea is F/um^2; the edge term is the model's CJSW, 40 aF/um).
+proc zt::hand::cap_density {section} {
+    set lib [file join [zt::kit] libs.tech ngspice models cornerCAP.lib]
+    set on 0
+    foreach l [split [zt::read_file $lib] \n] {
+        if {[regexp -nocase {^\.LIB\s+(\S+)} $l -> s]} { set on [expr {$s eq $section}] }
+        if {$on && [regexp {cap_carea\s*=\s*(\S+)} $l -> e]} {
+            return [expr [string map {E e} $e]]
+        }
+    }
+    error "cap_carea not found for $section"
+}
+
+# Hold cap of each node of cds_caps, from its leaf netlist, at a cap corner.
+proc zt::hand::hold_cap {{section cap_typ}} {
+    set carea [cap_density $section]
+    set d [zt::leafspice::parse [zt::leafspice::leaf_path $::zt::root cds_caps]]
+    set c [dict create]
+    foreach dev [dict get $d cds_caps devices] {
+        set w [zt::leafspice::um [dict get $dev params w]]
+        set l [zt::leafspice::um [dict get $dev params l]]
+        set node [lindex [dict get $dev nets] 0]
+        set v [expr {$carea * $w * $l + 40e-18 * 2 * ($w + $l)}]
+        if {![dict exists $c $node]} { dict set c $node 0.0 }
+        dict set c $node [expr {[dict get $c $node] + $v}]
+    }
+    return $c
+}
+
+# Falling-step slew (V/s) with the designed bias current.
+proc zt::hand::slew {ibias c} { return [expr {$ibias / $c}] }
+
+# Time to settle within eps after a step dv: slew at ibias down to vlin (fall
+# only), then one pole tau = C (1/gm + 1/gds_sw) down to eps.
+proc zt::hand::settle_time {dir dv eps c ibias gm gds_sw} {
+    variable vlin
+    set tau [expr {$c * (1.0 / $gm + 1.0 / $gds_sw)}]
+    set tlin [expr {$tau * log($vlin / $eps)}]
+    if {$dir eq "fall"} {
+        return [expr {$c * ($dv - $vlin) / $ibias + $tlin}]
+    }
+    return $tlin
+}
+
+# Design-time estimate with gm from weak inversion and Ron for the switch.
+proc zt::hand::gm_weak {i tc} {
+    variable n_slope; variable k; variable q
+    return [expr {$i / ($n_slope * $k * [kelvin $tc] / $q)}]
+}
+
+# Sampling-time error closed forms: x = A w tTR / Vdd.
+proc zt::hand::sdr_nmos {x} { return [expr {20.0 * log10(2.0 / $x)}] }
+proc zt::hand::sdr_nmos_diff {x} { return [expr {2.0 * [sdr_nmos $x] + 18.0}] }
+proc zt::hand::sdr_cmos {x} { return [expr {[sdr_nmos $x] + 7.44}] }
+
+# The printed estimate, beside the spec rows it serves.
+proc zt::hand::report {} {
+    set spec [zt::spec]
+    set t "hand analysis (hand/hand.tcl)\n"
+    set nrow [dict get $spec rows cds_noise]
+    set vn [expr {[dict get $nrow limit] * 1e-6}]
+    set tc [dict get $spec corners ss temp]
+    set cmin [cds_cmin $vn $tc]
+    set ch [dict get [hold_cap cap_typ] vr]
+    append t [format "kT/C: %.0f uV CDS at %s C needs C >= %.3f pF; hold cap %.3f pF gives %.1f uV (kT/C only)\n" \
+        [dict get $nrow limit] $tc [expr {$cmin * 1e12}] [expr {$ch * 1e12}] [expr {[cds_ktc_noise $ch $tc] * 1e6}]]
+    set col [dict get $spec column]
+    set ib [expr {[dict get $col iref] * [dict get $col mirror_ratio]}]
+    set srow [dict get $spec rows settling]
+    set dv [dict get $srow cond step_v]
+    set eps [expr {[dict get $srow limit] * 1e-3}]
+    set gm [gm_weak $ib 27]
+    # switch Ron at mid-swing, square law: 1/(mu Cox W/L (Vgs - Vt)); about 20 kOhm
+    set gds [expr {1.0 / 20e3}]
+    append t [format "slew: %.2f uA / %.3f pF = %.2f V/us on the falling step\n" [expr {$ib * 1e6}] \
+        [expr {$ch * 1e12}] [expr {[slew $ib $ch] * 1e-6}]]
+    append t [format "settling to %.2f mV: fall %.0f ns, rise %.0f ns (gm %.0f uS weak inversion, Ron 20 kOhm); limit %.0f ns\n" \
+        [dict get $srow limit] [expr {[settle_time fall $dv $eps $ch $ib $gm $gds] * 1e9}] \
+        [expr {[settle_time rise $dv $eps $ch $ib $gm $gds] * 1e9}] [expr {$gm * 1e6}] \
+        [expr {[dict get $srow cond t_settle] * 1e9}]]
+    append t [format "quarter bias: fall %.0f ns (must exceed the limit for the planted fault to be caught)\n" \
+        [expr {[settle_time fall $dv $eps $ch [expr {$ib / 4}] [gm_weak [expr {$ib / 4}] 27] $gds] * 1e9}]]
+    foreach x {0.05} {
+        append t [format "SDR at x=%.2f: nmos %.1f dB, nmos_diff %.1f dB, cmos %.1f dB\n" $x \
+            [sdr_nmos $x] [sdr_nmos_diff $x] [sdr_cmos $x]]
+    }
+    return $t
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "hand.tcl"} {
+    puts -nonewline [zt::hand::report]
+}

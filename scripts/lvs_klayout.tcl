@@ -1,0 +1,187 @@
+# lvs_klayout.tcl GDS TOPCELL SCHEM_CDL RUNDIR
+#
+# Runs the IHP SG13G2 KLayout LVS (the kit's run_lvs.py --run_mode=deep, in
+# its strict port mode: never --ignore_top_ports_mismatch) and reads the
+# verdict from the deck's log, since run_lvs.py exits 0 on a mismatch:
+#   "INFO : Congratulations! Netlists match."  -> match
+#   "ERROR : Netlists don't match"             -> mismatch
+#   neither                                    -> tool error
+# The reason for a mismatch is read from the .lvsdb cross-reference.
+#
+# SCHEM_CDL must be CDL (devices as M/C/D lines, see lib/cdl.tcl) with a
+# .subckt named TOPCELL; a kit device left as an X-line would be read as an
+# empty subcircuit, so that is refused as a bad input.
+#
+# Prints one line:  LVS-KLayout <top> match|mismatch (reason) (T s)
+# Writes RUNDIR/lvs_summary.tcl, a Tcl dict:
+#   result match|mismatch reason R top T gds G schematic S log L lvsdb D seconds S
+# Exit: 0 match, 1 mismatch, 2 tool error / bad arguments / no kit (one line
+# on stderr; it says "nokit" when $PDK_ROOT/ihp-sg13g2 is absent).
+
+proc fail {msg} {
+    puts stderr "lvs_klayout.tcl: $msg"
+    exit 2
+}
+
+proc python_exe {} {
+    global env
+    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
+        set py $env(PYTHON_EXE)
+    } else {
+        set py python3
+    }
+    if {[auto_execok $py] eq ""} { fail "missing tool: python ($py) not found" }
+    if {[catch {exec $py -c "import klayout.db" 2>@1} err]} {
+        fail "missing tool: $py has no klayout module ([lindex [split $err \n] end])"
+    }
+    return $py
+}
+
+proc slurp {path} {
+    set f [open $path]; set t [read $f]; close $f
+    return $t
+}
+
+set usage "usage: tclsh lvs_klayout.tcl GDS TOPCELL SCHEM_CDL RUNDIR"
+if {[llength $argv] != 4} { fail $usage }
+lassign $argv gds top cdl rundir
+foreach a $argv {
+    if {$a eq "" || [string match -* $a]} { fail "bad argument '$a'; $usage" }
+}
+
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    fail "nokit: PDK_ROOT is not set (want \$PDK_ROOT/ihp-sg13g2)"
+}
+set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+if {![file isdirectory $kit]} { fail "nokit: no kit at $kit" }
+set runlvs [file join $kit libs.tech klayout tech lvs run_lvs.py]
+if {![file isfile $runlvs]} { fail "nokit: kit has no $runlvs" }
+
+set gds [file normalize $gds]
+set cdl [file normalize $cdl]
+if {![file isfile $gds]} { fail "no such layout file: $gds" }
+if {![file isfile $cdl]} { fail "no such schematic file: $cdl" }
+if {[auto_execok klayout] eq ""} { fail "missing tool: klayout not on PATH" }
+set py [python_exe]
+
+# Schematic sanity: the top subckt exists, and no kit device is an X-line.
+set ctext [slurp $cdl]
+if {![regexp -nocase -line "^\\s*\\.subckt\\s+[string map {. \\.} $top](\\s|$)" $ctext]} {
+    fail "schematic $cdl has no .subckt $top (the deck pairs the top cell by name)"
+}
+foreach line [split $ctext \n] {
+    set w [regexp -all -inline {\S+} $line]
+    if {![string match -nocase x* [lindex $w 0]]} continue
+    set plain {}
+    foreach t [lrange $w 1 end] { if {[string first = $t] < 0} { lappend plain $t } }
+    set model [string tolower [lindex $plain end]]
+    if {[regexp {^(sg13_(lv|hv)_(n|p)mos|cap_cmim|dantenna|dpantenna)$} $model]} {
+        fail "schematic is not CDL: '[lindex $w 0] ... $model' is an X-line (convert with zt::cdl::from_spice)"
+    }
+}
+
+set code {
+import sys, klayout.db as db
+ly = db.Layout()
+ly.read(sys.argv[1])
+print("FOUND" if ly.has_cell(sys.argv[2]) else "MISSING")
+}
+if {[catch {exec $py -c $code $gds $top 2>@1} res]} {
+    fail "cannot read $gds: [lindex [split $res \n] end]"
+}
+if {[lindex [split [string trim $res] \n] end] ne "FOUND"} {
+    fail "cell $top not in $gds"
+}
+
+set rundir [file normalize $rundir]
+if {[catch {file mkdir $rundir} err]} { fail "cannot make $rundir: $err" }
+foreach f [concat [glob -nocomplain -directory $rundir *.lvsdb] \
+              [glob -nocomplain -directory $rundir *.log] \
+              [glob -nocomplain -directory $rundir *_extracted.cir] \
+              [list [file join $rundir lvs_summary.tcl] [file join $rundir run_lvs.out]]] {
+    file delete -force $f
+}
+
+set cmd [list $py $runlvs --layout=$gds --netlist=$cdl --topcell=$top \
+             --run_dir=$rundir --run_mode=deep]
+set outf [file join $rundir run_lvs.out]
+set t0 [clock milliseconds]
+set rc 0
+if {[catch {exec {*}$cmd > $outf 2>@1} err opts]} {
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} {
+        set rc [lindex $ec 2]
+    } else {
+        fail "run_lvs.py did not run: $err"
+    }
+}
+set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+if {$rc != 0} { fail "tool error: run_lvs.py exit $rc (see $outf)" }
+
+# run_lvs.py names its outputs after the layout file name up to its first dot.
+set stem [lindex [split [file tail $gds] .] 0]
+set logf [file join $rundir $stem.log]
+set dbf [file join $rundir $stem.lvsdb]
+if {![file isfile $logf]} { fail "tool error: no deck log $logf (see $outf)" }
+set log [slurp $logf]
+set ok [expr {[string first "Congratulations! Netlists match." $log] >= 0}]
+set bad [expr {[string first "ERROR : Netlists don't match" $log] >= 0}]
+if {$ok == $bad} { fail "tool error: no verdict in $logf" }
+if {![file isfile $dbf]} { fail "tool error: no $dbf" }
+
+# Reason from the cross-reference: circuits that did not match and how many
+# of their devices, nets and pins are unpaired or mismatched.
+set code {
+import sys, klayout.db as db
+l = db.LayoutVsSchematic()
+l.read(sys.argv[1])
+x = l.xref()
+M = db.NetlistCrossReference.Match
+def nm(o):
+    return o.name if o is not None else "-"
+for cp in x.each_circuit_pair():
+    st = cp.status()
+    bad = {"devices": 0, "nets": 0, "pins": 0, "subcircuits": 0}
+    for k, it in (("devices", x.each_device_pair), ("nets", x.each_net_pair),
+                  ("pins", x.each_pin_pair), ("subcircuits", x.each_subcircuit_pair)):
+        for p in it(cp):
+            if p.status() not in (M, db.NetlistCrossReference.MatchWithWarning):
+                bad[k] += 1
+    print("CIRCUIT\t%s\t%s\t%s\t%d\t%d\t%d\t%d" % (nm(cp.first()), nm(cp.second()), st,
+          bad["devices"], bad["nets"], bad["pins"], bad["subcircuits"]))
+}
+if {[catch {exec $py -c $code $dbf 2>@1} res]} {
+    fail "tool error: cannot read $dbf: [lindex [split $res \n] end]"
+}
+set why {}
+foreach line [split $res \n] {
+    set p [split $line \t]
+    if {[lindex $p 0] ne "CIRCUIT"} continue
+    lassign $p - lay sch st nd nn np ns
+    if {$st eq "Match" || $st eq "MatchWithWarning"} continue
+    set d "circuit $lay/$sch $st"
+    foreach {n what} [list $nd devices $nn nets $np pins $ns subcircuits] {
+        if {$n > 0} { append d " $n $what" }
+    }
+    lappend why $d
+}
+if {$ok} {
+    set result match
+    set reason ""
+} else {
+    set result mismatch
+    if {[llength $why]} {
+        set reason [join $why "; "]
+    } else {
+        set reason "all circuits pair up: top-level port missing or unlabelled in layout (strict port check)"
+    }
+}
+set line "LVS-KLayout $top $result"
+if {$reason ne ""} { append line " ($reason)" }
+append line " ($secs s)"
+puts $line
+set f [open [file join $rundir lvs_summary.tcl] w]
+puts $f [list result $result reason $reason top $top gds $gds schematic $cdl \
+             log $logf lvsdb $dbf seconds $secs]
+close $f
+exit [expr {$ok ? 0 : 1}]

@@ -1,0 +1,56 @@
+#!/usr/bin/env tclsh
+# run.tcl ?LEVEL ...?: zinnia-tiler's tests, ordered by level: leaf, column,
+# array, top. Each test asserts; nothing is skipped. Prints one line per test
+# and ends with "N passed, N failed"; exits 1 on any failure.
+# Shared work (a compiled slice, bench runs) is made once per run in a fresh
+# run folder (runs/test) and reused by the tests that need it.
+source [file join [file dirname [info script]] .. lib zt.tcl]
+foreach f {floorplan netlist cdl bench checker} { source [file join $zt::root lib $f.tcl] }
+source [file join $zt::root hand hand.tcl]
+
+set ::T(pass) 0; set ::T(fail) 0; set ::T(failed) {}
+set ::T(run) [zt::fresh_dir [file join $zt::root runs test]]
+
+# An assertion: raise a test failure with msg when cond is false.
+proc expect {cond msg} {
+    if {![uplevel 1 [list expr $cond]]} { error "expected: $msg" {} ZT_EXPECT }
+}
+proc test {name body} {
+    set t0 [clock milliseconds]
+    set code [catch {uplevel 1 $body} err]
+    set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    if {$code == 1} {
+        incr ::T(fail); lappend ::T(failed) $name
+        puts "FAIL $name (${dt}s): [lindex [split $err \n] 0]"
+        if {$::errorCode ne "ZT_EXPECT"} { puts "  [join [lrange [split $::errorInfo \n] 0 4] "\n  "]" }
+    } else {
+        incr ::T(pass)
+        puts "PASS $name (${dt}s)"
+    }
+    flush stdout
+}
+# Memoised shared work: the first caller computes, later ones reuse.
+proc fixture {key script} {
+    if {![info exists ::FIX($key)]} { set ::FIX($key) [uplevel 1 $script] }
+    return $::FIX($key)
+}
+# Run a command; return {exit-code output}.
+proc run_cmd {args} {
+    set code [catch {exec {*}$args 2>@1} out opts]
+    if {$code} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
+        return [list $rc $out]
+    }
+    return [list 0 $out]
+}
+
+set levels [expr {[llength $argv] ? $argv : {leaf column array top}}]
+foreach level $levels {
+    set f [file join $zt::root tests test_$level.tcl]
+    if {![file exists $f]} { puts "FAIL level.$level: no tests/test_$level.tcl"; incr ::T(fail); continue }
+    puts "== $level"
+    source $f
+}
+puts "$::T(pass) passed, $::T(fail) failed"
+exit [expr {$::T(fail) ? 1 : 0}]
