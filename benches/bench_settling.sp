@@ -86,6 +86,11 @@ meas tran t80 when v(@OUT@)=$&v80 fall=1 from=2u
 meas tran t20 when v(@OUT@)=$&v20 fall=1 from=2u
 let slew = 0.6 * step / (t20 - t80)
 echo "ZT slew_fall $&slew"
+* rising slew over the same band: the follower pushes, the bias does not limit it
+meas tran r20 when v(@OUT@)=$&v20 rise=1 from=12u
+meas tran r80 when v(@OUT@)=$&v80 rise=1 from=12u
+let slewr = 0.6 * step / (r80 - r20)
+echo "ZT slew_rise $&slewr"
 @TRANPRINT@
 echo "ZT done 1"
 .endc

@@ -48,12 +48,11 @@ proc zt::check::row_verdict {rowname row results} {
     foreach c $want { if {$c ni $seen} { lappend missing $c } }
     if {![llength $seen]} {
         set verdict unmeasured
-    } elseif {[llength $bad]} {
+    } elseif {[llength $bad] || ($worst ne "" && [worse $side $worst $limit])} {
+        # a miss anywhere fails the row, measured everywhere or not
         set verdict fail
     } elseif {[llength $missing]} {
         set verdict unmeasured
-    } elseif {[worse $side $worst $limit]} {
-        set verdict fail
     } else {
         set verdict pass
     }

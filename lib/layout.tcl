@@ -93,16 +93,19 @@ proc zt::layout::xform {r xf ox oy} {
     return [shift $q $ox $oy]
 }
 
+# Via stack from metal `from` to metal `to` (1..6, 6 = TopMetal1) centred on (x, y).
 # Via sizes in Magic's contact-area terms (the cut is the area less the border):
 # via1..via4: 0.20 area (0.19 cut); via5 (TopVia1): 0.62 area (0.42 cut).
 # Pads: 0.05 um metal beyond the via area on all sides (covers the 0.05 end-cap
 # rules M1.c1..M5.c1/V*.c1), intermediate pads stretched to 0.5 um for the
 # 0.144 um2 minimum area of Metal2..Metal5 (M2.d..M5.d).  TopVia1 gets a
 # 1.64 um TopMetal1 pad (TM1.a) and the via area itself as Metal5 (TV1.c 0.10).
-proc zt::layout::via_stack {x y from to {dir v}} {
+proc zt::layout::via_stack {x y from to {dir v} {m1pad 1}} {
     for {set m $from} {$m <= $to} {incr m} {
         if {$m == 1} {
-            crect m1 $x $y 0.3 0.3
+            # m1pad 0: landing on a device contact whose own Metal1 already encloses
+            # the via (a wider pad would crowd the generator's spacing).
+            if {$m1pad} {crect m1 $x $y 0.3 0.3}
         } elseif {$m == 6} {
             crect m6 $x $y 1.64 1.64
         } elseif {$m == 5 && $to == 6} {

@@ -116,7 +116,14 @@ if {[catch {exec {*}$cmd > $outf 2>@1} err opts]} {
     }
 }
 set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-if {$rc != 0} { fail "tool error: run_lvs.py exit $rc (see $outf)" }
+if {$rc != 0} {
+    set first ""
+    foreach l [split [slurp $outf] \n] {
+        if {[regexp {^ERROR: (.*)$} $l -> first]} break
+    }
+    if {$first ne ""} { set first ": $first" }
+    fail "tool error: run_lvs.py exit $rc$first (see $outf)"
+}
 
 # run_lvs.py names its outputs after the layout file name up to its first dot.
 set stem [lindex [split [file tail $gds] .] 0]
@@ -136,26 +143,38 @@ import sys, klayout.db as db
 l = db.LayoutVsSchematic()
 l.read(sys.argv[1])
 x = l.xref()
-M = db.NetlistCrossReference.Match
+OK = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
 def nm(o):
     return o.name if o is not None else "-"
+def dev(d, side):
+    ps = []
+    for pd in d.device_class().parameter_definitions():
+        if pd.is_primary:
+            ps.append("%s=%.6g" % (pd.name, d.parameter(pd.id())))
+    return "%s %s %s %s" % (side, d.expanded_name(), d.device_class().name, " ".join(ps))
 for cp in x.each_circuit_pair():
-    st = cp.status()
     bad = {"devices": 0, "nets": 0, "pins": 0, "subcircuits": 0}
     for k, it in (("devices", x.each_device_pair), ("nets", x.each_net_pair),
                   ("pins", x.each_pin_pair), ("subcircuits", x.each_subcircuit_pair)):
         for p in it(cp):
-            if p.status() not in (M, db.NetlistCrossReference.MatchWithWarning):
+            if p.status() not in OK:
                 bad[k] += 1
-    print("CIRCUIT\t%s\t%s\t%s\t%d\t%d\t%d\t%d" % (nm(cp.first()), nm(cp.second()), st,
+                if k == "devices":
+                    if p.first() is not None:
+                        print("DEVICE\t" + dev(p.first(), "layout"))
+                    if p.second() is not None:
+                        print("DEVICE\t" + dev(p.second(), "schematic"))
+    print("CIRCUIT\t%s\t%s\t%s\t%d\t%d\t%d\t%d" % (nm(cp.first()), nm(cp.second()), cp.status(),
           bad["devices"], bad["nets"], bad["pins"], bad["subcircuits"]))
 }
 if {[catch {exec $py -c $code $dbf 2>@1} res]} {
     fail "tool error: cannot read $dbf: [lindex [split $res \n] end]"
 }
 set why {}
+set devs {}
 foreach line [split $res \n] {
     set p [split $line \t]
+    if {[lindex $p 0] eq "DEVICE"} { lappend devs [lindex $p 1]; continue }
     if {[lindex $p 0] ne "CIRCUIT"} continue
     lassign $p - lay sch st nd nn np ns
     if {$st eq "Match" || $st eq "MatchWithWarning"} continue
@@ -165,6 +184,11 @@ foreach line [split $res \n] {
     }
     lappend why $d
 }
+# The deck's own messages (e.g. "Port mismatch 'd' vs. 'G'"), errors only.
+set msgs {}
+foreach {- m} [regexp -all -inline {M\(E B\('((?:[^'\\]|\\.)*)'\)\)} [slurp $dbf]] {
+    lappend msgs [string map {\\' '} $m]
+}
 if {$ok} {
     set result match
     set reason ""
@@ -173,7 +197,15 @@ if {$ok} {
     if {[llength $why]} {
         set reason [join $why "; "]
     } else {
-        set reason "all circuits pair up: top-level port missing or unlabelled in layout (strict port check)"
+        set reason "circuits pair up, ports do not: a top-level port is missing, unlabelled or mislabelled in the layout"
+    }
+    if {[llength $devs]} {
+        append reason "; unpaired: [join [lrange $devs 0 3] {, }]"
+        if {[llength $devs] > 4} { append reason ", ..." }
+    }
+    if {[llength $msgs]} {
+        append reason "; [join [lrange $msgs 0 2] {; }]"
+        if {[llength $msgs] > 3} { append reason "; ..." }
     }
 }
 set line "LVS-KLayout $top $result"

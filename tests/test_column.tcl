@@ -1,0 +1,125 @@
+# Column level: bench_settling on the compiled 2x2 schematic at the CI corners,
+# its figures against the spec, the hand analysis and the device currents, and
+# the planted bias fault.
+
+proc slice_netlist {} {
+    return [fixture slice_netlist {
+        set out [file join $::T(run) build]
+        lassign [run_cmd tclsh [file join $zt::root compile.tcl] 2 2 nmos -views netlist -out $out] rc msg
+        if {$rc} { error "compile failed: $msg" }
+        file join $out zt_2x2_nmos zt_2x2_nmos.spice
+    }]
+}
+proc settling_schematic {} {
+    return [fixture settling_schematic {
+        file mkdir [file join $::T(run) results]
+        zt::bench::run_settling [slice_netlist] zt_2x2_nmos schematic [dict get [zt::spec] ci_corners] \
+            [file join $::T(run) sim] [file join $::T(run) results]
+    }]
+}
+
+test column.settling_meets_row_at_ci_corners {
+    set r [settling_schematic]
+    set res [zt::check::load_results [file join $::T(run) results]]
+    set v [zt::check::verdicts [zt::spec] $res]
+    dict for {c d} $r {
+        puts [format "  %-3s settling %s mV (fall %s, rise %s V), step %s V, ts fall/rise %s/%s ns, current %s uA" $c \
+            [zt::check::fmt [dict get $d figures settling]] [dict get $d raw err_fall] [dict get $d raw err_rise] \
+            [dict get $d raw step] [format %.0f [expr {[dict get $d raw ts_fall] * 1e9}]] \
+            [format %.0f [expr {[dict get $d raw ts_rise] * 1e9}]] [zt::check::fmt [dict get $d figures current]]]
+        expect {abs([dict get $d raw step] - 0.5) < 0.01} "$c column step is 0.5 V"
+    }
+    expect {[dict get $v settling verdict] eq "pass"} "settling row passes at tt ss ff ([dict get $v settling])"
+    expect {[dict get $v current verdict] eq "pass"} "current row passes at 1.32 V ([dict get $v current])"
+}
+
+test column.bench_uses_spec_values {
+    # what each run used (its deck and its recorded conditions) against spec/spec.tcl
+    settling_schematic
+    set s [zt::spec]
+    foreach c [dict get $s ci_corners] {
+        set deck [zt::read_file [file join $::T(run) sim settling_schematic_$c deck.sp]]
+        set cd [dict get $s corners $c]
+        expect {[regexp "cornerMOSlv.lib [dict get $cd mos]\n" $deck]} "$c deck loads [dict get $cd mos]"
+        expect {[regexp "cornerCAP.lib [dict get $cd cap]\n" $deck]} "$c deck loads [dict get $cd cap]"
+        expect {[regexp "cornerDIO.lib [dict get $cd dio]\n" $deck]} "$c deck loads [dict get $cd dio]"
+        expect {[regexp "\n.temp [dict get $cd temp]\n" $deck]} "$c deck at [dict get $cd temp] C"
+        expect {[regexp "\n.param vdd=[dict get $cd vdd]\n" $deck]} "$c deck at [dict get $cd vdd] V"
+        expect {[regexp "\nIref vdd vbn [dict get $s column iref]\n" $deck]} "$c deck bias reference"
+        expect {[regexp "let target = colhi - [dict get $s rows settling cond step_v]\n" $deck]} "$c step size"
+        expect {[regexp "let lim = [expr {[dict get $s rows settling limit] * 1e-3}]\n" $deck]} "$c settling limit"
+        set t [expr {2e-6 + [dict get $s rows settling cond t_settle]}]
+        expect {[regexp "find v\\(vr_0\\) at=$t\n" $deck]} "$c error read at t1 + t_settle"
+        set res [zt::read_file [file join $::T(run) results bench_settling_${c}_schematic.tcl]]
+        dict for {k val} [dict get $res raw used] {
+            if {[dict exists $cd $k]} { expect {[dict get $cd $k] eq $val} "$c result used $k=$val as the spec" }
+        }
+    }
+}
+
+test column.settling_vs_hand_analysis {
+    # slew = Ibias/C and the settling times from the hand formula, with the
+    # bench's own operating point for gm and Ron; tight enough to catch 2x.
+    set s [zt::spec]
+    set ib [expr {[dict get $s column iref] * [dict get $s column mirror_ratio]}]
+    set eps [expr {[dict get $s rows settling limit] * 1e-3}]
+    dict for {c d} [settling_schematic] {
+        set raw [dict get $d raw]
+        set ch [dict get [zt::hand::hold_cap [dict get $s corners $c cap]] vr]
+        set sh [zt::hand::slew $ib $ch]
+        set ss [dict get $raw slew_fall]
+        set tf [zt::hand::settle_time fall 0.5 $eps $ch $ib [dict get $raw gm_lo] [dict get $raw gds_lo]]
+        set tr [zt::hand::settle_time rise 0.5 $eps $ch $ib [dict get $raw gm_hi] [dict get $raw gds_hi]]
+        puts [format "  %-3s slew fall sim %.2f hand %.2f V/us (rise sim %.2f); ts fall sim %.0f hand %.0f ns; rise sim %.0f hand %.0f ns" \
+            $c [expr {$ss * 1e-6}] [expr {$sh * 1e-6}] [expr {[dict get $raw slew_rise] * 1e-6}] \
+            [expr {[dict get $raw ts_fall] * 1e9}] [expr {$tf * 1e9}] [expr {[dict get $raw ts_rise] * 1e9}] [expr {$tr * 1e9}]]
+        expect {$ss / $sh > 0.8 && $ss / $sh < 1.25} "$c falling slew within 20% of Ibias/C"
+        expect {[dict get $raw ts_fall] / $tf > 0.65 && [dict get $raw ts_fall] / $tf < 1.5} "$c fall settling time within 35% of hand"
+        expect {[dict get $raw ts_rise] / $tr > 0.65 && [dict get $raw ts_rise] / $tr < 1.5} "$c rise settling time within 35% of hand"
+        # the sense: only the falling step is bias-limited
+        expect {[dict get $raw slew_rise] > 2.0 * $ss} "$c rising step is not bias-limited"
+    }
+}
+
+test column.current_vs_device_currents {
+    # the current figure (supplies over columns) against the sink currents at
+    # the operating point plus the reference, and against the hand 5 uA
+    set s [zt::spec]
+    set iref [dict get $s column iref]
+    dict for {c d} [settling_schematic] {
+        set raw [dict get $d raw]
+        set ncol 2
+        set dev [expr {([dict get $raw isink] + $iref) / $ncol * 1e6}]
+        set fig [dict get $d figures current]
+        expect {abs($fig / $dev - 1) < 0.03} "$c current $fig uA = device sum $dev uA within 3%"
+        set hand [expr {([dict get $s column ibias] * $ncol + $iref) / $ncol * 1e6}]
+        expect {abs($fig / $hand - 1) < 0.25} "$c current $fig uA within 25% of hand $hand uA"
+    }
+}
+
+test column.fault_bias_quarter_fails_settling {
+    # planted fault: the column sink at a quarter of its width; SS, the corner
+    # where the unfaulted column passes with the least margin
+    set good [zt::check::verdicts [zt::spec] [zt::check::load_results [file join $::T(run) results]]]
+    expect {[dict get $good settling verdict] eq "pass"} "unfaulted settling passes"
+    set sp [zt::read_file [slice_netlist]]
+    set bad [string map {"XMsink col vbn vss vss sg13_lv_nmos w=5u" "XMsink col vbn vss vss sg13_lv_nmos w=1.25u"} $sp]
+    expect {$bad ne $sp} "fault planted in the netlist"
+    set dir [zt::fresh_dir [file join $::T(run) fault_bias]]
+    zt::write_file $dir/zt_2x2_nmos.spice $bad
+    file mkdir $dir/results
+    set r [zt::bench::run_settling $dir/zt_2x2_nmos.spice zt_2x2_nmos schematic {ss} $dir/sim $dir/results]
+    set res [zt::check::load_results $dir/results]
+    set row [zt::row settling]
+    set v [zt::check::row_verdict settling $row $res]
+    puts "  faulted ss settling [zt::check::fmt [dict get $v worst]] mV (limit [dict get $row limit])"
+    expect {[dict get $v verdict] eq "fail"} "quarter bias fails settling (got [dict get $v verdict])"
+    # the gate both sides of its limit on the real figure: just over fails, just under passes
+    set val [dict get $v worst]
+    dict set row cond corners {ss}
+    foreach {f want} {0.98 fail 1.02 pass} {
+        dict set row limit [expr {$val * $f}]
+        set v2 [zt::check::row_verdict settling $row $res]
+        expect {[dict get $v2 verdict] eq $want} "limit at ${f}x the figure: $want"
+    }
+}
