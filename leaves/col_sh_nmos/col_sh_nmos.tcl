@@ -50,7 +50,7 @@ proc zt::lay::col_sh_nmos::draw {root} {
     set devs [zt::layout::spice_devices $root col_sh_nmos col_sh_nmos]
     set sw [zt::layout::need_dev $devs XMsw col_sh_nmos]
     set g [zt::layout::mos sg13_lv_nmos {*}[zt::layout::mos_args $sw] \
-               guard 1 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0]
+               guard 1 viasrc 0 viadrn 0 viagate 100 topc 1 botc 0]
     set cell [dict get $g cell]
     set ring [zt::layout::find $cell psd {-50 -50 50 50}]
     set ringc [zt::layout::find $cell psc {-50 -50 50 50}]
@@ -92,12 +92,14 @@ proc zt::lay::col_sh_nmos::draw {root} {
     # pass-through track
     zt::layout::rect m2 [expr {$xp_trk - $tw/2}] 0 [expr {$xp_trk + $tw/2}] $H
 
-    # g: top gate contact -> stack to the g rail
+    # g: the generator's gate Via1 (it fits the via between the contacts and the ring,
+    # which a separate Metal1 pad would not) -> Via2 -> g rail
     set yg [zt::layout::cy $gt]
     if {$yg + $rail_w/2 > $H - [dict get $edge vss_m3_half] - $m3_space + 1e-6} {
         error "col_sh_nmos layout: g rail too close to the top vss rail"
     }
-    zt::layout::via_stack [zt::layout::cx $gt] $yg 1 3 h
+    zt::layout::crect m2 [zt::layout::cx $gt] $yg 0.5 0.3
+    zt::layout::crect via2 [zt::layout::cx $gt] $yg 0.2 0.2
     zt::layout::rect m3 0 [expr {$yg - $rail_w/2}] $W [expr {$yg + $rail_w/2}]
     zt::layout::pin col_sh_nmos g m3 0 [expr {$yg - $rail_w/2}] $W [expr {$yg + $rail_w/2}]
 

@@ -1,0 +1,45 @@
+# zinnia-tiler
+
+A Tcl compiler of imager readout arrays for IHP SG13G2 (1.2 V CMOS): 3T pixels
+and column sample-and-hold with CDS, built from one list of instances into a
+schematic netlist and a layout, then held against the spec through DRC, LVS,
+extraction and re-simulation. Target: 1.08 to 1.32 V, -40 to 125 °C.
+
+## Two commands on a fresh machine
+
+Main job (builds the default 2x2 `nmos` slice with all its views and writes a
+one-page sign-off report to `build/zt_2x2_nmos/signoff/signoff.md`):
+
+    make
+
+Tests: `make test`
+
+Both need the kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`; the Makefile
+sets `PDK=ihp-sg13g2`, whatever the machine's default kit is), tclsh 8.6,
+ngspice 45, Magic 8.3, KLayout 0.30 with its Python module (`$PYTHON_EXE`) and
+netgen. `.ci/run` checks each and installs from Debian what is missing.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `spec/spec.tcl` | the spec table as data: rows, limits beside the brief's figures, corners, RC pairs |
+| `compile.tcl` | `tclsh compile.tcl rows cols style` builds `build/zt_<r>x<c>_<style>/` |
+| `lib/floorplan.tcl` | the one list of instances and connections both views come from |
+| `lib/netlist.tcl`, `lib/cdl.tcl` | schematic SPICE (X devices) and CDL (M/C/D) views |
+| `lib/layout.tcl`, `scripts/magic_layout.tcl` | Magic placement by abutment, GDS, extraction |
+| `leaves/<leaf>/` | one folder per leaf: `<leaf>.spice`, `<leaf>.tcl` (Magic layout), README |
+| `benches/` | one template per analysis, filled per corner by `lib/bench.tcl` |
+| `hand/hand.tcl` | hand analysis: kT/C, slew and settling, sampling-time closed forms |
+| `lib/checker.tcl`, `scripts/check.tcl` | figures against the spec; the UNMET list |
+| `scripts/drc.tcl`, `scripts/lvs_klayout.tcl`, `scripts/lvs_netgen.tcl` | sign-off gates |
+| `tests/` | `run.tcl` and one file per level: leaf, column, array, top |
+
+Run folders (`build/`, `runs/`) are made fresh and never committed.
+
+## Spec and UNMET
+
+Every bench and gate reads `spec/spec.tcl`. A binding row that is unmeasured or
+missed stands in UNMET, printed by every test run and by `make check`; stretch
+rows are printed and gate nothing. Until the first release a row in UNMET does
+not fail CI; after it (`released 1` in the spec) it does.
