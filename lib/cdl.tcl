@@ -112,7 +112,8 @@ proc zt::cdl::from_spice {text} {
             }
             dict set used [string tolower $cname] 1
         }
-        lappend out [join [concat [list $cname] $nets $kept] " "]
+        # the model in the kit's spelling (lower case), as the deck names its classes
+        lappend out [join [concat [list $cname] [lrange $nets 0 end-1] [list $lmodel] $kept] " "]
     }
     return "[join $out \n]\n"
 }
@@ -124,6 +125,7 @@ proc zt::cdl::_lines {text} {
     foreach raw [split [string map [list \r ""] $text] \n] {
         set l [string trim $raw]
         regsub {\s+[$;].*$} $l "" l
+        regsub -all {\s*=\s*} $l = l
         if {$l eq "" || [string index $l 0] eq "*"} continue
         if {[string index $l 0] eq "+"} {
             if {[llength $out] == 0} {

@@ -86,7 +86,7 @@ proc zt::layout::xform {r xf ox oy} {
     lassign $r x0 y0 x1 y1
     switch -- $xf {
         ""  {set q [list $x0 $y0 $x1 $y1]}
-        90  {set q [list $y0 [expr {-$y1}] $y1 [expr {-$y0}]]}
+        90  {set q [list $y0 [expr {-$x1}] $y1 [expr {-$x0}]]}
         h   {set q [list [expr {-$x1}] $y0 [expr {-$x0}] $y1]}
         default {error "zt::layout::xform: transform $xf not handled"}
     }
@@ -278,9 +278,12 @@ proc zt::layout::build_leaves {rootdir} {
     return
 }
 
+# A leaf whose height follows its netlist (cds_caps) holds "auto" until it is drawn.
 proc zt::layout::tile_size {leaf} {
     set p [set zt::lay::${leaf}::params]
-    return [list [dict get $p width] [dict get $p height]]
+    set h [dict get $p height]
+    if {![string is double -strict $h]} {error "tile_size: $leaf not drawn yet (height $h)"}
+    return [list [dict get $p width] $h]
 }
 
 # ---------------------------------------------------------------- placement

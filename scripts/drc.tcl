@@ -58,6 +58,9 @@ if {![file isfile $rundrc]} { fail "nokit: kit has no $rundrc" }
 
 set gds [file normalize $gds]
 if {![file isfile $gds]} { fail "no such layout file: $gds" }
+if {![regexp -nocase {(\.gds|\.gds\.gz|gds2|gds2\.gz|\.oas)$} $gds]} {
+    fail "layout $gds: run_drc.py takes only .gds .gds.gz .gds2 .oas files"
+}
 if {[auto_execok klayout] eq ""} { fail "missing tool: klayout not on PATH" }
 set py [python_exe]
 

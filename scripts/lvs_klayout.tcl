@@ -61,6 +61,9 @@ set gds [file normalize $gds]
 set cdl [file normalize $cdl]
 if {![file isfile $gds]} { fail "no such layout file: $gds" }
 if {![file isfile $cdl]} { fail "no such schematic file: $cdl" }
+if {[string first .gds $gds] < 0 && [string first .oas $gds] < 0} {
+    fail "layout $gds: run_lvs.py takes only paths containing .gds or .oas"
+}
 if {[auto_execok klayout] eq ""} { fail "missing tool: klayout not on PATH" }
 set py [python_exe]
 

@@ -125,13 +125,14 @@ if {$pinpos >= 0} {
     set bad {}
     foreach l [split $pins \n] {
         if {[string first "**Mismatch**" $l] >= 0} {
-            lappend bad [regsub -all {\s+} [string map {| " vs " "**Mismatch**" ""} [string trim $l]] { }]
+            set sides {}
+            foreach side [split [string map {"**Mismatch**" ""} $l] |] {
+                lappend sides [string trim $side]
+            }
+            lappend bad [join $sides " vs "]
         }
     }
     if {[llength $bad]} { lappend why "pins: [join $bad {, }]" }
-}
-if {[string first "failed pin matching" $final] >= 0 && ![string match "*pins:*" $why]} {
-    lappend why "top-level pins do not match"
 }
 if {[regexp {The following subcells failed to match:\s*\n((?:\s+\S+\n?)+)} $final -> cells]} {
     lappend why "subcells failed: [join [regexp -all -inline {\S+} $cells] { }]"

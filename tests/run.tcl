@@ -5,7 +5,7 @@
 # Shared work (a compiled slice, bench runs) is made once per run in a fresh
 # run folder (runs/test) and reused by the tests that need it.
 source [file join [file dirname [info script]] .. lib zt.tcl]
-foreach f {floorplan netlist cdl bench checker} { source [file join $zt::root lib $f.tcl] }
+foreach f {floorplan netlist cdl bench checker flow} { source [file join $zt::root lib $f.tcl] }
 source [file join $zt::root hand hand.tcl]
 
 set ::T(pass) 0; set ::T(fail) 0; set ::T(failed) {}
@@ -40,6 +40,7 @@ proc run_cmd {args} {
     if {$code} {
         set ec [dict get $opts -errorcode]
         set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
+        regsub {\n?child process exited abnormally$} $out "" out
         return [list $rc $out]
     }
     return [list 0 $out]

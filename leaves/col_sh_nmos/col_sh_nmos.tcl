@@ -50,7 +50,7 @@ proc zt::lay::col_sh_nmos::draw {root} {
     set devs [zt::layout::spice_devices $root col_sh_nmos col_sh_nmos]
     set sw [zt::layout::need_dev $devs XMsw col_sh_nmos]
     set g [zt::layout::mos sg13_lv_nmos {*}[zt::layout::mos_args $sw] \
-               guard 1 viasrc 0 viadrn 0 viagate 100 topc 1 botc 0]
+               guard 1 viasrc 0 viadrn 0 viagate 100 topc 1 botc 1]
     set cell [dict get $g cell]
     set ring [zt::layout::find $cell psd {-50 -50 50 50}]
     set ringc [zt::layout::find $cell psc {-50 -50 50 50}]
@@ -99,6 +99,9 @@ proc zt::lay::col_sh_nmos::draw {root} {
         error "col_sh_nmos layout: g rail too close to the top vss rail"
     }
     zt::layout::crect m2 [zt::layout::cx $gt] $yg 0.5 0.3
+    # the bottom gate contact's Via1 pad alone is below the Metal2 minimum area (M2.d)
+    set gb [zt::layout::shift [dict get $g gb] $ox $oy]
+    zt::layout::crect m2 [zt::layout::cx $gb] [zt::layout::cy $gb] 0.5 0.3
     zt::layout::crect via2 [zt::layout::cx $gt] $yg 0.2 0.2
     zt::layout::rect m3 0 [expr {$yg - $rail_w/2}] $W [expr {$yg + $rail_w/2}]
     zt::layout::pin col_sh_nmos g m3 0 [expr {$yg - $rail_w/2}] $W [expr {$yg + $rail_w/2}]

@@ -1,0 +1,71 @@
+# flow.tcl: the sign-off steps as procs, shared by scripts/signoff.tcl (make)
+# and the tests, so both run the same gates the same way.
+namespace eval zt::flow {}
+
+# Run several shell commands at once (each in the background, output to a
+# file) and wait for all. jobs: dict name -> {dir cmd}. Returns dict name ->
+# {rc N out TEXT}. Each command is one ngspice/klayout/netgen run with one thread.
+proc zt::flow::parallel {jobs} {
+    dict for {name job} $jobs {
+        lassign $job dir cmd
+        file mkdir $dir
+        file delete -force $dir/job.rc
+        exec sh -c "( $cmd ) > '$dir/job.out' 2>&1; echo \$? > '$dir/job.rc'" < /dev/null &
+    }
+    set out [dict create]
+    dict for {name job} $jobs {
+        set dir [lindex $job 0]
+        while {![file exists $dir/job.rc] || [file size $dir/job.rc] == 0} { after 200 }
+        dict set out $name [dict create rc [string trim [zt::read_file $dir/job.rc]] \
+            out [zt::read_file $dir/job.out]]
+    }
+    return $out
+}
+
+proc zt::flow::script {name} { return [file join $::zt::root scripts $name] }
+proc zt::flow::q {s} { return '[string map {' '\\''} $s]' }
+
+# Command lines of each gate (tclsh scripts/...), for parallel or alone.
+proc zt::flow::drc_cmd {gds top rundir} {
+    return "tclsh [q [script drc.tcl]] [q $gds] [q $top] [q $rundir]"
+}
+proc zt::flow::lvsk_cmd {gds top cdl rundir} {
+    return "tclsh [q [script lvs_klayout.tcl]] [q $gds] [q $top] [q $cdl] [q $rundir]"
+}
+proc zt::flow::lvsn_cmd {lay sch top rundir} {
+    return "tclsh [q [script lvs_netgen.tcl]] [q $lay] [q $sch] [q $top] [q $rundir]"
+}
+
+# The gate's verdict from its exit code: 0 pass, 1 fail, other a tool error.
+proc zt::flow::verdict {rc} {
+    switch -- $rc { 0 {return pass} 1 {return fail} default {return error} }
+}
+
+# Run the three layout gates on a build folder at once. Returns dict
+# drc/lvs_klayout/lvs_netgen -> {rc verdict line}.
+proc zt::flow::gates {build top rundir} {
+    set jobs [dict create \
+        drc         [list $rundir/drc [drc_cmd $build/$top.gds $top $rundir/drc]] \
+        lvs_klayout [list $rundir/lvsk [lvsk_cmd $build/$top.gds $top $build/$top.cdl $rundir/lvsk]] \
+        lvs_netgen  [list $rundir/lvsn [lvsn_cmd $build/$top.lvs.spice $build/$top.spice $top $rundir/lvsn]]]
+    set r [parallel $jobs]
+    set out [dict create]
+    dict for {k v} $r {
+        set line [lindex [split [string trim [dict get $v out]] \n] end]
+        dict set out $k [dict create rc [dict get $v rc] verdict [verdict [dict get $v rc]] line $line]
+    }
+    return $out
+}
+
+# Compile rows x cols into out/; returns the build folder or raises.
+proc zt::flow::compile {rows cols style out {views {}}} {
+    set cmd [list tclsh [file join $::zt::root compile.tcl] $rows $cols $style -out $out]
+    if {$views ne ""} { lappend cmd -views $views }
+    if {[catch {exec {*}$cmd 2>@1} msg]} { error "compile $rows $cols $style: $msg" }
+    return [file join $out [zt::floorplan::top_name $rows $cols $style]]
+}
+
+# Extracted netlist for a corner: the one made with the corner's RC style.
+proc zt::flow::pex_netlist {build top corner} {
+    return [file join $build $top.pex.$corner.spice]
+}

@@ -1,0 +1,45 @@
+# Top level: the compiler's command line on bad input and with no kit, the
+# scripts' one-line errors, and what CI relies on (README's commands).
+
+proc compile_try {args} {
+    set out [zt::fresh_dir [file join $::T(run) badinput]]
+    lassign [run_cmd tclsh [file join $zt::root compile.tcl] {*}$args -out $out] rc msg
+    return [list $rc $msg [glob -nocomplain -directory $out *] [glob -nocomplain -directory $out .tmp*]]
+}
+
+test top.compile_bad_input_one_line_error {
+    foreach {args want} {{0 2 nmos} rows {2 x nmos} cols {2 2 foo} "unknown style" {2 2 cmos} "not built"
+                          {2 2} usage {2 2 nmos extra} usage {-1 2 nmos} rows {2 2 nmos -views bogus} view} {
+        lassign [compile_try {*}$args] rc msg files tmps
+        expect {$rc != 0} "compile $args exits non-zero"
+        expect {[llength [split [string trim $msg] \n]] == 1} "compile $args: one line ($msg)"
+        expect {[string match "*$want*" $msg]} "compile $args says $want ($msg)"
+        expect {[llength $files] == 0 && [llength $tmps] == 0} "compile $args leaves no build folder ($files $tmps)"
+    }
+}
+
+test top.nokit_compile_and_gates {
+    # no kit: compile and each gate say nokit on one line, exit non-zero, write nothing
+    set saved $::env(PDK_ROOT)
+    foreach root [list /nonexistent/pdk ""] {
+        set ::env(PDK_ROOT) $root
+        lassign [compile_try 2 2 nmos] rc msg files tmps
+        expect {$rc != 0 && [string match "*nokit*" $msg]} "compile with PDK_ROOT='$root' says nokit ($msg)"
+        expect {[llength [split [string trim $msg] \n]] == 1} "one line"
+        expect {[llength $files] == 0 && [llength $tmps] == 0} "no partial build folder"
+        set d [file join $::T(run) nokit]
+        foreach {s a} [list drc.tcl [list x.gds t $d] lvs_klayout.tcl [list x.gds t x.cdl $d] lvs_netgen.tcl [list x.spice y.spice t $d]] {
+            lassign [run_cmd tclsh [zt::flow::script $s] {*}$a] rc msg
+            expect {$rc == 2 && [string match "*nokit*" $msg]} "$s with no kit says nokit ($msg)"
+        }
+    }
+    set ::env(PDK_ROOT) $saved
+}
+
+test top.readme_names_the_two_commands {
+    set r [zt::read_file [file join $zt::root README.md]]
+    expect {[regexp {\n    make\n} $r]} "README gives `make` for the main job"
+    expect {[regexp {\nTests: `make test`} $r]} "README gives the test command CI runs"
+    set ci [zt::read_file [file join $zt::root .ci run]]
+    expect {[string match "*README.md*" $ci]} "CI takes its test command from README"
+}
