@@ -1,9 +1,20 @@
 # layout.tcl: build the leaf tiles and place them by abutment (runs inside Magic).
 #
-#   zt::layout::build_leaves root    source leafspice + the four leaf scripts, draw the leaf cells
-#   zt::layout::tile_size leaf       -> {w h} in um (from the leaf's params dict)
-#   zt::layout::place instfile gds   read the compiler's instance file, build the top cell, write GDS
-#   zt::layout::extract top outdir   flat LVS netlist <top>.lvs.spice and C-extracted <top>.pex.spice
+#   zt::layout::build_leaves root    source leafspice + the four leaf scripts, draw the
+#                                    leaf cells, check each against the tiling contract
+#   zt::layout::tile_size leaf       -> {w h} in um, from the leaf's params dict (heights
+#                                    that follow the netlist are filled in by its draw)
+#   zt::layout::place instfile gds   read the compiler's instance file, build the top cell,
+#                                    label the top ports, write GDS
+#   zt::layout::extract top outdir ?rcs?
+#                                    flat <top>.lvs.spice, C-extracted <top>.pex.spice and
+#                                    one <top>.pex.<corner>.spice per {corner style} in rcs
+#   zt::layout::cleanup              remove this session's scratch folder (.mag/.ext)
+#
+# Magic trap: Magic's commands live in ::magic and are found from the global
+# namespace only by fallback, so inside this namespace a proc named like a Magic
+# command (extract, snap, find) shadows it; use ::magic::<command> where it matters.
+# Leaf scripts are sourced at global level (they name namespaces from ::).
 #
 # The tiling contract (every leaf keeps it, so any stack of tiles connects by abutment):
 #   - every tile is 10.0 um wide (the column pitch); its bounding box is exactly the tile;
@@ -151,6 +162,7 @@ proc zt::layout::find {cell type region} {
 #   bbox   cell bounding box
 #   d s    left and right source/drain contact areas (MOS), in cell coordinates
 #   gt gb  top and bottom poly contact areas (MOS; {} when absent)
+#   ring   p+ guard-ring extent ({} without a guard ring)
 proc zt::layout::mos {device args} {
     set cell [magic::gencell_makecell sg13g2::$device {*}$args]
     load $cell
@@ -163,6 +175,8 @@ proc zt::layout::mos {device args} {
     dict set g s  [find $cell $dc [list 0 $by0 $bx1 $by1]]
     dict set g gt [find $cell pc [list $bx0 0 $bx1 $by1]]
     dict set g gb [find $cell pc [list $bx0 $by0 $bx1 0]]
+    # guard ring (p+ tap) extent, {} when drawn without one
+    dict set g ring [find $cell psd $bb]
     return $g
 }
 
@@ -262,18 +276,54 @@ proc zt::layout::vss_tie_m1 {w y x0 x1 {sides both} {hw 0.15}} {
     }
 }
 
+# Check a drawn leaf against the tiling contract: its bounding box is the tile, and
+# the vss edge tracks (the shield between neighbouring column lines) run the full
+# height on both edges (probed in 1 um slices).  Errors name the leaf.
+proc zt::layout::check_tile {leaf} {
+    variable edge
+    lassign [tile_size $leaf] w h
+    load $leaf
+    select top cell
+    set bb [box values]
+    select clear
+    set want [list [snap 0] [snap 0] [snap $w] [snap $h]]
+    if {[lmap v $bb {snap $v}] ne $want} {error "$leaf: bounding box $bb is not the tile $want"}
+    set t2 [dict get $edge vss_m2_half]
+    foreach {x0 x1} [list 0 $t2 [expr {$w - $t2}] $w] {
+        for {set y 0.0} {$y < $h} {set y [expr {$y + 1.0}]} {
+            setbox $x0 $y $x1 [expr {min($y + 1.0, $h)}]
+            select clear
+            select area m2
+            set have [llength [lindex [what -list] 0]]
+            select clear
+            if {!$have} {error "$leaf: vss edge track (shield) missing at x=$x0..$x1 y=$y"}
+        }
+    }
+    return
+}
+
+# Remove the Magic scratch folder (.mag/.ext files) of this session.
+proc zt::layout::cleanup {} {
+    variable scratch
+    if {$scratch ne "" && [file isdirectory $scratch]} {file delete -force $scratch}
+    set scratch ""
+    return
+}
+
 # ---------------------------------------------------------------- leaves
 
 proc zt::layout::build_leaves {rootdir} {
     variable root
     variable leaves
     set root [file normalize $rootdir]
-    source [file join $root lib leafspice.tcl]
+    # sourced at global level: the files name their namespaces relative to ::
+    uplevel #0 [list source [file join $root lib leafspice.tcl]]
     foreach leaf $leaves {
-        source [file join $root leaves $leaf $leaf.tcl]
+        uplevel #0 [list source [file join $root leaves $leaf $leaf.tcl]]
     }
     foreach leaf $leaves {
         zt::lay::${leaf}::draw $root
+        check_tile $leaf
     }
     return
 }
@@ -396,37 +446,59 @@ proc zt::layout::place {instfile gdsout} {
 
 # Flat extraction of the placed top cell.  The hierarchical cell is renamed
 # <top>_hier and flattened into <top> (flatten -dotoplabels keeps only the top
-# port labels, so internal nets get generated names), then:
+# port labels, so internal nets get generated names), then with style ngspice():
 #   <top>.lvs.spice  ext2spice lvs (X-prefixed kit devices, no parasitics) for netgen;
 #   <top>.pex.spice  the same plus every coupling/ground capacitance (cthresh 0 after
 #                    "ext2spice lvs", which resets it), MOS lines given pre_layout=0 since
 #                    the extracted AS/AD/PS/PD and wiring C replace the model's estimate.
+# rcs: optional list {corner style ...} (e.g. {tt ngspice() ss ngspice(hrhc)}): one
+#   <top>.pex.<corner>.spice per corner, extracted with that RC-corner style.
 # Resistance is not extracted: extresist segfaults on a cell holding a dantenna diode
-# (kit-notes), so the .pex.spice is C-only.
-proc zt::layout::extract {top outdir} {
+# (kit-notes), so the .pex netlists are C-only.
+# All .ext files go to the session's scratch folder.
+proc zt::layout::extract {top outdir {rcs {}}} {
     file mkdir $outdir
     set outdir [file normalize $outdir]
     set here [pwd]
     cd [scratch_dir]
     try {
         load $top
+        # a previous extract of the same top in this session left <top>_hier behind
+        if {[cellname list exists ${top}_hier] ne "0"} {cellname delete ${top}_hier}
         cellname rename $top ${top}_hier
         flatten -dotoplabels $top
         load $top
         select top cell
-        extract style ngspice()
-        extract all
+        ext_style ngspice()
         ext2spice lvs
         ext2spice -o [file join $outdir $top.lvs.spice]
-        ext2spice lvs
-        ext2spice cthresh 0
-        ext2spice -o [file join $outdir $top.pex.tmp]
+        pex_write $top [file join $outdir $top.pex.spice]
+        foreach {corner style} $rcs {
+            if {$style ne "ngspice()"} {ext_style $style}
+            pex_write $top [file join $outdir $top.pex.$corner.spice]
+        }
+        ext_style ngspice()
     } finally {
         cd $here
     }
-    set tmp [file join $outdir $top.pex.tmp]
-    set f [open $tmp r]; set text [read $f]; close $f
-    file delete $tmp
+    return
+}
+
+# Select a Magic extraction style and extract the loaded cell (to the cwd).  Magic's
+# own command is ::magic::extract: inside this namespace "extract" is the proc above,
+# and ::extract does not exist.
+proc zt::layout::ext_style {style} {
+    ::magic::extract style $style
+    ::magic::extract all
+}
+
+# ext2spice with all capacitance, then give the MOS lines pre_layout=0.
+proc zt::layout::pex_write {top path} {
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice -o $path.tmp
+    set f [open $path.tmp r]; set text [read $f]; close $f
+    file delete $path.tmp
     set out {}
     foreach line [split $text \n] {
         if {[regexp {^X\S+ .* sg13_(lv|hv)_(n|p)mos } $line]} {
@@ -434,8 +506,7 @@ proc zt::layout::extract {top outdir} {
         }
         lappend out $line
     }
-    set f [open [file join $outdir $top.pex.spice] w]
+    set f [open $path w]
     puts -nonewline $f [join $out \n]
     close $f
-    return
 }

@@ -1,13 +1,14 @@
 # cds_caps.tcl: Magic layout of the CDS hold-capacitor tile (subckt cds_caps).
 #
-# Devices (sizes read from cds_caps.spice, one kit cap_cmim cell per device):
-#   XCr0..3  cap_cmim  vr vss     reset-level hold cap (4 plates in parallel)
-#   XCs0..3  cap_cmim  vs vss     signal-level hold cap
+# Devices (count and sizes read from cds_caps.spice, one kit cap_cmim cell per size):
+#   XCr*  cap_cmim  vr vss     reset-level hold cap (plates in parallel)
+#   XCs*  cap_cmim  vs vss     signal-level hold cap
 # The plates are stacked in one column, grouped by top-plate net in netlist order
 # (vr group on top, where vr and vs enter).  Bottom plates (Metal5, MINUS) are vss;
 # top plates (TopMetal1 over Vmim, PLUS) of a group are strapped together.
 #
-# Tile (10.0 x 207.6 um):
+# Tile 10.0 um wide; its height follows the plate count (draw sets params height:
+# 409.5 um for 2 x 8 plates of 7 x 24 um, i.e. 25.24 um per plate plus the gap/stacks):
 #   Metal2    vr enters at x=2.5 on the top edge and drops at once to a stack up to
 #             TopMetal1 above the vr group; vs enters at x=7.5 and runs down under the
 #             vr group (shielded by its vss Metal5 plates) to a stack in the gap
@@ -20,15 +21,15 @@
 # Magic's drc(full) flags MIM.e where a TopMetal1 strap leaves a plate; KLayout's deck
 # (the sign-off) does not, since the strap is the plate's own net crossing its edge.
 #
-#   y 207.6 ┌── vss ──┐   vr(2.5)  vs(7.5) enter on Metal2
+#   y  H    ┌── vss ──┐   vr(2.5)  vs(7.5) enter on Metal2
 #           │ vr stack│
 #           │ [Cr0]   │  vs on Metal2 under the vr plates
 #           │  ...    │
-#           │ [Cr3]   │
+#           │ [Cr7]   │
 #           │ gap: vs stack, Metal5 bridge
 #           │ [Cs0]   │
 #           │  ...    │
-#           │ [Cs3]   │
+#           │ [Cs7]   │
 #   y 0     └ tap, vss band ┘
 
 namespace eval zt::lay::cds_caps {
@@ -63,15 +64,17 @@ proc zt::lay::cds_caps::plate_key {dev} {
 }
 
 # TopMetal1 strap from the top edge of a group's top-plate area `plate` up through the
-# 1.64 um pad of a stack at (x, y).  The strap is TM1.a wide and shifted, where the pad
-# hangs over the plate's edge, to start at that edge: otherwise the pad's far edge and
-# the plate's edge meet at a corner less than TM1.a apart (a width error).
+# 1.64 um pad of a stack at (x, y).  Where the pad hangs over the plate's edge the
+# strap reaches TM1.a in from that edge: otherwise the pad's far edge and the plate's
+# edge meet at a corner less than TM1.a apart (a width error).
 proc zt::lay::cds_caps::strap_up {plate x y w} {
     lassign $plate px0 py0 px1 py1
     set x0 [expr {$x - $w/2.0}]
     set x1 [expr {$x + $w/2.0}]
-    if {$x0 < $px0} {set x0 $px0; set x1 [expr {$px0 + $w}]}
-    if {$x1 > $px1} {set x1 $px1; set x0 [expr {$px1 - $w}]}
+    # widened (not moved) so it also covers the pad: a small step outside the MIM
+    # would be a TopMetal1 edge within MIM.e of the plate
+    if {$x0 < $px0} {set x1 [expr {max($x1, $px0 + $w)}]}
+    if {$x1 > $px1} {set x0 [expr {min($x0, $px1 - $w)}]}
     zt::layout::rect m6 $x0 $py1 $x1 [expr {$y + $w/2.0}]
 }
 
@@ -155,6 +158,9 @@ proc zt::lay::cds_caps::draw {root} {
             set inset [expr {[lindex [dict get $gfirst top] 1] - [lindex [dict get $gfirst m5] 1]}]
             set isl_y [expr {$y_b + $m5_space + 0.41}]
             set y [zt::layout::snap [expr {max($isl_y + 0.82 + $tm1_space - $inset, $isl_y + 0.41 + $m5_space)}]]
+            if {$y + ([lindex [dict get $gfirst mim] 1] - [lindex [dict get $gfirst m5] 1]) - ($isl_y + $tm1_w/2) < $mim_tm1 - 1e-6} {
+                error "cds_caps layout: vs pad within MIM.e of the vr plates"
+            }
             set vs_isl [list $xs_trk $isl_y]
             # Metal5 vss bridge across the gap, left of the island
             zt::layout::rect m5 [expr {$xc - 4.1}] $y_b [dict get $params gap_bridge] $y

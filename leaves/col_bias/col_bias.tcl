@@ -5,7 +5,7 @@
 # the tile's substrate tie), rotated 90 degrees so W runs across the column:
 #   Msink  sg13_lv_nmos  col vbn vss vss
 #
-# Tile (10.0 x 4.6 um):
+# Tile 10.0 x 4.6 um (taller only if the netlist grows the device):
 #   Metal2  col at x=5.0, full height (pixels above, switches below); Via1 onto the drain
 #   Metal3  vbn rail across the tile at the device centre (Via2 on the generator's gate
 #           Via1 pads at both gate ends); vss half-rails
@@ -21,13 +21,13 @@
 
 namespace eval zt::lay::col_bias {
     variable rules [zt::layout::cdict {
-        m1_space    0.18   ;# M1.b  Metal1 space (source strap clear of the gate pads)
         m3_space    0.24   ;# M3.e  Metal3 space to the 0.8 um vss rails
         rail_w      0.30   ;# Metal3 rail width (> M3.a 0.20)
     }]
     variable params [zt::layout::cdict {
         width       10.0
-        height      4.6
+        height      auto   ;# set by draw: min_height, or more if the device needs it
+        min_height  4.6
         strap_in    0.4    ;# source-to-ring strap inset from the source bar ends
     }]
 }
@@ -37,7 +37,6 @@ proc zt::lay::col_bias::draw {root} {
     variable params
     dict with rules {}
     set W [dict get $params width]
-    set H [dict get $params height]
     set edge $zt::layout::edge
     set tw [dict get $edge trk_width]
     set colx [dict get $edge trk_col]
@@ -48,21 +47,25 @@ proc zt::lay::col_bias::draw {root} {
     set g [zt::layout::mos sg13_lv_nmos {*}[zt::layout::mos_args $sink] \
                guard 1 viasrc 0 viadrn 0 viagate 100 topc 1 botc 1]
     set cell [dict get $g cell]
+    if {[dict get $g ring] eq {}} {error "col_bias layout: Msink has no guard ring"}
     set ring  [zt::layout::find $cell psd {-50 -50 50 50}]
     set ringc [zt::layout::find $cell psc {-50 -50 50 50}]
 
+    # Rotated 90 (x,y) -> (y,-x): drain (left contact) on top, source at the bottom,
+    # gate contacts at the left and right ends.  Centred in the tile, whose height is
+    # the guard ring inside the FEOL margins (at least min_height).
+    set rr [zt::layout::xform $ring 90 0 0]
+    set H [expr {max([dict get $params min_height], [lindex $rr 3] - [lindex $rr 1] + 2*$fm)}]
+    set H [format %.1f [expr {ceil($H * 10.0 - 1e-6) / 10.0}]]
+    dict set params height $H
     zt::layout::fresh_cell col_bias
     zt::layout::vss_frame col_bias $W $H
-
-    # Rotated 90 (x,y) -> (y,-x): drain (left contact) on top, source at the bottom,
-    # gate contacts at the left and right ends.  Centred in the tile.
-    set rr [zt::layout::xform $ring 90 0 0]
     set ox [expr {$colx - [zt::layout::cx $rr]}]
     set oy [expr {$H / 2.0 - [zt::layout::cy $rr]}]
     set rr [zt::layout::shift $rr $ox $oy]
     lassign $rr rx0 ry0 rx1 ry1
-    if {$rx0 < $fm - 1e-6 || $rx1 > $W - $fm + 1e-6 || $ry0 < $fm - 1e-6 || $ry1 > $H - $fm + 1e-6} {
-        error "col_bias layout: device with guard ring ($rr) does not fit the tile (W too large for ng=1?)"
+    if {$rx0 < $fm - 1e-6 || $rx1 > $W - $fm + 1e-6} {
+        error "col_bias layout: device with guard ring ($rr) is wider than the column (W too large for ng=1)"
     }
     zt::layout::put $cell Msink $ox $oy 90
     set d  [zt::layout::xform [dict get $g d] 90 $ox $oy]

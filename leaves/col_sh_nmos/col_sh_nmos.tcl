@@ -4,8 +4,9 @@
 # ring, which is the tile's substrate tie to vss):
 #   Msw  sg13_lv_nmos  in g out vss
 #
-# Tile (10.0 x 4.0 um), drawn unflipped; the compiler mirrors the lower switch of a
-# column about x = 5.0 so the same tile drives its output on the other track:
+# Tile 10.0 x 4.0 um (taller only if the netlist grows the device), drawn unflipped;
+# the compiler mirrors the lower switch of a column about x = 5.0 so the same tile
+# drives its output on the other track:
 #   Metal2  in  x=5.0 full height (the column line passes through to the next tile)
 #           out x=2.5 from the device down to the bottom edge
 #           pass x=7.5 full height, not connected here (carries the other switch's
@@ -29,7 +30,8 @@ namespace eval zt::lay::col_sh_nmos {
     }]
     variable params [zt::layout::cdict {
         width       10.0
-        height      4.0
+        height      auto   ;# set by draw: min_height, or more if the device needs it
+        min_height  4.0
         dev_x       3.75   ;# device centre: halfway between the out and in tracks
     }]
 }
@@ -39,7 +41,6 @@ proc zt::lay::col_sh_nmos::draw {root} {
     variable params
     dict with rules {}
     set W [dict get $params width]
-    set H [dict get $params height]
     set edge $zt::layout::edge
     set tw [dict get $edge trk_width]
     set xo_trk [dict get $edge trk_out]
@@ -52,18 +53,23 @@ proc zt::lay::col_sh_nmos::draw {root} {
     set g [zt::layout::mos sg13_lv_nmos {*}[zt::layout::mos_args $sw] \
                guard 1 viasrc 0 viadrn 0 viagate 100 topc 1 botc 1]
     set cell [dict get $g cell]
+    if {[dict get $g ring] eq {}} {error "col_sh_nmos layout: Msw has no guard ring"}
     set ring [zt::layout::find $cell psd {-50 -50 50 50}]
     set ringc [zt::layout::find $cell psc {-50 -50 50 50}]
 
+    # Height: the guard ring inside the FEOL margins, and the g rail (at the top gate
+    # contact) clear of the top vss rail; device centred on the tile height.
+    set gdy [expr {[zt::layout::cy [dict get $g gt]] - [zt::layout::cy $ring]}]
+    set H [expr {max([dict get $params min_height], \
+                     [lindex $ring 3] - [lindex $ring 1] + 2*$fm, \
+                     2*($gdy + $rail_w/2 + [dict get $edge vss_m3_half] + $m3_space))}]
+    set H [format %.1f [expr {ceil($H * 10.0 - 1e-6) / 10.0}]]
+    dict set params height $H
     zt::layout::fresh_cell col_sh_nmos
     zt::layout::vss_frame col_sh_nmos $W $H
 
-    # Device centred on dev_x and on the tile height (by its ring).
     set ox [dict get $params dev_x]
     set oy [expr {$H / 2.0 - [zt::layout::cy $ring]}]
-    if {$oy + [lindex $ring 1] < $fm - 1e-6 || $oy + [lindex $ring 3] > $H - $fm + 1e-6} {
-        error "col_sh_nmos layout: guard ring does not fit height $H"
-    }
     zt::layout::put $cell Msw $ox $oy
     set d  [zt::layout::shift [dict get $g d] $ox $oy]
     set s  [zt::layout::shift [dict get $g s] $ox $oy]
@@ -95,9 +101,6 @@ proc zt::lay::col_sh_nmos::draw {root} {
     # g: the generator's gate Via1 (it fits the via between the contacts and the ring,
     # which a separate Metal1 pad would not) -> Via2 -> g rail
     set yg [zt::layout::cy $gt]
-    if {$yg + $rail_w/2 > $H - [dict get $edge vss_m3_half] - $m3_space + 1e-6} {
-        error "col_sh_nmos layout: g rail too close to the top vss rail"
-    }
     zt::layout::crect m2 [zt::layout::cx $gt] $yg 0.5 0.3
     # the bottom gate contact's Via1 pad alone is below the Metal2 minimum area (M2.d)
     set gb [zt::layout::shift [dict get $g gb] $ox $oy]

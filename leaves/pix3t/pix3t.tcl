@@ -14,10 +14,10 @@
 #           supplies join by abutment
 #
 #   y (um)  6.1 ┌──────────── vss M3 half-rail ─────────────┐
-#               │ [nwell: n-tap]        vdd rail  5.2       │
-#               │        rst_n rail 4.65   [Mrst]          │
+#               │                 vdd rail 5.2 [nwell: n-tap]│
+#               │                 rst_n rail 4.65 [Mrst]   │
 #               │ ──── pd (M1) ───┬── vrst rail 3.82 ──────│
-#               │  ┌─────┐        │col [Msel][Msf]          │
+#               │  ┌─────┐        │col[Msel][Msf]           │
 #               │  │ Dpd │        │                         │
 #               │  └─────┘  sel rail 1.0                    │
 #           0.0 └──────────── vss M3 half-rail ─────────────┘
@@ -28,15 +28,15 @@ namespace eval zt::lay::pix3t {
     # generators own the rules inside each device).
     variable rules [zt::layout::cdict {
         act_space   0.21   ;# Act.b   Activ space (between the Msel and Msf diffusions)
-        nw_nact     0.31   ;# NW.d-type: NWell space to N+Activ outside it (also pSD/nSD margins)
-        nw_enc_tap  0.31   ;# NWell enclosure of the n-tap Activ (NW.e style, kept at 0.31)
+        nw_nact     0.31   ;# NW.d    NWell space to external N+Activ (the Msf diffusion)
+        nw_enc_tap  0.31   ;# NW.e    NWell enclosure of the n-tap (0.24), kept at NW.c 0.31
         tap_w       0.30   ;# n-tap Activ height: Cont 0.16 (Cnt.a) + 2 x 0.07 (Cnt.c)
         cont        0.16   ;# Cnt.a   contact size
         cont_enc    0.07   ;# Cnt.c   Activ enclosure of Cont
         m1_w        0.16   ;# M1.a    Metal1 width (pd line)
-        m1_space    0.18   ;# M1.b    Metal1 space
-        m2_space    0.21   ;# M2.b    Metal2 space (riser pads to the col track)
-        m3_space    0.24   ;# M3.e    Metal3 space next to the 0.8 um vss rail
+        m2_space    0.21   ;# M2.b    Metal2 space (sel stack pad to the col track)
+        m3_space    0.21   ;# M3.b    Metal3 space between rails
+        m3_wide     0.24   ;# M3.e    Metal3 space to the 0.8 um vss rails
         rail_w      0.30   ;# Metal3 rail width (> M3.a 0.20)
         m4_w        0.30   ;# Metal4 supply track width (> M4.a 0.20)
     }]
@@ -48,7 +48,7 @@ namespace eval zt::lay::pix3t {
         sf_extra    0.04   ;# extra gap Msel-Msf diffusions beyond Act.b
         nw_extra    0.04   ;# extra gap Msf diffusion-NWell beyond NW.d
         sel_rail    1.0    ;# sel rail (M3) centre
-        sel_via_x   5.55   ;# M1->M3 stack for sel, clear of the col track
+        sel_via_dx  0.04   ;# sel M1->M3 stack: extra gap beyond M2.b from the col track
         vdd_via_y   3.2    ;# Via1 on the Msf drain (vdd) contact
         rstn_rail   4.65   ;# rst_n rail centre
         vdd_rail    5.2    ;# vdd rail centre (also the n-tap row)
@@ -125,7 +125,7 @@ proc zt::lay::pix3t::draw {root} {
 
     # sel: gate contact (bottom) down to the sel rail, then right to the M1->M3 stack
     set ysr [dict get $params sel_rail]
-    set xsv [dict get $params sel_via_x]
+    set xsv [expr {$colx + $tw/2 + $m2_space + 0.15 + [dict get $params sel_via_dx]}]
     set gx [zt::layout::cx $sel_g]
     zt::layout::rect m1 [expr {$gx - 0.15}] [expr {$ysr - 0.15}] [expr {$gx + 0.15}] [lindex $sel_g 3]
     zt::layout::rect m1 [expr {$gx - 0.15}] [expr {$ysr - 0.15}] [expr {$xsv + 0.15}] [expr {$ysr + 0.15}]
@@ -200,6 +200,17 @@ proc zt::lay::pix3t::draw {root} {
     zt::layout::crect m1 $xd $ypd 0.3 0.3
     zt::layout::rect m1 $xd [expr {$ypd - $m1_w/2}] [expr {[lindex $p_d 2] + 0.05}] [expr {$ypd + $m1_w/2}]
     zt::layout::pin pix3t pd m1 $xd [expr {$ypd - $m1_w/2}] [expr {$xd + 1.0}] [expr {$ypd + $m1_w/2}]
+
+    # --- Metal3 rails: bottom to top, apart by M3.b, and by M3.e from the vss rails
+    set t3 [dict get $edge vss_m3_half]
+    set ys [lsort -real [list $ysr $ypd $yrr $ytap]]
+    set prev [expr {$t3 - $rail_w/2 + $m3_wide - $m3_space}]
+    foreach y [concat $ys [list [expr {$H - $t3 + $rail_w/2 - $m3_wide + $m3_space}]]] {
+        if {$y - $prev < $rail_w + $m3_space - 1e-6} {
+            error "pix3t layout: Metal3 rails at $prev and $y are closer than M3 spacing"
+        }
+        set prev $y
+    }
 
     # --- Metal4 supply tracks through the pixel stack
     foreach {net x y} [list vrst [dict get $params vrst_m4_x] $ypd vdd [dict get $params vdd_m4_x] $ytap] {

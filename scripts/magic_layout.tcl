@@ -1,0 +1,49 @@
+# magic_layout.tcl: build the leaf tiles, place an instance file, write GDS and
+# (optionally) the extracted netlists.  Run by Magic:
+#
+#   ZT_ROOT=<repo> ZT_INSTFILE=<inst.tcl> ZT_GDS=<out.gds> [ZT_EXTDIR=<dir>] \
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+#         scripts/magic_layout.tcl
+#
+# Needs PDK_ROOT set and PDK=ihp-sg13g2.  With ZT_EXTDIR empty or unset extraction is
+# skipped; otherwise <top>.lvs.spice and <top>.pex.spice are written there, and with
+# ZT_RC = {corner style ...} (e.g. "tt ngspice() ss ngspice(hrhc)") also one
+# <top>.pex.<corner>.spice per corner, extracted with that RC-corner style.
+# Exits 1 with a one-line message on any error, 0 on success.
+
+proc zt_fail {msg} {
+    catch {zt::layout::cleanup}
+    puts stderr "magic_layout: $msg"
+    flush stderr
+    exit 1
+}
+
+proc zt_env {name {required 1}} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {return $::env($name)}
+    if {$required} {zt_fail "environment variable $name is not set"}
+    return ""
+}
+
+if {[catch {
+    if {[zt_env PDK 0] ne "ihp-sg13g2"} {zt_fail "PDK must be ihp-sg13g2 (got '[zt_env PDK 0]')"}
+    set root     [file normalize [zt_env ZT_ROOT]]
+    set instfile [file normalize [zt_env ZT_INSTFILE]]
+    set gds      [file normalize [zt_env ZT_GDS]]
+    set extdir   [zt_env ZT_EXTDIR 0]
+    if {![file readable $instfile]} {zt_fail "cannot read instance file $instfile"}
+    source [file join $root lib layout.tcl]
+    zt::layout::build_leaves $root
+    zt::layout::place $instfile $gds
+    if {$extdir ne ""} {
+        set top [dict get [zt::layout::read_instfile $instfile] top]
+        zt::layout::extract $top $extdir [zt_env ZT_RC 0]
+    }
+    zt::layout::cleanup
+} err]} {
+    # one line: the message, or the first line of the trace when the message is empty
+    set line [lindex [split [string trim $err] \n] 0]
+    if {$line eq ""} {set line [lindex [split [string trim $::errorInfo] \n] 0]}
+    if {[info exists ::env(ZT_DEBUG)]} {puts stderr $::errorInfo}
+    zt_fail $line
+}
+quit -noprompt
