@@ -10,6 +10,7 @@
 #   <top>.pex.spice  Magic extraction with parasitic capacitance per RC corner
 #                    (<top>.pex.<corner>.spice, the style the spec pairs with it)
 # Views: netlist (first three) and layout (the rest); default both.
+# -fault NAME plants a layout fault for the gate tests (lib/layout.tcl).
 # Output goes to a temporary folder that is renamed into place at the end, so
 # a failed build leaves nothing half-written.
 source [file join [file dirname [info script]] lib zt.tcl]
@@ -17,7 +18,7 @@ source [file join $zt::root lib floorplan.tcl]
 source [file join $zt::root lib netlist.tcl]
 source [file join $zt::root lib cdl.tcl]
 
-proc usage {} { zt::die "usage: compile.tcl rows cols style ?-out DIR? ?-views netlist,layout?" }
+proc usage {} { zt::die "usage: compile.tcl rows cols style ?-out DIR? ?-views netlist,layout? ?-fault NAME?" }
 
 set pos {}; set out [file join $zt::root build]; set views {netlist layout}
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -25,6 +26,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     switch -- $a {
         -out   { set out [lindex $argv [incr i]]; if {$out eq ""} usage }
         -views { set views [split [lindex $argv [incr i]] ,] }
+        -fault { set env(ZT_FAULT) [lindex $argv [incr i]] }
         default {
             if {[string match -* $a] && ![string is integer -strict $a]} { zt::die "unknown option $a" }
             lappend pos $a
@@ -69,12 +71,16 @@ if {"layout" in $views} {
     set env(ZT_EXTDIR) $tmp
     set env(ZT_RC) $rcs
     set env(PDK) ihp-sg13g2
+    # Magic's own DRC, a second opinion, on arrays small enough to check quickly
+    set env(ZT_MAGIC_DRC) [expr {$rows * $cols <= 16 ? 1 : 0}]
     set rc [file join $kit libs.tech magic ihp-sg13g2.magicrc]
     set log [file join $tmp magic.out]
     if {[catch {exec magic -dnull -noconsole -rcfile $rc [file join $zt::root scripts magic_layout.tcl] \
             < /dev/null > $log 2>@1} err]} {
-        set tail [lrange [split [string trim [zt::read_file $log]] \n] end-2 end]
-        fail "layout: magic failed: [join $tail { | }]"
+        set lines [split [string trim [zt::read_file $log]] \n]
+        set own [lsearch -all -inline $lines {magic_layout: *}]
+        set why [expr {[llength $own] ? [lindex $own end] : [join [lrange $lines end-2 end] { | }]}]
+        fail "layout: $why"
     }
     foreach f [list $top.gds $top.lvs.spice] {
         if {![file exists [file join $tmp $f]]} { fail "layout: magic wrote no $f (see [file tail $log])" }

@@ -34,8 +34,26 @@ if {[catch {
     source [file join $root lib layout.tcl]
     zt::layout::build_leaves $root
     zt::layout::place $instfile $gds
+    set top [dict get [zt::layout::read_instfile $instfile] top]
     if {$extdir ne ""} {
-        set top [dict get [zt::layout::read_instfile $instfile] top]
+        # tile sizes, for the cell-height row and the datasheet
+        set t ""
+        foreach leaf $zt::layout::leaves { append t [list $leaf [zt::layout::tile_size $leaf]] \n }
+        set f [open [file join $extdir tiles.tcl] w]; puts -nonewline $f $t; close $f
+        # Magic's full DRC as a second opinion to KLayout's deck (small arrays)
+        if {[zt_env ZT_MAGIC_DRC 0] eq "1"} {
+            load $top
+            select top cell
+            drc style drc(full)
+            drc check
+            drc catchup
+            set n [drc list count total]
+            set f [open [file join $extdir magic_drc.txt] w]
+            set why {}
+            foreach {w boxes} [drc listall why] { lappend why "$w x[llength $boxes]" }
+            puts $f "magic drc(full) count $n ([join $why {; }])"
+            close $f
+        }
         zt::layout::extract $top $extdir [zt_env ZT_RC 0]
     }
     zt::layout::cleanup

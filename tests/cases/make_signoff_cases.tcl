@@ -8,6 +8,7 @@
 #                        ports d g s as Metal1 labels (port make)
 #   zt_nfet_drc.gds      case (a): same cell plus a Metal1 box 0.175 um from the
 #                        ring's Metal1 (M1.b asks 0.18 um): one DRC violation
+#   zt_nfet_drc_ok.gds   just inside: that box at 0.18 um, exactly M1.b: clean
 #   zt_nfet_layout.spice Magic extraction of the clean cell (netgen's layout side)
 #   zt_nfet.spice/.cdl   the matching schematic (ngspice/netgen form, KLayout CDL)
 #   zt_nfet_w.spice/.cdl case (b): the device width changed 1u -> 1.2u;
@@ -81,6 +82,11 @@ if {[catch {
     extract all
     ext2spice lvs
     ext2spice -o @OUT@/zt_nfet_layout.spice
+    # just inside: the same box at 0.18 um, M1.b's minimum exactly: clean
+    box 1.79um 0.50um 2.29um 1.00um
+    paint metal1
+    gds write @OUT@/zt_nfet_drc_ok.gds
+    erase metal1
     # case (a): Metal1 at 0.175 um from the guard ring's Metal1 (x = 1.61)
     box 1.785um 0.50um 2.285um 1.00um
     paint metal1
@@ -98,7 +104,7 @@ quit -noprompt
 
 set ms [file join $out magic make_zt_nfet.tcl]
 set f [open $ms w]; puts $f $mscript; close $f
-foreach g {zt_nfet.gds zt_nfet_drc.gds zt_nfet_layout.spice} {
+foreach g {zt_nfet.gds zt_nfet_drc.gds zt_nfet_drc_ok.gds zt_nfet_layout.spice} {
     file delete -force [file join $out $g]
 }
 set t0 [clock milliseconds]
@@ -111,7 +117,7 @@ if {[regexp {ZT_MAGIC_ERROR ([^\n]*)} $log -> e]} { fail "Magic script failed: $
 if {![string match *ZT_MAGIC_DONE* $log]} {
     fail "Magic did not finish (see [file join $out magic magic.log])"
 }
-foreach g {zt_nfet.gds zt_nfet_drc.gds zt_nfet_layout.spice} {
+foreach g {zt_nfet.gds zt_nfet_drc.gds zt_nfet_drc_ok.gds zt_nfet_layout.spice} {
     if {![file isfile [file join $out $g]]} { fail "Magic wrote no $g" }
 }
 # Magic's own full DRC must find the clean cell clean and the bad one not.
