@@ -53,5 +53,11 @@ foreach level $levels {
     puts "== $level"
     source $f
 }
+# the spec over everything this run measured, with the UNMET list
+set res [file join $::T(run) results]
+if {[file isdirectory $res]} {
+    set spec [zt::spec]
+    puts -nonewline [zt::check::report $spec [zt::check::verdicts $spec [zt::check::load_results $res]]]
+}
 puts "$::T(pass) passed, $::T(fail) failed"
 exit [expr {$::T(fail) ? 1 : 0}]

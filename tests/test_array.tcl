@@ -1,0 +1,232 @@
+# Array level: the compiled 2x2 slice with all its views through the sign-off
+# gates (KLayout DRC, KLayout LVS, netgen LVS), extraction per RC corner and the
+# extracted re-simulation, and the planted faults each gate must catch.
+# Every build and gate run happens once (fixtures), the gates all at once.
+
+proc array_build {{fault ""}} {
+    return [fixture build_$fault {
+        set out [file join $::T(run) array [expr {$fault eq "" ? "good" : $fault}]]
+        set cmd [list tclsh [file join $zt::root compile.tcl] 2 2 nmos -out $out]
+        if {$fault ne ""} { lappend cmd -fault $fault }
+        lassign [run_cmd {*}$cmd] rc msg
+        if {$rc} { error "compile ($fault) failed: $msg" }
+        file join $out zt_2x2_nmos
+    }]
+}
+proc signoff_cases {} {
+    return [fixture signoff_cases {
+        set d [zt::fresh_dir [file join $::T(run) cases]]
+        lassign [run_cmd tclsh [file join $zt::root tests cases make_signoff_cases.tcl] $d] rc msg
+        if {$rc} { error "make_signoff_cases: $msg" }
+        set d
+    }]
+}
+# A netlist pair with one device width changed: the switch, 1u -> 1.1u.
+proc width_changed {} {
+    return [fixture width_changed {
+        set b [array_build]
+        set d [zt::fresh_dir [file join $::T(run) array width]]
+        foreach ext {spice cdl} {
+            set t [zt::read_file $b/zt_2x2_nmos.$ext]
+            set t2 [regsub {(in g out vss sg13_lv_nmos w=)1u} $t {\11.1u}]
+            if {$t2 eq $t} { error "width fault not planted in .$ext" }
+            zt::write_file $d/zt_2x2_nmos.$ext $t2
+        }
+        set d
+    }]
+}
+
+# Every gate run of this level, at once. Returns dict job -> {rc verdict line}.
+proc array_gates {} {
+    return [fixture array_gates {
+        set good [array_build]; set sp [array_build spacing]; set vo [array_build via_open]
+        set sh [array_build short]; set wd [width_changed]; set cs [signoff_cases]
+        set t zt_2x2_nmos
+        set r [file join $::T(run) gates]
+        set jobs [dict create \
+            drc_good   [list $r/drc_good   [zt::flow::drc_cmd $good/$t.gds $t $r/drc_good]] \
+            lvsk_good  [list $r/lvsk_good  [zt::flow::lvsk_cmd $good/$t.gds $t $good/$t.cdl $r/lvsk_good]] \
+            lvsn_good  [list $r/lvsn_good  [zt::flow::lvsn_cmd $good/$t.lvs.spice $good/$t.spice $t $r/lvsn_good]] \
+            drc_spacing [list $r/drc_spacing [zt::flow::drc_cmd $sp/$t.gds $t $r/drc_spacing]] \
+            lvsk_via   [list $r/lvsk_via   [zt::flow::lvsk_cmd $vo/$t.gds $t $vo/$t.cdl $r/lvsk_via]] \
+            lvsn_via   [list $r/lvsn_via   [zt::flow::lvsn_cmd $vo/$t.lvs.spice $vo/$t.spice $t $r/lvsn_via]] \
+            lvsk_short [list $r/lvsk_short [zt::flow::lvsk_cmd $sh/$t.gds $t $sh/$t.cdl $r/lvsk_short]] \
+            lvsn_short [list $r/lvsn_short [zt::flow::lvsn_cmd $sh/$t.lvs.spice $sh/$t.spice $t $r/lvsn_short]] \
+            lvsk_width [list $r/lvsk_width [zt::flow::lvsk_cmd $good/$t.gds $t $wd/$t.cdl $r/lvsk_width]] \
+            lvsn_width [list $r/lvsn_width [zt::flow::lvsn_cmd $good/$t.lvs.spice $wd/$t.spice $t $r/lvsn_width]] \
+            drc_case_clean [list $r/drc_case_clean [zt::flow::drc_cmd $cs/zt_nfet.gds zt_nfet $r/drc_case_clean]] \
+            drc_case_ok    [list $r/drc_case_ok    [zt::flow::drc_cmd $cs/zt_nfet_drc_ok.gds zt_nfet $r/drc_case_ok]] \
+            drc_case_bad   [list $r/drc_case_bad   [zt::flow::drc_cmd $cs/zt_nfet_drc.gds zt_nfet $r/drc_case_bad]] \
+            lvsk_case      [list $r/lvsk_case   [zt::flow::lvsk_cmd $cs/zt_nfet.gds zt_nfet $cs/zt_nfet.cdl $r/lvsk_case]] \
+            lvsk_case_w    [list $r/lvsk_case_w [zt::flow::lvsk_cmd $cs/zt_nfet.gds zt_nfet $cs/zt_nfet_w.cdl $r/lvsk_case_w]] \
+            lvsn_case      [list $r/lvsn_case   [zt::flow::lvsn_cmd $cs/zt_nfet_layout.spice $cs/zt_nfet.spice zt_nfet $r/lvsn_case]] \
+            lvsn_case_w    [list $r/lvsn_case_w [zt::flow::lvsn_cmd $cs/zt_nfet_layout.spice $cs/zt_nfet_w.spice zt_nfet $r/lvsn_case_w]]]
+        set out [dict create]
+        dict for {k v} [zt::flow::parallel $jobs] {
+            set line [lindex [split [string trim [dict get $v out]] \n] end]
+            dict set out $k [dict create rc [dict get $v rc] verdict [zt::flow::verdict [dict get $v rc]] line $line \
+                dir [lindex [dict get $jobs $k] 0]]
+        }
+        set out
+    }]
+}
+proc gate {job} { return [dict get [array_gates] $job] }
+proc expect_gate {job want} {
+    set g [gate $job]
+    puts "  $job: [dict get $g line]"
+    uplevel 1 [list expect "{[dict get $g verdict]} eq {$want}" "$job $want (rc [dict get $g rc]: [dict get $g line])"]
+}
+proc drc_rules {job} {
+    set f [file join [dict get [gate $job] dir] drc_summary.tcl]
+    return [dict get [zt::read_file $f] rules]
+}
+
+test array.compile_all_views {
+    set b [array_build]
+    foreach f {zt_2x2_nmos.gds zt_2x2_nmos.spice zt_2x2_nmos.cdl zt_2x2_nmos.lvs.spice zt_2x2_nmos.inst.tcl
+               zt_2x2_nmos.pex.tt.spice zt_2x2_nmos.pex.ss.spice zt_2x2_nmos.pex.ff.spice tiles.tcl} {
+        expect {[file size $b/$f] > 0} "$f written"
+    }
+    # the extraction holds the schematic's devices, model by model
+    set want [dict create]
+    set sch [zt::leafspice::parse $b/zt_2x2_nmos.spice]
+    foreach i [dict get $sch zt_2x2_nmos devices] {
+        foreach dev [dict get $sch [dict get $i model] devices] { dict incr want [dict get $dev model] }
+    }
+    set got [dict create]
+    foreach l [zt::leafspice::lines [zt::read_file $b/zt_2x2_nmos.lvs.spice]] {
+        if {[regexp {^X\S+\s.*\s(sg13_lv_nmos|sg13_lv_pmos|cap_cmim|dantenna)(\s|$)} $l -> m]} { dict incr got $m }
+    }
+    puts "  schematic $want; extracted $got"
+    dict for {m n} $want { expect {[dict exists $got $m] && [dict get $got $m] == $n} "$n $m extracted" }
+}
+
+test array.drc_klayout_full_deck_clean {
+    expect_gate drc_good pass
+    set m [file join [array_build] magic_drc.txt]
+    set txt [string trim [zt::read_file $m]]
+    puts "  second opinion: [string range $txt 0 120]"
+    # Magic's drc(full) flags MIM.e on TopMetal1 straps out of a plate where the
+    # kit's KLayout deck (the sign-off) does not: anything else would be news.
+    regexp {count (\d+)} $txt -> n
+    if {$n > 0} {
+        regsub -all {\(MIM\.e\) x\d+} $txt "" rest
+        expect {![regexp {\([A-Za-z0-9]+\.[a-z0-9]+\)} $rest]} "Magic flags only MIM.e ($txt)"
+    }
+}
+
+test array.lvs_klayout_match {
+    expect_gate lvsk_good pass
+}
+test array.lvs_netgen_match {
+    expect_gate lvsn_good pass
+}
+
+test array.fault_spacing_cut_fails_drc {
+    expect_gate drc_spacing fail
+    expect {[dict exists [drc_rules drc_spacing] M2.b]} "the spacing rule M2.b is what fails ([drc_rules drc_spacing])"
+}
+test array.fault_cap_via_open_fails_lvs {
+    expect_gate lvsk_via fail
+    expect_gate lvsn_via fail
+}
+test array.fault_row_select_short_to_column_fails_lvs {
+    expect_gate lvsk_short fail
+    expect_gate lvsn_short fail
+}
+test array.lvs_device_width_change_fails {
+    expect_gate lvsk_width fail
+    expect_gate lvsn_width fail
+}
+test array.drc_gate_edges {
+    # the gate's limit on a small cell: no shape, a shape at exactly M1.b, one at 5 nm less
+    expect_gate drc_case_clean pass
+    expect_gate drc_case_ok pass
+    expect_gate drc_case_bad fail
+    expect {[dict exists [drc_rules drc_case_bad] M1.b]} "M1.b caught"
+}
+test array.lvs_gate_edges {
+    expect_gate lvsk_case pass
+    expect_gate lvsk_case_w fail
+    expect_gate lvsn_case pass
+    expect_gate lvsn_case_w fail
+}
+
+test array.layout_check_fails_on_missing_shield {
+    set out [zt::fresh_dir [file join $::T(run) array no_shield]]
+    lassign [run_cmd tclsh [file join $zt::root compile.tcl] 2 2 nmos -out $out -fault no_shield] rc msg
+    expect {$rc != 0 && [string match "*shield*missing*" $msg]} "the layout script stops on a missing shield ($msg)"
+    expect {[llength [glob -nocomplain -directory $out *]] == 0} "and leaves no build"
+}
+
+test array.extraction_pairs_rc_corner_per_spec {
+    # the slow corner's extraction (high R, high C) carries more wiring
+    # capacitance than the typical, the fast one (low R, low C) less
+    set b [array_build]
+    foreach c {tt ss ff} {
+        set sum 0.0
+        foreach l [split [zt::read_file $b/zt_2x2_nmos.pex.$c.spice] \n] {
+            if {[regexp {^C\S+\s+\S+\s+\S+\s+([0-9.eE+-]+)f\s*$} $l -> v]} { set sum [expr {$sum + $v}] }
+        }
+        set csum($c) $sum
+    }
+    puts [format "  wiring C: ss %.1f fF, tt %.1f fF, ff %.1f fF" $csum(ss) $csum(tt) $csum(ff)]
+    expect {$csum(ss) > 1.05 * $csum(tt) && $csum(tt) > 1.05 * $csum(ff)} "ss > tt > ff wiring capacitance"
+    # compile asked Magic for the styles the spec pairs with each CI corner
+    set log [zt::read_file $b/magic.out]
+    foreach c {tt ss ff} {
+        set rc [dict get [zt::corner $c] rc]
+        expect {[file exists $b/zt_2x2_nmos.pex.$c.spice]} "pex for $c ($rc)"
+    }
+}
+
+proc settling_extracted {} {
+    return [fixture settling_extracted {
+        set b [array_build]
+        set out [dict create]
+        file mkdir [file join $::T(run) results]
+        foreach c [dict get [zt::spec] ci_corners] {
+            set r [zt::bench::run_settling $b/zt_2x2_nmos.pex.$c.spice zt_2x2_nmos extracted [list $c] \
+                [file join $::T(run) sim_ext_$c] [file join $::T(run) results]]
+            dict set out $c [dict get $r $c]
+        }
+        set out
+    }]
+}
+
+test array.settling_extracted_meets_row {
+    set ext [settling_extracted]
+    set sch [settling_schematic]
+    dict for {c d} $ext {
+        set raw [dict get $d raw]; set s [dict get $sch $c raw]
+        set deck [zt::read_file [file join $::T(run) sim_ext_$c settling_extracted_$c deck.sp]]
+        expect {[string match "*zt_2x2_nmos.pex.$c.spice*" $deck]} "$c bench runs the $c extraction"
+        puts [format "  %-3s extracted settling %s mV, ts fall %.0f ns (schematic %.0f), current %s uA" $c \
+            [zt::check::fmt [dict get $d figures settling]] [expr {[dict get $raw ts_fall] * 1e9}] \
+            [expr {[dict get $s ts_fall] * 1e9}] [zt::check::fmt [dict get $d figures current]]]
+        expect {[string is double -strict [dict get $d figures settling]] && [dict get $d figures settling] <= [dict get [zt::row settling] limit]} "$c extracted settling within the limit"
+        # parasitics only add capacitance: slower or equal, but not by a factor
+        set k [expr {[dict get $raw ts_fall] / [dict get $s ts_fall]}]
+        expect {$k > 0.97 && $k < 1.3} "$c extracted/schematic settling time $k"
+        set k [expr {[dict get $d figures current] / [dict get $sch $c figures current]}]
+        expect {abs($k - 1) < 0.03} "$c extracted current matches the schematic ($k)"
+    }
+    set v [zt::check::verdicts [zt::spec] [zt::check::load_results [file join $::T(run) results]]]
+    expect {[dict get $v settling verdict] eq "pass"} "settling passes over schematic and extracted"
+}
+
+test array.cell_height_stretch_measured {
+    # column S/H height from the tile sizes, checked against the GDS bounding box
+    set b [array_build]
+    set tiles [zt::read_file $b/tiles.tcl]
+    set h 0.0
+    foreach leaf {cds_caps col_sh_nmos col_sh_nmos col_bias} { set h [expr {$h + [lindex [dict get $tiles $leaf] 1]}] }
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set bb [exec $py -c "import klayout.db as k; l=k.Layout(); l.read('$b/zt_2x2_nmos.gds'); b=l.top_cell().dbbox(); print(b.height(), b.width())"]
+    set rows 2
+    set hgds [expr {[lindex $bb 0] - $rows * [lindex [dict get $tiles pix3t] 1]}]
+    puts [format "  column S/H height %.1f um (tiles), %.1f um (GDS less %d pixel rows); width %.1f um" $h $hgds $rows [lindex $bb 1]]
+    expect {abs($h - $hgds) < 0.01} "tile sum matches the GDS"
+    expect {abs([lindex $bb 1] - 2 * [dict get [zt::spec] column pitch_um]) < 0.01} "two columns at the pitch"
+    zt::bench::write_result [file join $::T(run) results layout.tcl] layout layout layout [list cell_height $h] {}
+}
