@@ -1,17 +1,24 @@
 # Leaf level: the spec against the brief, the checker on synthetic results,
 # hand formulas, leaf netlists and the CDL view. No simulator needed.
 
-# The brief, word for word, beside the repository (../shared/brief.md).
+# The brief, word for word: the committed copy in tests/fixtures (a copy of
+# ../shared/brief.md, checked current below whenever the shared one is there).
 proc brief_text {} {
-    set p [file normalize [file join $zt::root .. shared brief.md]]
-    if {![file exists $p]} { error "the brief is not at $p" }
-    return [zt::read_file $p]
+    return [zt::read_file [file join $zt::root tests fixtures brief.md]]
 }
 # The first regexp match's groups in the brief, or an error naming the pattern.
 proc brief_grab {re} {
     set m [regexp -inline -- $re [brief_text]]
     if {![llength $m]} { error "brief has no line matching: $re" }
     return [lrange $m 1 end]
+}
+
+test leaf.brief_fixture_is_current {
+    set shared [file normalize [file join $zt::root .. shared brief.md]]
+    if {[file exists $shared]} {
+        expect {[zt::read_file $shared] eq [brief_text]} "tests/fixtures/brief.md equals $shared (re-copy it)"
+    }
+    expect {[string match "*Per-column table:*" [brief_text]]} "the fixture holds the brief's table"
 }
 
 test leaf.spec_rows_match_brief {
