@@ -83,7 +83,7 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
         @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] @IREF@ $iref \
         @ROWSRC@ $rowsrc @PORTCONN@ [join $ports { }] @TOP@ $top @OUT@ vr_0 \
         @STEP@ [dict get $row cond step_v] @LIMIT_V@ $limit_v \
-        @REFNET@ [file normalize [file join [file dirname $netlist] col_bias_ref.spice]] \
+        @REFNET@ col_bias_ref.spice \
         @OPPRINT@ $opprint @TRANSAVE@ $transave @TRANPRINT@ $tranprint \
         @TFALL@ [expr {2e-6 + [dict get $row cond t_settle]}] \
         @TRISE@ [expr {12e-6 + [dict get $row cond t_settle]}]]
@@ -101,9 +101,11 @@ proc zt::bench::parse_out {text} {
 
 # Start ngspice on a deck in its own run folder; return the channel. The caller
 # collects with finish. Running several at once is how corners run in parallel.
-proc zt::bench::start {rundir deck} {
+# files: extra {name text} written into the run folder first.
+proc zt::bench::start {rundir deck {files {}}} {
     zt::fresh_dir $rundir
     zt::spiceinit $rundir
+    dict for {name text} $files { zt::write_file [file join $rundir $name] $text }
     zt::write_file [file join $rundir deck.sp] $deck
     set cwd [pwd]
     cd $rundir
@@ -159,23 +161,31 @@ proc zt::bench::write_result {path bench corner view figures raw} {
     zt::write_file $path [list bench $bench corner $corner view $view figures $figures raw $raw]\n
 }
 
-# Run bench_settling at the given corners, in parallel, for one netlist.
+# Run bench_settling at the given corners, in parallel, on one netlist.
 # Returns dict corner -> {figures raw}; writes results/<bench>_<corner>_<view>.tcl
 proc zt::bench::run_settling {netlist top view corners rundir resultdir {opts {}}} {
-    set ports [top_ports $netlist $top]
+    set pairs {}
+    foreach c $corners { lappend pairs $c $netlist }
+    return [run_settling_each $pairs $top $view $rundir $resultdir $opts]
+}
+
+# The same with a netlist per corner ({corner netlist ...}): the extracted
+# view, where each corner has its own RC extraction.
+proc zt::bench::run_settling_each {pairs top view rundir resultdir {opts {}}} {
     set chans {}
-    # the bench-only bias reference, copied beside the netlist from its leaf
-    zt::write_file [file join [file dirname $netlist] col_bias_ref.spice] \
-        [zt::netlist::subckt_text [zt::leafspice::leaf_path $::zt::root col_bias] col_bias_ref]
-    foreach corner $corners {
+    set ref [zt::netlist::subckt_text [zt::leafspice::leaf_path $::zt::root col_bias] col_bias_ref]
+    foreach {corner netlist} $pairs {
         set rd [file join $rundir settling_${view}_$corner]
-        dict set chans $corner [list [start $rd [settling_deck $corner $view $netlist $top $opts]] $rd]
+        set deck [settling_deck $corner $view $netlist $top $opts]
+        # the bench-only bias reference goes into the run folder, from its leaf
+        set ch [start $rd $deck [dict create col_bias_ref.spice $ref]]
+        dict set chans $corner [list $ch $rd [cols_of [top_ports $netlist $top]]]
     }
     set out [dict create]
     dict for {corner cr} $chans {
-        lassign $cr ch rd
+        lassign $cr ch rd ncols
         set raw [finish $ch $rd]
-        set fig [settling_figures $raw [cols_of $ports]]
+        set fig [settling_figures $raw $ncols]
         dict set raw used [used $corner $opts]
         if {$resultdir ne ""} {
             write_result [file join $resultdir bench_settling_${corner}_$view.tcl] bench_settling $corner $view $fig $raw

@@ -69,3 +69,24 @@ proc zt::flow::compile {rows cols style out {views {}}} {
 proc zt::flow::pex_netlist {build top corner} {
     return [file join $build $top.pex.$corner.spice]
 }
+
+# bench_settling on the extracted netlists, each corner on its own RC extraction.
+proc zt::flow::settling_extracted {build top corners rundir resultdir} {
+    set pairs {}
+    foreach c $corners { lappend pairs $c [pex_netlist $build $top $c] }
+    return [zt::bench::run_settling_each $pairs $top extracted $rundir $resultdir]
+}
+
+# Column S/H height (the stretch row): the tiles below the pixels, from the
+# sizes the layout wrote (tiles.tcl). Writes the layout result file.
+proc zt::flow::cell_height {build resultdir} {
+    set tiles [zt::read_file [file join $build tiles.tcl]]
+    set h 0.0
+    foreach leaf {cds_caps col_sh_nmos col_sh_nmos col_bias} {
+        set h [expr {$h + [lindex [dict get $tiles $leaf] 1]}]
+    }
+    if {$resultdir ne ""} {
+        zt::bench::write_result [file join $resultdir layout.tcl] layout layout layout [list cell_height $h] $tiles
+    }
+    return $h
+}

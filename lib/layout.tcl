@@ -541,10 +541,10 @@ proc zt::layout::extract {top outdir {rcs {}}} {
         ext_style ngspice()
         ext2spice lvs
         ext2spice -o [file join $outdir $top.lvs.spice]
-        pex_write $top [file join $outdir $top.pex.spice]
+        pex_write $top [file join $outdir $top.pex.spice] ngspice()
         foreach {corner style} $rcs {
             if {$style ne "ngspice()"} {ext_style $style}
-            pex_write $top [file join $outdir $top.pex.$corner.spice]
+            pex_write $top [file join $outdir $top.pex.$corner.spice] $style
         }
         ext_style ngspice()
     } finally {
@@ -562,13 +562,14 @@ proc zt::layout::ext_style {style} {
 }
 
 # ext2spice with all capacitance, then give the MOS lines pre_layout=0.
-proc zt::layout::pex_write {top path} {
+proc zt::layout::pex_write {top path style} {
     ext2spice lvs
     ext2spice cthresh 0
     ext2spice -o $path.tmp
     set f [open $path.tmp r]; set text [read $f]; close $f
     file delete $path.tmp
-    set out {}
+    # the style is named in the file, for the spec-consistency test
+    set out [list "* zinnia-tiler: Magic extraction style $style"]
     foreach line [split $text \n] {
         if {[regexp {^X\S+ .* sg13_(lv|hv)_(n|p)mos } $line]} {
             append line " pre_layout=0"

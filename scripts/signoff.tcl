@@ -31,13 +31,9 @@ set gates [timed "drc+lvs (parallel)" { zt::flow::gates $build $top $so }]
 set corners [dict get $spec ci_corners]
 set sch [timed "settling schematic" {
     zt::bench::run_settling $build/$top.spice $top schematic $corners $so/sim $so/results }]
-set ext [dict create]
-timed "settling extracted" {
-    foreach c $corners {
-        set r [zt::bench::run_settling [zt::flow::pex_netlist $build $top $c] $top extracted [list $c] $so/sim_$c $so/results]
-        dict set ext $c [dict get $r $c]
-    }
-}
+set ext [timed "settling extracted" {
+    zt::flow::settling_extracted $build $top $corners $so/sim $so/results }]
+set height [zt::flow::cell_height $build $so/results]
 set v [zt::check::verdicts $spec [zt::check::load_results $so/results]]
 
 # the one-page report

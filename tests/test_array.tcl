@@ -173,24 +173,18 @@ test array.extraction_pairs_rc_corner_per_spec {
     puts [format "  wiring C: ss %.1f fF, tt %.1f fF, ff %.1f fF" $csum(ss) $csum(tt) $csum(ff)]
     expect {$csum(ss) > 1.05 * $csum(tt) && $csum(tt) > 1.05 * $csum(ff)} "ss > tt > ff wiring capacitance"
     # compile asked Magic for the styles the spec pairs with each CI corner
-    set log [zt::read_file $b/magic.out]
-    foreach c {tt ss ff} {
+    foreach c [dict get [zt::spec] ci_corners] {
         set rc [dict get [zt::corner $c] rc]
-        expect {[file exists $b/zt_2x2_nmos.pex.$c.spice]} "pex for $c ($rc)"
+        set head [lindex [split [zt::read_file $b/zt_2x2_nmos.pex.$c.spice] \n] 0]
+        expect {$head eq "* zinnia-tiler: Magic extraction style $rc"} "pex for $c made with $rc ($head)"
     }
 }
 
 proc settling_extracted {} {
     return [fixture settling_extracted {
-        set b [array_build]
-        set out [dict create]
         file mkdir [file join $::T(run) results]
-        foreach c [dict get [zt::spec] ci_corners] {
-            set r [zt::bench::run_settling $b/zt_2x2_nmos.pex.$c.spice zt_2x2_nmos extracted [list $c] \
-                [file join $::T(run) sim_ext_$c] [file join $::T(run) results]]
-            dict set out $c [dict get $r $c]
-        }
-        set out
+        zt::flow::settling_extracted [array_build] zt_2x2_nmos [dict get [zt::spec] ci_corners] \
+            [file join $::T(run) sim] [file join $::T(run) results]
     }]
 }
 
@@ -199,7 +193,7 @@ test array.settling_extracted_meets_row {
     set sch [settling_schematic]
     dict for {c d} $ext {
         set raw [dict get $d raw]; set s [dict get $sch $c raw]
-        set deck [zt::read_file [file join $::T(run) sim_ext_$c settling_extracted_$c deck.sp]]
+        set deck [zt::read_file [file join $::T(run) sim settling_extracted_$c deck.sp]]
         expect {[string match "*zt_2x2_nmos.pex.$c.spice*" $deck]} "$c bench runs the $c extraction"
         puts [format "  %-3s extracted settling %s mV, ts fall %.0f ns (schematic %.0f), current %s uA" $c \
             [zt::check::fmt [dict get $d figures settling]] [expr {[dict get $raw ts_fall] * 1e9}] \
@@ -219,8 +213,7 @@ test array.cell_height_stretch_measured {
     # column S/H height from the tile sizes, checked against the GDS bounding box
     set b [array_build]
     set tiles [zt::read_file $b/tiles.tcl]
-    set h 0.0
-    foreach leaf {cds_caps col_sh_nmos col_sh_nmos col_bias} { set h [expr {$h + [lindex [dict get $tiles $leaf] 1]}] }
+    set h [zt::flow::cell_height $b [file join $::T(run) results]]
     set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     set bb [exec $py -c "import klayout.db as k; l=k.Layout(); l.read('$b/zt_2x2_nmos.gds'); b=l.top_cell().dbbox(); print(b.height(), b.width())"]
     set rows 2
@@ -228,5 +221,4 @@ test array.cell_height_stretch_measured {
     puts [format "  column S/H height %.1f um (tiles), %.1f um (GDS less %d pixel rows); width %.1f um" $h $hgds $rows [lindex $bb 1]]
     expect {abs($h - $hgds) < 0.01} "tile sum matches the GDS"
     expect {abs([lindex $bb 1] - 2 * [dict get [zt::spec] column pitch_um]) < 0.01} "two columns at the pitch"
-    zt::bench::write_result [file join $::T(run) results layout.tcl] layout layout layout [list cell_height $h] {}
 }
