@@ -194,6 +194,20 @@ proc zt::layout::spice_devices {root leaf sub} {
 
 # Kit generator arguments for a MOS device line: SPICE w is the total width, Magic's
 # w is per finger.  ng/m default to 1.
+# The one guarded device of a column leaf, from the leaf's netlist: the kit's
+# generator cell with a p+ guard ring (the tile's substrate tie), plus the
+# ring's diffusion and contact boxes. A device without its ring is an error.
+proc zt::layout::guarded_mos {root leaf devname} {
+    set dev [need_dev [spice_devices $root $leaf $leaf] $devname $leaf]
+    set g [mos [dict get $dev model] {*}[mos_args $dev] \
+               guard 1 viasrc 0 viadrn 0 viagate 100 topc 1 botc 1]
+    set cell [dict get $g cell]
+    if {[dict get $g ring] eq {}} {error "$leaf layout: $devname has no guard ring"}
+    dict set g ringbox [find $cell psd {-50 -50 50 50}]
+    dict set g ringcont [find $cell psc {-50 -50 50 50}]
+    return $g
+}
+
 proc zt::layout::mos_args {dev} {
     set p [dict get $dev params]
     set ng [expr {[dict exists $p ng] ? int([dict get $p ng]) : 1}]

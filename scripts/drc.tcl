@@ -18,24 +18,10 @@
 # inside a subcell is reported once however often the subcell is placed:
 # N counts report items, not places.
 
-proc fail {msg} {
-    puts stderr "drc.tcl: $msg"
-    exit 2
-}
-
-proc python_exe {} {
-    global env
-    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
-        set py $env(PYTHON_EXE)
-    } else {
-        set py python3
-    }
-    if {[auto_execok $py] eq ""} { fail "missing tool: python ($py) not found" }
-    if {[catch {exec $py -c "import klayout.db, klayout.rdb" 2>@1} err]} {
-        fail "missing tool: $py has no klayout module ([lindex [split $err \n] end])"
-    }
-    return $py
-}
+source [file join [file dirname [info script]] .. lib gate.tcl]
+set zt::gate::name drc.tcl
+interp alias {} fail {} zt::gate::fail
+interp alias {} slurp {} zt::gate::slurp
 
 set usage "usage: tclsh drc.tcl GDS TOPCELL RUNDIR ?--density?"
 set density 0
@@ -48,13 +34,7 @@ if {[llength $argv] == 4} {
 lassign $argv gds top rundir
 if {$top eq "" || [string match -* $top]} { fail "bad TOPCELL '$top'; $usage" }
 
-if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-    fail "nokit: PDK_ROOT is not set (want \$PDK_ROOT/ihp-sg13g2)"
-}
-set kit [file join $env(PDK_ROOT) ihp-sg13g2]
-if {![file isdirectory $kit]} { fail "nokit: no kit at $kit" }
-set rundrc [file join $kit libs.tech klayout tech drc run_drc.py]
-if {![file isfile $rundrc]} { fail "nokit: kit has no $rundrc" }
+set rundrc [zt::gate::kit_file libs.tech klayout tech drc run_drc.py]
 
 set gds [file normalize $gds]
 if {![file isfile $gds]} { fail "no such layout file: $gds" }
@@ -62,7 +42,7 @@ if {![regexp -nocase {(\.gds|\.gds\.gz|gds2|gds2\.gz|\.oas)$} $gds]} {
     fail "layout $gds: run_drc.py takes only .gds .gds.gz .gds2 .oas files"
 }
 if {[auto_execok klayout] eq ""} { fail "missing tool: klayout not on PATH" }
-set py [python_exe]
+set py [zt::gate::python_exe {klayout.db klayout.rdb}]
 
 set mp 1
 if {[info exists env(ZT_DRC_MP)] && $env(ZT_DRC_MP) ne ""} {
@@ -71,18 +51,7 @@ if {[info exists env(ZT_DRC_MP)] && $env(ZT_DRC_MP) ne ""} {
 }
 
 # The top cell must be in the layout (run_drc.py would crash later on it).
-set code {
-import sys, klayout.db as db
-ly = db.Layout()
-ly.read(sys.argv[1])
-print("FOUND" if ly.has_cell(sys.argv[2]) else "MISSING")
-}
-if {[catch {exec $py -c $code $gds $top 2>@1} res]} {
-    fail "cannot read $gds: [lindex [split $res \n] end]"
-}
-if {[lindex [split [string trim $res] \n] end] ne "FOUND"} {
-    fail "cell $top not in $gds"
-}
+zt::gate::need_top $py $gds $top
 
 set rundir [file normalize $rundir]
 if {[catch {file mkdir $rundir} err]} { fail "cannot make $rundir: $err" }

@@ -18,29 +18,10 @@
 # Exit: 0 match, 1 mismatch, 2 tool error / bad arguments / no kit (one line
 # on stderr; it says "nokit" when $PDK_ROOT/ihp-sg13g2 is absent).
 
-proc fail {msg} {
-    puts stderr "lvs_klayout.tcl: $msg"
-    exit 2
-}
-
-proc python_exe {} {
-    global env
-    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
-        set py $env(PYTHON_EXE)
-    } else {
-        set py python3
-    }
-    if {[auto_execok $py] eq ""} { fail "missing tool: python ($py) not found" }
-    if {[catch {exec $py -c "import klayout.db" 2>@1} err]} {
-        fail "missing tool: $py has no klayout module ([lindex [split $err \n] end])"
-    }
-    return $py
-}
-
-proc slurp {path} {
-    set f [open $path]; set t [read $f]; close $f
-    return $t
-}
+source [file join [file dirname [info script]] .. lib gate.tcl]
+set zt::gate::name lvs_klayout.tcl
+interp alias {} fail {} zt::gate::fail
+interp alias {} slurp {} zt::gate::slurp
 
 set usage "usage: tclsh lvs_klayout.tcl GDS TOPCELL SCHEM_CDL RUNDIR"
 if {[llength $argv] != 4} { fail $usage }
@@ -49,13 +30,7 @@ foreach a $argv {
     if {$a eq "" || [string match -* $a]} { fail "bad argument '$a'; $usage" }
 }
 
-if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-    fail "nokit: PDK_ROOT is not set (want \$PDK_ROOT/ihp-sg13g2)"
-}
-set kit [file join $env(PDK_ROOT) ihp-sg13g2]
-if {![file isdirectory $kit]} { fail "nokit: no kit at $kit" }
-set runlvs [file join $kit libs.tech klayout tech lvs run_lvs.py]
-if {![file isfile $runlvs]} { fail "nokit: kit has no $runlvs" }
+set runlvs [zt::gate::kit_file libs.tech klayout tech lvs run_lvs.py]
 
 set gds [file normalize $gds]
 set cdl [file normalize $cdl]
@@ -65,7 +40,7 @@ if {[string first .gds $gds] < 0 && [string first .oas $gds] < 0} {
     fail "layout $gds: run_lvs.py takes only paths containing .gds or .oas"
 }
 if {[auto_execok klayout] eq ""} { fail "missing tool: klayout not on PATH" }
-set py [python_exe]
+set py [zt::gate::python_exe]
 
 # Schematic sanity: the top subckt exists, and no kit device is an X-line.
 set ctext [slurp $cdl]
@@ -83,18 +58,7 @@ foreach line [split $ctext \n] {
     }
 }
 
-set code {
-import sys, klayout.db as db
-ly = db.Layout()
-ly.read(sys.argv[1])
-print("FOUND" if ly.has_cell(sys.argv[2]) else "MISSING")
-}
-if {[catch {exec $py -c $code $gds $top 2>@1} res]} {
-    fail "cannot read $gds: [lindex [split $res \n] end]"
-}
-if {[lindex [split [string trim $res] \n] end] ne "FOUND"} {
-    fail "cell $top not in $gds"
-}
+zt::gate::need_top $py $gds $top
 
 set rundir [file normalize $rundir]
 if {[catch {file mkdir $rundir} err]} { fail "cannot make $rundir: $err" }

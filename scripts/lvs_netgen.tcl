@@ -19,15 +19,10 @@
 # Exit: 0 match, 1 mismatch, 2 tool error / bad arguments / no kit (one line
 # on stderr; it says "nokit" when $PDK_ROOT/ihp-sg13g2 is absent).
 
-proc fail {msg} {
-    puts stderr "lvs_netgen.tcl: $msg"
-    exit 2
-}
-
-proc slurp {path} {
-    set f [open $path]; set t [read $f]; close $f
-    return $t
-}
+source [file join [file dirname [info script]] .. lib gate.tcl]
+set zt::gate::name lvs_netgen.tcl
+interp alias {} fail {} zt::gate::fail
+interp alias {} slurp {} zt::gate::slurp
 
 set usage "usage: tclsh lvs_netgen.tcl LAYOUT_SPICE SCHEM_SPICE TOP RUNDIR"
 if {[llength $argv] != 4} { fail $usage }
@@ -36,13 +31,7 @@ foreach a $argv {
     if {$a eq "" || [string match -* $a]} { fail "bad argument '$a'; $usage" }
 }
 
-if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-    fail "nokit: PDK_ROOT is not set (want \$PDK_ROOT/ihp-sg13g2)"
-}
-set kit [file join $env(PDK_ROOT) ihp-sg13g2]
-if {![file isdirectory $kit]} { fail "nokit: no kit at $kit" }
-set setup [file join $kit libs.tech netgen ihp-sg13g2_setup.tcl]
-if {![file isfile $setup]} { fail "nokit: kit has no $setup" }
+set setup [zt::gate::kit_file libs.tech netgen ihp-sg13g2_setup.tcl]
 if {[auto_execok netgen] eq ""} { fail "missing tool: netgen not on PATH" }
 
 set lay [file normalize $lay]

@@ -42,14 +42,10 @@ proc zt::lay::col_bias::draw {root} {
     set colx [dict get $edge trk_col]
     set fm [dict get $edge feol_margin]
 
-    set devs [zt::layout::spice_devices $root col_bias col_bias]
-    set sink [zt::layout::need_dev $devs XMsink col_bias]
-    set g [zt::layout::mos sg13_lv_nmos {*}[zt::layout::mos_args $sink] \
-               guard 1 viasrc 0 viadrn 0 viagate 100 topc 1 botc 1]
+    set g [zt::layout::guarded_mos $root col_bias XMsink]
     set cell [dict get $g cell]
-    if {[dict get $g ring] eq {}} {error "col_bias layout: Msink has no guard ring"}
-    set ring  [zt::layout::find $cell psd {-50 -50 50 50}]
-    set ringc [zt::layout::find $cell psc {-50 -50 50 50}]
+    set ring [dict get $g ringbox]
+    set ringc [dict get $g ringcont]
 
     # Rotated 90 (x,y) -> (y,-x): drain (left contact) on top, source at the bottom,
     # gate contacts at the left and right ends.  Centred in the tile, whose height is

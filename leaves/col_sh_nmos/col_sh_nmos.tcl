@@ -48,14 +48,10 @@ proc zt::lay::col_sh_nmos::draw {root} {
     set xp_trk [dict get $edge trk_pass]
     set fm [dict get $edge feol_margin]
 
-    set devs [zt::layout::spice_devices $root col_sh_nmos col_sh_nmos]
-    set sw [zt::layout::need_dev $devs XMsw col_sh_nmos]
-    set g [zt::layout::mos sg13_lv_nmos {*}[zt::layout::mos_args $sw] \
-               guard 1 viasrc 0 viadrn 0 viagate 100 topc 1 botc 1]
+    set g [zt::layout::guarded_mos $root col_sh_nmos XMsw]
     set cell [dict get $g cell]
-    if {[dict get $g ring] eq {}} {error "col_sh_nmos layout: Msw has no guard ring"}
-    set ring [zt::layout::find $cell psd {-50 -50 50 50}]
-    set ringc [zt::layout::find $cell psc {-50 -50 50 50}]
+    set ring [dict get $g ringbox]
+    set ringc [dict get $g ringcont]
 
     # Height: the guard ring inside the FEOL margins, and the g rail (at the top gate
     # contact) clear of the top vss rail; device centred on the tile height.
