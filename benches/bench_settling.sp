@@ -8,7 +8,9 @@
 .include @NETLIST@
 .include @REFNET@
 .temp @TEMP@
-.options num_threads=1
+* reltol 1e-4: the error read is 0.1 % of the step, so the simulator's own
+* tolerance sits well under it (1e-3 default would be comparable)
+.options num_threads=1 reltol=1e-4
 .param vdd=@VDD@
 * the step: row 0 is in reset (PMOS on), so pd follows vrst. vrst falls by the
 * amount that moves the column 0.5 V (found on a slow ramp first, since pd has
@@ -28,6 +30,8 @@ Vshs shs 0 0
 X1 @PORTCONN@ @TOP@
 .control
 set noaskquit
+* figures are echoed with ten digits
+set numdgt=10
 * 1. operating point at the reset level: column level, supply currents
 op
 let colhi = v(@OUT@)

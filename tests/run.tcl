@@ -7,6 +7,9 @@
 source [file join [file dirname [info script]] .. lib zt.tcl]
 foreach f {floorplan netlist cdl bench checker flow} { source [file join $zt::root lib $f.tcl] }
 source [file join $zt::root hand hand.tcl]
+# Inside the tests a fatal error (no kit, a missing tool) fails the test that
+# met it, with its one-line message, instead of ending the run.
+proc zt::die {msg {code 2}} { error "error: $msg" }
 
 set ::T(pass) 0; set ::T(fail) 0; set ::T(failed) {}
 set ::T(run) [zt::fresh_dir [file join $zt::root runs test]]

@@ -1,6 +1,16 @@
 # Leaf level: the spec against the brief, the checker on synthetic results,
 # hand formulas, leaf netlists and the CDL view. No simulator needed.
 
+test leaf.nokit_kit_present {
+    # every test past this one needs IHP SG13G2; without it this fails saying nokit
+    if {[catch {zt::kit} err]} { error $err }
+    foreach f {libs.tech/ngspice/models/cornerMOSlv.lib libs.tech/magic/ihp-sg13g2.magicrc
+               libs.tech/klayout/tech/drc/run_drc.py libs.tech/klayout/tech/lvs/run_lvs.py
+               libs.tech/netgen/ihp-sg13g2_setup.tcl} {
+        if {![file exists [file join [zt::kit] $f]]} { error "nokit: the kit has no $f" }
+    }
+}
+
 # The brief, word for word: the committed copy in tests/fixtures (a copy of
 # ../shared/brief.md, checked current below whenever the shared one is there).
 proc brief_text {} {
