@@ -5,7 +5,8 @@
 # reading every .lyrdb it wrote, never by its exit code.
 #
 #   options passed: --run_mode=deep --density_thr=1 --mp=$ZT_DRC_MP (default 1:
-#   the fastest measured for small cells) and --no_density unless --density.
+#   the fastest measured for small cells), --antenna (off in run_drc.py by
+#   default; part of the full deck) and --no_density unless --density.
 #
 # Prints one line:  DRC <top> errors=N [rule=count ...] (T s)
 # Writes RUNDIR/drc_summary.tcl, a Tcl dict:
@@ -63,7 +64,7 @@ foreach f [concat [glob -nocomplain -directory $rundir *.lyrdb] \
 }
 
 set cmd [list $py $rundrc --path=$gds --topcell=$top --run_dir=$rundir \
-             --run_mode=deep --density_thr=1 --mp=$mp]
+             --run_mode=deep --density_thr=1 --mp=$mp --antenna]
 if {!$density} { lappend cmd --no_density }
 set outf [file join $rundir run_drc.out]
 set t0 [clock milliseconds]
@@ -96,7 +97,12 @@ set decklogs [glob -nocomplain -directory $rundir -- "${stem}_${top}_*.log"]
 if {[llength $decklogs] == 0} { fail "tool error: no deck ran (see $outf)" }
 foreach lf $decklogs {
     set f [open $lf]; set t [read $f]; close $f
-    if {[string first "completed in" $t] < 0} {
+    # the antenna deck's own log has no "completed in"; run_drc.py says it
+    if {[string match *_antenna.log $lf]} {
+        if {[string first "Completed running Antenna checks" $out] < 0} {
+            fail "tool error: antenna deck did not complete (see $outf)"
+        }
+    } elseif {[string first "completed in" $t] < 0} {
         fail "tool error: deck did not complete: $lf"
     }
 }

@@ -222,3 +222,21 @@ test array.cell_height_stretch_measured {
     expect {abs($h - $hgds) < 0.01} "tile sum matches the GDS"
     expect {abs([lindex $bb 1] - 2 * [dict get [zt::spec] column pitch_um]) < 0.01} "two columns at the pitch"
 }
+
+test array.row_gates_edges_on_measured_figures {
+    # each measured row, on this run's real figures (schematic and extracted):
+    # a limit just under the worst figure fails the row, just over passes
+    settling_extracted
+    set res [zt::check::load_results [file join $::T(run) results]]
+    foreach name {settling current} {
+        set row [zt::row $name]
+        set v [zt::check::row_verdict $name $row $res]
+        set worst [dict get $v worst]
+        expect {[string is double -strict $worst] && $worst > 0} "$name has a figure ($worst)"
+        foreach {f want} {0.98 fail 1.02 pass} {
+            dict set row limit [expr {$worst * $f}]
+            set v2 [zt::check::row_verdict $name $row $res]
+            expect {[dict get $v2 verdict] eq $want} "$name with its limit at ${f}x the worst figure: $want"
+        }
+    }
+}
