@@ -194,3 +194,18 @@ proc zt::bench::run_settling_each {pairs top view rundir resultdir {opts {}}} {
     }
     return $out
 }
+
+# A leaf's own bench (leaves/<leaf>/bench_<leaf>.sp) at one corner: the
+# standard fields filled from the spec, extra fields from map. Runs in a fresh
+# run folder; returns the ZT figures it echoed.
+proc zt::bench::run_leaf {leaf corner rundir map} {
+    set kit [zt::kit]
+    set c [zt::corner $corner]
+    set std [list @CORNER@ $corner @MODELS@ [file join $kit libs.tech ngspice models] \
+        @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] @DIO@ [dict get $c dio] \
+        @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] \
+        @LEAF@ [zt::leafspice::leaf_path $::zt::root $leaf]]
+    set deck [string map [concat $std $map] \
+        [zt::read_file [file join $::zt::root leaves $leaf bench_$leaf.sp]]]
+    return [finish [start $rundir $deck] $rundir]
+}

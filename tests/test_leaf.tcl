@@ -237,3 +237,25 @@ test leaf.floorplan_one_list {
         if {$w eq ""} { expect {$why eq ""} "$r $c $s valid" } else { expect {[string match "*$w*" $why]} "$r $c $s: $why" }
     }
 }
+
+test leaf.pix3t_bench_photodiode_and_follower {
+    # the pixel with the bench photocurrent: the pd slope grows with the light
+    # in proportion (2 nA gives twice the slope change of 1 nA), and the column
+    # follows pd with the follower's gain gm/(gm+gmb+gds) from the operating point
+    set ib [dict get [zt::spec] column ibias]
+    foreach c [dict get [zt::spec] ci_corners] {
+        set r [zt::bench::run_leaf pix3t $c [file join $::T(run) leaf pix3t_$c] \
+            [list @IBIAS@ $ib @IPH1@ 1n @IPH2@ 2n @TA@ 1.2u @TB@ 1.6u @VRST_BELOW@ 0.3]]
+        expect {[dict exists $r done]} "$c bench ran ([file join $::T(run) leaf pix3t_$c ngspice.out])"
+        set s1 [expr {[dict get $r dpd_1n] - [dict get $r dpd_0]}]
+        set s2 [expr {[dict get $r dpd_2n] - [dict get $r dpd_0]}]
+        set cpd [expr {1e-9 * 0.4e-6 / -$s1}]
+        set a [expr {[dict get $r dcol_1n] / [dict get $r dpd_1n]}]
+        puts [format "  %-3s pd C %.2f fF (1 nA: %.1f mV in 0.4 us), light ratio %.3f, follower gain %.3f (op %.3f), dark %.1f mV" \
+            $c [expr {$cpd * 1e15}] [expr {$s1 * 1e3}] [expr {$s2 / $s1}] $a [dict get $r a_op] [expr {[dict get $r dpd_0] * 1e3}]]
+        expect {$s1 < 0 && abs($s2 / $s1 - 2.0) < 0.1} "$c twice the light, twice the slope"
+        expect {abs($a / [dict get $r a_op] - 1) < 0.05} "$c follower gain within 5% of gm/(gm+gmb+gds)"
+        # pd holds at least the diode's own junction (2x2 um at 0.937 fF/um2 zero-bias, less at reverse bias)
+        expect {$cpd > 2e-15 && $cpd < 20e-15} "$c pd capacitance a few fF ([expr {$cpd * 1e15}] fF)"
+    }
+}

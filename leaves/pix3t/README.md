@@ -17,3 +17,11 @@ full height so every pixel row's supplies join; vss on the shared edge frame.
 Spec rows served: `settling` (Msf/Msel drive the column line). Note: the kit's
 dantenna generator covers the diode with contacts and Metal1, so this tile is
 electrically right but not optically open.
+
+Bench: `bench_pix3t.sp` (leaf test `leaf.pix3t_bench_photodiode_and_follower`):
+reset to 0.3 V below vdd, release, integrate dark and with 1 nA and 2 nA of
+bench photocurrent out of pd. Checks that twice the light gives twice the pd
+slope, and that the column follows pd with gm/(gm+gmb+gds) of the follower
+within 5%. Measured: pd holds about 5 fF. Within about 0.1 V of vdd the
+select device (gate at vdd) clips the column, so the follower gain there
+collapses (0.35 at pd = vdd at TT) — the reset level matters for CDS INL.
