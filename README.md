@@ -28,7 +28,7 @@ netgen. `.ci/run` checks each and installs from Debian what is missing.
 | `lib/floorplan.tcl` | the one list of instances and connections both views come from |
 | `lib/netlist.tcl`, `lib/cdl.tcl` | schematic SPICE (X devices) and CDL (M/C/D) views |
 | `lib/layout.tcl`, `scripts/magic_layout.tcl` | Magic placement by abutment, GDS, extraction |
-| `leaves/<leaf>/` | one folder per leaf: `<leaf>.spice`, `<leaf>.tcl` (Magic layout), README |
+| `leaves/<leaf>/` | one folder per leaf: `<leaf>.spice`, `<leaf>.tcl` (Magic layout), its bench (`bench_<leaf>.sp`, pix3t so far), README |
 | `benches/` | one template per analysis, filled per corner by `lib/bench.tcl` |
 | `hand/hand.tcl` | hand analysis: kT/C, slew and settling, sampling-time closed forms |
 | `lib/checker.tcl`, `scripts/check.tcl` | figures against the spec; the UNMET list |
