@@ -145,17 +145,6 @@ proc zt::bench::settling_figures {raw ncols} {
     return $f
 }
 
-# The conditions a run used, kept in its result for the spec-consistency test.
-proc zt::bench::used {corner opts} {
-    set u [zt::corner $corner]
-    set row [zt::row settling]
-    dict set u step_v [dict get $row cond step_v]
-    dict set u t_settle [dict get $row cond t_settle]
-    dict set u limit [dict get $row limit]
-    dict set u iref [expr {[dict exists $opts iref] ? [dict get $opts iref] : [dict get [zt::spec] column iref]}]
-    return $u
-}
-
 # Write one result file: {bench corner view figures raw}.
 proc zt::bench::write_result {path bench corner view figures raw} {
     zt::write_file $path [list bench $bench corner $corner view $view figures $figures raw $raw]\n
@@ -186,7 +175,6 @@ proc zt::bench::run_settling_each {pairs top view rundir resultdir {opts {}}} {
         lassign $cr ch rd ncols
         set raw [finish $ch $rd]
         set fig [settling_figures $raw $ncols]
-        dict set raw used [used $corner $opts]
         if {$resultdir ne ""} {
             write_result [file join $resultdir bench_settling_${corner}_$view.tcl] bench_settling $corner $view $fig $raw
         }

@@ -61,3 +61,12 @@ print("FOUND" if ly.has_cell(sys.argv[2]) else "MISSING")
         fail "cell $top not in $gds"
     }
 }
+
+# Exactly n arguments, none empty or option-like; else the usage line.
+proc zt::gate::args {argv n usage} {
+    if {[llength $argv] != $n} { fail $usage }
+    foreach a $argv {
+        if {$a eq "" || [string match -* $a]} { fail "bad argument '$a'; $usage" }
+    }
+    return $argv
+}

@@ -24,11 +24,7 @@ interp alias {} fail {} zt::gate::fail
 interp alias {} slurp {} zt::gate::slurp
 
 set usage "usage: tclsh lvs_klayout.tcl GDS TOPCELL SCHEM_CDL RUNDIR"
-if {[llength $argv] != 4} { fail $usage }
-lassign $argv gds top cdl rundir
-foreach a $argv {
-    if {$a eq "" || [string match -* $a]} { fail "bad argument '$a'; $usage" }
-}
+lassign [zt::gate::args $argv 4 $usage] gds top cdl rundir
 
 set runlvs [zt::gate::kit_file libs.tech klayout tech lvs run_lvs.py]
 

@@ -25,11 +25,7 @@ interp alias {} fail {} zt::gate::fail
 interp alias {} slurp {} zt::gate::slurp
 
 set usage "usage: tclsh lvs_netgen.tcl LAYOUT_SPICE SCHEM_SPICE TOP RUNDIR"
-if {[llength $argv] != 4} { fail $usage }
-lassign $argv lay sch top rundir
-foreach a $argv {
-    if {$a eq "" || [string match -* $a]} { fail "bad argument '$a'; $usage" }
-}
+lassign [zt::gate::args $argv 4 $usage] lay sch top rundir
 
 set setup [zt::gate::kit_file libs.tech netgen ihp-sg13g2_setup.tcl]
 if {[auto_execok netgen] eq ""} { fail "missing tool: netgen not on PATH" }
