@@ -119,6 +119,139 @@ proc zt::hand::report {} {
     return $t
 }
 
+# The rest of the hand analysis: every row from the kit's operating points
+# (rows.tcl), the column's headroom over the grid (headroom.tcl) and the
+# sampling-time forms (sampling.tcl), where they exist.
+foreach f {rows headroom sampling} {
+    set p [file join $::zt::root hand $f.tcl]
+    if {[file exists $p]} { source $p }
+}
+
+# Noise row: the hold cap that would just meet the limit at the worst noise
+# corner (the thermal part scales as 1/C, flicker through CDS stays), and the
+# MIM plate length two such caps need at the leaf's plate width.
+proc zt::hand::cap_for_noise {an} {
+    set s [zt::spec]
+    set lim [expr {[dict get $s rows cds_noise limit] * 1e-6}]
+    set worst ""; set wc ""
+    foreach c [dict get $s rows cds_noise cond corners] {
+        set n [dict get $an $c noise]
+        set need [expr {[dict get $n cds_thermal] * [dict get $n C] / ($lim * $lim - [dict get $n flicker_cds])}]
+        if {$worst eq "" || $need > $worst} { set worst $need; set wc $c }
+    }
+    set carea [cap_density [dict get $s corners $wc cap]]
+    set d [zt::leafspice::parse [zt::leafspice::leaf_path $::zt::root cds_caps]]
+    set wp [zt::leafspice::um [dict get [lindex [dict get $d cds_caps devices] 0] params w]]
+    set len [expr {2.0 * $worst / $carea / $wp}]
+    return [dict create cmin $worst corner $wc plate_len_um $len plate_w_um $wp]
+}
+
+# The worst hand figure of a row over the corners it names (largest for a max
+# row, smallest for a min row), its margin against the limit, and what it is.
+proc zt::hand::milestone_rows {an} {
+    set s [zt::spec]
+    set out [dict create]
+    foreach name [dict keys [dict get $s rows]] {
+        set row [dict get $s rows $name]
+        set cs [dict get $row cond corners]
+        set vals {}
+        switch -- $name {
+            settling {
+                # as time: settling time to the limit against the window
+                foreach c $cs {
+                    set st [dict get $an $c settling]
+                    lappend vals $c [expr {max([dict get $st tfall], [dict get $st trise]) * 1e9}]
+                }
+                set unit ns; set lim [expr {[dict get $row cond t_settle] * 1e9}]; set what "settling time to [dict get $row limit] mV"
+            }
+            cds_noise {
+                foreach c $cs { lappend vals $c [expr {sqrt([dict get $an $c noise cds_total]) * 1e6}] }
+                set unit uV; set lim [dict get $row limit]; set what "thermal budget + flicker through CDS"
+            }
+            offset_sigma {
+                foreach c $cs { lappend vals $c [expr {[dict get $an $c offset sigma] * 1e3}] }
+                set unit mV; set lim [dict get $row limit]; set what "switches and caps only; buffer not yet designed"
+            }
+            droop {
+                foreach c $cs { lappend vals $c [lindex [rows::worst_max [dict get $an $c droop] mv] 1] }
+                set unit mV; set lim [dict get $row limit]; set what "worst hold bias, I t / C"
+            }
+            cds_inl {
+                foreach c $cs {
+                    set i [lindex [dict get $an $c inl] 0]
+                    lappend vals $c [expr {$i eq "failed" ? 100.0 : $i}]
+                }
+                set unit %; set lim [dict get $row limit]; set what "gain integrated down the swing"
+            }
+            current {
+                foreach c $cs { lappend vals $c [expr {[dict get $an $c current one] * 1e6}] }
+                set unit uA; set lim [dict get $row limit]; set what "one column: sink + reference"
+            }
+            sdr_nmos_diff {
+                set x [dict get $row cond x]
+                lappend vals tt [expr {[info commands ::zt::sampling::sdr_corrected] ne "" ? [zt::sampling::sdr_corrected nmos_diff $x] : [sdr_nmos_diff $x]}]
+                set unit dB; set lim [dict get $row limit]; set what "ideal threshold switch, corrected form, x = $x"
+            }
+            cell_height {
+                set cn [cap_for_noise $an]
+                lappend vals layout [dict get $cn plate_len_um]
+                set unit um; set lim [dict get $row limit]
+                set what [format "MIM plate length alone for 2 x %.2f pF (noise-minimum cap at %s), a lower bound" \
+                    [expr {[dict get $cn cmin] * 1e12}] [dict get $cn corner]]
+            }
+        }
+        set side [dict get $row side]
+        set wv ""; set wc ""
+        foreach {c v} $vals {
+            if {$wv eq "" || ($side eq "max" ? $v > $wv : $v < $wv)} { set wv $v; set wc $c }
+        }
+        set margin [expr {$side eq "max" ? ($lim - $wv) / $lim : ($wv - $lim) / abs($lim)}]
+        if {$unit eq "dB"} { set margin [expr {$wv - $lim}] }
+        dict set out $name [dict create hand $wv corner $wc unit $unit limit $lim margin $margin what $what all $vals]
+    }
+    return $out
+}
+
+proc zt::hand::milestone_report {an} {
+    set s [zt::spec]
+    set m [milestone_rows $an]
+    set t "Milestone table (hand figure at the worst of the row's corners; limit beside the brief's figure)\n"
+    append t [format "  %-14s %-8s %9s %9s %11s %-8s %9s  %s\n" row kind brief limit hand at margin what]
+    dict for {name r} $m {
+        set row [dict get $s rows $name]
+        set mg [expr {[dict get $r unit] eq "dB" ? [format "%+.1f dB" [dict get $r margin]] : [format "%+.0f%%" [expr {100 * [dict get $r margin]}]]}]
+        set lim [dict get $r limit]; set br [dict get $row brief]
+        if {$name eq "settling"} { set lim "[dict get $row limit] mV"; set br "[dict get $row brief] mV" } else {
+            append lim " [dict get $row unit]"; append br " [dict get $row unit]"
+        }
+        append t [format "  %-14s %-8s %9s %9s %8.4g %-2s %-8s %9s  %s\n" $name [dict get $row kind] $br $lim \
+            [dict get $r hand] [dict get $r unit] [dict get $r corner] $mg [dict get $r what]]
+    }
+    append t "  (settling: time to the limit against the [expr {[dict get $s rows settling cond t_settle] * 1e9}] ns window, margin in time)\n"
+    append t "Decisions (spec/spec.tcl, field revised; the table is fixed in spec/milestone.tcl):\n"
+    dict for {name row} [dict get $s rows] {
+        append t "  $name: [dict get $row revised]\n"
+    }
+    return $t
+}
+
+# Everything: the design-time figures, every row at each corner, the
+# headroom grid, the sampling forms and the milestone table. Runs the
+# operating-point decks in rundir (fresh).
+proc zt::hand::full_report {rundir} {
+    set t [report]
+    set an [rows::analyse [rows::run $rows::corners $rundir]]
+    append t "\n" [rows::report $an]
+    if {[info commands ::zt::hand::headroom::run] ne ""} {
+        append t "\n" [zt::hand::headroom::report [zt::hand::headroom::run [file join $rundir headroom]]]
+    }
+    if {[info commands ::zt::sampling::forms_report] ne ""} {
+        append t "\n" [zt::sampling::forms_report]
+    }
+    append t "\n" [milestone_report $an]
+    return $t
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "hand.tcl"} {
-    puts -nonewline [zt::hand::report]
+    puts -nonewline [zt::hand::full_report [zt::fresh_dir [file join $::zt::root runs hand]]]
 }

@@ -109,7 +109,7 @@ proc zt::bench::start {rundir deck {files {}}} {
     zt::write_file [file join $rundir deck.sp] $deck
     set cwd [pwd]
     cd $rundir
-    set ch [open "|ngspice -b deck.sp 2>@1" r]
+    set ch [open "|ngspice -b deck.sp 2>ngspice.err" r]
     cd $cwd
     return $ch
 }

@@ -12,49 +12,49 @@ set zt_spec [dict create]
 
 dict set zt_spec rows settling {
     title "settling error at 1 us after a 0.5 V column step, 5 uA bias"
-    brief 0.5 limit 0.5 side max unit mV kind binding revised ""
+    brief 0.5 limit 0.5 side max unit mV kind binding revised {confirmed at the first milestone: hand analysis (hand/rows.tcl) settles the present column to 0.5 mV in 229-354 ns hand, 232-532 ns bench over tt/ss/ff, a margin of at least 0.47 us in time against the 1 us window; the quarter-bias fault still misses it}
     measure bench_settling
     cond {step_v 0.5 t_settle 1e-6 ibias 5e-6 corners {tt ss ff}}
 }
 dict set zt_spec rows cds_noise {
     title "CDS output noise, rms, at 125 C"
-    brief 150 limit 150 side max unit uV kind binding revised ""
+    brief 150 limit 150 side max unit uV kind binding revised {confirmed at the first milestone: hand budget 96-115 uV rms (kT/C of the 2 pF hold caps, follower, select, sink, bias line and switch thermal terms, flicker through CDS) at 125 C, within 2-3 % of .noise; the bias line, not the switch, is the largest term}
     measure bench_noise
     cond {temp 125 corners {ss ff_hot}}
 }
 dict set zt_spec rows offset_sigma {
     title "column offset sigma after CDS"
-    brief 1.0 limit 1.0 side max unit mV kind binding revised ""
+    brief 1.0 limit 1.0 side max unit mV kind binding revised {confirmed at the first milestone: switch charge-injection/feedthrough and cap mismatch from the kit Pelgrom terms give 5-7 uV; nearly all of the 1 mV is left to the column buffer, which must be shared by vr and vs or have pair devices of at least 30 um2}
     measure bench_mc
     cond {seeds_ci 40 seeds_full 500 corners {tt}}
 }
 dict set zt_spec rows droop {
     title "hold droop over 5 us at 125 C, FF"
-    brief 5.0 limit 5.0 side max unit mV kind binding revised ""
+    brief 5.0 limit 5.0 side max unit mV kind binding revised {confirmed at the first milestone, not revised: hand analysis gives 14.4 mV at ff_hot when the column sits at 0 V during a hold (no row selected or a saturated pixel; channel current of the off switch, junction 1e-15 A) and 0.01 mV with the column at its reset level; that is work for the column redesign, not a reason to move the limit}
     measure bench_droop
     cond {t_hold 5e-6 corners {ff_hot}}
 }
 dict set zt_spec rows cds_inl {
     title "CDS INL over a 0.5 V input range"
-    brief 1.0 limit 1.0 side max unit % kind binding revised ""
+    brief 1.0 limit 1.0 side max unit % kind binding revised {confirmed at the first milestone, not revised: hand analysis gives 8-9 % because the select device (gate at vdd) saturates at the reset level (gain 0.15 there against 0.84 mid-range); the headroom table points to the fix, the limit stays}
     measure bench_inl
     cond {range_v 0.5 corners {tt ss ff}}
 }
 dict set zt_spec rows current {
     title "column supply current at 1.32 V"
-    brief 8.0 limit 8.0 side max unit uA kind binding revised ""
+    brief 8.0 limit 8.0 side max unit uA kind binding revised {confirmed at the first milestone: sink 5.1-5.8 uA plus the 1 uA reference gives 6.8 uA for one column at FF 1.32 V -40 C (5.85 uA a column at 64 columns), leaving 1.2 uA for the column buffer}
     measure bench_settling
     cond {vdd 1.32 corners {ff}}
 }
 dict set zt_spec rows sdr_nmos_diff {
     title "nmos_diff sampling SDR at A*w*tTR/Vdd = 0.05"
-    brief 82.1 limit 82.1 side min unit dB kind stretch revised ""
+    brief 82.1 limit 76.1 side min unit dB kind stretch revised {revised at the first milestone from 82.1 to 76.1 dB (the 6 dB cap): the seed form 20log10(32/x^2) drops the second-order term of the sampling instant; the corrected form 20log10(32/(3x^2)) gives 72.6 dB at x = 0.05 for an ideal threshold switch (hand/README.md, held by the ideal-switch bench), so even the revised figure is a stretch at x = 0.05 (met for x below 0.041)}
     measure bench_sdr
     cond {x 0.05 style nmos_diff corners {tt}}
 }
 dict set zt_spec rows cell_height {
     title "column S/H cell height"
-    brief 250 limit 250 side max unit um kind stretch revised ""
+    brief 250 limit 250 side max unit um kind stretch revised {confirmed at the first milestone: the noise row needs about 1 pF a hold cap (hand budget), about 9 plates of 7x24 um for both caps, which fits 250 um at the 10 um pitch; the present 2 pF caps (chosen so the quarter-bias fault fails settling) do not}
     measure layout
     cond {corners {layout}}
 }
@@ -79,6 +79,13 @@ dict set zt_spec grid {
 
 # Column geometry and bias: 1 uA into the 1/5 reference sets 5 uA per column.
 dict set zt_spec column {pitch_um 10.0 ibias 5e-6 iref 1e-6 mirror_ratio 5}
+
+# Array sizes the compiler is held to (rows cols), from the brief.
+dict set zt_spec sizes {{1 8} {8 8} {16 16} {32 64}}
+
+# The CDS read: the pixel's reset between the signal and the reset samples.
+# Each sample's window is the settling row's t_settle.
+dict set zt_spec read {t_rst 0.5e-6}
 
 # Set to 1 by the first release: from then on a missed binding row fails CI.
 dict set zt_spec released 0
