@@ -56,7 +56,7 @@ foreach {view res} [list schematic $sch extracted $ext] {
         append t "| $c | $view | [format %.4f [expr {[dict get $raw err_fall] * 1e3}]] / [format %.4f [expr {[dict get $raw err_rise] * 1e3}]] | [zt::check::fmt [dict get $f settling]] | [zt::check::fmt [dict get $raw step]] | $ts | [zt::check::fmt [dict get $f current]] |\n"
     }
 }
-append t "\n## Hand analysis beside it\n\n```\n[zt::hand::report]```\n"
+append t "\n## Hand analysis beside it\n\n```\n[zt::hand::full_report [file join $so hand]]```\n"
 append t "\n## Spec\n\n```\n[zt::check::report $spec $v]```\n"
 append t "\n## Wall time (this machine, [exec nproc] cores)\n\n"
 foreach {k s} $times { append t "- $k: $s s\n" }

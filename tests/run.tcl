@@ -49,12 +49,23 @@ proc run_cmd {args} {
     return [list 0 $out]
 }
 
+# The hand analysis's operating points (hand/rows.tcl), run once: leaf and
+# column tests hold its figures against benches.
+proc hand_ops {} {
+    return [fixture hand_ops {
+        zt::hand::rows::run $zt::hand::rows::corners [file join $::T(run) hand]
+    }]
+}
+proc hand_an {} { return [fixture hand_an { zt::hand::rows::analyse [hand_ops] }] }
+
 set levels [expr {[llength $argv] ? $argv : {leaf column array top}}]
 foreach level $levels {
     set f [file join $zt::root tests test_$level.tcl]
     if {![file exists $f]} { puts "FAIL level.$level: no tests/test_$level.tcl"; incr ::T(fail); continue }
     puts "== $level"
     source $f
+    # a level's further files: tests/test_<level>_<topic>.tcl
+    foreach g [lsort [glob -nocomplain -directory [file join $zt::root tests] test_${level}_*.tcl]] { source $g }
 }
 # the spec over everything this run measured, with the UNMET list
 set res [file join $::T(run) results]

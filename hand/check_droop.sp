@@ -1,0 +1,29 @@
+* check_droop: the hand droop figure's second opinion. The off switch of a
+* hold (gate at 0) between a column held at a fixed level and the real hold
+* cap (cds_caps), which starts at the held level and is left alone for the
+* hold time; the droop is read from the cap, not from an operating point.
+* Template: @KEY@ fields filled by tests/test_leaf_hand.tcl.
+* corner @CORNER@
+.lib @MODELS@/cornerMOSlv.lib @MOS@
+.lib @MODELS@/cornerCAP.lib @CAP@
+.include @LEAVES@/col_sh_nmos/col_sh_nmos.spice
+.include @LEAVES@/cds_caps/cds_caps.spice
+.temp @TEMP@
+.options num_threads=1 reltol=1e-5
+Vhc hcol 0 @VCOL@
+Vvs vs 0 0
+Xsw hcol vr 0 0 col_sh_nmos
+Xcaps vr vs 0 cds_caps
+.ic v(vr)=@VHOLD@
+.control
+set noaskquit
+set numdgt=10
+tran 10n @THOLD@
+meas tran v0 find v(vr) at=0
+meas tran v1 find v(vr) at=@THOLD@
+let droop = v0 - v1
+echo "ZT v0 $&v0"
+echo "ZT droop $&droop"
+echo "ZT done 1"
+.endc
+.end

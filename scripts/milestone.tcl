@@ -1,0 +1,87 @@
+#!/usr/bin/env tclsh
+# milestone.tcl: the spec table as fixed at the first milestone.
+#   tclsh scripts/milestone.tcl check   compare spec/spec.tcl with the record (exit 1 on any difference)
+#   tclsh scripts/milestone.tcl write   write spec/milestone.tcl from the spec (only when no record exists)
+# The record holds, per row, every field a limit is made of: brief, limit,
+# side, unit, kind and cond. After the milestone none of them may change; the
+# row's `revised` text says why each was confirmed or revised.
+source [file join [file dirname [info script]] .. lib zt.tcl]
+
+namespace eval zt::milestone {
+    variable fields {brief limit side unit kind cond}
+}
+proc zt::milestone::path {} { return [file join $::zt::root spec milestone.tcl] }
+
+# The fixed part of a spec: row -> {field value ...}
+proc zt::milestone::table {spec} {
+    variable fields
+    set out [dict create]
+    dict for {name row} [dict get $spec rows] {
+        foreach f $fields { dict set out $name $f [dict get $row $f] }
+    }
+    return $out
+}
+proc zt::milestone::record {} {
+    set zt_milestone ""
+    source [path]
+    return $zt_milestone
+}
+# Differences between a spec and the record, one line each ("" when none).
+proc zt::milestone::diff {spec rec} {
+    variable fields
+    set out {}
+    set t [table $spec]
+    dict for {name row} [dict get $rec rows] {
+        if {![dict exists $t $name]} { lappend out "row $name is gone"; continue }
+        foreach f $fields {
+            set a [dict get $row $f]; set b [dict get $t $name $f]
+            set same [expr {[string is double -strict $a] && [string is double -strict $b] ? $a == $b : $a eq $b}]
+            if {$f eq "cond"} { set same [cond_equal $a $b] }
+            if {!$same} { lappend out "row $name: $f is '$b', fixed at '$a'" }
+        }
+    }
+    dict for {name row} $t {
+        if {![dict exists $rec rows $name]} { lappend out "row $name is new since the milestone" }
+    }
+    # every row says why it was confirmed or revised
+    dict for {name row} [dict get $spec rows] {
+        if {![regexp {^(confirmed|revised) at the first milestone} [dict get $row revised]]} {
+            lappend out "row $name: revised field does not say confirmed/revised at the first milestone"
+        }
+    }
+    return $out
+}
+# Conditions compare key by key, numbers as numbers.
+proc zt::milestone::cond_equal {a b} {
+    if {[dict size $a] != [dict size $b]} { return 0 }
+    dict for {k v} $a {
+        if {![dict exists $b $k]} { return 0 }
+        set w [dict get $b $k]
+        if {[string is double -strict $v] && [string is double -strict $w]} {
+            if {$v != $w} { return 0 }
+        } elseif {$v ne $w} { return 0 }
+    }
+    return 1
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "milestone.tcl"} {
+    set cmd [lindex $argv 0]
+    if {$cmd eq "write"} {
+        if {[file exists [zt::milestone::path]]} { zt::die "the milestone record exists ([zt::milestone::path]): the table is fixed" 1 }
+        set t "# milestone.tcl: the spec table as fixed at the first milestone (issue 5),\n"
+        append t "# written by scripts/milestone.tcl write on [clock format [clock seconds] -format %Y-%m-%d -gmt 1].\n"
+        append t "# A test fails if spec/spec.tcl differs from it in any brief, limit, side, unit, kind or cond.\n"
+        append t "set zt_milestone \[dict create\]\n"
+        dict for {name row} [zt::milestone::table [zt::spec]] {
+            append t "dict set zt_milestone rows $name [list $row]\n"
+        }
+        zt::write_file [zt::milestone::path] $t
+        puts "wrote [zt::milestone::path]"
+    } elseif {$cmd eq "check"} {
+        set d [zt::milestone::diff [zt::spec] [zt::milestone::record]]
+        if {[llength $d]} { puts [join $d \n]; exit 1 }
+        puts "spec matches the milestone record ([dict size [dict get [zt::milestone::record] rows]] rows)"
+    } else {
+        zt::die "usage: milestone.tcl check|write"
+    }
+}
