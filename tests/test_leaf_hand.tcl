@@ -143,6 +143,30 @@ test leaf.hand_offset_pelgrom_matches_kit_mismatch {
     foreach lvl {reset signal} { expect {[dict get $o sigma] > [dict get $o parts $lvl sigma]} "offset above the $lvl sample alone" }
 }
 
+test leaf.hand_offset_charge_matches_pedestal {
+    # the mean error of one sample (half the channel charge plus the overlap
+    # feedthrough, over the hold cap) against a switch opening on a fast edge,
+    # at the signal level (the larger channel charge) at each CI corner
+    foreach c [dict get [zt::spec] ci_corners] {
+        set a [dict get [hand_an] $c]
+        set p [dict get $a offset parts signal]
+        set kit [zt::kit]; set cd [zt::corner $c]
+        set range [dict get [zt::row cds_inl] cond range_v]
+        set vcol [expr {[dict get $a levels col_hi] - $range}]
+        set deck [string map [list @CORNER@ $c @MODELS@ [file join $kit libs.tech ngspice models] \
+            @MOS@ [dict get $cd mos] @CAP@ [dict get $cd cap] @LEAVES@ [file join $zt::root leaves] \
+            @TEMP@ [dict get $cd temp] @VDD@ [dict get $cd vdd] @VCOL@ $vcol] \
+            [zt::read_file [file join $zt::root hand check_pedestal.sp]]]
+        set rd [file join $::T(run) hand_pedestal_$c]
+        set raw [zt::bench::finish [zt::bench::start $rd $deck] $rd]
+        set hand [expr {[dict get $p vch] + [dict get $p vft]}]
+        set sim [dict get $raw pedestal]
+        puts [format "  %-3s pedestal at %.3f V: hand %.1f uV (charge %.1f + feedthrough %.1f), transient %.1f uV" $c $vcol \
+            [expr {$hand * 1e6}] [expr {[dict get $p vch] * 1e6}] [expr {[dict get $p vft] * 1e6}] [expr {$sim * 1e6}]]
+        expect {$sim / $hand > 0.7 && $sim / $hand < 1.3} "$c pedestal within 30% of the hand charge terms"
+    }
+}
+
 test leaf.hand_current_matches_supply {
     # sink plus reference from the device currents against what vdd gives
     dict for {c a} [hand_an] {
