@@ -9,7 +9,7 @@ TCLSH ?= tclsh
 
 TOP := zt_$(ROWS)x$(COLS)_$(STYLE)
 
-.PHONY: all signoff compile test hand check clean
+.PHONY: all signoff compile test hand sdr_ideal sdr_ideal_short milestone check clean
 all: signoff
 
 compile:
@@ -18,8 +18,20 @@ compile:
 signoff:
 	$(TCLSH) scripts/signoff.tcl $(ROWS) $(COLS) $(STYLE)
 
+# hand analysis of every row, the headroom grid, the sampling forms, the milestone table
 hand:
 	$(TCLSH) hand/hand.tcl
+
+# the ideal-threshold switch bench against the sampling-time forms: the full
+# sweep (every style, x 0.01..0.1, eps, several A/f/tTR sets) and CI's short form
+sdr_ideal:
+	$(TCLSH) scripts/sdr_ideal.tcl full
+sdr_ideal_short:
+	$(TCLSH) scripts/sdr_ideal.tcl short
+
+# the spec table against its milestone record
+milestone:
+	$(TCLSH) scripts/milestone.tcl check
 
 check:
 	$(TCLSH) scripts/check.tcl build/$(TOP)/signoff/results

@@ -30,7 +30,8 @@ Vshs shs 0 0
 X1 @PORTCONN@ @TOP@
 .control
 set noaskquit
-* figures are echoed with ten digits
+* numdgt asks for ten digits; echo of a vector still gives six significant
+* digits (measured here), which is enough for figures read at 0.1 mV and up
 set numdgt=10
 * 1. operating point at the reset level: column level, supply currents
 op
