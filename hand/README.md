@@ -1,9 +1,78 @@
-# hand/: sampling-time error (hand/sampling.tcl)
+# hand/: hand analysis, the claims the benches test
+
+`make hand` (`tclsh hand/hand.tcl`) prints all of it; the sign-off report
+carries it too. Every input comes from `spec/spec.tcl`, the leaf netlists, the
+kit's model files or a small ngspice operating point of the leaves; no figure
+is typed twice. Tests: `tests/test_leaf_hand.tcl`, `tests/test_leaf_sampling.tcl`,
+`tests/test_leaf_headroom.tcl`, and `column.hand_rows_settling_vs_bench`.
+
+| file | what |
+|---|---|
+| `hand.tcl` | design-time figures (kT/C, slew), the milestone table, `full_report` |
+| `rows.tcl`, `bench_hand_op.sp` | every spec row from one operating-point deck a corner (tt, ss, ff, ff_hot) |
+| `check_droop.sp`, `check_pedestal.sp`, `check_vth_mc.sp` | second opinions the tests hold the hand figures against |
+| `headroom.tcl`, `bench_headroom.sp` | the column's headroom over the full grid, and the architecture options |
+| `sampling.tcl` | the seed paper's sampling-time forms, corrected, and an exact model |
+
+## The rows (rows.tcl)
+
+One deck a corner: the pixel with pd on an ideal source (so the pixel's own
+reset noise stays out of the column's budget), select on, the sink from the
+reference, the reset-sample switch on into the real hold caps, the signal switch
+off; and a separate off switch with its terminals on sources.
+
+- **CDS noise.** The read chain as a small-signal network (follower G1 = gm+gmb+gds
+  at mid; select: gds(m−c) − (gm+gmb)c; sink gds at col). Each thermal source's
+  density is the model's own `sid` (no γ guess), turned into the col voltage it
+  makes with the cap off; one pole R_tot·C (R_tot = R_col + R_on) makes a white
+  density S into S/(4 R_tot C) on the cap; the switch gives kT/C·R_on/R_tot. CDS
+  subtracts two independent samples: twice the variance. Flicker (`sfl`/f) goes
+  through the CDS transfer 4 sin²(πfΔt), Δt = t_rst + t_settle. Checked: the
+  same budget on the `.noise` band is within 2–3 % of ngspice's `.noise` at every
+  corner; each term's formula on a synthetic case with a known answer.
+  Measured: 96–115 µV at 125 °C against 150; the **bias line** (the reference's
+  noise on vbn, times (gm_sink/gm_ref)²) is the largest term (57–68 µV), above the
+  switch's kT/C share (49–64 µV); flicker through CDS 42–52 µV. The pixel's own
+  reset noise (kT/C of a 5 fF pd, about 1 mV at 125 °C, uncorrelated between the
+  two samples of a 3T read) belongs to the pixel, not to this row.
+- **Settling as time.** Falling edge: the sink slews the cap; the slew time is
+  ∫ C dV / I_sink(V) over the column levels the sweep visited (the sink's current
+  falls where it leaves saturation), then one pole from 2nUt to the limit.
+  Rising edge: the follower pushes until 2nUt from the end, then one pole at the
+  reset level, where the select saturates and R_col is largest (τ 45–75 ns against
+  17–30 ns at the bottom). Against bench_settling: within 8 % at tt and ff, both
+  edges, and on the rising edge at ss; the ss falling edge runs 532 ns on the
+  bench against 354 ns by hand because the bench's step is not a step at pd:
+  with vrst low the reset PMOS is in weak inversion, the follower's Cgs kicks pd
+  14 mV as the column falls, and pd recovers slowly (seen in v(pd) of the bench).
+- **Droop.** The off switch at every bias a hold sees (column at the reset level,
+  with no row selected, with a saturated pixel; held node at the top or the
+  bottom of the range): channel, junction and gate currents from the operating
+  point, I·t/C. At ff_hot the column at 0 V gives 5.3 nA of channel current and
+  14.4 mV in 5 µs (the junction is 1e-15 A); with the column at its reset level
+  0.01 mV. A hold transient of the real cap agrees within 1 %.
+- **CDS INL.** The small-signal gain pd→col solved down the swing from each
+  operating point, integrated into a transfer, least-squares line over the
+  0.5 V the column covers: 8–9 %. The gain is 0.15 at the reset level (the select,
+  gate at vdd, saturates) against 0.84 mid-range, and 0.42 at the bottom at ss
+  (the sink leaves saturation). The DC transfer of the same deck agrees within 7 %.
+- **Offset after CDS.** Half the channel charge (C_ox·(Vgs−Vth) of the switch at
+  each sample's level) plus the overlap feedthrough, over the hold cap, and their
+  sigma from the kit's 1-sigma mismatch (Vth 3.9 mV·µm/√(WL), W 4 nm, L 2 nm, cap
+  1 %·µm/√area): 5–7 µV for both samples. The follower, select and sink are common
+  to both samples and cancel. The column buffer has the rest of 1 mV; a
+  differential buffer pair would need 30 µm² a device. Checked: the switch's Vth
+  sigma over 40 mismatch seeds (9.2 mV against 10.8 mV), and the pedestal of a
+  switch opening on a fast edge (within 11 %).
+- **Current.** Sink from the operating point plus the reference (for one column
+  and shared by 64): 6.8 µA at FF 1.32 V −40 °C, leaving 1.2 µA for the buffer.
+
+# Sampling-time error (hand/sampling.tcl)
 
 Input-dependent sampling-time error of a switch opened by a clock of finite
 slope (seed: Hayasaka & Kobayashi, `../shared/seeds/000_*.txt`). Refereed by the
 ideal-threshold switch bench `benches/bench_sampling_ideal.sp` (`lib/sampling.tcl`,
-`make sdr_ideal`, `tests/test_sampling.tcl`).
+`make sdr_ideal`, `tests/test_leaf_sampling.tcl`).
 x = A·ω·tTR/Vdd. SDR = fundamental over the rss of **all** harmonics (DC excluded).
 Signs are taken in the fundamental's own frame θ′ (fundamental = F sin θ′).
 
