@@ -30,7 +30,9 @@ netgen. `.ci/run` checks each and installs from Debian what is missing.
 | `lib/layout.tcl`, `scripts/magic_layout.tcl` | Magic placement by abutment, GDS, extraction |
 | `leaves/<leaf>/` | one folder per leaf: `<leaf>.spice`, `<leaf>.tcl` (Magic layout), its bench (`bench_<leaf>.sp`, pix3t so far), README |
 | `benches/` | one template per analysis, filled per corner by `lib/bench.tcl` |
-| `hand/hand.tcl` | hand analysis: kT/C, slew and settling, sampling-time closed forms |
+| `hand/` | hand analysis (`make hand`): every row from the kit's operating points (`rows.tcl`), the headroom grid (`headroom.tcl`), the seed's sampling-time forms corrected (`sampling.tcl`), the milestone table; `hand/README.md` has the derivations |
+| `spec/milestone.tcl` | the spec table as fixed at the first milestone; `make milestone` and a test hold `spec/spec.tcl` to it |
+| `benches/bench_sampling_ideal.sp`, `lib/sampling.tcl` | the ideal-threshold switch bench that referees the sampling-time forms (`make sdr_ideal`; a short form runs in CI) |
 | `lib/checker.tcl`, `scripts/check.tcl` | figures against the spec; the UNMET list |
 | `scripts/drc.tcl`, `scripts/lvs_klayout.tcl`, `scripts/lvs_netgen.tcl` | sign-off gates |
 | `tests/` | `run.tcl` and one file per level: leaf, column, array, top |
@@ -38,6 +40,11 @@ netgen. `.ci/run` checks each and installs from Debian what is missing.
 Run folders (`build/`, `runs/`) are made fresh and never committed.
 
 ## Spec and UNMET
+
+The first milestone (issue 5) confirmed or revised each row once from hand
+analysis; each row's `revised` field says which and why, and the table is now
+fixed: `spec/milestone.tcl` holds it and `leaf.spec_fixed_at_milestone` fails
+on any change of a brief, limit, side, unit, kind or condition.
 
 Every bench and gate reads `spec/spec.tcl`. A binding row that is unmeasured or
 missed stands in UNMET, printed by every test run and by `make check`; stretch
