@@ -1,0 +1,823 @@
+# headroom.tcl: the column's DC headroom over the spec's full grid (issue 5).
+#   col_hi  highest column level: pixel in reset at vrst = vdd, row selected,
+#           sink mirrored from the reference; col_hi = pd - Vgs_sf - Vds_sel
+#   col_lo  lowest level, the sink's saturation edge, two ways: the model's
+#           vdss at the operating point, and a DC sweep of the sink alone (the
+#           column voltage where its current falls `frac` below the straight
+#           line continued from its own saturated characteristic just above)
+#   swing   col_hi - col_lo against the CDS INL row's range; beside it the
+#           column span over which the follower keeps `gain_frac` of its peak
+#           incremental gain, and the DC INL of a range-wide window under pd = vdd
+# Then the architecture options as bench-local edits of the leaf netlists, at
+# the SS corner, at the grid's worst point and at the hot FF corner (idle-row
+# leakage). Figures come from spec/spec.tcl, the leaf netlists and ngspice.
+# `tclsh hand/headroom.tcl` runs everything and prints the report.
+namespace eval zt::hand::headroom {
+    # Method choices, each stated here only.
+    # The sink's edge: its current `frac` below the line through its currents
+    # knee_dv and 2 knee_dv higher (its saturated characteristic continued).
+    variable frac 0.02
+    variable knee_dv 0.05
+    # swing95: the column span where the follower keeps this part of its peak gain
+    variable gain_frac 0.95
+    # DC sweep step (V); sweeps run 0..vdd, a fixed count per supply
+    variable step 0.005
+    # decks run at once (the machine's two cores)
+    variable jobs 2
+    # Architecture options: name, what, edits of the leaf text. Edits:
+    #   scale INST PARAM FACTOR   multiply a device parameter of the leaf
+    #   nets INST {d g s b}       reconnect a device
+    # A variant that edits the sink or its reference runs at the present
+    # design's sink current (iref rescaled once from a first run).
+    variable variants {
+        a   "present"                       {}
+        b   "select in the follower drain"  {{nets XMsel {vdd sel mid vss}} {nets XMsf {mid pd col vss}}}
+        b2  "b, select W x16 L x2"          {{nets XMsel {vdd sel mid vss}} {nets XMsf {mid pd col vss}} {scale XMsel w 16} {scale XMsel l 2}}
+        d1  "sink+ref W/L x4 (m x4)"        {{scale XMsink m 4} {scale XMref m 4}}
+        d2  "sink+ref W/L x8 (m x8)"        {{scale XMsink m 8} {scale XMref m 8}}
+        d3  "sink+ref W/L x4 (L /4)"        {{scale XMsink l 0.25} {scale XMref l 0.25}}
+        d4  "sink+ref W/L x8 (m x2, L /4)"  {{scale XMsink m 2} {scale XMref m 2} {scale XMsink l 0.25} {scale XMref l 0.25}}
+        e1  "follower W x2"                 {{scale XMsf w 2}}
+        e2  "follower W x4"                 {{scale XMsf w 4}}
+        e3  "follower L x2.5"               {{scale XMsf l 2.5}}
+        e4  "follower W x4 L x2.5"          {{scale XMsf w 4} {scale XMsf l 2.5}}
+        s1  "select W x2"                   {{scale XMsel w 2}}
+        s2  "select L x8"                   {{scale XMsel l 8}}
+        s3  "select W x4 L x8"              {{scale XMsel w 4} {scale XMsel l 8}}
+        s4  "select W x8 L x2"              {{scale XMsel w 8} {scale XMsel l 2}}
+        s5  "select W x16 L x2"             {{scale XMsel w 16} {scale XMsel l 2}}
+        r1  "e2 + s5"                       {{scale XMsf w 4} {scale XMsel w 16} {scale XMsel l 2}}
+        r2  "e2 + s5 + d3"                  {{scale XMsf w 4} {scale XMsel w 16} {scale XMsel l 2}
+                                             {scale XMsink l 0.25} {scale XMref l 0.25}}
+        r3  "e2 + s4 + d3"                  {{scale XMsf w 4} {scale XMsel w 8} {scale XMsel l 2}
+                                             {scale XMsink l 0.25} {scale XMref l 0.25}}
+        r4  "e1 + s4 + d3"                  {{scale XMsf w 2} {scale XMsel w 8} {scale XMsel l 2}
+                                             {scale XMsink l 0.25} {scale XMref l 0.25}}
+        p1  "PMOS select in the drain"      {{nets XMsel {mid selb vdd vdd}} {model XMsel sg13_lv_pmos}
+                                             {nets XMsf {mid pd col vss}}
+                                             {add {XMinvp selb sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1}}
+                                             {add {XMinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1}}}
+        p2  "p1 + e1 + d3"                  {{nets XMsel {mid selb vdd vdd}} {model XMsel sg13_lv_pmos}
+                                             {nets XMsf {mid pd col vss}} {scale XMsf w 2}
+                                             {scale XMsink l 0.25} {scale XMref l 0.25}
+                                             {add {XMinvp selb sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1}}
+                                             {add {XMinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1}}}
+        p3  "p1 + e2 + d3"                  {{nets XMsel {mid selb vdd vdd}} {model XMsel sg13_lv_pmos}
+                                             {nets XMsf {mid pd col vss}} {scale XMsf w 4}
+                                             {scale XMsink l 0.25} {scale XMref l 0.25}
+                                             {add {XMinvp selb sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1}}
+                                             {add {XMinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1}}}
+        p4  "p3, PMOS select W/2 L x2"      {{nets XMsel {mid selb vdd vdd}} {model XMsel sg13_lv_pmos}
+                                             {nets XMsf {mid pd col vss}} {scale XMsf w 4}
+                                             {scale XMsink l 0.25} {scale XMref l 0.25}
+                                             {scale XMsel w 0.5} {scale XMsel l 2}
+                                             {add {XMinvp selb sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1}}
+                                             {add {XMinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1}}}
+        p5  "p3, PMOS select W/4 L x4"      {{nets XMsel {mid selb vdd vdd}} {model XMsel sg13_lv_pmos}
+                                             {nets XMsf {mid pd col vss}} {scale XMsf w 4}
+                                             {scale XMsink l 0.25} {scale XMref l 0.25}
+                                             {scale XMsel w 0.25} {scale XMsel l 4}
+                                             {add {XMinvp selb sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1}}
+                                             {add {XMinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1}}}
+    }
+    # p*: the PMOS select (in the follower's drain, in the n-well the reset
+    # PMOS already needs) is on when its row line is low. The bench keeps the
+    # pixels' sel (high = selected) and makes the complement inside the pixel
+    # with an inverter that stands for the row driver's other line.
+    # the combination the report recommends, run over the whole grid too (its
+    # checks are printed, pass or fail)
+    # p5 over r2: the same swing and a lower INL with a 0.26 um2 select instead of
+    # 8.3 um2 (row line 2.6 fF a pixel, not 34; an idle row 0.2 fF on the column,
+    # not 11), at the price of an active-low row line and a PMOS in the n-well
+    # the reset PMOS already needs; its longer L keeps the idle rows' leak down
+    variable recommend p5
+}
+if {![namespace exists ::zt] || ![info exists ::zt::root]} {
+    source [file join [file dirname [info script]] .. lib zt.tcl]
+}
+source [file join $::zt::root lib leafspice.tcl]
+if {[info commands ::zt::bench::start] eq ""} { source [file join $::zt::root lib bench.tcl] }
+if {[info commands ::zt::hand::rows::inl_over_range] eq ""} { source [file join $::zt::root hand rows.tcl] }
+
+# ---------------------------------------------------------------- netlists
+
+# Text of the leaf netlists for one variant: dict pix.spice, bias.spice.
+proc zt::hand::headroom::circuit {edits} {
+    set pix [zt::read_file [zt::leafspice::leaf_path $::zt::root pix3t]]
+    set bias [zt::read_file [zt::leafspice::leaf_path $::zt::root col_bias]]
+    foreach e $edits {
+        if {[lindex $e 0] eq "add"} {
+            # a bench-only device inside the pixel (the PMOS select's gate
+            # inverter stands for the row driver's complementary line)
+            set n [regsub {\n\.ends pix3t} $pix "\n[lindex $e 1]\n.ends pix3t" pix]
+            if {$n != 1} { error "headroom variant edit {$e}: no .ends pix3t" }
+            continue
+        }
+        set inst [lindex $e 1]
+        set hit 0
+        foreach v {pix bias} {
+            set out {}
+            foreach l [split [set $v] \n] {
+                set w [regexp -all -inline {\S+} $l]
+                if {[string equal -nocase [lindex $w 0] $inst]} {
+                    set l [edit_line $w $e]
+                    incr hit
+                }
+                lappend out $l
+            }
+            set $v [join $out \n]
+        }
+        if {$hit != 1} { error "headroom variant edit {$e}: $hit devices named $inst in the leaves" }
+    }
+    return [dict create pix.spice $pix bias.spice $bias]
+}
+
+# One device line with one edit applied.
+proc zt::hand::headroom::edit_line {words edit} {
+    set name [lindex $words 0]
+    set nets {}; set params {}
+    foreach t [lrange $words 1 end] {
+        if {[regexp {^([^=]+)=(.*)$} $t -> k v]} { lappend params [string tolower $k] $v } else { lappend nets $t }
+    }
+    set model [lindex $nets end]; set nets [lrange $nets 0 end-1]
+    switch -- [lindex $edit 0] {
+        scale {
+            lassign $edit - - p f
+            if {![dict exists $params $p]} { error "$name has no $p" }
+            set v [dict get $params $p]
+            if {$p in {w l}} {
+                dict set params $p [format %gu [expr {[zt::leafspice::um $v] * $f}]]
+            } else {
+                set n [expr {$v * $f}]
+                if {$n != round($n) || $n < 1} { error "$name $p x $f is not a whole count" }
+                dict set params $p [expr {int(round($n))}]
+            }
+        }
+        nets { set nets [lindex $edit 2] }
+        model { set model [lindex $edit 2] }
+        default { error "unknown edit {$edit}" }
+    }
+    set l "$name [join $nets { }] $model"
+    dict for {k v} $params { append l " $k=$v" }
+    return $l
+}
+
+# Device geometry of a circuit (from its text): dict inst -> {w l m nets}.
+proc zt::hand::headroom::devices {circ} {
+    set out [dict create]
+    foreach f {pix.spice bias.spice} {
+        dict for {sub d} [zt::leafspice::parse_text [dict get $circ $f]] {
+            foreach dev [dict get $d devices] {
+                set p [dict get $dev params]
+                if {![dict exists $p l]} continue
+                dict set out [string tolower [dict get $dev name]] [dict create \
+                    w [zt::leafspice::um [dict get $p w]] l [zt::leafspice::um [dict get $p l]] \
+                    m [expr {[dict exists $p m] ? [dict get $p m] : 1}] nets [dict get $dev nets] \
+                    model [dict get $dev model]]
+            }
+        }
+    }
+    return $out
+}
+proc zt::hand::headroom::area {devs inst} {
+    return [expr {[dict get $devs $inst w] * [dict get $devs $inst l] * [dict get $devs $inst m]}]
+}
+
+# True when the follower's source is the column (select in the drain).
+proc zt::hand::headroom::sel_at_drain {devs} {
+    return [expr {[lindex [dict get $devs xmsf nets] 2] eq "col"}]
+}
+
+# Does a variant touch the bias devices (then it runs at the present current)?
+proc zt::hand::headroom::touches_bias {edits} {
+    foreach e $edits { if {[string tolower [lindex $e 1]] in {xmsink xmref}} { return 1 } }
+    return 0
+}
+
+# The diode section paired with a MOS section in the spec's corners (the tt
+# corner's for a MOS section no spec corner names: sf, fs).
+proc zt::hand::headroom::dio_for {mos} {
+    set cs [dict get [zt::spec] corners]
+    dict for {c d} $cs { if {[dict get $d mos] eq $mos} { return [dict get $d dio] } }
+    return [dict get $cs tt dio]
+}
+
+# Operating-point probes: ZT key -> ngspice expression.
+proc zt::hand::headroom::probes {{selmodel sg13_lv_nmos}} {
+    set p [list pd v(pd) mid v(x1.mid) col v(col) vbn v(vbn) vdd v(vdd)]
+    set op {vgs vds ids vth vdss gm gmb gds cgg sid}
+    # idle: the unselected row's select, whose source junction and gate
+    # overlap load the column (at the column's highest level)
+    foreach {k dev qs} [list sf x1.xmsf $op sel x1.xmsel $op sink xb.xmsink $op idle x3.xmsel {cjs cgs}] {
+        set m [expr {$k in {sel idle} ? $selmodel : "sg13_lv_nmos"}]
+        foreach q $qs {
+            lappend p ${k}_$q "@n.$dev.n$m\[$q\]"
+        }
+    }
+    return $p
+}
+# The select's model in a device table (from devices).
+proc zt::hand::headroom::selmodel {devs} {
+    return [expr {[dict exists $devs xmsel model] ? [dict get $devs xmsel model] : "sg13_lv_nmos"}]
+}
+
+# The control text for one point (index i).
+proc zt::hand::headroom::point_text {i vdd temp iref {selmodel sg13_lv_nmos}} {
+    variable step
+    set t "* point $i: vdd $vdd temp $temp\n"
+    # reset forgets the save list: name the idle row's select current again
+    append t "alterparam vdd=$vdd\nalterparam iref=$iref\nreset\noption temp=$temp\n"
+    append t "save all @n.x3.xmsel.n$selmodel\[ids\]\nop\n"
+    append t "echo \"ZT p$i.point $vdd/$temp/$iref\"\n"
+    foreach {k e} [probes $selmodel] {
+        append t "let zz = $e\necho \"ZT p$i.$k \$&zz\"\n"
+    }
+    append t "dc vcx 0 $vdd $step\nwrdata sink_p$i.txt -i(vcx)\n"
+    append t "dc vpd 0 $vdd $step\nwrdata xfer_p$i.txt v(colb) @n.x3.xmsel.n$selmodel\[ids\]\n"
+    return $t
+}
+
+# One deck: a MOS corner, points {vdd temp ?iref?}, a variant name.
+proc zt::hand::headroom::deck {mos points variant} {
+    set kit [zt::kit]
+    set iref0 [dict get [zt::spec] column iref]
+    set txt ""
+    set i 0
+    set sm [selmodel [devices [circuit [dict get [variant_edits] $variant]]]]
+    foreach pt $points {
+        lassign $pt v t ir
+        append txt [point_text $i $v $t [expr {$ir eq "" ? $iref0 : $ir}] $sm]
+        incr i
+    }
+    set map [list @MOS@ $mos @DIO@ [dio_for $mos] @VARIANT@ $variant \
+        @MODELS@ [file join $kit libs.tech ngspice models] \
+        @VDD0@ [lindex $points 0 0] @IREF@ $iref0 @POINTS@ $txt]
+    return [string map $map [zt::read_file [file join $::zt::root hand bench_headroom.sp]]]
+}
+
+# ---------------------------------------------------------------- running
+
+# Run decks, at most `jobs` at once. tasks: list of {key rundir deck files}.
+# Returns dict key -> {raw ZT-dict rundir folder}.
+proc zt::hand::headroom::run_pool {tasks {jobs ""}} {
+    variable P
+    if {$jobs eq ""} { set jobs $::zt::hand::headroom::jobs }
+    array unset P
+    set P(left) $tasks; set P(running) 0; set P(out) [dict create]
+    while {[llength $P(left)] || $P(running)} {
+        while {$P(running) < $jobs && [llength $P(left)]} {
+            lassign [lindex $P(left) 0] key rd deck files
+            set P(left) [lrange $P(left) 1 end]
+            set ch [zt::bench::start $rd $deck $files]
+            fconfigure $ch -blocking 0
+            set P(buf,$ch) ""
+            fileevent $ch readable [list [namespace current]::pool_read $ch $key $rd]
+            incr P(running)
+        }
+        vwait [namespace current]::P(tick)
+    }
+    return $P(out)
+}
+proc zt::hand::headroom::pool_read {ch key rd} {
+    variable P
+    append P(buf,$ch) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    catch {close $ch}
+    zt::write_file [file join $rd ngspice.out] $P(buf,$ch)
+    dict set P(out) $key [dict create raw [zt::bench::parse_out $P(buf,$ch)] rundir $rd]
+    unset P(buf,$ch)
+    incr P(running) -1
+    set P(tick) 1
+}
+
+# A wrdata file: list of rows, each the numbers of one line.
+proc zt::hand::headroom::read_rows {path} {
+    set rows {}
+    foreach l [split [zt::read_file $path] \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[llength $w] >= 2} { lappend rows $w }
+    }
+    return $rows
+}
+# Linear interpolation of column c at x (column 0 ascending).
+proc zt::hand::headroom::interp {rows x {c 1}} {
+    for {set k 1} {$k < [llength $rows]} {incr k} {
+        set x0 [lindex $rows $k-1 0]; set x1 [lindex $rows $k 0]
+        if {$x1 >= $x} {
+            set y0 [lindex $rows $k-1 $c]; set y1 [lindex $rows $k $c]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return ""
+}
+
+# ---------------------------------------------------------------- analysis
+
+# How far the sink's current at vds = v sits below its saturated line: the
+# straight line through its currents at v + knee_dv and v + 2 knee_dv.
+proc zt::hand::headroom::sink_drop {xy v} {
+    variable knee_dv
+    set ia [interp $xy [expr {$v + $knee_dv}]]; set ib [interp $xy [expr {$v + 2 * $knee_dv}]]
+    set i [interp $xy $v]
+    if {$ia eq "" || $ib eq "" || $i eq ""} { return "" }
+    return [expr {1.0 - $i / (2 * $ia - $ib)}]
+}
+
+# The sink's edge from its sweep: the highest column voltage where its current
+# falls frac below that line (between sweep points, interpolated). A smooth,
+# poor output resistance is not counted; only the knee into triode is.
+proc zt::hand::headroom::sink_edge {xy} {
+    variable frac; variable knee_dv
+    set prev ""
+    for {set k [expr {[llength $xy] - 1}]} {$k >= 0} {incr k -1} {
+        set x [lindex $xy $k 0]
+        set d [sink_drop $xy $x]
+        if {$d eq ""} continue
+        if {$d > $frac} {
+            if {$prev eq ""} { error "sink sweep: the top of the sweep is already past the edge" }
+            lassign $prev x1 d1
+            return [expr {$x + ($x1 - $x) * ($d - $frac) / ($d - $d1)}]
+        }
+        set prev [list $x $d]
+    }
+    error "sink sweep: the current never falls [expr {$frac * 100}] % below its line"
+}
+
+# Incremental gain of the transfer (pd -> col): the run around the peak where
+# it stays at or above gain_frac of the peak, and the column span of that run.
+proc zt::hand::headroom::swing95 {xy} {
+    variable gain_frac
+    set g {}
+    for {set k 0} {$k < [llength $xy] - 1} {incr k} {
+        lassign [lindex $xy $k] x0 y0; lassign [lindex $xy [expr {$k + 1}]] x1 y1
+        lappend g [expr {($y1 - $y0) / ($x1 - $x0)}]
+    }
+    set gmax [tcl::mathfunc::max {*}$g]
+    set kmax [lsearch -exact $g $gmax]
+    set lo $kmax; set hi $kmax
+    while {$lo > 0 && [lindex $g [expr {$lo - 1}]] >= $gain_frac * $gmax} { incr lo -1 }
+    while {$hi < [llength $g] - 1 && [lindex $g [expr {$hi + 1}]] >= $gain_frac * $gmax} { incr hi }
+    set clo [lindex $xy $lo 1]; set chi [lindex $xy [expr {$hi + 1}] 1]
+    return [dict create gmax $gmax swing95 [expr {$chi - $clo}] col95_lo $clo col95_hi $chi]
+}
+
+# INL (fraction of range) of the window whose top is sample t of the transfer
+# (pd ascending): the project's own measure, zt::hand::rows::inl_over_range
+# (least-squares line over the column's fall of `range` from the top); "" when
+# the column cannot fall that far.
+proc zt::hand::headroom::inl_window {xy t range} {
+    set pts {}
+    for {set k $t} {$k >= 0} {incr k -1} { lappend pts [lindex $xy $k] }
+    set r [zt::hand::rows::inl_over_range $pts $range]
+    if {[lindex $r 0] eq "failed"} { return "" }
+    return [expr {[lindex $r 0] / 100.0}]
+}
+
+# The transfer against the INL row: INL of the window under pd = vdd (reset at
+# the top), and the run of reset levels whose window meets the limit, from the
+# highest down (vrst_inl .. vrst_inl_lo; "" when none).
+proc zt::hand::headroom::inl_figures {xy range limit} {
+    set top [expr {[llength $xy] - 1}]
+    set inl_top [inl_window $xy $top $range]
+    set hi ""; set lo ""; set colhi ""
+    for {set t $top} {$t >= 0} {incr t -1} {
+        set e [inl_window $xy $t $range]
+        if {$e eq ""} break
+        if {$e <= $limit} {
+            if {$hi eq ""} { set hi [lindex $xy $t 0]; set colhi [lindex $xy $t 1] }
+            set lo [lindex $xy $t 0]
+        } elseif {$hi ne ""} break
+    }
+    return [dict create inl_top $inl_top vrst_inl $hi vrst_inl_lo $lo colhi_inl $colhi]
+}
+
+# Figures of one simulated point: raw ZT dict (keys p<i>.*), the run folder, i.
+proc zt::hand::headroom::point_figures {raw rd i devs} {
+    set spec [zt::spec]
+    set range [dict get $spec rows cds_inl cond range_v]
+    set limit [expr {[dict get $spec rows cds_inl limit] / 100.0}]
+    set f [dict create]
+    foreach {k -} [probes [selmodel $devs]] {
+        if {![dict exists $raw p$i.$k] || ![string is double -strict [dict get $raw p$i.$k]]} {
+            return [dict create failed "no operating point ($k)"]
+        }
+        dict set f $k [dict get $raw p$i.$k]
+    }
+    foreach w {sink xfer} {
+        if {![file exists [file join $rd ${w}_p$i.txt]]} { return [dict create failed "no $w sweep"] }
+    }
+    set drain [sel_at_drain $devs]
+    dict set f sel_at_drain $drain
+    # the parts, as node differences; the identity with the model's own vgs/vds
+    set fsrc [expr {$drain ? [dict get $f col] : [dict get $f mid]}]
+    dict set f vgs_sf [expr {[dict get $f pd] - $fsrc}]
+    dict set f vds_sel [expr {$drain ? [dict get $f vdd] - [dict get $f mid] : [dict get $f mid] - [dict get $f col]}]
+    dict set f col_hi [dict get $f col]
+    set drop [expr {$drain ? 0.0 : [dict get $f sel_vds]}]
+    dict set f identity_err [expr {[dict get $f pd] - [dict get $f sf_vgs] - $drop - [dict get $f col_hi]}]
+    # the lowest level, two ways
+    set sk {}
+    foreach r [read_rows [file join $rd sink_p$i.txt]] { lappend sk [lrange $r 0 1] }
+    dict set f col_lo_op [dict get $f sink_vdss]
+    dict set f col_lo_sweep [sink_edge $sk]
+    dict set f sink_drop_at_vdss [sink_drop $sk [dict get $f col_lo_op]]
+    dict set f swing [expr {[dict get $f col_hi] - [dict get $f col_lo_sweep]}]
+    dict set f swing_op [expr {[dict get $f col_hi] - [dict get $f col_lo_op]}]
+    dict set f margin [expr {[dict get $f swing] - $range}]
+    # the transfer: gain, INL, and the idle row's leak at the column's lowest level
+    set rows [read_rows [file join $rd xfer_p$i.txt]]
+    set xf {}; set lk {}
+    # the leak's size (a PMOS select's ids comes out negative)
+    foreach r $rows { lappend xf [lrange $r 0 1]; lappend lk [list [lindex $r 1] [expr {abs([lindex $r 3])}]] }
+    set f [dict merge $f [swing95 $xf] [inl_figures $xf $range $limit]]
+    set lk [lsort -real -index 0 $lk]
+    # the column's lowest level in the read: the window's bottom, or the sink's edge
+    dict set f col_read_lo [expr {max([dict get $f col_lo_sweep], [dict get $f col_hi] - $range)}]
+    dict set f leak_lo [interp $lk [dict get $f col_read_lo]]
+    # idle rows whose leak, taken from the selected follower's current, moves
+    # the column by the whole INL budget (limit x range) at its lowest level
+    dict set f leak_rows [expr {[dict get $f leak_lo] > 0 ? \
+        $limit * $range * [dict get $f sf_gm] / [dict get $f leak_lo] : "inf"}]
+    # the sink's and the follower's channel noise on the column (V/sqrt(Hz)):
+    # the model's drain noise current density over the follower's gm
+    dict set f vn_sink [expr {sqrt([dict get $f sink_sid]) / [dict get $f sf_gm]}]
+    dict set f vn_sf [expr {sqrt([dict get $f sf_sid]) / [dict get $f sf_gm]}]
+    dict set f cidle [expr {[dict get $f idle_cjs] + [dict get $f idle_cgs]}]
+    # small-signal follower gain at the top, from the operating point
+    dict set f a_op [expr {[dict get $f sf_gm] / ([dict get $f sf_gm] + [dict get $f sf_gmb] + [dict get $f sf_gds])}]
+    return $f
+}
+
+# Run sets of decks in one pool. sets: list of {jobs rundir}; jobs: list of
+# {variant mos points}, a point {vdd temp ?iref?}. Returns one result per set,
+# each a dict {variant mos vdd temp} -> figures.
+proc zt::hand::headroom::run_sets {sets} {
+    set tasks {}; set meta [dict create]
+    set s 0
+    foreach set_ $sets {
+        lassign $set_ jobs rundir
+        foreach j $jobs {
+            lassign $j v mos points
+            set circ [circuit [dict get [variant_edits] $v]]
+            set rd [file join $rundir ${v}_$mos]
+            lappend tasks [list [list $s $v $mos] $rd [deck $mos $points $v] $circ]
+            dict set meta [list $s $v $mos] [list $points [devices $circ]]
+        }
+        incr s
+    }
+    set res [run_pool $tasks]
+    set outs [lrepeat [llength $sets] [dict create]]
+    dict for {key r} $res {
+        lassign [dict get $meta $key] points devs
+        lassign $key s v mos
+        set out [lindex $outs $s]
+        set i 0
+        foreach pt $points {
+            if {[catch {point_figures [dict get $r raw] [dict get $r rundir] $i $devs} f]} {
+                set f [dict create failed $f]
+            }
+            dict set f devs $devs
+            dict set f iref [expr {[lindex $pt 2] eq "" ? [dict get [zt::spec] column iref] : [lindex $pt 2]}]
+            dict set out [list $v $mos {*}[lrange $pt 0 1]] $f
+            incr i
+        }
+        lset outs $s $out
+    }
+    return $outs
+}
+proc zt::hand::headroom::run_set {jobs rundir} {
+    return [lindex [run_sets [list [list $jobs $rundir]]] 0]
+}
+proc zt::hand::headroom::variant_edits {} {
+    variable variants
+    set d [dict create]
+    foreach {n - e} $variants { dict set d $n $e }
+    return $d
+}
+
+# The spec's grid as a list of {mos vdd temp}.
+proc zt::hand::headroom::grid_points {} {
+    set g [dict get [zt::spec] grid]
+    set pts {}
+    foreach m [dict get $g mos] { foreach v [dict get $g vdd] { foreach t [dict get $g temp] { lappend pts [list $m $v $t] } } }
+    return $pts
+}
+
+# Key with the smallest value of `field` in a table (dict key -> figures);
+# failed rows are skipped. `best` gives the largest.
+proc zt::hand::headroom::worst {table field} {
+    set wk ""; set wv ""
+    dict for {k f} $table {
+        if {[dict exists $f failed]} continue
+        set v [dict get $f $field]
+        if {$wk eq "" || $v < $wv} { set wk $k; set wv $v }
+    }
+    return $wk
+}
+proc zt::hand::headroom::best {table field} {
+    set wk ""; set wv ""
+    dict for {k f} $table {
+        if {[dict exists $f failed]} continue
+        set v [dict get $f $field]
+        if {$wk eq "" || $v > $wv} { set wk $k; set wv $v }
+    }
+    return $wk
+}
+
+# The whole study, in four rounds of parallel decks:
+#   1  the grid for the present column and for the recommended one
+#   2  the options at the SS corner, the worst grid point and the grid point
+#      where an idle row leaks most; the recommended grid at the present current
+#   3, 4  the bias-editing options at the present current (see same_current_jobs)
+# Returns dict grid, rec_grid {mos vdd temp -> figures}, worst best leakiest,
+# evals, arch {point -> {variant -> figures}}, rundir, wall_s.
+proc zt::hand::headroom::run {rundir} {
+    variable variants; variable recommend
+    set rundir [zt::fresh_dir $rundir]
+    set t0 [clock milliseconds]
+    set g [dict get [zt::spec] grid]
+    set gpts [dict create]
+    foreach m [dict get $g mos] {
+        foreach v [dict get $g vdd] { foreach t [dict get $g temp] { dict lappend gpts $m [list $v $t] } }
+    }
+    set recb [touches_bias [dict get [variant_edits] $recommend]]
+    # round 1
+    set jobs {}
+    foreach n [list a $recommend] { dict for {m pts} $gpts { lappend jobs [list $n $m $pts] } }
+    set r1 [run_set $jobs [file join $rundir grid]]
+    set grid [strip $r1 a]
+    set w [worst $grid swing]
+    set evals {}
+    foreach p [list [corner_point ss] $w [worst $grid leak_rows]] {
+        if {$p ne "" && $p ni $evals} { lappend evals $p }
+    }
+    set byc [dict create]
+    foreach p $evals { dict lappend byc [lindex $p 0] [lrange $p 1 2] }
+    set biasv {}
+    foreach {v - e} $variants { if {[touches_bias $e]} { lappend biasv $v } }
+    # round 2: the options; the recommended grid at the present current
+    set jobs {}
+    foreach {v - -} $variants { dict for {m pts} $byc { lappend jobs [list $v $m $pts] } }
+    set sets [list [list $jobs [file join $rundir arch1]]]
+    if {$recb} { lappend sets [list [same_current_jobs $recommend $gpts $r1 $r1 $r1] [file join $rundir rec2]] }
+    lassign [run_sets $sets] a2 g2
+    # round 3: the bias options at the present current; the recommended grid's second step
+    set sets [list [list [same_current_jobs $biasv $byc $a2 $a2 $a2] [file join $rundir arch2]]]
+    if {$recb} { lappend sets [list [same_current_jobs $recommend $gpts $r1 $r1 $g2] [file join $rundir rec3]] }
+    lassign [run_sets $sets] a3 g3
+    # round 4: the bias options' second step
+    set a4 [run_set [same_current_jobs $biasv $byc $a2 $a2 $a3] [file join $rundir arch3]]
+    set arch [dict create]
+    dict for {k f} [dict merge $a2 $a4] { dict set arch [lrange $k 1 end] [lindex $k 0] $f }
+    set rec [strip [expr {$recb ? $g3 : $r1}] $recommend]
+    return [dict create grid $grid rec_grid $rec worst $w best [best $grid swing] leakiest [worst $grid leak_rows] \
+        evals $evals arch $arch rundir $rundir wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+# The entries of one variant in a run_set result, keyed {mos vdd temp}.
+proc zt::hand::headroom::strip {res v} {
+    set out [dict create]
+    dict for {k f} $res { if {[lindex $k 0] eq $v} { dict set out [lrange $k 1 end] $f } }
+    return $out
+}
+
+# Jobs that rerun variants at the present design's sink current, point by
+# point: iref scaled by the ratio of currents, then (with a second run) on the
+# secant of the two runs in log-log; the mirror is not linear in iref, since
+# the reference's own vds moves with it. names: variants; byc: mos -> points;
+# target holds the present design's runs {a mos vdd temp}; first the run at the
+# spec's iref; prev the last run. A point that failed keeps its last iref.
+proc zt::hand::headroom::same_current_jobs {names byc target first prev} {
+    set jobs {}
+    foreach v $names {
+        dict for {m pts} $byc {
+            set np {}
+            foreach pt $pts {
+                set fa [dict get $target [concat a $m $pt]]
+                set f1 [dict get $first [concat $v $m $pt]]; set f2 [dict get $prev [concat $v $m $pt]]
+                if {[dict exists $fa failed] || [dict exists $f1 failed] || [dict exists $f2 failed]} {
+                    lappend np [concat $pt [dict get $f2 iref]]; continue
+                }
+                set it [dict get $fa sink_ids]
+                set i1 [dict get $f1 sink_ids]; set q1 [dict get $f1 iref]
+                set i2 [dict get $f2 sink_ids]; set q2 [dict get $f2 iref]
+                if {$q1 == $q2} {
+                    set q [expr {$q2 * $it / $i2}]
+                } else {
+                    set k [expr {log($i2 / $i1) / log($q2 / $q1)}]
+                    set q [expr {$q2 * pow($it / $i2, 1.0 / $k)}]
+                }
+                lappend np [concat $pt $q]
+            }
+            lappend jobs [list $v $m $np]
+        }
+    }
+    return $jobs
+}
+proc zt::hand::headroom::corner_point {name} {
+    set c [zt::corner $name]
+    return [list [dict get $c mos] [dict get $c vdd] [dict get $c temp]]
+}
+
+# What the decks under a folder ran: dict mos/vdd/temp from the deck text,
+# temp_sim from the temperatures ngspice reported its analyses at.
+proc zt::hand::headroom::deck_grid {dir} {
+    set used [dict create mos {} vdd {} temp {} temp_sim {}]
+    foreach d [glob -nocomplain -directory $dir */deck.sp] {
+        set t [zt::read_file $d]
+        if {[regexp -line {^\.lib\s+\S+/cornerMOSlv\.lib\s+(\S+)} $t -> m]} { dict lappend used mos $m }
+        foreach {- v} [regexp -all -line -inline {^alterparam vdd=(\S+)} $t] { dict lappend used vdd $v }
+        foreach {- v} [regexp -all -line -inline {^option temp=(\S+)} $t] { dict lappend used temp $v }
+        set o [file join [file dirname $d] ngspice.out]
+        if {[file exists $o]} {
+            foreach {- v} [regexp -all -line -inline {Doing analysis at TEMP = (\S+)} [zt::read_file $o]] {
+                dict lappend used temp_sim [expr {round($v)}]
+            }
+        }
+    }
+    dict for {k v} $used {
+        dict set used $k [expr {$k eq "mos" ? [lsort -unique $v] : [lsort -unique -real $v]}]
+    }
+    return $used
+}
+
+# ---------------------------------------------------------------- report
+
+proc zt::hand::headroom::mv {v} { return [expr {$v eq "" ? "-" : [format %.0f [expr {$v * 1e3}]]}] }
+proc zt::hand::headroom::pct {v} { return [expr {$v eq "" ? "short" : [format %.1f [expr {$v * 100}]]}] }
+proc zt::hand::headroom::ptname {p} { lassign $p m v t; return "[string map {mos_ {}} $m] $v V $t C" }
+
+proc zt::hand::headroom::report {res} {
+    variable frac; variable knee_dv; variable gain_frac; variable variants; variable recommend
+    set spec [zt::spec]
+    set range [dict get $spec rows cds_inl cond range_v]
+    set limit [dict get $spec rows cds_inl limit]
+    set grid [dict get $res grid]
+    set t "column headroom (hand/headroom.tcl), mV unless marked\n"
+    append t "  col_hi   pixel in reset at vrst = vdd, row selected: pd - Vgs_sf - Vds_sel (select in the source)\n"
+    append t "  lo_op    the sink's vdss at that operating point (PSP op variable vdss)\n"
+    append t "  lo_sw    sink alone, DC sweep: current [format %g [expr {$frac * 100}]] % under the line through its currents [mv $knee_dv] and [mv [expr {2 * $knee_dv}]] mV higher\n"
+    append t "  swing    col_hi - lo_sw; margin = swing - [mv $range] (the INL row's range)\n"
+    append t "  sw95     column span where the follower keeps >= [format %g [expr {$gain_frac * 100}]] % of its peak incremental gain (pd swept)\n"
+    append t "  INL%     DC INL of the column's [mv $range] mV fall from pd = vdd, least-squares line (zt::hand::rows::inl_over_range);\n"
+    append t "           short: the column cannot fall that far\n"
+    append t "  rows     idle rows whose select leakage (at the read's lowest column level) moves the column by $limit % of [mv $range] mV\n"
+    append t "\npresent column over the grid ([dict size $grid] points)\n"
+    append t [grid_table $grid]
+    set w [dict get $res worst]; set b [dict get $res best]
+    append t [format "worst point (min swing): %s: swing %s mV, margin %s mV, sw95 %s mV\n" [ptname $w] \
+        [mv [dict get $grid $w swing]] [mv [dict get $grid $w margin]] [mv [dict get $grid $w swing95]]]
+    append t [format "best point (max swing):  %s: swing %s mV, margin %s mV, sw95 %s mV\n" [ptname $b] \
+        [mv [dict get $grid $b swing]] [mv [dict get $grid $b margin]] [mv [dict get $grid $b swing95]]]
+    set w95 [worst $grid swing95]
+    set np [llength [inl_passing $grid]]
+    append t [format "min sw95 %s mV at %s; grid points whose %s mV fall from pd = vdd meets %s %% INL: %d of %d\n" \
+        [mv [dict get $grid $w95 swing95]] [ptname $w95] [mv $range] $limit $np [dict size $grid]]
+    set dl {}
+    dict for {k f} $grid { if {![dict exists $f failed]} { lappend dl [expr {[dict get $f col_lo_sweep] - [dict get $f col_lo_op]}] } }
+    append t [format "lo_sw - lo_op: %s .. %s mV; at its vdss the sink's current is %s .. %s %% under that line\n" \
+        [mv [tcl::mathfunc::min {*}$dl]] [mv [tcl::mathfunc::max {*}$dl]] \
+        [pct [dict get $grid [worst $grid sink_drop_at_vdss] sink_drop_at_vdss]] [pct [dict get $grid [best $grid sink_drop_at_vdss] sink_drop_at_vdss]]]
+    # architecture options
+    set arch [dict get $res arch]
+    set why [dict create]
+    dict lappend why [corner_point ss] "spec corner ss"
+    dict lappend why [dict get $res worst] "worst grid point"
+    dict lappend why [dict get $res leakiest] "grid point where an idle row leaks most"
+    set a0 [dict get $grid [corner_point ss]]
+    foreach p [dict get $res evals] {
+        append t "\noptions at [ptname $p] ([join [dict get $why $p] {, }])\n"
+        append t "  vrst_ok: highest reset level whose $limit % INL window fits; I: sink current, uA; vn: the sink's channel\n"
+        append t "  noise on the column, nV/rtHz; A: device areas W*L*m, um2; Cgg: follower (on pd) and select (on the row\n"
+        append t "  line), fF; Cid: an idle row's select on the column (source junction + gate), fF\n"
+        append t [format "%-3s %-29s %6s %5s %5s %6s %5s %5s %6s %5s %5s %6s %5s %5s %5s %5s %5s %5s\n" "" option \
+            col_hi lo_sw swing margin sw95 INL% vrstok I vn rows A_snk A_sf A_sel Cg_sf Cg_sl Cid]
+        foreach {v what -} $variants {
+            if {![dict exists $arch $p $v] || [dict exists $arch $p $v failed]} {
+                append t [format "%-3s %-29s FAILED\n" $v $what]; continue
+            }
+            set f [dict get $arch $p $v]
+            set dv [dict get $f devs]
+            append t [format "%-3s %-29s %6s %5s %5s %6s %5s %5s %6s %5.2f %5.1f %6s %5.1f %5.2f %5.2f %5.1f %5.1f %5.1f\n" $v $what \
+                [mv [dict get $f col_hi]] [mv [dict get $f col_lo_sweep]] [mv [dict get $f swing]] \
+                [mv [dict get $f margin]] [mv [dict get $f swing95]] [pct [dict get $f inl_top]] \
+                [mv [dict get $f vrst_inl]] [expr {[dict get $f sink_ids] * 1e6}] \
+                [expr {[dict get $f vn_sink] * 1e9}] [rows [dict get $f leak_rows]] \
+                [area $dv xmsink] [area $dv xmsf] [area $dv xmsel] \
+                [expr {[dict get $f sf_cgg] * 1e15}] [expr {[dict get $f sel_cgg] * 1e15}] [expr {[dict get $f cidle] * 1e15}]]
+        }
+        if {[dict exists $arch $p a] && ![dict exists $arch $p a failed]} {
+            set f [dict get $arch $p a]
+            append t "c   select gate above vdd: not available (one supply, 1.08-1.32 V; no pumped or bootstrapped row line in the\n"
+            append t "    design, and the lv devices' oxide is rated for the 1.2 V supply); at most it wins back the select's drop,\n"
+            append t "    Vds_sel = [mv [dict get $f vds_sel]] mV at the top, and the top's compression\n"
+            append t "f   vrst = vdd is the top the PMOS reset reaches; a lower vrst (its own rail: vrst is an array port) moves col_hi\n"
+            append t [format "    down by the gain (%.2f) times the step" [dict get $f gmax]]
+            if {[dict get $f vrst_inl] eq ""} {
+                append t "; no reset level gives the present column a [mv $range] mV fall within $limit % INL\n"
+            } else {
+                append t [format "; the present column meets %s %% INL for vrst %s .. %s mV (vdd - %s .. %s mV)\n" $limit \
+                    [mv [dict get $f vrst_inl_lo]] [mv [dict get $f vrst_inl]] \
+                    [mv [expr {[dict get $f vdd] - [dict get $f vrst_inl]}]] [mv [expr {[dict get $f vdd] - [dict get $f vrst_inl_lo]}]]]
+            }
+        }
+    }
+    append t "\n[recommendation $res]"
+    append t [format "wall time %.1f s\n" [dict get $res wall_s]]
+    return $t
+}
+
+proc zt::hand::headroom::rows {v} {
+    return [expr {$v eq "inf" ? "inf" : ($v >= 1e6 ? ">1e6" : [format %.0f $v])}]
+}
+
+# One table row per grid point of a {mos vdd temp} -> figures table.
+proc zt::hand::headroom::grid_table {grid} {
+    set t [format "%-4s %5s %5s %6s %6s %6s %5s %5s %6s %6s %5s %5s %6s\n" mos vdd temp Vgs_sf Vds_sel col_hi lo_op lo_sw swing margin sw95 INL% rows]
+    foreach p [grid_points] {
+        if {![dict exists $grid $p] || [dict exists $grid $p failed]} {
+            append t [format "%-4s %5s %5s  FAILED %s\n" {*}$p [expr {[dict exists $grid $p failed] ? [dict get $grid $p failed] : ""}]]
+            continue
+        }
+        set f [dict get $grid $p]
+        append t [format "%-4s %5s %5s %6s %6s %6s %5s %5s %6s %6s %5s %5s %6s\n" [string map {mos_ {}} [lindex $p 0]] \
+            [lindex $p 1] [lindex $p 2] [mv [dict get $f vgs_sf]] [mv [dict get $f vds_sel]] \
+            [mv [dict get $f col_hi]] [mv [dict get $f col_lo_op]] [mv [dict get $f col_lo_sweep]] \
+            [mv [dict get $f swing]] [mv [dict get $f margin]] [mv [dict get $f swing95]] [pct [dict get $f inl_top]] \
+            [rows [dict get $f leak_rows]]]
+    }
+    return $t
+}
+
+# Grid points whose window under pd = vdd meets the INL limit.
+proc zt::hand::headroom::inl_passing {table} {
+    set limit [expr {[dict get [zt::spec] rows cds_inl limit] / 100.0}]
+    set out {}
+    dict for {k f} $table {
+        if {[dict exists $f failed]} continue
+        set e [dict get $f inl_top]
+        if {$e ne "" && $e <= $limit} { lappend out $k }
+    }
+    return $out
+}
+
+# The recommended combination over the whole grid, with its costs.
+proc zt::hand::headroom::recommendation {res} {
+    variable recommend; variable variants
+    set spec [zt::spec]
+    set range [dict get $spec rows cds_inl cond range_v]
+    set limit [dict get $spec rows cds_inl limit]
+    set what ""
+    foreach {v w -} $variants { if {$v eq $recommend} { set what $w } }
+    set rg [dict get $res rec_grid]
+    set t "recommendation: $recommend ($what), every grid point, at the present design's sink current\n"
+    append t [grid_table $rg]
+    set nf 0
+    dict for {k f} $rg { if {[dict exists $f failed]} { incr nf } }
+    set ws [worst $rg swing]; set wr [worst $rg leak_rows]
+    set maxinl 0.0; set wi ""; set short 0
+    dict for {k f} $rg {
+        if {[dict exists $f failed]} continue
+        set e [dict get $f inl_top]
+        if {$e eq ""} { incr short; continue }
+        if {$e > $maxinl} { set maxinl $e; set wi $k }
+    }
+    set np [llength [inl_passing $rg]]
+    append t [format "  min swing %s mV (margin %s) at %s; max INL %s %% at %s; %d of %d points within %s %% INL%s\n" \
+        [mv [dict get $rg $ws swing]] [mv [dict get $rg $ws margin]] [ptname $ws] [pct $maxinl] [ptname $wi] \
+        $np [dict size $rg] $limit [expr {$short ? ", $short short" : ""}]]
+    append t [format "  fewest rows: %s at %s; failed points: %d\n" [rows [dict get $rg $wr leak_rows]] [ptname $wr] $nf]
+    # costs against the present design at the ss corner
+    set p [corner_point ss]
+    set f [dict get $res arch $p $recommend]; set f0 [dict get $res arch $p a]
+    set d [dict get $f devs]; set d0 [dict get $f0 devs]
+    append t "  costs at [ptname $p] against the present column:\n"
+    foreach {inst name} {xmsf follower xmsel select xmsink sink xmref reference} {
+        append t [format "    %-9s W %g L %g m %d (was W %g L %g m %d), area %.2f um2 (was %.2f)\n" $name \
+            [dict get $d $inst w] [dict get $d $inst l] [dict get $d $inst m] \
+            [dict get $d0 $inst w] [dict get $d0 $inst l] [dict get $d0 $inst m] [area $d $inst] [area $d0 $inst]]
+    }
+    if {[selmodel $d] ne [selmodel $d0] || [sel_at_drain $d] != [sel_at_drain $d0]} {
+        append t [format "    select: %s in the follower's %s (was %s in its %s)%s\n" [selmodel $d] \
+            [expr {[sel_at_drain $d] ? "drain" : "source"}] [selmodel $d0] [expr {[sel_at_drain $d0] ? "drain" : "source"}] \
+            [expr {[selmodel $d] eq "sg13_lv_pmos" ? ", on when its row line is low" : ""}]]
+    }
+    append t [format "    follower Cgg on pd %.2f fF (was %.2f); select Cgg on the row line %.2f fF a pixel (was %.2f)\n" \
+        [expr {[dict get $f sf_cgg] * 1e15}] [expr {[dict get $f0 sf_cgg] * 1e15}] \
+        [expr {[dict get $f sel_cgg] * 1e15}] [expr {[dict get $f0 sel_cgg] * 1e15}]]
+    append t [format "    an idle row's select on the column %.2f fF (was %.2f)\n" \
+        [expr {[dict get $f cidle] * 1e15}] [expr {[dict get $f0 cidle] * 1e15}]]
+    append t [format "    sink gm %.1f uS (was %.1f), follower gm %.1f uS (was %.1f); channel noise on the column: sink %.1f nV/rtHz\n" \
+        [expr {[dict get $f sink_gm] * 1e6}] [expr {[dict get $f0 sink_gm] * 1e6}] \
+        [expr {[dict get $f sf_gm] * 1e6}] [expr {[dict get $f0 sf_gm] * 1e6}] [expr {[dict get $f vn_sink] * 1e9}]]
+    append t [format "    (was %.1f), follower %.1f (was %.1f); sink current %.2f uA (was %.2f) with iref %.3g A (the reference\n" \
+        [expr {[dict get $f0 vn_sink] * 1e9}] [expr {[dict get $f vn_sf] * 1e9}] [expr {[dict get $f0 vn_sf] * 1e9}] \
+        [expr {[dict get $f sink_ids] * 1e6}] [expr {[dict get $f0 sink_ids] * 1e6}] [dict get $f iref]]
+    append t "    is to be resized for the spec's iref at the new L)\n"
+    return $t
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "headroom.tcl"} {
+    set res [zt::hand::headroom::run [file join $::zt::root runs headroom]]
+    puts -nonewline [zt::hand::headroom::report $res]
+}

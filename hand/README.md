@@ -67,6 +67,35 @@ off; and a separate off switch with its terminals on sources.
 - **Current.** Sink from the operating point plus the reference (for one column
   and shared by 64): 6.8 µA at FF 1.32 V −40 °C, leaving 1.2 µA for the buffer.
 
+## The column's headroom (headroom.tcl)
+
+Over the whole grid (5 MOS corners x 1.08/1.20/1.32 V x -40/27/125 C, 45 points):
+col_hi with the pixel in reset at vrst = vdd and the row selected (pd - Vgs_sf -
+Vds_sel, checked as an identity against the node voltages), col_lo where the
+sink's current falls 2 % under the line through its own currents 50 and 100 mV
+higher (a DC sweep; PSP's `vdss` sits 20-34 mV above it, where the current is
+only 0.5 % down), the swing between them, the span where the follower keeps 95 %
+of its gain, and the DC INL of a 0.5 V fall from the top.
+
+- **Present column:** short at every point. Worst ss 1.08 V -40 C: swing 346 mV
+  (-154 against 0.5 V), and the column cannot fall 0.5 V at all; at ss 1.08 V 125 C
+  374 mV. Where it can fall 0.5 V the INL is 8.5-9.8 %: the NMOS select (gate at
+  vdd, Vth 0.51 V with body effect against the follower's 0.44 V) squeezes the top
+  like a second follower.
+- **Options** (at ss 1.08 V 125 C / ss 1.08 V -40 C / ff 1.08 V 125 C): the NMOS
+  select moved to the drain barely helps (it still drops a threshold from vdd);
+  a wider sink or follower alone gains 30-50 mV; a wide NMOS select (W 32, L 0.26)
+  with a 4x follower and an L/4 sink reaches +101 / +30 mV with 0.3-0.9 % INL but
+  costs 8.3 um2 of select and 34 fF of row line a pixel; a select gate above vdd is
+  not available (one supply); no lower vrst helps the present column.
+- **Recommended (p5):** a PMOS select in the follower's drain (W 0.5, L 0.52, in
+  the n-well the reset PMOS already needs; on when its row line is low), the
+  follower W 8 / L 0.2, sink and reference at L 0.5: min swing 529 mV (+29) at
+  ss 1.08 V -40 C, +97 mV at ss 1.08 V 125 C, INL at most 0.5 % over all 45 points,
+  select 0.26 um2, row line 2.6 fF a pixel, an idle row 0.2 fF on the column, and
+  an idle row's leak small enough for 621 rows. The reference must be re-sized
+  for the spec's 1 uA at L 0.5, the row driver gives an active-low select.
+
 # Sampling-time error (hand/sampling.tcl)
 
 Input-dependent sampling-time error of a switch opened by a clock of finite
