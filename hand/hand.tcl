@@ -106,14 +106,14 @@ proc zt::hand::report {} {
     set gds [expr {1.0 / 20e3}]
     append t [format "slew: %.2f uA / %.3f pF = %.2f V/us on the falling step\n" [expr {$ib * 1e6}] \
         [expr {$ch * 1e12}] [expr {[slew $ib $ch] * 1e-6}]]
-    append t [format "settling to %.2f mV: fall %.0f ns, rise %.0f ns (gm %.0f uS weak inversion, Ron 20 kOhm); limit %.0f ns\n" \
+    append t [format "settling to %.2f mV (design-time estimate; the rows below use the operating point): fall %.0f ns, rise %.0f ns (gm %.0f uS weak inversion, Ron 20 kOhm); limit %.0f ns\n" \
         [dict get $srow limit] [expr {[settle_time fall $dv $eps $ch $ib $gm $gds] * 1e9}] \
         [expr {[settle_time rise $dv $eps $ch $ib $gm $gds] * 1e9}] [expr {$gm * 1e6}] \
         [expr {[dict get $srow cond t_settle] * 1e9}]]
     append t [format "quarter bias: fall %.0f ns (must exceed the limit for the planted fault to be caught)\n" \
         [expr {[settle_time fall $dv $eps $ch [expr {$ib / 4}] [gm_weak [expr {$ib / 4}] 27] $gds] * 1e9}]]
     foreach x {0.05} {
-        append t [format "SDR at x=%.2f: nmos %.1f dB, nmos_diff %.1f dB, cmos %.1f dB\n" $x \
+        append t [format "SDR at x=%.2f, the seed's forms (corrected below): nmos %.1f dB, nmos_diff %.1f dB, cmos %.1f dB\n" $x \
             [sdr_nmos $x] [sdr_nmos_diff $x] [sdr_cmos $x]]
     }
     return $t
