@@ -506,21 +506,14 @@ proc zt::hand::headroom::grid_points {} {
 
 # Key with the smallest value of `field` in a table (dict key -> figures);
 # failed rows are skipped. `best` gives the largest.
-proc zt::hand::headroom::worst {table field} {
+proc zt::hand::headroom::worst {table field} { return [extreme $table $field <] }
+proc zt::hand::headroom::best {table field} { return [extreme $table $field >] }
+proc zt::hand::headroom::extreme {table field cmp} {
     set wk ""; set wv ""
     dict for {k f} $table {
         if {[dict exists $f failed]} continue
         set v [dict get $f $field]
-        if {$wk eq "" || $v < $wv} { set wk $k; set wv $v }
-    }
-    return $wk
-}
-proc zt::hand::headroom::best {table field} {
-    set wk ""; set wv ""
-    dict for {k f} $table {
-        if {[dict exists $f failed]} continue
-        set v [dict get $f $field]
-        if {$wk eq "" || $v > $wv} { set wk $k; set wv $v }
+        if {$wk eq "" || [expr "\$v $cmp \$wv"]} { set wk $k; set wv $v }
     }
     return $wk
 }

@@ -256,6 +256,16 @@ proc zt::hand::rows::sweep {raw} {
     return $out
 }
 
+# The sweep point whose column level is nearest a level.
+proc zt::hand::rows::nearest {sw level} {
+    set best ""; set bd 1e9
+    foreach s $sw {
+        set d [expr {abs([lindex $s 1] - $level)}]
+        if {$d < $bd} { set bd $d; set best $s }
+    }
+    return $best
+}
+
 # Largest deviation from the least-squares line of y(x), over points.
 proc zt::hand::rows::inl_of {pts} {
     set n [llength $pts]
@@ -328,12 +338,7 @@ proc zt::hand::rows::gain_parts {raw range} {
     set top [lindex $sw 0 1]
     set out {}
     foreach frac {0.0 0.5 1.0} {
-        set want [expr {$top - $frac * $range}]
-        set best ""; set bd 1e9
-        foreach s $sw {
-            set d [expr {abs([lindex $s 1] - $want)}]
-            if {$d < $bd} { set bd $d; set best $s }
-        }
+        set best [nearest $sw [expr {$top - $frac * $range}]]
         set i [lindex $best 3]
         set g [network $raw s${i}_]
         set sf [expr {[dict get $g gm] / [dict get $g G1]}]
@@ -420,11 +425,7 @@ proc zt::hand::rows::offset {raw corner} {
     # the reset-level sample (top) and the signal-level sample (bottom of range)
     set sw [sweep $raw]
     set top [lindex $sw 0 1]
-    set bi 0; set bd 1e9
-    foreach s $sw {
-        set d [expr {abs([lindex $s 1] - ($top - $range))}]
-        if {$d < $bd} { set bd $d; set bi [lindex $s 3] }
-    }
+    set bi [lindex [nearest $sw [expr {$top - $range}]] 3]
     set var 0.0; set parts {}
     foreach {lvl i} [list reset 0 signal $bi] {
         set cox [num $raw s${i}_sw_lp_cox]
@@ -488,11 +489,7 @@ proc zt::hand::rows::settling {raw corner} {
     set vlin $::zt::hand::vlin
     set sw [sweep $raw]
     set top [lindex $sw 0 1]
-    set bi 0; set bd 1e9
-    foreach s $sw {
-        set d [expr {abs([lindex $s 1] - ($top - $dv))}]
-        if {$d < $bd} { set bd $d; set bi [lindex $s 3] }
-    }
+    set bi [lindex [nearest $sw [expr {$top - $dv}]] 3]
     # slew: trapezoids of C / I over the column levels the sweep visited
     set tslew 0.0
     set stop [expr {$top - $dv + $vlin}]
