@@ -22,8 +22,6 @@ namespace eval zt::hand::headroom {
     variable gain_frac 0.95
     # DC sweep step (V); sweeps run 0..vdd, a fixed count per supply
     variable step 0.005
-    # decks run at once (the machine's two cores)
-    variable jobs 2
     # Architecture options: name, what, edits of the leaf text. Edits:
     #   scale INST PARAM FACTOR   multiply a device parameter of the leaf
     #   nets INST {d g s b}       reconnect a device
@@ -53,37 +51,25 @@ namespace eval zt::hand::headroom {
                                              {scale XMsink l 0.25} {scale XMref l 0.25}}
         r4  "e1 + s4 + d3"                  {{scale XMsf w 2} {scale XMsel w 8} {scale XMsel l 2}
                                              {scale XMsink l 0.25} {scale XMref l 0.25}}
-        p1  "PMOS select in the drain"      {{nets XMsel {mid selb vdd vdd}} {model XMsel sg13_lv_pmos}
-                                             {nets XMsf {mid pd col vss}}
-                                             {add {XMinvp selb sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1}}
-                                             {add {XMinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1}}}
-        p2  "p1 + e1 + d3"                  {{nets XMsel {mid selb vdd vdd}} {model XMsel sg13_lv_pmos}
-                                             {nets XMsf {mid pd col vss}} {scale XMsf w 2}
-                                             {scale XMsink l 0.25} {scale XMref l 0.25}
-                                             {add {XMinvp selb sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1}}
-                                             {add {XMinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1}}}
-        p3  "p1 + e2 + d3"                  {{nets XMsel {mid selb vdd vdd}} {model XMsel sg13_lv_pmos}
-                                             {nets XMsf {mid pd col vss}} {scale XMsf w 4}
-                                             {scale XMsink l 0.25} {scale XMref l 0.25}
-                                             {add {XMinvp selb sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1}}
-                                             {add {XMinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1}}}
-        p4  "p3, PMOS select W/2 L x2"      {{nets XMsel {mid selb vdd vdd}} {model XMsel sg13_lv_pmos}
-                                             {nets XMsf {mid pd col vss}} {scale XMsf w 4}
-                                             {scale XMsink l 0.25} {scale XMref l 0.25}
-                                             {scale XMsel w 0.5} {scale XMsel l 2}
-                                             {add {XMinvp selb sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1}}
-                                             {add {XMinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1}}}
-        p5  "p3, PMOS select W/4 L x4"      {{nets XMsel {mid selb vdd vdd}} {model XMsel sg13_lv_pmos}
-                                             {nets XMsf {mid pd col vss}} {scale XMsf w 4}
-                                             {scale XMsink l 0.25} {scale XMref l 0.25}
-                                             {scale XMsel w 0.25} {scale XMsel l 4}
-                                             {add {XMinvp selb sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1}}
-                                             {add {XMinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1}}}
     }
-    # p*: the PMOS select (in the follower's drain, in the n-well the reset
-    # PMOS already needs) is on when its row line is low. The bench keeps the
-    # pixels' sel (high = selected) and makes the complement inside the pixel
-    # with an inverter that stands for the row driver's other line.
+    # p*: the present pixel with a PMOS select in the follower's drain (in the
+    # n-well the reset PMOS already needs; on when its row line is low), then
+    # the resizes each adds. The bench keeps the pixels' sel (high = selected)
+    # and makes the complement inside the pixel with an inverter that stands
+    # for the row driver's other line.
+    variable pmos_drain {{nets XMsel {mid selb vdd vdd}} {model XMsel sg13_lv_pmos}
+        {nets XMsf {mid pd col vss}}
+        {add {XMinvp selb sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1}}
+        {add {XMinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1}}}
+    foreach {n what e} {
+        p1  "PMOS select in the drain"  {}
+        p2  "p1 + e1 + d3"              {{scale XMsf w 2} {scale XMsink l 0.25} {scale XMref l 0.25}}
+        p3  "p1 + e2 + d3"              {{scale XMsf w 4} {scale XMsink l 0.25} {scale XMref l 0.25}}
+        p4  "p3, PMOS select W/2 L x2"  {{scale XMsf w 4} {scale XMsink l 0.25} {scale XMref l 0.25}
+                                         {scale XMsel w 0.5} {scale XMsel l 2}}
+        p5  "p3, PMOS select W/4 L x4"  {{scale XMsf w 4} {scale XMsink l 0.25} {scale XMref l 0.25}
+                                         {scale XMsel w 0.25} {scale XMsel l 4}}
+    } { lappend variants $n $what [concat $pmos_drain $e] }
     # the combination the report recommends, run over the whole grid too (its
     # checks are printed, pass or fail)
     # p5 over r2: the same swing and a lower INL with a 0.26 um2 select instead of
@@ -256,40 +242,6 @@ proc zt::hand::headroom::deck {mos points variant} {
 }
 
 # ---------------------------------------------------------------- running
-
-# Run decks, at most `jobs` at once. tasks: list of {key rundir deck files}.
-# Returns dict key -> {raw ZT-dict rundir folder}.
-proc zt::hand::headroom::run_pool {tasks {jobs ""}} {
-    variable P
-    if {$jobs eq ""} { set jobs $::zt::hand::headroom::jobs }
-    array unset P
-    set P(left) $tasks; set P(running) 0; set P(out) [dict create]
-    while {[llength $P(left)] || $P(running)} {
-        while {$P(running) < $jobs && [llength $P(left)]} {
-            lassign [lindex $P(left) 0] key rd deck files
-            set P(left) [lrange $P(left) 1 end]
-            set ch [zt::bench::start $rd $deck $files]
-            fconfigure $ch -blocking 0
-            set P(buf,$ch) ""
-            fileevent $ch readable [list [namespace current]::pool_read $ch $key $rd]
-            incr P(running)
-        }
-        vwait [namespace current]::P(tick)
-    }
-    return $P(out)
-}
-proc zt::hand::headroom::pool_read {ch key rd} {
-    variable P
-    append P(buf,$ch) [read $ch]
-    if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    catch {close $ch}
-    zt::write_file [file join $rd ngspice.out] $P(buf,$ch)
-    dict set P(out) $key [dict create raw [zt::bench::parse_out $P(buf,$ch)] rundir $rd]
-    unset P(buf,$ch)
-    incr P(running) -1
-    set P(tick) 1
-}
 
 # A wrdata file: list of rows, each the numbers of one line.
 proc zt::hand::headroom::read_rows {path} {
@@ -466,7 +418,7 @@ proc zt::hand::headroom::run_sets {sets} {
         }
         incr s
     }
-    set res [run_pool $tasks]
+    set res [zt::bench::pool $tasks]
     set outs [lrepeat [llength $sets] [dict create]]
     dict for {key r} $res {
         lassign [dict get $meta $key] points devs

@@ -120,15 +120,11 @@ proc zt::hand::rows::deck {corner} {
 # Run the decks of the given corners in parallel; dict corner -> raw ZT dict
 # (plus dc: list of {pd col vr}).
 proc zt::hand::rows::run {corners rundir} {
-    set chans {}
-    foreach c $corners {
-        set rd [file join $rundir hand_$c]
-        dict set chans $c [list [zt::bench::start $rd [deck $c]] $rd]
-    }
+    set tasks {}
+    foreach c $corners { lappend tasks [list $c [file join $rundir hand_$c] [deck $c]] }
     set out [dict create]
-    dict for {c cr} $chans {
-        lassign $cr ch rd
-        set raw [zt::bench::finish $ch $rd]
+    dict for {c r} [zt::bench::pool $tasks] {
+        set raw [dict get $r raw]; set rd [dict get $r rundir]
         if {![dict exists $raw done]} { error "hand deck $c failed: see [file join $rd ngspice.out]" }
         set dc {}
         foreach l [split [zt::read_file [file join $rd dc_transfer.txt]] \n] {

@@ -120,6 +120,54 @@ proc zt::bench::finish {ch rundir} {
     return [parse_out $out]
 }
 
+# How many ngspice runs at once: ZT_JOBS, else the machine's cores (one
+# thread a run).
+proc zt::bench::jobs {} {
+    if {[info exists ::env(ZT_JOBS)] && [string is integer -strict $::env(ZT_JOBS)] && $::env(ZT_JOBS) > 0} {
+        return $::env(ZT_JOBS)
+    }
+    if {[catch {exec nproc} np] || ![string is integer -strict $np] || $np < 1} { return 2 }
+    return $np
+}
+
+# Run decks at most jobs() at once, each in its own fresh run folder, taking
+# them as they finish. tasks: list of {key rundir deck ?files?}. done: a
+# command prefix called with {key raw rundir} as each ends. Returns dict
+# key -> {raw ZT-dict rundir folder}.
+proc zt::bench::pool {tasks {done {}}} {
+    variable P
+    array unset P
+    set P(left) $tasks; set P(running) 0; set P(out) [dict create]; set P(done) $done
+    set max [jobs]
+    while {[llength $P(left)] || $P(running)} {
+        while {$P(running) < $max && [llength $P(left)]} {
+            set P(left) [lassign $P(left) task]
+            lassign $task key rd deck files
+            set ch [start $rd $deck $files]
+            fconfigure $ch -blocking 0
+            set P(buf,$ch) ""
+            fileevent $ch readable [list [namespace current]::pool_read $ch $key $rd]
+            incr P(running)
+        }
+        vwait [namespace current]::P(tick)
+    }
+    return $P(out)
+}
+proc zt::bench::pool_read {ch key rd} {
+    variable P
+    append P(buf,$ch) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    catch {close $ch}
+    zt::write_file [file join $rd ngspice.out] $P(buf,$ch)
+    set raw [parse_out $P(buf,$ch)]
+    unset P(buf,$ch)
+    dict set P(out) $key [dict create raw $raw rundir $rd]
+    incr P(running) -1
+    if {[llength $P(done)]} { {*}$P(done) $key $raw $rd }
+    set P(tick) 1
+}
+
 # Figures of bench_settling in spec units, from the raw ZT values.
 proc zt::bench::settling_figures {raw ncols} {
     set f [dict create]

@@ -2,7 +2,7 @@
 # sampling-time-error closed forms (hand/sampling.tcl).
 #   plan       one run's conditions from style, x = A*w*tTR/Vdd and a few knobs
 #   deck       benches/bench_sampling_ideal.sp filled for one plan
-#   run_plans  the runs in parallel (at most nproc at once), fresh run folders
+#   run_plans  the runs in parallel (zt::bench::pool), fresh run folders
 #   harmonics  projection of held values onto sin/cos(k*theta_j) at the nominal
 #              sample phases: fundamental, signed HD2/HD3, total distortion, SDR
 # Coherent sampling: N samples over mcyc input cycles, gcd(mcyc, N) = 1, so the
@@ -282,15 +282,6 @@ proc zt::sampling::harmonics {thetas ys} {
     return $r
 }
 
-# How many runs at once: nproc (or ZT_JOBS).
-proc zt::sampling::jobs {} {
-    if {[info exists ::env(ZT_JOBS)] && [string is integer -strict $::env(ZT_JOBS)] && $::env(ZT_JOBS) > 0} {
-        return $::env(ZT_JOBS)
-    }
-    if {[catch {exec nproc} np] || ![string is integer -strict $np] || $np < 1} { return 2 }
-    return $np
-}
-
 # Analysis of one finished run: the held values and the second number, each
 # through the same projection.
 proc zt::sampling::analyse_run {p raw} {
@@ -306,31 +297,31 @@ proc zt::sampling::analyse_run {p raw} {
     return [dict create held $ys hold [harmonics $th $ys] instant [harmonics $th $yi] instant_held $yi]
 }
 
-# Run plans ({name plan ...}) in parallel under rundir/<name>, at most jobs()
-# at once. progress: a command prefix called with {name result} as each ends.
-# Returns dict name -> {plan p result r} (r: analyse_run, or {error msg}).
+# Run plans ({name plan ...}) in parallel under rundir/<name>, at most
+# zt::bench::jobs at once. progress: a command prefix called with {name result}
+# as each ends. Returns dict name -> {plan p result r} (r: analyse_run, or
+# {error msg}).
 proc zt::sampling::run_plans {plans rundir {progress {}}} {
-    set max [jobs]
-    set queue $plans
-    set live {}
-    set out [dict create]
-    while {[llength $queue] || [llength $live]} {
-        while {[llength $queue] && [llength $live] < $max} {
-            set queue [lassign $queue name p]
-            set rd [file join $rundir $name]
-            set ch [zt::bench::start $rd [deck $p]]
-            lappend live [list $name $p $ch $rd]
-        }
-        set live [lassign $live first]
-        lassign $first name p ch rd
-        set raw [zt::bench::finish $ch $rd]
-        if {[catch {analyse_run $p $raw} r]} {
-            set r [dict create error "$r ([file join $rd ngspice.out])"]
-        }
-        dict set out $name [dict create plan $p result $r]
-        if {[llength $progress]} { {*}$progress $name $r }
+    variable R
+    set tasks {}
+    array unset R
+    foreach {name p} $plans {
+        set R(plan,$name) $p
+        lappend tasks [list $name [file join $rundir $name] [deck $p]]
     }
+    set R(progress) $progress
+    zt::bench::pool $tasks [namespace current]::run_done
+    set out [dict create]
+    foreach {name p} $plans { dict set out $name [dict create plan $p result $R(result,$name)] }
     return $out
+}
+proc zt::sampling::run_done {name raw rd} {
+    variable R
+    if {[catch {analyse_run $R(plan,$name) $raw} r]} {
+        set r [dict create error "$r ([file join $rd ngspice.out])"]
+    }
+    set R(result,$name) $r
+    if {[llength $R(progress)]} { {*}$R(progress) $name $r }
 }
 
 # ------------------------------------------------------------------ sweeps

@@ -23,7 +23,7 @@ proc zt::sdr_ideal::sign_of {v floor} {
 # The report (markdown) of a sweep's rows.
 proc zt::sdr_ideal::report {rows which wall} {
     set t "# Sampling-time error: ideal-threshold switch bench vs closed forms\n\n"
-    append t "Written by `scripts/sdr_ideal.tcl $which` ([clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC, wall $wall s, [zt::sampling::jobs] runs at once).\n"
+    append t "Written by `scripts/sdr_ideal.tcl $which` ([clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC, wall $wall s, [zt::bench::jobs] runs at once).\n"
     append t "x = A w tTR / Vdd; SDR = fundamental over the rss of all harmonics (DC excluded), N = 64 coherent samples.\n"
     append t "seed: Hayasaka & Kobayashi as printed; corrected: hand/sampling.tcl (Kepler series for nmos/pmos/nmos_diff, first-order closed forms for cmos); "
     append t "exact: Newton on the instant equation at the bench's 64 instants; bench: ngspice held values; instant: the input at the crossing instants ngspice measured.\n"
@@ -111,7 +111,7 @@ proc zt::sdr_ideal::main {which} {
     zt::kit
     set cases [zt::sampling::cases $which]
     set rundir [zt::fresh_dir [file join $zt::root runs sdr_ideal]]
-    puts "sdr_ideal $which: [expr {[llength $cases] / 2}] ngspice runs, [zt::sampling::jobs] at once, in $rundir"
+    puts "sdr_ideal $which: [expr {[llength $cases] / 2}] ngspice runs, [zt::bench::jobs] at once, in $rundir"
     flush stdout
     set t0 [clock milliseconds]
     set rows [zt::sampling::sweep $cases $rundir zt::sdr_ideal::progress]

@@ -17,17 +17,11 @@ proc sampling_row {style x {eps 0.0} {set s0}} {
     if {[dict exists $r error]} { error "bench run [dict get $r name] failed: [dict get $r error]" }
     return $r
 }
-# The brief's figures (tests/fixtures/brief.md, a copy of ../shared/brief.md).
-proc sampling_brief_grab {re} {
-    set m [regexp -inline -- $re [zt::read_file [file join $zt::root tests fixtures brief.md]]]
-    if {![llength $m]} { error "brief has no line matching: $re" }
-    return [lrange $m 1 end]
-}
 set ::sampling_cases {nmos 0.0 pmos 0.0 nmos_diff 0.0 cmos 0.0 cmos_skew 0.5}
 
 test leaf.sampling_seed_forms_give_brief_figures {
     # the brief's 32.0, 82.1 and 39.5 dB at x = 0.05 come from the seed's forms
-    lassign [sampling_brief_grab {At A·ω·tTR/Vdd = ([0-9.]+) the first three give ([0-9.]+), ([0-9.]+) and ([0-9.]+) dB}] x a b c
+    lassign [brief_grab {At A·ω·tTR/Vdd = ([0-9.]+) the first three give ([0-9.]+), ([0-9.]+) and ([0-9.]+) dB}] x a b c
     foreach {style want} [list nmos $a nmos_diff $b cmos $c] {
         set v [zt::sampling::sdr_seed $style $x]
         expect {abs($v - $want) < 0.05} "seed $style at x=$x: [format %.2f $v] dB ~ brief $want"
