@@ -11,15 +11,16 @@
 * reltol 1e-4: the error read is 0.1 % of the step, so the simulator's own
 * tolerance sits well under it (1e-3 default would be comparable)
 .options num_threads=1 reltol=1e-4
-.param vdd=@VDD@
-* the step: row 0 is in reset (PMOS on), so pd follows vrst. vrst falls by the
+.param vdd=@VDD@ vtop=@VTOP@
+* the step: row 0 is in reset (PMOS on), so pd follows vrst. vrst starts at the
+* read's reset level (vtop = vdd - vrst_below, spec read) and falls by the
 * amount that moves the column 0.5 V (found on a slow ramp first, since pd has
 * no DC definition once the reset PMOS is in weak inversion), holds 10 us, and
 * comes back. tr is the edge time: 40 us for the ramp, 1 ns for the step.
 .param vlo=0.3 t1=2u tr=40u t2=60u
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vrst vrst 0 pwl(0 {vdd} {t1} {vdd} {t1+tr} {vlo} {t2} {vlo} {t2+tr} {vdd})
+Vrst vrst 0 pwl(0 {vtop} {t1} {vtop} {t1+tr} {vlo} {t2} {vlo} {t2+tr} {vtop})
 * bias: bench reference current into the bench-only reference (col_bias_ref)
 Iref vdd vbn @IREF@
 Xref vbn vss col_bias_ref
@@ -46,11 +47,11 @@ echo "ZT colhi $&colhi"
 echo "ZT ivdd $&ivdd"
 echo "ZT ivrst $&ivrst"
 @OPPRINT@
-* 2. slow ramp of vrst from vdd to 0.3 V: the vrst that puts the column 0.5 V down
+* 2. slow ramp of vrst from the reset level to 0.3 V: the vrst that puts the column 0.5 V down
 tran 20n 44u
 let vlo = -1
 meas tran tlo when v(@OUT@)=$target fall=1
-let vlo = @VDD@ - (@VDD@ - 0.3) * (tlo - 2u) / 40u
+let vlo = @VTOP@ - (@VTOP@ - 0.3) * (tlo - 2u) / 40u
 echo "ZT vlo $&vlo"
 if vlo < 0
   echo "ZT swing_short 1"

@@ -37,11 +37,11 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
     if {[dict exists $opts iref]} { set iref [dict get $opts iref] }
     # Every row is held in reset: a pixel out of reset has a floating pd whose
     # DC level the kit's diode model (a breakdown fit) cannot settle, and the
-    # operating point fails at SS 125 C. Row 0 alone is selected.
+    # operating point fails at SS 125 C. Row 0 alone is selected (sel_n low).
     set rowsrc ""
     for {set r 0} {$r < $rows} {incr r} {
         append rowsrc "Vrstn$r rst_n_$r 0 0\n"
-        append rowsrc "Vsel$r sel_$r 0 [expr {$r == 0 ? {{vdd}} : 0}]\n"
+        append rowsrc "Vseln$r sel_n_$r 0 [expr {$r == 0 ? 0 : {{vdd}}}]\n"
     }
     # Operating-point figures for the hand check: only the schematic keeps
     # the hierarchical device names.
@@ -50,8 +50,10 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
         set cols [cols_of $ports]
         set n "@n.x1.xpix_0_0.xmsf.nsg13_lv_nmos"
         append opprint "let gm_sf = $n\[gm\]\necho \"ZT gm_sf \$&gm_sf\"\n"
-        set n "@n.x1.xshr_0.xmsw.nsg13_lv_nmos"
-        append opprint "let gds_sw = $n\[gds\]\necho \"ZT gds_sw \$&gds_sw\"\n"
+        # the T-switch's two NMOS in series: one conductance
+        set n1 "@n.x1.xshr_0.xms1.nsg13_lv_nmos\[gds\]"
+        set n2 "@n.x1.xshr_0.xms2.nsg13_lv_nmos\[gds\]"
+        append opprint "let gds_sw = 1 / (1 / $n1 + 1 / $n2)\necho \"ZT gds_sw \$&gds_sw\"\n"
         append opprint "let isink = 0\n"
         for {set k 0} {$k < $cols} {incr k} {
             append opprint "let isink = isink + @n.x1.xbias_$k.xmsink.nsg13_lv_nmos\[ids\]\n"
@@ -63,14 +65,15 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
     set transave ""; set tranprint ""
     if {$view eq "schematic"} {
         set gm "@n.x1.xpix_0_0.xmsf.nsg13_lv_nmos\[gm\]"
-        set gds "@n.x1.xshr_0.xmsw.nsg13_lv_nmos\[gds\]"
+        set g1 "@n.x1.xshr_0.xms1.nsg13_lv_nmos\[gds\]"
+        set g2 "@n.x1.xshr_0.xms2.nsg13_lv_nmos\[gds\]"
         set ids "@n.x1.xbias_0.xmsink.nsg13_lv_nmos\[ids\]"
-        set transave "save v(vr_0) v(col_0) $gm $gds $ids"
-        foreach {k v} [list gm_lo $gm gds_lo $gds ib_lo $ids] {
-            append tranprint "meas tran $k find $v at=11.99u\necho \"ZT $k \$&$k\"\n"
-        }
-        foreach {k v} [list gm_hi $gm gds_hi $gds ib_hi $ids] {
-            append tranprint "meas tran $k find $v at=21.99u\necho \"ZT $k \$&$k\"\n"
+        set transave "save v(vr_0) v(col_0) $gm $g1 $g2 $ids"
+        foreach {sfx at} {lo 11.99u hi 21.99u} {
+            foreach {k v} [list gm_$sfx $gm g1_$sfx $g1 g2_$sfx $g2 ib_$sfx $ids] {
+                append tranprint "meas tran $k find $v at=$at\necho \"ZT $k \$&$k\"\n"
+            }
+            append tranprint "let gds_$sfx = 1 / (1 / g1_$sfx + 1 / g2_$sfx)\necho \"ZT gds_$sfx \$&gds_$sfx\"\n"
         }
     }
     set limit_v [expr {[dict get $row limit] * 1e-3}]
@@ -81,6 +84,7 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
         @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] @DIO@ [dict get $c dio] \
         @NETLIST@ [file normalize $netlist] @LEAVES@ [file join $::zt::root leaves] \
         @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] @IREF@ $iref \
+        @VTOP@ [expr {[dict get $c vdd] - [dict get [zt::spec] read vrst_below]}] \
         @ROWSRC@ $rowsrc @PORTCONN@ [join $ports { }] @TOP@ $top @OUT@ vr_0 \
         @STEP@ [dict get $row cond step_v] @LIMIT_V@ $limit_v \
         @REFNET@ col_bias_ref.spice \

@@ -37,7 +37,7 @@ proc zt::floorplan::top_name {rows cols style} { return "zt_${rows}x${cols}_${st
 proc zt::floorplan::ports {rows cols} {
     set p {vdd vss vrst vbn shr shs}
     for {set r 0} {$r < $rows} {incr r} { lappend p rst_n_$r }
-    for {set r 0} {$r < $rows} {incr r} { lappend p sel_$r }
+    for {set r 0} {$r < $rows} {incr r} { lappend p sel_n_$r }
     foreach n {col vr vs} {
         for {set c 0} {$c < $cols} {incr c} { lappend p ${n}_$c }
     }
@@ -51,14 +51,14 @@ proc zt::floorplan::instances {rows cols style} {
         lappend insts [dict create name caps_$c leaf cds_caps col $c stack 0 flip 0 \
             conn [list vr vr_$c vs vs_$c vss vss]]
         lappend insts [dict create name shs_$c leaf col_sh_nmos col $c stack 1 flip 1 \
-            conn [list in col_$c out vs_$c g shs vss vss]]
+            conn [list in col_$c out vs_$c g shs vdd vdd vss vss]]
         lappend insts [dict create name shr_$c leaf col_sh_nmos col $c stack 2 flip 0 \
-            conn [list in col_$c out vr_$c g shr vss vss]]
+            conn [list in col_$c out vr_$c g shr vdd vdd vss vss]]
         lappend insts [dict create name bias_$c leaf col_bias col $c stack 3 flip 0 \
             conn [list col col_$c vbn vbn vss vss]]
         for {set r 0} {$r < $rows} {incr r} {
             lappend insts [dict create name pix_${r}_$c leaf pix3t col $c stack [expr {4 + $r}] flip 0 \
-                conn [list vdd vdd vrst vrst rst_n rst_n_$r sel sel_$r col col_$c pd pd_${r}_$c vss vss]]
+                conn [list vdd vdd vrst vrst rst_n rst_n_$r sel_n sel_n_$r col col_$c pd pd_${r}_$c vss vss]]
         }
     }
     return $insts

@@ -83,9 +83,18 @@ dict set zt_spec column {pitch_um 10.0 ibias 5e-6 iref 1e-6 mirror_ratio 5}
 # Array sizes the compiler is held to (rows cols), from the brief.
 dict set zt_spec sizes {{1 8} {8 8} {16 16} {32 64}}
 
-# The CDS read: the pixel's reset between the signal and the reset samples.
-# Each sample's window is the settling row's t_settle.
-dict set zt_spec read {t_rst 0.5e-6}
+# The CDS read (benches/bench_read.sp and the benches built on it). One read:
+# the row is selected and the signal level sampled onto vs (shs open for
+# t_win), the pixel reset for t_rst, the reset level sampled onto vr (shr open
+# for t_win, the reset still on), then reset released, row deselected and the
+# pixel integrates for t_int before the next read. t_win is the settling row's
+# t_settle; t_gap separates one control edge from the next; t_edge is every
+# control edge's rise and fall time. vrst_below: the reset level sits this far
+# under vdd, where the NMOS switch still passes the column's top (at vrst = vdd
+# the held reset level lags the column by 8-50 mV and the CDS INL is 2-7 %);
+# 0.05 V and not more keeps the bottom of the range off the sink at SS -40 C
+# (0.1 V below: 6.5 % INL there, 0.05 V: 0.8 %).
+dict set zt_spec read {t_rst 0.5e-6 t_int 1e-6 t_gap 20e-9 t_edge 1e-9 vrst_below 0.05}
 
 # Set to 1 by the first release: from then on a missed binding row fails CI.
 dict set zt_spec released 0

@@ -1,11 +1,18 @@
 * pix3t: 3T pixel. PMOS reset gives a hard reset of pd to vrst (an NMOS reset
-* would lose a threshold and leave no column swing at 1.08 V). NMOS source
-* follower and NMOS row select drive the column line. The photodiode is the
-* kit's n+/p-substrate junction diode; its photocurrent is a bench source on pd.
-* pd is a port only so benches can reach it; the compiler leaves it internal.
-.subckt pix3t vdd vrst rst_n sel col pd vss
+* would lose a threshold and leave no column swing at 1.08 V). The NMOS source
+* follower drives the column line directly; the row select is a PMOS in the
+* follower's drain (on when sel_n is low), so no select drop sits between pd
+* and the column: that drop, with the select's own body effect, squeezed the
+* top of the old column (NMOS select in the source: 8-9 % CDS INL, hand/README.md
+* "headroom"). The select shares the n-well the reset PMOS needs; its long L
+* keeps an idle row's leak into its follower's drain small (621 rows).
+* Follower W 8 / L 0.2 (two 4 um fingers): a lower Vgs and more gm at 5 uA.
+* The photodiode is the kit's n+/p-substrate junction diode; its photocurrent
+* is a bench source on pd. pd is a port only so benches can reach it; the
+* compiler leaves it internal.
+.subckt pix3t vdd vrst rst_n sel_n col pd vss
 XMrst pd rst_n vrst vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMsf vdd pd mid vss sg13_lv_nmos w=2u l=0.2u ng=1 m=1
-XMsel mid sel col vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMsel mid sel_n vdd vdd sg13_lv_pmos w=0.5u l=0.52u ng=1 m=1
+XMsf mid pd col vss sg13_lv_nmos w=8u l=0.2u ng=2 m=1
 XDpd vss pd dantenna w=2u l=2u
 .ends pix3t
