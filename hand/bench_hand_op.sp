@@ -1,10 +1,18 @@
 * bench_hand_op: the operating points the hand analysis reads, one corner.
 * The read chain as one column sees it while a row is read: pixel (pd driven
-* by an ideal source, so the pixel's own reset noise stays out of the column's
-* budget), select on, column sink from the reference, the reset-sample switch
-* on (tracking onto vr), the signal switch off, the hold caps. A second,
-* separate switch with its terminals on ideal sources gives the off-currents
-* a hold sees (droop). Template: @KEY@ fields filled by hand/rows.tcl.
+* by an ideal source at the read's reset level vdd - vrst_below, so the
+* pixel's own reset noise stays out of the column's budget), row selected
+* (sel_n at 0 V: the PMOS select in the follower's drain on), column sink from
+* the reference, the reset-sample T-switch on (tracking onto vr), the signal
+* T-switch off, the hold caps. Two more circuits on their own supplies, so the
+* supply current vdd gives is the read column's alone:
+*   the off T-switch of a hold with its column and held terminals on ideal
+*   sources (droop; its clamp ties the middle node to vddo),
+*   a copy of the pixel, the sink and the tracking T-switch with the held
+*   node forced by a source: the current that charges the hold cap at each
+*   of its levels on a settling edge (the column node's own capacitance is
+*   small next to the hold cap's, so the edge is quasi-static).
+* Template: @KEY@ fields filled by hand/rows.tcl.
 * corner @CORNER@
 .lib @MODELS@/cornerMOSlv.lib @MOS@
 .lib @MODELS@/cornerCAP.lib @CAP@
@@ -19,23 +27,32 @@
 * DC level so the operating point converges (vs is not measured)
 Rvs vs 0 1e12
 Vdd vdd 0 @VDD@
-Vrst vrst 0 @VDD@
+Vrst vrst 0 @VTOP@
 Vrstn rst_n 0 @VDD@
-Vsel sel 0 @VDD@
-Vpd pd 0 dc @VDD@ ac 1
+Vseln sel_n 0 0
+Vpd pd 0 dc @VTOP@ ac 1
 Iref vdd vbn @IREF@
 Xref vbn 0 col_bias_ref
 Xbias col vbn 0 col_bias
-Xpix vdd vrst rst_n sel col pd 0 pix3t
+Xpix vdd vrst rst_n sel_n col pd 0 pix3t
 Vshr shr 0 @VDD@
 Vshs shs 0 0
-Xshr col vr shr 0 col_sh_nmos
-Xshs col vs shs 0 col_sh_nmos
+Xshr col vr shr vdd 0 col_sh_nmos
+Xshs col vs shs vdd 0 col_sh_nmos
 Xcaps vr vs 0 cds_caps
 * the off switch of a hold, terminals on sources (column side, held side)
+Vddo vddo 0 @VDD@
 Vhc hcol 0 0
 Vho hout 0 0
-Xoff hcol hout 0 0 col_sh_nmos
+Xoff hcol hout 0 vddo 0 col_sh_nmos
+* the edges: pixel, sink and tracking switch with the held node on a source
+* (pd at a level)
+Vddf vddf 0 @VDD@
+Vpdf pdf 0 @VTOP@
+Vcf vrf 0 0
+Xpixf vddf vrst rst_n sel_n colf pdf 0 pix3t
+Xbiasf colf vbn 0 col_bias
+Xshf colf vrf shr vddf 0 col_sh_nmos
 .control
 set noaskquit
 set numdgt=10
@@ -46,20 +63,22 @@ echo "ZT mid_hi $&v(xpix.mid)"
 echo "ZT ivdd $&i(vdd)"
 @OPHI@
 * 2. the column with no row selected, and with a saturated pixel (pd at 0)
-alter vsel dc = 0
+alter vseln dc = @VDD@
 op
 echo "ZT col_none $&v(col)"
-alter vsel dc = @VDD@
+alter vseln dc = 0
 alter vpd dc = 0
 op
 echo "ZT col_sat $&v(col)"
-alter vpd dc = @VDD@
+alter vpd dc = @VTOP@
 * 3. the read chain's noise on the tracking hold cap (a static case)
 noise v(vr) vpd dec 20 @FMIN@ @FMAX@
 echo "ZT onoise_total $&onoise_total"
-* 4. the follower path's DC transfer, pd down from the reset level
-dc vpd @PDLO@ @VDD@ @PDSTEP@
+* 4. the follower path's DC transfer, pd down from the reset level; the pd
+*    that puts the column one step under its reset level, and the edges
+dc vpd @PDLO@ @VTOP@ @PDSTEP@
 @DCPRINT@
+@EDGEOPS@
 * 5. small-signal figures down the swing (the hand gain)
 @SWEEPOPS@
 * 6. the off switch at each bias a hold can see

@@ -1,7 +1,10 @@
-* check_droop: the hand droop figure's second opinion. The off switch of a
-* hold (gate at 0) between a column held at a fixed level and the real hold
-* cap (cds_caps), which starts at the held level and is left alone for the
-* hold time; the droop is read from the cap, not from an operating point.
+* check_droop: the hand droop figure's second opinion. The off T-switch of a
+* hold (gate at 0, its clamp tying the middle node to vdd) between a column
+* held at a fixed level and the real hold cap (cds_caps), which starts at the
+* held level and is left alone for the hold time; the droop is read from the
+* cap, not from an operating point. The droop is a few tens of uV on a node
+* near 1 V: the tolerances are set so the simulator's own error sits well under
+* it (vntol 1 nV, reltol 1e-7: a relative 1e-5 of 1 V would be 10 uV).
 * Template: @KEY@ fields filled by tests/test_leaf_hand.tcl.
 * corner @CORNER@
 .lib @MODELS@/cornerMOSlv.lib @MOS@
@@ -9,10 +12,11 @@
 .include @LEAVES@/col_sh_nmos/col_sh_nmos.spice
 .include @LEAVES@/cds_caps/cds_caps.spice
 .temp @TEMP@
-.options num_threads=1 reltol=1e-5
+.options num_threads=1 reltol=1e-7 vntol=1e-9 abstol=1e-16
+Vdd vdd 0 @VDD@
 Vhc hcol 0 @VCOL@
 Vvs vs 0 0
-Xsw hcol vr 0 0 col_sh_nmos
+Xsw hcol vr 0 vdd 0 col_sh_nmos
 Xcaps vr vs 0 cds_caps
 .ic v(vr)=@VHOLD@
 .control

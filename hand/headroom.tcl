@@ -1,4 +1,8 @@
 # headroom.tcl: the column's DC headroom over the spec's full grid (issue 5).
+# The study is of the column as it was at the first milestone, kept as a record
+# in hand/milestone_column.spice: its grid, its options (edits of the record)
+# and the recommended one; beside them the column as built (leaves/ as they are
+# now, its own row and its own grid).
 #   col_hi  highest column level: pixel in reset at vrst = vdd, row selected,
 #           sink mirrored from the reference; col_hi = pd - Vgs_sf - Vds_sel
 #   col_lo  lowest level, the sink's saturation edge, two ways: the model's
@@ -8,7 +12,7 @@
 #   swing   col_hi - col_lo against the CDS INL row's range; beside it the
 #           column span over which the follower keeps `gain_frac` of its peak
 #           incremental gain, and the DC INL of a range-wide window under pd = vdd
-# Then the architecture options as bench-local edits of the leaf netlists, at
+# Then the architecture options as bench-local edits of the milestone record, at
 # the SS corner, at the grid's worst point and at the hot FF corner (idle-row
 # leakage). Figures come from spec/spec.tcl, the leaf netlists and ngspice.
 # `tclsh hand/headroom.tcl` runs everything and prints the report.
@@ -22,13 +26,19 @@ namespace eval zt::hand::headroom {
     variable gain_frac 0.95
     # DC sweep step (V); sweeps run 0..vdd, a fixed count per supply
     variable step 0.005
-    # Architecture options: name, what, edits of the leaf text. Edits:
-    #   scale INST PARAM FACTOR   multiply a device parameter of the leaf
+    # Architecture options: name, what, edits of the milestone record's text.
+    # Edits:
+    #   scale INST PARAM FACTOR   multiply a device parameter
     #   nets INST {d g s b}       reconnect a device
-    # A variant that edits the sink or its reference runs at the present
+    #   model INST MODEL          change a device's model
+    #   add LINE                  a bench-only device inside the pixel
+    #   base leaves               start from leaves/ as they are now, not the record
+    #   active_low PORT           the pixel's select port PORT is active low: the
+    #                             bench's sel drives it through an inverter (add)
+    # A variant that edits the sink or its reference runs at the milestone
     # design's sink current (iref rescaled once from a first run).
     variable variants {
-        a   "present"                       {}
+        a   "milestone column"              {}
         b   "select in the follower drain"  {{nets XMsel {vdd sel mid vss}} {nets XMsf {mid pd col vss}}}
         b2  "b, select W x16 L x2"          {{nets XMsel {vdd sel mid vss}} {nets XMsf {mid pd col vss}} {scale XMsel w 16} {scale XMsel l 2}}
         d1  "sink+ref W/L x4 (m x4)"        {{scale XMsink m 4} {scale XMref m 4}}
@@ -52,15 +62,15 @@ namespace eval zt::hand::headroom {
         r4  "e1 + s4 + d3"                  {{scale XMsf w 2} {scale XMsel w 8} {scale XMsel l 2}
                                              {scale XMsink l 0.25} {scale XMref l 0.25}}
     }
-    # p*: the present pixel with a PMOS select in the follower's drain (in the
+    # p*: the milestone pixel with a PMOS select in the follower's drain (in the
     # n-well the reset PMOS already needs; on when its row line is low), then
     # the resizes each adds. The bench keeps the pixels' sel (high = selected)
     # and makes the complement inside the pixel with an inverter that stands
     # for the row driver's other line.
-    variable pmos_drain {{nets XMsel {mid selb vdd vdd}} {model XMsel sg13_lv_pmos}
-        {nets XMsf {mid pd col vss}}
-        {add {XMinvp selb sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1}}
+    variable inverter {{add {XMinvp selb sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1}}
         {add {XMinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1}}}
+    variable pmos_drain [concat {{nets XMsel {mid selb vdd vdd}} {model XMsel sg13_lv_pmos}
+        {nets XMsf {mid pd col vss}}} $inverter]
     foreach {n what e} {
         p1  "PMOS select in the drain"  {}
         p2  "p1 + e1 + d3"              {{scale XMsf w 2} {scale XMsink l 0.25} {scale XMref l 0.25}}
@@ -70,8 +80,12 @@ namespace eval zt::hand::headroom {
         p5  "p3, PMOS select W/4 L x4"  {{scale XMsf w 4} {scale XMsink l 0.25} {scale XMref l 0.25}
                                          {scale XMsel w 0.25} {scale XMsel l 4}}
     } { lappend variants $n $what [concat $pmos_drain $e] }
-    # the combination the report recommends, run over the whole grid too (its
-    # checks are printed, pass or fail)
+    # the column as built: leaves/ as they are now (its select port sel_n is
+    # active low; the same bench inverter drives it), at the spec's iref
+    variable built built
+    lappend variants built "built (leaves/, spec iref)" [concat {{base leaves} {active_low sel_n}} $inverter]
+    # the combination the report recommended at the milestone, run over the
+    # whole grid too (its checks are printed, pass or fail)
     # p5 over r2: the same swing and a lower INL with a 0.26 um2 select instead of
     # 8.3 um2 (row line 2.6 fF a pixel, not 34; an idle row 0.2 fF on the column,
     # not 11), at the price of an active-low row line and a PMOS in the n-well
@@ -87,17 +101,77 @@ if {[info commands ::zt::hand::rows::inl_over_range] eq ""} { source [file join 
 
 # ---------------------------------------------------------------- netlists
 
-# Text of the leaf netlists for one variant: dict pix.spice, bias.spice.
+# The milestone column's record (hand/milestone_column.spice): the leaf
+# netlists at the first milestone, which the study's variants edit.
+proc zt::hand::headroom::record_path {} {
+    return [file join $::zt::root hand milestone_column.spice]
+}
+# The text of the named subckts of a SPICE text, from each .subckt line to
+# its .ends line, in the order asked.
+proc zt::hand::headroom::subckt_text {text names} {
+    set out {}
+    foreach n $names {
+        set on 0; set blk {}
+        foreach l [split $text \n] {
+            set w [regexp -all -inline {\S+} $l]
+            if {!$on && [string equal -nocase [lindex $w 0] .subckt] && [lindex $w 1] eq $n} { set on 1 }
+            if {$on} { lappend blk $l }
+            if {$on && [string equal -nocase [lindex $w 0] .ends]} break
+        }
+        if {![llength $blk]} { error "no .subckt $n" }
+        lappend out [join $blk \n]
+    }
+    return [join $out \n\n]
+}
+
+# Text of the column's netlists for one variant: dict pix.spice, bias.spice.
+# The base is the milestone record; an edit {base leaves} takes leaves/ as
+# they are now instead (the built column).
 proc zt::hand::headroom::circuit {edits} {
-    set pix [zt::read_file [zt::leafspice::leaf_path $::zt::root pix3t]]
-    set bias [zt::read_file [zt::leafspice::leaf_path $::zt::root col_bias]]
+    set base record
+    foreach e $edits { if {[lindex $e 0] eq "base"} { set base [lindex $e 1] } }
+    switch -- $base {
+        record {
+            set rec [zt::read_file [record_path]]
+            set pix [subckt_text $rec pix3t]\n
+            set bias [subckt_text $rec {col_bias col_bias_ref}]\n
+        }
+        leaves {
+            set pix [zt::read_file [zt::leafspice::leaf_path $::zt::root pix3t]]
+            set bias [zt::read_file [zt::leafspice::leaf_path $::zt::root col_bias]]
+        }
+        default { error "headroom variant: unknown base $base" }
+    }
     foreach e $edits {
-        if {[lindex $e 0] eq "add"} {
-            # a bench-only device inside the pixel (the PMOS select's gate
-            # inverter stands for the row driver's complementary line)
-            set n [regsub {\n\.ends pix3t} $pix "\n[lindex $e 1]\n.ends pix3t" pix]
-            if {$n != 1} { error "headroom variant edit {$e}: no .ends pix3t" }
-            continue
+        switch -- [lindex $e 0] {
+            base continue
+            add {
+                # a bench-only device inside the pixel (the PMOS select's gate
+                # inverter stands for the row driver's complementary line)
+                set n [regsub {\n\.ends pix3t} $pix "\n[lindex $e 1]\n.ends pix3t" pix]
+                if {$n != 1} { error "headroom variant edit {$e}: no .ends pix3t" }
+                continue
+            }
+            active_low {
+                # a pixel whose select port is active low (sel_n): the bench
+                # drives every pixel's sel high to select it, so the port
+                # becomes sel and the pixel's net the inverter's output selb
+                lassign $e - port
+                set out {}; set hit 0
+                foreach l [split $pix \n] {
+                    set w [regexp -all -inline {\S+} $l]
+                    if {[string equal -nocase [lindex $w 0] .subckt] && [lindex $w 1] eq "pix3t"} {
+                        set i [lsearch -exact $w $port]
+                        if {$i < 2} { error "headroom variant edit {$e}: pix3t has no port $port" }
+                        set l [join [lreplace $w $i $i sel] { }]; incr hit
+                    } elseif {[string match -nocase x* [lindex $w 0]]} {
+                        set l [join [lmap t $w {expr {$t eq $port ? "selb" : $t}}] { }]
+                    }
+                    lappend out $l
+                }
+                set pix [join $out \n]
+                continue
+            }
         }
         set inst [lindex $e 1]
         set hit 0
@@ -159,6 +233,7 @@ proc zt::hand::headroom::devices {circ} {
                 dict set out [string tolower [dict get $dev name]] [dict create \
                     w [zt::leafspice::um [dict get $p w]] l [zt::leafspice::um [dict get $p l]] \
                     m [expr {[dict exists $p m] ? [dict get $p m] : 1}] nets [dict get $dev nets] \
+                    ng [expr {[dict exists $p ng] ? [dict get $p ng] : 1}] \
                     model [dict get $dev model]]
             }
         }
@@ -174,7 +249,7 @@ proc zt::hand::headroom::sel_at_drain {devs} {
     return [expr {[lindex [dict get $devs xmsf nets] 2] eq "col"}]
 }
 
-# Does a variant touch the bias devices (then it runs at the present current)?
+# Does a variant touch the bias devices (then it runs at the milestone column's current)?
 proc zt::hand::headroom::touches_bias {edits} {
     foreach e $edits { if {[string tolower [lindex $e 1]] in {xmsink xmref}} { return 1 } }
     return 0
@@ -383,6 +458,18 @@ proc zt::hand::headroom::point_figures {raw rd i devs} {
     # the leak's size (a PMOS select's ids comes out negative)
     foreach r $rows { lappend xf [lrange $r 0 1]; lappend lk [list [lindex $r 1] [expr {abs([lindex $r 3])}]] }
     set f [dict merge $f [swing95 $xf] [inl_figures $xf $range $limit]]
+    # the same at the read's reset level, pd = vdd - vrst_below (spec read):
+    # the top of the column and the INL window a read starts from
+    set below [dict get $spec read vrst_below]
+    set tr 0; set bd 1e9
+    for {set k 0} {$k < [llength $xf]} {incr k} {
+        set d [expr {abs([lindex $xf $k 0] - ([dict get $f vdd] - $below))}]
+        if {$d < $bd} { set bd $d; set tr $k }
+    }
+    dict set f pd_read [lindex $xf $tr 0]
+    dict set f col_hi_read [lindex $xf $tr 1]
+    dict set f inl_read [inl_window $xf $tr $range]
+    dict set f margin_read [expr {[dict get $f col_hi_read] - [dict get $f col_lo_sweep] - $range}]
     set lk [lsort -real -index 0 $lk]
     # the column's lowest level in the read: the window's bottom, or the sink's edge
     dict set f col_read_lo [expr {max([dict get $f col_lo_sweep], [dict get $f col_hi] - $range)}]
@@ -471,14 +558,14 @@ proc zt::hand::headroom::extreme {table field cmp} {
 }
 
 # The whole study, in four rounds of parallel decks:
-#   1  the grid for the present column and for the recommended one
+#   1  the grid for the milestone column, the recommended one and the built one
 #   2  the options at the SS corner, the worst grid point and the grid point
-#      where an idle row leaks most; the recommended grid at the present current
-#   3, 4  the bias-editing options at the present current (see same_current_jobs)
-# Returns dict grid, rec_grid {mos vdd temp -> figures}, worst best leakiest,
+#      where an idle row leaks most; the recommended grid at the milestone current
+#   3, 4  the bias-editing options at the milestone current (see same_current_jobs)
+# Returns dict grid, rec_grid, built_grid {mos vdd temp -> figures}, worst best leakiest,
 # evals, arch {point -> {variant -> figures}}, rundir, wall_s.
 proc zt::hand::headroom::run {rundir} {
-    variable variants; variable recommend
+    variable variants; variable recommend; variable built
     set rundir [zt::fresh_dir $rundir]
     set t0 [clock milliseconds]
     set g [dict get [zt::spec] grid]
@@ -487,11 +574,12 @@ proc zt::hand::headroom::run {rundir} {
         foreach v [dict get $g vdd] { foreach t [dict get $g temp] { dict lappend gpts $m [list $v $t] } }
     }
     set recb [touches_bias [dict get [variant_edits] $recommend]]
-    # round 1
+    # round 1: the milestone column, the recommended one and the built one
     set jobs {}
-    foreach n [list a $recommend] { dict for {m pts} $gpts { lappend jobs [list $n $m $pts] } }
+    foreach n [list a $recommend $built] { dict for {m pts} $gpts { lappend jobs [list $n $m $pts] } }
     set r1 [run_set $jobs [file join $rundir grid]]
     set grid [strip $r1 a]
+    set bgrid [strip $r1 $built]
     set w [worst $grid swing]
     set evals {}
     foreach p [list [corner_point ss] $w [worst $grid leak_rows]] {
@@ -501,13 +589,13 @@ proc zt::hand::headroom::run {rundir} {
     foreach p $evals { dict lappend byc [lindex $p 0] [lrange $p 1 2] }
     set biasv {}
     foreach {v - e} $variants { if {[touches_bias $e]} { lappend biasv $v } }
-    # round 2: the options; the recommended grid at the present current
+    # round 2: the options; the recommended grid at the milestone current
     set jobs {}
     foreach {v - -} $variants { dict for {m pts} $byc { lappend jobs [list $v $m $pts] } }
     set sets [list [list $jobs [file join $rundir arch1]]]
     if {$recb} { lappend sets [list [same_current_jobs $recommend $gpts $r1 $r1 $r1] [file join $rundir rec2]] }
     lassign [run_sets $sets] a2 g2
-    # round 3: the bias options at the present current; the recommended grid's second step
+    # round 3: the bias options at the milestone current; the recommended grid's second step
     set sets [list [list [same_current_jobs $biasv $byc $a2 $a2 $a2] [file join $rundir arch2]]]
     if {$recb} { lappend sets [list [same_current_jobs $recommend $gpts $r1 $r1 $g2] [file join $rundir rec3]] }
     lassign [run_sets $sets] a3 g3
@@ -516,7 +604,7 @@ proc zt::hand::headroom::run {rundir} {
     set arch [dict create]
     dict for {k f} [dict merge $a2 $a4] { dict set arch [lrange $k 1 end] [lindex $k 0] $f }
     set rec [strip [expr {$recb ? $g3 : $r1}] $recommend]
-    return [dict create grid $grid rec_grid $rec worst $w best [best $grid swing] leakiest [worst $grid leak_rows] \
+    return [dict create grid $grid rec_grid $rec built_grid $bgrid worst $w best [best $grid swing] leakiest [worst $grid leak_rows] \
         evals $evals arch $arch rundir $rundir wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }
 # The entries of one variant in a run_set result, keyed {mos vdd temp}.
@@ -526,11 +614,11 @@ proc zt::hand::headroom::strip {res v} {
     return $out
 }
 
-# Jobs that rerun variants at the present design's sink current, point by
+# Jobs that rerun variants at the milestone design's sink current, point by
 # point: iref scaled by the ratio of currents, then (with a second run) on the
 # secant of the two runs in log-log; the mirror is not linear in iref, since
 # the reference's own vds moves with it. names: variants; byc: mos -> points;
-# target holds the present design's runs {a mos vdd temp}; first the run at the
+# target holds the milestone design's runs {a mos vdd temp}; first the run at the
 # spec's iref; prev the last run. A point that failed keeps its last iref.
 proc zt::hand::headroom::same_current_jobs {names byc target first prev} {
     set jobs {}
@@ -607,7 +695,7 @@ proc zt::hand::headroom::report {res} {
     append t "  INL%     DC INL of the column's [mv $range] mV fall from pd = vdd, least-squares line (zt::hand::rows::inl_over_range);\n"
     append t "           short: the column cannot fall that far\n"
     append t "  rows     idle rows whose select leakage (at the read's lowest column level) moves the column by $limit % of [mv $range] mV\n"
-    append t "\npresent column over the grid ([dict size $grid] points)\n"
+    append t "\nmilestone column (hand/milestone_column.spice) over the grid ([dict size $grid] points)\n"
     append t [grid_table $grid]
     set w [dict get $res worst]; set b [dict get $res best]
     append t [format "worst point (min swing): %s: swing %s mV, margin %s mV, sw95 %s mV\n" [ptname $w] \
@@ -659,15 +747,16 @@ proc zt::hand::headroom::report {res} {
             append t "f   vrst = vdd is the top the PMOS reset reaches; a lower vrst (its own rail: vrst is an array port) moves col_hi\n"
             append t [format "    down by the gain (%.2f) times the step" [dict get $f gmax]]
             if {[dict get $f vrst_inl] eq ""} {
-                append t "; no reset level gives the present column a [mv $range] mV fall within $limit % INL\n"
+                append t "; no reset level gives the milestone column a [mv $range] mV fall within $limit % INL\n"
             } else {
-                append t [format "; the present column meets %s %% INL for vrst %s .. %s mV (vdd - %s .. %s mV)\n" $limit \
+                append t [format "; the milestone column meets %s %% INL for vrst %s .. %s mV (vdd - %s .. %s mV)\n" $limit \
                     [mv [dict get $f vrst_inl_lo]] [mv [dict get $f vrst_inl]] \
                     [mv [expr {[dict get $f vdd] - [dict get $f vrst_inl]}]] [mv [expr {[dict get $f vdd] - [dict get $f vrst_inl_lo]}]]]
             }
         }
     }
     append t "\n[recommendation $res]"
+    append t "\n[built_report $res]"
     append t [format "wall time %.1f s\n" [dict get $res wall_s]]
     return $t
 }
@@ -677,19 +766,25 @@ proc zt::hand::headroom::rows {v} {
 }
 
 # One table row per grid point of a {mos vdd temp} -> figures table.
-proc zt::hand::headroom::grid_table {grid} {
-    set t [format "%-4s %5s %5s %6s %6s %6s %5s %5s %6s %6s %5s %5s %6s\n" mos vdd temp Vgs_sf Vds_sel col_hi lo_op lo_sw swing margin sw95 INL% rows]
+proc zt::hand::headroom::grid_table {grid {read 0}} {
+    set hdr [format "%-4s %5s %5s %6s %6s %6s %5s %5s %6s %6s %5s %5s %6s" mos vdd temp Vgs_sf Vds_sel col_hi lo_op lo_sw swing margin sw95 INL% rows]
+    if {$read} { append hdr [format " | %6s %6s %6s" col_rd mrg_rd INLrd%] }
+    set t "$hdr\n"
     foreach p [grid_points] {
         if {![dict exists $grid $p] || [dict exists $grid $p failed]} {
             append t [format "%-4s %5s %5s  FAILED %s\n" {*}$p [expr {[dict exists $grid $p failed] ? [dict get $grid $p failed] : ""}]]
             continue
         }
         set f [dict get $grid $p]
-        append t [format "%-4s %5s %5s %6s %6s %6s %5s %5s %6s %6s %5s %5s %6s\n" [string map {mos_ {}} [lindex $p 0]] \
+        append t [format "%-4s %5s %5s %6s %6s %6s %5s %5s %6s %6s %5s %5s %6s" [string map {mos_ {}} [lindex $p 0]] \
             [lindex $p 1] [lindex $p 2] [mv [dict get $f vgs_sf]] [mv [dict get $f vds_sel]] \
             [mv [dict get $f col_hi]] [mv [dict get $f col_lo_op]] [mv [dict get $f col_lo_sweep]] \
             [mv [dict get $f swing]] [mv [dict get $f margin]] [mv [dict get $f swing95]] [pct [dict get $f inl_top]] \
             [rows [dict get $f leak_rows]]]
+        if {$read} {
+            append t [format " | %6s %6s %6s" [mv [dict get $f col_hi_read]] [mv [dict get $f margin_read]] [pct [dict get $f inl_read]]]
+        }
+        append t \n
     }
     return $t
 }
@@ -715,7 +810,7 @@ proc zt::hand::headroom::recommendation {res} {
     set what ""
     foreach {v w -} $variants { if {$v eq $recommend} { set what $w } }
     set rg [dict get $res rec_grid]
-    set t "recommendation: $recommend ($what), every grid point, at the present design's sink current\n"
+    set t "recommendation: $recommend ($what), every grid point, at the milestone design's sink current\n"
     append t [grid_table $rg]
     set nf 0
     dict for {k f} $rg { if {[dict exists $f failed]} { incr nf } }
@@ -732,11 +827,11 @@ proc zt::hand::headroom::recommendation {res} {
         [mv [dict get $rg $ws swing]] [mv [dict get $rg $ws margin]] [ptname $ws] [pct $maxinl] [ptname $wi] \
         $np [dict size $rg] $limit [expr {$short ? ", $short short" : ""}]]
     append t [format "  fewest rows: %s at %s; failed points: %d\n" [rows [dict get $rg $wr leak_rows]] [ptname $wr] $nf]
-    # costs against the present design at the ss corner
+    # costs against the milestone design at the ss corner
     set p [corner_point ss]
     set f [dict get $res arch $p $recommend]; set f0 [dict get $res arch $p a]
     set d [dict get $f devs]; set d0 [dict get $f0 devs]
-    append t "  costs at [ptname $p] against the present column:\n"
+    append t "  costs at [ptname $p] against the milestone column:\n"
     foreach {inst name} {xmsf follower xmsel select xmsink sink xmref reference} {
         append t [format "    %-9s W %g L %g m %d (was W %g L %g m %d), area %.2f um2 (was %.2f)\n" $name \
             [dict get $d $inst w] [dict get $d $inst l] [dict get $d $inst m] \
@@ -759,6 +854,78 @@ proc zt::hand::headroom::recommendation {res} {
         [expr {[dict get $f0 vn_sink] * 1e9}] [expr {[dict get $f vn_sf] * 1e9}] [expr {[dict get $f0 vn_sf] * 1e9}] \
         [expr {[dict get $f sink_ids] * 1e6}] [expr {[dict get $f0 sink_ids] * 1e6}] [dict get $f iref]]
     append t "    is to be resized for the spec's iref at the new L)\n"
+    return $t
+}
+
+# Largest and smallest value of a field over a grid table: {value key}.
+proc zt::hand::headroom::span {table field {cmp max}} {
+    set wk ""; set wv ""
+    dict for {k f} $table {
+        if {[dict exists $f failed]} continue
+        set v [dict get $f $field]
+        if {$v eq ""} { set v [expr {$cmp eq "max" ? 1e9 : -1e9}] }
+        if {$wk eq "" || ($cmp eq "max" ? $v > $wv : $v < $wv)} { set wk $k; set wv $v }
+    }
+    return [list $wv $wk]
+}
+# Grid points whose window from the read's reset level meets the INL limit.
+proc zt::hand::headroom::inl_read_passing {table} {
+    set limit [expr {[dict get [zt::spec] rows cds_inl limit] / 100.0}]
+    set out {}
+    dict for {k f} $table {
+        if {[dict exists $f failed]} continue
+        set e [dict get $f inl_read]
+        if {$e ne "" && $e <= $limit} { lappend out $k }
+    }
+    return $out
+}
+
+# The built column over the whole grid, beside the recommendation it follows.
+proc zt::hand::headroom::built_report {res} {
+    variable recommend
+    set spec [zt::spec]
+    set range [dict get $spec rows cds_inl cond range_v]
+    set limit [dict get $spec rows cds_inl limit]
+    set below [dict get $spec read vrst_below]
+    set bg [dict get $res built_grid]; set rg [dict get $res rec_grid]
+    set t "built column (leaves/ as they are now), every grid point, at the spec's iref\n"
+    append t "  the columns after | are at the read's reset level pd = vdd - [mv $below] mV (spec read vrst_below): the column's\n"
+    append t "  top there, its margin over the sink's edge and the [mv $range] mV window's INL\n"
+    append t [grid_table $bg 1]
+    set nf 0
+    dict for {k f} $bg { if {[dict exists $f failed]} { incr nf } }
+    lassign [span $bg swing min] sv sk
+    lassign [span $bg margin_read min] mv_ mk
+    lassign [span $bg inl_read max] iv ik
+    lassign [span $bg inl_top max] tv tk
+    lassign [span $bg leak_rows min] lv lk
+    append t [format "  min swing %s mV (margin %s) at %s; at the read level min margin %s mV at %s, max INL %s %% at %s;\n" \
+        [mv $sv] [mv [dict get $bg $sk margin]] [ptname $sk] [mv $mv_] [ptname $mk] [pct $iv] [ptname $ik]]
+    append t [format "  %d of %d points within %s %% INL from the read level (%d from pd = vdd, max %s %% at %s); fewest rows %s at %s;\n" \
+        [llength [inl_read_passing $bg]] [dict size $bg] $limit [llength [inl_passing $bg]] [pct $tv] [ptname $tk] \
+        [rows $lv] [ptname $lk]]
+    append t "  failed points: $nf\n"
+    # against the recommendation, point by point
+    set ds {}; set di {}
+    foreach p [grid_points] {
+        if {![dict exists $bg $p] || ![dict exists $rg $p] || [dict exists $bg $p failed] || [dict exists $rg $p failed]} continue
+        lappend ds [expr {[dict get $bg $p swing] - [dict get $rg $p swing]}]
+    }
+    if {[llength $ds]} {
+        append t [format "  against %s (the milestone's recommendation, at the milestone sink current): swing %s .. %s mV\n" $recommend \
+            [mv [tcl::mathfunc::min {*}$ds]] [mv [tcl::mathfunc::max {*}$ds]]]
+    }
+    set p [corner_point ss]
+    if {[dict exists $bg $p devs] && [dict exists $rg $p devs]} {
+        set d [dict get $bg $p devs]; set d0 [dict get $rg $p devs]
+        foreach {inst name} {xmsf follower xmsel select xmsink sink xmref reference} {
+            append t [format "    %-9s W %g L %g ng %d m %d (%s: W %g L %g ng %d m %d)\n" $name \
+                [dict get $d $inst w] [dict get $d $inst l] [dict get $d $inst ng] [dict get $d $inst m] $recommend \
+                [dict get $d0 $inst w] [dict get $d0 $inst l] [dict get $d0 $inst ng] [dict get $d0 $inst m]]
+        }
+        append t [format "    sink current at %s: %.2f uA (%s: %.2f uA at iref %.3g A)\n" [ptname $p] \
+            [expr {[dict get $bg $p sink_ids] * 1e6}] $recommend [expr {[dict get $rg $p sink_ids] * 1e6}] [dict get $rg $p iref]]
+    }
     return $t
 }
 

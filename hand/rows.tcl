@@ -1,33 +1,53 @@
 # rows.tcl: hand analysis of every spec row, from the kit's operating points.
 # One deck a corner (hand/bench_hand_op.sp) gives the small-signal figures,
-# noise densities, leakage currents and the DC transfer of the read chain;
-# the formulas here turn them into each row's figure. Every input comes from
-# spec/spec.tcl, the leaf netlists, the kit's model files or that operating
-# point. Claims to test: tests/test_hand.tcl holds each against a second
-# computation (.noise, the DC transfer, an off-switch transient, a mismatch
-# run, the supply current).
+# noise densities, leakage currents, the DC transfer of the read chain and the
+# net current that drives each settling edge; the formulas here turn them into
+# each row's figure. Every input comes from spec/spec.tcl, the leaf netlists,
+# the kit's model files or that deck. Claims to test: tests/test_leaf_hand.tcl
+# holds each against a second computation (.noise, the DC transfer, a hold
+# transient, a mismatch run, a switch-opening transient, the supply current).
+#
+# The column (leaves/): a 3T pixel whose NMOS follower drives the column from
+# its source, with the row select a PMOS in the follower's drain (on when
+# sel_n = 0); a sink mirrored from a bench reference; a T-switch a hold cap
+# (two NMOS on one gate, a PMOS clamp that ties their middle node to vdd in
+# hold). During a read the reset level is vdd - vrst_below (spec read).
 namespace eval zt::hand::rows {
-    # device -> {instance path in the deck, op values read}
+    # device -> {instance path in the deck, op values read}. sw is the T's
+    # held-side NMOS (XMs2: its channel charge and overlap land on the hold
+    # cap), sw1 its column-side NMOS (XMs1).
     variable devs {
         sf   {@n.xpix.xmsf.nsg13_lv_nmos    {gm gmb gds sid sfl ids vth vgs vds}}
-        sel  {@n.xpix.xmsel.nsg13_lv_nmos   {gm gmb gds sid sfl ids vth vgs vds}}
+        sel  {@n.xpix.xmsel.nsg13_lv_pmos   {gm gds sid sfl ids vth vgs vds}}
         sink {@n.xbias.xmsink.nsg13_lv_nmos {gm gmb gds sid sfl ids vdss vds}}
         ref  {@n.xref.xmref.nsg13_lv_nmos   {gm gds sid sfl ids}}
-        sw   {@n.xshr.xmsw.nsg13_lv_nmos    {gm gds sid vgs vth lp_cox cgsol weff leff}}
+        sw1  {@n.xshr.xms1.nsg13_lv_nmos    {gds sid vgs vth lp_cox cgsol}}
+        sw   {@n.xshr.xms2.nsg13_lv_nmos    {gm gds sid vgs vth lp_cox cgsol cgdol weff leff}}
     }
     # what the sweep reads at each pd point (the gain and the switch)
     variable sweepvals {
         sf   {gm gmb gds}
-        sel  {gm gmb gds}
+        sel  {gds}
         sink {gds ids}
+        sw1  {gds vgs vth}
         sw   {gds vgs vth lp_cox}
     }
-    variable off @n.xoff.xmsw.nsg13_lv_nmos
+    # the off T-switch of a hold: its held-side NMOS (the one whose currents
+    # reach the held node) and what the droop reads of it; the middle node
+    # and the column-side NMOS's current that the clamp supplies
+    variable off @n.xoff.xms2.nsg13_lv_nmos
     variable offvals {ids ijs ijd igs igd igb}
-    # the pd sweep: from vdd down by this much, in this many steps (counts, not times)
+    variable off1 @n.xoff.xms1.nsg13_lv_nmos
+    # the pd sweep: from the reset level down by this much (or to 0 V), in
+    # this many steps (counts, not times)
     variable pd_span 1.0
     variable pd_steps 40
     variable dc_step 0.005
+    # the edges' forced-hold sweeps: step (a whole fraction of the step_v, so
+    # the grid holds both ends), and how far past the levels (a whole number
+    # of steps)
+    variable edge_step 0.00025
+    variable edge_pad 0.02
     # .noise band of the static check: 1 kHz to 100 GHz
     variable fmin 1e3
     variable fmax 1e11
@@ -38,6 +58,11 @@ namespace eval zt::hand::rows {
 if {![namespace exists ::zt::bench]} { source [file join $::zt::root lib bench.tcl] }
 
 proc zt::hand::rows::kelvin {tc} { return [expr {$tc + 273.15}] }
+
+# The pd level of a read's reset sample: vdd - vrst_below (spec read).
+proc zt::hand::rows::vtop {corner} {
+    return [expr {[dict get [zt::corner $corner] vdd] - [dict get [zt::spec] read vrst_below]}]
+}
 
 # ngspice lines that read and echo device values: ZT <prefix><dev>_<val> v
 proc zt::hand::rows::echo_vals {prefix spec} {
@@ -52,17 +77,22 @@ proc zt::hand::rows::echo_vals {prefix spec} {
     return $t
 }
 
-# The pd points of the sweep, top first.
-proc zt::hand::rows::pd_points {vdd} {
+# The pd points of the sweep, top (the reset level) first, down by pd_span
+# or to 0 V, whichever comes first.
+proc zt::hand::rows::pd_points {top} {
     variable pd_span; variable pd_steps
+    set span [expr {min($pd_span, $top)}]
     set out {}
     for {set i 0} {$i <= $pd_steps} {incr i} {
-        lappend out [format %.6f [expr {$vdd - $pd_span * $i / double($pd_steps)}]]
+        lappend out [format %.6f [expr {$top - $span * $i / double($pd_steps)}]]
     }
     return $out
 }
 
-# The droop cases: column level x held level, by name.
+# The droop cases: column level x held level, by name. Column: at its reset
+# level with the row selected (top), with no row selected (none: the sink
+# pulls it to 0 V), with a saturated pixel (sat: pd at 0 V, row selected).
+# Held level: the top (hi) or the bottom (lo) of the CDS range.
 proc zt::hand::rows::droop_cases {} {
     return {
         none_hi {colnone holdhi} none_lo {colnone holdlo}
@@ -73,68 +103,110 @@ proc zt::hand::rows::droop_cases {} {
 
 # Fill the deck for one corner.
 proc zt::hand::rows::deck {corner} {
-    variable devs; variable sweepvals; variable off; variable offvals
-    variable fmin; variable fmax; variable pd_span; variable dc_step
+    variable devs; variable sweepvals; variable off; variable offvals; variable off1
+    variable fmin; variable fmax; variable dc_step; variable edge_step; variable edge_pad
     set kit [zt::kit]
     set c [zt::corner $corner]
     set spec [zt::spec]
     set vdd [dict get $c vdd]
+    set top [vtop $corner]
     set range [dict get $spec rows cds_inl cond range_v]
+    set step [dict get $spec rows settling cond step_v]
     set ophi ""
     dict for {d dv} $devs { dict set all $d [lindex $dv 1] }
     append ophi [echo_vals hi_ $all]
-    # levels the droop cases use, kept in shell variables (they outlive the plot)
+    # levels the droop cases and the edges use, kept in shell variables (they
+    # outlive the plot)
     append ophi "let zz = v(col)\nset colhi = \$&zz\nset holdhi = \$&zz\n"
     append ophi "let zz = v(col) - $range\nset holdlo = \$&zz\n"
+    append ophi "let zz = v(col) - $step\nset coltgt = \$&zz\n"
+    append ophi "let zz = v(col) - $step - $edge_pad\nset cflo = \$&zz\n"
+    append ophi "let zz = v(col) + $edge_pad\nset cfhi = \$&zz\n"
+    # the edges: pd one column step under the reset level (from the DC
+    # transfer), then the held node forced over the step with pd there (the
+    # falling edge's end) and at the reset level (the rising edge's end)
+    set isk @n.xbiasf.xmsink.nsg13_lv_nmos\[ids\]
+    set isf @n.xpixf.xmsf.nsg13_lv_nmos\[ids\]
+    set edge "meas dc pdstep when v(col)=\$coltgt\nlet zz = pdstep\nset pdstep = \$&zz\necho \"ZT pd_step \$&zz\"\n"
+    append edge "save all $isk $isf\n"
+    foreach {e pdv} [list fall "\$pdstep" rise $top] {
+        append edge "alter vpdf dc = $pdv\ndc vcf \$cflo \$cfhi $edge_step\n"
+        append edge "wrdata edge_$e.txt i(vcf) $isk $isf\n"
+    }
     set sweep ""
     set i 0
-    foreach p [pd_points $vdd] {
+    foreach p [pd_points $top] {
         append sweep "alter vpd dc = $p\nop\necho \"ZT s${i}_pd $p\"\n"
         append sweep "echo \"ZT s${i}_col \$&v(col)\"\n"
         append sweep [echo_vals s${i}_ $sweepvals]
         incr i
     }
-    append sweep "alter vpd dc = $vdd\n"
-    set droop "alter vsel dc = 0\nop\nlet zz = v(col)\nset colnone = \$&zz\n"
-    append droop "alter vsel dc = $vdd\nalter vpd dc = 0\nop\nlet zz = v(col)\nset colsat = \$&zz\n"
-    append droop "alter vpd dc = $vdd\n"
+    append sweep "alter vpd dc = $top\n"
+    # no row selected: sel_n high; a saturated pixel: pd at 0 V, selected
+    set droop "alter vseln dc = $vdd\nop\nlet zz = v(col)\nset colnone = \$&zz\n"
+    append droop "alter vseln dc = 0\nalter vpd dc = 0\nop\nlet zz = v(col)\nset colsat = \$&zz\n"
+    append droop "alter vpd dc = $top\n"
     foreach {name cv} [droop_cases] {
         lassign $cv cvar hvar
         append droop "alter vhc dc = \$$cvar\nalter vho dc = \$$hvar\nop\n"
         append droop "echo \"ZT dr_${name}_vcol \$&v(hcol)\"\necho \"ZT dr_${name}_vhold \$&v(hout)\"\n"
+        append droop "echo \"ZT dr_${name}_vmid \$&v(xoff.mid)\"\n"
         append droop "let zz = i(vho)\necho \"ZT dr_${name}_itot \$&zz\"\n"
+        append droop "let zz = $off1\[ids\]\necho \"ZT dr_${name}_ids1 \$&zz\"\n"
         foreach v $offvals {
             append droop "let zz = $off\[$v\]\necho \"ZT dr_${name}_$v \$&zz\"\n"
         }
     }
+    set pts [pd_points $top]
     set map [list @CORNER@ $corner @MODELS@ [file join $kit libs.tech ngspice models] \
         @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] @DIO@ [dict get $c dio] \
         @LEAVES@ [file join $::zt::root leaves] @TEMP@ [dict get $c temp] @VDD@ $vdd \
+        @VTOP@ [format %.6f $top] \
         @IREF@ [dict get $spec column iref] @OPHI@ $ophi @FMIN@ $fmin @FMAX@ $fmax \
-        @PDLO@ [format %.6f [expr {$vdd - $pd_span}]] @PDSTEP@ $dc_step \
-        @DCPRINT@ "wrdata dc_transfer.txt v(col) v(vr)" \
+        @PDLO@ [lindex $pts end] @PDSTEP@ $dc_step \
+        @DCPRINT@ "wrdata dc_transfer.txt v(col) v(vr)" @EDGEOPS@ $edge \
         @SWEEPOPS@ $sweep @DROOPOPS@ $droop]
     return [string map $map [zt::read_file [file join $::zt::root hand bench_hand_op.sp]]]
 }
 
 # Run the decks of the given corners in parallel; dict corner -> raw ZT dict
-# (plus dc: list of {pd col vr}).
+# (plus dc: list of {pd col vr}; edge_fall, edge_rise: lists of {vhold inet
+# isink isf}, inet the current the forced held node takes from the chain,
+# positive when it would charge the hold cap).
 proc zt::hand::rows::run {corners rundir} {
     set tasks {}
     foreach c $corners { lappend tasks [list $c [file join $rundir hand_$c] [deck $c]] }
     set out [dict create]
-    dict for {c r} [zt::bench::pool $tasks] {
+    set res [zt::bench::pool $tasks]
+    foreach c $corners {
+        set r [dict get $res $c]
         set raw [dict get $r raw]; set rd [dict get $r rundir]
         if {![dict exists $raw done]} { error "hand deck $c failed: see [file join $rd ngspice.out]" }
         set dc {}
-        foreach l [split [zt::read_file [file join $rd dc_transfer.txt]] \n] {
-            set w [regexp -all -inline {\S+} $l]
-            if {[llength $w] >= 4 && [string is double -strict [lindex $w 0]]} {
-                lappend dc [list [lindex $w 0] [lindex $w 1] [lindex $w 3]]
-            }
+        foreach w [read_table [file join $rd dc_transfer.txt]] {
+            if {[llength $w] >= 4} { lappend dc [list [lindex $w 0] [lindex $w 1] [lindex $w 3]] }
         }
         dict set raw dc $dc
+        foreach e {fall rise} {
+            set pts {}
+            foreach w [read_table [file join $rd edge_$e.txt]] {
+                # wrdata: x y pairs; i(vcf) is what flows from the held node
+                # into the source, i.e. what the chain delivers to the node
+                if {[llength $w] >= 6} { lappend pts [list [lindex $w 0] [lindex $w 1] [lindex $w 3] [lindex $w 5]] }
+            }
+            if {[llength $pts] < 3} { error "hand deck $c: no edge_$e sweep in $rd" }
+            dict set raw edge_$e $pts
+        }
         dict set out $c $raw
+    }
+    return $out
+}
+# The numeric rows of a wrdata file.
+proc zt::hand::rows::read_table {path} {
+    set out {}
+    foreach l [split [zt::read_file $path] \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[llength $w] && [string is double -strict [lindex $w 0]]} { lappend out $w }
     }
     return $out
 }
@@ -146,35 +218,53 @@ proc zt::hand::rows::num {raw key} {
     return $v
 }
 
-# Small-signal network of the read chain (pd fixed): nodes mid (m) and col (c).
-#   follower: G1 = gm+gmb+gds from mid to ground (its gate pd is the input)
-#   select:   current mid->col = gds_sel (m - c) - (gm_sel + gmb_sel) c
+# Small-signal network of the read chain (pd the input): nodes mid (m, the
+# follower's drain) and col (c, its source).
+#   follower: current mid->col = gm (pd - c) - gmb c + gds (m - c)
+#   select:   a PMOS with its gate (sel_n) and source and bulk (vdd) at AC
+#             ground: gsel = its gds from mid to ground, nothing else
 #   sink:     gds_sink from col to ground
-# Returns the col voltage for currents injected into mid and col.
+# Nodal equations, currents injected im (into mid), ic (into col):
+#   (gsel + gds) m - Gs c = im        Gs = gm + gmb + gds
+#   -gds m + (Gs + gsk) c = ic
+# det = gsel (Gs + gsk) + gds gsk. The col voltage per injected current:
+#   follower noise (mid->col, im = -1, ic = 1): gsel / det   ~ 1/(Gs + gsk)
+#   select noise   (im = 1):                    gds / det    ~ (gds/gsel)/Gs
+#   sink noise, R_col (ic = 1):               (gsel + gds) / det
+#   gain pd->col (im = -gm, ic = gm):          gm gsel / det
+# so the select sits behind the follower's own output resistance: its noise
+# reaches the column divided by gsel/gds (the follower's drain-to-source gain
+# back), and the follower's output conductance is Gs gsel/(gsel + gds), i.e.
+# 1/G_out = (1/Gs)(1 + gds/gsel). hand/README.md has the derivation.
 proc zt::hand::rows::solve {g im ic} {
     dict with g {
-        set a11 [expr {$G1 + $gsel}]; set a12 [expr {-($gsel + $gms)}]
-        set a21 [expr {-$gsel}];      set a22 [expr {$gsel + $gms + $gsk}]
+        set a11 [expr {$gsel + $gds}]; set a12 [expr {-$Gs}]
+        set a21 [expr {-$gds}];        set a22 [expr {$Gs + $gsk}]
     }
     set det [expr {$a11 * $a22 - $a12 * $a21}]
     return [expr {($a11 * $ic - $a21 * $im) / $det}]
 }
 proc zt::hand::rows::network {raw p} {
-    set G1 [expr {[num $raw ${p}sf_gm] + [num $raw ${p}sf_gmb] + [num $raw ${p}sf_gds]}]
-    return [dict create G1 $G1 gsel [num $raw ${p}sel_gds] \
-        gms [expr {[num $raw ${p}sel_gm] + [num $raw ${p}sel_gmb]}] gsk [num $raw ${p}sink_gds] \
-        gm [num $raw ${p}sf_gm]]
+    set gm [num $raw ${p}sf_gm]
+    set Gs [expr {$gm + [num $raw ${p}sf_gmb] + [num $raw ${p}sf_gds]}]
+    return [dict create Gs $Gs gds [num $raw ${p}sf_gds] gsel [num $raw ${p}sel_gds] \
+        gsk [num $raw ${p}sink_gds] gm $gm]
 }
 # Gain pd -> col and the col node's output resistance.
-proc zt::hand::rows::gain {g} { return [solve $g [dict get $g gm] 0.0] }
+proc zt::hand::rows::gain {g} { set gm [dict get $g gm]; return [solve $g [expr {-$gm}] $gm] }
 proc zt::hand::rows::rcol {g} { return [solve $g 0.0 1.0] }
+# The T-switch's on-resistance: its two NMOS in series.
+proc zt::hand::rows::ron {raw p} {
+    return [expr {1.0 / [num $raw ${p}sw1_gds] + 1.0 / [num $raw ${p}sw_gds]}]
+}
 
 # --- CDS noise -------------------------------------------------------------
 # Each thermal source, as the col voltage it makes (open circuit, cap off),
 # reaches the hold cap through one pole R_tot C (R_tot = R_col + R_on): a
-# white density S gives S/(4 R_tot C) on the cap. The switch's own density
-# 4kT R_on gives kT/C * R_on/R_tot. CDS subtracts two independent samples:
-# twice the variance. Densities are the model's own (sid), not a gamma guess.
+# white density S gives S/(4 R_tot C) on the cap. The switch is two channels
+# in series, each a voltage density sid/gds^2 (4kT R_on together when
+# thermal): kT/C * R_on/R_tot. CDS subtracts two independent samples: twice
+# the variance. Densities are the model's own (sid), not a gamma guess.
 proc zt::hand::rows::noise {raw corner} {
     variable k; variable fmin; variable fmax
     set c [zt::corner $corner]
@@ -182,14 +272,14 @@ proc zt::hand::rows::noise {raw corner} {
     set C [dict get [zt::hand::hold_cap [dict get $c cap]] vr]
     set g [network $raw hi_]
     set rcol [rcol $g]
-    set ron [expr {1.0 / [num $raw hi_sw_gds]}]
+    set ron [ron $raw hi_]
     set rtot [expr {$rcol + $ron}]
     set gmsk [num $raw hi_sink_gm]
     set gmref [num $raw hi_ref_gm]
     # col voltage per unit noise current of each source
     set tr [dict create \
-        follower [solve $g 1.0 0.0] \
-        select   [expr {[solve $g -1.0 1.0]}] \
+        follower [solve $g -1.0 1.0] \
+        select   [solve $g 1.0 0.0] \
         sink     [solve $g 0.0 1.0] \
         bias     [expr {[solve $g 0.0 1.0] * $gmsk / $gmref}]]
     set dens [dict create follower [num $raw hi_sf_sid] select [num $raw hi_sel_sid] \
@@ -197,7 +287,8 @@ proc zt::hand::rows::noise {raw corner} {
     set fl [dict create follower [num $raw hi_sf_sfl] select [num $raw hi_sel_sfl] \
         sink [num $raw hi_sink_sfl] bias [num $raw hi_ref_sfl]]
     set terms [dict create]
-    set sw [expr {[num $raw hi_sw_sid] / pow([num $raw hi_sw_gds], 2)}]
+    set sw 0.0
+    foreach d {sw1 sw} { set sw [expr {$sw + [num $raw hi_${d}_sid] / pow([num $raw hi_${d}_gds], 2)}] }
     dict set terms switch [expr {$sw / (4.0 * $rtot * $C)}]
     dict for {n t} $tr {
         dict set terms $n [expr {$t * $t * [dict get $dens $n] / (4.0 * $rtot * $C)}]
@@ -213,7 +304,8 @@ proc zt::hand::rows::noise {raw corner} {
         set flband [expr {$flband + $kf * 0.5 * log((1 + pow($fp / $fmin, 2)) / (1 + pow($fp / $fmax, 2)))}]
         set flcds [expr {$flcds + $kf * [cds_flicker_integral $fp $dt]}]
     }
-    return [dict create T $T C $C rcol $rcol ron $ron rtot $rtot fp $fp terms $terms \
+    return [dict create T $T C $C rcol $rcol ron $ron rtot $rtot fp $fp terms $terms tr $tr \
+        gout [expr {1.0 / [solve [dict replace $g gsk 0.0] 0.0 1.0]}] \
         sample $one ktc [expr {$k * $T / $C}] cds_thermal [expr {2.0 * $one}] \
         band_total [expr {$one + $flband}] flicker_cds $flcds dt $dt \
         cds_total [expr {2.0 * $one + $flcds}]]
@@ -337,24 +429,33 @@ proc zt::hand::rows::gain_parts {raw range} {
         set best [nearest $sw [expr {$top - $frac * $range}]]
         set i [lindex $best 3]
         set g [network $raw s${i}_]
-        set sf [expr {[dict get $g gm] / [dict get $g G1]}]
+        set sf [expr {[dict get $g gm] / [dict get $g Gs]}]
         lappend out [list $frac [lindex $best 1] $sf [lindex $best 2] [num $raw s${i}_sink_gds]]
     }
     return $out
 }
 
 # --- droop -----------------------------------------------------------------
+# The off T-switch (gate at 0 V) at each bias a hold can see: its clamp holds
+# the middle node at vdd (less the column-side NMOS's leak over the clamp's
+# resistance), so the held-side NMOS XMs2 has the middle node as its upper
+# terminal and the held node as its lower one: its channel current, set by
+# how close the held node sits to the gate's 0 V, charges the held node from
+# vdd, whatever the column does. Against it, the held-side junction and the
+# gate tunnelling at the held end. I t / C, on the real hold cap.
 proc zt::hand::rows::droop {raw corner} {
     set c [zt::corner $corner]
     set C [dict get [zt::hand::hold_cap [dict get $c cap]] vr]
     set th [dict get [zt::row droop] cond t_hold]
     set out [dict create]
     foreach {name -} [droop_cases] {
-        set it [expr {abs([num $raw dr_${name}_itot])}]
+        # the held node's currents (into it, signed: + charges it): the held-side
+        # NMOS's channel from the middle node, its held-side junction and gate
+        set is [num $raw dr_${name}_itot]
         dict set out $name [dict create vcol [num $raw dr_${name}_vcol] vhold [num $raw dr_${name}_vhold] \
-            itot $it ch [num $raw dr_${name}_ids] jn [num $raw dr_${name}_ijs] \
-            gate [expr {[num $raw dr_${name}_igs] + [num $raw dr_${name}_igd]}] \
-            mv [expr {$it * $th / $C * 1e3}]]
+            vmid [num $raw dr_${name}_vmid] ids1 [num $raw dr_${name}_ids1] \
+            isigned $is itot [expr {abs($is)}] ch [num $raw dr_${name}_ids] jn [num $raw dr_${name}_ijs] \
+            gate [num $raw dr_${name}_igs] mv [expr {abs($is) * $th / $C * 1e3}]]
     }
     return $out
 }
@@ -384,11 +485,18 @@ proc zt::hand::rows::mismatch_params {} {
     }
     return $out
 }
-# Switch and cap sizes from the leaf netlists (um).
-proc zt::hand::rows::switch_size {} {
+# Switch sizes from the leaf netlist: {w l ng} of one of the T's NMOS (um,
+# w the total width). The model's lp_cox and weff are those of one finger.
+proc zt::hand::rows::switch_size {{inst XMs2}} {
     set d [zt::leafspice::parse [zt::leafspice::leaf_path $::zt::root col_sh_nmos]]
-    set p [dict get [lindex [dict get $d col_sh_nmos devices] 0] params]
-    return [list [zt::leafspice::um [dict get $p w]] [zt::leafspice::um [dict get $p l]]]
+    foreach dev [dict get $d col_sh_nmos devices] {
+        if {[string equal -nocase [dict get $dev name] $inst]} {
+            set p [dict get $dev params]
+            set ng [expr {[dict exists $p ng] ? [dict get $p ng] : 1}]
+            return [list [zt::leafspice::um [dict get $p w]] [zt::leafspice::um [dict get $p l]] $ng]
+        }
+    }
+    error "col_sh_nmos has no $inst"
 }
 proc zt::hand::rows::plates {} {
     set d [zt::leafspice::parse [zt::leafspice::leaf_path $::zt::root cds_caps]]
@@ -402,41 +510,77 @@ proc zt::hand::rows::plates {} {
     return [list $n $a]
 }
 
-# One sample's error from the switch opening: half the channel charge plus the
-# gate overlap feedthrough, over the hold cap; and its sigma from the switch's
-# Vth, W and L and the cap's area mismatch. CDS takes two such samples (the
-# reset level and the signal level, each with its own switch and cap): the
-# variances add. The follower, select and sink are common to both samples and
-# cancel; the column buffer's term has its place (issue 7).
+# One sample's error from the T-switch opening on a fast gate edge, over the
+# hold cap C. While the gate falls from vdd to where the pair stops
+# conducting (vov below vdd), col, mid and the held node are joined by the
+# two channels; the edge is fast against R_on C (the held node cannot be
+# recharged from the column) but slow against the channels' own transit, so
+# the charge each channel gives up, and what the gate's overlaps put on mid,
+# leaves through both ends in proportion to the conductance to each: along
+# the path col - XMs1 - mid - XMs2 - out, a charge at a fraction x of the way
+# reaches out with weight x. So the held node takes
+#   channels  Q1/4 + 3 Q2/4            (Q = C_ox W L vov of each NMOS)
+#   mid       (C_ov,mid / 2) vov       (XMs1's and XMs2's overlaps on mid)
+#   feedthrough C_ov,out vdd           (XMs2's overlap on the held node, the
+#                                       whole swing)
+# Once the pair is off mid is cut off from the held node and the clamp takes
+# it to vdd. A single switch by the same rule gives the familiar Q/2 + C_ov vdd.
+# Sigma: each NMOS's Vth moves its own channel charge and the end of the
+# conducting swing (dV/dVth1 = (C_ox/4 + C_ov,mid/4)/C, dV/dVth2 =
+# (3 C_ox/4 + C_ov,mid/4)/C, independent); each NMOS's L moves its channel
+# charge in proportion, W the whole pedestal; the cap's area mismatch moves
+# the whole pedestal. CDS takes two
+# such samples (the reset level and the signal level, each with its own
+# switch and cap): the variances add. The follower, select and sink are
+# common to both samples and cancel; the column buffer's term has its place.
 proc zt::hand::rows::offset {raw corner} {
     set c [zt::corner $corner]
     set vdd [dict get $c vdd]
     set C [dict get [zt::hand::hold_cap [dict get $c cap]] vr]
     set mm [mismatch_params]
-    lassign [switch_size] w l
+    lassign [switch_size XMs2] w l ng
+    lassign [switch_size XMs1] w1 l1 ng1
     lassign [plates] np ap
     set svt [expr {[dict get $mm delvto] / sqrt($w * $l)}]
+    set svt1 [expr {[dict get $mm delvto] / sqrt($w1 * $l1)}]
     set sc [expr {[dict get $mm cap] / sqrt($ap) / sqrt($np)}]
     set range [dict get [zt::row cds_inl] cond range_v]
+    # overlaps: XMs1's source and XMs2's drain sit on mid, XMs2's source on out
+    set cmid [expr {[num $raw hi_sw1_cgsol] + [num $raw hi_sw_cgdol]}]
+    set cout [num $raw hi_sw_cgsol]
     # the reset-level sample (top) and the signal-level sample (bottom of range)
     set sw [sweep $raw]
     set top [lindex $sw 0 1]
     set bi [lindex [nearest $sw [expr {$top - $range}]] 3]
     set var 0.0; set parts {}
     foreach {lvl i} [list reset 0 signal $bi] {
-        set cox [num $raw s${i}_sw_lp_cox]
+        set cox2 [expr {$ng * [num $raw s${i}_sw_lp_cox]}]
+        # XMs1 has the same finger geometry as XMs2 (one generator cell)
+        set cox1 [expr {$ng1 * [num $raw s${i}_sw_lp_cox] * ($w1 * $l1 / $ng1) / ($w * $l / $ng)}]
         set vov [expr {[num $raw s${i}_sw_vgs] - [num $raw s${i}_sw_vth]}]
-        set qch [expr {$cox * $vov}]
-        set vch [expr {0.5 * $qch / $C}]
-        set vft [expr {[num $raw hi_sw_cgsol] * $vdd / $C}]
+        set vov1 [expr {[num $raw s${i}_sw1_vgs] - [num $raw s${i}_sw1_vth]}]
+        # below threshold the channel holds next to no charge
+        set q2 [expr {$cox2 * max($vov, 0.0)}]; set q1 [expr {$cox1 * max($vov1, 0.0)}]
+        set qch [expr {0.25 * $q1 + 0.75 * $q2}]
+        set vch [expr {$qch / $C}]
+        set vmid [expr {0.5 * $cmid * max($vov, 0.0) / $C}]
+        set vft [expr {$cout * $vdd / $C}]
         set weff [num $raw hi_sw_weff]; set leff [num $raw hi_sw_leff]
-        set t_vt [expr {0.5 * $cox * $svt / $C}]
-        set t_l  [expr {$vch * [dict get $mm dl] / $leff}]
-        set t_w  [expr {($vch + $vft) * [dict get $mm dw] / $weff}]
-        set t_c  [expr {($vch + $vft) * $sc}]
+        # (a pair below threshold gives up no channel charge: no Vth term)
+        set on [expr {$vov > 0 ? 1.0 : 0.0}]
+        set a1 [expr {$on * (0.25 * $cox1 + 0.25 * $cmid) / $C}]
+        set a2 [expr {$on * (0.75 * $cox2 + 0.25 * $cmid) / $C}]
+        set t_vt [expr {sqrt(pow($a1 * $svt1, 2) + pow($a2 * $svt, 2))}]
+        # L: each NMOS's channel charge in proportion, independently (the
+        # kit's dl_mm is absolute, per instance); W: the kit's dw_mm on each
+        # instance's total width (weff is one finger's)
+        set t_l  [expr {[dict get $mm dl] / $leff * hypot(0.25 * $q1, 0.75 * $q2) / $C}]
+        set t_w  [expr {($vch + $vmid + $vft) * [dict get $mm dw] / ($weff * $ng)}]
+        set t_c  [expr {($vch + $vmid + $vft) * $sc}]
         set v1 [expr {$t_vt ** 2 + $t_l ** 2 + $t_w ** 2 + $t_c ** 2}]
         set var [expr {$var + $v1}]
-        lappend parts $lvl [dict create vov $vov qch $qch vch $vch vft $vft t_vt $t_vt t_l $t_l t_w $t_w t_c $t_c sigma [expr {sqrt($v1)}]]
+        lappend parts $lvl [dict create vov $vov q1 $q1 q2 $q2 qch $qch vch $vch vmid $vmid vft $vft \
+            pedestal [expr {$vch + $vmid + $vft}] t_vt $t_vt t_l $t_l t_w $t_w t_c $t_c sigma [expr {sqrt($v1)}]]
     }
     set sig [expr {sqrt($var)}]
     set lim [expr {[dict get [zt::row offset_sigma] limit] * 1e-3}]
@@ -444,7 +588,8 @@ proc zt::hand::rows::offset {raw corner} {
     # a differential buffer pair would add sqrt(2) A_vt / sqrt(WL): the area each
     # of its devices needs to stay inside the buffer's share
     set amin [expr {$buf > 0 ? pow(sqrt(2.0) * [dict get $mm delvto] / $buf, 2) : 1e9}]
-    return [dict create sigma $sig parts $parts svt $svt sc $sc buffer_share $buf pair_area_um2 $amin mm $mm]
+    return [dict create sigma $sig parts $parts svt $svt sc $sc cmid $cmid cout $cout \
+        buffer_share $buf pair_area_um2 $amin mm $mm]
 }
 
 # The widest array the brief asks for (columns), from the spec's sizes.
@@ -468,14 +613,20 @@ proc zt::hand::rows::current {raw} {
 }
 
 # --- settling, as time ----------------------------------------------------
-# Falling edge: the follower is cut off and the sink slews the hold cap; the
-# sink current is the operating point's at each column level on the way down
-# (it falls where the sink leaves saturation), so the slew time is the
-# integral of C dV / I_sink(V) from the reset level down to vlin above the
-# end; then one pole C (R_col + R_on) at the end level from vlin to the
-# limit. Rising edge: the follower pushes with a large Vgs until it is vlin
-# from the end, then one pole at the reset level (where the select device
-# saturates and R_col is largest).
+# Each edge as pd steps (the hand's step is at pd, clean), quasi-static: the
+# column node's own capacitance is small next to the hold cap's, so at each
+# level V of the hold cap the chain (pixel, sink, T-switch) delivers the
+# current I(V) it gives with the held node on a source. The deck forces a
+# copy's held node over the step and reads I(V): falling, pd one column step
+# under the reset level (the follower nearly off, the sink discharging, its
+# current falling where it leaves saturation); rising, pd at the reset level
+# (the follower charging as far as the PMOS select in its drain lets it, the
+# T-switch near the top in weak inversion). The time to come within the limit
+# eps of the end V_end (where I = 0) is C * integral dV / |I|, taken in
+# u = ln|V_end - V| as C * integral R du with R = |V_end - V| / |I|, smooth
+# down to the end (R -> R_col + R_on there). Beside it, for what sets it: the
+# slew (to vlin short of the end) and the one-pole form C (R_col + R_on)
+# ln(vlin / eps) with the network's R_col and the switch's R_on at the end.
 proc zt::hand::rows::settling {raw corner} {
     set c [zt::corner $corner]
     set row [zt::row settling]
@@ -484,26 +635,80 @@ proc zt::hand::rows::settling {raw corner} {
     set eps [expr {[dict get $row limit] * 1e-3}]
     set vlin $::zt::hand::vlin
     set sw [sweep $raw]
-    set top [lindex $sw 0 1]
+    set top [num $raw col_hi]
     set bi [lindex [nearest $sw [expr {$top - $dv}]] 3]
-    # slew: trapezoids of C / I over the column levels the sweep visited
-    set tslew 0.0
-    set stop [expr {$top - $dv + $vlin}]
-    for {set i 1} {$i < [llength $sw]} {incr i} {
-        set v0 [lindex $sw [expr {$i - 1}] 1]; set v1 [lindex $sw $i 1]
-        if {$v0 <= $stop} break
-        set i0 [num $raw s[expr {$i - 1}]_sink_ids]; set i1 [num $raw s${i}_sink_ids]
-        set lo [expr {max($v1, $stop)}]
-        set tslew [expr {$tslew + $C * ($v0 - $lo) * 0.5 * (1.0 / $i0 + 1.0 / $i1)}]
-    }
-    set ib [num $raw s${bi}_sink_ids]
-    set tau_lo [expr {$C * ([rcol [network $raw s${bi}_]] + 1.0 / [num $raw s${bi}_sw_gds])}]
-    set tau_hi [expr {$C * ([rcol [network $raw s0_]] + 1.0 / [num $raw s0_sw_gds])}]
-    set tfall [expr {$tslew + $tau_lo * log($vlin / $eps)}]
-    set trise [expr {$tau_hi * log($vlin / $eps)}]
+    set fall [dict get $raw edge_fall]; set rise [dict get $raw edge_rise]
+    # each edge starts where the other ends
+    set end_f [edge_zero $fall]; set end_r [edge_zero $rise]
+    set f [edge_time $fall $C $end_r $end_f $eps]
+    set r [edge_time $rise $C $end_f $end_r $eps]
+    set fs [edge_time $fall $C $end_r $end_f $vlin]
+    set rs [edge_time $rise $C $end_f $end_r $vlin]
+    set tau_lo [expr {$C * ([rcol [network $raw s${bi}_]] + [ron $raw s${bi}_])}]
+    set tau_hi [expr {$C * ([rcol [network $raw s0_]] + [ron $raw s0_])}]
+    set tfall [dict get $f t]; set trise [dict get $r t]
     set win [dict get $row cond t_settle]
-    return [dict create tfall $tfall trise $trise tslew $tslew tau_lo $tau_lo tau_hi $tau_hi ib_lo $ib \
+    return [dict create tfall $tfall trise $trise tslew [dict get $fs t] tslew_rise [dict get $rs t] \
+        tau_lo $tau_lo tau_hi $tau_hi ib_lo [edge_at $fall $end_f 2] \
+        irise_max [edge_max $rise $end_f [expr {$end_r - $vlin}]] \
+        tfall_pole [expr {[dict get $fs t] + $tau_lo * log($vlin / $eps)}] \
+        trise_pole [expr {[dict get $rs t] + $tau_hi * log($vlin / $eps)}] \
+        rtot_lo_dc [dict get $f r_end] rtot_hi_dc [dict get $r r_end] \
+        end_fall $end_f end_rise $end_r step [expr {$end_r - $end_f}] \
         margin [expr {$win - max($tfall, $trise)}] window $win low_reached [expr {$top - [lindex $sw $bi 1]}]]
+}
+# Column k of an edge sweep ({v inet isink isf}, v ascending) at level v.
+proc zt::hand::rows::edge_at {pts v {k 1}} {
+    for {set j 1} {$j < [llength $pts]} {incr j} {
+        set x0 [lindex $pts $j-1 0]; set x1 [lindex $pts $j 0]
+        if {$x1 >= $v} {
+            set y0 [lindex $pts $j-1 $k]; set y1 [lindex $pts $j $k]
+            return [expr {$y0 + ($y1 - $y0) * ($v - $x0) / ($x1 - $x0)}]
+        }
+    }
+    error "edge sweep does not reach [format %.4f $v] V"
+}
+# The level where an edge sweep's current crosses zero (the edge's end).
+proc zt::hand::rows::edge_zero {pts} {
+    for {set j 1} {$j < [llength $pts]} {incr j} {
+        lassign [lindex $pts $j-1] x0 y0; lassign [lindex $pts $j] x1 y1
+        if {$y0 == 0} { return $x0 }
+        if {($y0 > 0) != ($y1 > 0)} { return [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}] }
+    }
+    error "edge sweep: the current never crosses zero"
+}
+# Time for a cap C driven by the sweep's current from vstart until it is x_end
+# from vend: C * integral R du, u = ln x, x = |vend - V|, R = x / |I(V)|,
+# trapezoids on the sweep's points (interpolated at both ends). Returns dict
+# t and r_end (R at x_end: the DC R_col + R_on when x_end is small). A current
+# that pushes away from vend anywhere on the way gives an infinite time.
+proc zt::hand::rows::edge_time {pts C vstart vend x_end} {
+    set dir [expr {$vend > $vstart ? 1 : -1}]
+    set x0 [expr {abs($vend - $vstart)}]
+    set xs [list $x0]
+    foreach p $pts {
+        set x [expr {$dir * ($vend - [lindex $p 0])}]
+        if {$x > $x_end && $x < $x0} { lappend xs $x }
+    }
+    lappend xs $x_end
+    set xs [lsort -real -decreasing -unique $xs]
+    set us {}; set rs {}
+    foreach x $xs {
+        set i [expr {$dir * [edge_at $pts [expr {$vend - $dir * $x}]]}]
+        if {$i <= 0} { return [dict create t Inf r_end Inf] }
+        lappend us [expr {log($x)}]; lappend rs [expr {$x / $i}]
+    }
+    set t 0.0
+    for {set j 1} {$j < [llength $us]} {incr j} {
+        set t [expr {$t + $C * ([lindex $us $j-1] - [lindex $us $j]) * 0.5 * ([lindex $rs $j-1] + [lindex $rs $j])}]
+    }
+    return [dict create t $t r_end [lindex $rs end]]
+}
+# Largest |current| over [a, b] of an edge sweep.
+proc zt::hand::rows::edge_max {pts a b} {
+    set m 0.0
+    foreach p $pts { if {[lindex $p 0] >= $a && [lindex $p 0] <= $b} { set m [expr {max($m, abs([lindex $p 1]))}] } }
+    return $m
 }
 
 # --- everything, per corner ------------------------------------------------
@@ -513,7 +718,8 @@ proc zt::hand::rows::analyse {ops} {
     dict for {c raw} $ops {
         dict set out $c [dict create \
             levels [dict create col_hi [num $raw col_hi] col_none [num $raw col_none] col_sat [num $raw col_sat] \
-                vgs_sf [expr {[num $raw hi_sf_vgs]}] vds_sel [num $raw hi_sel_vds]] \
+                pd_top [vtop $c] vgs_sf [num $raw hi_sf_vgs] vds_sel [expr {abs([num $raw hi_sel_vds])}] \
+                mid [num $raw mid_hi] pd_step [num $raw pd_step]] \
             noise [noise $raw $c] settling [settling $raw $c] droop [droop $raw $c] \
             inl [inl_hand $raw $range] inl_dc [inl_dc $raw $range] gain_parts [gain_parts $raw $range] \
             offset [offset $raw $c] current [current $raw] onoise [num $raw onoise_total]]
@@ -548,28 +754,41 @@ proc zt::hand::rows::report {an} {
     append t "   flicker through CDS with the samples [format %.2f [expr {[read_dt] * 1e6}]] us apart, from the model's sfl; the pixel's own reset\n"
     append t "   noise (kT/C of pd, uncorrelated between the two samples of a 3T read) is the pixel's, not the column's row)\n"
     set row [dict get $s rows settling]
-    append t "\nSettling as time (slew at the sink current, then one pole C (R_col + R_on); window [u [dict get $row cond t_settle] 1e9] ns)\n"
-    append t [format "  %-7s %10s %10s %10s %10s %10s %10s %12s\n" corner fall_ns rise_ns slew_ns tau_lo_ns tau_hi_ns ib_lo_uA margin_ns]
+    append t "\nSettling as time (quasi-static: the hold cap on the chain's current at each of its levels, pd stepped; window [u [dict get $row cond t_settle] 1e9] ns)\n"
+    append t [format "  %-7s %8s %8s | %8s %8s %8s %8s | %8s %8s %8s %8s | %8s %8s %9s\n" corner fall_ns rise_ns \
+        slewf_ns slewr_ns ib_lo_uA irise_uA Rlo_k Rlo_dc_k Rhi_k Rhi_dc_k polef_ns poler_ns margin_ns]
     dict for {c a} $an {
         set st [dict get $a settling]
-        append t [format "  %-7s %10.0f %10.0f %10.0f %10.1f %10.1f %10.2f %12.0f\n" $c [expr {[dict get $st tfall] * 1e9}] \
-            [expr {[dict get $st trise] * 1e9}] [expr {[dict get $st tslew] * 1e9}] [expr {[dict get $st tau_lo] * 1e9}] \
-            [expr {[dict get $st tau_hi] * 1e9}] [expr {[dict get $st ib_lo] * 1e6}] \
+        set C [dict get $a noise C]
+        append t [format "  %-7s %8.0f %8.0f | %8.0f %8.0f %8.2f %8.2f | %8.2f %8.2f %8.2f %8.2f | %8.0f %8.0f %9.0f\n" $c \
+            [expr {[dict get $st tfall] * 1e9}] [expr {[dict get $st trise] * 1e9}] \
+            [expr {[dict get $st tslew] * 1e9}] [expr {[dict get $st tslew_rise] * 1e9}] \
+            [expr {[dict get $st ib_lo] * 1e6}] [expr {[dict get $st irise_max] * 1e6}] \
+            [expr {[dict get $st tau_lo] / $C / 1e3}] [expr {[dict get $st rtot_lo_dc] / 1e3}] \
+            [expr {[dict get $st tau_hi] / $C / 1e3}] [expr {[dict get $st rtot_hi_dc] / 1e3}] \
+            [expr {[dict get $st tfall_pole] * 1e9}] [expr {[dict get $st trise_pole] * 1e9}] \
             [expr {[dict get $st margin] * 1e9}]]
     }
+    append t "  (slew: to [u $::zt::hand::vlin 1e3] mV short of the end; ib_lo: the sink's current at the falling edge's end; irise: the most\n"
+    append t "   the follower and its PMOS select give the rising edge; R: R_col + R_on at each end, from the network (follower with\n"
+    append t "   the select in its drain, sink, the T's two NMOS) and from the sweep's own end (dc); pole: slew, then one pole at R)\n"
     set row [dict get $s rows droop]
-    append t "\nHold droop over [u [dict get $row cond t_hold] 1e6] us (off switch from the operating point, I t / C; limit [dict get $row limit] mV, brief [dict get $row brief] mV)\n"
-    append t [format "  %-7s %-8s %7s %7s %11s %11s %11s %11s %9s\n" corner case vcol_V vhold_V channel_A junction_A gate_A total_A droop_mV]
+    append t "\nHold droop over [u [dict get $row cond t_hold] 1e6] us (off T-switch from the operating point, I t / C; limit [dict get $row limit] mV, brief [dict get $row brief] mV)\n"
+    append t [format "  %-7s %-8s %7s %7s %7s %11s %11s %11s %11s %11s %9s\n" corner case vcol_V vhold_V vmid_V \
+        channel_A junction_A gate_A total_A clamp_A droop_mV]
     dict for {c a} $an {
         dict for {name d} [dict get $a droop] {
-            append t [format "  %-7s %-8s %7.3f %7.3f %11.3e %11.3e %11.3e %11.3e %9.3f\n" $c $name [dict get $d vcol] \
-                [dict get $d vhold] [dict get $d ch] [dict get $d jn] [dict get $d gate] [dict get $d itot] [dict get $d mv]]
+            append t [format "  %-7s %-8s %7.3f %7.3f %7.3f %11.3e %11.3e %11.3e %11.3e %11.3e %9.4f\n" $c $name [dict get $d vcol] \
+                [dict get $d vhold] [dict get $d vmid] [dict get $d ch] [dict get $d jn] [dict get $d gate] [dict get $d isigned] \
+                [dict get $d ids1] [dict get $d mv]]
         }
         lassign [worst_max [dict get $a droop] mv] wn wv
-        append t [format "  %-7s worst: %s, %.3f mV, margin %.0f%%\n" $c $wn $wv [expr {100.0 * ([dict get $row limit] - $wv) / [dict get $row limit]}]]
+        append t [format "  %-7s worst: %s, %.4f mV, margin %.0f%%\n" $c $wn $wv [expr {100.0 * ([dict get $row limit] - $wv) / [dict get $row limit]}]]
     }
     append t "  (cases: column with no row selected (none), a saturated pixel (sat), at the reset level (top);\n"
-    append t "   held node at the top (hi) or the bottom (lo) of the [dict get $s rows cds_inl cond range_v] V range)\n"
+    append t "   held node at the top (hi) or the bottom (lo) of the [dict get $s rows cds_inl cond range_v] V range; currents into the held node, + charges it:\n"
+    append t "   the held-side NMOS's channel from the middle node (vmid, tied to vdd by the clamp), its held-side junction and gate;\n"
+    append t "   clamp_A: the column-side NMOS's leak that the clamp supplies)\n"
     set row [dict get $s rows cds_inl]
     append t "\nCDS INL over [dict get $row cond range_v] V (the follower path's gain down the swing; limit [dict get $row limit] %, brief [dict get $row brief] %)\n"
     append t [format "  %-7s %8s %8s %10s | %-40s\n" corner hand_% dc_% slope "gain top/mid/bottom (follower alone)"]
@@ -583,14 +802,15 @@ proc zt::hand::rows::report {an} {
         append t [format "  %-7s %8s %8s %10s | %s\n" $c $hv $dv $sl $gp]
     }
     set row [dict get $s rows offset_sigma]
-    append t "\nColumn offset sigma after CDS (switch charge injection and feedthrough mismatch, cap mismatch; limit [dict get $row limit] mV, brief [dict get $row brief] mV)\n"
-    append t [format "  %-7s %-7s %7s %8s %8s | %8s %8s %8s %8s | %9s %9s %11s\n" corner sample vov_V vch_uV vft_uV \
+    append t "\nColumn offset sigma after CDS (T-switch charge injection and feedthrough mismatch, cap mismatch; limit [dict get $row limit] mV, brief [dict get $row brief] mV)\n"
+    append t [format "  %-7s %-7s %7s %8s %8s %8s %8s | %8s %8s %8s %8s | %9s %9s %11s\n" corner sample vov_V vch_uV vmid_uV vft_uV ped_uV \
         s_vt_uV s_L_uV s_W_uV s_C_uV sigma_uV buf_mV pair_um2]
     dict for {c a} $an {
         set o [dict get $a offset]
         dict for {lvl p} [dict get $o parts] {
-            append t [format "  %-7s %-7s %7.3f %8.1f %8.1f | %8.2f %8.2f %8.2f %8.2f |" $c $lvl [dict get $p vov] \
-                [expr {[dict get $p vch] * 1e6}] [expr {[dict get $p vft] * 1e6}] [expr {[dict get $p t_vt] * 1e6}] \
+            append t [format "  %-7s %-7s %7.3f %8.1f %8.1f %8.1f %8.1f | %8.2f %8.2f %8.2f %8.2f |" $c $lvl [dict get $p vov] \
+                [expr {[dict get $p vch] * 1e6}] [expr {[dict get $p vmid] * 1e6}] [expr {[dict get $p vft] * 1e6}] \
+                [expr {[dict get $p pedestal] * 1e6}] [expr {[dict get $p t_vt] * 1e6}] \
                 [expr {[dict get $p t_l] * 1e6}] [expr {[dict get $p t_w] * 1e6}] [expr {[dict get $p t_c] * 1e6}]]
             if {$lvl eq "signal"} {
                 append t [format " %9.2f %9.3f %11.1f\n" [expr {[dict get $o sigma] * 1e6}] \
@@ -600,7 +820,9 @@ proc zt::hand::rows::report {an} {
     }
     set mm [dict get [lindex [dict values $an] 0] offset mm]
     append t "  (kit mismatch, 1 sigma: Vth [dict get $mm delvto] V um / sqrt(WL), W [dict get $mm dw] m, L [dict get $mm dl] m, cap [dict get $mm cap] um / sqrt(area);\n"
-    append t "   follower, select and sink are common to both samples and cancel; buf_mV is what is left for the column buffer,\n"
+    append t "   pedestal of one sample on a fast edge: the channels' charge (Q1/4 + 3 Q2/4), half the overlaps' charge on mid over the\n"
+    append t "   conducting swing, the held-side overlap over the whole swing; follower, select and sink are common to both samples and\n"
+    append t "   cancel; buf_mV is what is left for the column buffer,\n"
     append t "   pair_um2 the W L each device of a differential buffer pair would need to stay inside it)\n"
     set row [dict get $s rows current]
     append t "\nCurrent per column at the supply the row names (sink from the operating point, reference share; limit [dict get $row limit] uA, brief [dict get $row brief] uA)\n"

@@ -20,8 +20,8 @@
 # scales them itself.
 #
 # The device name keeps the original name after its X and gains the kind
-# letter in front (XMsw -> MMsw, X1 -> M1); KLayout strips that first letter
-# again, so its reports show Msw / 1. Subcircuit calls stay X-lines. Comments
+# letter in front (XMs1 -> MMs1, X1 -> M1); KLayout strips that first letter
+# again, so its reports show Ms1 / 1. Subcircuit calls stay X-lines. Comments
 # are dropped, '+' continuations joined, and simulator-only cards
 # (.include .lib .option .temp .param .control ... .endc and the like)
 # are left out. Pure function: text in, text out.

@@ -5,7 +5,8 @@
 #   zt::layout::tile_size leaf       -> {w h} in um, from the leaf's params dict (heights
 #                                    that follow the netlist are filled in by its draw)
 #   zt::layout::place instfile gds   read the compiler's instance file, build the top cell,
-#                                    label the top ports, write GDS
+#                                    label the top ports (and name the internal nets,
+#                                    e.g. pd_<r>_<c>, by plain labels), write GDS
 #   zt::layout::extract top outdir ?rcs?
 #                                    flat <top>.lvs.spice, C-extracted <top>.pex.spice and
 #                                    one <top>.pex.<corner>.spice per {corner style} in rcs
@@ -23,7 +24,9 @@
 #     at the four corners, so vss is one grid over the array;
 #   - vertical signals on Metal2 at x = 2.5 (out/vr), 5.0 (col/in), 7.5 (pass/vs);
 #   - horizontal signals on Metal3 rails crossing the full tile width;
-#   - Metal4 carries the pixel-row supplies (vdd, vrst) vertically through the pixel stack;
+#   - Metal4 carries the pixel-row supplies vertically: vrst at x = 2.5 through the pixel
+#     stack, vdd at x = 7.5 through the pixels and col_bias down to the switch tiles,
+#     which carry it at both x = 2.5 and 7.5 (so a mirrored switch joins as well);
 #   - Metal5/TopMetal1 only inside cds_caps (MIM bottom/top plates);
 #   - FEOL (active, poly, wells, implants) stays >= 0.4 um inside the tile; other metal
 #     stays clear of the edge tracks/rails by at least the wide-metal spacing.
@@ -161,7 +164,11 @@ proc zt::layout::find {cell type region} {
 #   cell   generated cell name (kit naming: <device>_<hash of parameters>)
 #   bbox   cell bounding box
 #   d s    left and right source/drain contact areas (MOS), in cell coordinates
+#          (with nf > 1: the left and right halves' contacts; use cols)
 #   gt gb  top and bottom poly contact areas (MOS; {} when absent)
+#   cols   the nf+1 source/drain contact columns, left to right (the generator
+#          leaves them unwired: which are tied is the leaf's wiring)
+#   gts gbs  the top and bottom poly contacts per finger, left to right ({} when absent)
 #   ring   p+ guard-ring extent ({} without a guard ring)
 proc zt::layout::mos {device args} {
     set cell [magic::gencell_makecell sg13g2::$device {*}$args]
@@ -175,6 +182,29 @@ proc zt::layout::mos {device args} {
     dict set g s  [find $cell $dc [list 0 $by0 $bx1 $by1]]
     dict set g gt [find $cell pc [list $bx0 0 $bx1 $by1]]
     dict set g gb [find $cell pc [list $bx0 $by0 $bx1 0]]
+    # contact columns: evenly spaced between the outermost (pitch >= 0.5 um, so a
+    # 0.3 um window holds one column)
+    set nf [expr {[dict exists $args nf] ? int([dict get $args nf]) : 1}]
+    lassign [find $cell $dc $bb] cx0 cy0 cx1 cy1
+    set c0 [find $cell $dc [list $cx0 $cy0 [expr {$cx0 + 0.3}] $cy1]]
+    set cw [expr {[lindex $c0 2] - [lindex $c0 0]}]
+    set pitch [expr {$nf > 0 ? ($cx1 - $cx0 - $cw) / double($nf) : 0}]
+    set cols {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xc [expr {$cx0 + $cw / 2.0 + $i * $pitch}]
+        lappend cols [find $cell $dc [list [expr {$xc - 0.15}] $cy0 [expr {$xc + 0.15}] $cy1]]
+    }
+    dict set g cols $cols
+    # per-finger poly contacts: between neighbouring columns, above / below the centre
+    foreach {key y0 y1} [list gts 0 $by1 gbs $by0 0] {
+        set l {}
+        for {set i 0} {$i < $nf} {incr i} {
+            set a [lindex $cols $i]; set b [lindex $cols [expr {$i + 1}]]
+            set r [find $cell pc [list [lindex $a 2] $y0 [lindex $b 0] $y1]]
+            if {$r ne {}} {lappend l $r}
+        }
+        dict set g $key $l
+    }
     # guard ring (p+ tap) extent, {} when drawn without one
     dict set g ring [find $cell psd $bb]
     return $g
@@ -192,22 +222,28 @@ proc zt::layout::spice_devices {root leaf sub} {
     return $out
 }
 
-# Kit generator arguments for a MOS device line: SPICE w is the total width, Magic's
-# w is per finger.  ng/m default to 1.
 # The one guarded device of a column leaf, from the leaf's netlist: the kit's
 # generator cell with a p+ guard ring (the tile's substrate tie), plus the
 # ring's diffusion and contact boxes. A device without its ring is an error.
 proc zt::layout::guarded_mos {root leaf devname} {
     set dev [need_dev [spice_devices $root $leaf $leaf] $devname $leaf]
-    set g [mos [dict get $dev model] {*}[mos_args $dev] \
-               guard 1 viasrc 0 viadrn 0 viagate 100 topc 1 botc 1]
+    return [guarded_gen $leaf $devname [dict get $dev model] {*}[mos_args $dev]]
+}
+
+# The same from generator arguments (w per finger, l, nf, m; they may also override
+# the gate-contact defaults topc/botc): for a leaf that draws several netlist
+# devices as the fingers of one generated cell.
+proc zt::layout::guarded_gen {leaf what model args} {
+    set g [mos $model guard 1 viasrc 0 viadrn 0 viagate 100 topc 1 botc 1 {*}$args]
     set cell [dict get $g cell]
-    if {[dict get $g ring] eq {}} {error "$leaf layout: $devname has no guard ring"}
+    if {[dict get $g ring] eq {}} {error "$leaf layout: $what has no guard ring"}
     dict set g ringbox [find $cell psd {-50 -50 50 50}]
     dict set g ringcont [find $cell psc {-50 -50 50 50}]
     return $g
 }
 
+# Kit generator arguments for a MOS device line: SPICE w is the total width, Magic's
+# w is per finger.  ng/m default to 1.
 proc zt::layout::mos_args {dev} {
     set p [dict get $dev params]
     set ng [expr {[dict exists $p ng] ? int([dict get $p ng]) : 1}]
@@ -217,15 +253,16 @@ proc zt::layout::mos_args {dev} {
     return [list w [snap $w] l [snap $l] nf $ng m $m]
 }
 
-# Look up device `name` in a device dict; with `single`, insist on ng=1 and m=1
-# (a leaf whose wiring assumes one finger says so instead of drawing nonsense).
-proc zt::layout::need_dev {devs name leaf {single 1}} {
+# Look up device `name` in a device dict; with `ng` a number, insist on that many
+# fingers and m=1 (a leaf whose wiring assumes a finger count says so instead of
+# drawing nonsense); ng "" checks nothing (a diode).
+proc zt::layout::need_dev {devs name leaf {ng 1}} {
     if {![dict exists $devs $name]} {error "$leaf layout: device $name not in $leaf.spice"}
     set dev [dict get $devs $name]
-    if {$single} {
+    if {$ng ne ""} {
         set a [mos_args $dev]
-        if {[dict get $a nf] != 1 || [dict get $a m] != 1} {
-            error "$leaf layout: $name must have ng=1 m=1 (got ng=[dict get $a nf] m=[dict get $a m])"
+        if {[dict get $a nf] != $ng || [dict get $a m] != 1} {
+            error "$leaf layout: $name must have ng=$ng m=1 (got ng=[dict get $a nf] m=[dict get $a m])"
         }
     }
     return $dev
@@ -452,6 +489,39 @@ proc zt::layout::place {instfile gdsout} {
         if {!$done} {error "place: top port $port is on no instance"}
     }
 
+    # Internal nets (not top ports, e.g. each pixel's pd_<r>_<c>): a plain text
+    # label, not a port, on the first instance pin of the net, so the flat
+    # extraction (flatten -dotoplabels keeps the top cell's labels) and KLayout
+    # name the net; the top's port list does not change.
+    set ports [dict get $d ports]
+    set named [dict create]
+    foreach inst $insts {
+        set name [dict get $inst name]
+        lassign [dict get $placed $name] leaf x0 y0 flip conn
+        dict for {lp net} $conn {
+            if {$net in $ports || [dict exists $named $net]} continue
+            if {![dict exists $pins($leaf) $lp]} {
+                error "place: leaf $leaf has no pin $lp (net $net)"
+            }
+            lassign [dict get $pins($leaf) $lp] layer px0 py0 px1 py1
+            if {$flip} {
+                set r [list [expr {$x0 + $W - $px1}] $py0 [expr {$x0 + $W - $px0}] $py1]
+            } else {
+                set r [list [expr {$x0 + $px0}] $py0 [expr {$x0 + $px1}] $py1]
+            }
+            # a point label at the pin's centre, so Magic writes a text only (an area
+            # label also puts a box on the text datatype); sticky ("-layer"), since
+            # the top cell has no paint of its own there and Magic would otherwise
+            # attach the label to space
+            lassign [shift $r 0 $y0] rx0 ry0 rx1 ry1
+            set xc [expr {0.5 * ($rx0 + $rx1)}]
+            set yc [expr {0.5 * ($ry0 + $ry1)}]
+            setbox $xc $yc $xc $yc
+            label $net c -$layer
+            dict set named $net 1
+        }
+    }
+
     # a planted fault (tests only): ZT_FAULT names it
     if {[info exists ::env(ZT_FAULT)] && $::env(ZT_FAULT) ne ""} {
         plant_fault $::env(ZT_FAULT) $top $placed
@@ -487,8 +557,8 @@ proc zt::layout::first_tile {placed leaf {col 0}} {
 #             Metal2 wants 0.21 um (M2.b); DRC must fail
 #   via_open  the Via2 of the vr stack in cds_caps removed: the reset hold cap
 #             is cut off its switch; LVS must fail
-#   short     a Via2 where row 0's select rail crosses column 0's line in
-#             pixel (0,0); LVS must fail
+#   short     a Via2 where row 0's select rail (sel_n) crosses column 0's line
+#             in pixel (0,0); LVS must fail
 proc zt::layout::plant_fault {fault top placed} {
     variable pins
     switch -- $fault {
@@ -512,7 +582,7 @@ proc zt::layout::plant_fault {fault top placed} {
         short {
             lassign [first_tile $placed pix3t] x0 y0
             lassign [dict get $pins(pix3t) col] l1 cx0 cy0 cx1 cy1
-            lassign [dict get $pins(pix3t) sel] l2 sx0 sy0 sx1 sy1
+            lassign [dict get $pins(pix3t) sel_n] l2 sx0 sy0 sx1 sy1
             load $top
             set x [expr {$x0 + 0.5 * ($cx0 + $cx1)}]
             set y [expr {$y0 + 0.5 * ($sy0 + $sy1)}]
@@ -529,7 +599,8 @@ proc zt::layout::plant_fault {fault top placed} {
 
 # Flat extraction of the placed top cell.  The hierarchical cell is renamed
 # <top>_hier and flattened into <top> (flatten -dotoplabels keeps only the top
-# port labels, so internal nets get generated names), then with style ngspice():
+# cell's labels: the ports and the internal-net labels place draws, e.g. pd_<r>_<c>;
+# other internal nets get generated names), then with style ngspice():
 #   <top>.lvs.spice  ext2spice lvs (X-prefixed kit devices, no parasitics) for netgen;
 #   <top>.pex.spice  the same plus every coupling/ground capacitance (cthresh 0 after
 #                    "ext2spice lvs", which resets it), MOS lines given pre_layout=0 since

@@ -96,5 +96,19 @@ dict set zt_spec sizes {{1 8} {8 8} {16 16} {32 64}}
 # (0.1 V below: 6.5 % INL there, 0.05 V: 0.8 %).
 dict set zt_spec read {t_rst 0.5e-6 t_int 1e-6 t_gap 20e-9 t_edge 1e-9 vrst_below 0.05}
 
+# Bench counts and levels that are not limits (counts, never seconds of wall time).
+#   read:  iprobe, the probe photocurrent bench_read calibrates the CDS per ampere at
+#   inl:   points of the INL sweep (the row asks at least 11)
+#   droop: iph_sat, the saturating photocurrent of the droop bench's saturated pixel
+#   noise: reads, the transient's CDS reads; ts, the random sources' step;
+#          seed; lorentz, the corner frequencies whose sum makes the 1/f part;
+#          static_samples, samples of the static case's transient
+dict set zt_spec benches {
+    read  {iprobe 1e-9}
+    inl   {points 13}
+    droop {iph_sat 20e-9}
+    noise {reads 200 ts 2e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 400}
+}
+
 # Set to 1 by the first release: from then on a missed binding row fails CI.
 dict set zt_spec released 0

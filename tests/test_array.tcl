@@ -21,14 +21,15 @@ proc signoff_cases {} {
         set d
     }]
 }
-# A netlist pair with one device width changed: the switch, 1u -> 1.1u.
+# A netlist pair with one device width changed: the switch's column-side NMOS
+# (XMs1), 8u -> 8.8u.
 proc width_changed {} {
     return [fixture width_changed {
         set b [array_build]
         set d [zt::fresh_dir [file join $::T(run) array width]]
         foreach ext {spice cdl} {
             set t [zt::read_file $b/zt_2x2_nmos.$ext]
-            set t2 [regsub {(in g out vss sg13_lv_nmos w=)1u} $t {\11.1u}]
+            set t2 [regsub {(in g mid vss sg13_lv_nmos w=)8u} $t {\18.8u}]
             if {$t2 eq $t} { error "width fault not planted in .$ext" }
             zt::write_file $d/zt_2x2_nmos.$ext $t2
         }
@@ -87,11 +88,16 @@ test array.compile_all_views {
                zt_2x2_nmos.pex.tt.spice zt_2x2_nmos.pex.ss.spice zt_2x2_nmos.pex.ff.spice tiles.tcl} {
         expect {[file size $b/$f] > 0} "$f written"
     }
-    # the extraction holds the schematic's devices, model by model
+    # the extraction holds the schematic's devices, model by model; Magic
+    # extracts each finger of a multi-finger device (ng) as a device of its own
     set want [dict create]
     set sch [zt::leafspice::parse $b/zt_2x2_nmos.spice]
     foreach i [dict get $sch zt_2x2_nmos devices] {
-        foreach dev [dict get $sch [dict get $i model] devices] { dict incr want [dict get $dev model] }
+        foreach dev [dict get $sch [dict get $i model] devices] {
+            set p [dict get $dev params]
+            set n [expr {([dict exists $p ng] ? int([dict get $p ng]) : 1) * ([dict exists $p m] ? int([dict get $p m]) : 1)}]
+            dict incr want [dict get $dev model] $n
+        }
     }
     set got [dict create]
     foreach l [zt::leafspice::lines [zt::read_file $b/zt_2x2_nmos.lvs.spice]] {
@@ -99,6 +105,16 @@ test array.compile_all_views {
     }
     puts "  schematic $want; extracted $got"
     dict for {m n} $want { expect {[dict exists $got $m] && [dict get $got $m] == $n} "$n $m extracted" }
+    # the layout names each pixel's photodiode net (a label, not a port), so a bench
+    # reaches x1.pd_0_0 on the extracted view as on the schematic: pd_0_0 is a node
+    # of the follower gate, the reset PMOS and the diode, and not a port of the top
+    set pex [zt::leafspice::parse $b/zt_2x2_nmos.pex.tt.spice]
+    set pdm {}
+    foreach dev [dict get $pex zt_2x2_nmos devices] {
+        if {"pd_0_0" in [dict get $dev nets]} { lappend pdm [dict get $dev model] }
+    }
+    expect {"pd_0_0" ni [dict get $pex zt_2x2_nmos ports] && [lsort -unique $pdm] eq {dantenna sg13_lv_nmos sg13_lv_pmos}} \
+        "pex names pd_0_0, not a port, on the diode, follower and reset devices (got [lsort $pdm])"
 }
 
 test array.drc_klayout_full_deck_clean {

@@ -195,8 +195,8 @@ test leaf.hand_closed_forms {
 }
 
 test leaf.netlists_parse_and_cover_devices {
-    foreach {leaf ports ndev} {pix3t {vdd vrst rst_n sel col pd vss} 4 col_bias {col vbn vss} 1
-                                col_sh_nmos {in out g vss} 1 cds_caps {vr vs vss} 16} {
+    foreach {leaf ports ndev} {pix3t {vdd vrst rst_n sel_n col pd vss} 4 col_bias {col vbn vss} 1
+                                col_sh_nmos {in out g vdd vss} 3 cds_caps {vr vs vss} 16} {
         set d [zt::leafspice::parse [zt::leafspice::leaf_path $zt::root $leaf]]
         expect {[dict get $d $leaf ports] eq $ports} "$leaf ports [dict get $d $leaf ports]"
         expect {[llength [dict get $d $leaf devices]] == $ndev} "$leaf has $ndev devices"
@@ -215,11 +215,11 @@ test leaf.cdl_view_matches_spice_view {
     foreach l [zt::leafspice::lines $cdl] {
         if {[regexp {^([MCD])(\S+)\s} $l -> k n]} { dict incr kinds $k }
     }
-    expect {[dict get $kinds M] == 5 && [dict get $kinds C] == 16 && [dict get $kinds D] == 1} "CDL device cards per leaf ($kinds)"
-    expect {[regexp {MMsw in g out vss sg13_lv_nmos w=1u l=0.13u} $cdl]} "switch as an M card with w and l"
+    expect {[dict get $kinds M] == 7 && [dict get $kinds C] == 16 && [dict get $kinds D] == 1} "CDL device cards per leaf ($kinds)"
+    expect {[regexp {MMs1 in g mid vss sg13_lv_nmos w=8u l=0.13u m=1\n} $cdl]} "switch as an M card with total w, l, no ng"
     expect {[regexp {CCr0 vr vss cap_cmim w=7u l=24u} $cdl]} "cap as a C card"
     expect {[regexp {DDpd vss pd dantenna w=2u l=2u} $cdl]} "photodiode as a D card"
-    expect {[regexp {Xpix_0_0 vdd vrst rst_n_0 sel_0 col_0 pd_0_0 vss pix3t} $cdl]} "subckt calls stay X"
+    expect {[regexp {Xpix_0_0 vdd vrst rst_n_0 sel_n_0 col_0 pd_0_0 vss pix3t} $cdl]} "subckt calls stay X"
 }
 
 test leaf.floorplan_one_list {

@@ -23,39 +23,112 @@ test leaf.hand_noise_budget_matches_dot_noise {
     }
 }
 
-# A synthetic operating point: follower, select, sink, reference, switch.
+# A synthetic operating point: follower, select (PMOS in the follower's
+# drain: only its gds counts), sink, reference, the T-switch's two NMOS.
 proc synth_op {args} {
     set raw [dict create hi_sf_gm 100e-6 hi_sf_gmb 0 hi_sf_gds 0 hi_sf_sid 0 hi_sf_sfl 0 \
-        hi_sel_gm 0 hi_sel_gmb 0 hi_sel_gds 1e6 hi_sel_sid 0 hi_sel_sfl 0 \
+        hi_sel_gds 1e6 hi_sel_sid 0 hi_sel_sfl 0 \
         hi_sink_gm 50e-6 hi_sink_gds 0 hi_sink_sid 0 hi_sink_sfl 0 \
-        hi_ref_gm 10e-6 hi_ref_sid 0 hi_ref_sfl 0 hi_sw_gds 1e9 hi_sw_sid 0]
+        hi_ref_gm 10e-6 hi_ref_sid 0 hi_ref_sfl 0 hi_sw_gds 1e9 hi_sw_sid 0 hi_sw1_gds 1e9 hi_sw1_sid 0]
     foreach {k v} $args { dict set raw $k $v }
     return $raw
 }
 test leaf.hand_noise_terms_on_known_cases {
     # each term's formula where the answer is known by hand:
-    #   a resistor alone (the switch, R_col ~ 0): kT/C
-    #   follower alone, R_on ~ 0: S / (4 G1 C) with R_tot = 1/G1
-    #   sink alone: the same S / (4 G1 C); bias line: times (gm_sink/gm_ref)^2
+    #   the T-switch alone (R_col ~ 0): two resistors in series, kT/C together
+    #   follower alone, R_on ~ 0: S / (4 Gs C) with R_tot = 1/Gs
+    #   sink alone: the same S / (4 Gs C); bias line: times (gm_sink/gm_ref)^2
     set k $zt::hand::rows::k
     set c tt
     set Tk [expr {[dict get [zt::corner $c] temp] + 273.15}]
     set C [dict get [zt::hand::hold_cap [dict get [zt::corner $c] cap]] vr]
-    set ron 10e3
-    set n [zt::hand::rows::noise [synth_op hi_sf_gm 1e3 hi_sw_gds [expr {1 / $ron}] hi_sw_sid [expr {4 * $k * $Tk / $ron}]] $c]
-    expect {abs([dict get $n sample] / ($k * $Tk / $C) - 1) < 1e-3} "switch alone gives kT/C ([dict get $n sample] vs [expr {$k * $Tk / $C}])"
+    set ktc [expr {$k * $Tk / $C}]
+    set r1 10e3; set r2 5e3
+    set n [zt::hand::rows::noise [synth_op hi_sf_gm 1e3 hi_sw1_gds [expr {1 / $r1}] hi_sw1_sid [expr {4 * $k * $Tk / $r1}] \
+        hi_sw_gds [expr {1 / $r2}] hi_sw_sid [expr {4 * $k * $Tk / $r2}]] $c]
+    expect {abs([dict get $n sample] / $ktc - 1) < 1e-3} "T-switch alone gives kT/C ([dict get $n sample] vs $ktc)"
+    expect {abs([dict get $n ron] - ($r1 + $r2)) < 1e-6} "T-switch on-resistance is the series pair"
     set G1 100e-6; set S 1e-24
     set n [zt::hand::rows::noise [synth_op hi_sf_sid $S] $c]
     set want [expr {$S / (4 * $G1 * $C)}]
-    expect {abs([dict get $n terms follower] / $want - 1) < 1e-3} "follower term S/(4 G1 C)"
+    expect {abs([dict get $n terms follower] / $want - 1) < 1e-3} "follower term S/(4 Gs C)"
     set n [zt::hand::rows::noise [synth_op hi_sink_sid $S] $c]
-    expect {abs([dict get $n terms sink] / $want - 1) < 1e-3} "sink term S/(4 G1 C)"
+    expect {abs([dict get $n terms sink] / $want - 1) < 1e-3} "sink term S/(4 Gs C)"
     set n [zt::hand::rows::noise [synth_op hi_ref_sid $S] $c]
     expect {abs([dict get $n terms bias] / ($want * 25.0) - 1) < 1e-3} "bias term times (gm_sink/gm_ref)^2 = 25"
-    # select in series: its voltage noise 4kT R_sel reaches the cap divided as the switch's does
-    set rs 20e3
-    set n [zt::hand::rows::noise [synth_op hi_sf_gm 1e3 hi_sel_gds [expr {1 / $rs}] hi_sel_sid [expr {4 * $k * $Tk / $rs}]] $c]
-    expect {abs([dict get $n sample] / ($k * $Tk / $C) - 1) < 2e-3} "select resistor alone gives kT/C"
+}
+
+test leaf.hand_select_in_drain_on_known_cases {
+    # the select is a PMOS in the follower's drain (hand/README.md):
+    #  - an ideal follower (gds 0) hides it: its noise does not reach the column
+    #    (it would, as kT/C-like series noise, with the select in the source)
+    #  - a follower that is only a resistor 1/gf (gm = gmb = 0) is in series with
+    #    the select's 1/gsel: R_col = 1/gf + 1/gsel, and the two thermal noises
+    #    together give kT/C
+    #  - a real follower: 1/G_out = (1/Gs)(1 + gds/gsel), gain gm gsel / det
+    set k $zt::hand::rows::k
+    set c tt
+    set Tk [expr {[dict get [zt::corner $c] temp] + 273.15}]
+    set C [dict get [zt::hand::hold_cap [dict get [zt::corner $c] cap]] vr]
+    set gsel 50e-6; set S 1e-23
+    set n [zt::hand::rows::noise [synth_op hi_sel_gds $gsel hi_sel_sid $S] $c]
+    expect {[dict get $n terms select] == 0.0} "ideal follower: no select noise on the column ([dict get $n terms select])"
+    set gf 20e-6
+    set n [zt::hand::rows::noise [synth_op hi_sf_gm 0 hi_sf_gds $gf hi_sf_sid [expr {4 * $k * $Tk * $gf}] \
+        hi_sel_gds $gsel hi_sel_sid [expr {4 * $k * $Tk * $gsel}]] $c]
+    expect {abs([dict get $n rcol] / (1 / $gf + 1 / $gsel) - 1) < 1e-9} "resistor follower: R_col = 1/gf + 1/gsel ([dict get $n rcol])"
+    expect {abs([dict get $n sample] / ($k * $Tk / $C) - 1) < 1e-3} "resistor follower and select: kT/C together"
+    expect {abs([dict get $n terms select] / [dict get $n terms follower] - $gf / $gsel) < 1e-9} "the select's share against the follower's: gf/gsel, as the resistances"
+    set gm 100e-6; set gmb 15e-6; set gds 10e-6; set gsel 70e-6; set gsk 2e-6
+    set g [dict create Gs [expr {$gm + $gmb + $gds}] gds $gds gsel $gsel gsk 0.0 gm $gm]
+    set Gs [expr {$gm + $gmb + $gds}]
+    set want [expr {(1 / $Gs) * (1 + $gds / $gsel)}]
+    expect {abs([zt::hand::rows::rcol $g] / $want - 1) < 1e-9} "1/G_out = (1/Gs)(1 + gds/gsel)"
+    dict set g gsk $gsk
+    set det [expr {$gsel * ($Gs + $gsk) + $gds * $gsk}]
+    expect {abs([zt::hand::rows::gain $g] / ($gm * $gsel / $det) - 1) < 1e-9} "gain gm gsel / det"
+    expect {abs([zt::hand::rows::solve $g 1.0 0.0] / ($gds / $det) - 1) < 1e-9} "select noise reaches the column as gds / det"
+}
+
+test leaf.hand_settling_r_end_matches_network {
+    # the column's output resistance with the select in the drain, from the
+    # network (plus the T's two channels), against the DC slope of the deck's
+    # forced-hold sweep at each edge's end (follower at the reset level, and
+    # one step down)
+    dict for {c a} [hand_an] {
+        set st [dict get $a settling]
+        set C [dict get $a noise C]
+        foreach {e tau r} {lo tau_lo rtot_lo_dc hi tau_hi rtot_hi_dc} {
+            set rn [expr {[dict get $st $tau] / $C}]
+            set rd [dict get $st $r]
+            puts [format "  %-6s %s: network %.2f kOhm, DC sweep %.2f kOhm" $c $e [expr {$rn / 1e3}] [expr {$rd / 1e3}]]
+            expect {abs($rn / $rd - 1) < 0.05} "$c $e end: network R_col + R_on within 5% of the DC sweep"
+        }
+        # the sweep's step is the spec's
+        expect {abs([dict get $st step] - [dict get [zt::row settling] cond step_v]) < 2e-3} "$c edge step [dict get $st step] V"
+    }
+}
+
+test leaf.hand_settling_time_on_known_edges {
+    # edge_time on currents whose answer is known: a pure resistor (one pole,
+    # C R ln(x0/eps)) and a constant current (slew, C (x0 - eps) / I), both
+    # directions; a current that pushes the wrong way never gets there
+    set C 2e-12; set R 20e3; set vend 0.7; set x0 0.5; set eps 5e-4; set I 5e-6
+    set lin {}; set cst {}; set bad {}
+    for {set k 0} {$k <= 2800} {incr k} {
+        set v [expr {0.15 + $k * 0.00025}]
+        lappend lin [list $v [expr {($vend - $v) / $R}]]
+        lappend cst [list $v [expr {$v < $vend ? $I : -$I}]]
+        lappend bad [list $v [expr {$v < 0.5 ? -$I : ($vend - $v) / $R}]]
+    }
+    set t [dict get [zt::hand::rows::edge_time $lin $C [expr {$vend - $x0}] $vend $eps] t]
+    expect {abs($t / ($C * $R * log($x0 / $eps)) - 1) < 1e-3} "resistor: C R ln(x0/eps) ([expr {$t * 1e9}] ns)"
+    set t [dict get [zt::hand::rows::edge_time $cst $C [expr {$vend - $x0}] $vend $eps] t]
+    expect {abs($t / ($C * ($x0 - $eps) / $I) - 1) < 1e-3} "constant current rising: C dV / I"
+    set t [dict get [zt::hand::rows::edge_time $cst $C [expr {$vend + 0.1}] $vend $eps] t]
+    expect {abs($t / ($C * (0.1 - $eps) / $I) - 1) < 1e-3} "constant current falling: C dV / I"
+    expect {[zt::hand::rows::edge_zero $lin] == $vend} "the end is where the current crosses zero"
+    expect {[dict get [zt::hand::rows::edge_time $bad $C 0.2 $vend $eps] t] eq "Inf"} "a current the wrong way: never"
 }
 
 test leaf.hand_inl_matches_dc_transfer {
@@ -89,34 +162,42 @@ proc droop_check {c case} {
     set th [dict get [zt::row droop] cond t_hold]
     set deck [string map [list @CORNER@ $c @MODELS@ [file join $kit libs.tech ngspice models] \
         @MOS@ [dict get $cd mos] @CAP@ [dict get $cd cap] @LEAVES@ [file join $zt::root leaves] \
-        @TEMP@ [dict get $cd temp] @VCOL@ [dict get $d vcol] @VHOLD@ [dict get $d vhold] @THOLD@ $th] \
+        @TEMP@ [dict get $cd temp] @VDD@ [dict get $cd vdd] @VCOL@ [dict get $d vcol] @VHOLD@ [dict get $d vhold] @THOLD@ $th] \
         [zt::read_file [file join $zt::root hand check_droop.sp]]]
     set rd [file join $::T(run) hand_droop_${c}_$case]
     return [list $d [zt::bench::finish [zt::bench::start $rd $deck] $rd]]
 }
 test leaf.hand_droop_matches_hold_transient {
-    # the worst hold at the droop row's corner, and a mild one: I t / C from
-    # the operating point against the cap's own droop in a transient
+    # the worst hold at the droop row's corner, and the one with the column at
+    # its reset level and the held node at the bottom of the range (the T's
+    # held-side channel at its largest there): I t / C from the operating
+    # point against the cap's own droop in a transient, sign and size
     set c [lindex [dict get [zt::row droop] cond corners] 0]
     lassign [zt::hand::rows::worst_max [dict get [hand_an] $c droop] mv] wn wv
     foreach case [list $wn top_lo] {
         lassign [droop_check $c $case] d raw
         expect {[dict exists $raw done]} "$c $case transient ran"
-        set sim [expr {abs([dict get $raw droop]) * 1e3}]
-        puts [format "  %-6s %-8s hand %.4f mV, transient %.4f mV" $c $case [dict get $d mv] $sim]
-        if {[dict get $d mv] > 0.1} {
-            expect {abs([dict get $d mv] / $sim - 1) < 0.2} "$c $case hand droop within 20% of the transient"
-        } else {
-            expect {$sim < 0.1} "$c $case small in both"
-        }
-        # the parts: channel, junction and gate add up to the source's current
-        set sum [expr {abs([dict get $d ch] - [dict get $d jn]) + abs([dict get $d gate])}]
-        expect {[dict get $d itot] <= 1.05 * $sum + 1e-15} "$c $case parts cover the total"
+        set sim [dict get $raw droop]
+        # the hand's droop figure, signed as the transient's (+: falling)
+        set hand [expr {([dict get $d isigned] < 0 ? 1e-3 : -1e-3) * [dict get $d mv]}]
+        puts [format "  %-6s %-8s hand %.4f mV, transient %.4f mV (+: the held level falls)" $c $case [expr {$hand * 1e3}] [expr {$sim * 1e3}]]
+        expect {abs($hand / $sim - 1) < 0.2} "$c $case hand droop within 20% of the transient"
+        # the parts: channel, junction and gate at the held end add up to the
+        # held source's current (the gate's other end, at the middle node, does not)
+        set sum [expr {[dict get $d ch] + [dict get $d jn] + [dict get $d gate]}]
+        expect {abs($sum - [dict get $d isigned]) <= 0.02 * [dict get $d itot] + 1e-16} "$c $case parts add up to the total ($sum vs [dict get $d isigned])"
+        # the clamp holds the middle node near vdd
+        expect {[dict get $d vmid] > [dict get [zt::corner $c] vdd] - 0.05} "$c $case middle node [dict get $d vmid] V near vdd"
     }
     # the worst case is the largest droop, not the smallest (min for max)
     set all {}
     dict for {n v} [dict get [hand_an] $c droop] { lappend all [dict get $v mv] }
     expect {$wv == [tcl::mathfunc::max {*}$all]} "worst droop is the maximum"
+    # the T's point: the droop no longer depends on the column's level
+    dict for {n v} [dict get [hand_an] $c droop] {
+        set other [dict get [hand_an] $c droop top_[lindex [split $n _] 1]]
+        expect {abs([dict get $v mv] - [dict get $other mv]) <= 0.05 * [dict get $other mv] + 1e-6} "$c $n droop as with the column at its reset level"
+    }
 }
 
 test leaf.hand_offset_pelgrom_matches_kit_mismatch {
@@ -143,27 +224,63 @@ test leaf.hand_offset_pelgrom_matches_kit_mismatch {
     foreach lvl {reset signal} { expect {[dict get $o sigma] > [dict get $o parts $lvl sigma]} "offset above the $lvl sample alone" }
 }
 
+# The T's held-side NMOS alone, as a single switch from the column to the held
+# node (subckt sh_single): its line in the leaf with its middle-node terminal
+# on the column.
+proc single_switch_subckt {} {
+    set d [zt::leafspice::parse [zt::leafspice::leaf_path $zt::root col_sh_nmos]]
+    foreach dev [dict get $d col_sh_nmos devices] {
+        if {[string equal -nocase [dict get $dev name] XMs2]} {
+            set l "XMs2 [join [lmap n [dict get $dev nets] {expr {$n eq "mid" ? "in" : $n}}] { }] [dict get $dev model]"
+            dict for {k v} [dict get $dev params] { append l " $k=$v" }
+            return ".subckt sh_single in out g vdd vss\n$l\n.ends sh_single"
+        }
+    }
+    error "col_sh_nmos has no XMs2"
+}
 test leaf.hand_offset_charge_matches_pedestal {
-    # the mean error of one sample (half the channel charge plus the overlap
-    # feedthrough, over the hold cap) against a switch opening on a fast edge,
-    # at the signal level (the larger channel charge) at each CI corner
+    # the mean error of one sample (the T's channel charge, the overlaps' charge
+    # on its middle node, the held-side overlap; hand/rows.tcl offset) against
+    # the T-switch opening on a fast edge, at the signal level (the pair well on)
+    # and at the reset level (the pair below threshold: overlap only), at each
+    # CI corner. At the signal level, what the T adds over its held-side NMOS
+    # alone (the column-side channel's quarter, the held-side channel's other
+    # quarter, half the middle node's overlap charge) against the same
+    # difference in the transient: the single-switch rule (Q/2 + C_ov vdd)
+    # alone would miss it all.
+    set kit [zt::kit]
+    set range [dict get [zt::row cds_inl] cond range_v]
+    set tasks {}
     foreach c [dict get [zt::spec] ci_corners] {
         set a [dict get [hand_an] $c]
-        set p [dict get $a offset parts signal]
-        set kit [zt::kit]; set cd [zt::corner $c]
-        set range [dict get [zt::row cds_inl] cond range_v]
-        set vcol [expr {[dict get $a levels col_hi] - $range}]
-        set deck [string map [list @CORNER@ $c @MODELS@ [file join $kit libs.tech ngspice models] \
-            @MOS@ [dict get $cd mos] @CAP@ [dict get $cd cap] @LEAVES@ [file join $zt::root leaves] \
-            @TEMP@ [dict get $cd temp] @VDD@ [dict get $cd vdd] @VCOL@ $vcol] \
-            [zt::read_file [file join $zt::root hand check_pedestal.sp]]]
-        set rd [file join $::T(run) hand_pedestal_$c]
-        set raw [zt::bench::finish [zt::bench::start $rd $deck] $rd]
-        set hand [expr {[dict get $p vch] + [dict get $p vft]}]
-        set sim [dict get $raw pedestal]
-        puts [format "  %-3s pedestal at %.3f V: hand %.1f uV (charge %.1f + feedthrough %.1f), transient %.1f uV" $c $vcol \
-            [expr {$hand * 1e6}] [expr {[dict get $p vch] * 1e6}] [expr {[dict get $p vft] * 1e6}] [expr {$sim * 1e6}]]
-        expect {$sim / $hand > 0.7 && $sim / $hand < 1.3} "$c pedestal within 30% of the hand charge terms"
+        set cd [zt::corner $c]
+        foreach {lvl vcol} [list signal [expr {[dict get $a levels col_hi] - $range}] reset [dict get $a levels col_hi]] {
+            set deck [string map [list @CORNER@ $c @MODELS@ [file join $kit libs.tech ngspice models] \
+                @MOS@ [dict get $cd mos] @CAP@ [dict get $cd cap] @LEAVES@ [file join $zt::root leaves] \
+                @TEMP@ [dict get $cd temp] @VDD@ [dict get $cd vdd] @VCOL@ $vcol @SINGLE@ [single_switch_subckt]] \
+                [zt::read_file [file join $zt::root hand check_pedestal.sp]]]
+            lappend tasks [list [list $c $lvl $vcol] [file join $::T(run) hand_pedestal_${c}_$lvl] $deck]
+        }
+    }
+    dict for {key r} [zt::bench::pool $tasks] {
+        lassign $key c lvl vcol
+        set p [dict get [hand_an] $c offset parts $lvl]
+        set hand [dict get $p pedestal]
+        set sim [dict get $r raw pedestal]
+        puts [format "  %-3s %-6s pedestal at %.3f V: hand %.1f uV (channels %.1f + mid %.1f + feedthrough %.1f), transient %.1f uV" \
+            $c $lvl $vcol [expr {$hand * 1e6}] [expr {[dict get $p vch] * 1e6}] [expr {[dict get $p vmid] * 1e6}] \
+            [expr {[dict get $p vft] * 1e6}] [expr {$sim * 1e6}]]
+        expect {$sim / $hand > 0.7 && $sim / $hand < 1.3} "$c $lvl pedestal within 30% of the hand charge terms"
+        if {$lvl eq "signal"} {
+            # the hand's own single-switch figure: half the held-side channel and its overlap
+            set C [dict get [hand_an] $c noise C]
+            set h1 [expr {0.5 * [dict get $p q2] / $C + [dict get $p vft]}]
+            set s1 [dict get $r raw pedestal1]
+            set hx [expr {$hand - $h1}]; set sx [expr {$sim - $s1}]
+            puts [format "      single switch: hand %.1f uV, transient %.1f uV; the T adds: hand %.1f uV, transient %.1f uV" \
+                [expr {$h1 * 1e6}] [expr {$s1 * 1e6}] [expr {$hx * 1e6}] [expr {$sx * 1e6}]]
+            expect {$sx / $hx > 0.75 && $sx / $hx < 1.25} "$c what the T adds within 25% of the hand's share"
+        }
     }
 }
 

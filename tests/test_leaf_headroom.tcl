@@ -1,7 +1,9 @@
-# Column headroom (hand/headroom.tcl, issue 5): the present column over the
-# spec's full grid, the architecture options and the recommended combination.
-# One study run (runs/test/headroom, about 45 s on two cores) serves every
-# test that needs the simulator; the synthetic tests need none.
+# Column headroom (hand/headroom.tcl, issue 5): the milestone column (the
+# record hand/milestone_column.spice) over the spec's full grid, the
+# architecture options and the recommended combination, and the column as
+# built (leaves/) over the same grid. One study run (runs/test/headroom, about
+# 45 s on three cores) serves every test that needs the simulator; the
+# synthetic tests need none.
 source [file join $zt::root hand headroom.tcl]
 
 proc headroom_study {} {
@@ -68,26 +70,56 @@ test leaf.headroom_swing95_and_inl_on_synthetic_transfer {
 }
 
 test leaf.headroom_variants_edit_only_bench_copies {
-    # the present variant is the leaves' text unchanged; an edit changes only
-    # its device's line and never a file under leaves/
+    # the milestone variant is the record's text unchanged, and the record is
+    # the milestone's column; an edit changes only its device's line and never
+    # a file under leaves/ or the record
+    set rec [zt::read_file [zt::hand::headroom::record_path]]
     set pix [zt::read_file [zt::leafspice::leaf_path $zt::root pix3t]]
     set bias [zt::read_file [zt::leafspice::leaf_path $zt::root col_bias]]
     set a [zt::hand::headroom::circuit {}]
-    expect {[dict get $a pix.spice] eq $pix && [dict get $a bias.spice] eq $bias} "present = leaves"
+    expect {[dict get $a pix.spice] eq "[zt::hand::headroom::subckt_text $rec pix3t]\n"} "milestone = the record's pix3t"
+    expect {[dict get $a bias.spice] eq "[zt::hand::headroom::subckt_text $rec {col_bias col_bias_ref}]\n"} "milestone = the record's bias"
+    set d0 [zt::hand::headroom::devices $a]
+    # the milestone's sizes (6b40af0): a changed record is caught
+    foreach {inst w l model} {xmsf 2 0.2 sg13_lv_nmos xmsel 2 0.13 sg13_lv_nmos xmsink 5 2 sg13_lv_nmos xmref 1.35 2 sg13_lv_nmos} {
+        expect {[dict get $d0 $inst w] == $w && [dict get $d0 $inst l] == $l && [dict get $d0 $inst model] eq $model} "record $inst W $w L $l $model"
+    }
+    expect {![zt::hand::headroom::sel_at_drain $d0]} "the milestone's select sits in the follower's source"
     set c [zt::hand::headroom::circuit {{scale XMsel w 16} {scale XMsel l 2}}]
-    set d [zt::hand::headroom::devices $c]; set d0 [zt::hand::headroom::devices $a]
+    set d [zt::hand::headroom::devices $c]
     expect {abs([dict get $d xmsel w] - 16 * [dict get $d0 xmsel w]) < 1e-9} "select W x16"
     expect {abs([dict get $d xmsel l] - 2 * [dict get $d0 xmsel l]) < 1e-9} "select L x2"
     foreach inst {xmsf xmrst xmsink xmref} { expect {[dict get $d $inst] eq [dict get $d0 $inst]} "$inst untouched" }
     expect {[zt::read_file [zt::leafspice::leaf_path $zt::root pix3t]] eq $pix} "leaves/pix3t unchanged"
+    expect {[zt::read_file [zt::hand::headroom::record_path]] eq $rec} "the record unchanged"
     set b [zt::hand::headroom::devices [zt::hand::headroom::circuit {{nets XMsel {vdd sel mid vss}} {nets XMsf {mid pd col vss}}}]]
     expect {[zt::hand::headroom::sel_at_drain $b] && ![zt::hand::headroom::sel_at_drain $d0]} "select-in-drain detected"
     expect {[catch {zt::hand::headroom::circuit {{scale XMnone w 2}}}]} "an edit of no device is an error"
+    # the built variant: leaves/ as they are, the active-low select driven by
+    # the bench's inverter (port sel, net selb), every leaf device as in leaves/
+    set eb [dict get [zt::hand::headroom::variant_edits] $zt::hand::headroom::built]
+    set cb [zt::hand::headroom::circuit $eb]
+    expect {[dict get $cb bias.spice] eq $bias} "built bias = leaves/col_bias"
+    set db [zt::hand::headroom::devices $cb]
+    dict for {sub dd} [zt::leafspice::parse_text "$pix\n$bias"] {
+        foreach dev [dict get $dd devices] {
+            set n [string tolower [dict get $dev name]]
+            if {![dict exists [dict get $dev params] l]} continue
+            set nets [lmap x [dict get $dev nets] {expr {$x eq "sel_n" ? "selb" : $x}}]
+            expect {[dict get $db $n nets] eq $nets} "built $n nets [dict get $db $n nets]"
+            expect {[dict get $db $n w] == [zt::leafspice::um [dict get $dev params w]] && [dict get $db $n l] == [zt::leafspice::um [dict get $dev params l]]} "built $n size as in leaves/"
+        }
+    }
+    set pp [dict get [zt::leafspice::parse_text [dict get $cb pix.spice]] pix3t ports]
+    expect {$pp eq {vdd vrst rst_n sel col pd vss}} "built pixel's ports as the bench connects them: $pp"
+    expect {[zt::hand::headroom::sel_at_drain $db] && [zt::hand::headroom::selmodel $db] eq "sg13_lv_pmos"} "built: PMOS select in the drain"
+    expect {[dict exists $db xminvp] && [dict exists $db xminvn]} "built: the bench's inverter drives the select"
+    expect {[catch {zt::hand::headroom::circuit {{active_low nosuch}}}]} "an active-low edit of no port is an error"
 }
 
 test leaf.headroom_every_grid_point_present {
     set r [headroom_study]
-    foreach tab {grid rec_grid} {
+    foreach tab {grid rec_grid built_grid} {
         set g [dict get $r $tab]
         foreach p [zt::hand::headroom::grid_points] {
             expect {[dict exists $g $p]} "$tab has $p"
@@ -118,9 +150,10 @@ test leaf.headroom_identity_col_hi_parts {
     # pd - Vgs_sf - Vds_sel = col_hi, with the follower's vgs and the select's
     # vds from the model's own operating point against the node voltages
     # (echo prints 6 digits: 10 uV), and the pixel reset to the top (pd = vdd);
-    # the recommended grid has its select in the drain (no drop in col_hi)
+    # the recommended and the built grids have their select in the drain (no
+    # drop in col_hi)
     set r [headroom_study]
-    foreach tab {grid rec_grid} {
+    foreach tab {grid rec_grid built_grid} {
         dict for {p f} [dict get $r $tab] {
             expect {abs([dict get $f identity_err]) < 1e-5} "$tab $p identity off by [dict get $f identity_err] V"
             expect {abs([dict get $f pd] - [dict get $f vdd]) < 1e-3} "$tab $p pd [dict get $f pd] at vdd"
@@ -170,8 +203,9 @@ test leaf.headroom_report_names_worst_point {
 }
 
 test leaf.headroom_options_and_recommendation {
-    # the options run at the present design's sink current where they edit the
-    # bias; the recommended combination meets the INL row over the whole grid
+    # the options run at the milestone design's sink current where they edit
+    # the bias; the recommended combination meets the INL row over the whole
+    # grid, with the swing to spare
     set r [headroom_study]
     set limit [expr {[dict get [zt::row cds_inl] limit] / 100.0}]
     set edits [zt::hand::headroom::variant_edits]
@@ -180,7 +214,7 @@ test leaf.headroom_options_and_recommendation {
         dict for {v f} $vs {
             expect {![dict exists $f failed]} "$v at $p simulated"
             if {[zt::hand::headroom::touches_bias [dict get $edits $v]]} {
-                expect {abs([dict get $f sink_ids] / $i0 - 1) < 0.01} "$v at $p: sink [dict get $f sink_ids] A vs present $i0 A"
+                expect {abs([dict get $f sink_ids] / $i0 - 1) < 0.01} "$v at $p: sink [dict get $f sink_ids] A vs milestone $i0 A"
             }
         }
     }
@@ -188,5 +222,57 @@ test leaf.headroom_options_and_recommendation {
         set e [dict get $f inl_top]
         expect {$e ne "" && $e <= $limit} "recommended column at $p: INL [zt::hand::headroom::pct $e] %"
         expect {[dict get $f margin] >= 0} "recommended column at $p: swing margin [dict get $f margin] V"
+    }
+    # the milestone column misses where the recommendation meets: the options
+    # table is a comparison, not two copies of one column
+    set np [llength [zt::hand::headroom::inl_passing [dict get $r grid]]]
+    expect {$np < [dict size [dict get $r grid]]} "milestone column short of the INL row somewhere ($np points meet it)"
+}
+
+test leaf.headroom_built_column {
+    # the column as built (leaves/, at the spec's iref) over the grid: it keeps
+    # the recommendation's select in the drain, so its INL from pd = vdd stays
+    # within the row at every point; from the read's reset level (spec read
+    # vrst_below) it must meet the row at the row's own corners; and it is
+    # printed as its own row and table
+    set r [headroom_study]
+    set limit [expr {[dict get [zt::row cds_inl] limit] / 100.0}]
+    set bg [dict get $r built_grid]
+    dict for {p f} $bg {
+        set e [dict get $f inl_top]
+        expect {$e ne "" && $e <= $limit} "built column at $p: INL from pd = vdd [zt::hand::headroom::pct $e] %"
+        expect {abs([dict get $f pd_read] - ([dict get $f vdd] - [dict get [zt::spec] read vrst_below])) < 1e-6} "$p read level at vdd - vrst_below"
+    }
+    foreach c [dict get [zt::row cds_inl] cond corners] {
+        set p [zt::hand::headroom::corner_point $c]
+        set e [dict get $bg $p inl_read]
+        expect {$e ne "" && $e <= $limit} "built column at the INL row's corner $c: INL from the read level [zt::hand::headroom::pct $e] %"
+    }
+    # at the spec's iref the built reference gives the sink current the spec
+    # names, within the mirror's spread over the grid
+    set ib [dict get [zt::spec] column ibias]
+    set p [zt::hand::headroom::corner_point tt]
+    expect {abs([dict get $bg $p sink_ids] / $ib - 1) < 0.25} "built sink at tt [dict get $bg $p sink_ids] A near $ib A"
+    set txt [zt::hand::headroom::report $r]
+    expect {[string match "*built column (leaves/ as they are now), every grid point*" $txt]} "report has the built grid"
+    dict for {p vs} [dict get $r arch] {
+        expect {[dict exists $vs $zt::hand::headroom::built]} "built is an option row at [zt::hand::headroom::ptname $p]"
+    }
+    expect {[regexp -line {^built +built \(leaves/} $txt]} "report prints the built option row"
+}
+
+test leaf.headroom_built_matches_hand_rows {
+    # two decks, one circuit: the headroom's DC transfer of the built column
+    # from the read's reset level against the rows' DC transfer (hand/rows.tcl)
+    # at the INL row's corners: column top and INL
+    set r [headroom_study]
+    foreach c [dict get [zt::row cds_inl] cond corners] {
+        set f [dict get $r built_grid [zt::hand::headroom::corner_point $c]]
+        set a [dict get [hand_an] $c]
+        set hr [expr {[dict get $f inl_read] * 100}]; set rw [lindex [dict get $a inl_dc] 0]
+        puts [format "  %-3s col top: headroom %.4f V, rows %.4f V; INL headroom %.3f %%, rows %.3f %%" $c \
+            [dict get $f col_hi_read] [dict get $a levels col_hi] $hr $rw]
+        expect {abs([dict get $f col_hi_read] - [dict get $a levels col_hi]) < 1e-3} "$c column top within 1 mV"
+        expect {abs($hr - $rw) < 0.02} "$c INL within 0.02 % (of range) of the rows' DC transfer"
     }
 }

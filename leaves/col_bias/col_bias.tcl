@@ -5,13 +5,15 @@
 # the tile's substrate tie), rotated 90 degrees so W runs across the column:
 #   Msink  sg13_lv_nmos  col vbn vss vss
 #
-# Tile 10.0 x 4.6 um (taller only if the netlist grows the device):
+# Tile 10.0 x 3.5 um (the guard ring inside the FEOL margins, so it follows L):
 #   Metal2  col at x=5.0, full height (pixels above, switches below); Via1 onto the drain
 #   Metal3  vbn rail across the tile at the device centre (Via2 on the generator's gate
 #           Via1 pads at both gate ends); vss half-rails
+#   Metal4  vdd at x=7.5, full height, not connected here: carries the pixels' vdd
+#           down to the switch tiles
 #   Metal1  source bar strapped to the guard ring; ring tied to the vss edge tracks
 #
-#   y 4.6 ┌──────────── vss ─────────────┐
+#   y 3.5 ┌──────────── vss ─────────────┐
 #         │ ┌ring──────────────────────┐ │
 #         │ │   ===== D (col) =====    │ │
 #         │ │ G ----- gate ------ G    │ │ vbn rail (M3)
@@ -23,11 +25,13 @@ namespace eval zt::lay::col_bias {
     variable rules [zt::layout::cdict {
         m3_space    0.24   ;# M3.e  Metal3 space to the 0.8 um vss rails
         rail_w      0.30   ;# Metal3 rail width (> M3.a 0.20)
+        m4_w        0.30   ;# Metal4 vdd track width (> M4.a 0.20)
     }]
     variable params [zt::layout::cdict {
         width       10.0
         height      auto   ;# set by draw: min_height, or more if the device needs it
-        min_height  4.6
+        min_height  3.0
+        vdd_m4_x    7.5    ;# Metal4 vdd pass-through track (the pixels' vdd track)
         strap_in    0.4    ;# source-to-ring strap inset from the source bar ends
     }]
 }
@@ -94,5 +98,9 @@ proc zt::lay::col_bias::draw {root} {
 
     # ring to the vss edge tracks (left and right), at the device centre
     zt::layout::vss_tie_m1 $W $yv [expr {[lindex $rc 0] + 0.08}] [expr {[lindex $rc 2] - 0.08}] both
+
+    # vdd pass-through on Metal4
+    set x [dict get $params vdd_m4_x]
+    zt::layout::rect m4 [expr {$x - $m4_w/2}] 0 [expr {$x + $m4_w/2}] $H
     return
 }

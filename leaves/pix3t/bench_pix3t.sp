@@ -11,20 +11,21 @@
 .options num_threads=1 reltol=1e-4
 .param vdd=@VDD@ iph=0
 Vdd vdd 0 {vdd}
-* reset level inside the follower's linear range: within ~0.1 V of vdd the
-* select device (gate at vdd) clips the column and the gain collapses
+* reset level inside the follower's linear range (the follower needs its drain,
+* vdd less the select PMOS's drop, above the column by its saturation voltage)
 Vrst vrst 0 {vdd - @VRST_BELOW@}
 * reset (PMOS, active low) until 1 us, then integrate
 Vrstn rst_n 0 pwl(0 0 1u 0 1.01u {vdd})
-Vsel sel 0 {vdd}
+* row selected: the select PMOS in the follower drain is on with sel_n low
+Vseln sel_n 0 0
 Iload col 0 @IBIAS@
 * the light: a current out of pd, outside the leaf
 Iph pd 0 {iph}
-X1 vdd vrst rst_n sel col pd 0 pix3t
+X1 vdd vrst rst_n sel_n col pd 0 pix3t
 .control
 set noaskquit
 * source-follower small-signal gain at the reset level, from the operating point
-* (the select device in triode adds little)
+* (the select PMOS in the drain, in triode, adds little)
 op
 let gm = @n.x1.xmsf.nsg13_lv_nmos[gm]
 let gmb = @n.x1.xmsf.nsg13_lv_nmos[gmb]

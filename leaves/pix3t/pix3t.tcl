@@ -1,59 +1,63 @@
 # pix3t.tcl: Magic layout of the 3T pixel tile (subckt pix3t in pix3t.spice).
 #
 # Devices (sizes read from pix3t.spice, drawn by the kit generators):
-#   Mrst  sg13_lv_pmos  pd rst_n vrst vdd   reset, in its own NWell with an n-tap to vdd
-#   Msf   sg13_lv_nmos  vdd pd mid vss      source follower
-#   Msel  sg13_lv_nmos  mid sel col vss     row select; its left contact sits on the col track
+#   Mrst  sg13_lv_pmos  pd rst_n vrst vdd   reset (gate contact below), in the NWell
+#   Msel  sg13_lv_pmos  mid sel_n vdd vdd   row select in the follower's drain, same NWell
+#   Msf   sg13_lv_nmos  mid pd col vss      source follower; with ng=2 two fingers around one
+#                                           shared source column on the col track (ng=1:
+#                                           its left column on the track)
 #   Dpd   dantenna      vss pd              photodiode; its p+ ring is the pixel's substrate tie
+# The NWell (both PMOS, bulk vdd) has an n-tap row at its bottom, on the vdd rail.
 #
 # Tile (10.0 x 6.1 um), Metal use:
-#   Metal1  device wiring; pd runs on M1 at the Msf gate-contact height
-#   Metal2  col at x=5.0 (full height), vss edge half-tracks, short risers
-#   Metal3  rails across the tile: sel, vrst, rst_n, vdd; vss half-rails top/bottom
+#   Metal1  device wiring; pd runs on M1 along the Msf gate contacts (top), mid joins
+#           the two outer Msf columns below the device (ng=2) and runs to the Msel drain
+#   Metal2  col at x=5.0 (full height, Via1s down the shared source column), vss edge
+#           half-tracks, the pd riser from the diode, via-stack pads
+#   Metal3  rails across the tile: vdd, sel_n, rst_n, vrst; vss half-rails top/bottom
 #   Metal4  vrst (x=2.5) and vdd (x=7.5) vertical, full height, so every pixel row's
-#           supplies join by abutment
+#           supplies join by abutment (vdd also runs on down to the S/H switches)
 #
-#   y (um)  6.1 ┌──────────── vss M3 half-rail ─────────────┐
-#               │                 vdd rail 5.2 [nwell: n-tap]│
-#               │                 rst_n rail 4.65 [Mrst]   │
-#               │ ──── pd (M1) ───┬── vrst rail 3.82 ──────│
-#               │  ┌─────┐        │col[Msel][Msf]           │
-#               │  │ Dpd │        │                         │
-#               │  └─────┘  sel rail 1.0                    │
-#           0.0 └──────────── vss M3 half-rail ─────────────┘
-#              x=0            5.0                       10.0
+#   y (um)  6.1 ┌──────────────── vss M3 half-rail ──────────────┐
+#               │ ── pd (M1) ──┬─gates─┬── [Mrst] ─ vrst rail 5.05│
+#               │  riser       │       │           rst_n rail 3.6│
+#               │  ┌─────┐    col  [Msf ]          sel_n rail 2.85
+#               │  │ Dpd │     │ (2 fingers)  mid─[Msel]  NWell │
+#               │  └─────┘     └─mid──┘     n-tap, vdd rail 0.96│
+#           0.0 └──────────────── vss M3 half-rail ──────────────┘
+#              x=0             5.0                          10.0
 
 namespace eval zt::lay::pix3t {
     # Design rules this script spaces things by (IHP SG13G2 layout rules; the kit's
     # generators own the rules inside each device).
     variable rules [zt::layout::cdict {
-        act_space   0.21   ;# Act.b   Activ space (between the Msel and Msf diffusions)
         nw_nact     0.31   ;# NW.d    NWell space to external N+Activ (the Msf diffusion)
         nw_enc_tap  0.31   ;# NW.e    NWell enclosure of the n-tap (0.24), kept at NW.c 0.31
+        psd_ntap    0.03   ;# pSD.d1  pSD (of Msel) space to the n-tap's N+Activ in NWell
         tap_w       0.30   ;# n-tap Activ height: Cont 0.16 (Cnt.a) + 2 x 0.07 (Cnt.c)
         cont        0.16   ;# Cnt.a   contact size
         cont_enc    0.07   ;# Cnt.c   Activ enclosure of Cont
         m1_w        0.16   ;# M1.a    Metal1 width (pd line)
-        m2_space    0.21   ;# M2.b    Metal2 space (sel stack pad to the col track)
+        m1_space    0.18   ;# M1.b    Metal1 space (mid bar below the Msf source column)
         m3_space    0.21   ;# M3.b    Metal3 space between rails
         m3_wide     0.24   ;# M3.e    Metal3 space to the 0.8 um vss rails
         rail_w      0.30   ;# Metal3 rail width (> M3.a 0.20)
         m4_w        0.30   ;# Metal4 supply track width (> M4.a 0.20)
+        v1_pitch    0.45   ;# Via1 pitch down the col column (>= V1.b 0.22 + cut 0.19)
     }]
     # Placement, in um from the tile's lower-left corner.
     variable params [zt::layout::cdict {
         width       10.0
         height      6.1
-        yg          2.6    ;# gate centre of Msel/Msf
-        sf_extra    0.04   ;# extra gap Msel-Msf diffusions beyond Act.b
+        pd_y        5.05   ;# pd line = Msf gate-contact centre = Mrst contacts = vrst rail
+        mid_bar_w   0.20   ;# M1 bar joining the outer (mid) Msf columns below the device
+        mid_y       1.80   ;# mid line to the Msel drain = Msel contact centre
         nw_extra    0.04   ;# extra gap Msf diffusion-NWell beyond NW.d
-        sel_rail    1.0    ;# sel rail (M3) centre
-        sel_via_dx  0.04   ;# sel M1->M3 stack: extra gap beyond M2.b from the col track
-        vdd_via_y   3.2    ;# Via1 on the Msf drain (vdd) contact
-        rstn_rail   4.65   ;# rst_n rail centre
-        vdd_rail    5.2    ;# vdd rail centre (also the n-tap row)
+        tap_y       0.96   ;# n-tap row centre = vdd rail centre
+        sel_rail    2.85   ;# sel_n rail (M3) centre, above the Msel gate contact
+        rstn_rail   3.60   ;# rst_n rail centre, below the Mrst gate contact
         vrst_via_x  8.9    ;# M1->M3 stack for vrst (right of Mrst)
-        tap_via_x   9.0    ;# M1->M3 stack from the n-tap to vdd
+        tap_via_x   9.0    ;# M1->M3 stack from the n-tap to the vdd rail
         diode_x     2.3    ;# photodiode centre
         diode_dy    0.04   ;# diode ring clearance beyond the FEOL margin
         pd_riser_dy 0.6    ;# Via1 on the diode contact, above its centre
@@ -67,23 +71,34 @@ proc zt::lay::pix3t::draw {root} {
     variable params
     set W  [dict get $params width]
     set H  [dict get $params height]
-    set yg [dict get $params yg]
     set edge $zt::layout::edge
     set colx [dict get $edge trk_col]
     set tw   [dict get $edge trk_width]
     set fm   [dict get $edge feol_margin]
     dict with rules {}
+    set ypd  [dict get $params pd_y]
+    set ymid [dict get $params mid_y]
+    set ytap [dict get $params tap_y]
 
     # --- devices, sized from the netlist
     set devs [zt::layout::spice_devices $root pix3t pix3t]
     set rst [zt::layout::need_dev $devs XMrst pix3t]
-    set sf  [zt::layout::need_dev $devs XMsf pix3t]
     set sel [zt::layout::need_dev $devs XMsel pix3t]
-    set dpd [zt::layout::need_dev $devs XDpd pix3t 0]
+    set sf  [zt::layout::need_dev $devs XMsf pix3t ""]
+    set sfa [zt::layout::mos_args $sf]
+    if {[dict get $sfa nf] ni {1 2} || [dict get $sfa m] != 1} {
+        error "pix3t layout: XMsf must have ng=1 or 2 and m=1 (got ng=[dict get $sfa nf] m=[dict get $sfa m])"
+    }
+    set dpd [zt::layout::need_dev $devs XDpd pix3t ""]
+    foreach {d want} [list $rst sg13_lv_pmos $sel sg13_lv_pmos $sf sg13_lv_nmos] {
+        if {[dict get $d model] ne $want} {
+            error "pix3t layout: [dict get $d name] must be $want (got [dict get $d model])"
+        }
+    }
     set common {guard 0 viasrc 0 viadrn 0 viagate 0}
-    set gsel [zt::layout::mos sg13_lv_nmos {*}[zt::layout::mos_args $sel] {*}$common topc 0 botc 1]
-    set gsf  [zt::layout::mos sg13_lv_nmos {*}[zt::layout::mos_args $sf]  {*}$common topc 1 botc 0]
-    set grst [zt::layout::mos sg13_lv_pmos {*}[zt::layout::mos_args $rst] {*}$common topc 1 botc 0]
+    set gsf  [zt::layout::mos sg13_lv_nmos {*}$sfa {*}$common topc 1 botc 0]
+    set gsel [zt::layout::mos sg13_lv_pmos {*}[zt::layout::mos_args $sel] {*}$common topc 1 botc 0]
+    set grst [zt::layout::mos sg13_lv_pmos {*}[zt::layout::mos_args $rst] {*}$common topc 0 botc 1]
     set dp [dict get $dpd params]
     set dcell [magic::gencell_makecell sg13g2::dantenna \
                    w [zt::layout::snap [zt::leafspice::um [dict get $dp w]]] \
@@ -91,87 +106,110 @@ proc zt::lay::pix3t::draw {root} {
     set dring [zt::layout::find $dcell psd {-50 -50 50 50}]
     set dcont [zt::layout::find $dcell ndic {-50 -50 50 50}]
     set nwrst [zt::layout::find [dict get $grst cell] nwell {-50 -50 50 50}]
+    set nwsel [zt::layout::find [dict get $gsel cell] nwell {-50 -50 50 50}]
+    set actsf [zt::layout::find [dict get $gsf cell] ndiff {-50 -50 50 50}]
+    set actsel [zt::layout::find [dict get $gsel cell] pdiff {-50 -50 50 50}]
+    set polsel [zt::layout::find [dict get $gsel cell] poly {-50 -50 50 50}]
+    set polrst [zt::layout::find [dict get $grst cell] poly {-50 -50 50 50}]
 
     zt::layout::fresh_cell pix3t
     zt::layout::vss_frame pix3t $W $H
 
-    # --- Msel: left contact centred on the col track, gate centre at yg
-    set d [dict get $gsel d]
-    set ox_sel [expr {$colx - [zt::layout::cx $d]}]
-    set oy_sel [expr {$yg - [zt::layout::cy $d]}]
-    zt::layout::put [dict get $gsel cell] Msel $ox_sel $oy_sel
-    set sel_d  [zt::layout::shift $d $ox_sel $oy_sel]
-    set sel_s  [zt::layout::shift [dict get $gsel s] $ox_sel $oy_sel]
-    set sel_g  [zt::layout::shift [dict get $gsel gb] $ox_sel $oy_sel]
-    set sel_x1 [expr {$ox_sel + [lindex [dict get $gsel bbox] 2]}]
-
-    # --- Msf: to the right of Msel, same gate centre
-    set ox_sf [expr {$sel_x1 + $act_space + [dict get $params sf_extra] - [lindex [dict get $gsf bbox] 0]}]
-    set oy_sf [expr {$yg - [zt::layout::cy [dict get $gsf d]]}]
+    # --- Msf: the source column (the shared middle one with two fingers) on the col
+    # track, the drain (mid) column(s) beside it; gate contacts at pd_y
+    set cols [dict get $gsf cols]
+    set two [expr {[llength $cols] == 3}]
+    if {$two} {lassign $cols c0 c1 c2} else {lassign $cols c1 c2}
+    set ox_sf [expr {$colx - [zt::layout::cx $c1]}]
+    set oy_sf [expr {$ypd - [zt::layout::cy [lindex [dict get $gsf gts] 0]]}]
+    if {$oy_sf + [lindex [dict get $gsf bbox] 1] < $fm - 1e-6} {
+        error "pix3t layout: Msf (W per finger too large) crosses the bottom margin"
+    }
     zt::layout::put [dict get $gsf cell] Msf $ox_sf $oy_sf
-    set sf_d [zt::layout::shift [dict get $gsf d] $ox_sf $oy_sf]
-    set sf_s [zt::layout::shift [dict get $gsf s] $ox_sf $oy_sf]
-    set sf_g [zt::layout::shift [dict get $gsf gt] $ox_sf $oy_sf]
-    set sf_x1 [expr {$ox_sf + [lindex [dict get $gsf bbox] 2]}]
+    set cols [lmap c $cols {zt::layout::shift $c $ox_sf $oy_sf}]
+    set c1 [zt::layout::shift $c1 $ox_sf $oy_sf]
+    set c2 [zt::layout::shift $c2 $ox_sf $oy_sf]
+    set sf_x1 [expr {$ox_sf + [lindex $actsf 2]}]
 
-    # col: via from the Msel left contact onto the col track (full height)
+    # col: Metal2 track (full height), Via1s down the shared source column
     zt::layout::rect m2 [expr {$colx - $tw/2}] 0 [expr {$colx + $tw/2}] $H
-    zt::layout::crect via1 $colx $yg 0.2 0.2
+    for {set y [expr {[lindex $c1 1] + 0.15}]} {$y <= [lindex $c1 3] - 0.15 + 1e-6} {set y [expr {$y + $v1_pitch}]} {
+        zt::layout::crect via1 $colx $y 0.2 0.2
+    }
     zt::layout::pin pix3t col m2 [expr {$colx - $tw/2}] 0 [expr {$colx + $tw/2}] $H
 
-    # mid: Msel right contact to Msf left contact on Metal1
-    zt::layout::rect m1 [expr {[lindex $sel_s 0] - 0.05}] [expr {$yg - 0.15}] \
-        [expr {[lindex $sf_d 2] + 0.05}] [expr {$yg + 0.15}]
+    # mid (two fingers): the outer columns joined by a Metal1 bar below the source column
+    if {$two} {
+        set c0 [lindex $cols 0]
+        set yb1 [expr {[lindex $c1 1] - $m1_space}]
+        set yb0 [expr {$yb1 - [dict get $params mid_bar_w]}]
+        zt::layout::rect m1 [expr {[lindex $c0 0] - 0.05}] $yb0 [expr {[lindex $c2 2] + 0.05}] $yb1
+        foreach c [list $c0 $c2] {
+            zt::layout::rect m1 [expr {[lindex $c 0] - 0.05}] $yb0 [expr {[lindex $c 2] + 0.05}] [lindex $c 3]
+        }
+    }
 
-    # sel: gate contact (bottom) down to the sel rail, then right to the M1->M3 stack
-    set ysr [dict get $params sel_rail]
-    set xsv [expr {$colx + $tw/2 + $m2_space + 0.15 + [dict get $params sel_via_dx]}]
-    set gx [zt::layout::cx $sel_g]
-    zt::layout::rect m1 [expr {$gx - 0.15}] [expr {$ysr - 0.15}] [expr {$gx + 0.15}] [lindex $sel_g 3]
-    zt::layout::rect m1 [expr {$gx - 0.15}] [expr {$ysr - 0.15}] [expr {$xsv + 0.15}] [expr {$ysr + 0.15}]
-    zt::layout::via_stack $xsv $ysr 1 3 v
-    zt::layout::rect m3 0 [expr {$ysr - $rail_w/2}] $W [expr {$ysr + $rail_w/2}]
-    zt::layout::pin pix3t sel m3 0 [expr {$ysr - $rail_w/2}] $W [expr {$ysr + $rail_w/2}]
-
-    # --- Mrst in its NWell, right of Msf; its contacts on the pd line
-    set ypd [zt::layout::cy $sf_g]
+    # --- NWell right of Msf: Msel (lower, at mid_y) and Mrst (upper, at pd_y)
     set x_nw0 [expr {$sf_x1 + $nw_nact + [dict get $params nw_extra]}]
     set x_nw1 [expr {$W - $fm}]
+    set ox_s [expr {$x_nw0 - [lindex $nwsel 0]}]
+    set oy_s [expr {$ymid - [zt::layout::cy [dict get $gsel d]]}]
+    zt::layout::put [dict get $gsel cell] Msel $ox_s $oy_s
+    set s_d [zt::layout::shift [dict get $gsel d] $ox_s $oy_s]
+    set s_s [zt::layout::shift [dict get $gsel s] $ox_s $oy_s]
+    set s_g [zt::layout::shift [dict get $gsel gt] $ox_s $oy_s]
     set ox_p [expr {$x_nw0 - [lindex $nwrst 0]}]
     set oy_p [expr {$ypd - [zt::layout::cy [dict get $grst d]]}]
     zt::layout::put [dict get $grst cell] Mrst $ox_p $oy_p
     set p_d [zt::layout::shift [dict get $grst d] $ox_p $oy_p]
     set p_s [zt::layout::shift [dict get $grst s] $ox_p $oy_p]
-    set p_g [zt::layout::shift [dict get $grst gt] $ox_p $oy_p]
-    set ytap [dict get $params vdd_rail]
-    set nw_y0 [expr {$oy_p + [lindex $nwrst 1]}]
-    set nw_y1 [expr {$ytap + $tap_w/2 + $nw_enc_tap}]
+    set p_g [zt::layout::shift [dict get $grst gb] $ox_p $oy_p]
+    if {$oy_s + [lindex $polsel 3] + 0.18 > $oy_p + [lindex $polrst 1] + 1e-6} {
+        error "pix3t layout: Msel and Mrst gates overlap (devices too long for the tile)"
+    }
+
+    set nw_y0 [expr {$ytap - $tap_w/2 - $nw_enc_tap}]
+    set nw_y1 [expr {$oy_p + [lindex $nwrst 3]}]
     if {$nw_y1 > $H - $fm + 1e-6} {error "pix3t layout: NWell ($nw_y1) crosses the top margin"}
+    if {$nw_y0 < $fm - 1e-6} {error "pix3t layout: NWell ($nw_y0) crosses the bottom margin"}
+    # Msel's pSD (0.30 beyond its gate) keeps pSD.d1 from the n-tap row
+    if {$oy_s + [lindex $actsel 1] - 0.30 < $ytap + $tap_w/2 + $psd_ntap - 1e-6} {
+        error "pix3t layout: Msel too close to the n-tap row"
+    }
     zt::layout::rect nwell $x_nw0 $nw_y0 $x_nw1 $nw_y1
-    # n-tap to vdd along the top of the NWell
+    # n-tap row along the bottom of the NWell
     set tx0 [expr {$x_nw0 + $nw_enc_tap}]
     set tx1 [expr {$x_nw1 - $nw_enc_tap}]
     zt::layout::rect nsd $tx0 [expr {$ytap - $tap_w/2}] $tx1 [expr {$ytap + $tap_w/2}]
     zt::layout::rect nsc [expr {$tx0 + $cont_enc}] [expr {$ytap - $cont/2}] \
         [expr {$tx1 - $cont_enc}] [expr {$ytap + $cont/2}]
-    zt::layout::rect m1 [expr {$tx0 + $cont_enc - 0.05}] [expr {$ytap - 0.15}] \
-        [expr {$tx1 - $cont_enc + 0.05}] [expr {$ytap + 0.15}]
-    zt::layout::via_stack [dict get $params tap_via_x] $ytap 1 3 v
+    zt::layout::rect m1 [expr {$tx0 + $cont_enc - 0.05}] [expr {$ytap - 0.13}] \
+        [expr {$tx1 - $cont_enc + 0.05}] [expr {$ytap + 0.13}]
 
-    # vdd: Msf drain (right contact) -> Via1 -> Metal2 riser -> vdd rail
-    set yvv [dict get $params vdd_via_y]
-    set xv [zt::layout::cx $sf_s]
-    zt::layout::crect via1 $xv $yvv 0.2 0.2
-    zt::layout::crect m1 $xv $yvv 0.26 0.3
-    zt::layout::rect m2 [expr {$xv - 0.15}] [expr {$yvv - 0.15}] [expr {$xv + 0.15}] [expr {$ytap + 0.15}]
-    zt::layout::crect via2 $xv $ytap 0.2 0.2
+    # mid: right Msf column (down to mid_y if it is shorter) -> Msel drain (left
+    # contact), on Metal1 at mid_y
+    zt::layout::rect m1 [expr {[lindex $c2 0] - 0.05}] [expr {min($ymid - 0.1, [lindex $c2 1])}] \
+        [expr {[lindex $c2 2] + 0.05}] [lindex $c2 3]
+    zt::layout::rect m1 [lindex $c2 0] [expr {$ymid - 0.1}] [expr {[lindex $s_d 2] + 0.05}] [expr {$ymid + 0.1}]
+
+    # vdd: Msel source (right contact) down to the n-tap row; stack to the vdd rail
+    zt::layout::rect m1 [expr {[lindex $s_s 0] - 0.05}] $ytap [expr {[lindex $s_s 2] + 0.05}] [lindex $s_s 3]
+    zt::layout::via_stack [dict get $params tap_via_x] $ytap 1 3 v
     zt::layout::rect m3 0 [expr {$ytap - $rail_w/2}] $W [expr {$ytap + $rail_w/2}]
     zt::layout::pin pix3t vdd m3 0 [expr {$ytap - $rail_w/2}] $W [expr {$ytap + $rail_w/2}]
 
-    # rst_n: Mrst gate (top) up to the rst_n rail
+    # sel_n: Msel gate (top) up to the sel_n rail
+    set ysr [dict get $params sel_rail]
+    set gx [zt::layout::cx $s_g]
+    zt::layout::rect m1 [expr {$gx - 0.15}] [zt::layout::cy $s_g] [expr {$gx + 0.15}] $ysr
+    zt::layout::via_stack $gx $ysr 1 3 v
+    zt::layout::rect m3 0 [expr {$ysr - $rail_w/2}] $W [expr {$ysr + $rail_w/2}]
+    zt::layout::pin pix3t sel_n m3 0 [expr {$ysr - $rail_w/2}] $W [expr {$ysr + $rail_w/2}]
+
+    # rst_n: Mrst gate (bottom) down to the rst_n rail
     set yrr [dict get $params rstn_rail]
     set gx [zt::layout::cx $p_g]
-    zt::layout::rect m1 [expr {$gx - 0.15}] [zt::layout::cy $p_g] [expr {$gx + 0.15}] $yrr
+    zt::layout::rect m1 [expr {$gx - 0.15}] $yrr [expr {$gx + 0.15}] [zt::layout::cy $p_g]
     zt::layout::via_stack $gx $yrr 1 3 v
     zt::layout::rect m3 0 [expr {$yrr - $rail_w/2}] $W [expr {$yrr + $rail_w/2}]
     zt::layout::pin pix3t rst_n m3 0 [expr {$yrr - $rail_w/2}] $W [expr {$yrr + $rail_w/2}]
@@ -190,7 +228,8 @@ proc zt::lay::pix3t::draw {root} {
     set ring [zt::layout::shift $dring $xd $yd]
     zt::layout::vss_tie_m1 $W $yd [expr {[lindex $ring 0] + 0.16}] 0 left
 
-    # pd: diode contact -> Via1 -> M2 riser -> Via1 -> M1 line -> Msf gate -> Mrst drain
+    # pd: diode contact -> Via1 -> M2 riser -> Via1 -> M1 line along the Msf gate
+    # contacts (joining both fingers) -> Mrst drain (left contact)
     set yr [expr {$yd + [dict get $params pd_riser_dy]}]
     if {$yr + 0.15 > $yd + [lindex $dcont 3]} {error "pix3t layout: pd riser off the diode contact"}
     zt::layout::crect via1 $xd $yr 0.2 0.2
@@ -203,7 +242,7 @@ proc zt::lay::pix3t::draw {root} {
 
     # --- Metal3 rails: bottom to top, apart by M3.b, and by M3.e from the vss rails
     set t3 [dict get $edge vss_m3_half]
-    set ys [lsort -real [list $ysr $ypd $yrr $ytap]]
+    set ys [lsort -real [list $ytap $ysr $yrr $ypd]]
     set prev [expr {$t3 - $rail_w/2 + $m3_wide - $m3_space}]
     foreach y [concat $ys [list [expr {$H - $t3 + $rail_w/2 - $m3_wide + $m3_space}]]] {
         if {$y - $prev < $rail_w + $m3_space - 1e-6} {

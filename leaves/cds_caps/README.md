@@ -15,5 +15,5 @@ runs under the vr plates (shielded by their vss Metal5) to a stack between the
 groups. vss: shared edge frame, a Metal3/4/5 band at the bottom, p-tap strip.
 
 Spec rows served: `cds_noise` (kT/C); also `droop` (hold capacitance). The column
-S/H height (`cell_height`, stretch 250 um) is 422.1 um with these caps: 2 x 2 pF of
+S/H height (`cell_height`, stretch 250 um) is 421.4 um with these caps: 2 x 2 pF of
 MIM at 1.5 fF/um2 needs at least 267 um of a 10 um column.
