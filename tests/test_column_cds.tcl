@@ -1,0 +1,209 @@
+# Column level, the CDS read: bench_read, bench_inl, bench_droop and
+# bench_noise on the compiled 2x2 schematic at the corners their rows name,
+# their figures against the spec (and just past each limit), each against a
+# second computation, the spec values the decks used, and the hold caps at a
+# quarter failing the noise row.
+
+proc cds_corners {} {
+    set s [zt::spec]
+    set cs {}
+    foreach r {cds_inl droop cds_noise} { foreach c [dict get $s rows $r cond corners] { if {$c ni $cs} { lappend cs $c } } }
+    return $cs
+}
+proc cds_schematic {} {
+    return [fixture cds_schematic {
+        set pairs {}
+        foreach c [cds_corners] { lappend pairs $c [slice_netlist] }
+        file mkdir [file join $::T(run) results]
+        zt::cds::run_view $pairs zt_2x2_nmos schematic {read inl droop noise} \
+            [file join $::T(run) cds] [file join $::T(run) results]
+    }]
+}
+proc cds_rows {} { return {cds_inl bench_inl inl droop bench_droop droop cds_noise bench_noise noise} }
+
+test column.cds_rows_pass_on_schematic {
+    set r [cds_schematic]
+    foreach {row bench b} [cds_rows] {
+        dict for {c d} [dict get $r $b] {
+            puts [format "  %-9s %-6s %s %s" $row $c [zt::check::fmt [dict get $d figures $row]] [dict get [zt::row $row] unit]]
+        }
+        set res {}
+        dict for {c d} [dict get $r $b] { lappend res [list bench $bench corner $c view schematic figures [dict get $d figures]] }
+        set v [zt::check::row_verdict $row [zt::row $row] $res]
+        expect {[dict get $v verdict] eq "pass"} "$row passes at [dict get [zt::row $row] cond corners] ($v)"
+    }
+}
+
+test column.cds_rows_edges_on_real_figures {
+    # each row's gate on its real worst figure: a limit just under it fails,
+    # just over it passes (all three are max-rows)
+    set r [cds_schematic]
+    foreach {row bench b} [cds_rows] {
+        set res {}
+        dict for {c d} [dict get $r $b] { lappend res [list bench $bench corner $c view schematic figures [dict get $d figures]] }
+        set spec [zt::row $row]
+        set w [dict get [zt::check::row_verdict $row $spec $res] worst]
+        expect {[dict get $spec side] eq "max"} "$row is a max-row"
+        foreach {f want} {0.98 fail 1.02 pass} {
+            dict set spec limit [expr {$w * $f}]
+            set v [zt::check::row_verdict $row $spec $res]
+            expect {[dict get $v verdict] eq $want} "$row with its limit at ${f}x its worst figure: $want"
+        }
+    }
+}
+
+test column.cds_inl_vs_dc_transfer {
+    # the INL bench's gain (slope of vr - vs against the photodiode's change)
+    # against the follower path's DC transfer over the same pd span (the hand
+    # deck's dc sweep, pd on a source, the switch tracking): the same sign and
+    # within 5 %; the bench's INL no more than the DC path's plus 0.3 % of the
+    # range (what the switch and the read's dynamics may add)
+    set r [cds_schematic]
+    set range [dict get [zt::row cds_inl] cond range_v]
+    dict for {c d} [dict get $r inl] {
+        set f [dict get $d raw]
+        set pts [dict get $f points]
+        set top [dict get [lindex $pts 0] pdr]
+        set lo [dict get [lindex $pts [expr {[dict get $f used] - 1}]] pds]
+        set xs {}; set ys {}
+        foreach p [dict get [hand_ops] $c dc] {
+            lassign $p pd col vr
+            if {$pd >= $lo && $pd <= $top} { lappend xs $pd; lappend ys $vr }
+        }
+        lassign [zt::cds::fit $xs $ys] g a dev
+        set dcinl [expr {100.0 * $dev / $range}]
+        puts [format "  %-3s bench gain %.4f INL %.3f %%; DC transfer gain %.4f INL %.3f %% over pd %.3f..%.3f V (%d points)" \
+            $c [dict get $f gain] [dict get $f inl] $g $dcinl $lo $top [llength $xs]]
+        expect {[llength $xs] > 20} "$c DC transfer covers the span"
+        expect {abs([dict get $f gain] / $g - 1) < 0.05} "$c gain within 5 % of the DC transfer's"
+        expect {[dict get $f inl] <= $dcinl + 0.3} "$c INL within the DC path's + 0.3 %"
+        expect {[dict get $f used] >= 11 && [dict get $f span] >= 0.99 * $range} "$c range covered in 11 points or more"
+    }
+}
+
+test column.droop_vs_operating_point {
+    # each case's transient change against the leak the operating point gives
+    # with the held node on a source (I * t_hold / C): same sign, within 35 %
+    # where the droop is above the transient's resolution (10 uV); the worst
+    # figure is the largest single-cap change over every case
+    set r [cds_schematic]
+    dict for {c d} [dict get $r droop] {
+        set f [dict get $d raw]
+        set worst 0.0
+        dict for {name k} [dict get $f cases] {
+            puts [format "  %-3s %-8s vr %.3f V: %+.4f mV (op %+.4f); vs %.3f V: %+.4f mV (op %+.4f); vr-vs %+.4f mV; column %.3f V" \
+                $c $name [dict get $k vr] [dict get $k dvr] [dict get $k exp_vr] [dict get $k vs] [dict get $k dvs] \
+                [dict get $k exp_vs] [dict get $k dcds] [dict get $k col]]
+            foreach n {vr vs} {
+                set t [dict get $k d$n]; set e [expr {-[dict get $k exp_$n]}]
+                set worst [expr {max($worst, abs($t))}]
+                if {abs($t) > 0.01} {
+                    expect {$t / $e > 0.65 && $t / $e < 1.35} "$c $name $n droop $t mV within 35 % of the operating point's $e mV"
+                }
+            }
+        }
+        expect {abs($worst - [dict get $d figures droop]) < 1e-9} "$c figure is the worst single cap"
+        # the cases span the held level's two ends and the column's extremes
+        set cols {}; foreach {n k} [dict get $f cases] { lappend cols [dict get $k col] }
+        expect {[tcl::mathfunc::min {*}$cols] < 0.15 && [tcl::mathfunc::max {*}$cols] > 0.6} "$c column low and high in the hold"
+    }
+}
+
+test column.noise_static_checks {
+    # kT/C of a switch and its hold cap from .noise within 10 % at -40, 27 and
+    # 125 C; the transient of the static case within 15 % of the .noise it was
+    # sized from; the CDS figure above sqrt(2kT/C) of the hold caps
+    set r [cds_schematic]
+    dict for {c d} [dict get $r noise] {
+        set f [dict get $d raw]
+        foreach t {-40 27 125} {
+            set m [dict get $f ktc_$t]; set h [dict get $f ktc_hand_$t]
+            puts [format "  %-6s kT/C at %4d C: .noise %.1f uV, sqrt(kT/C) %.1f uV" $c $t $m $h]
+            expect {abs($m / $h - 1) < 0.10} "$c kT/C at $t C within 10 %"
+        }
+        set st [dict get $f static_tran_uv]; set sn [dict get $f static_noise_uv]
+        puts [format "  %-6s static case: transient %.1f uV rms, .noise %.1f uV; CDS %.1f uV over %d reads, floor %.1f uV" \
+            $c $st $sn [dict get $f cds_noise] [dict get $f reads] [dict get $f floor_uv]]
+        expect {abs($st / $sn - 1) < 0.15} "$c static transient within 15 % of .noise"
+        expect {[dict get $f cds_noise] > [dict get $f floor_uv]} "$c CDS noise above sqrt(2kT/C)"
+        expect {[dict get $f reads] >= 199} "$c at least 199 reads counted"
+    }
+}
+
+test column.cds_vs_hand_analysis {
+    # each figure against the milestone's hand analysis of the built column:
+    # within a factor of 2 each way (noise and INL), and the droop no larger
+    # than the hand's worst case by more than 2x
+    set r [cds_schematic]
+    foreach {row b key} {cds_noise noise noise_uv cds_inl inl inl_pct droop droop droop_mv} {
+        dict for {c d} [dict get $r $b] {
+            set m [dict get $d figures $row]
+            set h [zt::hand::rows::figure [hand_an] $c $row]
+            puts [format "  %-9s %-6s bench %.4g hand %.4g" $row $c $m $h]
+            if {$row eq "droop"} {
+                expect {$m < 2 * $h + 0.01} "$c droop bench $m within 2x of hand $h"
+            } else {
+                expect {$m / $h > 0.5 && $m / $h < 2.0} "$c $row bench $m within 2x of hand $h"
+            }
+        }
+    }
+}
+
+test column.cds_benches_use_spec_values {
+    # what each run used (the decks it ran) against spec/spec.tcl
+    cds_schematic
+    set s [zt::spec]
+    set tm [zt::cds::timing]
+    foreach {b corners} [list read [cds_corners] inl [dict get $s rows cds_inl cond corners] \
+            droop [dict get $s rows droop cond corners] noise [dict get $s rows cds_noise cond corners]] {
+        foreach c $corners {
+            set cd [dict get $s corners $c]
+            set rd [file join $::T(run) cds [expr {$b eq "noise" ? "noise" : $b}]_schematic_$c]
+            set arr [zt::read_file $rd/array.sp]
+            expect {[regexp "cornerMOSlv.lib [dict get $cd mos]\n" $arr]} "$b $c loads [dict get $cd mos]"
+            expect {[regexp "cornerCAP.lib [dict get $cd cap]\n" $arr]} "$b $c loads [dict get $cd cap]"
+            expect {[regexp "\n.temp [dict get $cd temp]\n" $arr]} "$b $c at [dict get $cd temp] C"
+            set vr [format %.4f [expr {[dict get $cd vdd] - [dict get $s read vrst_below]}]]
+            expect {[regexp "\n.param vdd=[dict get $cd vdd] vrst=$vr " $arr]} "$b $c at [dict get $cd vdd] V, reset level $vr V"
+            expect {[regexp "\nIref vdd vbn [dict get $s column iref]\n" $arr]} "$b $c bias reference"
+            # the read's timing: windows, reset, period
+            set pw [expr {[dict get $tm t_win] - [dict get $tm t_edge]}]
+            expect {[regexp "Vshs shs 0 pulse\\(0 \\{vdd\\} [expr {[dict get $tm s0] + [dict get $tm o_shs]}] [dict get $tm t_edge] [dict get $tm t_edge] $pw " $arr]} "$b $c shs window"
+            expect {[regexp "Vshr shr 0 pulse\\(0 \\{vdd\\} [expr {[dict get $tm s0] + [dict get $tm o_shr]}] " $arr]} "$b $c shr after the reset"
+            expect {abs([dict get $tm o_shr] - [dict get $tm o_rst] - [dict get $s read t_rst]) < 1e-15} "reset lasts t_rst before shr"
+            expect {[regexp "per=[dict get $tm period]\n" $arr]} "$b $c period"
+        }
+    }
+    # the droop's hold and the noise's counts
+    set th [dict get $s rows droop cond t_hold]
+    lassign [zt::cds::droop_window $tm] - t0 t1
+    expect {abs($t1 - $t0 - $th) < 1e-15} "droop window is t_hold"
+    set deck [zt::read_file [file join $::T(run) cds droop_schematic_ff_hot deck.sp]]
+    expect {[regexp "at=$t1\n" $deck]} "droop read at the end of t_hold"
+    foreach c [dict get $s rows cds_noise cond corners] {
+        set deck [zt::read_file [file join $::T(run) cds noise_schematic_$c deck.sp]]
+        set n [dict get $s benches noise]
+        expect {[regexp "setseed [dict get $n seed]\n" $deck]} "$c noise seed"
+        expect {[regexp "while kk < [dict get $n reads]\n" $deck]} "$c noise reads"
+        expect {[regexp "trrandom\\(2 [dict get $n ts] " $deck]} "$c noise source step"
+        expect {[dict get [zt::corner $c] temp] == [dict get $s rows cds_noise cond temp]} "$c is at the row's temperature"
+    }
+}
+
+test column.fault_caps_quarter_fails_noise {
+    # planted fault: both hold caps at a quarter of their area; the noise row
+    # fails at SS 1.08 V 125 C where the unfaulted column passes
+    set good [dict get [cds_schematic] noise ss figures cds_noise]
+    expect {$good < [dict get [zt::row cds_noise] limit]} "unfaulted ss noise $good uV passes"
+    set sp [zt::read_file [slice_netlist]]
+    set bad [string map {"cap_cmim w=7u l=24u" "cap_cmim w=3.5u l=12u"} $sp]
+    expect {$bad ne $sp} "fault planted in the netlist"
+    set dir [zt::fresh_dir [file join $::T(run) fault_caps]]
+    zt::write_file $dir/zt_2x2_nmos.spice $bad
+    file mkdir $dir/results
+    set r [zt::cds::run_view [list ss $dir/zt_2x2_nmos.spice] zt_2x2_nmos schematic {noise} $dir/sim $dir/results]
+    set v [zt::check::row_verdict cds_noise [dict merge [zt::row cds_noise] {cond {temp 125 corners ss}}] \
+        [zt::check::load_results $dir/results]]
+    puts "  faulted ss noise [zt::check::fmt [dict get $v worst]] uV (unfaulted $good uV, limit [dict get [zt::row cds_noise] limit])"
+    expect {[dict get $v verdict] eq "fail"} "quarter caps fail the noise row (got [dict get $v verdict])"
+}

@@ -11,73 +11,183 @@ is typed twice. Tests: `tests/test_leaf_hand.tcl`, `tests/test_leaf_sampling.tcl
 | `hand.tcl` | design-time figures (kT/C, slew), the milestone table, `full_report` |
 | `rows.tcl`, `bench_hand_op.sp` | every spec row from one operating-point deck a corner (tt, ss, ff, ff_hot) |
 | `check_droop.sp`, `check_pedestal.sp`, `check_vth_mc.sp` | second opinions the tests hold the hand figures against |
-| `headroom.tcl`, `bench_headroom.sp` | the column's headroom over the full grid, and the architecture options |
+| `headroom.tcl`, `bench_headroom.sp` | the milestone column's headroom over the full grid, its architecture options, and the built column beside them |
+| `milestone_column.spice` | the leaf netlists at the first milestone (6b40af0), the record the headroom study edits |
 | `sampling.tcl` | the seed paper's sampling-time forms, corrected, and an exact model |
+
+## The column the rows describe
+
+The column as built (leaves/, commit 09f58bf): the 3T pixel's NMOS follower
+(W 8 / L 0.2, two fingers) drives the column from its source; the row select is
+a PMOS (W 0.5 / L 0.52) in the follower's **drain**, on when its row line
+`sel_n` is at 0 V; the sink W 5 / L 1 mirrored from the bench reference
+W 1.49 / L 1 fed 1 uA; each hold cap (2 pF) behind a **T-switch**: two NMOS
+W 8 / L 0.13 (two fingers) in series on one gate line (XMs1 on the column,
+XMs2 on the held node) and a PMOS clamp W 0.15 / L 1 that ties their middle
+node to vdd while the gate is low. During a read the pixel's reset level is
+vdd - `vrst_below` (spec `read`, 0.05 V): that is the top of pd in every deck.
+At that level the T's gate overdrive is slightly negative (vov -0.02 to
+-0.08 V): the reset sample is taken through a pair in weak inversion, 23-39 kOhm
+(it is 0.25 kOhm half a volt lower). Several figures below follow from that.
+
+### The follower with its select in the drain (the derivation)
+
+Nodes mid (m, the follower's drain) and col (c, its source); pd is the input.
+The follower carries gm (pd - c) - gmb c + gds (m - c) from mid to col. The
+select's gate (sel_n) and its source and bulk (vdd) are AC ground, so it is
+only its own conductance gsel = gds_sel from mid to ground (no gm, no body
+effect). The sink is gsk from col to ground. With Gs = gm + gmb + gds and
+currents im, ic injected into mid and col:
+
+    (gsel + gds) m - Gs c        = im
+    -gds m       + (Gs + gsk) c  = ic            det = gsel (Gs + gsk) + gds gsk
+
+- Output conductance of the follower (ic = 1, gsk = 0): 1/G_out = (1/Gs)(1 + gds/gsel).
+  The select in the drain raises the source resistance 1/Gs only by gds/gsel
+  (12-28 %: the select in triode, 43-100 uS, against the follower's 12-15 uS);
+  in the source it added its whole 1/gsel (plus its body effect) in series.
+- Gain pd -> col: gm gsel / det, i.e. the old gm/(Gs + gsk) with Gs scaled by
+  gsel/(gsel + gds): gain 0.81-0.87 from the reset level down (was 0.15 at the top).
+- Noise: the follower's channel current flows mid -> col (im = -1, ic = 1):
+  col voltage gsel/det, about 1/(Gs + gsk), as before. The select's channel
+  current flows vdd -> mid (im = 1): gds/det, about (gds/gsel)/Gs. Its noise
+  reaches the column divided by gsel/gds, the gain back from the follower's
+  drain to its source: 3-7 uV of the CDS budget, where in the source it was a
+  series resistor with its own kT/C share.
+- The column's R_col (the sink's injection, ic = 1) is (gsel + gds)/det; with
+  the T's two channels in series R_on = 1/gds1 + 1/gds2, one pole
+  C (R_col + R_on).
+
+Checked: on synthetic cases with known answers (an ideal follower hides the
+select's noise entirely; a follower that is only a resistor puts 1/gf and 1/gsel
+in series and the two noises give kT/C together, shared as the resistances;
+1/G_out, the gain, the select's transfer against the closed forms to 1e-9),
+and R_col + R_on against the DC slope of a forced-hold sweep at both ends of the
+step (within 1.1 % at every corner).
 
 ## The rows (rows.tcl)
 
-One deck a corner: the pixel with pd on an ideal source (so the pixel's own
-reset noise stays out of the column's budget), select on, the sink from the
-reference, the reset-sample switch on into the real hold caps, the signal switch
-off; and a separate off switch with its terminals on sources.
+One deck a corner: the pixel with pd on an ideal source at the read's reset
+level, the row selected (sel_n 0 V), the sink from the reference, the
+reset-sample T on into the real hold caps, the signal T off; on their own
+supplies (so vdd's current is the read column's alone) an off T with its
+terminals on sources (droop) and a copy of pixel, sink and T with the held
+node forced by a source (the settling edges).
 
-- **CDS noise.** The read chain as a small-signal network (follower G1 = gm+gmb+gds
-  at mid; select: gds(m−c) − (gm+gmb)c; sink gds at col). Each thermal source's
-  density is the model's own `sid` (no γ guess), turned into the col voltage it
-  makes with the cap off; one pole R_tot·C (R_tot = R_col + R_on) makes a white
-  density S into S/(4 R_tot C) on the cap; the switch gives kT/C·R_on/R_tot. CDS
-  subtracts two independent samples: twice the variance. Flicker (`sfl`/f) goes
-  through the CDS transfer 4 sin²(πfΔt), Δt = t_rst + t_settle. Checked: the
-  same budget on the `.noise` band is within 2–3 % of ngspice's `.noise` at every
-  corner; each term's formula on a synthetic case with a known answer.
-  Measured: 96–115 µV at 125 °C against 150; the **bias line** (the reference's
-  noise on vbn, times (gm_sink/gm_ref)²) is the largest term (57–68 µV), above the
-  switch's kT/C share (49–64 µV); flicker through CDS 42–52 µV. The pixel's own
-  reset noise (kT/C of a 5 fF pd, about 1 mV at 125 °C, uncorrelated between the
-  two samples of a 3T read) belongs to the pixel, not to this row.
-- **Settling as time.** Falling edge: the sink slews the cap; the slew time is
-  ∫ C dV / I_sink(V) over the column levels the sweep visited (the sink's current
-  falls where it leaves saturation), then one pole from 2nUt to the limit.
-  Rising edge: the follower pushes until 2nUt from the end, then one pole at the
-  reset level, where the select saturates and R_col is largest (τ 45–75 ns against
-  17–30 ns at the bottom). Against bench_settling: within 8 % at tt and ff, both
-  edges, and on the rising edge at ss; the ss falling edge runs 532 ns on the
-  bench against 354 ns by hand because the bench's step is not a step at pd:
-  with vrst low the reset PMOS is in weak inversion, the follower's Cgs kicks pd
-  14 mV as the column falls, and pd recovers slowly (seen in v(pd) of the bench).
-- **Droop.** The off switch at every bias a hold sees (column at the reset level,
-  with no row selected, with a saturated pixel; held node at the top or the
-  bottom of the range): channel, junction and gate currents from the operating
-  point, I·t/C. At ff_hot the column at 0 V gives 5.3 nA of channel current and
-  14.4 mV in 5 µs (the junction is 1e-15 A); with the column at its reset level
-  0.01 mV. A hold transient of the real cap agrees within 1 %.
-- **CDS INL.** The small-signal gain pd→col solved down the swing from each
-  operating point, integrated into a transfer, least-squares line over the
-  0.5 V the column covers: 8–9 %. The gain is 0.15 at the reset level (the select,
-  gate at vdd, saturates) against 0.84 mid-range, and 0.42 at the bottom at ss
-  (the sink leaves saturation). The DC transfer of the same deck agrees within 7 %.
-- **Offset after CDS.** Half the channel charge (C_ox·(Vgs−Vth) of the switch at
-  each sample's level) plus the overlap feedthrough, over the hold cap, and their
-  sigma from the kit's 1-sigma mismatch (Vth 3.9 mV·µm/√(WL), W 4 nm, L 2 nm, cap
-  1 %·µm/√area): 5–7 µV for both samples. The follower, select and sink are common
-  to both samples and cancel. The column buffer has the rest of 1 mV; a
-  differential buffer pair would need 30 µm² a device. Checked: the switch's Vth
-  sigma over 40 mismatch seeds (9.2 mV against 10.8 mV), and the pedestal of a
-  switch opening on a fast edge (within 11 %).
+Per corner (tt 1.20 V 27 C, ss 1.08 V 125 C, ff 1.32 V -40 C, ff_hot 1.32 V 125 C):
+
+| figure | tt | ss | ff | ff_hot | limit |
+|---|---|---|---|---|---|
+| CDS noise total, uV rms | 81.7 | 90.4 | 77.4 | **101.3** | 150 (ss, ff_hot) |
+| - switch (T) | 58.1 | 63.3 | 53.7 | 68.6 | |
+| - bias line | 41.9 | 46.1 | 41.8 | 56.2 | |
+| - sink / follower / select | 19.2 / 18.4 / 3.7 | 21.9 / 19.7 / 6.0 | 18.6 / 18.2 / 2.8 | 26.0 / 24.0 / 6.7 | |
+| - flicker through CDS | 28.6 | 33.8 | 25.8 | 33.2 | |
+| R_col / R_on at the reset level, kOhm | 6.5 / 30.6 | 9.0 / 38.7 | 5.1 / 22.8 | 8.2 / 29.3 | |
+| settling to 0.5 mV, fall / rise, ns | 259 / 362 | 329 / **548** | 205 / 238 | 241 / 340 | 1000 (tt ss ff) |
+| hold droop, worst case, mV | 0.0034 | 0.085 | 0.012 | **0.099** | 5 (ff_hot) |
+| CDS INL over 0.5 V, % (hand / DC) | 0.21 / 0.22 | **0.29** / 0.31 | 0.17 / 0.18 | 0.46 / 0.48 | 1 (tt ss ff) |
+| offset sigma after CDS, uV | 40.8 | 34.6 | **50.0** | 46.0 | 1000 (tt) |
+| current, one column (sink + 1 uA), uA | 7.02 | 6.55 | **7.47** | 6.98 | 8 (ff) |
+
+- **CDS noise.** The read chain as the network above. Each thermal source's
+  density is the model's own `sid` (no gamma guess), turned into the col voltage
+  it makes with the cap off; one pole R_tot C (R_tot = R_col + R_on) makes a
+  white density S into S/(4 R_tot C) on the cap; the T's two channels in series
+  give kT/C R_on/R_tot. CDS subtracts two independent samples, both at the reset
+  level (a dark read): twice the variance. Flicker (`sfl`/f) through the CDS
+  transfer 4 sin^2(pi f dt), dt = t_rst + t_settle (the read's two t_gap, 40 ns,
+  left out). With the reset sample taken through a weakly inverted T, R_on is
+  3-5 R_col and the switch's kT/C share is now the largest term, then the bias
+  line (the reference's noise on vbn times (gm_sink/gm_ref)^2). Checked: the same
+  budget on the .noise band is 2.0-3.2 % above ngspice's .noise at every corner.
+- **Settling as time, quasi-static.** The column node's own capacitance is small
+  next to the hold cap's, so at each level V of the hold cap the chain (pixel,
+  sink, T) delivers the current I(V) it gives with the held node on a source.
+  The deck forces a copy's held node over the step (0.25 mV steps) with pd at
+  the edge's end: falling, pd one column step under the reset level (from the
+  DC transfer); rising, pd at the reset level. The time to come within 0.5 mV of
+  the end (where I = 0) is C * integral dV/|I|, taken in u = ln|V_end - V| as
+  C * integral R du with R = |V_end - V|/|I|, which stays smooth down to the end
+  (R -> R_col + R_on). Falling: the sink slews (4.0-4.9 uA at the end, it leaves
+  saturation on the way) and the follower comes back near the end. Rising: the
+  follower pushes as far as the PMOS select in its drain lets it (12.7 uA at SS,
+  25-43 uA elsewhere, so 27-94 ns of slew), then the tail, where the T is weakly
+  inverted: its R_on falls as the held node lags, so the tail is shorter than the
+  one-pole form C (R_col + R_on) ln(70 mV / 0.5 mV) gives (ss 548 ns against
+  622 ns). Against bench_settling (commit 09f58bf): tt 259 / 362 ns against
+  267 / 366 ns, ff 205 / 238 against 214 / 241, ss rise 548 against 554; the ss
+  fall is 11 % long (329 against 297 ns): the bench steps vrst, the follower's
+  Cgs kicks pd 6 mV low as the column falls (seen in v(pd) of the bench), which
+  keeps the follower off and the sink's current up, and the reset PMOS restores
+  pd within about 0.3 us. The hand takes pd as a clean step.
+- **Droop.** The off T (gate 0 V) at every bias a hold sees: the column at its
+  reset level with the row selected (top), with no row selected (none, 0 V), with
+  a saturated pixel (sat, pd at 0 V); the held node at the top (hi) and the
+  bottom (lo) of the 0.5 V range. The clamp holds the middle node at vdd (6 mV
+  under it at ff_hot, where the column-side NMOS leaks 75 nA into a 0 V column),
+  so the held-side NMOS has the middle node as its upper terminal and the held
+  node as its lower one: its channel charges the held node, set by how close the
+  held node sits to the gate's 0 V, whatever the column does. Against it the
+  held-side junction and the gate's tunnelling at the held end (the tunnelling at
+  the middle end goes to the clamp). I t / C on the real cap. Worst at ff_hot with
+  the held node high: gate 31.7 pA and junction 4.6 pA out of it, 0.099 mV in 5 us
+  (the same at every column level); at ss with the held node at 0.15 V the channel
+  wins, 38 pA in, 0.085 mV up. The milestone's single switch gave 14.4 mV with
+  the column at 0 V. A hold transient of the real cap agrees within 1 % (0.0986
+  and 0.0142 mV); the parts add up to the held source's current.
+- **CDS INL.** The small-signal gain pd -> col (the network above) solved down the
+  swing from each operating point, integrated into a transfer, least-squares line
+  over the 0.5 V from the reset level: 0.17-0.46 %. The gain is 0.81-0.87 from top
+  to bottom (the follower alone 0.82-0.89), where the milestone's NMOS select took
+  it to 0.15 at the top. The DC transfer of the same deck agrees within 6 %; the
+  headroom study's DC transfer of the built column gives the same top level and
+  INL to 0.01 %.
+- **Offset after CDS.** One sample's pedestal on a fast gate edge: while the gate
+  falls from vdd to where the pair stops conducting, col, mid and the held node
+  are joined by the two channels; the edge is fast against R_on C but slow against
+  the channels' transit, so each charge leaves through both ends in proportion to
+  the conductance to each: along col - XMs1 - mid - XMs2 - out a charge x of the
+  way along reaches out with weight x. The held node takes Q1/4 + 3 Q2/4 of the
+  channels (Q = C_ox W L vov, with the model's `lp_cox` a finger's, times the
+  fingers), half the overlaps' charge on mid over the conducting swing, and the
+  held-side overlap over the whole swing. (A single switch by the same rule gives
+  the familiar Q/2 + C_ov vdd.) At the reset level the pair is below threshold:
+  overlap only. Sigma from the kit's 1-sigma mismatch (Vth 3.9 mV um/sqrt(WL) a
+  device, L 2 nm and W 4 nm a device, absolute, cap 1 % um/sqrt(area)): 35-50 uV
+  for both samples, L mismatch the largest part. The follower, select and sink are
+  common to both samples and cancel. Checked: XMs2's Vth sigma over 40 mismatch
+  seeds (4.10 mV against 3.82 mV); the pedestal of the T opening on a 0.1 ns edge,
+  at the signal level (hand 15-16 % above the transient: 5.17 against 4.49 mV at
+  tt) and the reset level (5-8 % above), and what the T adds over its held-side
+  NMOS alone (hand 1.84 mV against 1.53 mV at tt, within 25 % at each corner; the
+  single switch by itself runs 12-13 % high by the same rule, so the charge terms'
+  magnitude, not the T's split, carries most of the difference).
 - **Current.** Sink from the operating point plus the reference (for one column
-  and shared by 64): 6.8 µA at FF 1.32 V −40 °C, leaving 1.2 µA for the buffer.
+  and shared by 64): 7.47 uA at FF 1.32 V -40 C, leaving 0.53 uA for the buffer
+  (the sink's L 1 sits 6.47 uA at the column's top). Checked against the supply
+  current of the deck within 2 %.
 
 ## The column's headroom (headroom.tcl)
 
+The study is of the column as it was at the first milestone, kept as a record
+(`milestone_column.spice`, the leaves at 6b40af0): its grid and its options are
+edits of that record, so they reproduce whatever leaves/ becomes. Beside them the
+column as built (leaves/ as they are now: variant `built`, the select's active-low
+port driven by the same bench inverter as the p-variants), at the spec's iref, in
+every options table and over the whole grid.
+
 Over the whole grid (5 MOS corners x 1.08/1.20/1.32 V x -40/27/125 C, 45 points):
 col_hi with the pixel in reset at vrst = vdd and the row selected (pd - Vgs_sf -
-Vds_sel, checked as an identity against the node voltages), col_lo where the
-sink's current falls 2 % under the line through its own currents 50 and 100 mV
-higher (a DC sweep; PSP's `vdss` sits 20-34 mV above it, where the current is
-only 0.5 % down), the swing between them, the span where the follower keeps 95 %
-of its gain, and the DC INL of a 0.5 V fall from the top.
+Vds_sel with the select in the source, pd - Vgs_sf in the drain, checked as an
+identity against the node voltages), col_lo where the sink's current falls 2 %
+under the line through its own currents 50 and 100 mV higher (a DC sweep; PSP's
+`vdss` sits 20-34 mV above it, where the current is only 0.5 % down), the swing
+between them, the span where the follower keeps 95 % of its gain, and the DC INL
+of a 0.5 V fall from the top; for the built column also from the read's reset
+level vdd - vrst_below.
 
-- **Present column:** short at every point. Worst ss 1.08 V -40 C: swing 346 mV
+- **Milestone column:** short at every point. Worst ss 1.08 V -40 C: swing 346 mV
   (-154 against 0.5 V), and the column cannot fall 0.5 V at all; at ss 1.08 V 125 C
   374 mV. Where it can fall 0.5 V the INL is 8.5-9.8 %: the NMOS select (gate at
   vdd, Vth 0.51 V with body effect against the follower's 0.44 V) squeezes the top
@@ -87,14 +197,22 @@ of its gain, and the DC INL of a 0.5 V fall from the top.
   a wider sink or follower alone gains 30-50 mV; a wide NMOS select (W 32, L 0.26)
   with a 4x follower and an L/4 sink reaches +101 / +30 mV with 0.3-0.9 % INL but
   costs 8.3 um2 of select and 34 fF of row line a pixel; a select gate above vdd is
-  not available (one supply); no lower vrst helps the present column.
+  not available (one supply); no lower vrst helps the milestone column.
 - **Recommended (p5):** a PMOS select in the follower's drain (W 0.5, L 0.52, in
   the n-well the reset PMOS already needs; on when its row line is low), the
   follower W 8 / L 0.2, sink and reference at L 0.5: min swing 529 mV (+29) at
   ss 1.08 V -40 C, +97 mV at ss 1.08 V 125 C, INL at most 0.5 % over all 45 points,
   select 0.26 um2, row line 2.6 fF a pixel, an idle row 0.2 fF on the column, and
-  an idle row's leak small enough for 621 rows. The reference must be re-sized
-  for the spec's 1 uA at L 0.5, the row driver gives an active-low select.
+  an idle row's leak small enough for 621 rows.
+- **Built** (p5 with the follower in two fingers, sink and reference at L 1 for
+  the current row, reference W 1.49 for 5 uA at 1 uA): 26-42 mV less swing than
+  p5 over the grid (the L 1 sink's edge sits 84-132 mV up against 73-115 mV, and
+  its current over the grid is 5.6-6.9 uA against p5's 5.0-6.2 uA); min swing 499 mV (-1) at
+  ss 1.08 V -40 C, +57 mV at ss 1.08 V 125 C; INL from pd = vdd at most 0.6 % at all
+  45 points. From the read's reset level (vdd - 0.05 V) the window is 43 mV lower:
+  at the INL row's corners 0.2 / 0.3 / 0.2 % (tt / ss / ff), 44 of 45 grid points
+  within 1 %, the exception ss 1.08 V -40 C (1.1 %: its window ends 43 mV under the
+  sink's edge). Fewest rows an idle row's leak allows: 683 (ff 1.08 V 125 C).
 
 # Sampling-time error (hand/sampling.tcl)
 
