@@ -15,6 +15,12 @@ if {[info commands ::zt::bench::start] eq ""} { source [file join [file dirname 
 # shr open t_win (reset still on); s_(k+1) = release. Edges take t_edge; every
 # window is t_win between the 50 % points of its edges. Returns a dict of the
 # spec values and the derived offsets (from s_k) and the period.
+# The reset sample is taken with the reset on. Tried: reset released before
+# shr, so pd floats in both samples. The floating pd keeps the column's noise
+# of the instant it was released (its charge is fixed then, and the follower's
+# Cgs ties it to the column), so each sample carries the noise of a different
+# release (482 uV at SS, measured), and
+# the photocurrent moves the reset level too.
 proc zt::cds::timing {} {
     set s [zt::spec]
     set r [dict get $s read]
