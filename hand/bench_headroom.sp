@@ -13,6 +13,8 @@
 * corner @MOS@ variant @VARIANT@
 .lib @MODELS@/cornerMOSlv.lib @MOS@
 .lib @MODELS@/cornerDIO.lib @DIO@
+* the pixel's pd cap (cap_cmim; the headroom is DC, so the typical section)
+.lib @MODELS@/cornerCAP.lib cap_typ
 .include pix.spice
 .include bias.spice
 .options num_threads=1 reltol=1e-4

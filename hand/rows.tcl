@@ -835,3 +835,15 @@ proc zt::hand::rows::report {an} {
     }
     return $t
 }
+
+# One row's hand figure at a corner, in the row's unit (what the benches'
+# figures are held against): CDS noise rms (uV), CDS INL (%), worst droop (mV).
+proc zt::hand::rows::figure {an corner row} {
+    set a [dict get $an $corner]
+    switch -- $row {
+        cds_noise { return [expr {1e6 * sqrt([dict get $a noise cds_total])}] }
+        cds_inl   { return [lindex [dict get $a inl] 0] }
+        droop     { return [lindex [worst_max [dict get $a droop] mv] 1] }
+        default   { error "no hand figure for row $row" }
+    }
+}

@@ -65,9 +65,25 @@ proc zt::flow::compile {rows cols style out {views {}}} {
     return [file join $out [zt::floorplan::top_name $rows $cols $style]]
 }
 
-# Extracted netlist for a corner: the one made with the corner's RC style.
+# Extracted netlist for a corner: the one made with the corner's RC style
+# (compile extracts each CI corner's style; ff_hot shares ff's low R, low C).
 proc zt::flow::pex_netlist {build top corner} {
-    return [file join $build $top.pex.$corner.spice]
+    set f [file join $build $top.pex.$corner.spice]
+    if {[file exists $f]} { return $f }
+    set rc [dict get [zt::corner $corner] rc]
+    dict for {c cd} [dict get [zt::spec] corners] {
+        set g [file join $build $top.pex.$c.spice]
+        if {[dict get $cd rc] eq $rc && [file exists $g]} { return $g }
+    }
+    return $f
+}
+
+# The CDS read benches on the extracted netlists, each corner on its RC extraction.
+proc zt::flow::cds_extracted {build top corners which rundir resultdir} {
+    set pairs {}
+    foreach c $corners { lappend pairs $c [pex_netlist $build $top $c] }
+    return [zt::cds::run_view $pairs $top extracted $which $rundir $resultdir \
+        [dict create schematic [file join $build $top.spice]]]
 }
 
 # bench_settling on the extracted netlists, each corner on its own RC extraction.

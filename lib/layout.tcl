@@ -27,7 +27,8 @@
 #   - Metal4 carries the pixel-row supplies vertically: vrst at x = 2.5 through the pixel
 #     stack, vdd at x = 7.5 through the pixels and col_bias down to the switch tiles,
 #     which carry it at both x = 2.5 and 7.5 (so a mirrored switch joins as well);
-#   - Metal5/TopMetal1 only inside cds_caps (MIM bottom/top plates);
+#   - Metal5/TopMetal1 only for MIM caps: cds_caps (hold caps) and pix3t (its pd cap
+#     Cpd, kept from the tile edges so pixels abut each other; col_bias holds none);
 #   - FEOL (active, poly, wells, implants) stays >= 0.4 um inside the tile; other metal
 #     stays clear of the edge tracks/rails by at least the wide-metal spacing.
 # Coordinates are in um and snapped to the 5 nm grid.

@@ -6,7 +6,7 @@
 # Exit 0 when every gate ran and passed (rows in UNMET do not fail it before
 # the first release), 1 otherwise.
 source [file join [file dirname [info script]] .. lib zt.tcl]
-foreach f {floorplan netlist bench checker flow} { source [file join $zt::root lib $f.tcl] }
+foreach f {floorplan netlist bench checker flow cds plot} { source [file join $zt::root lib $f.tcl] }
 source [file join $zt::root hand hand.tcl]
 
 if {[llength $argv] != 3} { zt::die "usage: signoff.tcl rows cols style" }
@@ -33,6 +33,21 @@ set sch [timed "settling schematic" {
     zt::bench::run_settling $build/$top.spice $top schematic $corners $so/sim $so/results }]
 set ext [timed "settling extracted" {
     zt::flow::settling_extracted $build $top $corners $so/sim $so/results }]
+# the CDS read benches at every corner their rows name, schematic and extracted
+set cdsc {}
+foreach r {cds_inl droop cds_noise} { foreach c [dict get $spec rows $r cond corners] { if {$c ni $cdsc} { lappend cdsc $c } } }
+set pairs {}; foreach c $cdsc { lappend pairs $c $build/$top.spice }
+set cds [dict create]
+dict set cds schematic [timed "cds read benches schematic" {
+    zt::cds::run_view $pairs $top schematic {read inl droop noise} $so/sim $so/results }]
+dict set cds extracted [timed "cds read benches extracted" {
+    zt::flow::cds_extracted $build $top $cdsc {inl droop noise} $so/sim $so/results }]
+set png ""
+if {[dict exists $cds schematic read ss]} {
+    set png [zt::plot::read_wave [file join [dict get $cds schematic read ss rundir] read_wave.txt] \
+        $so/read_ss.png "CDS read of row 0, SS 1.08 V 125 C, schematic, probe photocurrent"]
+}
+set an [zt::hand::rows::analyse [zt::hand::rows::run $zt::hand::rows::corners $so/hand_rows]]
 set height [zt::flow::cell_height $build $so/results]
 set v [zt::check::verdicts $spec [zt::check::load_results $so/results]]
 
@@ -56,6 +71,32 @@ foreach {view res} [list schematic $sch extracted $ext] {
         append t "| $c | $view | [format %.4f [expr {[dict get $raw err_fall] * 1e3}]] / [format %.4f [expr {[dict get $raw err_rise] * 1e3}]] | [zt::check::fmt [dict get $f settling]] | [zt::check::fmt [dict get $raw step]] | $ts | [zt::check::fmt [dict get $f current]] |\n"
     }
 }
+foreach {row b what} {cds_inl inl "CDS INL (bench_inl: vr - vs against the photodiode's change, best-fit line, over the row's range)"
+        droop droop "Hold droop (bench_droop: worst single cap over t_hold, held level at both ends of the range, column low and high)"
+        cds_noise noise "CDS noise (bench_noise: rms of vr - vs over the reads, seeded sources sized from .noise)"} {
+    set rw [dict get $spec rows $row]
+    append t "\n## $what\n\nLimit [dict get $rw limit] [dict get $rw unit] (brief [dict get $rw brief] [dict get $rw unit]).\n\n"
+    append t "| corner | view | figure ([dict get $rw unit]) | limit | margin | hand | detail |\n|---|---|---|---|---|---|---|\n"
+    foreach view {schematic extracted} {
+        if {![dict exists $cds $view $b]} continue
+        dict for {c d} [dict get $cds $view $b] {
+            set f [dict get $d figures $row]; set raw [dict get $d raw]
+            set margin [expr {[string is double -strict $f] ? [format "%.3g (%.0f %%)" [expr {[dict get $rw limit] - $f}] [expr {100.0 * (1 - $f / [dict get $rw limit])}]] : "-"}]
+            set h [expr {[catch {zt::hand::rows::figure $an $c $row} hv] ? "-" : [format %.3g $hv]}]
+            switch -- $b {
+                inl { set det [format "gain %.4f, %d points over %.3f V; against the photocurrent %.2f %%" [dict get $raw gain] [dict get $raw used] [dict get $raw span] [dict get $raw inl_iph]] }
+                droop { set k [dict get $raw cases [dict get $raw case]]
+                        set det [format "worst case %s; vr - vs there %.4f mV; the operating point's leak gives %.4f mV" [dict get $raw case] [dict get $k dcds] [dict get $k exp_vs]] }
+                noise { set det [format "%d reads; floor sqrt(2kT/C) %.1f uV" [dict get $raw reads] [dict get $raw floor_uv]]
+                        if {[dict exists $raw static_tran_uv]} { append det [format "; static case: transient %.1f uV, .noise %.1f uV; kT/C at -40/27/125 C %.1f/%.1f/%.1f uV (hand %.1f/%.1f/%.1f)" \
+                            [dict get $raw static_tran_uv] [dict get $raw static_noise_uv] [dict get $raw ktc_-40] [dict get $raw ktc_27] [dict get $raw ktc_125] \
+                            [dict get $raw ktc_hand_-40] [dict get $raw ktc_hand_27] [dict get $raw ktc_hand_125]] } }
+            }
+            append t "| $c | $view | [zt::check::fmt $f] | [dict get $rw limit] | $margin | $h | $det |\n"
+        }
+    }
+}
+if {$png ne ""} { append t "\n## The read (bench_read at SS)\n\n![CDS read at SS]([file tail $png])\n" }
 append t "\n## Hand analysis beside it\n\n```\n[zt::hand::full_report [file join $so hand]]```\n"
 append t "\n## Spec\n\n```\n[zt::check::report $spec $v]```\n"
 append t "\n## Wall time (this machine, [exec nproc] cores)\n\n"

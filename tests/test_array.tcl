@@ -107,14 +107,15 @@ test array.compile_all_views {
     dict for {m n} $want { expect {[dict exists $got $m] && [dict get $got $m] == $n} "$n $m extracted" }
     # the layout names each pixel's photodiode net (a label, not a port), so a bench
     # reaches x1.pd_0_0 on the extracted view as on the schematic: pd_0_0 is a node
-    # of the follower gate, the reset PMOS and the diode, and not a port of the top
+    # of the follower gate, the reset PMOS, the diode and the MIM cap, and not a port
+    # of the top
     set pex [zt::leafspice::parse $b/zt_2x2_nmos.pex.tt.spice]
     set pdm {}
     foreach dev [dict get $pex zt_2x2_nmos devices] {
         if {"pd_0_0" in [dict get $dev nets]} { lappend pdm [dict get $dev model] }
     }
-    expect {"pd_0_0" ni [dict get $pex zt_2x2_nmos ports] && [lsort -unique $pdm] eq {dantenna sg13_lv_nmos sg13_lv_pmos}} \
-        "pex names pd_0_0, not a port, on the diode, follower and reset devices (got [lsort $pdm])"
+    expect {"pd_0_0" ni [dict get $pex zt_2x2_nmos ports] && [lsort -unique $pdm] eq {cap_cmim dantenna sg13_lv_nmos sg13_lv_pmos}} \
+        "pex names pd_0_0, not a port, on the diode, follower, reset and cap devices (got [lsort $pdm])"
 }
 
 test array.drc_klayout_full_deck_clean {

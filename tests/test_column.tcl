@@ -44,7 +44,8 @@ test column.bench_uses_spec_values {
         expect {[regexp "cornerCAP.lib [dict get $cd cap]\n" $deck]} "$c deck loads [dict get $cd cap]"
         expect {[regexp "cornerDIO.lib [dict get $cd dio]\n" $deck]} "$c deck loads [dict get $cd dio]"
         expect {[regexp "\n.temp [dict get $cd temp]\n" $deck]} "$c deck at [dict get $cd temp] C"
-        expect {[regexp "\n.param vdd=[dict get $cd vdd]\n" $deck]} "$c deck at [dict get $cd vdd] V"
+        set vtop [expr {[dict get $cd vdd] - [dict get $s read vrst_below]}]
+        expect {[regexp "\n.param vdd=[dict get $cd vdd] vtop=$vtop\n" $deck]} "$c deck at [dict get $cd vdd] V, step from the reset level $vtop V"
         expect {[regexp "\nIref vdd vbn [dict get $s column iref]\n" $deck]} "$c deck bias reference"
         expect {[regexp "let target = colhi - [dict get $s rows settling cond step_v]\n" $deck]} "$c step size"
         expect {[regexp "let lim = [expr {[dict get $s rows settling limit] * 1e-3}]\n" $deck]} "$c settling limit"
@@ -110,8 +111,13 @@ test column.current_vs_device_currents {
         set dev [expr {([dict get $raw isink] + $iref) / $ncol * 1e6}]
         set fig [dict get $d figures current]
         expect {abs($fig / $dev - 1) < 0.03} "$c current $fig uA = device sum $dev uA within 3%"
-        set hand [expr {([dict get $s column ibias] * $ncol + $iref) / $ncol * 1e6}]
-        expect {abs($fig / $hand - 1) < 0.25} "$c current $fig uA within 25% of hand $hand uA"
+        # the hand's sink current at the column's top (hand/rows.tcl), shared reference
+        set hs [dict get [hand_an] $c current isink]
+        set hand [expr {($hs * $ncol + $iref) / $ncol * 1e6}]
+        expect {abs($fig / $hand - 1) < 0.05} "$c current $fig uA within 5% of hand $hand uA"
+        # and the design's 5 uA: the short sink's output resistance adds at most 40 %
+        set nom [expr {([dict get $s column ibias] * $ncol + $iref) / $ncol * 1e6}]
+        expect {$fig / $nom > 0.8 && $fig / $nom < 1.4} "$c current $fig uA within -20/+40 % of the design's $nom uA"
     }
 }
 

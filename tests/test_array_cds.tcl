@@ -1,0 +1,59 @@
+# Array level, the CDS read after extraction: bench_inl, bench_droop and
+# bench_noise on the compiled 2x2's extracted netlists, each corner on the RC
+# extraction the spec pairs with it (ff_hot on ff's low R, low C), against
+# the spec and against the hand analysis of the built column.
+
+proc cds_extracted {} {
+    return [fixture cds_extracted {
+        set s [zt::spec]
+        set cs {}
+        foreach r {cds_inl droop cds_noise} { foreach c [dict get $s rows $r cond corners] { if {$c ni $cs} { lappend cs $c } } }
+        file mkdir [file join $::T(run) results]
+        zt::flow::cds_extracted [array_build] zt_2x2_nmos $cs {inl droop noise} \
+            [file join $::T(run) cds_ext] [file join $::T(run) results]
+    }]
+}
+
+test array.cds_rows_pass_extracted {
+    set r [cds_extracted]
+    foreach {row bench b} {cds_inl bench_inl inl droop bench_droop droop cds_noise bench_noise noise} {
+        set res {}
+        dict for {c d} [dict get $r $b] {
+            puts [format "  %-9s %-6s %s %s (hand %.3g)" $row $c [zt::check::fmt [dict get $d figures $row]] \
+                [dict get [zt::row $row] unit] [zt::hand::rows::figure [hand_an] $c $row]]
+            lappend res [list bench $bench corner $c view extracted figures [dict get $d figures]]
+        }
+        set v [zt::check::row_verdict $row [zt::row $row] $res]
+        expect {[dict get $v verdict] eq "pass"} "$row passes extracted at [dict get [zt::row $row] cond corners] ($v)"
+    }
+}
+
+test array.cds_extracted_runs_on_its_rc_pair {
+    # each corner's decks include the extraction the spec pairs with it
+    cds_extracted
+    set b [array_build]
+    foreach {b2 c} {inl tt inl ss inl ff droop ff_hot noise ss noise ff_hot} {
+        set arr [zt::read_file [file join $::T(run) cds_ext ${b2}_extracted_$c array.sp]]
+        set want [zt::flow::pex_netlist $b zt_2x2_nmos $c]
+        expect {[string first [file normalize $want] $arr] >= 0} "$b2 $c includes [file tail $want]"
+        set rc [dict get [zt::corner $c] rc]
+        set pc [lindex [split [file tail $want] .] end-1]
+        expect {[dict get [zt::corner $pc] rc] eq $rc} "$c's extraction is $rc"
+    }
+}
+
+test array.cds_extracted_near_hand {
+    # the extracted figures within 2x of the hand analysis (noise, INL) and
+    # the droop under twice the hand's worst case
+    set r [cds_extracted]
+    foreach {row b} {cds_noise noise cds_inl inl droop droop} {
+        dict for {c d} [dict get $r $b] {
+            set m [dict get $d figures $row]; set h [zt::hand::rows::figure [hand_an] $c $row]
+            if {$row eq "droop"} {
+                expect {$m < 2 * $h + 0.01} "$c droop $m mV within 2x of hand $h"
+            } else {
+                expect {$m / $h > 0.5 && $m / $h < 2.0} "$c $row $m within 2x of hand $h"
+            }
+        }
+    }
+}
