@@ -9,7 +9,7 @@ TCLSH ?= tclsh
 
 TOP := zt_$(ROWS)x$(COLS)_$(STYLE)
 
-.PHONY: all signoff compile test hand sdr_ideal sdr_ideal_short milestone check clean
+.PHONY: all signoff compile test hand cds sdr_ideal sdr_ideal_short milestone check clean
 all: signoff
 
 compile:
@@ -21,6 +21,10 @@ signoff:
 # hand analysis of every row, the headroom grid, the sampling forms, the milestone table
 hand:
 	$(TCLSH) hand/hand.tcl
+
+# the CDS read benches (read, INL, droop, noise) on the slice's schematic
+cds:
+	$(TCLSH) scripts/cds.tcl $(ROWS) $(COLS) $(STYLE)
 
 # the ideal-threshold switch bench against the sampling-time forms: the full
 # sweep (every style, x 0.01..0.1, eps, several A/f/tTR sets) and CI's short form

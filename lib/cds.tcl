@@ -230,12 +230,9 @@ proc zt::cds::read_figures {text} {
     return [dict create dark $d probe $p gain [expr {([dict get $p cds] - [dict get $d cds]) / $iprobe}]]
 }
 
-# The photocurrents of the INL points: n points from dark to the current that
-# moves vr - vs by the range (scale: a correction from an earlier try).
-proc zt::cds::inl_currents {gain {scale 1.0}} {
-    set s [zt::spec]
-    set n [dict get $s benches inl points]
-    set imax [expr {$scale * [dict get $s rows cds_inl cond range_v] / $gain}]
+# The photocurrents of the INL points: n points from dark to imax.
+proc zt::cds::inl_currents {imax} {
+    set n [dict get [zt::spec] benches inl points]
     set out {}
     for {set i 0} {$i < $n} {incr i} { lappend out [expr {$imax * $i / ($n - 1.0)}] }
     return $out
@@ -269,7 +266,7 @@ proc zt::cds::inl_figures {text currents} {
     set c0 [dict get [lindex $pts 0] cds]
     set xs {}; set ys {}; set is {}
     foreach p $pts {
-        if {[dict get $p cds] - $c0 > $range + 1e-3} break
+        if {[dict get $p cds] - $c0 > $range + 3e-3} break
         lappend xs [dict get $p dpd]; lappend ys [dict get $p cds]; lappend is [dict get $p iph]
     }
     set span [expr {[lindex $ys end] - $c0}]
@@ -319,12 +316,16 @@ proc zt::cds::droop_deck {corner view vdd vrst iph_b cols} {
             append cases "* $name\nalterparam iph = $iph\n"
             foreach {p x} [dict get $v tran] { append cases "alterparam $p = $x\n" }
             append cases "reset\ntran [tstep $tm] [expr {$t1 + [dict get $tm t_gap]}]\n"
+            # also the change after the first 0.5 us (the column's own step
+            # couples a kick through the switch at the start; what follows is leak)
+            set tq [expr {$t0 + 0.5e-6}]
             foreach n {vr vs} {
                 append cases "meas tran ${n}0 find v(${n}_0) at=$t0\nmeas tran ${n}1 find v(${n}_0) at=$t1\n"
-                append cases "let d$n = ${n}1 - ${n}0\n"
+                append cases "meas tran ${n}q find v(${n}_0) at=$tq\n"
+                append cases "let d$n = ${n}1 - ${n}0\nlet l$n = ${n}1 - ${n}q\n"
             }
             append cases "meas tran colh find v(col_0) at=[expr {($t0 + $t1) / 2}]\n"
-            append cases "echo \"ZT dr $name \$&vr0 \$&vs0 \$&dvr \$&dvs \$&colh\"\n"
+            append cases "echo \"ZT dr $name \$&vr0 \$&vs0 \$&dvr \$&dvs \$&colh \$&lvr \$&lvs\"\n"
         }
     }
     return [deck bench_droop [list @CORNER@ $corner @VIEW@ $view @TH@ $th @CASES@ $cases @SATSW@ $sat]]
@@ -336,7 +337,7 @@ proc zt::cds::parse_droop {text {tag dr}} {
         set w [regexp -all -inline {\S+} $l]
         if {[lindex $w 0] ne "ZT" || [lindex $w 1] ne $tag} continue
         set d [dict create]
-        foreach n [expr {$tag eq "dr" ? {vr0 vs0 dvr dvs col} : {ir is col}}] x [lrange $w 3 end] { dict set d $n $x }
+        foreach n [expr {$tag eq "dr" ? {vr0 vs0 dvr dvs col lvr lvs} : {ir is col}}] x [lrange $w 3 end] { dict set d $n $x }
         dict set out [lindex $w 2] $d
     }
     return $out
@@ -405,7 +406,8 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
     # 2. INL (at its corners and the droop's), noise static decks
     set tasks {}; set cur [dict create]
     foreach c [lsort -unique [concat [dict get $at inl] [dict get $at droop]]] {
-        dict set cur $c [inl_currents [dict get $gains $c]]
+        # a coarse sweep 10 % past the range by the probe's CDS per ampere
+        dict set cur $c [inl_currents [expr {1.1 * [dict get $rows rows cds_inl cond range_v] / [dict get $gains $c]}]]
         lappend tasks [list inl/$c [file join $rundir inl_${view}_$c] [inl_deck $c $view [dict get $cur $c]] [dict get $files $c]]
     }
     foreach c [dict get $at noise] {
@@ -421,15 +423,14 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
             dict set static $c [dict create raw [dict get $r raw] text [zt::read_file [file join [dict get $r rundir] deck.sp]]]
         }
     }
-    # 3. INL re-scaled once where it fell short; the noise transients
+    # 3. the INL sweep again, its last point where the coarse one crossed the
+    # range (the photodiode is not linear in its light); the noise transients
     set tasks {}
-    set range [dict get $rows rows cds_inl cond range_v]
     dict for {c d} $inl {
-        set f [dict get $d figures]
-        if {[dict exists $f span] && [dict get $f span] < 0.995 * $range} {
-            dict set cur $c [inl_currents [dict get $gains $c] [expr {1.02 * $range / [dict get $f span]}]]
-            lappend tasks [list inl/$c [file join $rundir inl2_${view}_$c] [inl_deck $c $view [dict get $cur $c]] [dict get $files $c]]
-        }
+        set ib [iph_at_range [dict get $d figures]]
+        if {$ib eq ""} continue
+        dict set cur $c [inl_currents [expr {1.002 * $ib}]]
+        lappend tasks [list inl/$c [file join $rundir inl2_${view}_$c] [inl_deck $c $view [dict get $cur $c]] [dict get $files $c]]
     }
     set sizes [dict create]
     dict for {c d} $static {
@@ -499,6 +500,7 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
 # its last slope).
 proc zt::cds::iph_at_range {f} {
     set range [dict get [zt::spec] rows cds_inl cond range_v]
+    if {![dict exists $f points] || [llength [dict get $f points]] < 2} { return "" }
     set pts [dict get $f points]
     set c0 [dict get [lindex $pts 0] cds]
     for {set i 1} {$i < [llength $pts]} {incr i} {
@@ -521,7 +523,10 @@ proc zt::cds::droop_figures {corner held op} {
         set dvr [expr {1e3 * [dict get $h dvr]}]; set dvs [expr {1e3 * [dict get $h dvs]}]
         set o [dict get $op $name]
         set er [expr {1e3 * [dict get $o ir] * $th / $C}]; set es [expr {1e3 * [dict get $o is] * $th / $C}]
+        # the leak part: the change after the first 0.5 us, scaled to t_hold
+        set sc [expr {1e3 * $th / ($th - 0.5e-6)}]
         dict set cases $name [dict create dvr $dvr dvs $dvs dcds [expr {$dvr - $dvs}] \
+            leak_vr [expr {$sc * [dict get $h lvr]}] leak_vs [expr {$sc * [dict get $h lvs]}] \
             exp_vr $er exp_vs $es vr [dict get $h vr0] vs [dict get $h vs0] col [dict get $h col]]
         foreach v [list $dvr $dvs] { if {abs($v) >= $worst} { set worst [expr {abs($v)}]; set wcase $name } }
     }

@@ -7,14 +7,15 @@
 * "headroom"). The select shares the n-well the reset PMOS needs; its long L
 * keeps an idle row's leak into its follower's drain small (621 rows).
 * Follower W 8 / L 0.2 (two 4 um fingers): a lower Vgs and more gm at 5 uA.
-* Cpd, a 4 x 4 um MIM cap on pd (about 25 fF): the follower's Cgs (about
+* Cpd, an 8 x 4.5 um MIM cap on pd (about 55 fF): the follower's Cgs (about
 * 15 fF at W 8) ties a floating pd to the column, and with the diode alone
 * (about 8 fF) pd followed the column by k = Cgs / (Cgs + Cpd) = 0.7-0.9. The
 * column's noise at each release of the reset is then frozen onto pd and
 * comes back at the signal sample k / (1 - k) times larger: 450 uV rms of CDS
-* noise at SS 125 C against the 150 uV row (bench_noise). With Cpd k falls to
-* about 0.3 and the figure to about 100 uV; the dark signal and the pd swing
-* a deselected column drags fall with it. The conversion gain halves.
+* noise at SS 125 C against the 150 uV row (bench_noise). At 25 fF: 129-149 uV
+* (SS, FF 125 C); at 55 fF with the 3 pF hold caps about 120 uV at FF 125 C.
+* The dark signal and the swing a deselected column drags pd by fall with k;
+* the conversion gain falls to about a seventh.
 * The photodiode is the kit's n+/p-substrate junction diode; its photocurrent
 * is a bench source on pd. pd is a port only so benches can reach it; the
 * compiler leaves it internal.
@@ -23,5 +24,5 @@ XMrst pd rst_n vrst vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMsel mid sel_n vdd vdd sg13_lv_pmos w=0.5u l=0.52u ng=1 m=1
 XMsf mid pd col vss sg13_lv_nmos w=8u l=0.2u ng=2 m=1
 XDpd vss pd dantenna w=2u l=2u
-XCpd pd vss cap_cmim w=4u l=4u
+XCpd pd vss cap_cmim w=8u l=4.5u
 .ends pix3t

@@ -1,0 +1,34 @@
+#!/usr/bin/env tclsh
+# cds.tcl rows cols style: the CDS read benches (bench_read, bench_inl,
+# bench_droop, bench_noise) on a compiled array's schematic at every corner
+# their rows name, printed as a table (the sign-off report runs them on the
+# extracted view too). Run folders under build/<top>/cds.
+source [file join [file dirname [info script]] .. lib zt.tcl]
+foreach f {floorplan netlist bench checker flow cds plot} { source [file join $zt::root lib $f.tcl] }
+source [file join $zt::root hand hand.tcl]
+if {[llength $argv] != 3} { zt::die "usage: cds.tcl rows cols style" }
+lassign $argv rows cols style
+set why [zt::floorplan::validate $rows $cols $style]
+if {$why ne ""} { zt::die $why }
+zt::kit
+zt::need_tool ngspice
+set top [zt::floorplan::top_name $rows $cols $style]
+set out [file join $zt::root build cds_$top]
+if {[catch {zt::flow::compile $rows $cols $style $out netlist} build]} { zt::die $build 1 }
+set spec [zt::spec]
+set cs {}
+foreach r {cds_inl droop cds_noise} { foreach c [dict get $spec rows $r cond corners] { if {$c ni $cs} { lappend cs $c } } }
+set pairs {}; foreach c $cs { lappend pairs $c $build/$top.spice }
+puts stderr "cds: [join $cs {, }] on $top (the noise transients take a few minutes)"
+set t0 [clock seconds]
+set r [zt::cds::run_view $pairs $top schematic {read inl droop noise} [zt::fresh_dir $out/sim] [zt::fresh_dir $out/results]]
+puts [format "%-9s %-6s %10s %8s %8s" row corner figure limit margin]
+foreach {row b} {cds_inl inl droop droop cds_noise noise} {
+    set l [dict get $spec rows $row limit]
+    dict for {c d} [dict get $r $b] {
+        set f [dict get $d figures $row]
+        puts [format "%-9s %-6s %10s %8s %8s %s" $row $c [zt::check::fmt $f] $l \
+            [expr {[string is double -strict $f] ? [format %.3g [expr {$l - $f}]] : "-"}] [dict get $spec rows $row unit]]
+    }
+}
+puts "wall [expr {[clock seconds] - $t0}] s"

@@ -16,8 +16,9 @@ Tests: `make test`
 
 Both need the kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`; the Makefile
 sets `PDK=ihp-sg13g2`, whatever the machine's default kit is), tclsh 8.6,
-ngspice 45, Magic 8.3, KLayout 0.30 with its Python module (`$PYTHON_EXE`) and
-netgen. `.ci/run` checks each and installs from Debian what is missing.
+ngspice 45, Magic 8.3, KLayout 0.30 with its Python module (`$PYTHON_EXE`),
+netgen and gnuplot (the report's plots). `.ci/run` checks each and installs
+from Debian what is missing.
 
 ## Layout of the repository
 
@@ -32,12 +33,33 @@ netgen. `.ci/run` checks each and installs from Debian what is missing.
 | `benches/` | one template per analysis, filled per corner by `lib/bench.tcl` |
 | `hand/` | hand analysis (`make hand`): every row from the kit's operating points (`rows.tcl`), the headroom grid (`headroom.tcl`), the seed's sampling-time forms corrected (`sampling.tcl`), the milestone table; `hand/README.md` has the derivations |
 | `spec/milestone.tcl` | the spec table as fixed at the first milestone; `make milestone` and a test hold `spec/spec.tcl` to it |
+| `lib/cds.tcl`, `benches/cds_array.sp`, `benches/bench_{read,inl,droop,droop_op,noise_static,noise}.sp` | the CDS read of the compiled array (timing from the spec's `read` dict) and the benches built on it: CDS INL, hold droop, CDS noise (`make cds` on the schematic; the sign-off report and the tests run them on the schematic and the extraction) |
+| `lib/plot.tcl` | PNG plots for the report (gnuplot): the read's waveform at SS |
 | `benches/bench_sampling_ideal.sp`, `lib/sampling.tcl` | the ideal-threshold switch bench that referees the sampling-time forms (`make sdr_ideal`; a short form runs in CI) |
 | `lib/checker.tcl`, `scripts/check.tcl` | figures against the spec; the UNMET list |
 | `scripts/drc.tcl`, `scripts/lvs_klayout.tcl`, `scripts/lvs_netgen.tcl` | sign-off gates |
 | `tests/` | `run.tcl` and one file per level: leaf, column, array, top |
 
 Run folders (`build/`, `runs/`) are made fresh and never committed.
+
+## The column (issue 6)
+
+Per column, bottom to top: the two 2 pF hold caps, two sample switches, the
+current sink, then the pixels. What each part is and why (numbers in the leaf
+netlists' comments, `hand/README.md` and the sign-off report):
+
+- **Pixel** (`leaves/pix3t`): PMOS reset to vrst; the select is a PMOS in the
+  NMOS follower's drain (active-low `sel_n_<r>`), so no select drop sits
+  between pd and the column (the NMOS select in the source gave 8-9 % CDS INL);
+  follower W 8 / L 0.2; a 25 fF MIM cap on pd, without which the follower's Cgs
+  ties the floating pd to the column and the CDS noise was 450 uV.
+- **Sample switch** (`leaves/col_sh_nmos`): a T of two NMOS W 8 with a weak
+  PMOS tying the middle to vdd in hold, so the held node's leak does not
+  depend on the column (a single NMOS drooped 14-36 mV with the column at 0 V).
+- **Sink** (`leaves/col_bias`): W 5 / L 1 from a 1 uA reference (bench-only).
+- **Read** (spec `read`): reset level vdd - 0.05 V (where the NMOS switch still
+  passes the column's top); select, sample the signal (1 us), reset 0.5 us,
+  sample the reset level with the reset on (1 us), integrate 1 us deselected.
 
 ## Spec and UNMET
 
