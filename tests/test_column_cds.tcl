@@ -200,7 +200,7 @@ test column.fault_caps_quarter_fails_noise {
     set good [dict get [cds_schematic] noise ss figures cds_noise]
     expect {$good < [dict get [zt::row cds_noise] limit]} "unfaulted ss noise $good uV passes"
     set sp [zt::read_file [slice_netlist]]
-    set bad [string map {"cap_cmim w=7u l=24u" "cap_cmim w=3.5u l=12u"} $sp]
+    set bad [string map {"cap_cmim w=7u l=36u" "cap_cmim w=3.5u l=18u"} $sp]
     expect {$bad ne $sp} "fault planted in the netlist"
     set dir [zt::fresh_dir [file join $::T(run) fault_caps]]
     zt::write_file $dir/zt_2x2_nmos.spice $bad

@@ -217,9 +217,9 @@ test leaf.cdl_view_matches_spice_view {
     }
     expect {[dict get $kinds M] == 7 && [dict get $kinds C] == 17 && [dict get $kinds D] == 1} "CDL device cards per leaf ($kinds)"
     expect {[regexp {MMs1 in g mid vss sg13_lv_nmos w=8u l=0.13u m=1\n} $cdl]} "switch as an M card with total w, l, no ng"
-    expect {[regexp {CCr0 vr vss cap_cmim w=7u l=24u} $cdl]} "cap as a C card"
+    expect {[regexp {CCr0 vr vss cap_cmim w=7u l=36u} $cdl]} "cap as a C card"
     expect {[regexp {DDpd vss pd dantenna w=2u l=2u} $cdl]} "photodiode as a D card"
-    expect {[regexp {CCpd pd vss cap_cmim w=4u l=4u} $cdl]} "pixel's pd cap as a C card (top plate pd)"
+    expect {[regexp {CCpd pd vss cap_cmim w=8u l=4.5u} $cdl]} "pixel's pd cap as a C card (top plate pd)"
     expect {[regexp {Xpix_0_0 vdd vrst rst_n_0 sel_n_0 col_0 pd_0_0 vss pix3t} $cdl]} "subckt calls stay X"
 }
 
@@ -256,8 +256,8 @@ test leaf.pix3t_bench_photodiode_and_follower {
             $c [expr {$cpd * 1e15}] [expr {$s1 * 1e3}] [expr {$s2 / $s1}] $a [dict get $r a_op] [expr {[dict get $r dpd_0] * 1e3}]]
         expect {$s1 < 0 && abs($s2 / $s1 - 2.0) < 0.1} "$c twice the light, twice the slope"
         expect {abs($a / [dict get $r a_op] - 1) < 0.05} "$c follower gain within 5% of gm/(gm+gmb+gds)"
-        # pd holds its 4x4 um MIM cap (1.5 fF/um2: 24 fF plus edge), the diode's
+        # pd holds its 8x4.5 um MIM cap (1.5 fF/um2: 54 fF plus edge), the diode's
         # junction and the follower's gate: between the MIM alone and twice it
-        expect {$cpd > 24e-15 && $cpd < 50e-15} "$c pd capacitance ([expr {$cpd * 1e15}] fF): the MIM cap, diode and gate"
+        expect {$cpd > 54e-15 && $cpd < 108e-15} "$c pd capacitance ([expr {$cpd * 1e15}] fF): the MIM cap, diode and gate"
     }
 }

@@ -7,8 +7,8 @@
 # (vr group on top, where vr and vs enter).  Bottom plates (Metal5, MINUS) are vss;
 # top plates (TopMetal1 over Vmim, PLUS) of a group are strapped together.
 #
-# Tile 10.0 um wide; its height follows the plate count (draw sets params height:
-# 409.5 um for 2 x 8 plates of 7 x 24 um, i.e. 25.24 um per plate plus the gap/stacks):
+# Tile 10.0 um wide; its height follows the plates, count and size (draw sets params height:
+# 601.5 um for 2 x 8 plates of 7 x 36 um, i.e. 37.24 um per plate plus the gap/stacks):
 #   Metal2    vr enters at x=2.5 on the top edge and drops at once to a stack up to
 #             TopMetal1 above the vr group; vs enters at x=7.5 and runs down under the
 #             vr group (shielded by its vss Metal5 plates) to a stack in the gap

@@ -7,13 +7,18 @@
 #                                           shared source column on the col track (ng=1:
 #                                           its left column on the track)
 #   Dpd   dantenna      vss pd              photodiode; its p+ ring is the pixel's substrate tie
-#   Cpd   cap_cmim      pd vss              pd hold cap over the transistors: top plate
-#                                           (TopMetal1, PLUS) pd, bottom plate (Metal5,
-#                                           MINUS) vss, as in cds_caps; left of it, clear
-#                                           of the diode junction, its pd stack
+#   Cpd   cap_cmim      pd vss              pd hold cap, centred, over the transistors and
+#                                           most of the diode: top plate (TopMetal1, PLUS)
+#                                           pd, bottom plate (Metal5, MINUS) vss, as in
+#                                           cds_caps; its pd TopVia1 in a band below it
 # The NWell (both PMOS, bulk vdd) has an n-tap row at its bottom, on the vdd rail.
 #
-# Tile (10.0 x 6.1 um; the cap fits the height the transistors and rails set), Metal use:
+# Tile 10.0 x H um.  H (params height, set by draw) is what the transistors and rails
+# need (feol_height 6.1) or, if more, the cap's period: its top plate, Magic's 1.117 um
+# from that plate's Vmim to the pd TopVia1 below it, the pad's TopMetal1 0.63 below the
+# via and TM1.b 1.64 to the top plate of the pixel below: 4.1 + 3.697 -> 7.8 um for the
+# 8 x 4.5 um Cpd.  No TopVia1 fits beside a plate that wide (9.2 um of Metal5), so the pd
+# pad sits under it.  Metal use:
 #   Metal1  device wiring; pd runs on M1 along the Msf gate contacts (top), mid joins
 #           the two outer Msf columns below the device (ng=2) and runs to the Msel drain
 #   Metal2  col at x=5.0 (full height, Via1s down the shared source column), vss edge
@@ -23,24 +28,27 @@
 #           the pd stack's pad between rst_n and vrst
 #   Metal4  vrst (x=2.5) and vdd (x=7.5) vertical, full height, so every pixel row's
 #           supplies join by abutment (vdd also runs on down to the S/H switches); the
-#           pd strip from the stack up to the cap's TopVia1; vss via pads on the bottom
+#           pd strip from the stack down to the cap's TopVia1; vss via pads on the top
 #           half-rail
-#   Metal5  Cpd's bottom plate (vss), with a tab down over Via3/Via4 pairs to the bottom
+#   Metal5  Cpd's bottom plate (vss), with a tab up over Via3/Via4 pairs to the top
 #           vss half-rail (the MIM kept Magic's MIM.i 0.81 from those Via4s); the pd
 #           island under TopVia1
-#   TopMetal1 Cpd's top plate, strapped left (1.64 wide, MIM.e from the MIM corners)
-#           to the pd TopVia1 pad
+#   TopMetal1 Cpd's top plate, strapped down (1.64 wide) to the pd TopVia1 pad
 #
-#   y (um)  6.1 ┌──────────────── vss M3 half-rail ──────────────┐
-#               │ ── pd (M1) ──┬─gates─┬── [Mrst] ─ vrst rail 5.05│
-#               │  riser─jog─stack     │           rst_n rail 3.6│
-#               │  ┌─────┐  pad=strap=[Cpd over Msf, Msel, Mrst]  │
-#               │  │ Dpd │     │ (2 fingers)  mid─[Msel]  NWell │
-#               │  └─────┘     └─mid──┘     n-tap, vdd rail 0.96│
-#           0.0 └──────── vss M3 half-rail (Cpd's vss vias) ─────┘
+#   y (um)  7.8 ┌──────── vss M3 half-rail (Cpd's vss vias) ─────┐
+#               │  ┌──── Cpd (Metal5 plate, tab up) ─────────┐   │
+#               │  │ ── pd (M1) ─┬─gates─┬── [Mrst] ─ vrst 5.05  │
+#               │  │ riser─jog─stack     │          rst_n 3.6│   │
+#               │  │   │   strip  │ Msf  │  mid─[Msel]  NWell│   │
+#               │  └─┌─────┐──strap──────────────────────────┘   │
+#               │    │ Dpd │ pad  └─mid──┘    n-tap, vdd rail 0.96│
+#           0.0 └────└─────┘───── vss M3 half-rail ──────────────┘
 #              x=0             5.0                          10.0
-#   Cpd: Metal5 4.53..9.73 x 0.56..5.76 (tab down to 0.1), MIM 5.13..9.13 x 1.16..5.16;
-#   pd pad (TopMetal1) from x=3.0, right of the junction (0.95..2.95)
+#   Cpd: Metal5 0.4..9.6 x 1.54..7.24 (tab up to 7.7), MIM 1.0..9.0 x 2.14..6.64, top
+#   plate 1.2..8.8 x 2.34..6.44; pd TopVia1 at (3.82, 0.91), its TopMetal1 pad/strap
+#   x 3.0..4.64 from y 0.28, right of the junction (0.95..2.95), whose lower 0.6 um
+#   (y 0.95..1.54) the cap leaves open: keeping it all open would take about 1 um more
+#   of height
 
 namespace eval zt::lay::pix3t {
     # Design rules this script spaces things by (IHP SG13G2 layout rules; the kit's
@@ -62,19 +70,26 @@ namespace eval zt::lay::pix3t {
         m2_space    0.21   ;# M2.b    Metal2 space (pd stack to the col track)
         m4_space    0.21   ;# M4.b    Metal4 space (pd strip to the vrst track)
         m5_space    0.30   ;# M5.b/M5.e Metal5 space 0.21 (0.24 wide), kept at 0.30 as in
-                           ;#         cds_caps: pd island to the vss plate, plate to the next pixel's
+                           ;#         cds_caps: pd island to the vss plate and to the tab of the
+                           ;#         pixel below, plate to the next pixel's
         m5_enc_v4   0.05   ;# M5.c1   Metal5 endcap enclosure of Via4 (plate tab over the vss vias)
         mim_v4      0.81   ;# MIM.i   Via4 space to MIM (Magic's deck only; kept so Magic's
                            ;#         second opinion flags nothing but its known MIM.e)
         tm1_w       1.64   ;# TM1.a   TopMetal1 width (pd pad and strap into the top plate)
-        tm1_space   1.64   ;# TM1.b   TopMetal1 space (top plate to the next pixel's)
-        mim_tm1     0.60   ;# MIM.e   TopMetal1 space to MIM: the strap keeps this from the MIM corners
-        tv1_pad     0.82   ;# Metal5 island under TopVia1 (as zt::layout::via_stack draws it)
+        tm1_space   1.64   ;# TM1.b   TopMetal1 space (top plate to the next pixel's and to the
+                           ;#         pd pad of the pixel above: this sets the tile height)
+        tv1_area    0.62   ;# TopVia1 0.42 (TV1.a) in Magic's contact area (via5), also the
+                           ;#         Metal5 island under it (TV1.c 0.10)
+        tv1_tm1     0.63   ;# TopMetal1 below the TopVia1 centre: 0.21 + TV1.d 0.42
+        mimcc_tv1   1.117  ;# Magic's Vmim (mimcc) to TopVia1 space ("MIM.c + MIM.d + M5.b",
+                           ;#         1.117 in its deck): pd TopVia1 to the top plate above it
     }]
     # Placement, in um from the tile's lower-left corner.
     variable params [zt::layout::cdict {
         width       10.0
-        height      6.1
+        height      auto   ;# set by draw: feol_height, or the cap's period if more (7.8 um for
+                           ;# the 8 x 4.5 um Cpd)
+        feol_height 6.1    ;# what the transistors and Metal3 rails need
         pd_y        5.05   ;# pd line = Msf gate-contact centre = Mrst contacts = vrst rail
         mid_bar_w   0.20   ;# M1 bar joining the outer (mid) Msf columns below the device
         mid_y       1.80   ;# mid line to the Msel drain = Msel contact centre
@@ -90,17 +105,24 @@ namespace eval zt::lay::pix3t {
         vrst_m4_x   2.5    ;# Metal4 vrst track
         vdd_m4_x    7.5    ;# Metal4 vdd track
         cap_dx      0.05   ;# pd pad (TopMetal1) clearance right of the diode junction: the
-                           ;# cap, its pad and strap stay off the photodiode
+                           ;# pad and strap stay off the photodiode
         pd_stack_y  4.30   ;# pd Metal2->Metal4 stack: its Metal3 pad between rst_n and vrst
         cap_via_in  0.50   ;# vss Via3/Via4 pairs this far in from the plate's sides
     }]
+}
+
+# Round up / down to the manufacturing grid (5 nm).
+proc zt::lay::pix3t::grid_up {v} {
+    return [zt::layout::snap [expr {ceil($v / 0.005 - 1e-6) * 0.005}]]
+}
+proc zt::lay::pix3t::grid_down {v} {
+    return [zt::layout::snap [expr {floor($v / 0.005 + 1e-6) * 0.005}]]
 }
 
 proc zt::lay::pix3t::draw {root} {
     variable rules
     variable params
     set W  [dict get $params width]
-    set H  [dict get $params height]
     set edge $zt::layout::edge
     set colx [dict get $edge trk_col]
     set tw   [dict get $edge trk_width]
@@ -154,6 +176,17 @@ proc zt::lay::pix3t::draw {root} {
     set actsel [zt::layout::find [dict get $gsel cell] pdiff {-50 -50 50 50}]
     set polsel [zt::layout::find [dict get $gsel cell] poly {-50 -50 50 50}]
     set polrst [zt::layout::find [dict get $grst cell] poly {-50 -50 50 50}]
+
+    # --- tile height: what the transistors and rails take (feol_height), or the cap's
+    # period if more: its top plate, Magic's mimcc_tv1 to the pd TopVia1 under it, the
+    # pad's TopMetal1 TV1.d below that via and TM1.b to the top plate of the pixel
+    # below.  The cap's MIM sits mim_v4 under the Via4s on the top vss half-rail.
+    set cv [dict get $edge corner_via]
+    set h_cap [expr {[lindex $ctop 3] - [lindex $ctop 1] + $mimcc_tv1 + $tv1_area/2 + $tv1_tm1 + $tm1_space}]
+    set H [grid_up [expr {max([dict get $params feol_height], $h_cap)}]]
+    dict set params height [format %g $H]
+    set cap_oy [grid_down [expr {$H - $cv - 0.1 - $mim_v4 - [lindex $cmim 3]}]]
+    set cap_yi [grid_down [expr {$cap_oy + [lindex $ctop 1] - $mimcc_tv1 - $tv1_area/2}]]
 
     zt::layout::fresh_cell pix3t
     zt::layout::vss_frame pix3t $W $H
@@ -283,45 +316,55 @@ proc zt::lay::pix3t::draw {root} {
     zt::layout::rect m1 $xd [expr {$ypd - $m1_w/2}] [expr {[lindex $p_d 2] + 0.05}] [expr {$ypd + $m1_w/2}]
     zt::layout::pin pix3t pd m1 $xd [expr {$ypd - $m1_w/2}] [expr {$xd + 1.0}] [expr {$ypd + $m1_w/2}]
 
-    # --- Cpd over the transistors, right of the photodiode.  Bottom plate (Metal5, vss)
-    # tied by Via3/Via4 pairs to the bottom vss half-rail; top plate (TopMetal1, pd)
-    # strapped left to a TopVia1 on a Metal5 island, whose Metal4 strip drops to a
-    # Metal2->Metal4 stack on a Metal2 jog from the pd riser.
-    set cv [dict get $edge corner_via]
+    # --- Cpd over the transistors and most of the tile, its pd pad below it.  The
+    # plate (Metal5) leaves no room for a TopVia1 beside it, so the pd pad sits in a
+    # band under the plate: a TopVia1 on a Metal5 island, kept Magic's
+    # mimcc_tv1 from the top plate's Vmim, its TopMetal1 strapped up into the top plate
+    # and reaching down TV1.d only, TM1.b clear of the pixel below's top plate (which
+    # sets the tile height, computed above).  The island's Metal4 strip climbs to a
+    # Metal2->Metal4 stack on a Metal2 jog from the pd riser.  Bottom plate (vss): a
+    # Metal5 tab up to Via4/Via3 pairs on the top vss half-rail (MIM kept mim_v4 from
+    # those Via4s).
     set junc [zt::layout::shift $djunc $xd $yd]
-    # x: the pd pad's TopMetal1 cap_dx right of the junction, the island under it, the
-    # plate M5-spaced right of the island
+    # x: the plate centred; the pd pad's TopMetal1 cap_dx right of the junction (so it
+    # keeps off the photodiode), inside the top plate's width
     set xi [expr {[lindex $junc 2] + [dict get $params cap_dx] + $tm1_w/2}]
-    set px0 [expr {$xi + $tv1_pad/2 + $m5_space}]
-    # y: the MIM mim_v4 above the Via4s on the bottom vss half-rail's centre line; a
-    # Metal5 tab reaches down from the plate over them
-    set py0 [expr {$cv + 0.1 + $mim_v4 - ([lindex $cmim 1] - [lindex $cm5 1])}]
-    set ox_c [zt::layout::snap [expr {$px0 - [lindex $cm5 0]}]]
-    set oy_c [zt::layout::snap [expr {$py0 - [lindex $cm5 1]}]]
+    set ox_c [zt::layout::snap [expr {$W / 2.0 - [zt::layout::cx $cm5]}]]
+    set oy_c $cap_oy
     zt::layout::put $ccell Cpd $ox_c $oy_c
     lassign [zt::layout::shift $cm5 $ox_c $oy_c] px0 py0 px1 py1
     set mim [zt::layout::shift $cmim $ox_c $oy_c]
     set top [zt::layout::shift $ctop $ox_c $oy_c]
-    # Every pixel holds the same plates, so their space to the next pixel's is the tile
-    # less the plate and its tab (col_bias below the pixels and the array's edges hold
-    # none); on the right the plate keeps half the space from the edge.
-    set tab_y0 [expr {$cv - 0.1 - $m5_enc_v4}]
-    if {$px1 > $W - $m5_space/2 + 1e-6 || $H - ($py1 - $tab_y0) < $m5_space - 1e-6} {
-        error "pix3t layout: Cpd's Metal5 plate ($px0..$px1 x $py0..$py1) does not fit the tile"
+    set yi $cap_yi
+    set tab_y1 [expr {$H - $cv + 0.1 + $m5_enc_v4}]
+    # Every pixel holds the same plates (col_bias below the pixels and the array's
+    # edges hold none): the plate keeps half the Metal5 space from the side edges, its
+    # tab the pd island of the pixel above, the TopMetal1 top plate TM1.b from the
+    # neighbours' and from the pd pad of the pixel above
+    if {$px0 < $m5_space/2 - 1e-6 || $px1 > $W - $m5_space/2 + 1e-6} {
+        error "pix3t layout: Cpd's Metal5 plate ($px0..$px1) is too wide for the tile"
     }
-    if {$W - ([lindex $top 2] - ($xi - $tm1_w/2)) < $tm1_space - 1e-6
-        || $H - ([lindex $top 3] - [lindex $top 1]) < $tm1_space - 1e-6} {
+    if {$W - ([lindex $top 2] - [lindex $top 0]) < $tm1_space - 1e-6} {
         error "pix3t layout: Cpd's TopMetal1 closer than TM1.b to the next pixel's"
     }
-    # pd: TopMetal1 strap from the pad into the top plate, at the plate's middle height
-    # (MIM.e kept from the MIM corners); TopVia1 and Via4 down to Metal4
-    set yi [zt::layout::cy $mim]
-    if {$yi - $tm1_w/2 < [lindex $mim 1] + $mim_tm1 - 1e-6} {
-        error "pix3t layout: Cpd too short for its pd strap (MIM.e at the MIM corners)"
+    if {$xi - $tm1_w/2 < [lindex $top 0] - 1e-6 || $xi + $tm1_w/2 > [lindex $top 2] + 1e-6} {
+        error "pix3t layout: Cpd's top plate ([lindex $top 0]..[lindex $top 2]) does not reach over its pd pad at x=$xi"
     }
-    zt::layout::via_stack $xi $yi 4 6
-    zt::layout::rect m6 $xi [expr {$yi - $tm1_w/2}] [lindex $top 0] [expr {$yi + $tm1_w/2}]
-    # Metal4 strip down (or up) to the Metal2->Metal4 stack, Metal2 jog to the pd riser
+    if {$yi - $tv1_area/2 - $m5_space < $tab_y1 - $H - 1e-6
+        || $yi + $tv1_area/2 + $m5_space > $py0 + 1e-6
+        || $H + $yi - $tv1_tm1 - [lindex $top 3] < $tm1_space - 1e-6
+        || $yi - $tv1_tm1 < -1e-6} {
+        error "pix3t layout: Cpd's pd pad at y=$yi does not fit under the plate ($py0)"
+    }
+    # pd: TopVia1 on the Metal5 island over a Via4 from Metal4; the TopMetal1 strap
+    # from TV1.d below the via up into the top plate
+    zt::layout::crect m4 $xi $yi $m4_w $m4_w
+    zt::layout::crect via4 $xi $yi 0.2 0.2
+    zt::layout::crect m5 $xi $yi $tv1_area $tv1_area
+    zt::layout::crect via5 $xi $yi $tv1_area $tv1_area
+    zt::layout::rect m6 [expr {$xi - $tm1_w/2}] [expr {$yi - $tv1_tm1}] \
+        [expr {$xi + $tm1_w/2}] [expr {[lindex $top 1] + 0.1}]
+    # Metal4 strip up to the Metal2->Metal4 stack, Metal2 jog to the pd riser
     set yst [dict get $params pd_stack_y]
     if {$yst < $yr - 1e-6 || $yst > $ypd + 1e-6} {error "pix3t layout: pd stack ($yst) off the pd riser"}
     foreach y [list $ytap [dict get $params sel_rail] [dict get $params rstn_rail] $ypd] {
@@ -337,15 +380,15 @@ proc zt::lay::pix3t::draw {root} {
     zt::layout::rect m4 [expr {$xi - $m4_w/2}] [expr {min($yst, $yi) - 0.15}] \
         [expr {$xi + $m4_w/2}] [expr {max($yst, $yi) + 0.15}]
     zt::layout::rect m2 [expr {$xd - 0.15}] [expr {$yst - 0.15}] [expr {$xi + 0.15}] [expr {$yst + 0.15}]
-    # vss: Via3/Via4 pairs from the bottom half-rail up to the plate's tab, near its sides
-    zt::layout::rect m5 $px0 $tab_y0 $px1 $py0
+    # vss: Via3/Via4 pairs from the top half-rail down to the plate's tab, near its sides
+    zt::layout::rect m5 $px0 $py1 $px1 $tab_y1
     foreach x [list [expr {$px0 + [dict get $params cap_via_in]}] [expr {$px1 - [dict get $params cap_via_in]}]] {
         foreach trk [list [dict get $params vrst_m4_x] [dict get $params vdd_m4_x]] {
             if {abs($x - $trk) < 0.25 + $m4_w/2 + $m4_space - 1e-6} {
                 error "pix3t layout: Cpd's vss via at x=$x within M4.b of the Metal4 track at $trk"
             }
         }
-        zt::layout::via_stack $x $cv 3 5 h
+        zt::layout::via_stack $x [expr {$H - $cv}] 3 5 h
     }
 
     # --- Metal3 rails: bottom to top, apart by M3.b, and by M3.e from the vss rails

@@ -5,15 +5,17 @@ cell `cds_caps`).
 
 Ports: `vr vs vss`.
 
-Devices: one kit cap_cmim cell per plate size; currently 8 + 8 plates of 7 x 24 um
-(2 pF per hold cap), stacked in one column, vr group on top. Bottom plates
+Devices: one kit cap_cmim cell per plate size; currently 8 + 8 plates of 7 x 36 um
+(3 pF per hold cap), stacked in one column, vr group on top. Bottom plates
 (Metal5) are vss, top plates (TopMetal1) are strapped per group.
 
-Tile 10.0 um wide; its height follows the plate count (409.5 um now; `draw` sets it
-in `params`). `vr` enters on Metal2 at x=2.5 and `vs` at x=7.5 on the top edge; vs
+Tile 10.0 um wide; its height follows the plates' count and length (601.5 um now,
+37.24 um a plate; it was 409.5 um with 7 x 24 um plates; `draw` sets it in
+`params`). `vr` enters on Metal2 at x=2.5 and `vs` at x=7.5 on the top edge; vs
 runs under the vr plates (shielded by their vss Metal5) to a stack between the
 groups. vss: shared edge frame, a Metal3/4/5 band at the bottom, p-tap strip.
 
 Spec rows served: `cds_noise` (kT/C); also `droop` (hold capacitance). The column
-S/H height (`cell_height`, stretch 250 um) is 421.4 um with these caps: 2 x 2 pF of
-MIM at 1.5 fF/um2 needs at least 267 um of a 10 um column.
+S/H height (`cell_height`, stretch 250 um) is 613.4 um with these caps (was 421.4 um
+with the 2 pF ones): 2 x 3 pF of MIM at 1.5 fF/um2 needs at least 400 um of a 10 um
+column.
