@@ -34,8 +34,13 @@ set noaskquit
 * numdgt asks for ten digits; echo of a vector still gives six significant
 * digits (measured here), which is enough for figures read at 0.1 mV and up
 set numdgt=10
-* 1. operating point at the reset level: column level, supply currents
+* 1. operating point at the reset level: column level, supply currents. At
+* reltol 1e-4 this operating point did not converge at TT and FF (ngspice fell
+* back to a transient start that stops with the caps still charging: vdd in
+* and vss out differed by 10 %); at the default 1e-3 it converges everywhere
+option reltol=1e-3
 op
+option reltol=1e-4
 let colhi = v(@OUT@)
 let ivdd = -i(vdd)
 let ivrst = -i(vrst)

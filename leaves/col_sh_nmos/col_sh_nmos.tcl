@@ -18,12 +18,15 @@
 # the same tile drives its output on the other track:
 #   Metal2  in  x=5.0 full height, Via1s on the in rows (the column line passes
 #               through to the next tile)
-#           out x=2.5 from the top out row down to the bottom edge (Via1 on each out row)
+#           out x=2.5 full height (Via1 on each out row), so that in a column the
+#               mirrored switch's out continues into the other switch's pass track
 #           mid a short vertical between the out and in tracks joining the mid rows
 #           g   a bar over the generator's gate Via1s at each end (the right one up to
 #               the g rail)
-#           pass x=7.5 full height, not connected here (carries the other switch's out
-#               past this tile)
+#           pass x=7.5 full height, not connected here (in the column: the lower,
+#               mirrored switch's pass carries the upper switch's out down past it;
+#               the upper switch's pass continues the lower one's out, so it is part
+#               of that net and never floats)
 #   Metal3  g rail across the tile; mid from the Metal2 mid vertical across the in
 #           track to the PMOS drain; vss half-rails
 #   Metal4  vdd at x=2.5 and x=7.5, full height (mirror-symmetric, so both the plain
@@ -182,7 +185,6 @@ proc zt::lay::col_sh_nmos::draw {root} {
     if {$xmv - 0.15 - ($xov + 0.15) < $m2_space - 1e-6 || ($xi_trk - $tw/2) - ($xmv + 0.15) < $m2_space - 1e-6} {
         error "col_sh_nmos layout: no room for the mid Metal2 between the out via and the in track"
     }
-    set yout_top 0
     foreach r $rows k $kind {
         set y [zt::layout::cy $r]
         switch -- $k {
@@ -192,7 +194,6 @@ proc zt::lay::col_sh_nmos::draw {root} {
             }
             out {
                 zt::layout::crect via1 $xov $y 0.2 0.2
-                set yout_top [expr {max($yout_top, $y)}]
             }
             mid {
                 zt::layout::crect via1 $xmv $y 0.2 0.2
@@ -204,9 +205,15 @@ proc zt::lay::col_sh_nmos::draw {root} {
     set ym0 [expr {min([tcl::mathfunc::min {*}$ymids] - 0.15, $ym3 - 0.25)}]
     set ym1 [expr {max([tcl::mathfunc::max {*}$ymids] + 0.15, $ym0 + 0.5)}]
     zt::layout::rect m2 [expr {$xmv - 0.15}] $ym0 [expr {$xmv + 0.15}] $ym1
-    zt::layout::rect m2 [expr {$xo_trk - $tw/2}] 0 [expr {$xo_trk + $tw/2}] [expr {$yout_top + 0.15}]
-    zt::layout::pin col_sh_nmos out m2 [expr {$xo_trk - $tw/2}] 0 [expr {$xo_trk + $tw/2}] [expr {$yout_top + 0.15}]
-    # pass-through track
+    # out track full height, like the pass-through opposite it: in the column the
+    # mirrored lower switch's out (x=7.5) then runs on into the upper switch's pass
+    # track, which so carries that out (vs) instead of floating; the upper switch's
+    # out (x=2.5) meets the lower one's pass track at the shared edge as before.
+    # (An out stopping at its top row left the upper pass track a dangling Metal2
+    # net in the extraction.)
+    zt::layout::rect m2 [expr {$xo_trk - $tw/2}] 0 [expr {$xo_trk + $tw/2}] $H
+    zt::layout::pin col_sh_nmos out m2 [expr {$xo_trk - $tw/2}] 0 [expr {$xo_trk + $tw/2}] $H
+    # pass-through track (joins the out track of the mirrored tile below)
     zt::layout::rect m2 [expr {$xp_trk - $tw/2}] 0 [expr {$xp_trk + $tw/2}] $H
 
     # g: at each end one Metal1 bar over the gate contacts (closes the gaps between

@@ -14,14 +14,17 @@ contact rows from the top are in, mid, out, mid, in (the held node `out` on the 
 middle row). `Mcl` sits in its own NWell with an n-tap to vdd. m=1 only.
 
 Tile 10.0 x 4.2 um (was 4.0 with the single W 1 switch; the height follows the finger
-count). Metal2 `in` at x=5.0 full height, `out` at x=2.5 from the device down to the
-bottom edge, a pass-through track at x=7.5 (full height, unconnected); Metal3 rail
+count). Metal2 `in` at x=5.0 full height, `out` at x=2.5 full height, a pass-through
+track at x=7.5 (full height, unconnected in the tile); Metal3 rail
 `g`, and `mid` from the NMOS across the in track to the PMOS; Metal4 `vdd` at both
 x=2.5 and x=7.5 (full height, strapped), so the mirrored tile also meets the vdd track
 that comes down from the pixels through `col_bias` at x=7.5; vss on the shared edge
 frame. The compiler mirrors the lower switch of a column (flip 1) so its `out` lands
 on x=7.5 and its pass-through carries the upper switch's `out` (x=2.5) down to
-`cds_caps`.
+`cds_caps`. Because `out` runs the full height, the mirrored switch's `out` (x=7.5)
+continues into the upper switch's pass-through, so that track is part of `vs` and
+never a floating net (an `out` that stopped at its top contact row left it dangling:
+an unconnected Metal2 node in the extracted netlists).
 
 Spec rows served: `settling` (switch on-resistance into the hold cap); also `droop`
 (the held side sees its own held node as its lower terminal, mid held at vdd) and
