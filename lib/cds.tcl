@@ -62,10 +62,8 @@ proc zt::cds::controls {rows tm} {
         set pw_win [expr {$t_win - $te}]
         set t "Vshs shs 0 pulse(0 {vdd} [expr {$s0 + $o_shs}] $te $te $pw_win {per})\n"
         append t "Vshr shr 0 pulse(0 {vdd} [expr {$s0 + $o_shr}] $te $te $pw_win {per})\n"
-        # reset (active low): on from 0, off from s_k to the edge before shr's
-        # window; its release (rising) edge takes t_release
-        set trel [expr {[info exists t_release] ? $t_release : $te}]
-        append t "Vrstn0 rst_n_0 0 pulse(0 {vdd} $s0 $trel $te [expr {$o_rst - $trel}] {per})\n"
+        # reset (active low): on from 0, off from s_k to the edge before shr's window
+        append t "Vrstn0 rst_n_0 0 pulse(0 {vdd} $s0 $te $te [expr {$o_rst - $te}] {per})\n"
         # select (active low): on from 0, off while the pixel integrates
         append t "Vseln0 seln0p 0 pulse(0 {vdd} [expr {$s0 + $o_desel}] $te $te [expr {$o_sel - $o_desel - $te}] {per})\n"
         append t "Vdesel0 sel_n_0 seln0p pwl(0 0 {th} 0 {th+$te} {desel0_h})\n"

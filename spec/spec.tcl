@@ -94,20 +94,23 @@ dict set zt_spec sizes {{1 8} {8 8} {16 16} {32 64}}
 # the held reset level lags the column by 8-50 mV and the CDS INL is 2-7 %);
 # 0.05 V and not more keeps the bottom of the range off the sink at SS -40 C
 # (0.1 V below: 6.5 % INL there, 0.05 V: 0.8 %).
-dict set zt_spec read {t_rst 0.5e-6 t_int 1e-6 t_gap 20e-9 t_edge 1e-9 vrst_below 0.05}
+dict set zt_spec read {t_rst 0.2e-6 t_int 0.2e-6 t_gap 20e-9 t_edge 1e-9 vrst_below 0.05}
 
 # Bench counts and levels that are not limits (counts, never seconds of wall time).
 #   read:  iprobe, the probe photocurrent bench_read calibrates the CDS per ampere at
 #   inl:   points of the INL sweep (the row asks at least 11)
 #   droop: iph_sat, the saturating photocurrent of the droop bench's saturated pixel
-#   noise: reads, the transient's CDS reads; ts, the random sources' step;
+#   noise: reads, the transient's CDS reads; ts, the random sources' step (the
+#          figure moved 99.7 -> 137.7 -> 128.2 -> 123.7 uV at 10, 4, 2, 1 ns,
+#          40 reads at FF 125 C: the reset's release freezes the column's
+#          wide-band noise onto pd, so the sources must reach 250 MHz);
 #          seed; lorentz, the corner frequencies whose sum makes the 1/f part;
 #          static_samples, samples of the static case's transient
 dict set zt_spec benches {
     read  {iprobe 1e-9}
     inl   {points 13}
     droop {iph_sat 20e-9}
-    noise {reads 200 ts 10e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 400}
+    noise {reads 200 ts 2e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 400}
 }
 
 # Set to 1 by the first release: from then on a missed binding row fails CI.
