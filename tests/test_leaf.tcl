@@ -190,8 +190,9 @@ test leaf.hand_closed_forms {
     # the hold cap meets the noise row with kT/C alone, at the hottest noise corner
     set ch [dict get [zt::hand::hold_cap cap_bcs] vr]
     expect {[zt::hand::cds_ktc_noise $ch 125] < [dict get [zt::row cds_noise] limit] * 1e-6} "hold cap meets kT/C at 125 C, smallest cap corner"
-    # and a hold cap at a quarter does not (the planted noise fault must be catchable)
-    expect {[zt::hand::cds_ktc_noise [expr {$ch / 4}] 125] > 0.95 * [dict get [zt::row cds_noise] limit] * 1e-6} "quarter cap near or past the noise limit"
+    # and a hold cap at a quarter comes near it with kT/C alone (the column's
+    # noise on top takes it past: column.fault_caps_quarter_fails_noise)
+    expect {[zt::hand::cds_ktc_noise [expr {$ch / 4}] 125] > 0.8 * [dict get [zt::row cds_noise] limit] * 1e-6} "quarter cap's kT/C alone within 20 % of the noise limit"
 }
 
 test leaf.netlists_parse_and_cover_devices {

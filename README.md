@@ -44,22 +44,26 @@ Run folders (`build/`, `runs/`) are made fresh and never committed.
 
 ## The column (issue 6)
 
-Per column, bottom to top: the two 2 pF hold caps, two sample switches, the
+Per column, bottom to top: the two 3 pF hold caps, two sample switches, the
 current sink, then the pixels. What each part is and why (numbers in the leaf
 netlists' comments, `hand/README.md` and the sign-off report):
 
-- **Pixel** (`leaves/pix3t`): PMOS reset to vrst; the select is a PMOS in the
-  NMOS follower's drain (active-low `sel_n_<r>`), so no select drop sits
-  between pd and the column (the NMOS select in the source gave 8-9 % CDS INL);
-  follower W 8 / L 0.2; a 25 fF MIM cap on pd, without which the follower's Cgs
-  ties the floating pd to the column and the CDS noise was 450 uV.
+- **Pixel** (`leaves/pix3t`, 10 x 7.8 um): PMOS reset to vrst; the select is a
+  PMOS in the NMOS follower's drain (active-low `sel_n_<r>`), so no select drop
+  sits between pd and the column (the NMOS select in the source gave 8-9 % CDS
+  INL); follower W 8 / L 0.2; a 55 fF MIM cap on pd. Without it the follower's
+  Cgs tied the floating pd to the column: the column's noise at each release of
+  the reset was frozen onto pd and came back at the signal sample, 450 uV of
+  CDS noise.
 - **Sample switch** (`leaves/col_sh_nmos`): a T of two NMOS W 8 with a weak
   PMOS tying the middle to vdd in hold, so the held node's leak does not
   depend on the column (a single NMOS drooped 14-36 mV with the column at 0 V).
+- **Hold caps** (`leaves/cds_caps`): 3 pF each (the column's own noise lands on
+  them as well as kT/C).
 - **Sink** (`leaves/col_bias`): W 5 / L 1 from a 1 uA reference (bench-only).
 - **Read** (spec `read`): reset level vdd - 0.05 V (where the NMOS switch still
-  passes the column's top); select, sample the signal (1 us), reset 0.5 us,
-  sample the reset level with the reset on (1 us), integrate 1 us deselected.
+  passes the column's top); select, sample the signal (1 us), reset 0.2 us,
+  sample the reset level with the reset on (1 us), integrate 0.2 us deselected.
 
 ## Spec and UNMET
 
