@@ -168,6 +168,20 @@ Per corner (tt 1.20 V 27 C, ss 1.08 V 125 C, ff 1.32 V -40 C, ff_hot 1.32 V 125 
   (the sink's L 1 sits 6.47 uA at the column's top). Checked against the supply
   current of the deck within 2 %.
 
+## Benches against the hand (issue 6)
+
+The CDS benches (`lib/cds.tcl`) on the 2x2 schematic, with the hold caps at
+3 pF and the 55 fF pd cap (the hand's table above was taken before those two;
+`make hand` gives the current hand figures; the test `column.cds_vs_hand_analysis`
+holds each bench figure within 2x of them):
+
+| figure | bench (schematic) | hand | which is right, and why |
+|---|---|---|---|
+| CDS noise ss / ff_hot, uV | 99.9 / 122.7 | 74.9 / 83.8 | the bench. The hand's static case holds pd on an ideal source. In the read pd floats: when the reset releases, the charge on pd is fixed with the column's noise of that instant across the follower's Cgs, and at the signal sample it returns at the column as about k/(1-k) of it (k = Cgs / (Cgs + Cpd), about 0.2 with the 55 fF cap). The column's noise at the release is wide-band: the hold caps are off the column then (325 uV rms at the column in the bench, against 60 uV on a tracking hold cap). 0.25 x 0.85 x 325 uV = 70 uV, added in quadrature to the hand's 84 uV, gives 109 uV at ff_hot; the rest is the floating pd's lower effective gm during the signal sample. Before the pd cap (k 0.7-0.9) this term was 450 uV. It needs the bench's sources to reach 250 MHz: at 10 ns steps the figure was 20-30 % low. |
+| CDS INL tt / ss / ff, % | 0.32 / 0.31 / 0.28 | 0.21 / 0.29 / 0.17 | both, within 0.15 %: the bench adds the T-switch's signal-dependent charge and the read's settling, the hand is the follower path alone. The bench's gain (0.81-0.86) is within 3 % of the DC transfer's. |
+| droop ff_hot, mV | 0.083 | 0.066 | the bench's transient leaks 23 % (held high) to 76 % (held low) more than its own operating point (5-8 pA more); not explained yet. Both are 60x under the limit. |
+| settling | see `column.hand_rows_settling_vs_bench` | | within 20 % at each edge and corner |
+
 ## The column's headroom (headroom.tcl)
 
 The study is of the column as it was at the first milestone, kept as a record
