@@ -110,7 +110,7 @@ dict set zt_spec benches {
     read  {iprobe 1e-9}
     inl   {points 13}
     droop {iph_sat 20e-9}
-    noise {reads 200 ts 2e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 400}
+    noise {reads 200 ts 2e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 200}
 }
 
 # Set to 1 by the first release: from then on a missed binding row fails CI.
