@@ -530,7 +530,11 @@ proc zt::cds::droop_figures {corner held op} {
             exp_vr $er exp_vs $es vr [dict get $h vr0] vs [dict get $h vs0] col [dict get $h col]]
         foreach v [list $dvr $dvs] { if {abs($v) >= $worst} { set worst [expr {abs($v)}]; set wcase $name } }
     }
-    return [dict create droop $worst case $wcase cases $cases cap $C]
+    # the leak part's worst (what the hand and the operating point model; the
+    # figure also holds the kicks the hold's first edges couple in)
+    set leak 0.0
+    dict for {n k} $cases { foreach v {leak_vr leak_vs} { set leak [expr {max($leak, abs([dict get $k $v]))}] } }
+    return [dict create droop $worst case $wcase cases $cases cap $C leak $leak]
 }
 
 # ------------------------------------------------------------------ noise

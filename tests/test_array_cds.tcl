@@ -50,7 +50,11 @@ test array.cds_extracted_near_hand {
         dict for {c d} [dict get $r $b] {
             set m [dict get $d figures $row]; set h [zt::hand::rows::figure [hand_an] $c $row]
             if {$row eq "droop"} {
-                expect {$m < 2 * $h + 0.01} "$c droop $m mV within 2x of hand $h"
+                # the hand models the leak; the figure also holds the kick the
+                # hold's first edges couple in through the extracted parasitics
+                set lk [dict get $d raw leak]
+                puts [format "  %-6s droop %.4f mV, of which leak %.4f mV (hand %.4f)" $c $m $lk $h]
+                expect {$lk / $h > 0.5 && $lk / $h < 2.0} "$c droop's leak $lk mV within 2x of hand $h"
             } else {
                 expect {$m / $h > 0.5 && $m / $h < 2.0} "$c $row $m within 2x of hand $h"
             }

@@ -145,7 +145,10 @@ test column.cds_vs_hand_analysis {
             set h [zt::hand::rows::figure [hand_an] $c $row]
             puts [format "  %-9s %-6s bench %.4g hand %.4g" $row $c $m $h]
             if {$row eq "droop"} {
-                expect {$m < 2 * $h + 0.01} "$c droop bench $m within 2x of hand $h"
+                # the hand models the leak (the figure also holds the kicks of
+                # the hold's first edges)
+                set lk [dict get $d raw leak]
+                expect {$lk / $h > 0.5 && $lk / $h < 2.0} "$c droop's leak $lk mV within 2x of hand $h"
             } else {
                 expect {$m / $h > 0.5 && $m / $h < 2.0} "$c $row bench $m within 2x of hand $h"
             }
