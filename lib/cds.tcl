@@ -375,7 +375,8 @@ proc zt::cds::progress {what key raw rd} {
 # noise transients; 4 droop; 5 droop's operating points. Writes
 # results/<bench>_<corner>_<view>.tcl; returns dict bench -> corner ->
 # {figures raw rundir}. opts: iref (bias), schematic (the netlist whose leaf
-# subckts the noise static deck uses; default the first netlist).
+# subckts the noise static deck uses; default the first netlist), only
+# ({bench corners ...}: a bench at some of its corners).
 proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
     set rows [zt::spec]
     set at [dict create inl [dict get $rows rows cds_inl cond corners] \
@@ -383,6 +384,10 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
     foreach b {inl droop noise} {
         set l {}
         if {$b in $which} { foreach c [dict get $at $b] { if {[dict exists $pairs $c]} { lappend l $c } } }
+        # opts only: {bench corners} limits a bench to some of its corners
+        if {[dict exists $opts only $b]} {
+            set l2 {}; foreach c $l { if {$c in [dict get $opts only $b]} { lappend l2 $c } }; set l $l2
+        }
         dict set at $b $l
     }
     set need [lsort -unique [concat [dict get $at inl] [dict get $at droop] [dict get $at noise]]]

@@ -1,7 +1,9 @@
 # Array level, the CDS read after extraction: bench_inl, bench_droop and
 # bench_noise on the compiled 2x2's extracted netlists, each corner on the RC
 # extraction the spec pairs with it (ff_hot on ff's low R, low C), against
-# the spec and against the hand analysis of the built column.
+# the spec and against the hand analysis of the built column. CI's short
+# form: the noise bench (14 minutes a corner here) at the row's worst corner,
+# FF 1.32 V 125 C, only; `make` (the sign-off report) runs it at SS as well.
 
 proc cds_extracted {} {
     return [fixture cds_extracted {
@@ -10,7 +12,7 @@ proc cds_extracted {} {
         foreach r {cds_inl droop cds_noise} { foreach c [dict get $s rows $r cond corners] { if {$c ni $cs} { lappend cs $c } } }
         file mkdir [file join $::T(run) results]
         zt::flow::cds_extracted [array_build] zt_2x2_nmos $cs {inl droop noise} \
-            [file join $::T(run) cds_ext] [file join $::T(run) results]
+            [file join $::T(run) cds_ext] [file join $::T(run) results] {noise ff_hot}
     }]
 }
 
@@ -23,8 +25,11 @@ test array.cds_rows_pass_extracted {
                 [dict get [zt::row $row] unit] [zt::hand::rows::figure [hand_an] $c $row]]
             lappend res [list bench $bench corner $c view extracted figures [dict get $d figures]]
         }
-        set v [zt::check::row_verdict $row [zt::row $row] $res]
-        expect {[dict get $v verdict] eq "pass"} "$row passes extracted at [dict get [zt::row $row] cond corners] ($v)"
+        set rw [zt::row $row]
+        # the noise row at the corner CI runs it at
+        if {$row eq "cds_noise"} { dict set rw cond corners ff_hot }
+        set v [zt::check::row_verdict $row $rw $res]
+        expect {[dict get $v verdict] eq "pass"} "$row passes extracted at [dict get $rw cond corners] ($v)"
     }
 }
 
@@ -32,7 +37,7 @@ test array.cds_extracted_runs_on_its_rc_pair {
     # each corner's decks include the extraction the spec pairs with it
     cds_extracted
     set b [array_build]
-    foreach {b2 c} {inl tt inl ss inl ff droop ff_hot noise ss noise ff_hot} {
+    foreach {b2 c} {inl tt inl ss inl ff droop ff_hot noise ff_hot} {
         set arr [zt::read_file [file join $::T(run) cds_ext ${b2}_extracted_$c array.sp]]
         set want [zt::flow::pex_netlist $b zt_2x2_nmos $c]
         expect {[string first [file normalize $want] $arr] >= 0} "$b2 $c includes [file tail $want]"
