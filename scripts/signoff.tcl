@@ -86,7 +86,9 @@ foreach {row b what} {cds_inl inl "CDS INL (bench_inl: vr - vs against the photo
             switch -- $b {
                 inl { set det [format "gain %.4f, %d points over %.3f V; against the photocurrent %.2f %%" [dict get $raw gain] [dict get $raw used] [dict get $raw span] [dict get $raw inl_iph]] }
                 droop { set k [dict get $raw cases [dict get $raw case]]
-                        set det [format "worst case %s; vr - vs there %.4f mV; the operating point's leak gives %.4f mV" [dict get $raw case] [dict get $k dcds] [dict get $k exp_vs]] }
+                        set e 0.0; dict for {n kk} [dict get $raw cases] { set e [expr {max($e, abs([dict get $kk exp_vr]), abs([dict get $kk exp_vs]))}] }
+                        set det [format "worst case %s; vr - vs there %.4f mV; the leak part (after the hold's first 0.5 us) %.4f mV, the operating point's leak %.4f mV" \
+                            [dict get $raw case] [dict get $k dcds] [dict get $raw leak] $e] }
                 noise { set det [format "%d reads; floor sqrt(2kT/C) %.1f uV" [dict get $raw reads] [dict get $raw floor_uv]]
                         if {[dict exists $raw static_tran_uv]} { append det [format "; static case: transient %.1f uV, .noise %.1f uV; kT/C at -40/27/125 C %.1f/%.1f/%.1f uV (hand %.1f/%.1f/%.1f)" \
                             [dict get $raw static_tran_uv] [dict get $raw static_noise_uv] [dict get $raw ktc_-40] [dict get $raw ktc_27] [dict get $raw ktc_125] \
@@ -96,7 +98,7 @@ foreach {row b what} {cds_inl inl "CDS INL (bench_inl: vr - vs against the photo
         }
     }
 }
-if {$png ne ""} { append t "\n## The read (bench_read at SS)\n\n![CDS read at SS]([file tail $png])\n" }
+if {$png ne ""} { append t "\n## The read (bench_read at SS)\n\n!\[CDS read at SS\]([file tail $png])\n" }
 append t "\n## Hand analysis beside it\n\n```\n[zt::hand::full_report [file join $so hand]]```\n"
 append t "\n## Spec\n\n```\n[zt::check::report $spec $v]```\n"
 append t "\n## Wall time (this machine, [exec nproc] cores)\n\n"
