@@ -14,7 +14,7 @@ proc zt::plot::read_wave {wave png title} {
     set w [file normalize $wave]
     append g "plot '$w' u (\$1*1e6):2 w l lw 2 t 'column', '' u (\$1*1e6):4 w l lw 2 t 'vr (held)', "
     append g "'' u (\$1*1e6):6 w l lw 2 t 'vs (held)', '' u (\$1*1e6):8 w l t 'pd'\n"
-    append g "set ylabel 'control (V, offset)'\nset ytics ('shs' 0, 'shr' 1.5, 'rst\\_n' 3, 'sel\\_n' 4.5)\n"
+    append g "set ylabel 'control (V, offset)'\nset ytics ('shs' 0, 'shr' 1.5, 'rst_n' 3, 'sel_n' 4.5)\n"
     append g "plot '$w' u (\$1*1e6):10 w l t 'shs', '' u (\$1*1e6):(\$12+1.5) w l t 'shr', "
     append g "'' u (\$1*1e6):(\$14+3) w l t 'rst_n', '' u (\$1*1e6):(\$16+4.5) w l t 'sel_n'\n"
     append g "unset multiplot\n"

@@ -107,7 +107,7 @@ dict set zt_spec read {t_rst 0.2e-6 t_int 0.2e-6 t_gap 20e-9 t_edge 1e-9 vrst_be
 #          seed; lorentz, the corner frequencies whose sum makes the 1/f part;
 #          static_samples, samples of the static case's transient
 dict set zt_spec benches {
-    read  {iprobe 1e-9}
+    read  {iprobe 10e-9}
     inl   {points 13}
     droop {iph_sat 20e-9}
     noise {reads 200 ts 2e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 200}
