@@ -790,12 +790,12 @@ proc zt::hand::headroom::grid_table {grid {read 0}} {
 }
 
 # Grid points whose window under pd = vdd meets the INL limit.
-proc zt::hand::headroom::inl_passing {table} {
+proc zt::hand::headroom::inl_passing {table {key inl_top}} {
     set limit [expr {[dict get [zt::spec] rows cds_inl limit] / 100.0}]
     set out {}
     dict for {k f} $table {
         if {[dict exists $f failed]} continue
-        set e [dict get $f inl_top]
+        set e [dict get $f $key]
         if {$e ne "" && $e <= $limit} { lappend out $k }
     }
     return $out
@@ -869,16 +869,7 @@ proc zt::hand::headroom::span {table field {cmp max}} {
     return [list $wv $wk]
 }
 # Grid points whose window from the read's reset level meets the INL limit.
-proc zt::hand::headroom::inl_read_passing {table} {
-    set limit [expr {[dict get [zt::spec] rows cds_inl limit] / 100.0}]
-    set out {}
-    dict for {k f} $table {
-        if {[dict exists $f failed]} continue
-        set e [dict get $f inl_read]
-        if {$e ne "" && $e <= $limit} { lappend out $k }
-    }
-    return $out
-}
+proc zt::hand::headroom::inl_read_passing {table} { return [inl_passing $table inl_read] }
 
 # The built column over the whole grid, beside the recommendation it follows.
 proc zt::hand::headroom::built_report {res} {

@@ -42,6 +42,15 @@ proc zt::cds::timing {} {
     return $r
 }
 
+# The corners the CDS rows name (INL, droop, noise), each once: where the
+# read benches run.
+proc zt::cds::corners {} {
+    set s [zt::spec]
+    set cs {}
+    foreach r {cds_inl droop cds_noise} { foreach c [dict get $s rows $r cond corners] { if {$c ni $cs} { lappend cs $c } } }
+    return $cs
+}
+
 # The instants of read k: signal sample (shs 50 % fall), reset sample (shr
 # 50 % fall), and the hold instant the CDS value is read at (next release).
 proc zt::cds::instants {tm k} {

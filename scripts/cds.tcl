@@ -16,8 +16,7 @@ set top [zt::floorplan::top_name $rows $cols $style]
 set out [file join $zt::root build cds_$top]
 if {[catch {zt::flow::compile $rows $cols $style $out netlist} build]} { zt::die $build 1 }
 set spec [zt::spec]
-set cs {}
-foreach r {cds_inl droop cds_noise} { foreach c [dict get $spec rows $r cond corners] { if {$c ni $cs} { lappend cs $c } } }
+set cs [zt::cds::corners]
 set pairs {}; foreach c $cs { lappend pairs $c $build/$top.spice }
 puts stderr "cds: [join $cs {, }] on $top (the noise transients take a few minutes)"
 set t0 [clock seconds]

@@ -34,8 +34,7 @@ set sch [timed "settling schematic" {
 set ext [timed "settling extracted" {
     zt::flow::settling_extracted $build $top $corners $so/sim $so/results }]
 # the CDS read benches at every corner their rows name, schematic and extracted
-set cdsc {}
-foreach r {cds_inl droop cds_noise} { foreach c [dict get $spec rows $r cond corners] { if {$c ni $cdsc} { lappend cdsc $c } } }
+set cdsc [zt::cds::corners]
 set pairs {}; foreach c $cdsc { lappend pairs $c $build/$top.spice }
 set cds [dict create]
 dict set cds schematic [timed "cds read benches schematic" {

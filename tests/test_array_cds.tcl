@@ -7,9 +7,7 @@
 
 proc cds_extracted {} {
     return [fixture cds_extracted {
-        set s [zt::spec]
-        set cs {}
-        foreach r {cds_inl droop cds_noise} { foreach c [dict get $s rows $r cond corners] { if {$c ni $cs} { lappend cs $c } } }
+        set cs [zt::cds::corners]
         file mkdir [file join $::T(run) results]
         zt::flow::cds_extracted [array_build] zt_2x2_nmos $cs {inl droop noise} \
             [file join $::T(run) cds_ext] [file join $::T(run) results] {noise ff_hot}

@@ -4,12 +4,7 @@
 # second computation, the spec values the decks used, and the hold caps at a
 # quarter failing the noise row.
 
-proc cds_corners {} {
-    set s [zt::spec]
-    set cs {}
-    foreach r {cds_inl droop cds_noise} { foreach c [dict get $s rows $r cond corners] { if {$c ni $cs} { lappend cs $c } } }
-    return $cs
-}
+proc cds_corners {} { return [zt::cds::corners] }
 proc cds_schematic {} {
     return [fixture cds_schematic {
         set pairs {}
