@@ -14,7 +14,7 @@
 .lib @MODELS@/cornerCAP.lib @CAP@
 .lib @MODELS@/cornerDIO.lib @DIO@
 .include @NETLIST@
-.include col_bias_ref.spice
+.include bench_refs.spice
 .temp @TEMP@
 .options num_threads=1 reltol=1e-4
 Vdd vdd 0 @VDD@

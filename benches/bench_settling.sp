@@ -28,6 +28,7 @@ Xref vbn vss col_bias_ref
 @ROWSRC@
 Vshr shr 0 {vdd}
 Vshs shs 0 0
+@BUFFER@
 X1 @PORTCONN@ @TOP@
 .control
 set noaskquit

@@ -7,7 +7,7 @@
 .lib @MODELS@/cornerCAP.lib @CAP@
 .lib @MODELS@/cornerDIO.lib @DIO@
 .include @NETLIST@
-.include col_bias_ref.spice
+.include bench_refs.spice
 .temp @TEMP@
 * iph: row 0's photocurrent; from th on row 0 is deselected (desel0_h) and
 * row 1 does what rst1_h, seln1_h, iph1 say (the droop bench's column
@@ -15,10 +15,11 @@
 .param vdd=@VDD@ vrst=@VRST@ iph=0 iph1=0 th=1 desel0_h=0 rst1_0=0 rst1_h=0 seln1_h=@VDD@ per=@PERIOD@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vrst vrst 0 {vrst}
+@VRSTSRC@
 * bias: the bench reference current into the bench-only reference
 Iref vdd vbn @IREF@
 Xref vbn vss col_bias_ref
+@BUFFER@
 * the read of row 0 (PULSE: v1 v2 delay rise fall flat period); it starts in
 * reset with the row selected, so pd has a DC level at the operating point
 @CONTROLS@

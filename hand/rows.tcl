@@ -600,16 +600,34 @@ proc zt::hand::rows::max_cols {} {
 }
 
 # --- current ---------------------------------------------------------------
+# The column buffer's current: its reference current times the W/L of its
+# current source over its reference's (the netlists' sizes; the deck holds no
+# buffer, so this part is the mirror's ratio, not an operating point).
+proc zt::hand::rows::buffer_current {} {
+    set d [zt::leafspice::parse [zt::leafspice::leaf_path $::zt::root col_buf]]
+    foreach {sub inst} {col_buf XMb col_buf_ref XMref} {
+        foreach dev [dict get $d $sub devices] {
+            if {[string equal -nocase [dict get $dev name] $inst]} {
+                set p [dict get $dev params]
+                set r($inst) [expr {[zt::leafspice::um [dict get $p w]] / [zt::leafspice::um [dict get $p l]]}]
+            }
+        }
+    }
+    return [expr {[dict get [zt::spec] buffer iref] * $r(XMb) / $r(XMref)}]
+}
 proc zt::hand::rows::current {raw} {
     set s [zt::spec]
     set iref [dict get $s column iref]
+    set irefb [dict get $s buffer iref]
     set isink [num $raw hi_sink_ids]
+    set ibuf [buffer_current]
     set maxc [max_cols]
     set lim [expr {[dict get $s rows current limit] * 1e-6}]
-    set one [expr {$isink + $iref}]
-    set wide [expr {$isink + $iref / $maxc}]
-    return [dict create isink $isink iref $iref maxcols $maxc one $one wide $wide \
-        ivdd [expr {-[num $raw ivdd]}] buffer_left [expr {$lim - $one}]]
+    # one column: sink, buffer and both references; the widest array shares them
+    set one [expr {$isink + $ibuf + $iref + $irefb}]
+    set wide [expr {$isink + $ibuf + ($iref + $irefb) / $maxc}]
+    return [dict create isink $isink iref $iref ibuf $ibuf irefb $irefb maxcols $maxc one $one wide $wide \
+        sink_ref [expr {$isink + $iref}] ivdd [expr {-[num $raw ivdd]}] margin_one [expr {$lim - $one}]]
 }
 
 # --- settling, as time ----------------------------------------------------
@@ -825,13 +843,14 @@ proc zt::hand::rows::report {an} {
     append t "   cancel; buf_mV is what is left for the column buffer,\n"
     append t "   pair_um2 the W L each device of a differential buffer pair would need to stay inside it)\n"
     set row [dict get $s rows current]
-    append t "\nCurrent per column at the supply the row names (sink from the operating point, reference share; limit [dict get $row limit] uA, brief [dict get $row brief] uA)\n"
-    append t [format "  %-7s %6s %9s %9s %12s %12s %12s\n" corner vdd sink_uA iref_uA "1 col_uA" "[max_cols] cols_uA" buffer_left]
+    append t "\nCurrent per column at the supply the row names (sink from the operating point, buffer by its mirror ratio, both references' share; limit [dict get $row limit] uA, brief [dict get $row brief] uA)\n"
+    append t [format "  %-7s %6s %9s %9s %9s %9s %12s %12s %12s\n" corner vdd sink_uA buf_uA iref_uA irefb_uA "1 col_uA" "[max_cols] cols_uA" margin_1col]
     dict for {c a} $an {
         set i [dict get $a current]
-        append t [format "  %-7s %6.2f %9.3f %9.3f %12.3f %12.3f %12.3f\n" $c [dict get [zt::corner $c] vdd] \
-            [expr {[dict get $i isink] * 1e6}] [expr {[dict get $i iref] * 1e6}] [expr {[dict get $i one] * 1e6}] \
-            [expr {[dict get $i wide] * 1e6}] [expr {[dict get $i buffer_left] * 1e6}]]
+        append t [format "  %-7s %6.2f %9.3f %9.3f %9.3f %9.3f %12.3f %12.3f %12.3f\n" $c [dict get [zt::corner $c] vdd] \
+            [expr {[dict get $i isink] * 1e6}] [expr {[dict get $i ibuf] * 1e6}] [expr {[dict get $i iref] * 1e6}] \
+            [expr {[dict get $i irefb] * 1e6}] [expr {[dict get $i one] * 1e6}] \
+            [expr {[dict get $i wide] * 1e6}] [expr {[dict get $i margin_one] * 1e6}]]
     }
     return $t
 }

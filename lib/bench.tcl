@@ -59,6 +59,12 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
             append opprint "let isink = isink + @n.x1.xbias_$k.xmsink.nsg13_lv_nmos\[ids\]\n"
         }
         append opprint "echo \"ZT isink \$&isink\"\n"
+        # the column buffers' current sources (the current row counts them)
+        append opprint "let ibuf = 0\n"
+        for {set k 0} {$k < $cols} {incr k} {
+            append opprint "let ibuf = ibuf + abs(@n.x1.xbuf_$k.xmb.nsg13_lv_pmos\[ids\])\n"
+        }
+        append opprint "echo \"ZT ibuf \$&ibuf\"\n"
         append opprint "let ibias0 = @n.x1.xbias_0.xmsink.nsg13_lv_nmos\[ids\]\necho \"ZT ibias0 \$&ibias0\"\n"
     }
     # small-signal figures at the end of each level, for the hand check
@@ -76,6 +82,10 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
             append tranprint "let gds_$sfx = 1 / (1 / g1_$sfx + 1 / g2_$sfx)\necho \"ZT gds_$sfx \$&gds_$sfx\"\n"
         }
     }
+    # the column buffer follows vr (rdr on): its gate at a level a read
+    # leaves it at, so it draws its bias (left floating, the gate sat where
+    # leaks put it, near vdd at SS, and the buffer drew 0.02 uA)
+    set bufctl "Vrds rds 0 0\nVrdsn rds_n 0 {vdd}\nVrdr rdr 0 {vdd}\nVrdrn rdr_n 0 0\n"
     set limit_v [expr {[dict get $row limit] * 1e-3}]
     if {[dict exists $opts limit_mv]} { set limit_v [expr {[dict get $opts limit_mv] * 1e-3}] }
     set map [list \
@@ -87,11 +97,37 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
         @VTOP@ [expr {[dict get $c vdd] - [dict get [zt::spec] read vrst_below]}] \
         @ROWSRC@ $rowsrc @PORTCONN@ [join $ports { }] @TOP@ $top @OUT@ vr_0 \
         @STEP@ [dict get $row cond step_v] @LIMIT_V@ $limit_v \
-        @REFNET@ col_bias_ref.spice \
+        @REFNET@ bench_refs.spice @BUFFER@ [buffer_parts $ports $bufctl] \
         @OPPRINT@ $opprint @TRANSAVE@ $transave @TRANPRINT@ $tranprint \
         @TFALL@ [expr {2e-6 + [dict get $row cond t_settle]}] \
         @TRISE@ [expr {12e-6 + [dict get $row cond t_settle]}]]
     return [string map $map [zt::read_file [file join $::zt::root benches bench_settling.sp]]]
+}
+
+# The bench-only references (one per array; not laid out): the sink's
+# (col_bias_ref) and the column buffer's (col_buf_ref), from their leaves.
+proc zt::bench::refs_text {} {
+    set t [zt::netlist::subckt_text [zt::leafspice::leaf_path $::zt::root col_bias] col_bias_ref]
+    append t \n [zt::netlist::subckt_text [zt::leafspice::leaf_path $::zt::root col_buf] col_buf_ref]
+    return $t
+}
+
+# The column buffer's bench parts: its bias (the spec's iref out of the
+# bench-only reference), its read controls (held off unless ctl gives them)
+# and the spec's load, the next release's ADC input, on every column's out.
+proc zt::bench::buffer_parts {ports {ctl ""}} {
+    set b [dict get [zt::spec] buffer]
+    set t "* the column buffer: bias reference (bench-only), read controls, the ADC input's load\n"
+    append t "Irefb vbp 0 [dict get $b iref]\nXrefb vbp vdd col_buf_ref\n"
+    if {$ctl eq ""} {
+        append t "Vrds rds 0 0\nVrdsn rds_n 0 {vdd}\nVrdr rdr 0 0\nVrdrn rdr_n 0 {vdd}\n"
+    } else {
+        append t $ctl
+    }
+    foreach p $ports {
+        if {[regexp {^out_[0-9]+$} $p]} { append t "Cl_$p $p vss [dict get $b load_f]\n" }
+    }
+    return $t
 }
 
 # Parse "ZT key value" lines from ngspice output.
@@ -214,12 +250,12 @@ proc zt::bench::run_settling {netlist top view corners rundir resultdir {opts {}
 # view, where each corner has its own RC extraction.
 proc zt::bench::run_settling_each {pairs top view rundir resultdir {opts {}}} {
     set chans {}
-    set ref [zt::netlist::subckt_text [zt::leafspice::leaf_path $::zt::root col_bias] col_bias_ref]
+    set ref [refs_text]
     foreach {corner netlist} $pairs {
         set rd [file join $rundir settling_${view}_$corner]
         set deck [settling_deck $corner $view $netlist $top $opts]
         # the bench-only bias reference goes into the run folder, from its leaf
-        set ch [start $rd $deck [dict create col_bias_ref.spice $ref]]
+        set ch [start $rd $deck [dict create bench_refs.spice $ref]]
         dict set chans $corner [list $ch $rd [cols_of [top_ports $netlist $top]]]
     }
     set out [dict create]

@@ -21,10 +21,17 @@ if {[info commands ::zt::bench::start] eq ""} { source [file join [file dirname 
 # Cgs ties it to the column), so each sample carries the noise of a different
 # release (482 uV at SS, measured), and
 # the photocurrent moves the reset level too.
-proc zt::cds::timing {} {
+# buf: 0, the read alone (the noise and droop benches); n > 0, the column
+# buffer's read follows the hold (rds: vs, then rdr: vr), each window n t_buf
+# long (1 in the read and INL benches, longer in the buffer's settling bench,
+# which reads the level at t_buf against the level at the window's end); the
+# period grows by the buffer's phase.
+proc zt::cds::timing {{buf 0}} {
     set s [zt::spec]
     set r [dict get $s read]
     dict set r t_win [dict get $s rows settling cond t_settle]
+    dict set r t_buf [dict get $s buffer t_buf]
+    dict set r buf $buf
     dict with r {
         # offsets from s_k (start of each edge)
         set o_desel   $t_gap
@@ -35,11 +42,43 @@ proc zt::cds::timing {} {
         set o_shr     [expr {$o_rst + $t_rst}]
         set o_shr_end [expr {$o_shr + $t_win + $t_edge}]
         set period    [expr {$o_shr_end + $t_gap}]
-        # the first read starts after a reset of t_rst (the deck starts in reset)
+        set o_rds ""; set o_rdr ""; set w_buf 0
+        if {$buf > 0} {
+            set w_buf     [expr {$buf * $t_buf}]
+            set o_rds     $period
+            set o_rdr     [expr {$o_rds + $w_buf + $t_edge + $t_gap}]
+            set period    [expr {$o_rdr + $w_buf + $t_edge + $t_gap}]
+        }
+        # the first read starts after a reset of t_rst (the deck starts in reset);
+        # until t_init the bench holds every held node on its column
         set s0 $t_rst
+        set t_init [expr {$s0 / 2.0}]
     }
-    foreach v {o_desel o_sel o_shs o_shs_end o_rst o_shr o_shr_end period s0} { dict set r $v [set $v] }
+    foreach v {o_desel o_sel o_shs o_shs_end o_rst o_shr o_shr_end period s0 o_rds o_rdr w_buf t_init} { dict set r $v [set $v] }
     return $r
+}
+
+# The buffer's read controls for a timing with a buffer phase ("" without:
+# zt::bench::buffer_parts then holds them off): each transmission gate's two
+# gates, complementary, open for the window between 50 % points.
+# Over nreads reads (a PWL each: rdr is also on until t_init, so the
+# follower's gate starts at vr, as after a read).
+proc zt::cds::buffer_controls {tm {nreads 1}} {
+    if {[dict get $tm buf] <= 0} { return "" }
+    set t ""
+    dict with tm {
+        foreach {n o} [list rds $o_rds rdr $o_rdr] {
+            set pts [expr {$n eq "rdr" ? [list 0 1 $t_init 1 [expr {$t_init + $t_edge}] 0] : {0 0}}]
+            for {set k 0} {$k < $nreads} {incr k} {
+                set d [expr {$s0 + $k * $period + $o}]
+                lappend pts $d 0 [expr {$d + $t_edge}] 1 [expr {$d + $w_buf}] 1 [expr {$d + $w_buf + $t_edge}] 0
+            }
+            set hi {}; set lo {}
+            foreach {x y} $pts { lappend hi $x [expr {$y ? "{vdd}" : 0}]; lappend lo $x [expr {$y ? 0 : "{vdd}"}] }
+            append t "V$n $n 0 pwl([join $hi { }])\nV${n}n ${n}_n 0 pwl([join $lo { }])\n"
+        }
+    }
+    return $t
 }
 
 # The corners the CDS rows name (INL, droop, noise), each once: where the
@@ -65,14 +104,19 @@ proc zt::cds::instants {tm k} {
 
 # The control sources of the read (row 0 reads, row 1 does what the droop
 # bench asks from th on, other rows stay in reset and deselected).
-proc zt::cds::controls {rows tm} {
+proc zt::cds::controls {rows tm {hold_reset 0}} {
     dict with tm {
         set te $t_edge
         set pw_win [expr {$t_win - $te}]
         set t "Vshs shs 0 pulse(0 {vdd} [expr {$s0 + $o_shs}] $te $te $pw_win {per})\n"
         append t "Vshr shr 0 pulse(0 {vdd} [expr {$s0 + $o_shr}] $te $te $pw_win {per})\n"
         # reset (active low): on from 0, off from s_k to the edge before shr's window
-        append t "Vrstn0 rst_n_0 0 pulse(0 {vdd} $s0 $te $te [expr {$o_rst - $te}] {per})\n"
+        if {$hold_reset} {
+            # the offset bench: row 0 kept in reset, so both samples take one input
+            append t "Vrstn0 rst_n_0 0 0\n"
+        } else {
+            append t "Vrstn0 rst_n_0 0 pulse(0 {vdd} $s0 $te $te [expr {$o_rst - $te}] {per})\n"
+        }
         # select (active low): on from 0, off while the pixel integrates
         append t "Vseln0 seln0p 0 pulse(0 {vdd} [expr {$s0 + $o_desel}] $te $te [expr {$o_sel - $o_desel - $te}] {per})\n"
         append t "Vdesel0 sel_n_0 seln0p pwl(0 0 {th} 0 {th+$te} {desel0_h})\n"
@@ -104,13 +148,26 @@ proc zt::cds::array_text {corner view netlist top {opts {}}} {
     set kit [zt::kit]
     set c [zt::corner $corner]
     set s [zt::spec]
-    set tm [timing]
+    set tm [timing [expr {[dict exists $opts buf] ? [dict get $opts buf] : 0}]]
     set ports [zt::bench::top_ports $netlist $top]
     set rows [zt::bench::rows_of $ports]
     set cols [zt::bench::cols_of $ports]
     set holdr ""
     foreach n {vr vs} {
         for {set k 0} {$k < $cols} {incr k} { append holdr "R${n}_$k ${n}_$k vss 1e12\n" }
+    }
+    if {![dict exists $opts static]} {
+        # the start of a read: every held node on its column until t_init (an
+        # ideal bench switch), as after the reads before it. Left to its own
+        # operating point a held node sits where its off devices' leaks and
+        # the 1 TOhm path put it (vr at 0.91 V at SS, where the T, barely on,
+        # brings it down to the reset level too slowly: an INL point 6 %
+        # off), which no repeated read sees.
+        append holdr ".model zt_init sw vt=0.5 vh=0.1 ron=1k roff=1e15\n"
+        append holdr "Vinit zt_init 0 pwl(0 1 [dict get $tm t_init] 1 [expr {[dict get $tm t_init] + [dict get $tm t_edge]}] 0)\n"
+        foreach n {vr vs} {
+            for {set k 0} {$k < $cols} {incr k} { append holdr "Sinit_${n}_$k ${n}_$k col_$k zt_init 0 zt_init\n" }
+        }
     }
     set vdd [dict get $c vdd]
     set iref [dict get $s column iref]
@@ -121,7 +178,9 @@ proc zt::cds::array_text {corner view netlist top {opts {}}} {
         @NETLIST@ [file normalize $netlist] @TEMP@ [dict get $c temp] \
         @VDD@ $vdd @VRST@ [format %.4f [expr {$vdd - [dict get $tm vrst_below]}]] \
         @PERIOD@ [dict get $tm period] @IREF@ $iref \
-        @CONTROLS@ [expr {[dict exists $opts static] ? [controls_static $rows] : [controls $rows $tm]}] \
+        @CONTROLS@ [expr {[dict exists $opts static] ? [controls_static $rows] : [controls $rows $tm [dict exists $opts hold_reset]]}] \
+        @VRSTSRC@ [expr {[dict exists $opts vrst_src] ? [dict get $opts vrst_src] : "Vrst vrst 0 {vrst}"}] \
+        @BUFFER@ [zt::bench::buffer_parts $ports [buffer_controls $tm [expr {[dict exists $opts nreads] ? [dict get $opts nreads] : 1}]]] \
         @LIGHT@ [light $rows $cols] @HOLDR@ $holdr \
         @PORTCONN@ [join $ports { }] @TOP@ $top]
     return [string map $map [zt::read_file [file join $::zt::root benches cds_array.sp]]]
@@ -129,8 +188,7 @@ proc zt::cds::array_text {corner view netlist top {opts {}}} {
 
 # Files every read bench's run folder gets: array.sp and the bench reference.
 proc zt::cds::run_files {corner view netlist top {opts {}}} {
-    set ref [zt::netlist::subckt_text [zt::leafspice::leaf_path $::zt::root col_bias] col_bias_ref]
-    return [dict create array.sp [array_text $corner $view $netlist $top $opts] col_bias_ref.spice $ref]
+    return [dict create array.sp [array_text $corner $view $netlist $top $opts] bench_refs.spice [zt::bench::refs_text]]
 }
 
 # .control lines that measure reads k0..k1-1 of the last transient and echo
@@ -144,10 +202,13 @@ proc zt::cds::meas_reads {tm k0 k1 {tag rd}} {
         set b [expr {$s0 + $o_shr + $t_win}]
         set m [expr {$s0 + $period}]
         set ca $a; set cb $b
+        # the buffer's output as each of its windows starts to close
+        set bs [expr {$buf > 0 ? $s0 + $o_rds + $t_buf : ""}]
+        set br [expr {$buf > 0 ? $s0 + $o_rdr + $t_buf : ""}]
     }
     set t "let kk = $k0\nwhile kk < $k1\n"
-    foreach {v e} [list ta $a tb $b tm $m tca $ca tcb $cb] {
-        append t "  let $v = $e + kk * $period\n"
+    foreach {v e} [list ta $a tb $b tm $m tca $ca tcb $cb tbs $bs tbr $br] {
+        if {$e ne ""} { append t "  let $v = $e + kk * $period\n" }
     }
     append t "  meas tran m_vr find v(vr_0) at=\$&tm\n"
     append t "  meas tran m_vs find v(vs_0) at=\$&tm\n"
@@ -156,7 +217,12 @@ proc zt::cds::meas_reads {tm k0 k1 {tag rd}} {
     append t "  meas tran m_colr find v(col_0) at=\$&tcb\n"
     append t "  meas tran m_cols find v(col_0) at=\$&tca\n"
     append t "  let m_cds = m_vr - m_vs\n  let m_dpd = m_pdr - m_pds\n"
-    append t "  echo \"ZT $tag \$&kk \$&m_cds \$&m_dpd \$&m_vr \$&m_vs \$&m_pdr \$&m_pds \$&m_colr \$&m_cols\"\n"
+    set more ""
+    if {$bs ne ""} {
+        append t "  meas tran m_bs find v(out_0) at=\$&tbs\n  meas tran m_br find v(out_0) at=\$&tbr\n"
+        set more " \$&m_bs \$&m_br"
+    }
+    append t "  echo \"ZT $tag \$&kk \$&m_cds \$&m_dpd \$&m_vr \$&m_vs \$&m_pdr \$&m_pds \$&m_colr \$&m_cols$more\"\n"
     append t "  let kk = kk + 1\nend\n"
     return $t
 }
@@ -170,7 +236,11 @@ proc zt::cds::parse_reads {text {tag rd} {prefix ""}} {
         if {$prefix ne "" && [lindex $w 2] ne $prefix} continue
         set v [lrange $w [expr {$prefix eq "" ? 2 : 3}] end]
         set d [dict create]
-        foreach n {k cds dpd vr vs pdr pds colr cols} x $v { dict set d $n $x }
+        foreach n {k cds dpd vr vs pdr pds colr cols bs br} x $v { if {$x ne ""} { dict set d $n $x } }
+        # through the column buffer: its vr read less its vs read
+        if {[dict exists $d br] && [string is double -strict [dict get $d br]] && [string is double -strict [dict get $d bs]]} {
+            dict set d cdsb [expr {[dict get $d br] - [dict get $d bs]}]
+        }
         lappend out $d
     }
     return $out
@@ -223,7 +293,7 @@ proc zt::cds::tstep {tm} { return [expr {[dict get $tm t_gap] / 4.0}] }
 
 # bench_read deck: dark and probe reads.
 proc zt::cds::read_deck {corner view} {
-    set tm [timing]
+    set tm [timing 1]
     set iprobe [dict get [zt::spec] benches read iprobe]
     set stop [expr {[dict get [instants $tm 0] t_m] + [dict get $tm t_gap]}]
     return [deck bench_read [list @CORNER@ $corner @VIEW@ $view @TSTEP@ [tstep $tm] @TSTOP@ $stop \
@@ -248,7 +318,7 @@ proc zt::cds::inl_currents {imax} {
 }
 
 proc zt::cds::inl_deck {corner view currents} {
-    set tm [timing]
+    set tm [timing 1]
     set stop [expr {[dict get [instants $tm 0] t_m] + [dict get $tm t_gap]}]
     set pts ""
     set i 0
@@ -262,7 +332,10 @@ proc zt::cds::inl_deck {corner view currents} {
 # INL figures from the points: those within the range of the dark point, the
 # best-fit line of vr - vs against the photodiode's change, the largest
 # deviation in % of the range; the same against the photocurrent (the
-# photodiode's own C(V) included; printed, not gated).
+# photodiode's own C(V) included; printed, not gated); and the same again
+# through the column buffer (its vr read less its vs read, at the same points),
+# what leaves the column. The row's figure is the larger of the held pair's
+# and the buffer's.
 proc zt::cds::inl_figures {text currents} {
     set range [dict get [zt::spec] rows cds_inl cond range_v]
     set pts {}
@@ -273,16 +346,27 @@ proc zt::cds::inl_figures {text currents} {
     }
     if {[llength $pts] < 3} { return [dict create inl failed note "[llength $pts] points" points $pts span 0] }
     set c0 [dict get [lindex $pts 0] cds]
-    set xs {}; set ys {}; set is {}
+    set xs {}; set ys {}; set is {}; set bs {}
     foreach p $pts {
         if {[dict get $p cds] - $c0 > $range + 3e-3} break
         lappend xs [dict get $p dpd]; lappend ys [dict get $p cds]; lappend is [dict get $p iph]
+        lappend bs [expr {[dict exists $p cdsb] ? [dict get $p cdsb] : ""}]
     }
     set span [expr {[lindex $ys end] - $c0}]
     lassign [fit $xs $ys] g a dev
     lassign [fit $is $ys] gi ai devi
-    set f [dict create inl [expr {100.0 * $dev / $range}] inl_iph [expr {100.0 * $devi / $range}] \
+    set inl_caps [expr {100.0 * $dev / $range}]
+    set f [dict create inl $inl_caps inl_caps $inl_caps inl_iph [expr {100.0 * $devi / $range}] \
         gain $g used [llength $xs] span $span points $pts]
+    if {[lsearch -not -regexp $bs {^[-+0-9.eE]+$}] < 0} {
+        lassign [fit $xs $bs] gb ab devb
+        dict set f inl_buf [expr {100.0 * $devb / $range}]
+        dict set f gain_buf $gb
+        dict set f inl [expr {max($inl_caps, 100.0 * $devb / $range)}]
+    } else {
+        # the buffer was read and gave no figure: the row has none either
+        if {[llength [lsearch -all -inline -not $bs ""]]} { dict set f note "the buffer gave no read"; dict set f inl failed; return $f }
+    }
     # the row asks the range covered in at least 11 points
     if {[llength $xs] < 11 || $span < 0.99 * $range} {
         dict set f note "[llength $xs] points over [format %.3f $span] V"
@@ -312,8 +396,9 @@ proc zt::cds::droop_window {tm} {
     return [list $th $t0 [expr {$t0 + [dict get [zt::row droop] cond t_hold]}]]
 }
 
-# Cases: held level (top: a dark read, bot: a read lit by iph_b) x column.
-proc zt::cds::droop_deck {corner view vdd vrst iph_b cols} {
+# Cases: held level (top: a dark read, bot: a read lit by iph_b) x column;
+# only: one case (the Monte Carlo's), else all six.
+proc zt::cds::droop_deck {corner view vdd vrst iph_b cols {only ""}} {
     set sat ""
     set sat "Ssat0 x1.pd_1_0 satlv satc 0 swsat\n"
     set tm [timing]
@@ -322,6 +407,7 @@ proc zt::cds::droop_deck {corner view vdd vrst iph_b cols} {
     foreach {held iph} [list top 0 bot $iph_b] {
         foreach {col v} [droop_columns $vdd $vrst] {
             set name ${held}_$col
+            if {$only ne "" && $name ne $only} continue
             append cases "* $name\nalterparam iph = $iph\n"
             foreach {p x} [dict get $v tran] { append cases "alterparam $p = $x\n" }
             append cases "reset\ntran [tstep $tm] [expr {$t1 + [dict get $tm t_gap]}]\n"
@@ -368,6 +454,76 @@ proc zt::cds::droop_op_deck {corner view vdd vrst held} {
         @PDSRC@ "Vpd1 x1.pd_1_0 0 dc $vrst\n"]]
 }
 
+# ------------------------------------------------------------------ buffer
+
+# bench_buffer deck: windows nwin t_buf long (spec buffer), at photocurrent iph.
+# Per window w (s: vs read, falling; r: vr read, rising): "ZT buf_w err ts
+# slew step v0 vend" with err the level at t_buf less the level at the
+# window's end (V), ts the last time the output is off its end by the
+# settling row's limit (s, from the window's opening), slew (V/s) between
+# 20 and 80 % of the step.
+proc zt::cds::buffer_deck {corner view iph nwin} {
+    set tm [timing $nwin]
+    set lim [expr {[dict get [zt::row settling] limit] * 1e-3}]
+    set save ""; set m ""
+    dict with tm {
+        set stop [expr {$s0 + $period + $t_gap}]
+        foreach {w o} [list s $o_rds r $o_rdr] {
+            set t0 [expr {$s0 + $o + $t_edge / 2.0}]
+            set t1 [expr {$t0 + $t_buf}]
+            set te [expr {$s0 + $o + $w_buf}]
+            append m "meas tran b0_$w find v(out_0) at=$t0\nmeas tran bf_$w find v(out_0) at=$te\n"
+            append m "meas tran b1_$w find v(out_0) at=$t1\nlet err_$w = b1_$w - bf_$w\n"
+            append m "let e_$w = abs(v(out_0) - bf_$w)\nmeas tran tl_$w when e_$w=$lim fall=LAST from=$t0 to=$te\n"
+            append m "let ts_$w = tl_$w - $t0\nlet st_$w = bf_$w - b0_$w\n"
+            append m "let v20_$w = b0_$w + 0.2 * st_$w\nlet v80_$w = b0_$w + 0.8 * st_$w\n"
+            set dir [expr {$w eq "s" ? "fall" : "rise"}]
+            append m "meas tran t20_$w when v(out_0)=\$&v20_$w $dir=1 from=$t0\nmeas tran t80_$w when v(out_0)=\$&v80_$w $dir=1 from=$t0\n"
+            append m "let sl_$w = abs(0.6 * st_$w / (t80_$w - t20_$w))\n"
+            append m "echo \"ZT buf_$w \$&err_$w \$&ts_$w \$&sl_$w \$&st_$w \$&b0_$w \$&bf_$w\"\n"
+        }
+        if {$view eq "schematic"} {
+            set ib "@n.x1.xbuf_0.xmb.nsg13_lv_pmos\[ids\]"
+            set gm "@n.x1.xbuf_0.xmf.nsg13_lv_pmos\[gm\]"
+            set save "save v(out_0) v(vr_0) v(vs_0) $ib $gm"
+            set tq [expr {$s0 + $o_rdr + $w_buf - $t_gap}]
+            append m "meas tran ibuf find $ib at=$tq\nmeas tran gmf find $gm at=$tq\necho \"ZT buf_op \$&ibuf \$&gmf\"\n"
+        }
+    }
+    return [deck bench_buffer [list @CORNER@ $corner @VIEW@ $view @NWIN@ $nwin @IPH@ $iph @SAVE@ $save \
+        @TSTEP@ [tstep $tm] @TSTOP@ $stop @MEAS@ $m]]
+}
+
+# The buffer's figures: per window the error at t_buf (mV), the settling time
+# (ns) and its margin against t_buf, the slew (V/us), the step; the worst
+# error and the longest settling time; the current (uA) and gm.
+proc zt::cds::buffer_figures {text} {
+    set f [dict create]
+    set t_buf [dict get [zt::spec] buffer t_buf]
+    foreach l [split $text \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[lindex $w 0] ne "ZT"} continue
+        switch -glob -- [lindex $w 1] {
+            buf_s - buf_r {
+                lassign [lrange $w 2 end] err ts sl st v0 vf
+                set k [string index [lindex $w 1] end]
+                if {![string is double -strict $err] || ![string is double -strict $ts]} { dict set f $k failed; continue }
+                dict set f $k [dict create err_mv [expr {1e3 * abs($err)}] ts_ns [expr {1e9 * $ts}] \
+                    margin_ns [expr {1e9 * ($t_buf - $ts)}] slew [expr {$sl * 1e-6}] step $st v0 $v0 vend $vf]
+            }
+            buf_op { dict set f ibuf [expr {1e6 * abs([lindex $w 2])}]; dict set f gm [lindex $w 3] }
+        }
+    }
+    set err ""; set ts ""
+    foreach k {s r} {
+        if {![dict exists $f $k] || [dict get $f $k] eq "failed"} { return [dict merge $f {err_mv failed ts_ns failed}] }
+        set err [expr {$err eq "" ? [dict get $f $k err_mv] : max($err, [dict get $f $k err_mv])}]
+        set ts [expr {$ts eq "" ? [dict get $f $k ts_ns] : max($ts, [dict get $f $k ts_ns])}]
+    }
+    dict set f err_mv $err; dict set f ts_ns $ts
+    return $f
+}
+
 # ------------------------------------------------------------------ runners
 
 # Progress lines for runs longer than a minute.
@@ -403,12 +559,16 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
     if {"read" in $which} { set need [lsort -unique [concat $need [dict keys $pairs]]] }
     set sch [expr {[dict exists $opts schematic] ? [dict get $opts schematic] : [lindex $pairs 1]}]
     set files [dict create]
-    foreach c $need { dict set files $c [run_files $c $view [dict get $pairs $c] $top $opts] }
+    # array.sp without the buffer's phase (noise, droop) and with it (read, INL)
+    foreach c $need {
+        dict set files $c [run_files $c $view [dict get $pairs $c] $top $opts]
+        dict set filesb $c [run_files $c $view [dict get $pairs $c] $top [dict merge $opts {buf 1}]]
+    }
     set prog [list [namespace current]::progress $view]
     set out [dict create]
     # 1. the read
     set tasks {}
-    foreach c $need { lappend tasks [list $c [file join $rundir read_${view}_$c] [read_deck $c $view] [dict get $files $c]] }
+    foreach c $need { lappend tasks [list $c [file join $rundir read_${view}_$c] [read_deck $c $view] [dict get $filesb $c]] }
     set gains [dict create]
     dict for {c r} [zt::bench::pool $tasks $prog] {
         set f [read_figures [zt::read_file [file join [dict get $r rundir] ngspice.out]]]
@@ -422,7 +582,7 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
     foreach c [lsort -unique [concat [dict get $at inl] [dict get $at droop]]] {
         # a coarse sweep 10 % past the range by the probe's CDS per ampere
         dict set cur $c [inl_currents [expr {1.1 * [dict get $rows rows cds_inl cond range_v] / [dict get $gains $c]}]]
-        lappend tasks [list inl/$c [file join $rundir inl_${view}_$c] [inl_deck $c $view [dict get $cur $c]] [dict get $files $c]]
+        lappend tasks [list inl/$c [file join $rundir inl_${view}_$c] [inl_deck $c $view [dict get $cur $c]] [dict get $filesb $c]]
     }
     foreach c [dict get $at noise] {
         lappend tasks [list static/$c [file join $rundir noisestatic_${view}_$c] [noise_static_deck $c $view $sch] [dict get $files $c]]
@@ -444,7 +604,7 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
         set ib [iph_at_range [dict get $d figures]]
         if {$ib eq ""} continue
         dict set cur $c [inl_currents [expr {1.002 * $ib}]]
-        lappend tasks [list inl/$c [file join $rundir inl2_${view}_$c] [inl_deck $c $view [dict get $cur $c]] [dict get $files $c]]
+        lappend tasks [list inl/$c [file join $rundir inl2_${view}_$c] [inl_deck $c $view [dict get $cur $c]] [dict get $filesb $c]]
     }
     set sizes [dict create]
     dict for {c d} $static {
@@ -452,7 +612,7 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
         dict set sizes $c $sz
         lassign [noise_tran_decks $c $view [dict get $pairs $c] $top $sz [dict get $d text]] st rd
         if {$view eq "schematic"} {
-            lappend tasks [list nst/$c [file join $rundir noisest_${view}_$c] $st [dict create col_bias_ref.spice [dict get $files $c col_bias_ref.spice]]]
+            lappend tasks [list nst/$c [file join $rundir noisest_${view}_$c] $st [dict create bench_refs.spice [dict get $files $c bench_refs.spice]]]
         }
         lappend tasks [list nrd/$c [file join $rundir noise_${view}_$c] $rd [dict get $files $c]]
     }
@@ -480,6 +640,23 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
         dict set out noise $c [dict create figures $fig raw $f rundir [dict get $d rundir]]
         if {$resultdir ne ""} { zt::bench::write_result [file join $resultdir bench_noise_${c}_$view.tcl] bench_noise $c $view $fig $f }
     }
+    # 4a. the column buffer's settling at the full range (at the INL corners)
+    if {"buffer" in $which} {
+        set tasks {}
+        foreach c [dict get $at inl] {
+            if {![dict exists $inl $c]} continue
+            set ib [iph_at_range [dict get $inl $c figures]]
+            if {$ib eq ""} continue
+            set nwin [dict get [zt::spec] benches buffer nwin]
+            lappend tasks [list $c [file join $rundir buffer_${view}_$c] [buffer_deck $c $view $ib $nwin] \
+                [run_files $c $view [dict get $pairs $c] $top [dict merge $opts [list buf $nwin]]]]
+        }
+        dict for {c r} [zt::bench::pool $tasks $prog] {
+            set f [buffer_figures [zt::read_file [file join [dict get $r rundir] ngspice.out]]]
+            dict set out buffer $c [dict create figures {} raw $f rundir [dict get $r rundir]]
+            if {$resultdir ne ""} { zt::bench::write_result [file join $resultdir bench_buffer_${c}_$view.tcl] bench_buffer $c $view {} $f }
+        }
+    }
     # 4. droop: vs at the bottom of the range from the INL points
     set tasks {}
     foreach c [dict get $at droop] {
@@ -494,7 +671,7 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
         set vdd [dict get [zt::corner $c] vdd]
         set vrst [expr {$vdd - [dict get [timing] vrst_below]}]
         set h [parse_droop [zt::read_file [file join [dict get $r rundir] ngspice.out]]]
-        dict set held $c [dict create held $h rundir [dict get $r rundir]]
+        dict set held $c [dict create held $h rundir [dict get $r rundir] iph_b [iph_at_range [dict get $inl $c figures]]]
         lappend tasks2 [list $c [file join $rundir droopop_${view}_$c] [droop_op_deck $c $view $vdd $vrst $h] \
             [run_files $c $view [dict get $pairs $c] $top [dict merge $opts {static 1}]]]
     }
@@ -502,6 +679,7 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
     dict for {c r} [zt::bench::pool $tasks2 $prog] {
         set op [parse_droop [zt::read_file [file join [dict get $r rundir] ngspice.out]] do]
         set f [droop_figures $c [dict get $held $c held] $op]
+        dict set f iph_b [dict get $held $c iph_b]
         set fig [dict create droop [dict get $f droop]]
         dict set out droop $c [dict create figures $fig raw $f rundir [dict get $held $c rundir]]
         if {$resultdir ne ""} { zt::bench::write_result [file join $resultdir bench_droop_${c}_$view.tcl] bench_droop $c $view $fig $f }

@@ -4,10 +4,12 @@
 #
 # A column is a stack of tiles, bottom to top:
 #   0 cds_caps     reset/signal hold caps (vr, vs)
-#   1 col_sh_nmos  signal switch shs, mirrored so its output lands on the vs track
-#   2 col_sh_nmos  reset switch shr
-#   3 col_bias     column current sink
-#   4.. pix3t      one per row, row 0 nearest the column circuits
+#   1 col_buf      column buffer: reads vs, then vr, onto out_<c> (rds, rdr and
+#                  their complements; vbp biases its current source)
+#   2 col_sh_nmos  signal switch shs, mirrored so its output lands on the vs track
+#   3 col_sh_nmos  reset switch shr
+#   4 col_bias     column current sink
+#   5.. pix3t      one per row, row 0 nearest the column circuits
 # Columns abut at the 10 um pitch; every net is joined by abutment.
 namespace eval zt::floorplan {
     variable styles {nmos}
@@ -35,10 +37,10 @@ proc zt::floorplan::top_name {rows cols style} { return "zt_${rows}x${cols}_${st
 
 # Top-level ports, in the order the netlist and the benches use.
 proc zt::floorplan::ports {rows cols} {
-    set p {vdd vss vrst vbn shr shs}
+    set p {vdd vss vrst vbn vbp shr shs rds rds_n rdr rdr_n}
     for {set r 0} {$r < $rows} {incr r} { lappend p rst_n_$r }
     for {set r 0} {$r < $rows} {incr r} { lappend p sel_n_$r }
-    foreach n {col vr vs} {
+    foreach n {col vr vs out} {
         for {set c 0} {$c < $cols} {incr c} { lappend p ${n}_$c }
     }
     return $p
@@ -50,14 +52,16 @@ proc zt::floorplan::instances {rows cols style} {
     for {set c 0} {$c < $cols} {incr c} {
         lappend insts [dict create name caps_$c leaf cds_caps col $c stack 0 flip 0 \
             conn [list vr vr_$c vs vs_$c vss vss]]
-        lappend insts [dict create name shs_$c leaf col_sh_nmos col $c stack 1 flip 1 \
+        lappend insts [dict create name buf_$c leaf col_buf col $c stack 1 flip 0 \
+            conn [list vr vr_$c vs vs_$c rds rds rds_n rds_n rdr rdr rdr_n rdr_n vbp vbp out out_$c vdd vdd vss vss]]
+        lappend insts [dict create name shs_$c leaf col_sh_nmos col $c stack 2 flip 1 \
             conn [list in col_$c out vs_$c g shs vdd vdd vss vss]]
-        lappend insts [dict create name shr_$c leaf col_sh_nmos col $c stack 2 flip 0 \
+        lappend insts [dict create name shr_$c leaf col_sh_nmos col $c stack 3 flip 0 \
             conn [list in col_$c out vr_$c g shr vdd vdd vss vss]]
-        lappend insts [dict create name bias_$c leaf col_bias col $c stack 3 flip 0 \
+        lappend insts [dict create name bias_$c leaf col_bias col $c stack 4 flip 0 \
             conn [list col col_$c vbn vbn vss vss]]
         for {set r 0} {$r < $rows} {incr r} {
-            lappend insts [dict create name pix_${r}_$c leaf pix3t col $c stack [expr {4 + $r}] flip 0 \
+            lappend insts [dict create name pix_${r}_$c leaf pix3t col $c stack [expr {5 + $r}] flip 0 \
                 conn [list vdd vdd vrst vrst rst_n rst_n_$r sel_n sel_n_$r col col_$c pd pd_${r}_$c vss vss]]
         }
     }

@@ -19,7 +19,43 @@ proc zt::spec {} {
     return $zt_spec
 }
 proc zt::row {name} { return [dict get [zt::spec] rows $name] }
-proc zt::corner {name} { return [dict get [zt::spec] corners $name] }
+# A corner's dict {mos cap dio vdd temp rc}: a spec corner (tt, ss, ff,
+# ff_hot), or a grid point <mos>_<vdd>v_<temp>c (ss_1v08_125c, ff_1v32_m40c)
+# with the cap and diode corners the spec pairs with its MOS corner; an
+# optional suffix _mm loads the kit's mismatch sections instead.
+proc zt::corner {name} {
+    set s [zt::spec]
+    set mm 0
+    if {[regexp {^(.*)_mm$} $name -> base]} { set name $base; set mm 1 }
+    if {[dict exists $s corners $name]} {
+        set c [dict get $s corners $name]
+    } elseif {[regexp {^(tt|ss|ff|sf|fs)_([0-9])v([0-9]{2})_(m?)([0-9]+)c$} $name -> m v1 v2 neg t]} {
+        set c [dict merge [dict get $s grid_pair mos_$m] \
+            [dict create mos mos_$m vdd $v1.$v2 temp [expr {$neg eq "m" ? -$t : $t}] rc ngspice()]]
+    } else {
+        error "no corner '$name' in the spec (nor a grid point <mos>_<vdd>v_<temp>c)"
+    }
+    if {$mm} {
+        dict set c mos [dict get $c mos][dict get $s mismatch mos_suffix]
+        dict set c cap [dict get $c cap][dict get $s mismatch cap_suffix]
+    }
+    return $c
+}
+
+# The grid's point names (spec grid: MOS corners x supplies x temperatures).
+proc zt::grid_points {} {
+    set g [dict get [zt::spec] grid]
+    set out {}
+    foreach m [dict get $g mos] {
+        foreach v [dict get $g vdd] {
+            foreach t [dict get $g temp] {
+                lappend out [format "%s_%sv%s_%sc" [string range $m 4 end] [string index [format %.2f $v] 0] \
+                    [string range [format %.2f $v] 2 end] [expr {$t < 0 ? "m[expr {-$t}]" : $t}]]
+            }
+        }
+    }
+    return $out
+}
 
 # The kit: $PDK_ROOT/ihp-sg13g2 with its ngspice models. Returns the kit folder
 # or dies with a message that says nokit (tests grep for it).

@@ -77,6 +77,58 @@ dict set zt_spec grid {
     temp {-40 27 125}
 }
 
+# Grid points: the cap and diode corners each MOS corner is paired with (the
+# skewed MOS corners take the typical cap and diode), and the conditions a row
+# fixes on the grid (its own cond: noise and droop at 125 C, current at 1.32 V);
+# every other row is held at every grid point. A grid point is named
+# <mos>_<vdd>v_<temp>c, e.g. ss_1v08_125c, ff_1v32_m40c (zt::corner knows them).
+dict set zt_spec grid_pair {
+    mos_tt {cap cap_typ dio dio_tt}
+    mos_ss {cap cap_wcs dio dio_ss}
+    mos_ff {cap cap_bcs dio dio_ff}
+    mos_sf {cap cap_typ dio dio_tt}
+    mos_fs {cap cap_typ dio dio_tt}
+}
+dict set zt_spec grid_rows {
+    cds_noise {temp 125}
+    droop     {temp 125}
+    current   {vdd 1.32}
+}
+
+# Mismatch (Monte Carlo): the kit's *_mismatch sections of cornerMOSlv.lib and
+# cornerCAP.lib (mm_ok defaults to 1 in sg13_lv_nmos, sg13_lv_pmos and cap_cmim
+# there; the plain sections draw nothing; dantenna has no mismatch model).
+# Seeds seed0 .. seed0 + n - 1 (n: the offset row's seeds_ci in CI, seeds_full
+# by make mc), one ngspice run a seed (setseed N, then reset before each
+# analysis, draws the same devices every time in one run: measured).
+#   rule: how a row is held over mismatch, the same for every row: its figure
+#         over the seeds, mean + k sigma (the offset row's figure is itself the
+#         sigma of the column offset, over every column of every seed)
+#   corners_ci: where CI runs each row's Monte Carlo (offset at its own tt, INL
+#         at tt, droop at its only corner ff_hot: at tt it leaks 0.003 mV and
+#         says nothing); make mc runs each row at every corner the row names
+#   droop_case: the droop bench's case run per seed (held low, no row
+#         selected: the worst case at ff_hot in the nominal bench)
+#   levels: the offset bench's two inputs, the same on both samples: the
+#         reset level (dark) and the bottom of the CDS range below it
+dict set zt_spec mismatch {
+    mos_suffix _mismatch cap_suffix _mismatch
+    seed0 1001
+    rule_k 3
+    corners_ci {offset_sigma {tt} cds_inl {tt} droop {ff_hot}}
+    droop_case bot_none
+    levels {dark 0.0 bottom 0.5}
+}
+
+# The column buffer (leaves/col_buf): it drives the input of the next release's
+# single-slope column ADC, whose comparator input and auto-zero cap load it
+# with load_f (a 10 x 13 um MIM plus the wire, at the 10 um pitch). After the
+# hold it reads vs, then vr, each for t_buf (the read's window, the settling
+# row's t_settle), and must come within the settling row's limit of its final
+# value inside it. Its bias: iref (bench-only) into col_buf_ref, about 0.3 uA
+# a column.
+dict set zt_spec buffer {load_f 200e-15 t_buf 1e-6 iref 0.1e-6}
+
 # Column geometry and bias: 1 uA into the 1/5 reference sets 5 uA per column.
 dict set zt_spec column {pitch_um 10.0 ibias 5e-6 iref 1e-6 mirror_ratio 5}
 
@@ -106,11 +158,14 @@ dict set zt_spec read {t_rst 0.2e-6 t_int 0.2e-6 t_gap 20e-9 t_edge 1e-9 vrst_be
 #          wide-band noise onto pd, so the sources must reach 250 MHz);
 #          seed; lorentz, the corner frequencies whose sum makes the 1/f part;
 #          static_samples, samples of the static case's transient
+#   buffer: nwin, bench_buffer's windows in t_buf (the level at t_buf is
+#          held against the level at the end of a window nwin t_buf long)
 dict set zt_spec benches {
     read  {iprobe 10e-9}
     inl   {points 13}
     droop {iph_sat 20e-9}
     noise {reads 200 ts 2e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 200}
+    buffer {nwin 4}
 }
 
 # Set to 1 by the first release: from then on a missed binding row fails CI.

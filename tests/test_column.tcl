@@ -101,19 +101,23 @@ test column.hand_rows_settling_vs_bench {
 }
 
 test column.current_vs_device_currents {
-    # the current figure (supplies over columns) against the sink currents at
-    # the operating point plus the reference, and against the hand 5 uA
+    # the current figure (supplies over columns) against the sink and buffer
+    # currents at the operating point plus both references, and against the
+    # hand and the design's 5 uA
     set s [zt::spec]
-    set iref [dict get $s column iref]
+    set iref [expr {[dict get $s column iref] + [dict get $s buffer iref]}]
     dict for {c d} [settling_schematic] {
         set raw [dict get $d raw]
         set ncol 2
-        set dev [expr {([dict get $raw isink] + $iref) / $ncol * 1e6}]
+        set dev [expr {([dict get $raw isink] + [dict get $raw ibuf] + $iref) / $ncol * 1e6}]
         set fig [dict get $d figures current]
         expect {abs($fig / $dev - 1) < 0.03} "$c current $fig uA = device sum $dev uA within 3%"
-        # the hand's sink current at the column's top (hand/rows.tcl), shared reference
+        expect {[dict get $raw ibuf] / $ncol > 0.15e-6} "$c each column's buffer draws its bias ([dict get $raw ibuf] A for $ncol)"
+        # the hand's sink current at the column's top (hand/rows.tcl), the
+        # buffer's by its mirror ratio, shared references
         set hs [dict get [hand_an] $c current isink]
-        set hand [expr {($hs * $ncol + $iref) / $ncol * 1e6}]
+        set hb [dict get [hand_an] $c current ibuf]
+        set hand [expr {(($hs + $hb) * $ncol + $iref) / $ncol * 1e6}]
         expect {abs($fig / $hand - 1) < 0.05} "$c current $fig uA within 5% of hand $hand uA"
         # and the design's 5 uA: the short sink's output resistance adds at most 40 %
         set nom [expr {([dict get $s column ibias] * $ncol + $iref) / $ncol * 1e6}]

@@ -286,9 +286,11 @@ test leaf.hand_offset_charge_matches_pedestal {
 
 test leaf.hand_current_matches_supply {
     # sink plus reference from the device currents against what vdd gives
+    # (the hand deck holds no column buffer: its part is the mirror ratio)
     dict for {c a} [hand_an] {
         set i [dict get $a current]
-        expect {abs([dict get $i one] / [dict get $i ivdd] - 1) < 0.02} "$c sink + iref = supply current within 2%"
+        expect {abs([dict get $i sink_ref] / [dict get $i ivdd] - 1) < 0.02} "$c sink + iref = supply current within 2%"
+        expect {abs([dict get $i one] - [dict get $i sink_ref] - [dict get $i ibuf] - [dict get $i irefb]) < 1e-12} "$c one column adds the buffer and its reference"
         expect {[dict get $i wide] < [dict get $i one]} "$c the reference share falls with the columns"
     }
 }

@@ -1,0 +1,232 @@
+# mc.tcl: Monte Carlo over the kit's mismatch models, seeds fixed and listed.
+# The offset row is measured here (bench_mc_offset: the same input on both
+# samples, the column buffer included); the INL and droop benches run per
+# seed too, each row held over its seeds by the spec's one rule (mean + k
+# sigma). One ngspice run a seed, in its own run folder, spread over the
+# cores by zt::bench::pool; in a run, setseed N before every reset draws the
+# same devices for each of its analyses (measured: the op of a mismatch
+# device repeats to every digit; a second seed differs).
+namespace eval zt::mc {}
+if {[info commands ::zt::cds::timing] eq ""} { source [file join [file dirname [info script]] cds.tcl] }
+
+# The seeds of an n-seed run: seed0 .. seed0 + n - 1 (spec mismatch).
+proc zt::mc::seeds {n} {
+    set s0 [dict get [zt::spec] mismatch seed0]
+    set out {}
+    for {set i 0} {$i < $n} {incr i} { lappend out [expr {$s0 + $i}] }
+    return $out
+}
+
+# The mismatch form of a corner (the kit's *_mismatch sections).
+proc zt::mc::mm {corner} { return ${corner}_mm }
+
+# A deck made for one seed: setseed before every reset.
+proc zt::mc::seeded {deck seed} {
+    set n [regsub -all {\nreset\n} $deck "\nsetseed $seed\nreset\n" out]
+    if {$n == 0} { error "deck has no reset to seed" }
+    return $out
+}
+
+# Mean and sample sigma of a list.
+proc zt::mc::stats {xs} {
+    set n [llength $xs]
+    if {$n < 2} { error "stats of $n values" }
+    set m 0.0; foreach x $xs { set m [expr {$m + $x}] }; set m [expr {$m / $n}]
+    set v 0.0; foreach x $xs { set v [expr {$v + ($x - $m) ** 2}] }
+    return [list $m [expr {sqrt($v / ($n - 1))}]]
+}
+
+# How a row is held over mismatch (the same rule for every row): mean + k sigma
+# of its figure over the seeds, k from the spec.
+proc zt::mc::held {xs} {
+    lassign [stats $xs] m s
+    return [expr {$m + [dict get [zt::spec] mismatch rule_k] * $s}]
+}
+
+# ------------------------------------------------------------------ offset
+
+# The offset levels: {name drop ...} (spec mismatch levels: how far under the
+# reset level each read's input sits).
+proc zt::mc::levels {} { return [dict get [zt::spec] mismatch levels] }
+
+# The array include for the offset bench: mismatch corner, the buffer's
+# phase, row 0 held in reset (the level set by vrst, per read).
+proc zt::mc::offset_files {corner view netlist top} {
+    return [zt::cds::run_files [mm $corner] $view $netlist $top [dict create buf 1 hold_reset 1]]
+}
+
+# The deck: one single read per level, each its own transient (vrst at the
+# reset level less the level's drop; setseed before each reset, so every
+# level sees the same devices), each starting as the reads do, the held
+# nodes on the column and the buffer's gate on vr. Measured per read k and
+# column c: the held pair at the read's end and the buffer's two reads,
+# "ZT mc k c vr vs bs br".
+proc zt::mc::offset_deck {corner view seed cols} {
+    set tm [zt::cds::timing 1]
+    set vdd [dict get [zt::corner $corner] vdd]
+    set vtop [expr {$vdd - [dict get $tm vrst_below]}]
+    set t ""; set k 0
+    dict with tm {
+        set tmk [expr {$s0 + $period}]
+        set tbs [expr {$s0 + $o_rds + $w_buf}]
+        set tbr [expr {$s0 + $o_rdr + $w_buf}]
+        set stop [expr {$tmk + $t_gap}]
+    }
+    foreach {name drop} [levels] {
+        append t "* level $name\nalterparam per = 1\nalterparam vrst = [format %.4f [expr {$vtop - $drop}]]\n"
+        append t "setseed $seed\nreset\ntran [zt::cds::tstep $tm] $stop\n"
+        for {set c 0} {$c < $cols} {incr c} {
+            append t "meas tran m_vr find v(vr_$c) at=$tmk\nmeas tran m_vs find v(vs_$c) at=$tmk\n"
+            append t "meas tran m_bs find v(out_$c) at=$tbs\nmeas tran m_br find v(out_$c) at=$tbr\n"
+            append t "echo \"ZT mc $k $c \$&m_vr \$&m_vs \$&m_bs \$&m_br\"\n"
+        }
+        incr k
+    }
+    return [zt::cds::deck bench_mc_offset [list @CORNER@ [mm $corner] @VIEW@ $view @SEED@ $seed @LEVELS@ $t]]
+}
+
+# Parse one seed's output: list of {level col vr vs bs br}.
+proc zt::mc::parse_offset {text} {
+    set lv [dict keys [levels]]
+    set out {}
+    foreach l [split $text \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[lrange $w 0 1] ne {ZT mc}} continue
+        lassign [lrange $w 2 end] k c vr vs bs br
+        lappend out [list [lindex $lv $k] $c $vr $vs $bs $br]
+    }
+    return $out
+}
+
+# Run the offset Monte Carlo: n seeds at a corner on one netlist. Returns
+# {figures {offset_sigma mV} raw {...}}; writes results/bench_mc_<corner>_<view>.tcl.
+# raw: seeds, per level the offsets (mV) at the held pair (caps) and through
+# the buffer (buf), their mean and sigma, and every sample {seed col caps buf}.
+proc zt::mc::run_offset {netlist top view corner n rundir resultdir {tag ""}} {
+    set cols [zt::bench::cols_of [zt::bench::top_ports $netlist $top]]
+    set files [offset_files $corner $view $netlist $top]
+    set tasks {}
+    foreach seed [seeds $n] {
+        lappend tasks [list $seed [file join $rundir mc${tag}_offset_${view}_${corner}_$seed] \
+            [offset_deck $corner $view $seed $cols] $files]
+    }
+    set res [zt::bench::pool $tasks [list zt::mc::progress "offset $view $corner"]]
+    return [offset_result $res $n $cols $view $corner $resultdir]
+}
+
+proc zt::mc::progress {what key raw rd} {
+    variable done
+    if {![info exists done($what)]} { set done($what) 0 }
+    incr done($what)
+    if {$done($what) % 10 == 0} { puts stderr "  [clock format [clock seconds] -format %H:%M:%S] mc $what: $done($what) seeds done" }
+}
+
+proc zt::mc::offset_result {res n cols view corner resultdir} {
+    set lv [dict keys [levels]]
+    set samples [dict create]
+    foreach l $lv { dict set samples $l {} }
+    set bad {}
+    foreach seed [seeds $n] {
+        set rows [parse_offset [zt::read_file [file join [dict get $res $seed rundir] ngspice.out]]]
+        if {[llength $rows] != [llength $lv] * $cols} { lappend bad $seed; continue }
+        foreach r $rows {
+            lassign $r l c vr vs bs br
+            if {![string is double -strict $vr] || ![string is double -strict $br] || \
+                ![string is double -strict $vs] || ![string is double -strict $bs]} { lappend bad $seed; continue }
+            dict lappend samples $l [list $seed $c [expr {1e3 * ($vr - $vs)}] [expr {1e3 * ($br - $bs)}]]
+        }
+    }
+    set raw [dict create seeds [seeds $n] cols $cols bad $bad]
+    set fig ""
+    foreach l $lv {
+        set caps [lmap s [dict get $samples $l] {lindex $s 2}]
+        set buf [lmap s [dict get $samples $l] {lindex $s 3}]
+        if {[llength $buf] < 2} { set fig failed; continue }
+        lassign [stats $caps] mc sc
+        lassign [stats $buf] mb sb
+        dict set raw $l [dict create n [llength $buf] mean_caps $mc sigma_caps $sc mean_buf $mb sigma_buf $sb \
+            samples [dict get $samples $l]]
+        if {$fig ne "failed" && ($fig eq "" || $sb > $fig)} { set fig $sb; dict set raw worst_level $l }
+    }
+    # every seed must give its reads: a seed that did not is a bench failure
+    if {[llength $bad]} { set fig failed; dict set raw note "no reads from seeds [join $bad ,]" }
+    set f [dict create offset_sigma $fig]
+    if {$resultdir ne ""} {
+        zt::bench::write_result [file join $resultdir bench_mc_${corner}_$view.tcl] bench_mc $corner $view $f $raw
+    }
+    return [dict create figures $f raw $raw]
+}
+
+# ------------------------------------------------------------------ INL, droop
+
+# The INL bench per seed, at the nominal run's photocurrents and one more 2 %
+# past the last (a seed whose gain is lower still spans the range; one whose
+# gain is higher leaves it out). Row held at mean + k sigma over the seeds;
+# view "mc" in the result file.
+proc zt::mc::run_inl {netlist top view corner n currents rundir resultdir} {
+    set cur [concat $currents [expr {1.02 * [lindex $currents end]}]]
+    set files [zt::cds::run_files [mm $corner] $view $netlist $top {buf 1}]
+    set deck [zt::cds::inl_deck [mm $corner] $view $cur]
+    set tasks {}
+    foreach seed [seeds $n] {
+        lappend tasks [list $seed [file join $rundir mc_inl_${view}_${corner}_$seed] [seeded $deck $seed] $files]
+    }
+    set res [zt::bench::pool $tasks [list zt::mc::progress "inl $view $corner"]]
+    set vals {}; set per [dict create]; set bad {}
+    foreach seed [seeds $n] {
+        set f [zt::cds::inl_figures [zt::read_file [file join [dict get $res $seed rundir] ngspice.out]] $cur]
+        set v [dict get $f inl]
+        if {![string is double -strict $v]} { lappend bad $seed; continue }
+        lappend vals $v
+        dict set per $seed [dict create cds_inl $v inl_caps [dict get $f inl_caps] inl_buf [dict get $f inl_buf] span [dict get $f span]]
+    }
+    return [held_result bench_mc_inl cds_inl $corner $vals $per $bad $resultdir]
+}
+
+# The droop bench per seed, the spec's one case (held low, no row selected),
+# at the nominal run's photocurrent for the bottom of the range.
+proc zt::mc::run_droop {netlist top view corner n iph_b rundir resultdir} {
+    set vdd [dict get [zt::corner $corner] vdd]
+    set vrst [expr {$vdd - [dict get [zt::cds::timing] vrst_below]}]
+    set cols [zt::bench::cols_of [zt::bench::top_ports $netlist $top]]
+    set case [dict get [zt::spec] mismatch droop_case]
+    set files [zt::cds::run_files [mm $corner] $view $netlist $top]
+    set deck [zt::cds::droop_deck [mm $corner] $view $vdd $vrst $iph_b $cols $case]
+    set tasks {}
+    foreach seed [seeds $n] {
+        lappend tasks [list $seed [file join $rundir mc_droop_${view}_${corner}_$seed] [seeded $deck $seed] $files]
+    }
+    set res [zt::bench::pool $tasks [list zt::mc::progress "droop $view $corner"]]
+    set vals {}; set per [dict create]; set bad {}
+    foreach seed [seeds $n] {
+        set h [zt::cds::parse_droop [zt::read_file [file join [dict get $res $seed rundir] ngspice.out]]]
+        if {![dict exists $h $case] || ![string is double -strict [dict get $h $case dvr]]} { lappend bad $seed; continue }
+        # the worst single cap, as the nominal bench's figure
+        set v [expr {1e3 * max(abs([dict get $h $case dvr]), abs([dict get $h $case dvs]))}]
+        lappend vals $v
+        dict set per $seed [dict create droop $v dvr [dict get $h $case dvr] dvs [dict get $h $case dvs]]
+    }
+    return [held_result bench_mc_droop droop $corner $vals $per $bad $resultdir]
+}
+
+# A row's figure over its seeds by the spec's rule, with the mean, sigma,
+# worst seed and the per-seed figures; a seed that gave none fails the row.
+proc zt::mc::held_result {bench row corner vals per bad resultdir} {
+    set raw [dict create per_seed $per bad $bad n [llength $vals] rule_k [dict get [zt::spec] mismatch rule_k]]
+    if {[llength $bad] || [llength $vals] < 2} {
+        set fig failed
+        dict set raw note "no figure from seeds [join $bad ,]"
+    } else {
+        lassign [stats $vals] m s
+        set fig [held $vals]
+        dict set raw mean $m; dict set raw sigma $s
+        set w [lindex [lsort -real -decreasing $vals] 0]
+        dict set raw worst $w
+        dict for {seed d} $per { if {[dict get $d $row] == $w} { dict set raw worst_seed $seed; break } }
+    }
+    set f [dict create $row $fig]
+    if {$resultdir ne ""} {
+        zt::bench::write_result [file join $resultdir ${bench}_${corner}_mc.tcl] $bench $corner mc $f $raw
+    }
+    return [dict create figures $f raw $raw]
+}
