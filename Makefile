@@ -9,7 +9,7 @@ TCLSH ?= tclsh
 
 TOP := zt_$(ROWS)x$(COLS)_$(STYLE)
 
-.PHONY: all signoff compile test hand cds sdr_ideal sdr_ideal_short milestone check clean
+.PHONY: all signoff compile test hand cds corners mc sdr_ideal sdr_ideal_short milestone check clean
 all: signoff
 
 compile:
@@ -25,6 +25,16 @@ hand:
 # the CDS read benches (read, INL, droop, noise) on the slice's schematic
 cds:
 	$(TCLSH) scripts/cds.tcl $(ROWS) $(COLS) $(STYLE)
+
+# every bench over the spec's full grid (5 MOS corners x 3 supplies x 3
+# temperatures) on the slice's schematic, all cores: build/corners/<top>/grid.md
+corners:
+	$(TCLSH) scripts/corners.tcl $(ROWS) $(COLS) $(STYLE)
+
+# the Monte Carlo (offset, INL, droop over mismatch) at the rows' corners,
+# the offset row's seeds_full seeds (SEEDS= to change): build/mc/<top>/mc.md
+mc:
+	$(TCLSH) scripts/mc.tcl $(ROWS) $(COLS) $(STYLE) $(SEEDS)
 
 # the ideal-threshold switch bench against the sampling-time forms: the full
 # sweep (every style, x 0.01..0.1, eps, several A/f/tTR sets) and CI's short form

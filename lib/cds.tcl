@@ -494,6 +494,12 @@ proc zt::cds::buffer_deck {corner view iph nwin} {
         @TSTEP@ [tstep $tm] @TSTOP@ $stop @MEAS@ $m]]
 }
 
+# The buffer's gate: its settling figure (error in mV, or time in ns) against
+# its limit (the settling row's limit, or t_buf); no figure fails.
+proc zt::cds::buffer_verdict {fig limit} {
+    return [expr {[string is double -strict $fig] && $fig < $limit ? "pass" : "fail"}]
+}
+
 # The buffer's figures: per window the error at t_buf (mV), the settling time
 # (ns) and its margin against t_buf, the slew (V/us), the step; the worst
 # error and the longest settling time; the current (uA) and gm.
@@ -533,19 +539,25 @@ proc zt::cds::progress {what key raw rd} {
 
 # Run the read-based benches of one view. pairs: {corner netlist ...} (the
 # extracted view has one netlist per corner); which: benches among read inl
-# droop noise, each at its row's corners that are in pairs. Stages, each a
-# pool of parallel runs: 1 bench_read (CDS per ampere); 2 bench_inl (also at
-# the droop corners: the current that puts vs at the bottom of the range) and
-# the noise static decks; 3 INL re-scaled once if short of the range, the
-# noise transients; 4 droop; 5 droop's operating points. Writes
+# buffer droop noise, each at its row's corners that are in pairs. Stages,
+# each a pool of parallel runs: 1 bench_read (CDS per ampere); 2 bench_inl
+# (also at the droop corners: the current that puts vs at the bottom of the
+# range) and the noise static decks; 3 INL re-scaled once if short of the
+# range, the noise transients; 4a the buffer's settling at the INL corners;
+# 4 droop; 5 droop's operating points. Read, INL and buffer run with the
+# column buffer's read after the hold (timing 1); noise and droop without. Writes
 # results/<bench>_<corner>_<view>.tcl; returns dict bench -> corner ->
 # {figures raw rundir}. opts: iref (bias), schematic (the netlist whose leaf
-# subckts the noise static deck uses; default the first netlist), only
-# ({bench corners ...}: a bench at some of its corners).
+# subckts the noise static deck uses; default the first netlist), noise_reads
+# (the noise transient's reads, when not the spec's: a fault's short run), only
+# ({bench corners ...}: a bench at some of its corners), at ({bench corners
+# ...}: other corners than the rows name, e.g. grid points).
 proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
     set rows [zt::spec]
     set at [dict create inl [dict get $rows rows cds_inl cond corners] \
         droop [dict get $rows rows droop cond corners] noise [dict get $rows rows cds_noise cond corners]]
+    # opts at: {bench corners ...} in place of the rows' own (the grid)
+    if {[dict exists $opts at]} { set at [dict merge $at [dict get $opts at]] }
     foreach b {inl droop noise} {
         set l {}
         if {$b in $which} { foreach c [dict get $at $b] { if {[dict exists $pairs $c]} { lappend l $c } } }
@@ -610,8 +622,11 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
     dict for {c d} $static {
         set sz [noise_sizes $c [dict get $d raw]]
         dict set sizes $c $sz
-        lassign [noise_tran_decks $c $view [dict get $pairs $c] $top $sz [dict get $d text]] st rd
-        if {$view eq "schematic"} {
+        lassign [noise_tran_decks $c $view [dict get $pairs $c] $top $sz [dict get $d text] \
+            [expr {[dict exists $opts noise_reads] ? [dict get $opts noise_reads] : ""}]] st rd
+        # the static case's transient (the check of the sources against
+        # .noise) once per schematic, not in a fault's short run
+        if {$view eq "schematic" && ![dict exists $opts noise_reads]} {
             lappend tasks [list nst/$c [file join $rundir noisest_${view}_$c] $st [dict create bench_refs.spice [dict get $files $c bench_refs.spice]]]
         }
         lappend tasks [list nrd/$c [file join $rundir noise_${view}_$c] $rd [dict get $files $c]]
@@ -816,7 +831,8 @@ proc zt::cds::noise_sources {sz col vr vs vdd} {
 
 # The two transients of a corner: the static case (samples of the tracking
 # vr) and the CDS read of the view's array.
-proc zt::cds::noise_tran_decks {corner view netlist top sz static_text} {
+# reads: the CDS reads of the transient (default the spec's benches noise reads).
+proc zt::cds::noise_tran_decks {corner view netlist top sz static_text {reads ""}} {
     set s [zt::spec]
     set n [dict get $s benches noise]
     set vdd [dict get [zt::corner $corner] vdd]
@@ -830,7 +846,7 @@ proc zt::cds::noise_tran_decks {corner view netlist top sz static_text} {
         @CIRCUIT@ $circ @SOURCES@ [noise_sources $sz col vr vs $vdd] @SEED@ [dict get $n seed] \
         @TS@ [dict get $n ts] @TSTOP@ [expr {5e-6 + $ns * 1e-6}] @MEAS@ $meas]]
     # the CDS read, repeated
-    set nr [dict get $n reads]
+    set nr [expr {$reads eq "" ? [dict get $n reads] : $reads}]
     set stop [expr {[dict get [instants $tm [expr {$nr - 1}]] t_m] + [dict get $tm t_gap]}]
     set rd [deck bench_noise [list @READS@ $nr @CORNER@ $corner @VIEW@ $view @CASE@ cds \
         @CIRCUIT@ ".include array.sp" @SOURCES@ [noise_sources $sz col_0 vr_0 vs_0 $vdd] \

@@ -45,8 +45,8 @@ proc zt::mc::held {xs} {
 
 # ------------------------------------------------------------------ offset
 
-# The offset levels: {name drop ...} (spec mismatch levels: how far under the
-# reset level each read's input sits).
+# The offset levels: {name drop ...} (spec mismatch levels: how far under its
+# reset level the column sits in each read).
 proc zt::mc::levels {} { return [dict get [zt::spec] mismatch levels] }
 
 # The array include for the offset bench: mismatch corner, the buffer's
@@ -61,7 +61,9 @@ proc zt::mc::offset_files {corner view netlist top} {
 # nodes on the column and the buffer's gate on vr. Measured per read k and
 # column c: the held pair at the read's end and the buffer's two reads,
 # "ZT mc k c vr vs bs br".
-proc zt::mc::offset_deck {corner view seed cols} {
+# gain: the read chain's gain from pd to the column (bench_inl's, nominal):
+# a level drop at the column is drop / gain at vrst.
+proc zt::mc::offset_deck {corner view seed cols gain} {
     set tm [zt::cds::timing 1]
     set vdd [dict get [zt::corner $corner] vdd]
     set vtop [expr {$vdd - [dict get $tm vrst_below]}]
@@ -73,7 +75,7 @@ proc zt::mc::offset_deck {corner view seed cols} {
         set stop [expr {$tmk + $t_gap}]
     }
     foreach {name drop} [levels] {
-        append t "* level $name\nalterparam per = 1\nalterparam vrst = [format %.4f [expr {$vtop - $drop}]]\n"
+        append t "* level $name\nalterparam per = 1\nalterparam vrst = [format %.4f [expr {$vtop - $drop / $gain}]]\n"
         append t "setseed $seed\nreset\ntran [zt::cds::tstep $tm] $stop\n"
         for {set c 0} {$c < $cols} {incr c} {
             append t "meas tran m_vr find v(vr_$c) at=$tmk\nmeas tran m_vs find v(vs_$c) at=$tmk\n"
@@ -102,13 +104,13 @@ proc zt::mc::parse_offset {text} {
 # {figures {offset_sigma mV} raw {...}}; writes results/bench_mc_<corner>_<view>.tcl.
 # raw: seeds, per level the offsets (mV) at the held pair (caps) and through
 # the buffer (buf), their mean and sigma, and every sample {seed col caps buf}.
-proc zt::mc::run_offset {netlist top view corner n rundir resultdir {tag ""}} {
+proc zt::mc::run_offset {netlist top view corner n gain rundir resultdir {tag ""}} {
     set cols [zt::bench::cols_of [zt::bench::top_ports $netlist $top]]
     set files [offset_files $corner $view $netlist $top]
     set tasks {}
     foreach seed [seeds $n] {
         lappend tasks [list $seed [file join $rundir mc${tag}_offset_${view}_${corner}_$seed] \
-            [offset_deck $corner $view $seed $cols] $files]
+            [offset_deck $corner $view $seed $cols $gain] $files]
     }
     set res [zt::bench::pool $tasks [list zt::mc::progress "offset $view $corner"]]
     return [offset_result $res $n $cols $view $corner $resultdir]
@@ -154,7 +156,64 @@ proc zt::mc::offset_result {res n cols view corner resultdir} {
     if {$resultdir ne ""} {
         zt::bench::write_result [file join $resultdir bench_mc_${corner}_$view.tcl] bench_mc $corner $view $f $raw
     }
-    return [dict create figures $f raw $raw]
+    return [dict create figures $f raw $raw view $view]
+}
+
+# The second bench (bench_mc_pair): the two sample switches and their caps
+# alone, on an ideal source at each level, with the read's windows (both
+# switches on until t_init, as the array bench's held nodes start on their
+# column). "ZT pair k vr vs" per level k.
+# coltop: the column's reset level (bench_read's, nominal); levels drop from it.
+proc zt::mc::pair_deck {corner seed netlist coltop} {
+    set kit [zt::kit]
+    set c [zt::corner [mm $corner]]
+    set tm [zt::cds::timing]
+    set vtop $coltop
+    dict with tm {
+        set ctl ""
+        foreach {n o} [list shs $o_shs shr $o_shr] {
+            set d [expr {$s0 + $o}]
+            append ctl "V$n $n 0 pwl(0 {vdd} $t_init {vdd} [expr {$t_init + $t_edge}] 0 $d 0 [expr {$d + $t_edge}] {vdd} "
+            append ctl "[expr {$d + $t_win}] {vdd} [expr {$d + $t_win + $t_edge}] 0)\n"
+        }
+        set tmk [expr {$s0 + $o_shr_end + $t_gap}]
+    }
+    set lv ""; set k 0
+    foreach {name drop} [levels] {
+        append lv "* level $name\nalterparam vin = [format %.4f [expr {$vtop - $drop}]]\nsetseed $seed\nreset\n"
+        append lv "tran [zt::cds::tstep $tm] [expr {$tmk + [dict get $tm t_gap]}]\n"
+        append lv "meas tran m_vr find v(vr) at=$tmk\nmeas tran m_vs find v(vs) at=$tmk\necho \"ZT pair $k \$&m_vr \$&m_vs\"\n"
+        incr k
+    }
+    return [zt::cds::deck bench_mc_pair [list @CORNER@ [mm $corner] @SEED@ $seed \
+        @MODELS@ [file join $kit libs.tech ngspice models] @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] \
+        @NETLIST@ [file normalize $netlist] @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] @VTOP@ $vtop \
+        @CONTROLS@ $ctl @LEVELS@ $lv]]
+}
+
+# Run it over n seeds: per level {n mean sigma} of vr - vs (mV).
+proc zt::mc::run_pair {netlist corner n coltop rundir} {
+    set tasks {}
+    foreach seed [seeds $n] {
+        lappend tasks [list $seed [file join $rundir mc_pair_${corner}_$seed] [pair_deck $corner $seed $netlist $coltop]]
+    }
+    set res [zt::bench::pool $tasks]
+    set lv [dict keys [levels]]
+    set vals [dict create]
+    foreach seed [seeds $n] {
+        foreach l [split [zt::read_file [file join [dict get $res $seed rundir] ngspice.out]] \n] {
+            if {[regexp {^ZT pair (\d+) (\S+) (\S+)} $l -> k vr vs] && [string is double -strict $vr] && [string is double -strict $vs]} {
+                dict lappend vals [lindex $lv $k] [expr {1e3 * ($vr - $vs)}]
+            }
+        }
+    }
+    set out [dict create]
+    foreach l $lv {
+        if {![dict exists $vals $l] || [llength [dict get $vals $l]] < 2} { dict set out $l {n 0}; continue }
+        lassign [stats [dict get $vals $l]] m sg
+        dict set out $l [dict create n [llength [dict get $vals $l]] mean $m sigma $sg]
+    }
+    return $out
 }
 
 # ------------------------------------------------------------------ INL, droop
@@ -228,5 +287,90 @@ proc zt::mc::held_result {bench row corner vals per bad resultdir} {
     if {$resultdir ne ""} {
         zt::bench::write_result [file join $resultdir ${bench}_${corner}_mc.tcl] $bench $corner mc $f $raw
     }
-    return [dict create figures $f raw $raw]
+    return [dict create figures $f raw $raw view mc]
+}
+
+# ------------------------------------------------------------------ sets
+
+# The nominal figures the Monte Carlo needs at its corners: INL's
+# photocurrents and, for droop, the photocurrent at the bottom of the range.
+# nominal: a zt::cds::run_view result holding inl at the INL corners and
+# droop at the droop corners.
+proc zt::mc::inputs {nominal corner what} {
+    switch -- $what {
+        cds_inl { return [lmap p [dict get $nominal inl $corner raw points] {dict get $p iph}] }
+        droop   { return [dict get $nominal droop $corner raw iph_b] }
+        gain    { return [dict get $nominal inl $corner raw gain] }
+        coltop  { return [dict get $nominal read $corner raw dark colr] }
+    }
+}
+
+# Run the Monte Carlo of every row it holds at the given corners, n seeds:
+# where = {offset_sigma {corners} cds_inl {corners} droop {corners}}. Returns
+# row -> corner -> {figures raw}.
+proc zt::mc::run_all {netlist top view n where nominal rundir resultdir} {
+    set out [dict create]
+    dict for {row corners} $where {
+        foreach c $corners {
+            switch -- $row {
+                offset_sigma { set r [run_offset $netlist $top $view $c $n [inputs $nominal $c gain] $rundir $resultdir] }
+                cds_inl      { set r [run_inl $netlist $top $view $c $n [inputs $nominal $c cds_inl] $rundir $resultdir] }
+                droop        { set r [run_droop $netlist $top $view $c $n [inputs $nominal $c droop] $rundir $resultdir] }
+                default      { error "no Monte Carlo for row $row" }
+            }
+            dict set out $row $c $r
+        }
+    }
+    return $out
+}
+
+# The offsets (mV) of the worst level through the buffer, every column of
+# every seed: what the histogram shows.
+proc zt::mc::offset_samples {r} {
+    set l [dict get $r raw worst_level]
+    return [lmap s [dict get $r raw $l samples] {lindex $s 3}]
+}
+
+# The Monte Carlo section of a report (Markdown): the rule, the seeds, per row
+# and corner the mean, sigma, worst seed and the held figure against the
+# limit; the offset per level at the held pair and through the buffer.
+proc zt::mc::report {all n {png ""}} {
+    set s [zt::spec]
+    set sd [seeds $n]
+    set t "Seeds [lindex $sd 0]..[lindex $sd end] ($n, one ngspice run each; the kit's *_mismatch sections). "
+    append t "Rule for every row: its figure over the seeds held at mean + [dict get $s mismatch rule_k] sigma; the offset row's figure is itself the sigma of the column offset over every column of every seed.\n\n"
+    append t "| row | corner | view | seeds | mean | sigma | worst seed | figure | limit | margin |\n|---|---|---|---|---|---|---|---|---|---|\n"
+    dict for {row byc} $all {
+        set rw [dict get $s rows $row]
+        dict for {c r} $byc {
+            set f [dict get $r figures $row]
+            set raw [dict get $r raw]
+            set m [expr {[string is double -strict $f] ? [format "%.0f %%" [expr {100.0 * ([dict get $rw limit] - $f) / [dict get $rw limit]}]] : "-"}]
+            if {$row eq "offset_sigma"} {
+                set l [expr {[dict exists $raw worst_level] ? [dict get $raw worst_level] : ""}]
+                set mean [expr {$l ne "" ? [format %.4f [dict get $raw $l mean_buf]] : "-"}]
+                set sig [expr {$l ne "" ? [format %.4f [dict get $raw $l sigma_buf]] : "-"}]
+                set ws "-"
+            } else {
+                set mean [expr {[dict exists $raw mean] ? [format %.4g [dict get $raw mean]] : "-"}]
+                set sig [expr {[dict exists $raw sigma] ? [format %.3g [dict get $raw sigma]] : "-"}]
+                set ws [expr {[dict exists $raw worst_seed] ? "[dict get $raw worst_seed] ([format %.4g [dict get $raw worst]])" : "-"}]
+            }
+            append t "| $row | $c | [expr {[dict exists $r view] ? [dict get $r view] : {schematic}}] | $n | $mean | $sig | $ws | [zt::check::fmt $f] [dict get $rw unit] | [dict get $rw limit] | $m |\n"
+        }
+    }
+    if {[dict exists $all offset_sigma]} {
+        append t "\nColumn offset after CDS, same input on both samples (mV), per level: at the held pair (vr - vs) and through the buffer (its vr read less its vs read):\n\n"
+        append t "| corner | level | samples | mean caps | sigma caps | mean buffer | sigma buffer |\n|---|---|---|---|---|---|---|\n"
+        dict for {c r} [dict get $all offset_sigma] {
+            foreach {l drop} [levels] {
+                if {![dict exists $r raw $l]} continue
+                set d [dict get $r raw $l]
+                append t [format "| %s | %s (%.2f V under the reset level) | %d | %.4f | %.4f | %.4f | %.4f |\n" $c $l $drop \
+                    [dict get $d n] [dict get $d mean_caps] [dict get $d sigma_caps] [dict get $d mean_buf] [dict get $d sigma_buf]]
+            }
+        }
+    }
+    if {$png ne ""} { append t "\n!\[CDS offset histogram\]([file tail $png])\n" }
+    return $t
 }

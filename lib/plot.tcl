@@ -23,3 +23,28 @@ proc zt::plot::read_wave {wave png title} {
     if {[catch {exec gnuplot $gp 2>@1} msg]} { error "gnuplot $gp: $msg" }
     return $png
 }
+
+# A histogram of values (a Monte Carlo's samples), bins of width w, with
+# the mean and mean +/- 3 sigma marked. Returns the PNG path ("" without gnuplot).
+proc zt::plot::histogram {values png title xlabel} {
+    if {[auto_execok gnuplot] eq ""} { return "" }
+    set n [llength $values]
+    set m 0.0; foreach v $values { set m [expr {$m + $v}] }; set m [expr {$m / $n}]
+    set s 0.0; foreach v $values { set s [expr {$s + ($v - $m) ** 2}] }; set s [expr {sqrt($s / ($n - 1))}]
+    set lo [tcl::mathfunc::min {*}$values]; set hi [tcl::mathfunc::max {*}$values]
+    set w [expr {($hi - $lo) > 0 ? ($hi - $lo) / 20.0 : 1e-3}]
+    set dat [file rootname $png].dat
+    zt::write_file $dat "[join $values \n]\n"
+    set g "set terminal png size 800,480 noenhanced\nset output '[file normalize $png]'\n"
+    append g "set title '[string map {' {}} $title] (n $n, mean [format %.4g $m], sigma [format %.4g $s])'\n"
+    append g "set xlabel '[string map {' {}} $xlabel]'\nset ylabel 'count'\nset grid\nset style fill solid 0.5\n"
+    append g "bin(x) = $w * floor(x / $w) + $w / 2.0\n"
+    foreach {x lab} [list $m mean [expr {$m - 3 * $s}] "-3 sigma" [expr {$m + 3 * $s}] "+3 sigma"] {
+        append g "set arrow from $x, graph 0 to $x, graph 1 nohead dt 2\nset label '$lab' at $x, graph 0.95 offset 0.5,0\n"
+    }
+    append g "plot '[file normalize $dat]' u (bin(\$1)):(1.0) smooth freq w boxes t ''\n"
+    set gp [file rootname $png].gp
+    zt::write_file $gp $g
+    if {[catch {exec gnuplot $gp 2>@1} msg]} { error "gnuplot $gp: $msg" }
+    return $png
+}

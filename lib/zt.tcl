@@ -42,16 +42,20 @@ proc zt::corner {name} {
     return $c
 }
 
+# A grid point's name: MOS section, supply, temperature -> ss_1v08_125c.
+proc zt::grid_point {mos vdd temp} {
+    set v [format %.2f $vdd]
+    return [format "%s_%sv%s_%sc" [string range $mos 4 end] [string index $v 0] [string range $v 2 end] \
+        [expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]]
+}
+
 # The grid's point names (spec grid: MOS corners x supplies x temperatures).
 proc zt::grid_points {} {
     set g [dict get [zt::spec] grid]
     set out {}
     foreach m [dict get $g mos] {
         foreach v [dict get $g vdd] {
-            foreach t [dict get $g temp] {
-                lappend out [format "%s_%sv%s_%sc" [string range $m 4 end] [string index [format %.2f $v] 0] \
-                    [string range [format %.2f $v] 2 end] [expr {$t < 0 ? "m[expr {-$t}]" : $t}]]
-            }
+            foreach t [dict get $g temp] { lappend out [zt::grid_point $m $v $t] }
         }
     }
     return $out

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # cds.tcl rows cols style: the CDS read benches (bench_read, bench_inl,
-# bench_droop, bench_noise) on a compiled array's schematic at every corner
+# bench_buffer, bench_droop, bench_noise) on a compiled array's schematic at every corner
 # their rows name, printed as a table (the sign-off report runs them on the
 # extracted view too). Run folders under build/<top>/cds.
 source [file join [file dirname [info script]] .. lib zt.tcl]
@@ -20,7 +20,7 @@ set cs [zt::cds::corners]
 set pairs {}; foreach c $cs { lappend pairs $c $build/$top.spice }
 puts stderr "cds: [join $cs {, }] on $top (the noise transients take a few minutes)"
 set t0 [clock seconds]
-set r [zt::cds::run_view $pairs $top schematic {read inl droop noise} [zt::fresh_dir $out/sim] [zt::fresh_dir $out/results]]
+set r [zt::cds::run_view $pairs $top schematic {read inl buffer droop noise} [zt::fresh_dir $out/sim] [zt::fresh_dir $out/results]]
 puts [format "%-9s %-6s %10s %8s %8s" row corner figure limit margin]
 foreach {row b} {cds_inl inl droop droop cds_noise noise} {
     set l [dict get $spec rows $row limit]
@@ -29,5 +29,10 @@ foreach {row b} {cds_inl inl droop droop cds_noise noise} {
         puts [format "%-9s %-6s %10s %8s %8s %s" $row $c [zt::check::fmt $f] $l \
             [expr {[string is double -strict $f] ? [format %.3g [expr {$l - $f}]] : "-"}] [dict get $spec rows $row unit]]
     }
+}
+dict for {c d} [dict get $r buffer] {
+    set f [dict get $d raw]
+    puts [format "buffer    %-6s settles in %s ns of %.0f, error at t_buf %s mV" $c [zt::check::fmt [dict get $f ts_ns]] \
+        [expr {1e9 * [dict get $spec buffer t_buf]}] [zt::check::fmt [dict get $f err_mv]]]
 }
 puts "wall [expr {[clock seconds] - $t0}] s"

@@ -6,7 +6,7 @@
 # Exit 0 when every gate ran and passed (rows in UNMET do not fail it before
 # the first release), 1 otherwise.
 source [file join [file dirname [info script]] .. lib zt.tcl]
-foreach f {floorplan netlist bench checker flow cds plot} { source [file join $zt::root lib $f.tcl] }
+foreach f {floorplan netlist bench checker flow cds mc grid plot} { source [file join $zt::root lib $f.tcl] }
 source [file join $zt::root hand hand.tcl]
 
 if {[llength $argv] != 3} { zt::die "usage: signoff.tcl rows cols style" }
@@ -38,9 +38,25 @@ set cdsc [zt::cds::corners]
 set pairs {}; foreach c $cdsc { lappend pairs $c $build/$top.spice }
 set cds [dict create]
 dict set cds schematic [timed "cds read benches schematic" {
-    zt::cds::run_view $pairs $top schematic {read inl droop noise} $so/sim $so/results }]
+    zt::cds::run_view $pairs $top schematic {read inl buffer droop noise} $so/sim $so/results }]
 dict set cds extracted [timed "cds read benches extracted" {
-    zt::flow::cds_extracted $build $top $cdsc {inl droop noise} $so/sim $so/results }]
+    zt::flow::cds_extracted $build $top $cdsc {inl buffer droop noise} $so/sim $so/results }]
+# the CI Monte Carlo (offset at its corner on both views, INL and droop where
+# the spec's corners_ci say), the offset's histogram
+set n [dict get $spec rows offset_sigma cond seeds_ci]
+set where [dict get $spec mismatch corners_ci]
+set mc [timed "monte carlo schematic ($n seeds)" {
+    zt::mc::run_all $build/$top.spice $top schematic $n $where [dict get $cds schematic] $so/mc $so/results }]
+set mcx [timed "monte carlo extracted offset ($n seeds)" {
+    set r [dict create]
+    foreach c [dict get $where offset_sigma] {
+        dict set r $c [zt::mc::run_offset [zt::flow::pex_netlist $build $top $c] $top extracted $c $n \
+            [zt::mc::inputs [dict get $cds schematic] $c gain] $so/mc $so/results]
+    }
+    set r }]
+set c0 [lindex [dict get $where offset_sigma] 0]
+set hpng [zt::plot::histogram [zt::mc::offset_samples [dict get $mc offset_sigma $c0]] $so/mc_offset.png \
+    "column offset after CDS through the buffer, $c0 schematic, $n seeds" "offset (mV)"]
 set png ""
 if {[dict exists $cds schematic read ss]} {
     set png [zt::plot::read_wave [file join [dict get $cds schematic read ss rundir] read_wave.txt] \
@@ -96,6 +112,31 @@ foreach {row b what} {cds_inl inl "CDS INL (bench_inl: vr - vs against the photo
             append t "| $c | $view | [zt::check::fmt $f] | [dict get $rw limit] | $margin | $h | $det |\n"
         }
     }
+}
+append t "\n## Column buffer (bench_buffer: vs then vr read onto [expr {1e15 * [dict get $spec buffer load_f]}] fF, window [expr {1e9 * [dict get $spec buffer t_buf]}] ns each, full CDS range)\n\n"
+append t "Gate: within the settling row's [dict get $spec rows settling limit] mV of the window's final level at t_buf (a window [dict get $spec benches buffer nwin] t_buf long gives the final level).\n\n"
+append t "| corner | view | vs read: error at t_buf (mV) / settled (ns) | vr read: error (mV) / settled (ns) / slew (V/us) | time margin (ns) | buffer current (uA) |\n|---|---|---|---|---|---|\n"
+foreach view {schematic extracted} {
+    if {![dict exists $cds $view buffer]} continue
+    dict for {c d} [dict get $cds $view buffer] {
+        set f [dict get $d raw]
+        if {[dict get $f err_mv] eq "failed"} { append t "| $c | $view | no figure | | | |\n"; continue }
+        append t [format "| %s | %s | %.4f / %.0f | %.4f / %.0f / %.2f | %.0f | %s |\n" $c $view \
+            [dict get $f s err_mv] [dict get $f s ts_ns] [dict get $f r err_mv] [dict get $f r ts_ns] [dict get $f r slew] \
+            [expr {1e9 * [dict get $spec buffer t_buf] - [dict get $f ts_ns]}] [expr {[dict exists $f ibuf] ? [format %.3f [dict get $f ibuf]] : "-"}]]
+    }
+}
+append t "\n## Monte Carlo ($n seeds, CI's set)\n\n"
+append t [zt::mc::report $mc $n $hpng]
+dict for {c r} $mcx {
+    append t [format "\nExtracted (%s): offset sigma %s mV through the buffer.\n" $c [zt::check::fmt [dict get $r figures offset_sigma]]]
+}
+set gridmd [file join $zt::root build corners $top grid.md]
+if {[file exists $gridmd]} {
+    set g [zt::read_file $gridmd]
+    append t "\n[string range $g [string first "## The full grid" $g] end]"
+} else {
+    append t "\n## The full grid\n\nNot run here: `make corners` writes build/corners/$top/grid.md and the next sign-off shows it.\n"
 }
 if {$png ne ""} { append t "\n## The read (bench_read at SS)\n\n!\[CDS read at SS\]([file tail $png])\n" }
 append t "\n## Hand analysis beside it\n\n```\n[zt::hand::full_report [file join $so hand]]```\n"

@@ -110,7 +110,9 @@ dict set zt_spec grid_rows {
 #   droop_case: the droop bench's case run per seed (held low, no row
 #         selected: the worst case at ff_hot in the nominal bench)
 #   levels: the offset bench's two inputs, the same on both samples: the
-#         reset level (dark) and the bottom of the CDS range below it
+#         column at its reset level (dark) and at the bottom of the CDS range
+#         (V under the reset level; the bench moves vrst by drop / the read
+#         chain's gain)
 dict set zt_spec mismatch {
     mos_suffix _mismatch cap_suffix _mismatch
     seed0 1001
@@ -157,14 +159,17 @@ dict set zt_spec read {t_rst 0.2e-6 t_int 0.2e-6 t_gap 20e-9 t_edge 1e-9 vrst_be
 #          40 reads at FF 125 C: the reset's release freezes the column's
 #          wide-band noise onto pd, so the sources must reach 250 MHz);
 #          seed; lorentz, the corner frequencies whose sum makes the 1/f part;
-#          static_samples, samples of the static case's transient
+#          static_samples, samples of the static case's transient;
+#          fault_reads, the reads of the planted quarter-cap fault's run (it
+#          measured 190 uV against the 150 uV row at 200 reads: 60 reads,
+#          a 9 % standard error, still fail it every time, in a third of the time)
 #   buffer: nwin, bench_buffer's windows in t_buf (the level at t_buf is
 #          held against the level at the end of a window nwin t_buf long)
 dict set zt_spec benches {
     read  {iprobe 10e-9}
     inl   {points 13}
     droop {iph_sat 20e-9}
-    noise {reads 200 ts 2e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 200}
+    noise {reads 200 fault_reads 60 ts 2e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 200}
     buffer {nwin 4}
 }
 

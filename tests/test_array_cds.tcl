@@ -9,7 +9,7 @@ proc cds_extracted {} {
     return [fixture cds_extracted {
         set cs [zt::cds::corners]
         file mkdir [file join $::T(run) results]
-        zt::flow::cds_extracted [array_build] zt_2x2_nmos $cs {inl droop noise} \
+        zt::flow::cds_extracted [array_build] zt_2x2_nmos $cs {inl buffer droop noise} \
             [file join $::T(run) cds_ext] [file join $::T(run) results] {noise ff_hot}
     }]
 }
@@ -63,4 +63,26 @@ test array.cds_extracted_near_hand {
             }
         }
     }
+}
+
+test array.mc_offset_extracted {
+    # the offset row after extraction: the CI Monte Carlo on tt's RC
+    # extraction (view extracted), held against the limit and against the
+    # schematic's within 1.5x; its mean (the layout's systematic part) printed
+    set c [lindex [dict get [zt::spec] mismatch corners_ci offset_sigma] 0]
+    set n [dict get [zt::row offset_sigma] cond seeds_ci]
+    set net [zt::flow::pex_netlist [array_build] zt_2x2_nmos $c]
+    set r [zt::mc::run_offset $net zt_2x2_nmos extracted $c $n [zt::mc::inputs [cds_schematic] $c gain] \
+        [file join $::T(run) mc_ext] [file join $::T(run) results]]
+    set s [dict get [mc_ci] offset_sigma $c]
+    foreach l [dict keys [zt::mc::levels]] {
+        puts [format "  %-6s extracted sigma %.4f mV mean %+.4f mV; schematic sigma %.4f mV mean %+.4f mV (through the buffer)" $l \
+            [dict get $r raw $l sigma_buf] [dict get $r raw $l mean_buf] [dict get $s raw $l sigma_buf] [dict get $s raw $l mean_buf]]
+    }
+    set fx [dict get $r figures offset_sigma]; set fs [dict get $s figures offset_sigma]
+    set v [zt::check::row_verdict offset_sigma [zt::row offset_sigma] [list [list bench bench_mc corner $c view extracted figures [dict get $r figures]]]]
+    expect {[dict get $v verdict] eq "pass"} "offset passes after extraction ($fx mV)"
+    expect {$fx / $fs > 0.67 && $fx / $fs < 1.5} "extracted offset $fx within 1.5x of the schematic's $fs"
+    set arr [zt::read_file [file join $::T(run) mc_ext mc_offset_extracted_${c}_[lindex [zt::mc::seeds $n] 0] array.sp]]
+    expect {[string first [file normalize $net] $arr] >= 0} "the extracted decks include $c's RC extraction"
 }

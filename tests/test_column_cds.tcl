@@ -10,7 +10,7 @@ proc cds_schematic {} {
         set pairs {}
         foreach c [cds_corners] { lappend pairs $c [slice_netlist] }
         file mkdir [file join $::T(run) results]
-        zt::cds::run_view $pairs zt_2x2_nmos schematic {read inl droop noise} \
+        zt::cds::run_view $pairs zt_2x2_nmos schematic {read inl buffer droop noise} \
             [file join $::T(run) cds] [file join $::T(run) results]
     }]
 }
@@ -155,9 +155,10 @@ test column.cds_benches_use_spec_values {
     # what each run used (the decks it ran) against spec/spec.tcl
     cds_schematic
     set s [zt::spec]
-    set tm [zt::cds::timing]
     foreach {b corners} [list read [cds_corners] inl [dict get $s rows cds_inl cond corners] \
             droop [dict get $s rows droop cond corners] noise [dict get $s rows cds_noise cond corners]] {
+        # read and INL run with the column buffer's read after the hold
+        set tm [zt::cds::timing [expr {$b in {read inl}}]]
         foreach c $corners {
             set cd [dict get $s corners $c]
             set rd [file join $::T(run) cds [expr {$b eq "noise" ? "noise" : $b}]_schematic_$c]
@@ -174,11 +175,22 @@ test column.cds_benches_use_spec_values {
             expect {[regexp "Vshr shr 0 pulse\\(0 \\{vdd\\} [expr {[dict get $tm s0] + [dict get $tm o_shr]}] " $arr]} "$b $c shr after the reset"
             expect {abs([dict get $tm o_shr] - [dict get $tm o_rst] - [dict get $s read t_rst]) < 1e-15} "reset lasts t_rst before shr"
             expect {[regexp "per=[dict get $tm period]\n" $arr]} "$b $c period"
+            # the buffer: its bias, its load, and its windows where it reads
+            set bs [dict get $s buffer]
+            expect {[regexp "\nIrefb vbp 0 [dict get $bs iref]\n" $arr]} "$b $c buffer reference"
+            expect {[regexp "\nCl_out_0 out_0 vss [dict get $bs load_f]\n" $arr]} "$b $c buffer load"
+            if {$b in {read inl}} {
+                set d [expr {[dict get $tm s0] + [dict get $tm o_rds]}]
+                expect {[regexp "Vrds rds 0 pwl\\(0 0 $d 0 [expr {$d + [dict get $tm t_edge]}] \\{vdd\\} [expr {$d + [dict get $bs t_buf]}] \\{vdd\\} " $arr]} "$b $c vs read for t_buf"
+                expect {[dict get $tm o_rdr] > [dict get $tm o_rds] + [dict get $bs t_buf]} "$b $c vr read after the vs read"
+            } else {
+                expect {[regexp "\nVrds rds 0 0\n" $arr]} "$b $c buffer held off"
+            }
         }
     }
     # the droop's hold and the noise's counts
     set th [dict get $s rows droop cond t_hold]
-    lassign [zt::cds::droop_window $tm] - t0 t1
+    lassign [zt::cds::droop_window [zt::cds::timing]] - t0 t1
     expect {abs($t1 - $t0 - $th) < 1e-15} "droop window is t_hold"
     set deck [zt::read_file [file join $::T(run) cds droop_schematic_ff_hot deck.sp]]
     expect {[regexp "at=$t1\n" $deck]} "droop read at the end of t_hold"
@@ -205,7 +217,10 @@ test column.fault_caps_quarter_fails_noise {
     set dir [zt::fresh_dir [file join $::T(run) fault_caps]]
     zt::write_file $dir/zt_2x2_nmos.spice $bad
     file mkdir $dir/results
-    set r [zt::cds::run_view [list ff_hot $dir/zt_2x2_nmos.spice] zt_2x2_nmos schematic {noise} $dir/sim $dir/results]
+    set nr [dict get [zt::spec] benches noise fault_reads]
+    set r [zt::cds::run_view [list ff_hot $dir/zt_2x2_nmos.spice] zt_2x2_nmos schematic {noise} $dir/sim $dir/results \
+        [dict create noise_reads $nr]]
+    expect {[dict get $r noise ff_hot raw reads] == $nr - 1} "the fault's run counts $nr reads less the cold first"
     set v [zt::check::row_verdict cds_noise [dict merge [zt::row cds_noise] {cond {temp 125 corners ff_hot}}] \
         [zt::check::load_results $dir/results]]
     puts "  faulted ff_hot noise [zt::check::fmt [dict get $v worst]] uV (unfaulted $good uV, limit [dict get [zt::row cds_noise] limit])"

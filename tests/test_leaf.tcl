@@ -197,7 +197,8 @@ test leaf.hand_closed_forms {
 
 test leaf.netlists_parse_and_cover_devices {
     foreach {leaf ports ndev} {pix3t {vdd vrst rst_n sel_n col pd vss} 5 col_bias {col vbn vss} 1
-                                col_sh_nmos {in out g vdd vss} 3 cds_caps {vr vs vss} 16} {
+                                col_sh_nmos {in out g vdd vss} 3 cds_caps {vr vs vss} 16
+                                col_buf {vr vs rds rds_n rdr rdr_n vbp out vdd vss} 6} {
         set d [zt::leafspice::parse [zt::leafspice::leaf_path $zt::root $leaf]]
         expect {[dict get $d $leaf ports] eq $ports} "$leaf ports [dict get $d $leaf ports]"
         expect {[llength [dict get $d $leaf devices]] == $ndev} "$leaf has $ndev devices"
@@ -216,7 +217,8 @@ test leaf.cdl_view_matches_spice_view {
     foreach l [zt::leafspice::lines $cdl] {
         if {[regexp {^([MCD])(\S+)\s} $l -> k n]} { dict incr kinds $k }
     }
-    expect {[dict get $kinds M] == 7 && [dict get $kinds C] == 17 && [dict get $kinds D] == 1} "CDL device cards per leaf ($kinds)"
+    expect {[dict get $kinds M] == 13 && [dict get $kinds C] == 17 && [dict get $kinds D] == 1} "CDL device cards per leaf ($kinds)"
+    expect {[regexp {MMf vss g out out sg13_lv_pmos w=10u l=0.3u m=1\n} $cdl]} "the buffer's follower with its well on its source"
     expect {[regexp {MMs1 in g mid vss sg13_lv_nmos w=8u l=0.13u m=1\n} $cdl]} "switch as an M card with total w, l, no ng"
     expect {[regexp {CCr0 vr vss cap_cmim w=7u l=36u} $cdl]} "cap as a C card"
     expect {[regexp {DDpd vss pd dantenna w=2u l=2u} $cdl]} "photodiode as a D card"
@@ -227,7 +229,7 @@ test leaf.cdl_view_matches_spice_view {
 test leaf.floorplan_one_list {
     # netlist instances are exactly the floorplan's, and every column has the same stack
     set insts [zt::floorplan::instances 3 2 nmos]
-    expect {[llength $insts] == 2 * (4 + 3)} "2 columns x (4 + 3 rows) tiles"
+    expect {[llength $insts] == 2 * (5 + 3)} "2 columns x (5 + 3 rows) tiles"
     set sp [zt::netlist::spice 3 2 nmos]
     foreach i $insts {
         expect {[regexp "\nX[dict get $i name] " $sp]} "netlist has X[dict get $i name]"

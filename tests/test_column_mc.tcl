@@ -1,0 +1,163 @@
+# Column level, mismatch: the CI Monte Carlo (the offset row's seeds_ci
+# seeds; offset and INL at tt, droop at ff_hot, spec mismatch corners_ci) on
+# the compiled 2x2 schematic, each row held by the spec's one rule; the offset
+# against its second bench (the sample pair alone) and the hand analysis; the
+# run repeated to the last digit; a switch of one column's pair mis-sized
+# failing the offset row; the decks against the spec.
+
+proc mc_n {} { return [dict get [zt::row offset_sigma] cond seeds_ci] }
+proc mc_where {} { return [dict get [zt::spec] mismatch corners_ci] }
+proc mc_ci {} {
+    return [fixture mc_ci {
+        file mkdir [file join $::T(run) results]
+        zt::mc::run_all [slice_netlist] zt_2x2_nmos schematic [mc_n] [mc_where] [cds_schematic] \
+            [file join $::T(run) mc] [file join $::T(run) results]
+    }]
+}
+proc mc_gain {c} { return [zt::mc::inputs [cds_schematic] $c gain] }
+
+test column.mc_rows_pass_by_the_rule {
+    # each row's Monte Carlo figure against its limit; INL and droop held at
+    # mean + k sigma over the seeds (the figure is that, from the seeds' own)
+    set all [mc_ci]
+    set k [dict get [zt::spec] mismatch rule_k]
+    dict for {row byc} $all {
+        dict for {c r} $byc {
+            set f [dict get $r figures $row]; set raw [dict get $r raw]
+            set res [list [list bench mc corner $c view mc figures [list $row $f]]]
+            set spec [dict merge [zt::row $row] [list cond [list corners $c]]]
+            set v [zt::check::row_verdict $row $spec $res]
+            if {$row eq "offset_sigma"} {
+                set l [dict get $raw worst_level]
+                puts [format "  %-12s %-6s sigma %.4f mV (mean %.4f) over %d offsets, worst level %s" $row $c $f [dict get $raw $l mean_buf] [dict get $raw $l n] $l]
+                expect {[dict get $raw $l n] == [mc_n] * [dict get $raw cols]} "every column of every seed counted"
+            } else {
+                puts [format "  %-12s %-6s mean %.4g sigma %.3g -> %.4g %s (worst seed %s: %.4g)" $row $c [dict get $raw mean] \
+                    [dict get $raw sigma] $f [dict get [zt::row $row] unit] [dict get $raw worst_seed] [dict get $raw worst]]
+                expect {abs($f - [dict get $raw mean] - $k * [dict get $raw sigma]) < 1e-9} "$row figure is mean + $k sigma"
+                expect {[dict get $raw n] == [mc_n]} "$row: all [mc_n] seeds gave a figure"
+                # the seeds' figures against the nominal bench's: the mean within 20 %
+                set nom [dict get [cds_schematic] [expr {$row eq "cds_inl" ? "inl" : "droop"}] $c figures $row]
+                expect {abs([dict get $raw mean] / $nom - 1) < 0.2} "$row mean [dict get $raw mean] within 20 % of the nominal $nom"
+            }
+            expect {[dict get $v verdict] eq "pass"} "$row passes at $c over mismatch ($v)"
+            # the gate on the real figure: a limit just under it fails, just over passes
+            foreach {x want} {0.98 fail 1.02 pass} {
+                dict set spec limit [expr {$f * $x}]
+                expect {[dict get [zt::check::row_verdict $row $spec $res] verdict] eq $want} "$row limit at ${x}x its figure: $want"
+            }
+        }
+    }
+}
+
+test column.mc_offset_vs_second_bench_and_hand {
+    # the array's offset (held pair) against the switch pair alone on an ideal
+    # source at the same column levels, per level, within 1.5x each way; the
+    # pair bench against the hand's Pelgrom and charge terms (sqrt 2 of one
+    # sample's sigma): the hand leaves out the threshold's own dependence on
+    # L near minimum length (measured -1.0 mV/nm at tt), so it is low, by
+    # under 2x. The buffer's own offset cancels: through it the sigma stays
+    # within 20 uV rss of the held pair's, where a buffer per level would add
+    # sqrt(2) x the follower's Vth sigma.
+    set c [lindex [dict get [mc_where] offset_sigma] 0]
+    set r [dict get [mc_ci] offset_sigma $c]
+    set coltop [zt::mc::inputs [cds_schematic] $c coltop]
+    set pair [zt::mc::run_pair [slice_netlist] $c [mc_n] $coltop [file join $::T(run) mc_pair]]
+    set hand [dict get [hand_an] $c offset parts]
+    set mm [zt::hand::rows::mismatch_params]
+    set d [zt::leafspice::parse [zt::leafspice::leaf_path $zt::root col_buf]]
+    foreach dev [dict get $d col_buf devices] { if {[dict get $dev name] eq "XMf"} { set p [dict get $dev params] } }
+    set pvt [expr {0.0022 * 1e3 / sqrt([zt::leafspice::um [dict get $p w]] * [zt::leafspice::um [dict get $p l]])}]
+    foreach {l hl} {dark reset bottom signal} {
+        set a [dict get $r raw $l]
+        set sp [dict get $pair $l sigma]
+        set sh [expr {sqrt(2) * 1e3 * [dict get $hand $hl sigma]}]
+        puts [format "  %-6s array held %.4f buffer %.4f mV; pair bench %.4f mV; hand %.4f mV (pair/hand %.2f, array/pair %.2f)" \
+            $l [dict get $a sigma_caps] [dict get $a sigma_buf] $sp $sh [expr {$sp / $sh}] [expr {[dict get $a sigma_caps] / $sp}]]
+        expect {[dict get $pair $l n] == [mc_n]} "$l: the pair bench's seeds all read"
+        expect {[dict get $a sigma_caps] / $sp > 0.67 && [dict get $a sigma_caps] / $sp < 1.5} "$l array offset within 1.5x of the pair bench's"
+        expect {abs([dict get $a sigma_buf] ** 2 - [dict get $a sigma_caps] ** 2) < 0.02 ** 2} "$l buffer adds under 20 uV rss"
+        expect {[dict get $a sigma_buf] < 0.1 * sqrt(2) * $pvt} "$l buffer's offset cancels (a follower per level: [format %.2f [expr {sqrt(2) * $pvt}]] mV)"
+    }
+    set sp [dict get $pair bottom sigma]; set sh [expr {sqrt(2) * 1e3 * [dict get $hand signal sigma]}]
+    expect {$sp / $sh > 0.8 && $sp / $sh < 2.0} "pair bench at the bottom level within 0.8-2x of the hand (low, by L's Vth term)"
+    # the offset bench's figure is the buffer's, at the worse level
+    expect {[dict get $r figures offset_sigma] == max([dict get $r raw dark sigma_buf], [dict get $r raw bottom sigma_buf])} "figure is the worse level through the buffer"
+}
+
+test column.mc_offset_repeats_exactly {
+    # the CI Monte Carlo run again in fresh run folders gives every offset to the last digit
+    set c [lindex [dict get [mc_where] offset_sigma] 0]
+    set a [dict get [mc_ci] offset_sigma $c]
+    set b [zt::mc::run_offset [slice_netlist] zt_2x2_nmos schematic $c [mc_n] [mc_gain $c] [file join $::T(run) mc_again] "" again]
+    foreach l [dict keys [zt::mc::levels]] {
+        expect {[dict get $a raw $l samples] eq [dict get $b raw $l samples]} "$l: every offset repeats"
+    }
+    expect {[dict get $a figures] eq [dict get $b figures]} "figure repeats ([dict get $a figures] / [dict get $b figures])"
+    # and a different seed list does not (the seeds do draw)
+    set s0 [lindex [dict get $a raw dark samples] 0]
+    set s1 [lindex [dict get $a raw dark samples] 2]
+    expect {[lindex $s0 2] != [lindex $s1 2]} "seeds differ from each other"
+}
+
+test column.fault_switch_missized_fails_offset {
+    # planted fault: column 0's signal switch with its held-side NMOS at twice
+    # its width, so its charge no longer cancels the reset switch's: that
+    # column's offset moves by the extra pedestal and the column offset sigma
+    # (over every column of every seed) fails the row; unfaulted it passes
+    set c [lindex [dict get [mc_where] offset_sigma] 0]
+    set good [dict get [mc_ci] offset_sigma $c figures offset_sigma]
+    set lim [dict get [zt::row offset_sigma] limit]
+    expect {$good < $lim} "unfaulted offset $good mV passes"
+    set sp [zt::read_file [slice_netlist]]
+    set sub [zt::netlist::subckt_text [slice_netlist] col_sh_nmos]
+    set bad [string map {"col_sh_nmos" "col_sh_nmos_missized" "XMs2 mid g out vss sg13_lv_nmos w=8u" "XMs2 mid g out vss sg13_lv_nmos w=16u"} $sub]
+    expect {[string first "w=16u" $bad] > 0} "fault planted in the subckt copy"
+    set n2 [regsub {(\nXshs_0 [^\n]*) col_sh_nmos\n} $sp "\\1 col_sh_nmos_missized\n" sp2]
+    expect {$n2 == 1} "column 0's shs takes the mis-sized switch"
+    set sp2 [string map [list "\n.subckt zt_2x2_nmos " "\n$bad\n.subckt zt_2x2_nmos "] $sp2]
+    set dir [zt::fresh_dir [file join $::T(run) fault_missized]]
+    zt::write_file $dir/zt_2x2_nmos.spice $sp2
+    file mkdir $dir/results
+    set r [zt::mc::run_offset $dir/zt_2x2_nmos.spice zt_2x2_nmos schematic $c [mc_n] [mc_gain $c] $dir/sim $dir/results]
+    set v [zt::check::row_verdict offset_sigma [zt::row offset_sigma] [zt::check::load_results $dir/results]]
+    puts "  faulted offset sigma [zt::check::fmt [dict get $v worst]] mV (unfaulted $good mV, limit $lim mV); column 0's mean at the bottom level moves"
+    expect {[dict get $v verdict] eq "fail"} "mis-sized switch fails the offset row (got [dict get $v verdict])"
+}
+
+test column.mc_decks_use_spec_values {
+    # the Monte Carlo decks against the spec: mismatch sections, corner, seeds,
+    # setseed before every reset, the levels, the buffer's windows and load
+    mc_ci
+    set s [zt::spec]
+    set sd [zt::mc::seeds [mc_n]]
+    expect {[lindex $sd 0] == [dict get $s mismatch seed0] && [llength $sd] == [mc_n]} "seeds from seed0, seeds_ci of them"
+    dict for {row cs} [mc_where] {
+        foreach c $cs {
+            set cd [zt::corner $c]
+            foreach seed [list [lindex $sd 0] [lindex $sd end]] {
+                set b [dict get {offset_sigma offset cds_inl inl droop droop} $row]
+                set rd [file join $::T(run) mc mc_${b}_schematic_${c}_$seed]
+                set arr [zt::read_file $rd/array.sp]
+                set deck [zt::read_file $rd/deck.sp]
+                expect {[regexp "cornerMOSlv.lib [dict get $cd mos][dict get $s mismatch mos_suffix]\n" $arr]} "$row $c loads the MOS mismatch section"
+                expect {[regexp "cornerCAP.lib [dict get $cd cap][dict get $s mismatch cap_suffix]\n" $arr]} "$row $c loads the cap mismatch section"
+                expect {[regexp "\n.temp [dict get $cd temp]\n" $arr] && [regexp "\n.param vdd=[dict get $cd vdd] " $arr]} "$row $c at its temperature and supply"
+                set nreset [llength [regexp -all -inline {\nreset\n} $deck]]
+                set nseed [llength [regexp -all -inline "\nsetseed $seed\nreset\n" $deck]]
+                expect {$nreset > 0 && $nreset == $nseed} "$row $c seed $seed: setseed $seed before each of $nreset resets"
+                expect {[regexp {num_threads=1} $deck]} "$row $c one thread"
+            }
+        }
+    }
+    # the offset deck: the pixel held in reset, vrst at each level by the chain's gain
+    set c [lindex [dict get [mc_where] offset_sigma] 0]
+    set rd [file join $::T(run) mc mc_offset_schematic_${c}_[lindex $sd 0]]
+    set arr [zt::read_file $rd/array.sp]; set deck [zt::read_file $rd/deck.sp]
+    expect {[regexp "\nVrstn0 rst_n_0 0 0\n" $arr]} "offset: row 0 held in reset"
+    set vtop [expr {[dict get [zt::corner $c] vdd] - [dict get $s read vrst_below]}]
+    foreach {l drop} [dict get $s mismatch levels] {
+        expect {[regexp "alterparam vrst = [format %.4f [expr {$vtop - $drop / [mc_gain $c]}]]\n" $deck]} "offset: level $l at vrst $vtop - $drop / gain"
+    }
+    expect {[regexp "\nCl_out_0 out_0 vss [dict get $s buffer load_f]\n" $arr]} "offset: the buffer drives its spec load"
+}

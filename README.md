@@ -34,7 +34,10 @@ from Debian what is missing.
 | `hand/` | hand analysis (`make hand`): every row from the kit's operating points (`rows.tcl`), the headroom grid (`headroom.tcl`), the seed's sampling-time forms corrected (`sampling.tcl`), the milestone table; `hand/README.md` has the derivations |
 | `spec/milestone.tcl` | the spec table as fixed at the first milestone; `make milestone` and a test hold `spec/spec.tcl` to it |
 | `lib/cds.tcl`, `benches/cds_array.sp`, `benches/bench_{read,inl,droop,droop_op,noise_static,noise}.sp` | the CDS read of the compiled array (timing from the spec's `read` dict) and the benches built on it: CDS INL, hold droop, CDS noise (`make cds` on the schematic; the sign-off report and the tests run them on the schematic and the extraction) |
-| `lib/plot.tcl` | PNG plots for the report (gnuplot): the read's waveform at SS |
+| `lib/plot.tcl` | PNG plots for the report (gnuplot): the read's waveform at SS, the Monte Carlo offset histogram |
+| `lib/mc.tcl`, `benches/bench_mc_offset.sp`, `benches/bench_mc_pair.sp`, `scripts/mc.tcl` | Monte Carlo over the kit's mismatch sections, seeds fixed and listed: the offset row (same input on both samples, through the column buffer), INL and droop per seed, each row held at mean + 3 sigma; `make mc` runs the offset row's `seeds_full` (500) at every corner the rows name, CI the `seeds_ci` (40) |
+| `lib/grid.tcl`, `scripts/corners.tcl` | `make corners`: every bench over the spec's full grid (5 MOS corners x 1.08/1.20/1.32 V x -40/27/125 C) on the schematic, all cores, a table per row with the grid's worst point held against the limit (`build/corners/<top>/grid.md`) |
+| `benches/bench_buffer.sp` | the column buffer's settling into its load within its window |
 | `benches/bench_sampling_ideal.sp`, `lib/sampling.tcl` | the ideal-threshold switch bench that referees the sampling-time forms (`make sdr_ideal`; a short form runs in CI) |
 | `lib/checker.tcl`, `scripts/check.tcl` | figures against the spec; the UNMET list |
 | `scripts/drc.tcl`, `scripts/lvs_klayout.tcl`, `scripts/lvs_netgen.tcl` | sign-off gates |
@@ -44,8 +47,8 @@ Run folders (`build/`, `runs/`) are made fresh and never committed.
 
 ## The column (issue 6)
 
-Per column, bottom to top: the two 3 pF hold caps, two sample switches, the
-current sink, then the pixels. What each part is and why (numbers in the leaf
+Per column, bottom to top: the two 3 pF hold caps, the column buffer, two
+sample switches, the current sink, then the pixels. What each part is and why (numbers in the leaf
 netlists' comments, `hand/README.md` and the sign-off report):
 
 - **Pixel** (`leaves/pix3t`, 10 x 7.8 um): PMOS reset to vrst; the select is a
@@ -61,9 +64,30 @@ netlists' comments, `hand/README.md` and the sign-off report):
 - **Hold caps** (`leaves/cds_caps`): 3 pF each (the column's own noise lands on
   them as well as kT/C).
 - **Sink** (`leaves/col_bias`): W 5 / L 1 from a 1 uA reference (bench-only).
+- **Column buffer** (`leaves/col_buf`, issue 7): after the hold it reads vs,
+  then vr, through transmission gates onto one PMOS follower (its n-well on its
+  own source: gain 0.99) into the next release's ADC input (spec `buffer`:
+  200 fF, 1 us a level). One follower for both levels, so its own offset
+  cancels in vr - vs; about 0.27 uA a column from a 0.1 uA reference
+  (bench-only). The CDS INL is measured through it as well as at the caps.
 - **Read** (spec `read`): reset level vdd - 0.05 V (where the NMOS switch still
   passes the column's top); select, sample the signal (1 us), reset 0.2 us,
   sample the reset level with the reset on (1 us), integrate 0.2 us deselected.
+
+## Corners and mismatch
+
+CI runs every bench at the spec's CI corners (TT, SS 1.08 V 125 C, FF 1.32 V
+-40 C; FF 1.32 V 125 C for droop and noise) on the schematic and the
+extraction, and a 40-seed Monte Carlo (offset and INL at TT, droop at FF
+125 C). Two longer targets, each from a fresh clone:
+
+    make corners    # every bench over the full 45-point grid (schematic)
+    make mc         # 500 seeds at every corner the offset, INL and droop rows name
+
+Each prints a Markdown report (`build/corners/<top>/grid.md`,
+`build/mc/<top>/mc.md`, with the offset histogram) and its wall time; the
+sign-off report (`make`) includes its own 40-seed Monte Carlo and the last
+grid table.
 
 ## Spec and UNMET
 

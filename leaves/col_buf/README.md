@@ -1,0 +1,65 @@
+# col_buf — column buffer
+
+Netlist `col_buf.spice` (subckt `col_buf`; `col_buf_ref` in the same file is
+bench-only and is not laid out), layout `col_buf.tcl` (`zt::lay::col_buf::draw`,
+Magic cell `col_buf`), bench `benches/bench_buffer.sp` (its settling, run by
+`lib/cds.tcl` on the compiled array at the INL corners, `make cds`, the sign-off
+report and `make corners` over the grid).
+
+Ports: `vr vs rds rds_n rdr rdr_n vbp out vdd vss`.
+
+## What it drives, and when
+
+The spec's `buffer` dict: the input of the next release's single-slope column ADC
+(its comparator input and auto-zero cap, 200 fF with the wire), and a window of
+t_buf = 1 us for each level. After the hold the buffer reads vs (`rds`), then vr
+(`rdr`); the ADC converts each level in turn and subtracts (digital CDS). It must
+come within the settling row's 0.5 mV of the level's final value inside t_buf.
+
+## Why this architecture
+
+- **One follower for both levels, in turn.** Its threshold, and everything else in
+  its path, is common to vr and vs and cancels in vr - vs. A follower per level
+  would put sqrt(2) x 2.2 mV um / sqrt(WL) of PMOS threshold mismatch (1.8 mV for
+  this W 10 / L 0.3) straight into the offset row; a differential pair would need
+  30 um2 a device (the milestone's hand figure) for 0.5 mV. Measured (40 seeds, tt):
+  through the buffer the column offset sigma is within a few uV rss of the held
+  pair's (tests `column.mc_offset_vs_second_bench_and_hand`).
+- **vs first, then vr.** The follower's gate keeps the level it read last and shares
+  charge with the next one (Cg / C_hold, about 0.15 %). Read after the previous
+  read's vr, which sits at the reset level like the vr now, vs takes a share of
+  (vr - vs): a gain error, with no memory of the previous row's signal.
+- **A PMOS follower with its n-well on its own source.** No body effect: gain 0.99
+  and a DC INL under 0.12 % over the 0.5 V range at all 45 grid points (a
+  standalone sweep at design time; `column.buffer_inl_and_gain` holds the gain in
+  the array). The held levels run from 0.04 V (vs, SS 1.08 V -40 C) to 0.96 V (vr,
+  FF 1.32 V 125 C): an NMOS follower cannot take the bottom. The PMOS is wide and
+  short (W 10 / L 0.3, two fingers) so it runs in weak inversion at 0.3 uA and its
+  |Vgs| (0.13-0.40 V over the grid) leaves its current source 0.10 V or more at the
+  column's top (worst fs 1.08 V -40 C).
+- **Transmission gates** (W 0.3 / L 0.13 each): the levels span nearly the supply.
+- **Current source** W 3 / L 2 from `vbp`; `col_buf_ref` (W 1 / L 2, bench-only, one
+  per array) fed the spec's 0.1 uA sets about 0.25-0.28 uA a column. It counts in the
+  current row (bench_settling keeps the buffer following vr so it draws its bias).
+
+## Figures (2x2 schematic; `make` gives the extracted ones)
+
+| figure | tt | ss 1.08 V 125 C | ff 1.32 V -40 C |
+|---|---|---|---|
+| vr read (rises by the 0.5 V range): settled to 0.5 mV in | 520 ns | 555 ns | see report |
+| vs read (falls): settled in | 171 ns | 205 ns | |
+| rising slew (hand: Ibuf / C_load) | 1.21 V/us | 1.24 V/us | |
+| buffer current a column | 0.26 uA | 0.28 uA | |
+
+The rising read is current-limited: slew Ibuf / C_load, then one pole C_load / gm.
+The falling read is not (the follower pulls down). Margin in time: at least 445 ns
+of the 1 us window.
+
+Noticed, not gated: the follower's own noise onto its 200 fF load is of order
+sqrt(kT / C_load) = 166 uV at 125 C a sample, twice per CDS. The noise row is held
+at the hold caps; the next release's ADC must band-limit its comparator or sample
+on a larger cap, or this term alone approaches the 150 uV row.
+
+Spec rows served: `offset_sigma` (its offset cancels; measured through it),
+`cds_inl` (measured through it as well as at the held pair; the larger is the
+figure), `current` (its bias and reference share).
