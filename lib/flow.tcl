@@ -98,7 +98,7 @@ proc zt::flow::settling_extracted {build top corners rundir resultdir} {
 proc zt::flow::cell_height {build resultdir} {
     set tiles [zt::read_file [file join $build tiles.tcl]]
     set h 0.0
-    foreach leaf {cds_caps col_sh_nmos col_sh_nmos col_bias} {
+    foreach leaf {cds_caps col_buf col_sh_nmos col_sh_nmos col_bias} {
         set h [expr {$h + [lindex [dict get $tiles $leaf] 1]}]
     }
     if {$resultdir ne ""} {

@@ -1,7 +1,8 @@
 # layout.tcl: build the leaf tiles and place them by abutment (runs inside Magic).
 #
-#   zt::layout::build_leaves root    source leafspice + the four leaf scripts, draw the
-#                                    leaf cells, check each against the tiling contract
+#   zt::layout::build_leaves root    source leafspice + the leaf scripts (variable leaves),
+#                                    draw the leaf cells, check each against the tiling
+#                                    contract
 #   zt::layout::tile_size leaf       -> {w h} in um, from the leaf's params dict (heights
 #                                    that follow the netlist are filled in by its draw)
 #   zt::layout::place instfile gds   read the compiler's instance file, build the top cell,
@@ -23,20 +24,27 @@
 #     Metal3 half-rails 0.4 um tall on the bottom and top edges (full width), tied by Via2
 #     at the four corners, so vss is one grid over the array;
 #   - vertical signals on Metal2 at x = 2.5 (out/vr), 5.0 (col/in), 7.5 (pass/vs);
+#     col/in ends at the bottom of the lower switch tile: the col_buf tile below it
+#     carries vr and vs full height but has no Metal2 at x = 5.0 near its top edge;
 #   - horizontal signals on Metal3 rails crossing the full tile width;
 #   - Metal4 carries the pixel-row supplies vertically: vrst at x = 2.5 through the pixel
 #     stack, vdd at x = 7.5 through the pixels and col_bias down to the switch tiles,
-#     which carry it at both x = 2.5 and 7.5 (so a mirrored switch joins as well);
+#     which carry it at both x = 2.5 and 7.5 (so a mirrored switch joins as well), and
+#     on through col_buf (both tracks, full height; its current source takes vdd there);
 #   - Metal5/TopMetal1 only for MIM caps: cds_caps (hold caps) and pix3t (its pd cap
 #     Cpd, kept from the tile edges so pixels abut each other; col_bias holds none);
 #   - FEOL (active, poly, wells, implants) stays >= 0.4 um inside the tile; other metal
-#     stays clear of the edge tracks/rails by at least the wide-metal spacing.
+#     stays clear of the edge tracks/rails by at least the wide-metal spacing;
+#   - every NWell is on vdd except col_buf's follower well (on out): it keeps NW.b1 1.8 um
+#     of PWell to any other NWell, across tile edges too (so it stays off col_buf's top
+#     edge). The kit's KLayout deck does not enforce this here: its NWell nets run through
+#     the PMOS channels (Activ is not cut at the gate), so it sees out and vdd as one net.
 # Coordinates are in um and snapped to the 5 nm grid.
 
 namespace eval zt::layout {
     variable W 10.0                 ;# tile width = column pitch (um)
     variable grid 0.005             ;# manufacturing grid (um)
-    variable leaves {pix3t col_bias col_sh_nmos cds_caps}
+    variable leaves {pix3t col_bias col_sh_nmos cds_caps col_buf}
     variable root ""
     variable scratch ""
     # Shared edge contract (see header); the leaves read these.
