@@ -8,6 +8,25 @@ report and `make corners` over the grid).
 
 Ports: `vr vs rds rds_n rdr rdr_n vbp out vdd vss`.
 
+## Layout
+
+Tile 10.0 x 8.2 um (it adds to the column S/H height: 621.6 um with it). Bottom to
+top: the follower XMf (rotated, W across the column) in its own n-well tied to
+`out` by an n-tap; the transmission gates' two NMOS as one two-finger generated cell
+(columns vr | g | vs) with a p-tap strip to the left vss edge; the two PMOS as one
+two-finger cell right above them, strapped straight down on Metal1; the current
+source XMb in the vdd n-well beside them. Metal3 rails rds, rdr, rdr_n, rds_n, vbp
+cross the tile; vr (x = 2.5) and vs (x = 7.5) pass through on Metal2 full height;
+vdd on Metal4 at both x = 2.5 and 7.5 (from the switch tiles); no Metal2 at x = 5.0
+near the top edge, where the column line of the switch tile above ends.
+
+The follower's n-well is the only one not on vdd: 1.8 um of PWell (NW.b1) to every
+other n-well, across tile edges too. The kit's KLayout deck does not check that
+here: its n-well nets are traced through the PMOS channels (Activ is not cut at the
+gate), so it sees `out` and vdd as one net (a 1.0 um gap passed it, flat and deep,
+and Magic's DRC; a copy of the check with Activ cut at the gate flagged it). The
+spacing holds by construction in `col_buf.tcl`.
+
 ## What it drives, and when
 
 The spec's `buffer` dict: the input of the next release's single-slope column ADC
