@@ -86,6 +86,20 @@ foreach {view res} [list schematic $sch extracted $ext] {
         append t "| $c | $view | [format %.4f [expr {[dict get $raw err_fall] * 1e3}]] / [format %.4f [expr {[dict get $raw err_rise] * 1e3}]] | [zt::check::fmt [dict get $f settling]] | [zt::check::fmt [dict get $raw step]] | $ts | [zt::check::fmt [dict get $f current]] |\n"
     }
 }
+# the current row's figure is the supplies over the slice's columns; per
+# column, the share of both references for one column and for the widest array
+set cr [dict get $spec rows current]
+foreach c [dict get $cr cond corners] {
+    if {![dict exists $sch $c raw ibuf]} continue
+    set raw [dict get $sch $c raw]
+    set nc $cols
+    set per [expr {([dict get $raw isink] + [dict get $raw ibuf]) / $nc}]
+    set refs [expr {[dict get $spec column iref] + [dict get $spec buffer iref]}]
+    set maxc [tcl::mathfunc::max {*}[lmap z [dict get $spec sizes] {lindex $z 1}]]
+    append t [format "\nCurrent at %s (%.2f V), schematic: sink and buffer %.3f uA a column (buffer %.3f); with both references (%.2f uA) for one column %.3f uA, shared by %d columns %.3f uA (limit %s uA, brief %s).\n" \
+        $c [dict get [zt::corner $c] vdd] [expr {1e6 * $per}] [expr {1e6 * [dict get $raw ibuf] / $nc}] [expr {1e6 * $refs}] \
+        [expr {1e6 * ($per + $refs)}] $maxc [expr {1e6 * ($per + $refs / $maxc)}] [dict get $cr limit] [dict get $cr brief]]
+}
 foreach {row b what} {cds_inl inl "CDS INL (bench_inl: vr - vs against the photodiode's change, best-fit line, over the row's range)"
         droop droop "Hold droop (bench_droop: worst single cap over t_hold, held level at both ends of the range, column low and high)"
         cds_noise noise "CDS noise (bench_noise: rms of vr - vs over the reads, seeded sources sized from .noise)"} {
