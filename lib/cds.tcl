@@ -687,12 +687,19 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
         set vrst [expr {$vdd - [dict get [timing] vrst_below]}]
         set h [parse_droop [zt::read_file [file join [dict get $r rundir] ngspice.out]]]
         dict set held $c [dict create held $h rundir [dict get $r rundir] iph_b [iph_at_range [dict get $inl $c figures]]]
-        lappend tasks2 [list $c [file join $rundir droopop_${view}_$c] [droop_op_deck $c $view $vdd $vrst $h] \
-            [run_files $c $view [dict get $pairs $c] $top [dict merge $opts {static 1}]]]
+        # not over the grid: the operating point is a second opinion held at
+        # the CI corners, and at some grid points (fs 1.32 V 125 C) it does not
+        # converge (ngspice falls back to a transient op whose currents are
+        # 1.8 uA that no device carries)
+        if {![dict exists $opts at]} {
+            lappend tasks2 [list $c [file join $rundir droopop_${view}_$c] [droop_op_deck $c $view $vdd $vrst $h] \
+                [run_files $c $view [dict get $pairs $c] $top [dict merge $opts {static 1}]]]
+        }
     }
     # 5. the droop's operating points
-    dict for {c r} [zt::bench::pool $tasks2 $prog] {
-        set op [parse_droop [zt::read_file [file join [dict get $r rundir] ngspice.out]] do]
+    set opr [zt::bench::pool $tasks2 $prog]
+    foreach c [dict keys $held] {
+        set op [expr {[dict exists $opr $c] ? [parse_droop [zt::read_file [file join [dict get $opr $c rundir] ngspice.out]] do] : {}}]
         set f [droop_figures $c [dict get $held $c held] $op]
         dict set f iph_b [dict get $held $c iph_b]
         set fig [dict create droop [dict get $f droop]]
@@ -728,8 +735,11 @@ proc zt::cds::droop_figures {corner held op} {
     set worst 0.0; set wcase ""; set cases [dict create]
     dict for {name h} $held {
         set dvr [expr {1e3 * [dict get $h dvr]}]; set dvs [expr {1e3 * [dict get $h dvs]}]
-        set o [dict get $op $name]
-        set er [expr {1e3 * [dict get $o ir] * $th / $C}]; set es [expr {1e3 * [dict get $o is] * $th / $C}]
+        # the operating point's expectation, where it ran and converged
+        set er ""; set es ""
+        if {[dict exists $op $name ir] && [string is double -strict [dict get $op $name ir]] && [string is double -strict [dict get $op $name is]]} {
+            set er [expr {1e3 * [dict get $op $name ir] * $th / $C}]; set es [expr {1e3 * [dict get $op $name is] * $th / $C}]
+        }
         # the leak part: the change after the first 0.5 us, scaled to t_hold
         set sc [expr {1e3 * $th / ($th - 0.5e-6)}]
         dict set cases $name [dict create dvr $dvr dvs $dvs dcds [expr {$dvr - $dvs}] \

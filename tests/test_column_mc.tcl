@@ -52,7 +52,11 @@ test column.mc_rows_pass_by_the_rule {
 
 test column.mc_offset_vs_second_bench_and_hand {
     # the array's offset (held pair) against the switch pair alone on an ideal
-    # source at the same column levels, per level, within 1.5x each way; the
+    # source at the same column levels: within 1.5x each way at the level that
+    # sets the figure (the bottom: the pair carries channel charge there), 2x
+    # at the other (dark: the pair is barely on, the turn-on kick settles
+    # through it and, in the array, the follower's output resistance, so the
+    # array's few uV sit above the pair's: 10 against 7 uV measured); the
     # pair bench against the hand's Pelgrom and charge terms (sqrt 2 of one
     # sample's sigma): the hand leaves out the threshold's own dependence on
     # L near minimum length (measured -1.0 mV/nm at tt), so it is low, by
@@ -75,7 +79,8 @@ test column.mc_offset_vs_second_bench_and_hand {
         puts [format "  %-6s array held %.4f buffer %.4f mV; pair bench %.4f mV; hand %.4f mV (pair/hand %.2f, array/pair %.2f)" \
             $l [dict get $a sigma_caps] [dict get $a sigma_buf] $sp $sh [expr {$sp / $sh}] [expr {[dict get $a sigma_caps] / $sp}]]
         expect {[dict get $pair $l n] == [mc_n]} "$l: the pair bench's seeds all read"
-        expect {[dict get $a sigma_caps] / $sp > 0.67 && [dict get $a sigma_caps] / $sp < 1.5} "$l array offset within 1.5x of the pair bench's"
+        set k [expr {$l eq [dict get $r raw worst_level] ? 1.5 : 2.0}]
+        expect {[dict get $a sigma_caps] / $sp > 1.0 / $k && [dict get $a sigma_caps] / $sp < $k} "$l array offset within ${k}x of the pair bench's"
         expect {abs([dict get $a sigma_buf] ** 2 - [dict get $a sigma_caps] ** 2) < 0.02 ** 2} "$l buffer adds under 20 uV rss"
         expect {[dict get $a sigma_buf] < 0.1 * sqrt(2) * $pvt} "$l buffer's offset cancels (a follower per level: [format %.2f [expr {sqrt(2) * $pvt}]] mV)"
     }
