@@ -182,6 +182,20 @@ holds each bench figure within 2x of them):
 | droop ff_hot, mV | 0.083 | 0.066 | the bench's transient leaks 23 % (held high) to 76 % (held low) more than its own operating point (5-8 pA more); not explained yet. Both are 60x under the limit. |
 | settling | see `column.hand_rows_settling_vs_bench` | | within 20 % at each edge and corner |
 
+## Benches against the hand (issue 7: buffer and Monte Carlo)
+
+The column with its buffer (`leaves/col_buf`), 40 seeds at tt, schematic
+(`tests/test_column_mc.tcl`, `tests/test_column_cds_buffer.tcl`):
+
+| figure | array bench | second bench | hand | which is right, and why |
+|---|---|---|---|---|
+| offset sigma, same input on both samples, column 0.5 V under its reset level, uV | 73 (held pair), 72 (through the buffer) | 60 (the two T-switches and their caps alone on an ideal source) | 38 (sqrt 2 x one sample's 27) | the benches. The hand's L term takes the channel charge in proportion to L only; near minimum length the threshold moves with L too (-1.0 mV/nm at tt, measured on W 8 / L 0.13 at 0.13 and 0.132 um), which adds a quarter to that term (dQ/Q = dL/L + dVth/vov: 1.5 % + 0.4 % for 2 nm). The array is 1.2x the pair: another draw of the same devices (80 against 40 samples) and the column's own impedance. |
+| the same, at the reset level (dark), uV | 10 / 13 | 7 | 1.3 | the benches. The hand takes the T below threshold there (vov -0.05 V) as overlap only; in fact its turn-on kick (1.7 mV) settles back through a barely-on switch within the 1 us window, and what is left depends exponentially on each device's threshold. Not the row's figure (the bottom level is 7x larger). |
+| buffer's own offset | cancels: through the buffer 72 against 73 uV at the held pair | | a follower per level: sqrt 2 x 2.2 mV um / sqrt(3 um2) = 1.8 mV | the architecture: one follower reads both levels |
+| buffer rising read: slew, V/us | 1.21 / 1.25 / 1.12 (tt / ss / ff) | | Ibuf / C_load: 1.31 / 1.38 / 1.20 | both within 10 %: the bench's load also holds the follower's own capacitance on out (about 17 fF) |
+| buffer rising read: settled to 0.5 mV, ns | 520 / 555 / 528 | | slew + C_load / gm ln(70 mV / 0.5 mV): 453 / 474 / 466 | the bench, 12-17 % longer: the follower leaves weak inversion while it slews, and gm rises back only near the end |
+| current, one column at ff 1.32 V -40 C, uA | 7.24 a column of two (sink, buffer, shared references) | | sink + buffer (mirror ratio 0.3 uA) + 1.1 uA of references | within 3 % of the device sum; the buffer by its mirror ratio is 10-20 % above its operating point (0.24-0.28 uA) |
+
 ## The column's headroom (headroom.tcl)
 
 The study is of the column as it was at the first milestone, kept as a record
