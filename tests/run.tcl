@@ -58,6 +58,36 @@ proc hand_ops {} {
 }
 proc hand_an {} { return [fixture hand_an { zt::hand::rows::analyse [hand_ops] }] }
 
+# The compiled 2x2's schematic, the CDS read benches on it, and the CI Monte
+# Carlo: made once, by whichever level asks first (so a level also runs alone).
+proc slice_netlist {} {
+    return [fixture slice_netlist {
+        set out [file join $::T(run) build]
+        lassign [run_cmd tclsh [file join $zt::root compile.tcl] 2 2 nmos -views netlist -out $out] rc msg
+        if {$rc} { error "compile failed: $msg" }
+        file join $out zt_2x2_nmos zt_2x2_nmos.spice
+    }]
+}
+proc cds_corners {} { return [zt::cds::corners] }
+proc cds_schematic {} {
+    return [fixture cds_schematic {
+        set pairs {}
+        foreach c [cds_corners] { lappend pairs $c [slice_netlist] }
+        file mkdir [file join $::T(run) results]
+        zt::cds::run_view $pairs zt_2x2_nmos schematic {read inl buffer droop noise} \
+            [file join $::T(run) cds] [file join $::T(run) results]
+    }]
+}
+proc mc_n {} { return [dict get [zt::row offset_sigma] cond seeds_ci] }
+proc mc_where {} { return [dict get [zt::spec] mismatch corners_ci] }
+proc mc_ci {} {
+    return [fixture mc_ci {
+        file mkdir [file join $::T(run) results]
+        zt::mc::run_all [slice_netlist] zt_2x2_nmos schematic [mc_n] [mc_where] [cds_schematic] \
+            [file join $::T(run) mc] [file join $::T(run) results]
+    }]
+}
+
 set levels [expr {[llength $argv] ? $argv : {leaf column array top}}]
 foreach level $levels {
     set f [file join $zt::root tests test_$level.tcl]

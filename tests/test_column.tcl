@@ -2,14 +2,6 @@
 # its figures against the spec, the hand analysis and the device currents, and
 # the planted bias fault.
 
-proc slice_netlist {} {
-    return [fixture slice_netlist {
-        set out [file join $::T(run) build]
-        lassign [run_cmd tclsh [file join $zt::root compile.tcl] 2 2 nmos -views netlist -out $out] rc msg
-        if {$rc} { error "compile failed: $msg" }
-        file join $out zt_2x2_nmos zt_2x2_nmos.spice
-    }]
-}
 proc settling_schematic {} {
     return [fixture settling_schematic {
         file mkdir [file join $::T(run) results]

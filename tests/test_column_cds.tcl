@@ -4,16 +4,6 @@
 # second computation, the spec values the decks used, and the hold caps at a
 # quarter failing the noise row.
 
-proc cds_corners {} { return [zt::cds::corners] }
-proc cds_schematic {} {
-    return [fixture cds_schematic {
-        set pairs {}
-        foreach c [cds_corners] { lappend pairs $c [slice_netlist] }
-        file mkdir [file join $::T(run) results]
-        zt::cds::run_view $pairs zt_2x2_nmos schematic {read inl buffer droop noise} \
-            [file join $::T(run) cds] [file join $::T(run) results]
-    }]
-}
 proc cds_rows {} { return {cds_inl bench_inl inl droop bench_droop droop cds_noise bench_noise noise} }
 
 test column.cds_rows_pass_on_schematic {

@@ -5,15 +5,6 @@
 # run repeated to the last digit; a switch of one column's pair mis-sized
 # failing the offset row; the decks against the spec.
 
-proc mc_n {} { return [dict get [zt::row offset_sigma] cond seeds_ci] }
-proc mc_where {} { return [dict get [zt::spec] mismatch corners_ci] }
-proc mc_ci {} {
-    return [fixture mc_ci {
-        file mkdir [file join $::T(run) results]
-        zt::mc::run_all [slice_netlist] zt_2x2_nmos schematic [mc_n] [mc_where] [cds_schematic] \
-            [file join $::T(run) mc] [file join $::T(run) results]
-    }]
-}
 proc mc_gain {c} { return [zt::mc::inputs [cds_schematic] $c gain] }
 
 test column.mc_rows_pass_by_the_rule {
