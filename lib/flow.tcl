@@ -79,11 +79,12 @@ proc zt::flow::pex_netlist {build top corner} {
 }
 
 # The CDS read benches on the extracted netlists, each corner on its RC extraction.
-proc zt::flow::cds_extracted {build top corners which rundir resultdir {only {}}} {
+# opts: more run_view options (CI's noise_reads).
+proc zt::flow::cds_extracted {build top corners which rundir resultdir {only {}} {opts {}}} {
     set pairs {}
     foreach c $corners { lappend pairs $c [pex_netlist $build $top $c] }
     return [zt::cds::run_view $pairs $top extracted $which $rundir $resultdir \
-        [dict create schematic [file join $build $top.spice] only $only]]
+        [dict merge [dict create schematic [file join $build $top.spice] only $only] $opts]]
 }
 
 # bench_settling on the extracted netlists, each corner on its own RC extraction.

@@ -160,6 +160,9 @@ dict set zt_spec read {t_rst 0.2e-6 t_int 0.2e-6 t_gap 20e-9 t_edge 1e-9 vrst_be
 #          wide-band noise onto pd, so the sources must reach 250 MHz);
 #          seed; lorentz, the corner frequencies whose sum makes the 1/f part;
 #          static_samples, samples of the static case's transient;
+#          reads_ci, CI's short form of the extracted view's noise at FF 125 C
+#          (the schematic's over reads at both corners; make over reads
+#          everywhere): rms over 99 reads has a 7 % standard error, against 5 %;
 #          fault_reads, the reads of the planted quarter-cap fault's run (it
 #          measured 190 uV against the 150 uV row at 200 reads: 60 reads,
 #          a 9 % standard error, still fail it every time, in a third of the time)
@@ -169,7 +172,7 @@ dict set zt_spec benches {
     read  {iprobe 10e-9}
     inl   {points 13}
     droop {iph_sat 20e-9}
-    noise {reads 200 fault_reads 60 ts 2e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 200}
+    noise {reads 200 reads_ci 100 fault_reads 60 ts 2e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 200}
     buffer {nwin 4}
 }
 

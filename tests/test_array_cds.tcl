@@ -2,15 +2,18 @@
 # bench_noise on the compiled 2x2's extracted netlists, each corner on the RC
 # extraction the spec pairs with it (ff_hot on ff's low R, low C), against
 # the spec and against the hand analysis of the built column. CI's short
-# form: the noise bench (14 minutes a corner here) at the row's worst corner,
-# FF 1.32 V 125 C, only; `make` (the sign-off report) runs it at SS as well.
+# form: the noise bench at the row's worst corner, FF 1.32 V 125 C, only, over
+# the spec's reads_ci reads (100: 7 minutes on 2 cores, against 15 for 200;
+# CI runs the schematic at both corners over 200); `make` (the sign-off
+# report) runs 200 reads at SS as well.
 
 proc cds_extracted {} {
     return [fixture cds_extracted {
         set cs [zt::cds::corners]
         file mkdir [file join $::T(run) results]
         zt::flow::cds_extracted [array_build] zt_2x2_nmos $cs {inl buffer droop noise} \
-            [file join $::T(run) cds_ext] [file join $::T(run) results] {noise ff_hot}
+            [file join $::T(run) cds_ext] [file join $::T(run) results] {noise ff_hot} \
+            [dict create noise_reads [dict get [zt::spec] benches noise reads_ci]]
     }]
 }
 
@@ -43,6 +46,10 @@ test array.cds_extracted_runs_on_its_rc_pair {
         set pc [lindex [split [file tail $want] .] end-1]
         expect {[dict get [zt::corner $pc] rc] eq $rc} "$c's extraction is $rc"
     }
+    # the noise transient over CI's reads_ci reads (its short form)
+    set deck [zt::read_file [file join $::T(run) cds_ext noise_extracted_ff_hot deck.sp]]
+    expect {[regexp "while kk < [dict get [zt::spec] benches noise reads_ci]\n" $deck]} "extracted noise over reads_ci reads"
+    expect {[dict get [cds_extracted] noise ff_hot raw reads] == [dict get [zt::spec] benches noise reads_ci] - 1} "the cold first read left out"
 }
 
 test array.cds_extracted_near_hand {
