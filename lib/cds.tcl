@@ -875,9 +875,12 @@ proc zt::cds::noise_tran_decks {corner view netlist top sz static_text {reads ""
 proc zt::cds::noise_figures {corner static_raw sz rd_text st_text} {
     variable k
     set reads [lrange [parse_reads $rd_text rd] 1 end]
-    set cds {}; foreach r $reads { lappend cds [dict get $r cds] }
+    # a read the transient did not reach (it stopped) has no figure
+    set cds {}; foreach r $reads { if {[dict exists $r cds] && [string is double -strict [dict get $r cds]]} { lappend cds [dict get $r cds] } }
     set f [dict create reads [llength $cds] sizes $sz static $static_raw]
-    if {[llength $cds] < 10} { return [dict merge $f {cds_noise failed note "too few reads"}] }
+    if {[llength $cds] < [llength $reads] || [llength $cds] < 10} {
+        return [dict merge $f [list cds_noise failed note "[llength $cds] of [llength $reads] reads gave a figure"]]
+    }
     dict set f cds_noise [expr {1e6 * [rms $cds]}]
     set C [dict get [zt::hand::hold_cap [dict get [zt::corner $corner] cap]] vr]
     set T [expr {[dict get [zt::corner $corner] temp] + 273.15}]

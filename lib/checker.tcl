@@ -28,6 +28,9 @@ proc zt::check::row_verdict {rowname row results} {
     set side [dict get $row side]
     set limit [dict get $row limit]
     set want [expr {[dict exists $row cond corners] ? [dict get $row cond corners] : {}}]
+    # held_also: grid points the row is held at beside its own corners (the
+    # spec's grid_held, put in by verdicts)
+    if {[dict exists $row held_also]} { foreach c [dict get $row held_also] { if {$c ni $want} { lappend want $c } } }
     set seen {}; set worst ""; set wc ""; set wv ""; set bad {}
     foreach r $results {
         if {![dict exists $r figures $rowname]} continue
@@ -59,10 +62,13 @@ proc zt::check::row_verdict {rowname row results} {
     return [dict create verdict $verdict worst $worst corner $wc view $wv missing $missing bad $bad]
 }
 
-# Verdicts of every spec row: dict row -> verdict dict.
+# Verdicts of every spec row: dict row -> verdict dict. A row is held at its
+# own corners and at the grid points the spec's grid_held names for it (where
+# make corners found it worse than at the CI corners; CI runs them).
 proc zt::check::verdicts {spec results} {
     set out [dict create]
     dict for {name row} [dict get $spec rows] {
+        if {[dict exists $spec grid_held $name]} { dict set row held_also [dict get $spec grid_held $name] }
         dict set out $name [row_verdict $name $row $results]
     }
     return $out

@@ -29,16 +29,22 @@ set so [zt::fresh_dir [file join $build signoff]]
 file mkdir $so/results
 set gates [timed "drc+lvs (parallel)" { zt::flow::gates $build $top $so }]
 set corners [dict get $spec ci_corners]
+# the schematic also at the grid points the spec holds rows at (grid_held)
+set held [dict get $spec grid_held]
+set scorners $corners
+foreach row {settling current} { if {[dict exists $held $row]} { foreach p [dict get $held $row] { if {$p ni $scorners} { lappend scorners $p } } } }
 set sch [timed "settling schematic" {
-    zt::bench::run_settling $build/$top.spice $top schematic $corners $so/sim $so/results }]
+    zt::bench::run_settling $build/$top.spice $top schematic $scorners $so/sim $so/results }]
 set ext [timed "settling extracted" {
     zt::flow::settling_extracted $build $top $corners $so/sim $so/results }]
 # the CDS read benches at every corner their rows name, schematic and extracted
 set cdsc [zt::cds::corners]
-set pairs {}; foreach c $cdsc { lappend pairs $c $build/$top.spice }
+set inlc [dict get $spec rows cds_inl cond corners]
+if {[dict exists $held cds_inl]} { foreach p [dict get $held cds_inl] { if {$p ni $inlc} { lappend inlc $p } } }
+set pairs {}; foreach c [lsort -unique [concat $cdsc $inlc]] { lappend pairs $c $build/$top.spice }
 set cds [dict create]
 dict set cds schematic [timed "cds read benches schematic" {
-    zt::cds::run_view $pairs $top schematic {read inl buffer droop noise} $so/sim $so/results }]
+    zt::cds::run_view $pairs $top schematic {read inl buffer droop noise} $so/sim $so/results [dict create at [list inl $inlc]] }]
 dict set cds extracted [timed "cds read benches extracted" {
     zt::flow::cds_extracted $build $top $cdsc {inl buffer droop noise} $so/sim $so/results }]
 # the CI Monte Carlo (offset at its corner on both views, INL and droop where

@@ -95,6 +95,26 @@ dict set zt_spec grid_rows {
     current   {vdd 1.32}
 }
 
+# Grid points where make corners found a row worse than at its own corners,
+# cheap enough to run on every landing: CI runs the row's bench there too and
+# the checker holds the row there as at its own corners (a condition added,
+# no limit changed). From the grid of 2026-12-17 (build/corners/<top>/grid.md):
+#   settling: ss 1.08 V -40 C, 34 mV at 1 us (and ss 1.08 V 27 C 2.5 mV, fs
+#     1.08 V -40 C 11 mV), against 0.18 mV at the CI corners: the column's
+#     reset level sits where the cold slow NMOS T-switch with its gate at
+#     1.08 V barely conducts, so vr does not settle to it in the window
+#   cds_inl: the same point, 0.85 % (0.34 % at the CI corners): the bottom of
+#     the range meets the sink's edge
+#   current: ss 1.32 V -40 C, 7.52 uA (7.24 at ff 1.32 V -40 C)
+# The noise row's grid worst (tt 1.32 V 125 C, 129 uV against ff_hot's 123)
+# and the droop row's (ff 1.08 V 125 C, 0.39 mV) keep margin (14 %, 92 %) and
+# cost 10 minutes a run: make corners holds them.
+dict set zt_spec grid_held {
+    settling {ss_1v08_m40c}
+    cds_inl  {ss_1v08_m40c}
+    current  {ss_1v32_m40c}
+}
+
 # Mismatch (Monte Carlo): the kit's *_mismatch sections of cornerMOSlv.lib and
 # cornerCAP.lib (mm_ok defaults to 1 in sg13_lv_nmos, sg13_lv_pmos and cap_cmim
 # there; the plain sections draw nothing; dantenna has no mismatch model).

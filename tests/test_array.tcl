@@ -222,8 +222,8 @@ test array.settling_extracted_meets_row {
         set k [expr {[dict get $d figures current] / [dict get $sch $c figures current]}]
         expect {abs($k - 1) < 0.03} "$c extracted current matches the schematic ($k)"
     }
-    set v [zt::check::verdicts [zt::spec] [zt::check::load_results [file join $::T(run) results]]]
-    expect {[dict get $v settling verdict] eq "pass"} "settling passes over schematic and extracted"
+    set v [zt::check::row_verdict settling [zt::row settling] [zt::check::load_results [file join $::T(run) results]]]
+    expect {[dict get $v verdict] eq "pass"} "settling passes over schematic and extracted at its corners"
 }
 
 test array.cell_height_stretch_measured {

@@ -13,7 +13,9 @@ proc settling_schematic {} {
 test column.settling_meets_row_at_ci_corners {
     set r [settling_schematic]
     set res [zt::check::load_results [file join $::T(run) results]]
-    set v [zt::check::verdicts [zt::spec] $res]
+    # at the rows' own corners (the grid_held points are column.grid_held_points')
+    set v [dict create settling [zt::check::row_verdict settling [zt::row settling] $res] \
+        current [zt::check::row_verdict current [zt::row current] $res]]
     dict for {c d} $r {
         puts [format "  %-3s settling %s mV (fall %s, rise %s V), step %s V, ts fall/rise %s/%s ns, current %s uA" $c \
             [zt::check::fmt [dict get $d figures settling]] [dict get $d raw err_fall] [dict get $d raw err_rise] \
@@ -120,8 +122,8 @@ test column.current_vs_device_currents {
 test column.fault_bias_quarter_fails_settling {
     # planted fault: the column sink at a quarter of its width; SS, the corner
     # where the unfaulted column passes with the least margin
-    set good [zt::check::verdicts [zt::spec] [zt::check::load_results [file join $::T(run) results]]]
-    expect {[dict get $good settling verdict] eq "pass"} "unfaulted settling passes"
+    set good [zt::check::row_verdict settling [zt::row settling] [zt::check::load_results [file join $::T(run) results]]]
+    expect {[dict get $good verdict] eq "pass"} "unfaulted settling passes at its corners"
     set sp [zt::read_file [slice_netlist]]
     set bad [string map {"XMsink col vbn vss vss sg13_lv_nmos w=5u" "XMsink col vbn vss vss sg13_lv_nmos w=1.25u"} $sp]
     expect {$bad ne $sp} "fault planted in the netlist"

@@ -71,3 +71,43 @@ test column.grid_runner_on_one_point {
     set rep [zt::grid::report $res]
     expect {[string match "*| fs |*" $rep] && [string match "*1.32 V 125 C*" $rep]} "report has the point's cell"
 }
+
+test column.grid_held_points {
+    # the grid points the spec holds rows at beside their own corners (where
+    # make corners found them worse), run here as on every landing: bench_settling
+    # for settling and current, bench_inl for the INL; each is a grid point of
+    # the row's own grid subset, each gives its figure, and the checker holds the
+    # row there (a miss goes to UNMET like any other)
+    set s [zt::spec]
+    set held [dict get $s grid_held]
+    dict for {row pts} $held {
+        foreach p $pts { expect {$p in [zt::grid::points_for $row]} "$row held at $p, a point of its grid" }
+    }
+    set sp {}
+    foreach row {settling current} { if {[dict exists $held $row]} { foreach p [dict get $held $row] { if {$p ni $sp} { lappend sp $p } } } }
+    set res [file join $::T(run) results]
+    zt::bench::run_settling [slice_netlist] zt_2x2_nmos schematic $sp [file join $::T(run) held] $res
+    set ip [expr {[dict exists $held cds_inl] ? [dict get $held cds_inl] : {}}]
+    if {[llength $ip]} {
+        set pairs {}; foreach p $ip { lappend pairs $p [slice_netlist] }
+        zt::cds::run_view $pairs zt_2x2_nmos schematic {read inl} [file join $::T(run) held] $res [dict create at [list inl $ip]]
+    }
+    set all [zt::check::load_results $res]
+    set v [zt::check::verdicts $s $all]
+    dict for {row pts} $held {
+        set r [zt::row $row]
+        foreach p $pts {
+            set f ""
+            foreach x $all { if {[dict get $x corner] eq $p && [dict exists $x figures $row]} { set f [dict get $x figures $row] } }
+            puts [format "  %-9s at %-13s %s %s (limit %s); the row over its corners and grid_held: %s" $row $p [zt::check::fmt $f] \
+                [dict get $r unit] [dict get $r limit] [string toupper [dict get $v $row verdict]]]
+            expect {[string is double -strict $f]} "$row has a figure at $p"
+            # the hold is real: the row's verdict there is the figure against the limit
+            set one [zt::check::row_verdict $row [dict merge $r [list cond [list corners $p]]] $all]
+            expect {[dict get $one verdict] eq ([zt::check::worse [dict get $r side] $f [dict get $r limit]] ? "fail" : "pass")} "$row at $p held against its limit"
+            if {[dict get $one verdict] eq "fail"} {
+                expect {[dict get $v $row verdict] eq "fail" && $row in [zt::check::unmet $s $v]} "$row missed at $p stands in UNMET"
+            }
+        }
+    }
+}

@@ -264,3 +264,21 @@ test leaf.pix3t_bench_photodiode_and_follower {
         expect {$cpd > 54e-15 && $cpd < 108e-15} "$c pd capacitance ([expr {$cpd * 1e15}] fF): the MIM cap, diode and gate"
     }
 }
+
+test leaf.checker_holds_grid_held_points {
+    # a row is held at the spec's grid_held points beside its own corners: a
+    # figure there past the limit fails the row, just inside passes, and a
+    # missing one leaves the row unmeasured; figures at other points are not held
+    set s [fake_spec]
+    dict set s grid_held hi {gp_x}
+    set own [list [synth tt s {hi 0.1}] [synth ss s {hi 0.1}] [synth ff s {hi 0.1}]]
+    set lim [dict get $s rows hi limit]
+    foreach {x want} {1.02 fail 0.98 pass} {
+        set v [zt::check::verdicts $s [concat $own [list [synth gp_x s [list hi [expr {$lim * $x}]]]]]]
+        expect {[dict get $v hi verdict] eq $want} "grid_held figure at ${x}x the limit: $want"
+    }
+    set v [zt::check::verdicts $s $own]
+    expect {[dict get $v hi verdict] eq "unmeasured" && "gp_x" in [dict get $v hi missing]} "a grid_held point with no figure: unmeasured"
+    set v [zt::check::verdicts $s [concat $own [list [synth gp_x s {hi 0.1}] [synth gp_y s [list hi [expr {$lim * 9}]]]]]]
+    expect {[dict get $v hi verdict] eq "pass"} "a point neither named nor grid_held is not held"
+}
