@@ -65,10 +65,14 @@ come within the settling row's 0.5 mV of the level's final value inside t_buf.
 
 | figure | tt | ss 1.08 V 125 C | ff 1.32 V -40 C |
 |---|---|---|---|
-| vr read (rises by the 0.5 V range): settled to 0.5 mV in | 520 ns | 555 ns | see report |
-| vs read (falls): settled in | 171 ns | 205 ns | |
-| rising slew (hand: Ibuf / C_load) | 1.21 V/us | 1.24 V/us | |
-| buffer current a column | 0.26 uA | 0.28 uA | |
+| vr read (rises by the 0.5 V range): settled to 0.5 mV in | 520 ns | 555 ns | 528 ns |
+| vs read (falls): settled in | 171 ns | 205 ns | 146 ns |
+| error at t_buf (vr / vs read) | 0.005 / 0.002 mV | 0.026 / 0.106 mV | 0.014 / 0.003 mV |
+| rising slew (hand: Ibuf / C_load) | 1.21 (1.31) V/us | 1.24 (1.38) V/us | 1.12 (1.20) V/us |
+| buffer current a column | 0.26 uA | 0.28 uA | 0.24 uA |
+
+Over the 45-point grid (`make corners`) the vr read settles in 460-596 ns (worst
+ff 1.08 V 125 C), at least 40 % of the window to spare.
 
 The rising read is current-limited: slew Ibuf / C_load, then one pole C_load / gm.
 The falling read is not (the follower pulls down). Margin in time: at least 445 ns
