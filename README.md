@@ -84,6 +84,14 @@ extraction, and a 40-seed Monte Carlo (offset and INL at TT, droop at FF
     make corners    # every bench over the full 45-point grid (schematic)
     make mc         # 500 seeds at every corner the offset, INL and droop rows name
 
+Where the grid finds a row worse than at its own corners and the bench is
+cheap, the spec's `grid_held` names the point: CI runs the bench there too and
+the checker holds the row there (today settling and INL at SS 1.08 V -40 C,
+current at SS 1.32 V -40 C). Settling misses at SS 1.08 V -40 C (34 mV at
+1 us: the cold slow NMOS T-switch, gate at 1.08 V, barely conducts at the
+reset level) and stands in UNMET; the next release's bootstrapped switch is
+the brief's answer to it.
+
 Each prints a Markdown report (`build/corners/<top>/grid.md`,
 `build/mc/<top>/mc.md`, with the offset histogram) and its wall time; the
 sign-off report (`make`) includes its own 40-seed Monte Carlo and the last
