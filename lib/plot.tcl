@@ -37,10 +37,12 @@ proc zt::plot::histogram {values png title xlabel} {
     zt::write_file $dat "[join $values \n]\n"
     set g "set terminal png size 800,480 noenhanced\nset output '[file normalize $png]'\n"
     append g "set title '[string map {' {}} $title] (n $n, mean [format %.4g $m], sigma [format %.4g $s])'\n"
-    append g "set xlabel '[string map {' {}} $xlabel]'\nset ylabel 'count'\nset grid\nset style fill solid 0.5\n"
+    append g "set xlabel '[string map {' {}} $xlabel]'\nset ylabel 'count'\nset grid\nset style fill solid 0.5 border\n"
+    append g "set boxwidth [expr {0.9 * $w}]\nset yrange \[0:*\]\n"
+    append g "set xrange \[[expr {min($lo, $m - 3.5 * $s)}]:[expr {max($hi, $m + 3.5 * $s)}]\]\n"
     append g "bin(x) = $w * floor(x / $w) + $w / 2.0\n"
     foreach {x lab} [list $m mean [expr {$m - 3 * $s}] "-3 sigma" [expr {$m + 3 * $s}] "+3 sigma"] {
-        append g "set arrow from $x, graph 0 to $x, graph 1 nohead dt 2\nset label '$lab' at $x, graph 0.95 offset 0.5,0\n"
+        append g "set arrow from $x, graph 0 to $x, graph 1 nohead dt 2 lw 2 front\nset label '$lab' at $x, graph 0.95 offset 0.5,0 front\n"
     }
     append g "plot '[file normalize $dat]' u (bin(\$1)):(1.0) smooth freq w boxes t ''\n"
     set gp [file rootname $png].gp
