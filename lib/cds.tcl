@@ -557,7 +557,8 @@ proc zt::cds::progress {what key raw rd} {
 # subckts the noise static deck uses; default the first netlist), noise_reads
 # (the noise transient's reads, when not the spec's: a fault's short run), only
 # ({bench corners ...}: a bench at some of its corners), at ({bench corners
-# ...}: other corners than the rows name, e.g. grid points).
+# ...}: other corners than the rows name, e.g. grid points), no_droop_op (the
+# grid: no operating-point second opinion for the droop).
 proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
     set rows [zt::spec]
     set at [dict create inl [dict get $rows rows cds_inl cond corners] \
@@ -697,7 +698,7 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
         # the CI corners, and at some grid points (fs 1.32 V 125 C) it does not
         # converge (ngspice falls back to a transient op whose currents are
         # 1.8 uA that no device carries)
-        if {![dict exists $opts at]} {
+        if {![dict exists $opts no_droop_op]} {
             lappend tasks2 [list $c [file join $rundir droopop_${view}_$c] [droop_op_deck $c $view $vdd $vrst $h] \
                 [run_files $c $view [dict get $pairs $c] $top [dict merge $opts {static 1}]]]
         }

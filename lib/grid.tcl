@@ -51,7 +51,7 @@ proc zt::grid::run {netlist top rundir resultdir {only {}} {which {read inl buff
     foreach c [dict get $p settling points] { lappend pairs $c $netlist }
     set at [dict create inl [dict get $p inl points] droop [dict get $p droop points] noise [dict get $p noise points]]
     puts stderr "grid: read, INL and buffer at [llength [dict get $p inl points]] points, droop at [llength [dict get $p droop points]], noise at [llength [dict get $p noise points]]"
-    return [zt::cds::run_view $pairs $top schematic $which $rundir $resultdir [dict create at $at]]
+    return [zt::cds::run_view $pairs $top schematic $which $rundir $resultdir [dict create at $at no_droop_op 1]]
 }
 
 # Per row: {point value} over the grid points it is held at, from the result
