@@ -354,7 +354,10 @@ proc zt::cds::inl_figures {text currents} {
     set c0 [dict get [lindex $pts 0] cds]
     set xs {}; set ys {}; set is {}; set bs {}
     foreach p $pts {
-        if {[dict get $p cds] - $c0 > $range + 3e-3} break
+        # up to 2 % past the range: a Monte Carlo seed whose gain is a little
+        # higher puts the sweep's last point just past it (1 of 500 at tt
+        # missed by 0.05 mV with a 3 mV allowance, and its range came out short)
+        if {[dict get $p cds] - $c0 > 1.02 * $range} break
         lappend xs [dict get $p dpd]; lappend ys [dict get $p cds]; lappend is [dict get $p iph]
         lappend bs [expr {[dict exists $p cdsb] ? [dict get $p cdsb] : ""}]
     }
