@@ -11,6 +11,7 @@ if {[info commands ::zt::cds::timing] eq ""} { source [file join [file dirname [
 
 # The seeds of an n-seed run: seed0 .. seed0 + n - 1 (spec mismatch).
 proc zt::mc::seeds {n} {
+    if {![string is integer -strict $n] || $n < 1} { error "seeds: a count of seeds, got '$n'" }
     set s0 [dict get [zt::spec] mismatch seed0]
     set out {}
     for {set i 0} {$i < $n} {incr i} { lappend out [expr {$s0 + $i}] }

@@ -121,7 +121,7 @@ foreach {row b what} {cds_inl inl "CDS INL (bench_inl: vr - vs against the photo
             switch -- $b {
                 inl { set det [format "gain %.4f, %d points over %.3f V; against the photocurrent %.2f %%" [dict get $raw gain] [dict get $raw used] [dict get $raw span] [dict get $raw inl_iph]] }
                 droop { set k [dict get $raw cases [dict get $raw case]]
-                        set e 0.0; dict for {n kk} [dict get $raw cases] { foreach x [list [dict get $kk exp_vr] [dict get $kk exp_vs]] { if {[string is double -strict $x]} { set e [expr {max($e, abs($x))}] } } }
+                        set e 0.0; dict for {case kk} [dict get $raw cases] { foreach x [list [dict get $kk exp_vr] [dict get $kk exp_vs]] { if {[string is double -strict $x]} { set e [expr {max($e, abs($x))}] } } }
                         set det [format "worst case %s; vr - vs there %.4f mV; the leak part (after the hold's first 0.5 us) %.4f mV, the operating point's leak %.4f mV" \
                             [dict get $raw case] [dict get $k dcds] [dict get $raw leak] $e] }
                 noise { set det [format "%d reads; floor sqrt(2kT/C) %.1f uV" [dict get $raw reads] [dict get $raw floor_uv]]
