@@ -219,6 +219,19 @@ proc zt::mc::run_pair {netlist corner n coltop rundir} {
 
 # ------------------------------------------------------------------ INL, droop
 
+# One deck run once per seed (setseed before each reset), spread over the
+# cores: returns seed -> the run's ngspice output.
+proc zt::mc::run_seeded {what deck files n rundir} {
+    set tasks {}
+    foreach seed [seeds $n] {
+        lappend tasks [list $seed [file join $rundir mc_${what}_$seed] [seeded $deck $seed] $files]
+    }
+    set res [zt::bench::pool $tasks [list zt::mc::progress [string map {_ " "} $what]]]
+    set out [dict create]
+    foreach seed [seeds $n] { dict set out $seed [zt::read_file [file join [dict get $res $seed rundir] ngspice.out]] }
+    return $out
+}
+
 # The INL bench per seed, at the nominal run's photocurrents and one more 2 %
 # past the last (a seed whose gain is lower still spans the range; one whose
 # gain is higher leaves it out). Row held at mean + k sigma over the seeds;
@@ -226,15 +239,10 @@ proc zt::mc::run_pair {netlist corner n coltop rundir} {
 proc zt::mc::run_inl {netlist top view corner n currents rundir resultdir} {
     set cur [concat $currents [expr {1.02 * [lindex $currents end]}]]
     set files [zt::cds::run_files [mm $corner] $view $netlist $top {buf 1}]
-    set deck [zt::cds::inl_deck [mm $corner] $view $cur]
-    set tasks {}
-    foreach seed [seeds $n] {
-        lappend tasks [list $seed [file join $rundir mc_inl_${view}_${corner}_$seed] [seeded $deck $seed] $files]
-    }
-    set res [zt::bench::pool $tasks [list zt::mc::progress "inl $view $corner"]]
+    set outs [run_seeded inl_${view}_$corner [zt::cds::inl_deck [mm $corner] $view $cur] $files $n $rundir]
     set vals {}; set per [dict create]; set bad {}
-    foreach seed [seeds $n] {
-        set f [zt::cds::inl_figures [zt::read_file [file join [dict get $res $seed rundir] ngspice.out]] $cur]
+    dict for {seed text} $outs {
+        set f [zt::cds::inl_figures $text $cur]
         set v [dict get $f inl]
         if {![string is double -strict $v]} { lappend bad $seed; continue }
         lappend vals $v
@@ -251,15 +259,10 @@ proc zt::mc::run_droop {netlist top view corner n iph_b rundir resultdir} {
     set cols [zt::bench::cols_of [zt::bench::top_ports $netlist $top]]
     set case [dict get [zt::spec] mismatch droop_case]
     set files [zt::cds::run_files [mm $corner] $view $netlist $top]
-    set deck [zt::cds::droop_deck [mm $corner] $view $vdd $vrst $iph_b $cols $case]
-    set tasks {}
-    foreach seed [seeds $n] {
-        lappend tasks [list $seed [file join $rundir mc_droop_${view}_${corner}_$seed] [seeded $deck $seed] $files]
-    }
-    set res [zt::bench::pool $tasks [list zt::mc::progress "droop $view $corner"]]
+    set outs [run_seeded droop_${view}_$corner [zt::cds::droop_deck [mm $corner] $view $vdd $vrst $iph_b $cols $case] $files $n $rundir]
     set vals {}; set per [dict create]; set bad {}
-    foreach seed [seeds $n] {
-        set h [zt::cds::parse_droop [zt::read_file [file join [dict get $res $seed rundir] ngspice.out]]]
+    dict for {seed text} $outs {
+        set h [zt::cds::parse_droop $text]
         if {![dict exists $h $case] || ![string is double -strict [dict get $h $case dvr]]} { lappend bad $seed; continue }
         # the worst single cap, as the nominal bench's figure
         set v [expr {1e3 * max(abs([dict get $h $case dvr]), abs([dict get $h $case dvs]))}]
