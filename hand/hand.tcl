@@ -16,6 +16,7 @@ if {![namespace exists ::zt] || ![info exists ::zt::root]} {
     source [file join [file dirname [info script]] .. lib zt.tcl]
 }
 source [file join $::zt::root lib leafspice.tcl]
+source [file join $::zt::root scripts milestone.tcl]
 
 proc zt::hand::kelvin {tc} { return [expr {$tc + 273.15}] }
 
@@ -215,22 +216,20 @@ proc zt::hand::milestone_rows {an} {
 proc zt::hand::milestone_report {an} {
     set s [zt::spec]
     set m [milestone_rows $an]
-    set t "Milestone table (hand figure at the worst of the row's corners; limit beside the brief's figure)\n"
-    append t [format "  %-14s %-8s %9s %9s %11s %-8s %9s  %s\n" row kind brief limit hand at margin what]
+    set t "Milestone table (hand figure at the worst of the row's corners; the limit is the specification's)\n"
+    append t [format "  %-14s %-8s %9s %11s %-8s %9s  %s\n" row kind limit hand at margin what]
     dict for {name r} $m {
         set row [dict get $s rows $name]
         set mg [expr {[dict get $r unit] eq "dB" ? [format "%+.1f dB" [dict get $r margin]] : [format "%+.0f%%" [expr {100 * [dict get $r margin]}]]}]
-        set lim [dict get $r limit]; set br [dict get $row brief]
-        if {$name eq "settling"} { set lim "[dict get $row limit] mV"; set br "[dict get $row brief] mV" } else {
-            append lim " [dict get $row unit]"; append br " [dict get $row unit]"
-        }
-        append t [format "  %-14s %-8s %9s %9s %8.4g %-2s %-8s %9s  %s\n" $name [dict get $row kind] $br $lim \
+        set lim "[dict get $row limit] [dict get $row unit]"
+        append t [format "  %-14s %-8s %9s %8.4g %-2s %-8s %9s  %s\n" $name [dict get $row kind] $lim \
             [dict get $r hand] [dict get $r unit] [dict get $r corner] $mg [dict get $r what]]
     }
     append t "  (settling: time to the limit against the [expr {[dict get $s rows settling cond t_settle] * 1e9}] ns window, margin in time)\n"
-    append t "Decisions (spec/spec.tcl, field revised; the table is fixed in spec/milestone.tcl):\n"
-    dict for {name row} [dict get $s rows] {
-        append t "  $name: [dict get $row revised]\n"
+    append t "Hand analysis behind each row (spec/milestone.tcl, field hand; no row was revised):\n"
+    set rec [zt::milestone::record]
+    dict for {name row} [dict get $rec rows] {
+        append t "  $name: [dict get $row hand]\n"
     }
     return $t
 }

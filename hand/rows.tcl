@@ -592,7 +592,7 @@ proc zt::hand::rows::offset {raw corner} {
         buffer_share $buf pair_area_um2 $amin mm $mm]
 }
 
-# The widest array the brief asks for (columns), from the spec's sizes.
+# The widest array the specification asks for (columns), from the spec's sizes.
 proc zt::hand::rows::max_cols {} {
     set maxc 0
     foreach sz [dict get [zt::spec] sizes] { set maxc [expr {max($maxc, [lindex $sz 1])}] }
@@ -752,7 +752,7 @@ proc zt::hand::rows::report {an} {
     set s [zt::spec]
     set t ""
     set lim [dict get $s rows cds_noise limit]
-    append t "CDS noise (thermal budget, rms at the hold caps, CDS = 2 samples; limit $lim uV, brief [dict get $s rows cds_noise brief] uV)\n"
+    append t "CDS noise (thermal budget, rms at the hold caps, CDS = 2 samples; limit $lim uV)\n"
     append t [format "  %-7s %6s %7s %7s %7s | %8s %8s %8s %8s %8s %8s | %8s %8s %8s %8s %7s\n" corner T_C C_pF Rcol_k Ron_k \
         switch follower select sink bias kT/C 1samp cds_th flick_cds total margin]
     dict for {c a} $an {
@@ -791,7 +791,7 @@ proc zt::hand::rows::report {an} {
     append t "   the follower and its PMOS select give the rising edge; R: R_col + R_on at each end, from the network (follower with\n"
     append t "   the select in its drain, sink, the T's two NMOS) and from the sweep's own end (dc); pole: slew, then one pole at R)\n"
     set row [dict get $s rows droop]
-    append t "\nHold droop over [u [dict get $row cond t_hold] 1e6] us (off T-switch from the operating point, I t / C; limit [dict get $row limit] mV, brief [dict get $row brief] mV)\n"
+    append t "\nHold droop over [u [dict get $row cond t_hold] 1e6] us (off T-switch from the operating point, I t / C; limit [dict get $row limit] mV)\n"
     append t [format "  %-7s %-8s %7s %7s %7s %11s %11s %11s %11s %11s %9s\n" corner case vcol_V vhold_V vmid_V \
         channel_A junction_A gate_A total_A clamp_A droop_mV]
     dict for {c a} $an {
@@ -808,7 +808,7 @@ proc zt::hand::rows::report {an} {
     append t "   the held-side NMOS's channel from the middle node (vmid, tied to vdd by the clamp), its held-side junction and gate;\n"
     append t "   clamp_A: the column-side NMOS's leak that the clamp supplies)\n"
     set row [dict get $s rows cds_inl]
-    append t "\nCDS INL over [dict get $row cond range_v] V (the follower path's gain down the swing; limit [dict get $row limit] %, brief [dict get $row brief] %)\n"
+    append t "\nCDS INL over [dict get $row cond range_v] V (the follower path's gain down the swing; limit [dict get $row limit] %)\n"
     append t [format "  %-7s %8s %8s %10s | %-40s\n" corner hand_% dc_% slope "gain top/mid/bottom (follower alone)"]
     dict for {c a} $an {
         set gp ""
@@ -820,7 +820,7 @@ proc zt::hand::rows::report {an} {
         append t [format "  %-7s %8s %8s %10s | %s\n" $c $hv $dv $sl $gp]
     }
     set row [dict get $s rows offset_sigma]
-    append t "\nColumn offset sigma after CDS (T-switch charge injection and feedthrough mismatch, cap mismatch; limit [dict get $row limit] mV, brief [dict get $row brief] mV)\n"
+    append t "\nColumn offset sigma after CDS (T-switch charge injection and feedthrough mismatch, cap mismatch; limit [dict get $row limit] mV)\n"
     append t [format "  %-7s %-7s %7s %8s %8s %8s %8s | %8s %8s %8s %8s | %9s %9s %11s\n" corner sample vov_V vch_uV vmid_uV vft_uV ped_uV \
         s_vt_uV s_L_uV s_W_uV s_C_uV sigma_uV buf_mV pair_um2]
     dict for {c a} $an {
@@ -843,7 +843,7 @@ proc zt::hand::rows::report {an} {
     append t "   cancel; buf_mV is what is left for the column buffer,\n"
     append t "   pair_um2 the W L each device of a differential buffer pair would need to stay inside it)\n"
     set row [dict get $s rows current]
-    append t "\nCurrent per column at the supply the row names (sink from the operating point, buffer by its mirror ratio, both references' share; limit [dict get $row limit] uA, brief [dict get $row brief] uA)\n"
+    append t "\nCurrent per column at the supply the row names (sink from the operating point, buffer by its mirror ratio, both references' share; limit [dict get $row limit] uA)\n"
     append t [format "  %-7s %6s %9s %9s %9s %9s %12s %12s %12s\n" corner vdd sink_uA buf_uA iref_uA irefb_uA "1 col_uA" "[max_cols] cols_uA" margin_1col]
     dict for {c a} $an {
         set i [dict get $a current]

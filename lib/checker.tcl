@@ -3,9 +3,10 @@
 # A row's verdict takes the worst figure over every corner and view it was
 # measured at (largest for a max-row, smallest for a min-row); a figure that is
 # not a number (a bench that failed) is a fail. A row is unmeasured until every
-# corner its cond names has a figure. Binding rows that fail or are unmeasured
-# stand in UNMET; stretch rows are printed and gate nothing. Figures from
-# corners a row does not name are not held against it.
+# corner its cond names has a figure. Every row that fails or is unmeasured,
+# binding or stretch, stands in UNMET, and so does every deliverable of the
+# spec not yet built; stretch rows gate nothing. Figures from corners a row
+# does not name are not held against it.
 namespace eval zt::check {}
 
 proc zt::check::load_results {dir} {
@@ -74,12 +75,64 @@ proc zt::check::verdicts {spec results} {
     return $out
 }
 
-# The UNMET list: binding rows not passing.
-proc zt::check::unmet {spec verdicts} {
+# The rows in UNMET: every binding or stretch row not passing.
+proc zt::check::unmet_rows {spec verdicts} {
     set out {}
     dict for {name row} [dict get $spec rows] {
-        if {[dict get $row kind] ne "binding"} continue
         if {[dict get $verdicts $name verdict] ne "pass"} { lappend out $name }
+    }
+    return $out
+}
+
+# The deliverables in UNMET: every item not built, in the spec's order. ran:
+# optional dict test -> pass|fail of the tests this run ran; a built item one
+# of whose tests failed here is listed too (status "test failed").
+# Returns a list of {id status why}.
+proc zt::check::unmet_items {spec {ran {}}} {
+    set out {}
+    if {![dict exists $spec deliverables]} { return [list [list deliverables missing "the spec has no deliverables list"]] }
+    dict for {id it} [dict get $spec deliverables] {
+        set st [dict get $it status]
+        switch -- $st {
+            built {
+                set bad {}
+                foreach t [dict get $it tests] {
+                    if {[dict exists $ran $t] && [dict get $ran $t] ne "pass"} { lappend bad $t }
+                }
+                if {[llength $bad]} { lappend out [list $id "test failed" "[dict get $it what]: [join $bad {, }] failed in this run"] }
+            }
+            unbuilt - miss - gap { lappend out [list $id $st "[dict get $it what]: [dict get $it why]"] }
+            default { lappend out [list $id "bad status" "status '$st' is not built, unbuilt, miss or gap"] }
+        }
+    }
+    return $out
+}
+
+# The UNMET list, names only: rows not met, then items not built.
+proc zt::check::unmet {spec verdicts {ran {}}} {
+    set out [unmet_rows $spec $verdicts]
+    foreach i [unmet_items $spec $ran] { lappend out [lindex $i 0] }
+    return $out
+}
+
+# Built items whose named tests are not tests of the suite: {id test ...}.
+# tests: the names defined in tests/test_*.tcl.
+proc zt::check::items_without_tests {spec tests} {
+    set out {}
+    dict for {id it} [dict get $spec deliverables] {
+        if {[dict get $it status] ni {built miss}} continue
+        if {![dict exists $it tests] || ![llength [dict get $it tests]]} { lappend out $id "(none named)"; continue }
+        foreach t [dict get $it tests] { if {$t ni $tests} { lappend out $id $t } }
+    }
+    return $out
+}
+# The test names defined in a test folder (lines "test NAME {").
+proc zt::check::suite_tests {dir} {
+    set out {}
+    foreach f [lsort [glob -nocomplain -directory $dir test_*.tcl]] {
+        foreach l [split [zt::read_file $f] \n] {
+            if {[regexp {^test\s+(\S+)\s+\{} $l -> n]} { lappend out $n }
+        }
     }
     return $out
 }
@@ -90,32 +143,45 @@ proc zt::check::fmt {v} {
     return [format %.4g $v]
 }
 
-# The report CI prints: one line per row, then UNMET with the brief's figure.
-proc zt::check::report {spec verdicts} {
-    set t "spec check (worst over corners and views; limit, with the brief's figure beside it)\n"
-    append t [format "%-14s %-8s %-4s %10s %10s %10s  %-10s %s\n" row kind side limit brief measured verdict at]
+# The report CI prints: one line per row (limit = the specification's), then
+# UNMET: every row not met with its figure and where, then every deliverable
+# not built. ran: as for unmet_items.
+proc zt::check::report {spec verdicts {ran {}}} {
+    set t "spec check (worst over corners and views; the limit is the specification's)\n"
+    append t [format "%-14s %-8s %-4s %10s %10s  %-10s %s\n" row kind side limit measured verdict at]
     dict for {name row} [dict get $spec rows] {
         set v [dict get $verdicts $name]
-        set at ""
-        if {[dict get $v corner] ne ""} { set at "[dict get $v corner]/[dict get $v view]" }
-        if {[llength [dict get $v missing]]} { append at " missing [join [dict get $v missing] ,]" }
-        if {[llength [dict get $v bad]]} { append at " no figure at [join [dict get $v bad] ,]" }
-        set verdict [string toupper [dict get $v verdict]]
-        if {[dict get $row kind] eq "stretch"} { append verdict " (stretch)" }
-        append t [format "%-14s %-8s %-4s %10s %10s %10s  %-10s %s\n" $name [dict get $row kind] \
+        append t [format "%-14s %-8s %-4s %10s %10s  %-10s %s\n" $name [dict get $row kind] \
             [dict get $row side] "[dict get $row limit] [dict get $row unit]" \
-            "[dict get $row brief] [dict get $row unit]" [fmt [dict get $v worst]] $verdict [string trim $at]]
+            [fmt [dict get $v worst]] [verdict_word $row $v] [where $v]]
     }
-    set un [unmet $spec $verdicts]
-    append t "UNMET ([llength $un]):"
-    if {![llength $un]} { append t " none" }
+    set rows [unmet_rows $spec $verdicts]
+    set items [unmet_items $spec $ran]
+    set n [expr {[llength $rows] + [llength $items]}]
+    append t "UNMET ($n):"
+    if {!$n} { append t " none" }
     append t "\n"
-    foreach name $un {
+    foreach name $rows {
         set row [dict get $spec rows $name]
         set v [dict get $verdicts $name]
-        append t [format "  %-14s %-10s measured %-10s limit %s %s (brief %s %s)\n" $name \
-            [dict get $v verdict] [fmt [dict get $v worst]] [dict get $row limit] \
-            [dict get $row unit] [dict get $row brief] [dict get $row unit]]
+        append t [format "  row  %-14s %-20s %-10s limit %s %s (%s) %s\n" $name [verdict_word $row $v] \
+            [fmt [dict get $v worst]] [dict get $row limit] [dict get $row unit] [dict get $row kind] [where $v]]
+    }
+    foreach i $items {
+        lassign $i id st why
+        append t [format "  item %-32s %s\n" "$id ($st)" $why]
     }
     return $t
+}
+proc zt::check::verdict_word {row v} {
+    set w [string toupper [dict get $v verdict]]
+    if {[dict get $row kind] eq "stretch"} { append w " (stretch)" }
+    return $w
+}
+proc zt::check::where {v} {
+    set at ""
+    if {[dict get $v corner] ne ""} { set at "at [dict get $v corner]/[dict get $v view]" }
+    if {[llength [dict get $v missing]]} { append at " missing [join [dict get $v missing] ,]" }
+    if {[llength [dict get $v bad]]} { append at " no figure at [join [dict get $v bad] ,]" }
+    return [string trim $at]
 }

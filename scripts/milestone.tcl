@@ -1,14 +1,13 @@
 #!/usr/bin/env tclsh
 # milestone.tcl: the spec table as fixed at the first milestone.
 #   tclsh scripts/milestone.tcl check   compare spec/spec.tcl with the record (exit 1 on any difference)
-#   tclsh scripts/milestone.tcl write   write spec/milestone.tcl from the spec (only when no record exists)
-# The record holds, per row, every field a limit is made of: brief, limit,
-# side, unit, kind and cond. After the milestone none of them may change; the
-# row's `revised` text says why each was confirmed or revised.
+# The record holds, per row, every field a limit is made of (limit, side,
+# unit, kind, cond), each the specification's, and the hand analysis behind
+# the row (field hand). None of them may change.
 source [file join [file dirname [info script]] .. lib zt.tcl]
 
 namespace eval zt::milestone {
-    variable fields {brief limit side unit kind cond}
+    variable fields {limit side unit kind cond}
 }
 proc zt::milestone::path {} { return [file join $::zt::root spec milestone.tcl] }
 
@@ -34,6 +33,7 @@ proc zt::milestone::diff {spec rec} {
     dict for {name row} [dict get $rec rows] {
         if {![dict exists $t $name]} { lappend out "row $name is gone"; continue }
         foreach f $fields {
+            if {![dict exists $row $f]} { lappend out "row $name: the record has no $f"; continue }
             set a [dict get $row $f]; set b [dict get $t $name $f]
             set same [expr {[string is double -strict $a] && [string is double -strict $b] ? $a == $b : $a eq $b}]
             if {$f eq "cond"} { set same [cond_equal $a $b] }
@@ -43,10 +43,10 @@ proc zt::milestone::diff {spec rec} {
     dict for {name row} $t {
         if {![dict exists $rec rows $name]} { lappend out "row $name is new since the milestone" }
     }
-    # every row says why it was confirmed or revised
-    dict for {name row} [dict get $spec rows] {
-        if {![regexp {^(confirmed|revised) at the first milestone} [dict get $row revised]]} {
-            lappend out "row $name: revised field does not say confirmed/revised at the first milestone"
+    # every row of the record keeps the hand analysis behind it
+    dict for {name row} [dict get $rec rows] {
+        if {![dict exists $row hand] || [string length [dict get $row hand]] < 20} {
+            lappend out "row $name: the record has no hand analysis"
         }
     }
     return $out
@@ -66,22 +66,11 @@ proc zt::milestone::cond_equal {a b} {
 
 if {[info exists argv0] && [file tail $argv0] eq "milestone.tcl"} {
     set cmd [lindex $argv 0]
-    if {$cmd eq "write"} {
-        if {[file exists [zt::milestone::path]]} { zt::die "the milestone record exists ([zt::milestone::path]): the table is fixed" 1 }
-        set t "# milestone.tcl: the spec table as fixed at the first milestone (issue 5),\n"
-        append t "# written by scripts/milestone.tcl write on [clock format [clock seconds] -format %Y-%m-%d -gmt 1].\n"
-        append t "# A test fails if spec/spec.tcl differs from it in any brief, limit, side, unit, kind or cond.\n"
-        append t "set zt_milestone \[dict create\]\n"
-        dict for {name row} [zt::milestone::table [zt::spec]] {
-            append t "dict set zt_milestone rows $name [list $row]\n"
-        }
-        zt::write_file [zt::milestone::path] $t
-        puts "wrote [zt::milestone::path]"
-    } elseif {$cmd eq "check"} {
+    if {$cmd eq "check"} {
         set d [zt::milestone::diff [zt::spec] [zt::milestone::record]]
         if {[llength $d]} { puts [join $d \n]; exit 1 }
         puts "spec matches the milestone record ([dict size [dict get [zt::milestone::record] rows]] rows)"
     } else {
-        zt::die "usage: milestone.tcl check|write"
+        zt::die "usage: milestone.tcl check"
     }
 }

@@ -102,15 +102,15 @@ foreach c [dict get $cr cond corners] {
     set per [expr {([dict get $raw isink] + [dict get $raw ibuf]) / $nc}]
     set refs [expr {[dict get $spec column iref] + [dict get $spec buffer iref]}]
     set maxc [tcl::mathfunc::max {*}[lmap z [dict get $spec sizes] {lindex $z 1}]]
-    append t [format "\nCurrent at %s (%.2f V), schematic: sink and buffer %.3f uA a column (buffer %.3f); with both references (%.2f uA) for one column %.3f uA, shared by %d columns %.3f uA (limit %s uA, brief %s).\n" \
+    append t [format "\nCurrent at %s (%.2f V), schematic: sink and buffer %.3f uA a column (buffer %.3f); with both references (%.2f uA) for one column %.3f uA, shared by %d columns %.3f uA (limit %s uA).\n" \
         $c [dict get [zt::corner $c] vdd] [expr {1e6 * $per}] [expr {1e6 * [dict get $raw ibuf] / $nc}] [expr {1e6 * $refs}] \
-        [expr {1e6 * ($per + $refs)}] $maxc [expr {1e6 * ($per + $refs / $maxc)}] [dict get $cr limit] [dict get $cr brief]]
+        [expr {1e6 * ($per + $refs)}] $maxc [expr {1e6 * ($per + $refs / $maxc)}] [dict get $cr limit]]
 }
 foreach {row b what} {cds_inl inl "CDS INL (bench_inl: vr - vs against the photodiode's change, best-fit line, over the row's range)"
         droop droop "Hold droop (bench_droop: worst single cap over t_hold, held level at both ends of the range, column low and high)"
         cds_noise noise "CDS noise (bench_noise: rms of vr - vs over the reads, seeded sources sized from .noise)"} {
     set rw [dict get $spec rows $row]
-    append t "\n## $what\n\nLimit [dict get $rw limit] [dict get $rw unit] (brief [dict get $rw brief] [dict get $rw unit]).\n\n"
+    append t "\n## $what\n\nLimit [dict get $rw limit] [dict get $rw unit] (the specification's).\n\n"
     append t "| corner | view | figure ([dict get $rw unit]) | limit | margin | hand | detail |\n|---|---|---|---|---|---|---|\n"
     foreach view {schematic extracted} {
         if {![dict exists $cds $view $b]} continue

@@ -1,60 +1,63 @@
 # spec.tcl: the per-column specification of zinnia-tiler, as data.
 # Every bench, gate and test reads limits, conditions and corners from here;
-# nothing else holds a figure. Rows follow ../shared/brief.md ("Per-column table").
+# nothing else holds a figure. Rows follow the specification's "Per-column
+# table" (tests/fixtures/specification.md, a byte copy of
+# ../shared/specification.md); a test reads that table and fails on any
+# difference of limit, side, unit, kind or condition.
 #
-# Each row: brief = the brief's figure (never edited), limit = the figure gated
-# (equal to brief until the first milestone revises it, once, by at most 2x,
-# with the reason written in revised), side = max|min, unit, kind = binding|stretch,
-# measure = which bench yields it, cond = conditions it is measured at
-# (corners: the spec corners the row is held at; all of them must be measured).
-# Result files carry values in the row's unit.
+# Each row: limit = the specification's figure (never eased), side = max|min,
+# unit, kind = binding|stretch, measure = which bench yields it, cond =
+# conditions it is measured at (corners: the spec corners the row is held
+# at; all of them must be measured). The hand analysis behind each row at the
+# first milestone is in spec/milestone.tcl. Result files carry values in the
+# row's unit.
 set zt_spec [dict create]
 
 dict set zt_spec rows settling {
     title "settling error at 1 us after a 0.5 V column step, 5 uA bias"
-    brief 0.5 limit 0.5 side max unit mV kind binding revised {confirmed at the first milestone: hand analysis (hand/rows.tcl) settles the present column to 0.5 mV in 229-354 ns hand, 232-532 ns bench over tt/ss/ff, a margin of at least 0.47 us in time against the 1 us window; the quarter-bias fault still misses it}
+    limit 0.5 side max unit mV kind binding
     measure bench_settling
     cond {step_v 0.5 t_settle 1e-6 ibias 5e-6 corners {tt ss ff}}
 }
 dict set zt_spec rows cds_noise {
     title "CDS output noise, rms, at 125 C"
-    brief 150 limit 150 side max unit uV kind binding revised {confirmed at the first milestone: hand budget 96-115 uV rms (kT/C of the 2 pF hold caps, follower, select, sink, bias line and switch thermal terms, flicker through CDS) at 125 C, within 2-3 % of .noise; the bias line, not the switch, is the largest term}
+    limit 150 side max unit uV kind binding
     measure bench_noise
     cond {temp 125 corners {ss ff_hot}}
 }
 dict set zt_spec rows offset_sigma {
     title "column offset sigma after CDS"
-    brief 1.0 limit 1.0 side max unit mV kind binding revised {confirmed at the first milestone: switch charge-injection/feedthrough and cap mismatch from the kit Pelgrom terms give 5-7 uV; nearly all of the 1 mV is left to the column buffer, which must be shared by vr and vs or have pair devices of at least 30 um2}
+    limit 1.0 side max unit mV kind binding
     measure bench_mc
     cond {seeds_ci 40 seeds_full 500 corners {tt}}
 }
 dict set zt_spec rows droop {
     title "hold droop over 5 us at 125 C, FF"
-    brief 5.0 limit 5.0 side max unit mV kind binding revised {confirmed at the first milestone, not revised: hand analysis gives 14.4 mV at ff_hot when the column sits at 0 V during a hold (no row selected or a saturated pixel; channel current of the off switch, junction 1e-15 A) and 0.01 mV with the column at its reset level; that is work for the column redesign, not a reason to move the limit}
+    limit 5.0 side max unit mV kind binding
     measure bench_droop
     cond {t_hold 5e-6 corners {ff_hot}}
 }
 dict set zt_spec rows cds_inl {
     title "CDS INL over a 0.5 V input range"
-    brief 1.0 limit 1.0 side max unit % kind binding revised {confirmed at the first milestone, not revised: hand analysis gives 8-9 % because the select device (gate at vdd) saturates at the reset level (gain 0.15 there against 0.84 mid-range); the headroom table points to the fix, the limit stays}
+    limit 1.0 side max unit % kind binding
     measure bench_inl
     cond {range_v 0.5 corners {tt ss ff}}
 }
 dict set zt_spec rows current {
     title "column supply current at 1.32 V"
-    brief 8.0 limit 8.0 side max unit uA kind binding revised {confirmed at the first milestone: sink 5.1-5.8 uA plus the 1 uA reference gives 6.8 uA for one column at FF 1.32 V -40 C (5.85 uA a column at 64 columns), leaving 1.2 uA for the column buffer}
+    limit 8.0 side max unit uA kind binding
     measure bench_settling
     cond {vdd 1.32 corners {ff}}
 }
 dict set zt_spec rows sdr_nmos_diff {
     title "nmos_diff sampling SDR at A*w*tTR/Vdd = 0.05"
-    brief 82.1 limit 76.1 side min unit dB kind stretch revised {revised at the first milestone from 82.1 to 76.1 dB (the 6 dB cap): the seed form 20log10(32/x^2) drops the second-order term of the sampling instant; the corrected form 20log10(32/(3x^2)) gives 72.6 dB at x = 0.05 for an ideal threshold switch (hand/README.md, held by the ideal-switch bench), so even the revised figure is a stretch at x = 0.05 (met for x below 0.041)}
+    limit 82.1 side min unit dB kind stretch
     measure bench_sdr
     cond {x 0.05 style nmos_diff corners {tt}}
 }
 dict set zt_spec rows cell_height {
     title "column S/H cell height"
-    brief 250 limit 250 side max unit um kind stretch revised {confirmed at the first milestone: the noise row needs about 1 pF a hold cap (hand budget), about 9 plates of 7x24 um for both caps, which fits 250 um at the 10 um pitch; the present 2 pF caps (chosen so the quarter-bias fault fails settling) do not}
+    limit 250 side max unit um kind stretch
     measure layout
     cond {corners {layout}}
 }
@@ -154,7 +157,7 @@ dict set zt_spec buffer {load_f 200e-15 t_buf 1e-6 iref 0.1e-6}
 # Column geometry and bias: 1 uA into the 1/5 reference sets 5 uA per column.
 dict set zt_spec column {pitch_um 10.0 ibias 5e-6 iref 1e-6 mirror_ratio 5}
 
-# Array sizes the compiler is held to (rows cols), from the brief.
+# Array sizes the compiler is held to (rows cols), from the specification.
 dict set zt_spec sizes {{1 8} {8 8} {16 16} {32 64}}
 
 # The CDS read (benches/bench_read.sp and the benches built on it). One read:
@@ -195,6 +198,111 @@ dict set zt_spec benches {
     noise {reads 200 reads_ci 100 fault_reads 60 ts 2e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 200}
     buffer {nwin 4}
 }
+
+# Deliverables: everything the specification asks to be built, beside its
+# table's rows: each leaf, bench, corner and Monte Carlo run, layout feature,
+# view at each size, the 16x16 extracted re-simulation, each proof and each
+# planted fault. Each item is one of
+#   built    tests {...}: the tests (tests/test_*.tcl) that show it; a test
+#            fails if a name is not a test, and a run fails if a named test of
+#            a level it ran did not run
+#   unbuilt  why {...}: one line, what is missing
+#   miss     tests {...} why {...}: built and run, and it shows the
+#            specification's claim not holding (its best figure in why)
+#   gap      why {...}: a damage the gates do not catch (a known gap)
+# UNMET lists every row not met, then every item not built.
+dict set zt_spec deliverables {
+    leaf.pix3t        {what "3T pixel, photodiode as the kit's junction diode plus a bench current" status built
+                       tests {leaf.pix3t_bench_photodiode_and_follower leaf.netlists_parse_and_cover_devices}}
+    leaf.col_bias     {what "column bias (current sink)" status built
+                       tests {column.settling_meets_row_at_ci_corners column.current_vs_device_currents}}
+    leaf.switch_nmos  {what "sampling switch, style nmos" status built
+                       tests {column.cds_rows_pass_on_schematic array.lvs_klayout_match array.lvs_netgen_match}}
+    leaf.switch_cmos  {what "sampling switch, style cmos" status unbuilt
+                       why "not drawn: the floorplan builds style nmos only"}
+    leaf.switch_nmos_diff {what "sampling switch, style nmos_diff" status unbuilt
+                       why "not drawn: the floorplan builds style nmos only"}
+    leaf.cds_caps     {what "CDS reset and signal hold caps" status built
+                       tests {column.cds_rows_pass_on_schematic leaf.netlists_parse_and_cover_devices}}
+    leaf.col_buf      {what "column buffer" status built
+                       tests {column.buffer_settles_in_its_window column.buffer_inl_and_gain}}
+    leaf.row_driver   {what "row driver" status unbuilt
+                       why "not drawn: the rows' rst_n and sel_n come from bench sources"}
+    bench.settling    {what "settling bench (.meas)" status built
+                       tests {column.settling_meets_row_at_ci_corners column.settling_vs_hand_analysis}}
+    bench.droop       {what "droop bench" status built tests {column.droop_vs_operating_point}}
+    bench.cds_noise   {what "CDS noise bench: seeded sources sized from .noise, checked against .noise on a static case" status built
+                       tests {column.noise_static_checks column.cds_rows_pass_on_schematic}}
+    bench.cds_inl     {what "CDS INL bench" status built tests {column.cds_inl_vs_dc_transfer}}
+    bench.distortion  {what "sine with a finite-slope clock through fourier, on transistor switches" status unbuilt
+                       why "only the ideal-threshold switch bench exists (benches/bench_sampling_ideal.sp); no transistor-switch distortion bench"}
+    runs.ci_corners   {what "CI corners: TT, SS 1.08 V 125 C, FF 1.32 V -40 C" status built
+                       tests {leaf.spec_corners_match_specification column.settling_meets_row_at_ci_corners}}
+    runs.grid         {what "make corners: the full grid" status built
+                       tests {column.grid_plan_covers_the_spec_grid column.grid_runner_on_one_point}}
+    runs.mc_ci        {what "40-seed fixed Monte Carlo in CI" status built
+                       tests {column.mc_rows_pass_by_the_rule column.mc_decks_use_spec_values}}
+    runs.mc_full      {what "500 seeds by make mc (the same code as CI's, seeds_full seeds; not run in CI)" status built
+                       tests {column.mc_rows_pass_by_the_rule column.mc_offset_repeats_exactly}}
+    layout.pitch      {what "leaf layouts at the 10 um column pitch" status built
+                       tests {array.cell_height_stretch_measured}}
+    layout.edge_dummies {what "edge dummies" status unbuilt
+                       why "no dummy row or column at the array's edges"}
+    layout.guard_ring {what "a guard ring round each column S/H" status unbuilt
+                       why "no ring is drawn round the column S/H tiles"}
+    layout.shields    {what "shield metal between column lines" status built
+                       tests {array.layout_check_fails_on_missing_shield array.drc_klayout_full_deck_clean}}
+    sim.resim_16x16   {what "DRC, LVS, RC extraction, then re-simulation of the 16x16 array" status unbuilt
+                       why "the 16x16 array is not compiled; extraction and re-simulation run on the 2x2 slice only"}
+    proof.ideal_switch_closed_forms {what "an ideal-threshold switch matches the closed forms within 1 dB for x 0.01 to 0.1" status miss
+                       tests {leaf.sampling_bench_within_1dB_of_corrected leaf.sampling_seed_forms_disproved_where_wrong}
+                       why "the bench holds the corrected forms within 1 dB but misses the specification's nmos_diff, cmos and skewed cmos forms by more than 1 dB (nmos_diff 72.6 dB against 82.1 at x = 0.05); nmos and pmos hold within 0.1 dB"}
+    proof.hd2_transistor {what "transistor switches: HD2 flips sign between nmos and pmos edges, cancels in nmos_diff, cmos odd only" status unbuilt
+                       why "shown on the ideal-threshold switch only (leaf.sampling_hd2_sign_flips_between_edges); no transistor-switch distortion bench"}
+    proof.noise_ktc   {what "the noise bench matches kT/C within 10 % at each temperature" status built
+                       tests {column.noise_static_checks}}
+    proof.sizes_clean {what "all compiled sizes DRC-clean and LVS-matched" status unbuilt
+                       why "only the 2x2 slice is compiled and signed off in CI; none of 1x8, 8x8, 16x16, 32x64 is"}
+    fault.no_shield   {what "the layout script fails on a missing shield" status built
+                       tests {array.layout_check_fails_on_missing_shield}}
+    fault.no_ring     {what "the layout script fails on a missing guard ring" status unbuilt
+                       why "no guard ring is drawn, so none can be missed (layout.guard_ring)"}
+    fault.bias_quarter {what "planted: column bias at a quarter, settling fails" status built
+                       tests {column.fault_bias_quarter_fails_settling}}
+    fault.caps_quarter {what "planted: hold caps at a quarter, noise fails" status built
+                       tests {column.fault_caps_quarter_fails_noise}}
+    fault.via_open    {what "planted: a hold-cap via opened, LVS fails" status built
+                       tests {array.fault_cap_via_open_fails_lvs}}
+    fault.row_select_short {what "planted: row select shorted to a column line, LVS fails" status built
+                       tests {array.fault_row_select_short_to_column_fails_lvs}}
+    fault.spacing_cut {what "planted: a metal spacing cut in one tile, DRC fails" status built
+                       tests {array.fault_spacing_cut_fails_drc}}
+    fault.switch_missized {what "planted: a key device mis-sized (column 0's signal switch), the offset row fails" status built
+                       tests {column.fault_switch_missized_fails_offset}}
+    fault.clock_edge  {what "planted: a swapped clock edge, the HD2 sign test fails" status unbuilt
+                       why "needs the transistor-switch distortion bench (bench.distortion)"}
+    gap.redundant_via2 {what "a redundant Via2 removed from a pixel's vss frame" status gap
+                       why "DRC and both LVS pass it: the frame stays one net through its other vias, and no check counts vias"}
+    gap.port_rename_cds_caps {what "a port renamed in the .subckt line of cds_caps" status gap
+                       why "the array connects leaves by position, so the array's netlist and both top-level LVS runs do not change"}
+    gap.port_rename_col_bias {what "a port renamed in the .subckt line of col_bias" status gap
+                       why "the array connects leaves by position, so the array's netlist and both top-level LVS runs do not change"}
+}
+# Views at each size the specification names: GDS, LEF, SPICE, extracted
+# netlists, the Verilog-A column model and the datasheet.
+foreach zt_size {1x8 8x8 16x16 32x64} {
+    foreach {zt_view zt_why} {
+        gds       "not compiled in CI at this size (the 2x2 slice is)"
+        lef       "no LEF writer"
+        spice     "not compiled in CI at this size (the 2x2 slice is)"
+        extracted "not compiled in CI at this size (the 2x2 slice is)"
+        veriloga  "no Verilog-A column model"
+        datasheet "no datasheet writer (the sign-off report covers the 2x2 slice)"
+    } {
+        dict set zt_spec deliverables view.$zt_view.$zt_size [list what "$zt_view view at $zt_size" status unbuilt why $zt_why]
+    }
+}
+unset zt_size zt_view zt_why
 
 # Set to 1 by the first release: from then on a missed binding row fails CI.
 dict set zt_spec released 0

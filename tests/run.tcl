@@ -11,7 +11,7 @@ source [file join $zt::root hand hand.tcl]
 # met it, with its one-line message, instead of ending the run.
 proc zt::die {msg {code 2}} { error "error: $msg" }
 
-set ::T(pass) 0; set ::T(fail) 0; set ::T(failed) {}
+set ::T(pass) 0; set ::T(fail) 0; set ::T(failed) {}; set ::T(ran) [dict create]
 set ::T(run) [zt::fresh_dir [file join $zt::root runs test]]
 
 # An assertion: raise a test failure with msg when cond is false.
@@ -22,6 +22,7 @@ proc test {name body} {
     set t0 [clock milliseconds]
     set code [catch {uplevel 1 $body} err]
     set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    dict set ::T(ran) $name [expr {$code == 1 ? "fail" : "pass"}]
     if {$code == 1} {
         incr ::T(fail); lappend ::T(failed) $name
         puts "FAIL $name (${dt}s): [lindex [split $err \n] 0]"
@@ -97,11 +98,22 @@ foreach level $levels {
     # a level's further files: tests/test_<level>_<topic>.tcl
     foreach g [lsort [glob -nocomplain -directory [file join $zt::root tests] test_${level}_*.tcl]] { source $g }
 }
-# the spec over everything this run measured, with the UNMET list
-set res [file join $::T(run) results]
-if {[file isdirectory $res]} {
-    set spec [zt::spec]
-    puts -nonewline [zt::check::report $spec [zt::check::verdicts $spec [zt::check::load_results $res]]]
+# Every built deliverable's tests of the levels this run ran did run.
+test run.deliverables_tests_ran {
+    set missing {}
+    dict for {id it} [dict get [zt::spec] deliverables] {
+        if {[dict get $it status] ni {built miss}} continue
+        foreach t [dict get $it tests] {
+            set lv [lindex [split $t .] 0]
+            if {$lv in $levels && ![dict exists $::T(ran) $t]} { lappend missing "$id: $t" }
+        }
+    }
+    expect {![llength $missing]} "every test a built item names ran ([join $missing {; }])"
 }
+# The spec over everything this run measured, with the UNMET list: printed
+# whatever level ran (rows no level measured stand in it as unmeasured).
+set spec [zt::spec]
+set res [file join $::T(run) results]
+puts -nonewline [zt::check::report $spec [zt::check::verdicts $spec [zt::check::load_results $res]] $::T(ran)]
 puts "$::T(pass) passed, $::T(fail) failed"
 exit [expr {$::T(fail) ? 1 : 0}]

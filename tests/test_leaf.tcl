@@ -1,4 +1,4 @@
-# Leaf level: the spec against the brief, the checker on synthetic results,
+# Leaf level: the spec against the specification, the checker on synthetic results,
 # hand formulas, leaf netlists and the CDL view. No simulator needed.
 
 test leaf.nokit_kit_present {
@@ -11,88 +11,176 @@ test leaf.nokit_kit_present {
     }
 }
 
-# The brief, word for word: the committed copy in tests/fixtures (a copy of
-# ../shared/brief.md, checked current below whenever the shared one is there).
-proc brief_text {} {
-    return [zt::read_file [file join $zt::root tests fixtures brief.md]]
+# The specification, word for word: the committed copy in tests/fixtures (a
+# byte copy of ../shared/specification.md; leaf.specification_fixture_is_current
+# holds the two equal).
+proc spec_text {} {
+    return [zt::read_file [file join $zt::root tests fixtures specification.md]]
 }
-# The first regexp match's groups in the brief, or an error naming the pattern.
-proc brief_grab {re} {
-    set m [regexp -inline -- $re [brief_text]]
-    if {![llength $m]} { error "brief has no line matching: $re" }
+# The first regexp match's groups in the specification, or an error naming the pattern.
+proc spec_grab {re {text ""}} {
+    if {$text eq ""} { set text [spec_text] }
+    set m [regexp -inline -- $re $text]
+    if {![llength $m]} { error "the specification has no line matching: $re" }
     return [lrange $m 1 end]
 }
 
-test leaf.brief_fixture_is_current {
-    set shared [file normalize [file join $zt::root .. shared brief.md]]
-    if {[file exists $shared]} {
-        expect {[zt::read_file $shared] eq [brief_text]} "tests/fixtures/brief.md equals $shared (re-copy it)"
+# The specification's per-column table read from its text: row -> {limit side
+# unit kind cond {key value ...}}, values in SI (cond) or in the row's unit.
+# Each table line is "- <label>: <limit and conditions> (<kind>)" or
+# "- <label> ...: <kind>"; the labels name the spec's rows below. The nmos_diff
+# SDR line gives no figure: its figure is the second of the three the
+# sampling-time forms give at the row's x (the differential NMOS form).
+proc spec_table {text} {
+    set labels {settling settling "CDS noise" cds_noise "column offset sigma after CDS" offset_sigma
+                "hold droop" droop "CDS INL" cds_inl current current "nmos_diff SDR" sdr_nmos_diff "cell height" cell_height}
+    set units {µV uV µA uA µm um µs us mV mV V V % % dB dB}
+    set i [string first "Per-column table:" $text]
+    if {$i < 0} { error "the specification has no Per-column table" }
+    set out [dict create]
+    foreach l [lrange [split [string range $text $i end] \n] 1 end] {
+        if {![string match "- *" $l]} break
+        set l [string trimright [string range $l 2 end] ";."]
+        set name ""
+        foreach {lab row} $labels { if {[string match "$lab*" $l]} { set name $row; break } }
+        if {$name eq ""} { error "table line not understood: $l" }
+        if {![regexp {(binding|stretch)\)?$} $l -> kind]} { error "table line with no kind: $l" }
+        set r [dict create kind $kind cond {}]
+        if {[regexp {(?:≤|within )([0-9.]+) ?(µV|µA|µm|mV|%)} $l -> v u]} {
+            dict set r limit $v; dict set r side max; dict set r unit [dict get $units $u]
+        }
+        set sc {µs 1e-6 µA 1e-6 V 1.0 °C 1.0}
+        switch -- $name {
+            settling {
+                lassign [spec_grab {of a ([0-9.]+) V step in ([0-9.]+) µs at ([0-9.]+) µA bias} $l] a b c
+                dict set r cond [dict create step_v $a t_settle [expr {$b * 1e-6}] ibias [expr {$c * 1e-6}]]
+            }
+            cds_noise { dict set r cond temp [lindex [spec_grab {at (-?[0-9]+) °C} $l] 0] }
+            droop {
+                lassign [spec_grab {over ([0-9.]+) µs at (-?[0-9]+) °C, (FF|SS|TT)} $l] a b c
+                dict set r cond [dict create t_hold [expr {$a * 1e-6}] temp $b mos mos_[string tolower $c]]
+            }
+            cds_inl { dict set r cond range_v [lindex [spec_grab {over ([0-9.]+) V} $l] 0] }
+            current { dict set r cond vdd [lindex [spec_grab {at ([0-9.]+) V} $l] 0] }
+            sdr_nmos_diff {
+                set x [lindex [spec_grab {SDR at ([0-9.]+)} $l] 0]
+                lassign [spec_grab "At A·ω·tTR/Vdd = ($x) the first three give (\[0-9.\]+), (\[0-9.\]+) and (\[0-9.\]+) dB" $text] x1 a b c
+                dict set r limit $b; dict set r side min; dict set r unit dB
+                dict set r cond [dict create x $x style nmos_diff]
+            }
+        }
+        if {![dict exists $r limit]} { error "table line with no limit: $l" }
+        dict set out $name $r
     }
-    expect {[string match "*Per-column table:*" [brief_text]]} "the fixture holds the brief's table"
+    return $out
+}
+# Differences between the spec's rows and the table read from the text, one
+# line each: limit, side, unit, kind of every row, and each condition the text
+# gives (a temperature, supply or MOS corner is held at every corner the row
+# names, and in the row's cond where it has that key).
+proc spec_vs_table {spec table} {
+    set out {}
+    dict for {name t} $table {
+        if {![dict exists $spec rows $name]} { lappend out "row $name: not in the spec"; continue }
+        set row [dict get $spec rows $name]
+        foreach f {limit side unit kind} {
+            set a [dict get $row $f]; set b [dict get $t $f]
+            if {[string is double -strict $a] && [string is double -strict $b] ? $a != $b : $a ne $b} {
+                lappend out "row $name: $f is '$a', the specification's '$b'"
+            }
+        }
+        set corners [expr {[dict exists $row cond corners] ? [dict get $row cond corners] : {}}]
+        dict for {k v} [dict get $t cond] {
+            set inc [dict exists $row cond $k]
+            if {$inc} {
+                set w [dict get $row cond $k]
+                if {[string is double -strict $v] ? ![string is double -strict $w] || abs($w - $v) > 1e-9 * abs($v) : $w ne $v} {
+                    lappend out "row $name: cond $k is '$w', the specification's '$v'"
+                }
+            }
+            if {$k in {temp vdd mos}} {
+                foreach c $corners {
+                    set w [dict get [zt::corner $c] $k]
+                    if {[string is double -strict $v] ? abs($w - $v) > 1e-9 : $w ne $v} {
+                        lappend out "row $name: corner $c has $k '$w', the specification's '$v'"
+                    }
+                }
+            } elseif {!$inc} {
+                lappend out "row $name: no cond $k (the specification gives $v)"
+            }
+        }
+    }
+    dict for {name row} [dict get $spec rows] {
+        if {![dict exists $table $name]} { lappend out "row $name: not in the specification's table" }
+    }
+    return $out
 }
 
-test leaf.spec_rows_match_brief {
-    # Each row's brief figure, unit side and kind as the brief's table gives them.
+test leaf.specification_fixture_is_current {
+    # the committed copy equals ../shared/specification.md byte for byte; the
+    # shared copy missing is a failure, not a skip
+    set shared [file normalize [file join $zt::root .. shared specification.md]]
+    expect {[file exists $shared]} "the shared specification is at $shared"
+    set f [open $shared rb]; set a [read $f]; close $f
+    set f [open [file join $zt::root tests fixtures specification.md] rb]; set b [read $f]; close $f
+    expect {$a eq $b} "tests/fixtures/specification.md equals $shared byte for byte (re-copy it)"
+    expect {[string match "*Per-column table:*" [spec_text]]} "the fixture holds the specification's table"
+}
+
+test leaf.spec_rows_match_specification {
+    # every row's limit, side, unit, kind and conditions as the specification's table gives them
     set s [zt::spec]
-    set grabs [dict create \
-        settling     {{- settling: within ([0-9.]+) mV of a ([0-9.]+) V step in ([0-9.]+) µs at ([0-9.]+) µA bias \((\w+)\)}} \
-        cds_noise    {{- CDS noise: ≤([0-9.]+) µV rms at ([0-9]+) °C \((\w+)\)}} \
-        offset_sigma {{- column offset sigma after CDS: ≤([0-9.]+) mV \((\w+)\)}} \
-        droop        {{- hold droop: ≤([0-9.]+) mV over ([0-9.]+) µs at ([0-9]+) °C, FF \((\w+)\)}} \
-        cds_inl      {{- CDS INL: ≤([0-9.]+)% over ([0-9.]+) V \((\w+)\)}} \
-        current      {{- current: ≤([0-9.]+) µA at ([0-9.]+) V \((\w+)\)}} \
-        cell_height  {{- cell height ≤([0-9.]+) µm: (\w+)}}]
-    expect {[dict size [dict get $s rows]] == 8} "eight rows, got [dict size [dict get $s rows]]"
-    dict for {name re} $grabs {
-        set g [brief_grab [lindex $re 0]]
-        set row [dict get $s rows $name]
-        expect {[dict get $row brief] == [lindex $g 0]} "$name brief [dict get $row brief] == brief.md [lindex $g 0]"
-        expect {[dict get $row kind] eq [lindex $g end]} "$name kind [dict get $row kind] == [lindex $g end]"
-        expect {[dict get $row side] eq "max"} "$name is a max row"
-    }
-    set g [brief_grab {- settling: within ([0-9.]+) mV of a ([0-9.]+) V step in ([0-9.]+) µs at ([0-9.]+) µA}]
-    set c [dict get $s rows settling cond]
-    expect {[dict get $c step_v] == [lindex $g 1]} "settling step [dict get $c step_v] V"
-    expect {abs([dict get $c t_settle] - [lindex $g 2] * 1e-6) < 1e-12} "settling time [dict get $c t_settle]"
-    expect {abs([dict get $c ibias] - [lindex $g 3] * 1e-6) < 1e-12} "settling bias [dict get $c ibias]"
+    set tab [spec_table [spec_text]]
+    puts "  read from the specification: [join [lmap {n r} $tab {string cat $n { } [dict get $r limit] [dict get $r unit] { } [dict get $r side] { } [dict get $r kind]}] {, }]"
+    expect {[dict size $tab] == 8 && [dict size [dict get $s rows]] == 8} "eight rows in both ([dict keys $tab])"
+    set d [spec_vs_table $s $tab]
+    expect {![llength $d]} "spec/spec.tcl matches the specification: [join $d {; }]"
+    # the settling bias is the column's reference through its mirror
     set col [dict get $s column]
-    expect {abs([dict get $col iref] * [dict get $col mirror_ratio] - [dict get $c ibias]) < 1e-12} "iref x ratio = settling bias"
-    set g [brief_grab {- hold droop: ≤([0-9.]+) mV over ([0-9.]+) µs at ([0-9]+) °C, FF}]
-    expect {abs([dict get $s rows droop cond t_hold] - [lindex $g 1] * 1e-6) < 1e-12} "droop time"
-    foreach c [dict get $s rows droop cond corners] {
-        expect {[dict get $s corners $c temp] == [lindex $g 2]} "droop corner $c at [lindex $g 2] C"
-        expect {[dict get $s corners $c mos] eq "mos_ff"} "droop corner $c is FF"
-    }
-    set g [brief_grab {- CDS noise: ≤([0-9.]+) µV rms at ([0-9]+) °C}]
-    foreach c [dict get $s rows cds_noise cond corners] {
-        expect {[dict get $s corners $c temp] == [lindex $g 1]} "noise corner $c at [lindex $g 1] C"
-    }
-    set g [brief_grab {- CDS INL: ≤([0-9.]+)% over ([0-9.]+) V}]
-    expect {[dict get $s rows cds_inl cond range_v] == [lindex $g 1]} "INL range"
-    set g [brief_grab {- current: ≤([0-9.]+) µA at ([0-9.]+) V}]
-    foreach c [dict get $s rows current cond corners] {
-        expect {[dict get $s corners $c vdd] == [lindex $g 1]} "current corner $c at [lindex $g 1] V"
-    }
-    # stretch SDR row: the nmos_diff closed form at x = 0.05 (the brief's 82.1 dB)
-    set x [lindex [brief_grab {- nmos_diff SDR at ([0-9.]+): (\w+)}] 0]
-    set three [brief_grab {the first three give ([0-9.]+), ([0-9.]+) and ([0-9.]+) dB}]
-    set r [dict get $s rows sdr_nmos_diff]
-    expect {[dict get $r cond x] == $x && [dict get $r brief] == [lindex $three 1]} "SDR row at x=$x, [lindex $three 1] dB"
-    expect {[dict get $r side] eq "min" && [dict get $r kind] eq "stretch"} "SDR is a stretch min row"
+    expect {abs([dict get $col iref] * [dict get $col mirror_ratio] - [dict get $s rows settling cond ibias]) < 1e-12} "iref x ratio = settling bias"
 }
 
-test leaf.spec_limits_revised_at_most_2x {
+test leaf.spec_table_check_catches_each_difference {
+    # one change of each kind, in each row, is caught alone; and a changed
+    # figure in the specification's text is caught
+    set tab [spec_table [spec_text]]
+    set muts {}
     dict for {name row} [dict get [zt::spec] rows] {
-        set b [dict get $row brief]; set l [dict get $row limit]
-        expect {$l <= 2.0 * $b + 1e-12 && $l >= $b / 2.0 - 1e-12} "$name limit $l within 2x of brief $b"
-        if {$l != $b} { expect {[string length [dict get $row revised]] > 20} "$name revised with a written reason" }
+        set lim [dict get $row limit]
+        lappend muts $name limit [expr {$lim * 1.01}] $name limit [expr {$lim * 2}] \
+            $name side [expr {[dict get $row side] eq "max" ? "min" : "max"}] \
+            $name unit [expr {[dict get $row unit] eq "mV" ? "uV" : "mV"}] \
+            $name kind [expr {[dict get $row kind] eq "binding" ? "stretch" : "binding"}]
+    }
+    lappend muts settling cond {step_v 0.5 t_settle 2e-6 ibias 5e-6 corners {tt ss ff}} \
+        settling cond {step_v 0.25 t_settle 1e-6 ibias 5e-6 corners {tt ss ff}} \
+        settling cond {step_v 0.5 t_settle 1e-6 ibias 2.5e-6 corners {tt ss ff}} \
+        cds_noise cond {temp 27 corners {ss ff_hot}} cds_noise cond {temp 125 corners {tt ff_hot}} \
+        droop cond {t_hold 10e-6 corners {ff_hot}} droop cond {t_hold 5e-6 corners {ff}} droop cond {t_hold 5e-6 corners {ss}} \
+        cds_inl cond {range_v 1.0 corners {tt ss ff}} current cond {vdd 1.32 corners {tt}} current cond {vdd 1.20 corners {ff}} \
+        sdr_nmos_diff cond {x 0.1 style nmos_diff corners {tt}} sdr_nmos_diff cond {x 0.05 style nmos corners {tt}}
+    foreach {name f v} $muts {
+        set s [zt::spec]
+        dict set s rows $name $f $v
+        set d [spec_vs_table $s $tab]
+        expect {[llength $d] >= 1 && [string match "row $name:*" [lindex $d 0]]} "$name $f '$v' is caught ([join $d {; }])"
+    }
+    set s [zt::spec]
+    dict unset s rows current
+    expect {[llength [spec_vs_table $s $tab]] == 1} "a row gone from the spec is caught"
+    foreach {from to} {"≤150 µV" "≤160 µV" "≤8 µA at 1.32 V" "≤8 µA at 1.20 V" "82.1 and" "76.1 and" "(binding);\n- CDS INL" "(stretch);\n- CDS INL"
+                       "≤1% over" "≤1 mV over" "at 125 °C, FF" "at 125 °C, SS"} {
+        set t2 [string map [list $from $to] [spec_text]]
+        expect {$t2 ne [spec_text]} "the text holds '$from'"
+        set d [spec_vs_table [zt::spec] [spec_table $t2]]
+        expect {[llength $d] >= 1} "the specification's '$from' read as '$to' is caught"
     }
 }
 
-test leaf.spec_corners_match_brief {
+test leaf.spec_corners_match_specification {
     set s [zt::spec]
-    lassign [brief_grab {CI runs TT, SS at ([0-9.]+) V and ([0-9]+) °C, and FF at ([0-9.]+) V and (-?[0-9]+) °C}] ssv sst ffv fft
-    lassign [brief_grab {\(([0-9.]+) to ([0-9.]+) V, (-?[0-9]+) to ([0-9]+) °C\)}] vlo vhi tlo thi
+    lassign [spec_grab {CI runs TT, SS at ([0-9.]+) V and ([0-9]+) °C, and FF at ([0-9.]+) V and (-?[0-9]+) °C}] ssv sst ffv fft
+    lassign [spec_grab {\(([0-9.]+) to ([0-9.]+) V, (-?[0-9]+) to ([0-9]+) °C\)}] vlo vhi tlo thi
     expect {[dict get $s ci_corners] eq {tt ss ff}} "CI corners tt ss ff"
     foreach {c mos v t} [list tt mos_tt [expr {($vlo + $vhi) / 2}] 27 ss mos_ss $ssv $sst ff mos_ff $ffv $fft] {
         set cd [dict get $s corners $c]
@@ -100,7 +188,7 @@ test leaf.spec_corners_match_brief {
         expect {abs([dict get $cd vdd] - $v) < 1e-9} "$c at $v V (got [dict get $cd vdd])"
         expect {[dict get $cd temp] == $t} "$c at $t C"
     }
-    # the grid spans the brief's supply and temperature range
+    # the grid spans the specification's supply and temperature range
     expect {[lindex [lsort -real [dict get $s grid vdd]] 0] == $vlo && [lindex [lsort -real [dict get $s grid vdd]] end] == $vhi} "grid supplies"
     expect {[lindex [lsort -integer [dict get $s grid temp]] 0] == $tlo && [lindex [lsort -integer [dict get $s grid temp]] end] == $thi} "grid temps"
     # cap corners: slow pairs with the larger cap and high RC, fast with the smaller and low RC
@@ -122,9 +210,9 @@ test leaf.spec_corners_match_brief {
 proc synth {corner view figs} { return [dict create bench synth corner $corner view $view figures $figs] }
 proc fake_spec {} {
     return [dict create rows [dict create \
-        hi  {brief 1.0 limit 1.0 side max unit mV kind binding cond {corners {tt ss ff}}} \
-        lo  {brief 80 limit 80 side min unit dB kind binding cond {corners {tt}}} \
-        st  {brief 5 limit 5 side max unit um kind stretch cond {corners {layout}}}]]
+        hi  {limit 1.0 side max unit mV kind binding cond {corners {tt ss ff}}} \
+        lo  {limit 80 side min unit dB kind binding cond {corners {tt}}} \
+        st  {limit 5 side max unit um kind stretch cond {corners {layout}}}] deliverables {}]
 }
 test leaf.checker_takes_worst_corner_each_side {
     set r [list [synth tt schematic {hi 0.2 lo 90}] [synth ss schematic {hi 0.9}] \
@@ -155,12 +243,13 @@ test leaf.checker_unmeasured_failed_and_unmet {
     # a figure from a corner the row does not name is not held against it
     set v [zt::check::verdicts $s [list [synth tt s {lo 90}] [synth ss s {lo 10}]]]
     expect {[dict get $v lo verdict] eq "pass"} "lo held at tt only"
-    # UNMET: binding rows not passing; stretch rows never
-    set v [zt::check::verdicts $s [list [synth tt s {hi 2.0 st 99}]]]
+    # UNMET: every row not passing, binding or stretch, with its figure and where
+    set v [zt::check::verdicts $s [list [synth tt s {hi 2.0}] [synth layout l {st 99}]]]
     set un [zt::check::unmet $s $v]
-    expect {$un eq {hi lo}} "UNMET holds the binding misses only (got $un)"
+    expect {$un eq {hi lo st}} "UNMET holds every row missed or unmeasured (got $un)"
     set rep [zt::check::report $s $v]
-    expect {[string match "*UNMET (2):*" $rep] && [string match "*brief 1.0 mV*" $rep]} "report prints UNMET with the brief's figure"
+    expect {[string match "*UNMET (3):*" $rep] && [regexp {row  hi +FAIL +2 +limit 1.0 mV \(binding\) at tt/s} $rep]} "report prints each row in UNMET with its figure and where ($rep)"
+    expect {[regexp {row  st +FAIL \(stretch\) +99 +limit 5 um} $rep]} "a stretch row missed stands in UNMET"
 }
 test leaf.checker_release_mode_fails_on_unmet {
     # scripts/check.tcl: exit 0 before release, 1 once released with a row in UNMET
@@ -179,8 +268,8 @@ test leaf.checker_release_mode_fails_on_unmet {
 }
 
 test leaf.hand_closed_forms {
-    # the brief's three sampling-time figures at x = 0.05, from the closed forms
-    lassign [brief_grab {the first three give ([0-9.]+), ([0-9.]+) and ([0-9.]+) dB}] a b c
+    # the specification's three sampling-time figures at x = 0.05, from the closed forms
+    lassign [spec_grab {the first three give ([0-9.]+), ([0-9.]+) and ([0-9.]+) dB}] a b c
     expect {abs([zt::hand::sdr_nmos 0.05] - $a) < 0.05} "nmos [zt::hand::sdr_nmos 0.05] ~ $a"
     expect {abs([zt::hand::sdr_nmos_diff 0.05] - $b) < 0.05} "nmos_diff [zt::hand::sdr_nmos_diff 0.05] ~ $b"
     expect {abs([zt::hand::sdr_cmos 0.05] - $c) < 0.05} "cmos [zt::hand::sdr_cmos 0.05] ~ $c"
@@ -203,7 +292,7 @@ test leaf.netlists_parse_and_cover_devices {
         expect {[dict get $d $leaf ports] eq $ports} "$leaf ports [dict get $d $leaf ports]"
         expect {[llength [dict get $d $leaf devices]] == $ndev} "$leaf has $ndev devices"
         foreach dev [dict get $d $leaf devices] {
-            expect {[dict get $dev model] in {sg13_lv_nmos sg13_lv_pmos cap_cmim dantenna}} "$leaf uses only the brief's devices"
+            expect {[dict get $dev model] in {sg13_lv_nmos sg13_lv_pmos cap_cmim dantenna}} "$leaf uses only the specification's devices"
         }
         expect {[file exists [file join $zt::root leaves $leaf README.md]]} "$leaf has a README"
     }

@@ -315,18 +315,19 @@ test leaf.spec_fixed_at_milestone {
     set d [zt::milestone::diff [zt::spec] $rec]
     expect {![llength $d]} "spec matches spec/milestone.tcl: [join $d {; }]"
     foreach {field row val} {limit settling 0.6 side cds_noise min unit droop uV kind cds_inl stretch
-                             cond current {vdd 1.20 corners {ff}} brief offset_sigma 2.0 limit sdr_nmos_diff 82.1} {
+                             cond current {vdd 1.20 corners {ff}} limit sdr_nmos_diff 76.1 limit offset_sigma 2.0} {
         set s [zt::spec]
         dict set s rows $row $field $val
         expect {[llength [zt::milestone::diff $s $rec]] == 1} "a changed $field of $row is caught"
     }
-    set s [zt::spec]
-    dict set s rows droop revised ""
-    expect {[llength [zt::milestone::diff $s $rec]] == 1} "a row without its milestone reason is caught"
-    # every revision is within 2x (6 dB) of the brief and carries its reason
+    # the record keeps the hand analysis behind every row, and says no row was revised
+    dict for {name row} [dict get $rec rows] {
+        expect {[dict exists $row hand] && [string length [dict get $row hand]] > 20} "$name keeps its hand analysis"
+    }
+    set r2 $rec
+    dict set r2 rows droop hand ""
+    expect {[llength [zt::milestone::diff [zt::spec] $r2]] == 1} "a row without its hand analysis is caught"
     dict for {name row} [dict get [zt::spec] rows] {
-        if {[dict get $row unit] eq "dB"} {
-            expect {abs([dict get $row limit] - [dict get $row brief]) <= 6.0 + 1e-9} "$name within 6 dB of the brief"
-        }
+        expect {![dict exists $row brief] && ![dict exists $row revised]} "$name holds one limit field (no brief, no revised)"
     }
 }

@@ -19,12 +19,12 @@ proc sampling_row {style x {eps 0.0} {set s0}} {
 }
 set ::sampling_cases {nmos 0.0 pmos 0.0 nmos_diff 0.0 cmos 0.0 cmos_skew 0.5}
 
-test leaf.sampling_seed_forms_give_brief_figures {
-    # the brief's 32.0, 82.1 and 39.5 dB at x = 0.05 come from the seed's forms
-    lassign [brief_grab {At A·ω·tTR/Vdd = ([0-9.]+) the first three give ([0-9.]+), ([0-9.]+) and ([0-9.]+) dB}] x a b c
+test leaf.sampling_seed_forms_give_specification_figures {
+    # the specification's 32.0, 82.1 and 39.5 dB at x = 0.05 come from the seed's forms
+    lassign [spec_grab {At A·ω·tTR/Vdd = ([0-9.]+) the first three give ([0-9.]+), ([0-9.]+) and ([0-9.]+) dB}] x a b c
     foreach {style want} [list nmos $a nmos_diff $b cmos $c] {
         set v [zt::sampling::sdr_seed $style $x]
-        expect {abs($v - $want) < 0.05} "seed $style at x=$x: [format %.2f $v] dB ~ brief $want"
+        expect {abs($v - $want) < 0.05} "seed $style at x=$x: [format %.2f $v] dB ~ the specification's $want"
     }
     # hand.tcl's figures are the seed's
     expect {abs([zt::hand::sdr_nmos $x] - [zt::sampling::sdr_seed nmos $x]) < 0.01} "hand nmos = seed nmos"
@@ -194,4 +194,24 @@ test leaf.sampling_failed_run_is_not_a_figure {
     set r [dict get $res $name result]
     expect {[dict exists $r error] && [string match "*stopped at*ngspice.out*" [dict get $r error]]} \
         "aborted transient reported ([expr {[dict exists $r error] ? [dict get $r error] : {no error}}])"
+}
+
+test leaf.sampling_sdr_row_figure_from_the_ideal_switch {
+    # the stretch row sdr_nmos_diff has no transistor nmos_diff switch yet: its
+    # best figure is the ideal-threshold nmos_diff switch's at the row's x (a
+    # transistor switch of the style adds its own errors to this one), written
+    # as the row's result with view "ideal" and held against the row
+    set row [zt::row sdr_nmos_diff]
+    set x [dict get $row cond x]
+    set r [sampling_row [dict get $row cond style] $x]
+    set b [dict get $r bench]
+    set c [zt::sampling::sdr_corrected nmos_diff $x]
+    expect {abs($b - $c) < 1.0} "ideal nmos_diff at x=$x: bench [format %.2f $b] dB within 1 dB of the corrected form [format %.2f $c]"
+    set corner [lindex [dict get $row cond corners] 0]
+    zt::bench::write_result [file join $::T(run) results sdr_ideal_$corner.tcl] bench_sampling_ideal $corner ideal \
+        [list sdr_nmos_diff $b] [list x $x style nmos_diff corrected $c seed [dict get $r seed]]
+    set v [zt::check::row_verdict sdr_nmos_diff $row [zt::check::load_results [file join $::T(run) results]]]
+    puts [format "  sdr_nmos_diff: %.2f dB at x = %s (ideal-threshold switch), limit %s dB: %s" $b $x [dict get $row limit] [dict get $v verdict]]
+    expect {[dict get $v worst] == $b && [dict get $v view] eq "ideal"} "the row takes the ideal switch's figure"
+    expect {[dict get $v verdict] eq ([zt::check::worse min $b [dict get $row limit]] ? "fail" : "pass")} "held against the specification's [dict get $row limit] dB"
 }

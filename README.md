@@ -24,7 +24,7 @@ from Debian what is missing.
 
 | path | what |
 |---|---|
-| `spec/spec.tcl` | the spec table as data: rows, limits beside the brief's figures, corners, RC pairs |
+| `spec/spec.tcl` | the specification as data: the table's rows (each limit the specification's), corners, RC pairs, and the deliverables (built with their tests, or not yet, with the reason) |
 | `compile.tcl` | `tclsh compile.tcl rows cols style` builds `build/zt_<r>x<c>_<style>/` |
 | `lib/floorplan.tcl` | the one list of instances and connections both views come from |
 | `lib/netlist.tcl`, `lib/cdl.tcl` | schematic SPICE (X devices) and CDL (M/C/D) views |
@@ -90,7 +90,7 @@ the checker holds the row there (today settling and INL at SS 1.08 V -40 C,
 current at SS 1.32 V -40 C). Settling misses at SS 1.08 V -40 C (34 mV at
 1 us: the cold slow NMOS T-switch, gate at 1.08 V, barely conducts at the
 reset level) and stands in UNMET; the next release's bootstrapped switch is
-the brief's answer to it.
+the specification's answer to it (next release).
 
 Each prints a Markdown report (`build/corners/<top>/grid.md`,
 `build/mc/<top>/mc.md`, with the offset histogram) and its wall time; the
@@ -99,12 +99,22 @@ grid table.
 
 ## Spec and UNMET
 
-The first milestone (issue 5) confirmed or revised each row once from hand
-analysis; each row's `revised` field says which and why, and the table is now
-fixed: `spec/milestone.tcl` holds it and `leaf.spec_fixed_at_milestone` fails
-on any change of a brief, limit, side, unit, kind or condition.
+`spec/spec.tcl` holds the specification's per-column table as data: each
+row's limit is the specification's figure, never eased (no row was revised at
+the first milestone; `spec/milestone.tcl` keeps the hand analysis behind each
+row). `leaf.spec_rows_match_specification` reads the table from
+`tests/fixtures/specification.md`, a byte copy of `../shared/specification.md`,
+and fails on any difference of limit, side, unit, kind or condition.
 
-Every bench and gate reads `spec/spec.tcl`. A binding row that is unmeasured or
-missed stands in UNMET, printed by every test run and by `make check`; stretch
-rows are printed and gate nothing. Until the first release a row in UNMET does
-not fail CI; after it (`released 1` in the spec) it does.
+The spec also lists the specification's deliverables: each leaf and switch
+style, bench, corner and Monte Carlo run, layout feature, view at each size,
+the 16x16 extracted re-simulation, each proof and each planted fault. Each is
+`built` with the tests that show it, or `unbuilt`, `miss` (built, and it shows
+the specification's claim not holding) or `gap` (a damage the gates do not
+catch), each with its reason.
+
+UNMET is one list: every row not met (binding or stretch, with its figure and
+where), then every deliverable not built. `make test` and CI print it after
+every run, whatever level ran; `make check` prints the same for the sign-off's
+results. Until the first release (`released 1` in the spec) it does not fail
+CI; from then on anything in it does.
