@@ -10,7 +10,6 @@
 #   <top>.pex.spice  Magic extraction with parasitic capacitance per RC corner
 #                    (<top>.pex.<corner>.spice, the style the spec pairs with it)
 # Views: netlist (first three) and layout (the rest); default both.
-# -fault NAME plants a layout fault for the gate tests (lib/layout.tcl).
 # Output goes to a temporary folder that is renamed into place at the end, so
 # a failed build leaves nothing half-written.
 source [file join [file dirname [info script]] lib zt.tcl]
@@ -18,7 +17,7 @@ source [file join $zt::root lib floorplan.tcl]
 source [file join $zt::root lib netlist.tcl]
 source [file join $zt::root lib cdl.tcl]
 
-proc usage {} { zt::die "usage: compile.tcl rows cols style ?-out DIR? ?-views netlist,layout? ?-fault NAME?" }
+proc usage {} { zt::die "usage: compile.tcl rows cols style ?-out DIR? ?-views netlist,layout?" }
 
 set pos {}; set out [file join $zt::root build]; set views {netlist layout}
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -26,7 +25,6 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     switch -- $a {
         -out   { set out [lindex $argv [incr i]]; if {$out eq ""} usage }
         -views { set views [split [lindex $argv [incr i]] ,] }
-        -fault { set env(ZT_FAULT) [lindex $argv [incr i]] }
         default {
             if {[string match -* $a] && ![string is integer -strict $a]} { zt::die "unknown option $a" }
             lappend pos $a

@@ -375,7 +375,6 @@ proc zt::layout::cleanup {} {
 proc zt::layout::build_leaves {rootdir} {
     variable root
     variable leaves
-    variable edge
     set root [file normalize $rootdir]
     # sourced at global level: the files name their namespaces relative to ::
     uplevel #0 [list source [file join $root lib leafspice.tcl]]
@@ -384,13 +383,6 @@ proc zt::layout::build_leaves {rootdir} {
     }
     foreach leaf $leaves {
         zt::lay::${leaf}::draw $root
-        # planted fault for the layout check's own test: the pixel's left
-        # shield (vss edge track) removed before the check runs
-        if {[info exists ::env(ZT_FAULT)] && $::env(ZT_FAULT) eq "no_shield" && $leaf eq "pix3t"} {
-            load pix3t
-            setbox 0 0 [dict get $edge vss_m2_half] [lindex [tile_size pix3t] 1]
-            erase m2
-        }
         check_tile $leaf
     }
     return
@@ -531,11 +523,6 @@ proc zt::layout::place {instfile gdsout} {
         }
     }
 
-    # a planted fault (tests only): ZT_FAULT names it
-    if {[info exists ::env(ZT_FAULT)] && $::env(ZT_FAULT) ne ""} {
-        plant_fault $::env(ZT_FAULT) $top $placed
-    }
-
     set here [pwd]
     cd [scratch_dir]
     try {
@@ -546,62 +533,6 @@ proc zt::layout::place {instfile gdsout} {
     load $top
     gds write [file normalize $gdsout]
     return
-}
-
-# The placed origin {x0 y0 flip} of the instance of `leaf` in column `col`
-# with the lowest stack (the tile a fault goes into).
-proc zt::layout::first_tile {placed leaf {col 0}} {
-    set best ""
-    dict for {name p} $placed {
-        lassign $p l x0 y0 flip
-        if {$l ne $leaf || $x0 != $col * $zt::layout::W} continue
-        if {$best eq "" || $y0 < [lindex $best 1]} { set best [list $x0 $y0 $flip] }
-    }
-    if {$best eq ""} { error "fault: no $leaf in column $col" }
-    return $best
-}
-
-# Planted faults the sign-off gates must catch (CI plants each one):
-#   spacing   a Metal2 stub 0.20 um beside the column line of pixel (0,0):
-#             Metal2 wants 0.21 um (M2.b); DRC must fail
-#   via_open  the Via2 of the vr stack in cds_caps removed: the reset hold cap
-#             is cut off its switch; LVS must fail
-#   short     a Via2 where row 0's select rail (sel_n) crosses column 0's line
-#             in pixel (0,0); LVS must fail
-proc zt::layout::plant_fault {fault top placed} {
-    variable pins
-    switch -- $fault {
-        spacing {
-            lassign [first_tile $placed pix3t] x0 y0
-            lassign [dict get $pins(pix3t) col] layer px0 py0 px1 py1
-            load $top
-            set sx [expr {$x0 + $px1 + 0.20}]
-            set sy [expr {$y0 + 0.5 * ($py0 + $py1)}]
-            rect m2 $sx [expr {$sy - 0.5}] [expr {$sx + 0.3}] [expr {$sy + 0.5}]
-        }
-        via_open {
-            lassign [dict get $pins(cds_caps) vr] layer px0 py0 px1 py1
-            set xc [expr {0.5 * ($px0 + $px1)}]
-            set yc [expr {$py0 + 0.15}]
-            load cds_caps
-            setbox [expr {$xc - 0.1}] [expr {$yc - 0.1}] [expr {$xc + 0.1}] [expr {$yc + 0.1}]
-            erase via2
-            load $top
-        }
-        short {
-            lassign [first_tile $placed pix3t] x0 y0
-            lassign [dict get $pins(pix3t) col] l1 cx0 cy0 cx1 cy1
-            lassign [dict get $pins(pix3t) sel_n] l2 sx0 sy0 sx1 sy1
-            load $top
-            set x [expr {$x0 + 0.5 * ($cx0 + $cx1)}]
-            set y [expr {$y0 + 0.5 * ($sy0 + $sy1)}]
-            crect m2 $x $y 0.3 0.3
-            crect m3 $x $y 0.3 0.3
-            crect via2 $x $y 0.2 0.2
-        }
-        no_shield {}
-        default { error "unknown fault '$fault' (spacing, via_open, short, no_shield)" }
-    }
 }
 
 # ---------------------------------------------------------------- extraction

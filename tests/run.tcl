@@ -88,6 +88,9 @@ proc mc_ci {} {
     }]
 }
 
+# the planted faults: patches applied to copies of the project (tests/faults/)
+source [file join $zt::root tests faults.tcl]
+
 set levels [expr {[llength $argv] ? $argv : {leaf column array top}}]
 foreach level $levels {
     set f [file join $zt::root tests test_$level.tcl]

@@ -3,13 +3,19 @@
 # extracted re-simulation, and the planted faults each gate must catch.
 # Every build and gate run happens once (fixtures), the gates all at once.
 
+# The 2x2 compiled with all its views; with a fault named, the fault's patched
+# copy of the project compiled by its own compile.tcl (tests/faults.tcl).
 proc array_build {{fault ""}} {
-    return [fixture build_$fault {
-        set out [file join $::T(run) array [expr {$fault eq "" ? "good" : $fault}]]
+    if {$fault ne ""} {
+        set b [fault_compile $fault]
+        if {[dict get $b rc]} { error "compile ($fault copy) failed: [dict get $b msg]" }
+        return [dict get $b build]
+    }
+    return [fixture build_ {
+        set out [file join $::T(run) array good]
         set cmd [list tclsh [file join $zt::root compile.tcl] 2 2 nmos -out $out]
-        if {$fault ne ""} { lappend cmd -fault $fault }
         lassign [run_cmd {*}$cmd] rc msg
-        if {$rc} { error "compile ($fault) failed: $msg" }
+        if {$rc} { error "compile failed: $msg" }
         file join $out zt_2x2_nmos
     }]
 }
@@ -40,19 +46,19 @@ proc width_changed {} {
 # Every gate run of this level, at once. Returns dict job -> {rc verdict line}.
 proc array_gates {} {
     return [fixture array_gates {
-        set good [array_build]; set sp [array_build spacing]; set vo [array_build via_open]
-        set sh [array_build short]; set wd [width_changed]; set cs [signoff_cases]
+        set good [array_build]; set sp [array_build spacing_cut]; set vo [array_build via_open]
+        set sh [array_build row_select_short]; set wd [width_changed]; set cs [signoff_cases]
         set t zt_2x2_nmos
         set r [file join $::T(run) gates]
         set jobs [dict create \
             drc_good   [list $r/drc_good   [zt::flow::drc_cmd $good/$t.gds $t $r/drc_good]] \
             lvsk_good  [list $r/lvsk_good  [zt::flow::lvsk_cmd $good/$t.gds $t $good/$t.cdl $r/lvsk_good]] \
             lvsn_good  [list $r/lvsn_good  [zt::flow::lvsn_cmd $good/$t.lvs.spice $good/$t.spice $t $r/lvsn_good]] \
-            drc_spacing [list $r/drc_spacing [zt::flow::drc_cmd $sp/$t.gds $t $r/drc_spacing]] \
-            lvsk_via   [list $r/lvsk_via   [zt::flow::lvsk_cmd $vo/$t.gds $t $vo/$t.cdl $r/lvsk_via]] \
-            lvsn_via   [list $r/lvsn_via   [zt::flow::lvsn_cmd $vo/$t.lvs.spice $vo/$t.spice $t $r/lvsn_via]] \
-            lvsk_short [list $r/lvsk_short [zt::flow::lvsk_cmd $sh/$t.gds $t $sh/$t.cdl $r/lvsk_short]] \
-            lvsn_short [list $r/lvsn_short [zt::flow::lvsn_cmd $sh/$t.lvs.spice $sh/$t.spice $t $r/lvsn_short]] \
+            drc_spacing [list $r/drc_spacing [fault_gate_cmd spacing_cut drc $sp/$t.gds $t $r/drc_spacing]] \
+            lvsk_via   [list $r/lvsk_via   [fault_gate_cmd via_open lvsk $vo/$t.gds $t $vo/$t.cdl $r/lvsk_via]] \
+            lvsn_via   [list $r/lvsn_via   [fault_gate_cmd via_open lvsn $vo/$t.lvs.spice $vo/$t.spice $t $r/lvsn_via]] \
+            lvsk_short [list $r/lvsk_short [fault_gate_cmd row_select_short lvsk $sh/$t.gds $t $sh/$t.cdl $r/lvsk_short]] \
+            lvsn_short [list $r/lvsn_short [fault_gate_cmd row_select_short lvsn $sh/$t.lvs.spice $sh/$t.spice $t $r/lvsn_short]] \
             lvsk_width [list $r/lvsk_width [zt::flow::lvsk_cmd $good/$t.gds $t $wd/$t.cdl $r/lvsk_width]] \
             lvsn_width [list $r/lvsn_width [zt::flow::lvsn_cmd $good/$t.lvs.spice $wd/$t.spice $t $r/lvsn_width]] \
             drc_case_clean [list $r/drc_case_clean [zt::flow::drc_cmd $cs/zt_nfet.gds zt_nfet $r/drc_case_clean]] \
@@ -170,10 +176,18 @@ test array.lvs_gate_edges {
 }
 
 test array.layout_check_fails_on_missing_shield {
-    set out [zt::fresh_dir [file join $::T(run) array no_shield]]
-    lassign [run_cmd tclsh [file join $zt::root compile.tcl] 2 2 nmos -out $out -fault no_shield] rc msg
-    expect {$rc != 0 && [string match "*shield*missing*" $msg]} "the layout script stops on a missing shield ($msg)"
-    expect {[llength [glob -nocomplain -directory $out *]] == 0} "and leaves no build"
+    # planted fault tests/faults/no_shield.patch (the pixel's left shield
+    # erased) on a copy of the project: the copy's compile stops in its tile
+    # check with one line naming the shield, where the project's compiles
+    array_build
+    set b [fault_compile no_shield]
+    set out [file dirname [dict get $b build]]
+    set msg [string trim [dict get $b msg]]
+    puts "  faulted: $msg"
+    expect {[dict get $b rc] != 0 && [string match "*shield*missing*" $msg]} "the layout script stops on a missing shield ($msg)"
+    expect {[llength [split $msg \n]] == 1} "with a one-line error"
+    set left [lsearch -all -inline -not -regexp [glob -nocomplain -tails -directory $out * .*] {^\.\.?$}]
+    expect {[llength $left] == 0} "and leaves no build (found: $left)"
 }
 
 test array.extraction_pairs_rc_corner_per_spec {

@@ -120,18 +120,17 @@ test column.current_vs_device_currents {
 }
 
 test column.fault_bias_quarter_fails_settling {
-    # planted fault: the column sink at a quarter of its width; SS, the corner
-    # where the unfaulted column passes with the least margin
+    # planted fault tests/faults/bias_quarter.patch (the column sink at a
+    # quarter of its width) on a copy of the project: the copy's settling gate
+    # (scripts/row.tcl on its compiled schematic) fails at SS, the corner where
+    # the unfaulted column passes with the least margin
+    settling_schematic
     set good [zt::check::row_verdict settling [zt::row settling] [zt::check::load_results [file join $::T(run) results]]]
     expect {[dict get $good verdict] eq "pass"} "unfaulted settling passes at its corners"
-    set sp [zt::read_file [slice_netlist]]
-    set bad [string map {"XMsink col vbn vss vss sg13_lv_nmos w=5u" "XMsink col vbn vss vss sg13_lv_nmos w=1.25u"} $sp]
-    expect {$bad ne $sp} "fault planted in the netlist"
-    set dir [zt::fresh_dir [file join $::T(run) fault_bias]]
-    zt::write_file $dir/zt_2x2_nmos.spice $bad
-    file mkdir $dir/results
-    set r [zt::bench::run_settling $dir/zt_2x2_nmos.spice zt_2x2_nmos schematic {ss} $dir/sim $dir/results]
-    set res [zt::check::load_results $dir/results]
+    set r [fault_row bias_quarter settling ss]
+    puts "  faulted: [dict get $r line]"
+    expect {[dict get $r rc] == 1} "the faulted copy's settling gate fails at ss (exit [dict get $r rc]: [dict get $r line])"
+    set res [zt::check::load_results [dict get $r results]]
     set row [zt::row settling]
     set v [zt::check::row_verdict settling $row $res]
     puts "  faulted ss settling [zt::check::fmt [dict get $v worst]] mV (limit [dict get $row limit])"

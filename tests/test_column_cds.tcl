@@ -195,24 +195,23 @@ test column.cds_benches_use_spec_values {
 }
 
 test column.fault_caps_quarter_fails_noise {
-    # planted fault: both hold caps at a quarter of their area; the noise row
-    # fails at FF 1.32 V 125 C (the row's worst corner) where the unfaulted
-    # column passes (at SS the quarter caps measured 162 uV, 8 % over: too
-    # near the limit for a fault that must be caught every time)
+    # planted fault tests/faults/caps_quarter.patch (both hold caps at a
+    # quarter of their area) on a copy of the project: the copy's noise gate
+    # (scripts/row.tcl on its compiled schematic) fails at FF 1.32 V 125 C (the
+    # row's worst corner) where the unfaulted column passes (at SS the quarter
+    # caps measured 162 uV, 8 % over: too near the limit for a fault that must
+    # be caught every time)
     set good [dict get [cds_schematic] noise ff_hot figures cds_noise]
     expect {$good < [dict get [zt::row cds_noise] limit]} "unfaulted ff_hot noise $good uV passes"
-    set sp [zt::read_file [slice_netlist]]
-    set bad [string map {"cap_cmim w=7u l=36u" "cap_cmim w=3.5u l=18u"} $sp]
-    expect {$bad ne $sp} "fault planted in the netlist"
-    set dir [zt::fresh_dir [file join $::T(run) fault_caps]]
-    zt::write_file $dir/zt_2x2_nmos.spice $bad
-    file mkdir $dir/results
     set nr [dict get [zt::spec] benches noise fault_reads]
-    set r [zt::cds::run_view [list ff_hot $dir/zt_2x2_nmos.spice] zt_2x2_nmos schematic {noise} $dir/sim $dir/results \
-        [dict create noise_reads $nr]]
-    expect {[dict get $r noise ff_hot raw reads] == $nr - 1} "the fault's run counts $nr reads less the cold first"
-    set v [zt::check::row_verdict cds_noise [dict merge [zt::row cds_noise] {cond {temp 125 corners ff_hot}}] \
-        [zt::check::load_results $dir/results]]
+    set r [fault_row caps_quarter cds_noise ff_hot -reads $nr]
+    puts "  faulted: [dict get $r line]"
+    expect {[dict get $r rc] == 1} "the faulted copy's noise gate fails at ff_hot (exit [dict get $r rc]: [dict get $r line])"
+    set res [zt::check::load_results [dict get $r results]]
+    set nres {}
+    foreach x $res { if {[dict get $x bench] eq "bench_noise" && [dict get $x corner] eq "ff_hot"} { lappend nres $x } }
+    expect {[llength $nres] == 1 && [dict get [lindex $nres 0] raw reads] == $nr - 1} "the fault's run counts $nr reads less the cold first"
+    set v [zt::check::row_verdict cds_noise [dict merge [zt::row cds_noise] {cond {temp 125 corners ff_hot}}] $res]
     puts "  faulted ff_hot noise [zt::check::fmt [dict get $v worst]] uV (unfaulted $good uV, limit [dict get [zt::row cds_noise] limit])"
     expect {[dict get $v verdict] eq "fail"} "quarter caps fail the noise row (got [dict get $v verdict])"
 }

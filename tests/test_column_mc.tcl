@@ -97,28 +97,35 @@ test column.mc_offset_repeats_exactly {
 }
 
 test column.fault_switch_missized_fails_offset {
-    # planted fault: column 0's signal switch with its held-side NMOS at twice
-    # its width, so its charge no longer cancels the reset switch's: that
-    # column's offset moves by the extra pedestal and the column offset sigma
-    # (over every column of every seed) fails the row; unfaulted it passes
+    # planted fault tests/faults/switch_missized.patch (column 0's signal
+    # switch with its held-side NMOS at twice its width) on a copy of the
+    # project: its charge no longer cancels the reset switch's, that column's
+    # offset moves by the extra pedestal and the copy's offset gate (the Monte
+    # Carlo by scripts/row.tcl on its compiled schematic, the same seeds; the
+    # sigma over every column of every seed) fails the row; unfaulted it passes
     set c [lindex [dict get [mc_where] offset_sigma] 0]
     set good [dict get [mc_ci] offset_sigma $c figures offset_sigma]
     set lim [dict get [zt::row offset_sigma] limit]
     expect {$good < $lim} "unfaulted offset $good mV passes"
-    set sp [zt::read_file [slice_netlist]]
-    set sub [zt::netlist::subckt_text [slice_netlist] col_sh_nmos]
-    set bad [string map {"col_sh_nmos" "col_sh_nmos_missized" "XMs2 mid g out vss sg13_lv_nmos w=8u" "XMs2 mid g out vss sg13_lv_nmos w=16u"} $sub]
-    expect {[string first "w=16u" $bad] > 0} "fault planted in the subckt copy"
-    set n2 [regsub {(\nXshs_0 [^\n]*) col_sh_nmos\n} $sp "\\1 col_sh_nmos_missized\n" sp2]
-    expect {$n2 == 1} "column 0's shs takes the mis-sized switch"
-    set sp2 [string map [list "\n.subckt zt_2x2_nmos " "\n$bad\n.subckt zt_2x2_nmos "] $sp2]
-    set dir [zt::fresh_dir [file join $::T(run) fault_missized]]
-    zt::write_file $dir/zt_2x2_nmos.spice $sp2
-    file mkdir $dir/results
-    set r [zt::mc::run_offset $dir/zt_2x2_nmos.spice zt_2x2_nmos schematic $c [mc_n] [mc_gain $c] $dir/sim $dir/results]
-    set v [zt::check::row_verdict offset_sigma [zt::row offset_sigma] [zt::check::load_results $dir/results]]
-    puts "  faulted offset sigma [zt::check::fmt [dict get $v worst]] mV (unfaulted $good mV, limit $lim mV); column 0's mean at the bottom level moves"
+    set r [fault_row switch_missized offset_sigma $c -seeds [mc_n]]
+    puts "  faulted: [dict get $r line]"
+    expect {[dict get $r rc] == 1} "the faulted copy's offset gate fails at $c (exit [dict get $r rc]: [dict get $r line])"
+    set res [zt::check::load_results [dict get $r results]]
+    set v [zt::check::row_verdict offset_sigma [zt::row offset_sigma] $res]
     expect {[dict get $v verdict] eq "fail"} "mis-sized switch fails the offset row (got [dict get $v verdict])"
+    # where it moves: column 0's mean offset at the worst level, against column 1's
+    set mc {}
+    foreach x $res { if {[dict get $x bench] eq "bench_mc"} { lappend mc $x } }
+    expect {[llength $mc] == 1} "one Monte Carlo result"
+    set raw [dict get [lindex $mc 0] raw]
+    set l [dict get $raw worst_level]
+    foreach col {0 1} {
+        set xs {}
+        foreach s [dict get $raw $l samples] { if {[lindex $s 1] == $col} { lappend xs [lindex $s 3] } }
+        set m($col) [lindex [zt::mc::stats $xs] 0]
+    }
+    puts [format "  faulted offset sigma %s mV (unfaulted %s mV, limit %s mV); at the %s level column 0's mean %.3f mV, column 1's %.3f mV" \
+        [zt::check::fmt [dict get $v worst]] [zt::check::fmt $good] $lim $l $m(0) $m(1)]
 }
 
 test column.mc_decks_use_spec_values {

@@ -1,0 +1,107 @@
+#!/usr/bin/env tclsh
+# row.tcl NETLIST ROW CORNERS ?-out DIR? ?-top NAME? ?-reads N? ?-seeds N?
+#
+# One spec row's bench on a compiled slice's schematic at the named corners,
+# the row held against its spec limit at those corners (and only those).
+#   NETLIST  a compiled schematic (<top>.spice), or the build folder holding it
+#   ROW      settling, current      bench_settling
+#            cds_inl                bench_read, bench_inl
+#            droop                  bench_read, bench_inl, bench_droop
+#            cds_noise              bench_read, bench_noise
+#            offset_sigma           bench_read, bench_inl (the chain's gain), then
+#                                   the Monte Carlo offset bench
+#   CORNERS  spec corners or grid points, comma-separated (tt,ss or ff_hot)
+#   -out     run folders and results/ (default build/row/<top>_<row>, made fresh)
+#   -top     the top subckt (default the netlist's file name less .spice)
+#   -reads   the noise bench's CDS reads (default the spec's benches noise reads)
+#   -seeds   the Monte Carlo seeds of offset_sigma (default the row's seeds_ci)
+# Prints the figure at each corner and a last line with the verdict.
+# Exit 0 when the row passes, 1 when it fails (a figure past the limit or a
+# bench that gave none), 2 on bad input or when a run gives no result.
+source [file join [file dirname [info script]] .. lib zt.tcl]
+foreach f {floorplan netlist bench checker cds mc} { source [file join $zt::root lib $f.tcl] }
+
+set usage "usage: row.tcl NETLIST ROW CORNERS ?-out DIR? ?-top NAME? ?-reads N? ?-seeds N?"
+set pos {}; set opt [dict create]
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    if {$a in {-out -top -reads -seeds}} {
+        if {$i + 1 >= [llength $argv]} { zt::die "$a wants a value; $usage" }
+        dict set opt $a [lindex $argv [incr i]]
+    } elseif {[string match -* $a]} {
+        zt::die "unknown option $a; $usage"
+    } else {
+        lappend pos $a
+    }
+}
+if {[llength $pos] != 3} { zt::die $usage }
+lassign $pos netlist row corners
+set benches {settling settling current settling cds_inl inl droop droop cds_noise noise offset_sigma mc}
+if {![dict exists $benches $row]} { zt::die "row '$row' has no bench here (rows: [join [dict keys $benches] {, }])" }
+set spec [zt::spec]
+if {![dict exists $spec rows $row]} { zt::die "no row '$row' in the spec" }
+if {[file isdirectory $netlist]} { set netlist [file join $netlist [file tail [file normalize $netlist]].spice] }
+if {![file isfile $netlist]} { zt::die "no netlist $netlist" }
+set netlist [file normalize $netlist]
+set top [expr {[dict exists $opt -top] ? [dict get $opt -top] : [file rootname [file tail $netlist]]}]
+if {[catch {zt::bench::top_ports $netlist $top} err]} { zt::die $err }
+set corners [split $corners ,]
+if {![llength $corners] || "" in $corners} { zt::die "CORNERS wants one or more corner names, comma-separated" }
+foreach c $corners { if {[catch {zt::corner $c} err]} { zt::die $err } }
+foreach k {-reads -seeds} {
+    if {[dict exists $opt $k] && (![string is integer -strict [dict get $opt $k]] || [dict get $opt $k] < 2)} {
+        zt::die "$k wants a whole number of at least 2, got '[dict get $opt $k]'"
+    }
+}
+if {[dict exists $opt -reads] && $row ne "cds_noise"} { zt::die "-reads is for cds_noise only" }
+if {[dict exists $opt -seeds] && $row ne "offset_sigma"} { zt::die "-seeds is for offset_sigma only" }
+zt::kit
+zt::need_tool ngspice
+set out [expr {[dict exists $opt -out] ? [dict get $opt -out] : [file join $zt::root build row ${top}_$row]}]
+set out [zt::fresh_dir $out]
+set res [file join $out results]
+file mkdir $res
+
+set pairs {}; foreach c $corners { lappend pairs $c $netlist }
+if {[catch {
+    switch -- [dict get $benches $row] {
+        settling { zt::bench::run_settling $netlist $top schematic $corners $out/sim $res }
+        inl      { zt::cds::run_view $pairs $top schematic {read inl} $out/sim $res [dict create at [list inl $corners]] }
+        droop    { zt::cds::run_view $pairs $top schematic {read inl droop} $out/sim $res [dict create at [list inl {} droop $corners]] }
+        noise {
+            set o [dict create at [list noise $corners]]
+            if {[dict exists $opt -reads]} { dict set o noise_reads [dict get $opt -reads] }
+            zt::cds::run_view $pairs $top schematic {noise} $out/sim $res $o
+        }
+        mc {
+            set n [expr {[dict exists $opt -seeds] ? [dict get $opt -seeds] : [dict get $spec rows offset_sigma cond seeds_ci]}]
+            # the read chain's gain at each corner, from the nominal INL bench
+            set nom [zt::cds::run_view $pairs $top schematic {read inl} $out/nominal/sim $out/nominal/results \
+                [dict create at [list inl $corners]]]
+            foreach c $corners {
+                zt::mc::run_offset $netlist $top schematic $c $n [zt::mc::inputs $nom $c gain] $out/sim $res
+            }
+        }
+    }
+} err]} { zt::die "$row bench: [lindex [split $err \n] 0]" }
+
+# the row at the named corners only, against its own limit
+set r [dict get $spec rows $row]
+dict set r cond corners $corners
+set results [zt::check::load_results $res]
+set u [dict get $r unit]
+foreach x $results {
+    if {[dict exists $x figures $row]} {
+        puts [format "%s %s %s: %s %s (limit %s)" $row [dict get $x corner] [dict get $x view] \
+            [zt::check::fmt [dict get $x figures $row]] $u [dict get $r limit]]
+    }
+}
+set v [zt::check::row_verdict $row $r $results]
+set line [format "%s at %s: %s (worst %s %s%s; limit %s %s)" $row [join $corners ,] [string toupper [dict get $v verdict]] \
+    [zt::check::fmt [dict get $v worst]] $u [expr {[dict get $v corner] ne "" ? " at [dict get $v corner]" : ""}] \
+    [dict get $r limit] $u]
+switch -- [dict get $v verdict] {
+    pass { puts $line; exit 0 }
+    fail { puts $line; exit 1 }
+    default { zt::die "$line: no figure at [join [dict get $v missing] ,]" }
+}
