@@ -20,6 +20,8 @@
 # bench that gave none), 2 on bad input or when a run gives no result.
 source [file join [file dirname [info script]] .. lib zt.tcl]
 foreach f {floorplan netlist bench checker cds mc} { source [file join $zt::root lib $f.tcl] }
+# the noise and droop figures set beside the hand analysis' hold cap (kT/C, I t / C)
+source [file join $zt::root hand hand.tcl]
 
 set usage "usage: row.tcl NETLIST ROW CORNERS ?-out DIR? ?-top NAME? ?-reads N? ?-seeds N?"
 set pos {}; set opt [dict create]

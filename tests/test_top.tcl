@@ -43,3 +43,25 @@ test top.readme_names_the_two_commands {
     set ci [zt::read_file [file join $zt::root .ci run]]
     expect {[string match "*README.md*" $ci]} "CI takes its test command from README"
 }
+
+test top.row_script_bad_input_one_line_error {
+    # scripts/row.tcl (one spec row's bench; the planted faults' column gates):
+    # bad input and no kit give one line and exit 2, before any bench runs
+    set n [slice_netlist]
+    set out [file join $::T(run) row_bad]
+    foreach {args want} [list {} usage [list $n settling] usage [list /nonexistent.spice settling ss] "no netlist" \
+            [list $n sdr_nmos_diff tt] "no bench" [list $n settling zz] "no corner" [list $n settling ss -seeds 40] "-seeds is for" \
+            [list $n cds_noise ff_hot -reads 1] "at least 2" [list $n settling ss -top nope] "no .subckt nope" \
+            [list $n settling ss -bogus] "unknown option" [list $n settling ss -out] "wants a value"] {
+        lassign [run_cmd tclsh [zt::flow::script row.tcl] {*}$args] rc msg
+        expect {$rc == 2 && [llength [split [string trim $msg] \n]] == 1 && [string match "*$want*" $msg]} \
+            "row.tcl $args: one line saying $want, exit 2 (exit $rc: $msg)"
+    }
+    expect {![file exists $out]} "nothing written"
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) /nonexistent/pdk
+    lassign [run_cmd tclsh [zt::flow::script row.tcl] $n settling ss -out $out] rc msg
+    set ::env(PDK_ROOT) $saved
+    expect {$rc == 2 && [string match "*nokit*" $msg] && [llength [split [string trim $msg] \n]] == 1} "row.tcl with no kit says nokit ($msg)"
+    expect {![file exists $out]} "and writes nothing"
+}

@@ -41,7 +41,9 @@ from Debian what is missing.
 | `benches/bench_sampling_ideal.sp`, `lib/sampling.tcl` | the ideal-threshold switch bench that referees the sampling-time forms (`make sdr_ideal`; a short form runs in CI) |
 | `lib/checker.tcl`, `scripts/check.tcl` | figures against the spec; the UNMET list |
 | `scripts/drc.tcl`, `scripts/lvs_klayout.tcl`, `scripts/lvs_netgen.tcl` | sign-off gates |
+| `scripts/row.tcl` | one spec row's bench on a compiled schematic at named corners, the row held at those corners: exit 0 pass, 1 fail, 2 error |
 | `tests/` | `run.tcl` and one file per level: leaf, column, array, top |
+| `tests/faults/` | the planted faults, one patch each (`git diff` form, a header saying which gate must catch it and why); `tests/faults.tcl` applies each to a copy of the project in the run folder and runs that gate with the copy's own code: it must fail there and pass on the project. Nothing in the product plants a fault |
 
 Run folders (`build/`, `runs/`) are made fresh and never committed.
 
