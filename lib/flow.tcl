@@ -5,21 +5,42 @@ namespace eval zt::flow {}
 # Run several shell commands at once (each in the background, output to a
 # file) and wait for all. jobs: dict name -> {dir cmd}. Returns dict name ->
 # {rc N out TEXT}. Each command is one ngspice/klayout/netgen run with one thread.
-proc zt::flow::parallel {jobs} {
-    dict for {name job} $jobs {
-        lassign $job dir cmd
-        file mkdir $dir
-        file delete -force $dir/job.rc
-        exec sh -c "( $cmd ) > '$dir/job.out' 2>&1; echo \$? > '$dir/job.rc'" < /dev/null &
+# At most max run at once (0: ZT_JOBS when set, else all of them), the next
+# starting as one ends.
+proc zt::flow::parallel {jobs {max 0}} {
+    if {$max <= 0} {
+        set max [dict size $jobs]
+        if {[info exists ::env(ZT_JOBS)] && [string is integer -strict $::env(ZT_JOBS)] && $::env(ZT_JOBS) > 0} {
+            set max $::env(ZT_JOBS)
+        }
     }
+    set left [dict keys $jobs]
+    set running {}
     set out [dict create]
-    dict for {name job} $jobs {
-        set dir [lindex $job 0]
-        while {![file exists $dir/job.rc] || [file size $dir/job.rc] == 0} { after 200 }
-        dict set out $name [dict create rc [string trim [zt::read_file $dir/job.rc]] \
-            out [zt::read_file $dir/job.out]]
+    while {[llength $left] || [llength $running]} {
+        while {[llength $running] < $max && [llength $left]} {
+            set left [lassign $left name]
+            set dir [lindex [dict get $jobs $name] 0]
+            set cmd [lindex [dict get $jobs $name] 1]
+            file mkdir $dir
+            file delete -force $dir/job.rc
+            exec sh -c "( $cmd ) > '$dir/job.out' 2>&1; echo \$? > '$dir/job.rc'" < /dev/null &
+            lappend running $name
+        }
+        set still {}
+        foreach name $running {
+            set dir [lindex [dict get $jobs $name] 0]
+            if {![file exists $dir/job.rc] || [file size $dir/job.rc] == 0} { lappend still $name; continue }
+            dict set out $name [dict create rc [string trim [zt::read_file $dir/job.rc]] \
+                out [zt::read_file $dir/job.out]]
+        }
+        set running $still
+        if {[llength $running]} { after 200 }
     }
-    return $out
+    # in the order the jobs were given
+    set res [dict create]
+    foreach name [dict keys $jobs] { dict set res $name [dict get $out $name] }
+    return $res
 }
 
 proc zt::flow::script {name} { return [file join $::zt::root scripts $name] }
@@ -29,11 +50,19 @@ proc zt::flow::q {s} { return '[string map {' '\\''} $s]' }
 proc zt::flow::drc_cmd {gds top rundir} {
     return "tclsh [q [script drc.tcl]] [q $gds] [q $top] [q $rundir]"
 }
-proc zt::flow::lvsk_cmd {gds top cdl rundir} {
-    return "tclsh [q [script lvs_klayout.tcl]] [q $gds] [q $top] [q $cdl] [q $rundir]"
+# order: Magic's extraction, to hold the schematic's top pin order to
+# (lvs_klayout.tcl's ORDER_SPICE); pins: order or names (lvs_netgen.tcl).
+proc zt::flow::lvsk_cmd {gds top cdl rundir {order ""}} {
+    set c "tclsh [q [script lvs_klayout.tcl]] [q $gds] [q $top] [q $cdl] [q $rundir]"
+    if {$order ne ""} { append c " [q $order]" }
+    return $c
 }
-proc zt::flow::lvsn_cmd {lay sch top rundir} {
-    return "tclsh [q [script lvs_netgen.tcl]] [q $lay] [q $sch] [q $top] [q $rundir]"
+proc zt::flow::lvsn_cmd {lay sch top rundir {pins order}} {
+    return "tclsh [q [script lvs_netgen.tcl]] [q $lay] [q $sch] [q $top] [q $rundir] $pins"
+}
+# Each leaf of a build through both LVS tools against its own netlist.
+proc zt::flow::leaves_cmd {build top rundir} {
+    return "tclsh [q [script lvs_leaves.tcl]] [q $build] [q $top] [q $rundir]"
 }
 
 # The gate's verdict from its exit code: 0 pass, 1 fail, other a tool error.
@@ -41,13 +70,15 @@ proc zt::flow::verdict {rc} {
     switch -- $rc { 0 {return pass} 1 {return fail} default {return error} }
 }
 
-# Run the three layout gates on a build folder at once. Returns dict
-# drc/lvs_klayout/lvs_netgen -> {rc verdict line}.
+# Run the layout gates on a build folder at once: DRC, both LVS tools on the
+# top (with the pin-order check) and the leaf LVS (each leaf through both
+# tools). Returns dict drc/lvs_klayout/lvs_netgen/lvs_leaves -> {rc verdict line}.
 proc zt::flow::gates {build top rundir} {
     set jobs [dict create \
         drc         [list $rundir/drc [drc_cmd $build/$top.gds $top $rundir/drc]] \
-        lvs_klayout [list $rundir/lvsk [lvsk_cmd $build/$top.gds $top $build/$top.cdl $rundir/lvsk]] \
-        lvs_netgen  [list $rundir/lvsn [lvsn_cmd $build/$top.lvs.spice $build/$top.spice $top $rundir/lvsn]]]
+        lvs_klayout [list $rundir/lvsk [lvsk_cmd $build/$top.gds $top $build/$top.cdl $rundir/lvsk $build/$top.lvs.spice]] \
+        lvs_netgen  [list $rundir/lvsn [lvsn_cmd $build/$top.lvs.spice $build/$top.spice $top $rundir/lvsn]] \
+        lvs_leaves  [list $rundir/lvsl [leaves_cmd $build $top $rundir/lvsl]]]
     set r [parallel $jobs]
     set out [dict create]
     dict for {k v} $r {

@@ -62,11 +62,92 @@ print("FOUND" if ly.has_cell(sys.argv[2]) else "MISSING")
     }
 }
 
-# Exactly n arguments, none empty or option-like; else the usage line.
-proc zt::gate::args {argv n usage} {
-    if {[llength $argv] != $n} { fail $usage }
+# n arguments (up to nopt more optional ones), none empty or option-like;
+# else the usage line.
+proc zt::gate::args {argv n usage {nopt 0}} {
+    if {[llength $argv] < $n || [llength $argv] > $n + $nopt} { fail $usage }
     foreach a $argv {
         if {$a eq "" || [string match -* $a]} { fail "bad argument '$a'; $usage" }
     }
     return $argv
+}
+
+# Netlist lines with '+' continuations joined, comments ('*' lines) and blank
+# lines dropped.
+proc zt::gate::netlist_lines {text} {
+    set out {}
+    foreach raw [split [string map [list \r ""] $text] \n] {
+        set l [string trim $raw]
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        if {[string index $l 0] eq "+" && [llength $out]} {
+            lset out end "[lindex $out end] [string trim [string range $l 1 end]]"
+        } else {
+            lappend out $l
+        }
+    }
+    return $out
+}
+
+# The ports of ".subckt NAME" in a netlist text, in their order (key=value
+# parameters on the line are left out). Raises an error when the netlist has
+# no such subcircuit, has it twice, or its line names no port: the pin-order
+# check cannot run then.
+proc zt::gate::subckt_ports {text name} {
+    set found {}
+    foreach l [netlist_lines $text] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[string tolower [lindex $w 0]] ne ".subckt" || [lindex $w 1] ne $name} continue
+        if {[llength $found]} { error "two .subckt $name lines" }
+        set ports {}
+        foreach t [lrange $w 2 end] { if {[string first = $t] < 0} { lappend ports $t } }
+        if {![llength $ports]} { error ".subckt $name names no port" }
+        set found [list $ports]
+    }
+    if {![llength $found]} { error "no .subckt $name" }
+    return [lindex $found 0]
+}
+
+# The pin-order check: a user instantiates the block by position, so the
+# schematic's top .subckt must list its pins in the layout's order (both
+# LVS tools pair top-level pins by name and do not see a swap). Returns ""
+# when the two lists are the same, else what differs (pin names compared
+# case-insensitively, as both tools do).
+proc zt::gate::pin_order {sch lay} {
+    set a [lmap p $sch {string tolower $p}]
+    set b [lmap p $lay {string tolower $p}]
+    if {$a eq $b} { return "" }
+    if {[lsort $a] ne [lsort $b]} {
+        return "pin sets differ: schematic {$sch}, layout {$lay}"
+    }
+    for {set i 0} {$i < [llength $a]} {incr i} {
+        if {[lindex $a $i] ne [lindex $b $i]} break
+    }
+    return "pin order differs at position [expr {$i + 1}]: schematic [lindex $sch $i], layout [lindex $lay $i]"
+}
+
+# The text of one subcircuit of a netlist, ".subckt NAME ..." through its
+# ".ends", lines as they are ('+' continuations kept). Raises an error when
+# it is missing, given twice, unterminated or holds another .subckt.
+proc zt::gate::subckt_text {text name} {
+    set out {}
+    set in 0
+    set seen 0
+    foreach raw [split [string map [list \r ""] $text] \n] {
+        set w [regexp -all -inline {\S+} $raw]
+        set kw [string tolower [lindex $w 0]]
+        if {!$in} {
+            if {$kw eq ".subckt" && [lindex $w 1] eq $name} {
+                if {$seen} { error "two .subckt $name" }
+                set in 1; set seen 1
+                lappend out $raw
+            }
+            continue
+        }
+        if {$kw eq ".subckt"} { error ".subckt $name has no .ends before .subckt [lindex $w 1]" }
+        lappend out $raw
+        if {$kw eq ".ends"} { set in 0 }
+    }
+    if {!$seen} { error "no .subckt $name" }
+    if {$in} { error ".subckt $name has no .ends" }
+    return "[join $out \n]\n"
 }

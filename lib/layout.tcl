@@ -674,3 +674,35 @@ proc zt::layout::pex_write {top path style} {
     puts -nonewline $f [join $out \n]
     close $f
 }
+
+# Flat extraction of each leaf cell on its own, for the leaf LVS (netgen's layout
+# side): <outdir>/<leaf>.lvs.spice per leaf in `leaves`, ext2spice lvs with style
+# ngspice(), the leaf's own port labels kept (flatten -dotoplabels). Run after
+# place (and after extract: the leaf cell is renamed <leaf>_hier and flattened into
+# a new cell of the leaf's name, so the top's hierarchy now uses <leaf>_hier).
+# A leaf Magic writes no netlist for is an error.
+proc zt::layout::extract_leaves {leaves outdir} {
+    file mkdir $outdir
+    set outdir [file normalize $outdir]
+    set here [pwd]
+    cd [scratch_dir]
+    try {
+        foreach leaf $leaves {
+            set path [file join $outdir $leaf.lvs.spice]
+            file delete -force $path
+            load $leaf
+            if {[cellname list exists ${leaf}_hier] ne "0"} {cellname delete ${leaf}_hier}
+            cellname rename $leaf ${leaf}_hier
+            flatten -dotoplabels $leaf
+            load $leaf
+            select top cell
+            ext_style ngspice()
+            ext2spice lvs
+            ext2spice -o $path
+            if {![file isfile $path]} {error "extract_leaves: Magic wrote no $leaf.lvs.spice"}
+        }
+    } finally {
+        cd $here
+    }
+    return
+}

@@ -1,4 +1,4 @@
-# lvs_klayout.tcl GDS TOPCELL SCHEM_CDL RUNDIR
+# lvs_klayout.tcl GDS TOPCELL SCHEM_CDL RUNDIR ?ORDER_SPICE?
 #
 # Runs the IHP SG13G2 KLayout LVS (the kit's run_lvs.py --run_mode=deep, in
 # its strict port mode: never --ignore_top_ports_mismatch) and reads the
@@ -12,6 +12,18 @@
 # .subckt named TOPCELL; a kit device left as an X-line would be read as an
 # empty subcircuit, so that is refused as a bad input.
 #
+# ORDER_SPICE (optional): Magic's extraction of the same layout
+# (<top>.lvs.spice). The deck pairs the top cell's pins by name and does not
+# see two of them swapped on the schematic's .subckt line; with ORDER_SPICE
+# the script also holds the CDL's top .subckt pin order to that netlist's
+# (Magic writes the top's ports in the order the layout made them, the
+# instance list's) and a difference is a mismatch: a user instantiates the
+# block by position. KLayout's own extracted netlist cannot serve: it lists
+# the top's pins in its net order (cds_caps comes out "vss vs vr"), which
+# nothing in the GDS defines (a GDS text has no port order). Without it the
+# order is not checked (the leaf LVS: a leaf's Magic ports come in the order
+# its drawing made them). Unreadable pins on either side are a tool error.
+#
 # Prints one line:  LVS-KLayout <top> match|mismatch (reason) (T s)
 # Writes RUNDIR/lvs_summary.tcl, a Tcl dict:
 #   result match|mismatch reason R top T gds G schematic S log L lvsdb D seconds S
@@ -23,8 +35,8 @@ set zt::gate::name lvs_klayout.tcl
 interp alias {} fail {} zt::gate::fail
 interp alias {} slurp {} zt::gate::slurp
 
-set usage "usage: tclsh lvs_klayout.tcl GDS TOPCELL SCHEM_CDL RUNDIR"
-lassign [zt::gate::args $argv 4 $usage] gds top cdl rundir
+set usage "usage: tclsh lvs_klayout.tcl GDS TOPCELL SCHEM_CDL RUNDIR ?ORDER_SPICE?"
+lassign [zt::gate::args $argv 4 $usage 1] gds top cdl rundir order
 
 set runlvs [zt::gate::kit_file libs.tech klayout tech lvs run_lvs.py]
 
@@ -51,6 +63,18 @@ foreach line [split $ctext \n] {
     set model [string tolower [lindex $plain end]]
     if {[regexp {^(sg13_(lv|hv)_(n|p)mos|cap_cmim|dantenna|dpantenna)$} $model]} {
         fail "schematic is not CDL: '[lindex $w 0] ... $model' is an X-line (convert with zt::cdl::from_spice)"
+    }
+}
+
+# The pin order's two sides, read before the deck runs.
+if {$order ne ""} {
+    set order [file normalize $order]
+    if {![file isfile $order]} { fail "no such pin-order netlist: $order" }
+    if {[catch {zt::gate::subckt_ports $ctext $top} sch_ports]} {
+        fail "schematic $cdl: cannot read the pins of $top: $sch_ports"
+    }
+    if {[catch {zt::gate::subckt_ports [slurp $order] $top} lay_ports]} {
+        fail "pin-order netlist $order: cannot read the pins of $top: $lay_ports"
     }
 }
 
@@ -152,9 +176,14 @@ set msgs {}
 foreach {- m} [regexp -all -inline {M\(E B\('((?:[^'\\]|\\.)*)'\)\)} [slurp $dbf]] {
     lappend msgs [string map {\\' '} $m]
 }
-if {$ok} {
+set po ""
+if {$order ne ""} { set po [zt::gate::pin_order $sch_ports $lay_ports] }
+if {$ok && $po eq ""} {
     set result match
     set reason ""
+} elseif {$ok} {
+    set result mismatch
+    set reason $po
 } else {
     set result mismatch
     if {[llength $why]} {
@@ -170,6 +199,7 @@ if {$ok} {
         append reason "; [join [lrange $msgs 0 2] {; }]"
         if {[llength $msgs] > 3} { append reason "; ..." }
     }
+    if {$po ne ""} { append reason "; $po" }
 }
 set line "LVS-KLayout $top $result"
 if {$reason ne ""} { append line " ($reason)" }
@@ -177,6 +207,6 @@ append line " ($secs s)"
 puts $line
 set f [open [file join $rundir lvs_summary.tcl] w]
 puts $f [list result $result reason $reason top $top gds $gds schematic $cdl \
-             log $logf lvsdb $dbf seconds $secs]
+             log $logf lvsdb $dbf order $order seconds $secs]
 close $f
-exit [expr {$ok ? 0 : 1}]
+exit [expr {$result eq "match" ? 0 : 1}]

@@ -1,4 +1,4 @@
-# lvs_netgen.tcl LAYOUT_SPICE SCHEM_SPICE TOP RUNDIR
+# lvs_netgen.tcl LAYOUT_SPICE SCHEM_SPICE TOP RUNDIR ?PINS?
 #
 # Runs netgen LVS with the kit's setup:
 #   netgen -batch lvs "LAYOUT_SPICE TOP" "SCHEM_SPICE TOP" \
@@ -9,6 +9,16 @@
 # file says "Property errors were found" / "with property errors", and the
 # top cell's pin table has no "**Mismatch**" ("Top level cell failed pin
 # matching" fails too). No "Final result:" at all is a tool error.
+#
+# PINS is "order" (the default) or "names". netgen pairs the top cell's pins
+# by name, so it does not see two of them swapped on the .subckt line; with
+# "order" the script also holds the schematic's top .subckt pin order to the
+# layout netlist's (Magic writes the top's ports in the order the layout made
+# them, the instance list's) and a difference is a mismatch: a user
+# instantiates the block by position. "names" leaves the order out: a leaf
+# cell's Magic ports come in the order its drawing made them (vss first),
+# and the array's netlist instantiates the leaf by the schematic's order,
+# which the top's LVS holds. A top .subckt line with no ports is a tool error.
 #
 # Both netlists are SPICE with the kit devices as X-lines (the form Magic's
 # ext2spice writes and ngspice reads); a CDL M/C/D device line is refused.
@@ -24,8 +34,10 @@ set zt::gate::name lvs_netgen.tcl
 interp alias {} fail {} zt::gate::fail
 interp alias {} slurp {} zt::gate::slurp
 
-set usage "usage: tclsh lvs_netgen.tcl LAYOUT_SPICE SCHEM_SPICE TOP RUNDIR"
-lassign [zt::gate::args $argv 4 $usage] lay sch top rundir
+set usage "usage: tclsh lvs_netgen.tcl LAYOUT_SPICE SCHEM_SPICE TOP RUNDIR ?order|names?"
+lassign [zt::gate::args $argv 4 $usage 1] lay sch top rundir pinmode
+if {$pinmode eq ""} { set pinmode order }
+if {$pinmode ni {order names}} { fail "bad PINS '$pinmode' (order or names); $usage" }
 
 set setup [zt::gate::kit_file libs.tech netgen ihp-sg13g2_setup.tcl]
 if {[auto_execok netgen] eq ""} { fail "missing tool: netgen not on PATH" }
@@ -49,6 +61,9 @@ foreach {what p} [list layout $lay schematic $sch] {
         if {[regexp -nocase {^(sg13_(lv|hv)_(n|p)mos|cap_cmim|dantenna|dpantenna)$} [lindex $plain end]]} {
             fail "$what netlist $p is CDL ('[lindex $w 0] ... [lindex $plain end]'); netgen wants the X-line form"
         }
+    }
+    if {$pinmode eq "order" && [catch {zt::gate::subckt_ports $text $top} port($what)]} {
+        fail "$what netlist $p: cannot read the pins of $top: $port($what)"
     }
 }
 
@@ -122,6 +137,10 @@ if {$pinpos >= 0} {
 if {[regexp {The following subcells failed to match:\s*\n((?:\s+\S+\n?)+)} $final -> cells]} {
     lappend why "subcells failed: [join [regexp -all -inline {\S+} $cells] { }]"
 }
+if {$pinmode eq "order"} {
+    set po [zt::gate::pin_order $port(schematic) $port(layout)]
+    if {$po ne ""} { lappend why $po }
+}
 
 set result [expr {[llength $why] == 0 ? "match" : "mismatch"}]
 set reason [join $why "; "]
@@ -131,6 +150,6 @@ append line " ($secs s)"
 puts $line
 set f [open [file join $rundir lvs_summary.tcl] w]
 puts $f [list result $result reason $reason top $top layout $lay schematic $sch \
-             out $outf seconds $secs]
+             out $outf pins $pinmode seconds $secs]
 close $f
 exit [expr {$result eq "match" ? 0 : 1}]

@@ -6,7 +6,8 @@
 #         scripts/magic_layout.tcl
 #
 # Needs PDK_ROOT set and PDK=ihp-sg13g2.  With ZT_EXTDIR empty or unset extraction is
-# skipped; otherwise <top>.lvs.spice and <top>.pex.spice are written there, and with
+# skipped; otherwise <top>.lvs.spice, <top>.pex.spice and one <leaf>.lvs.spice per leaf
+# the instance list uses (each leaf cell extracted flat on its own) are written there, and with
 # ZT_RC = {corner style ...} (e.g. "tt ngspice() ss ngspice(hrhc)") also one
 # <top>.pex.<corner>.spice per corner, extracted with that RC-corner style.
 # Exits 1 with a one-line message on any error, 0 on success.
@@ -55,6 +56,9 @@ if {[catch {
             close $f
         }
         zt::layout::extract $top $extdir [zt_env ZT_RC 0]
+        # each leaf the instance list uses, extracted on its own (the leaf LVS)
+        set used [lsort -unique [lmap i [dict get [zt::layout::read_instfile $instfile] instances] {dict get $i leaf}]]
+        zt::layout::extract_leaves $used $extdir
     }
     zt::layout::cleanup
 } err]} {
