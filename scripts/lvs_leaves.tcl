@@ -26,8 +26,9 @@
 # tool its result and line).
 # Prints one line per leaf and tool, then
 #   LVS-leaves <top> match|mismatch (what failed) (T s)
-# Exit: 0 every leaf matches in both tools, 1 a mismatch, 2 a tool error or
-# bad input (one line on stderr).
+# Exit: 0 every leaf matches in both tools, 1 a mismatch, 2 a tool error,
+# bad input or no kit (one line on stderr; it says "nokit" when
+# $PDK_ROOT/ihp-sg13g2 is absent).
 
 source [file join [file dirname [info script]] .. lib gate.tcl]
 set zt::gate::name lvs_leaves.tcl
@@ -38,6 +39,9 @@ source [file join $zt::root lib flow.tcl]
 
 set usage "usage: tclsh lvs_leaves.tcl BUILD TOP RUNDIR"
 lassign [zt::gate::args $argv 3 $usage] build top rundir
+# both tools' kit files, so a missing kit says nokit before anything is read
+zt::gate::kit_file libs.tech klayout tech lvs run_lvs.py
+zt::gate::kit_file libs.tech netgen ihp-sg13g2_setup.tcl
 set build [file normalize $build]
 if {![file isdirectory $build]} { fail "no such build folder: $build" }
 set gds [file join $build $top.gds]

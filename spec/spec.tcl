@@ -198,3 +198,60 @@ dict set zt_spec benches {
 
 # Set to 1 by the first release: from then on a missed binding row fails CI.
 dict set zt_spec released 0
+
+# LVS tolerances: how close a device's layout size must come to its schematic
+# size in each LVS tool, read in the kit's files (paths under
+# $PDK_ROOT/ihp-sg13g2; `where` gives file and line as data, and a test reads
+# each value back there). Values are relative differences.
+#   netgen, libs.tech/netgen/ihp-sg13g2_setup.tcl:
+#     sg13_lv_nmos/pmos: the MOS block, lines 120-148 (devices 123-124):
+#       parallel devices merged, L critical and W added (133-135), then
+#       tolerance {w 0.01} {l 0.01} (136 for circuit 1, 145 for circuit 2).
+#     cap_cmim: the MiM block, lines 267-291: area and perimeter derived from
+#       w and l (273-274), parallel plates merged adding both (275-277), then
+#       tolerance {area 0.01} {perimeter 0.01} (278, 288). The sum is what is
+#       compared: one plate of the eight of a hold cap at +5 % area moves the
+#       sum 0.6 % and netgen passes it, a real mis-size let through; KLayout
+#       catches it (one plate no longer combines with the rest, below), and
+#       the test array.lvs_klayout_catches_what_netgen_passes holds both.
+#   KLayout, libs.tech/klayout/tech/lvs:
+#     sg13_lv_nmos/pmos: plain mos4 classes (rule_decks/mos_extraction.lvs:35
+#       and :61) with no compare delegate: nothing in the deck sets a tolerance
+#       for them (the only ones are the inductor's 5 %, custom_devices.lvs:85-87,
+#       and the diode's 1 %, :141-142), so KLayout's default compare holds the
+#       primary parameters W and L to 1e-6 of their mean (KLayout's
+#       src/db/db/dbDeviceClass.cc, default_relative_tolerance = 1e-6).
+#       Parallel fingers are combined first (sg13g2.lvs:442, simplify).
+#     cap_cmim: rule_decks/custom_mim_extractor.lvs:38-40 makes A, P and m the
+#       primary parameters (w and l not, 36-37), no tolerance set: the default
+#       1e-6 on A and P. Parallel plates are combined only when their w and l
+#       agree within 1e-9 um (custom_combiner.lvs:87, used at :102), summing m
+#       (:106); m is compared, so one plate changed by any amount past 1e-9 um
+#       leaves the schematic with m 7 + 1 against the layout's m 8 and fails,
+#       however small the change. The 1e-6 edge shows on the whole cap.
+# edges: the damage the tests plant, as multiples of the tolerance (past must
+# fail, inside must pass).
+dict set zt_spec lvs {
+    netgen {
+        mos_w 0.01 mos_l 0.01 cap_area 0.01 cap_perimeter 0.01 cap_parallel sum
+        where {
+            mos_w {libs.tech/netgen/ihp-sg13g2_setup.tcl 136}
+            mos_l {libs.tech/netgen/ihp-sg13g2_setup.tcl 136}
+            cap_area {libs.tech/netgen/ihp-sg13g2_setup.tcl 278}
+            cap_perimeter {libs.tech/netgen/ihp-sg13g2_setup.tcl 278}
+            cap_parallel {libs.tech/netgen/ihp-sg13g2_setup.tcl 276}
+        }
+    }
+    klayout {
+        mos_w 1e-6 mos_l 1e-6 cap_area 1e-6 cap_perimeter 1e-6 cap_parallel combine_exact cap_combine_um 1e-9
+        where {
+            mos_w {libs.tech/klayout/tech/lvs/rule_decks/mos_extraction.lvs 35}
+            mos_l {libs.tech/klayout/tech/lvs/rule_decks/mos_extraction.lvs 35}
+            cap_area {libs.tech/klayout/tech/lvs/rule_decks/custom_mim_extractor.lvs 38}
+            cap_perimeter {libs.tech/klayout/tech/lvs/rule_decks/custom_mim_extractor.lvs 39}
+            cap_parallel {libs.tech/klayout/tech/lvs/rule_decks/custom_combiner.lvs 102}
+            cap_combine_um {libs.tech/klayout/tech/lvs/rule_decks/custom_combiner.lvs 87}
+        }
+    }
+    edges {past 1.2 inside 0.8}
+}

@@ -21,27 +21,12 @@ proc signoff_cases {} {
         set d
     }]
 }
-# A netlist pair with one device width changed: the switch's column-side NMOS
-# (XMs1), 8u -> 8.8u.
-proc width_changed {} {
-    return [fixture width_changed {
-        set b [array_build]
-        set d [zt::fresh_dir [file join $::T(run) array width]]
-        foreach ext {spice cdl} {
-            set t [zt::read_file $b/zt_2x2_nmos.$ext]
-            set t2 [regsub {(in g mid vss sg13_lv_nmos w=)8u} $t {\18.8u}]
-            if {$t2 eq $t} { error "width fault not planted in .$ext" }
-            zt::write_file $d/zt_2x2_nmos.$ext $t2
-        }
-        set d
-    }]
-}
 
 # Every gate run of this level, at once. Returns dict job -> {rc verdict line}.
 proc array_gates {} {
     return [fixture array_gates {
         set good [array_build]; set sp [array_build spacing]; set vo [array_build via_open]
-        set sh [array_build short]; set wd [width_changed]; set cs [signoff_cases]
+        set sh [array_build short]; set cs [signoff_cases]
         set t zt_2x2_nmos
         set r [file join $::T(run) gates]
         set jobs [dict create \
@@ -53,15 +38,9 @@ proc array_gates {} {
             lvsn_via   [list $r/lvsn_via   [zt::flow::lvsn_cmd $vo/$t.lvs.spice $vo/$t.spice $t $r/lvsn_via]] \
             lvsk_short [list $r/lvsk_short [zt::flow::lvsk_cmd $sh/$t.gds $t $sh/$t.cdl $r/lvsk_short]] \
             lvsn_short [list $r/lvsn_short [zt::flow::lvsn_cmd $sh/$t.lvs.spice $sh/$t.spice $t $r/lvsn_short]] \
-            lvsk_width [list $r/lvsk_width [zt::flow::lvsk_cmd $good/$t.gds $t $wd/$t.cdl $r/lvsk_width]] \
-            lvsn_width [list $r/lvsn_width [zt::flow::lvsn_cmd $good/$t.lvs.spice $wd/$t.spice $t $r/lvsn_width]] \
             drc_case_clean [list $r/drc_case_clean [zt::flow::drc_cmd $cs/zt_nfet.gds zt_nfet $r/drc_case_clean]] \
             drc_case_ok    [list $r/drc_case_ok    [zt::flow::drc_cmd $cs/zt_nfet_drc_ok.gds zt_nfet $r/drc_case_ok]] \
-            drc_case_bad   [list $r/drc_case_bad   [zt::flow::drc_cmd $cs/zt_nfet_drc.gds zt_nfet $r/drc_case_bad]] \
-            lvsk_case      [list $r/lvsk_case   [zt::flow::lvsk_cmd $cs/zt_nfet.gds zt_nfet $cs/zt_nfet.cdl $r/lvsk_case]] \
-            lvsk_case_w    [list $r/lvsk_case_w [zt::flow::lvsk_cmd $cs/zt_nfet.gds zt_nfet $cs/zt_nfet_w.cdl $r/lvsk_case_w]] \
-            lvsn_case      [list $r/lvsn_case   [zt::flow::lvsn_cmd $cs/zt_nfet_layout.spice $cs/zt_nfet.spice zt_nfet $r/lvsn_case]] \
-            lvsn_case_w    [list $r/lvsn_case_w [zt::flow::lvsn_cmd $cs/zt_nfet_layout.spice $cs/zt_nfet_w.spice zt_nfet $r/lvsn_case_w]]]
+            drc_case_bad   [list $r/drc_case_bad   [zt::flow::drc_cmd $cs/zt_nfet_drc.gds zt_nfet $r/drc_case_bad]]]
         set out [dict create]
         dict for {k v} [zt::flow::parallel $jobs] {
             set line [lindex [split [string trim [dict get $v out]] \n] end]
@@ -151,10 +130,6 @@ test array.fault_row_select_short_to_column_fails_lvs {
     expect_gate lvsk_short fail
     expect_gate lvsn_short fail
 }
-test array.lvs_device_width_change_fails {
-    expect_gate lvsk_width fail
-    expect_gate lvsn_width fail
-}
 test array.drc_gate_edges {
     # the gate's limit on a small cell: no shape, a shape at exactly M1.b, one at 5 nm less
     expect_gate drc_case_clean pass
@@ -162,12 +137,7 @@ test array.drc_gate_edges {
     expect_gate drc_case_bad fail
     expect {[dict exists [drc_rules drc_case_bad] M1.b]} "M1.b caught"
 }
-test array.lvs_gate_edges {
-    expect_gate lvsk_case pass
-    expect_gate lvsk_case_w fail
-    expect_gate lvsn_case pass
-    expect_gate lvsn_case_w fail
-}
+# LVS at its tolerances, the leaf LVS and the pin order: test_array_lvs.tcl
 
 test array.layout_check_fails_on_missing_shield {
     set out [zt::fresh_dir [file join $::T(run) array no_shield]]

@@ -40,7 +40,9 @@ from Debian what is missing.
 | `benches/bench_buffer.sp` | the column buffer's settling into its load within its window |
 | `benches/bench_sampling_ideal.sp`, `lib/sampling.tcl` | the ideal-threshold switch bench that referees the sampling-time forms (`make sdr_ideal`; a short form runs in CI) |
 | `lib/checker.tcl`, `scripts/check.tcl` | figures against the spec; the UNMET list |
-| `scripts/drc.tcl`, `scripts/lvs_klayout.tcl`, `scripts/lvs_netgen.tcl` | sign-off gates |
+| `scripts/drc.tcl`, `scripts/lvs_klayout.tcl`, `scripts/lvs_netgen.tcl` | sign-off gates; both LVS scripts also hold the schematic's top pin order to Magic's extraction (both tools pair pins by name) |
+| `scripts/lvs_leaves.tcl` | the leaf LVS: each leaf cell of the GDS through both tools against its own subcircuit of the compiled netlist (Magic writes `<leaf>.lvs.spice` per leaf) |
+| spec `lvs` | each LVS tool's tolerance for MOS W/L and the MIM cap, with the kit file and line it was read at |
 | `tests/` | `run.tcl` and one file per level: leaf, column, array, top |
 
 Run folders (`build/`, `runs/`) are made fresh and never committed.
