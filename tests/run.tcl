@@ -58,14 +58,23 @@ proc hand_ops {} {
 }
 proc hand_an {} { return [fixture hand_an { zt::hand::rows::analyse [hand_ops] }] }
 
-# The compiled 2x2's schematic, the CDS read benches on it, and the CI Monte
-# Carlo: made once, by whichever level asks first (so a level also runs alone).
+# The compiled 2x2's schematic, bench_settling and the CDS read benches on it,
+# and the CI Monte Carlo: made once, by whichever level asks first (so a level also runs alone).
 proc slice_netlist {} {
     return [fixture slice_netlist {
         set out [file join $::T(run) build]
         lassign [run_cmd tclsh [file join $zt::root compile.tcl] 2 2 nmos -views netlist -out $out] rc msg
         if {$rc} { error "compile failed: $msg" }
         file join $out zt_2x2_nmos zt_2x2_nmos.spice
+    }]
+}
+# bench_settling on it at the CI corners (the column level's figures; the
+# array level holds the extracted ones against them)
+proc settling_schematic {} {
+    return [fixture settling_schematic {
+        file mkdir [file join $::T(run) results]
+        zt::bench::run_settling [slice_netlist] zt_2x2_nmos schematic [dict get [zt::spec] ci_corners] \
+            [file join $::T(run) sim] [file join $::T(run) results]
     }]
 }
 proc cds_corners {} { return [zt::cds::corners] }

@@ -2,14 +2,6 @@
 # its figures against the spec, the hand analysis and the device currents, and
 # the planted bias fault.
 
-proc settling_schematic {} {
-    return [fixture settling_schematic {
-        file mkdir [file join $::T(run) results]
-        zt::bench::run_settling [slice_netlist] zt_2x2_nmos schematic [dict get [zt::spec] ci_corners] \
-            [file join $::T(run) sim] [file join $::T(run) results]
-    }]
-}
-
 test column.settling_meets_row_at_ci_corners {
     set r [settling_schematic]
     set res [zt::check::load_results [file join $::T(run) results]]
