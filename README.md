@@ -40,7 +40,9 @@ from Debian what is missing.
 | `benches/bench_buffer.sp` | the column buffer's settling into its load within its window |
 | `benches/bench_sampling_ideal.sp`, `lib/sampling.tcl` | the ideal-threshold switch bench that referees the sampling-time forms (`make sdr_ideal`; a short form runs in CI) |
 | `lib/checker.tcl`, `scripts/check.tcl` | figures against the spec; the UNMET list |
-| `scripts/drc.tcl`, `scripts/lvs_klayout.tcl`, `scripts/lvs_netgen.tcl` | sign-off gates |
+| `scripts/drc.tcl`, `scripts/lvs_klayout.tcl`, `scripts/lvs_netgen.tcl` | sign-off gates; both LVS scripts also hold the schematic's top pin order to Magic's extraction (both tools pair pins by name) |
+| `scripts/lvs_leaves.tcl` | the leaf LVS: each leaf cell of the GDS through both tools against its own subcircuit of the compiled netlist (Magic writes `<leaf>.lvs.spice` per leaf) |
+| spec `lvs` | each LVS tool's tolerance for MOS W/L and the MIM cap, with the kit file and line it was read at |
 | `scripts/row.tcl` | one spec row's bench on a compiled schematic at named corners, the row held at those corners: exit 0 pass, 1 fail, 2 error |
 | `tests/` | `run.tcl` and one file per level: leaf, column, array, top |
 | `tests/faults/` | the planted faults, one patch each (`git diff` form, a header saying which gate must catch it and why); `tests/faults.tcl` applies each to a copy of the project in the run folder and runs that gate with the copy's own code: it must fail there and pass on the project. Nothing in the product plants a fault |
