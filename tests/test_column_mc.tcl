@@ -119,13 +119,15 @@ test column.fault_switch_missized_fails_offset {
     expect {[llength $mc] == 1} "one Monte Carlo result"
     set raw [dict get [lindex $mc 0] raw]
     set l [dict get $raw worst_level]
+    set means {}
     foreach col {0 1} {
         set xs {}
         foreach s [dict get $raw $l samples] { if {[lindex $s 1] == $col} { lappend xs [lindex $s 3] } }
-        set m($col) [lindex [zt::mc::stats $xs] 0]
+        lappend means [lindex [zt::mc::stats $xs] 0]
     }
     puts [format "  faulted offset sigma %s mV (unfaulted %s mV, limit %s mV); at the %s level column 0's mean %.3f mV, column 1's %.3f mV" \
-        [zt::check::fmt [dict get $v worst]] [zt::check::fmt $good] $lim $l $m(0) $m(1)]
+        [zt::check::fmt [dict get $v worst]] [zt::check::fmt $good] $lim $l {*}$means]
+    expect {abs([lindex $means 0] - [lindex $means 1]) > $lim} "column 0's mean moves against column 1's by more than the limit"
 }
 
 test column.mc_decks_use_spec_values {
