@@ -5,6 +5,7 @@
 namespace eval zt::gate {
     variable name gate
 }
+source [file join [file dirname [info script]] leafspice.tcl]
 
 # One line on stderr, exit 2: a tool error, bad arguments or no kit.
 proc zt::gate::fail {msg} {
@@ -73,19 +74,9 @@ proc zt::gate::args {argv n usage {nopt 0}} {
 }
 
 # Netlist lines with '+' continuations joined, comments ('*' lines) and blank
-# lines dropped.
+# lines dropped (zt::leafspice::lines, after any carriage returns).
 proc zt::gate::netlist_lines {text} {
-    set out {}
-    foreach raw [split [string map [list \r ""] $text] \n] {
-        set l [string trim $raw]
-        if {$l eq "" || [string index $l 0] eq "*"} continue
-        if {[string index $l 0] eq "+" && [llength $out]} {
-            lset out end "[lindex $out end] [string trim [string range $l 1 end]]"
-        } else {
-            lappend out $l
-        }
-    }
-    return $out
+    return [zt::leafspice::lines [string map [list \r ""] $text]]
 }
 
 # The ports of ".subckt NAME" in a netlist text, in their order (key=value

@@ -245,7 +245,9 @@ level vdd - vrst_below.
 # Sampling-time error (hand/sampling.tcl)
 
 Input-dependent sampling-time error of a switch opened by a clock of finite
-slope (seed: Hayasaka & Kobayashi, `../shared/seeds/000_*.txt`). Refereed by the
+slope (seed: Hayasaka & Kobayashi, "Input-Dependent Sampling-Time Error Effects
+in MOS Sampling Circuits", sections II to 4: the NMOS, PMOS and CMOS sampling
+circuits). Refereed by the
 ideal-threshold switch bench `benches/bench_sampling_ideal.sp` (`lib/sampling.tcl`,
 `make sdr_ideal`, `tests/test_leaf_sampling.tcl`).
 x = A·ω·tTR/Vdd. SDR = fundamental over the rss of **all** harmonics (DC excluded).
