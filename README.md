@@ -32,7 +32,7 @@ from Debian what is missing.
 | `leaves/<leaf>/` | one folder per leaf: `<leaf>.spice`, `<leaf>.tcl` (Magic layout), its bench (`bench_<leaf>.sp`, pix3t so far), README |
 | `benches/` | one template per analysis, filled per corner by `lib/bench.tcl` |
 | `hand/` | hand analysis (`make hand`): every row from the kit's operating points (`rows.tcl`), the headroom grid (`headroom.tcl`), the seed's sampling-time forms corrected (`sampling.tcl`), the milestone table; `hand/README.md` has the derivations |
-| `spec/milestone.tcl` | the spec table as fixed at the first milestone; `make milestone` and a test hold `spec/spec.tcl` to it |
+| `spec/milestone.tcl` | the spec table as fixed at the first milestone, with the hand analysis behind each row (no row revised); `make milestone` and a test hold `spec/spec.tcl` to it |
 | `lib/cds.tcl`, `benches/cds_array.sp`, `benches/bench_{read,inl,droop,droop_op,noise_static,noise}.sp` | the CDS read of the compiled array (timing from the spec's `read` dict) and the benches built on it: CDS INL, hold droop, CDS noise (`make cds` on the schematic; the sign-off report and the tests run them on the schematic and the extraction) |
 | `lib/plot.tcl` | PNG plots for the report (gnuplot): the read's waveform at SS, the Monte Carlo offset histogram |
 | `lib/mc.tcl`, `benches/bench_mc_offset.sp`, `benches/bench_mc_pair.sp`, `scripts/mc.tcl` | Monte Carlo over the kit's mismatch sections, seeds fixed and listed: the offset row (same input on both samples, through the column buffer), INL and droop per seed, each row held at mean + 3 sigma; `make mc` runs the offset row's `seeds_full` (500) at every corner the rows name, CI the `seeds_ci` (40) |
