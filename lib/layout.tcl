@@ -537,6 +537,23 @@ proc zt::layout::place {instfile gdsout} {
 
 # ---------------------------------------------------------------- extraction
 
+# Flatten `cell` into a cell of its name (the hierarchical one renamed
+# <cell>_hier, replacing any left by an earlier call; flatten -dotoplabels keeps
+# only that cell's labels) and write its ext2spice lvs netlist (style ngspice())
+# to path. Runs in the scratch folder the caller is in; leaves the flat cell
+# loaded and extracted.
+proc zt::layout::flat_lvs {cell path} {
+    load $cell
+    if {[cellname list exists ${cell}_hier] ne "0"} {cellname delete ${cell}_hier}
+    cellname rename $cell ${cell}_hier
+    flatten -dotoplabels $cell
+    load $cell
+    select top cell
+    ext_style ngspice()
+    ext2spice lvs
+    ext2spice -o $path
+}
+
 # Flat extraction of the placed top cell.  The hierarchical cell is renamed
 # <top>_hier and flattened into <top> (flatten -dotoplabels keeps only the top
 # cell's labels: the ports and the internal-net labels place draws, e.g. pd_<r>_<c>;
@@ -556,16 +573,7 @@ proc zt::layout::extract {top outdir {rcs {}}} {
     set here [pwd]
     cd [scratch_dir]
     try {
-        load $top
-        # a previous extract of the same top in this session left <top>_hier behind
-        if {[cellname list exists ${top}_hier] ne "0"} {cellname delete ${top}_hier}
-        cellname rename $top ${top}_hier
-        flatten -dotoplabels $top
-        load $top
-        select top cell
-        ext_style ngspice()
-        ext2spice lvs
-        ext2spice -o [file join $outdir $top.lvs.spice]
+        flat_lvs $top [file join $outdir $top.lvs.spice]
         pex_write $top [file join $outdir $top.pex.spice] ngspice()
         foreach {corner style} $rcs {
             if {$style ne "ngspice()"} {ext_style $style}
@@ -621,15 +629,7 @@ proc zt::layout::extract_leaves {leaves outdir} {
         foreach leaf $leaves {
             set path [file join $outdir $leaf.lvs.spice]
             file delete -force $path
-            load $leaf
-            if {[cellname list exists ${leaf}_hier] ne "0"} {cellname delete ${leaf}_hier}
-            cellname rename $leaf ${leaf}_hier
-            flatten -dotoplabels $leaf
-            load $leaf
-            select top cell
-            ext_style ngspice()
-            ext2spice lvs
-            ext2spice -o $path
+            flat_lvs $leaf $path
             if {![file isfile $path]} {error "extract_leaves: Magic wrote no $leaf.lvs.spice"}
         }
     } finally {
