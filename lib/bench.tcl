@@ -174,10 +174,14 @@ proc zt::bench::jobs {} {
 # them as they finish. tasks: list of {key rundir deck ?files?}. done: a
 # command prefix called with {key raw rundir} as each ends. Returns dict
 # key -> {raw ZT-dict rundir folder}.
+# Every 30 s while runs go on, a progress line on stderr names the runs (their
+# run folders) and how many of how many are done.
 proc zt::bench::pool {tasks {done {}}} {
     variable P
     array unset P
     set P(left) $tasks; set P(running) 0; set P(out) [dict create]; set P(done) $done
+    set P(total) [llength $tasks]; set P(names) {}
+    set P(timer) [after 30000 [namespace current]::pool_status]
     set max [jobs]
     while {[llength $P(left)] || $P(running)} {
         while {$P(running) < $max && [llength $P(left)]} {
@@ -186,12 +190,19 @@ proc zt::bench::pool {tasks {done {}}} {
             set ch [start $rd $deck $files]
             fconfigure $ch -blocking 0
             set P(buf,$ch) ""
+            lappend P(names) [file tail $rd]
             fileevent $ch readable [list [namespace current]::pool_read $ch $key $rd]
             incr P(running)
         }
         vwait [namespace current]::P(tick)
     }
+    after cancel $P(timer)
     return $P(out)
+}
+proc zt::bench::pool_status {} {
+    variable P
+    zt::progress "ngspice" [dict size $P(out)] $P(total) $P(names)
+    set P(timer) [after 30000 [namespace current]::pool_status]
 }
 proc zt::bench::pool_read {ch key rd} {
     variable P
@@ -203,6 +214,7 @@ proc zt::bench::pool_read {ch key rd} {
     set raw [parse_out $P(buf,$ch)]
     unset P(buf,$ch)
     dict set P(out) $key [dict create raw $raw rundir $rd]
+    set P(names) [lsearch -all -inline -exact -not $P(names) [file tail $rd]]
     incr P(running) -1
     if {[llength $P(done)]} { {*}$P(done) $key $raw $rd }
     set P(tick) 1

@@ -84,9 +84,8 @@ proc zt::cds::buffer_controls {tm {nreads 1}} {
 # The corners the CDS rows name (INL, droop, noise), each once: where the
 # read benches run.
 proc zt::cds::corners {} {
-    set s [zt::spec]
     set cs {}
-    foreach r {cds_inl droop cds_noise} { foreach c [dict get $s rows $r cond corners] { if {$c ni $cs} { lappend cs $c } } }
+    foreach b {bench_inl bench_droop bench_noise} { foreach c [zt::bench_corners $b] { if {$c ni $cs} { lappend cs $c } } }
     return $cs
 }
 
@@ -200,7 +199,8 @@ proc zt::cds::run_files {corner view netlist top {opts {}}} {
 # .control lines that measure reads k0..k1-1 of the last transient and echo
 # one line each: ZT rd k cds dpd vr vs pd_r pd_s col_r col_s (the held values
 # at the next release, pd and the column where each sample is taken)
-proc zt::cds::meas_reads {tm k0 k1 {tag rd}} {
+# col: the column read (default 0: the one every bench but the noise reads).
+proc zt::cds::meas_reads {tm k0 k1 {tag rd} {col 0}} {
     dict with tm {
         # pd and the column as each sample switch starts to open (the start
         # of its falling edge: later the switch's own charge kicks both)
@@ -216,16 +216,16 @@ proc zt::cds::meas_reads {tm k0 k1 {tag rd}} {
     foreach {v e} [list ta $a tb $b tm $m tca $ca tcb $cb tbs $bs tbr $br] {
         if {$e ne ""} { append t "  let $v = $e + kk * $period\n" }
     }
-    append t "  meas tran m_vr find v(vr_0) at=\$&tm\n"
-    append t "  meas tran m_vs find v(vs_0) at=\$&tm\n"
-    append t "  meas tran m_pdr find v(x1.pd_0_0) at=\$&tb\n"
-    append t "  meas tran m_pds find v(x1.pd_0_0) at=\$&ta\n"
-    append t "  meas tran m_colr find v(col_0) at=\$&tcb\n"
-    append t "  meas tran m_cols find v(col_0) at=\$&tca\n"
+    append t "  meas tran m_vr find v(vr_$col) at=\$&tm\n"
+    append t "  meas tran m_vs find v(vs_$col) at=\$&tm\n"
+    append t "  meas tran m_pdr find v(x1.pd_0_$col) at=\$&tb\n"
+    append t "  meas tran m_pds find v(x1.pd_0_$col) at=\$&ta\n"
+    append t "  meas tran m_colr find v(col_$col) at=\$&tcb\n"
+    append t "  meas tran m_cols find v(col_$col) at=\$&tca\n"
     append t "  let m_cds = m_vr - m_vs\n  let m_dpd = m_pdr - m_pds\n"
     set more ""
     if {$bs ne ""} {
-        append t "  meas tran m_bs find v(out_0) at=\$&tbs\n  meas tran m_br find v(out_0) at=\$&tbr\n"
+        append t "  meas tran m_bs find v(out_$col) at=\$&tbs\n  meas tran m_br find v(out_$col) at=\$&tbr\n"
         set more " \$&m_bs \$&m_br"
     }
     append t "  echo \"ZT $tag \$&kk \$&m_cds \$&m_dpd \$&m_vr \$&m_vs \$&m_pdr \$&m_pds \$&m_colr \$&m_cols$more\"\n"
@@ -272,6 +272,36 @@ proc zt::cds::fit {xs ys} {
     set m 0.0
     foreach x $xs y $ys { set m [expr {max($m, abs($y - $a - $b * $x))}] }
     return [list $b $a $m]
+}
+
+# The rms of samples taken in several series (one per column), each series'
+# own mean removed, with its standard error: {rms se n dof rho1}. The rms is
+# sqrt(sum of squared residuals / (n - series)); its standard error for
+# Gaussian samples is rms / sqrt(2 dof), widened by sqrt((1 + r^2) / (1 - r^2))
+# for the pooled lag-1 correlation r of the residuals within each series
+# (consecutive reads share the slow part of the 1/f noise: for a first-order
+# autoregressive series the variance estimate's variance grows by that factor).
+proc zt::cds::rms_se {series} {
+    set ss 0.0; set n 0; set lag 0.0; set k 0
+    foreach xs $series {
+        set m [expr {[tcl::mathop::+ 0.0 {*}$xs] / [llength $xs]}]
+        set prev ""
+        foreach x $xs {
+            set r [expr {$x - $m}]
+            set ss [expr {$ss + $r * $r}]
+            if {$prev ne ""} { set lag [expr {$lag + $r * $prev}] }
+            set prev $r
+            incr n
+        }
+        incr k
+    }
+    set dof [expr {$n - $k}]
+    if {$dof < 2 || $ss <= 0} { error "rms_se: [expr {$n}] samples in $k series" }
+    set rms [expr {sqrt($ss / $dof)}]
+    set rho [expr {$lag / $ss}]
+    set r2 [expr {min(0.9, $rho * $rho)}]
+    set se [expr {$rms / sqrt(2.0 * $dof) * sqrt((1 + $r2) / (1 - $r2))}]
+    return [dict create rms $rms se $se n $n dof $dof rho1 $rho]
 }
 
 proc zt::cds::rms {xs} {
@@ -557,15 +587,16 @@ proc zt::cds::progress {what key raw rd} {
 # column buffer's read after the hold (timing 1); noise and droop without. Writes
 # results/<bench>_<corner>_<view>.tcl; returns dict bench -> corner ->
 # {figures raw rundir}. opts: iref (bias), schematic (the netlist whose leaf
-# subckts the noise static deck uses; default the first netlist), noise_reads
-# (the noise transient's reads, when not the spec's: a fault's short run), only
+# subckts the noise static deck uses; default the first netlist), noise_samples
+# (the noise transient's samples, when not the spec's: a fault's short run), only
 # ({bench corners ...}: a bench at some of its corners), at ({bench corners
 # ...}: other corners than the rows name, e.g. grid points), no_droop_op (the
 # grid: no operating-point second opinion for the droop).
 proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
     set rows [zt::spec]
-    set at [dict create inl [dict get $rows rows cds_inl cond corners] \
-        droop [dict get $rows rows droop cond corners] noise [dict get $rows rows cds_noise cond corners]]
+    # each bench at every corner of the rows it yields (the spec's measure)
+    set at [dict create]
+    foreach b {inl droop noise} { dict set at $b [zt::bench_corners bench_$b] }
     # opts at: {bench corners ...} in place of the rows' own (the grid)
     if {[dict exists $opts at]} { set at [dict merge $at [dict get $opts at]] }
     foreach b {inl droop noise} {
@@ -633,10 +664,10 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
         set sz [noise_sizes $c [dict get $d raw]]
         dict set sizes $c $sz
         lassign [noise_tran_decks $c $view [dict get $pairs $c] $top $sz [dict get $d text] \
-            [expr {[dict exists $opts noise_reads] ? [dict get $opts noise_reads] : ""}]] st rd
+            [expr {[dict exists $opts noise_samples] ? [dict get $opts noise_samples] : ""}]] st rd
         # the static case's transient (the check of the sources against
         # .noise) once per schematic, not in a fault's short run
-        if {$view eq "schematic" && ![dict exists $opts noise_reads]} {
+        if {$view eq "schematic" && ![dict exists $opts noise_samples]} {
             lappend tasks [list nst/$c [file join $rundir noisest_${view}_$c] $st [dict create bench_refs.spice [dict get $files $c bench_refs.spice]]]
         }
         lappend tasks [list nrd/$c [file join $rundir noise_${view}_$c] $rd [dict get $files $c]]
@@ -660,8 +691,11 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
     }
     dict for {c d} $ntext {
         set st [expr {[dict exists $d st] ? [dict get $d st] : ""}]
-        set f [noise_figures $c [dict get $static $c raw] [dict get $sizes $c] [dict get $d rd] $st]
+        set cols [zt::bench::cols_of [zt::bench::top_ports [dict get $pairs $c] $top]]
+        regexp {while kk < (\d+)} [zt::read_file [file join [dict get $d rundir] deck.sp]] -> nr
+        set f [noise_figures $c [dict get $static $c raw] [dict get $sizes $c] [dict get $d rd] $st $cols $nr]
         set fig [dict create cds_noise [dict get $f cds_noise]]
+        if {[dict exists $f cds_noise_se]} { dict set fig cds_noise_se [dict get $f cds_noise_se] }
         dict set out noise $c [dict create figures $fig raw $f rundir [dict get $d rundir]]
         if {$resultdir ne ""} { zt::bench::write_result [file join $resultdir bench_noise_${c}_$view.tcl] bench_noise $c $view $fig $f }
     }
@@ -776,6 +810,14 @@ proc zt::cds::grid_index {g f} {
     return [expr {round([dict get $g ppd] * log10($f / [dict get $g fmin]))}]
 }
 
+# The static case's transient: static_samples samples of vr 1 us apart after
+# 5 us. Its lowest frequency, 1 / its length, is where the .noise it is held
+# against starts (below it the samples' own mean takes the noise out).
+proc zt::cds::static_fl {} {
+    set ns [dict get [zt::spec] benches noise static_samples]
+    return [expr {1.0 / (5e-6 + $ns * 1e-6)}]
+}
+
 # The static deck for a corner, from a schematic netlist (its leaf subckts).
 proc zt::cds::noise_static_deck {corner view schematic} {
     set kit [zt::kit]
@@ -788,7 +830,7 @@ proc zt::cds::noise_static_deck {corner view schematic} {
         append ktc "echo \"ZT ktc_$t \$&onoise_total\"\n"
     }
     set vdd [dict get $c vdd]
-    set fl [lindex [lsort -real [dict get $s benches noise lorentz]] 0]
+    set fl [static_fl]
     return [string map [list @CORNER@ $corner @VIEW@ $view \
         @MODELS@ [file join $kit libs.tech ngspice models] \
         @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] @DIO@ [dict get $c dio] \
@@ -801,7 +843,7 @@ proc zt::cds::noise_static_deck {corner view schematic} {
 }
 
 # Source sizes from the static deck: the column's current density a + b/f
-# (A^2/Hz), the Lorentzians that make b/f, the switch's current density.
+# (A^2/Hz, one-sided) and the switch's current density.
 proc zt::cds::noise_sizes {corner raw} {
     variable k
     set g [noise_grid]
@@ -812,47 +854,49 @@ proc zt::cds::noise_sizes {corner raw} {
     set a [expr {max(0.0, $si2 - $b / $f2)}]
     set T [expr {[dict get [zt::corner $corner] temp] + 273.15}]
     set rsw [expr {[dict get $raw sw_sv0] / (4 * $k * $T)}]
-    set fk [lsort -real [dict get [zt::spec] benches noise lorentz]]
-    # corners spaced by r on average: each Lorentzian c/f_k/(1+(f/f_k)^2), c = 2 b ln r / pi
-    set r [expr {exp(log([lindex $fk end] / [lindex $fk 0]) / ([llength $fk] - 1))}]
-    set c [expr {2.0 * $b * log($r) / acos(-1)}]
-    return [dict create a $a b $b si1 $si1 si2 $si2 rsw $rsw isw [expr {4 * $k * $T / $rsw}] \
-        lorentz $fk c $c]
+    return [dict create a $a b $b si1 $si1 si2 $si2 rsw $rsw isw [expr {4 * $k * $T / $rsw}]]
+}
+
+# The TRNOISE amplitudes that give a one-sided density a + b/f: samples every
+# ts, linearly joined, of rms na give 2 ts na^2 (below 1 / ts); ngspice's 1/f
+# part (alpha 1; Kasdin's filter on white samples of deviation namp) gives
+# namp^2 / (pi f). Returns {na namp}. Held against a periodogram of the
+# source itself by a test (column.noise_source_density).
+proc zt::cds::trnoise_amps {a b ts} {
+    return [list [expr {sqrt($a / (2.0 * $ts))}] [expr {sqrt(acos(-1) * $b)}]]
 }
 
 # Transient noise sources for a column node and its two switches (into the
-# held nodes while each switch's control is high). Units: 1 V of a source
-# node is 1 uA.
-proc zt::cds::noise_sources {sz col vr vs vdd} {
+# held nodes while each switch's control is high): the column's current noise
+# one TRNOISE current (white plus 1/f), each switch's thermal noise a seeded
+# Gaussian (TRRANDOM, 1 V of its node = 1 uA) gated by its control. sfx:
+# appended to every element and node name, so each column of an array gets
+# sources of its own (column 0 none, column c "_c<c>").
+proc zt::cds::noise_sources {sz col vr vs vdd {sfx ""}} {
     set ts [dict get [zt::spec] benches noise ts]
-    set t "* white part of the column's current noise\n"
-    append t [format "Vnw nw 0 dc 0 trrandom(2 %g 0 %g 0)\n" $ts [expr {1e6 * sqrt([dict get $sz a] / (2 * $ts))}]]
-    set sum "v(nw)"
-    set i 0
-    foreach fk [dict get $sz lorentz] {
-        # every source on the white step: with longer steps for the slow
-        # Lorentzians the transient stopped at its first points (measured)
-        set tsk $ts
-        set ak [expr {[dict get $sz c] / $fk}]
-        append t "* 1/f part, Lorentzian at $fk Hz\n"
-        append t [format "Vnl$i nl${i}i 0 dc 0 trrandom(2 %g 0 %g 0)\nRnl$i nl${i}i nl$i 1k\nCnl$i nl$i 0 %g\n" \
-            $tsk [expr {1e6 * sqrt($ak / (2 * $tsk))}] [expr {1.0 / (2 * acos(-1) * 1e3 * $fk)}]]
-        append sum " + v(nl$i)"
-        incr i
-    }
-    append t "Bncol 0 $col I = 1e-6 * ($sum)\n"
+    lassign [trnoise_amps [dict get $sz a] [dict get $sz b] $ts] na namp
+    set t "* the column's current noise, white plus 1/f\n"
+    append t [format "Incol$sfx 0 $col dc 0 trnoise(%g %g 1 %g)\n" $na $ts $namp]
     set sig [expr {1e6 * sqrt([dict get $sz isw] / (2 * $ts))}]
     append t "* each sample switch's thermal noise, a current across it while it conducts\n"
-    append t [format "Vnss nss 0 dc 0 trrandom(2 %g 0 %g 0)\nVnsr nsr 0 dc 0 trrandom(2 %g 0 %g 0)\n" $ts $sig $ts $sig]
-    append t "Bnss $col $vs I = 1e-6 * v(nss) * v(shs) / $vdd\n"
-    append t "Bnsr $col $vr I = 1e-6 * v(nsr) * v(shr) / $vdd\n"
+    append t [format "Vnss$sfx nss$sfx 0 dc 0 trrandom(2 %g 0 %g 0)\nVnsr$sfx nsr$sfx 0 dc 0 trrandom(2 %g 0 %g 0)\n" $ts $sig $ts $sig]
+    append t "Bnss$sfx $col $vs I = 1e-6 * v(nss$sfx) * v(shs) / $vdd\n"
+    append t "Bnsr$sfx $col $vr I = 1e-6 * v(nsr$sfx) * v(shr) / $vdd\n"
     return $t
 }
 
+# The reads of a noise transient that give samples CDS samples from an array
+# of cols columns: every column is read at every read, the first read (from
+# the cold start) left out.
+proc zt::cds::noise_reads {samples cols} {
+    return [expr {($samples + $cols - 1) / $cols + 1}]
+}
+
 # The two transients of a corner: the static case (samples of the tracking
-# vr) and the CDS read of the view's array.
-# reads: the CDS reads of the transient (default the spec's benches noise reads).
-proc zt::cds::noise_tran_decks {corner view netlist top sz static_text {reads ""}} {
+# vr) and the CDS read of the view's array, every column with its own sources
+# and read at every read.
+# samples: the CDS samples to take (default the spec's benches noise samples).
+proc zt::cds::noise_tran_decks {corner view netlist top sz static_text {samples ""}} {
     set s [zt::spec]
     set n [dict get $s benches noise]
     set vdd [dict get [zt::corner $corner] vdd]
@@ -865,27 +909,47 @@ proc zt::cds::noise_tran_decks {corner view netlist top sz static_text {reads ""
     set st [deck bench_noise [list @READS@ $ns @CORNER@ $corner @VIEW@ schematic @CASE@ static \
         @CIRCUIT@ $circ @SOURCES@ [noise_sources $sz col vr vs $vdd] @SEED@ [dict get $n seed] \
         @TS@ [dict get $n ts] @TSTOP@ [expr {5e-6 + $ns * 1e-6}] @MEAS@ $meas]]
-    # the CDS read, repeated
-    set nr [expr {$reads eq "" ? [dict get $n reads] : $reads}]
+    # the CDS read, repeated, every column read
+    set cols [zt::bench::cols_of [zt::bench::top_ports $netlist $top]]
+    set nr [noise_reads [expr {$samples eq "" ? [dict get $n samples] : $samples}] $cols]
     set stop [expr {[dict get [instants $tm [expr {$nr - 1}]] t_m] + [dict get $tm t_gap]}]
+    set src ""; set meas ""
+    for {set c 0} {$c < $cols} {incr c} {
+        set sfx [expr {$c ? "_c$c" : ""}]
+        append src [noise_sources $sz col_$c vr_$c vs_$c $vdd $sfx]
+        append meas [meas_reads $tm 0 $nr rd$sfx $c]
+    }
     set rd [deck bench_noise [list @READS@ $nr @CORNER@ $corner @VIEW@ $view @CASE@ cds \
-        @CIRCUIT@ ".include array.sp" @SOURCES@ [noise_sources $sz col_0 vr_0 vs_0 $vdd] \
-        @SEED@ [dict get $n seed] @TS@ [dict get $n ts] @TSTOP@ $stop @MEAS@ [meas_reads $tm 0 $nr rd]]]
+        @CIRCUIT@ ".include array.sp" @SOURCES@ $src \
+        @SEED@ [dict get $n seed] @TS@ [dict get $n ts] @TSTOP@ $stop @MEAS@ $meas]]
     return [list $st $rd]
 }
 
-# Noise figures: rms of vr - vs over the reads (the first, from the cold
-# start, left out), the static case's transient rms against its .noise, kT/C.
-proc zt::cds::noise_figures {corner static_raw sz rd_text st_text} {
+# Noise figures: the rms of vr - vs over every column's reads (the first,
+# from the cold start, left out; each column's own mean removed) with its
+# standard error (rms_se), the static case's transient rms against its
+# .noise, kT/C. cols: the columns the transient read (tags rd, rd_c1, ...);
+# reads: the reads it ran, the cold first included.
+proc zt::cds::noise_figures {corner static_raw sz rd_text st_text cols reads} {
     variable k
-    set reads [lrange [parse_reads $rd_text rd] 1 end]
-    # a read the transient did not reach (it stopped) has no figure
-    set cds {}; foreach r $reads { if {[dict exists $r cds] && [string is double -strict [dict get $r cds]]} { lappend cds [dict get $r cds] } }
-    set f [dict create reads [llength $cds] sizes $sz static $static_raw]
-    if {[llength $cds] < [llength $reads] || [llength $cds] < 10} {
-        return [dict merge $f [list cds_noise failed note "[llength $cds] of [llength $reads] reads gave a figure"]]
+    set series {}; set short {}; set percol {}
+    for {set c 0} {$c < $cols} {incr c} {
+        set rs [lrange [parse_reads $rd_text [expr {$c ? "rd_c$c" : "rd"}]] 1 end]
+        # a read the transient did not reach (it stopped) has no figure
+        set cds {}; foreach r $rs { if {[dict exists $r cds] && [string is double -strict [dict get $r cds]]} { lappend cds [dict get $r cds] } }
+        if {[llength $cds] < $reads - 1} { lappend short "column $c [llength $cds] of [expr {$reads - 1}]" }
+        lappend series $cds
     }
-    dict set f cds_noise [expr {1e6 * [rms $cds]}]
+    set n [tcl::mathop::+ 0 {*}[lmap x $series {llength $x}]]
+    set f [dict create samples $n reads $reads cols $cols sizes $sz static $static_raw]
+    if {[llength $short] || $n < 10} {
+        return [dict merge $f [list cds_noise failed note "reads that gave a figure: [join $short {, }]"]]
+    }
+    set st [rms_se $series]
+    dict set f cds_noise [expr {1e6 * [dict get $st rms]}]
+    dict set f cds_noise_se [expr {1e6 * [dict get $st se]}]
+    dict set f rho1 [dict get $st rho1]
+    dict set f rms_col [lmap x $series {expr {1e6 * [rms $x]}}]
     set C [dict get [zt::hand::hold_cap [dict get [zt::corner $corner] cap]] vr]
     set T [expr {[dict get [zt::corner $corner] temp] + 273.15}]
     dict set f floor_uv [expr {1e6 * sqrt(2 * $k * $T / $C)}]

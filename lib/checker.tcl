@@ -17,6 +17,11 @@ proc zt::check::load_results {dir} {
     return $out
 }
 
+# Is v a finite number (not "failed", not nan or inf)?
+proc zt::check::number {v} {
+    return [expr {[string is double -strict $v] && ![catch {expr {abs($v) < 1e300}} ok] && $ok}]
+}
+
 # Is value a worse than b for this side?
 proc zt::check::worse {side a b} {
     if {$side eq "max"} { return [expr {$a > $b}] }
@@ -24,35 +29,50 @@ proc zt::check::worse {side a b} {
 }
 
 # Verdict of one row over a list of results:
-# {verdict pass|fail|unmeasured worst V corner C view W missing {corners} bad {...}}
+# {verdict pass|fail|unmeasured worst V se S held H corner C view W missing
+#  {corners} bad {...}}
+# Only results of the row's own bench (its `measure`) count. A figure that
+# comes with a standard error (figures <row>_se, a statistical figure such as
+# the noise) is held with it: figure + se_k standard errors for a max-row,
+# figure - se_k for a min-row, is what must be inside the limit (se_k from the
+# row, else the spec's). The worst is the result whose held value is worst;
+# worst is its figure, se its standard error (0 when it has none), held the
+# two together.
 proc zt::check::row_verdict {rowname row results} {
     set side [dict get $row side]
     set limit [dict get $row limit]
+    if {![dict exists $row measure]} { error "row '$rowname' has no measure (the bench that yields it)" }
+    set bench [dict get $row measure]
+    set k [expr {[dict exists $row se_k] ? [dict get $row se_k] : [dict get [zt::spec] se_k]}]
     set want [expr {[dict exists $row cond corners] ? [dict get $row cond corners] : {}}]
     # held_also: grid points the row is held at beside its own corners (the
     # spec's grid_held, put in by verdicts)
     if {[dict exists $row held_also]} { foreach c [dict get $row held_also] { if {$c ni $want} { lappend want $c } } }
-    set seen {}; set worst ""; set wc ""; set wv ""; set bad {}
+    set seen {}; set worst ""; set wse ""; set wh ""; set wc ""; set wv ""; set bad {}
     foreach r $results {
         if {![dict exists $r figures $rowname]} continue
+        if {[dict get $r bench] ne $bench} continue
         set v [dict get $r figures $rowname]
         set c [dict get $r corner]
         # a row is held only at its own corners (current: at 1.32 V only)
         if {[llength $want] && $c ni $want} continue
         if {$c ni $seen} { lappend seen $c }
-        if {![string is double -strict $v]} {
+        set se 0.0
+        if {[dict exists $r figures ${rowname}_se]} { set se [dict get $r figures ${rowname}_se] }
+        if {![number $v] || ![number $se] || $se < 0} {
             lappend bad "$c/[dict get $r view]"
             continue
         }
-        if {$worst eq "" || [worse $side $v $worst]} {
-            set worst $v; set wc $c; set wv [dict get $r view]
+        set h [expr {$side eq "max" ? $v + $k * $se : $v - $k * $se}]
+        if {$wh eq "" || [worse $side $h $wh]} {
+            set worst $v; set wse $se; set wh $h; set wc $c; set wv [dict get $r view]
         }
     }
     set missing {}
     foreach c $want { if {$c ni $seen} { lappend missing $c } }
     if {![llength $seen]} {
         set verdict unmeasured
-    } elseif {[llength $bad] || ($worst ne "" && [worse $side $worst $limit])} {
+    } elseif {[llength $bad] || ($wh ne "" && [worse $side $wh $limit])} {
         # a miss anywhere fails the row, measured everywhere or not
         set verdict fail
     } elseif {[llength $missing]} {
@@ -60,7 +80,7 @@ proc zt::check::row_verdict {rowname row results} {
     } else {
         set verdict pass
     }
-    return [dict create verdict $verdict worst $worst corner $wc view $wv missing $missing bad $bad]
+    return [dict create verdict $verdict worst $worst se $wse held $wh corner $wc view $wv missing $missing bad $bad]
 }
 
 # Verdicts of every spec row: dict row -> verdict dict. A row is held at its
@@ -153,7 +173,7 @@ proc zt::check::report {spec verdicts {ran {}}} {
         set v [dict get $verdicts $name]
         append t [format "%-14s %-8s %-4s %10s %10s  %-10s %s\n" $name [dict get $row kind] \
             [dict get $row side] "[dict get $row limit] [dict get $row unit]" \
-            [fmt [dict get $v worst]] [verdict_word $row $v] [where $v]]
+            [figure $v] [verdict_word $row $v] [where $v]]
     }
     set rows [unmet_rows $spec $verdicts]
     set items [unmet_items $spec $ran]
@@ -165,13 +185,22 @@ proc zt::check::report {spec verdicts {ran {}}} {
         set row [dict get $spec rows $name]
         set v [dict get $verdicts $name]
         append t [format "  row  %-14s %-20s %-10s limit %s %s (%s) %s\n" $name [verdict_word $row $v] \
-            [fmt [dict get $v worst]] [dict get $row limit] [dict get $row unit] [dict get $row kind] [where $v]]
+            [figure $v] [dict get $row limit] [dict get $row unit] [dict get $row kind] [where $v]]
     }
     foreach i $items {
         lassign $i id st why
         append t [format "  item %-32s %s\n" "$id ($st)" $why]
     }
     return $t
+}
+# A verdict's figure as printed: the worst figure, and where it came with a
+# standard error, "figure +- se (held H)": held is what met the limit.
+proc zt::check::figure {v} {
+    set f [fmt [dict get $v worst]]
+    if {[dict exists $v se] && [string is double -strict [dict get $v se]] && [dict get $v se] > 0} {
+        append f " +- [fmt [dict get $v se]] (held [fmt [dict get $v held]])"
+    }
+    return $f
 }
 proc zt::check::verdict_word {row v} {
     set w [string toupper [dict get $v verdict]]

@@ -17,7 +17,13 @@ proc zt::flow::parallel {jobs {max 0}} {
     set left [dict keys $jobs]
     set running {}
     set out [dict create]
+    # a progress line every 30 s of waiting: which jobs run, how many are done
+    set next [expr {[clock milliseconds] + 30000}]
     while {[llength $left] || [llength $running]} {
+        if {[clock milliseconds] >= $next} {
+            zt::progress [join [dict keys $jobs] /] [dict size $out] [dict size $jobs] $running
+            set next [expr {[clock milliseconds] + 30000}]
+        }
         while {[llength $running] < $max && [llength $left]} {
             set left [lassign $left name]
             set dir [lindex [dict get $jobs $name] 0]
@@ -89,10 +95,14 @@ proc zt::flow::gates {build top rundir} {
 }
 
 # Compile rows x cols into out/; returns the build folder or raises.
+# Runs as one job of parallel (its progress lines while Magic draws and extracts).
 proc zt::flow::compile {rows cols style out {views {}}} {
-    set cmd [list tclsh [file join $::zt::root compile.tcl] $rows $cols $style -out $out]
-    if {$views ne ""} { lappend cmd -views $views }
-    if {[catch {exec {*}$cmd 2>@1} msg]} { error "compile $rows $cols $style: $msg" }
+    set cmd "tclsh [q [file join $::zt::root compile.tcl]] [q $rows] [q $cols] [q $style] -out [q $out]"
+    if {$views ne ""} { append cmd " -views [q $views]" }
+    set dir [file join $out .compile-[pid]]
+    set r [dict get [parallel [dict create compile [list $dir $cmd]]] compile]
+    file delete -force $dir
+    if {[dict get $r rc] != 0} { error "compile $rows $cols $style: [string trim [dict get $r out]]" }
     return [file join $out [zt::floorplan::top_name $rows $cols $style]]
 }
 
@@ -110,7 +120,7 @@ proc zt::flow::pex_netlist {build top corner} {
 }
 
 # The CDS read benches on the extracted netlists, each corner on its RC extraction.
-# opts: more run_view options (CI's noise_reads).
+# opts: more run_view options (CI's noise_samples).
 proc zt::flow::cds_extracted {build top corners which rundir resultdir {only {}} {opts {}}} {
     set pairs {}
     foreach c $corners { lappend pairs $c [pex_netlist $build $top $c] }

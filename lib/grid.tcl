@@ -23,15 +23,25 @@ proc zt::grid::points_for {row} {
     return $out
 }
 
-# The benches and the rows they yield: bench -> {rows, the grid points it runs at}.
+# The benches and the rows they yield (the spec's measure): bench -> {rows,
+# the grid points it runs at: every point any of its rows is held at}. The
+# buffer's settling has no row of its own: it runs where the INL does.
 proc zt::grid::plan {} {
-    set all [zt::grid_points]
-    return [dict create \
-        settling [dict create rows {settling current} points $all] \
-        inl      [dict create rows {cds_inl} points [points_for cds_inl]] \
-        buffer   [dict create rows {} points [points_for cds_inl]] \
-        droop    [dict create rows {droop} points [points_for droop]] \
-        noise    [dict create rows {cds_noise} points [points_for cds_noise]]]
+    set out [dict create]
+    foreach b {settling inl droop noise} {
+        set rows [zt::rows_of bench_$b]
+        set pts {}
+        foreach r $rows { foreach p [points_for $r] { if {$p ni $pts} { lappend pts $p } } }
+        dict set out $b [dict create rows $rows points $pts]
+    }
+    dict set out buffer [dict create rows {} points [dict get $out inl points]]
+    return $out
+}
+# The rows the grid holds: every row a grid bench yields, in the spec's order.
+proc zt::grid::rows {} {
+    set out {}
+    dict for {b d} [plan] { foreach r [dict get $d rows] { if {$r ni $out} { lappend out $r } } }
+    return [lmap r [dict keys [dict get [zt::spec] rows]] {expr {$r in $out ? $r : [continue]}}]
 }
 
 # Run every bench over the grid on one schematic netlist. Results go to
@@ -55,32 +65,41 @@ proc zt::grid::run {netlist top rundir resultdir {only {}} {which {read inl buff
 }
 
 # Per row: {point value} over the grid points it is held at, from the result
-# files; the worst point; the row's figure at the CI corners (when given).
+# files of the row's own bench (its measure); the worst point, by the value
+# held against the limit (a figure with a standard error: figure + se_k se
+# for a max-row, as the checker holds it).
 proc zt::grid::row_table {row results} {
-    set side [dict get [zt::row $row] side]
+    set rw [zt::row $row]
+    set side [dict get $rw side]
+    set bench [zt::measure $row]
+    set k [dict get [zt::spec] se_k]
     set pts [points_for $row]
-    set vals [dict create]
+    set vals [dict create]; set ses [dict create]
     foreach r $results {
-        if {![dict exists $r figures $row]} continue
+        if {![dict exists $r figures $row] || [dict get $r bench] ne $bench} continue
         set c [dict get $r corner]
-        if {$c in $pts} { dict set vals $c [dict get $r figures $row] }
+        if {$c in $pts} {
+            dict set vals $c [dict get $r figures $row]
+            dict set ses $c [expr {[dict exists $r figures ${row}_se] ? [dict get $r figures ${row}_se] : 0.0}]
+        }
     }
-    set worst ""; set wp ""
+    set worst ""; set wp ""; set held ""
     set missing {}; set bad {}
     foreach p $pts {
         if {![dict exists $vals $p]} { lappend missing $p; continue }
-        set v [dict get $vals $p]
-        if {![string is double -strict $v]} { lappend bad $p; continue }
-        if {$worst eq "" || [zt::check::worse $side $v $worst]} { set worst $v; set wp $p }
+        set v [dict get $vals $p]; set se [dict get $ses $p]
+        if {![string is double -strict $v] || ![string is double -strict $se]} { lappend bad $p; continue }
+        set h [expr {$side eq "max" ? $v + $k * $se : $v - $k * $se}]
+        if {$held eq "" || [zt::check::worse $side $h $held]} { set worst $v; set held $h; set wp $p }
     }
-    return [dict create values $vals worst $worst point $wp missing $missing bad $bad points $pts]
+    return [dict create values $vals se $ses worst $worst held $held point $wp missing $missing bad $bad points $pts]
 }
 
 # The verdict of a row at the grid's worst point (a missing or failed point fails).
 proc zt::grid::verdict {row t} {
     set r [zt::row $row]
     if {[llength [dict get $t missing]] || [llength [dict get $t bad]] || [dict get $t worst] eq ""} { return fail }
-    return [expr {[zt::check::worse [dict get $r side] [dict get $t worst] [dict get $r limit]] ? "fail" : "pass"}]
+    return [expr {[zt::check::worse [dict get $r side] [dict get $t held] [dict get $r limit]] ? "fail" : "pass"}]
 }
 
 proc zt::grid::fmt {v} {
@@ -101,7 +120,7 @@ proc zt::grid::report {results {ci {}}} {
     append t "cap and diode corners follow the MOS corner ([join [lmap {m p} [dict get $s grid_pair] {string cat $m: [dict get $p cap]/[dict get $p dio]}] {, }]).\n\n"
     set summary "| row | limit | grid worst | at | verdict | margin | CI corners' worst | at |\n|---|---|---|---|---|---|---|---|\n"
     set tables ""
-    foreach row {settling cds_inl droop cds_noise current} {
+    foreach row [rows] {
         set r [dict get $s rows $row]
         set tb [row_table $row $results]
         set v [verdict $row $tb]

@@ -155,7 +155,8 @@ proc zt::mc::offset_result {res n cols view corner resultdir} {
     if {[llength $bad]} { set fig failed; dict set raw note "no reads from seeds [join $bad ,]" }
     set f [dict create offset_sigma $fig]
     if {$resultdir ne ""} {
-        zt::bench::write_result [file join $resultdir bench_mc_${corner}_$view.tcl] bench_mc $corner $view $f $raw
+        set b [zt::measure offset_sigma]
+        zt::bench::write_result [file join $resultdir ${b}_${corner}_$view.tcl] $b $corner $view $f $raw
     }
     return [dict create figures $f raw $raw view $view]
 }
@@ -248,7 +249,7 @@ proc zt::mc::run_inl {netlist top view corner n currents rundir resultdir} {
         lappend vals $v
         dict set per $seed [dict create cds_inl $v inl_caps [dict get $f inl_caps] inl_buf [dict get $f inl_buf] span [dict get $f span]]
     }
-    return [held_result bench_mc_inl cds_inl $corner $vals $per $bad $resultdir]
+    return [held_result cds_inl $corner $vals $per $bad $resultdir]
 }
 
 # The droop bench per seed, the spec's one case (held low, no row selected),
@@ -269,12 +270,14 @@ proc zt::mc::run_droop {netlist top view corner n iph_b rundir resultdir} {
         lappend vals $v
         dict set per $seed [dict create droop $v dvr [dict get $h $case dvr] dvs [dict get $h $case dvs]]
     }
-    return [held_result bench_mc_droop droop $corner $vals $per $bad $resultdir]
+    return [held_result droop $corner $vals $per $bad $resultdir]
 }
 
 # A row's figure over its seeds by the spec's rule, with the mean, sigma,
 # worst seed and the per-seed figures; a seed that gave none fails the row.
-proc zt::mc::held_result {bench row corner vals per bad resultdir} {
+# The result names the row's own bench (its measure) with view mc.
+proc zt::mc::held_result {row corner vals per bad resultdir} {
+    set bench [zt::measure $row]
     set raw [dict create per_seed $per bad $bad n [llength $vals] rule_k [dict get [zt::spec] mismatch rule_k]]
     if {[llength $bad] || [llength $vals] < 2} {
         set fig failed
@@ -302,10 +305,11 @@ proc zt::mc::held_result {bench row corner vals per bad resultdir} {
 # droop at the droop corners.
 proc zt::mc::inputs {nominal corner what} {
     switch -- $what {
-        cds_inl { return [lmap p [dict get $nominal inl $corner raw points] {dict get $p iph}] }
-        droop   { return [dict get $nominal droop $corner raw iph_b] }
+        currents { return [lmap p [dict get $nominal inl $corner raw points] {dict get $p iph}] }
+        iph_b    { return [dict get $nominal droop $corner raw iph_b] }
         gain    { return [dict get $nominal inl $corner raw gain] }
         coltop  { return [dict get $nominal read $corner raw dark colr] }
+        default { error "no Monte Carlo input '$what' (currents, iph_b, gain, coltop)" }
     }
 }
 
@@ -316,11 +320,12 @@ proc zt::mc::run_all {netlist top view n where nominal rundir resultdir} {
     set out [dict create]
     dict for {row corners} $where {
         foreach c $corners {
-            switch -- $row {
-                offset_sigma { set r [run_offset $netlist $top $view $c $n [inputs $nominal $c gain] $rundir $resultdir] }
-                cds_inl      { set r [run_inl $netlist $top $view $c $n [inputs $nominal $c cds_inl] $rundir $resultdir] }
-                droop        { set r [run_droop $netlist $top $view $c $n [inputs $nominal $c droop] $rundir $resultdir] }
-                default      { error "no Monte Carlo for row $row" }
+            # the row's own bench (its measure), under mismatch
+            switch -- [zt::measure $row] {
+                bench_mc     { set r [run_offset $netlist $top $view $c $n [inputs $nominal $c gain] $rundir $resultdir] }
+                bench_inl    { set r [run_inl $netlist $top $view $c $n [inputs $nominal $c currents] $rundir $resultdir] }
+                bench_droop  { set r [run_droop $netlist $top $view $c $n [inputs $nominal $c iph_b] $rundir $resultdir] }
+                default      { error "no Monte Carlo for row $row (measured by [zt::measure $row])" }
             }
             dict set out $row $c $r
         }

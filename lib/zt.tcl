@@ -19,6 +19,35 @@ proc zt::spec {} {
     return $zt_spec
 }
 proc zt::row {name} { return [dict get [zt::spec] rows $name] }
+
+# The row-to-bench map: each spec row's `measure` names the bench that yields
+# it, as result files name their bench; the checker takes a row's figures
+# from that bench only, and the runners, the grid, the Monte Carlo, the
+# sign-off report and the tests ask these three procs which rows a bench
+# yields and where it runs. Nothing else says which bench yields a row.
+proc zt::measure {row} {
+    set s [zt::spec]
+    if {![dict exists $s rows $row]} { error "no row '$row' in the spec" }
+    if {![dict exists $s rows $row measure]} { error "row '$row' has no measure in the spec" }
+    return [dict get $s rows $row measure]
+}
+# The rows a bench yields, in the spec's order (none: an empty list).
+proc zt::rows_of {bench} {
+    set out {}
+    dict for {name r} [dict get [zt::spec] rows] {
+        if {[dict exists $r measure] && [dict get $r measure] eq $bench} { lappend out $name }
+    }
+    return $out
+}
+# The corners a bench runs at: every corner of every row it yields, each once,
+# in the spec's order.
+proc zt::bench_corners {bench} {
+    set out {}
+    foreach row [zt::rows_of $bench] {
+        foreach c [dict get [zt::spec] rows $row cond corners] { if {$c ni $out} { lappend out $c } }
+    }
+    return $out
+}
 # A corner's dict {mos cap dio vdd temp rc}: a spec corner (tt, ss, ff,
 # ff_hot), or a grid point <mos>_<vdd>v_<temp>c (ss_1v08_125c, ff_1v32_m40c)
 # with the cap and diode corners the spec pairs with its MOS corner; an
@@ -72,6 +101,15 @@ proc zt::kit {} {
         zt::die "nokit: IHP SG13G2 kit not found at $kit"
     }
     return $kit
+}
+
+# A progress line on stderr: what runs (names), how many of how many are done.
+# Every runner that can take over a minute prints one at least every 30 s.
+proc zt::progress {what done total {names {}}} {
+    set t "  [clock format [clock seconds] -format %H:%M:%S] $what: $done of $total done"
+    if {[llength $names]} { append t ", running [join $names {, }]" }
+    puts stderr $t
+    flush stderr
 }
 
 # A tool on PATH, or a one-line error naming it.

@@ -32,7 +32,7 @@ append t "\nWall time: $dt s on [exec nproc] cores ([zt::bench::jobs] runs at on
 zt::write_file $build/grid.md $t
 puts $t
 set fails 0
-foreach row {settling cds_inl droop cds_noise current} {
+foreach row [zt::grid::rows] {
     set tb [zt::grid::row_table $row $res]
     if {[llength [dict get $tb missing]] || [llength [dict get $tb bad]]} { puts stderr "corners: $row has no figure at [join [concat [dict get $tb missing] [dict get $tb bad]] {, }]"; set fails 1 }
     if {[zt::grid::verdict $row $tb] ne "pass" && [dict get [zt::spec] released]} { set fails 1 }

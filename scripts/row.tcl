@@ -1,19 +1,21 @@
 #!/usr/bin/env tclsh
-# row.tcl NETLIST ROW CORNERS ?-out DIR? ?-top NAME? ?-reads N? ?-seeds N?
+# row.tcl NETLIST ROW CORNERS ?-out DIR? ?-top NAME? ?-samples N? ?-seeds N?
 #
 # One spec row's bench on a compiled slice's schematic at the named corners,
 # the row held against its spec limit at those corners (and only those).
 #   NETLIST  a compiled schematic (<top>.spice), or the build folder holding it
-#   ROW      settling, current      bench_settling
-#            cds_inl                bench_read, bench_inl
-#            droop                  bench_read, bench_inl, bench_droop
-#            cds_noise              bench_read, bench_noise
-#            offset_sigma           bench_read, bench_inl (the chain's gain), then
-#                                   the Monte Carlo offset bench
+#   ROW      a spec row; its measure (the spec's row-to-bench map) says which
+#            bench runs, with what it needs first:
+#              bench_settling   alone
+#              bench_inl        after bench_read
+#              bench_droop      after bench_read and bench_inl
+#              bench_noise      after bench_read
+#              bench_mc         bench_read, bench_inl (the chain's gain), then
+#                               the Monte Carlo offset bench
 #   CORNERS  spec corners or grid points, comma-separated (tt,ss or ff_hot)
 #   -out     run folders and results/ (default build/row/<top>_<row>, made fresh)
 #   -top     the top subckt (default the netlist's file name less .spice)
-#   -reads   the noise bench's CDS reads (default the spec's benches noise reads)
+#   -samples the noise bench's CDS samples (default the spec's benches noise samples)
 #   -seeds   the Monte Carlo seeds of offset_sigma (default the row's seeds_ci)
 # Prints the figure at each corner and a last line with the verdict.
 # Exit 0 when the row passes, 1 when it fails (a figure past the limit or a
@@ -23,11 +25,11 @@ foreach f {floorplan netlist bench checker cds mc} { source [file join $zt::root
 # the noise and droop figures set beside the hand analysis' hold cap (kT/C, I t / C)
 source [file join $zt::root hand hand.tcl]
 
-set usage "usage: row.tcl NETLIST ROW CORNERS ?-out DIR? ?-top NAME? ?-reads N? ?-seeds N?"
+set usage "usage: row.tcl NETLIST ROW CORNERS ?-out DIR? ?-top NAME? ?-samples N? ?-seeds N?"
 set pos {}; set opt [dict create]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
-    if {$a in {-out -top -reads -seeds}} {
+    if {$a in {-out -top -samples -seeds}} {
         if {$i + 1 >= [llength $argv]} { zt::die "$a wants a value; $usage" }
         dict set opt $a [lindex $argv [incr i]]
     } elseif {[string match -* $a]} {
@@ -38,10 +40,15 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 }
 if {[llength $pos] != 3} { zt::die $usage }
 lassign $pos netlist row corners
-set benches {settling settling current settling cds_inl inl droop droop cds_noise noise offset_sigma mc}
-if {![dict exists $benches $row]} { zt::die "row '$row' has no bench here (rows: [join [dict keys $benches] {, }])" }
 set spec [zt::spec]
 if {![dict exists $spec rows $row]} { zt::die "no row '$row' in the spec" }
+# the benches this script runs; the row's measure picks one
+set runs {bench_settling settling bench_inl inl bench_droop droop bench_noise noise bench_mc mc}
+set bench [zt::measure $row]
+if {![dict exists $runs $bench]} {
+    set can {}; dict for {b -} $runs { lappend can {*}[zt::rows_of $b] }
+    zt::die "row '$row' is measured by $bench, which this script does not run (rows: [join $can {, }])"
+}
 if {[file isdirectory $netlist]} { set netlist [file join $netlist [file tail [file normalize $netlist]].spice] }
 if {![file isfile $netlist]} { zt::die "no netlist $netlist" }
 set netlist [file normalize $netlist]
@@ -50,13 +57,13 @@ if {[catch {zt::bench::top_ports $netlist $top} err]} { zt::die $err }
 set corners [split $corners ,]
 if {![llength $corners] || "" in $corners} { zt::die "CORNERS wants one or more corner names, comma-separated" }
 foreach c $corners { if {[catch {zt::corner $c} err]} { zt::die $err } }
-foreach k {-reads -seeds} {
+foreach k {-samples -seeds} {
     if {[dict exists $opt $k] && (![string is integer -strict [dict get $opt $k]] || [dict get $opt $k] < 2)} {
         zt::die "$k wants a whole number of at least 2, got '[dict get $opt $k]'"
     }
 }
-if {[dict exists $opt -reads] && $row ne "cds_noise"} { zt::die "-reads is for cds_noise only" }
-if {[dict exists $opt -seeds] && $row ne "offset_sigma"} { zt::die "-seeds is for offset_sigma only" }
+if {[dict exists $opt -samples] && $bench ne "bench_noise"} { zt::die "-samples is for a row of bench_noise only" }
+if {[dict exists $opt -seeds] && $bench ne "bench_mc"} { zt::die "-seeds is for a row of bench_mc only" }
 zt::kit
 zt::need_tool ngspice
 set out [expr {[dict exists $opt -out] ? [dict get $opt -out] : [file join $zt::root build row ${top}_$row]}]
@@ -66,17 +73,17 @@ file mkdir $res
 
 set pairs {}; foreach c $corners { lappend pairs $c $netlist }
 if {[catch {
-    switch -- [dict get $benches $row] {
+    switch -- [dict get $runs $bench] {
         settling { zt::bench::run_settling $netlist $top schematic $corners $out/sim $res }
         inl      { zt::cds::run_view $pairs $top schematic {read inl} $out/sim $res [dict create at [list inl $corners]] }
         droop    { zt::cds::run_view $pairs $top schematic {read inl droop} $out/sim $res [dict create at [list inl {} droop $corners]] }
         noise {
             set o [dict create at [list noise $corners]]
-            if {[dict exists $opt -reads]} { dict set o noise_reads [dict get $opt -reads] }
+            if {[dict exists $opt -samples]} { dict set o noise_samples [dict get $opt -samples] }
             zt::cds::run_view $pairs $top schematic {noise} $out/sim $res $o
         }
         mc {
-            set n [expr {[dict exists $opt -seeds] ? [dict get $opt -seeds] : [dict get $spec rows offset_sigma cond seeds_ci]}]
+            set n [expr {[dict exists $opt -seeds] ? [dict get $opt -seeds] : [dict get $spec rows $row cond seeds_ci]}]
             # the read chain's gain at each corner, from the nominal INL bench
             set nom [zt::cds::run_view $pairs $top schematic {read inl} $out/nominal/sim $out/nominal/results \
                 [dict create at [list inl $corners]]]
@@ -94,13 +101,14 @@ set results [zt::check::load_results $res]
 set u [dict get $r unit]
 foreach x $results {
     if {[dict exists $x figures $row]} {
-        puts [format "%s %s %s: %s %s (limit %s)" $row [dict get $x corner] [dict get $x view] \
-            [zt::check::fmt [dict get $x figures $row]] $u [dict get $r limit]]
+        set fs [zt::check::fmt [dict get $x figures $row]]
+        if {[dict exists $x figures ${row}_se]} { append fs " +- [zt::check::fmt [dict get $x figures ${row}_se]]" }
+        puts [format "%s %s %s: %s %s (limit %s)" $row [dict get $x corner] [dict get $x view] $fs $u [dict get $r limit]]
     }
 }
 set v [zt::check::row_verdict $row $r $results]
 set line [format "%s at %s: %s (worst %s %s%s; limit %s %s)" $row [join $corners ,] [string toupper [dict get $v verdict]] \
-    [zt::check::fmt [dict get $v worst]] $u [expr {[dict get $v corner] ne "" ? " at [dict get $v corner]" : ""}] \
+    [zt::check::figure $v] $u [expr {[dict get $v corner] ne "" ? " at [dict get $v corner]" : ""}] \
     [dict get $r limit] $u]
 switch -- [dict get $v verdict] {
     pass { puts $line; exit 0 }

@@ -17,7 +17,13 @@ zt::kit
 set spec [zt::spec]
 set top [zt::floorplan::top_name $rows $cols $style]
 set times {}
+# Each step announced as it starts (step k of the steps) and timed; the
+# runners inside print a progress line at least every 30 s.
+set nsteps 10
+set t_start [clock milliseconds]
 proc timed {name script} {
+    set k [expr {[llength $::times] / 2 + 1}]
+    puts stderr "signoff: [clock format [clock seconds] -format %H:%M:%S] step $k of $::nsteps: $name"
     set t0 [clock milliseconds]
     set r [uplevel 1 $script]
     lappend ::times $name [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
@@ -32,15 +38,15 @@ set corners [dict get $spec ci_corners]
 # the schematic also at the grid points the spec holds rows at (grid_held)
 set held [dict get $spec grid_held]
 set scorners $corners
-foreach row {settling current} { if {[dict exists $held $row]} { foreach p [dict get $held $row] { if {$p ni $scorners} { lappend scorners $p } } } }
+foreach row [zt::rows_of bench_settling] { if {[dict exists $held $row]} { foreach p [dict get $held $row] { if {$p ni $scorners} { lappend scorners $p } } } }
 set sch [timed "settling schematic" {
     zt::bench::run_settling $build/$top.spice $top schematic $scorners $so/sim $so/results }]
 set ext [timed "settling extracted" {
     zt::flow::settling_extracted $build $top $corners $so/sim $so/results }]
 # the CDS read benches at every corner their rows name, schematic and extracted
 set cdsc [zt::cds::corners]
-set inlc [dict get $spec rows cds_inl cond corners]
-if {[dict exists $held cds_inl]} { foreach p [dict get $held cds_inl] { if {$p ni $inlc} { lappend inlc $p } } }
+set inlc [zt::bench_corners bench_inl]
+foreach row [zt::rows_of bench_inl] { if {[dict exists $held $row]} { foreach p [dict get $held $row] { if {$p ni $inlc} { lappend inlc $p } } } }
 set pairs {}; foreach c [lsort -unique [concat $cdsc $inlc]] { lappend pairs $c $build/$top.spice }
 set cds [dict create]
 dict set cds schematic [timed "cds read benches schematic" {
@@ -68,7 +74,7 @@ if {[dict exists $cds schematic read ss]} {
     set png [zt::plot::read_wave [file join [dict get $cds schematic read ss rundir] read_wave.txt] \
         $so/read_ss.png "CDS read of row 0, SS 1.08 V 125 C, schematic, probe photocurrent"]
 }
-set an [zt::hand::rows::analyse [zt::hand::rows::run $zt::hand::rows::corners $so/hand_rows]]
+set an [timed "hand analysis of the rows" { zt::hand::rows::analyse [zt::hand::rows::run $zt::hand::rows::corners $so/hand_rows] }]
 set height [zt::flow::cell_height $build $so/results]
 set v [zt::check::verdicts $spec [zt::check::load_results $so/results]]
 
@@ -106,9 +112,11 @@ foreach c [dict get $cr cond corners] {
         $c [dict get [zt::corner $c] vdd] [expr {1e6 * $per}] [expr {1e6 * [dict get $raw ibuf] / $nc}] [expr {1e6 * $refs}] \
         [expr {1e6 * ($per + $refs)}] $maxc [expr {1e6 * ($per + $refs / $maxc)}] [dict get $cr limit]]
 }
-foreach {row b what} {cds_inl inl "CDS INL (bench_inl: vr - vs against the photodiode's change, best-fit line, over the row's range)"
-        droop droop "Hold droop (bench_droop: worst single cap over t_hold, held level at both ends of the range, column low and high)"
-        cds_noise noise "CDS noise (bench_noise: rms of vr - vs over the reads, seeded sources sized from .noise)"} {
+# each row the read benches yield (the spec's measure), under its bench's heading
+set heads {inl "CDS INL (bench_inl: vr - vs against the photodiode's change, best-fit line, over the row's range)"
+        droop "Hold droop (bench_droop: worst single cap over t_hold, held level at both ends of the range, column low and high)"
+        noise "CDS noise (bench_noise: rms of vr - vs over the samples, every column read, seeded sources sized from .noise; held with its standard error)"}
+foreach {b what} $heads { foreach row [zt::rows_of bench_$b] {
     set rw [dict get $spec rows $row]
     append t "\n## $what\n\nLimit [dict get $rw limit] [dict get $rw unit] (the specification's).\n\n"
     append t "| corner | view | figure ([dict get $rw unit]) | limit | margin | hand | detail |\n|---|---|---|---|---|---|---|\n"
@@ -116,7 +124,12 @@ foreach {row b what} {cds_inl inl "CDS INL (bench_inl: vr - vs against the photo
         if {![dict exists $cds $view $b]} continue
         dict for {c d} [dict get $cds $view $b] {
             set f [dict get $d figures $row]; set raw [dict get $d raw]
-            set margin [expr {[string is double -strict $f] ? [format "%.3g (%.0f %%)" [expr {[dict get $rw limit] - $f}] [expr {100.0 * (1 - $f / [dict get $rw limit])}]] : "-"}]
+            # a figure with a standard error is held with it (the checker's rule)
+            set se [expr {[dict exists $d figures ${row}_se] ? [dict get $d figures ${row}_se] : 0.0}]
+            set hf [expr {[string is double -strict $f] && [string is double -strict $se] ? $f + [dict get $spec se_k] * $se : ""}]
+            set margin [expr {$hf ne "" ? [format "%.3g (%.0f %%)" [expr {[dict get $rw limit] - $hf}] [expr {100.0 * (1 - $hf / [dict get $rw limit])}]] : "-"}]
+            set fs [zt::check::fmt $f]
+            if {$se > 0} { append fs " +- [zt::check::fmt $se]" }
             set h [expr {[catch {zt::hand::rows::figure $an $c $row} hv] ? "-" : [format %.3g $hv]}]
             switch -- $b {
                 inl { set det [format "gain %.4f, %d points over %.3f V; against the photocurrent %.2f %%" [dict get $raw gain] [dict get $raw used] [dict get $raw span] [dict get $raw inl_iph]] }
@@ -124,15 +137,16 @@ foreach {row b what} {cds_inl inl "CDS INL (bench_inl: vr - vs against the photo
                         set e 0.0; dict for {case kk} [dict get $raw cases] { foreach x [list [dict get $kk exp_vr] [dict get $kk exp_vs]] { if {[string is double -strict $x]} { set e [expr {max($e, abs($x))}] } } }
                         set det [format "worst case %s; vr - vs there %.4f mV; the leak part (after the hold's first 0.5 us) %.4f mV, the operating point's leak %.4f mV" \
                             [dict get $raw case] [dict get $k dcds] [dict get $raw leak] $e] }
-                noise { set det [format "%d reads; floor sqrt(2kT/C) %.1f uV" [dict get $raw reads] [dict get $raw floor_uv]]
+                noise { set det [format "%d samples (%d reads x %d columns, the first read left out), lag-1 correlation %.2f; margin with %s standard errors; floor sqrt(2kT/C) %.1f uV" \
+                            [dict get $raw samples] [dict get $raw reads] [dict get $raw cols] [dict get $raw rho1] [dict get $spec se_k] [dict get $raw floor_uv]]
                         if {[dict exists $raw static_tran_uv]} { append det [format "; static case: transient %.1f uV, .noise %.1f uV; kT/C at -40/27/125 C %.1f/%.1f/%.1f uV (hand %.1f/%.1f/%.1f)" \
                             [dict get $raw static_tran_uv] [dict get $raw static_noise_uv] [dict get $raw ktc_-40] [dict get $raw ktc_27] [dict get $raw ktc_125] \
                             [dict get $raw ktc_hand_-40] [dict get $raw ktc_hand_27] [dict get $raw ktc_hand_125]] } }
             }
-            append t "| $c | $view | [zt::check::fmt $f] | [dict get $rw limit] | $margin | $h | $det |\n"
+            append t "| $c | $view | $fs | [dict get $rw limit] | $margin | $h | $det |\n"
         }
     }
-}
+} }
 append t "\n## Column buffer (bench_buffer: vs then vr read onto [expr {1e15 * [dict get $spec buffer load_f]}] fF, window [expr {1e9 * [dict get $spec buffer t_buf]}] ns each, full CDS range)\n\n"
 append t "Gate: within the settling row's [dict get $spec rows settling limit] mV of the window's final level at t_buf (a window [dict get $spec benches buffer nwin] t_buf long gives the final level).\n\n"
 append t "| corner | view | vs read: error at t_buf (mV) / settled (ns) | vr read: error (mV) / settled (ns) / slew (V/us) | time margin (ns) | buffer current (uA) |\n|---|---|---|---|---|---|\n"
@@ -159,10 +173,12 @@ if {[file exists $gridmd]} {
     append t "\n## The full grid\n\nNot run here: `make corners` writes build/corners/$top/grid.md and the next sign-off shows it.\n"
 }
 if {$png ne ""} { append t "\n## The read (bench_read at SS)\n\n!\[CDS read at SS\]([file tail $png])\n" }
-append t "\n## Hand analysis beside it\n\n```\n[zt::hand::full_report [file join $so hand]]```\n"
+append t "\n## Hand analysis beside it\n\n```\n[timed "hand analysis report" { zt::hand::full_report [file join $so hand] }]```\n"
 append t "\n## Spec\n\n```\n[zt::check::report $spec $v]```\n"
-append t "\n## Wall time (this machine, [exec nproc] cores)\n\n"
+if {[llength $times] != 2 * $nsteps} { error "signoff: [expr {[llength $times] / 2}] steps timed, $nsteps announced" }
+append t "\n## Wall time (this machine, [exec nproc] cores, [zt::bench::jobs] runs at once)\n\n"
 foreach {k s} $times { append t "- $k: $s s\n" }
+append t [format "- all: %.1f s\n" [expr {([clock milliseconds] - $t_start) / 1000.0}]]
 zt::write_file $so/signoff.md $t
 puts $t
 exit [expr {$ok ? 0 : 1}]

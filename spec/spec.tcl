@@ -6,7 +6,10 @@
 # difference of limit, side, unit, kind or condition.
 #
 # Each row: limit = the specification's figure (never eased), side = max|min,
-# unit, kind = binding|stretch, measure = which bench yields it, cond =
+# unit, kind = binding|stretch, measure = the bench that yields it (the one
+# row-to-bench map: result files name their bench, the checker takes a row's
+# figures from this bench only, and zt::rows_of tells each runner which rows
+# it yields), cond =
 # conditions it is measured at (corners: the spec corners the row is held
 # at; all of them must be measured). The hand analysis behind each row at the
 # first milestone is in spec/milestone.tcl. Result files carry values in the
@@ -52,7 +55,7 @@ dict set zt_spec rows current {
 dict set zt_spec rows sdr_nmos_diff {
     title "nmos_diff sampling SDR at A*w*tTR/Vdd = 0.05"
     limit 82.1 side min unit dB kind stretch
-    measure bench_sdr
+    measure bench_sampling
     cond {x 0.05 style nmos_diff corners {tt}}
 }
 dict set zt_spec rows cell_height {
@@ -177,25 +180,34 @@ dict set zt_spec read {t_rst 0.2e-6 t_int 0.2e-6 t_gap 20e-9 t_edge 1e-9 vrst_be
 #   read:  iprobe, the probe photocurrent bench_read calibrates the CDS per ampere at
 #   inl:   points of the INL sweep (the row asks at least 11)
 #   droop: iph_sat, the saturating photocurrent of the droop bench's saturated pixel
-#   noise: reads, the transient's CDS reads; ts, the random sources' step (the
+#   noise: samples, the CDS samples the figure is taken over: every column of
+#          the slice carries its own sources and is read at every read, so a
+#          transient of reads reads gives (reads - 1) x columns samples (the
+#          first read, from the cold start, left out) and the bench runs
+#          ceil(samples / columns) + 1 reads; ts, the random sources' step (the
 #          figure moved 99.7 -> 137.7 -> 128.2 -> 123.7 uV at 10, 4, 2, 1 ns,
 #          40 reads at FF 125 C: the reset's release freezes the column's
 #          wide-band noise onto pd, so the sources must reach 250 MHz);
-#          seed; lorentz, the corner frequencies whose sum makes the 1/f part;
+#          seed (the column's current noise is one TRNOISE source a column,
+#          white plus its 1/f part, the 1/f from ngspice's own generator:
+#          before, a sum of eight Lorentzians, 3 kHz to 10 MHz, each an RC
+#          node the transient had to resolve, took twice the time points);
 #          static_samples, samples of the static case's transient;
-#          reads_ci, CI's short form of the extracted view's noise at FF 125 C
-#          (the schematic's over reads at both corners; make over reads
-#          everywhere): rms over 99 reads has a 7 % standard error, against 5 %;
-#          fault_reads, the reads of the planted quarter-cap fault's run (it
-#          measured 190 uV against the 150 uV row at 200 reads: 60 reads,
-#          a 9 % standard error, still fail it every time, in a third of the time)
+#          samples_ci, CI's short form of the extracted view's noise at FF
+#          125 C (the schematic's over samples at both corners; make over
+#          samples everywhere): rms over 100 samples has a 7 % standard error,
+#          against 5 %; fault_samples, the samples of the planted quarter-cap
+#          fault's run (it measured 190 uV against the 150 uV row at 200 reads
+#          of one column: 60 samples, a 9 % standard error, still fail it
+#          every time, in a third of the time). Each count is at least the
+#          samples of the one-column form it replaced (199, 99, 59 reads).
 #   buffer: nwin, bench_buffer's windows in t_buf (the level at t_buf is
 #          held against the level at the end of a window nwin t_buf long)
 dict set zt_spec benches {
     read  {iprobe 10e-9}
     inl   {points 13}
     droop {iph_sat 20e-9}
-    noise {reads 200 reads_ci 100 fault_reads 60 ts 2e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 200}
+    noise {samples 200 samples_ci 100 fault_samples 60 ts 2e-9 seed 11 static_samples 200}
     buffer {nwin 4}
 }
 
@@ -301,6 +313,12 @@ foreach zt_size {1x8 8x8 16x16 32x64} {
     }
 }
 unset zt_size zt_view zt_why
+
+# A statistical figure (the CDS noise: an rms over a finite count of samples)
+# comes with its standard error; the checker holds figure + se_k standard
+# errors against a max-row's limit (figure - se_k for a min-row), so a figure
+# that passes by less than its own scatter does not pass.
+dict set zt_spec se_k 2
 
 # Set to 1 by the first release: from then on a missed binding row fails CI.
 dict set zt_spec released 0

@@ -11,7 +11,8 @@ source [file join $zt::root hand hand.tcl]
 # met it, with its one-line message, instead of ending the run.
 proc zt::die {msg {code 2}} { error "error: $msg" }
 
-set ::T(pass) 0; set ::T(fail) 0; set ::T(failed) {}; set ::T(ran) [dict create]
+set ::T(pass) 0; set ::T(fail) 0; set ::T(failed) {}; set ::T(ran) [dict create]; set ::T(times) {}
+set ::T(start) [clock milliseconds]
 set ::T(run) [zt::fresh_dir [file join $zt::root runs test]]
 
 # An assertion: raise a test failure with msg when cond is false.
@@ -23,6 +24,7 @@ proc test {name body} {
     set code [catch {uplevel 1 $body} err]
     set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
     dict set ::T(ran) $name [expr {$code == 1 ? "fail" : "pass"}]
+    lappend ::T(times) [list $name $dt]
     if {$code == 1} {
         incr ::T(fail); lappend ::T(failed) $name
         puts "FAIL $name (${dt}s): [lindex [split $err \n] 0]"
@@ -79,6 +81,13 @@ proc settling_schematic {} {
     }]
 }
 proc cds_corners {} { return [zt::cds::corners] }
+# The rows the read benches yield (the spec's measure): {row bench key ...},
+# key the runner's name for the bench.
+proc cds_rows {} {
+    set out {}
+    foreach b {inl droop noise} { foreach row [zt::rows_of bench_$b] { lappend out $row bench_$b $b } }
+    return $out
+}
 proc cds_schematic {} {
     return [fixture cds_schematic {
         set pairs {}
@@ -127,5 +136,10 @@ test run.deliverables_tests_ran {
 set spec [zt::spec]
 set res [file join $::T(run) results]
 puts -nonewline [zt::check::report $spec [zt::check::verdicts $spec [zt::check::load_results $res]] $::T(ran)]
+# The ten slowest tests (a test's time holds the shared work it was the first to ask for).
+puts "ten slowest tests (wall time, [zt::bench::jobs] runs at once):"
+puts [format "  %-52s %9s" test seconds]
+foreach x [lrange [lsort -real -decreasing -index 1 $::T(times)] 0 9] { puts [format "  %-52s %9s" {*}$x] }
+puts [format "  %-52s %9.1f" "all tests" [expr {([clock milliseconds] - $::T(start)) / 1000.0}]]
 puts "$::T(pass) passed, $::T(fail) failed"
 exit [expr {$::T(fail) ? 1 : 0}]

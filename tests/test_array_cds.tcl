@@ -3,9 +3,9 @@
 # extraction the spec pairs with it (ff_hot on ff's low R, low C), against
 # the spec and against the hand analysis of the built column. CI's short
 # form: the noise bench at the row's worst corner, FF 1.32 V 125 C, only, over
-# the spec's reads_ci reads (100: 7 minutes on 2 cores, against 15 for 200;
-# CI runs the schematic at both corners over 200); `make` (the sign-off
-# report) runs 200 reads at SS as well.
+# the spec's samples_ci samples (100, both columns read; CI runs the
+# schematic at both corners over samples, 200); `make` (the sign-off report)
+# runs samples at SS as well.
 
 proc cds_extracted {} {
     return [fixture cds_extracted {
@@ -13,13 +13,13 @@ proc cds_extracted {} {
         file mkdir [file join $::T(run) results]
         zt::flow::cds_extracted [array_build] zt_2x2_nmos $cs {inl buffer droop noise} \
             [file join $::T(run) cds_ext] [file join $::T(run) results] {noise ff_hot} \
-            [dict create noise_reads [dict get [zt::spec] benches noise reads_ci]]
+            [dict create noise_samples [dict get [zt::spec] benches noise samples_ci]]
     }]
 }
 
 test array.cds_rows_pass_extracted {
     set r [cds_extracted]
-    foreach {row bench b} {cds_inl bench_inl inl droop bench_droop droop cds_noise bench_noise noise} {
+    foreach {row bench b} [cds_rows] {
         set res {}
         dict for {c d} [dict get $r $b] {
             puts [format "  %-9s %-6s %s %s (hand %.3g)" $row $c [zt::check::fmt [dict get $d figures $row]] \
@@ -46,10 +46,14 @@ test array.cds_extracted_runs_on_its_rc_pair {
         set pc [lindex [split [file tail $want] .] end-1]
         expect {[dict get [zt::corner $pc] rc] eq $rc} "$c's extraction is $rc"
     }
-    # the noise transient over CI's reads_ci reads (its short form)
+    # the noise transient over CI's samples_ci samples (its short form): both
+    # columns read, the cold first read of each left out
     set deck [zt::read_file [file join $::T(run) cds_ext noise_extracted_ff_hot deck.sp]]
-    expect {[regexp "while kk < [dict get [zt::spec] benches noise reads_ci]\n" $deck]} "extracted noise over reads_ci reads"
-    expect {[dict get [cds_extracted] noise ff_hot raw reads] == [dict get [zt::spec] benches noise reads_ci] - 1} "the cold first read left out"
+    set n [dict get [zt::spec] benches noise samples_ci]
+    set nr [expr {int(ceil($n / 2.0)) + 1}]
+    expect {[regexp -all "while kk < $nr\n" $deck] == 2} "extracted noise: two columns over $nr reads"
+    set raw [dict get [cds_extracted] noise ff_hot raw]
+    expect {[dict get $raw samples] == 2 * ($nr - 1) && [dict get $raw samples] >= $n && [dict get $raw cols] == 2} "$n samples or more, the cold first read of each column left out ([dict get $raw samples])"
 }
 
 test array.cds_extracted_near_hand {

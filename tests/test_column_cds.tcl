@@ -4,8 +4,6 @@
 # second computation, the spec values the decks used, and the hold caps at a
 # quarter failing the noise row.
 
-proc cds_rows {} { return {cds_inl bench_inl inl droop bench_droop droop cds_noise bench_noise noise} }
-
 test column.cds_rows_pass_on_schematic {
     set r [cds_schematic]
     foreach {row bench b} [cds_rows] {
@@ -111,11 +109,22 @@ test column.noise_static_checks {
             expect {abs($m / $h - 1) < 0.10} "$c kT/C at $t C within 10 %"
         }
         set st [dict get $f static_tran_uv]; set sn [dict get $f static_noise_uv]
-        puts [format "  %-6s static case: transient %.1f uV rms, .noise %.1f uV; CDS %.1f uV over %d reads, floor %.1f uV" \
-            $c $st $sn [dict get $f cds_noise] [dict get $f reads] [dict get $f floor_uv]]
+        puts [format "  %-6s static case: transient %.1f uV rms, .noise %.1f uV; CDS %.1f +- %.1f uV over %d samples (%d reads x %d columns, columns %s uV, lag-1 correlation %.2f), floor %.1f uV" \
+            $c $st $sn [dict get $f cds_noise] [dict get $f cds_noise_se] [dict get $f samples] [dict get $f reads] [dict get $f cols] \
+            [join [lmap x [dict get $f rms_col] {format %.1f $x}] /] [dict get $f rho1] [dict get $f floor_uv]]
         expect {abs($st / $sn - 1) < 0.15} "$c static transient within 15 % of .noise"
         expect {[dict get $f cds_noise] > [dict get $f floor_uv]} "$c CDS noise above sqrt(2kT/C)"
-        expect {[dict get $f reads] >= 199} "$c at least 199 reads counted"
+        expect {[dict get $f samples] >= [dict get [zt::spec] benches noise samples]} "$c at least the spec's samples counted"
+        # the columns are samples of one figure: each column's own rms within
+        # 4 of its standard errors of the other's (a column without sources,
+        # or one read at the wrong node, sits far off)
+        lassign [dict get $f rms_col] r0 r1
+        set se1 [expr {[dict get $f cds_noise_se] * sqrt(2.0)}]
+        expect {abs($r0 - $r1) < 4 * sqrt(2.0) * $se1} "$c columns agree: $r0 and $r1 uV"
+        # the standard error: rms / sqrt(2 dof), widened by the reads' lag-1
+        # correlation; a factor 2 either way is a bug
+        set plain [expr {[dict get $f cds_noise] / sqrt(2.0 * ([dict get $f samples] - [dict get $f cols]))}]
+        expect {[dict get $f cds_noise_se] >= $plain && [dict get $f cds_noise_se] < 2 * $plain} "$c standard error [dict get $f cds_noise_se] between 1x and 2x of rms/sqrt(2 dof) $plain"
     }
 }
 
@@ -188,7 +197,19 @@ test column.cds_benches_use_spec_values {
         set deck [zt::read_file [file join $::T(run) cds noise_schematic_$c deck.sp]]
         set n [dict get $s benches noise]
         expect {[regexp "setseed [dict get $n seed]\n" $deck]} "$c noise seed"
-        expect {[regexp "while kk < [dict get $n reads]\n" $deck]} "$c noise reads"
+        # both columns of the 2x2 read, each with its own sources, over enough
+        # reads for the spec's samples
+        set nr [expr {int(ceil([dict get $n samples] / 2.0)) + 1}]
+        expect {[regexp -all "while kk < $nr\n" $deck] == 2} "$c noise: two columns over $nr reads"
+        # each column's current noise sized from the static case's .noise fit
+        # a + b/f: white samples of rms sqrt(a / 2 ts), 1/f deviation sqrt(pi b)
+        set sz [dict get [cds_schematic] noise $c raw sizes]
+        set na [format %g [expr {sqrt([dict get $sz a] / (2.0 * [dict get $n ts]))}]]
+        set namp [format %g [expr {sqrt(acos(-1) * [dict get $sz b])}]]
+        foreach {src node} {Incol col_0 Incol_c1 col_1} {
+            expect {[string first "\n$src 0 $node dc 0 trnoise($na [format %g [dict get $n ts]] 1 $namp)\n" $deck] >= 0} "$c $src: trnoise($na ts 1 $namp) into $node"
+        }
+        expect {[regexp {v\(vr_1\)} $deck] && [regexp {v\(vr_0\)} $deck]} "$c each column read"
         expect {[regexp "trrandom\\(2 [format %g [dict get $n ts]] " $deck]} "$c noise source step"
         expect {[dict get [zt::corner $c] temp] == [dict get $s rows cds_noise cond temp]} "$c is at the row's temperature"
     }
@@ -203,14 +224,14 @@ test column.fault_caps_quarter_fails_noise {
     # be caught every time)
     set good [dict get [cds_schematic] noise ff_hot figures cds_noise]
     expect {$good < [dict get [zt::row cds_noise] limit]} "unfaulted ff_hot noise $good uV passes"
-    set nr [dict get [zt::spec] benches noise fault_reads]
-    set r [fault_row caps_quarter cds_noise ff_hot -reads $nr]
+    set nr [dict get [zt::spec] benches noise fault_samples]
+    set r [fault_row caps_quarter cds_noise ff_hot -samples $nr]
     puts "  faulted: [dict get $r line]"
     expect {[dict get $r rc] == 1} "the faulted copy's noise gate fails at ff_hot (exit [dict get $r rc]: [dict get $r line])"
     set res [zt::check::load_results [dict get $r results]]
     set nres {}
     foreach x $res { if {[dict get $x bench] eq "bench_noise" && [dict get $x corner] eq "ff_hot"} { lappend nres $x } }
-    expect {[llength $nres] == 1 && [dict get [lindex $nres 0] raw reads] == $nr - 1} "the fault's run counts $nr reads less the cold first"
+    expect {[llength $nres] == 1 && [dict get [lindex $nres 0] raw samples] >= $nr} "the fault's run counts $nr samples or more"
     set v [zt::check::row_verdict cds_noise [dict merge [zt::row cds_noise] {cond {temp 125 corners ff_hot}}] $res]
     puts "  faulted ff_hot noise [zt::check::fmt [dict get $v worst]] uV (unfaulted $good uV, limit [dict get [zt::row cds_noise] limit])"
     expect {[dict get $v verdict] eq "fail"} "quarter caps fail the noise row (got [dict get $v verdict])"

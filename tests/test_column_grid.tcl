@@ -37,10 +37,25 @@ test column.grid_verdict_edges {
     foreach {x want} {1.02 fail 0.98 pass} {
         set res {}
         set i 0
-        foreach p $pts { lappend res [list bench b corner $p view schematic figures [list cds_inl [expr {$i == 7 ? $lim * $x : 0.1 * $lim}]]]; incr i }
+        foreach p $pts { lappend res [list bench [zt::measure cds_inl] corner $p view schematic figures [list cds_inl [expr {$i == 7 ? $lim * $x : 0.1 * $lim}]]]; incr i }
         set t [zt::grid::row_table cds_inl $res]
         expect {[dict get $t point] eq [lindex $pts 7]} "worst point found"
         expect {[zt::grid::verdict cds_inl $t] eq $want} "limit x $x: $want"
+    }
+    # a figure with a standard error is held with it, as the checker holds it:
+    # 0.9 of the limit with se 0.04 / 0.06 of it (se_k 2) passes / fails, and
+    # the worst point is the one whose held value is worst
+    set k [dict get [zt::spec] se_k]
+    foreach {se want} {0.04 pass 0.06 fail} {
+        set res {}
+        set i 0
+        foreach p $pts {
+            set f [expr {$i == 3 ? [list cds_inl [expr {0.9 * $lim}] cds_inl_se [expr {$se * $lim}]] : [list cds_inl [expr {0.92 * $lim}]]}]
+            lappend res [list bench [zt::measure cds_inl] corner $p view schematic figures $f]; incr i
+        }
+        set t [zt::grid::row_table cds_inl $res]
+        expect {[dict get $t point] eq [lindex $pts 3]} "worst point by held value (0.9 + $k x $se against 0.92)"
+        expect {[zt::grid::verdict cds_inl $t] eq $want} "0.9 +- $se of the limit: $want"
     }
     set t [zt::grid::row_table cds_inl [lrange $res 1 end]]
     expect {[zt::grid::verdict cds_inl $t] eq "fail" && [lindex $pts 0] in [dict get $t missing]} "a missing point fails"
@@ -57,7 +72,7 @@ test column.grid_runner_on_one_point {
     zt::grid::run [slice_netlist] zt_2x2_nmos $dir/sim $dir/results [list $p] {read inl buffer droop}
     set res [zt::check::load_results $dir/results]
     set c [zt::corner $p]
-    foreach row {settling current cds_inl droop} {
+    foreach row [concat [zt::rows_of bench_settling] [zt::rows_of bench_inl] [zt::rows_of bench_droop]] {
         set t [zt::grid::row_table $row $res]
         expect {[dict exists $t values $p] && [string is double -strict [dict get $t values $p]]} "$row has a figure at $p"
         puts "  $row at $p: [zt::grid::fmt [dict get $t values $p]] [dict get [zt::row $row] unit]"
@@ -84,10 +99,11 @@ test column.grid_held_points {
         foreach p $pts { expect {$p in [zt::grid::points_for $row]} "$row held at $p, a point of its grid" }
     }
     set sp {}
-    foreach row {settling current} { if {[dict exists $held $row]} { foreach p [dict get $held $row] { if {$p ni $sp} { lappend sp $p } } } }
+    foreach row [zt::rows_of bench_settling] { if {[dict exists $held $row]} { foreach p [dict get $held $row] { if {$p ni $sp} { lappend sp $p } } } }
     set res [file join $::T(run) results]
     zt::bench::run_settling [slice_netlist] zt_2x2_nmos schematic $sp [file join $::T(run) held] $res
-    set ip [expr {[dict exists $held cds_inl] ? [dict get $held cds_inl] : {}}]
+    set ip {}
+    foreach row [zt::rows_of bench_inl] { if {[dict exists $held $row]} { foreach p [dict get $held $row] { if {$p ni $ip} { lappend ip $p } } } }
     if {[llength $ip]} {
         set pairs {}; foreach p $ip { lappend pairs $p [slice_netlist] }
         zt::cds::run_view $pairs zt_2x2_nmos schematic {read inl} [file join $::T(run) held] $res [dict create at [list inl $ip]]

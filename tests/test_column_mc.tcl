@@ -115,7 +115,7 @@ test column.fault_switch_missized_fails_offset {
     expect {[dict get $v verdict] eq "fail"} "mis-sized switch fails the offset row (got [dict get $v verdict])"
     # where it moves: column 0's mean offset at the worst level, against column 1's
     set mc {}
-    foreach x $res { if {[dict get $x bench] eq "bench_mc"} { lappend mc $x } }
+    foreach x $res { if {[dict get $x bench] eq [zt::measure offset_sigma]} { lappend mc $x } }
     expect {[llength $mc] == 1} "one Monte Carlo result"
     set raw [dict get [lindex $mc 0] raw]
     set l [dict get $raw worst_level]
@@ -141,7 +141,7 @@ test column.mc_decks_use_spec_values {
         foreach c $cs {
             set cd [zt::corner $c]
             foreach seed [list [lindex $sd 0] [lindex $sd end]] {
-                set b [dict get {offset_sigma offset cds_inl inl droop droop} $row]
+                set b [dict get {bench_mc offset bench_inl inl bench_droop droop} [zt::measure $row]]
                 set rd [file join $::T(run) mc mc_${b}_schematic_${c}_$seed]
                 set arr [zt::read_file $rd/array.sp]
                 set deck [zt::read_file $rd/deck.sp]

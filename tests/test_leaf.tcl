@@ -207,12 +207,12 @@ test leaf.spec_corners_match_specification {
 
 # Checker on synthetic result files: worst corner, both sides, just past and
 # just inside each limit, failed figures, missing corners, stretch rows.
-proc synth {corner view figs} { return [dict create bench synth corner $corner view $view figures $figs] }
+proc synth {corner view figs {bench synth}} { return [dict create bench $bench corner $corner view $view figures $figs] }
 proc fake_spec {} {
     return [dict create rows [dict create \
-        hi  {limit 1.0 side max unit mV kind binding cond {corners {tt ss ff}}} \
-        lo  {limit 80 side min unit dB kind binding cond {corners {tt}}} \
-        st  {limit 5 side max unit um kind stretch cond {corners {layout}}}] deliverables {}]
+        hi  {limit 1.0 side max unit mV kind binding measure synth cond {corners {tt ss ff}}} \
+        lo  {limit 80 side min unit dB kind binding measure synth cond {corners {tt}}} \
+        st  {limit 5 side max unit um kind stretch measure synth cond {corners {layout}}}] deliverables {} se_k 2]
 }
 test leaf.checker_takes_worst_corner_each_side {
     set r [list [synth tt schematic {hi 0.2 lo 90}] [synth ss schematic {hi 0.9}] \
@@ -250,6 +250,85 @@ test leaf.checker_unmeasured_failed_and_unmet {
     set rep [zt::check::report $s $v]
     expect {[string match "*UNMET (3):*" $rep] && [regexp {row  hi +FAIL +2 +limit 1.0 mV \(binding\) at tt/s} $rep]} "report prints each row in UNMET with its figure and where ($rep)"
     expect {[regexp {row  st +FAIL \(stretch\) +99 +limit 5 um} $rep]} "a stretch row missed stands in UNMET"
+}
+test leaf.checker_holds_se_and_own_bench {
+    # a figure with a standard error is held with it: figure + se_k se under a
+    # max-row's limit, figure - se_k se over a min-row's; just inside passes,
+    # just past fails, on each side
+    set s [fake_spec]
+    set k [dict get $s se_k]
+    foreach {se want} {0.04 pass 0.06 fail} {
+        set v [zt::check::verdicts $s [list [synth tt s [list hi 0.9 hi_se $se]] [synth ss s {hi 0.1}] [synth ff s {hi 0.1}]]]
+        expect {[dict get $v hi verdict] eq $want} "max row 0.9 +- $se with $k se against 1.0: $want (got [dict get $v hi])"
+        expect {abs([dict get $v hi held] - (0.9 + $k * $se)) < 1e-12 && [dict get $v hi se] == $se} "held value and se reported"
+    }
+    foreach {se want} {0.9 pass 1.1 fail} {
+        set v [zt::check::verdicts $s [list [synth tt s [list lo 82 lo_se $se]]]]
+        expect {[dict get $v lo verdict] eq $want} "min row 82 +- $se against 80: $want"
+    }
+    # the worst is taken by the held value, in either order of the results: a
+    # lower figure with a wider error is worse than a higher one without
+    set a [synth tt s {hi 0.8}]; set b [synth ss s {hi 0.7 hi_se 0.08}]; set c [synth ff s {hi 0.1}]
+    foreach order [list [list $a $b $c] [list $c $b $a]] {
+        set v [zt::check::verdicts $s $order]
+        expect {[dict get $v hi corner] eq "ss" && [dict get $v hi worst] == 0.7 && abs([dict get $v hi held] - 0.86) < 1e-12} "max row worst by held value: ss (got [dict get $v hi])"
+    }
+    set a [synth tt s {lo 81}]; set b [synth tt x {lo 82 lo_se 1.0}]
+    foreach order [list [list $a $b] [list $b $a]] {
+        set v [zt::check::verdicts $s $order]
+        expect {[dict get $v lo worst] == 82 && [dict get $v lo view] eq "x" && [dict get $v lo verdict] eq "pass"} "min row worst by held value: 82 - 2 (got [dict get $v lo])"
+    }
+    # a negative or non-numeric standard error is no figure
+    foreach bad {-0.01 nan failed} {
+        set v [zt::check::verdicts $s [list [synth tt s [list hi 0.1 hi_se $bad]] [synth ss s {hi 0.1}] [synth ff s {hi 0.1}]]]
+        expect {[dict get $v hi verdict] eq "fail"} "se $bad fails the row"
+    }
+    # only the row's own bench (its measure) counts: another bench's figure,
+    # past the limit, is not held against it, and alone leaves it unmeasured
+    set own [list [synth tt s {hi 0.1}] [synth ss s {hi 0.1}] [synth ff s {hi 0.1}]]
+    set v [zt::check::verdicts $s [concat $own [list [synth tt s {hi 9.0} other]]]]
+    expect {[dict get $v hi verdict] eq "pass" && [dict get $v hi worst] == 0.1} "another bench's figure is not the row's"
+    set v [zt::check::verdicts $s [list [synth tt s {lo 90} other]]]
+    expect {[dict get $v lo verdict] eq "unmeasured"} "a row only another bench measured is unmeasured"
+    # the report prints the standard error beside the figure
+    set v [zt::check::verdicts $s [list [synth tt s {hi 0.9 hi_se 0.06}] [synth ss s {hi 0.1}] [synth ff s {hi 0.1}]]]
+    set rep [zt::check::report $s $v]
+    expect {[regexp {row  hi +FAIL +0.9 \+- 0.06 \(held 1.02\) +limit 1.0 mV} $rep]} "UNMET line shows figure +- se and the held value ($rep)"
+    # a row without a measure is an error, not a pass
+    dict unset s rows hi measure
+    set rc [catch {zt::check::verdicts $s $own} e]
+    expect {$rc && [string match "*no measure*" $e]} "a row with no measure is an error ($e)"
+}
+test leaf.measure_map_is_the_one_row_to_bench_map {
+    # every spec row names its bench; rows_of and bench_corners invert it;
+    # the runners' benches yield exactly the rows whose measure names them
+    set s [zt::spec]
+    dict for {name r} [dict get $s rows] {
+        expect {[dict exists $r measure] && [string match bench_* [dict get $r measure]] || [dict get $r measure] eq "layout"} "$name names its bench ([dict get $r measure])"
+        expect {$name in [zt::rows_of [zt::measure $name]]} "$name in rows_of its measure"
+        foreach c [dict get $r cond corners] { expect {$c in [zt::bench_corners [zt::measure $name]]} "$name's corner $c where its bench runs" }
+    }
+    expect {[zt::rows_of no_such_bench] eq {}} "a bench no row names yields none"
+    set rc [catch {zt::measure no_such_row} e]
+    expect {$rc && [string match "*no row*" $e]} "an unknown row is an error ($e)"
+    # a spec copy whose noise row is measured by another bench: the checker
+    # no longer takes bench_noise's figure for it, and the grid plan moves it
+    set d [zt::fresh_dir [file join $::T(run) measure_map]]
+    set sp [zt::read_file [file join $zt::root spec spec.tcl]]
+    set sp2 [string map {"measure bench_noise" "measure bench_droop"} $sp]
+    expect {$sp2 ne $sp} "the copy differs"
+    zt::write_file $d/spec.tcl $sp2
+    set ::env(ZT_SPEC) $d/spec.tcl
+    set e [catch {
+        set rows_d [zt::rows_of bench_droop]; set rows_n [zt::rows_of bench_noise]
+        set plan [zt::grid::plan]
+        set v [zt::check::row_verdict cds_noise [zt::row cds_noise] [list [list bench bench_noise corner ss view schematic figures {cds_noise 1.0}]]]
+    } err]
+    unset ::env(ZT_SPEC)
+    expect {!$e} "ran on the copy ($err)"
+    expect {"cds_noise" in $rows_d && $rows_n eq {}} "the copy's droop bench yields the noise row ($rows_d / $rows_n)"
+    expect {"cds_noise" in [dict get $plan droop rows] && [dict get $plan noise rows] eq {}} "the grid plan follows the map"
+    expect {[dict get $v verdict] eq "unmeasured"} "bench_noise's figure is not held against a row bench_droop yields"
 }
 test leaf.checker_release_mode_fails_on_unmet {
     # scripts/check.tcl: exit 0 before release, 1 once released with a row in UNMET

@@ -208,7 +208,7 @@ test leaf.sampling_sdr_row_figure_from_the_ideal_switch {
     set c [zt::sampling::sdr_corrected nmos_diff $x]
     expect {abs($b - $c) < 1.0} "ideal nmos_diff at x=$x: bench [format %.2f $b] dB within 1 dB of the corrected form [format %.2f $c]"
     set corner [lindex [dict get $row cond corners] 0]
-    zt::bench::write_result [file join $::T(run) results sdr_ideal_$corner.tcl] bench_sampling_ideal $corner ideal \
+    zt::bench::write_result [file join $::T(run) results sdr_ideal_$corner.tcl] [zt::measure sdr_nmos_diff] $corner ideal \
         [list sdr_nmos_diff $b] [list x $x style nmos_diff corrected $c seed [dict get $r seed]]
     set v [zt::check::row_verdict sdr_nmos_diff $row [zt::check::load_results [file join $::T(run) results]]]
     puts [format "  sdr_nmos_diff: %.2f dB at x = %s (ideal-threshold switch), limit %s dB: %s" $b $x [dict get $row limit] [dict get $v verdict]]

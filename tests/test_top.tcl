@@ -50,8 +50,8 @@ test top.row_script_bad_input_one_line_error {
     set n [slice_netlist]
     set out [file join $::T(run) row_bad]
     foreach {args want} [list {} usage [list $n settling] usage [list /nonexistent.spice settling ss] "no netlist" \
-            [list $n sdr_nmos_diff tt] "no bench" [list $n settling zz] "no corner" [list $n settling ss -seeds 40] "-seeds is for" \
-            [list $n cds_noise ff_hot -reads 1] "at least 2" [list $n settling ss -top nope] "no .subckt nope" \
+            [list $n sdr_nmos_diff tt] "does not run" [list $n settling zz] "no corner" [list $n settling ss -seeds 40] "-seeds is for" \
+            [list $n cds_noise ff_hot -samples 1] "at least 2" [list $n settling ss -top nope] "no .subckt nope" \
             [list $n settling ss -bogus] "unknown option" [list $n settling ss -out] "wants a value"] {
         lassign [run_cmd tclsh [zt::flow::script row.tcl] {*}$args] rc msg
         expect {$rc == 2 && [llength [split [string trim $msg] \n]] == 1 && [string match "*$want*" $msg]} \
