@@ -15,7 +15,7 @@ namespace eval zt::hand {
 if {![namespace exists ::zt] || ![info exists ::zt::root]} {
     source [file join [file dirname [info script]] .. lib zt.tcl]
 }
-source [file join $::zt::root lib leafspice.tcl]
+foreach f {leafspice caps fill} { source [file join $::zt::root lib $f.tcl] }
 source [file join $::zt::root scripts milestone.tcl]
 
 proc zt::hand::kelvin {tc} { return [expr {$tc + 273.15}] }
@@ -30,35 +30,11 @@ proc zt::hand::cds_cmin {vn tc} {
     return [expr {2.0 * $k * [kelvin $tc] / ($vn * $vn)}]
 }
 
-# Area and edge density of cap_cmim in a cornerCAP.lib section, read from the
-# kit (cap_carea is F/um^2; the edge term is the model's CJSW, 40 aF/um).
-proc zt::hand::cap_density {section} {
-    set lib [file join [zt::kit] libs.tech ngspice models cornerCAP.lib]
-    set on 0
-    foreach l [split [zt::read_file $lib] \n] {
-        if {[regexp -nocase {^\.LIB\s+(\S+)} $l -> s]} { set on [expr {$s eq $section}] }
-        if {$on && [regexp {cap_carea\s*=\s*(\S+)} $l -> e]} {
-            return [expr [string map {E e} $e]]
-        }
-    }
-    error "cap_carea not found for $section"
-}
-
-# Hold cap of each node of cds_caps, from its leaf netlist, at a cap corner.
-proc zt::hand::hold_cap {{section cap_typ}} {
-    set carea [cap_density $section]
-    set d [zt::leafspice::parse [zt::leafspice::leaf_path $::zt::root cds_caps]]
-    set c [dict create]
-    foreach dev [dict get $d cds_caps devices] {
-        set w [zt::leafspice::um [dict get $dev params w]]
-        set l [zt::leafspice::um [dict get $dev params l]]
-        set node [lindex [dict get $dev nets] 0]
-        set v [expr {$carea * $w * $l + 40e-18 * 2 * ($w + $l)}]
-        if {![dict exists $c $node]} { dict set c $node 0.0 }
-        dict set c $node [expr {[dict get $c $node] + $v}]
-    }
-    return $c
-}
+# The kit's MIM area density at a cornerCAP.lib section and the hold cap of
+# each node of cds_caps at a cap corner: lib/caps.tcl reads both (the benches
+# take the hold cap from there too).
+proc zt::hand::cap_density {section} { return [zt::caps::mim_density $section] }
+proc zt::hand::hold_cap {{section cap_typ}} { return [zt::caps::hold_cap $section] }
 
 # Falling-step slew (V/s) with the designed bias current.
 proc zt::hand::slew {ibias c} { return [expr {$ibias / $c}] }

@@ -313,7 +313,7 @@ proc zt::hand::headroom::deck {mos points variant} {
     set map [list @MOS@ $mos @DIO@ [dio_for $mos] @VARIANT@ $variant \
         @MODELS@ [file join $kit libs.tech ngspice models] \
         @VDD0@ [lindex $points 0 0] @IREF@ $iref0 @POINTS@ $txt]
-    return [string map $map [zt::read_file [file join $::zt::root hand bench_headroom.sp]]]
+    return [zt::fill [file join $::zt::root hand bench_headroom.sp] $map]
 }
 
 # ---------------------------------------------------------------- running

@@ -166,7 +166,7 @@ proc zt::hand::rows::deck {corner} {
         @PDLO@ [lindex $pts end] @PDSTEP@ $dc_step \
         @DCPRINT@ "wrdata dc_transfer.txt v(col) v(vr)" @EDGEOPS@ $edge \
         @SWEEPOPS@ $sweep @DROOPOPS@ $droop]
-    return [string map $map [zt::read_file [file join $::zt::root hand bench_hand_op.sp]]]
+    return [zt::fill [file join $::zt::root hand bench_hand_op.sp] $map]
 }
 
 # Run the decks of the given corners in parallel; dict corner -> raw ZT dict

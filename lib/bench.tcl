@@ -1,8 +1,8 @@
-# bench.tcl: fill a bench template for one corner and view, run ngspice in a
+# bench.tcl: fill a bench template for one corner and view (through zt::fill), run ngspice in a
 # fresh run folder (one thread), and write the figures as a result file the
 # checker reads. Benches take every limit and condition from spec/spec.tcl.
 namespace eval zt::bench {}
-source [file join [file dirname [info script]] leafspice.tcl]
+foreach f {leafspice fill} { source [file join [file dirname [info script]] $f.tcl] }
 
 # Ports of the top subckt in a netlist file (schematic or extracted): the bench
 # connects by name, so either view drops in.
@@ -92,7 +92,7 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
         @CORNER@ $corner @VIEW@ $view \
         @MODELS@ [file join $kit libs.tech ngspice models] \
         @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] @DIO@ [dict get $c dio] \
-        @NETLIST@ [file normalize $netlist] @LEAVES@ [file join $::zt::root leaves] \
+        @NETLIST@ [file normalize $netlist] \
         @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] @IREF@ $iref \
         @VTOP@ [expr {[dict get $c vdd] - [dict get [zt::spec] read vrst_below]}] \
         @ROWSRC@ $rowsrc @PORTCONN@ [join $ports { }] @TOP@ $top @OUT@ vr_0 \
@@ -101,7 +101,7 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
         @OPPRINT@ $opprint @TRANSAVE@ $transave @TRANPRINT@ $tranprint \
         @TFALL@ [expr {2e-6 + [dict get $row cond t_settle]}] \
         @TRISE@ [expr {12e-6 + [dict get $row cond t_settle]}]]
-    return [string map $map [zt::read_file [file join $::zt::root benches bench_settling.sp]]]
+    return [zt::fill bench_settling $map]
 }
 
 # The bench-only references (one per array; not laid out): the sink's
@@ -281,7 +281,6 @@ proc zt::bench::run_leaf {leaf corner rundir map} {
         @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] @DIO@ [dict get $c dio] \
         @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] \
         @LEAF@ [zt::leafspice::leaf_path $::zt::root $leaf]]
-    set deck [string map [concat $std $map] \
-        [zt::read_file [file join $::zt::root leaves $leaf bench_$leaf.sp]]]
+    set deck [zt::fill [file join $::zt::root leaves $leaf bench_$leaf.sp] [concat $std $map]]
     return [finish [start $rundir $deck] $rundir]
 }

@@ -7,7 +7,7 @@
 # same devices for each of its analyses (measured: the op of a mismatch
 # device repeats to every digit; a second seed differs).
 namespace eval zt::mc {}
-if {[info commands ::zt::cds::timing] eq ""} { source [file join [file dirname [info script]] cds.tcl] }
+if {[info commands ::zt::cds::run_view] eq ""} { source [file join [file dirname [info script]] runner.tcl] }
 
 # The seeds of an n-seed run: seed0 .. seed0 + n - 1 (spec mismatch).
 proc zt::mc::seeds {n} {
@@ -85,7 +85,7 @@ proc zt::mc::offset_deck {corner view seed cols gain} {
         }
         incr k
     }
-    return [zt::cds::deck bench_mc_offset [list @CORNER@ [mm $corner] @VIEW@ $view @SEED@ $seed @LEVELS@ $t]]
+    return [zt::fill bench_mc_offset [list @CORNER@ [mm $corner] @VIEW@ $view @SEED@ $seed @LEVELS@ $t]]
 }
 
 # Parse one seed's output: list of {level col vr vs bs br}.
@@ -186,7 +186,7 @@ proc zt::mc::pair_deck {corner seed netlist coltop} {
         append lv "meas tran m_vr find v(vr) at=$tmk\nmeas tran m_vs find v(vs) at=$tmk\necho \"ZT pair $k \$&m_vr \$&m_vs\"\n"
         incr k
     }
-    return [zt::cds::deck bench_mc_pair [list @CORNER@ [mm $corner] @SEED@ $seed \
+    return [zt::fill bench_mc_pair [list @CORNER@ [mm $corner] @SEED@ $seed \
         @MODELS@ [file join $kit libs.tech ngspice models] @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] \
         @NETLIST@ [file normalize $netlist] @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] @VTOP@ $vtop \
         @CONTROLS@ $ctl @LEVELS@ $lv]]

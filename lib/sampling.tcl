@@ -9,6 +9,7 @@
 # nominal phases theta_j = w*t0_j are N equally spaced points of the circle and
 # the projection is exactly orthogonal. mcyc may exceed N (undersampling): the
 # input then runs fast against the clock period and tTR stays a small part of it.
+if {[info commands ::zt::fill] eq ""} { source [file join [file dirname [info script]] fill.tcl] }
 namespace eval zt::sampling {
     variable styles {nmos pmos nmos_diff cmos cmos_skew}
     # Defaults of a plan. A is the amplitude the x of the seed paper uses: the
@@ -151,7 +152,7 @@ proc zt::sampling::deck {p} {
         @METHOD@ $method @OPTIONS@ $options \
         @SN_P@ [dict get $keep sn_p] @SP_P@ [dict get $keep sp_p] @SN_M@ [dict get $keep sn_m] \
         @DIFF@ [expr {$style eq "nmos_diff" ? "" : "*"}]]
-    return [string map $map [zt::read_file [file join $::zt::root benches bench_sampling_ideal.sp]]]
+    return [zt::fill bench_sampling_ideal $map]
 }
 proc zt::sampling::keep_prefix {on} {
     set d [dict create]

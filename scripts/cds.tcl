@@ -4,8 +4,7 @@
 # their rows name, printed as a table (the sign-off report runs them on the
 # extracted view too). Run folders under build/<top>/cds.
 source [file join [file dirname [info script]] .. lib zt.tcl]
-foreach f {floorplan netlist bench checker flow cds plot} { source [file join $zt::root lib $f.tcl] }
-source [file join $zt::root hand hand.tcl]
+foreach f {floorplan netlist bench checker flow runner plot} { source [file join $zt::root lib $f.tcl] }
 if {[llength $argv] != 3} { zt::die "usage: cds.tcl rows cols style" }
 lassign $argv rows cols style
 set why [zt::floorplan::validate $rows $cols $style]

@@ -6,8 +6,7 @@
 # time. Exit 0 when every bench ran (a row missed at the grid's worst point
 # is reported; it fails the exit only once the spec is released), 1 otherwise.
 source [file join [file dirname [info script]] .. lib zt.tcl]
-foreach f {floorplan netlist bench checker flow cds grid} { source [file join $zt::root lib $f.tcl] }
-source [file join $zt::root hand hand.tcl]
+foreach f {floorplan netlist bench checker flow runner grid} { source [file join $zt::root lib $f.tcl] }
 
 if {[llength $argv] != 3} { zt::die "usage: corners.tcl rows cols style" }
 lassign $argv rows cols style

@@ -7,8 +7,7 @@
 # seed ran (a row missed is reported; it fails the exit once the spec is
 # released), 1 otherwise.
 source [file join [file dirname [info script]] .. lib zt.tcl]
-foreach f {floorplan netlist bench checker flow cds mc plot} { source [file join $zt::root lib $f.tcl] }
-source [file join $zt::root hand hand.tcl]
+foreach f {floorplan netlist bench checker flow runner mc plot} { source [file join $zt::root lib $f.tcl] }
 
 if {[llength $argv] ni {3 4}} { zt::die "usage: mc.tcl rows cols style ?seeds?" }
 lassign $argv rows cols style n

@@ -19,7 +19,7 @@
 # Exit 0 when the row passes, 1 when it fails (a figure past the limit or a
 # bench that gave none), 2 on bad input or when a run gives no result.
 source [file join [file dirname [info script]] .. lib zt.tcl]
-foreach f {floorplan netlist bench checker cds mc} { source [file join $zt::root lib $f.tcl] }
+foreach f {floorplan netlist bench checker runner mc} { source [file join $zt::root lib $f.tcl] }
 # the noise and droop figures set beside the hand analysis' hold cap (kT/C, I t / C)
 source [file join $zt::root hand hand.tcl]
 

@@ -6,7 +6,7 @@
 # Exit 0 when every gate ran and passed (rows in UNMET do not fail it before
 # the first release), 1 otherwise.
 source [file join [file dirname [info script]] .. lib zt.tcl]
-foreach f {floorplan netlist bench checker flow cds mc grid plot} { source [file join $zt::root lib $f.tcl] }
+foreach f {floorplan netlist bench checker flow runner mc grid plot} { source [file join $zt::root lib $f.tcl] }
 source [file join $zt::root hand hand.tcl]
 
 if {[llength $argv] != 3} { zt::die "usage: signoff.tcl rows cols style" }

@@ -5,7 +5,7 @@
 # Shared work (a compiled slice, bench runs) is made once per run in a fresh
 # run folder (runs/test) and reused by the tests that need it.
 source [file join [file dirname [info script]] .. lib zt.tcl]
-foreach f {floorplan netlist cdl bench checker flow cds mc grid plot} { source [file join $zt::root lib $f.tcl] }
+foreach f {floorplan netlist cdl bench checker flow runner mc grid plot} { source [file join $zt::root lib $f.tcl] }
 source [file join $zt::root hand hand.tcl]
 # Inside the tests a fatal error (no kit, a missing tool) fails the test that
 # met it, with its one-line message, instead of ending the run.

@@ -1,0 +1,38 @@
+# caps.tcl: the hold caps as the kit and the leaf give them: the MIM area
+# density of cap_cmim at a cornerCAP.lib section (read from the kit), and the
+# cap on each node of cds_caps from its leaf netlist at that density. The
+# droop and noise figures and the hand analysis take the hold cap from here.
+namespace eval zt::caps {}
+if {[info commands ::zt::leafspice::parse] eq ""} { source [file join [file dirname [info script]] leafspice.tcl] }
+
+# Area density of cap_cmim in a cornerCAP.lib section, read from the kit
+# (cap_carea is F/um^2; the edge term is the model's CJSW, 40 aF/um, in
+# hold_cap).
+proc zt::caps::mim_density {section} {
+    set lib [file join [zt::kit] libs.tech ngspice models cornerCAP.lib]
+    set on 0
+    foreach l [split [zt::read_file $lib] \n] {
+        if {[regexp -nocase {^\.LIB\s+(\S+)} $l -> s]} { set on [expr {$s eq $section}] }
+        if {$on && [regexp {cap_carea\s*=\s*(\S+)} $l -> e]} {
+            return [expr [string map {E e} $e]]
+        }
+    }
+    error "cap_carea not found for $section"
+}
+
+# Hold cap of each node of cds_caps (dict node -> F), from its leaf netlist,
+# at a cap corner.
+proc zt::caps::hold_cap {{section cap_typ}} {
+    set carea [mim_density $section]
+    set d [zt::leafspice::parse [zt::leafspice::leaf_path $::zt::root cds_caps]]
+    set c [dict create]
+    foreach dev [dict get $d cds_caps devices] {
+        set w [zt::leafspice::um [dict get $dev params w]]
+        set l [zt::leafspice::um [dict get $dev params l]]
+        set node [lindex [dict get $dev nets] 0]
+        set v [expr {$carea * $w * $l + 40e-18 * 2 * ($w + $l)}]
+        if {![dict exists $c $node]} { dict set c $node 0.0 }
+        dict set c $node [expr {[dict get $c $node] + $v}]
+    }
+    return $c
+}

@@ -33,7 +33,12 @@ from Debian what is missing.
 | `benches/` | one template per analysis, filled per corner by `lib/bench.tcl` |
 | `hand/` | hand analysis (`make hand`): every row from the kit's operating points (`rows.tcl`), the headroom grid (`headroom.tcl`), the seed's sampling-time forms corrected (`sampling.tcl`), the milestone table; `hand/README.md` has the derivations |
 | `spec/milestone.tcl` | the spec table as fixed at the first milestone, with the hand analysis behind each row (no row revised); `make milestone` and a test hold `spec/spec.tcl` to it |
-| `lib/cds.tcl`, `benches/cds_array.sp`, `benches/bench_{read,inl,droop,droop_op,noise_static,noise}.sp` | the CDS read of the compiled array (timing from the spec's `read` dict) and the benches built on it: CDS INL, hold droop, CDS noise (`make cds` on the schematic; the sign-off report and the tests run them on the schematic and the extraction) |
+| `lib/read.tcl`, `benches/cds_array.sp` | the CDS read of the compiled array: its timing (from the spec's `read` dict), its control sources, the array include |
+| `lib/measure.tcl`, `lib/stats.tcl` | the read benches' `.control` measurement lines and the parse of their `ZT ...` lines; the fit and rms the figures use |
+| `lib/benches_read.tcl`, `lib/benches_droop.tcl`, `lib/benches_noise.tcl`, `benches/bench_{read,inl,buffer,droop,droop_op,noise_static,noise}.sp` | the benches built on the read, deck and figures per bench: read, CDS INL and the buffer's settling; hold droop; CDS noise |
+| `lib/runner.tcl` | `zt::cds::run_view`: the read benches of one view in five stages (`make cds` on the schematic; the sign-off report and the tests run them on the schematic and the extraction); sources the files above |
+| `lib/caps.tcl` | the hold cap of each node from the cds_caps leaf and the kit's MIM density at a cap corner (the droop and noise figures and the hand analysis read it here) |
+| `lib/fill.tcl` | `zt::fill`: the one template filler (every bench, hand and leaf deck); an unfilled `@KEY@` field or a map key the template lacks is an error |
 | `lib/plot.tcl` | PNG plots for the report (gnuplot): the read's waveform at SS, the Monte Carlo offset histogram |
 | `lib/mc.tcl`, `benches/bench_mc_offset.sp`, `benches/bench_mc_pair.sp`, `scripts/mc.tcl` | Monte Carlo over the kit's mismatch sections, seeds fixed and listed: the offset row (same input on both samples, through the column buffer), INL and droop per seed, each row held at mean + 3 sigma; `make mc` runs the offset row's `seeds_full` (500) at every corner the rows name, CI the `seeds_ci` (40) |
 | `lib/grid.tcl`, `scripts/corners.tcl` | `make corners`: every bench over the spec's full grid (5 MOS corners x 1.08/1.20/1.32 V x -40/27/125 C) on the schematic, all cores, a table per row with the grid's worst point held against the limit (`build/corners/<top>/grid.md`) |

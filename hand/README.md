@@ -170,7 +170,7 @@ Per corner (tt 1.20 V 27 C, ss 1.08 V 125 C, ff 1.32 V -40 C, ff_hot 1.32 V 125 
 
 ## Benches against the hand (issue 6)
 
-The CDS benches (`lib/cds.tcl`) on the 2x2 schematic, with the hold caps at
+The CDS benches (`lib/runner.tcl`, `lib/benches_*.tcl`) on the 2x2 schematic, with the hold caps at
 3 pF and the 55 fF pd cap (the hand's table above was taken before those two;
 `make hand` gives the current hand figures; the test `column.cds_vs_hand_analysis`
 holds each bench figure within 2x of them):
