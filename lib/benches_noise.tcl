@@ -1,0 +1,176 @@
+# benches_noise.tcl: the CDS noise bench, decks and figures: the static deck
+# (bench_noise_static: .noise of the column, kT/C), the transient sources
+# sized from it, the two transients (bench_noise: the static case and the
+# repeated CDS read) and the noise figures.
+namespace eval zt::cds {
+    variable k 1.380649e-23
+}
+foreach {f p} {read ::zt::cds::timing measure ::zt::cds::meas_reads stats ::zt::cds::rms caps ::zt::caps::hold_cap} {
+    if {[info commands $p] eq ""} { source [file join [file dirname [info script]] $f.tcl] }
+}
+
+# The static deck's frequency grid: points per decade, fmin, fmax, and the
+# two grid points the column's current density is read at (f1 in the 1/f
+# region, f2 in the white one).
+proc zt::cds::noise_grid {} {
+    return [dict create ppd 20 fmin 1e3 fmax 1e11 f1 1e4 f2 1e6]
+}
+proc zt::cds::grid_index {g f} {
+    return [expr {round([dict get $g ppd] * log10($f / [dict get $g fmin]))}]
+}
+
+# The static case's transient: static_samples samples of vr 1 us apart after
+# 5 us. Its lowest frequency, 1 / its length, is where the .noise it is held
+# against starts (below it the samples' own mean takes the noise out).
+proc zt::cds::static_fl {} {
+    set ns [dict get [zt::spec] benches noise static_samples]
+    return [expr {1.0 / (5e-6 + $ns * 1e-6)}]
+}
+
+# The static deck for a corner, from a schematic netlist (its leaf subckts).
+proc zt::cds::noise_static_deck {corner view schematic} {
+    set kit [zt::kit]
+    set c [zt::corner $corner]
+    set s [zt::spec]
+    set g [noise_grid]
+    set ktc ""
+    foreach t {-40 27 125} {
+        append ktc "option temp=$t\nnoise v(kvr) vk dec [dict get $g ppd] [dict get $g fmin] [dict get $g fmax]\n"
+        append ktc "echo \"ZT ktc_$t \$&onoise_total\"\n"
+    }
+    set vdd [dict get $c vdd]
+    set fl [static_fl]
+    return [zt::fill bench_noise_static [list @CORNER@ $corner @VIEW@ $view \
+        @MODELS@ [file join $kit libs.tech ngspice models] \
+        @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] @DIO@ [dict get $c dio] \
+        @NETLIST@ [file normalize $schematic] @TEMP@ [dict get $c temp] @VDD@ $vdd \
+        @VRST@ [format %.4f [expr {$vdd - [dict get $s read vrst_below]}]] \
+        @IREF@ [dict get $s column iref] @PPD@ [dict get $g ppd] @FMIN@ [dict get $g fmin] \
+        @FMAX@ [dict get $g fmax] @FL@ $fl \
+        @I1@ [grid_index $g [dict get $g f1]] @I2@ [grid_index $g [dict get $g f2]] @KTC@ $ktc]]
+}
+
+# Source sizes from the static deck: the column's current density a + b/f
+# (A^2/Hz, one-sided) and the switch's current density.
+proc zt::cds::noise_sizes {corner raw} {
+    variable k
+    set g [noise_grid]
+    set f1 [dict get $g f1]; set f2 [dict get $g f2]
+    set si1 [expr {[dict get $raw scol1] / [dict get $raw zcol1] ** 2}]
+    set si2 [expr {[dict get $raw scol2] / [dict get $raw zcol2] ** 2}]
+    set b [expr {max(0.0, ($si1 - $si2) / (1.0 / $f1 - 1.0 / $f2))}]
+    set a [expr {max(0.0, $si2 - $b / $f2)}]
+    set T [expr {[dict get [zt::corner $corner] temp] + 273.15}]
+    set rsw [expr {[dict get $raw sw_sv0] / (4 * $k * $T)}]
+    return [dict create a $a b $b si1 $si1 si2 $si2 rsw $rsw isw [expr {4 * $k * $T / $rsw}]]
+}
+
+# The TRNOISE amplitudes that give a one-sided density a + b/f: samples every
+# ts, linearly joined, of rms na give 2 ts na^2 (below 1 / ts); ngspice's 1/f
+# part (alpha 1; Kasdin's filter on white samples of deviation namp) gives
+# namp^2 / (pi f). Returns {na namp}. Held against a periodogram of the
+# source itself by a test (column.noise_source_density).
+proc zt::cds::trnoise_amps {a b ts} {
+    return [list [expr {sqrt($a / (2.0 * $ts))}] [expr {sqrt(acos(-1) * $b)}]]
+}
+
+# Transient noise sources for a column node and its two switches (into the
+# held nodes while each switch's control is high): the column's current noise
+# one TRNOISE current (white plus 1/f), each switch's thermal noise a seeded
+# Gaussian (TRRANDOM, 1 V of its node = 1 uA) gated by its control. sfx:
+# appended to every element and node name, so each column of an array gets
+# sources of its own (column 0 none, column c "_c<c>").
+proc zt::cds::noise_sources {sz col vr vs vdd {sfx ""}} {
+    set ts [dict get [zt::spec] benches noise ts]
+    lassign [trnoise_amps [dict get $sz a] [dict get $sz b] $ts] na namp
+    set t "* the column's current noise, white plus 1/f\n"
+    append t [format "Incol$sfx 0 $col dc 0 trnoise(%g %g 1 %g)\n" $na $ts $namp]
+    set sig [expr {1e6 * sqrt([dict get $sz isw] / (2 * $ts))}]
+    append t "* each sample switch's thermal noise, a current across it while it conducts\n"
+    append t [format "Vnss$sfx nss$sfx 0 dc 0 trrandom(2 %g 0 %g 0)\nVnsr$sfx nsr$sfx 0 dc 0 trrandom(2 %g 0 %g 0)\n" $ts $sig $ts $sig]
+    append t "Bnss$sfx $col $vs I = 1e-6 * v(nss$sfx) * v(shs) / $vdd\n"
+    append t "Bnsr$sfx $col $vr I = 1e-6 * v(nsr$sfx) * v(shr) / $vdd\n"
+    return $t
+}
+
+# The reads of a noise transient that give samples CDS samples from an array
+# of cols columns: every column is read at every read, the first read (from
+# the cold start) left out.
+proc zt::cds::noise_reads {samples cols} {
+    return [expr {($samples + $cols - 1) / $cols + 1}]
+}
+
+# The two transients of a corner: the static case (samples of the tracking
+# vr) and the CDS read of the view's array, every column with its own sources
+# and read at every read.
+# samples: the CDS samples to take (default the spec's benches noise samples).
+proc zt::cds::noise_tran_decks {corner view netlist top sz static_text {samples ""}} {
+    set s [zt::spec]
+    set n [dict get $s benches noise]
+    set vdd [dict get [zt::corner $corner] vdd]
+    set tm [timing]
+    # static: samples 1 us apart after 5 us
+    set ns [dict get $n static_samples]
+    set meas "let kk = 0\nwhile kk < $ns\n  let tt = 5u + kk * 1u\n  meas tran m_v find v(vr) at=\$&tt\n"
+    append meas "  echo \"ZT st \$&kk \$&m_v\"\n  let kk = kk + 1\nend\n"
+    set circ [string range $static_text 0 [expr {[string first ".control" $static_text] - 1}]]
+    set st [deck bench_noise [list @READS@ $ns @CORNER@ $corner @VIEW@ schematic @CASE@ static \
+        @CIRCUIT@ $circ @SOURCES@ [noise_sources $sz col vr vs $vdd] @SEED@ [dict get $n seed] \
+        @TS@ [dict get $n ts] @TSTOP@ [expr {5e-6 + $ns * 1e-6}] @MEAS@ $meas]]
+    # the CDS read, repeated, every column read
+    set cols [zt::bench::cols_of [zt::bench::top_ports $netlist $top]]
+    set nr [noise_reads [expr {$samples eq "" ? [dict get $n samples] : $samples}] $cols]
+    set stop [expr {[dict get [instants $tm [expr {$nr - 1}]] t_m] + [dict get $tm t_gap]}]
+    set src ""; set meas ""
+    for {set c 0} {$c < $cols} {incr c} {
+        set sfx [expr {$c ? "_c$c" : ""}]
+        append src [noise_sources $sz col_$c vr_$c vs_$c $vdd $sfx]
+        append meas [meas_reads $tm 0 $nr rd$sfx $c]
+    }
+    set rd [deck bench_noise [list @READS@ $nr @CORNER@ $corner @VIEW@ $view @CASE@ cds \
+        @CIRCUIT@ ".include array.sp" @SOURCES@ $src \
+        @SEED@ [dict get $n seed] @TS@ [dict get $n ts] @TSTOP@ $stop @MEAS@ $meas]]
+    return [list $st $rd]
+}
+
+# Noise figures: the rms of vr - vs over every column's reads (the first,
+# from the cold start, left out; each column's own mean removed) with its
+# standard error (rms_se), the static case's transient rms against its
+# .noise, kT/C. cols: the columns the transient read (tags rd, rd_c1, ...);
+# reads: the reads it ran, the cold first included.
+proc zt::cds::noise_figures {corner static_raw sz rd_text st_text cols reads} {
+    variable k
+    set series {}; set short {}; set percol {}
+    for {set c 0} {$c < $cols} {incr c} {
+        set rs [lrange [parse_reads $rd_text [expr {$c ? "rd_c$c" : "rd"}]] 1 end]
+        # a read the transient did not reach (it stopped) has no figure
+        set cds {}; foreach r $rs { if {[dict exists $r cds] && [string is double -strict [dict get $r cds]]} { lappend cds [dict get $r cds] } }
+        if {[llength $cds] < $reads - 1} { lappend short "column $c [llength $cds] of [expr {$reads - 1}]" }
+        lappend series $cds
+    }
+    set n [tcl::mathop::+ 0 {*}[lmap x $series {llength $x}]]
+    set f [dict create samples $n reads $reads cols $cols sizes $sz static $static_raw]
+    if {[llength $short] || $n < 10} {
+        return [dict merge $f [list cds_noise failed note "reads that gave a figure: [join $short {, }]"]]
+    }
+    set st [rms_se $series]
+    dict set f cds_noise [expr {1e6 * [dict get $st rms]}]
+    dict set f cds_noise_se [expr {1e6 * [dict get $st se]}]
+    dict set f rho1 [dict get $st rho1]
+    dict set f rms_col [lmap x $series {expr {1e6 * [rms $x]}}]
+    set C [dict get [zt::caps::hold_cap [dict get [zt::corner $corner] cap]] vr]
+    set T [expr {[dict get [zt::corner $corner] temp] + 273.15}]
+    dict set f floor_uv [expr {1e6 * sqrt(2 * $k * $T / $C)}]
+    dict set f cap $C
+    if {$st_text ne ""} {
+        set v {}
+        foreach l [split $st_text \n] { if {[regexp {^ZT st \S+ (\S+)} $l -> x]} { lappend v $x } }
+        if {[llength $v] > 10} { dict set f static_tran_uv [expr {1e6 * [rms $v]}] }
+        dict set f static_noise_uv [expr {1e6 * [dict get $static_raw track_band]}]
+    }
+    foreach t {-40 27 125} {
+        dict set f ktc_$t [expr {1e6 * [dict get $static_raw ktc_$t]}]
+        dict set f ktc_hand_$t [expr {1e6 * sqrt($k * ($t + 273.15) / $C)}]
+    }
+    return $f
+}
