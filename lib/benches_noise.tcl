@@ -76,15 +76,18 @@ proc zt::cds::trnoise_amps {a b ts} {
 
 # Transient noise sources for a column node and its two switches (into the
 # held nodes while each switch's control is high): the column's current noise
-# one TRNOISE current (white plus 1/f), each switch's thermal noise a seeded
-# Gaussian (TRRANDOM, 1 V of its node = 1 uA) gated by its control. sfx:
+# one TRNOISE (white plus 1/f), each switch's thermal noise a seeded Gaussian
+# (TRRANDOM) gated by its control; 1 V of a source node is 1 uA. sfx:
 # appended to every element and node name, so each column of an array gets
 # sources of its own (column 0 none, column c "_c<c>").
 proc zt::cds::noise_sources {sz col vr vs vdd {sfx ""}} {
     set ts [dict get [zt::spec] benches noise ts]
     lassign [trnoise_amps [dict get $sz a] [dict get $sz b] $ts] na namp
+    # (a TRNOISE current source stopped the transient, "timestep too small",
+    # at its first edges: the voltage node and its B source run)
     set t "* the column's current noise, white plus 1/f\n"
-    append t [format "Incol$sfx 0 $col dc 0 trnoise(%g %g 1 %g)\n" $na $ts $namp]
+    append t [format "Vncol$sfx ncol$sfx 0 dc 0 trnoise(%g %g 1 %g)\n" [expr {1e6 * $na}] $ts [expr {1e6 * $namp}]]
+    append t "Bncol$sfx 0 $col I = 1e-6 * v(ncol$sfx)\n"
     set sig [expr {1e6 * sqrt([dict get $sz isw] / (2 * $ts))}]
     append t "* each sample switch's thermal noise, a current across it while it conducts\n"
     append t [format "Vnss$sfx nss$sfx 0 dc 0 trrandom(2 %g 0 %g 0)\nVnsr$sfx nsr$sfx 0 dc 0 trrandom(2 %g 0 %g 0)\n" $ts $sig $ts $sig]

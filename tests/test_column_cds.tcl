@@ -204,10 +204,11 @@ test column.cds_benches_use_spec_values {
         # each column's current noise sized from the static case's .noise fit
         # a + b/f: white samples of rms sqrt(a / 2 ts), 1/f deviation sqrt(pi b)
         set sz [dict get [cds_schematic] noise $c raw sizes]
-        set na [format %g [expr {sqrt([dict get $sz a] / (2.0 * [dict get $n ts]))}]]
-        set namp [format %g [expr {sqrt(acos(-1) * [dict get $sz b])}]]
-        foreach {src node} {Incol col_0 Incol_c1 col_1} {
-            expect {[string first "\n$src 0 $node dc 0 trnoise($na [format %g [dict get $n ts]] 1 $namp)\n" $deck] >= 0} "$c $src: trnoise($na ts 1 $namp) into $node"
+        set na [format %g [expr {1e6 * sqrt([dict get $sz a] / (2.0 * [dict get $n ts]))}]]
+        set namp [format %g [expr {1e6 * sqrt(acos(-1) * [dict get $sz b])}]]
+        foreach {sfx node} {"" col_0 _c1 col_1} {
+            expect {[string first "\nVncol$sfx ncol$sfx 0 dc 0 trnoise($na [format %g [dict get $n ts]] 1 $namp)\n" $deck] >= 0} "$c column $node: trnoise($na ts 1 $namp) uA"
+            expect {[string first "\nBncol$sfx 0 $node I = 1e-6 * v(ncol$sfx)\n" $deck] >= 0} "$c its current into $node"
         }
         expect {[regexp {v\(vr_1\)} $deck] && [regexp {v\(vr_0\)} $deck]} "$c each column read"
         expect {[regexp "trrandom\\(2 [format %g [dict get $n ts]] " $deck]} "$c noise source step"

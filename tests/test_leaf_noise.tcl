@@ -44,7 +44,7 @@ test leaf.noise_source_density {
     set sz [dict create a $a b $b isw 1e-30]
     set d [zt::fresh_dir [file join $::T(run) leaf noise_source]]
     set src [zt::cds::noise_sources $sz n nr ns 1.0]
-    expect {[regexp {Incol 0 n dc 0 trnoise\(\S+ \S+ 1 \S+\)} $src]} "one TRNOISE current into the column node"
+    expect {[regexp {Vncol ncol 0 dc 0 trnoise\(\S+ \S+ 1 \S+\)} $src] && [regexp {Bncol 0 n I = 1e-6 \* v\(ncol\)} $src]} "one TRNOISE (1 V = 1 uA) into the column node"
     set tstop 4e-4
     set deck "* noise source density\n$src\nR1 n 0 1\nRr nr 0 1\nRs ns 0 1\nVshs shs 0 0\nVshr shr 0 0\n"
     append deck ".control\nsetseed [dict get [zt::spec] benches noise seed]\ntran $ts $tstop\nlinearize v(n)\nwrdata wave.txt v(n)\necho \"ZT done 1\"\n.endc\n.end\n"
