@@ -1,11 +1,13 @@
 * bench_noise: CDS noise by transient. The array is read @READS@ times in a
-* row (lib/cds.tcl, timing from spec read), dark, with seeded Gaussian
-* sources (TRRANDOM; devices make no noise in a transient) sized from the
-* static case's .noise (bench_noise_static): a current into column 0 (white
-* plus 1/f, the 1/f a sum of Lorentzians) and, across each sample switch
-* while it conducts, its thermal noise as a current. The figure: the rms of
-* vr - vs over the reads. Also run on the static case alone (@CASE@) to hold
-* the transient against the .noise it was sized from.
+* row (lib/benches_noise.tcl, timing from spec read), dark, with seeded
+* Gaussian sources (devices make no noise in a transient) sized from the
+* static case's .noise (bench_noise_static): into each column's node a
+* current (TRNOISE: white plus ngspice's 1/f) and, across each sample switch
+* while it conducts, its thermal noise as a current (TRRANDOM). Every column
+* is read at every read. The figure: the rms of vr - vs over every column's
+* reads, each column's own mean out, with its standard error. Also run on the
+* static case alone (@CASE@) to hold the transient against the .noise it was
+* sized from.
 * corner @CORNER@ view @VIEW@ case @CASE@
 @CIRCUIT@
 .options num_threads=1 reltol=1e-4
