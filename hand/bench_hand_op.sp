@@ -62,6 +62,18 @@ echo "ZT col_hi $&v(col)"
 echo "ZT mid_hi $&v(xpix.mid)"
 echo "ZT ivdd $&i(vdd)"
 @OPHI@
+let zz = v(col)
+set colhi = $&zz
+set holdhi = $&zz
+let zz = v(col) - @RANGE@
+set holdlo = $&zz
+let zz = v(col) - @STEP@
+set coltgt = $&zz
+let zz = v(col) - @STEP@ - @EDGE_PAD@
+set cflo = $&zz
+let zz = v(col) + @EDGE_PAD@
+set cfhi = $&zz
+
 * 2. the column with no row selected, and with a saturated pixel (pd at 0)
 alter vseln dc = @VDD@
 op
@@ -77,12 +89,36 @@ echo "ZT onoise_total $&onoise_total"
 * 4. the follower path's DC transfer, pd down from the reset level; the pd
 *    that puts the column one step under its reset level, and the edges
 dc vpd @PDLO@ @VTOP@ @PDSTEP@
-@DCPRINT@
-@EDGEOPS@
+wrdata dc_transfer.txt v(col) v(vr)
+meas dc pdstep when v(col)=$coltgt
+let zz = pdstep
+set pdstep = $&zz
+echo "ZT pd_step $&zz"
+save all @ISK@ @ISF@
+alter vpdf dc = $pdstep
+dc vcf $cflo $cfhi @EDGE_STEP@
+wrdata edge_fall.txt i(vcf) @ISK@ @ISF@
+alter vpdf dc = @PD_TOP@
+dc vcf $cflo $cfhi @EDGE_STEP@
+wrdata edge_rise.txt i(vcf) @ISK@ @ISF@
+
 * 5. small-signal figures down the swing (the hand gain)
 @SWEEPOPS@
+alter vpd dc = @PD_TOP@
+
 * 6. the off switch at each bias a hold can see
+alter vseln dc = @VDD@
+op
+let zz = v(col)
+set colnone = $&zz
+alter vseln dc = 0
+alter vpd dc = 0
+op
+let zz = v(col)
+set colsat = $&zz
+alter vpd dc = @PD_TOP@
 @DROOPOPS@
+
 echo "ZT done 1"
 .endc
 .end

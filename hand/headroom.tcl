@@ -15,7 +15,12 @@
 # Then the architecture options as bench-local edits of the milestone record, at
 # the SS corner, at the grid's worst point and at the hot FF corner (idle-row
 # leakage). Figures come from spec/spec.tcl, the leaf netlists and ngspice.
-# `tclsh hand/headroom.tcl` runs everything and prints the report.
+# This file holds the analysis (figures of each point, the four rounds of
+# runs, the worst and best points) and the devices the deck reads (the
+# namespace's probe_devs); hand/headroom_deck.tcl makes the variants'
+# netlists and fills the deck (hand/bench_headroom.sp), and
+# hand/headroom_report.tcl prints the report. `tclsh hand/headroom.tcl` runs
+# everything and prints the report.
 namespace eval zt::hand::headroom {
     # Method choices, each stated here only.
     # The sink's edge: its current `frac` below the line through its currents
@@ -26,6 +31,11 @@ namespace eval zt::hand::headroom {
     variable gain_frac 0.95
     # DC sweep step (V); sweeps run 0..vdd, a fixed count per supply
     variable step 0.005
+    # The devices the deck reads, by role: their instance paths in the deck
+    # (the one place they are written; probes and idle_ids add the model):
+    # the selected pixel's follower and select, the sink, and the idle row's
+    # select, whose source junction and gate overlap load the column.
+    variable probe_devs {sf x1.xmsf sel x1.xmsel sink xb.xmsink idle x3.xmsel}
     # Architecture options: name, what, edits of the milestone record's text.
     # Edits:
     #   scale INST PARAM FACTOR   multiply a device parameter
@@ -97,130 +107,10 @@ if {![namespace exists ::zt] || ![info exists ::zt::root]} {
 }
 source [file join $::zt::root lib leafspice.tcl]
 if {[info commands ::zt::bench::start] eq ""} { source [file join $::zt::root lib bench.tcl] }
+foreach f {headroom_deck headroom_report} { source [file join $::zt::root hand $f.tcl] }
 if {[info commands ::zt::hand::rows::inl_over_range] eq ""} { source [file join $::zt::root hand rows.tcl] }
 
-# ---------------------------------------------------------------- netlists
-
-# The milestone column's record (hand/milestone_column.spice): the leaf
-# netlists at the first milestone, which the study's variants edit.
-proc zt::hand::headroom::record_path {} {
-    return [file join $::zt::root hand milestone_column.spice]
-}
-# The text of the named subckts of a SPICE text, from each .subckt line to
-# its .ends line, in the order asked.
-proc zt::hand::headroom::subckt_text {text names} {
-    set out {}
-    foreach n $names {
-        set on 0; set blk {}
-        foreach l [split $text \n] {
-            set w [regexp -all -inline {\S+} $l]
-            if {!$on && [string equal -nocase [lindex $w 0] .subckt] && [lindex $w 1] eq $n} { set on 1 }
-            if {$on} { lappend blk $l }
-            if {$on && [string equal -nocase [lindex $w 0] .ends]} break
-        }
-        if {![llength $blk]} { error "no .subckt $n" }
-        lappend out [join $blk \n]
-    }
-    return [join $out \n\n]
-}
-
-# Text of the column's netlists for one variant: dict pix.spice, bias.spice.
-# The base is the milestone record; an edit {base leaves} takes leaves/ as
-# they are now instead (the built column).
-proc zt::hand::headroom::circuit {edits} {
-    set base record
-    foreach e $edits { if {[lindex $e 0] eq "base"} { set base [lindex $e 1] } }
-    switch -- $base {
-        record {
-            set rec [zt::read_file [record_path]]
-            set pix [subckt_text $rec pix3t]\n
-            set bias [subckt_text $rec {col_bias col_bias_ref}]\n
-        }
-        leaves {
-            set pix [zt::read_file [zt::leafspice::leaf_path $::zt::root pix3t]]
-            set bias [zt::read_file [zt::leafspice::leaf_path $::zt::root col_bias]]
-        }
-        default { error "headroom variant: unknown base $base" }
-    }
-    foreach e $edits {
-        switch -- [lindex $e 0] {
-            base continue
-            add {
-                # a bench-only device inside the pixel (the PMOS select's gate
-                # inverter stands for the row driver's complementary line)
-                set n [regsub {\n\.ends pix3t} $pix "\n[lindex $e 1]\n.ends pix3t" pix]
-                if {$n != 1} { error "headroom variant edit {$e}: no .ends pix3t" }
-                continue
-            }
-            active_low {
-                # a pixel whose select port is active low (sel_n): the bench
-                # drives every pixel's sel high to select it, so the port
-                # becomes sel and the pixel's net the inverter's output selb
-                lassign $e - port
-                set out {}; set hit 0
-                foreach l [split $pix \n] {
-                    set w [regexp -all -inline {\S+} $l]
-                    if {[string equal -nocase [lindex $w 0] .subckt] && [lindex $w 1] eq "pix3t"} {
-                        set i [lsearch -exact $w $port]
-                        if {$i < 2} { error "headroom variant edit {$e}: pix3t has no port $port" }
-                        set l [join [lreplace $w $i $i sel] { }]; incr hit
-                    } elseif {[string match -nocase x* [lindex $w 0]]} {
-                        set l [join [lmap t $w {expr {$t eq $port ? "selb" : $t}}] { }]
-                    }
-                    lappend out $l
-                }
-                set pix [join $out \n]
-                continue
-            }
-        }
-        set inst [lindex $e 1]
-        set hit 0
-        foreach v {pix bias} {
-            set out {}
-            foreach l [split [set $v] \n] {
-                set w [regexp -all -inline {\S+} $l]
-                if {[string equal -nocase [lindex $w 0] $inst]} {
-                    set l [edit_line $w $e]
-                    incr hit
-                }
-                lappend out $l
-            }
-            set $v [join $out \n]
-        }
-        if {$hit != 1} { error "headroom variant edit {$e}: $hit devices named $inst in the leaves" }
-    }
-    return [dict create pix.spice $pix bias.spice $bias]
-}
-
-# One device line with one edit applied.
-proc zt::hand::headroom::edit_line {words edit} {
-    set name [lindex $words 0]
-    set nets {}; set params {}
-    foreach t [lrange $words 1 end] {
-        if {[regexp {^([^=]+)=(.*)$} $t -> k v]} { lappend params [string tolower $k] $v } else { lappend nets $t }
-    }
-    set model [lindex $nets end]; set nets [lrange $nets 0 end-1]
-    switch -- [lindex $edit 0] {
-        scale {
-            lassign $edit - - p f
-            if {![dict exists $params $p]} { error "$name has no $p" }
-            set v [dict get $params $p]
-            if {$p in {w l}} {
-                dict set params $p [format %gu [expr {[zt::leafspice::um $v] * $f}]]
-            } else {
-                set n [expr {$v * $f}]
-                if {$n != round($n) || $n < 1} { error "$name $p x $f is not a whole count" }
-                dict set params $p [expr {int(round($n))}]
-            }
-        }
-        nets { set nets [lindex $edit 2] }
-        model { set model [lindex $edit 2] }
-        default { error "unknown edit {$edit}" }
-    }
-    set l "$name [join $nets { }] $model"
-    dict for {k v} $params { append l " $k=$v" }
-    return $l
-}
+# ---------------------------------------------------------------- the netlists' devices
 
 # Device geometry of a circuit (from its text): dict inst -> {w l m nets}.
 proc zt::hand::headroom::devices {circ} {
@@ -254,22 +144,13 @@ proc zt::hand::headroom::touches_bias {edits} {
     foreach e $edits { if {[string tolower [lindex $e 1]] in {xmsink xmref}} { return 1 } }
     return 0
 }
-
-# The diode section paired with a MOS section in the spec's corners (the tt
-# corner's for a MOS section no spec corner names: sf, fs).
-proc zt::hand::headroom::dio_for {mos} {
-    set cs [dict get [zt::spec] corners]
-    dict for {c d} $cs { if {[dict get $d mos] eq $mos} { return [dict get $d dio] } }
-    return [dict get $cs tt dio]
-}
-
 # Operating-point probes: ZT key -> ngspice expression.
 proc zt::hand::headroom::probes {{selmodel sg13_lv_nmos}} {
+    variable probe_devs
     set p [list pd v(pd) mid v(x1.mid) col v(col) vbn v(vbn) vdd v(vdd)]
     set op {vgs vds ids vth vdss gm gmb gds cgg sid}
-    # idle: the unselected row's select, whose source junction and gate
-    # overlap load the column (at the column's highest level)
-    foreach {k dev qs} [list sf x1.xmsf $op sel x1.xmsel $op sink xb.xmsink $op idle x3.xmsel {cjs cgs}] {
+    foreach {k qs} [list sf $op sel $op sink $op idle {cjs cgs}] {
+        set dev [dict get $probe_devs $k]
         set m [expr {$k in {sel idle} ? $selmodel : "sg13_lv_nmos"}]
         foreach q $qs {
             lappend p ${k}_$q "@n.$dev.n$m\[$q\]"
@@ -277,46 +158,17 @@ proc zt::hand::headroom::probes {{selmodel sg13_lv_nmos}} {
     }
     return $p
 }
+# The idle row's select current (the transfer's sweep saves it beside the column).
+proc zt::hand::headroom::idle_ids {selmodel} {
+    variable probe_devs
+    return "@n.[dict get $probe_devs idle].n$selmodel\[ids\]"
+}
 # The select's model in a device table (from devices).
 proc zt::hand::headroom::selmodel {devs} {
     return [expr {[dict exists $devs xmsel model] ? [dict get $devs xmsel model] : "sg13_lv_nmos"}]
 }
 
-# The control text for one point (index i).
-proc zt::hand::headroom::point_text {i vdd temp iref {selmodel sg13_lv_nmos}} {
-    variable step
-    set t "* point $i: vdd $vdd temp $temp\n"
-    # reset forgets the save list: name the idle row's select current again
-    append t "alterparam vdd=$vdd\nalterparam iref=$iref\nreset\noption temp=$temp\n"
-    append t "save all @n.x3.xmsel.n$selmodel\[ids\]\nop\n"
-    append t "echo \"ZT p$i.point $vdd/$temp/$iref\"\n"
-    foreach {k e} [probes $selmodel] {
-        append t "let zz = $e\necho \"ZT p$i.$k \$&zz\"\n"
-    }
-    append t "dc vcx 0 $vdd $step\nwrdata sink_p$i.txt -i(vcx)\n"
-    append t "dc vpd 0 $vdd $step\nwrdata xfer_p$i.txt v(colb) @n.x3.xmsel.n$selmodel\[ids\]\n"
-    return $t
-}
-
-# One deck: a MOS corner, points {vdd temp ?iref?}, a variant name.
-proc zt::hand::headroom::deck {mos points variant} {
-    set kit [zt::kit]
-    set iref0 [dict get [zt::spec] column iref]
-    set txt ""
-    set i 0
-    set sm [selmodel [devices [circuit [dict get [variant_edits] $variant]]]]
-    foreach pt $points {
-        lassign $pt v t ir
-        append txt [point_text $i $v $t [expr {$ir eq "" ? $iref0 : $ir}] $sm]
-        incr i
-    }
-    set map [list @MOS@ $mos @DIO@ [dio_for $mos] @VARIANT@ $variant \
-        @MODELS@ [file join $kit libs.tech ngspice models] \
-        @VDD0@ [lindex $points 0 0] @IREF@ $iref0 @POINTS@ $txt]
-    return [zt::fill [file join $::zt::root hand bench_headroom.sp] $map]
-}
-
-# ---------------------------------------------------------------- running
+# ---------------------------------------------------------------- reading
 
 # A wrdata file: list of rows, each the numbers of one line.
 proc zt::hand::headroom::read_rows {path} {
@@ -487,7 +339,6 @@ proc zt::hand::headroom::point_figures {raw rd i devs} {
     dict set f a_op [expr {[dict get $f sf_gm] / ([dict get $f sf_gm] + [dict get $f sf_gmb] + [dict get $f sf_gds])}]
     return $f
 }
-
 # Run sets of decks in one pool. sets: list of {jobs rundir}; jobs: list of
 # {variant mos points}, a point {vdd temp ?iref?}. Returns one result per set,
 # each a dict {variant mos vdd temp} -> figures.
@@ -652,143 +503,6 @@ proc zt::hand::headroom::corner_point {name} {
     return [list [dict get $c mos] [dict get $c vdd] [dict get $c temp]]
 }
 
-# What the decks under a folder ran: dict mos/vdd/temp from the deck text,
-# temp_sim from the temperatures ngspice reported its analyses at.
-proc zt::hand::headroom::deck_grid {dir} {
-    set used [dict create mos {} vdd {} temp {} temp_sim {}]
-    foreach d [glob -nocomplain -directory $dir */deck.sp] {
-        set t [zt::read_file $d]
-        if {[regexp -line {^\.lib\s+\S+/cornerMOSlv\.lib\s+(\S+)} $t -> m]} { dict lappend used mos $m }
-        foreach {- v} [regexp -all -line -inline {^alterparam vdd=(\S+)} $t] { dict lappend used vdd $v }
-        foreach {- v} [regexp -all -line -inline {^option temp=(\S+)} $t] { dict lappend used temp $v }
-        set o [file join [file dirname $d] ngspice.out]
-        if {[file exists $o]} {
-            foreach {- v} [regexp -all -line -inline {Doing analysis at TEMP = (\S+)} [zt::read_file $o]] {
-                dict lappend used temp_sim [expr {round($v)}]
-            }
-        }
-    }
-    dict for {k v} $used {
-        dict set used $k [expr {$k eq "mos" ? [lsort -unique $v] : [lsort -unique -real $v]}]
-    }
-    return $used
-}
-
-# ---------------------------------------------------------------- report
-
-proc zt::hand::headroom::mv {v} { return [expr {$v eq "" ? "-" : [format %.0f [expr {$v * 1e3}]]}] }
-proc zt::hand::headroom::pct {v} { return [expr {$v eq "" ? "short" : [format %.1f [expr {$v * 100}]]}] }
-proc zt::hand::headroom::ptname {p} { lassign $p m v t; return "[string map {mos_ {}} $m] $v V $t C" }
-
-proc zt::hand::headroom::report {res} {
-    variable frac; variable knee_dv; variable gain_frac; variable variants; variable recommend
-    set spec [zt::spec]
-    set range [dict get $spec rows cds_inl cond range_v]
-    set limit [dict get $spec rows cds_inl limit]
-    set grid [dict get $res grid]
-    set t "column headroom (hand/headroom.tcl), mV unless marked\n"
-    append t "  col_hi   pixel in reset at vrst = vdd, row selected: pd - Vgs_sf - Vds_sel (select in the source)\n"
-    append t "  lo_op    the sink's vdss at that operating point (PSP op variable vdss)\n"
-    append t "  lo_sw    sink alone, DC sweep: current [format %g [expr {$frac * 100}]] % under the line through its currents [mv $knee_dv] and [mv [expr {2 * $knee_dv}]] mV higher\n"
-    append t "  swing    col_hi - lo_sw; margin = swing - [mv $range] (the INL row's range)\n"
-    append t "  sw95     column span where the follower keeps >= [format %g [expr {$gain_frac * 100}]] % of its peak incremental gain (pd swept)\n"
-    append t "  INL%     DC INL of the column's [mv $range] mV fall from pd = vdd, least-squares line (zt::hand::rows::inl_over_range);\n"
-    append t "           short: the column cannot fall that far\n"
-    append t "  rows     idle rows whose select leakage (at the read's lowest column level) moves the column by $limit % of [mv $range] mV\n"
-    append t "\nmilestone column (hand/milestone_column.spice) over the grid ([dict size $grid] points)\n"
-    append t [grid_table $grid]
-    set w [dict get $res worst]; set b [dict get $res best]
-    append t [format "worst point (min swing): %s: swing %s mV, margin %s mV, sw95 %s mV\n" [ptname $w] \
-        [mv [dict get $grid $w swing]] [mv [dict get $grid $w margin]] [mv [dict get $grid $w swing95]]]
-    append t [format "best point (max swing):  %s: swing %s mV, margin %s mV, sw95 %s mV\n" [ptname $b] \
-        [mv [dict get $grid $b swing]] [mv [dict get $grid $b margin]] [mv [dict get $grid $b swing95]]]
-    set w95 [worst $grid swing95]
-    set np [llength [inl_passing $grid]]
-    append t [format "min sw95 %s mV at %s; grid points whose %s mV fall from pd = vdd meets %s %% INL: %d of %d\n" \
-        [mv [dict get $grid $w95 swing95]] [ptname $w95] [mv $range] $limit $np [dict size $grid]]
-    set dl {}
-    dict for {k f} $grid { if {![dict exists $f failed]} { lappend dl [expr {[dict get $f col_lo_sweep] - [dict get $f col_lo_op]}] } }
-    append t [format "lo_sw - lo_op: %s .. %s mV; at its vdss the sink's current is %s .. %s %% under that line\n" \
-        [mv [tcl::mathfunc::min {*}$dl]] [mv [tcl::mathfunc::max {*}$dl]] \
-        [pct [dict get $grid [worst $grid sink_drop_at_vdss] sink_drop_at_vdss]] [pct [dict get $grid [best $grid sink_drop_at_vdss] sink_drop_at_vdss]]]
-    # architecture options
-    set arch [dict get $res arch]
-    set why [dict create]
-    dict lappend why [corner_point ss] "spec corner ss"
-    dict lappend why [dict get $res worst] "worst grid point"
-    dict lappend why [dict get $res leakiest] "grid point where an idle row leaks most"
-    set a0 [dict get $grid [corner_point ss]]
-    foreach p [dict get $res evals] {
-        append t "\noptions at [ptname $p] ([join [dict get $why $p] {, }])\n"
-        append t "  vrst_ok: highest reset level whose $limit % INL window fits; I: sink current, uA; vn: the sink's channel\n"
-        append t "  noise on the column, nV/rtHz; A: device areas W*L*m, um2; Cgg: follower (on pd) and select (on the row\n"
-        append t "  line), fF; Cid: an idle row's select on the column (source junction + gate), fF\n"
-        append t [format "%-3s %-29s %6s %5s %5s %6s %5s %5s %6s %5s %5s %6s %5s %5s %5s %5s %5s %5s\n" "" option \
-            col_hi lo_sw swing margin sw95 INL% vrstok I vn rows A_snk A_sf A_sel Cg_sf Cg_sl Cid]
-        foreach {v what -} $variants {
-            if {![dict exists $arch $p $v] || [dict exists $arch $p $v failed]} {
-                append t [format "%-3s %-29s FAILED\n" $v $what]; continue
-            }
-            set f [dict get $arch $p $v]
-            set dv [dict get $f devs]
-            append t [format "%-3s %-29s %6s %5s %5s %6s %5s %5s %6s %5.2f %5.1f %6s %5.1f %5.2f %5.2f %5.1f %5.1f %5.1f\n" $v $what \
-                [mv [dict get $f col_hi]] [mv [dict get $f col_lo_sweep]] [mv [dict get $f swing]] \
-                [mv [dict get $f margin]] [mv [dict get $f swing95]] [pct [dict get $f inl_top]] \
-                [mv [dict get $f vrst_inl]] [expr {[dict get $f sink_ids] * 1e6}] \
-                [expr {[dict get $f vn_sink] * 1e9}] [rows [dict get $f leak_rows]] \
-                [area $dv xmsink] [area $dv xmsf] [area $dv xmsel] \
-                [expr {[dict get $f sf_cgg] * 1e15}] [expr {[dict get $f sel_cgg] * 1e15}] [expr {[dict get $f cidle] * 1e15}]]
-        }
-        if {[dict exists $arch $p a] && ![dict exists $arch $p a failed]} {
-            set f [dict get $arch $p a]
-            append t "c   select gate above vdd: not available (one supply, 1.08-1.32 V; no pumped or bootstrapped row line in the\n"
-            append t "    design, and the lv devices' oxide is rated for the 1.2 V supply); at most it wins back the select's drop,\n"
-            append t "    Vds_sel = [mv [dict get $f vds_sel]] mV at the top, and the top's compression\n"
-            append t "f   vrst = vdd is the top the PMOS reset reaches; a lower vrst (its own rail: vrst is an array port) moves col_hi\n"
-            append t [format "    down by the gain (%.2f) times the step" [dict get $f gmax]]
-            if {[dict get $f vrst_inl] eq ""} {
-                append t "; no reset level gives the milestone column a [mv $range] mV fall within $limit % INL\n"
-            } else {
-                append t [format "; the milestone column meets %s %% INL for vrst %s .. %s mV (vdd - %s .. %s mV)\n" $limit \
-                    [mv [dict get $f vrst_inl_lo]] [mv [dict get $f vrst_inl]] \
-                    [mv [expr {[dict get $f vdd] - [dict get $f vrst_inl]}]] [mv [expr {[dict get $f vdd] - [dict get $f vrst_inl_lo]}]]]
-            }
-        }
-    }
-    append t "\n[recommendation $res]"
-    append t "\n[built_report $res]"
-    append t [format "wall time %.1f s\n" [dict get $res wall_s]]
-    return $t
-}
-
-proc zt::hand::headroom::rows {v} {
-    return [expr {$v eq "inf" ? "inf" : ($v >= 1e6 ? ">1e6" : [format %.0f $v])}]
-}
-
-# One table row per grid point of a {mos vdd temp} -> figures table.
-proc zt::hand::headroom::grid_table {grid {read 0}} {
-    set hdr [format "%-4s %5s %5s %6s %6s %6s %5s %5s %6s %6s %5s %5s %6s" mos vdd temp Vgs_sf Vds_sel col_hi lo_op lo_sw swing margin sw95 INL% rows]
-    if {$read} { append hdr [format " | %6s %6s %6s" col_rd mrg_rd INLrd%] }
-    set t "$hdr\n"
-    foreach p [grid_points] {
-        if {![dict exists $grid $p] || [dict exists $grid $p failed]} {
-            append t [format "%-4s %5s %5s  FAILED %s\n" {*}$p [expr {[dict exists $grid $p failed] ? [dict get $grid $p failed] : ""}]]
-            continue
-        }
-        set f [dict get $grid $p]
-        append t [format "%-4s %5s %5s %6s %6s %6s %5s %5s %6s %6s %5s %5s %6s" [string map {mos_ {}} [lindex $p 0]] \
-            [lindex $p 1] [lindex $p 2] [mv [dict get $f vgs_sf]] [mv [dict get $f vds_sel]] \
-            [mv [dict get $f col_hi]] [mv [dict get $f col_lo_op]] [mv [dict get $f col_lo_sweep]] \
-            [mv [dict get $f swing]] [mv [dict get $f margin]] [mv [dict get $f swing95]] [pct [dict get $f inl_top]] \
-            [rows [dict get $f leak_rows]]]
-        if {$read} {
-            append t [format " | %6s %6s %6s" [mv [dict get $f col_hi_read]] [mv [dict get $f margin_read]] [pct [dict get $f inl_read]]]
-        }
-        append t \n
-    }
-    return $t
-}
-
 # Grid points whose window under pd = vdd meets the INL limit.
 proc zt::hand::headroom::inl_passing {table {key inl_top}} {
     set limit [expr {[dict get [zt::spec] rows cds_inl limit] / 100.0}]
@@ -799,62 +513,6 @@ proc zt::hand::headroom::inl_passing {table {key inl_top}} {
         if {$e ne "" && $e <= $limit} { lappend out $k }
     }
     return $out
-}
-
-# The recommended combination over the whole grid, with its costs.
-proc zt::hand::headroom::recommendation {res} {
-    variable recommend; variable variants
-    set spec [zt::spec]
-    set range [dict get $spec rows cds_inl cond range_v]
-    set limit [dict get $spec rows cds_inl limit]
-    set what ""
-    foreach {v w -} $variants { if {$v eq $recommend} { set what $w } }
-    set rg [dict get $res rec_grid]
-    set t "recommendation: $recommend ($what), every grid point, at the milestone design's sink current\n"
-    append t [grid_table $rg]
-    set nf 0
-    dict for {k f} $rg { if {[dict exists $f failed]} { incr nf } }
-    set ws [worst $rg swing]; set wr [worst $rg leak_rows]
-    set maxinl 0.0; set wi ""; set short 0
-    dict for {k f} $rg {
-        if {[dict exists $f failed]} continue
-        set e [dict get $f inl_top]
-        if {$e eq ""} { incr short; continue }
-        if {$e > $maxinl} { set maxinl $e; set wi $k }
-    }
-    set np [llength [inl_passing $rg]]
-    append t [format "  min swing %s mV (margin %s) at %s; max INL %s %% at %s; %d of %d points within %s %% INL%s\n" \
-        [mv [dict get $rg $ws swing]] [mv [dict get $rg $ws margin]] [ptname $ws] [pct $maxinl] [ptname $wi] \
-        $np [dict size $rg] $limit [expr {$short ? ", $short short" : ""}]]
-    append t [format "  fewest rows: %s at %s; failed points: %d\n" [rows [dict get $rg $wr leak_rows]] [ptname $wr] $nf]
-    # costs against the milestone design at the ss corner
-    set p [corner_point ss]
-    set f [dict get $res arch $p $recommend]; set f0 [dict get $res arch $p a]
-    set d [dict get $f devs]; set d0 [dict get $f0 devs]
-    append t "  costs at [ptname $p] against the milestone column:\n"
-    foreach {inst name} {xmsf follower xmsel select xmsink sink xmref reference} {
-        append t [format "    %-9s W %g L %g m %d (was W %g L %g m %d), area %.2f um2 (was %.2f)\n" $name \
-            [dict get $d $inst w] [dict get $d $inst l] [dict get $d $inst m] \
-            [dict get $d0 $inst w] [dict get $d0 $inst l] [dict get $d0 $inst m] [area $d $inst] [area $d0 $inst]]
-    }
-    if {[selmodel $d] ne [selmodel $d0] || [sel_at_drain $d] != [sel_at_drain $d0]} {
-        append t [format "    select: %s in the follower's %s (was %s in its %s)%s\n" [selmodel $d] \
-            [expr {[sel_at_drain $d] ? "drain" : "source"}] [selmodel $d0] [expr {[sel_at_drain $d0] ? "drain" : "source"}] \
-            [expr {[selmodel $d] eq "sg13_lv_pmos" ? ", on when its row line is low" : ""}]]
-    }
-    append t [format "    follower Cgg on pd %.2f fF (was %.2f); select Cgg on the row line %.2f fF a pixel (was %.2f)\n" \
-        [expr {[dict get $f sf_cgg] * 1e15}] [expr {[dict get $f0 sf_cgg] * 1e15}] \
-        [expr {[dict get $f sel_cgg] * 1e15}] [expr {[dict get $f0 sel_cgg] * 1e15}]]
-    append t [format "    an idle row's select on the column %.2f fF (was %.2f)\n" \
-        [expr {[dict get $f cidle] * 1e15}] [expr {[dict get $f0 cidle] * 1e15}]]
-    append t [format "    sink gm %.1f uS (was %.1f), follower gm %.1f uS (was %.1f); channel noise on the column: sink %.1f nV/rtHz\n" \
-        [expr {[dict get $f sink_gm] * 1e6}] [expr {[dict get $f0 sink_gm] * 1e6}] \
-        [expr {[dict get $f sf_gm] * 1e6}] [expr {[dict get $f0 sf_gm] * 1e6}] [expr {[dict get $f vn_sink] * 1e9}]]
-    append t [format "    (was %.1f), follower %.1f (was %.1f); sink current %.2f uA (was %.2f) with iref %.3g A (the reference\n" \
-        [expr {[dict get $f0 vn_sink] * 1e9}] [expr {[dict get $f vn_sf] * 1e9}] [expr {[dict get $f0 vn_sf] * 1e9}] \
-        [expr {[dict get $f sink_ids] * 1e6}] [expr {[dict get $f0 sink_ids] * 1e6}] [dict get $f iref]]
-    append t "    is to be resized for the spec's iref at the new L)\n"
-    return $t
 }
 
 # Largest and smallest value of a field over a grid table: {value key}.
@@ -870,55 +528,6 @@ proc zt::hand::headroom::span {table field {cmp max}} {
 }
 # Grid points whose window from the read's reset level meets the INL limit.
 proc zt::hand::headroom::inl_read_passing {table} { return [inl_passing $table inl_read] }
-
-# The built column over the whole grid, beside the recommendation it follows.
-proc zt::hand::headroom::built_report {res} {
-    variable recommend
-    set spec [zt::spec]
-    set range [dict get $spec rows cds_inl cond range_v]
-    set limit [dict get $spec rows cds_inl limit]
-    set below [dict get $spec read vrst_below]
-    set bg [dict get $res built_grid]; set rg [dict get $res rec_grid]
-    set t "built column (leaves/ as they are now), every grid point, at the spec's iref\n"
-    append t "  the columns after | are at the read's reset level pd = vdd - [mv $below] mV (spec read vrst_below): the column's\n"
-    append t "  top there, its margin over the sink's edge and the [mv $range] mV window's INL\n"
-    append t [grid_table $bg 1]
-    set nf 0
-    dict for {k f} $bg { if {[dict exists $f failed]} { incr nf } }
-    lassign [span $bg swing min] sv sk
-    lassign [span $bg margin_read min] mv_ mk
-    lassign [span $bg inl_read max] iv ik
-    lassign [span $bg inl_top max] tv tk
-    lassign [span $bg leak_rows min] lv lk
-    append t [format "  min swing %s mV (margin %s) at %s; at the read level min margin %s mV at %s, max INL %s %% at %s;\n" \
-        [mv $sv] [mv [dict get $bg $sk margin]] [ptname $sk] [mv $mv_] [ptname $mk] [pct $iv] [ptname $ik]]
-    append t [format "  %d of %d points within %s %% INL from the read level (%d from pd = vdd, max %s %% at %s); fewest rows %s at %s;\n" \
-        [llength [inl_read_passing $bg]] [dict size $bg] $limit [llength [inl_passing $bg]] [pct $tv] [ptname $tk] \
-        [rows $lv] [ptname $lk]]
-    append t "  failed points: $nf\n"
-    # against the recommendation, point by point
-    set ds {}; set di {}
-    foreach p [grid_points] {
-        if {![dict exists $bg $p] || ![dict exists $rg $p] || [dict exists $bg $p failed] || [dict exists $rg $p failed]} continue
-        lappend ds [expr {[dict get $bg $p swing] - [dict get $rg $p swing]}]
-    }
-    if {[llength $ds]} {
-        append t [format "  against %s (the milestone's recommendation, at the milestone sink current): swing %s .. %s mV\n" $recommend \
-            [mv [tcl::mathfunc::min {*}$ds]] [mv [tcl::mathfunc::max {*}$ds]]]
-    }
-    set p [corner_point ss]
-    if {[dict exists $bg $p devs] && [dict exists $rg $p devs]} {
-        set d [dict get $bg $p devs]; set d0 [dict get $rg $p devs]
-        foreach {inst name} {xmsf follower xmsel select xmsink sink xmref reference} {
-            append t [format "    %-9s W %g L %g ng %d m %d (%s: W %g L %g ng %d m %d)\n" $name \
-                [dict get $d $inst w] [dict get $d $inst l] [dict get $d $inst ng] [dict get $d $inst m] $recommend \
-                [dict get $d0 $inst w] [dict get $d0 $inst l] [dict get $d0 $inst ng] [dict get $d0 $inst m]]
-        }
-        append t [format "    sink current at %s: %.2f uA (%s: %.2f uA at iref %.3g A)\n" [ptname $p] \
-            [expr {[dict get $bg $p sink_ids] * 1e6}] $recommend [expr {[dict get $rg $p sink_ids] * 1e6}] [dict get $rg $p iref]]
-    }
-    return $t
-}
 
 if {[info exists argv0] && [file tail $argv0] eq "headroom.tcl"} {
     set res [zt::hand::headroom::run [file join $::zt::root runs headroom]]

@@ -1,11 +1,15 @@
-# rows.tcl: hand analysis of every spec row, from the kit's operating points.
-# One deck a corner (hand/bench_hand_op.sp) gives the small-signal figures,
-# noise densities, leakage currents, the DC transfer of the read chain and the
-# net current that drives each settling edge; the formulas here turn them into
-# each row's figure. Every input comes from spec/spec.tcl, the leaf netlists,
-# the kit's model files or that deck. Claims to test: tests/test_leaf_hand.tcl
-# holds each against a second computation (.noise, the DC transfer, a hold
-# transient, a mismatch run, a switch-opening transient, the supply current).
+# rows.tcl: hand analysis of every spec row, from the kit's operating points:
+# the formulas that turn the operating-point deck's figures into each row's
+# figure, and the devices the deck reads (the dict at the top of the
+# namespace: the one place their instance paths are written). The deck
+# (hand/bench_hand_op.sp, one a corner: small-signal figures, noise
+# densities, leakage currents, the DC transfer of the read chain and the net
+# current that drives each settling edge) is filled and run by
+# hand/rows_deck.tcl; the printed tables are hand/rows_report.tcl's. Every
+# input comes from spec/spec.tcl, the leaf netlists, the kit's model files or
+# that deck. Claims to test: tests/test_leaf_hand.tcl holds each against a
+# second computation (.noise, the DC transfer, a hold transient, a mismatch
+# run, a switch-opening transient, the supply current).
 #
 # The column (leaves/): a 3T pixel whose NMOS follower drives the column from
 # its source, with the row select a PMOS in the follower's drain (on when
@@ -38,6 +42,10 @@ namespace eval zt::hand::rows {
     variable off @n.xoff.xms2.nsg13_lv_nmos
     variable offvals {ids ijs ijd igs igd igb}
     variable off1 @n.xoff.xms1.nsg13_lv_nmos
+    # the edges' copy of the chain: its sink and its follower, whose currents
+    # the forced held node's sweep writes beside its own
+    variable edge_sink @n.xbiasf.xmsink.nsg13_lv_nmos
+    variable edge_sf   @n.xpixf.xmsf.nsg13_lv_nmos
     # the pd sweep: from the reset level down by this much (or to 0 V), in
     # this many steps (counts, not times)
     variable pd_span 1.0
@@ -55,38 +63,13 @@ namespace eval zt::hand::rows {
     variable corners {tt ss ff ff_hot}
     variable k 1.380649e-23
 }
-if {![namespace exists ::zt::bench]} { source [file join $::zt::root lib bench.tcl] }
+foreach f {rows_deck rows_report} { source [file join $::zt::root hand $f.tcl] }
 
 proc zt::hand::rows::kelvin {tc} { return [expr {$tc + 273.15}] }
 
 # The pd level of a read's reset sample: vdd - vrst_below (spec read).
 proc zt::hand::rows::vtop {corner} {
     return [expr {[dict get [zt::corner $corner] vdd] - [dict get [zt::spec] read vrst_below]}]
-}
-
-# ngspice lines that read and echo device values: ZT <prefix><dev>_<val> v
-proc zt::hand::rows::echo_vals {prefix spec} {
-    variable devs
-    set t ""
-    dict for {d vals} $spec {
-        set path [lindex [dict get $devs $d] 0]
-        foreach v $vals {
-            append t "let zz = $path\[$v\]\necho \"ZT ${prefix}${d}_$v \$&zz\"\n"
-        }
-    }
-    return $t
-}
-
-# The pd points of the sweep, top (the reset level) first, down by pd_span
-# or to 0 V, whichever comes first.
-proc zt::hand::rows::pd_points {top} {
-    variable pd_span; variable pd_steps
-    set span [expr {min($pd_span, $top)}]
-    set out {}
-    for {set i 0} {$i <= $pd_steps} {incr i} {
-        lappend out [format %.6f [expr {$top - $span * $i / double($pd_steps)}]]
-    }
-    return $out
 }
 
 # The droop cases: column level x held level, by name. Column: at its reset
@@ -99,116 +82,6 @@ proc zt::hand::rows::droop_cases {} {
         sat_hi  {colsat holdhi}  sat_lo  {colsat holdlo}
         top_hi  {colhi holdhi}   top_lo  {colhi holdlo}
     }
-}
-
-# Fill the deck for one corner.
-proc zt::hand::rows::deck {corner} {
-    variable devs; variable sweepvals; variable off; variable offvals; variable off1
-    variable fmin; variable fmax; variable dc_step; variable edge_step; variable edge_pad
-    set kit [zt::kit]
-    set c [zt::corner $corner]
-    set spec [zt::spec]
-    set vdd [dict get $c vdd]
-    set top [vtop $corner]
-    set range [dict get $spec rows cds_inl cond range_v]
-    set step [dict get $spec rows settling cond step_v]
-    set ophi ""
-    dict for {d dv} $devs { dict set all $d [lindex $dv 1] }
-    append ophi [echo_vals hi_ $all]
-    # levels the droop cases and the edges use, kept in shell variables (they
-    # outlive the plot)
-    append ophi "let zz = v(col)\nset colhi = \$&zz\nset holdhi = \$&zz\n"
-    append ophi "let zz = v(col) - $range\nset holdlo = \$&zz\n"
-    append ophi "let zz = v(col) - $step\nset coltgt = \$&zz\n"
-    append ophi "let zz = v(col) - $step - $edge_pad\nset cflo = \$&zz\n"
-    append ophi "let zz = v(col) + $edge_pad\nset cfhi = \$&zz\n"
-    # the edges: pd one column step under the reset level (from the DC
-    # transfer), then the held node forced over the step with pd there (the
-    # falling edge's end) and at the reset level (the rising edge's end)
-    set isk @n.xbiasf.xmsink.nsg13_lv_nmos\[ids\]
-    set isf @n.xpixf.xmsf.nsg13_lv_nmos\[ids\]
-    set edge "meas dc pdstep when v(col)=\$coltgt\nlet zz = pdstep\nset pdstep = \$&zz\necho \"ZT pd_step \$&zz\"\n"
-    append edge "save all $isk $isf\n"
-    foreach {e pdv} [list fall "\$pdstep" rise $top] {
-        append edge "alter vpdf dc = $pdv\ndc vcf \$cflo \$cfhi $edge_step\n"
-        append edge "wrdata edge_$e.txt i(vcf) $isk $isf\n"
-    }
-    set sweep ""
-    set i 0
-    foreach p [pd_points $top] {
-        append sweep "alter vpd dc = $p\nop\necho \"ZT s${i}_pd $p\"\n"
-        append sweep "echo \"ZT s${i}_col \$&v(col)\"\n"
-        append sweep [echo_vals s${i}_ $sweepvals]
-        incr i
-    }
-    append sweep "alter vpd dc = $top\n"
-    # no row selected: sel_n high; a saturated pixel: pd at 0 V, selected
-    set droop "alter vseln dc = $vdd\nop\nlet zz = v(col)\nset colnone = \$&zz\n"
-    append droop "alter vseln dc = 0\nalter vpd dc = 0\nop\nlet zz = v(col)\nset colsat = \$&zz\n"
-    append droop "alter vpd dc = $top\n"
-    foreach {name cv} [droop_cases] {
-        lassign $cv cvar hvar
-        append droop "alter vhc dc = \$$cvar\nalter vho dc = \$$hvar\nop\n"
-        append droop "echo \"ZT dr_${name}_vcol \$&v(hcol)\"\necho \"ZT dr_${name}_vhold \$&v(hout)\"\n"
-        append droop "echo \"ZT dr_${name}_vmid \$&v(xoff.mid)\"\n"
-        append droop "let zz = i(vho)\necho \"ZT dr_${name}_itot \$&zz\"\n"
-        append droop "let zz = $off1\[ids\]\necho \"ZT dr_${name}_ids1 \$&zz\"\n"
-        foreach v $offvals {
-            append droop "let zz = $off\[$v\]\necho \"ZT dr_${name}_$v \$&zz\"\n"
-        }
-    }
-    set pts [pd_points $top]
-    set map [list @CORNER@ $corner @MODELS@ [file join $kit libs.tech ngspice models] \
-        @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] @DIO@ [dict get $c dio] \
-        @LEAVES@ [file join $::zt::root leaves] @TEMP@ [dict get $c temp] @VDD@ $vdd \
-        @VTOP@ [format %.6f $top] \
-        @IREF@ [dict get $spec column iref] @OPHI@ $ophi @FMIN@ $fmin @FMAX@ $fmax \
-        @PDLO@ [lindex $pts end] @PDSTEP@ $dc_step \
-        @DCPRINT@ "wrdata dc_transfer.txt v(col) v(vr)" @EDGEOPS@ $edge \
-        @SWEEPOPS@ $sweep @DROOPOPS@ $droop]
-    return [zt::fill [file join $::zt::root hand bench_hand_op.sp] $map]
-}
-
-# Run the decks of the given corners in parallel; dict corner -> raw ZT dict
-# (plus dc: list of {pd col vr}; edge_fall, edge_rise: lists of {vhold inet
-# isink isf}, inet the current the forced held node takes from the chain,
-# positive when it would charge the hold cap).
-proc zt::hand::rows::run {corners rundir} {
-    set tasks {}
-    foreach c $corners { lappend tasks [list $c [file join $rundir hand_$c] [deck $c]] }
-    set out [dict create]
-    set res [zt::bench::pool $tasks]
-    foreach c $corners {
-        set r [dict get $res $c]
-        set raw [dict get $r raw]; set rd [dict get $r rundir]
-        if {![dict exists $raw done]} { error "hand deck $c failed: see [file join $rd ngspice.out]" }
-        set dc {}
-        foreach w [read_table [file join $rd dc_transfer.txt]] {
-            if {[llength $w] >= 4} { lappend dc [list [lindex $w 0] [lindex $w 1] [lindex $w 3]] }
-        }
-        dict set raw dc $dc
-        foreach e {fall rise} {
-            set pts {}
-            foreach w [read_table [file join $rd edge_$e.txt]] {
-                # wrdata: x y pairs; i(vcf) is what flows from the held node
-                # into the source, i.e. what the chain delivers to the node
-                if {[llength $w] >= 6} { lappend pts [list [lindex $w 0] [lindex $w 1] [lindex $w 3] [lindex $w 5]] }
-            }
-            if {[llength $pts] < 3} { error "hand deck $c: no edge_$e sweep in $rd" }
-            dict set raw edge_$e $pts
-        }
-        dict set out $c $raw
-    }
-    return $out
-}
-# The numeric rows of a wrdata file.
-proc zt::hand::rows::read_table {path} {
-    set out {}
-    foreach l [split [zt::read_file $path] \n] {
-        set w [regexp -all -inline {\S+} $l]
-        if {[llength $w] && [string is double -strict [lindex $w 0]]} { lappend out $w }
-    }
-    return $out
 }
 
 proc zt::hand::rows::num {raw key} {
@@ -743,116 +616,6 @@ proc zt::hand::rows::analyse {ops} {
             offset [offset $raw $c] current [current $raw] onoise [num $raw onoise_total]]
     }
     return $out
-}
-
-proc zt::hand::rows::u {v s} { return [format %.3g [expr {$v * $s}]] }
-
-# The report: one table a row, figure beside limit and margin, per corner.
-proc zt::hand::rows::report {an} {
-    set s [zt::spec]
-    set t ""
-    set lim [dict get $s rows cds_noise limit]
-    append t "CDS noise (thermal budget, rms at the hold caps, CDS = 2 samples; limit $lim uV)\n"
-    append t [format "  %-7s %6s %7s %7s %7s | %8s %8s %8s %8s %8s %8s | %8s %8s %8s %8s %7s\n" corner T_C C_pF Rcol_k Ron_k \
-        switch follower select sink bias kT/C 1samp cds_th flick_cds total margin]
-    dict for {c a} $an {
-        set n [dict get $a noise]
-        set line [format "  %-7s %6s %7.3f %7.2f %7.2f |" $c [dict get [zt::corner $c] temp] [expr {[dict get $n C] * 1e12}] \
-            [expr {[dict get $n rcol] / 1e3}] [expr {[dict get $n ron] / 1e3}]]
-        foreach term {switch follower select sink bias} {
-            append line [format " %8.1f" [expr {sqrt(2.0 * [dict get $n terms $term]) * 1e6}]]
-        }
-        set tot [expr {sqrt([dict get $n cds_total]) * 1e6}]
-        append line [format " %8.1f | %8.1f %8.1f %8.1f %8.1f %6.0f%%\n" [expr {sqrt(2.0 * [dict get $n ktc]) * 1e6}] \
-            [expr {sqrt([dict get $n sample]) * 1e6}] [expr {sqrt([dict get $n cds_thermal]) * 1e6}] \
-            [expr {sqrt([dict get $n flicker_cds]) * 1e6}] $tot [expr {100.0 * ($lim - $tot) / $lim}]]
-        append t $line
-    }
-    append t "  (terms: each source's share of the CDS variance, as uV rms; kT/C is sqrt(2kT/C) of the hold cap for scale;\n"
-    append t "   flicker through CDS with the samples [format %.2f [expr {[read_dt] * 1e6}]] us apart, from the model's sfl; the pixel's own reset\n"
-    append t "   noise (kT/C of pd, uncorrelated between the two samples of a 3T read) is the pixel's, not the column's row)\n"
-    set row [dict get $s rows settling]
-    append t "\nSettling as time (quasi-static: the hold cap on the chain's current at each of its levels, pd stepped; window [u [dict get $row cond t_settle] 1e9] ns)\n"
-    append t [format "  %-7s %8s %8s | %8s %8s %8s %8s | %8s %8s %8s %8s | %8s %8s %9s\n" corner fall_ns rise_ns \
-        slewf_ns slewr_ns ib_lo_uA irise_uA Rlo_k Rlo_dc_k Rhi_k Rhi_dc_k polef_ns poler_ns margin_ns]
-    dict for {c a} $an {
-        set st [dict get $a settling]
-        set C [dict get $a noise C]
-        append t [format "  %-7s %8.0f %8.0f | %8.0f %8.0f %8.2f %8.2f | %8.2f %8.2f %8.2f %8.2f | %8.0f %8.0f %9.0f\n" $c \
-            [expr {[dict get $st tfall] * 1e9}] [expr {[dict get $st trise] * 1e9}] \
-            [expr {[dict get $st tslew] * 1e9}] [expr {[dict get $st tslew_rise] * 1e9}] \
-            [expr {[dict get $st ib_lo] * 1e6}] [expr {[dict get $st irise_max] * 1e6}] \
-            [expr {[dict get $st tau_lo] / $C / 1e3}] [expr {[dict get $st rtot_lo_dc] / 1e3}] \
-            [expr {[dict get $st tau_hi] / $C / 1e3}] [expr {[dict get $st rtot_hi_dc] / 1e3}] \
-            [expr {[dict get $st tfall_pole] * 1e9}] [expr {[dict get $st trise_pole] * 1e9}] \
-            [expr {[dict get $st margin] * 1e9}]]
-    }
-    append t "  (slew: to [u $::zt::hand::vlin 1e3] mV short of the end; ib_lo: the sink's current at the falling edge's end; irise: the most\n"
-    append t "   the follower and its PMOS select give the rising edge; R: R_col + R_on at each end, from the network (follower with\n"
-    append t "   the select in its drain, sink, the T's two NMOS) and from the sweep's own end (dc); pole: slew, then one pole at R)\n"
-    set row [dict get $s rows droop]
-    append t "\nHold droop over [u [dict get $row cond t_hold] 1e6] us (off T-switch from the operating point, I t / C; limit [dict get $row limit] mV)\n"
-    append t [format "  %-7s %-8s %7s %7s %7s %11s %11s %11s %11s %11s %9s\n" corner case vcol_V vhold_V vmid_V \
-        channel_A junction_A gate_A total_A clamp_A droop_mV]
-    dict for {c a} $an {
-        dict for {name d} [dict get $a droop] {
-            append t [format "  %-7s %-8s %7.3f %7.3f %7.3f %11.3e %11.3e %11.3e %11.3e %11.3e %9.4f\n" $c $name [dict get $d vcol] \
-                [dict get $d vhold] [dict get $d vmid] [dict get $d ch] [dict get $d jn] [dict get $d gate] [dict get $d isigned] \
-                [dict get $d ids1] [dict get $d mv]]
-        }
-        lassign [worst_max [dict get $a droop] mv] wn wv
-        append t [format "  %-7s worst: %s, %.4f mV, margin %.0f%%\n" $c $wn $wv [expr {100.0 * ([dict get $row limit] - $wv) / [dict get $row limit]}]]
-    }
-    append t "  (cases: column with no row selected (none), a saturated pixel (sat), at the reset level (top);\n"
-    append t "   held node at the top (hi) or the bottom (lo) of the [dict get $s rows cds_inl cond range_v] V range; currents into the held node, + charges it:\n"
-    append t "   the held-side NMOS's channel from the middle node (vmid, tied to vdd by the clamp), its held-side junction and gate;\n"
-    append t "   clamp_A: the column-side NMOS's leak that the clamp supplies)\n"
-    set row [dict get $s rows cds_inl]
-    append t "\nCDS INL over [dict get $row cond range_v] V (the follower path's gain down the swing; limit [dict get $row limit] %)\n"
-    append t [format "  %-7s %8s %8s %10s | %-40s\n" corner hand_% dc_% slope "gain top/mid/bottom (follower alone)"]
-    dict for {c a} $an {
-        set gp ""
-        foreach g [dict get $a gain_parts] { append gp [format "%.3f (%.3f) " [lindex $g 3] [lindex $g 2]] }
-        set hi [dict get $a inl]; set dc [dict get $a inl_dc]
-        set hv [expr {[lindex $hi 0] eq "failed" ? "short" : [format %.3f [lindex $hi 0]]}]
-        set dv [expr {[lindex $dc 0] eq "failed" ? "short" : [format %.3f [lindex $dc 0]]}]
-        set sl [expr {[lindex $hi 0] eq "failed" ? "-" : [format %.3f [lindex $hi 1]]}]
-        append t [format "  %-7s %8s %8s %10s | %s\n" $c $hv $dv $sl $gp]
-    }
-    set row [dict get $s rows offset_sigma]
-    append t "\nColumn offset sigma after CDS (T-switch charge injection and feedthrough mismatch, cap mismatch; limit [dict get $row limit] mV)\n"
-    append t [format "  %-7s %-7s %7s %8s %8s %8s %8s | %8s %8s %8s %8s | %9s %9s %11s\n" corner sample vov_V vch_uV vmid_uV vft_uV ped_uV \
-        s_vt_uV s_L_uV s_W_uV s_C_uV sigma_uV buf_mV pair_um2]
-    dict for {c a} $an {
-        set o [dict get $a offset]
-        dict for {lvl p} [dict get $o parts] {
-            append t [format "  %-7s %-7s %7.3f %8.1f %8.1f %8.1f %8.1f | %8.2f %8.2f %8.2f %8.2f |" $c $lvl [dict get $p vov] \
-                [expr {[dict get $p vch] * 1e6}] [expr {[dict get $p vmid] * 1e6}] [expr {[dict get $p vft] * 1e6}] \
-                [expr {[dict get $p pedestal] * 1e6}] [expr {[dict get $p t_vt] * 1e6}] \
-                [expr {[dict get $p t_l] * 1e6}] [expr {[dict get $p t_w] * 1e6}] [expr {[dict get $p t_c] * 1e6}]]
-            if {$lvl eq "signal"} {
-                append t [format " %9.2f %9.3f %11.1f\n" [expr {[dict get $o sigma] * 1e6}] \
-                    [expr {[dict get $o buffer_share] * 1e3}] [dict get $o pair_area_um2]]
-            } else { append t "\n" }
-        }
-    }
-    set mm [dict get [lindex [dict values $an] 0] offset mm]
-    append t "  (kit mismatch, 1 sigma: Vth [dict get $mm delvto] V um / sqrt(WL), W [dict get $mm dw] m, L [dict get $mm dl] m, cap [dict get $mm cap] um / sqrt(area);\n"
-    append t "   pedestal of one sample on a fast edge: the channels' charge (Q1/4 + 3 Q2/4), half the overlaps' charge on mid over the\n"
-    append t "   conducting swing, the held-side overlap over the whole swing; follower, select and sink are common to both samples and\n"
-    append t "   cancel; buf_mV is what is left for the column buffer,\n"
-    append t "   pair_um2 the W L each device of a differential buffer pair would need to stay inside it)\n"
-    set row [dict get $s rows current]
-    append t "\nCurrent per column at the supply the row names (sink from the operating point, buffer by its mirror ratio, both references' share; limit [dict get $row limit] uA)\n"
-    append t [format "  %-7s %6s %9s %9s %9s %9s %12s %12s %12s\n" corner vdd sink_uA buf_uA iref_uA irefb_uA "1 col_uA" "[max_cols] cols_uA" margin_1col]
-    dict for {c a} $an {
-        set i [dict get $a current]
-        append t [format "  %-7s %6.2f %9.3f %9.3f %9.3f %9.3f %12.3f %12.3f %12.3f\n" $c [dict get [zt::corner $c] vdd] \
-            [expr {[dict get $i isink] * 1e6}] [expr {[dict get $i ibuf] * 1e6}] [expr {[dict get $i iref] * 1e6}] \
-            [expr {[dict get $i irefb] * 1e6}] [expr {[dict get $i one] * 1e6}] \
-            [expr {[dict get $i wide] * 1e6}] [expr {[dict get $i margin_one] * 1e6}]]
-    }
-    return $t
 }
 
 # One row's hand figure at a corner, in the row's unit (what the benches'

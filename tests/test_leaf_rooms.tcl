@@ -3,7 +3,8 @@
 # template lacks; every deck builder of lib/ and hand/ fills its template
 # through it with nothing left over; no file of lib/ or hand/ fills a template
 # another way; lib/ calls nothing in hand/; each CDS file of lib/ sources
-# alone; every file of lib/ and hand/ opens by saying what it holds.
+# alone; every file of lib/ and hand/ opens by saying what it holds; hand/
+# keeps its analysis apart from its deck text and its reports.
 
 # Source every .tcl of a folder's files as text: {name text ...}.
 proc rooms_files {dir} {
@@ -151,4 +152,31 @@ test leaf.files_say_what_they_hold {
         }
     }
     expect {![llength $bad]} "each file opens with '# <name>: what it holds' ([join $bad {, }])"
+}
+
+test leaf.hand_analysis_apart_from_decks_and_reports {
+    # hand/: the analysis files (rows.tcl, headroom.tcl) hold no deck text,
+    # the deck files (*_deck.tcl) no device instance path (those stand in the
+    # analysis files' dicts, one place), the report files (*_report.tcl) run
+    # nothing and fill nothing
+    set files [rooms_files hand]
+    foreach need {rows.tcl rows_deck.tcl rows_report.tcl headroom.tcl headroom_deck.tcl headroom_report.tcl} {
+        expect {[dict exists $files $need]} "hand/$need exists"
+    }
+    set bad {}
+    foreach {name what} {rows.tcl analysis headroom.tcl analysis rows_deck.tcl deck headroom_deck.tcl deck
+                         rows_report.tcl report headroom_report.tcl report} {
+        set n 0
+        foreach l [split [dict get $files $name] \n] {
+            incr n
+            if {[regexp {^\s*#} $l]} continue
+            switch -- $what {
+                analysis { set hit [regexp {echo \\"ZT|\malter\M|\mwrdata\M|\mlet zz\M|\mmeas (dc|tran)\M|zt::fill} $l] }
+                deck     { set hit [regexp {@n\.} $l] }
+                report   { set hit [regexp {zt::fill|zt::bench::|echo \\"ZT} $l] }
+            }
+            if {$hit} { lappend bad "hand/$name:$n ($what): [string trim $l]" }
+        }
+    }
+    expect {![llength $bad]} "each hand file keeps to its job ([join $bad {; }])"
 }

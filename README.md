@@ -31,7 +31,7 @@ from Debian what is missing.
 | `lib/layout.tcl`, `scripts/magic_layout.tcl` | Magic placement by abutment, GDS, extraction |
 | `leaves/<leaf>/` | one folder per leaf: `<leaf>.spice`, `<leaf>.tcl` (Magic layout), its bench (`bench_<leaf>.sp`, pix3t so far), README |
 | `benches/` | one template per analysis, filled per corner by `lib/bench.tcl` |
-| `hand/` | hand analysis (`make hand`): every row from the kit's operating points (`rows.tcl`), the headroom grid (`headroom.tcl`), the seed's sampling-time forms corrected (`sampling.tcl`), the milestone table; `hand/README.md` has the derivations |
+| `hand/` | hand analysis (`make hand`): every row from the kit's operating points (`rows.tcl`; its deck `rows_deck.tcl`, its tables `rows_report.tcl`), the headroom grid (`headroom.tcl`; `headroom_deck.tcl`, `headroom_report.tcl`), the seed's sampling-time forms corrected (`sampling.tcl`), the milestone table; `hand/README.md` has the derivations |
 | `spec/milestone.tcl` | the spec table as fixed at the first milestone, with the hand analysis behind each row (no row revised); `make milestone` and a test hold `spec/spec.tcl` to it |
 | `lib/read.tcl`, `benches/cds_array.sp` | the CDS read of the compiled array: its timing (from the spec's `read` dict), its control sources, the array include |
 | `lib/measure.tcl`, `lib/stats.tcl` | the read benches' `.control` measurement lines and the parse of their `ZT ...` lines; the fit and rms the figures use |

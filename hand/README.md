@@ -9,9 +9,9 @@ is typed twice. Tests: `tests/test_leaf_hand.tcl`, `tests/test_leaf_sampling.tcl
 | file | what |
 |---|---|
 | `hand.tcl` | design-time figures (kT/C, slew), the milestone table, `full_report` |
-| `rows.tcl`, `bench_hand_op.sp` | every spec row from one operating-point deck a corner (tt, ss, ff, ff_hot) |
+| `rows.tcl`, `rows_deck.tcl`, `rows_report.tcl`, `bench_hand_op.sp` | every spec row from one operating-point deck a corner (tt, ss, ff, ff_hot): the analysis and the devices the deck reads (`rows.tcl`), the deck's fill and run (`rows_deck.tcl`), the printed tables (`rows_report.tcl`) |
 | `check_droop.sp`, `check_pedestal.sp`, `check_vth_mc.sp` | second opinions the tests hold the hand figures against |
-| `headroom.tcl`, `bench_headroom.sp` | the milestone column's headroom over the full grid, its architecture options, and the built column beside them |
+| `headroom.tcl`, `headroom_deck.tcl`, `headroom_report.tcl`, `bench_headroom.sp` | the milestone column's headroom over the full grid, its architecture options, and the built column beside them: the analysis and the devices the deck reads (`headroom.tcl`), the variants' netlists and the deck (`headroom_deck.tcl`), the report (`headroom_report.tcl`) |
 | `milestone_column.spice` | the leaf netlists at the first milestone (6b40af0), the record the headroom study edits |
 | `sampling.tcl` | the seed paper's sampling-time forms, corrected, and an exact model |
 
