@@ -95,7 +95,7 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
         dict set cur $c [inl_currents [expr {1.002 * $ib}]]
         lappend tasks [list inl/$c [file join $rundir inl2_${view}_$c] [inl_deck $c $view [dict get $cur $c]] [dict get $filesb $c]]
     }
-    set sizes [dict create]
+    set sizes [dict create]; set long {}
     dict for {c d} $static {
         set sz [noise_sizes $c [dict get $d raw]]
         dict set sizes $c $sz
@@ -106,8 +106,11 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
         if {$view eq "schematic" && ![dict exists $opts noise_samples]} {
             lappend tasks [list nst/$c [file join $rundir noisest_${view}_$c] $st [dict create bench_refs.spice [dict get $files $c bench_refs.spice]]]
         }
-        lappend tasks [list nrd/$c [file join $rundir noise_${view}_$c] $rd [dict get $files $c]]
+        lappend long [list nrd/$c [file join $rundir noise_${view}_$c] $rd [dict get $files $c]]
     }
+    # the noise transients (the longest runs by far) start first, the rest
+    # fill the cores beside them
+    set tasks [concat $long $tasks]
     set ntext [dict create]
     dict for {key r} [zt::bench::pool $tasks $prog] {
         lassign [split $key /] b c

@@ -24,7 +24,7 @@ from Debian what is missing.
 
 | path | what |
 |---|---|
-| `spec/spec.tcl` | the specification as data: the table's rows (each limit the specification's), corners, RC pairs, and the deliverables (built with their tests, or not yet, with the reason) |
+| `spec/spec.tcl` | the specification as data: the table's rows (each limit the specification's; each row's `measure` is the one row-to-bench map, read through `zt::measure`, `zt::rows_of` and `zt::bench_corners` in `lib/zt.tcl` by the runners, the grid, the Monte Carlo, the sign-off report, `scripts/row.tcl`, the checker and the tests), corners, RC pairs, and the deliverables (built with their tests, or not yet, with the reason) |
 | `compile.tcl` | `tclsh compile.tcl rows cols style` builds `build/zt_<r>x<c>_<style>/` |
 | `lib/floorplan.tcl` | the one list of instances and connections both views come from |
 | `lib/netlist.tcl`, `lib/cdl.tcl` | schematic SPICE (X devices) and CDL (M/C/D) views |
@@ -44,12 +44,12 @@ from Debian what is missing.
 | `lib/grid.tcl`, `scripts/corners.tcl` | `make corners`: every bench over the spec's full grid (5 MOS corners x 1.08/1.20/1.32 V x -40/27/125 C) on the schematic, all cores, a table per row with the grid's worst point held against the limit (`build/corners/<top>/grid.md`) |
 | `benches/bench_buffer.sp` | the column buffer's settling into its load within its window |
 | `benches/bench_sampling_ideal.sp`, `lib/sampling.tcl` | the ideal-threshold switch bench that referees the sampling-time forms (`make sdr_ideal`; a short form runs in CI) |
-| `lib/checker.tcl`, `scripts/check.tcl` | figures against the spec; the UNMET list |
+| `lib/checker.tcl`, `scripts/check.tcl` | figures against the spec (a row's figures from its own bench only; a figure with a standard error held as figure + `se_k` standard errors); the UNMET list |
 | `scripts/drc.tcl`, `scripts/lvs_klayout.tcl`, `scripts/lvs_netgen.tcl` | sign-off gates; both LVS scripts also hold the schematic's top pin order to Magic's extraction (both tools pair pins by name) |
 | `scripts/lvs_leaves.tcl` | the leaf LVS: each leaf cell of the GDS through both tools against its own subcircuit of the compiled netlist (Magic writes `<leaf>.lvs.spice` per leaf) |
 | spec `lvs` | each LVS tool's tolerance for MOS W/L and the MIM cap, with the kit file and line it was read at |
 | `scripts/row.tcl` | one spec row's bench on a compiled schematic at named corners, the row held at those corners: exit 0 pass, 1 fail, 2 error |
-| `tests/` | `run.tcl` and one file per level: leaf, column, array, top |
+| `tests/` | `run.tcl` and one file per level: leaf, column, array, top; a run ends with the UNMET list and a table of its ten slowest tests |
 | `tests/faults/` | the planted faults, one patch each (`git diff` form, a header saying which gate must catch it and why); `tests/faults.tcl` applies each to a copy of the project in the run folder and runs that gate with the copy's own code: it must fail there and pass on the project. Nothing in the product plants a fault |
 
 Run folders (`build/`, `runs/`) are made fresh and never committed.
