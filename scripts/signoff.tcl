@@ -131,7 +131,10 @@ foreach {b what} $heads { foreach row [zt::rows_of bench_$b] {
             set fs [zt::check::fmt $f]
             if {$se > 0} { append fs " +- [zt::check::fmt $se]" }
             set h [expr {[catch {zt::hand::rows::figure $an $c $row} hv] ? "-" : [format %.3g $hv]}]
-            switch -- $b {
+            # a bench that gave no figure: its note, and the row fails (no detail to print)
+            set kind [expr {[zt::check::number $f] ? $b : "none"}]
+            switch -- $kind {
+                none { set det "no figure: [expr {[dict exists $raw note] ? [dict get $raw note] : "see [dict get $d rundir]"}]" }
                 inl { set det [format "gain %.4f, %d points over %.3f V; against the photocurrent %.2f %%" [dict get $raw gain] [dict get $raw used] [dict get $raw span] [dict get $raw inl_iph]] }
                 droop { set k [dict get $raw cases [dict get $raw case]]
                         set e 0.0; dict for {case kk} [dict get $raw cases] { foreach x [list [dict get $kk exp_vr] [dict get $kk exp_vs]] { if {[string is double -strict $x]} { set e [expr {max($e, abs($x))}] } } }
