@@ -5,7 +5,7 @@
 * after a window opens against the level at its end, the settling time to
 * the settling row's limit, the slew between 20 and 80 % of the step, and
 * (schematic) the buffer's own current and its follower's gm at the end of
-* the vr read. Filled by lib/cds.tcl.
+* the vr read. Filled by lib/benches_read.tcl.
 * corner @CORNER@ view @VIEW@
 .include array.sp
 .options num_threads=1 reltol=1e-4

@@ -1,7 +1,7 @@
 * bench_droop: hold droop. Row 0 is read once (dark, or lit so that vr - vs
 * is the row's full range: the held signal level at both ends of the swing);
 * as the reset sample's window closes the column is put where the array can
-* put it during a hold (lib/cds.tcl: no row selected, a saturated pixel on
+* put it during a hold (lib/benches_droop.tcl: no row selected, a saturated pixel on
 * another row selected, a pixel in reset selected) and both caps hold for
 * t_hold. Figure: the worst single-cap change over t_hold.
 * corner @CORNER@ view @VIEW@

@@ -1,5 +1,5 @@
 * bench_inl: CDS INL. Row 0 read once at each photocurrent of a fixed list
-* (lib/cds.tcl: from dark to the current that moves vr - vs by the row's
+* (lib/benches_read.tcl: from dark to the current that moves vr - vs by the row's
 * range, the CDS per ampere taken from bench_read); INL is the largest
 * deviation of vr - vs from its best-fit line against the photodiode's own
 * voltage change between the two samples, over that range, in % of it.

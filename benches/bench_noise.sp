@@ -2,8 +2,9 @@
 * row (lib/benches_noise.tcl, timing from spec read), dark, with seeded
 * Gaussian sources (devices make no noise in a transient) sized from the
 * static case's .noise (bench_noise_static): into each column's node a
-* current (TRNOISE: white plus ngspice's 1/f) and, across each sample switch
-* while it conducts, its thermal noise as a current (TRRANDOM). Every column
+* current (TRRANDOM: white plus a sum of Lorentzians for the 1/f part) and,
+* across each sample switch while it conducts, its thermal noise as a
+* current (TRRANDOM). Every column
 * is read at every read. The figure: the rms of vr - vs over every column's
 * reads, each column's own mean out, with its standard error. Also run on the
 * static case alone (@CASE@) to hold the transient against the .noise it was
@@ -17,6 +18,7 @@ set noaskquit
 set numdgt=10
 setseed @SEED@
 reset
+save @SAVE@
 tran @TS@ @TSTOP@
 @MEAS@
 echo "ZT done 1"

@@ -1,4 +1,4 @@
-* bench_noise_static: the static cases of the CDS noise bench (lib/cds.tcl).
+* bench_noise_static: the static cases of the CDS noise bench (lib/benches_noise.tcl).
 * A column's read chain from the schematic's own leaf subckts: the pixel
 * selected with pd on an ideal source at the reset level (the photodiode's
 * reset noise is the pixel's, not the column's: a 3T read cannot cancel it),

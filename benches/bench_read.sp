@@ -1,4 +1,4 @@
-* bench_read: one CDS read of row 0 (lib/cds.tcl, timing from spec read):
+* bench_read: one CDS read of row 0 (lib/read.tcl, timing from spec read):
 * the pixel starts in reset, leaves it, integrates its photocurrent; the row
 * is selected and the signal level sampled onto vs (shs); the pixel is reset
 * and the reset level sampled onto vr (shr); then both hold. CDS = vr - vs.

@@ -1,6 +1,6 @@
 * cds_array: the compiled array under the CDS read of row 0, the circuit every
 * read bench (bench_read, bench_inl, bench_droop, bench_noise) includes.
-* Filled per corner and view by lib/cds.tcl from spec/spec.tcl (read timing,
+* Filled per corner and view by lib/read.tcl from spec/spec.tcl (read timing,
 * corner, bias); written into each run folder as array.sp.
 * corner @CORNER@ view @VIEW@
 .lib @MODELS@/cornerMOSlv.lib @MOS@

@@ -19,14 +19,6 @@ proc zt::cds::grid_index {g f} {
     return [expr {round([dict get $g ppd] * log10($f / [dict get $g fmin]))}]
 }
 
-# The static case's transient: static_samples samples of vr 1 us apart after
-# 5 us. Its lowest frequency, 1 / its length, is where the .noise it is held
-# against starts (below it the samples' own mean takes the noise out).
-proc zt::cds::static_fl {} {
-    set ns [dict get [zt::spec] benches noise static_samples]
-    return [expr {1.0 / (5e-6 + $ns * 1e-6)}]
-}
-
 # The static deck for a corner, from a schematic netlist (its leaf subckts).
 proc zt::cds::noise_static_deck {corner view schematic} {
     set kit [zt::kit]
@@ -39,7 +31,7 @@ proc zt::cds::noise_static_deck {corner view schematic} {
         append ktc "echo \"ZT ktc_$t \$&onoise_total\"\n"
     }
     set vdd [dict get $c vdd]
-    set fl [static_fl]
+    set fl [lindex [lsort -real [dict get $s benches noise lorentz]] 0]
     return [zt::fill bench_noise_static [list @CORNER@ $corner @VIEW@ $view \
         @MODELS@ [file join $kit libs.tech ngspice models] \
         @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] @DIO@ [dict get $c dio] \
@@ -51,7 +43,7 @@ proc zt::cds::noise_static_deck {corner view schematic} {
 }
 
 # Source sizes from the static deck: the column's current density a + b/f
-# (A^2/Hz, one-sided) and the switch's current density.
+# (A^2/Hz), the Lorentzians that make b/f, the switch's current density.
 proc zt::cds::noise_sizes {corner raw} {
     variable k
     set g [noise_grid]
@@ -62,32 +54,44 @@ proc zt::cds::noise_sizes {corner raw} {
     set a [expr {max(0.0, $si2 - $b / $f2)}]
     set T [expr {[dict get [zt::corner $corner] temp] + 273.15}]
     set rsw [expr {[dict get $raw sw_sv0] / (4 * $k * $T)}]
-    return [dict create a $a b $b si1 $si1 si2 $si2 rsw $rsw isw [expr {4 * $k * $T / $rsw}]]
-}
-
-# The TRNOISE amplitudes that give a one-sided density a + b/f: samples every
-# ts, linearly joined, of rms na give 2 ts na^2 (below 1 / ts); ngspice's 1/f
-# part (alpha 1; Kasdin's filter on white samples of deviation namp) gives
-# namp^2 / (pi f). Returns {na namp}. Held against a periodogram of the
-# source itself by a test (column.noise_source_density).
-proc zt::cds::trnoise_amps {a b ts} {
-    return [list [expr {sqrt($a / (2.0 * $ts))}] [expr {sqrt(acos(-1) * $b)}]]
+    set fk [lsort -real [dict get [zt::spec] benches noise lorentz]]
+    # corners spaced by r on average: each Lorentzian c/f_k/(1+(f/f_k)^2), c = 2 b ln r / pi
+    set r [expr {exp(log([lindex $fk end] / [lindex $fk 0]) / ([llength $fk] - 1))}]
+    set c [expr {2.0 * $b * log($r) / acos(-1)}]
+    return [dict create a $a b $b si1 $si1 si2 $si2 rsw $rsw isw [expr {4 * $k * $T / $rsw}] \
+        lorentz $fk c $c]
 }
 
 # Transient noise sources for a column node and its two switches (into the
-# held nodes while each switch's control is high): the column's current noise
-# one TRNOISE (white plus 1/f), each switch's thermal noise a seeded Gaussian
-# (TRRANDOM) gated by its control; 1 V of a source node is 1 uA. sfx:
-# appended to every element and node name, so each column of an array gets
-# sources of its own (column 0 none, column c "_c<c>").
+# held nodes while each switch's control is high), seeded Gaussian values on
+# the step ts (TRRANDOM, reproducible under setseed): the column's current
+# noise, white plus the Lorentzians that make its 1/f part (each a value
+# source through an RC of its corner), and each switch's thermal noise gated
+# by its control. Units: 1 V of a white or switch source node is 1 uA; 1 V of
+# a Lorentzian node is 1 A, through 1 MOhm, so its capacitor holds far less
+# charge than the truncation error's floor (chgtol, 1e-14 C) and does not cut
+# the time step (in uA through 1 kOhm, the Lorentzians' nodes doubled the
+# transient's time points: 22614 against 11590 for the first 5 us of a read,
+# measured). sfx: appended to every element and
+# node name, so each column of an array gets sources of its own (column 0
+# none, column c "_c<c>").
 proc zt::cds::noise_sources {sz col vr vs vdd {sfx ""}} {
     set ts [dict get [zt::spec] benches noise ts]
-    lassign [trnoise_amps [dict get $sz a] [dict get $sz b] $ts] na namp
-    # (a TRNOISE current source stopped the transient, "timestep too small",
-    # at its first edges: the voltage node and its B source run)
-    set t "* the column's current noise, white plus 1/f\n"
-    append t [format "Vncol$sfx ncol$sfx 0 dc 0 trnoise(%g %g 1 %g)\n" [expr {1e6 * $na}] $ts [expr {1e6 * $namp}]]
-    append t "Bncol$sfx 0 $col I = 1e-6 * v(ncol$sfx)\n"
+    set t "* white part of the column's current noise\n"
+    append t [format "Vnw$sfx nw$sfx 0 dc 0 trrandom(2 %g 0 %g 0)\n" $ts [expr {1e6 * sqrt([dict get $sz a] / (2 * $ts))}]]
+    set sum "1e-6 * v(nw$sfx)"
+    set i 0
+    foreach fk [dict get $sz lorentz] {
+        # every source on the white step: with longer steps for the slow
+        # Lorentzians the transient stopped at its first points (measured)
+        set ak [expr {[dict get $sz c] / $fk}]
+        append t "* 1/f part, Lorentzian at $fk Hz (1 V = 1 A)\n"
+        append t [format "Vnl$i$sfx nl${i}i$sfx 0 dc 0 trrandom(2 %g 0 %g 0)\nRnl$i$sfx nl${i}i$sfx nl$i$sfx 1meg\nCnl$i$sfx nl$i$sfx 0 %g\n" \
+            $ts [expr {sqrt($ak / (2 * $ts))}] [expr {1.0 / (2 * acos(-1) * 1e6 * $fk)}]]
+        append sum " + v(nl$i$sfx)"
+        incr i
+    }
+    append t "Bncol$sfx 0 $col I = $sum\n"
     set sig [expr {1e6 * sqrt([dict get $sz isw] / (2 * $ts))}]
     append t "* each sample switch's thermal noise, a current across it while it conducts\n"
     append t [format "Vnss$sfx nss$sfx 0 dc 0 trrandom(2 %g 0 %g 0)\nVnsr$sfx nsr$sfx 0 dc 0 trrandom(2 %g 0 %g 0)\n" $ts $sig $ts $sig]
@@ -117,21 +121,24 @@ proc zt::cds::noise_tran_decks {corner view netlist top sz static_text {samples 
     set meas "let kk = 0\nwhile kk < $ns\n  let tt = 5u + kk * 1u\n  meas tran m_v find v(vr) at=\$&tt\n"
     append meas "  echo \"ZT st \$&kk \$&m_v\"\n  let kk = kk + 1\nend\n"
     set circ [string range $static_text 0 [expr {[string first ".control" $static_text] - 1}]]
+    # each transient keeps only the nodes it measures (the whole circuit's
+    # waveforms of a 100-read run took about 4 GB)
     set st [deck bench_noise [list @READS@ $ns @CORNER@ $corner @VIEW@ schematic @CASE@ static \
-        @CIRCUIT@ $circ @SOURCES@ [noise_sources $sz col vr vs $vdd] @SEED@ [dict get $n seed] \
+        @CIRCUIT@ $circ @SOURCES@ [noise_sources $sz col vr vs $vdd] @SEED@ [dict get $n seed] @SAVE@ "v(vr)" \
         @TS@ [dict get $n ts] @TSTOP@ [expr {5e-6 + $ns * 1e-6}] @MEAS@ $meas]]
     # the CDS read, repeated, every column read
     set cols [zt::bench::cols_of [zt::bench::top_ports $netlist $top]]
     set nr [noise_reads [expr {$samples eq "" ? [dict get $n samples] : $samples}] $cols]
     set stop [expr {[dict get [instants $tm [expr {$nr - 1}]] t_m] + [dict get $tm t_gap]}]
-    set src ""; set meas ""
+    set src ""; set meas ""; set save {}
     for {set c 0} {$c < $cols} {incr c} {
         set sfx [expr {$c ? "_c$c" : ""}]
         append src [noise_sources $sz col_$c vr_$c vs_$c $vdd $sfx]
         append meas [meas_reads $tm 0 $nr rd$sfx $c]
+        lappend save v(vr_$c) v(vs_$c) v(x1.pd_0_$c) v(col_$c)
     }
     set rd [deck bench_noise [list @READS@ $nr @CORNER@ $corner @VIEW@ $view @CASE@ cds \
-        @CIRCUIT@ ".include array.sp" @SOURCES@ $src \
+        @CIRCUIT@ ".include array.sp" @SOURCES@ $src @SAVE@ [join $save] \
         @SEED@ [dict get $n seed] @TS@ [dict get $n ts] @TSTOP@ $stop @MEAS@ $meas]]
     return [list $st $rd]
 }

@@ -188,10 +188,7 @@ dict set zt_spec read {t_rst 0.2e-6 t_int 0.2e-6 t_gap 20e-9 t_edge 1e-9 vrst_be
 #          figure moved 99.7 -> 137.7 -> 128.2 -> 123.7 uV at 10, 4, 2, 1 ns,
 #          40 reads at FF 125 C: the reset's release freezes the column's
 #          wide-band noise onto pd, so the sources must reach 250 MHz);
-#          seed (the column's current noise is one TRNOISE source a column,
-#          white plus its 1/f part, the 1/f from ngspice's own generator:
-#          before, a sum of eight Lorentzians, 3 kHz to 10 MHz, each an RC
-#          node the transient had to resolve, took twice the time points);
+#          seed; lorentz, the corner frequencies whose sum makes the 1/f part;
 #          static_samples, samples of the static case's transient;
 #          samples_ci, CI's short form of the extracted view's noise at FF
 #          125 C (the schematic's over samples at both corners; make over
@@ -207,7 +204,7 @@ dict set zt_spec benches {
     read  {iprobe 10e-9}
     inl   {points 13}
     droop {iph_sat 20e-9}
-    noise {samples 200 samples_ci 100 fault_samples 60 ts 2e-9 seed 11 static_samples 200}
+    noise {samples 200 samples_ci 100 fault_samples 60 ts 2e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 200}
     buffer {nwin 4}
 }
 

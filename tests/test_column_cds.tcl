@@ -202,13 +202,14 @@ test column.cds_benches_use_spec_values {
         set nr [expr {int(ceil([dict get $n samples] / 2.0)) + 1}]
         expect {[regexp -all "while kk < $nr\n" $deck] == 2} "$c noise: two columns over $nr reads"
         # each column's current noise sized from the static case's .noise fit
-        # a + b/f: white samples of rms sqrt(a / 2 ts), 1/f deviation sqrt(pi b)
+        # a + b/f: white values of rms sqrt(a / 2 ts) (in uA), and a
+        # Lorentzian at each of the spec's corners (in A)
         set sz [dict get [cds_schematic] noise $c raw sizes]
         set na [format %g [expr {1e6 * sqrt([dict get $sz a] / (2.0 * [dict get $n ts]))}]]
-        set namp [format %g [expr {1e6 * sqrt(acos(-1) * [dict get $sz b])}]]
         foreach {sfx node} {"" col_0 _c1 col_1} {
-            expect {[string first "\nVncol$sfx ncol$sfx 0 dc 0 trnoise($na [format %g [dict get $n ts]] 1 $namp)\n" $deck] >= 0} "$c column $node: trnoise($na ts 1 $namp) uA"
-            expect {[string first "\nBncol$sfx 0 $node I = 1e-6 * v(ncol$sfx)\n" $deck] >= 0} "$c its current into $node"
+            expect {[string first "\nVnw$sfx nw$sfx 0 dc 0 trrandom(2 [format %g [dict get $n ts]] 0 $na 0)\n" $deck] >= 0} "$c column $node: white, rms $na uA"
+            expect {[regexp -all "\nCnl\\d$sfx " $deck] == [llength [dict get $n lorentz]]} "$c column $node: a Lorentzian at each corner"
+            expect {[regexp "\nBncol$sfx 0 $node I = 1e-6 \\* v\\(nw$sfx\\)( \\+ v\\(nl\\d$sfx\\)){[llength [dict get $n lorentz]]}\n" $deck]} "$c its current into $node"
         }
         expect {[regexp {v\(vr_1\)} $deck] && [regexp {v\(vr_0\)} $deck]} "$c each column read"
         expect {[regexp "trrandom\\(2 [format %g [dict get $n ts]] " $deck]} "$c noise source step"

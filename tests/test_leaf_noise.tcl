@@ -34,17 +34,21 @@ proc psd_at {xs dt m f} {
 }
 
 test leaf.noise_source_density {
-    # one column's current-noise source as bench_noise writes it, sized for a
-    # chosen a + b/f (1/f above the white part up to 10 MHz), driven into 1
-    # Ohm: its density within 30 % of a + b/f where the 1/f part rules, where
-    # both meet and where the white part rules (a factor 2 in either
-    # amplitude, or the 1/f and white amplitudes swapped, lands far outside)
+    # one column's current-noise sources as bench_noise writes them (sized
+    # by noise_sizes' rule for the Lorentzians) for a chosen a + b/f (1/f
+    # above the white part up to 10 MHz), driven into 1 Ohm: the density
+    # within 30 % of a + b/f where the 1/f part rules, where both meet and
+    # where the white part rules (a factor 2 in either amplitude, or the 1/f
+    # and white amplitudes swapped, lands far outside); the same seed gives
+    # the same waveform twice
     set ts [dict get [zt::spec] benches noise ts]
     set a 1e-24; set b 1e-17
-    set sz [dict create a $a b $b isw 1e-30]
+    set fk [lsort -real [dict get [zt::spec] benches noise lorentz]]
+    set r [expr {exp(log([lindex $fk end] / [lindex $fk 0]) / ([llength $fk] - 1))}]
+    set sz [dict create a $a b $b isw 1e-30 lorentz $fk c [expr {2.0 * $b * log($r) / acos(-1)}]]
     set d [zt::fresh_dir [file join $::T(run) leaf noise_source]]
     set src [zt::cds::noise_sources $sz n nr ns 1.0]
-    expect {[regexp {Vncol ncol 0 dc 0 trnoise\(\S+ \S+ 1 \S+\)} $src] && [regexp {Bncol 0 n I = 1e-6 \* v\(ncol\)} $src]} "one TRNOISE (1 V = 1 uA) into the column node"
+    expect {[regexp {Bncol 0 n I = 1e-6 \* v\(nw\)( \+ v\(nl\d\))+} $src]} "white plus Lorentzians into the column node"
     set tstop 4e-4
     set deck "* noise source density\n$src\nR1 n 0 1\nRr nr 0 1\nRs ns 0 1\nVshs shs 0 0\nVshr shr 0 0\n"
     append deck ".control\nsetseed [dict get [zt::spec] benches noise seed]\ntran $ts $tstop\nlinearize v(n)\nwrdata wave.txt v(n)\necho \"ZT done 1\"\n.endc\n.end\n"
@@ -52,8 +56,12 @@ test leaf.noise_source_density {
     expect {[dict exists $r done]} "the source's transient ran ($d)"
     set xs {}
     foreach l [split [zt::read_file $d/wave.txt] \n] { if {[llength $l] == 2} { lappend xs [lindex $l 1] } }
+    # the same deck again: the same waveform (the figures' seeds are fixed)
+    set d2 [zt::fresh_dir [file join $::T(run) leaf noise_source_again]]
+    set r2 [zt::bench::finish [zt::bench::start $d2 $deck] $d2]
+    expect {[dict exists $r2 done] && [zt::read_file $d2/wave.txt] eq [zt::read_file $d/wave.txt]} "the same seed draws the same sources twice"
     expect {[llength $xs] > 190000} "[llength $xs] samples"
-    foreach f {2e5 1e7 1e8} {
+    foreach f {2e5 2e6 1e8} {
         lassign [psd_at $xs $ts 8192 $f] m inv
         set want [expr {$a + $b * $inv}]
         puts [format "  %8.3g Hz: density %.3g A^2/Hz, a + b/f %.3g (ratio %.2f)" $f $m $want [expr {$m / $want}]]

@@ -3,7 +3,7 @@
 Netlist `col_buf.spice` (subckt `col_buf`; `col_buf_ref` in the same file is
 bench-only and is not laid out), layout `col_buf.tcl` (`zt::lay::col_buf::draw`,
 Magic cell `col_buf`), bench `benches/bench_buffer.sp` (its settling, run by
-`lib/cds.tcl` on the compiled array at the INL corners, `make cds`, the sign-off
+`lib/benches_read.tcl` on the compiled array at the INL corners, `make cds`, the sign-off
 report and `make corners` over the grid).
 
 Ports: `vr vs rds rds_n rdr rdr_n vbp out vdd vss`.
