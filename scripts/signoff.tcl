@@ -1,10 +1,17 @@
 #!/usr/bin/env tclsh
 # signoff.tcl rows cols style: compile an array with all its views, run DRC
-# and both LVS gates, bench_settling on the schematic and on the extracted
-# netlist (each CI corner with its paired RC extraction), hold every figure
+# and both LVS gates, every row's bench on the schematic and on the extracted
+# netlist (each corner with its paired RC extraction), hold every figure
 # against the spec, and write a one-page report: build/<top>/signoff/signoff.md.
-# Exit 0 when every gate ran and passed (rows in UNMET do not fail it before
-# the first release), 1 otherwise.
+# `make` runs it; it keeps within 15 minutes on 2 cores by taking the short
+# forms of the two statistical benches: the CDS noise over the spec's
+# samples_ci samples (ff_hot only on the extraction, as CI), and the Monte
+# Carlo of the offset row only (the row whose figure is itself a Monte
+# Carlo). The long forms are their own targets: make cds (the noise over
+# samples on the schematic), make mc (every row's Monte Carlo), make corners
+# (the grid); CI runs the noise over samples and every row's 40-seed Monte
+# Carlo. Exit 0 when every gate ran and passed (rows in UNMET do not fail it
+# before the first release), 1 otherwise.
 source [file join [file dirname [info script]] .. lib zt.tcl]
 foreach f {floorplan netlist bench checker flow runner mc grid plot} { source [file join $zt::root lib $f.tcl] }
 source [file join $zt::root hand hand.tcl]
@@ -19,7 +26,7 @@ set top [zt::floorplan::top_name $rows $cols $style]
 set times {}
 # Each step announced as it starts (step k of the steps) and timed; the
 # runners inside print a progress line at least every 30 s.
-set nsteps 10
+set nsteps 9
 set t_start [clock milliseconds]
 proc timed {name script} {
     set k [expr {[llength $::times] / 2 + 1}]
@@ -49,14 +56,18 @@ set inlc [zt::bench_corners bench_inl]
 foreach row [zt::rows_of bench_inl] { if {[dict exists $held $row]} { foreach p [dict get $held $row] { if {$p ni $inlc} { lappend inlc $p } } } }
 set pairs {}; foreach c [lsort -unique [concat $cdsc $inlc]] { lappend pairs $c $build/$top.spice }
 set cds [dict create]
-dict set cds schematic [timed "cds read benches schematic" {
-    zt::cds::run_view $pairs $top schematic {read inl buffer droop noise} $so/sim $so/results [dict create at [list inl $inlc]] }]
-dict set cds extracted [timed "cds read benches extracted" {
-    zt::flow::cds_extracted $build $top $cdsc {inl buffer droop noise} $so/sim $so/results }]
-# the CI Monte Carlo (offset at its corner on both views, INL and droop where
-# the spec's corners_ci say), the offset's histogram
+# the noise's short form: samples_ci samples (the extraction at ff_hot only)
+set nshort [dict get $spec benches noise samples_ci]
+dict set cds schematic [timed "cds read benches schematic (noise over $nshort samples)" {
+    zt::cds::run_view $pairs $top schematic {read inl buffer droop noise} $so/sim $so/results \
+        [dict create at [list inl $inlc] noise_samples $nshort] }]
+dict set cds extracted [timed "cds read benches extracted (noise at ff_hot over $nshort samples)" {
+    zt::flow::cds_extracted $build $top $cdsc {inl buffer droop noise} $so/sim $so/results {noise ff_hot} \
+        [dict create noise_samples $nshort] }]
+# the offset row's Monte Carlo (the CI seeds, its corners, both views), the
+# offset's histogram; the INL and droop rows' Monte Carlo: CI and make mc
 set n [dict get $spec rows offset_sigma cond seeds_ci]
-set where [dict get $spec mismatch corners_ci]
+set where [dict create offset_sigma [dict get $spec mismatch corners_ci offset_sigma]]
 set mc [timed "monte carlo schematic ($n seeds)" {
     zt::mc::run_all $build/$top.spice $top schematic $n $where [dict get $cds schematic] $so/mc $so/results }]
 set mcx [timed "monte carlo extracted offset ($n seeds)" {
@@ -81,6 +92,10 @@ set v [zt::check::verdicts $spec [zt::check::load_results $so/results]]
 # the one-page report
 set t "# Sign-off: $top\n\n"
 append t "Built [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC from [file tail $zt::root].\n\n"
+append t "Short forms, so that this report takes under 15 minutes on 2 cores: the CDS noise over [dict get $spec benches noise samples_ci] samples "
+append t "(the schematic at its corners, the extraction at ff_hot); the Monte Carlo of the offset row only. "
+append t "The long forms: `make cds` (the noise over [dict get $spec benches noise samples] samples), `make mc` (every row's Monte Carlo), `make corners` (the full grid); "
+append t "CI runs the noise over [dict get $spec benches noise samples] samples and every row's [dict get $spec rows offset_sigma cond seeds_ci]-seed Monte Carlo.\n\n"
 append t "## Gates\n\n| gate | verdict | detail |\n|---|---|---|\n"
 set ok 1
 dict for {g d} $gates {
@@ -163,7 +178,7 @@ foreach view {schematic extracted} {
             [expr {1e9 * [dict get $spec buffer t_buf] - [dict get $f ts_ns]}] [expr {[dict exists $f ibuf] ? [format %.3f [dict get $f ibuf]] : "-"}]]
     }
 }
-append t "\n## Monte Carlo ($n seeds, CI's set)\n\n"
+append t "\n## Monte Carlo of the offset row ($n seeds, CI's set)\n\n"
 append t [zt::mc::report $mc $n $hpng]
 dict for {c r} $mcx {
     append t [format "\nExtracted (%s): offset sigma %s mV through the buffer.\n" $c [zt::check::fmt [dict get $r figures offset_sigma]]]
@@ -176,7 +191,7 @@ if {[file exists $gridmd]} {
     append t "\n## The full grid\n\nNot run here: `make corners` writes build/corners/$top/grid.md and the next sign-off shows it.\n"
 }
 if {$png ne ""} { append t "\n## The read (bench_read at SS)\n\n!\[CDS read at SS\]([file tail $png])\n" }
-append t "\n## Hand analysis beside it\n\n```\n[timed "hand analysis report" { zt::hand::full_report [file join $so hand] }]```\n"
+append t "\n## Hand analysis beside it\n\nThe hand figure of each row is in its table's hand column (hand/rows.tcl at the same corners). `make hand` writes the whole hand analysis: the headroom grid, the noise budget, the sampling forms, the milestone table.\n"
 append t "\n## Spec\n\n```\n[zt::check::report $spec $v]```\n"
 if {[llength $times] != 2 * $nsteps} { error "signoff: [expr {[llength $times] / 2}] steps timed, $nsteps announced" }
 append t "\n## Wall time (this machine, [exec nproc] cores, [zt::bench::jobs] runs at once)\n\n"
