@@ -125,14 +125,42 @@ proc zt::flow::settling_extracted {build top corners rundir resultdir} {
     return [zt::bench::run_settling_each $pairs $top extracted $rundir $resultdir]
 }
 
-# Column S/H height (the stretch row): the tiles below the pixels, from the
-# sizes the layout wrote (tiles.tcl). Writes the layout result file.
+# The instance list a build was made from (<top>.inst.tcl, read in a safe
+# interpreter): the list of instance dicts.
+proc zt::flow::instances {build} {
+    set f [file join $build [file tail $build].inst.tcl]
+    if {![file isfile $f]} { error "no instance list $f" }
+    set i [interp create -safe]
+    set code [catch {$i eval [zt::read_file $f]; $i eval {set zt_instances}} insts]
+    interp delete $i
+    if {$code} { error "cannot read the instance list $f: $insts" }
+    return $insts
+}
+
+# Column S/H height (the stretch row): the tiles below the pixels (pix_<r>_<c>)
+# in column 0 of the build's instance list, bottom to top, from the sizes the
+# layout wrote (tiles.tcl). Writes the layout result file.
 proc zt::flow::cell_height {build resultdir} {
     set tiles [zt::read_file [file join $build tiles.tcl]]
-    set h 0.0
-    foreach leaf {cds_caps col_buf col_sh_nmos col_sh_nmos col_bias} {
-        set h [expr {$h + [lindex [dict get $tiles $leaf] 1]}]
+    set col0 {}
+    set pix {}
+    foreach i [instances $build] {
+        if {[dict get $i col] != 0} continue
+        if {[string match pix_* [dict get $i name]]} { lappend pix [dict get $i stack]; continue }
+        lappend col0 [list [dict get $i stack] [dict get $i leaf]]
     }
+    if {![llength $pix] || ![llength $col0]} { error "cell_height: $build's column 0 has no pixel or no tile" }
+    set p0 [tcl::mathfunc::min {*}$pix]
+    set h 0.0
+    set n 0
+    foreach sl [lsort -integer -index 0 $col0] {
+        lassign $sl stack leaf
+        if {$stack >= $p0} continue
+        if {![dict exists $tiles $leaf]} { error "cell_height: no tile size for $leaf in tiles.tcl" }
+        set h [expr {$h + [lindex [dict get $tiles $leaf] 1]}]
+        incr n
+    }
+    if {!$n} { error "cell_height: no tile below the pixels in $build" }
     if {$resultdir ne ""} {
         zt::bench::write_result [file join $resultdir layout.tcl] layout layout layout [list cell_height $h] $tiles
     }

@@ -1,6 +1,8 @@
 # layout.tcl: build the leaf tiles and place them by abutment (runs inside Magic).
 #
-#   zt::layout::build_leaves root    source leafspice + the leaf scripts (variable leaves),
+#   zt::layout::build_leaves root leaves
+#                                    source leafspice + the scripts of the leaves given
+#                                    (those the instance list names, instfile_leaves),
 #                                    draw the leaf cells, check each against the tiling
 #                                    contract
 #   zt::layout::tile_size leaf       -> {w h} in um, from the leaf's params dict (heights
@@ -44,7 +46,7 @@
 namespace eval zt::layout {
     variable W 10.0                 ;# tile width = column pitch (um)
     variable grid 0.005             ;# manufacturing grid (um)
-    variable leaves {pix3t col_bias col_sh_nmos cds_caps col_buf}
+    variable leaves {}              ;# the leaves drawn (build_leaves)
     variable root ""
     variable scratch ""
     # Shared edge contract (see header); the leaves read these.
@@ -372,20 +374,33 @@ proc zt::layout::cleanup {} {
 
 # ---------------------------------------------------------------- leaves
 
-proc zt::layout::build_leaves {rootdir} {
+proc zt::layout::build_leaves {rootdir used} {
     variable root
     variable leaves
     set root [file normalize $rootdir]
+    if {![llength $used]} {error "build_leaves: no leaf to draw"}
+    set leaves $used
     # sourced at global level: the files name their namespaces relative to ::
     uplevel #0 [list source [file join $root lib leafspice.tcl]]
     foreach leaf $leaves {
-        uplevel #0 [list source [file join $root leaves $leaf $leaf.tcl]]
+        set f [file join $root leaves $leaf $leaf.tcl]
+        if {![file isfile $f]} {error "leaf $leaf has no layout script $f"}
+        uplevel #0 [list source $f]
     }
     foreach leaf $leaves {
         zt::lay::${leaf}::draw $root
         check_tile $leaf
     }
     return
+}
+
+# The leaves an instance file's list names, in the order of first use.
+proc zt::layout::instfile_leaves {instfile} {
+    set out {}
+    foreach i [dict get [read_instfile $instfile] instances] {
+        if {[dict get $i leaf] ni $out} {lappend out [dict get $i leaf]}
+    }
+    return $out
 }
 
 # A leaf whose height follows its netlist (cds_caps) holds "auto" until it is drawn.

@@ -76,3 +76,63 @@ proc zt::leafspice::um {v} {
 proc zt::leafspice::leaf_path {root leaf} {
     return [file join $root leaves $leaf $leaf.spice]
 }
+
+# The names a leaf declares for the rest of the project to reach its devices
+# by (benches' operating-point prints, the hand analysis, the Monte Carlo,
+# tests), one comment line each in its netlist, before its .subckt:
+#   * zt role ROLE INST ?SUBCKT?
+# ROLE a word (follower, pass, sink, ...), INST a device of SUBCKT (default
+# the leaf's own subckt; e.g. a bench-only reference kept in the same file).
+# Nothing outside the leaf names its devices: a device renamed in the leaf is
+# renamed in its role line, and every user follows.
+namespace eval zt::leaf {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# dict role -> {inst INST model MODEL subckt SUBCKT} of a leaf. Raises on a
+# role line it cannot read, a role given twice, or a device not in the subckt.
+proc zt::leaf::roles {leaf} {
+    variable root
+    set r [expr {[info exists ::zt::root] ? $::zt::root : $root}]
+    set path [zt::leafspice::leaf_path $r $leaf]
+    set f [open $path r]; set text [read $f]; close $f
+    set subs [zt::leafspice::parse_text $text]
+    set out [dict create]
+    foreach raw [split $text \n] {
+        set l [string trim $raw]
+        if {![regexp {^\*\s*zt\s+role(\s.*)?$} $l]} continue
+        set w [regexp -all -inline {\S+} $l]
+        if {[llength $w] < 5 || [llength $w] > 6} { error "$leaf: role line not '* zt role ROLE INST ?SUBCKT?': $l" }
+        lassign [lrange $w 3 end] role inst sub
+        if {$sub eq ""} { set sub $leaf }
+        if {[dict exists $out $role]} { error "$leaf: role $role declared twice" }
+        if {![dict exists $subs $sub]} { error "$leaf: role $role names subckt $sub, not in $path" }
+        set model ""
+        foreach d [dict get $subs $sub devices] {
+            if {[dict get $d name] eq $inst} { set model [dict get $d model] }
+        }
+        if {$model eq ""} { error "$leaf: role $role names $inst, no device of $sub" }
+        dict set out $role [dict create inst $inst model $model subckt $sub]
+    }
+    return $out
+}
+
+# The device a leaf declares for a role: dict {inst model subckt}.
+proc zt::leaf::device {leaf role} {
+    set r [roles $leaf]
+    if {![dict exists $r $role]} {
+        error "$leaf declares no role '$role' (roles: [join [dict keys $r] {, }])"
+    }
+    return [dict get $r $role]
+}
+proc zt::leaf::inst {leaf role} { return [dict get [device $leaf $role] inst] }
+proc zt::leaf::model {leaf role} { return [dict get [device $leaf $role] model] }
+
+# ngspice's name of a role's device under an instance path (x1.xshr_0):
+# @n.x1.xshr_0.xms1.nsg13_lv_nmos, with [param] when param is given.
+proc zt::leaf::op {path leaf role {param ""}} {
+    set d [device $leaf $role]
+    set n "@n.$path.[string tolower [dict get $d inst]].n[dict get $d model]"
+    if {$param ne ""} { append n "\[$param\]" }
+    return $n
+}

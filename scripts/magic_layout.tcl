@@ -33,13 +33,15 @@ if {[catch {
     set extdir   [zt_env ZT_EXTDIR 0]
     if {![file readable $instfile]} {zt_fail "cannot read instance file $instfile"}
     source [file join $root lib layout.tcl]
-    zt::layout::build_leaves $root
+    # exactly the leaves the instance list names
+    set used [zt::layout::instfile_leaves $instfile]
+    zt::layout::build_leaves $root $used
     zt::layout::place $instfile $gds
     set top [dict get [zt::layout::read_instfile $instfile] top]
     if {$extdir ne ""} {
         # tile sizes, for the cell-height row and the datasheet
         set t ""
-        foreach leaf $zt::layout::leaves { append t [list $leaf [zt::layout::tile_size $leaf]] \n }
+        foreach leaf $used { append t [list $leaf [zt::layout::tile_size $leaf]] \n }
         set f [open [file join $extdir tiles.tcl] w]; puts -nonewline $f $t; close $f
         # Magic's full DRC as a second opinion to KLayout's deck (small arrays)
         if {[zt_env ZT_MAGIC_DRC 0] eq "1"} {
@@ -57,8 +59,7 @@ if {[catch {
         }
         zt::layout::extract $top $extdir [zt_env ZT_RC 0]
         # each leaf the instance list uses, extracted on its own (the leaf LVS)
-        set used [lsort -unique [lmap i [dict get [zt::layout::read_instfile $instfile] instances] {dict get $i leaf}]]
-        zt::layout::extract_leaves $used $extdir
+        zt::layout::extract_leaves [lsort $used] $extdir
     }
     zt::layout::cleanup
 } err]} {

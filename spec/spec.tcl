@@ -157,6 +157,16 @@ dict set zt_spec buffer {load_f 200e-15 t_buf 1e-6 iref 0.1e-6}
 # Column geometry and bias: 1 uA into the 1/5 reference sets 5 uA per column.
 dict set zt_spec column {pitch_um 10.0 ibias 5e-6 iref 1e-6 mirror_ratio 5}
 
+# Switch styles built: each style -> the leaves it chooses by the tile each
+# fills (switch: both sample switches, leaves/<leaf>/; a tile a style does
+# not name takes the floorplan's shared leaf, lib/floorplan.tcl). The
+# specification's other styles (cmos, nmos_diff) are known but not built:
+# their deliverables leaf.switch_<style> say why. Adding a style is its leaf
+# folder and one line here; the tests walk every style in this list.
+dict set zt_spec styles {
+    nmos {switch col_sh_nmos}
+}
+
 # Array sizes the compiler is held to (rows cols), from the specification.
 dict set zt_spec sizes {{1 8} {8 8} {16 16} {32 64}}
 

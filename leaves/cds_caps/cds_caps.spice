@@ -8,6 +8,8 @@
 * the column would also settle 2.5x inside 1 us, so a column bias at a quarter
 * would still pass settling; at 3 pF it misses further.
 * Bottom plate (Metal5, MINUS) on vss; top plate (TopMetal1, PLUS) on the held node.
+* Roles: the names the project reaches this leaf's devices by (lib/leafspice.tcl zt::leaf).
+* zt role plate XCr0
 .subckt cds_caps vr vs vss
 XCr0 vr vss cap_cmim w=7u l=36u
 XCr1 vr vss cap_cmim w=7u l=36u

@@ -19,6 +19,10 @@
 * The photodiode is the kit's n+/p-substrate junction diode; its photocurrent
 * is a bench source on pd. pd is a port only so benches can reach it; the
 * compiler leaves it internal.
+* Roles: the names the project reaches this leaf's devices by (lib/leafspice.tcl zt::leaf).
+* zt role reset XMrst
+* zt role select XMsel
+* zt role follower XMsf
 .subckt pix3t vdd vrst rst_n sel_n col pd vss
 XMrst pd rst_n vrst vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMsel mid sel_n vdd vdd sg13_lv_pmos w=0.5u l=0.52u ng=1 m=1
