@@ -16,8 +16,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vin col 0 {vin}
 @CONTROLS@
-Xs col vs shs vdd vss col_sh_nmos
-Xr col vr shr vdd vss col_sh_nmos
+Xs col vs shs vdd vss @SWITCH@
+Xr col vr shr vdd vss @SWITCH@
 Xc vr vs vss cds_caps
 .control
 set noaskquit

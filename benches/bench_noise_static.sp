@@ -28,8 +28,8 @@ Xbias col vbn 0 col_bias
 Xpix vdd vrst rst_n sel_n col pd 0 pix3t
 Vshr shr 0 @VDD@
 Vshs shs 0 0
-Xshr col vr shr vdd 0 col_sh_nmos
-Xshs col vs shs vdd 0 col_sh_nmos
+Xshr col vr shr vdd 0 @SWITCH@
+Xshs col vs shs vdd 0 @SWITCH@
 Xcaps vr vs 0 cds_caps
 * vs holds no charge here (its switch is off): a 1 TOhm bench path sets its level
 Rvs vs 0 1e12
@@ -38,7 +38,7 @@ Icol 0 col dc 0 ac 0
 * the switch alone: an ideal source at the column's level, the switch on, one cap
 Vk kcol 0 dc 0.5 ac 1
 Vkg kg 0 @VDD@
-Xk kcol kvr kg vdd 0 col_sh_nmos
+Xk kcol kvr kg vdd 0 @SWITCH@
 Xkc kvr kvs 0 cds_caps
 Rkvs kvs 0 1e12
 .control

@@ -19,7 +19,7 @@
 .lib @MODELS@/cornerDIO.lib @DIO@
 .include @LEAVES@/pix3t/pix3t.spice
 .include @LEAVES@/col_bias/col_bias.spice
-.include @LEAVES@/col_sh_nmos/col_sh_nmos.spice
+.include @LEAVES@/@SWITCH@/@SWITCH@.spice
 .include @LEAVES@/cds_caps/cds_caps.spice
 .temp @TEMP@
 .options num_threads=1 reltol=1e-4
@@ -37,14 +37,14 @@ Xbias col vbn 0 col_bias
 Xpix vdd vrst rst_n sel_n col pd 0 pix3t
 Vshr shr 0 @VDD@
 Vshs shs 0 0
-Xshr col vr shr vdd 0 col_sh_nmos
-Xshs col vs shs vdd 0 col_sh_nmos
+Xshr col vr shr vdd 0 @SWITCH@
+Xshs col vs shs vdd 0 @SWITCH@
 Xcaps vr vs 0 cds_caps
 * the off switch of a hold, terminals on sources (column side, held side)
 Vddo vddo 0 @VDD@
 Vhc hcol 0 0
 Vho hout 0 0
-Xoff hcol hout 0 vddo 0 col_sh_nmos
+Xoff hcol hout 0 vddo 0 @SWITCH@
 * the edges: pixel, sink and tracking switch with the held node on a source
 * (pd at a level)
 Vddf vddf 0 @VDD@
@@ -52,7 +52,7 @@ Vpdf pdf 0 @VTOP@
 Vcf vrf 0 0
 Xpixf vddf vrst rst_n sel_n colf pdf 0 pix3t
 Xbiasf colf vbn 0 col_bias
-Xshf colf vrf shr vddf 0 col_sh_nmos
+Xshf colf vrf shr vddf 0 @SWITCH@
 .control
 set noaskquit
 set numdgt=10

@@ -9,14 +9,14 @@
 * corner @CORNER@
 .lib @MODELS@/cornerMOSlv.lib @MOS@
 .lib @MODELS@/cornerCAP.lib @CAP@
-.include @LEAVES@/col_sh_nmos/col_sh_nmos.spice
+.include @LEAVES@/@SWITCH@/@SWITCH@.spice
 .include @LEAVES@/cds_caps/cds_caps.spice
 .temp @TEMP@
 .options num_threads=1 reltol=1e-7 vntol=1e-9 abstol=1e-16
 Vdd vdd 0 @VDD@
 Vhc hcol 0 @VCOL@
 Vvs vs 0 0
-Xsw hcol vr 0 vdd 0 col_sh_nmos
+Xsw hcol vr 0 vdd 0 @SWITCH@
 Xcaps vr vs 0 cds_caps
 .ic v(vr)=@VHOLD@
 .control

@@ -10,7 +10,7 @@
 * corner @CORNER@
 .lib @MODELS@/cornerMOSlv.lib @MOS@
 .lib @MODELS@/cornerCAP.lib @CAP@
-.include @LEAVES@/col_sh_nmos/col_sh_nmos.spice
+.include @LEAVES@/@SWITCH@/@SWITCH@.spice
 .include @LEAVES@/cds_caps/cds_caps.spice
 @SINGLE@
 .temp @TEMP@
@@ -19,7 +19,7 @@ Vcol col 0 @VCOL@
 Vg g 0 pwl(0 @VDD@ 50n @VDD@ 50.1n 0)
 Vvs vs 0 0
 Vdd vdd 0 @VDD@
-Xsw col vr g vdd 0 col_sh_nmos
+Xsw col vr g vdd 0 @SWITCH@
 Xcaps vr vs 0 cds_caps
 Xsw1 col vr1 g vdd 0 sh_single
 Xcaps1 vr1 vs 0 cds_caps

@@ -9,8 +9,8 @@
 Vdd vdd 0 1.2
 Vg g 0 1.2
 Vd d 0 0.05
-Xsw d 0 g vdd 0 col_sh_nmos
-.include @LEAVES@/col_sh_nmos/col_sh_nmos.spice
+Xsw d 0 g vdd 0 @SWITCH@
+.include @LEAVES@/@SWITCH@/@SWITCH@.spice
 .control
 set noaskquit
 set numdgt=10
@@ -18,7 +18,7 @@ foreach seed @SEEDS@
   setseed $seed
   reset
   op
-  let vth = @n.xsw.xms2.nsg13_lv_nmos[vth]
+  let vth = @PASS@[vth]
   echo "ZT vth_$seed $&vth"
 end
 echo "ZT done 1"

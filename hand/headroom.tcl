@@ -244,14 +244,22 @@ proc zt::hand::headroom::area {devs inst} {
     return [expr {[dict get $devs $inst w] * [dict get $devs $inst l] * [dict get $devs $inst m]}]
 }
 
+# The lower-case name of the device the built column's leaf of a tile
+# (pixel, bias) declares for a role: dn pixel follower -> xmsf. The
+# milestone record (and the variants' edits of it) keeps the names the
+# leaves had then, which are these.
+proc zt::hand::headroom::dn {tile role} {
+    return [string tolower [zt::leaf::inst [zt::floorplan::shared $tile] $role]]
+}
+
 # True when the follower's source is the column (select in the drain).
 proc zt::hand::headroom::sel_at_drain {devs} {
-    return [expr {[lindex [dict get $devs xmsf nets] 2] eq "col"}]
+    return [expr {[lindex [dict get $devs [dn pixel follower] nets] 2] eq "col"}]
 }
 
 # Does a variant touch the bias devices (then it runs at the milestone column's current)?
 proc zt::hand::headroom::touches_bias {edits} {
-    foreach e $edits { if {[string tolower [lindex $e 1]] in {xmsink xmref}} { return 1 } }
+    foreach e $edits { if {[string tolower [lindex $e 1]] in [list [dn bias sink] [dn bias ref]]} { return 1 } }
     return 0
 }
 
@@ -269,7 +277,8 @@ proc zt::hand::headroom::probes {{selmodel sg13_lv_nmos}} {
     set op {vgs vds ids vth vdss gm gmb gds cgg sid}
     # idle: the unselected row's select, whose source junction and gate
     # overlap load the column (at the column's highest level)
-    foreach {k dev qs} [list sf x1.xmsf $op sel x1.xmsel $op sink xb.xmsink $op idle x3.xmsel {cjs cgs}] {
+    foreach {k dev qs} [list sf x1.[dn pixel follower] $op sel x1.[dn pixel select] $op \
+            sink xb.[dn bias sink] $op idle x3.[dn pixel select] {cjs cgs}] {
         set m [expr {$k in {sel idle} ? $selmodel : "sg13_lv_nmos"}]
         foreach q $qs {
             lappend p ${k}_$q "@n.$dev.n$m\[$q\]"
@@ -279,7 +288,8 @@ proc zt::hand::headroom::probes {{selmodel sg13_lv_nmos}} {
 }
 # The select's model in a device table (from devices).
 proc zt::hand::headroom::selmodel {devs} {
-    return [expr {[dict exists $devs xmsel model] ? [dict get $devs xmsel model] : "sg13_lv_nmos"}]
+    set sel [dn pixel select]
+    return [expr {[dict exists $devs $sel model] ? [dict get $devs $sel model] : "sg13_lv_nmos"}]
 }
 
 # The control text for one point (index i).
@@ -288,13 +298,13 @@ proc zt::hand::headroom::point_text {i vdd temp iref {selmodel sg13_lv_nmos}} {
     set t "* point $i: vdd $vdd temp $temp\n"
     # reset forgets the save list: name the idle row's select current again
     append t "alterparam vdd=$vdd\nalterparam iref=$iref\nreset\noption temp=$temp\n"
-    append t "save all @n.x3.xmsel.n$selmodel\[ids\]\nop\n"
+    append t "save all @n.x3.[dn pixel select].n$selmodel\[ids\]\nop\n"
     append t "echo \"ZT p$i.point $vdd/$temp/$iref\"\n"
     foreach {k e} [probes $selmodel] {
         append t "let zz = $e\necho \"ZT p$i.$k \$&zz\"\n"
     }
     append t "dc vcx 0 $vdd $step\nwrdata sink_p$i.txt -i(vcx)\n"
-    append t "dc vpd 0 $vdd $step\nwrdata xfer_p$i.txt v(colb) @n.x3.xmsel.n$selmodel\[ids\]\n"
+    append t "dc vpd 0 $vdd $step\nwrdata xfer_p$i.txt v(colb) @n.x3.[dn pixel select].n$selmodel\[ids\]\n"
     return $t
 }
 
@@ -736,7 +746,7 @@ proc zt::hand::headroom::report {res} {
                 [mv [dict get $f margin]] [mv [dict get $f swing95]] [pct [dict get $f inl_top]] \
                 [mv [dict get $f vrst_inl]] [expr {[dict get $f sink_ids] * 1e6}] \
                 [expr {[dict get $f vn_sink] * 1e9}] [rows [dict get $f leak_rows]] \
-                [area $dv xmsink] [area $dv xmsf] [area $dv xmsel] \
+                [area $dv [dn bias sink]] [area $dv [dn pixel follower]] [area $dv [dn pixel select]] \
                 [expr {[dict get $f sf_cgg] * 1e15}] [expr {[dict get $f sel_cgg] * 1e15}] [expr {[dict get $f cidle] * 1e15}]]
         }
         if {[dict exists $arch $p a] && ![dict exists $arch $p a failed]} {
@@ -832,7 +842,7 @@ proc zt::hand::headroom::recommendation {res} {
     set f [dict get $res arch $p $recommend]; set f0 [dict get $res arch $p a]
     set d [dict get $f devs]; set d0 [dict get $f0 devs]
     append t "  costs at [ptname $p] against the milestone column:\n"
-    foreach {inst name} {xmsf follower xmsel select xmsink sink xmref reference} {
+    foreach {inst name} [list [dn pixel follower] follower [dn pixel select] select [dn bias sink] sink [dn bias ref] reference] {
         append t [format "    %-9s W %g L %g m %d (was W %g L %g m %d), area %.2f um2 (was %.2f)\n" $name \
             [dict get $d $inst w] [dict get $d $inst l] [dict get $d $inst m] \
             [dict get $d0 $inst w] [dict get $d0 $inst l] [dict get $d0 $inst m] [area $d $inst] [area $d0 $inst]]
@@ -909,7 +919,7 @@ proc zt::hand::headroom::built_report {res} {
     set p [corner_point ss]
     if {[dict exists $bg $p devs] && [dict exists $rg $p devs]} {
         set d [dict get $bg $p devs]; set d0 [dict get $rg $p devs]
-        foreach {inst name} {xmsf follower xmsel select xmsink sink xmref reference} {
+        foreach {inst name} [list [dn pixel follower] follower [dn pixel select] select [dn bias sink] sink [dn bias ref] reference] {
             append t [format "    %-9s W %g L %g ng %d m %d (%s: W %g L %g ng %d m %d)\n" $name \
                 [dict get $d $inst w] [dict get $d $inst l] [dict get $d $inst ng] [dict get $d $inst m] $recommend \
                 [dict get $d0 $inst w] [dict get $d0 $inst l] [dict get $d0 $inst ng] [dict get $d0 $inst m]]

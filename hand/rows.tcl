@@ -13,17 +13,19 @@
 # (two NMOS on one gate, a PMOS clamp that ties their middle node to vdd in
 # hold). During a read the reset level is vdd - vrst_below (spec read).
 namespace eval zt::hand::rows {
-    # device -> {instance path in the deck, op values read}. sw is the T's
-    # held-side NMOS (XMs2: its channel charge and overlap land on the hold
-    # cap), sw1 its column-side NMOS (XMs1).
+    # device -> {deck instance, tile, the role its leaf declares, op values
+    # read}. sw is the T's held-side NMOS (role pass: its channel charge and
+    # overlap land on the hold cap), sw1 its column-side NMOS (pass_col).
     variable devs {
-        sf   {@n.xpix.xmsf.nsg13_lv_nmos    {gm gmb gds sid sfl ids vth vgs vds}}
-        sel  {@n.xpix.xmsel.nsg13_lv_pmos   {gm gds sid sfl ids vth vgs vds}}
-        sink {@n.xbias.xmsink.nsg13_lv_nmos {gm gmb gds sid sfl ids vdss vds}}
-        ref  {@n.xref.xmref.nsg13_lv_nmos   {gm gds sid sfl ids}}
-        sw1  {@n.xshr.xms1.nsg13_lv_nmos    {gds sid vgs vth lp_cox cgsol}}
-        sw   {@n.xshr.xms2.nsg13_lv_nmos    {gm gds sid vgs vth lp_cox cgsol cgdol weff leff}}
+        sf   {xpix  pixel  follower {gm gmb gds sid sfl ids vth vgs vds}}
+        sel  {xpix  pixel  select   {gm gds sid sfl ids vth vgs vds}}
+        sink {xbias bias   sink     {gm gmb gds sid sfl ids vdss vds}}
+        ref  {xref  bias   ref      {gm gds sid sfl ids}}
+        sw1  {xshr  switch pass_col {gds sid vgs vth lp_cox cgsol}}
+        sw   {xshr  switch pass     {gm gds sid vgs vth lp_cox cgsol cgdol weff leff}}
     }
+    # the style whose column this is ("": the spec's first built style)
+    variable style ""
     # what the sweep reads at each pd point (the gain and the switch)
     variable sweepvals {
         sf   {gm gmb gds}
@@ -35,9 +37,9 @@ namespace eval zt::hand::rows {
     # the off T-switch of a hold: its held-side NMOS (the one whose currents
     # reach the held node) and what the droop reads of it; the middle node
     # and the column-side NMOS's current that the clamp supplies
-    variable off @n.xoff.xms2.nsg13_lv_nmos
+    variable off {xoff switch pass}
     variable offvals {ids ijs ijd igs igd igb}
-    variable off1 @n.xoff.xms1.nsg13_lv_nmos
+    variable off1 {xoff switch pass_col}
     # the pd sweep: from the reset level down by this much (or to 0 V), in
     # this many steps (counts, not times)
     variable pd_span 1.0
@@ -57,6 +59,18 @@ namespace eval zt::hand::rows {
 }
 if {![namespace exists ::zt::bench]} { source [file join $::zt::root lib bench.tcl] }
 
+# The style analysed and the leaf it puts in a tile (switch, pixel, bias).
+proc zt::hand::rows::style {} {
+    variable style
+    return [expr {$style ne "" ? $style : [lindex [zt::floorplan::styles] 0]}]
+}
+proc zt::hand::rows::leaf {tile} { return [zt::floorplan::tile_leaf [style] $tile] }
+# ngspice's name of a role's device in the deck: dev {xshr switch pass} gds
+proc zt::hand::rows::dev {d {param ""}} {
+    lassign $d inst tile role
+    return [zt::leaf::op $inst [leaf $tile] $role $param]
+}
+
 proc zt::hand::rows::kelvin {tc} { return [expr {$tc + 273.15}] }
 
 # The pd level of a read's reset sample: vdd - vrst_below (spec read).
@@ -69,7 +83,7 @@ proc zt::hand::rows::echo_vals {prefix spec} {
     variable devs
     set t ""
     dict for {d vals} $spec {
-        set path [lindex [dict get $devs $d] 0]
+        set path [dev [dict get $devs $d]]
         foreach v $vals {
             append t "let zz = $path\[$v\]\necho \"ZT ${prefix}${d}_$v \$&zz\"\n"
         }
@@ -113,7 +127,7 @@ proc zt::hand::rows::deck {corner} {
     set range [dict get $spec rows cds_inl cond range_v]
     set step [dict get $spec rows settling cond step_v]
     set ophi ""
-    dict for {d dv} $devs { dict set all $d [lindex $dv 1] }
+    dict for {d dv} $devs { dict set all $d [lindex $dv 3] }
     append ophi [echo_vals hi_ $all]
     # levels the droop cases and the edges use, kept in shell variables (they
     # outlive the plot)
@@ -125,8 +139,8 @@ proc zt::hand::rows::deck {corner} {
     # the edges: pd one column step under the reset level (from the DC
     # transfer), then the held node forced over the step with pd there (the
     # falling edge's end) and at the reset level (the rising edge's end)
-    set isk @n.xbiasf.xmsink.nsg13_lv_nmos\[ids\]
-    set isf @n.xpixf.xmsf.nsg13_lv_nmos\[ids\]
+    set isk [dev {xbiasf bias sink} ids]
+    set isf [dev {xpixf pixel follower} ids]
     set edge "meas dc pdstep when v(col)=\$coltgt\nlet zz = pdstep\nset pdstep = \$&zz\necho \"ZT pd_step \$&zz\"\n"
     append edge "save all $isk $isf\n"
     foreach {e pdv} [list fall "\$pdstep" rise $top] {
@@ -152,9 +166,9 @@ proc zt::hand::rows::deck {corner} {
         append droop "echo \"ZT dr_${name}_vcol \$&v(hcol)\"\necho \"ZT dr_${name}_vhold \$&v(hout)\"\n"
         append droop "echo \"ZT dr_${name}_vmid \$&v(xoff.mid)\"\n"
         append droop "let zz = i(vho)\necho \"ZT dr_${name}_itot \$&zz\"\n"
-        append droop "let zz = $off1\[ids\]\necho \"ZT dr_${name}_ids1 \$&zz\"\n"
+        append droop "let zz = [dev $off1 ids]\necho \"ZT dr_${name}_ids1 \$&zz\"\n"
         foreach v $offvals {
-            append droop "let zz = $off\[$v\]\necho \"ZT dr_${name}_$v \$&zz\"\n"
+            append droop "let zz = [dev $off $v]\necho \"ZT dr_${name}_$v \$&zz\"\n"
         }
     }
     set pts [pd_points $top]
@@ -165,7 +179,7 @@ proc zt::hand::rows::deck {corner} {
         @IREF@ [dict get $spec column iref] @OPHI@ $ophi @FMIN@ $fmin @FMAX@ $fmax \
         @PDLO@ [lindex $pts end] @PDSTEP@ $dc_step \
         @DCPRINT@ "wrdata dc_transfer.txt v(col) v(vr)" @EDGEOPS@ $edge \
-        @SWEEPOPS@ $sweep @DROOPOPS@ $droop]
+        @SWEEPOPS@ $sweep @DROOPOPS@ $droop @SWITCH@ [leaf switch]]
     return [string map $map [zt::read_file [file join $::zt::root hand bench_hand_op.sp]]]
 }
 
@@ -486,17 +500,20 @@ proc zt::hand::rows::mismatch_params {} {
     return $out
 }
 # Switch sizes from the leaf netlist: {w l ng} of one of the T's NMOS (um,
-# w the total width). The model's lp_cox and weff are those of one finger.
-proc zt::hand::rows::switch_size {{inst XMs2}} {
-    set d [zt::leafspice::parse [zt::leafspice::leaf_path $::zt::root col_sh_nmos]]
-    foreach dev [dict get $d col_sh_nmos devices] {
+# w the total width), by the role the leaf declares (pass, pass_col). The
+# model's lp_cox and weff are those of one finger.
+proc zt::hand::rows::switch_size {{role pass}} {
+    set sl [leaf switch]
+    set inst [zt::leaf::inst $sl $role]
+    set d [zt::leafspice::parse [zt::leafspice::leaf_path $::zt::root $sl]]
+    foreach dev [dict get $d $sl devices] {
         if {[string equal -nocase [dict get $dev name] $inst]} {
             set p [dict get $dev params]
             set ng [expr {[dict exists $p ng] ? [dict get $p ng] : 1}]
             return [list [zt::leafspice::um [dict get $p w]] [zt::leafspice::um [dict get $p l]] $ng]
         }
     }
-    error "col_sh_nmos has no $inst"
+    error "$sl has no $inst"
 }
 proc zt::hand::rows::plates {} {
     set d [zt::leafspice::parse [zt::leafspice::leaf_path $::zt::root cds_caps]]
@@ -538,8 +555,8 @@ proc zt::hand::rows::offset {raw corner} {
     set vdd [dict get $c vdd]
     set C [dict get [zt::hand::hold_cap [dict get $c cap]] vr]
     set mm [mismatch_params]
-    lassign [switch_size XMs2] w l ng
-    lassign [switch_size XMs1] w1 l1 ng1
+    lassign [switch_size pass] w l ng
+    lassign [switch_size pass_col] w1 l1 ng1
     lassign [plates] np ap
     set svt [expr {[dict get $mm delvto] / sqrt($w * $l)}]
     set svt1 [expr {[dict get $mm delvto] / sqrt($w1 * $l1)}]
@@ -604,16 +621,18 @@ proc zt::hand::rows::max_cols {} {
 # current source over its reference's (the netlists' sizes; the deck holds no
 # buffer, so this part is the mirror's ratio, not an operating point).
 proc zt::hand::rows::buffer_current {} {
-    set d [zt::leafspice::parse [zt::leafspice::leaf_path $::zt::root col_buf]]
-    foreach {sub inst} {col_buf XMb col_buf_ref XMref} {
+    set bl [zt::floorplan::shared buffer]
+    set d [zt::leafspice::parse [zt::leafspice::leaf_path $::zt::root $bl]]
+    foreach role {source ref} {
+        lassign [dict values [zt::leaf::device $bl $role]] inst - sub
         foreach dev [dict get $d $sub devices] {
             if {[string equal -nocase [dict get $dev name] $inst]} {
                 set p [dict get $dev params]
-                set r($inst) [expr {[zt::leafspice::um [dict get $p w]] / [zt::leafspice::um [dict get $p l]]}]
+                set r($role) [expr {[zt::leafspice::um [dict get $p w]] / [zt::leafspice::um [dict get $p l]]}]
             }
         }
     }
-    return [expr {[dict get [zt::spec] buffer iref] * $r(XMb) / $r(XMref)}]
+    return [expr {[dict get [zt::spec] buffer iref] * $r(source) / $r(ref)}]
 }
 proc zt::hand::rows::current {raw} {
     set s [zt::spec]

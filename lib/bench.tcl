@@ -3,6 +3,7 @@
 # checker reads. Benches take every limit and condition from spec/spec.tcl.
 namespace eval zt::bench {}
 source [file join [file dirname [info script]] leafspice.tcl]
+if {![namespace exists ::zt::floorplan]} { source [file join [file dirname [info script]] floorplan.tcl] }
 
 # Ports of the top subckt in a netlist file (schematic or extracted): the bench
 # connects by name, so either view drops in.
@@ -14,6 +15,39 @@ proc zt::bench::top_ports {netlist top} {
         }
     }
     error "no .subckt $top in $netlist"
+}
+
+# The leaf of each instance of the top subckt in a schematic netlist: dict
+# instance name (lower case, as ngspice names it: xshr_0) -> leaf subckt.
+proc zt::bench::inst_leaves {netlist top} {
+    set d [zt::leafspice::parse $netlist]
+    if {![dict exists $d $top]} { error "no .subckt $top in $netlist" }
+    set out [dict create]
+    foreach dev [dict get $d $top devices] {
+        dict set out [string tolower [dict get $dev name]] [dict get $dev model]
+    }
+    return $out
+}
+# The sample switch's leaf in a schematic netlist (the style's choice): the
+# subckt of column 0's switches xshr_0 and xshs_0, which must agree. Benches
+# that build the switch alone fill @SWITCH@ with it.
+proc zt::bench::switch_leaf {netlist} {
+    set got {}
+    dict for {sub d} [zt::leafspice::parse $netlist] {
+        foreach dev [dict get $d devices] {
+            if {[string tolower [dict get $dev name]] in {xshr_0 xshs_0}} { lappend got [dict get $dev model] }
+        }
+    }
+    if {[llength $got] != 2 || [lindex $got 0] ne [lindex $got 1]} {
+        error "$netlist: no one switch leaf for xshr_0 and xshs_0 (got: $got)"
+    }
+    return [lindex $got 0]
+}
+# ngspice's name of the device a leaf declares for `role` inside instance
+# `inst` (xshr_0) of the bench's x1 (the array): @n.x1.xshr_0.xms1.nsg13_lv_nmos[gds].
+proc zt::bench::dev {leaves inst role {param ""}} {
+    if {![dict exists $leaves $inst]} { error "no instance $inst in the array" }
+    return [zt::leaf::op x1.$inst [dict get $leaves $inst] $role $param]
 }
 
 # Rows from the port list (rst_n_<r>).
@@ -48,32 +82,33 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
     set opprint ""
     if {$view eq "schematic"} {
         set cols [cols_of $ports]
-        set n "@n.x1.xpix_0_0.xmsf.nsg13_lv_nmos"
+        set lv [inst_leaves $netlist $top]
+        set n [dev $lv xpix_0_0 follower]
         append opprint "let gm_sf = $n\[gm\]\necho \"ZT gm_sf \$&gm_sf\"\n"
         # the T-switch's two NMOS in series: one conductance
-        set n1 "@n.x1.xshr_0.xms1.nsg13_lv_nmos\[gds\]"
-        set n2 "@n.x1.xshr_0.xms2.nsg13_lv_nmos\[gds\]"
+        set n1 [dev $lv xshr_0 pass_col gds]
+        set n2 [dev $lv xshr_0 pass gds]
         append opprint "let gds_sw = 1 / (1 / $n1 + 1 / $n2)\necho \"ZT gds_sw \$&gds_sw\"\n"
         append opprint "let isink = 0\n"
         for {set k 0} {$k < $cols} {incr k} {
-            append opprint "let isink = isink + @n.x1.xbias_$k.xmsink.nsg13_lv_nmos\[ids\]\n"
+            append opprint "let isink = isink + [dev $lv xbias_$k sink ids]\n"
         }
         append opprint "echo \"ZT isink \$&isink\"\n"
         # the column buffers' current sources (the current row counts them)
         append opprint "let ibuf = 0\n"
         for {set k 0} {$k < $cols} {incr k} {
-            append opprint "let ibuf = ibuf + abs(@n.x1.xbuf_$k.xmb.nsg13_lv_pmos\[ids\])\n"
+            append opprint "let ibuf = ibuf + abs([dev $lv xbuf_$k source ids])\n"
         }
         append opprint "echo \"ZT ibuf \$&ibuf\"\n"
-        append opprint "let ibias0 = @n.x1.xbias_0.xmsink.nsg13_lv_nmos\[ids\]\necho \"ZT ibias0 \$&ibias0\"\n"
+        append opprint "let ibias0 = [dev $lv xbias_0 sink ids]\necho \"ZT ibias0 \$&ibias0\"\n"
     }
     # small-signal figures at the end of each level, for the hand check
     set transave ""; set tranprint ""
     if {$view eq "schematic"} {
-        set gm "@n.x1.xpix_0_0.xmsf.nsg13_lv_nmos\[gm\]"
-        set g1 "@n.x1.xshr_0.xms1.nsg13_lv_nmos\[gds\]"
-        set g2 "@n.x1.xshr_0.xms2.nsg13_lv_nmos\[gds\]"
-        set ids "@n.x1.xbias_0.xmsink.nsg13_lv_nmos\[ids\]"
+        set gm [dev $lv xpix_0_0 follower gm]
+        set g1 [dev $lv xshr_0 pass_col gds]
+        set g2 [dev $lv xshr_0 pass gds]
+        set ids [dev $lv xbias_0 sink ids]
         set transave "save v(vr_0) v(col_0) $gm $g1 $g2 $ids"
         foreach {sfx at} {lo 11.99u hi 21.99u} {
             foreach {k v} [list gm_$sfx $gm g1_$sfx $g1 g2_$sfx $g2 ib_$sfx $ids] {

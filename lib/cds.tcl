@@ -492,8 +492,8 @@ proc zt::cds::buffer_deck {corner view iph nwin} {
             append m "echo \"ZT buf_$w \$&err_$w \$&ts_$w \$&sl_$w \$&st_$w \$&b0_$w \$&bf_$w\"\n"
         }
         if {$view eq "schematic"} {
-            set ib "@n.x1.xbuf_0.xmb.nsg13_lv_pmos\[ids\]"
-            set gm "@n.x1.xbuf_0.xmf.nsg13_lv_pmos\[gm\]"
+            set ib [zt::leaf::op x1.xbuf_0 [zt::floorplan::shared buffer] source ids]
+            set gm [zt::leaf::op x1.xbuf_0 [zt::floorplan::shared buffer] follower gm]
             set save "save v(out_0) v(vr_0) v(vs_0) $ib $gm"
             set tq [expr {$s0 + $o_rdr + $w_buf - $t_gap}]
             append m "meas tran ibuf find $ib at=$tq\nmeas tran gmf find $gm at=$tq\necho \"ZT buf_op \$&ibuf \$&gmf\"\n"
@@ -796,7 +796,8 @@ proc zt::cds::noise_static_deck {corner view schematic} {
         @VRST@ [format %.4f [expr {$vdd - [dict get $s read vrst_below]}]] \
         @IREF@ [dict get $s column iref] @PPD@ [dict get $g ppd] @FMIN@ [dict get $g fmin] \
         @FMAX@ [dict get $g fmax] @FL@ $fl \
-        @I1@ [grid_index $g [dict get $g f1]] @I2@ [grid_index $g [dict get $g f2]] @KTC@ $ktc] \
+        @I1@ [grid_index $g [dict get $g f1]] @I2@ [grid_index $g [dict get $g f2]] @KTC@ $ktc \
+        @SWITCH@ [zt::bench::switch_leaf $schematic]] \
         [zt::read_file [file join $::zt::root benches bench_noise_static.sp]]]
 }
 

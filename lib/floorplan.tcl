@@ -19,6 +19,11 @@ namespace eval zt::floorplan {
     variable max_side 256
     # tile -> leaf where a style names none ("" : the style must name it)
     variable tiles {caps cds_caps buffer col_buf switch "" bias col_bias pixel pix3t}
+    # the tiles a style chooses the leaf of. The benches and the hand analysis
+    # take the switch's subckt from the style (@SWITCH@); a style-specific
+    # bias or clock leaf joins this list with its own placeholder (and a
+    # clock leaf its slot in the stack)
+    variable chosen {switch}
 }
 
 # The built styles (spec `styles`), in the spec's order.
@@ -27,13 +32,13 @@ proc zt::floorplan::styles {} { return [dict keys [dict get [zt::spec] styles]] 
 # A built style's leaves: dict tile -> leaf (the style's choices over the
 # shared ones). Raises on a tile the floorplan has no slot for or one left empty.
 proc zt::floorplan::leaves {style} {
-    variable tiles
+    variable tiles; variable chosen
     set s [dict get [zt::spec] styles]
     if {![dict exists $s $style]} { error "style '$style' is not in the spec's styles" }
     set out $tiles
     dict for {tile leaf} [dict get $s $style] {
-        if {![dict exists $tiles $tile]} {
-            error "style '$style' names tile '$tile' (tiles: [join [dict keys $tiles] {, }])"
+        if {$tile ni $chosen} {
+            error "style '$style' names tile '$tile' (a style chooses: [join $chosen {, }])"
         }
         dict set out $tile $leaf
     }
@@ -97,6 +102,19 @@ proc zt::floorplan::instances {rows cols style} {
         }
     }
     return $insts
+}
+
+# The leaf a style puts in a tile (switch, bias, ...).
+proc zt::floorplan::tile_leaf {style tile} {
+    set lv [leaves $style]
+    if {![dict exists $lv $tile]} { error "no tile '$tile' (tiles: [join [dict keys $lv] {, }])" }
+    return [dict get $lv $tile]
+}
+# The leaf of a tile no style chooses (the same in every style: col_buf, ...).
+proc zt::floorplan::shared {tile} {
+    variable tiles; variable chosen
+    if {![dict exists $tiles $tile] || $tile in $chosen} { error "tile '$tile' is not shared by every style" }
+    return [dict get $tiles $tile]
 }
 
 # The leaves an instance list names, in the order of first use.

@@ -189,7 +189,7 @@ proc zt::mc::pair_deck {corner seed netlist coltop} {
     return [zt::cds::deck bench_mc_pair [list @CORNER@ [mm $corner] @SEED@ $seed \
         @MODELS@ [file join $kit libs.tech ngspice models] @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] \
         @NETLIST@ [file normalize $netlist] @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] @VTOP@ $vtop \
-        @CONTROLS@ $ctl @LEVELS@ $lv]]
+        @CONTROLS@ $ctl @LEVELS@ $lv @SWITCH@ [zt::bench::switch_leaf $netlist]]]
 }
 
 # Run it over n seeds: per level {n mean sigma} of vr - vs (mV).

@@ -94,16 +94,17 @@ proc fault_project {name} {
     return [fixture fault_project_$name { fault_apply [fault_patch $name] [file join $::T(run) faults $name] }]
 }
 
-# The fault's copy compiled by its own compile.tcl (views: "" for all), once a
+# The fault's copy compiled by its own compile.tcl (views: "" for all), as a
+# 2x2 of the spec's first style (the faults patch that style's leaves), once a
 # run: {rc exit-code msg output build folder}. The caller judges rc.
 proc fault_compile {name {views ""}} {
     return [fixture fault_compile_${name}_$views {
         set proj [fault_project $name]
         set out [file join $::T(run) faults $name build]
-        set cmd [list tclsh [file join $proj compile.tcl] 2 2 nmos -out $out]
+        set cmd [list tclsh [file join $proj compile.tcl] 2 2 [first_style] -out $out]
         if {$views ne ""} { lappend cmd -views $views }
         lassign [run_cmd {*}$cmd] rc msg
-        dict create rc $rc msg $msg build [file join $out zt_2x2_nmos]
+        dict create rc $rc msg $msg build [file join $out [top_of [first_style]]]
     }]
 }
 

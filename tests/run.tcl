@@ -52,49 +52,80 @@ proc run_cmd {args} {
 
 # The hand analysis's operating points (hand/rows.tcl), run once: leaf and
 # column tests hold its figures against benches.
-proc hand_ops {} {
-    return [fixture hand_ops {
-        zt::hand::rows::run $zt::hand::rows::corners [file join $::T(run) hand]
+# Per style (default the spec's first): the hand analysis of that style's column.
+proc hand_style {style script} {
+    if {$style eq ""} { set style [first_style] }
+    set zt::hand::rows::style $style
+    try { return [uplevel 1 $script] } finally { set zt::hand::rows::style "" }
+}
+proc hand_ops {{style ""}} {
+    if {$style eq ""} { set style [first_style] }
+    return [fixture hand_ops/$style {
+        hand_style $style { zt::hand::rows::run $zt::hand::rows::corners [srun hand $style] }
     }]
 }
-proc hand_an {} { return [fixture hand_an { zt::hand::rows::analyse [hand_ops] }] }
+proc hand_an {{style ""}} {
+    if {$style eq ""} { set style [first_style] }
+    return [fixture hand_an/$style { hand_style $style { zt::hand::rows::analyse [hand_ops $style] } }]
+}
 
-# The compiled 2x2's schematic, bench_settling and the CDS read benches on it,
-# and the CI Monte Carlo: made once, by whichever level asks first (so a level also runs alone).
-proc slice_netlist {} {
-    return [fixture slice_netlist {
-        set out [file join $::T(run) build]
-        lassign [run_cmd tclsh [file join $zt::root compile.tcl] 2 2 nmos -views netlist -out $out] rc msg
+# The built styles (spec `styles`): the tests that compile, lay out, run DRC,
+# both LVS and the CDS benches walk every one, so a style added to the spec
+# is covered with no test edit. A style's 2x2 top name, and its own run
+# folders: <run>/<what>/<style>. Its results go to <run>/results/<style>; the
+# run's report holds each row over every style's results (and the results
+# no style owns, in <run>/results).
+proc styles {} { return [zt::floorplan::styles] }
+proc top_of {style} { return [zt::floorplan::top_name 2 2 $style] }
+proc srun {what style} { return [file join $::T(run) $what $style] }
+proc results_of {style} {
+    set d [file join $::T(run) results $style]
+    file mkdir $d
+    return $d
+}
+proc all_results {} {
+    set res [zt::check::load_results [file join $::T(run) results]]
+    foreach style [styles] { lappend res {*}[zt::check::load_results [file join $::T(run) results $style]] }
+    return $res
+}
+# The style the planted faults, the LVS tolerance cases and the single-style
+# checks (a row script's bad input) run on: the spec's first.
+proc first_style {} { return [lindex [styles] 0] }
+
+# A style's compiled 2x2 schematic, bench_settling and the CDS read benches on
+# it, and the CI Monte Carlo: made once per style, by whichever level asks
+# first (so a level also runs alone).
+proc slice_netlist {style} {
+    return [fixture slice_netlist/$style {
+        set out [srun build $style]
+        lassign [run_cmd tclsh [file join $zt::root compile.tcl] 2 2 $style -views netlist -out $out] rc msg
         if {$rc} { error "compile failed: $msg" }
-        file join $out zt_2x2_nmos zt_2x2_nmos.spice
+        file join $out [top_of $style] [top_of $style].spice
     }]
 }
 # bench_settling on it at the CI corners (the column level's figures; the
 # array level holds the extracted ones against them)
-proc settling_schematic {} {
-    return [fixture settling_schematic {
-        file mkdir [file join $::T(run) results]
-        zt::bench::run_settling [slice_netlist] zt_2x2_nmos schematic [dict get [zt::spec] ci_corners] \
-            [file join $::T(run) sim] [file join $::T(run) results]
+proc settling_schematic {style} {
+    return [fixture settling_schematic/$style {
+        zt::bench::run_settling [slice_netlist $style] [top_of $style] schematic [dict get [zt::spec] ci_corners] \
+            [srun sim $style] [results_of $style]
     }]
 }
 proc cds_corners {} { return [zt::cds::corners] }
-proc cds_schematic {} {
-    return [fixture cds_schematic {
+proc cds_schematic {style} {
+    return [fixture cds_schematic/$style {
         set pairs {}
-        foreach c [cds_corners] { lappend pairs $c [slice_netlist] }
-        file mkdir [file join $::T(run) results]
-        zt::cds::run_view $pairs zt_2x2_nmos schematic {read inl buffer droop noise} \
-            [file join $::T(run) cds] [file join $::T(run) results]
+        foreach c [cds_corners] { lappend pairs $c [slice_netlist $style] }
+        zt::cds::run_view $pairs [top_of $style] schematic {read inl buffer droop noise} \
+            [srun cds $style] [results_of $style]
     }]
 }
 proc mc_n {} { return [dict get [zt::row offset_sigma] cond seeds_ci] }
 proc mc_where {} { return [dict get [zt::spec] mismatch corners_ci] }
-proc mc_ci {} {
-    return [fixture mc_ci {
-        file mkdir [file join $::T(run) results]
-        zt::mc::run_all [slice_netlist] zt_2x2_nmos schematic [mc_n] [mc_where] [cds_schematic] \
-            [file join $::T(run) mc] [file join $::T(run) results]
+proc mc_ci {style} {
+    return [fixture mc_ci/$style {
+        zt::mc::run_all [slice_netlist $style] [top_of $style] schematic [mc_n] [mc_where] [cds_schematic $style] \
+            [srun mc $style] [results_of $style]
     }]
 }
 
@@ -125,7 +156,6 @@ test run.deliverables_tests_ran {
 # The spec over everything this run measured, with the UNMET list: printed
 # whatever level ran (rows no level measured stand in it as unmeasured).
 set spec [zt::spec]
-set res [file join $::T(run) results]
-puts -nonewline [zt::check::report $spec [zt::check::verdicts $spec [zt::check::load_results $res]] $::T(ran)]
+puts -nonewline [zt::check::report $spec [zt::check::verdicts $spec [all_results]] $::T(ran)]
 puts "$::T(pass) passed, $::T(fail) failed"
 exit [expr {$::T(fail) ? 1 : 0}]

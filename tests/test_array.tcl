@@ -1,23 +1,25 @@
-# Array level: the compiled 2x2 slice with all its views through the sign-off
-# gates (KLayout DRC, KLayout LVS, netgen LVS), extraction per RC corner and the
-# extracted re-simulation, and the planted faults each gate must catch.
+# Array level: the compiled 2x2 slice of every built style with all its views
+# through the sign-off gates (KLayout DRC, KLayout LVS, netgen LVS, the leaf
+# LVS), extraction per RC corner and the extracted re-simulation, and the
+# planted faults each gate must catch (on the spec's first style).
 # Every build and gate run happens once (fixtures), the gates all at once.
 
-# The 2x2 compiled with all its views; with a fault named, the fault's patched
-# copy of the project compiled by its own compile.tcl (tests/faults.tcl).
-proc array_build {{fault ""}} {
-    if {$fault ne ""} {
-        set b [fault_compile $fault]
-        if {[dict get $b rc]} { error "compile ($fault copy) failed: [dict get $b msg]" }
-        return [dict get $b build]
-    }
-    return [fixture build_ {
-        set out [file join $::T(run) array good]
-        set cmd [list tclsh [file join $zt::root compile.tcl] 2 2 nmos -out $out]
+# A style's 2x2 compiled with all its views.
+proc array_build {style} {
+    return [fixture build_/$style {
+        set out [srun array $style]
+        set cmd [list tclsh [file join $zt::root compile.tcl] 2 2 $style -out $out]
         lassign [run_cmd {*}$cmd] rc msg
-        if {$rc} { error "compile failed: $msg" }
-        file join $out zt_2x2_nmos
+        if {$rc} { error "compile $style failed: $msg" }
+        file join $out [top_of $style]
     }]
+}
+# A fault's patched copy of the project compiled by its own compile.tcl
+# (tests/faults.tcl), all views.
+proc fault_build {fault} {
+    set b [fault_compile $fault]
+    if {[dict get $b rc]} { error "compile ($fault copy) failed: [dict get $b msg]" }
+    return [dict get $b build]
 }
 proc signoff_cases {} {
     return [fixture signoff_cases {
@@ -28,17 +30,23 @@ proc signoff_cases {} {
     }]
 }
 
-# Every gate run of this level, at once. Returns dict job -> {rc verdict line}.
+# Every gate run of this level, at once: each style's good build through DRC
+# and both LVS tools (jobs drc_good/<style> ...), the faults' copies (the first
+# style's) through the gate each must fail. Returns dict job -> {rc verdict line}.
 proc array_gates {} {
     return [fixture array_gates {
-        set good [array_build]; set sp [array_build spacing_cut]; set vo [array_build via_open]
-        set sh [array_build row_select_short]; set cs [signoff_cases]
-        set t zt_2x2_nmos
+        set sp [fault_build spacing_cut]; set vo [fault_build via_open]
+        set sh [fault_build row_select_short]; set cs [signoff_cases]
+        set t [top_of [first_style]]
         set r [file join $::T(run) gates]
-        set jobs [dict create \
-            drc_good   [list $r/drc_good   [zt::flow::drc_cmd $good/$t.gds $t $r/drc_good]] \
-            lvsk_good  [list $r/lvsk_good  [zt::flow::lvsk_cmd $good/$t.gds $t $good/$t.cdl $r/lvsk_good]] \
-            lvsn_good  [list $r/lvsn_good  [zt::flow::lvsn_cmd $good/$t.lvs.spice $good/$t.spice $t $r/lvsn_good]] \
+        set jobs [dict create]
+        foreach style [styles] {
+            set good [array_build $style]; set g [top_of $style]
+            dict set jobs drc_good/$style  [list $r/drc_good/$style  [zt::flow::drc_cmd $good/$g.gds $g $r/drc_good/$style]]
+            dict set jobs lvsk_good/$style [list $r/lvsk_good/$style [zt::flow::lvsk_cmd $good/$g.gds $g $good/$g.cdl $r/lvsk_good/$style]]
+            dict set jobs lvsn_good/$style [list $r/lvsn_good/$style [zt::flow::lvsn_cmd $good/$g.lvs.spice $good/$g.spice $g $r/lvsn_good/$style]]
+        }
+        set jobs [dict merge $jobs [dict create \
             drc_spacing [list $r/drc_spacing [fault_gate_cmd spacing_cut drc $sp/$t.gds $t $r/drc_spacing]] \
             lvsk_via   [list $r/lvsk_via   [fault_gate_cmd via_open lvsk $vo/$t.gds $t $vo/$t.cdl $r/lvsk_via]] \
             lvsn_via   [list $r/lvsn_via   [fault_gate_cmd via_open lvsn $vo/$t.lvs.spice $vo/$t.spice $t $r/lvsn_via]] \
@@ -46,7 +54,7 @@ proc array_gates {} {
             lvsn_short [list $r/lvsn_short [fault_gate_cmd row_select_short lvsn $sh/$t.lvs.spice $sh/$t.spice $t $r/lvsn_short]] \
             drc_case_clean [list $r/drc_case_clean [zt::flow::drc_cmd $cs/zt_nfet.gds zt_nfet $r/drc_case_clean]] \
             drc_case_ok    [list $r/drc_case_ok    [zt::flow::drc_cmd $cs/zt_nfet_drc_ok.gds zt_nfet $r/drc_case_ok]] \
-            drc_case_bad   [list $r/drc_case_bad   [zt::flow::drc_cmd $cs/zt_nfet_drc.gds zt_nfet $r/drc_case_bad]]]
+            drc_case_bad   [list $r/drc_case_bad   [zt::flow::drc_cmd $cs/zt_nfet_drc.gds zt_nfet $r/drc_case_bad]]]]
         set out [dict create]
         dict for {k v} [zt::flow::parallel $jobs] {
             set line [lindex [split [string trim [dict get $v out]] \n] end]
@@ -68,16 +76,16 @@ proc drc_rules {job} {
 }
 
 test array.compile_all_views {
-    set b [array_build]
-    foreach f {zt_2x2_nmos.gds zt_2x2_nmos.spice zt_2x2_nmos.cdl zt_2x2_nmos.lvs.spice zt_2x2_nmos.inst.tcl
-               zt_2x2_nmos.pex.tt.spice zt_2x2_nmos.pex.ss.spice zt_2x2_nmos.pex.ff.spice tiles.tcl} {
-        expect {[file size $b/$f] > 0} "$f written"
+  foreach style [styles] {
+    set b [array_build $style]; set t [top_of $style]
+    foreach f [list $t.gds $t.spice $t.cdl $t.lvs.spice $t.inst.tcl $t.pex.tt.spice $t.pex.ss.spice $t.pex.ff.spice tiles.tcl] {
+        expect {[file size $b/$f] > 0} "$style: $f written"
     }
     # the extraction holds the schematic's devices, model by model; Magic
     # extracts each finger of a multi-finger device (ng) as a device of its own
     set want [dict create]
-    set sch [zt::leafspice::parse $b/zt_2x2_nmos.spice]
-    foreach i [dict get $sch zt_2x2_nmos devices] {
+    set sch [zt::leafspice::parse $b/$t.spice]
+    foreach i [dict get $sch $t devices] {
         foreach dev [dict get $sch [dict get $i model] devices] {
             set p [dict get $dev params]
             set n [expr {([dict exists $p ng] ? int([dict get $p ng]) : 1) * ([dict exists $p m] ? int([dict get $p m]) : 1)}]
@@ -85,43 +93,46 @@ test array.compile_all_views {
         }
     }
     set got [dict create]
-    foreach l [zt::leafspice::lines [zt::read_file $b/zt_2x2_nmos.lvs.spice]] {
+    foreach l [zt::leafspice::lines [zt::read_file $b/$t.lvs.spice]] {
         if {[regexp {^X\S+\s.*\s(sg13_lv_nmos|sg13_lv_pmos|cap_cmim|dantenna)(\s|$)} $l -> m]} { dict incr got $m }
     }
-    puts "  schematic $want; extracted $got"
-    dict for {m n} $want { expect {[dict exists $got $m] && [dict get $got $m] == $n} "$n $m extracted" }
+    puts "  $style: schematic $want; extracted $got"
+    dict for {m n} $want { expect {[dict exists $got $m] && [dict get $got $m] == $n} "$style: $n $m extracted" }
     # the layout names each pixel's photodiode net (a label, not a port), so a bench
     # reaches x1.pd_0_0 on the extracted view as on the schematic: pd_0_0 is a node
     # of the follower gate, the reset PMOS, the diode and the MIM cap, and not a port
     # of the top
-    set pex [zt::leafspice::parse $b/zt_2x2_nmos.pex.tt.spice]
+    set pex [zt::leafspice::parse $b/$t.pex.tt.spice]
     set pdm {}
-    foreach dev [dict get $pex zt_2x2_nmos devices] {
+    foreach dev [dict get $pex $t devices] {
         if {"pd_0_0" in [dict get $dev nets]} { lappend pdm [dict get $dev model] }
     }
-    expect {"pd_0_0" ni [dict get $pex zt_2x2_nmos ports] && [lsort -unique $pdm] eq {cap_cmim dantenna sg13_lv_nmos sg13_lv_pmos}} \
-        "pex names pd_0_0, not a port, on the diode, follower, reset and cap devices (got [lsort $pdm])"
+    expect {"pd_0_0" ni [dict get $pex $t ports] && [lsort -unique $pdm] eq {cap_cmim dantenna sg13_lv_nmos sg13_lv_pmos}} \
+        "$style: pex names pd_0_0, not a port, on the diode, follower, reset and cap devices (got [lsort $pdm])"
+  }
 }
 
 test array.drc_klayout_full_deck_clean {
-    expect_gate drc_good pass
-    set m [file join [array_build] magic_drc.txt]
+  foreach style [styles] {
+    expect_gate drc_good/$style pass
+    set m [file join [array_build $style] magic_drc.txt]
     set txt [string trim [zt::read_file $m]]
-    puts "  second opinion: [string range $txt 0 120]"
+    puts "  $style second opinion: [string range $txt 0 120]"
     # Magic's drc(full) flags MIM.e on TopMetal1 straps out of a plate where the
     # kit's KLayout deck (the sign-off) does not: anything else would be news.
-    regexp {count (\d+)} $txt -> n
+    if {![regexp {count (\d+)} $txt -> n]} { error "$style: no count in $m ($txt)" }
     if {$n > 0} {
         regsub -all {\(MIM\.e\) x\d+} $txt "" rest
-        expect {![regexp {\([A-Za-z0-9]+\.[a-z0-9]+\)} $rest]} "Magic flags only MIM.e ($txt)"
+        expect {![regexp {\([A-Za-z0-9]+\.[a-z0-9]+\)} $rest]} "$style: Magic flags only MIM.e ($txt)"
     }
+  }
 }
 
 test array.lvs_klayout_match {
-    expect_gate lvsk_good pass
+    foreach style [styles] { expect_gate lvsk_good/$style pass }
 }
 test array.lvs_netgen_match {
-    expect_gate lvsn_good pass
+    foreach style [styles] { expect_gate lvsn_good/$style pass }
 }
 
 test array.fault_spacing_cut_fails_drc {
@@ -149,7 +160,7 @@ test array.layout_check_fails_on_missing_shield {
     # planted fault tests/faults/no_shield.patch (the pixel's left shield
     # erased) on a copy of the project: the copy's compile stops in its tile
     # check with one line naming the shield, where the project's compiles
-    array_build
+    array_build [first_style]
     set b [fault_compile no_shield]
     set out [file dirname [dict get $b build]]
     set msg [string trim [dict get $b msg]]
@@ -161,74 +172,80 @@ test array.layout_check_fails_on_missing_shield {
 }
 
 test array.extraction_pairs_rc_corner_per_spec {
+  foreach style [styles] {
     # the slow corner's extraction (high R, high C) carries more wiring
     # capacitance than the typical, the fast one (low R, low C) less
-    set b [array_build]
+    set b [array_build $style]; set t [top_of $style]
     foreach c {tt ss ff} {
         set sum 0.0
-        foreach l [split [zt::read_file $b/zt_2x2_nmos.pex.$c.spice] \n] {
+        foreach l [split [zt::read_file $b/$t.pex.$c.spice] \n] {
             if {[regexp {^C\S+\s+\S+\s+\S+\s+([0-9.eE+-]+)f\s*$} $l -> v]} { set sum [expr {$sum + $v}] }
         }
         set csum($c) $sum
     }
-    puts [format "  wiring C: ss %.1f fF, tt %.1f fF, ff %.1f fF" $csum(ss) $csum(tt) $csum(ff)]
-    expect {$csum(ss) > 1.05 * $csum(tt) && $csum(tt) > 1.05 * $csum(ff)} "ss > tt > ff wiring capacitance"
+    puts [format "  %s wiring C: ss %.1f fF, tt %.1f fF, ff %.1f fF" $style $csum(ss) $csum(tt) $csum(ff)]
+    expect {$csum(ss) > 1.05 * $csum(tt) && $csum(tt) > 1.05 * $csum(ff)} "$style: ss > tt > ff wiring capacitance"
     # compile asked Magic for the styles the spec pairs with each CI corner
     foreach c [dict get [zt::spec] ci_corners] {
         set rc [dict get [zt::corner $c] rc]
-        set head [lindex [split [zt::read_file $b/zt_2x2_nmos.pex.$c.spice] \n] 0]
-        expect {$head eq "* zinnia-tiler: Magic extraction style $rc"} "pex for $c made with $rc ($head)"
+        set head [lindex [split [zt::read_file $b/$t.pex.$c.spice] \n] 0]
+        expect {$head eq "* zinnia-tiler: Magic extraction style $rc"} "$style: pex for $c made with $rc ($head)"
     }
+  }
 }
 
-proc settling_extracted {} {
-    return [fixture settling_extracted {
-        file mkdir [file join $::T(run) results]
-        zt::flow::settling_extracted [array_build] zt_2x2_nmos [dict get [zt::spec] ci_corners] \
-            [file join $::T(run) sim] [file join $::T(run) results]
+proc settling_extracted {style} {
+    return [fixture settling_extracted/$style {
+        zt::flow::settling_extracted [array_build $style] [top_of $style] [dict get [zt::spec] ci_corners] \
+            [srun sim $style] [results_of $style]
     }]
 }
 
 test array.settling_extracted_meets_row {
-    set ext [settling_extracted]
-    set sch [settling_schematic]
+  foreach style [styles] {
+    set ext [settling_extracted $style]
+    set sch [settling_schematic $style]
     dict for {c d} $ext {
         set raw [dict get $d raw]; set s [dict get $sch $c raw]
-        set deck [zt::read_file [file join $::T(run) sim settling_extracted_$c deck.sp]]
-        expect {[string match "*zt_2x2_nmos.pex.$c.spice*" $deck]} "$c bench runs the $c extraction"
-        puts [format "  %-3s extracted settling %s mV, ts fall %.0f ns (schematic %.0f), current %s uA" $c \
+        set deck [zt::read_file [file join [srun sim $style] settling_extracted_$c deck.sp]]
+        expect {[string match "*[top_of $style].pex.$c.spice*" $deck]} "$style: $c bench runs the $c extraction"
+        puts [format "  %-6s %-3s extracted settling %s mV, ts fall %.0f ns (schematic %.0f), current %s uA" $style $c \
             [zt::check::fmt [dict get $d figures settling]] [expr {[dict get $raw ts_fall] * 1e9}] \
             [expr {[dict get $s ts_fall] * 1e9}] [zt::check::fmt [dict get $d figures current]]]
-        expect {[string is double -strict [dict get $d figures settling]] && [dict get $d figures settling] <= [dict get [zt::row settling] limit]} "$c extracted settling within the limit"
+        expect {[string is double -strict [dict get $d figures settling]] && [dict get $d figures settling] <= [dict get [zt::row settling] limit]} "$style: $c extracted settling within the limit"
         # parasitics only add capacitance: slower or equal, but not by a factor
         set k [expr {[dict get $raw ts_fall] / [dict get $s ts_fall]}]
-        expect {$k > 0.97 && $k < 1.3} "$c extracted/schematic settling time $k"
+        expect {$k > 0.97 && $k < 1.3} "$style: $c extracted/schematic settling time $k"
         set k [expr {[dict get $d figures current] / [dict get $sch $c figures current]}]
-        expect {abs($k - 1) < 0.03} "$c extracted current matches the schematic ($k)"
+        expect {abs($k - 1) < 0.03} "$style: $c extracted current matches the schematic ($k)"
     }
-    set v [zt::check::row_verdict settling [zt::row settling] [zt::check::load_results [file join $::T(run) results]]]
-    expect {[dict get $v verdict] eq "pass"} "settling passes over schematic and extracted at its corners"
+    set v [zt::check::row_verdict settling [zt::row settling] [zt::check::load_results [results_of $style]]]
+    expect {[dict get $v verdict] eq "pass"} "$style: settling passes over schematic and extracted at its corners"
+  }
 }
 
 test array.cell_height_stretch_measured {
+  foreach style [styles] {
     # column S/H height from the tile sizes, checked against the GDS bounding box
-    set b [array_build]
+    set b [array_build $style]
     set tiles [zt::read_file $b/tiles.tcl]
-    set h [zt::flow::cell_height $b [file join $::T(run) results]]
+    set h [zt::flow::cell_height $b [results_of $style]]
     set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    set bb [exec $py -c "import klayout.db as k; l=k.Layout(); l.read('$b/zt_2x2_nmos.gds'); b=l.top_cell().dbbox(); print(b.height(), b.width())"]
+    set bb [exec $py -c "import klayout.db as k; l=k.Layout(); l.read('$b/[top_of $style].gds'); b=l.top_cell().dbbox(); print(b.height(), b.width())"]
     set rows 2
-    set hgds [expr {[lindex $bb 0] - $rows * [lindex [dict get $tiles pix3t] 1]}]
-    puts [format "  column S/H height %.1f um (tiles), %.1f um (GDS less %d pixel rows); width %.1f um" $h $hgds $rows [lindex $bb 1]]
-    expect {abs($h - $hgds) < 0.01} "tile sum matches the GDS"
-    expect {abs([lindex $bb 1] - 2 * [dict get [zt::spec] column pitch_um]) < 0.01} "two columns at the pitch"
+    set hgds [expr {[lindex $bb 0] - $rows * [lindex [dict get $tiles [zt::floorplan::tile_leaf $style pixel]] 1]}]
+    puts [format "  %s column S/H height %.1f um (tiles), %.1f um (GDS less %d pixel rows); width %.1f um" $style $h $hgds $rows [lindex $bb 1]]
+    expect {abs($h - $hgds) < 0.01} "$style: tile sum matches the GDS"
+    expect {abs([lindex $bb 1] - 2 * [dict get [zt::spec] column pitch_um]) < 0.01} "$style: two columns at the pitch"
+  }
 }
 
 test array.row_gates_edges_on_measured_figures {
+  foreach style [styles] {
     # each measured row, on this run's real figures (schematic and extracted):
     # a limit just under the worst figure fails the row, just over passes
-    settling_extracted
-    set res [zt::check::load_results [file join $::T(run) results]]
+    settling_extracted $style
+    set res [zt::check::load_results [results_of $style]]
     foreach name {settling current} {
         set row [zt::row $name]
         set v [zt::check::row_verdict $name $row $res]
@@ -237,7 +254,8 @@ test array.row_gates_edges_on_measured_figures {
         foreach {f want} {0.98 fail 1.02 pass} {
             dict set row limit [expr {$worst * $f}]
             set v2 [zt::check::row_verdict $name $row $res]
-            expect {[dict get $v2 verdict] eq $want} "$name with its limit at ${f}x the worst figure: $want"
+            expect {[dict get $v2 verdict] eq $want} "$style: $name with its limit at ${f}x the worst figure: $want"
         }
     }
+  }
 }

@@ -5,91 +5,99 @@
 # form: the noise bench at the row's worst corner, FF 1.32 V 125 C, only, over
 # the spec's reads_ci reads (100: 7 minutes on 2 cores, against 15 for 200;
 # CI runs the schematic at both corners over 200); `make` (the sign-off
-# report) runs 200 reads at SS as well.
+# report) runs 200 reads at SS as well. Every built style.
 
-proc cds_extracted {} {
-    return [fixture cds_extracted {
+proc cds_extracted {style} {
+    return [fixture cds_extracted/$style {
         set cs [zt::cds::corners]
-        file mkdir [file join $::T(run) results]
-        zt::flow::cds_extracted [array_build] zt_2x2_nmos $cs {inl buffer droop noise} \
-            [file join $::T(run) cds_ext] [file join $::T(run) results] {noise ff_hot} \
+        zt::flow::cds_extracted [array_build $style] [top_of $style] $cs {inl buffer droop noise} \
+            [srun cds_ext $style] [results_of $style] {noise ff_hot} \
             [dict create noise_reads [dict get [zt::spec] benches noise reads_ci]]
     }]
 }
 
 test array.cds_rows_pass_extracted {
-    set r [cds_extracted]
+  foreach style [styles] {
+    set r [cds_extracted $style]
     foreach {row bench b} {cds_inl bench_inl inl droop bench_droop droop cds_noise bench_noise noise} {
         set res {}
         dict for {c d} [dict get $r $b] {
-            puts [format "  %-9s %-6s %s %s (hand %.3g)" $row $c [zt::check::fmt [dict get $d figures $row]] \
-                [dict get [zt::row $row] unit] [zt::hand::rows::figure [hand_an] $c $row]]
+            puts [format "  %-6s %-9s %-6s %s %s (hand %.3g)" $style $row $c [zt::check::fmt [dict get $d figures $row]] \
+                [dict get [zt::row $row] unit] [zt::hand::rows::figure [hand_an $style] $c $row]]
             lappend res [list bench $bench corner $c view extracted figures [dict get $d figures]]
         }
         set rw [zt::row $row]
         # the noise row at the corner CI runs it at
         if {$row eq "cds_noise"} { dict set rw cond corners ff_hot }
         set v [zt::check::row_verdict $row $rw $res]
-        expect {[dict get $v verdict] eq "pass"} "$row passes extracted at [dict get $rw cond corners] ($v)"
+        expect {[dict get $v verdict] eq "pass"} "$style: $row passes extracted at [dict get $rw cond corners] ($v)"
     }
+  }
 }
 
 test array.cds_extracted_runs_on_its_rc_pair {
+  foreach style [styles] {
     # each corner's decks include the extraction the spec pairs with it
-    cds_extracted
-    set b [array_build]
+    cds_extracted $style
+    set b [array_build $style]
     foreach {b2 c} {inl tt inl ss inl ff droop ff_hot noise ff_hot} {
-        set arr [zt::read_file [file join $::T(run) cds_ext ${b2}_extracted_$c array.sp]]
-        set want [zt::flow::pex_netlist $b zt_2x2_nmos $c]
-        expect {[string first [file normalize $want] $arr] >= 0} "$b2 $c includes [file tail $want]"
+        set arr [zt::read_file [file join [srun cds_ext $style] ${b2}_extracted_$c array.sp]]
+        set want [zt::flow::pex_netlist $b [top_of $style] $c]
+        expect {[string first [file normalize $want] $arr] >= 0} "$style: $b2 $c includes [file tail $want]"
         set rc [dict get [zt::corner $c] rc]
         set pc [lindex [split [file tail $want] .] end-1]
-        expect {[dict get [zt::corner $pc] rc] eq $rc} "$c's extraction is $rc"
+        expect {[dict get [zt::corner $pc] rc] eq $rc} "$style: $c's extraction is $rc"
     }
     # the noise transient over CI's reads_ci reads (its short form)
-    set deck [zt::read_file [file join $::T(run) cds_ext noise_extracted_ff_hot deck.sp]]
-    expect {[regexp "while kk < [dict get [zt::spec] benches noise reads_ci]\n" $deck]} "extracted noise over reads_ci reads"
-    expect {[dict get [cds_extracted] noise ff_hot raw reads] == [dict get [zt::spec] benches noise reads_ci] - 1} "the cold first read left out"
+    set deck [zt::read_file [file join [srun cds_ext $style] noise_extracted_ff_hot deck.sp]]
+    expect {[regexp "while kk < [dict get [zt::spec] benches noise reads_ci]\n" $deck]} "$style: extracted noise over reads_ci reads"
+    expect {[dict get [cds_extracted $style] noise ff_hot raw reads] == [dict get [zt::spec] benches noise reads_ci] - 1} "$style: the cold first read left out"
+  }
 }
 
 test array.cds_extracted_near_hand {
     # the extracted figures within 2x of the hand analysis (noise, INL) and
     # the droop under twice the hand's worst case
-    set r [cds_extracted]
+  foreach style [styles] {
+    set r [cds_extracted $style]
     foreach {row b} {cds_noise noise cds_inl inl droop droop} {
         dict for {c d} [dict get $r $b] {
-            set m [dict get $d figures $row]; set h [zt::hand::rows::figure [hand_an] $c $row]
+            set m [dict get $d figures $row]; set h [zt::hand::rows::figure [hand_an $style] $c $row]
             if {$row eq "droop"} {
                 # the hand models the leak; the figure also holds the kick the
                 # hold's first edges couple in through the extracted parasitics
                 set lk [dict get $d raw leak]
-                puts [format "  %-6s droop %.4f mV, of which leak %.4f mV (hand %.4f)" $c $m $lk $h]
-                expect {$lk / $h > 0.5 && $lk / $h < 2.0} "$c droop's leak $lk mV within 2x of hand $h"
+                puts [format "  %-6s %-6s droop %.4f mV, of which leak %.4f mV (hand %.4f)" $style $c $m $lk $h]
+                expect {$lk / $h > 0.5 && $lk / $h < 2.0} "$style: $c droop's leak $lk mV within 2x of hand $h"
             } else {
-                expect {$m / $h > 0.5 && $m / $h < 2.0} "$c $row $m within 2x of hand $h"
+                expect {$m / $h > 0.5 && $m / $h < 2.0} "$style: $c $row $m within 2x of hand $h"
             }
         }
     }
+  }
 }
 
 test array.mc_offset_extracted {
     # the offset row after extraction: the CI Monte Carlo on tt's RC
     # extraction (view extracted), held against the limit and against the
     # schematic's within 1.5x; its mean (the layout's systematic part) printed
+  foreach style [styles] {
     set c [lindex [dict get [zt::spec] mismatch corners_ci offset_sigma] 0]
     set n [dict get [zt::row offset_sigma] cond seeds_ci]
-    set net [zt::flow::pex_netlist [array_build] zt_2x2_nmos $c]
-    set r [zt::mc::run_offset $net zt_2x2_nmos extracted $c $n [zt::mc::inputs [cds_schematic] $c gain] \
-        [file join $::T(run) mc_ext] [file join $::T(run) results]]
-    set s [dict get [mc_ci] offset_sigma $c]
+    set t [top_of $style]
+    set net [zt::flow::pex_netlist [array_build $style] $t $c]
+    set r [zt::mc::run_offset $net $t extracted $c $n [zt::mc::inputs [cds_schematic $style] $c gain] \
+        [srun mc_ext $style] [results_of $style]]
+    set s [dict get [mc_ci $style] offset_sigma $c]
     foreach l [dict keys [zt::mc::levels]] {
-        puts [format "  %-6s extracted sigma %.4f mV mean %+.4f mV; schematic sigma %.4f mV mean %+.4f mV (through the buffer)" $l \
+        puts [format "  %-6s %-6s extracted sigma %.4f mV mean %+.4f mV; schematic sigma %.4f mV mean %+.4f mV (through the buffer)" $style $l \
             [dict get $r raw $l sigma_buf] [dict get $r raw $l mean_buf] [dict get $s raw $l sigma_buf] [dict get $s raw $l mean_buf]]
     }
     set fx [dict get $r figures offset_sigma]; set fs [dict get $s figures offset_sigma]
     set v [zt::check::row_verdict offset_sigma [zt::row offset_sigma] [list [list bench bench_mc corner $c view extracted figures [dict get $r figures]]]]
-    expect {[dict get $v verdict] eq "pass"} "offset passes after extraction ($fx mV)"
-    expect {$fx / $fs > 0.67 && $fx / $fs < 1.5} "extracted offset $fx within 1.5x of the schematic's $fs"
-    set arr [zt::read_file [file join $::T(run) mc_ext mc_offset_extracted_${c}_[lindex [zt::mc::seeds $n] 0] array.sp]]
-    expect {[string first [file normalize $net] $arr] >= 0} "the extracted decks include $c's RC extraction"
+    expect {[dict get $v verdict] eq "pass"} "$style: offset passes after extraction ($fx mV)"
+    expect {$fx / $fs > 0.67 && $fx / $fs < 1.5} "$style: extracted offset $fx within 1.5x of the schematic's $fs"
+    set arr [zt::read_file [file join [srun mc_ext $style] mc_offset_extracted_${c}_[lindex [zt::mc::seeds $n] 0] array.sp]]
+    expect {[string first [file normalize $net] $arr] >= 0} "$style: the extracted decks include $c's RC extraction"
+  }
 }

@@ -4,11 +4,18 @@
 # both tools against its own subcircuit (scripts/lvs_leaves.tcl), and the leaf
 # LVS and pin-order check given inputs they cannot run on.
 # The layout is always the compiled 2x2's (array_build, DRC-clean: drc_good);
-# only schematic copies are damaged. Every run of this file goes at once
+# only schematic copies are damaged. The damage cases run on the spec's first
+# style (its switch leaf's pass_col device); the leaf LVS of the good build
+# runs on every style. Every run of this file goes at once
 # (lvs_runs), ZT_JOBS at a time, one thread each; a leaf LVS script runs its
 # own leaves one at a time inside its slot.
 
 source [file join $zt::root lib gate.tcl]
+
+# The first style's switch leaf and its column-side NMOS (the device the
+# leaf declares as pass_col), the damaged device of the MOS cases.
+proc lvs_switch {} { return [zt::floorplan::tile_leaf [first_style] switch] }
+proc lvs_switch_dev {} { return [zt::leaf::inst [lvs_switch] pass_col] }
 
 # Tolerance of a tool and quantity, and the damage factors past / inside.
 proc lvs_tol {tool what} { return [dict get [zt::spec] lvs $tool $what] }
@@ -72,21 +79,22 @@ proc lvs_rename {text sub old new} {
 # SPICE text (variable t) to the new one; the CDL is made from it as compile
 # does. Returns the folder.
 proc lvs_variant {name script} {
-    set b [array_build]
+    set b [array_build [first_style]]
+    set top [top_of [first_style]]
     set d [zt::fresh_dir [file join $::T(run) lvs variants $name]]
     foreach f [glob -directory $b *] { file copy $f $d }
-    set t [zt::read_file $b/zt_2x2_nmos.spice]
+    set t [zt::read_file $b/$top.spice]
     set t [apply [list t $script] $t]
-    zt::write_file $d/zt_2x2_nmos.spice $t
-    zt::write_file $d/zt_2x2_nmos.cdl [zt::cdl::from_spice $t]
+    zt::write_file $d/$top.spice $t
+    zt::write_file $d/$top.cdl [zt::cdl::from_spice $t]
     return $d
 }
 # A leaf's subcircuit from the good build, damaged by script (on t), written
 # as <leaf>.spice and <leaf>.cdl into a fresh folder. Returns the folder.
 proc lvs_leaf_case {name leaf script} {
-    set b [array_build]
+    set b [array_build [first_style]]
     set d [zt::fresh_dir [file join $::T(run) lvs leafcases $name]]
-    set t [zt::gate::subckt_text [zt::read_file $b/zt_2x2_nmos.spice] $leaf]
+    set t [zt::gate::subckt_text [zt::read_file $b/[top_of [first_style]].spice] $leaf]
     set t [apply [list t $script] $t]
     zt::write_file $d/$leaf.spice $t
     zt::write_file $d/$leaf.cdl [zt::cdl::from_spice $t]
@@ -102,14 +110,15 @@ proc lvs_instances {path} {
 # Every LVS run of this file, at once. Returns dict job -> {rc verdict line dir}.
 proc lvs_runs {} {
     return [fixture lvs_runs {
-        set b [array_build]
-        set t zt_2x2_nmos
+        set b [array_build [first_style]]
+        set t [top_of [first_style]]
         set r [file join $::T(run) lvs runs]
         file delete -force $r
         set jobs [dict create]
         set cases [dict create]
         set serial "ZT_JOBS=1 "
-        # the leaf LVS: the good build, each leaf's port renamed, inputs gone or garbled
+        # the leaf LVS: each style's good build (leaves_good/<style>), each
+        # leaf's port renamed, inputs gone or garbled
         set caps [lvs_variant rename_caps { lvs_rename $t cds_caps vr vr_x }]
         set bias [lvs_variant rename_bias { lvs_rename $t col_bias vbn vbn_x }]
         set noext [lvs_variant no_ext { set t }]
@@ -118,7 +127,11 @@ proc lvs_runs {} {
             regsub -line {^\.subckt cds_caps .*$} $t {.subckt cds_caps} }]
         set noends [lvs_variant no_ends {
             regsub -line {^\.ends cds_caps\s*$} $t {} }]
-        foreach {k d} [list good $b rename_caps $caps rename_bias $bias no_ext $noext garbled $garbled no_ends $noends] {
+        foreach style [styles] {
+            dict set jobs leaves_good/$style [list $r/leaves_good/$style \
+                "$serial[zt::flow::leaves_cmd [array_build $style] [top_of $style] $r/leaves_good/$style]"]
+        }
+        foreach {k d} [list rename_caps $caps rename_bias $bias no_ext $noext garbled $garbled no_ends $noends] {
             dict set jobs leaves_$k [list $r/leaves_$k "$serial[zt::flow::leaves_cmd $d $t $r/leaves_$k]"]
         }
         # the renamed leaves leave the flat array as it was: the top's LVS passes
@@ -128,12 +141,12 @@ proc lvs_runs {} {
         }
         # ports swapped on a leaf's .subckt line (the array instantiates it by
         # position): the switch's gate and input, the pixel's column and pd
-        set swsh [lvs_variant swap_sh { lvs_swap $t col_sh_nmos g in }]
+        set swsh [lvs_variant swap_sh { lvs_swap $t [lvs_switch] g in }]
         set swpx [lvs_variant swap_pix { lvs_swap $t pix3t col pd }]
         # two top ports swapped on the top's .subckt line (pin order); the unswapped
-        set swtop [lvs_variant swap_top { lvs_swap $t zt_2x2_nmos vrst vbn }]
+        set swtop [lvs_variant swap_top "lvs_swap \$t $t vrst vbn"]
         # one switch NMOS at netgen's edge past (the old +10 % width case)
-        set wtop [lvs_variant width_top "lvs_scale \$t XMs1 w [expr {1 + [lvs_edge past] * [lvs_tol netgen mos_w]}]"]
+        set wtop [lvs_variant width_top "lvs_scale \$t [lvs_switch_dev] w [expr {1 + [lvs_edge past] * [lvs_tol netgen mos_w]}]"]
         foreach {k d} [list swap_sh $swsh swap_pix $swpx swap_top $swtop order_good $b width_top $wtop] {
             dict set jobs topk_$k [list $r/topk_$k [zt::flow::lvsk_cmd $d/$t.gds $t $d/$t.cdl $r/topk_$k $b/$t.lvs.spice]]
             dict set jobs topn_$k [list $r/topn_$k [zt::flow::lvsn_cmd $b/$t.lvs.spice $d/$t.spice $t $r/topn_$k]]
@@ -142,21 +155,21 @@ proc lvs_runs {} {
         dict set jobs topn_swap_top_names [list $r/topn_swap_top_names [zt::flow::lvsn_cmd $b/$t.lvs.spice $swtop/$t.spice $t $r/topn_swap_top_names names]]
         # the pin-order check on an order netlist it cannot read: missing, its top line garbled
         set badord [zt::fresh_dir [file join $::T(run) lvs badorder]]
-        zt::write_file $badord/$t.lvs.spice [regsub -line {^\.subckt zt_2x2_nmos .*$} \
-            [regsub -all {\n\+[^\n]*} [zt::read_file $b/$t.lvs.spice] ""] {.subckt zt_2x2_nmos}]
+        zt::write_file $badord/$t.lvs.spice [regsub -line "^\\.subckt $t .*\$" \
+            [regsub -all {\n\+[^\n]*} [zt::read_file $b/$t.lvs.spice] ""] ".subckt $t"]
         dict set jobs topk_order_missing [list $r/topk_order_missing [zt::flow::lvsk_cmd $b/$t.gds $t $b/$t.cdl $r/topk_order_missing $badord/none.lvs.spice]]
         dict set jobs topk_order_garbled [list $r/topk_order_garbled [zt::flow::lvsk_cmd $b/$t.gds $t $b/$t.cdl $r/topk_order_garbled $badord/$t.lvs.spice]]
         dict set jobs topn_order_garbled [list $r/topn_order_garbled [zt::flow::lvsn_cmd $badord/$t.lvs.spice $b/$t.spice $t $r/topn_order_garbled]]
 
-        # damage at each tool's edge, on a leaf's own LVS: a switch NMOS (XMs1 of
-        # col_sh_nmos) in W and L, a hold-cap plate (XCr0 of cds_caps) in area
+        # damage at each tool's edge, on a leaf's own LVS: a switch NMOS (the
+        # switch leaf's pass_col) in W and L, a hold-cap plate (XCr0 of cds_caps) in area
         set plates [llength [regexp -all -inline -line {^XCr\d+ } [zt::gate::subckt_text [zt::read_file $b/$t.spice] cds_caps]]]
         foreach tool {netgen klayout} {
             foreach side {past inside} {
                 set f [lvs_edge $side]
                 foreach key {w l} {
                     set k [expr {1 + $f * [lvs_tol $tool mos_$key]}]
-                    dict set cases ${tool}_${key}_$side [list col_sh_nmos "lvs_scale \$t XMs1 $key $k"]
+                    dict set cases ${tool}_${key}_$side [list [lvs_switch] "lvs_scale \$t [lvs_switch_dev] $key $k"]
                 }
             }
         }
@@ -175,7 +188,7 @@ proc lvs_runs {} {
         }
         dict set cases klayout_plate_inside [list cds_caps "lvs_scale \$t XCr0 w [expr {1 + [lvs_edge inside] * [lvs_tol klayout cap_area]}]"]
         # a change netgen lets through: W at netgen's inside edge; one plate of eight at +5 % area
-        dict set cases through_w [list col_sh_nmos "lvs_scale \$t XMs1 w [expr {1 + [lvs_edge inside] * [lvs_tol netgen mos_w]}]"]
+        dict set cases through_w [list [lvs_switch] "lvs_scale \$t [lvs_switch_dev] w [expr {1 + [lvs_edge inside] * [lvs_tol netgen mos_w]}]"]
         dict set cases through_plate [list cds_caps {lvs_scale $t XCr0 w 1.05}]
         dict for {name c} $cases {
             lassign $c leaf script
@@ -261,20 +274,22 @@ test array.lvs_tolerances_read_from_kit {
 }
 
 test array.lvs_leaves_match {
+  foreach style [styles] {
     # the compiled GDS holds each leaf the instance list uses as a cell of its name
-    set b [array_build]
+    set b [array_build $style]; set t [top_of $style]
     set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    set cells [exec $py -c "import klayout.db as k; l=k.Layout(); l.read('$b/zt_2x2_nmos.gds'); print(' '.join(c.name for c in l.each_cell()))"]
+    set cells [exec $py -c "import klayout.db as k; l=k.Layout(); l.read('$b/$t.gds'); print(' '.join(c.name for c in l.each_cell()))"]
     set used {}
-    foreach i [lvs_instances $b/zt_2x2_nmos.inst.tcl] { if {[dict get $i leaf] ni $used} { lappend used [dict get $i leaf] } }
-    expect {[llength $used] == 5} "five leaves used ($used)"
-    foreach leaf $used { expect {$leaf in $cells} "GDS has cell $leaf" }
-    expect_lvs leaves_good pass
-    set v [lvs_leaf_verdicts leaves_good]
-    expect {[lsort [dict keys $v]] eq [lsort $used]} "every leaf used was checked ([dict keys $v])"
+    foreach i [lvs_instances $b/$t.inst.tcl] { if {[dict get $i leaf] ni $used} { lappend used [dict get $i leaf] } }
+    expect {[llength $used] == 5} "$style: five leaves used ($used)"
+    foreach leaf $used { expect {$leaf in $cells} "$style: GDS has cell $leaf" }
+    expect_lvs leaves_good/$style pass
+    set v [lvs_leaf_verdicts leaves_good/$style]
+    expect {[lsort [dict keys $v]] eq [lsort $used]} "$style: every leaf used was checked ([dict keys $v])"
     dict for {leaf tv} $v {
-        expect {[dict get $tv klayout] eq "pass" && [dict get $tv netgen] eq "pass"} "$leaf matches in both tools ($tv)"
+        expect {[dict get $tv klayout] eq "pass" && [dict get $tv netgen] eq "pass"} "$style: $leaf matches in both tools ($tv)"
     }
+  }
 }
 
 test array.lvs_leaf_port_rename_caught {
@@ -301,13 +316,14 @@ test array.lvs_leaf_check_cannot_run_fails {
     expect {[string match "*cds_caps*names no port*" [dict get [lvs_run leaves_garbled] line]]} "says the subckt line names no port"
     # bad arguments and no kit: one line, exit 2
     set d [file join $::T(run) lvs badargs]
-    foreach a [list {} [list [array_build]] [list /nonexistent zt_2x2_nmos $d] [list [array_build] zt_9x9_nmos $d]] {
+    set b [array_build [first_style]]; set t [top_of [first_style]]
+    foreach a [list {} [list $b] [list /nonexistent $t $d] [list $b [zt::floorplan::top_name 9 9 [first_style]] $d]] {
         lassign [run_cmd tclsh [zt::flow::script lvs_leaves.tcl] {*}$a] rc msg
         expect {$rc == 2 && [llength [split [string trim $msg] \n]] == 1} "lvs_leaves.tcl $a: exit 2, one line ($rc: $msg)"
     }
     set saved $::env(PDK_ROOT)
     set ::env(PDK_ROOT) /nonexistent/pdk
-    lassign [run_cmd tclsh [zt::flow::script lvs_leaves.tcl] [array_build] zt_2x2_nmos $d] rc msg
+    lassign [run_cmd tclsh [zt::flow::script lvs_leaves.tcl] $b $t $d] rc msg
     set ::env(PDK_ROOT) $saved
     expect {$rc == 2 && [string match "*nokit*" $msg]} "no kit: nokit ($msg)"
 }
@@ -342,7 +358,7 @@ test array.lvs_edges_netgen {
     # netgen at its 1 %: a switch NMOS's W and L 1.2 % off fail, 0.8 % pass; one
     # hold-cap plate moving the cap's summed area 1.2 % fails, 0.8 % passes.
     # The layout is the DRC-clean compiled GDS, unchanged.
-    expect_gate drc_good pass
+    expect_gate drc_good/[first_style] pass
     foreach q {w l cap} {
         expect_lvs n_netgen_${q}_past fail
         expect_lvs n_netgen_${q}_inside pass
@@ -354,7 +370,7 @@ test array.lvs_edges_klayout {
     # KLayout at its default 1e-6: W and L 1.2e-6 off fail, 0.8e-6 pass; the whole
     # reset cap's area 1.2e-6 off fails, 0.8e-6 passes; one plate 0.8e-6 off fails
     # all the same (it no longer combines with the other seven: m 7 + 1 against 8)
-    expect_gate drc_good pass
+    expect_gate drc_good/[first_style] pass
     foreach q {w l cap} {
         expect_lvs k_klayout_${q}_past fail
         expect_lvs k_klayout_${q}_inside pass

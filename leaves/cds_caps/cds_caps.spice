@@ -1,3 +1,5 @@
+* cds_caps roles: the names the project reaches its devices by (lib/leafspice.tcl zt::leaf).
+* zt role plate XCr0
 * cds_caps: reset (vr) and signal (vs) hold caps, each 3 pF as eight
 * 7 um x 36 um MIM plates in parallel (380 fF each with the kit's 1.5 fF/um2
 * and 0.04 fF/um edge). Why 3 pF and not the 0.49 pF that kT/C alone asks
@@ -8,8 +10,6 @@
 * the column would also settle 2.5x inside 1 us, so a column bias at a quarter
 * would still pass settling; at 3 pF it misses further.
 * Bottom plate (Metal5, MINUS) on vss; top plate (TopMetal1, PLUS) on the held node.
-* Roles: the names the project reaches this leaf's devices by (lib/leafspice.tcl zt::leaf).
-* zt role plate XCr0
 .subckt cds_caps vr vs vss
 XCr0 vr vss cap_cmim w=7u l=36u
 XCr1 vr vss cap_cmim w=7u l=36u

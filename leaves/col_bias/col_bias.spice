@@ -1,12 +1,12 @@
+* col_bias roles: the names the project reaches its devices by (lib/leafspice.tcl zt::leaf).
+* zt role sink XMsink
+* zt role ref XMref col_bias_ref
 * col_bias: column current sink. L 1 (not 2): the sink's saturation voltage
 * sets the bottom of the column swing, and a 0.5 V CDS range at SS 1.08 V
 * 125 C needs the column to reach about 0.1 V (hand/README.md "headroom").
 * Not L 0.5: its output resistance let the current at the column's top reach
 * 6.9 uA at FF 1.32 V -40 C (7.45 uA a column with the reference) against the
 * 8 uA row; at L 1 it is 6.4 uA.
-* Roles: the names the project reaches this leaf's devices by (lib/leafspice.tcl zt::leaf).
-* zt role sink XMsink
-* zt role ref XMref col_bias_ref
 .subckt col_bias col vbn vss
 XMsink col vbn vss vss sg13_lv_nmos w=5u l=1u ng=1 m=1
 .ends col_bias

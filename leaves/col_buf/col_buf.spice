@@ -1,3 +1,7 @@
+* col_buf roles: the names the project reaches its devices by (lib/leafspice.tcl zt::leaf).
+* zt role follower XMf
+* zt role source XMb
+* zt role ref XMref col_buf_ref
 * col_buf: the column buffer. It carries the held CDS pair out of the column
 * to the input of the next release's single-slope ADC (spec `buffer`: its
 * load and its window), one level at a time: vs first, then vr.
@@ -18,10 +22,6 @@
 * Read switches: transmission gates (the held levels span 0.04..0.96 V).
 * Current source: W 3 / L 2 from vbp (its reference is bench-only, col_buf_ref:
 * 0.1 uA into W 1 / L 2, about 0.3 uA a column).
-* Roles: the names the project reaches this leaf's devices by (lib/leafspice.tcl zt::leaf).
-* zt role follower XMf
-* zt role source XMb
-* zt role ref XMref col_buf_ref
 .subckt col_buf vr vs rds rds_n rdr rdr_n vbp out vdd vss
 XMsn vs rds g vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMsp vs rds_n g vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1

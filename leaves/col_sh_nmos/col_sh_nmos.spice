@@ -1,3 +1,7 @@
+* col_sh_nmos roles: the names the project reaches its devices by (lib/leafspice.tcl zt::leaf).
+* zt role pass_col XMs1
+* zt role pass XMs2
+* zt role keeper XMcl
 * col_sh_nmos: NMOS sampling switch from the column line onto a hold cap, as a
 * T: two NMOS in series on one gate line, and a weak PMOS that ties their
 * middle node to vdd while the gate is low (hold). Why a T: with one NMOS the
@@ -14,10 +18,6 @@
 * conducting, and the held node's rise to it set the settling time: 0.94 us of
 * the 1 us window at W 2 and W 4, 0.43 us at W 8. The off current grows with W
 * but stays 1e-3 of the droop limit (held node at least 0.4 V at FF 125 C).
-* Roles: the names the project reaches this leaf's devices by (lib/leafspice.tcl zt::leaf).
-* zt role pass_col XMs1
-* zt role pass XMs2
-* zt role keeper XMcl
 .subckt col_sh_nmos in out g vdd vss
 XMs1 in g mid vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 XMs2 mid g out vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1

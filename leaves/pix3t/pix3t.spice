@@ -1,3 +1,7 @@
+* pix3t roles: the names the project reaches its devices by (lib/leafspice.tcl zt::leaf).
+* zt role reset XMrst
+* zt role select XMsel
+* zt role follower XMsf
 * pix3t: 3T pixel. PMOS reset gives a hard reset of pd to vrst (an NMOS reset
 * would lose a threshold and leave no column swing at 1.08 V). The NMOS source
 * follower drives the column line directly; the row select is a PMOS in the
@@ -19,10 +23,6 @@
 * The photodiode is the kit's n+/p-substrate junction diode; its photocurrent
 * is a bench source on pd. pd is a port only so benches can reach it; the
 * compiler leaves it internal.
-* Roles: the names the project reaches this leaf's devices by (lib/leafspice.tcl zt::leaf).
-* zt role reset XMrst
-* zt role select XMsel
-* zt role follower XMsf
 .subckt pix3t vdd vrst rst_n sel_n col pd vss
 XMrst pd rst_n vrst vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMsel mid sel_n vdd vdd sg13_lv_pmos w=0.5u l=0.52u ng=1 m=1
