@@ -96,6 +96,11 @@ proc zt::leaf::roles {leaf} {
     set r [expr {[info exists ::zt::root] ? $::zt::root : $root}]
     set path [zt::leafspice::leaf_path $r $leaf]
     set f [open $path r]; set text [read $f]; close $f
+    return [roles_text $leaf $text $path]
+}
+# The same from a leaf netlist's text (path names it in errors).
+proc zt::leaf::roles_text {leaf text {path ""}} {
+    if {$path eq ""} { set path "$leaf's netlist" }
     set subs [zt::leafspice::parse_text $text]
     set out [dict create]
     foreach raw [split $text \n] {

@@ -229,9 +229,9 @@ dict set zt_spec deliverables {
     leaf.switch_nmos  {what "sampling switch, style nmos" status built
                        tests {column.cds_rows_pass_on_schematic array.lvs_klayout_match array.lvs_netgen_match}}
     leaf.switch_cmos  {what "sampling switch, style cmos" status unbuilt
-                       why "not drawn: the floorplan builds style nmos only"}
+                       why "not drawn: no switch leaf for it and no line in spec styles (built: nmos)"}
     leaf.switch_nmos_diff {what "sampling switch, style nmos_diff" status unbuilt
-                       why "not drawn: the floorplan builds style nmos only"}
+                       why "not drawn: no switch leaf for it and no line in spec styles (built: nmos)"}
     leaf.cds_caps     {what "CDS reset and signal hold caps" status built
                        tests {column.cds_rows_pass_on_schematic leaf.netlists_parse_and_cover_devices}}
     leaf.col_buf      {what "column buffer" status built

@@ -1,10 +1,12 @@
-# Column level: bench_settling on the compiled 2x2 schematic at the CI corners,
-# its figures against the spec, the hand analysis and the device currents, and
-# the planted bias fault.
+# Column level: bench_settling on the compiled 2x2 schematic of every built
+# style at the CI corners, its figures against the spec, the hand analysis and
+# the device currents, and the planted bias fault (on the spec's first style).
 
 test column.settling_meets_row_at_ci_corners {
-    set r [settling_schematic]
-    set res [zt::check::load_results [file join $::T(run) results]]
+  foreach style [styles] {
+    puts "  style $style"
+    set r [settling_schematic $style]
+    set res [zt::check::load_results [results_of $style]]
     # at the rows' own corners (the grid_held points are column.grid_held_points')
     set v [dict create settling [zt::check::row_verdict settling [zt::row settling] $res] \
         current [zt::check::row_verdict current [zt::row current] $res]]
@@ -17,14 +19,17 @@ test column.settling_meets_row_at_ci_corners {
     }
     expect {[dict get $v settling verdict] eq "pass"} "settling row passes at tt ss ff ([dict get $v settling])"
     expect {[dict get $v current verdict] eq "pass"} "current row passes at 1.32 V ([dict get $v current])"
+  }
 }
 
 test column.bench_uses_spec_values {
+  foreach style [styles] {
+    puts "  style $style"
     # what each run used (the deck it ran) against spec/spec.tcl
-    settling_schematic
+    settling_schematic $style
     set s [zt::spec]
     foreach c [dict get $s ci_corners] {
-        set deck [zt::read_file [file join $::T(run) sim settling_schematic_$c deck.sp]]
+        set deck [zt::read_file [file join [srun sim $style] settling_schematic_$c deck.sp]]
         set cd [dict get $s corners $c]
         expect {[regexp "cornerMOSlv.lib [dict get $cd mos]\n" $deck]} "$c deck loads [dict get $cd mos]"
         expect {[regexp "cornerCAP.lib [dict get $cd cap]\n" $deck]} "$c deck loads [dict get $cd cap]"
@@ -38,15 +43,18 @@ test column.bench_uses_spec_values {
         set t [expr {2e-6 + [dict get $s rows settling cond t_settle]}]
         expect {[regexp "find v\\(vr_0\\) at=$t\n" $deck]} "$c error read at t1 + t_settle"
     }
+  }
 }
 
 test column.settling_vs_hand_analysis {
+  foreach style [styles] {
+    puts "  style $style"
     # slew = Ibias/C and the settling times from the hand formula, with the
     # bench's own operating point for gm and Ron; tight enough to catch 2x.
     set s [zt::spec]
     set ib [expr {[dict get $s column iref] * [dict get $s column mirror_ratio]}]
     set eps [expr {[dict get $s rows settling limit] * 1e-3}]
-    dict for {c d} [settling_schematic] {
+    dict for {c d} [settling_schematic $style] {
         set raw [dict get $d raw]
         set ch [dict get [zt::hand::hold_cap [dict get $s corners $c cap]] vr]
         set sh [zt::hand::slew $ib $ch]
@@ -62,18 +70,21 @@ test column.settling_vs_hand_analysis {
         # the sense: only the falling step is bias-limited
         expect {[dict get $raw slew_rise] > 2.0 * $ss} "$c rising step is not bias-limited"
     }
+  }
 }
 
 test column.hand_rows_settling_vs_bench {
+  foreach style [styles] {
+    puts "  style $style"
     # the hand's settling times (hand/rows.tcl: the hold cap on the chain's DC
     # current at each of its levels, pd stepped) against bench_settling's,
     # each edge at each CI corner. The bench steps vrst with the reset on, so
     # its pd is not a clean step (the follower's Cgs kicks pd as the column
     # falls, and at SS the reset PMOS, in weak inversion at the low level,
     # recovers it slowly): the hand's SS fall came out 11 % long.
-    dict for {c d} [settling_schematic] {
+    dict for {c d} [settling_schematic $style] {
         set raw [dict get $d raw]
-        set st [dict get [hand_an] $c settling]
+        set st [dict get [hand_an $style] $c settling]
         set rf [expr {[dict get $st tfall] / [dict get $raw ts_fall]}]
         set rr [expr {[dict get $st trise] / [dict get $raw ts_rise]}]
         puts [format "  %-3s fall hand %.0f bench %.0f ns (%.2f); rise hand %.0f bench %.0f ns (%.2f)" $c \
@@ -84,15 +95,18 @@ test column.hand_rows_settling_vs_bench {
         # the margin the milestone states is time against the window
         expect {abs([dict get $st margin] - ([dict get $st window] - max([dict get $st tfall], [dict get $st trise]))) < 1e-15} "$c margin in time"
     }
+  }
 }
 
 test column.current_vs_device_currents {
+  foreach style [styles] {
+    puts "  style $style"
     # the current figure (supplies over columns) against the sink and buffer
     # currents at the operating point plus both references, and against the
     # hand and the design's 5 uA
     set s [zt::spec]
     set iref [expr {[dict get $s column iref] + [dict get $s buffer iref]}]
-    dict for {c d} [settling_schematic] {
+    dict for {c d} [settling_schematic $style] {
         set raw [dict get $d raw]
         set ncol 2
         set dev [expr {([dict get $raw isink] + [dict get $raw ibuf] + $iref) / $ncol * 1e6}]
@@ -101,14 +115,15 @@ test column.current_vs_device_currents {
         expect {[dict get $raw ibuf] / $ncol > 0.15e-6} "$c each column's buffer draws its bias ([dict get $raw ibuf] A for $ncol)"
         # the hand's sink current at the column's top (hand/rows.tcl), the
         # buffer's by its mirror ratio, shared references
-        set hs [dict get [hand_an] $c current isink]
-        set hb [dict get [hand_an] $c current ibuf]
+        set hs [dict get [hand_an $style] $c current isink]
+        set hb [dict get [hand_an $style] $c current ibuf]
         set hand [expr {(($hs + $hb) * $ncol + $iref) / $ncol * 1e6}]
         expect {abs($fig / $hand - 1) < 0.05} "$c current $fig uA within 5% of hand $hand uA"
         # and the design's 5 uA: the short sink's output resistance adds at most 40 %
         set nom [expr {([dict get $s column ibias] * $ncol + $iref) / $ncol * 1e6}]
         expect {$fig / $nom > 0.8 && $fig / $nom < 1.4} "$c current $fig uA within -20/+40 % of the design's $nom uA"
     }
+  }
 }
 
 test column.fault_bias_quarter_fails_settling {
@@ -116,8 +131,8 @@ test column.fault_bias_quarter_fails_settling {
     # quarter of its width) on a copy of the project: the copy's settling gate
     # (scripts/row.tcl on its compiled schematic) fails at SS, the corner where
     # the unfaulted column passes with the least margin
-    settling_schematic
-    set good [zt::check::row_verdict settling [zt::row settling] [zt::check::load_results [file join $::T(run) results]]]
+    settling_schematic [first_style]
+    set good [zt::check::row_verdict settling [zt::row settling] [zt::check::load_results [results_of [first_style]]]]
     expect {[dict get $good verdict] eq "pass"} "unfaulted settling passes at its corners"
     set r [fault_row bias_quarter settling ss]
     puts "  faulted: [dict get $r line]"

@@ -1,13 +1,15 @@
 # Column level, the CDS read: bench_read, bench_inl, bench_droop and
-# bench_noise on the compiled 2x2 schematic at the corners their rows name,
-# their figures against the spec (and just past each limit), each against a
-# second computation, the spec values the decks used, and the hold caps at a
-# quarter failing the noise row.
+# bench_noise on the compiled 2x2 schematic of every built style at the
+# corners their rows name, their figures against the spec (and just past each
+# limit), each against a second computation, the spec values the decks used,
+# and the hold caps at a quarter failing the noise row (the first style).
 
 proc cds_rows {} { return {cds_inl bench_inl inl droop bench_droop droop cds_noise bench_noise noise} }
 
 test column.cds_rows_pass_on_schematic {
-    set r [cds_schematic]
+  foreach style [styles] {
+    puts "  style $style"
+    set r [cds_schematic $style]
     foreach {row bench b} [cds_rows] {
         dict for {c d} [dict get $r $b] {
             puts [format "  %-9s %-6s %s %s" $row $c [zt::check::fmt [dict get $d figures $row]] [dict get [zt::row $row] unit]]
@@ -17,12 +19,15 @@ test column.cds_rows_pass_on_schematic {
         set v [zt::check::row_verdict $row [zt::row $row] $res]
         expect {[dict get $v verdict] eq "pass"} "$row passes at [dict get [zt::row $row] cond corners] ($v)"
     }
+  }
 }
 
 test column.cds_rows_edges_on_real_figures {
+  foreach style [styles] {
+    puts "  style $style"
     # each row's gate on its real worst figure: a limit just under it fails,
     # just over it passes (all three are max-rows)
-    set r [cds_schematic]
+    set r [cds_schematic $style]
     foreach {row bench b} [cds_rows] {
         set res {}
         dict for {c d} [dict get $r $b] { lappend res [list bench $bench corner $c view schematic figures [dict get $d figures]] }
@@ -35,15 +40,18 @@ test column.cds_rows_edges_on_real_figures {
             expect {[dict get $v verdict] eq $want} "$row with its limit at ${f}x its worst figure: $want"
         }
     }
+  }
 }
 
 test column.cds_inl_vs_dc_transfer {
+  foreach style [styles] {
+    puts "  style $style"
     # the INL bench's gain (slope of vr - vs against the photodiode's change)
     # against the follower path's DC transfer over the same pd span (the hand
     # deck's dc sweep, pd on a source, the switch tracking): the same sign and
     # within 5 %; the bench's INL no more than the DC path's plus 0.3 % of the
     # range (what the switch and the read's dynamics may add)
-    set r [cds_schematic]
+    set r [cds_schematic $style]
     set range [dict get [zt::row cds_inl] cond range_v]
     dict for {c d} [dict get $r inl] {
         set f [dict get $d raw]
@@ -51,7 +59,7 @@ test column.cds_inl_vs_dc_transfer {
         set top [dict get [lindex $pts 0] pdr]
         set lo [dict get [lindex $pts [expr {[dict get $f used] - 1}]] pds]
         set xs {}; set ys {}
-        foreach p [dict get [hand_ops] $c dc] {
+        foreach p [dict get [hand_ops $style] $c dc] {
             lassign $p pd col vr
             if {$pd >= $lo && $pd <= $top} { lappend xs $pd; lappend ys $vr }
         }
@@ -64,9 +72,12 @@ test column.cds_inl_vs_dc_transfer {
         expect {[dict get $f inl] <= $dcinl + 0.3} "$c INL within the DC path's + 0.3 %"
         expect {[dict get $f used] >= 11 && [dict get $f span] >= 0.99 * $range} "$c range covered in 11 points or more"
     }
+  }
 }
 
 test column.droop_vs_operating_point {
+  foreach style [styles] {
+    puts "  style $style"
     # each case's transient leak (its change after the first 0.5 us, when the
     # column's own step has coupled its kick through the switch, scaled to
     # t_hold) against the leak the operating point gives with the held node on
@@ -75,7 +86,7 @@ test column.droop_vs_operating_point {
     # high) to 75 % (held low) more than the operating point, 5-8 pA at 40x
     # under the limit (not explained yet). The worst figure is the largest
     # single-cap change over every case, kick included.
-    set r [cds_schematic]
+    set r [cds_schematic $style]
     dict for {c d} [dict get $r droop] {
         set f [dict get $d raw]
         set worst 0.0
@@ -96,13 +107,16 @@ test column.droop_vs_operating_point {
         set cols {}; foreach {n k} [dict get $f cases] { lappend cols [dict get $k col] }
         expect {[tcl::mathfunc::min {*}$cols] < 0.15 && [tcl::mathfunc::max {*}$cols] > 0.6} "$c column low and high in the hold"
     }
+  }
 }
 
 test column.noise_static_checks {
+  foreach style [styles] {
+    puts "  style $style"
     # kT/C of a switch and its hold cap from .noise within 10 % at -40, 27 and
     # 125 C; the transient of the static case within 15 % of the .noise it was
     # sized from; the CDS figure above sqrt(2kT/C) of the hold caps
-    set r [cds_schematic]
+    set r [cds_schematic $style]
     dict for {c d} [dict get $r noise] {
         set f [dict get $d raw]
         foreach t {-40 27 125} {
@@ -117,17 +131,20 @@ test column.noise_static_checks {
         expect {[dict get $f cds_noise] > [dict get $f floor_uv]} "$c CDS noise above sqrt(2kT/C)"
         expect {[dict get $f reads] >= 199} "$c at least 199 reads counted"
     }
+  }
 }
 
 test column.cds_vs_hand_analysis {
+  foreach style [styles] {
+    puts "  style $style"
     # each figure against the milestone's hand analysis of the built column:
     # within a factor of 2 each way (noise and INL), and the droop no larger
     # than the hand's worst case by more than 2x
-    set r [cds_schematic]
+    set r [cds_schematic $style]
     foreach {row b key} {cds_noise noise noise_uv cds_inl inl inl_pct droop droop droop_mv} {
         dict for {c d} [dict get $r $b] {
             set m [dict get $d figures $row]
-            set h [zt::hand::rows::figure [hand_an] $c $row]
+            set h [zt::hand::rows::figure [hand_an $style] $c $row]
             puts [format "  %-9s %-6s bench %.4g hand %.4g" $row $c $m $h]
             if {$row eq "droop"} {
                 # the hand models the leak (the figure also holds the kicks of
@@ -139,11 +156,14 @@ test column.cds_vs_hand_analysis {
             }
         }
     }
+  }
 }
 
 test column.cds_benches_use_spec_values {
+  foreach style [styles] {
+    puts "  style $style"
     # what each run used (the decks it ran) against spec/spec.tcl
-    cds_schematic
+    cds_schematic $style
     set s [zt::spec]
     foreach {b corners} [list read [cds_corners] inl [dict get $s rows cds_inl cond corners] \
             droop [dict get $s rows droop cond corners] noise [dict get $s rows cds_noise cond corners]] {
@@ -151,7 +171,7 @@ test column.cds_benches_use_spec_values {
         set tm [zt::cds::timing [expr {$b in {read inl}}]]
         foreach c $corners {
             set cd [dict get $s corners $c]
-            set rd [file join $::T(run) cds [expr {$b eq "noise" ? "noise" : $b}]_schematic_$c]
+            set rd [file join [srun cds $style] [expr {$b eq "noise" ? "noise" : $b}]_schematic_$c]
             set arr [zt::read_file $rd/array.sp]
             expect {[regexp "cornerMOSlv.lib [dict get $cd mos]\n" $arr]} "$b $c loads [dict get $cd mos]"
             expect {[regexp "cornerCAP.lib [dict get $cd cap]\n" $arr]} "$b $c loads [dict get $cd cap]"
@@ -182,16 +202,17 @@ test column.cds_benches_use_spec_values {
     set th [dict get $s rows droop cond t_hold]
     lassign [zt::cds::droop_window [zt::cds::timing]] - t0 t1
     expect {abs($t1 - $t0 - $th) < 1e-15} "droop window is t_hold"
-    set deck [zt::read_file [file join $::T(run) cds droop_schematic_ff_hot deck.sp]]
+    set deck [zt::read_file [file join [srun cds $style] droop_schematic_ff_hot deck.sp]]
     expect {[regexp "at=$t1\n" $deck]} "droop read at the end of t_hold"
     foreach c [dict get $s rows cds_noise cond corners] {
-        set deck [zt::read_file [file join $::T(run) cds noise_schematic_$c deck.sp]]
+        set deck [zt::read_file [file join [srun cds $style] noise_schematic_$c deck.sp]]
         set n [dict get $s benches noise]
         expect {[regexp "setseed [dict get $n seed]\n" $deck]} "$c noise seed"
         expect {[regexp "while kk < [dict get $n reads]\n" $deck]} "$c noise reads"
         expect {[regexp "trrandom\\(2 [format %g [dict get $n ts]] " $deck]} "$c noise source step"
         expect {[dict get [zt::corner $c] temp] == [dict get $s rows cds_noise cond temp]} "$c is at the row's temperature"
     }
+  }
 }
 
 test column.fault_caps_quarter_fails_noise {
@@ -201,7 +222,7 @@ test column.fault_caps_quarter_fails_noise {
     # row's worst corner) where the unfaulted column passes (at SS the quarter
     # caps measured 162 uV, 8 % over: too near the limit for a fault that must
     # be caught every time)
-    set good [dict get [cds_schematic] noise ff_hot figures cds_noise]
+    set good [dict get [cds_schematic [first_style]] noise ff_hot figures cds_noise]
     expect {$good < [dict get [zt::row cds_noise] limit]} "unfaulted ff_hot noise $good uV passes"
     set nr [dict get [zt::spec] benches noise fault_reads]
     set r [fault_row caps_quarter cds_noise ff_hot -reads $nr]

@@ -4,18 +4,20 @@
 # point; the CDS INL through it beside the held pair's; its current in the
 # current row.
 
-proc buffer_runs {} { return [dict get [cds_schematic] buffer] }
+proc buffer_runs {style} { return [dict get [cds_schematic $style] buffer] }
 
 test column.buffer_settles_in_its_window {
+  foreach style [styles] {
+    puts "  style $style"
     # the error at t_buf (against the level at the end of a nwin t_buf window)
     # under the settling row's limit, and the settling time inside t_buf, at
     # every INL corner; the verdict both sides of each on the real figures
     set b [dict get [zt::spec] buffer]
     set lim [dict get [zt::row settling] limit]
     set tb [expr {1e9 * [dict get $b t_buf]}]
-    set corners [dict keys [buffer_runs]]
+    set corners [dict keys [buffer_runs $style]]
     expect {[lsort $corners] eq [lsort [dict get [zt::row cds_inl] cond corners]]} "buffer bench at every INL corner ($corners)"
-    dict for {c d} [buffer_runs] {
+    dict for {c d} [buffer_runs $style] {
         set f [dict get $d raw]
         foreach w {s r} what {"vs read (falls)" "vr read (rises)"} {
             set x [dict get $f $w]
@@ -34,9 +36,12 @@ test column.buffer_settles_in_its_window {
         }
         expect {[zt::cds::buffer_verdict failed $tb] eq "fail"} "a bench with no figure fails"
     }
+  }
 }
 
 test column.buffer_vs_slew_floor_and_hand {
+  foreach style [styles] {
+    puts "  style $style"
     # rising (vr) read: the slew within 20 % of the buffer's current over its
     # load, the settling time no shorter than the slew alone takes (a faster
     # one is a bench bug) and within 35 % of the hand's slew + one pole C/gm
@@ -45,7 +50,7 @@ test column.buffer_vs_slew_floor_and_hand {
     set b [dict get [zt::spec] buffer]
     set cl [dict get $b load_f]
     set eps [expr {[dict get [zt::row settling] limit] * 1e-3}]
-    dict for {c d} [buffer_runs] {
+    dict for {c d} [buffer_runs $style] {
         set f [dict get $d raw]
         set ib [expr {[dict get $f ibuf] * 1e-6}]
         set slew_h [expr {$ib / $cl * 1e-6}]
@@ -60,14 +65,17 @@ test column.buffer_vs_slew_floor_and_hand {
         expect {[dict get $r ts_ns] / $t_hand > 0.65 && [dict get $r ts_ns] / $t_hand < 1.5} "$c settling within 35 % of the hand"
         expect {[dict get $f s slew] > 5 * [dict get $r slew]} "$c the falling read is not current-limited"
     }
+  }
 }
 
 test column.buffer_inl_and_gain {
+  foreach style [styles] {
+    puts "  style $style"
     # the CDS INL through the buffer is computed beside the held pair's and the
     # row's figure is the larger; the buffer's gain (its vr read less its vs
     # read over vr - vs) is that of a follower with its well on its source:
     # 0.97-1.0 (a body-effect follower would give about 0.85)
-    dict for {c d} [dict get [cds_schematic] inl] {
+    dict for {c d} [dict get [cds_schematic $style] inl] {
         set f [dict get $d raw]
         set g [expr {[dict get $f gain_buf] / [dict get $f gain]}]
         puts [format "  %-3s INL held pair %.3f %%, through the buffer %.3f %%, figure %.3f %%; buffer gain %.4f" \
@@ -75,4 +83,5 @@ test column.buffer_inl_and_gain {
         expect {[dict get $d figures cds_inl] == max([dict get $f inl_caps], [dict get $f inl_buf])} "$c figure is the larger"
         expect {$g > 0.97 && $g <= 1.0} "$c buffer gain $g"
     }
+  }
 }

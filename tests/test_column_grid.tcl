@@ -49,12 +49,14 @@ test column.grid_verdict_edges {
 }
 
 test column.grid_runner_on_one_point {
+  foreach style [styles] {
+    puts "  style $style"
     # the make corners path on one hot skewed point (every bench but noise):
     # its decks load that point's sections, supply and temperature, each row
     # gets its figure there, and the report names the point
     set p fs_1v32_125c
-    set dir [zt::fresh_dir [file join $::T(run) grid]]
-    zt::grid::run [slice_netlist] zt_2x2_nmos $dir/sim $dir/results [list $p] {read inl buffer droop}
+    set dir [zt::fresh_dir [srun grid $style]]
+    zt::grid::run [slice_netlist $style] [top_of $style] $dir/sim $dir/results [list $p] {read inl buffer droop}
     set res [zt::check::load_results $dir/results]
     set c [zt::corner $p]
     foreach row {settling current cds_inl droop} {
@@ -70,9 +72,12 @@ test column.grid_runner_on_one_point {
     }
     set rep [zt::grid::report $res]
     expect {[string match "*| fs |*" $rep] && [string match "*1.32 V 125 C*" $rep]} "report has the point's cell"
+  }
 }
 
 test column.grid_held_points {
+  foreach style [styles] {
+    puts "  style $style"
     # the grid points the spec holds rows at beside their own corners (where
     # make corners found them worse), run here as on every landing: bench_settling
     # for settling and current, bench_inl for the INL; each is a grid point of
@@ -85,12 +90,12 @@ test column.grid_held_points {
     }
     set sp {}
     foreach row {settling current} { if {[dict exists $held $row]} { foreach p [dict get $held $row] { if {$p ni $sp} { lappend sp $p } } } }
-    set res [file join $::T(run) results]
-    zt::bench::run_settling [slice_netlist] zt_2x2_nmos schematic $sp [file join $::T(run) held] $res
+    set res [results_of $style]
+    zt::bench::run_settling [slice_netlist $style] [top_of $style] schematic $sp [srun held $style] $res
     set ip [expr {[dict exists $held cds_inl] ? [dict get $held cds_inl] : {}}]
     if {[llength $ip]} {
-        set pairs {}; foreach p $ip { lappend pairs $p [slice_netlist] }
-        zt::cds::run_view $pairs zt_2x2_nmos schematic {read inl} [file join $::T(run) held] $res [dict create at [list inl $ip]]
+        set pairs {}; foreach p $ip { lappend pairs $p [slice_netlist $style] }
+        zt::cds::run_view $pairs [top_of $style] schematic {read inl} [srun held $style] $res [dict create at [list inl $ip]]
     }
     set all [zt::check::load_results $res]
     set v [zt::check::verdicts $s $all]
@@ -110,4 +115,5 @@ test column.grid_held_points {
             }
         }
     }
+  }
 }

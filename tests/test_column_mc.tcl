@@ -1,16 +1,19 @@
 # Column level, mismatch: the CI Monte Carlo (the offset row's seeds_ci
 # seeds; offset and INL at tt, droop at ff_hot, spec mismatch corners_ci) on
-# the compiled 2x2 schematic, each row held by the spec's one rule; the offset
-# against its second bench (the sample pair alone) and the hand analysis; the
-# run repeated to the last digit; a switch of one column's pair mis-sized
-# failing the offset row; the decks against the spec.
+# the compiled 2x2 schematic of every built style, each row held by the
+# spec's one rule; the offset against its second bench (the sample pair
+# alone) and the hand analysis; the run repeated to the last digit; a switch
+# of one column's pair mis-sized failing the offset row (the first style);
+# the decks against the spec.
 
-proc mc_gain {c} { return [zt::mc::inputs [cds_schematic] $c gain] }
+proc mc_gain {style c} { return [zt::mc::inputs [cds_schematic $style] $c gain] }
 
 test column.mc_rows_pass_by_the_rule {
+  foreach style [styles] {
+    puts "  style $style"
     # each row's Monte Carlo figure against its limit; INL and droop held at
     # mean + k sigma over the seeds (the figure is that, from the seeds' own)
-    set all [mc_ci]
+    set all [mc_ci $style]
     set k [dict get [zt::spec] mismatch rule_k]
     dict for {row byc} $all {
         dict for {c r} $byc {
@@ -28,7 +31,7 @@ test column.mc_rows_pass_by_the_rule {
                 expect {abs($f - [dict get $raw mean] - $k * [dict get $raw sigma]) < 1e-9} "$row figure is mean + $k sigma"
                 expect {[dict get $raw n] == [mc_n]} "$row: all [mc_n] seeds gave a figure"
                 # the seeds' figures against the nominal bench's: the mean within 20 %
-                set nom [dict get [cds_schematic] [expr {$row eq "cds_inl" ? "inl" : "droop"}] $c figures $row]
+                set nom [dict get [cds_schematic $style] [expr {$row eq "cds_inl" ? "inl" : "droop"}] $c figures $row]
                 expect {abs([dict get $raw mean] / $nom - 1) < 0.2} "$row mean [dict get $raw mean] within 20 % of the nominal $nom"
             }
             expect {[dict get $v verdict] eq "pass"} "$row passes at $c over mismatch ($v)"
@@ -39,9 +42,12 @@ test column.mc_rows_pass_by_the_rule {
             }
         }
     }
+  }
 }
 
 test column.mc_offset_vs_second_bench_and_hand {
+  foreach style [styles] {
+    puts "  style $style"
     # the array's offset (held pair) against the switch pair alone on an ideal
     # source at the same column levels: within 1.5x each way at the level that
     # sets the figure (the bottom: the pair carries channel charge there), 2x
@@ -55,13 +61,15 @@ test column.mc_offset_vs_second_bench_and_hand {
     # within 20 uV rss of the held pair's, where a buffer per level would add
     # sqrt(2) x the follower's Vth sigma.
     set c [lindex [dict get [mc_where] offset_sigma] 0]
-    set r [dict get [mc_ci] offset_sigma $c]
-    set coltop [zt::mc::inputs [cds_schematic] $c coltop]
-    set pair [zt::mc::run_pair [slice_netlist] $c [mc_n] $coltop [file join $::T(run) mc_pair]]
-    set hand [dict get [hand_an] $c offset parts]
+    set r [dict get [mc_ci $style] offset_sigma $c]
+    set coltop [zt::mc::inputs [cds_schematic $style] $c coltop]
+    set pair [zt::mc::run_pair [slice_netlist $style] $c [mc_n] $coltop [srun mc_pair $style]]
+    set hand [dict get [hand_an $style] $c offset parts]
     set mm [zt::hand::rows::mismatch_params]
-    set d [zt::leafspice::parse [zt::leafspice::leaf_path $zt::root col_buf]]
-    foreach dev [dict get $d col_buf devices] { if {[dict get $dev name] eq "XMf"} { set p [dict get $dev params] } }
+    set bl [zt::floorplan::shared buffer]
+    set d [zt::leafspice::parse [zt::leafspice::leaf_path $zt::root $bl]]
+    set fi [zt::leaf::inst $bl follower]
+    foreach dev [dict get $d $bl devices] { if {[dict get $dev name] eq $fi} { set p [dict get $dev params] } }
     set pvt [expr {0.0022 * 1e3 / sqrt([zt::leafspice::um [dict get $p w]] * [zt::leafspice::um [dict get $p l]])}]
     foreach {l hl} {dark reset bottom signal} {
         set a [dict get $r raw $l]
@@ -79,13 +87,16 @@ test column.mc_offset_vs_second_bench_and_hand {
     expect {$sp / $sh > 0.8 && $sp / $sh < 2.0} "pair bench at the bottom level within 0.8-2x of the hand (low, by L's Vth term)"
     # the offset bench's figure is the buffer's, at the worse level
     expect {[dict get $r figures offset_sigma] == max([dict get $r raw dark sigma_buf], [dict get $r raw bottom sigma_buf])} "figure is the worse level through the buffer"
+  }
 }
 
 test column.mc_offset_repeats_exactly {
+  foreach style [styles] {
+    puts "  style $style"
     # the CI Monte Carlo run again in fresh run folders gives every offset to the last digit
     set c [lindex [dict get [mc_where] offset_sigma] 0]
-    set a [dict get [mc_ci] offset_sigma $c]
-    set b [zt::mc::run_offset [slice_netlist] zt_2x2_nmos schematic $c [mc_n] [mc_gain $c] [file join $::T(run) mc_again] "" again]
+    set a [dict get [mc_ci $style] offset_sigma $c]
+    set b [zt::mc::run_offset [slice_netlist $style] [top_of $style] schematic $c [mc_n] [mc_gain $style $c] [srun mc_again $style] "" again]
     foreach l [dict keys [zt::mc::levels]] {
         expect {[dict get $a raw $l samples] eq [dict get $b raw $l samples]} "$l: every offset repeats"
     }
@@ -94,6 +105,7 @@ test column.mc_offset_repeats_exactly {
     set s0 [lindex [dict get $a raw dark samples] 0]
     set s1 [lindex [dict get $a raw dark samples] 2]
     expect {[lindex $s0 2] != [lindex $s1 2]} "seeds differ from each other"
+  }
 }
 
 test column.fault_switch_missized_fails_offset {
@@ -104,7 +116,7 @@ test column.fault_switch_missized_fails_offset {
     # Carlo by scripts/row.tcl on its compiled schematic, the same seeds; the
     # sigma over every column of every seed) fails the row; unfaulted it passes
     set c [lindex [dict get [mc_where] offset_sigma] 0]
-    set good [dict get [mc_ci] offset_sigma $c figures offset_sigma]
+    set good [dict get [mc_ci [first_style]] offset_sigma $c figures offset_sigma]
     set lim [dict get [zt::row offset_sigma] limit]
     expect {$good < $lim} "unfaulted offset $good mV passes"
     set r [fault_row switch_missized offset_sigma $c -seeds [mc_n]]
@@ -131,9 +143,11 @@ test column.fault_switch_missized_fails_offset {
 }
 
 test column.mc_decks_use_spec_values {
+  foreach style [styles] {
+    puts "  style $style"
     # the Monte Carlo decks against the spec: mismatch sections, corner, seeds,
     # setseed before every reset, the levels, the buffer's windows and load
-    mc_ci
+    mc_ci $style
     set s [zt::spec]
     set sd [zt::mc::seeds [mc_n]]
     expect {[lindex $sd 0] == [dict get $s mismatch seed0] && [llength $sd] == [mc_n]} "seeds from seed0, seeds_ci of them"
@@ -142,7 +156,7 @@ test column.mc_decks_use_spec_values {
             set cd [zt::corner $c]
             foreach seed [list [lindex $sd 0] [lindex $sd end]] {
                 set b [dict get {offset_sigma offset cds_inl inl droop droop} $row]
-                set rd [file join $::T(run) mc mc_${b}_schematic_${c}_$seed]
+                set rd [file join [srun mc $style] mc_${b}_schematic_${c}_$seed]
                 set arr [zt::read_file $rd/array.sp]
                 set deck [zt::read_file $rd/deck.sp]
                 expect {[regexp "cornerMOSlv.lib [dict get $cd mos][dict get $s mismatch mos_suffix]\n" $arr]} "$row $c loads the MOS mismatch section"
@@ -157,12 +171,13 @@ test column.mc_decks_use_spec_values {
     }
     # the offset deck: the pixel held in reset, vrst at each level by the chain's gain
     set c [lindex [dict get [mc_where] offset_sigma] 0]
-    set rd [file join $::T(run) mc mc_offset_schematic_${c}_[lindex $sd 0]]
+    set rd [file join [srun mc $style] mc_offset_schematic_${c}_[lindex $sd 0]]
     set arr [zt::read_file $rd/array.sp]; set deck [zt::read_file $rd/deck.sp]
     expect {[regexp "\nVrstn0 rst_n_0 0 0\n" $arr]} "offset: row 0 held in reset"
     set vtop [expr {[dict get [zt::corner $c] vdd] - [dict get $s read vrst_below]}]
     foreach {l drop} [dict get $s mismatch levels] {
-        expect {[regexp "alterparam vrst = [format %.4f [expr {$vtop - $drop / [mc_gain $c]}]]\n" $deck]} "offset: level $l at vrst $vtop - $drop / gain"
+        expect {[regexp "alterparam vrst = [format %.4f [expr {$vtop - $drop / [mc_gain $style $c]}]]\n" $deck]} "offset: level $l at vrst $vtop - $drop / gain"
     }
     expect {[regexp "\nCl_out_0 out_0 vss [dict get $s buffer load_f]\n" $arr]} "offset: the buffer drives its spec load"
+  }
 }

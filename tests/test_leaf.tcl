@@ -285,30 +285,161 @@ test leaf.hand_closed_forms {
 }
 
 test leaf.netlists_parse_and_cover_devices {
-    foreach {leaf ports ndev} {pix3t {vdd vrst rst_n sel_n col pd vss} 5 col_bias {col vbn vss} 1
-                                col_sh_nmos {in out g vdd vss} 3 cds_caps {vr vs vss} 16
-                                col_buf {vr vs rds rds_n rdr rdr_n vbp out vdd vss} 6} {
-        set d [zt::leafspice::parse [zt::leafspice::leaf_path $zt::root $leaf]]
-        expect {[dict get $d $leaf ports] eq $ports} "$leaf ports [dict get $d $leaf ports]"
-        expect {[llength [dict get $d $leaf devices]] == $ndev} "$leaf has $ndev devices"
-        foreach dev [dict get $d $leaf devices] {
-            expect {[dict get $dev model] in {sg13_lv_nmos sg13_lv_pmos cap_cmim dantenna}} "$leaf uses only the specification's devices"
+    # every leaf a built style uses: its ports are its tile's (the floorplan's
+    # connections, in the leaf's own order), its devices the specification's,
+    # and it has a README; the shared leaves' device counts as drawn
+    set ndev {pix3t 5 col_bias 1 cds_caps 16 col_buf 6}
+    set seen {}
+    foreach style [styles] {
+        foreach i [zt::floorplan::instances 1 1 $style] {
+            set leaf [dict get $i leaf]
+            if {$leaf in $seen} continue
+            lappend seen $leaf
+            set d [zt::leafspice::parse [zt::leafspice::leaf_path $zt::root $leaf]]
+            set ports [dict get $d $leaf ports]
+            expect {[lsort $ports] eq [lsort [dict keys [dict get $i conn]]]} "$style: $leaf ports $ports are tile [dict get $i name]'s ([dict keys [dict get $i conn]])"
+            expect {[llength [dict get $d $leaf devices]] > 0} "$leaf has devices"
+            if {[dict exists $ndev $leaf]} {
+                expect {[llength [dict get $d $leaf devices]] == [dict get $ndev $leaf]} "$leaf has [dict get $ndev $leaf] devices"
+            }
+            foreach dev [dict get $d $leaf devices] {
+                expect {[dict get $dev model] in {sg13_lv_nmos sg13_lv_pmos cap_cmim dantenna}} "$leaf uses only the specification's devices"
+            }
+            expect {[file exists [file join $zt::root leaves $leaf README.md]]} "$leaf has a README"
         }
-        expect {[file exists [file join $zt::root leaves $leaf README.md]]} "$leaf has a README"
+    }
+    expect {[llength $seen] >= 5} "five tiles' leaves at least ($seen)"
+}
+
+test leaf.roles_declared_by_each_leaf {
+    # the names the rest of the project reaches a leaf's devices by come from
+    # the leaf's role lines: each tile's leaf in every built style declares
+    # the roles the benches, the hand analysis and the tests ask of it, each
+    # a device of its subckt; a role line that cannot be read, a role twice,
+    # a device or subckt not there: an error, never a guess
+    set want {switch {pass pass_col} pixel {follower select reset} bias {sink ref} buffer {follower source} caps {plate}}
+    foreach style [styles] {
+        dict for {tile roles} $want {
+            set leaf [zt::floorplan::tile_leaf $style $tile]
+            set r [zt::leaf::roles $leaf]
+            foreach role $roles {
+                expect {[dict exists $r $role]} "$style: $leaf ($tile) declares role $role ([dict keys $r])"
+                set dv [dict get $r $role]
+                set d [zt::leafspice::parse [zt::leafspice::leaf_path $zt::root $leaf]]
+                set names [lmap x [dict get $d [dict get $dv subckt] devices] {dict get $x name}]
+                expect {[dict get $dv inst] in $names} "$leaf $role: [dict get $dv inst] is a device of [dict get $dv subckt]"
+            }
+        }
+    }
+    # the ngspice name a bench reads: the instance path, the device, the model
+    set sw [zt::floorplan::tile_leaf [first_style] switch]
+    set dv [zt::leaf::device $sw pass]
+    expect {[zt::leaf::op x1.xshr_0 $sw pass gds] eq "@n.x1.xshr_0.[string tolower [dict get $dv inst]].n[dict get $dv model]\[gds\]"} "op path of $sw pass"
+    expect {[catch {zt::leaf::device $sw no_such_role} m] && [string match "*declares no role 'no_such_role'*" $m]} "an undeclared role is an error ($m)"
+    set sub ".subckt a x\nXM1 x x x x m\n.ends a\n"
+    foreach {text want} [list "* zt role pass\n$sub" "not '\\* zt role" "* zt role pass XM9\n$sub" "no device of a" \
+            "* zt role p XM1\n* zt role p XM1\n$sub" "declared twice" "* zt role p XM1 b\n$sub" "names subckt b"] {
+        expect {[catch {zt::leaf::roles_text a $text} m] && [string match "*$want*" $m]} "bad role lines: $want ($m)"
+    }
+    expect {[dict get [zt::leaf::roles_text a "* zt role p XM1\n$sub"] p] eq {inst XM1 model m subckt a}} "a good role line"
+}
+
+test leaf.style_added_by_the_spec_alone {
+    # a copy of the spec with a made-up second style that reuses the first
+    # style's switch leaf under another key: the floorplan, the validation,
+    # the instance list and the compiled netlist (compile.tcl, netlist view)
+    # follow it with no code edit; a style naming a tile it cannot choose, or
+    # no switch, is refused in one line
+    set first [first_style]
+    set sw [zt::floorplan::tile_leaf $first switch]
+    set dir [zt::fresh_dir [file join $::T(run) style_spec]]
+    set text [zt::read_file [file join $zt::root spec spec.tcl]]
+    append text "\ndict set zt_spec styles zz_made_up {switch $sw}\n"
+    append text "dict set zt_spec styles zz_bad_tile {switch $sw clock nope}\n"
+    append text "dict set zt_spec styles zz_no_switch {}\n"
+    zt::write_file $dir/spec.tcl $text
+    set saved [expr {[info exists ::env(ZT_SPEC)] ? $::env(ZT_SPEC) : ""}]
+    set ::env(ZT_SPEC) $dir/spec.tcl
+    try {
+        expect {[styles] eq [list $first zz_made_up zz_bad_tile zz_no_switch]} "the styles are the spec copy's ([styles])"
+        expect {[zt::floorplan::validate 2 2 zz_made_up] eq ""} "the made-up style is valid"
+        expect {[string match "*names tile 'clock'*" [zt::floorplan::validate 2 2 zz_bad_tile]]} "a tile no style chooses is refused"
+        expect {[string match "*names no switch leaf*" [zt::floorplan::validate 2 2 zz_no_switch]]} "a style with no switch is refused"
+        set a [zt::floorplan::instances 2 2 $first]
+        set b [zt::floorplan::instances 2 2 zz_made_up]
+        expect {$a eq $b} "the same instance list as $first (its switch leaf, every tile)"
+        foreach i $b { if {[string match sh?_* [dict get $i name]]} { expect {[dict get $i leaf] eq $sw} "[dict get $i name] is $sw" } }
+        set top [zt::floorplan::top_name 2 2 zz_made_up]
+        lassign [run_cmd env ZT_SPEC=$dir/spec.tcl tclsh [file join $zt::root compile.tcl] 2 2 zz_made_up -views netlist -out $dir/build] rc msg
+        expect {$rc == 0} "compile.tcl 2 2 zz_made_up (netlist) with the spec copy ($msg)"
+        foreach ext {spice cdl inst.tcl} { expect {[file size $dir/build/$top/$top.$ext] > 0} "$top.$ext written" }
+        set t [zt::read_file $dir/build/$top/$top.spice]
+        set t0 [zt::netlist::spice 2 2 $first]
+        set t1 [string map [list [zt::floorplan::top_name 2 2 $first] $top] $t0]
+        expect {$t eq $t1} "its netlist is the $first netlist under the name $top"
+        expect {[regexp "\nXshr_0 \[^\n\]* $sw\n" $t] && [regexp "\n.subckt $sw " $t]} "shr_0 is an instance of $sw, copied from its leaf"
+        expect {[zt::bench::switch_leaf $dir/build/$top/$top.spice] eq $sw} "the benches find its switch leaf in the netlist"
+        lassign [run_cmd env ZT_SPEC=$dir/spec.tcl tclsh [file join $zt::root compile.tcl] 2 2 zz_bad_tile -views netlist -out $dir/build] rc msg
+        expect {$rc != 0 && [llength [split [string trim $msg] \n]] == 1 && [string match "*clock*" $msg]} "compile refuses the bad style in one line ($msg)"
+    } finally {
+        if {$saved eq ""} { unset -nocomplain ::env(ZT_SPEC) } else { set ::env(ZT_SPEC) $saved }
+    }
+    expect {"zz_made_up" ni [styles]} "the project's spec is back"
+}
+
+test leaf.spec_styles_known_and_built {
+    # the built styles are the spec's `styles`; each of the specification's
+    # three styles not built is an unbuilt deliverable (leaf.switch_<style>),
+    # and compile says so in one line; each built one's switch leaf has its
+    # folder with the netlist and the layout script
+    set d [dict get [zt::spec] deliverables]
+    foreach s {nmos cmos nmos_diff} {
+        if {$s in [styles]} continue
+        expect {[dict get $d leaf.switch_$s status] eq "unbuilt"} "$s: leaf.switch_$s unbuilt"
+        expect {[string match "*not built yet*" [zt::floorplan::validate 2 2 $s]]} "$s: not built yet"
+    }
+    foreach s [styles] {
+        set sw [zt::floorplan::tile_leaf $s switch]
+        foreach f [list $sw.spice $sw.tcl README.md] {
+            expect {[file isfile [file join $zt::root leaves $sw $f]]} "$s: leaves/$sw/$f"
+        }
     }
 }
 
 test leaf.cdl_view_matches_spice_view {
-    # every device of the SPICE view is in the CDL view with the same nets and sizes
-    set sp [zt::netlist::spice 2 2 nmos]
+    # every device of the SPICE view is in the CDL view with the same nets and
+    # sizes: one M, C or D card per MOS, MIM cap or diode of each leaf used
+    set style [first_style]
+    set sp [zt::netlist::spice 2 2 $style]
     set cdl [zt::cdl::from_spice $sp]
     set a [zt::leafspice::parse_text $sp]
+    set want [dict create M 0 C 0 D 0]
+    dict for {sub d} $a {
+        if {$sub eq [zt::floorplan::top_name 2 2 $style]} continue
+        foreach dev [dict get $d devices] {
+            switch -- [dict get $dev model] {
+                sg13_lv_nmos - sg13_lv_pmos { dict incr want M }
+                cap_cmim { dict incr want C }
+                dantenna { dict incr want D }
+            }
+        }
+    }
+    set kinds [dict create M 0 C 0 D 0]
     foreach l [zt::leafspice::lines $cdl] {
         if {[regexp {^([MCD])(\S+)\s} $l -> k n]} { dict incr kinds $k }
     }
-    expect {[dict get $kinds M] == 13 && [dict get $kinds C] == 17 && [dict get $kinds D] == 1} "CDL device cards per leaf ($kinds)"
+    expect {$kinds eq $want && [dict get $kinds M] > 0 && [dict get $kinds C] > 0 && [dict get $kinds D] > 0} "CDL device cards per leaf ($kinds, want $want)"
     expect {[regexp {MMf vss g out out sg13_lv_pmos w=10u l=0.3u m=1\n} $cdl]} "the buffer's follower with its well on its source"
-    expect {[regexp {MMs1 in g mid vss sg13_lv_nmos w=8u l=0.13u m=1\n} $cdl]} "switch as an M card with total w, l, no ng"
+    # the switch's column-side NMOS (a multi-finger device): an M card with its total w, l, no ng
+    set sw [zt::floorplan::tile_leaf $style switch]
+    set n [zt::leaf::inst $sw pass_col]
+    foreach dev [dict get $a $sw devices] {
+        if {[dict get $dev name] ne $n} continue
+        set p [dict get $dev params]
+        set card "M[string range $n 1 end] [join [dict get $dev nets] { }] [dict get $dev model] w=[dict get $p w] l=[dict get $p l] m=[dict get $p m]\n"
+        expect {[dict exists $p ng] && [dict get $p ng] > 1} "$sw $n has fingers ([dict get $dev params])"
+        expect {[string first $card $cdl] >= 0} "switch as an M card with total w, l, no ng ($card)"
+    }
     expect {[regexp {CCr0 vr vss cap_cmim w=7u l=36u} $cdl]} "cap as a C card"
     expect {[regexp {DDpd vss pd dantenna w=2u l=2u} $cdl]} "photodiode as a D card"
     expect {[regexp {CCpd pd vss cap_cmim w=8u l=4.5u} $cdl]} "pixel's pd cap as a C card (top plate pd)"
@@ -316,19 +447,29 @@ test leaf.cdl_view_matches_spice_view {
 }
 
 test leaf.floorplan_one_list {
+  foreach style [styles] {
     # netlist instances are exactly the floorplan's, and every column has the same stack
-    set insts [zt::floorplan::instances 3 2 nmos]
-    expect {[llength $insts] == 2 * (5 + 3)} "2 columns x (5 + 3 rows) tiles"
-    set sp [zt::netlist::spice 3 2 nmos]
+    set insts [zt::floorplan::instances 3 2 $style]
+    expect {[llength $insts] == 2 * (5 + 3)} "$style: 2 columns x (5 + 3 rows) tiles"
+    set sp [zt::netlist::spice 3 2 $style]
     foreach i $insts {
-        expect {[regexp "\nX[dict get $i name] " $sp]} "netlist has X[dict get $i name]"
+        expect {[regexp "\nX[dict get $i name] " $sp]} "$style: netlist has X[dict get $i name]"
     }
     set top [string range $sp [string first ".subckt zt_" $sp] end]
-    expect {[llength [regexp -all -inline {\nX} $top]] == [llength $insts]} "no extra instances"
-    foreach {r c s w} {1 1 nmos "" 0 1 nmos rows 2 0 nmos cols 1 2 cmos "not built" 2 2 bogus unknown 300 1 nmos rows x 1 nmos rows} {
+    expect {[llength [regexp -all -inline {\nX} $top]] == [llength $insts]} "$style: no extra instances"
+    # the style's switch in both switch tiles, and the leaves the netlist copies are the list's
+    foreach i $insts {
+        if {[string match sh?_* [dict get $i name]]} { expect {[dict get $i leaf] eq [zt::floorplan::tile_leaf $style switch]} "$style: [dict get $i name] is the style's switch" }
+    }
+    set subs [lmap l [regexp -all -inline -line {^\.subckt \S+} $sp] {lindex $l 1}]
+    expect {[lrange $subs 0 end-1] eq [zt::floorplan::used_leaves $insts]} "$style: the netlist holds exactly the leaves the list names ($subs)"
+    set cases [list 1 1 $style "" 0 1 $style rows 2 0 $style cols 2 2 bogus unknown 300 1 $style rows x 1 $style rows]
+    foreach s {nmos cmos nmos_diff} { if {$s ni [styles]} { lappend cases 1 2 $s "not built" } }
+    foreach {r c s w} $cases {
         set why [zt::floorplan::validate $r $c $s]
         if {$w eq ""} { expect {$why eq ""} "$r $c $s valid" } else { expect {[string match "*$w*" $why]} "$r $c $s: $why" }
     }
+  }
 }
 
 test leaf.pix3t_bench_photodiode_and_follower {

@@ -162,7 +162,8 @@ proc droop_check {c case} {
     set th [dict get [zt::row droop] cond t_hold]
     set deck [string map [list @CORNER@ $c @MODELS@ [file join $kit libs.tech ngspice models] \
         @MOS@ [dict get $cd mos] @CAP@ [dict get $cd cap] @LEAVES@ [file join $zt::root leaves] \
-        @TEMP@ [dict get $cd temp] @VDD@ [dict get $cd vdd] @VCOL@ [dict get $d vcol] @VHOLD@ [dict get $d vhold] @THOLD@ $th] \
+        @TEMP@ [dict get $cd temp] @VDD@ [dict get $cd vdd] @VCOL@ [dict get $d vcol] @VHOLD@ [dict get $d vhold] @THOLD@ $th \
+        @SWITCH@ [zt::hand::rows::leaf switch]] \
         [zt::read_file [file join $zt::root hand check_droop.sp]]]
     set rd [file join $::T(run) hand_droop_${c}_$case]
     return [list $d [zt::bench::finish [zt::bench::start $rd $deck] $rd]]
@@ -206,8 +207,10 @@ test leaf.hand_offset_pelgrom_matches_kit_mismatch {
     set seeds {}
     for {set s 1} {$s <= 40} {incr s} { lappend seeds $s }
     set kit [zt::kit]
+    set sw [zt::hand::rows::leaf switch]
     set deck [string map [list @MODELS@ [file join $kit libs.tech ngspice models] \
-        @LEAVES@ [file join $zt::root leaves] @SEEDS@ $seeds] [zt::read_file [file join $zt::root hand check_vth_mc.sp]]]
+        @LEAVES@ [file join $zt::root leaves] @SEEDS@ $seeds @SWITCH@ $sw @PASS@ [zt::leaf::op xsw $sw pass]] \
+        [zt::read_file [file join $zt::root hand check_vth_mc.sp]]]
     set rd [file join $::T(run) hand_vth_mc]
     set raw [zt::bench::finish [zt::bench::start $rd $deck] $rd]
     set v {}
@@ -224,19 +227,26 @@ test leaf.hand_offset_pelgrom_matches_kit_mismatch {
     foreach lvl {reset signal} { expect {[dict get $o sigma] > [dict get $o parts $lvl sigma]} "offset above the $lvl sample alone" }
 }
 
-# The T's held-side NMOS alone, as a single switch from the column to the held
-# node (subckt sh_single): its line in the leaf with its middle-node terminal
-# on the column.
+# The T's held-side NMOS (the switch leaf's pass) alone, as a single switch
+# from the column to the held node (subckt sh_single): its line in the leaf
+# with the terminal it shares with the column-side NMOS (pass_col: the T's
+# middle node) on the column.
 proc single_switch_subckt {} {
-    set d [zt::leafspice::parse [zt::leafspice::leaf_path $zt::root col_sh_nmos]]
-    foreach dev [dict get $d col_sh_nmos devices] {
-        if {[string equal -nocase [dict get $dev name] XMs2]} {
-            set l "XMs2 [join [lmap n [dict get $dev nets] {expr {$n eq "mid" ? "in" : $n}}] { }] [dict get $dev model]"
-            dict for {k v} [dict get $dev params] { append l " $k=$v" }
-            return ".subckt sh_single in out g vdd vss\n$l\n.ends sh_single"
-        }
+    set sw [zt::hand::rows::leaf switch]
+    set d [zt::leafspice::parse [zt::leafspice::leaf_path $zt::root $sw]]
+    set devs {}
+    foreach dev [dict get $d $sw devices] { dict set devs [dict get $dev name] $dev }
+    set p [dict get $devs [zt::leaf::inst $sw pass]]
+    set c [dict get $devs [zt::leaf::inst $sw pass_col]]
+    # drain and source of each: the one node both have
+    set mid {}
+    foreach n [lmap i {0 2} {lindex [dict get $p nets] $i}] {
+        if {$n in [lmap i {0 2} {lindex [dict get $c nets] $i}]} { lappend mid $n }
     }
-    error "col_sh_nmos has no XMs2"
+    if {[llength $mid] != 1} { error "$sw: pass and pass_col share no one node ($mid)" }
+    set l "[dict get $p name] [join [lmap n [dict get $p nets] {expr {$n eq $mid ? "in" : $n}}] { }] [dict get $p model]"
+    dict for {k v} [dict get $p params] { append l " $k=$v" }
+    return ".subckt sh_single in out g vdd vss\n$l\n.ends sh_single"
 }
 test leaf.hand_offset_charge_matches_pedestal {
     # the mean error of one sample (the T's channel charge, the overlaps' charge
@@ -257,7 +267,8 @@ test leaf.hand_offset_charge_matches_pedestal {
         foreach {lvl vcol} [list signal [expr {[dict get $a levels col_hi] - $range}] reset [dict get $a levels col_hi]] {
             set deck [string map [list @CORNER@ $c @MODELS@ [file join $kit libs.tech ngspice models] \
                 @MOS@ [dict get $cd mos] @CAP@ [dict get $cd cap] @LEAVES@ [file join $zt::root leaves] \
-                @TEMP@ [dict get $cd temp] @VDD@ [dict get $cd vdd] @VCOL@ $vcol @SINGLE@ [single_switch_subckt]] \
+                @TEMP@ [dict get $cd temp] @VDD@ [dict get $cd vdd] @VCOL@ $vcol @SINGLE@ [single_switch_subckt] \
+                @SWITCH@ [zt::hand::rows::leaf switch]] \
                 [zt::read_file [file join $zt::root hand check_pedestal.sp]]]
             lappend tasks [list [list $c $lvl $vcol] [file join $::T(run) hand_pedestal_${c}_$lvl] $deck]
         }

@@ -80,7 +80,7 @@ test leaf.headroom_variants_edit_only_bench_copies {
     expect {[dict get $a pix.spice] eq "[zt::hand::headroom::subckt_text $rec pix3t]\n"} "milestone = the record's pix3t"
     expect {[dict get $a bias.spice] eq "[zt::hand::headroom::subckt_text $rec {col_bias col_bias_ref}]\n"} "milestone = the record's bias"
     set d0 [zt::hand::headroom::devices $a]
-    # the milestone's sizes (6b40af0): a changed record is caught
+    # the milestone's sizes (6b40af0; the record's own device names): a changed record is caught
     foreach {inst w l model} {xmsf 2 0.2 sg13_lv_nmos xmsel 2 0.13 sg13_lv_nmos xmsink 5 2 sg13_lv_nmos xmref 1.35 2 sg13_lv_nmos} {
         expect {[dict get $d0 $inst w] == $w && [dict get $d0 $inst l] == $l && [dict get $d0 $inst model] eq $model} "record $inst W $w L $l $model"
     }

@@ -47,7 +47,7 @@ test top.readme_names_the_two_commands {
 test top.row_script_bad_input_one_line_error {
     # scripts/row.tcl (one spec row's bench; the planted faults' column gates):
     # bad input and no kit give one line and exit 2, before any bench runs
-    set n [slice_netlist]
+    set n [slice_netlist [first_style]]
     set out [file join $::T(run) row_bad]
     foreach {args want} [list {} usage [list $n settling] usage [list /nonexistent.spice settling ss] "no netlist" \
             [list $n sdr_nmos_diff tt] "no bench" [list $n settling zz] "no corner" [list $n settling ss -seeds 40] "-seeds is for" \

@@ -26,10 +26,10 @@ from Debian what is missing.
 |---|---|
 | `spec/spec.tcl` | the specification as data: the table's rows (each limit the specification's), corners, RC pairs, and the deliverables (built with their tests, or not yet, with the reason) |
 | `compile.tcl` | `tclsh compile.tcl rows cols style` builds `build/zt_<r>x<c>_<style>/` |
-| `lib/floorplan.tcl` | the one list of instances and connections both views come from |
+| `lib/floorplan.tcl` | the one list of instances and connections both views come from; the style's leaves (spec `styles`) |
 | `lib/netlist.tcl`, `lib/cdl.tcl` | schematic SPICE (X devices) and CDL (M/C/D) views |
 | `lib/layout.tcl`, `scripts/magic_layout.tcl` | Magic placement by abutment, GDS, extraction |
-| `leaves/<leaf>/` | one folder per leaf: `<leaf>.spice`, `<leaf>.tcl` (Magic layout), its bench (`bench_<leaf>.sp`, pix3t so far), README |
+| `leaves/<leaf>/` | one folder per leaf: `<leaf>.spice` (opening with the role lines that name its devices for the rest of the project), `<leaf>.tcl` (Magic layout), its bench (`bench_<leaf>.sp`, pix3t so far), README |
 | `benches/` | one template per analysis, filled per corner by `lib/bench.tcl` |
 | `hand/` | hand analysis (`make hand`): every row from the kit's operating points (`rows.tcl`), the headroom grid (`headroom.tcl`), the seed's sampling-time forms corrected (`sampling.tcl`), the milestone table; `hand/README.md` has the derivations |
 | `spec/milestone.tcl` | the spec table as fixed at the first milestone, with the hand analysis behind each row (no row revised); `make milestone` and a test hold `spec/spec.tcl` to it |
@@ -77,6 +77,43 @@ netlists' comments, `hand/README.md` and the sign-off report):
 - **Read** (spec `read`): reset level vdd - 0.05 V (where the NMOS switch still
   passes the column's top); select, sample the signal (1 us), reset 0.2 us,
   sample the reset level with the reset on (1 us), integrate 0.2 us deselected.
+
+## Adding a style
+
+A switch style is data: spec `styles` maps each built style to the leaves it
+chooses (today `nmos {switch col_sh_nmos}`; a style chooses the switch tile's
+leaf, the other tiles are the floorplan's shared leaves). `compile.tcl`
+accepts a style when it is in that list (the specification's cmos and
+nmos_diff are known and refused as "not built yet"; their deliverables say
+why). The floorplan puts the style's switch in both switch tiles, Magic draws
+exactly the leaves the instance list names, the cell height sums that list's
+tiles below the pixels, and the leaf LVS checks each leaf the list uses.
+Nothing outside a leaf names its devices: each leaf's netlist opens with
+role lines (`* zt role pass XMs2`, `* zt role follower XMsf`, ...; read by
+`zt::leaf` in `lib/leafspice.tcl`), and the benches' operating-point prints,
+the hand analysis, the Monte Carlo's pair bench and the tests reach devices
+through them; bench templates that build the switch alone take its subckt
+as `@SWITCH@` from the compiled netlist or the style.
+
+A new style touches these files and no others:
+
+- `leaves/<leaf>/<leaf>.spice`: `.subckt <leaf> in out g vdd vss`, with role
+  lines for `pass` (the held-side device, whose channel charge lands on the
+  hold cap) and `pass_col` (the column-side device);
+- `leaves/<leaf>/<leaf>.tcl`: its Magic tile, keeping the tiling contract in
+  `lib/layout.tcl`;
+- `leaves/<leaf>/README.md`;
+- `spec/spec.tcl`: one line in `styles` (and, for one of the specification's
+  styles, its `leaf.switch_<style>` deliverable set to built).
+
+The tests walk every style in `styles` through netlist, layout, DRC, both LVS
+tools, the leaf LVS and the CDS benches, so a style added later is covered
+without a test edit; `leaf.style_added_by_the_spec_alone` builds a spec copy
+(`ZT_SPEC`) with a made-up style on `col_sh_nmos` and shows the floorplan,
+instance list and netlist follow it. What still assumes the T of two NMOS in
+series: the settling bench's switch conductance (pass and pass_col in
+series) and the hand analysis's switch terms (`hand/rows.tcl`: the T's
+middle node, its clamp); a switch of another shape needs those read again.
 
 ## Corners and mismatch
 
