@@ -30,7 +30,8 @@ namespace eval zt::floorplan {
 proc zt::floorplan::styles {} { return [dict keys [dict get [zt::spec] styles]] }
 
 # A built style's leaves: dict tile -> leaf (the style's choices over the
-# shared ones). Raises on a tile the floorplan has no slot for or one left empty.
+# shared ones). Raises on a style not in the spec, a tile a style may not
+# choose, or a tile left without a leaf.
 proc zt::floorplan::leaves {style} {
     variable tiles; variable chosen
     set s [dict get [zt::spec] styles]
@@ -122,14 +123,6 @@ proc zt::floorplan::used_leaves {insts} {
     set out {}
     foreach i $insts { if {[dict get $i leaf] ni $out} { lappend out [dict get $i leaf] } }
     return $out
-}
-
-# The leaf of instance `name` (e.g. shr_0) in a rows x cols array of a style.
-proc zt::floorplan::leaf_of {rows cols style name} {
-    foreach i [instances $rows $cols $style] {
-        if {[dict get $i name] eq $name} { return [dict get $i leaf] }
-    }
-    error "no instance $name in [top_name $rows $cols $style]"
 }
 
 # The instance file Magic reads (lib/layout.tcl): three Tcl variables.

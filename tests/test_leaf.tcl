@@ -393,7 +393,9 @@ test leaf.spec_styles_known_and_built {
     # and compile says so in one line; each built one's switch leaf has its
     # folder with the netlist and the layout script
     set d [dict get [zt::spec] deliverables]
-    foreach s {nmos cmos nmos_diff} {
+    set three [spec_grab {sampling switch in three styles: ([a-z_]+), ([a-z_]+), ([a-z_]+);}]
+    expect {[lsort $three] eq [lsort $zt::floorplan::known_styles]} "the known styles are the specification's ($three)"
+    foreach s $zt::floorplan::known_styles {
         if {$s in [styles]} continue
         expect {[dict get $d leaf.switch_$s status] eq "unbuilt"} "$s: leaf.switch_$s unbuilt"
         expect {[string match "*not built yet*" [zt::floorplan::validate 2 2 $s]]} "$s: not built yet"
@@ -464,7 +466,7 @@ test leaf.floorplan_one_list {
     set subs [lmap l [regexp -all -inline -line {^\.subckt \S+} $sp] {lindex $l 1}]
     expect {[lrange $subs 0 end-1] eq [zt::floorplan::used_leaves $insts]} "$style: the netlist holds exactly the leaves the list names ($subs)"
     set cases [list 1 1 $style "" 0 1 $style rows 2 0 $style cols 2 2 bogus unknown 300 1 $style rows x 1 $style rows]
-    foreach s {nmos cmos nmos_diff} { if {$s ni [styles]} { lappend cases 1 2 $s "not built" } }
+    foreach s $zt::floorplan::known_styles { if {$s ni [styles]} { lappend cases 1 2 $s "not built" } }
     foreach {r c s w} $cases {
         set why [zt::floorplan::validate $r $c $s]
         if {$w eq ""} { expect {$why eq ""} "$r $c $s valid" } else { expect {[string match "*$w*" $why]} "$r $c $s: $why" }

@@ -8,8 +8,12 @@ proc compile_try {args} {
 }
 
 test top.compile_bad_input_one_line_error {
-    foreach {args want} {{0 2 nmos} rows {2 x nmos} cols {2 2 foo} "unknown style" {2 2 cmos} "not built"
-                          {2 2} usage {2 2 nmos extra} usage {-1 2 nmos} rows {2 2 nmos -views bogus} view} {
+    set s [first_style]
+    set cases [list [list 0 2 $s] rows [list 2 x $s] cols {2 2 foo} "unknown style" \
+        {2 2} usage [list 2 2 $s extra] usage [list -1 2 $s] rows [list 2 2 $s -views bogus] view]
+    # the specification's styles not built (cmos, nmos_diff today)
+    foreach u $zt::floorplan::known_styles { if {$u ni [styles]} { lappend cases [list 2 2 $u] "not built" } }
+    foreach {args want} $cases {
         lassign [compile_try {*}$args] rc msg files tmps
         expect {$rc != 0} "compile $args exits non-zero"
         expect {[llength [split [string trim $msg] \n]] == 1} "compile $args: one line ($msg)"
@@ -23,7 +27,7 @@ test top.nokit_compile_and_gates {
     set saved $::env(PDK_ROOT)
     foreach root [list /nonexistent/pdk ""] {
         set ::env(PDK_ROOT) $root
-        lassign [compile_try 2 2 nmos] rc msg files tmps
+        lassign [compile_try 2 2 [first_style]] rc msg files tmps
         expect {$rc != 0 && [string match "*nokit*" $msg]} "compile with PDK_ROOT='$root' says nokit ($msg)"
         expect {[llength [split [string trim $msg] \n]] == 1} "one line"
         expect {[llength $files] == 0 && [llength $tmps] == 0} "no partial build folder"
