@@ -95,19 +95,22 @@ the hand analysis, the Monte Carlo's pair bench and the tests reach devices
 through them; bench templates that build the switch alone take its subckt
 as `@SWITCH@` from the compiled netlist or the style.
 
-A new style touches these files and no others:
+A new style touches four files, three of them new, and no others:
 
-- `leaves/<leaf>/<leaf>.spice`: `.subckt <leaf> in out g vdd vss`, with role
-  lines for `pass` (the held-side device, whose channel charge lands on the
-  hold cap) and `pass_col` (the column-side device);
-- `leaves/<leaf>/<leaf>.tcl`: its Magic tile, keeping the tiling contract in
-  `lib/layout.tcl`;
-- `leaves/<leaf>/README.md`;
+- `leaves/<leaf>/<leaf>.spice` (new): `.subckt <leaf> in out g vdd vss`, with
+  role lines for `pass` (the held-side device, whose channel charge lands on
+  the hold cap) and `pass_col` (the column-side device);
+- `leaves/<leaf>/<leaf>.tcl` (new): its Magic tile (`zt::lay::<leaf>`: its
+  `params` and `draw`), keeping the tiling contract in `lib/layout.tcl`; the
+  floorplan places it twice a column, the signal switch mirrored;
+- `leaves/<leaf>/README.md` (new);
 - `spec/spec.tcl`: one line in `styles` (and, for one of the specification's
-  styles, its `leaf.switch_<style>` deliverable set to built).
+  styles, its `leaf.switch_<style>` deliverable set to built, with its tests).
 
 The tests walk every style in `styles` through netlist, layout, DRC, both LVS
-tools, the leaf LVS and the CDS benches, so a style added later is covered
+tools, the leaf LVS, the CDS benches and the Monte Carlo (schematic and
+extracted; the planted faults and the LVS damage cases run on the first
+style), so a style added later is covered
 without a test edit; `leaf.style_added_by_the_spec_alone` builds a spec copy
 (`ZT_SPEC`) with a made-up style on `col_sh_nmos` and shows the floorplan,
 instance list and netlist follow it. What still assumes the T of two NMOS in
