@@ -31,11 +31,6 @@ namespace eval zt::hand::headroom {
     variable gain_frac 0.95
     # DC sweep step (V); sweeps run 0..vdd, a fixed count per supply
     variable step 0.005
-    # The devices the deck reads, by role: their instance paths in the deck
-    # (the one place they are written; probes and idle_ids add the model):
-    # the selected pixel's follower and select, the sink, and the idle row's
-    # select, whose source junction and gate overlap load the column.
-    variable probe_devs {sf x1.xmsf sel x1.xmsel sink xb.xmsink idle x3.xmsel}
     # Architecture options: name, what, edits of the milestone record's text.
     # Edits:
     #   scale INST PARAM FACTOR   multiply a device parameter
@@ -134,23 +129,38 @@ proc zt::hand::headroom::area {devs inst} {
     return [expr {[dict get $devs $inst w] * [dict get $devs $inst l] * [dict get $devs $inst m]}]
 }
 
+# The lower-case name of the device the built column's leaf of a tile
+# (pixel, bias) declares for a role: dn pixel follower -> xmsf. The
+# milestone record (and the variants' edits of it) keeps the names the
+# leaves had then, which are these.
+proc zt::hand::headroom::dn {tile role} {
+    return [string tolower [zt::leaf::inst [zt::floorplan::shared $tile] $role]]
+}
+
 # True when the follower's source is the column (select in the drain).
 proc zt::hand::headroom::sel_at_drain {devs} {
-    return [expr {[lindex [dict get $devs xmsf nets] 2] eq "col"}]
+    return [expr {[lindex [dict get $devs [dn pixel follower] nets] 2] eq "col"}]
 }
 
 # Does a variant touch the bias devices (then it runs at the milestone column's current)?
 proc zt::hand::headroom::touches_bias {edits} {
-    foreach e $edits { if {[string tolower [lindex $e 1]] in {xmsink xmref}} { return 1 } }
+    foreach e $edits { if {[string tolower [lindex $e 1]] in [list [dn bias sink] [dn bias ref]]} { return 1 } }
     return 0
+}
+# The devices the deck reads, by the roles their leaves declare: their
+# instance paths in the deck (the one place they are written; probes and
+# idle_ids add the model): the selected pixel's follower and select, the
+# sink, and the idle row's select, whose source junction and gate overlap
+# load the column.
+proc zt::hand::headroom::probe_devs {} {
+    return [dict create sf x1.[dn pixel follower] sel x1.[dn pixel select] sink xb.[dn bias sink] idle x3.[dn pixel select]]
 }
 # Operating-point probes: ZT key -> ngspice expression.
 proc zt::hand::headroom::probes {{selmodel sg13_lv_nmos}} {
-    variable probe_devs
     set p [list pd v(pd) mid v(x1.mid) col v(col) vbn v(vbn) vdd v(vdd)]
     set op {vgs vds ids vth vdss gm gmb gds cgg sid}
     foreach {k qs} [list sf $op sel $op sink $op idle {cjs cgs}] {
-        set dev [dict get $probe_devs $k]
+        set dev [dict get [probe_devs] $k]
         set m [expr {$k in {sel idle} ? $selmodel : "sg13_lv_nmos"}]
         foreach q $qs {
             lappend p ${k}_$q "@n.$dev.n$m\[$q\]"
@@ -160,12 +170,12 @@ proc zt::hand::headroom::probes {{selmodel sg13_lv_nmos}} {
 }
 # The idle row's select current (the transfer's sweep saves it beside the column).
 proc zt::hand::headroom::idle_ids {selmodel} {
-    variable probe_devs
-    return "@n.[dict get $probe_devs idle].n$selmodel\[ids\]"
+    return "@n.[dict get [probe_devs] idle].n$selmodel\[ids\]"
 }
 # The select's model in a device table (from devices).
 proc zt::hand::headroom::selmodel {devs} {
-    return [expr {[dict exists $devs xmsel model] ? [dict get $devs xmsel model] : "sg13_lv_nmos"}]
+    set sel [dn pixel select]
+    return [expr {[dict exists $devs $sel model] ? [dict get $devs $sel model] : "sg13_lv_nmos"}]
 }
 
 # ---------------------------------------------------------------- reading

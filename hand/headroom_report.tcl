@@ -63,7 +63,7 @@ proc zt::hand::headroom::report {res} {
                 [mv [dict get $f margin]] [mv [dict get $f swing95]] [pct [dict get $f inl_top]] \
                 [mv [dict get $f vrst_inl]] [expr {[dict get $f sink_ids] * 1e6}] \
                 [expr {[dict get $f vn_sink] * 1e9}] [rows [dict get $f leak_rows]] \
-                [area $dv xmsink] [area $dv xmsf] [area $dv xmsel] \
+                [area $dv [dn bias sink]] [area $dv [dn pixel follower]] [area $dv [dn pixel select]] \
                 [expr {[dict get $f sf_cgg] * 1e15}] [expr {[dict get $f sel_cgg] * 1e15}] [expr {[dict get $f cidle] * 1e15}]]
         }
         if {[dict exists $arch $p a] && ![dict exists $arch $p a failed]} {
@@ -146,7 +146,7 @@ proc zt::hand::headroom::recommendation {res} {
     set f [dict get $res arch $p $recommend]; set f0 [dict get $res arch $p a]
     set d [dict get $f devs]; set d0 [dict get $f0 devs]
     append t "  costs at [ptname $p] against the milestone column:\n"
-    foreach {inst name} {xmsf follower xmsel select xmsink sink xmref reference} {
+    foreach {inst name} [list [dn pixel follower] follower [dn pixel select] select [dn bias sink] sink [dn bias ref] reference] {
         append t [format "    %-9s W %g L %g m %d (was W %g L %g m %d), area %.2f um2 (was %.2f)\n" $name \
             [dict get $d $inst w] [dict get $d $inst l] [dict get $d $inst m] \
             [dict get $d0 $inst w] [dict get $d0 $inst l] [dict get $d0 $inst m] [area $d $inst] [area $d0 $inst]]
@@ -208,7 +208,7 @@ proc zt::hand::headroom::built_report {res} {
     set p [corner_point ss]
     if {[dict exists $bg $p devs] && [dict exists $rg $p devs]} {
         set d [dict get $bg $p devs]; set d0 [dict get $rg $p devs]
-        foreach {inst name} {xmsf follower xmsel select xmsink sink xmref reference} {
+        foreach {inst name} [list [dn pixel follower] follower [dn pixel select] select [dn bias sink] sink [dn bias ref] reference] {
             append t [format "    %-9s W %g L %g ng %d m %d (%s: W %g L %g ng %d m %d)\n" $name \
                 [dict get $d $inst w] [dict get $d $inst l] [dict get $d $inst ng] [dict get $d $inst m] $recommend \
                 [dict get $d0 $inst w] [dict get $d0 $inst l] [dict get $d0 $inst ng] [dict get $d0 $inst m]]

@@ -17,17 +17,19 @@
 # (two NMOS on one gate, a PMOS clamp that ties their middle node to vdd in
 # hold). During a read the reset level is vdd - vrst_below (spec read).
 namespace eval zt::hand::rows {
-    # device -> {instance path in the deck, op values read}. sw is the T's
-    # held-side NMOS (XMs2: its channel charge and overlap land on the hold
-    # cap), sw1 its column-side NMOS (XMs1).
+    # device -> {deck instance, tile, the role its leaf declares, op values
+    # read}. sw is the T's held-side NMOS (role pass: its channel charge and
+    # overlap land on the hold cap), sw1 its column-side NMOS (pass_col).
     variable devs {
-        sf   {@n.xpix.xmsf.nsg13_lv_nmos    {gm gmb gds sid sfl ids vth vgs vds}}
-        sel  {@n.xpix.xmsel.nsg13_lv_pmos   {gm gds sid sfl ids vth vgs vds}}
-        sink {@n.xbias.xmsink.nsg13_lv_nmos {gm gmb gds sid sfl ids vdss vds}}
-        ref  {@n.xref.xmref.nsg13_lv_nmos   {gm gds sid sfl ids}}
-        sw1  {@n.xshr.xms1.nsg13_lv_nmos    {gds sid vgs vth lp_cox cgsol}}
-        sw   {@n.xshr.xms2.nsg13_lv_nmos    {gm gds sid vgs vth lp_cox cgsol cgdol weff leff}}
+        sf   {xpix  pixel  follower {gm gmb gds sid sfl ids vth vgs vds}}
+        sel  {xpix  pixel  select   {gm gds sid sfl ids vth vgs vds}}
+        sink {xbias bias   sink     {gm gmb gds sid sfl ids vdss vds}}
+        ref  {xref  bias   ref      {gm gds sid sfl ids}}
+        sw1  {xshr  switch pass_col {gds sid vgs vth lp_cox cgsol}}
+        sw   {xshr  switch pass     {gm gds sid vgs vth lp_cox cgsol cgdol weff leff}}
     }
+    # the style whose column this is ("": the spec's first built style)
+    variable style ""
     # what the sweep reads at each pd point (the gain and the switch)
     variable sweepvals {
         sf   {gm gmb gds}
@@ -39,13 +41,13 @@ namespace eval zt::hand::rows {
     # the off T-switch of a hold: its held-side NMOS (the one whose currents
     # reach the held node) and what the droop reads of it; the middle node
     # and the column-side NMOS's current that the clamp supplies
-    variable off @n.xoff.xms2.nsg13_lv_nmos
+    variable off {xoff switch pass}
     variable offvals {ids ijs ijd igs igd igb}
-    variable off1 @n.xoff.xms1.nsg13_lv_nmos
+    variable off1 {xoff switch pass_col}
     # the edges' copy of the chain: its sink and its follower, whose currents
     # the forced held node's sweep writes beside its own
-    variable edge_sink @n.xbiasf.xmsink.nsg13_lv_nmos
-    variable edge_sf   @n.xpixf.xmsf.nsg13_lv_nmos
+    variable edge_sink {xbiasf bias sink}
+    variable edge_sf   {xpixf pixel follower}
     # the pd sweep: from the reset level down by this much (or to 0 V), in
     # this many steps (counts, not times)
     variable pd_span 1.0
@@ -64,6 +66,18 @@ namespace eval zt::hand::rows {
     variable k 1.380649e-23
 }
 foreach f {rows_deck rows_report} { source [file join $::zt::root hand $f.tcl] }
+
+# The style analysed and the leaf it puts in a tile (switch, pixel, bias).
+proc zt::hand::rows::style {} {
+    variable style
+    return [expr {$style ne "" ? $style : [lindex [zt::floorplan::styles] 0]}]
+}
+proc zt::hand::rows::leaf {tile} { return [zt::floorplan::tile_leaf [style] $tile] }
+# ngspice's name of a role's device in the deck: dev {xshr switch pass} gds
+proc zt::hand::rows::dev {d {param ""}} {
+    lassign $d inst tile role
+    return [zt::leaf::op $inst [leaf $tile] $role $param]
+}
 
 proc zt::hand::rows::kelvin {tc} { return [expr {$tc + 273.15}] }
 
@@ -359,17 +373,20 @@ proc zt::hand::rows::mismatch_params {} {
     return $out
 }
 # Switch sizes from the leaf netlist: {w l ng} of one of the T's NMOS (um,
-# w the total width). The model's lp_cox and weff are those of one finger.
-proc zt::hand::rows::switch_size {{inst XMs2}} {
-    set d [zt::leafspice::parse [zt::leafspice::leaf_path $::zt::root col_sh_nmos]]
-    foreach dev [dict get $d col_sh_nmos devices] {
+# w the total width), by the role the leaf declares (pass, pass_col). The
+# model's lp_cox and weff are those of one finger.
+proc zt::hand::rows::switch_size {{role pass}} {
+    set sl [leaf switch]
+    set inst [zt::leaf::inst $sl $role]
+    set d [zt::leafspice::parse [zt::leafspice::leaf_path $::zt::root $sl]]
+    foreach dev [dict get $d $sl devices] {
         if {[string equal -nocase [dict get $dev name] $inst]} {
             set p [dict get $dev params]
             set ng [expr {[dict exists $p ng] ? [dict get $p ng] : 1}]
             return [list [zt::leafspice::um [dict get $p w]] [zt::leafspice::um [dict get $p l]] $ng]
         }
     }
-    error "col_sh_nmos has no $inst"
+    error "$sl has no $inst"
 }
 proc zt::hand::rows::plates {} {
     set d [zt::leafspice::parse [zt::leafspice::leaf_path $::zt::root cds_caps]]
@@ -411,8 +428,8 @@ proc zt::hand::rows::offset {raw corner} {
     set vdd [dict get $c vdd]
     set C [dict get [zt::hand::hold_cap [dict get $c cap]] vr]
     set mm [mismatch_params]
-    lassign [switch_size XMs2] w l ng
-    lassign [switch_size XMs1] w1 l1 ng1
+    lassign [switch_size pass] w l ng
+    lassign [switch_size pass_col] w1 l1 ng1
     lassign [plates] np ap
     set svt [expr {[dict get $mm delvto] / sqrt($w * $l)}]
     set svt1 [expr {[dict get $mm delvto] / sqrt($w1 * $l1)}]
@@ -477,16 +494,18 @@ proc zt::hand::rows::max_cols {} {
 # current source over its reference's (the netlists' sizes; the deck holds no
 # buffer, so this part is the mirror's ratio, not an operating point).
 proc zt::hand::rows::buffer_current {} {
-    set d [zt::leafspice::parse [zt::leafspice::leaf_path $::zt::root col_buf]]
-    foreach {sub inst} {col_buf XMb col_buf_ref XMref} {
+    set bl [zt::floorplan::shared buffer]
+    set d [zt::leafspice::parse [zt::leafspice::leaf_path $::zt::root $bl]]
+    foreach role {source ref} {
+        lassign [dict values [zt::leaf::device $bl $role]] inst - sub
         foreach dev [dict get $d $sub devices] {
             if {[string equal -nocase [dict get $dev name] $inst]} {
                 set p [dict get $dev params]
-                set r($inst) [expr {[zt::leafspice::um [dict get $p w]] / [zt::leafspice::um [dict get $p l]]}]
+                set r($role) [expr {[zt::leafspice::um [dict get $p w]] / [zt::leafspice::um [dict get $p l]]}]
             }
         }
     }
-    return [expr {[dict get [zt::spec] buffer iref] * $r(XMb) / $r(XMref)}]
+    return [expr {[dict get [zt::spec] buffer iref] * $r(source) / $r(ref)}]
 }
 proc zt::hand::rows::current {raw} {
     set s [zt::spec]

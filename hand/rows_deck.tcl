@@ -11,7 +11,7 @@ proc zt::hand::rows::echo_vals {prefix spec} {
     variable devs
     set t ""
     dict for {d vals} $spec {
-        set path [lindex [dict get $devs $d] 0]
+        set path [zt::hand::rows::dev [dict get $devs $d]]
         foreach v $vals {
             append t "let zz = $path\[$v\]\necho \"ZT ${prefix}${d}_$v \$&zz\"\n"
         }
@@ -42,7 +42,7 @@ proc zt::hand::rows::deck {corner} {
     set spec [zt::spec]
     set vdd [dict get $c vdd]
     set top [vtop $corner]
-    dict for {d dv} $devs { dict set all $d [lindex $dv 1] }
+    dict for {d dv} $devs { dict set all $d [lindex $dv 3] }
     # every device value at the reset level; then (template) the levels the
     # droop cases and the edges use, kept in shell variables (they outlive
     # the plot)
@@ -67,9 +67,9 @@ proc zt::hand::rows::deck {corner} {
         append droop "echo \"ZT dr_${name}_vcol \$&v(hcol)\"\necho \"ZT dr_${name}_vhold \$&v(hout)\"\n"
         append droop "echo \"ZT dr_${name}_vmid \$&v(xoff.mid)\"\n"
         append droop "let zz = i(vho)\necho \"ZT dr_${name}_itot \$&zz\"\n"
-        append droop "let zz = $off1\[ids\]\necho \"ZT dr_${name}_ids1 \$&zz\"\n"
+        append droop "let zz = [zt::hand::rows::dev $off1 ids]\necho \"ZT dr_${name}_ids1 \$&zz\"\n"
         foreach v $offvals {
-            append droop "let zz = $off\[$v\]\necho \"ZT dr_${name}_$v \$&zz\"\n"
+            append droop "let zz = [zt::hand::rows::dev $off $v]\necho \"ZT dr_${name}_$v \$&zz\"\n"
         }
     }
     set pts [pd_points $top]
@@ -81,9 +81,9 @@ proc zt::hand::rows::deck {corner} {
         @IREF@ [dict get $spec column iref] @OPHI@ [string trimright $ophi \n] @FMIN@ $fmin @FMAX@ $fmax \
         @RANGE@ [dict get $spec rows cds_inl cond range_v] @STEP@ [dict get $spec rows settling cond step_v] \
         @EDGE_PAD@ $edge_pad @EDGE_STEP@ $edge_step \
-        @ISK@ $edge_sink\[ids\] @ISF@ $edge_sf\[ids\] \
+        @ISK@ [zt::hand::rows::dev $edge_sink ids] @ISF@ [zt::hand::rows::dev $edge_sf ids] \
         @PDLO@ [lindex $pts end] @PDSTEP@ $dc_step \
-        @SWEEPOPS@ [string trimright $sweep \n] @DROOPOPS@ [string trimright $droop \n]]
+        @SWEEPOPS@ [string trimright $sweep \n] @DROOPOPS@ [string trimright $droop \n] @SWITCH@ [zt::hand::rows::leaf switch]]
     return [zt::fill [file join $::zt::root hand bench_hand_op.sp] $map]
 }
 

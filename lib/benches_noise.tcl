@@ -39,7 +39,8 @@ proc zt::cds::noise_static_deck {corner view schematic} {
         @VRST@ [format %.4f [expr {$vdd - [dict get $s read vrst_below]}]] \
         @IREF@ [dict get $s column iref] @PPD@ [dict get $g ppd] @FMIN@ [dict get $g fmin] \
         @FMAX@ [dict get $g fmax] @FL@ $fl \
-        @I1@ [grid_index $g [dict get $g f1]] @I2@ [grid_index $g [dict get $g f2]] @KTC@ $ktc]]
+        @I1@ [grid_index $g [dict get $g f1]] @I2@ [grid_index $g [dict get $g f2]] @KTC@ $ktc \
+        @SWITCH@ [zt::bench::switch_leaf $schematic]]]
 }
 
 # Source sizes from the static deck: the column's current density a + b/f

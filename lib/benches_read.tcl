@@ -141,8 +141,8 @@ proc zt::cds::buffer_deck {corner view iph nwin} {
             append m "echo \"ZT buf_$w \$&err_$w \$&ts_$w \$&sl_$w \$&st_$w \$&b0_$w \$&bf_$w\"\n"
         }
         if {$view eq "schematic"} {
-            set ib "@n.x1.xbuf_0.xmb.nsg13_lv_pmos\[ids\]"
-            set gm "@n.x1.xbuf_0.xmf.nsg13_lv_pmos\[gm\]"
+            set ib [zt::leaf::op x1.xbuf_0 [zt::floorplan::shared buffer] source ids]
+            set gm [zt::leaf::op x1.xbuf_0 [zt::floorplan::shared buffer] follower gm]
             set save "save v(out_0) v(vr_0) v(vs_0) $ib $gm"
             set tq [expr {$s0 + $o_rdr + $w_buf - $t_gap}]
             append m "meas tran ibuf find $ib at=$tq\nmeas tran gmf find $gm at=$tq\necho \"ZT buf_op \$&ibuf \$&gmf\"\n"

@@ -160,6 +160,16 @@ dict set zt_spec buffer {load_f 200e-15 t_buf 1e-6 iref 0.1e-6}
 # Column geometry and bias: 1 uA into the 1/5 reference sets 5 uA per column.
 dict set zt_spec column {pitch_um 10.0 ibias 5e-6 iref 1e-6 mirror_ratio 5}
 
+# Switch styles built: each style -> the leaves it chooses by the tile each
+# fills (switch: both sample switches, leaves/<leaf>/; a tile a style does
+# not name takes the floorplan's shared leaf, lib/floorplan.tcl). The
+# specification's other styles (cmos, nmos_diff) are known but not built:
+# their deliverables leaf.switch_<style> say why. Adding a style is its leaf
+# folder and one line here; the tests walk every style in this list.
+dict set zt_spec styles {
+    nmos {switch col_sh_nmos}
+}
+
 # Array sizes the compiler is held to (rows cols), from the specification.
 dict set zt_spec sizes {{1 8} {8 8} {16 16} {32 64}}
 
@@ -228,9 +238,9 @@ dict set zt_spec deliverables {
     leaf.switch_nmos  {what "sampling switch, style nmos" status built
                        tests {column.cds_rows_pass_on_schematic array.lvs_klayout_match array.lvs_netgen_match}}
     leaf.switch_cmos  {what "sampling switch, style cmos" status unbuilt
-                       why "not drawn: the floorplan builds style nmos only"}
+                       why "not drawn: no switch leaf for it and no line in spec styles (built: nmos)"}
     leaf.switch_nmos_diff {what "sampling switch, style nmos_diff" status unbuilt
-                       why "not drawn: the floorplan builds style nmos only"}
+                       why "not drawn: no switch leaf for it and no line in spec styles (built: nmos)"}
     leaf.cds_caps     {what "CDS reset and signal hold caps" status built
                        tests {column.cds_rows_pass_on_schematic leaf.netlists_parse_and_cover_devices}}
     leaf.col_buf      {what "column buffer" status built

@@ -52,22 +52,20 @@ test leaf.fill_every_deck_builder_fills_its_template {
     set vrst [expr {$vdd - [dict get [zt::spec] read vrst_below]}]
     set d [file join $::T(run) rooms]
     file mkdir $d
-    # a netlist whose top has a 2x2 array's ports (the array include and the
-    # settling deck read only the top's ports)
-    set ports {vdd vss vrst vbias vbp shs shr rds rds_n rdr rdr_n rst_n_0 rst_n_1 sel_n_0 sel_n_1 col_0 col_1 vr_0 vr_1 vs_0 vs_1 out_0 out_1}
-    set net [file join $d top.spice]
-    zt::write_file $net ".subckt zt_top $ports\n.ends\n"
+    # the first style's compiled 2x2 schematic (its netlist view only)
+    set net [slice_netlist [first_style]]
+    set top [top_of [first_style]]
     set decks [dict create \
-        cds_array [zt::cds::array_text $c schematic $net zt_top] \
-        cds_array_buf [zt::cds::array_text $c schematic $net zt_top {buf 1}] \
-        cds_array_static [zt::cds::array_text $c schematic $net zt_top {static 1}] \
+        cds_array [zt::cds::array_text $c schematic $net $top] \
+        cds_array_buf [zt::cds::array_text $c schematic $net $top {buf 1}] \
+        cds_array_static [zt::cds::array_text $c schematic $net $top {static 1}] \
         bench_read [zt::cds::read_deck $c schematic] \
         bench_inl [zt::cds::inl_deck $c schematic {0 1e-9 2e-9}] \
         bench_buffer [zt::cds::buffer_deck $c schematic 1e-9 2] \
         bench_droop [zt::cds::droop_deck $c schematic $vdd $vrst 1e-9 2] \
         bench_droop_op [zt::cds::droop_op_deck $c schematic $vdd $vrst [dict create top_none {vr0 1.0 vs0 1.0}]] \
         bench_noise_static [zt::cds::noise_static_deck $c schematic $net] \
-        bench_settling [zt::bench::settling_deck $c schematic $net zt_top {}] \
+        bench_settling [zt::bench::settling_deck $c schematic $net $top {}] \
         bench_mc_offset [zt::mc::offset_deck $c schematic 1 2 0.8] \
         bench_mc_pair [zt::mc::pair_deck $c 1 $net 1.0] \
         bench_sampling_ideal [zt::sampling::deck [zt::sampling::plan nmos 0.05]] \
@@ -75,7 +73,7 @@ test leaf.fill_every_deck_builder_fills_its_template {
     if {[info commands ::zt::hand::headroom::deck] eq ""} { source [file join $zt::root hand headroom.tcl] }
     dict set decks bench_headroom [zt::hand::headroom::deck mos_tt {{1.2 27}} $zt::hand::headroom::built]
     set sz [dict create a 1e-24 b 1e-20 isw 1e-24 c 1e-21 lorentz {1e3 1e5}]
-    lassign [zt::cds::noise_tran_decks $c schematic $net zt_top $sz [dict get $decks bench_noise_static] 12] st rd
+    lassign [zt::cds::noise_tran_decks $c schematic $net $top $sz [dict get $decks bench_noise_static] 12] st rd
     dict set decks bench_noise_static_case $st
     dict set decks bench_noise_cds $rd
     dict for {name text} $decks {

@@ -88,7 +88,7 @@ test leaf.deliverables_name_existing_tests {
 
 test leaf.unmet_lists_rows_and_items {
     # a synthetic spec: one row, two items; each alone puts UNMET at one entry
-    set s [dict create rows [dict create hi {limit 1.0 side max unit mV kind binding cond {corners {tt}}}] \
+    set s [dict create se_k 2 rows [dict create hi {limit 1.0 side max unit mV kind binding measure synth cond {corners {tt}}}] \
         deliverables [dict create a {what "thing a" status built tests {leaf.t1}} b {what "thing b" status built tests {leaf.t2}}]]
     set ok [zt::check::verdicts $s [list [synth tt s {hi 0.5}]]]
     set rep [zt::check::report $s $ok [dict create leaf.t1 pass leaf.t2 pass]]

@@ -1,3 +1,5 @@
+* cds_caps roles: the names the project reaches its devices by (lib/leafspice.tcl zt::leaf).
+* zt role plate XCr0
 * cds_caps: reset (vr) and signal (vs) hold caps, each 3 pF as eight
 * 7 um x 36 um MIM plates in parallel (380 fF each with the kit's 1.5 fF/um2
 * and 0.04 fF/um edge). Why 3 pF and not the 0.49 pF that kT/C alone asks

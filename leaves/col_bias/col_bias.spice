@@ -1,3 +1,6 @@
+* col_bias roles: the names the project reaches its devices by (lib/leafspice.tcl zt::leaf).
+* zt role sink XMsink
+* zt role ref XMref col_bias_ref
 * col_bias: column current sink. L 1 (not 2): the sink's saturation voltage
 * sets the bottom of the column swing, and a 0.5 V CDS range at SS 1.08 V
 * 125 C needs the column to reach about 0.1 V (hand/README.md "headroom").

@@ -1,3 +1,7 @@
+* col_buf roles: the names the project reaches its devices by (lib/leafspice.tcl zt::leaf).
+* zt role follower XMf
+* zt role source XMb
+* zt role ref XMref col_buf_ref
 * col_buf: the column buffer. It carries the held CDS pair out of the column
 * to the input of the next release's single-slope ADC (spec `buffer`: its
 * load and its window), one level at a time: vs first, then vr.

@@ -1,3 +1,7 @@
+* col_sh_nmos roles: the names the project reaches its devices by (lib/leafspice.tcl zt::leaf).
+* zt role pass_col XMs1
+* zt role pass XMs2
+* zt role keeper XMcl
 * col_sh_nmos: NMOS sampling switch from the column line onto a hold cap, as a
 * T: two NMOS in series on one gate line, and a weak PMOS that ties their
 * middle node to vdd while the gate is low (hold). Why a T: with one NMOS the

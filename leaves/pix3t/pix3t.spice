@@ -1,3 +1,7 @@
+* pix3t roles: the names the project reaches its devices by (lib/leafspice.tcl zt::leaf).
+* zt role reset XMrst
+* zt role select XMsel
+* zt role follower XMsf
 * pix3t: 3T pixel. PMOS reset gives a hard reset of pd to vrst (an NMOS reset
 * would lose a threshold and leave no column swing at 1.08 V). The NMOS source
 * follower drives the column line directly; the row select is a PMOS in the
