@@ -108,6 +108,26 @@ proc fault_compile {name {views ""}} {
     }]
 }
 
+# The row gate of each fault a row catches: row, corners and row.tcl's options
+# (the counts from the spec). One place: the tests and the run's background
+# start read it.
+proc fault_row_args {name} {
+    set s [zt::spec]
+    switch -- $name {
+        bias_quarter    { return [list settling ss] }
+        caps_quarter    { return [list cds_noise ff_hot -samples [dict get $s benches noise fault_samples]] }
+        switch_missized { return [list offset_sigma [lindex [dict get $s mismatch corners_ci offset_sigma] 0] \
+                              -seeds [dict get $s rows offset_sigma cond seeds_ci]] }
+        default { error "fault $name has no row gate" }
+    }
+}
+proc fault_rows {} { return {bias_quarter caps_quarter switch_missized} }
+# A fault's row gate, run as a background job (bg_result: started by the run
+# ahead of the column level, or here).
+proc fault_row_gate {name} {
+    return [bg_result fault_row/$name [list fault_row $name {*}[fault_row_args $name]]]
+}
+
 # One spec row's bench on the fault's compiled schematic, by the copy's own
 # scripts/row.tcl: {rc exit-code (0 pass, 1 fail, 2 error) line its last
 # line out all output results its result folder}.

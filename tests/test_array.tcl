@@ -4,16 +4,6 @@
 # planted faults each gate must catch (on the spec's first style).
 # Every build and gate run happens once (fixtures), the gates all at once.
 
-# A style's 2x2 compiled with all its views.
-proc array_build {style} {
-    return [fixture build_/$style {
-        set out [srun array $style]
-        set cmd [list tclsh [file join $zt::root compile.tcl] 2 2 $style -out $out]
-        lassign [run_cmd {*}$cmd] rc msg
-        if {$rc} { error "compile $style failed: $msg" }
-        file join $out [top_of $style]
-    }]
-}
 # A fault's patched copy of the project compiled by its own compile.tcl
 # (tests/faults.tcl), all views.
 proc fault_build {fault} {

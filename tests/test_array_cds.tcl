@@ -7,14 +7,7 @@
 # schematic at both corners over samples, 200); `make` (the sign-off report)
 # runs the same short form. Every built style.
 
-proc cds_extracted {style} {
-    return [fixture cds_extracted/$style {
-        set cs [zt::cds::corners]
-        zt::flow::cds_extracted [array_build $style] [top_of $style] $cs {inl buffer droop noise} \
-            [srun cds_ext $style] [results_of $style] {noise ff_hot} \
-            [dict create noise_samples [dict get [zt::spec] benches noise samples_ci]]
-    }]
-}
+# (cds_extracted: tests/harness.tcl, a background job the run starts first)
 
 test array.cds_rows_pass_extracted {
   foreach style [styles] {

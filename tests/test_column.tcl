@@ -134,7 +134,8 @@ test column.fault_bias_quarter_fails_settling {
     settling_schematic [first_style]
     set good [zt::check::row_verdict settling [zt::row settling] [zt::check::load_results [results_of [first_style]]]]
     expect {[dict get $good verdict] eq "pass"} "unfaulted settling passes at its corners"
-    set r [fault_row bias_quarter settling ss]
+    expect {[fault_row_args bias_quarter] eq {settling ss}} "the gate: settling at ss"
+    set r [fault_row_gate bias_quarter]
     puts "  faulted: [dict get $r line]"
     expect {[dict get $r rc] == 1} "the faulted copy's settling gate fails at ss (exit [dict get $r rc]: [dict get $r line])"
     set res [zt::check::load_results [dict get $r results]]

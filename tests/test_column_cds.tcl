@@ -248,7 +248,8 @@ test column.fault_caps_quarter_fails_noise {
     set good [dict get [cds_schematic [first_style]] noise ff_hot figures cds_noise]
     expect {$good < [dict get [zt::row cds_noise] limit]} "unfaulted ff_hot noise $good uV passes"
     set nr [dict get [zt::spec] benches noise fault_samples]
-    set r [fault_row caps_quarter cds_noise ff_hot -samples $nr]
+    expect {[fault_row_args caps_quarter] eq [list cds_noise ff_hot -samples $nr]} "the gate: noise at ff_hot over fault_samples"
+    set r [fault_row_gate caps_quarter]
     puts "  faulted: [dict get $r line]"
     expect {[dict get $r rc] == 1} "the faulted copy's noise gate fails at ff_hot (exit [dict get $r rc]: [dict get $r line])"
     set res [zt::check::load_results [dict get $r results]]

@@ -119,7 +119,8 @@ test column.fault_switch_missized_fails_offset {
     set good [dict get [mc_ci [first_style]] offset_sigma $c figures offset_sigma]
     set lim [dict get [zt::row offset_sigma] limit]
     expect {$good < $lim} "unfaulted offset $good mV passes"
-    set r [fault_row switch_missized offset_sigma $c -seeds [mc_n]]
+    expect {[fault_row_args switch_missized] eq [list offset_sigma $c -seeds [mc_n]]} "the gate: offset at $c over the CI seeds"
+    set r [fault_row_gate switch_missized]
     puts "  faulted: [dict get $r line]"
     expect {[dict get $r rc] == 1} "the faulted copy's offset gate fails at $c (exit [dict get $r rc]: [dict get $r line])"
     set res [zt::check::load_results [dict get $r results]]

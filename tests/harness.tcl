@@ -1,0 +1,225 @@
+# harness.tcl: what tests/run.tcl and its background jobs share: the lib and
+# the hand analysis loaded, the test and fixture procs, the shared fixtures
+# (a style's compiled slice and the bench runs on it, made once per run in
+# the run folder runs/test), the background jobs (bg_start, bg_result) and
+# the planted faults (tests/faults.tcl). A background job sources it with
+# ::T(run) already set to its parent's run folder.
+source [file join [file dirname [info script]] .. lib zt.tcl]
+foreach f {floorplan netlist cdl bench checker flow runner mc grid plot} { source [file join $zt::root lib $f.tcl] }
+source [file join $zt::root hand hand.tcl]
+# Inside the tests a fatal error (no kit, a missing tool) fails the test that
+# met it, with its one-line message, instead of ending the run.
+proc zt::die {msg {code 2}} { error "error: $msg" }
+
+set ::T(pass) 0; set ::T(fail) 0; set ::T(failed) {}; set ::T(ran) [dict create]; set ::T(times) {}
+set ::T(start) [clock milliseconds]
+if {![info exists ::T(run)]} { set ::T(run) [zt::fresh_dir [file join $zt::root runs test]] }
+
+# An assertion: raise a test failure with msg when cond is false.
+proc expect {cond msg} {
+    if {![uplevel 1 [list expr $cond]]} { error "expected: $msg" {} ZT_EXPECT }
+}
+proc test {name body} {
+    set t0 [clock milliseconds]
+    set code [catch {uplevel 1 $body} err]
+    set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    dict set ::T(ran) $name [expr {$code == 1 ? "fail" : "pass"}]
+    lappend ::T(times) [list $name $dt]
+    if {$code == 1} {
+        incr ::T(fail); lappend ::T(failed) $name
+        puts "FAIL $name (${dt}s): [lindex [split $err \n] 0]"
+        if {$::errorCode ne "ZT_EXPECT"} { puts "  [join [lrange [split $::errorInfo \n] 0 4] "\n  "]" }
+    } else {
+        incr ::T(pass)
+        puts "PASS $name (${dt}s)"
+    }
+    flush stdout
+}
+# Memoised shared work: the first caller computes, later ones reuse.
+proc fixture {key script} {
+    if {![info exists ::FIX($key)]} { set ::FIX($key) [uplevel 1 $script] }
+    return $::FIX($key)
+}
+# Run a command; return {exit-code output}.
+proc run_cmd {args} {
+    set code [catch {exec {*}$args 2>@1} out opts]
+    if {$code} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
+        regsub {\n?child process exited abnormally$} $out "" out
+        return [list $rc $out]
+    }
+    return [list 0 $out]
+}
+
+# The hand analysis's operating points (hand/rows.tcl), run once: leaf and
+# column tests hold its figures against benches.
+# Per style (default the spec's first): the hand analysis of that style's column.
+proc hand_style {style script} {
+    if {$style eq ""} { set style [first_style] }
+    set zt::hand::rows::style $style
+    try { return [uplevel 1 $script] } finally { set zt::hand::rows::style "" }
+}
+proc hand_ops {{style ""}} {
+    if {$style eq ""} { set style [first_style] }
+    return [fixture hand_ops/$style {
+        hand_style $style { zt::hand::rows::run $zt::hand::rows::corners [srun hand $style] }
+    }]
+}
+proc hand_an {{style ""}} {
+    if {$style eq ""} { set style [first_style] }
+    return [fixture hand_an/$style { hand_style $style { zt::hand::rows::analyse [hand_ops $style] } }]
+}
+
+# The built styles (spec `styles`): the tests that compile, lay out, run DRC,
+# both LVS and the CDS benches walk every one, so a style added to the spec
+# is covered with no test edit. A style's 2x2 top name, and its own run
+# folders: <run>/<what>/<style>. Its results go to <run>/results/<style>; the
+# run's report holds each row over every style's results (and the results
+# no style owns, in <run>/results).
+proc styles {} { return [zt::floorplan::styles] }
+proc top_of {style} { return [zt::floorplan::top_name 2 2 $style] }
+proc srun {what style} { return [file join $::T(run) $what $style] }
+proc results_of {style} {
+    set d [file join $::T(run) results $style]
+    file mkdir $d
+    return $d
+}
+proc all_results {} {
+    set res [zt::check::load_results [file join $::T(run) results]]
+    foreach style [styles] { lappend res {*}[zt::check::load_results [file join $::T(run) results $style]] }
+    return $res
+}
+# The style the planted faults, the LVS tolerance cases and the single-style
+# checks (a row script's bad input) run on: the spec's first.
+proc first_style {} { return [lindex [styles] 0] }
+
+# A style's compiled 2x2 schematic, bench_settling and the CDS read benches on
+# it, and the CI Monte Carlo: made once per style, by whichever level asks
+# first (so a level also runs alone).
+proc slice_netlist {style} {
+    return [fixture slice_netlist/$style {
+        set out [srun build $style]
+        lassign [run_cmd tclsh [file join $zt::root compile.tcl] 2 2 $style -views netlist -out $out] rc msg
+        if {$rc} { error "compile failed: $msg" }
+        file join $out [top_of $style] [top_of $style].spice
+    }]
+}
+# bench_settling on it at the CI corners (the column level's figures; the
+# array level holds the extracted ones against them)
+proc settling_schematic {style} {
+    return [fixture settling_schematic/$style {
+        zt::bench::run_settling [slice_netlist $style] [top_of $style] schematic [dict get [zt::spec] ci_corners] \
+            [srun sim $style] [results_of $style]
+    }]
+}
+proc cds_corners {} { return [zt::cds::corners] }
+# The rows the read benches yield (the spec's measure): {row bench key ...},
+# key the runner's name for the bench.
+proc cds_rows {} {
+    set out {}
+    foreach b {inl droop noise} { foreach row [zt::rows_of bench_$b] { lappend out $row bench_$b $b } }
+    return $out
+}
+proc cds_schematic {style} {
+    return [fixture cds_schematic/$style {
+        set pairs {}
+        foreach c [cds_corners] { lappend pairs $c [slice_netlist $style] }
+        zt::cds::run_view $pairs [top_of $style] schematic {read inl buffer droop noise} \
+            [srun cds $style] [results_of $style]
+    }]
+}
+proc mc_n {} { return [dict get [zt::row offset_sigma] cond seeds_ci] }
+proc mc_where {} { return [dict get [zt::spec] mismatch corners_ci] }
+proc mc_ci {style} {
+    return [fixture mc_ci/$style {
+        zt::mc::run_all [slice_netlist $style] [top_of $style] schematic [mc_n] [mc_where] [cds_schematic $style] \
+            [srun mc $style] [results_of $style]
+    }]
+}
+
+# the planted faults: patches applied to copies of the project (tests/faults/)
+source [file join $zt::root tests faults.tcl]
+
+# A style's 2x2 compiled with all its views (the array level's build; the
+# extracted CDS benches start on it in the background).
+proc array_build {style} {
+    return [fixture build_/$style {
+        set out [srun array $style]
+        set cmd [list tclsh [file join $zt::root compile.tcl] 2 2 $style -out $out]
+        lassign [run_cmd {*}$cmd] rc msg
+        if {$rc} { error "compile $style failed: $msg" }
+        file join $out [top_of $style]
+    }]
+}
+
+# Background jobs: a fixture's script run in a child tclsh that sources this
+# harness (so it has every proc a test has) with this run's folder, one
+# ngspice run at a time (ZT_JOBS=1), started before the tests that need it so
+# that its runs fill the cores beside theirs. bg_result waits for it (a
+# progress line every 30 s) and returns the script's value, or raises its
+# error; a job that ended without a result is an error with its output's
+# last lines. A key is started once a run; asking for one not started starts
+# it (a level run alone still works).
+proc bg_start {key script} {
+    if {[info exists ::BG($key)]} return
+    set d [file join $::T(run) bg [string map {/ _ " " _} $key]]
+    file delete -force $d
+    file mkdir $d
+    set t "set ::T(run) [list $::T(run)]\n"
+    append t "source [list [file join $::zt::root tests harness.tcl]]\n"
+    append t "set rc \[catch [list $script] v\]\n"
+    append t "zt::write_file [list $d/result.tcl] \[list \$rc \$v\]\n"
+    zt::write_file $d/job.tcl $t
+    set pid [exec env ZT_JOBS=1 tclsh $d/job.tcl < /dev/null > $d/job.out 2> $d/job.err &]
+    set ::BG($key) [dict create dir $d pid $pid]
+}
+proc bg_result {key script} {
+    bg_start $key $script
+    set d [dict get $::BG($key) dir]; set pid [dict get $::BG($key) pid]
+    set next [expr {[clock milliseconds] + 30000}]
+    while {![file exists $d/result.tcl]} {
+        # ended: gone, or a zombie not reaped yet
+        if {[catch {zt::read_file /proc/$pid/stat} st] || [lindex [regexp -inline {\) (\S)} $st] 1] eq "Z"} {
+            # it may have written its result just now
+            if {[file exists $d/result.tcl]} break
+            set out [split [string trim "[zt::read_file $d/job.out]\n[zt::read_file $d/job.err]"] \n]
+            error "background job $key ended without a result: [join [lrange $out end-3 end] { | }]"
+        }
+        if {[clock milliseconds] >= $next} {
+            puts stderr "  [clock format [clock seconds] -format %H:%M:%S] waiting for the background job $key"
+            set next [expr {[clock milliseconds] + 30000}]
+        }
+        after 500
+    }
+    lassign [zt::read_file $d/result.tcl] rc v
+    if {$rc} { error "background job $key: $v" }
+    return $v
+}
+
+# A style's CDS read benches on its extracted netlists (every corner on its
+# RC pair; the noise at ff_hot over samples_ci, CI's short form), as a
+# background job on the build array_build made.
+proc cds_extracted {style} {
+    return [fixture cds_extracted/$style {
+        bg_result cds_extracted/$style [list cds_extracted_run $style [array_build $style]]
+    }]
+}
+proc cds_extracted_run {style build} {
+    zt::flow::cds_extracted $build [top_of $style] [zt::cds::corners] {inl buffer droop noise} \
+        [srun cds_ext $style] [results_of $style] {noise ff_hot} \
+        [dict create noise_samples [dict get [zt::spec] benches noise samples_ci]]
+}
+
+# The longest shared work of the levels a run takes, started in the
+# background ahead of the tests that use it, so that on 2 cores its runs fill
+# what the tests before them leave idle: at the run's first level, each
+# style's extracted CDS benches (when the array level runs; its build first,
+# in the foreground); at the column level, the faults' row gates (not before:
+# the leaf level makes and checks the faults' copies in the same folders).
+proc bg_ahead {level levels} {
+    if {$level eq [lindex $levels 0] && "array" in $levels} {
+        foreach style [styles] { bg_start cds_extracted/$style [list cds_extracted_run $style [array_build $style]] }
+    }
+    if {$level eq "column"} { foreach f [fault_rows] { bg_start fault_row/$f [list fault_row $f {*}[fault_row_args $f]] } }
+}
