@@ -8,11 +8,20 @@ extraction and re-simulation. Target: 1.08 to 1.32 V, -40 to 125 °C.
 ## Two commands on a fresh machine
 
 Main job (builds the default 2x2 `nmos` slice with all its views and writes a
-one-page sign-off report to `build/zt_2x2_nmos/signoff/signoff.md`):
+one-page sign-off report to `build/zt_2x2_nmos/signoff/signoff.md`; it names
+each step as it starts, prints a progress line at least every 30 s while runs
+go on, and ends with its wall time per step; it takes the short forms of the
+noise and of the Monte Carlo, named in the report, to stay within 15 minutes
+on 2 cores):
 
     make
 
 Tests: `make test`
+
+The tests end with the UNMET list and a table of their ten slowest. Their
+longest shared work (each style's extracted CDS benches, the faults' row
+gates) runs as background jobs started ahead of the tests that read it
+(`tests/harness.tcl`), so two cores stay busy.
 
 Both need the kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`; the Makefile
 sets `PDK=ihp-sg13g2`, whatever the machine's default kit is), tclsh 8.6,
@@ -128,8 +137,14 @@ middle node, its clamp); a switch of another shape needs those read again.
 CI runs every bench at the spec's CI corners (TT, SS 1.08 V 125 C, FF 1.32 V
 -40 C; FF 1.32 V 125 C for droop and noise) on the schematic and the
 extraction, and a 40-seed Monte Carlo (offset and INL at TT, droop at FF
-125 C). Two longer targets, each from a fresh clone:
+125 C). The CDS noise is a statistical figure: every column of the slice is
+read at every read (each with its own sources), the figure is the rms over
+`benches noise samples` samples (200 on the schematic, `samples_ci` 100 on
+the extraction at FF 125 C) with its standard error, and the row is held at
+figure + 2 standard errors (spec `se_k`). Longer targets, each from a fresh
+clone:
 
+    make cds        # the CDS read benches on the schematic, the noise over samples
     make corners    # every bench over the full 45-point grid (schematic)
     make mc         # 500 seeds at every corner the offset, INL and droop rows name
 
@@ -143,8 +158,8 @@ the specification's answer to it (next release).
 
 Each prints a Markdown report (`build/corners/<top>/grid.md`,
 `build/mc/<top>/mc.md`, with the offset histogram) and its wall time; the
-sign-off report (`make`) includes its own 40-seed Monte Carlo and the last
-grid table.
+sign-off report (`make`) includes the offset row's 40-seed Monte Carlo and the
+last grid table.
 
 ## Spec and UNMET
 
