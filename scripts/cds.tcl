@@ -20,13 +20,20 @@ set pairs {}; foreach c $cs { lappend pairs $c $build/$top.spice }
 puts stderr "cds: [join $cs {, }] on $top (the noise transients take a few minutes)"
 set t0 [clock seconds]
 set r [zt::cds::run_view $pairs $top schematic {read inl buffer droop noise} [zt::fresh_dir $out/sim] [zt::fresh_dir $out/results]]
-puts [format "%-9s %-6s %10s %8s %8s" row corner figure limit margin]
-foreach {row b} {cds_inl inl droop droop cds_noise noise} {
-    set l [dict get $spec rows $row limit]
-    dict for {c d} [dict get $r $b] {
-        set f [dict get $d figures $row]
-        puts [format "%-9s %-6s %10s %8s %8s %s" $row $c [zt::check::fmt $f] $l \
-            [expr {[string is double -strict $f] ? [format %.3g [expr {$l - $f}]] : "-"}] [dict get $spec rows $row unit]]
+# each row the read benches yield (the spec's measure); a figure with a
+# standard error is printed with it and its margin taken with se_k of them
+puts [format "%-9s %-6s %18s %8s %8s" row corner figure limit margin]
+foreach b {inl droop noise} {
+    foreach row [zt::rows_of bench_$b] {
+        set l [dict get $spec rows $row limit]
+        dict for {c d} [dict get $r $b] {
+            set f [dict get $d figures $row]
+            set se [expr {[dict exists $d figures ${row}_se] ? [dict get $d figures ${row}_se] : 0.0}]
+            set fs [zt::check::fmt $f]
+            if {$se > 0} { append fs " +- [zt::check::fmt $se]" }
+            puts [format "%-9s %-6s %18s %8s %8s %s" $row $c $fs $l \
+                [expr {[zt::check::number $f] ? [format %.3g [expr {$l - $f - [dict get $spec se_k] * $se}]] : "-"}] [dict get $spec rows $row unit]]
+        }
     }
 }
 dict for {c d} [dict get $r buffer] {

@@ -57,7 +57,7 @@ test array.cds_extracted_near_hand {
     # the droop under twice the hand's worst case
   foreach style [styles] {
     set r [cds_extracted $style]
-    foreach {row b} {cds_noise noise cds_inl inl droop droop} {
+    foreach {row - b} [cds_rows] {
         dict for {c d} [dict get $r $b] {
             set m [dict get $d figures $row]; set h [zt::hand::rows::figure [hand_an $style] $c $row]
             if {$row eq "droop"} {

@@ -150,7 +150,7 @@ test column.cds_vs_hand_analysis {
     # within a factor of 2 each way (noise and INL), and the droop no larger
     # than the hand's worst case by more than 2x
     set r [cds_schematic $style]
-    foreach {row b key} {cds_noise noise noise_uv cds_inl inl inl_pct droop droop droop_mv} {
+    foreach {row - b} [cds_rows] {
         dict for {c d} [dict get $r $b] {
             set m [dict get $d figures $row]
             set h [zt::hand::rows::figure [hand_an $style] $c $row]
