@@ -23,19 +23,27 @@ test column.cds_rows_pass_on_schematic {
 test column.cds_rows_edges_on_real_figures {
   foreach style [styles] {
     puts "  style $style"
-    # each row's gate on its real worst figure: a limit just under it fails,
-    # just over it passes (all three are max-rows)
+    # each row's gate on its real worst figure, as held (a figure with a
+    # standard error, the noise: figure + se_k standard errors): a limit just
+    # under it fails, just over it passes (all three are max-rows); for the
+    # noise a limit between the figure and its held value fails too
     set r [cds_schematic $style]
     foreach {row bench b} [cds_rows] {
         set res {}
         dict for {c d} [dict get $r $b] { lappend res [list bench $bench corner $c view schematic figures [dict get $d figures]] }
         set spec [zt::row $row]
-        set w [dict get [zt::check::row_verdict $row $spec $res] worst]
+        set v0 [zt::check::row_verdict $row $spec $res]
+        set w [dict get $v0 held]
         expect {[dict get $spec side] eq "max"} "$row is a max-row"
         foreach {f want} {0.98 fail 1.02 pass} {
             dict set spec limit [expr {$w * $f}]
             set v [zt::check::row_verdict $row $spec $res]
-            expect {[dict get $v verdict] eq $want} "$row with its limit at ${f}x its worst figure: $want"
+            expect {[dict get $v verdict] eq $want} "$row with its limit at ${f}x its held worst figure: $want"
+        }
+        if {$row eq "cds_noise"} {
+            expect {[dict get $v0 se] > 0 && $w > [dict get $v0 worst]} "the noise comes with its standard error ([dict get $v0 se])"
+            dict set spec limit [expr {([dict get $v0 worst] + $w) / 2.0}]
+            expect {[dict get [zt::check::row_verdict $row $spec $res] verdict] eq "fail"} "noise: a limit above the figure but within 2 standard errors fails"
         }
     }
   }
