@@ -91,7 +91,7 @@ test array.mc_offset_extracted {
             [dict get $r raw $l sigma_buf] [dict get $r raw $l mean_buf] [dict get $s raw $l sigma_buf] [dict get $s raw $l mean_buf]]
     }
     set fx [dict get $r figures offset_sigma]; set fs [dict get $s figures offset_sigma]
-    set v [zt::check::row_verdict offset_sigma [zt::row offset_sigma] [list [list bench bench_mc corner $c view extracted figures [dict get $r figures]]]]
+    set v [zt::check::row_verdict offset_sigma [zt::row offset_sigma] [list [list bench [zt::measure offset_sigma] corner $c view extracted figures [dict get $r figures]]]]
     expect {[dict get $v verdict] eq "pass"} "$style: offset passes after extraction ($fx mV)"
     expect {$fx / $fs > 0.67 && $fx / $fs < 1.5} "$style: extracted offset $fx within 1.5x of the schematic's $fs"
     set arr [zt::read_file [file join [srun mc_ext $style] mc_offset_extracted_${c}_[lindex [zt::mc::seeds $n] 0] array.sp]]

@@ -18,7 +18,7 @@ test column.mc_rows_pass_by_the_rule {
     dict for {row byc} $all {
         dict for {c r} $byc {
             set f [dict get $r figures $row]; set raw [dict get $r raw]
-            set res [list [list bench mc corner $c view mc figures [list $row $f]]]
+            set res [list [list bench [zt::measure $row] corner $c view mc figures [list $row $f]]]
             set spec [dict merge [zt::row $row] [list cond [list corners $c]]]
             set v [zt::check::row_verdict $row $spec $res]
             if {$row eq "offset_sigma"} {
@@ -31,7 +31,7 @@ test column.mc_rows_pass_by_the_rule {
                 expect {abs($f - [dict get $raw mean] - $k * [dict get $raw sigma]) < 1e-9} "$row figure is mean + $k sigma"
                 expect {[dict get $raw n] == [mc_n]} "$row: all [mc_n] seeds gave a figure"
                 # the seeds' figures against the nominal bench's: the mean within 20 %
-                set nom [dict get [cds_schematic $style] [expr {$row eq "cds_inl" ? "inl" : "droop"}] $c figures $row]
+                set nom [dict get [cds_schematic $style] [regsub {^bench_} [zt::measure $row] {}] $c figures $row]
                 expect {abs([dict get $raw mean] / $nom - 1) < 0.2} "$row mean [dict get $raw mean] within 20 % of the nominal $nom"
             }
             expect {[dict get $v verdict] eq "pass"} "$row passes at $c over mismatch ($v)"
