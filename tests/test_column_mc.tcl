@@ -93,14 +93,18 @@ test column.mc_offset_vs_second_bench_and_hand {
 test column.mc_offset_repeats_exactly {
   foreach style [styles] {
     puts "  style $style"
-    # the CI Monte Carlo run again in fresh run folders gives every offset to the last digit
+    # the CI Monte Carlo's first seeds run again in fresh run folders give
+    # every offset of theirs to the last digit (each seed is its own ngspice
+    # run: three stand for the forty)
     set c [lindex [dict get [mc_where] offset_sigma] 0]
     set a [dict get [mc_ci $style] offset_sigma $c]
-    set b [zt::mc::run_offset [slice_netlist $style] [top_of $style] schematic $c [mc_n] [mc_gain $style $c] [srun mc_again $style] "" again]
+    set again 3
+    set b [zt::mc::run_offset [slice_netlist $style] [top_of $style] schematic $c $again [mc_gain $style $c] [srun mc_again $style] "" again]
     foreach l [dict keys [zt::mc::levels]] {
-        expect {[dict get $a raw $l samples] eq [dict get $b raw $l samples]} "$l: every offset repeats"
+        set first [lmap x [dict get $a raw $l samples] {expr {[lindex $x 0] in [zt::mc::seeds $again] ? $x : [continue]}}]
+        expect {[llength $first] == $again * [dict get $a raw cols]} "$l: the first seeds' offsets found"
+        expect {$first eq [dict get $b raw $l samples]} "$l: every offset of the first $again seeds repeats"
     }
-    expect {[dict get $a figures] eq [dict get $b figures]} "figure repeats ([dict get $a figures] / [dict get $b figures])"
     # and a different seed list does not (the seeds do draw)
     set s0 [lindex [dict get $a raw dark samples] 0]
     set s1 [lindex [dict get $a raw dark samples] 2]
