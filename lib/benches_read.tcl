@@ -34,13 +34,23 @@ proc zt::cds::inl_currents {imax} {
     return $out
 }
 
-proc zt::cds::inl_deck {corner view currents} {
+# The first point sets iph and loads the circuit (reset; a Monte Carlo seed's
+# mismatch is drawn there); each later point alters the row-0 photocurrent
+# sources of the cols columns in place, so the circuit is not loaded again:
+# the same ZT lines to the last digit as a reset a point (measured on a
+# nominal and a mismatch deck), in two thirds of the time.
+proc zt::cds::inl_deck {corner view currents cols} {
     set tm [timing 1]
     set stop [expr {[dict get [instants $tm 0] t_m] + [dict get $tm t_gap]}]
     set pts ""
     set i 0
     foreach ip $currents {
-        append pts "alterparam iph = $ip\nreset\ntran [tstep $tm] $stop\n[meas_reads $tm 0 1 pt$i]"
+        if {$i == 0} {
+            append pts "alterparam iph = $ip\nreset\n"
+        } else {
+            for {set c 0} {$c < $cols} {incr c} { append pts "alter iph0_$c dc = $ip\n" }
+        }
+        append pts "tran [tstep $tm] $stop\n[meas_reads $tm 0 1 pt$i]"
         incr i
     }
     return [deck bench_inl [list @CORNER@ $corner @VIEW@ $view @POINTS@ $pts]]

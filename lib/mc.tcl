@@ -240,7 +240,8 @@ proc zt::mc::run_seeded {what deck files n rundir} {
 proc zt::mc::run_inl {netlist top view corner n currents rundir resultdir} {
     set cur [concat $currents [expr {1.02 * [lindex $currents end]}]]
     set files [zt::cds::run_files [mm $corner] $view $netlist $top {buf 1}]
-    set outs [run_seeded inl_${view}_$corner [zt::cds::inl_deck [mm $corner] $view $cur] $files $n $rundir]
+    set cols [zt::bench::cols_of [zt::bench::top_ports $netlist $top]]
+    set outs [run_seeded inl_${view}_$corner [zt::cds::inl_deck [mm $corner] $view $cur $cols] $files $n $rundir]
     set vals {}; set per [dict create]; set bad {}
     dict for {seed text} $outs {
         set f [zt::cds::inl_figures $text $cur]

@@ -12,6 +12,11 @@ proc zt::cds::progress {what key raw rd} {
     puts stderr "  [clock format [clock seconds] -format %H:%M:%S] $what $key done"
 }
 
+# The columns of a corner's netlist (pairs: {corner netlist ...}).
+proc zt::cds::cols_at {pairs c top} {
+    return [zt::bench::cols_of [zt::bench::top_ports [dict get $pairs $c] $top]]
+}
+
 # Run the read-based benches of one view. pairs: {corner netlist ...} (the
 # extracted view has one netlist per corner); which: benches among read inl
 # buffer droop noise, each at its row's corners that are in pairs. Stages,
@@ -71,7 +76,7 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
     foreach c [lsort -unique [concat [dict get $at inl] [dict get $at droop]]] {
         # a coarse sweep 10 % past the range by the probe's CDS per ampere
         dict set cur $c [inl_currents [expr {1.1 * [dict get $rows rows cds_inl cond range_v] / [dict get $gains $c]}]]
-        lappend tasks [list inl/$c [file join $rundir inl_${view}_$c] [inl_deck $c $view [dict get $cur $c]] [dict get $filesb $c]]
+        lappend tasks [list inl/$c [file join $rundir inl_${view}_$c] [inl_deck $c $view [dict get $cur $c] [cols_at $pairs $c $top]] [dict get $filesb $c]]
     }
     foreach c [dict get $at noise] {
         lappend tasks [list static/$c [file join $rundir noisestatic_${view}_$c] [noise_static_deck $c $view $sch] [dict get $files $c]]
@@ -93,7 +98,7 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
         set ib [iph_at_range [dict get $d figures]]
         if {$ib eq ""} continue
         dict set cur $c [inl_currents [expr {1.002 * $ib}]]
-        lappend tasks [list inl/$c [file join $rundir inl2_${view}_$c] [inl_deck $c $view [dict get $cur $c]] [dict get $filesb $c]]
+        lappend tasks [list inl/$c [file join $rundir inl2_${view}_$c] [inl_deck $c $view [dict get $cur $c] [cols_at $pairs $c $top]] [dict get $filesb $c]]
     }
     set sizes [dict create]; set long {}
     dict for {c d} $static {

@@ -60,7 +60,7 @@ test leaf.fill_every_deck_builder_fills_its_template {
         cds_array_buf [zt::cds::array_text $c schematic $net $top {buf 1}] \
         cds_array_static [zt::cds::array_text $c schematic $net $top {static 1}] \
         bench_read [zt::cds::read_deck $c schematic] \
-        bench_inl [zt::cds::inl_deck $c schematic {0 1e-9 2e-9}] \
+        bench_inl [zt::cds::inl_deck $c schematic {0 1e-9 2e-9} 2] \
         bench_buffer [zt::cds::buffer_deck $c schematic 1e-9 2] \
         bench_droop [zt::cds::droop_deck $c schematic $vdd $vrst 1e-9 2] \
         bench_droop_op [zt::cds::droop_op_deck $c schematic $vdd $vrst [dict create top_none {vr0 1.0 vs0 1.0}]] \
