@@ -58,7 +58,7 @@ from Debian what is missing.
 | `scripts/lvs_leaves.tcl` | the leaf LVS: each leaf cell of the GDS through both tools against its own subcircuit of the compiled netlist (Magic writes `<leaf>.lvs.spice` per leaf) |
 | spec `lvs` | each LVS tool's tolerance for MOS W/L and the MIM cap, with the kit file and line it was read at |
 | `scripts/row.tcl` | one spec row's bench on a compiled schematic at named corners, the row held at those corners: exit 0 pass, 1 fail, 2 error |
-| `tests/` | `run.tcl` and one file per level: leaf, column, array, top; a run ends with the UNMET list and a table of its ten slowest tests |
+| `tests/` | `run.tcl` (the levels in order) and `harness.tcl` (the test and fixture procs, the shared fixtures, the background jobs), one file per level: leaf, column, array, top; a run ends with the UNMET list and a table of its ten slowest tests |
 | `tests/faults/` | the planted faults, one patch each (`git diff` form, a header saying which gate must catch it and why); `tests/faults.tcl` applies each to a copy of the project in the run folder and runs that gate with the copy's own code: it must fail there and pass on the project. Nothing in the product plants a fault |
 
 Run folders (`build/`, `runs/`) are made fresh and never committed.
