@@ -151,7 +151,7 @@ proc zt::cds::noise_tran_decks {corner view netlist top sz static_text {samples 
 # reads: the reads it ran, the cold first included.
 proc zt::cds::noise_figures {corner static_raw sz rd_text st_text cols reads} {
     variable k
-    set series {}; set short {}; set percol {}
+    set series {}; set short {}
     for {set c 0} {$c < $cols} {incr c} {
         set rs [lrange [parse_reads $rd_text [expr {$c ? "rd_c$c" : "rd"}]] 1 end]
         # a read the transient did not reach (it stopped) has no figure

@@ -22,6 +22,13 @@ proc zt::check::number {v} {
     return [expr {[string is double -strict $v] && ![catch {expr {abs($v) < 1e300}} ok] && $ok}]
 }
 
+# The value a figure is held at: figure + k standard errors for a max-row,
+# figure - k for a min-row (k: the spec's se_k unless given).
+proc zt::check::held {side v se {k ""}} {
+    if {$k eq ""} { set k [dict get [zt::spec] se_k] }
+    return [expr {$side eq "max" ? $v + $k * $se : $v - $k * $se}]
+}
+
 # Is value a worse than b for this side?
 proc zt::check::worse {side a b} {
     if {$side eq "max"} { return [expr {$a > $b}] }
@@ -63,7 +70,7 @@ proc zt::check::row_verdict {rowname row results} {
             lappend bad "$c/[dict get $r view]"
             continue
         }
-        set h [expr {$side eq "max" ? $v + $k * $se : $v - $k * $se}]
+        set h [held $side $v $se $k]
         if {$wh eq "" || [worse $side $h $wh]} {
             set worst $v; set wse $se; set wh $h; set wc $c; set wv [dict get $r view]
         }

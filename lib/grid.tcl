@@ -9,6 +9,17 @@
 # (spec grid_pair). The extracted view is held at the CI corners (make, CI).
 namespace eval zt::grid {}
 
+# The grid points the spec's grid_held adds for the rows a bench yields (where
+# CI and the sign-off run that bench beside the rows' own corners).
+proc zt::grid::held_points {bench} {
+    set held [dict get [zt::spec] grid_held]
+    set out {}
+    foreach row [zt::rows_of $bench] {
+        if {[dict exists $held $row]} { foreach p [dict get $held $row] { if {$p ni $out} { lappend out $p } } }
+    }
+    return $out
+}
+
 # Grid points a row is held at (spec grid_rows: the conditions it fixes).
 proc zt::grid::points_for {row} {
     set s [zt::spec]
@@ -89,7 +100,7 @@ proc zt::grid::row_table {row results} {
         if {![dict exists $vals $p]} { lappend missing $p; continue }
         set v [dict get $vals $p]; set se [dict get $ses $p]
         if {![string is double -strict $v] || ![string is double -strict $se]} { lappend bad $p; continue }
-        set h [expr {$side eq "max" ? $v + $k * $se : $v - $k * $se}]
+        set h [zt::check::held $side $v $se $k]
         if {$held eq "" || [zt::check::worse $side $h $held]} { set worst $v; set held $h; set wp $p }
     }
     return [dict create values $vals se $ses worst $worst held $held point $wp missing $missing bad $bad points $pts]

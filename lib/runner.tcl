@@ -135,7 +135,7 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
     }
     dict for {c d} $ntext {
         set st [expr {[dict exists $d st] ? [dict get $d st] : ""}]
-        set cols [zt::bench::cols_of [zt::bench::top_ports [dict get $pairs $c] $top]]
+        set cols [cols_at $pairs $c $top]
         regexp {while kk < (\d+)} [zt::read_file [file join [dict get $d rundir] deck.sp]] -> nr
         set f [noise_figures $c [dict get $static $c raw] [dict get $sizes $c] [dict get $d rd] $st $cols $nr]
         set fig [dict create cds_noise [dict get $f cds_noise]]

@@ -32,7 +32,7 @@ foreach b {inl droop noise} {
             set fs [zt::check::fmt $f]
             if {$se > 0} { append fs " +- [zt::check::fmt $se]" }
             puts [format "%-9s %-6s %18s %8s %8s %s" $row $c $fs $l \
-                [expr {[zt::check::number $f] ? [format %.3g [expr {$l - $f - [dict get $spec se_k] * $se}]] : "-"}] [dict get $spec rows $row unit]]
+                [expr {[zt::check::number $f] ? [format %.3g [expr {$l - [zt::check::held [dict get $spec rows $row side] $f $se]}]] : "-"}] [dict get $spec rows $row unit]]
         }
     }
 }

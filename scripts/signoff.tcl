@@ -43,9 +43,8 @@ file mkdir $so/results
 set gates [timed "drc+lvs (parallel)" { zt::flow::gates $build $top $so }]
 set corners [dict get $spec ci_corners]
 # the schematic also at the grid points the spec holds rows at (grid_held)
-set held [dict get $spec grid_held]
 set scorners $corners
-foreach row [zt::rows_of bench_settling] { if {[dict exists $held $row]} { foreach p [dict get $held $row] { if {$p ni $scorners} { lappend scorners $p } } } }
+foreach p [zt::grid::held_points bench_settling] { if {$p ni $scorners} { lappend scorners $p } }
 set sch [timed "settling schematic" {
     zt::bench::run_settling $build/$top.spice $top schematic $scorners $so/sim $so/results }]
 set ext [timed "settling extracted" {
@@ -53,7 +52,7 @@ set ext [timed "settling extracted" {
 # the CDS read benches at every corner their rows name, schematic and extracted
 set cdsc [zt::cds::corners]
 set inlc [zt::bench_corners bench_inl]
-foreach row [zt::rows_of bench_inl] { if {[dict exists $held $row]} { foreach p [dict get $held $row] { if {$p ni $inlc} { lappend inlc $p } } } }
+foreach p [zt::grid::held_points bench_inl] { if {$p ni $inlc} { lappend inlc $p } }
 set pairs {}; foreach c [lsort -unique [concat $cdsc $inlc]] { lappend pairs $c $build/$top.spice }
 set cds [dict create]
 # the noise's short form: samples_ci samples (the extraction at ff_hot only)
@@ -141,7 +140,7 @@ foreach {b what} $heads { foreach row [zt::rows_of bench_$b] {
             set f [dict get $d figures $row]; set raw [dict get $d raw]
             # a figure with a standard error is held with it (the checker's rule)
             set se [expr {[dict exists $d figures ${row}_se] ? [dict get $d figures ${row}_se] : 0.0}]
-            set hf [expr {[string is double -strict $f] && [string is double -strict $se] ? $f + [dict get $spec se_k] * $se : ""}]
+            set hf [expr {[zt::check::number $f] && [zt::check::number $se] ? [zt::check::held [dict get $rw side] $f $se] : ""}]
             set margin [expr {$hf ne "" ? [format "%.3g (%.0f %%)" [expr {[dict get $rw limit] - $hf}] [expr {100.0 * (1 - $hf / [dict get $rw limit])}]] : "-"}]
             set fs [zt::check::fmt $f]
             if {$se > 0} { append fs " +- [zt::check::fmt $se]" }

@@ -103,12 +103,10 @@ test column.grid_held_points {
     dict for {row pts} $held {
         foreach p $pts { expect {$p in [zt::grid::points_for $row]} "$row held at $p, a point of its grid" }
     }
-    set sp {}
-    foreach row [zt::rows_of bench_settling] { if {[dict exists $held $row]} { foreach p [dict get $held $row] { if {$p ni $sp} { lappend sp $p } } } }
+    set sp [zt::grid::held_points bench_settling]
     set res [results_of $style]
     zt::bench::run_settling [slice_netlist $style] [top_of $style] schematic $sp [srun held $style] $res
-    set ip {}
-    foreach row [zt::rows_of bench_inl] { if {[dict exists $held $row]} { foreach p [dict get $held $row] { if {$p ni $ip} { lappend ip $p } } } }
+    set ip [zt::grid::held_points bench_inl]
     if {[llength $ip]} {
         set pairs {}; foreach p $ip { lappend pairs $p [slice_netlist $style] }
         zt::cds::run_view $pairs [top_of $style] schematic {read inl} [srun held $style] $res [dict create at [list inl $ip]]
