@@ -40,27 +40,41 @@ proc zt::cds::noise_static_deck {corner view schematic} {
         @IREF@ [dict get $s column iref] @PPD@ [dict get $g ppd] @FMIN@ [dict get $g fmin] \
         @FMAX@ [dict get $g fmax] @FL@ $fl \
         @I1@ [grid_index $g [dict get $g f1]] @I2@ [grid_index $g [dict get $g f2]] @KTC@ $ktc \
-        @SWITCH@ [zt::bench::switch_leaf $schematic]]]
+        @SWITCH@ [zt::bench::switch_leaf $schematic] \
+        @IREFB@ [dict get $s buffer iref] @LOADF@ [dict get $s buffer load_f]]]
 }
 
-# Source sizes from the static deck: the column's current density a + b/f
-# (A^2/Hz), the Lorentzians that make b/f, the switch's current density.
-proc zt::cds::noise_sizes {corner raw} {
-    variable k
+# Source sizes from the static deck: a current density a + b/f (A^2/Hz) at
+# a node from its voltage density and impedance at f1 and f2 (ab_fit), for
+# the column (col), the column buffer's output with its reference ideal
+# (buf) and the buffer's reference at vbp (ref); the Lorentzians that make
+# each b/f (each at the spec's corners, c = 2 b ln r / pi); the switch's
+# current density.
+proc zt::cds::ab_fit {raw tag} {
     set g [noise_grid]
     set f1 [dict get $g f1]; set f2 [dict get $g f2]
-    set si1 [expr {[dict get $raw scol1] / [dict get $raw zcol1] ** 2}]
-    set si2 [expr {[dict get $raw scol2] / [dict get $raw zcol2] ** 2}]
+    set si1 [expr {[dict get $raw s${tag}1] / [dict get $raw z${tag}1] ** 2}]
+    set si2 [expr {[dict get $raw s${tag}2] / [dict get $raw z${tag}2] ** 2}]
     set b [expr {max(0.0, ($si1 - $si2) / (1.0 / $f1 - 1.0 / $f2))}]
     set a [expr {max(0.0, $si2 - $b / $f2)}]
+    return [list $a $b $si1 $si2]
+}
+proc zt::cds::noise_sizes {corner raw} {
+    variable k
+    lassign [ab_fit $raw col] a b si1 si2
     set T [expr {[dict get [zt::corner $corner] temp] + 273.15}]
     set rsw [expr {[dict get $raw sw_sv0] / (4 * $k * $T)}]
     set fk [lsort -real [dict get [zt::spec] benches noise lorentz]]
     # corners spaced by r on average: each Lorentzian c/f_k/(1+(f/f_k)^2), c = 2 b ln r / pi
     set r [expr {exp(log([lindex $fk end] / [lindex $fk 0]) / ([llength $fk] - 1))}]
     set c [expr {2.0 * $b * log($r) / acos(-1)}]
-    return [dict create a $a b $b si1 $si1 si2 $si2 rsw $rsw isw [expr {4 * $k * $T / $rsw}] \
+    set sz [dict create a $a b $b si1 $si1 si2 $si2 rsw $rsw isw [expr {4 * $k * $T / $rsw}] \
         lorentz $fk c $c]
+    foreach tag {buf ref} {
+        lassign [ab_fit $raw $tag] a b si1 si2
+        dict set sz $tag [dict create a $a b $b si1 $si1 si2 $si2 c [expr {2.0 * $b * log($r) / acos(-1)}]]
+    }
+    return $sz
 }
 
 # Transient noise sources for a column node and its two switches (into the
@@ -75,30 +89,52 @@ proc zt::cds::noise_sizes {corner raw} {
 # transient's time points: 22614 against 11590 for the first 5 us of a read,
 # measured). sfx: appended to every element and
 # node name, so each column of an array gets sources of its own (column 0
-# none, column c "_c<c>").
-proc zt::cds::noise_sources {sz col vr vs vdd {sfx ""}} {
+# none, column c "_c<c>"). out: the column buffer's output node ("": none),
+# which gets the buffer's own current noise (noise_current, tag b).
+proc zt::cds::noise_sources {sz col vr vs vdd {sfx ""} {out ""}} {
+    set t [noise_current "" Bncol $col [dict get $sz a] [dict get $sz c] [dict get $sz lorentz] $sfx \
+        "white part of the column's current noise"]
     set ts [dict get [zt::spec] benches noise ts]
-    set t "* white part of the column's current noise\n"
-    append t [format "Vnw$sfx nw$sfx 0 dc 0 trrandom(2 %g 0 %g 0)\n" $ts [expr {1e6 * sqrt([dict get $sz a] / (2 * $ts))}]]
-    set sum "1e-6 * v(nw$sfx)"
-    set i 0
-    foreach fk [dict get $sz lorentz] {
-        # every source on the white step: with longer steps for the slow
-        # Lorentzians the transient stopped at its first points (measured)
-        set ak [expr {[dict get $sz c] / $fk}]
-        append t "* 1/f part, Lorentzian at $fk Hz (1 V = 1 A)\n"
-        append t [format "Vnl$i$sfx nl${i}i$sfx 0 dc 0 trrandom(2 %g 0 %g 0)\nRnl$i$sfx nl${i}i$sfx nl$i$sfx 1meg\nCnl$i$sfx nl$i$sfx 0 %g\n" \
-            $ts [expr {sqrt($ak / (2 * $ts))}] [expr {1.0 / (2 * acos(-1) * 1e6 * $fk)}]]
-        append sum " + v(nl$i$sfx)"
-        incr i
-    }
-    append t "Bncol$sfx 0 $col I = $sum\n"
     set sig [expr {1e6 * sqrt([dict get $sz isw] / (2 * $ts))}]
     append t "* each sample switch's thermal noise, a current across it while it conducts\n"
     append t [format "Vnss$sfx nss$sfx 0 dc 0 trrandom(2 %g 0 %g 0)\nVnsr$sfx nsr$sfx 0 dc 0 trrandom(2 %g 0 %g 0)\n" $ts $sig $ts $sig]
     append t "Bnss$sfx $col $vs I = 1e-6 * v(nss$sfx) * v(shs) / $vdd\n"
     append t "Bnsr$sfx $col $vr I = 1e-6 * v(nsr$sfx) * v(shr) / $vdd\n"
+    if {$out ne ""} {
+        set b [dict get $sz buf]
+        append t [noise_current b Bnbuf $out [dict get $b a] [dict get $b c] [dict get $sz lorentz] $sfx \
+            "the column buffer's own current noise at its output (follower, current source, read gates)"]
+    }
     return $t
+}
+# One node's current noise: white (density a, A^2/Hz) plus a Lorentzian at
+# each corner of fk (c / f_k / (1 + (f / f_k)^2) each), into node through the
+# B source bname. tag: put in every source's name (n<tag>w, n<tag>l<i>).
+proc zt::cds::noise_current {tag bname node a c fk sfx what} {
+    set ts [dict get [zt::spec] benches noise ts]
+    set t "* $what\n"
+    append t [format "Vn${tag}w$sfx n${tag}w$sfx 0 dc 0 trrandom(2 %g 0 %g 0)\n" $ts [expr {1e6 * sqrt($a / (2 * $ts))}]]
+    set sum "1e-6 * v(n${tag}w$sfx)"
+    set i 0
+    foreach f $fk {
+        # every source on the white step: with longer steps for the slow
+        # Lorentzians the transient stopped at its first points (measured)
+        set ak [expr {$c / $f}]
+        append t "* 1/f part, Lorentzian at $f Hz (1 V = 1 A)\n"
+        append t [format "Vn${tag}l$i$sfx n${tag}l${i}i$sfx 0 dc 0 trrandom(2 %g 0 %g 0)\nRn${tag}l$i$sfx n${tag}l${i}i$sfx n${tag}l$i$sfx 1meg\nCn${tag}l$i$sfx n${tag}l$i$sfx 0 %g\n" \
+            $ts [expr {sqrt($ak / (2 * $ts))}] [expr {1.0 / (2 * acos(-1) * 1e6 * $f)}]]
+        append sum " + v(n${tag}l$i$sfx)"
+        incr i
+    }
+    append t "$bname$sfx 0 $node I = $sum\n"
+    return $t
+}
+# The column buffer's reference noise, one source at vbp (one reference an
+# array: every column's current source sees the same noise).
+proc zt::cds::noise_ref_source {sz} {
+    set r [dict get $sz ref]
+    return [noise_current r Bnref vbp [dict get $r a] [dict get $r c] [dict get $sz lorentz] "" \
+        "the column buffer's reference: its current noise at vbp"]
 }
 
 # The reads of a noise transient that give samples CDS samples from an array
@@ -108,15 +144,31 @@ proc zt::cds::noise_reads {samples cols} {
     return [expr {($samples + $cols - 1) / $cols + 1}]
 }
 
+# The noise read's timing: the read with the column buffer's phase after the
+# hold (vs, then vr, each for t_buf onto the spec's load), where the column
+# hands its levels over: the row is measured there.
+proc zt::cds::noise_timing {} { return [timing 1] }
+
+# The reads a noise transient of a corner's netlist runs (samples: "" for
+# the spec's benches noise samples).
+proc zt::cds::noise_nreads {netlist top samples} {
+    set n [dict get [zt::spec] benches noise]
+    set cols [zt::bench::cols_of [zt::bench::top_ports $netlist $top]]
+    return [noise_reads [expr {$samples eq "" ? [dict get $n samples] : $samples}] $cols]
+}
+
 # The two transients of a corner: the static case (samples of the tracking
 # vr) and the CDS read of the view's array, every column with its own sources
-# and read at every read.
+# and read at every read, the column buffer reading each column's held pair
+# onto the spec's load after the hold (its own noise at each out, its
+# reference's at vbp). Its array.sp: run_files with the buffer's phase over
+# the reads (noise_array_opts).
 # samples: the CDS samples to take (default the spec's benches noise samples).
 proc zt::cds::noise_tran_decks {corner view netlist top sz static_text {samples ""}} {
     set s [zt::spec]
     set n [dict get $s benches noise]
     set vdd [dict get [zt::corner $corner] vdd]
-    set tm [timing]
+    set tm [noise_timing]
     # static: samples 1 us apart after 5 us
     set ns [dict get $n static_samples]
     set meas "let kk = 0\nwhile kk < $ns\n  let tt = 5u + kk * 1u\n  meas tran m_v find v(vr) at=\$&tt\n"
@@ -129,35 +181,49 @@ proc zt::cds::noise_tran_decks {corner view netlist top sz static_text {samples 
         @TS@ [dict get $n ts] @TSTOP@ [expr {5e-6 + $ns * 1e-6}] @MEAS@ $meas]]
     # the CDS read, repeated, every column read
     set cols [zt::bench::cols_of [zt::bench::top_ports $netlist $top]]
-    set nr [noise_reads [expr {$samples eq "" ? [dict get $n samples] : $samples}] $cols]
+    set nr [noise_nreads $netlist $top $samples]
     set stop [expr {[dict get [instants $tm [expr {$nr - 1}]] t_m] + [dict get $tm t_gap]}]
-    set src ""; set meas ""; set save {}
+    set src [noise_ref_source $sz]; set meas ""; set save {}
     for {set c 0} {$c < $cols} {incr c} {
         set sfx [expr {$c ? "_c$c" : ""}]
-        append src [noise_sources $sz col_$c vr_$c vs_$c $vdd $sfx]
+        append src [noise_sources $sz col_$c vr_$c vs_$c $vdd $sfx out_$c]
         append meas [meas_reads $tm 0 $nr rd$sfx $c]
-        lappend save v(vr_$c) v(vs_$c) v(x1.pd_0_$c) v(col_$c)
+        lappend save v(vr_$c) v(vs_$c) v(x1.pd_0_$c) v(col_$c) v(out_$c)
     }
     set rd [deck bench_noise [list @READS@ $nr @CORNER@ $corner @VIEW@ $view @CASE@ cds \
         @CIRCUIT@ ".include array.sp" @SOURCES@ $src @SAVE@ [join $save] \
         @SEED@ [dict get $n seed] @TS@ [dict get $n ts] @TSTOP@ $stop @MEAS@ $meas]]
     return [list $st $rd]
 }
+# The array options of the noise transient's array.sp: the buffer's phase
+# over nr reads, no bench conductance at the start (the first read is left
+# out; in the extracted SS noise transient the start's conductance stopped it).
+proc zt::cds::noise_array_opts {nr} { return [dict create buf 1 nreads $nr noinit 1] }
 
-# Noise figures: the rms of vr - vs over every column's reads (the first,
+# Noise figures: the rms of the CDS where the column hands it over (the
+# buffer's vr read less its vs read, each as the load holds it at the end
+# of its window: the row's figure) over every column's reads (the first,
 # from the cold start, left out; each column's own mean removed) with its
-# standard error (rms_se), the static case's transient rms against its
-# .noise, kT/C. cols: the columns the transient read (tags rd, rd_c1, ...);
-# reads: the reads it ran, the cold first included.
+# standard error (rms_se); the same at the hold caps (vr - vs at the next
+# release: a part, cds_noise_caps); the static case's transient rms against
+# its .noise, kT/C. A figure under the load's sqrt(2kT/C) is a bench bug, not
+# a figure: no band limit is built between the buffer and its load, and the
+# load samples full band. cols: the columns the transient read (tags rd,
+# rd_c1, ...); reads: the reads it ran, the cold first included.
 proc zt::cds::noise_figures {corner static_raw sz rd_text st_text cols reads} {
     variable k
-    set series {}; set short {}
+    set series {}; set caps {}; set short {}
     for {set c 0} {$c < $cols} {incr c} {
         set rs [lrange [parse_reads $rd_text [expr {$c ? "rd_c$c" : "rd"}]] 1 end]
         # a read the transient did not reach (it stopped) has no figure
-        set cds {}; foreach r $rs { if {[dict exists $r cds] && [string is double -strict [dict get $r cds]]} { lappend cds [dict get $r cds] } }
-        if {[llength $cds] < $reads - 1} { lappend short "column $c [llength $cds] of [expr {$reads - 1}]" }
-        lappend series $cds
+        set out {}; set cds {}
+        foreach r $rs {
+            if {[dict exists $r cdsb] && [string is double -strict [dict get $r cds]]} {
+                lappend out [dict get $r cdsb]; lappend cds [dict get $r cds]
+            }
+        }
+        if {[llength $out] < $reads - 1} { lappend short "column $c [llength $out] of [expr {$reads - 1}]" }
+        lappend series $out; lappend caps $cds
     }
     set n [tcl::mathop::+ 0 {*}[lmap x $series {llength $x}]]
     set f [dict create samples $n reads $reads cols $cols sizes $sz static $static_raw]
@@ -173,6 +239,22 @@ proc zt::cds::noise_figures {corner static_raw sz rd_text st_text cols reads} {
     set T [expr {[dict get [zt::corner $corner] temp] + 273.15}]
     dict set f floor_uv [expr {1e6 * sqrt(2 * $k * $T / $C)}]
     dict set f cap $C
+    # the part at the hold caps
+    set sc [rms_se $caps]
+    dict set f cds_noise_caps [expr {1e6 * [dict get $sc rms]}]
+    dict set f cds_noise_caps_se [expr {1e6 * [dict get $sc se]}]
+    dict set f rms_col_caps [lmap x $caps {expr {1e6 * [rms $x]}}]
+    # the load's floor: two full-band samples of the spec's load
+    set CL [dict get [zt::spec] buffer load_f]
+    dict set f load $CL
+    dict set f floor_out_uv [expr {1e6 * sqrt(2 * $k * $T / $CL)}]
+    if {[dict get $f cds_noise] < [dict get $f floor_out_uv]} {
+        dict set f note [format "bench bug: CDS noise %.1f uV at the buffer's output under the load's sqrt(2kT/C) %.1f uV (no band limit is built before the load)" \
+            [dict get $f cds_noise] [dict get $f floor_out_uv]]
+        dict set f cds_noise_measured [dict get $f cds_noise]
+        dict set f cds_noise failed
+        dict unset f cds_noise_se
+    }
     if {$st_text ne ""} {
         set v {}
         foreach l [split $st_text \n] { if {[regexp {^ZT st \S+ (\S+)} $l -> x]} { lappend v $x } }

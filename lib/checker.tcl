@@ -193,6 +193,7 @@ proc zt::check::report {spec verdicts {ran {}}} {
         set v [dict get $verdicts $name]
         append t [format "  row  %-14s %-20s %-10s limit %s %s (%s) %s\n" $name [verdict_word $row $v] \
             [figure $v] [dict get $row limit] [dict get $row unit] [dict get $row kind] [where $v]]
+        if {[dict exists $spec row_misses $name]} { append t "       listed miss: [dict get $spec row_misses $name why]\n" }
     }
     foreach i $items {
         lassign $i id st why

@@ -153,10 +153,10 @@ proc zt::cds::array_text {corner view netlist top {opts {}}} {
     foreach n {vr vs} {
         for {set k 0} {$k < $cols} {incr k} { append holdr "R${n}_$k ${n}_$k vss 1e12\n" }
     }
-    if {![dict exists $opts static] && [dict get $tm buf] > 0} {
+    if {![dict exists $opts static] && ![dict exists $opts noinit] && [dict get $tm buf] > 0} {
         # the start of a read, in the single-read benches (read, INL, buffer,
-        # the offset's Monte Carlo; the noise bench leaves its first read out
-        # and the droop bench reads the change over its hold, as before):
+        # the offset's Monte Carlo; the noise bench, opts noinit, leaves its
+        # first read out and the droop bench reads the change over its hold):
         # every held node on its column until t_init (a bench conductance of
         # 1 mS, ramped off over an edge), as after the reads before it. Left
         # to its own operating point a held node sits where its off devices'

@@ -24,8 +24,9 @@ proc zt::cds::cols_at {pairs c top} {
 # (also at the droop corners: the current that puts vs at the bottom of the
 # range) and the noise static decks; 3 INL re-scaled once if short of the
 # range, the noise transients; 4a the buffer's settling at the INL corners;
-# 4 droop; 5 droop's operating points. Read, INL and buffer run with the
-# column buffer's read after the hold (timing 1); noise and droop without. Writes
+# 4 droop; 5 droop's operating points. Read, INL, buffer and noise run with
+# the column buffer's read after the hold (timing 1; the noise's over every
+# read, noise_array_opts); droop without. Writes
 # results/<bench>_<corner>_<view>.tcl; returns dict bench -> corner ->
 # {figures raw rundir}. opts: iref (bias), schematic (the netlist whose leaf
 # subckts the noise static deck uses; default the first netlist), noise_samples
@@ -111,7 +112,10 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
         if {$view eq "schematic" && ![dict exists $opts noise_samples]} {
             lappend tasks [list nst/$c [file join $rundir noisest_${view}_$c] $st [dict create bench_refs.spice [dict get $files $c bench_refs.spice]]]
         }
-        lappend long [list nrd/$c [file join $rundir noise_${view}_$c] $rd [dict get $files $c]]
+        # its array.sp: with the column buffer's phase over every read
+        set nr [noise_nreads [dict get $pairs $c] $top [expr {[dict exists $opts noise_samples] ? [dict get $opts noise_samples] : ""}]]
+        lappend long [list nrd/$c [file join $rundir noise_${view}_$c] $rd \
+            [run_files $c $view [dict get $pairs $c] $top [dict merge $opts [noise_array_opts $nr]]]]
     }
     # the noise transients (the longest runs by far) start first, the rest
     # fill the cores beside them

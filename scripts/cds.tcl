@@ -31,8 +31,10 @@ foreach b {inl droop noise} {
             set se [expr {[dict exists $d figures ${row}_se] ? [dict get $d figures ${row}_se] : 0.0}]
             set fs [zt::check::fmt $f]
             if {$se > 0} { append fs " +- [zt::check::fmt $se]" }
-            puts [format "%-9s %-6s %18s %8s %8s %s" $row $c $fs $l \
-                [expr {[zt::check::number $f] ? [format %.3g [expr {$l - [zt::check::held [dict get $spec rows $row side] $f $se]}]] : "-"}] [dict get $spec rows $row unit]]
+            set part ""
+            if {[dict exists $d raw cds_noise_caps]} { set part [format " (at the buffer's output; the part at the hold caps %.1f +- %.1f)" [dict get $d raw cds_noise_caps] [dict get $d raw cds_noise_caps_se]] }
+            puts [format "%-9s %-6s %18s %8s %8s %s%s" $row $c $fs $l \
+                [expr {[zt::check::number $f] ? [format %.3g [expr {$l - [zt::check::held [dict get $spec rows $row side] $f $se]}]] : "-"}] [dict get $spec rows $row unit] $part]
         }
     }
 }

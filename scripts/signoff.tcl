@@ -129,7 +129,7 @@ foreach c [dict get $cr cond corners] {
 # each row the read benches yield (the spec's measure), under its bench's heading
 set heads {inl "CDS INL (bench_inl: vr - vs against the photodiode's change, best-fit line, over the row's range)"
         droop "Hold droop (bench_droop: worst single cap over t_hold, held level at both ends of the range, column low and high)"
-        noise "CDS noise (bench_noise: rms of vr - vs over the samples, every column read, seeded sources sized from .noise; held with its standard error)"}
+        noise "CDS noise (bench_noise: rms of the column buffer's vr read less its vs read on the spec's load, as the load holds each at the end of its window, over the samples, every column read, seeded sources sized from .noise; held with its standard error; the part at the hold caps in the detail)"}
 foreach {b what} $heads { foreach row [zt::rows_of bench_$b] {
     set rw [dict get $spec rows $row]
     append t "\n## $what\n\nLimit [dict get $rw limit] [dict get $rw unit] (the specification's).\n\n"
@@ -154,8 +154,9 @@ foreach {b what} $heads { foreach row [zt::rows_of bench_$b] {
                         set e 0.0; dict for {case kk} [dict get $raw cases] { foreach x [list [dict get $kk exp_vr] [dict get $kk exp_vs]] { if {[string is double -strict $x]} { set e [expr {max($e, abs($x))}] } } }
                         set det [format "worst case %s; vr - vs there %.4f mV; the leak part (after the hold's first 0.5 us) %.4f mV, the operating point's leak %.4f mV" \
                             [dict get $raw case] [dict get $k dcds] [dict get $raw leak] $e] }
-                noise { set det [format "%d samples (%d reads x %d columns, the first read left out), lag-1 correlation %.2f; margin with %s standard errors; floor sqrt(2kT/C) %.1f uV" \
-                            [dict get $raw samples] [dict get $raw reads] [dict get $raw cols] [dict get $raw rho1] [dict get $spec se_k] [dict get $raw floor_uv]]
+                noise { set det [format "part at the hold caps %.1f +- %.1f uV (their sqrt(2kT/C) %.1f uV); the load's sqrt(2kT/C) %.1f uV; %d samples (%d reads x %d columns, the first read left out), lag-1 correlation %.2f; margin with %s standard errors" \
+                            [dict get $raw cds_noise_caps] [dict get $raw cds_noise_caps_se] [dict get $raw floor_uv] [dict get $raw floor_out_uv] \
+                            [dict get $raw samples] [dict get $raw reads] [dict get $raw cols] [dict get $raw rho1] [dict get $spec se_k]]
                         if {[dict exists $raw static_tran_uv]} { append det [format "; static case: transient %.1f uV, .noise %.1f uV; kT/C at -40/27/125 C %.1f/%.1f/%.1f uV (hand %.1f/%.1f/%.1f)" \
                             [dict get $raw static_tran_uv] [dict get $raw static_noise_uv] [dict get $raw ktc_-40] [dict get $raw ktc_27] [dict get $raw ktc_125] \
                             [dict get $raw ktc_hand_-40] [dict get $raw ktc_hand_27] [dict get $raw ktc_hand_125]] } }

@@ -121,6 +121,21 @@ dict set zt_spec grid_held {
     current  {ss_1v32_m40c}
 }
 
+# Rows that miss and are known to: each stays in UNMET with its figure, and
+# the tests that hold the row expect it to fail (a listed miss that passes is
+# a stale entry and fails that test); why: where the analysis and the
+# attempts are written down. A row missing and not listed here fails its
+# test. Only a row that analysis and three recorded attempts show out of
+# reach may stand at a release.
+#   cds_noise: measured where the column hands its levels over (the column
+#     buffer's output into the spec's 200 fF load, each level as the load
+#     holds it at the end of its window): the load sampled full band carries
+#     sqrt(2kT/C) = 234.5 uV of CDS noise at 125 C on its own, over the
+#     150 uV row, and the buffer's current source and reference add to it
+dict set zt_spec row_misses {
+    cds_noise {why "at the column buffer's output the 200 fF load's own sqrt(2kT/C) (234.5 uV at 125 C) exceeds the 150 uV row; analysis and attempts: hand/README.md, 'CDS noise at the buffer's output'"}
+}
+
 # Mismatch (Monte Carlo): the kit's *_mismatch sections of cornerMOSlv.lib and
 # cornerCAP.lib (mm_ok defaults to 1 in sg13_lv_nmos, sg13_lv_pmos and cap_cmim
 # there; the plain sections draw nothing; dantenna has no mismatch model).

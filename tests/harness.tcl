@@ -35,6 +35,18 @@ proc test {name body} {
     }
     flush stdout
 }
+# A row's verdict as a test holds it: pass, unless the spec lists the row in
+# row_misses (a known miss, standing in UNMET with its figure): then it must
+# fail and stand in UNMET (a listed miss that passes is a stale entry).
+proc expect_row {row v what} {
+    if {[dict exists [zt::spec] row_misses $row]} {
+        expect {[dict get $v verdict] eq "fail"} "$what: $row, a listed miss (spec row_misses), fails ([dict get $v verdict])"
+        set vs [dict create $row $v]
+        expect {$row in [zt::check::unmet_rows [dict create rows [dict create $row [zt::row $row]]] $vs]} "$what: $row stands in UNMET"
+    } else {
+        expect {[dict get $v verdict] eq "pass"} "$what: $row passes ($v)"
+    }
+}
 # Memoised shared work: the first caller computes, later ones reuse.
 proc fixture {key script} {
     if {![info exists ::FIX($key)]} { set ::FIX($key) [uplevel 1 $script] }

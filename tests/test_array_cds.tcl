@@ -23,7 +23,7 @@ test array.cds_rows_pass_extracted {
         # the noise row at the corner CI runs it at
         if {$row eq "cds_noise"} { dict set rw cond corners ff_hot }
         set v [zt::check::row_verdict $row $rw $res]
-        expect {[dict get $v verdict] eq "pass"} "$style: $row passes extracted at [dict get $rw cond corners] ($v)"
+        expect_row $row $v "$style: extracted at [dict get $rw cond corners]"
     }
   }
 }
@@ -66,6 +66,11 @@ test array.cds_extracted_near_hand {
                 set lk [dict get $d raw leak]
                 puts [format "  %-6s %-6s droop %.4f mV, of which leak %.4f mV (hand %.4f)" $style $c $m $lk $h]
                 expect {$lk / $h > 0.5 && $lk / $h < 2.0} "$style: $c droop's leak $lk mV within 2x of hand $h"
+            } elseif {$row eq "cds_noise"} {
+                # the hand's budget is the part at the hold caps
+                set m [dict get $d raw cds_noise_caps]
+                puts [format "  %-6s %-6s noise's part at the hold caps %.1f uV (hand %.1f)" $style $c $m $h]
+                expect {$m / $h > 0.5 && $m / $h < 2.0} "$style: $c the noise's part at the caps $m within 2x of hand $h"
             } else {
                 expect {$m / $h > 0.5 && $m / $h < 2.0} "$style: $c $row $m within 2x of hand $h"
             }

@@ -15,7 +15,7 @@ test column.cds_rows_pass_on_schematic {
         set res {}
         dict for {c d} [dict get $r $b] { lappend res [list bench $bench corner $c view schematic figures [dict get $d figures]] }
         set v [zt::check::row_verdict $row [zt::row $row] $res]
-        expect {[dict get $v verdict] eq "pass"} "$row passes at [dict get [zt::row $row] cond corners] ($v)"
+        expect_row $row $v "at [dict get [zt::row $row] cond corners]"
     }
   }
 }
@@ -121,7 +121,8 @@ test column.noise_static_checks {
     puts "  style $style"
     # kT/C of a switch and its hold cap from .noise within 10 % at -40, 27 and
     # 125 C; the transient of the static case within 15 % of the .noise it was
-    # sized from; the CDS figure above sqrt(2kT/C) of the hold caps
+    # sized from; the CDS figure (the buffer's output) above sqrt(2kT/C) of
+    # the spec's load, and its part at the hold caps above theirs
     set r [cds_schematic $style]
     dict for {c d} [dict get $r noise] {
         set f [dict get $d raw]
@@ -131,18 +132,24 @@ test column.noise_static_checks {
             expect {abs($m / $h - 1) < 0.10} "$c kT/C at $t C within 10 %"
         }
         set st [dict get $f static_tran_uv]; set sn [dict get $f static_noise_uv]
-        puts [format "  %-6s static case: transient %.1f uV rms, .noise %.1f uV; CDS %.1f +- %.1f uV over %d samples (%d reads x %d columns, columns %s uV, lag-1 correlation %.2f), floor %.1f uV" \
+        puts [format "  %-6s static case: transient %.1f uV rms, .noise %.1f uV; CDS at the buffer's output %.1f +- %.1f uV over %d samples (%d reads x %d columns, columns %s uV, lag-1 correlation %.2f), the load's floor %.1f uV" \
             $c $st $sn [dict get $f cds_noise] [dict get $f cds_noise_se] [dict get $f samples] [dict get $f reads] [dict get $f cols] \
-            [join [lmap x [dict get $f rms_col] {format %.1f $x}] /] [dict get $f rho1] [dict get $f floor_uv]]
+            [join [lmap x [dict get $f rms_col] {format %.1f $x}] /] [dict get $f rho1] [dict get $f floor_out_uv]]
+        puts [format "  %-6s part at the hold caps: %.1f +- %.1f uV (columns %s uV), their floor %.1f uV" \
+            $c [dict get $f cds_noise_caps] [dict get $f cds_noise_caps_se] [join [lmap x [dict get $f rms_col_caps] {format %.1f $x}] /] [dict get $f floor_uv]]
         expect {abs($st / $sn - 1) < 0.15} "$c static transient within 15 % of .noise"
-        expect {[dict get $f cds_noise] > [dict get $f floor_uv]} "$c CDS noise above sqrt(2kT/C)"
+        expect {[dict get $f cds_noise] > [dict get $f floor_out_uv]} "$c CDS noise at the output above the load's sqrt(2kT/C)"
+        expect {[dict get $f cds_noise_caps] > [dict get $f floor_uv]} "$c CDS noise at the caps above their sqrt(2kT/C)"
+        expect {[dict get $f cds_noise] > [dict get $f cds_noise_caps]} "$c the output carries more than the caps"
         expect {[dict get $f samples] >= [dict get [zt::spec] benches noise samples]} "$c at least the spec's samples counted"
         # the columns are samples of one figure: each column's own rms within
         # 4 of its standard errors of the other's (a column without sources,
         # or one read at the wrong node, sits far off)
-        lassign [dict get $f rms_col] r0 r1
-        set se1 [expr {[dict get $f cds_noise_se] * sqrt(2.0)}]
-        expect {abs($r0 - $r1) < 4 * sqrt(2.0) * $se1} "$c columns agree: $r0 and $r1 uV"
+        foreach part {"" _caps} {
+            lassign [dict get $f rms_col$part] r0 r1
+            set se1 [expr {[dict get $f cds_noise${part}_se] * sqrt(2.0)}]
+            expect {abs($r0 - $r1) < 4 * sqrt(2.0) * $se1} "$c columns agree$part: $r0 and $r1 uV"
+        }
         # the standard error: rms / sqrt(2 dof), widened by the reads' lag-1
         # correlation; a factor 2 either way is a bug
         set plain [expr {[dict get $f cds_noise] / sqrt(2.0 * ([dict get $f samples] - [dict get $f cols]))}]
@@ -168,6 +175,11 @@ test column.cds_vs_hand_analysis {
                 # the hold's first edges)
                 set lk [dict get $d raw leak]
                 expect {$lk / $h > 0.5 && $lk / $h < 2.0} "$c droop's leak $lk mV within 2x of hand $h"
+            } elseif {$row eq "cds_noise"} {
+                # the hand's budget is the part at the hold caps
+                set m [dict get $d raw cds_noise_caps]
+                puts [format "  %-9s %-6s part at the hold caps: bench %.4g hand %.4g" $row $c $m $h]
+                expect {$m / $h > 0.5 && $m / $h < 2.0} "$c the noise's part at the caps $m within 2x of hand $h"
             } else {
                 expect {$m / $h > 0.5 && $m / $h < 2.0} "$c $row bench $m within 2x of hand $h"
             }
@@ -184,8 +196,8 @@ test column.cds_benches_use_spec_values {
     set s [zt::spec]
     foreach {b corners} [list read [cds_corners] inl [dict get $s rows cds_inl cond corners] \
             droop [dict get $s rows droop cond corners] noise [dict get $s rows cds_noise cond corners]] {
-        # read and INL run with the column buffer's read after the hold
-        set tm [zt::cds::timing [expr {$b in {read inl}}]]
+        # read, INL and noise run with the column buffer's read after the hold
+        set tm [zt::cds::timing [expr {$b in {read inl noise}}]]
         foreach c $corners {
             set cd [dict get $s corners $c]
             set rd [file join [srun cds $style] [expr {$b eq "noise" ? "noise" : $b}]_schematic_$c]
@@ -206,7 +218,7 @@ test column.cds_benches_use_spec_values {
             set bs [dict get $s buffer]
             expect {[regexp "\nIrefb vbp 0 [dict get $bs iref]\n" $arr]} "$b $c buffer reference"
             expect {[regexp "\nCl_out_0 out_0 vss [dict get $bs load_f]\n" $arr]} "$b $c buffer load"
-            if {$b in {read inl}} {
+            if {$b in {read inl noise}} {
                 set d [expr {[dict get $tm s0] + [dict get $tm o_rds]}]
                 expect {[regexp "Vrds rds 0 pwl\\(0 0 $d 0 [expr {$d + [dict get $tm t_edge]}] \\{vdd\\} [expr {$d + [dict get $bs t_buf]}] \\{vdd\\} " $arr]} "$b $c vs read for t_buf"
                 expect {[dict get $tm o_rdr] > [dict get $tm o_rds] + [dict get $bs t_buf]} "$b $c vr read after the vs read"
@@ -239,7 +251,17 @@ test column.cds_benches_use_spec_values {
             expect {[regexp -all "\nCnl\\d$sfx " $deck] == [llength [dict get $n lorentz]]} "$c column $node: a Lorentzian at each corner"
             expect {[regexp "\nBncol$sfx 0 $node I = 1e-6 \\* v\\(nw$sfx\\)( \\+ v\\(nl\\d$sfx\\)){[llength [dict get $n lorentz]]}\n" $deck]} "$c its current into $node"
         }
-        expect {[regexp {v\(vr_1\)} $deck] && [regexp {v\(vr_0\)} $deck]} "$c each column read"
+        # the column buffer's own noise into each column's out, its
+        # reference's into vbp, each sized from the static deck's .noise
+        foreach {tag node sfx} {b out_0 "" b out_1 _c1 r vbp ""} {
+            set p [dict get $sz [expr {$tag eq "b" ? "buf" : "ref"}]]
+            set na [format %g [expr {1e6 * sqrt([dict get $p a] / (2.0 * [dict get $n ts]))}]]
+            expect {[dict get $p a] > 0 && [string first "\nVn${tag}w$sfx n${tag}w$sfx 0 dc 0 trrandom(2 [format %g [dict get $n ts]] 0 $na 0)\n" $deck] >= 0} "$c $node: white, rms $na uA"
+            expect {[regexp -all "\nCn${tag}l\\d$sfx " $deck] == [llength [dict get $n lorentz]]} "$c $node: a Lorentzian at each corner"
+            expect {[regexp "\nBn[expr {$tag eq "b" ? "buf" : "ref"}]$sfx 0 $node I = 1e-6 \\* v\\(n${tag}w$sfx\\)( \\+ v\\(n${tag}l\\d$sfx\\)){[llength [dict get $n lorentz]]}\n" $deck]} "$c its current into $node"
+        }
+        expect {[regexp {v\(vr_1\)} $deck] && [regexp {v\(vr_0\)} $deck] && [regexp {v\(out_1\)} $deck] && [regexp {v\(out_0\)} $deck]} "$c each column read, at the caps and the buffer's output"
+        expect {[regexp -all "meas tran m_br find v\\(out_\\d\\)" $deck] == 2} "$c each column's buffer output measured"
         expect {[regexp "trrandom\\(2 [format %g [dict get $n ts]] " $deck]} "$c noise source step"
         expect {[dict get [zt::corner $c] temp] == [dict get $s rows cds_noise cond temp]} "$c is at the row's temperature"
     }
@@ -249,12 +271,17 @@ test column.cds_benches_use_spec_values {
 test column.fault_caps_quarter_fails_noise {
     # planted fault tests/faults/caps_quarter.patch (both hold caps at a
     # quarter of their area) on a copy of the project: the copy's noise gate
-    # (scripts/row.tcl on its compiled schematic) fails at FF 1.32 V 125 C (the
-    # row's worst corner) where the unfaulted column passes (at SS the quarter
-    # caps measured 162 uV, 8 % over: too near the limit for a fault that must
-    # be caught every time)
-    set good [dict get [cds_schematic [first_style]] noise ff_hot figures cds_noise]
-    expect {$good < [dict get [zt::row cds_noise] limit]} "unfaulted ff_hot noise $good uV passes"
+    # (scripts/row.tcl on its compiled schematic) fails at FF 1.32 V 125 C.
+    # The row misses on the unfaulted column too (spec row_misses: the
+    # buffer's load), so the gate's failure alone shows nothing: the fault
+    # must show in the part at the hold caps, which the unfaulted column keeps
+    # under the limit and the quarter caps take over it, by more than the two
+    # figures' scatter (at SS the quarter caps measured 162 uV there, 8 % over:
+    # too near the limit for a fault that must be caught every time)
+    set good [dict get [cds_schematic [first_style]] noise ff_hot raw]
+    set lim [dict get [zt::row cds_noise] limit]
+    set gc [dict get $good cds_noise_caps]; set gse [dict get $good cds_noise_caps_se]
+    expect {[zt::check::held max $gc $gse] < $lim} "unfaulted ff_hot noise at the caps $gc +- $gse uV, held, under the limit"
     set nr [dict get [zt::spec] benches noise fault_samples]
     expect {[fault_row_args caps_quarter] eq [list cds_noise ff_hot -samples $nr]} "the gate: noise at ff_hot over fault_samples"
     set r [fault_row_gate caps_quarter]
@@ -265,6 +292,10 @@ test column.fault_caps_quarter_fails_noise {
     foreach x $res { if {[dict get $x bench] eq "bench_noise" && [dict get $x corner] eq "ff_hot"} { lappend nres $x } }
     expect {[llength $nres] == 1 && [dict get [lindex $nres 0] raw samples] >= $nr} "the fault's run counts $nr samples or more"
     set v [zt::check::row_verdict cds_noise [dict merge [zt::row cds_noise] {cond {temp 125 corners ff_hot}}] $res]
-    puts "  faulted ff_hot noise [zt::check::fmt [dict get $v worst]] uV (unfaulted $good uV, limit [dict get [zt::row cds_noise] limit])"
+    set fr [dict get [lindex $nres 0] raw]
+    set fc [dict get $fr cds_noise_caps]; set fse [dict get $fr cds_noise_caps_se]
+    puts "  faulted ff_hot noise [zt::check::fmt [dict get $v worst]] uV at the output (unfaulted [zt::check::fmt [dict get $good cds_noise]]), at the caps [zt::check::fmt $fc] +- [zt::check::fmt $fse] uV (unfaulted [zt::check::fmt $gc] +- [zt::check::fmt $gse]), limit $lim"
     expect {[dict get $v verdict] eq "fail"} "quarter caps fail the noise row (got [dict get $v verdict])"
+    expect {$fc > $lim} "quarter caps take the part at the caps over the limit ($fc +- $fse uV)"
+    expect {$fc - $gc > 2 * hypot($fse, $gse)} "the part at the caps rises by more than twice the two figures' scatter"
 }

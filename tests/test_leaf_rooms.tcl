@@ -58,6 +58,7 @@ test leaf.fill_every_deck_builder_fills_its_template {
     set decks [dict create \
         cds_array [zt::cds::array_text $c schematic $net $top] \
         cds_array_buf [zt::cds::array_text $c schematic $net $top {buf 1}] \
+        cds_array_noise [zt::cds::array_text $c schematic $net $top [zt::cds::noise_array_opts 7]] \
         cds_array_static [zt::cds::array_text $c schematic $net $top {static 1}] \
         bench_read [zt::cds::read_deck $c schematic] \
         bench_inl [zt::cds::inl_deck $c schematic {0 1e-9 2e-9} 2] \
@@ -72,7 +73,7 @@ test leaf.fill_every_deck_builder_fills_its_template {
         bench_hand_op [zt::hand::rows::deck $c]]
     if {[info commands ::zt::hand::headroom::deck] eq ""} { source [file join $zt::root hand headroom.tcl] }
     dict set decks bench_headroom [zt::hand::headroom::deck mos_tt {{1.2 27}} $zt::hand::headroom::built]
-    set sz [dict create a 1e-24 b 1e-20 isw 1e-24 c 1e-21 lorentz {1e3 1e5}]
+    set sz [dict create a 1e-24 b 1e-20 isw 1e-24 c 1e-21 lorentz {1e3 1e5} buf {a 1e-25 c 1e-22} ref {a 1e-26 c 1e-23}]
     lassign [zt::cds::noise_tran_decks $c schematic $net $top $sz [dict get $decks bench_noise_static] 12] st rd
     dict set decks bench_noise_static_case $st
     dict set decks bench_noise_cds $rd
