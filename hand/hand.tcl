@@ -99,7 +99,7 @@ proc zt::hand::report {} {
 # The rest of the hand analysis: every row from the kit's operating points
 # (rows.tcl), the column's headroom over the grid (headroom.tcl) and the
 # sampling-time forms (sampling.tcl), where they exist.
-foreach f {rows headroom sampling} {
+foreach f {rows headroom sampling bufnoise} {
     set p [file join $::zt::root hand $f.tcl]
     if {[file exists $p]} { source $p }
 }
@@ -223,6 +223,8 @@ proc zt::hand::full_report {rundir} {
     if {[info commands ::zt::sampling::forms_report] ne ""} {
         append t "\n" [zt::sampling::forms_report]
     }
+    append t "\nThe CDS noise at the column buffer's output: the attempts (hand/bufnoise.tcl)\n"
+    append t [bufnoise::report [bufnoise::analyse [bufnoise::run $an [file join $rundir bufnoise]] $an]]
     append t "\n" [milestone_report $an]
     return $t
 }

@@ -137,6 +137,45 @@ proc zt::cds::noise_ref_source {sz} {
         "the column buffer's reference: its current noise at vbp"]
 }
 
+# The "ZT <tag> k f s" lines of a static deck's output: a spectrum, the list
+# of {f s} (s the output density in V/sqrt(Hz), as ngspice's onoise_spectrum).
+proc zt::cds::parse_spectrum {text tag} {
+    set out {}
+    foreach l [split $text \n] {
+        if {[regexp "^ZT $tag (\\d+) (\\S+) (\\S+)" $l -> k f v]} { lappend out [list $f $v] }
+    }
+    return $out
+}
+
+# The variance (V^2) of the difference of two samples of a stationary noise
+# taken dt apart, from its one-sided density (a spectrum {f s}, s in
+# V/sqrt(Hz)): int s(f)^2 4 sin^2(pi f dt) df over the spectrum's band, s^2
+# taken as a power law between grid points, the weight's mean (2) once it
+# turns faster than the sub-steps follow (f dt > 20). With dt "" the plain
+# integral (one sample's variance).
+proc zt::cds::cds_weighted {spec dt {sub 200}} {
+    set pi [expr {acos(-1)}]
+    set v 0.0
+    for {set i 0} {$i < [llength $spec] - 1} {incr i} {
+        lassign [lindex $spec $i] f0 s0
+        lassign [lindex $spec $i+1] f1 s1
+        set p0 [expr {$s0 * $s0}]; set p1 [expr {$s1 * $s1}]
+        if {$f0 <= 0 || $f1 <= $f0} { error "cds_weighted: frequencies not rising ($f0, $f1)" }
+        set lr [expr {log(double($f1) / $f0)}]
+        set q [expr {($p0 > 0 && $p1 > 0) ? log($p1 / $p0) / $lr : 0.0}]
+        set h [expr {$lr / $sub}]
+        for {set j 0} {$j <= $sub} {incr j} {
+            set x [expr {$j * $h}]
+            set f [expr {$f0 * exp($x)}]
+            set pf [expr {($p0 > 0 && $p1 > 0) ? $p0 * exp($q * $x) : $p0 + ($p1 - $p0) * $x / $lr}]
+            if {$dt eq ""} { set w 1.0 } elseif {$f * $dt > 20} { set w 2.0 } else { set w [expr {4.0 * sin($pi * $f * $dt) ** 2}] }
+            set c [expr {($j == 0 || $j == $sub) ? 0.5 : 1.0}]
+            set v [expr {$v + $c * $h * $pf * $w * $f}]
+        }
+    }
+    return $v
+}
+
 # The reads of a noise transient that give samples CDS samples from an array
 # of cols columns: every column is read at every read, the first read (from
 # the cold start) left out.
@@ -248,6 +287,14 @@ proc zt::cds::noise_figures {corner static_raw sz rd_text st_text cols reads} {
     set CL [dict get [zt::spec] buffer load_f]
     dict set f load $CL
     dict set f floor_out_uv [expr {1e6 * sqrt(2 * $k * $T / $CL)}]
+    # the buffer's own part from its .noise spectrum (the static deck): one
+    # sample of the load, and the difference of its two reads (dt apart)
+    if {[dict exists $static_raw bufspec] && [llength [dict get $static_raw bufspec]] > 1} {
+        set tm [noise_timing]
+        set sp [dict get $static_raw bufspec]
+        dict set f buf_sample_uv [expr {1e6 * sqrt([cds_weighted $sp ""])}]
+        dict set f buf_cds_uv [expr {1e6 * sqrt([cds_weighted $sp [expr {[dict get $tm o_rdr] - [dict get $tm o_rds]}]])}]
+    }
     if {[dict get $f cds_noise] < [dict get $f floor_out_uv]} {
         dict set f note [format "bench bug: CDS noise %.1f uV at the buffer's output under the load's sqrt(2kT/C) %.1f uV (no band limit is built before the load)" \
             [dict get $f cds_noise] [dict get $f floor_out_uv]]

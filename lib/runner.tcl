@@ -89,7 +89,10 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
             dict set inl $c [dict create figures [inl_figures [zt::read_file [file join [dict get $r rundir] ngspice.out]] [dict get $cur $c]] rundir [dict get $r rundir]]
         } else {
             if {![dict exists $r raw done]} { error "noise static $c $view failed: see [dict get $r rundir]/ngspice.out" }
-            dict set static $c [dict create raw [dict get $r raw] text [zt::read_file [file join [dict get $r rundir] deck.sp]]]
+            # the buffer's full-band output spectrum beside its scalars
+            set raw [dict get $r raw]
+            dict set raw bufspec [parse_spectrum [zt::read_file [file join [dict get $r rundir] ngspice.out]] bsp]
+            dict set static $c [dict create raw $raw text [zt::read_file [file join [dict get $r rundir] deck.sp]]]
         }
     }
     # 3. the INL sweep again, its last point where the coarse one crossed the

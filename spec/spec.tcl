@@ -205,12 +205,14 @@ dict set zt_spec read {t_rst 0.2e-6 t_int 0.2e-6 t_gap 20e-9 t_edge 1e-9 vrst_be
 #   read:  iprobe, the probe photocurrent bench_read calibrates the CDS per ampere at
 #   inl:   points of the INL sweep (the row asks at least 11)
 #   droop: iph_sat, the saturating photocurrent of the droop bench's saturated pixel
-#   noise: samples, the CDS samples the figure is taken over: every column of
+#   noise: samples, the CDS samples the figure is taken over (the figure:
+#          the column buffer's vr read less its vs read on the spec's load;
+#          the part at the hold caps beside it): every column of
 #          the slice carries its own sources and is read at every read, so a
 #          transient of reads reads gives (reads - 1) x columns samples (the
 #          first read, from the cold start, left out) and the bench runs
 #          ceil(samples / columns) + 1 reads; ts, the random sources' step (the
-#          figure moved 99.7 -> 137.7 -> 128.2 -> 123.7 uV at 10, 4, 2, 1 ns,
+#          figure at the hold caps moved 99.7 -> 137.7 -> 128.2 -> 123.7 uV at 10, 4, 2, 1 ns,
 #          40 reads at FF 125 C: the reset's release freezes the column's
 #          wide-band noise onto pd, so the sources must reach 250 MHz);
 #          seed; lorentz, the corner frequencies whose sum makes the 1/f part;
@@ -219,9 +221,10 @@ dict set zt_spec read {t_rst 0.2e-6 t_int 0.2e-6 t_gap 20e-9 t_edge 1e-9 vrst_be
 #          125 C (the schematic's over samples at both corners; make over
 #          samples everywhere): rms over 100 samples has a 7 % standard error,
 #          against 5 %; fault_samples, the samples of the planted quarter-cap
-#          fault's run (it measured 190 uV against the 150 uV row at 200 reads
-#          of one column: 60 samples, a 9 % standard error, still fail it
-#          every time, in a third of the time). Each count is at least the
+#          fault's run (it measured 190 uV at the hold caps against the 150 uV
+#          row at 200 reads of one column: 60 samples, a 9 % standard error,
+#          still take the part at the caps over the row every time, in a
+#          third of the time). Each count is at least the
 #          samples of the one-column form it replaced (199, 99, 59 reads).
 #   buffer: nwin, bench_buffer's windows in t_buf (the level at t_buf is
 #          held against the level at the end of a window nwin t_buf long)

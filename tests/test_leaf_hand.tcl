@@ -342,3 +342,39 @@ test leaf.spec_fixed_at_milestone {
         expect {![dict exists $row brief] && ![dict exists $row revised]} "$name holds one limit field (no brief, no revised)"
     }
 }
+
+test leaf.hand_buffer_noise_attempts_out_of_reach {
+    # the analysis behind the noise row's listed miss (spec row_misses,
+    # hand/bufnoise.tcl): the buffer alone as built puts more CDS noise on
+    # the spec's load than the load's own sqrt(2kT/C), and that alone is
+    # over the row; each attempt at it (the reference filtered; a band limit
+    # of the buffer's own on out; that with the bias to slew it) misses at
+    # least one row (the noise, the buffer's settling, the current) by the
+    # hand's figures; the built buffer's .noise here is the noise bench's
+    # static deck's (the same leaf, the same load), within 5 %
+    set an [hand_an]
+    set runs [zt::hand::bufnoise::run $an [file join $::T(run) hand_bufnoise]]
+    set res [zt::hand::bufnoise::analyse $runs $an]
+    puts [zt::hand::bufnoise::report $res]
+    set k 1.380649e-23
+    set lim [dict get [zt::row cds_noise] limit]
+    foreach c [zt::bench_corners bench_noise] {
+        set tk [expr {[dict get [zt::corner $c] temp] + 273.15}]
+        set floor [expr {1e6 * sqrt(2 * $k * $tk / [dict get [zt::spec] buffer load_f])}]
+        set b [dict get $res built $c]
+        expect {[dict get $b cds_uv] > $floor && $floor > $lim} "$c: the built buffer's CDS [dict get $b cds_uv] uV over the load's floor $floor uV, itself over the $lim uV row"
+        expect {[dict get $b err_mv] < [dict get [zt::row settling] limit]} "$c: the built buffer settles in its window"
+    }
+    dict for {a f} $res {
+        expect {[llength [dict get $f misses]] > 0} "attempt $a ([dict get $f what]) misses a row"
+    }
+    # the attempts' sense: filtering the reference lowers the noise, the
+    # band limit lowers it further and breaks the settling, the bias mends
+    # the settling and breaks the current
+    foreach c [zt::bench_corners bench_noise] {
+        expect {[dict get $res a1 $c cds_uv] < [dict get $res built $c cds_uv] && [dict get $res a2 $c cds_uv] < [dict get $res a1 $c cds_uv]} "$c: a1 and a2 lower the buffer's noise"
+        expect {[dict get $res a2 $c err_mv] > [dict get [zt::row settling] limit] && [dict get $res a3 $c err_mv] < [dict get [zt::row settling] limit]} "$c: a2 does not settle, a3 does"
+    }
+    set ic [lindex [dict get [zt::row current] cond corners] 0]
+    expect {[dict get $res a3 $ic current_ua] > [dict get [zt::row current] limit] && [dict get $res built $ic current_ua] < [dict get [zt::row current] limit]} "a3's bias takes the current over the row, the built one's does not"
+}

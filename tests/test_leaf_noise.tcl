@@ -103,3 +103,87 @@ test leaf.noise_rms_se_on_known_draws {
     # fewer than two degrees of freedom is an error, not a figure
     expect {[catch {zt::cds::rms_se {{1.0} {2.0}}}]} "one sample a series: error"
 }
+
+test leaf.noise_output_case_buffer_dot_noise {
+    # the case c-noise-output (tests/fixtures/c-noise-output, copied from
+    # ../shared/cases): ngspice .noise of the project's col_buf leaf alone
+    # (its reference fed 0.1 uA, an ideal input, 200 fF on out, 1 Hz to
+    # 100 GHz, SS 1.08 V 125 C), run as the case says (beside the kit's
+    # .spiceinit, PDK=ihp-sg13g2): onoise_total 3.325e-04 V within 5 % (the
+    # case's answer on the leaves of ae0c0f6), and within 5 % of what the
+    # noise bench's static deck gives for the same buffer at ss (its input at
+    # the column's level, 1 kHz up): the full-band noise one sample of the
+    # load carries, over its sqrt(kT/C)
+    set d [zt::fresh_dir [file join $::T(run) noise_output_case]]
+    set kit [zt::kit]
+    file copy -force [file join $kit libs.tech ngspice .spiceinit] $d/.spiceinit
+    set deck [zt::read_file [file join $zt::root tests fixtures c-noise-output buffer_noise_ss_hot.sp]]
+    zt::write_file $d/deck.sp [string map [list @COL_BUF@ [zt::leafspice::leaf_path $zt::root col_buf]] $deck]
+    set cwd [pwd]; cd $d
+    set rc [catch {exec env PDK=ihp-sg13g2 PDK_ROOT=$::env(PDK_ROOT) ngspice -b deck.sp 2>@1} out]
+    cd $cwd
+    zt::write_file $d/ngspice.out $out
+    expect {[regexp {onoise_total = (\S+)} $out -> v] && [string is double -strict $v]} "the case deck prints onoise_total (see $d/ngspice.out)"
+    set k 1.380649e-23
+    set ktc [expr {sqrt($k * 398.15 / 200e-15)}]
+    puts [format "  case c-noise-output: onoise_total %.4e V (the case's answer 3.325e-04), sqrt(kT/C) of the load %.1f uV" $v [expr {1e6 * $ktc}]]
+    expect {abs($v / 3.325e-4 - 1) < 0.05} "onoise_total $v within 5 % of 3.325e-04"
+    expect {$v > $ktc} "one sample carries more than the load's sqrt(kT/C)"
+    set st [zt::fresh_dir [file join $::T(run) noise_output_static]]
+    set net [slice_netlist [first_style]]
+    set raw [zt::bench::finish [zt::bench::start $st [zt::cds::noise_static_deck ss schematic $net] \
+        [zt::cds::run_files ss schematic $net [top_of [first_style]]]] $st]
+    set b [dict get $raw buf_total]
+    puts [format "  the noise bench's static deck at ss: the buffer's output %.4e V (input at the column's level %.3f V)" $b [dict get $raw col_hi]]
+    expect {abs($b / $v - 1) < 0.05} "the static deck's buffer $b within 5 % of the case's $v"
+}
+
+# Reads as bench_noise echoes them (ZT rd k cds dpd vr vs pdr pds colr cols
+# bs br) for one column: n reads, the caps' CDS alternating +-xc and the
+# buffer's alternating +-xb about fixed levels (rms over the series with its
+# mean out: x sqrt(n / (n - 1))).
+proc synth_reads {tag n xc xb} {
+    set t ""
+    for {set k 0} {$k < $n} {incr k} {
+        set s [expr {$k % 2 ? -1.0 : 1.0}]
+        set cds [expr {0.01 + $s * $xc}]
+        set bs 0.5; set br [expr {$bs + 0.01 + $s * $xb}]
+        append t "ZT $tag $k $cds 0 0.6 0.59 0 0 0 0 $bs $br\n"
+    }
+    return $t
+}
+
+test leaf.noise_figure_under_load_floor_is_a_bench_bug {
+    # the figure is the rms of the buffer's vr read less its vs read; one
+    # under the spec's load's sqrt(2kT/C) at the corner's temperature (no
+    # band limit is built between the buffer and the load) is a bench bug:
+    # no figure, the row fails. Just under the floor (0.98x) fails, just over
+    # (1.02x) is a figure; the part at the caps is taken from vr - vs.
+    set k 1.380649e-23
+    set c ff_hot
+    set tk [expr {[dict get [zt::corner $c] temp] + 273.15}]
+    set floor [expr {sqrt(2 * $k * $tk / [dict get [zt::spec] buffer load_f])}]
+    set static {track_band 6e-5 ktc_-40 3e-5 ktc_27 3.5e-5 ktc_125 4e-5}
+    # 41 reads a column, the first left out: 40 values of +-x each with a
+    # zero mean, pooled over two columns with 78 degrees of freedom
+    set n 41
+    set m [expr {$n - 1}]
+    set g [expr {sqrt($m / ($m - 1.0))}]
+    foreach {f want} {0.98 failed 1.02 figure} {
+        set xb [expr {$f * $floor / $g}]
+        set rd "[synth_reads rd $n 100e-6 $xb][synth_reads rd_c1 $n 100e-6 $xb]"
+        set r [zt::cds::noise_figures $c $static {} $rd "" 2 $n]
+        set v [dict get $r cds_noise]
+        puts [format "  output at %.2fx the load's floor %.1f uV: figure %s%s" $f [expr {1e6 * $floor}] [zt::check::fmt $v] \
+            [expr {[dict exists $r note] ? "; [dict get $r note]" : ""}]]
+        if {$want eq "failed"} {
+            expect {$v eq "failed" && [string match "bench bug:*" [dict get $r note]]} "under the floor: a bench bug, no figure"
+            set vd [zt::check::row_verdict cds_noise [zt::row cds_noise] [list [list bench bench_noise corner ss view schematic figures {cds_noise 120}] \
+                [list bench bench_noise corner ff_hot view schematic figures [dict create cds_noise $v]]]]
+            expect {[dict get $vd verdict] eq "fail"} "the row fails on it (whatever the other corner gives)"
+        } else {
+            expect {abs($v / ($f * $floor * 1e6) - 1) < 1e-6} "just over the floor: the figure ($v uV)"
+            expect {abs([dict get $r cds_noise_caps] / (100.0 * $g) - 1) < 1e-6} "the part at the caps from vr - vs ([dict get $r cds_noise_caps] uV)"
+        }
+    }
+}

@@ -87,7 +87,9 @@ netlists' comments, `hand/README.md` and the sign-off report):
   own source: gain 0.99) into the next release's ADC input (spec `buffer`:
   200 fF, 1 us a level). One follower for both levels, so its own offset
   cancels in vr - vs; about 0.27 uA a column from a 0.1 uA reference
-  (bench-only). The CDS INL is measured through it as well as at the caps.
+  (bench-only). The CDS INL is measured through it as well as at the caps,
+  and the CDS noise row is measured at its output, where the column hands
+  its levels over (below).
 - **Read** (spec `read`): reset level vdd - 0.05 V (where the NMOS switch still
   passes the column's top); select, sample the signal (1 us), reset 0.2 us,
   sample the reset level with the reset on (1 us), integrate 0.2 us deselected.
@@ -141,8 +143,29 @@ extraction, and a 40-seed Monte Carlo (offset and INL at TT, droop at FF
 read at every read (each with its own sources), the figure is the rms over
 `benches noise samples` samples (200 on the schematic, `samples_ci` 100 on
 the extraction at FF 125 C) with its standard error, and the row is held at
-figure + 2 standard errors (spec `se_k`). Longer targets, each from a fresh
-clone:
+figure + 2 standard errors (spec `se_k`).
+
+**The CDS noise row misses, and is out of reach with this column and load.**
+The row is measured where the column hands its levels over: the column
+buffer's vr read less its vs read on the spec's 200 fF load, each as the
+load holds it at the end of its window (the figure at the hold caps is
+printed beside it as a part). The load sampled full band carries
+sqrt(2kT/C) = 234.5 uV of CDS noise at 125 C on its own, over the 150 uV
+row before anything else adds to it, and the buffer's current source and
+reference double its power: @NOISE_FIGURES@.
+A figure there under the load's sqrt(2kT/C) is a bench bug, not a figure
+(`leaf.noise_figure_under_load_floor_is_a_bench_bug`). The analysis and the
+three recorded attempts (the reference filtered; a band limit of the
+buffer's own on its output; that with the bias to slew it) are in
+hand/README.md, "CDS noise at the buffer's output": each misses a row (the
+noise, the buffer's settling or the current), because the capacitance that
+brings the buffer's noise under the row is more than its bias slews over the
+CDS range in its window inside the 8 uA current row. The row stands in UNMET
+as a listed miss (spec `row_misses`) with its figure. Until the noise row
+was moved here (issue 24) it was held at the hold caps, a node nothing
+outside the column reads.
+
+Longer targets, each from a fresh clone:
 
     make cds        # the CDS read benches on the schematic, the noise over samples
     make corners    # every bench over the full 45-point grid (schematic)

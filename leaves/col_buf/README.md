@@ -78,11 +78,20 @@ The rising read is current-limited: slew Ibuf / C_load, then one pole C_load / g
 The falling read is not (the follower pulls down). Margin in time: at least 445 ns
 of the 1 us window.
 
-Noticed, not gated: the follower's own noise onto its 200 fF load is of order
-sqrt(kT / C_load) = 166 uV at 125 C a sample, twice per CDS. The noise row is held
-at the hold caps; the next release's ADC must band-limit its comparator or sample
-on a larger cap, or this term alone approaches the 150 uV row.
+The CDS noise row is measured at this leaf's output, on the spec's load, as
+the load holds each level at the end of its window (`bench_noise`): that is
+where the column hands its levels over. Its own noise dominates there. A load
+of 200 fF sampled full band carries sqrt(kT / C_load) = 165.8 uV at 125 C a
+sample from whatever drives it through a resistance (the follower's 1/gm),
+sqrt(2 kT / C_load) = 234.5 uV on the difference of the two reads, over the
+150 uV row by itself; the current source and the reference (mirrored into
+every column) add as much again: ngspice `.noise` of this leaf alone on the
+load gives 332.5 uV a sample at SS 1.08 V 125 C (the case c-noise-output,
+`leaf.noise_output_case_buffer_dot_noise`), 446-462 uV on the difference of
+its two reads 1.02 us apart (hand/bufnoise.tcl). The row misses and stands
+in UNMET; hand/README.md, "CDS noise at the buffer's output", has the
+analysis and the attempts.
 
-Spec rows served: `offset_sigma` (its offset cancels; measured through it),
+Spec rows served: `cds_noise` (measured at its output), `offset_sigma` (its offset cancels; measured through it),
 `cds_inl` (measured through it as well as at the held pair; the larger is the
 figure), `current` (its bias and reference share).
