@@ -283,8 +283,9 @@ proc zt::cds::noise_figures {corner static_raw sz rd_text st_text cols reads} {
     dict set f cds_noise_caps [expr {1e6 * [dict get $sc rms]}]
     dict set f cds_noise_caps_se [expr {1e6 * [dict get $sc se]}]
     dict set f rms_col_caps [lmap x $caps {expr {1e6 * [rms $x]}}]
-    # the load's floor: two full-band samples of the spec's load
-    set CL [dict get [zt::spec] buffer load_f]
+    # the load's floor: two full-band samples of the spec's load and of any
+    # capacitance the column builds on the buffer's output beside it
+    set CL [expr {[dict get [zt::spec] buffer load_f] + [zt::caps::buffer_out_cap [dict get [zt::corner $corner] cap]]}]
     dict set f load $CL
     dict set f floor_out_uv [expr {1e6 * sqrt(2 * $k * $T / $CL)}]
     # the buffer's own part from its .noise spectrum (the static deck): one

@@ -169,7 +169,7 @@ test column.cds_vs_hand_analysis {
         dict for {c d} [dict get $r $b] {
             set m [dict get $d figures $row]
             set h [zt::hand::rows::figure [hand_an $style] $c $row]
-            puts [format "  %-9s %-6s bench %.4g hand %.4g" $row $c $m $h]
+            if {$row ne "cds_noise"} { puts [format "  %-9s %-6s bench %.4g hand %.4g" $row $c $m $h] }
             if {$row eq "droop"} {
                 # the hand models the leak (the figure also holds the kicks of
                 # the hold's first edges)

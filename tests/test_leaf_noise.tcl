@@ -162,6 +162,9 @@ test leaf.noise_figure_under_load_floor_is_a_bench_bug {
     set k 1.380649e-23
     set c ff_hot
     set tk [expr {[dict get [zt::corner $c] temp] + 273.15}]
+    # as built the column puts no capacitance of its own on the buffer's
+    # output (zt::caps::buffer_out_cap): the floor is the spec's load's
+    expect {[zt::caps::buffer_out_cap [dict get [zt::corner $c] cap]] == 0.0} "no band limit built on the buffer's output"
     set floor [expr {sqrt(2 * $k * $tk / [dict get [zt::spec] buffer load_f])}]
     set static {track_band 6e-5 ktc_-40 3e-5 ktc_27 3.5e-5 ktc_125 4e-5}
     # 41 reads a column, the first left out: 40 values of +-x each with a

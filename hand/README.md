@@ -242,6 +242,62 @@ level vdd - vrst_below.
   within 1 %, the exception ss 1.08 V -40 C (1.1 %: its window ends 43 mV under the
   sink's edge). Fewest rows an idle row's leak allows: 683 (ff 1.08 V 125 C).
 
+## CDS noise at the buffer's output (bufnoise.tcl)
+
+The CDS noise row is measured where the column hands its levels over: the
+column buffer's vr read less its vs read on the spec's load (`buffer load_f`,
+200 fF, the next release's ADC input), each as the load holds it at the end
+of its window (`bench_noise`). The part at the hold caps, where the row was
+held before issue 24, is printed beside it.
+
+**Analysis.** A capacitance C sampled full band from anything that drives it
+through a resistance (here the follower's 1/gm) holds sqrt(kT/C) a sample:
+165.8 uV for 200 fF at 125 C. Two reads 1.02 us apart are independent there
+(the load's pole, gm/C, sits near 5 MHz), so their difference holds
+sqrt(2kT/C) = 234.5 uV: over the 150 uV row with nothing else added. The
+buffer adds to it: its current source's channel noise lands on the load as
+the follower's does, and the reference's noise (one a column pair in the
+bench, one an array on chip) is mirrored into the source with the mirror's
+gain squared. ngspice `.noise` of the leaf alone on the load (1 Hz to
+100 GHz, the case c-noise-output): 332.5 uV a sample at SS 1.08 V 125 C;
+through the two reads' difference (the spectrum weighted by
+4 sin^2(pi f dt), `zt::cds::cds_weighted`) 462 uV at SS and 446 uV at FF
+1.32 V 125 C. A figure at the output under the load's sqrt(2kT/C) is a bench
+bug (the bench gives no figure then).
+
+What it takes: the buffer's share must come under about sqrt(150^2 - P^2),
+P the part at the hold caps (the hand's 75-84 uV; the bench's @CAPS_PART@).
+The buffer's CDS falls as 1/sqrt(C) only where its own noise rules; its
+reference's share falls only with a filter on vbp. With the reference
+filtered, 2.2 pF on out brings the buffer's CDS to 106-116 uV (attempt a2
+below). To slew the CDS range (0.5 V) onto 2.2 pF and settle to 0.5 mV
+within the 1 us window the buffer needs about ten times its bias (a3:
+2.7 uA), and the column's current then exceeds the 8 uA row (the sink's
+5 uA, its L 1 output resistance at 1.32 V -40 C and the shared references
+leave the buffer about 0.5 uA; `hand/rows.tcl` current).
+
+**Attempts** (`hand/bufnoise.tcl`, the buffer alone as each attempt changes
+it, at the noise row's corners and the current row's; the row estimate is the
+attempt's buffer CDS and the hand's part at the caps in power; the current is
+the hand's column current at ff plus what the attempt adds to the buffer's).
+Run by `make hand` and by the test `leaf.hand_buffer_noise_attempts_out_of_reach`
+(commit @COMMIT@, `tclsh tests/run.tcl leaf`):
+
+@ATTEMPTS_TABLE@
+
+a3 on the noise bench itself (`hand/attempts/a3_band_limit_and_bias.patch`
+applied to a copy of @COMMIT@, its 2x2 compiled with `-views netlist`, then
+`tclsh scripts/row.tcl <copy's slice> cds_noise ss,ff_hot -samples 60`):
+@A3_BENCH@
+
+Each attempt misses a row: a1 the noise, a2 the buffer's settling, a3 the
+current (and, on the bench, the noise). The row stands in UNMET as a listed
+miss (spec `row_misses`) with its figure. What would reach it lies outside
+this release: the column's sink off while the buffer drives (a read phase
+in which the column draws the buffer's current, not both), or an ADC input
+that band-limits what it samples (a specified input of the load, which the
+specification does not give).
+
 # Sampling-time error (hand/sampling.tcl)
 
 Input-dependent sampling-time error of a switch opened by a clock of finite
