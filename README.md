@@ -40,7 +40,7 @@ from Debian what is missing.
 | `lib/layout.tcl`, `scripts/magic_layout.tcl` | Magic placement by abutment, GDS, extraction |
 | `leaves/<leaf>/` | one folder per leaf: `<leaf>.spice` (opening with the role lines that name its devices for the rest of the project), `<leaf>.tcl` (Magic layout), its bench (`bench_<leaf>.sp`, pix3t so far), README |
 | `benches/` | one template per analysis, filled per corner by `lib/bench.tcl` |
-| `hand/` | hand analysis (`make hand`): every row from the kit's operating points (`rows.tcl`; its deck `rows_deck.tcl`, its tables `rows_report.tcl`), the headroom grid (`headroom.tcl`; `headroom_deck.tcl`, `headroom_report.tcl`), the seed's sampling-time forms corrected (`sampling.tcl`), the milestone table; `hand/README.md` has the derivations |
+| `hand/` | hand analysis (`make hand`): every row from the kit's operating points (`rows.tcl`; its deck `rows_deck.tcl`, its tables `rows_report.tcl`), the headroom grid (`headroom.tcl`; `headroom_deck.tcl`, `headroom_report.tcl`), the seed's sampling-time forms corrected (`sampling.tcl`), the CDS noise at the column buffer's output and the attempts at it (`bufnoise.tcl`, its deck `bufnoise_deck.tcl` and `bench_bufnoise.sp`; `attempts/` the one measured on the noise bench as a netlist patch), the milestone table; `hand/README.md` has the derivations |
 | `spec/milestone.tcl` | the spec table as fixed at the first milestone, with the hand analysis behind each row (no row revised); `make milestone` and a test hold `spec/spec.tcl` to it |
 | `lib/read.tcl`, `benches/cds_array.sp` | the CDS read of the compiled array: its timing (from the spec's `read` dict), its control sources, the array include |
 | `lib/measure.tcl`, `lib/stats.tcl` | the read benches' `.control` measurement lines and the parse of their `ZT ...` lines; the fit and rms the figures use |
@@ -152,7 +152,9 @@ load holds it at the end of its window (the figure at the hold caps is
 printed beside it as a part). The load sampled full band carries
 sqrt(2kT/C) = 234.5 uV of CDS noise at 125 C on its own, over the 150 uV
 row before anything else adds to it, and the buffer's current source and
-reference double its power: @NOISE_FIGURES@.
+reference double its power: 463 +- 23 uV at SS 1.08 V 125 C and 455 +- 23 uV
+at FF 1.32 V 125 C (schematic, 200 samples; the part at the hold caps 111
+and 112 uV; run on 3f908ea's benches, `tclsh tests/run.tcl column`).
 A figure there under the load's sqrt(2kT/C) is a bench bug, not a figure
 (`leaf.noise_figure_under_load_floor_is_a_bench_bug`). The analysis and the
 three recorded attempts (the reference filtered; a band limit of the

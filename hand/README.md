@@ -266,7 +266,7 @@ through the two reads' difference (the spectrum weighted by
 bug (the bench gives no figure then).
 
 What it takes: the buffer's share must come under about sqrt(150^2 - P^2),
-P the part at the hold caps (the hand's 75-84 uV; the bench's @CAPS_PART@).
+P the part at the hold caps (the hand's 75-84 uV; the bench's 111-112 uV at SS and FF 125 C over 200 samples).
 The buffer's CDS falls as 1/sqrt(C) only where its own noise rules; its
 reference's share falls only with a filter on vbp. With the reference
 filtered, 2.2 pF on out brings the buffer's CDS to 106-116 uV (attempt a2
@@ -281,14 +281,27 @@ it, at the noise row's corners and the current row's; the row estimate is the
 attempt's buffer CDS and the hand's part at the caps in power; the current is
 the hand's column current at ff plus what the attempt adds to the buffer's).
 Run by `make hand` and by the test `leaf.hand_buffer_noise_attempts_out_of_reach`
-(commit @COMMIT@, `tclsh tests/run.tcl leaf`):
+(commit 5f22aa7, `tclsh tests/run.tcl leaf`; the hand's part at the caps is 75 / 84 uV, under the bench's, so the estimates are the attempts' best case):
 
-@ATTEMPTS_TABLE@
+| attempt | what | ss: buffer CDS / row estimate (uV) / settling error (mV) | ff_hot: buffer CDS / row estimate (uV) / settling error (mV) | ff: current (uA) | misses |
+|---|---|---|---|---|---|
+| built | as built | 462 / 468 / 0 | 446 / 454 / 0 | 6.78 | noise ss 468 uV; noise ff_hot 454 uV |
+| a1 | reference filtered: 10 pF from vbp to vdd | 386 / 393 / 0.0163 | 359 / 369 / 0.018 | 6.78 | noise ss 393 uV; noise ff_hot 369 uV |
+| a2 | a1 and 2 pF on out (a band limit of its own), bias as built | 116 / 138 / 342 | 106 / 136 / 331 | 6.78 | buffer settling ss 342 mV; buffer settling ff_hot 331 mV |
+| a3 | a2 with the buffer and its bias x10 | 116 / 138 / 0.156 | 108 / 137 / 0.168 | 8.95 | current ff 8.95 uA |
 
 a3 on the noise bench itself (`hand/attempts/a3_band_limit_and_bias.patch`
-applied to a copy of @COMMIT@, its 2x2 compiled with `-views netlist`, then
+applied to a copy of 3f908ea, its 2x2 compiled with `-views netlist`, then
 `tclsh scripts/row.tcl <copy's slice> cds_noise ss,ff_hot -samples 60`):
-@A3_BENCH@
+the CDS noise at the buffer's output 136.5 uV at ss and 141.5 uV at
+ff_hot over 60 samples (a standard error of about 9 %: held at figure + 2
+standard errors, 163 and 167 uV, over the row), the part at the hold caps 99
+and 116 uV; the current row (`tclsh scripts/row.tcl <copy's slice> current
+ff,ss_1v32_m40c`) 9.42 uA at ff and 10.0 uA at ss 1.32 V -40 C against the
+8 uA row (the built column: 7.24 and 7.52 uA). This run kept the read's start
+conductance (`noise_array_opts` without `noinit`): without it the copy's SS
+transient stopped at 100 ns ("timestep too small" at the reset source),
+where the built column's runs do not.
 
 Each attempt misses a row: a1 the noise, a2 the buffer's settling, a3 the
 current (and, on the bench, the noise). The row stands in UNMET as a listed
