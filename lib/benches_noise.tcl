@@ -235,9 +235,11 @@ proc zt::cds::noise_tran_decks {corner view netlist top sz static_text {samples 
     return [list $st $rd]
 }
 # The array options of the noise transient's array.sp: the buffer's phase
-# over nr reads, no bench conductance at the start (the first read is left
-# out; in the extracted SS noise transient the start's conductance stopped it).
-proc zt::cds::noise_array_opts {nr} { return [dict create buf 1 nreads $nr noinit 1] }
+# over nr reads, with the read's start (every held node on its column until
+# t_init, lib/read.tcl): without it the extracted SS transient stopped at
+# t_init, "timestep too small" (measured; the first read is left out of the
+# figure either way).
+proc zt::cds::noise_array_opts {nr} { return [dict create buf 1 nreads $nr] }
 
 # Noise figures: the rms of the CDS where the column hands it over (the
 # buffer's vr read less its vs read, each as the load holds it at the end

@@ -153,18 +153,20 @@ proc zt::cds::array_text {corner view netlist top {opts {}}} {
     foreach n {vr vs} {
         for {set k 0} {$k < $cols} {incr k} { append holdr "R${n}_$k ${n}_$k vss 1e12\n" }
     }
-    if {![dict exists $opts static] && ![dict exists $opts noinit] && [dict get $tm buf] > 0} {
-        # the start of a read, in the single-read benches (read, INL, buffer,
-        # the offset's Monte Carlo; the noise bench, opts noinit, leaves its
-        # first read out and the droop bench reads the change over its hold):
+    if {![dict exists $opts static] && [dict get $tm buf] > 0} {
+        # the start of a read, in the benches with the buffer's phase (read,
+        # INL, buffer, noise, the offset's Monte Carlo; the droop bench reads
+        # the change over its hold):
         # every held node on its column until t_init (a bench conductance of
         # 1 mS, ramped off over an edge), as after the reads before it. Left
         # to its own operating point a held node sits where its off devices'
         # leaks and the 1 TOhm path put it (vr at 0.91 V at SS, where the T,
         # barely on, brings it down to the reset level too slowly: an INL
-        # point 6 % off), which no repeated read sees. (In the extracted SS
-        # noise transient, with its random sources, an ideal switch here or
-        # this conductance stopped it at the ramp: "timestep too small".)
+        # point 6 % off), which no repeated read sees. (Before the noise
+        # bench read through the buffer, an ideal switch here or this
+        # conductance stopped its extracted SS transient at the ramp,
+        # "timestep too small"; with the buffer's phase it is the other way
+        # round: without the conductance that transient stops at t_init.)
         append holdr "Vinit zt_init 0 pwl(0 1 [dict get $tm t_init] 1 [expr {[dict get $tm t_init] + [dict get $tm t_edge]}] 0)\n"
         foreach n {vr vs} {
             for {set k 0} {$k < $cols} {incr k} {

@@ -5,7 +5,7 @@
 # against the spec, and write a one-page report: build/<top>/signoff/signoff.md.
 # `make` runs it; it keeps within 15 minutes on 2 cores by taking the short
 # forms of the two statistical benches: the CDS noise over the spec's
-# samples_ci samples (ff_hot only on the extraction, as CI), and the Monte
+# samples_ci samples (at the row's corners on both views, as CI's extraction), and the Monte
 # Carlo of the offset row only (the row whose figure is itself a Monte
 # Carlo). The long forms are their own targets: make cds (the noise over
 # samples on the schematic), make mc (every row's Monte Carlo), make corners
@@ -55,13 +55,13 @@ set inlc [zt::bench_corners bench_inl]
 foreach p [zt::grid::held_points bench_inl] { if {$p ni $inlc} { lappend inlc $p } }
 set pairs {}; foreach c [lsort -unique [concat $cdsc $inlc]] { lappend pairs $c $build/$top.spice }
 set cds [dict create]
-# the noise's short form: samples_ci samples (the extraction at ff_hot only)
+# the noise's short form: samples_ci samples (at the row's corners, both views)
 set nshort [dict get $spec benches noise samples_ci]
 dict set cds schematic [timed "cds read benches schematic (noise over $nshort samples)" {
     zt::cds::run_view $pairs $top schematic {read inl buffer droop noise} $so/sim $so/results \
         [dict create at [list inl $inlc] noise_samples $nshort] }]
-dict set cds extracted [timed "cds read benches extracted (noise at ff_hot over $nshort samples)" {
-    zt::flow::cds_extracted $build $top $cdsc {inl buffer droop noise} $so/sim $so/results {noise ff_hot} \
+dict set cds extracted [timed "cds read benches extracted (noise over $nshort samples)" {
+    zt::flow::cds_extracted $build $top $cdsc {inl buffer droop noise} $so/sim $so/results [list noise [zt::bench_corners bench_noise]] \
         [dict create noise_samples $nshort] }]
 # the offset row's Monte Carlo (the CI seeds, its corners, both views), the
 # offset's histogram; the INL and droop rows' Monte Carlo: CI and make mc
@@ -92,7 +92,7 @@ set v [zt::check::verdicts $spec [zt::check::load_results $so/results]]
 set t "# Sign-off: $top\n\n"
 append t "Built [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC from [file tail $zt::root].\n\n"
 append t "Short forms, so that this report takes under 15 minutes on 2 cores: the CDS noise over [dict get $spec benches noise samples_ci] samples "
-append t "(the schematic at its corners, the extraction at ff_hot); the Monte Carlo of the offset row only. "
+append t "(the schematic and the extraction at the row's corners); the Monte Carlo of the offset row only. "
 append t "The long forms: `make cds` (the noise over [dict get $spec benches noise samples] samples), `make mc` (every row's Monte Carlo), `make corners` (the full grid); "
 append t "CI runs the noise over [dict get $spec benches noise samples] samples and every row's [dict get $spec rows offset_sigma cond seeds_ci]-seed Monte Carlo.\n\n"
 append t "## Gates\n\n| gate | verdict | detail |\n|---|---|---|\n"

@@ -41,6 +41,9 @@ proc test {name body} {
 proc expect_row {row v what} {
     if {[dict exists [zt::spec] row_misses $row]} {
         expect {[dict get $v verdict] eq "fail"} "$what: $row, a listed miss (spec row_misses), fails ([dict get $v verdict])"
+        # a miss is a figure past the limit at every corner asked, not a bench
+        # that gave none
+        expect {[zt::check::number [dict get $v worst]] && ![llength [dict get $v bad]] && ![llength [dict get $v missing]]} "$what: $row's miss is a measured figure everywhere ($v)"
         set vs [dict create $row $v]
         expect {$row in [zt::check::unmet_rows [dict create rows [dict create $row [zt::row $row]]] $vs]} "$what: $row stands in UNMET"
     } else {
@@ -210,8 +213,8 @@ proc bg_result {key script} {
 }
 
 # A style's CDS read benches on its extracted netlists (every corner on its
-# RC pair; the noise at ff_hot over samples_ci, CI's short form), as a
-# background job on the build array_build made.
+# RC pair; the noise at its row's corners over samples_ci, CI's short form),
+# as a background job on the build array_build made.
 proc cds_extracted {style} {
     return [fixture cds_extracted/$style {
         bg_result cds_extracted/$style [list cds_extracted_run $style [array_build $style]]
@@ -219,7 +222,7 @@ proc cds_extracted {style} {
 }
 proc cds_extracted_run {style build} {
     zt::flow::cds_extracted $build [top_of $style] [zt::cds::corners] {inl buffer droop noise} \
-        [srun cds_ext $style] [results_of $style] {noise ff_hot} \
+        [srun cds_ext $style] [results_of $style] [list noise [zt::bench_corners bench_noise]] \
         [dict create noise_samples [dict get [zt::spec] benches noise samples_ci]]
 }
 

@@ -2,10 +2,9 @@
 # bench_noise on the compiled 2x2's extracted netlists, each corner on the RC
 # extraction the spec pairs with it (ff_hot on ff's low R, low C), against
 # the spec and against the hand analysis of the built column. CI's short
-# form: the noise bench at the row's worst corner, FF 1.32 V 125 C, only, over
-# the spec's samples_ci samples (100, both columns read; CI runs the
-# schematic at both corners over samples, 200); `make` (the sign-off report)
-# runs the same short form. Every built style.
+# form: the noise bench at the row's corners over the spec's samples_ci
+# samples (100, both columns read; CI runs the schematic over samples, 200).
+# Every built style.
 
 # (cds_extracted: tests/harness.tcl, a background job the run starts first)
 
@@ -20,8 +19,6 @@ test array.cds_rows_pass_extracted {
             lappend res [list bench $bench corner $c view extracted figures [dict get $d figures]]
         }
         set rw [zt::row $row]
-        # the noise row at the corner CI runs it at
-        if {$row eq "cds_noise"} { dict set rw cond corners ff_hot }
         set v [zt::check::row_verdict $row $rw $res]
         expect_row $row $v "$style: extracted at [dict get $rw cond corners]"
     }
@@ -33,7 +30,7 @@ test array.cds_extracted_runs_on_its_rc_pair {
     # each corner's decks include the extraction the spec pairs with it
     cds_extracted $style
     set b [array_build $style]
-    foreach {b2 c} {inl tt inl ss inl ff droop ff_hot noise ff_hot} {
+    foreach {b2 c} {inl tt inl ss inl ff droop ff_hot noise ss noise ff_hot} {
         set arr [zt::read_file [file join [srun cds_ext $style] ${b2}_extracted_$c array.sp]]
         set want [zt::flow::pex_netlist $b [top_of $style] $c]
         expect {[string first [file normalize $want] $arr] >= 0} "$style: $b2 $c includes [file tail $want]"
@@ -43,12 +40,14 @@ test array.cds_extracted_runs_on_its_rc_pair {
     }
     # the noise transient over CI's samples_ci samples (its short form): both
     # columns read, the cold first read of each left out
-    set deck [zt::read_file [file join [srun cds_ext $style] noise_extracted_ff_hot deck.sp]]
-    set n [dict get [zt::spec] benches noise samples_ci]
-    set nr [expr {int(ceil($n / 2.0)) + 1}]
-    expect {[regexp -all "while kk < $nr\n" $deck] == 2} "$style: extracted noise, two columns over $nr reads"
-    set raw [dict get [cds_extracted $style] noise ff_hot raw]
-    expect {[dict get $raw samples] == 2 * ($nr - 1) && [dict get $raw samples] >= $n && [dict get $raw cols] == 2} "$style: $n samples or more, the cold first read of each column left out ([dict get $raw samples])"
+    foreach c [zt::bench_corners bench_noise] {
+        set deck [zt::read_file [file join [srun cds_ext $style] noise_extracted_$c deck.sp]]
+        set n [dict get [zt::spec] benches noise samples_ci]
+        set nr [expr {int(ceil($n / 2.0)) + 1}]
+        expect {[regexp -all "while kk < $nr\n" $deck] == 2} "$style: extracted noise at $c, two columns over $nr reads"
+        set raw [dict get [cds_extracted $style] noise $c raw]
+        expect {[dict get $raw samples] == 2 * ($nr - 1) && [dict get $raw samples] >= $n && [dict get $raw cols] == 2} "$style: $c $n samples or more, the cold first read of each column left out ([dict get $raw samples])"
+    }
   }
 }
 
