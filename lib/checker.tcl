@@ -90,6 +90,19 @@ proc zt::check::row_verdict {rowname row results} {
     return [dict create verdict $verdict worst $worst se $wse held $wh corner $wc view $wv missing $missing bad $bad]
 }
 
+# A figure against its second opinion (an independent simulation or
+# computation of the same quantity): {ratio R ok 1|0 tol T}, ok when figure /
+# second lies within [1/T, T] (T: tol, else the spec's second_tol). A figure
+# or a second that is not a positive number is not ok (ratio "-").
+proc zt::check::second {figure other {tol ""}} {
+    if {$tol eq ""} { set tol [dict get [zt::spec] second_tol] }
+    if {![number $figure] || ![number $other] || $figure <= 0 || $other <= 0} {
+        return [dict create ratio - ok 0 tol $tol]
+    }
+    set r [expr {double($figure) / $other}]
+    return [dict create ratio $r ok [expr {$r >= 1.0 / $tol && $r <= $tol}] tol $tol]
+}
+
 # Verdicts of every spec row: dict row -> verdict dict. A row is held at its
 # own corners and at the grid points the spec's grid_held names for it (where
 # make corners found it worse than at the CI corners; CI runs them).

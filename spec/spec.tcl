@@ -345,6 +345,14 @@ unset zt_size zt_view zt_why
 # that passes by less than its own scatter does not pass.
 dict set zt_spec se_k 2
 
+# Second opinions: each reported figure is held against an independent
+# simulation or computation of the same quantity (lib/checker.tcl
+# zt::check::second): the ratio figure / second must lie within
+# [1/second_tol, second_tol]. At 1.25 a figure off by a factor 1.5 either way
+# fails wherever the two agree within 20 % (each second-opinion test shows it
+# on the real figures: the figure scaled by 1.5 and by 1/1.5 fails).
+dict set zt_spec second_tol 1.25
+
 # Set to 1 by the first release: from then on a missed binding row fails CI.
 dict set zt_spec released 0
 

@@ -50,6 +50,21 @@ proc expect_row {row v what} {
         expect {[dict get $v verdict] eq "pass"} "$what: $row passes ($v)"
     }
 }
+# A reported figure against its second opinion (zt::check::second, the
+# spec's second_tol), and the same check failing on the figure scaled by 1.5
+# and by 1/1.5: at the two's real ratio the tolerance catches a factor of 1.5
+# either way.
+proc expect_second {what figure other} {
+    set s [zt::check::second $figure $other]
+    set t [dict get $s tol]
+    puts [format "  second opinion: %s: figure %s, second %s, ratio %s (within %s each way)" $what \
+        [zt::check::fmt $figure] [zt::check::fmt $other] [zt::check::fmt [dict get $s ratio]] $t]
+    expect {[dict get $s ok]} "$what: the figure $figure within ${t}x of its second opinion $other"
+    foreach k {1.5 0.6666666666666666} {
+        set x [zt::check::second [expr {$figure * $k}] $other]
+        expect {![dict get $x ok]} "$what: the figure scaled by [format %.3g $k] fails its second opinion (ratio [zt::check::fmt [dict get $x ratio]])"
+    }
+}
 # Memoised shared work: the first caller computes, later ones reuse.
 proc fixture {key script} {
     if {![info exists ::FIX($key)]} { set ::FIX($key) [uplevel 1 $script] }

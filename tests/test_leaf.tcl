@@ -604,3 +604,16 @@ test leaf.checker_holds_grid_held_points {
     set v [zt::check::verdicts $s [concat $own [list [synth gp_x s {hi 0.1}] [synth gp_y s [list hi [expr {$lim * 9}]]]]]]
     expect {[dict get $v hi verdict] eq "pass"} "a point neither named nor grid_held is not held"
 }
+
+test leaf.checker_second_opinion_edges {
+    # a figure against its second opinion: inside the spec's second_tol each
+    # way passes, just past it fails, on either side and in either order;
+    # a factor of 1.5 either way fails; no number is never a pass
+    set t [dict get [zt::spec] second_tol]
+    expect {$t > 1.0 && 1.5 > $t * 1.1} "second_tol $t lets a 1.5x error through nowhere within 10 % agreement"
+    foreach {f o want} [list [expr {0.99 * $t}] 1.0 1 [expr {1.01 * $t}] 1.0 0 1.0 [expr {0.99 * $t}] 1 1.0 [expr {1.01 * $t}] 0 \
+            1.5 1.0 0 1.0 1.5 0 1.0 1.0 1 failed 1.0 0 1.0 failed 0 0.0 1.0 0 1.0 -1.0 0] {
+        set v [zt::check::second $f $o]
+        expect {[dict get $v ok] == $want} "figure $f, second $o: [expr {$want ? "agree" : "disagree"}] (ratio [dict get $v ratio])"
+    }
+}
