@@ -11,7 +11,10 @@
 * sized from.
 * corner @CORNER@ view @VIEW@ case @CASE@
 @CIRCUIT@
-.options num_threads=1 reltol=1e-4
+* rshunt: 1 TOhm from every node to ground (under a pA at the supply). The
+* extracted SS transient, with the random sources' steps, stopped at their
+* first steps ("timestep too small") without it: measured; with it it runs.
+.options num_threads=1 reltol=1e-4 rshunt=1e12
 @SOURCES@
 .control
 set noaskquit

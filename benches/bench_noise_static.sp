@@ -40,6 +40,7 @@ Xcaps vr vs 0 cds_caps
 Rvs vs 0 1e12
 * the column's impedance: a unit AC current (off during .noise)
 Icol 0 col dc 0 ac 0
+* zt: the static case's transient takes the circuit above this line
 * the switch alone: an ideal source at the column's level, the switch on, one cap
 Vk kcol 0 dc 0.5 ac 1
 Vkg kg 0 @VDD@
@@ -67,6 +68,8 @@ let zz = v(col)
 set colhi = $&zz
 echo "ZT col_hi $&zz"
 alter vk dc = $colhi
+let zb = zz - @BELOW@
+set colbot = $&zb
 alter vbin dc = $colhi
 let zb = v(vbpb)
 set vbref = $&zb

@@ -29,9 +29,16 @@ proc zt::cds::noise_static_deck {corner view schematic} {
     foreach t {-40 27 125} {
         append ktc "option temp=$t\nnoise v(kvr) vk dec [dict get $g ppd] [dict get $g fmin] [dict get $g fmax]\n"
         append ktc "echo \"ZT ktc_$t \$&onoise_total\"\n"
+        # the switch's white density at this temperature ktc_below under the
+        # column's level (the transient kT/C proof's source and level: there
+        # the switch's time constant on its cap stays over 4 source steps
+        # and its samples come apart within a few us at every temperature)
+        append ktc "alter vk dc = \$colbot\nnoise v(kvr) vk dec [dict get $g ppd] [dict get $g fmin] [dict get $g fmax]\n"
+        append ktc "setplot previous\nlet sv0 = onoise_spectrum\[0\]^2\necho \"ZT sw_sv0_$t \$&sv0\"\nalter vk dc = \$colhi\n"
     }
     set vdd [dict get $c vdd]
     set fl [lindex [lsort -real [dict get $s benches noise lorentz]] 0]
+
     return [zt::fill bench_noise_static [list @CORNER@ $corner @VIEW@ $view \
         @MODELS@ [file join $kit libs.tech ngspice models] \
         @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] @DIO@ [dict get $c dio] \
@@ -41,7 +48,46 @@ proc zt::cds::noise_static_deck {corner view schematic} {
         @FMAX@ [dict get $g fmax] @FL@ $fl \
         @I1@ [grid_index $g [dict get $g f1]] @I2@ [grid_index $g [dict get $g f2]] @KTC@ $ktc \
         @SWITCH@ [zt::bench::switch_leaf $schematic] \
-        @IREFB@ [dict get $s buffer iref] @LOADF@ [dict get $s buffer load_f]]]
+        @IREFB@ [dict get $s buffer iref] @LOADF@ [dict get $s buffer load_f] \
+        @BELOW@ [dict get $s benches noise ktc_below]]]
+}
+
+# The states deck for a corner (bench_noise_states), from a schematic
+# netlist's leaf subckts: one AC run a source of states_fd, |H|^2 echoed at
+# every grid point, and the follower path's gain.
+proc zt::cds::noise_states_deck {corner view schematic} {
+    set c [zt::corner $corner]
+    set s [zt::spec]
+    set g [noise_grid]
+    set states ""
+    foreach {tag src node} [states_fd] {
+        append states "alter $src acmag = 1\nac dec [dict get $g ppd] [dict get $g fmin] [dict get $g fmax]\n"
+        append states "let kk = 0\nlet nn = length(frequency)\nwhile kk < nn\n  let ff = frequency\[kk\]\n"
+        append states "  let hh = mag(v($node)\[kk\])^2\n  echo \"ZT $tag \$&kk \$&ff \$&hh\"\n  let kk = kk + 1\nend\n"
+        # the signal sample's floating pd follows its column by k (at f2)
+        if {$tag eq "hSc"} {
+            set i2 [grid_index $g [dict get $g f2]]
+            append states "let kpd = mag(v(pdS)\[$i2\]) / mag(v(colS)\[$i2\])\necho \"ZT kpd \$&kpd\"\n"
+        }
+        append states "alter $src acmag = 0\n"
+    }
+    set vdd [dict get $c vdd]
+    return [zt::fill bench_noise_states [list @CORNER@ $corner @VIEW@ $view \
+        @MODELS@ [file join [zt::kit] libs.tech ngspice models] \
+        @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] @DIO@ [dict get $c dio] \
+        @NETLIST@ [file normalize $schematic] @TEMP@ [dict get $c temp] @VDD@ $vdd \
+        @VRST@ [format %.4f [expr {$vdd - [dict get $s read vrst_below]}]] \
+        @IREF@ [dict get $s column iref] @PPD@ [dict get $g ppd] @FMIN@ [dict get $g fmin] \
+        @FMAX@ [dict get $g fmax] @SWITCH@ [zt::bench::switch_leaf $schematic] \
+        @STATES@ [string trimright $states \n]]]
+}
+
+# The read's states in the static deck: {tag source node ...}: the unit
+# current source and the node its transfer is read at (R the reset sample,
+# S the signal sample, F the reset's release; c the column's current, w the
+# on switch's).
+proc zt::cds::states_fd {} {
+    return {hRc icr vrR hRw iwr vrR hSc ics vsS hSw iws vsS hFc icf colF}
 }
 
 # Source sizes from the static deck: a current density a + b/f (A^2/Hz) at
@@ -176,6 +222,101 @@ proc zt::cds::cds_weighted {spec dt {sub 200}} {
     return $v
 }
 
+# The noise figures' second opinion, in the frequency domain from the same
+# sources the transient draws (sizes sz: each a zero-order hold of step ts,
+# so each density carries sinc^2(pi f ts); the column's white part and its
+# Lorentzians, each on switch's white current) through the read's states'
+# transfers (the states deck: R the reset sample, S the signal sample, F the
+# reset's release) to what each sample holds: vr (R), vs (S) and, at the
+# signal sample, the column's noise n_r at the release: from then on the
+# floating pd follows its column by k (a divider of its capacitances), so
+# pd - pd0 = k (col - col_r) and col - col0 = g (pd - pd0) + n: at the signal
+# sample the column carries - g k / (1 - g k) n_r (g the follower path's gain
+# gpd, k the states deck's kpd). The samples are taken as independent (the
+# 1/f part shared between them left in: it makes this opinion high by its
+# share). The output adds the buffer's own CDS from its .noise spectrum
+# (bufspec, the two reads dt_buf apart). Returns {caps_uv out_uv vr_uv
+# vs_uv rel_uv}.
+proc zt::cds::noise_fd {sz states gpd kpd bufspec dt_buf} {
+    set ts [dict get [zt::spec] benches noise ts]
+    set pi [expr {acos(-1)}]
+    set fk [dict get $sz lorentz]
+    set var [dict create]
+    foreach {node pairs} {vr {hRc c hRw w} vs {hSc c hSw w} rel {hFc c}} {
+        set v 0.0
+        foreach {tag src} $pairs {
+            set pts {}
+            foreach p [dict get $states $tag] {
+                lassign $p f h2
+                set x [expr {$pi * $f * $ts}]
+                set zoh [expr {$x > 0 ? (sin($x) / $x) ** 2 : 1.0}]
+                if {$src eq "c"} {
+                    set si [dict get $sz a]
+                    foreach k $fk { set si [expr {$si + [dict get $sz c] / $k / (1.0 + ($f / $k) ** 2)}] }
+                } else {
+                    set si [dict get $sz isw]
+                }
+                lappend pts [list $f [expr {sqrt($si * $zoh * $h2)}]]
+            }
+            set v [expr {$v + [cds_weighted $pts ""]}]
+        }
+        dict set var $node $v
+    }
+    set m [expr {$gpd * $kpd / (1.0 - $gpd * $kpd)}]
+    set caps2 [expr {[dict get $var vr] + [dict get $var vs] + $m ** 2 * [dict get $var rel]}]
+    set buf2 [cds_weighted $bufspec $dt_buf]
+    return [dict create caps_uv [expr {1e6 * sqrt($caps2)}] out_uv [expr {1e6 * sqrt($caps2 + $buf2)}] \
+        vr_uv [expr {1e6 * sqrt([dict get $var vr])}] vs_uv [expr {1e6 * sqrt([dict get $var vs])}] \
+        rel_col_uv [expr {1e6 * sqrt([dict get $var rel])}] rel_uv [expr {1e6 * $m * sqrt([dict get $var rel])}] \
+        gpd $gpd kpd $kpd]
+}
+
+# The kT/C proof on the noise bench's own transient sources: the switch
+# alone, on, between an ideal source ktc_below under the column's level and
+# its hold cap,
+# with the sources noise_sources writes (the switch's thermal noise a seeded
+# TRRANDOM current across it, sized from its .noise resistance at the
+# temperature t: the static deck's sw_sv0_<t>), the held node sampled
+# ktc_samples times, six of the switch's time constants on its cap apart
+# (ktc_dt at least; spec benches noise). One deck a temperature.
+proc zt::cds::noise_ktc_deck {corner schematic static_raw sz t} {
+    variable k
+    set c [zt::corner $corner]
+    set n [dict get [zt::spec] benches noise]
+    set T [expr {$t + 273.15}]
+    set rsw [expr {[dict get $static_raw sw_sv0_$t] / (4 * $k * $T)}]
+    set szt [dict merge $sz [dict create isw [expr {4 * $k * $T / $rsw}] a 0.0 c 0.0]]
+    set vcol [expr {[dict get $static_raw col_hi] - [dict get $n ktc_below]}]
+    # samples six time constants of the switch on its cap apart, or ktc_dt
+    set C [dict get [zt::caps::hold_cap [dict get $c cap]] vr]
+    set dt [expr {max([dict get $n ktc_dt], 6.0 * $rsw * $C)}]
+    set vdd [dict get $c vdd]
+    set ns [dict get $n ktc_samples]
+    set t0 [expr {20 * $dt}]
+    set meas "let kk = 0\nwhile kk < $ns\n  let tt = $t0 + kk * $dt\n  meas tran m_v find v(kvr) at=\$&tt\n"
+    append meas "  echo \"ZT kt \$&kk \$&m_v\"\n  let kk = kk + 1\nend\n"
+    return [zt::fill bench_noise_ktc [list @CORNER@ $corner @TEMP@ $t \
+        @MODELS@ [file join [zt::kit] libs.tech ngspice models] \
+        @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] @DIO@ [dict get $c dio] \
+        @NETLIST@ [file normalize $schematic] @VDD@ $vdd @VCOL@ [format %.4f $vcol] \
+        @SWITCH@ [zt::bench::switch_leaf $schematic] @RSW@ [format %.4g $rsw] \
+        @SOURCES@ [noise_sources $szt kcol kvr kvs $vdd] @SEED@ [dict get $n seed] \
+        @TS@ [dict get $n ts] @TSTOP@ [expr {$t0 + $ns * $dt}] @MEAS@ $meas]]
+}
+# The proof's figure: the held node's rms over the samples against
+# sqrt(kT/C) of the hold cap at the corner's cap section.
+proc zt::cds::noise_ktc_figure {corner t text} {
+    variable k
+    set v {}
+    foreach l [split $text \n] { if {[regexp {^ZT kt \S+ (\S+)} $l -> x] && [string is double -strict $x]} { lappend v $x } }
+    set C [dict get [zt::caps::hold_cap [dict get [zt::corner $corner] cap]] vr]
+    set want [dict get [zt::spec] benches noise ktc_samples]
+    if {[llength $v] < $want} { return [dict create tran_uv failed samples [llength $v]] }
+    set st [rms_se [list $v]]
+    return [dict create tran_uv [expr {1e6 * [dict get $st rms]}] se_uv [expr {1e6 * [dict get $st se]}] \
+        rho1 [dict get $st rho1] samples [llength $v] ktc_uv [expr {1e6 * sqrt($k * ($t + 273.15) / $C)}]]
+}
+
 # The reads of a noise transient that give samples CDS samples from an array
 # of cols columns: every column is read at every read, the first read (from
 # the cold start) left out.
@@ -212,7 +353,10 @@ proc zt::cds::noise_tran_decks {corner view netlist top sz static_text {samples 
     set ns [dict get $n static_samples]
     set meas "let kk = 0\nwhile kk < $ns\n  let tt = 5u + kk * 1u\n  meas tran m_v find v(vr) at=\$&tt\n"
     append meas "  echo \"ZT st \$&kk \$&m_v\"\n  let kk = kk + 1\nend\n"
-    set circ [string range $static_text 0 [expr {[string first ".control" $static_text] - 1}]]
+    # the static deck's circuit up to its marker line (the static case alone)
+    set cut [string first "* zt: the static case's transient takes the circuit above this line" $static_text]
+    if {$cut < 0} { error "noise_tran_decks: the static deck has no marker line for its transient's circuit" }
+    set circ [string range $static_text 0 [expr {$cut - 1}]]
     # each transient keeps only the nodes it measures (the whole circuit's
     # waveforms of a 100-read run took about 4 GB)
     set st [deck bench_noise [list @READS@ $ns @CORNER@ $corner @VIEW@ schematic @CASE@ static \
@@ -291,12 +435,21 @@ proc zt::cds::noise_figures {corner static_raw sz rd_text st_text cols reads} {
     dict set f load $CL
     dict set f floor_out_uv [expr {1e6 * sqrt(2 * $k * $T / $CL)}]
     # the buffer's own part from its .noise spectrum (the static deck): one
-    # sample of the load, and the difference of its two reads (dt apart)
+    # sample of the load, and the difference of its two reads (dt apart);
+    # the second opinion of the figure and of its part at the caps (noise_fd,
+    # from the states deck's transfers)
+    set tm [noise_timing]
+    set dtb [expr {[dict get $tm o_rdr] - [dict get $tm o_rds]}]
     if {[dict exists $static_raw bufspec] && [llength [dict get $static_raw bufspec]] > 1} {
-        set tm [noise_timing]
         set sp [dict get $static_raw bufspec]
         dict set f buf_sample_uv [expr {1e6 * sqrt([cds_weighted $sp ""])}]
-        dict set f buf_cds_uv [expr {1e6 * sqrt([cds_weighted $sp [expr {[dict get $tm o_rdr] - [dict get $tm o_rds]}]])}]
+        dict set f buf_cds_uv [expr {1e6 * sqrt([cds_weighted $sp $dtb])}]
+        if {[dict exists $static_raw states]} {
+            set fd [noise_fd $sz [dict get $static_raw states] [dict get $static_raw gpd] [dict get $static_raw kpd] $sp $dtb]
+            dict set f second [dict get $fd out_uv]
+            dict set f second_caps [dict get $fd caps_uv]
+            dict set f fd $fd
+        }
     }
     if {[dict get $f cds_noise] < [dict get $f floor_out_uv]} {
         dict set f note [format "bench bug: CDS noise %.1f uV at the buffer's output under the load's sqrt(2kT/C) %.1f uV (no band limit is built before the load)" \

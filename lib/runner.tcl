@@ -81,11 +81,20 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
     }
     foreach c [dict get $at noise] {
         lappend tasks [list static/$c [file join $rundir noisestatic_${view}_$c] [noise_static_deck $c $view $sch] [dict get $files $c]]
+        lappend tasks [list states/$c [file join $rundir noisestates_${view}_$c] [noise_states_deck $c $view $sch] \
+            [dict create bench_refs.spice [dict get $files $c bench_refs.spice]]]
     }
-    set inl [dict create]; set static [dict create]
+    set inl [dict create]; set static [dict create]; set states [dict create]
     dict for {key r} [zt::bench::pool $tasks $prog] {
         lassign [split $key /] b c
-        if {$b eq "inl"} {
+        if {$b eq "states"} {
+            # the read's states' transfers (the noise figures' second opinion)
+            foreach k {done gpd kpd} { if {![dict exists $r raw $k] || ![string is double -strict [dict get $r raw $k]]} { error "noise states $c $view gave no $k: see [dict get $r rundir]/ngspice.out" } }
+            set text [zt::read_file [file join [dict get $r rundir] ngspice.out]]
+            set sp [dict create]
+            foreach {tag - -} [states_fd] { dict set sp $tag [parse_spectrum $text $tag] }
+            dict set states $c [dict create states $sp gpd [dict get $r raw gpd] kpd [dict get $r raw kpd]]
+        } elseif {$b eq "inl"} {
             dict set inl $c [dict create figures [inl_figures [zt::read_file [file join [dict get $r rundir] ngspice.out]] [dict get $cur $c]] rundir [dict get $r rundir]]
         } else {
             if {![dict exists $r raw done]} { error "noise static $c $view failed: see [dict get $r rundir]/ngspice.out" }
@@ -105,15 +114,20 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
         lappend tasks [list inl/$c [file join $rundir inl2_${view}_$c] [inl_deck $c $view [dict get $cur $c] [cols_at $pairs $c $top]] [dict get $filesb $c]]
     }
     set sizes [dict create]; set long {}
+    dict for {c d} $states { dict set static $c raw [dict merge [dict get $static $c raw] $d] }
     dict for {c d} $static {
         set sz [noise_sizes $c [dict get $d raw]]
         dict set sizes $c $sz
         lassign [noise_tran_decks $c $view [dict get $pairs $c] $top $sz [dict get $d text] \
             [expr {[dict exists $opts noise_samples] ? [dict get $opts noise_samples] : ""}]] st rd
         # the static case's transient (the check of the sources against
-        # .noise) once per schematic, not in a fault's short run
+        # .noise) and the kT/C proof on the sources at each temperature,
+        # once per schematic, not in a fault's short run
         if {$view eq "schematic" && ![dict exists $opts noise_samples]} {
             lappend tasks [list nst/$c [file join $rundir noisest_${view}_$c] $st [dict create bench_refs.spice [dict get $files $c bench_refs.spice]]]
+            foreach t {-40 27 125} {
+                lappend tasks [list ktc/$c/$t [file join $rundir noisektc_${view}_${c}_$t] [noise_ktc_deck $c $sch [dict get $d raw] $sz $t]]
+            }
         }
         # its array.sp: with the column buffer's phase over every read
         set nr [noise_nreads [dict get $pairs $c] $top [expr {[dict exists $opts noise_samples] ? [dict get $opts noise_samples] : ""}]]
@@ -125,9 +139,10 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
     set tasks [concat $long $tasks]
     set ntext [dict create]
     dict for {key r} [zt::bench::pool $tasks $prog] {
-        lassign [split $key /] b c
+        lassign [split $key /] b c t
         set text [zt::read_file [file join [dict get $r rundir] ngspice.out]]
         switch -- $b {
+            ktc { dict set ntext $c ktc $t [noise_ktc_figure $c $t $text] }
             inl { dict set inl $c [dict create figures [inl_figures $text [dict get $cur $c]] rundir [dict get $r rundir]] }
             nst { dict set ntext $c st $text }
             nrd { dict set ntext $c rd $text; dict set ntext $c rundir [dict get $r rundir] }
@@ -145,6 +160,7 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
         set cols [cols_at $pairs $c $top]
         regexp {while kk < (\d+)} [zt::read_file [file join [dict get $d rundir] deck.sp]] -> nr
         set f [noise_figures $c [dict get $static $c raw] [dict get $sizes $c] [dict get $d rd] $st $cols $nr]
+        if {[dict exists $d ktc]} { dict set f ktc_tran [dict get $d ktc] }
         set fig [dict create cds_noise [dict get $f cds_noise]]
         if {[dict exists $f cds_noise_se]} { dict set fig cds_noise_se [dict get $f cds_noise_se] }
         dict set out noise $c [dict create figures $fig raw $f rundir [dict get $d rundir]]

@@ -217,6 +217,15 @@ dict set zt_spec read {t_rst 0.2e-6 t_int 0.2e-6 t_gap 20e-9 t_edge 1e-9 vrst_be
 #          wide-band noise onto pd, so the sources must reach 250 MHz);
 #          seed; lorentz, the corner frequencies whose sum makes the 1/f part;
 #          static_samples, samples of the static case's transient;
+#          ktc_samples, ktc_dt, ktc_below: the kT/C proof's transient (the
+#          switch alone on its hold cap with the bench's own sources,
+#          bench_noise_ktc): its samples (rms to 2.9 % standard error), their
+#          least spacing (they are taken six of the switch's time constants
+#          apart where that is longer), and its level under the column's
+#          (0.1 V: the switch's R on its cap between 15 and 110 ns over the
+#          three temperatures at SS; at the column's level 2 MOhm at -40 C,
+#          under 1 kOhm 0.3 V lower, where its 3 ns on the cap is under two
+#          2 ns source steps and the transient fell 17 % short: measured);
 #          samples_ci, CI's short form of the extracted view's noise at FF
 #          125 C (the schematic's over samples at both corners; make over
 #          samples everywhere): rms over 100 samples has a 7 % standard error,
@@ -232,7 +241,7 @@ dict set zt_spec benches {
     read  {iprobe 10e-9}
     inl   {points 13}
     droop {iph_sat 20e-9}
-    noise {samples 200 samples_ci 100 fault_samples 60 ts 2e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 200}
+    noise {samples 200 samples_ci 100 fault_samples 60 ts 2e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 200 ktc_samples 600 ktc_dt 0.1e-6 ktc_below 0.1}
     buffer {nwin 4}
 }
 
