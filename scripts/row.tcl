@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# row.tcl NETLIST ROW CORNERS ?-out DIR? ?-top NAME? ?-samples N? ?-seeds N?
+# row.tcl NETLIST ROW CORNERS ?-out DIR? ?-top NAME? ?-samples N? ?-seeds N? ?-second?
 #
 # One spec row's bench on a compiled slice's schematic at the named corners,
 # the row held against its spec limit at those corners (and only those).
@@ -17,19 +17,26 @@
 #   -top     the top subckt (default the netlist's file name less .spice)
 #   -samples the noise bench's CDS samples (default the spec's benches noise samples)
 #   -seeds   the Monte Carlo seeds of offset_sigma (default the row's seeds_ci)
+#   -second  hold each figure against its second opinion (the independent
+#            computation its bench records beside it, raw `second`; spec
+#            second_tol) in place of the limit
 # Prints the figure at each corner and a last line with the verdict.
 # Exit 0 when the row passes, 1 when it fails (a figure past the limit or a
-# bench that gave none), 2 on bad input or when a run gives no result.
+# bench that gave none); with -second, 0 when every figure agrees with its
+# second opinion, 1 when one does not; 2 on bad input, when a run gives no
+# result or (-second) when the row's bench records no second opinion.
 source [file join [file dirname [info script]] .. lib zt.tcl]
 foreach f {floorplan netlist bench checker runner mc} { source [file join $zt::root lib $f.tcl] }
 # the noise and droop figures set beside the hand analysis' hold cap (kT/C, I t / C)
 source [file join $zt::root hand hand.tcl]
 
-set usage "usage: row.tcl NETLIST ROW CORNERS ?-out DIR? ?-top NAME? ?-samples N? ?-seeds N?"
+set usage "usage: row.tcl NETLIST ROW CORNERS ?-out DIR? ?-top NAME? ?-samples N? ?-seeds N? ?-second?"
 set pos {}; set opt [dict create]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
-    if {$a in {-out -top -samples -seeds}} {
+    if {$a eq "-second"} {
+        dict set opt -second 1
+    } elseif {$a in {-out -top -samples -seeds}} {
         if {$i + 1 >= [llength $argv]} { zt::die "$a wants a value; $usage" }
         dict set opt $a [lindex $argv [incr i]]
     } elseif {[string match -* $a]} {
@@ -105,6 +112,25 @@ foreach x $results {
         if {[dict exists $x figures ${row}_se]} { append fs " +- [zt::check::fmt [dict get $x figures ${row}_se]]" }
         puts [format "%s %s %s: %s %s (limit %s)" $row [dict get $x corner] [dict get $x view] $fs $u [dict get $r limit]]
     }
+}
+if {[dict exists $opt -second]} {
+    # each figure of the row at the named corners against its second opinion
+    set n 0; set bad {}
+    foreach x $results {
+        if {![dict exists $x figures $row] || [dict get $x corner] ni $corners} continue
+        set at "[dict get $x corner] [dict get $x view]"
+        if {![dict exists $x raw second]} { zt::die "$row at $at: its bench records no second opinion" }
+        set s2 [zt::check::second [dict get $x figures $row] [dict get $x raw second]]
+        puts [format "%s %s: figure %s, second opinion %s %s, ratio %s (within %s each way): %s" $row $at \
+            [zt::check::fmt [dict get $x figures $row]] [zt::check::fmt [dict get $x raw second]] $u \
+            [zt::check::fmt [dict get $s2 ratio]] [dict get $s2 tol] [expr {[dict get $s2 ok] ? "agree" : "DISAGREE"}]]
+        incr n
+        if {![dict get $s2 ok]} { lappend bad $at }
+    }
+    if {!$n} { zt::die "$row at [join $corners ,]: no figure to hold against a second opinion" }
+    set line "$row second opinion at [join $corners ,]: [expr {[llength $bad] ? "FAIL (disagree at [join $bad {, }])" : "PASS"}]"
+    puts $line
+    exit [expr {[llength $bad] ? 1 : 0}]
 }
 set v [zt::check::row_verdict $row $r $results]
 set line [format "%s at %s: %s (worst %s %s%s; limit %s %s)" $row [join $corners ,] [string toupper [dict get $v verdict]] \

@@ -305,7 +305,7 @@ dict set zt_spec deliverables {
                        why "the bench holds the corrected forms within 1 dB but misses the specification's nmos_diff, cmos and skewed cmos forms by more than 1 dB (nmos_diff 72.6 dB against 82.1 at x = 0.05); nmos and pmos hold within 0.1 dB"}
     proof.hd2_transistor {what "transistor switches: HD2 flips sign between nmos and pmos edges, cancels in nmos_diff, cmos odd only" status unbuilt
                        why "shown on the ideal-threshold switch only (leaf.sampling_hd2_sign_flips_between_edges); no transistor-switch distortion bench"}
-    proof.noise_ktc   {what "the noise bench matches kT/C within 10 % at each temperature" status built
+    proof.noise_ktc   {what "the noise bench matches kT/C within 10 % at each temperature (its own transient sources on a switch and its hold cap at -40, 27 and 125 C)" status built
                        tests {column.noise_static_checks}}
     proof.sizes_clean {what "all compiled sizes DRC-clean and LVS-matched" status unbuilt
                        why "only the 2x2 slice is compiled and signed off in CI; none of 1x8, 8x8, 16x16, 32x64 is"}
@@ -317,6 +317,8 @@ dict set zt_spec deliverables {
                        tests {column.fault_bias_quarter_fails_settling}}
     fault.caps_quarter {what "planted: hold caps at a quarter, noise fails" status built
                        tests {column.fault_caps_quarter_fails_noise}}
+    fault.noise_over_sqrt2 {what "planted (the case c-second-opinion): the CDS noise figure reported 1/sqrt(2) of what the reads give, the noise's second opinion fails" status built
+                       tests {column.fault_noise_over_sqrt2_fails_second_opinion}}
     fault.via_open    {what "planted: a hold-cap via opened, LVS fails" status built
                        tests {array.fault_cap_via_open_fails_lvs}}
     fault.row_select_short {what "planted: row select shorted to a column line, LVS fails" status built

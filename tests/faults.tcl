@@ -8,18 +8,26 @@
 # where the unpatched project passes it. Nothing is planted in the project.
 
 # The faults, sorted by name: name -> the gate that must catch it and the test
-# that holds it. Fixed, the same on every design; leaf.fault_patches_as_listed
-# holds tests/faults/*.patch to it.
+# that holds it (and, for a case's patch kept as it came, its file). Fixed,
+# the same on every design; leaf.fault_patches_as_listed holds
+# tests/faults/*.patch to it.
 set ::FAULTS {
     bias_quarter     {gate "settling row at ss (scripts/row.tcl)"              test column.fault_bias_quarter_fails_settling}
     caps_quarter     {gate "CDS noise row at ff_hot (scripts/row.tcl)"         test column.fault_caps_quarter_fails_noise}
     no_shield        {gate "the layout script's tile check (compile.tcl)"       test array.layout_check_fails_on_missing_shield}
+    noise_over_sqrt2 {gate "CDS noise figure's second opinion at ff_hot (scripts/row.tcl -second)" test column.fault_noise_over_sqrt2_fails_second_opinion
+                      patch fixtures/c-second-opinion/noise_over_sqrt2.patch}
     row_select_short {gate "KLayout and netgen LVS"                            test array.fault_row_select_short_to_column_fails_lvs}
     spacing_cut      {gate "KLayout full-deck DRC, rule M2.b"                  test array.fault_spacing_cut_fails_drc}
     switch_missized  {gate "offset sigma row, Monte Carlo at tt (scripts/row.tcl)" test column.fault_switch_missized_fails_offset}
     via_open         {gate "KLayout and netgen LVS"                            test array.fault_cap_via_open_fails_lvs}
 }
-proc fault_patch {name} { return [file join $zt::root tests faults $name.patch] }
+# A fault's patch: tests/faults/<name>.patch, or the file its entry names
+# (patch, under tests/: a case's patch kept as it came, in tests/fixtures/).
+proc fault_patch {name} {
+    if {[dict exists $::FAULTS $name patch]} { return [file join $zt::root tests [dict get $::FAULTS $name patch]] }
+    return [file join $zt::root tests faults $name.patch]
+}
 
 # The project's files as paths from the root: git's tracked files and new ones
 # it does not ignore (so no build/, runs/ or generated views); without a git
@@ -116,12 +124,13 @@ proc fault_row_args {name} {
     switch -- $name {
         bias_quarter    { return [list settling ss] }
         caps_quarter    { return [list cds_noise ff_hot -samples [dict get $s benches noise fault_samples]] }
+        noise_over_sqrt2 { return [list cds_noise ff_hot -samples [dict get $s benches noise fault_samples] -second] }
         switch_missized { return [list offset_sigma [lindex [dict get $s mismatch corners_ci offset_sigma] 0] \
                               -seeds [dict get $s rows offset_sigma cond seeds_ci]] }
         default { error "fault $name has no row gate" }
     }
 }
-proc fault_rows {} { return {bias_quarter caps_quarter switch_missized} }
+proc fault_rows {} { return {bias_quarter caps_quarter noise_over_sqrt2 switch_missized} }
 # A fault's row gate, run as a background job (bg_result: started by the run
 # ahead of the column level, or here).
 proc fault_row_gate {name} {

@@ -66,10 +66,15 @@ test array.cds_extracted_near_hand {
                 puts [format "  %-6s %-6s droop %.4f mV, of which leak %.4f mV (hand %.4f)" $style $c $m $lk $h]
                 expect {$lk / $h > 0.5 && $lk / $h < 2.0} "$style: $c droop's leak $lk mV within 2x of hand $h"
             } elseif {$row eq "cds_noise"} {
-                # the hand's budget is the part at the hold caps
+                # the hand's budget is the part at the hold caps; the figure
+                # and that part against their second opinion (noise_fd, from
+                # the schematic's leaves: the extraction's parasitics are what
+                # they leave out)
                 set m [dict get $d raw cds_noise_caps]
                 puts [format "  %-6s %-6s noise's part at the hold caps %.1f uV (hand %.1f)" $style $c $m $h]
                 expect {$m / $h > 0.5 && $m / $h < 2.0} "$style: $c the noise's part at the caps $m within 2x of hand $h"
+                expect_second "$style: $c extracted CDS noise at the output" [dict get $d figures cds_noise] [dict get $d raw second]
+                expect_second "$style: $c extracted CDS noise, part at the caps" $m [dict get $d raw second_caps]
             } else {
                 expect {$m / $h > 0.5 && $m / $h < 2.0} "$style: $c $row $m within 2x of hand $h"
             }

@@ -119,17 +119,26 @@ test column.droop_vs_operating_point {
 test column.noise_static_checks {
   foreach style [styles] {
     puts "  style $style"
-    # kT/C of a switch and its hold cap from .noise within 10 % at -40, 27 and
-    # 125 C; the transient of the static case within 15 % of the .noise it was
-    # sized from; the CDS figure (the buffer's output) above sqrt(2kT/C) of
-    # the spec's load, and its part at the hold caps above theirs
+    # the kT/C proof on the noise bench's own transient sources (a switch on
+    # its hold cap, its thermal noise drawn as bench_noise draws it, sized
+    # from its .noise at each temperature): within 10 % of sqrt(kT/C) at -40,
+    # 27 and 125 C, and more than 3 of its standard errors inside that; the
+    # same from .noise within 10 %; the transient of the static case within
+    # 15 % of the .noise it was sized from; the CDS figure (the buffer's
+    # output) above sqrt(2kT/C) of the spec's load, and its part at the hold
+    # caps above theirs
     set r [cds_schematic $style]
     dict for {c d} [dict get $r noise] {
         set f [dict get $d raw]
         foreach t {-40 27 125} {
             set m [dict get $f ktc_$t]; set h [dict get $f ktc_hand_$t]
-            puts [format "  %-6s kT/C at %4d C: .noise %.1f uV, sqrt(kT/C) %.1f uV" $c $t $m $h]
-            expect {abs($m / $h - 1) < 0.10} "$c kT/C at $t C within 10 %"
+            set k [dict get $f ktc_tran $t]
+            puts [format "  %-6s kT/C at %4d C: bench transient %.1f +- %.1f uV over %d samples (lag-1 %.2f), .noise %.1f uV, sqrt(kT/C) %.1f uV" \
+                $c $t [dict get $k tran_uv] [dict get $k se_uv] [dict get $k samples] [dict get $k rho1] $m $h]
+            expect {abs([dict get $k ktc_uv] / $h - 1) < 1e-9} "$c the proof's kT/C is the hold cap's"
+            expect {abs([dict get $k tran_uv] / $h - 1) < 0.10} "$c the bench's transient sources give kT/C within 10 % at $t C"
+            expect {0.10 * $h - abs([dict get $k tran_uv] - $h) > 3 * [dict get $k se_uv]} "$c at $t C inside 10 % by more than 3 standard errors"
+            expect {abs($m / $h - 1) < 0.10} "$c kT/C at $t C within 10 % (.noise)"
         }
         set st [dict get $f static_tran_uv]; set sn [dict get $f static_noise_uv]
         puts [format "  %-6s static case: transient %.1f uV rms, .noise %.1f uV; CDS at the buffer's output %.1f +- %.1f uV over %d samples (%d reads x %d columns, columns %s uV, lag-1 correlation %.2f), the load's floor %.1f uV" \
@@ -150,6 +159,15 @@ test column.noise_static_checks {
             set se1 [expr {[dict get $f cds_noise${part}_se] * sqrt(2.0)}]
             expect {abs($r0 - $r1) < 4 * sqrt(2.0) * $se1} "$c columns agree$part: $r0 and $r1 uV"
         }
+        # the figure and its part at the caps against their second opinion:
+        # the same sources in the frequency domain through the read's three
+        # states' transfers, the buffer's own from its .noise spectrum
+        # (lib/benches_noise.tcl noise_fd)
+        set fd [dict get $f fd]
+        puts [format "  %-6s second opinion: vr %.1f, vs %.1f, the release's on vs %.1f uV (g %.3f, k %.3f): caps %.1f; buffer %.1f; output %.1f uV" \
+            $c [dict get $fd vr_uv] [dict get $fd vs_uv] [dict get $fd rel_uv] [dict get $fd gpd] [dict get $fd kpd] [dict get $fd caps_uv] [dict get $f buf_cds_uv] [dict get $fd out_uv]]
+        expect_second "$c CDS noise at the buffer's output" [dict get $d figures cds_noise] [dict get $f second]
+        expect_second "$c CDS noise, part at the hold caps" [dict get $f cds_noise_caps] [dict get $f second_caps]
         # the standard error: rms / sqrt(2 dof), widened by the reads' lag-1
         # correlation; a factor 2 either way is a bug
         set plain [expr {[dict get $f cds_noise] / sqrt(2.0 * ([dict get $f samples] - [dict get $f cols]))}]
@@ -298,4 +316,31 @@ test column.fault_caps_quarter_fails_noise {
     expect {[dict get $v verdict] eq "fail"} "quarter caps fail the noise row (got [dict get $v verdict])"
     expect {$fc > $lim} "quarter caps take the part at the caps over the limit ($fc +- $fse uV)"
     expect {$fc - $gc > 2 * hypot($fse, $gse)} "the part at the caps rises by more than twice the two figures' scatter"
+}
+
+test column.fault_noise_over_sqrt2_fails_second_opinion {
+    # planted fault noise_over_sqrt2 (the case c-second-opinion's patch, kept
+    # as it came in tests/fixtures/: the CDS noise figure and its standard
+    # error reported 1/sqrt(2) of what the reads give) on a copy of the
+    # project: the copy's second-opinion gate on the noise (scripts/row.tcl
+    # -second at ff_hot over fault_samples) fails, where the project's figure
+    # agrees with its second opinion (column.noise_static_checks); the
+    # figure stays above the load's floor, so that check alone lets it by
+    set good [dict get [cds_schematic [first_style]] noise ff_hot]
+    set gs [zt::check::second [dict get $good figures cds_noise] [dict get $good raw second]]
+    expect {[dict get $gs ok]} "the project's ff_hot figure agrees with its second opinion (ratio [dict get $gs ratio])"
+    set nr [dict get [zt::spec] benches noise fault_samples]
+    expect {[fault_row_args noise_over_sqrt2] eq [list cds_noise ff_hot -samples $nr -second]} "the gate: the noise's second opinion at ff_hot over fault_samples"
+    set r [fault_row_gate noise_over_sqrt2]
+    puts "  faulted: [join [lrange [split [string trim [dict get $r out]] \n] end-1 end] { | }]"
+    expect {[dict get $r rc] == 1} "the faulted copy's second-opinion gate fails (exit [dict get $r rc]: [dict get $r line])"
+    set res [zt::check::load_results [dict get $r results]]
+    set x ""
+    foreach y $res { if {[dict get $y bench] eq "bench_noise"} { set x $y } }
+    expect {$x ne ""} "the faulted copy's run wrote its noise result"
+    set f [dict get $x figures cds_noise]
+    set ratio [expr {$f / [dict get $x raw second]}]
+    puts [format "  faulted figure %.1f uV, its second opinion %.1f uV (ratio %.3f); the load's floor %.1f uV" $f [dict get $x raw second] $ratio [dict get $x raw floor_out_uv]]
+    expect {abs($ratio * sqrt(2.0) - [dict get $gs ratio]) < 0.15} "the faulted ratio is 1/sqrt(2) of the project's, within the 60 samples' scatter"
+    expect {$f > [dict get $x raw floor_out_uv]} "the faulted figure is over the load's floor (that check does not catch it)"
 }

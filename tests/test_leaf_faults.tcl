@@ -5,18 +5,25 @@
 # copies at the column and array levels.
 
 test leaf.fault_patches_as_listed {
+    # the project's own faults are tests/faults/*.patch; a case's patch, kept
+    # as it came, is named by its entry (patch) and lies in tests/fixtures/
+    set own {}; dict for {n d} $::FAULTS { if {![dict exists $d patch]} { lappend own $n } }
     set have [lmap f [lsort [glob -nocomplain -directory [file join $zt::root tests faults] *.patch]] {file rootname [file tail $f]}]
-    expect {$have eq [lsort [dict keys $::FAULTS]] && $have eq [dict keys $::FAULTS]} \
-        "tests/faults/*.patch are the listed faults in sorted order (have: $have)"
+    expect {$have eq [lsort $own] && [dict keys $::FAULTS] eq [lsort [dict keys $::FAULTS]]} \
+        "tests/faults/*.patch are the listed faults of the project's own, the list in sorted order (have: $have)"
     dict for {name d} $::FAULTS {
         set text [zt::read_file [fault_patch $name]]
         set i [string first "\ndiff --git a/" $text]
         expect {$i > 0} "$name.patch: a header, then a git diff"
         set head [string range $text 0 $i]
         expect {[string match "Deliberate test bug:*" $head]} "$name.patch starts by saying it is a deliberate test bug"
-        expect {[string match "*Fault $name:*" $head] && [string match "*Gate* that must catch it:*" $head] && [string match "*Why th*gate*:*" $head]} \
-            "$name.patch's header names the fault, its gate and why that gate"
-        expect {[string first [dict get $d test] $head] >= 0} "$name.patch's header names its test [dict get $d test]"
+        expect {[string match "*Fault $name:*" $head] && [string match "*Gate* that must catch it:*" $head]} "$name.patch's header names the fault and its gate"
+        if {[dict exists $d patch]} {
+            expect {[string match "fixtures/*" [dict get $d patch]]} "$name: a case's patch lies in tests/fixtures/"
+        } else {
+            expect {[string match "*Why th*gate*:*" $head]} "$name.patch's header says why that gate"
+            expect {[string first [dict get $d test] $head] >= 0} "$name.patch's header names its test [dict get $d test]"
+        }
         # every file the patch touches is a project file (paths a/... b/... from the root)
         foreach {- a b} [regexp -all -inline -line {^diff --git a/(\S+) b/(\S+)$} $text] {
             expect {$a eq $b && $a in [project_files]} "$name.patch edits the project file $a"
