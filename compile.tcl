@@ -39,6 +39,21 @@ foreach v $views { if {$v ni {netlist layout}} { zt::die "unknown view '$v' (vie
 set kit [zt::kit]
 if {"layout" in $views} { zt::need_tool magic }
 
+# The output folder: an existing folder that can be written, or one to make
+# (and take away again if the build fails); anything else is one line and
+# exit 2, with nothing written.
+set made_out 0
+if {[file exists $out]} {
+    if {![file isdirectory $out]} { zt::die "output folder $out is a file, not a folder" }
+    if {![file writable $out]} { zt::die "output folder $out cannot be written" }
+} else {
+    set up $out
+    while {![file exists $up] && [file dirname $up] ne $up} { set up [file dirname $up] }
+    if {![file isdirectory $up]} { zt::die "output folder $out cannot be made: $up is a file" }
+    if {![file writable $up]} { zt::die "output folder $out cannot be made: $up cannot be written" }
+    if {[catch {file mkdir $out} err]} { zt::die "output folder $out cannot be made: $err" }
+    set made_out 1
+}
 set top [zt::floorplan::top_name $rows $cols $style]
 set final [file normalize [file join $out $top]]
 set tmp [file normalize [file join $out .tmp-$top-[pid]]]
@@ -46,8 +61,9 @@ file delete -force $tmp
 file mkdir $tmp
 
 proc fail {msg} {
-    global tmp
+    global tmp made_out out
     file delete -force $tmp
+    if {$made_out && ![llength [glob -nocomplain -directory $out *]]} { file delete $out }
     zt::die $msg 1
 }
 

@@ -22,6 +22,27 @@ test top.compile_bad_input_one_line_error {
     }
 }
 
+test top.compile_out_not_a_folder_one_line_error {
+    # the case c-bad-out: an output folder that is a file (and one under a
+    # file): one line naming it and why, exit 2, the file unchanged and
+    # nothing else written beside it; a good -out still builds (netlist view)
+    set d [zt::fresh_dir [file join $::T(run) badout]]
+    set f [file join $d F]
+    zt::write_file $f "a file, not a folder\n"
+    foreach {out why} [list $f "is a file, not a folder" [file join $f sub] "cannot be made: $f is a file"] {
+        lassign [run_cmd tclsh [file join $zt::root compile.tcl] 2 2 [first_style] -out $out] rc msg
+        expect {$rc == 2} "compile -out $out exits 2 (got $rc)"
+        expect {[llength [split [string trim $msg] \n]] == 1} "compile -out $out: one line ($msg)"
+        expect {[string match "*$out*" $msg] && [string match "*$why*" $msg]} "compile -out $out names it and says $why ($msg)"
+        expect {[zt::read_file $f] eq "a file, not a folder\n"} "the file is unchanged"
+        set all [lsearch -all -inline -not -regexp [concat [glob -nocomplain -tails -directory $d *] [glob -nocomplain -tails -directory $d -types hidden *]] {^\.\.?$}]
+        expect {$all eq {F}} "nothing else written beside it ($all)"
+    }
+    set good [file join $d new deep]
+    lassign [run_cmd tclsh [file join $zt::root compile.tcl] 2 2 [first_style] -out $good -views netlist] rc msg
+    expect {$rc == 0 && [file isfile [file join $good [top_of [first_style]] [top_of [first_style]].spice]]} "a new -out folder is made and built into ($msg)"
+}
+
 test top.nokit_compile_and_gates {
     # no kit: compile and each gate say nokit on one line, exit non-zero, write nothing
     set saved $::env(PDK_ROOT)

@@ -21,7 +21,8 @@ The column as built (leaves/, commit 09f58bf): the 3T pixel's NMOS follower
 (W 8 / L 0.2, two fingers) drives the column from its source; the row select is
 a PMOS (W 0.5 / L 0.52) in the follower's **drain**, on when its row line
 `sel_n` is at 0 V; the sink W 5 / L 1 mirrored from the bench reference
-W 1.49 / L 1 fed 1 uA; each hold cap (2 pF) behind a **T-switch**: two NMOS
+W 1.49 / L 1 fed 1 uA; each hold cap (then 2 pF; 3 pF since issue 6: eight
+plates of 7 x 36 um, 3.05 pF at cap_typ) behind a **T-switch**: two NMOS
 W 8 / L 0.13 (two fingers) in series on one gate line (XMs1 on the column,
 XMs2 on the held node) and a PMOS clamp W 0.15 / L 1 that ties their middle
 node to vdd while the gate is low. During a read the pixel's reset level is
@@ -173,7 +174,10 @@ Per corner (tt 1.20 V 27 C, ss 1.08 V 125 C, ff 1.32 V -40 C, ff_hot 1.32 V 125 
 The CDS benches (`lib/runner.tcl`, `lib/benches_*.tcl`) on the 2x2 schematic, with the hold caps at
 3 pF and the 55 fF pd cap (the hand's table above was taken before those two;
 `make hand` gives the current hand figures; the test `column.cds_vs_hand_analysis`
-holds each bench figure within 2x of them):
+prints each bench figure beside them and holds it within 2x: a bound on the
+hand analysis, too loose to catch a wrong figure. Each reported figure is held
+against a second opinion within the spec's `second_tol` (1.25 each way, where
+a factor 1.5 either way fails): "Second opinions" below):
 
 | figure | bench (schematic) | hand | which is right, and why |
 |---|---|---|---|
@@ -181,6 +185,40 @@ holds each bench figure within 2x of them):
 | CDS INL tt / ss / ff, % | 0.32 / 0.31 / 0.28 | 0.21 / 0.29 / 0.17 | both, within 0.15 %: the bench adds the T-switch's signal-dependent charge and the read's settling, the hand is the follower path alone. The bench's gain (0.81-0.86) is within 3 % of the DC transfer's. |
 | droop ff_hot, mV | 0.083 | 0.066 | the bench's transient leaks 23 % (held high) to 76 % (held low) more than its own operating point (5-8 pA more); not explained yet. Both are 60x under the limit. |
 | settling | see `column.hand_rows_settling_vs_bench` | | within 20 % at each edge and corner |
+
+## Second opinions (issue 25)
+
+Each reported figure is held against an independent simulation or
+computation of the same quantity: the ratio figure / second must lie within
+[1/1.25, 1.25] (spec `second_tol`; `zt::check::second`), and each test also
+shows the figure scaled by 1.5 and by 1/1.5 failing at the two's real ratio
+(`expect_second` in tests/harness.tcl).
+
+- **CDS noise** (the figure at the buffer's output, and its part at the hold
+  caps): the same seeded sources in the frequency domain (`noise_fd` in
+  lib/benches_noise.tcl). The transient's sources (each a zero-order hold of
+  step ts: density times sinc^2(pi f ts)) go through the transfers of the
+  read's three states (`bench_noise_states`, from the schematic's leaf
+  subckts): the reset sample (reset on, the reset switch on; to vr), the
+  signal sample (pd floating, the signal switch on; to vs) and the reset's
+  release (reset on, both switches off; to the column). After the release the
+  floating pd follows its column by k (its capacitive divider, read in the
+  signal state), so the column's noise n_r at the release comes back at the
+  signal sample as -g k / (1 - g k) n_r (g the follower path's gain). The
+  samples are taken as independent. The buffer's own part is its `.noise`
+  spectrum weighted by 4 sin^2(pi f dt) for its two reads dt apart. Against
+  the transient (schematic, 20 samples a corner for the terms, 200 for the
+  figures; @FD_RUN@): @FD_TABLE@
+  The noise_over_sqrt2 case (the figure reported at 1/sqrt(2)) is a planted
+  fault; the copy's `scripts/row.tcl ... cds_noise ff_hot -samples 60 -second`
+  fails it: @SQRT2_RUN@.
+- **The kT/C proof** now runs on the noise bench's own transient sources (the
+  switch alone on its hold cap, its thermal noise drawn as `bench_noise`
+  draws it, sized from its `.noise` at each temperature; `bench_noise_ktc`),
+  0.1 V under the column's level, where the switch's time constant on its cap
+  is 15-110 ns over the three temperatures at SS (at the column's level it is
+  6 us at -40 C, and 0.3 V lower under 3 ns, where two source steps of 2 ns
+  cut its band: the transient then fell 17 % short, measured). @KTC_TABLE@
 
 ## Benches against the hand (issue 7: buffer and Monte Carlo)
 

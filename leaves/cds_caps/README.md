@@ -16,6 +16,8 @@ runs under the vr plates (shielded by their vss Metal5) to a stack between the
 groups. vss: shared edge frame, a Metal3/4/5 band at the bottom, p-tap strip.
 
 Spec rows served: `cds_noise` (kT/C); also `droop` (hold capacitance). The column
-S/H height (`cell_height`, stretch 250 um) is 613.4 um with these caps (was 421.4 um
-with the 2 pF ones): 2 x 3 pF of MIM at 1.5 fF/um2 needs at least 400 um of a 10 um
-column.
+S/H height (`cell_height`, stretch 250 um) is 621.6 um with these caps and the
+column buffer's 8.2 um tile (the tiles below the pixels: 601.5 + 8.2 + 2 x 4.2 + 3.5;
+`array.cell_height_stretch_measured` on the compiled 2x2, tiles and GDS alike, CI
+of b4336f4; it was 421.4 um with the 2 pF caps, before the buffer): 2 x 3 pF of
+MIM at 1.5 fF/um2 needs at least 400 um of a 10 um column.
