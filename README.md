@@ -7,8 +7,11 @@ extraction and re-simulation. Target: 1.08 to 1.32 V, -40 to 125 °C.
 
 ## Two commands on a fresh machine
 
-Main job (builds the default 2x2 `nmos` slice with all its views and writes a
-one-page sign-off report to `build/zt_2x2_nmos/signoff/signoff.md`; it names
+Main job (builds the default 2x2 `nmos` slice's views: GDS, SPICE, CDL and
+the Magic extractions for LVS and for each RC corner; the specification's
+LEF, Verilog-A column model and datasheet are not built yet and stand in
+UNMET. It writes a one-page sign-off report to
+`build/zt_2x2_nmos/signoff/signoff.md`; it names
 each step as it starts, prints a progress line at least every 30 s while runs
 go on, and ends with its wall time per step; it takes the short forms of the
 noise and of the Monte Carlo, named in the report, to stay within 15 minutes
