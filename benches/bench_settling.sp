@@ -76,8 +76,18 @@ meas tran v_fall find v(@OUT@) at=@TFALL@
 meas tran vf_rise find v(@OUT@) at=21.99u
 meas tran v_rise find v(@OUT@) at=@TRISE@
 let step = vhi0 - vf_fall
-let err_fall = abs(v_fall - vf_fall)
-let err_rise = abs(v_rise - vf_rise)
+* each error read as a difference from the level at its read: meas keeps 7
+* digits of what it reads, so the two levels' own difference came in steps
+* of their last digit (1e-7 V at a level under 1 V); the difference keeps 7
+* digits of the error
+let dfall = v(@OUT@) - v_fall
+let drise = v(@OUT@) - v_rise
+meas tran df1 find dfall at=@TFALL@
+meas tran df9 find dfall at=11.99u
+meas tran dr1 find drise at=@TRISE@
+meas tran dr9 find drise at=21.99u
+let err_fall = abs(df1 - df9)
+let err_rise = abs(dr1 - dr9)
 echo "ZT step $&step"
 echo "ZT err_fall $&err_fall"
 echo "ZT err_rise $&err_rise"

@@ -129,7 +129,11 @@ proc zt::cds::iph_at_range {f} {
 # slew step v0 vend" with err the level at t_buf less the level at the
 # window's end (V), ts the last time the output is off its end by the
 # settling row's limit (s, from the window's opening), slew (V/s) between
-# 20 and 80 % of the step.
+# 20 and 80 % of the step. err is read as a difference from the level at
+# t_buf: meas keeps 7 digits of what it reads, so the two levels' difference
+# carried their 1e-7 V (1e-6 V over 1 V) steps; the difference keeps 7 digits
+# of the error. "ZT buf_hold vr vs": the held levels as the vs read opens
+# (the buffer's second opinion starts its hold caps there).
 proc zt::cds::buffer_deck {corner view iph nwin} {
     set tm [timing $nwin]
     set lim [expr {[dict get [zt::row settling] limit] * 1e-3}]
@@ -141,7 +145,8 @@ proc zt::cds::buffer_deck {corner view iph nwin} {
             set t1 [expr {$t0 + $t_buf}]
             set te [expr {$s0 + $o + $w_buf}]
             append m "meas tran b0_$w find v(out_0) at=$t0\nmeas tran bf_$w find v(out_0) at=$te\n"
-            append m "meas tran b1_$w find v(out_0) at=$t1\nlet err_$w = b1_$w - bf_$w\n"
+            append m "meas tran b1_$w find v(out_0) at=$t1\nlet d_$w = v(out_0) - b1_$w\n"
+            append m "meas tran d1_$w find d_$w at=$t1\nmeas tran de_$w find d_$w at=$te\nlet err_$w = d1_$w - de_$w\n"
             append m "let e_$w = abs(v(out_0) - bf_$w)\nmeas tran tl_$w when e_$w=$lim fall=LAST from=$t0 to=$te\n"
             append m "let ts_$w = tl_$w - $t0\nlet st_$w = bf_$w - b0_$w\n"
             append m "let v20_$w = b0_$w + 0.2 * st_$w\nlet v80_$w = b0_$w + 0.8 * st_$w\n"
@@ -150,6 +155,8 @@ proc zt::cds::buffer_deck {corner view iph nwin} {
             append m "let sl_$w = abs(0.6 * st_$w / (t80_$w - t20_$w))\n"
             append m "echo \"ZT buf_$w \$&err_$w \$&ts_$w \$&sl_$w \$&st_$w \$&b0_$w \$&bf_$w\"\n"
         }
+        set th [expr {$s0 + $o_rds + $t_edge / 2.0}]
+        append m "meas tran hr find v(vr_0) at=$th\nmeas tran hs find v(vs_0) at=$th\necho \"ZT buf_hold \$&hr \$&hs\"\n"
         if {$view eq "schematic"} {
             set ib [zt::leaf::op x1.xbuf_0 [zt::floorplan::shared buffer] source ids]
             set gm [zt::leaf::op x1.xbuf_0 [zt::floorplan::shared buffer] follower gm]
@@ -170,7 +177,8 @@ proc zt::cds::buffer_verdict {fig limit} {
 
 # The buffer's figures: per window the error at t_buf (mV), the settling time
 # (ns) and its margin against t_buf, the slew (V/us), the step; the worst
-# error and the longest settling time; the current (uA) and gm.
+# error and the longest settling time; the current (uA) and gm; the held
+# levels as the vs read opens (hold: vr, vs in V).
 proc zt::cds::buffer_figures {text} {
     set f [dict create]
     set t_buf [dict get [zt::spec] buffer t_buf]
@@ -186,6 +194,7 @@ proc zt::cds::buffer_figures {text} {
                     margin_ns [expr {1e9 * ($t_buf - $ts)}] slew [expr {$sl * 1e-6}] step $st v0 $v0 vend $vf]
             }
             buf_op { dict set f ibuf [expr {1e6 * abs([lindex $w 2])}]; dict set f gm [lindex $w 3] }
+            buf_hold { dict set f hold [dict create vr [lindex $w 2] vs [lindex $w 3]] }
         }
     }
     set err ""; set ts ""
