@@ -3,7 +3,12 @@
 # column buffer's read), the photocurrent sources, the array include
 # (benches/cds_array.sp) and the files every read bench's run folder gets,
 # and zt::cds::deck, which fills a bench template through zt::fill.
-namespace eval zt::cds {}
+namespace eval zt::cds {
+    # the bench path each held node carries to vss (ohm): the operating
+    # point sees off switches only (the buffer's second opinion,
+    # lib/settle_chain.tcl, carries the same)
+    variable hold_path 1e12
+}
 foreach {f p} {bench ::zt::bench::start fill ::zt::fill} {
     if {[info commands $p] eq ""} { source [file join [file dirname [info script]] $f.tcl] }
 }
@@ -151,7 +156,7 @@ proc zt::cds::array_text {corner view netlist top {opts {}}} {
     set cols [zt::bench::cols_of $ports]
     set holdr ""
     foreach n {vr vs} {
-        for {set k 0} {$k < $cols} {incr k} { append holdr "R${n}_$k ${n}_$k vss 1e12\n" }
+        for {set k 0} {$k < $cols} {incr k} { append holdr "R${n}_$k ${n}_$k vss $::zt::cds::hold_path\n" }
     }
     if {![dict exists $opts static] && [dict get $tm buf] > 0} {
         # the start of a read, in the benches with the buffer's phase (read,

@@ -67,6 +67,9 @@ test leaf.fill_every_deck_builder_fills_its_template {
         bench_droop_op [zt::cds::droop_op_deck $c schematic $vdd $vrst [dict create top_none {vr0 1.0 vs0 1.0}]] \
         bench_noise_static [zt::cds::noise_static_deck $c schematic $net] \
         bench_settling [zt::bench::settling_deck $c schematic $net $top {}] \
+        bench_settling_chain [zt::chain::settling_deck $c schematic 2 2] \
+        bench_settling_chain_x [zt::chain::settling_deck $c extracted 2 2 {col_0 1e-14 vr_0 5e-14}] \
+        bench_buffer_chain [zt::chain::buffer_deck $c schematic {vr 0.7 vs 0.2} 2] \
         bench_mc_offset [zt::mc::offset_deck $c schematic 1 2 0.8] \
         bench_mc_pair [zt::mc::pair_deck $c 1 $net 1.0] \
         bench_sampling_ideal [zt::sampling::deck [zt::sampling::plan nmos 0.05]] \
