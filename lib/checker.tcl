@@ -103,6 +103,16 @@ proc zt::check::second {figure other {tol ""}} {
     return [dict create ratio $r ok [expr {$r >= 1.0 / $tol && $r <= $tol}] tol $tol]
 }
 
+# Are a figure and its second opinion both under a resolution floor (the
+# spec's benches <bench> floor_mv: there an error is not held to a ratio)?
+# Only two numbers, neither negative, both under it, are; one over is not
+# (then the pair is held, and a figure read as nothing where its second
+# reads something fails).
+proc zt::check::under_floor {figure other floor} {
+    foreach v [list $figure $other] { if {![number $v] || $v < 0} { return 0 } }
+    return [expr {$figure < $floor && $other < $floor}]
+}
+
 # Verdicts of every spec row: dict row -> verdict dict. A row is held at its
 # own corners and at the grid points the spec's grid_held names for it (where
 # make corners found it worse than at the CI corners; CI runs them).

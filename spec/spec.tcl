@@ -227,13 +227,26 @@ dict set zt_spec read {t_rst 0.2e-6 t_int 0.2e-6 t_gap 20e-9 t_edge 1e-9 vrst_be
 #          third of the time). Each count is at least the
 #          samples of the one-column form it replaced (199, 99, 59 reads).
 #   buffer: nwin, bench_buffer's windows in t_buf (the level at t_buf is
-#          held against the level at the end of a window nwin t_buf long)
+#          held against the level at the end of a window nwin t_buf long);
+#          floor_mv, the error at t_buf under which a read's error is not
+#          held to a ratio against its second opinion (as settling's)
+#   settling: floor_mv, the error under which a corner's settling error (each
+#          edge's, bench_settling's and its second opinion's, the leaf chain
+#          of lib/settle_chain.tcl) is not held to a ratio (2e-6 of the
+#          step): far under it the two benches' own numerics move an error
+#          by its own size, and up to it an error, ten and more time
+#          constants down, turns on what the two constructions do not share
+#          (the reset PMOS's lag of pd, the extraction's couplings); a corner
+#          is let off only where both are under it, and the row's worst
+#          figure is held whatever its size (hand/README.md, "Settling
+#          figures against second opinions", has the runs)
 dict set zt_spec benches {
     read  {iprobe 10e-9}
     inl   {points 13}
     droop {iph_sat 20e-9}
     noise {samples 200 samples_ci 100 fault_samples 60 ts 2e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 200}
-    buffer {nwin 4}
+    buffer {nwin 4 floor_mv 0.001}
+    settling {floor_mv 0.001}
 }
 
 # Deliverables: everything the specification asks to be built, beside its
@@ -262,11 +275,11 @@ dict set zt_spec deliverables {
     leaf.cds_caps     {what "CDS reset and signal hold caps" status built
                        tests {column.cds_rows_pass_on_schematic leaf.netlists_parse_and_cover_devices}}
     leaf.col_buf      {what "column buffer" status built
-                       tests {column.buffer_settles_in_its_window column.buffer_inl_and_gain}}
+                       tests {column.buffer_settles_in_its_window column.buffer_inl_and_gain column.buffer_vs_leaf_chain}}
     leaf.row_driver   {what "row driver" status unbuilt
                        why "not drawn: the rows' rst_n and sel_n come from bench sources"}
     bench.settling    {what "settling bench (.meas)" status built
-                       tests {column.settling_meets_row_at_ci_corners column.settling_vs_hand_analysis}}
+                       tests {column.settling_meets_row_at_ci_corners column.settling_vs_hand_analysis column.settling_vs_leaf_chain}}
     bench.droop       {what "droop bench" status built tests {column.droop_vs_operating_point}}
     bench.cds_noise   {what "CDS noise bench: seeded sources sized from .noise, checked against .noise on a static case" status built
                        tests {column.noise_static_checks column.cds_rows_pass_on_schematic leaf.noise_source_density leaf.noise_rms_se_on_known_draws}}

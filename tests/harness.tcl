@@ -65,6 +65,20 @@ proc expect_second {what figure other} {
         expect {![dict get $x ok]} "$what: the figure scaled by [format %.3g $k] fails its second opinion (ratio [zt::check::fmt [dict get $x ratio]])"
     }
 }
+# The same where both may lie under a resolution floor (an error read ten
+# and more time constants down): each must be a number, not negative; where
+# both are under the floor (zt::check::under_floor) the pair is not held to
+# a ratio, and the line says so; otherwise expect_second.
+proc expect_second_or_floor {what figure other floor} {
+    expect {[zt::check::number $figure] && $figure >= 0} "$what: the figure is a number ($figure)"
+    expect {[zt::check::number $other] && $other >= 0} "$what: its second opinion is a number ($other)"
+    if {[zt::check::under_floor $figure $other $floor]} {
+        puts [format "  second opinion: %s: figure %s, second %s, both under the floor %s: not held to a ratio" $what \
+            [zt::check::fmt $figure] [zt::check::fmt $other] $floor]
+        return
+    }
+    expect_second $what $figure $other
+}
 # Memoised shared work: the first caller computes, later ones reuse.
 proc fixture {key script} {
     if {![info exists ::FIX($key)]} { set ::FIX($key) [uplevel 1 $script] }
@@ -141,6 +155,25 @@ proc settling_schematic {style} {
     return [fixture settling_schematic/$style {
         zt::bench::run_settling [slice_netlist $style] [top_of $style] schematic [dict get [zt::spec] ci_corners] \
             [srun sim $style] [results_of $style]
+    }]
+}
+# The settling row's second opinion (lib/settle_chain.tcl: a deck of the
+# column's leaves, pd stepped on a source) at the CI corners, for a view:
+# the slice's rows and columns; the extracted view's chain with each
+# corner's extraction's capacitance on the column lines and held nodes.
+proc settling_chain {style view} {
+    return [fixture settling_chain/$style/$view {
+        set net [slice_netlist $style]; set top [top_of $style]
+        set ports [zt::bench::top_ports $net $top]
+        set cols [zt::bench::cols_of $ports]
+        set xc [dict create]
+        if {$view eq "extracted"} {
+            foreach c [dict get [zt::spec] ci_corners] {
+                dict set xc $c [zt::chain::extracted_caps [zt::flow::pex_netlist [array_build $style] $top $c] $cols]
+            }
+        }
+        zt::chain::run_settling [dict get [zt::spec] ci_corners] $view [zt::bench::rows_of $ports] $cols \
+            [srun chain $style] $xc $style
     }]
 }
 proc cds_corners {} { return [zt::cds::corners] }

@@ -214,6 +214,34 @@ test array.settling_extracted_meets_row {
   }
 }
 
+test array.settling_extracted_vs_leaf_chain {
+  foreach style [styles] {
+    # the extracted bench_settling's figures against the column's own step
+    # on a deck of its leaves with each corner's extraction's capacitance on
+    # the column lines and held nodes, lumped to vss (lib/settle_chain.tcl),
+    # as column.settling_vs_leaf_chain holds the schematic's: each edge's
+    # settling time and error (let off under the floor only where both are
+    # under it), the worst figure whatever its size. At ss the falling edge's
+    # pd lags behind the reset PMOS (bench_settling steps vrst through it):
+    # its error there, under the floor, is the PMOS's tail, not the column's.
+    set floor [dict get [zt::spec] benches settling floor_mv]
+    set ch [settling_chain $style extracted]
+    set worst ""
+    dict for {c d} [settling_extracted $style] {
+        set raw [dict get $d raw]; set k [dict get $ch $c]
+        expect {[string match "*Cxvr_0 vr_0 vss *" [zt::read_file [file join [dict get $k rundir] deck.sp]]]} "$style: $c chain carries the extraction's capacitance"
+        foreach e {fall rise} {
+            expect_second "$style $c $e: settling time to the limit" [dict get $raw ts_$e] [dict get $k ts_$e]
+            expect_second_or_floor "$style $c $e: error at t_settle (mV)" [expr {1e3 * [dict get $raw err_$e]}] [dict get $k err_$e] $floor
+        }
+        set fig [dict get $d figures settling]
+        if {$worst eq "" || $fig > [lindex $worst 1]} { set worst [list $c $fig [dict get $k settling]] }
+    }
+    lassign $worst c fig other
+    expect_second "$style: the extracted row's worst figure ($c)" $fig $other
+  }
+}
+
 test array.cell_height_stretch_measured {
   foreach style [styles] {
     # column S/H height from the tile sizes, checked against the GDS bounding box

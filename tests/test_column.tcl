@@ -1,6 +1,7 @@
 # Column level: bench_settling on the compiled 2x2 schematic of every built
-# style at the CI corners, its figures against the spec, the hand analysis and
-# the device currents, and the planted bias fault (on the spec's first style).
+# style at the CI corners, its figures against the spec, the hand analysis,
+# the column's own step on a deck of its leaves and the device currents, and
+# the planted bias fault (on the spec's first style).
 
 test column.settling_meets_row_at_ci_corners {
   foreach style [styles] {
@@ -70,6 +71,39 @@ test column.settling_vs_hand_analysis {
         # the sense: only the falling step is bias-limited
         expect {[dict get $raw slew_rise] > 2.0 * $ss} "$c rising step is not bias-limited"
     }
+  }
+}
+
+test column.settling_vs_leaf_chain {
+  foreach style [styles] {
+    puts "  style $style"
+    # bench_settling's figures against the column's own step on a deck of its
+    # leaves (lib/settle_chain.tcl: pd on a source, the reset off): at each
+    # CI corner each edge's settling time and its error at t_settle, the
+    # error let off under the spec's floor only where both are under it
+    # (expect_second_or_floor); the row's worst figure held whatever its
+    # size. bench_settling steps vrst through the reset PMOS: at ss (125 C)
+    # pd lags on the falling edge, whose settling time runs about an eighth
+    # over the chain's, its error under the floor in both.
+    set floor [dict get [zt::spec] benches settling floor_mv]
+    set step [dict get [zt::row settling] cond step_v]
+    set ch [settling_chain $style schematic]
+    set worst ""
+    dict for {c d} [settling_schematic $style] {
+        set raw [dict get $d raw]; set k [dict get $ch $c]
+        puts [format "  %-3s chain: step %.4f V, error fall %s rise %s mV, settled fall %.0f rise %.0f ns" $c [dict get $k step] \
+            [zt::check::fmt [dict get $k err_fall]] [zt::check::fmt [dict get $k err_rise]] \
+            [expr {1e9 * [dict get $k ts_fall]}] [expr {1e9 * [dict get $k ts_rise]}]]
+        expect {abs([dict get $k step] - $step) < 1e-3} "$c the chain's step [dict get $k step] V is the row's $step V"
+        foreach e {fall rise} {
+            expect_second "$c $e: settling time to the limit" [dict get $raw ts_$e] [dict get $k ts_$e]
+            expect_second_or_floor "$c $e: error at t_settle (mV)" [expr {1e3 * [dict get $raw err_$e]}] [dict get $k err_$e] $floor
+        }
+        set fig [dict get $d figures settling]
+        if {$worst eq "" || $fig > [lindex $worst 1]} { set worst [list $c $fig [dict get $k settling]] }
+    }
+    lassign $worst c fig other
+    expect_second "the row's worst figure ($c)" $fig $other
   }
 }
 

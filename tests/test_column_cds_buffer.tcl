@@ -1,8 +1,8 @@
 # Column level, the column buffer: its settling into the spec's load within
 # its window at the CI corners (time and error, and just past each limit),
-# against its slew floor and a hand settling time from its own operating
-# point; the CDS INL through it beside the held pair's; its current in the
-# current row.
+# against its slew floor, a hand settling time from its own operating point
+# and its reads on a deck of the leaves; the CDS INL through it beside the
+# held pair's; its current in the current row.
 
 proc buffer_runs {style} { return [dict get [cds_schematic $style] buffer] }
 
@@ -64,6 +64,37 @@ test column.buffer_vs_slew_floor_and_hand {
         expect {[dict get $r ts_ns] > 0.8 * $t_slew} "$c settling no faster than the slew allows"
         expect {[dict get $r ts_ns] / $t_hand > 0.65 && [dict get $r ts_ns] / $t_hand < 1.5} "$c settling within 35 % of the hand"
         expect {[dict get $f s slew] > 5 * [dict get $r slew]} "$c the falling read is not current-limited"
+    }
+  }
+}
+
+test column.buffer_vs_leaf_chain {
+  foreach style [styles] {
+    puts "  style $style"
+    # each reported figure of the buffer's settling against its reads on a
+    # deck of the leaves (lib/settle_chain.tcl: the hold caps behind their
+    # off T switches, started at the levels the bench's read left, a buffer
+    # a column on one reference, the spec's load): per read the settled time
+    # and the error at t_buf (let off under the spec's floor only where both
+    # are under it), and the two figures the bench reports, its larger error
+    # and its longer time, whatever their size. The errors at t_buf are the
+    # held nodes' own drift over the window as much as the buffer's tail
+    # (hand/README.md, "Settling figures against second opinions").
+    set floor [dict get [zt::spec] benches buffer floor_mv]
+    set net [slice_netlist $style]
+    set cols [zt::bench::cols_of [zt::bench::top_ports $net [top_of $style]]]
+    set holds [dict create]
+    dict for {c d} [buffer_runs $style] { dict set holds $c [dict get $d raw hold] }
+    set ch [zt::chain::run_buffer $holds schematic $cols [srun bufchain $style] $style]
+    dict for {c d} [buffer_runs $style] {
+        set f [dict get $d raw]; set k [dict get $ch $c]
+        foreach w {s r} what {"vs read" "vr read"} {
+            puts [format "  %-3s %s: chain step %+.4f V (bench %+.4f)" $c $what [dict get $k $w step] [dict get $f $w step]]
+            expect_second "$c $what: settled time (ns)" [dict get $f $w ts_ns] [dict get $k $w ts_ns]
+            expect_second_or_floor "$c $what: error at t_buf (mV)" [dict get $f $w err_mv] [dict get $k $w err_mv] $floor
+        }
+        expect_second "$c the reported error at t_buf (mV)" [dict get $f err_mv] [dict get $k err_mv]
+        expect_second "$c the reported settled time (ns)" [dict get $f ts_ns] [dict get $k ts_ns]
     }
   }
 }

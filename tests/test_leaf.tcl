@@ -617,3 +617,17 @@ test leaf.checker_second_opinion_edges {
         expect {[dict get $v ok] == $want} "figure $f, second $o: [expr {$want ? "agree" : "disagree"}] (ratio [dict get $v ratio])"
     }
 }
+
+test leaf.checker_under_floor_edges {
+    # a figure and its second opinion are let off a ratio only when both are
+    # numbers, neither negative, both under the floor; one over, a figure
+    # that is no number or negative, is held (zt::check::under_floor)
+    foreach {f o want} {0.5 0.9 1  0.99 0.0 1  0.0 0.0 1  1.0 0.5 0  0.5 1.0 0  1.5 2.0 0
+            failed 0.5 0  0.5 failed 0  -0.1 0.5 0  0.5 -0.1 0  nan 0.5 0} {
+        set v [zt::check::under_floor $f $o 1.0]
+        expect {$v == $want} "figure $f, second $o, floor 1.0: [expr {$want ? "under" : "held"}] (got $v)"
+    }
+    foreach s [list [dict get [zt::spec] benches settling floor_mv] [dict get [zt::spec] benches buffer floor_mv]] {
+        expect {[string is double -strict $s] && $s > 0 && $s < 0.01 * [dict get [zt::row settling] limit]} "a floor ($s mV) is a number far under the row's [dict get [zt::row settling] limit] mV"
+    }
+}
