@@ -8,7 +8,7 @@
 * the vr read. Filled by lib/benches_read.tcl.
 * corner @CORNER@ view @VIEW@
 .include array.sp
-.options num_threads=1 reltol=1e-4
+.options num_threads=1 reltol=@RELTOL@
 .control
 set noaskquit
 set numdgt=10
@@ -16,7 +16,7 @@ alterparam per = 1
 alterparam iph = @IPH@
 reset
 @SAVE@
-tran @TSTEP@ @TSTOP@
+tran @TSTEP@ @TSTOP@ 0 @TMAX@
 @MEAS@
 echo "ZT done 1"
 .endc

@@ -10,7 +10,7 @@
 .temp @TEMP@
 * reltol 1e-4: the error read is 0.1 % of the step, so the simulator's own
 * tolerance sits well under it (1e-3 default would be comparable)
-.options num_threads=1 reltol=1e-4
+.options num_threads=1 reltol=@RELTOL@
 .param vdd=@VDD@ vtop=@VTOP@
 * the step: row 0 is in reset (PMOS on), so pd follows vrst. vrst starts at the
 * read's reset level (vtop = vdd - vrst_below, spec read) and falls by the
@@ -41,7 +41,7 @@ set numdgt=10
 * and vss out differed by 10 %); at the default 1e-3 it converges everywhere
 option reltol=1e-3
 op
-option reltol=1e-4
+option reltol=@RELTOL@
 let colhi = v(@OUT@)
 let ivdd = -i(vdd)
 let ivrst = -i(vrst)
@@ -69,7 +69,7 @@ alterparam tr = 1n
 alterparam t2 = 12u
 reset
 @TRANSAVE@
-tran 2n 22u
+tran 2n 22u 0 @TMAX@
 meas tran vhi0 find v(@OUT@) at=1.99u
 meas tran vf_fall find v(@OUT@) at=11.99u
 meas tran v_fall find v(@OUT@) at=@TFALL@

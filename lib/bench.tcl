@@ -59,7 +59,10 @@ proc zt::bench::cols_of {ports} {
 }
 
 # Fill bench_settling for a corner. opts: dict of overrides used by tests
-# (iref: bias reference current; limit_mv: the error used for settling time).
+# (iref: bias reference current; limit_mv: the error used for settling time)
+# and by scripts/settle_resolution.tcl (reltol, default 1e-4; tmax, the
+# step transient's largest time step, default 2 ns: ngspice's own default
+# there, the smaller of tstep and a fiftieth of the span).
 proc zt::bench::settling_deck {corner view netlist top opts} {
     set kit [zt::kit]
     set c [zt::corner $corner]
@@ -123,6 +126,8 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
     set bufctl "Vrds rds 0 0\nVrdsn rds_n 0 {vdd}\nVrdr rdr 0 {vdd}\nVrdrn rdr_n 0 0\n"
     set limit_v [expr {[dict get $row limit] * 1e-3}]
     if {[dict exists $opts limit_mv]} { set limit_v [expr {[dict get $opts limit_mv] * 1e-3}] }
+    set reltol [expr {[dict exists $opts reltol] ? [dict get $opts reltol] : 1e-4}]
+    set tmax [expr {[dict exists $opts tmax] ? [dict get $opts tmax] : 2e-9}]
     set map [list \
         @CORNER@ $corner @VIEW@ $view \
         @MODELS@ [file join $kit libs.tech ngspice models] \
@@ -133,7 +138,7 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
         @ROWSRC@ $rowsrc @PORTCONN@ [join $ports { }] @TOP@ $top @OUT@ vr_0 \
         @STEP@ [dict get $row cond step_v] @LIMIT_V@ $limit_v \
         @REFNET@ bench_refs.spice @BUFFER@ [buffer_parts $ports $bufctl] \
-        @OPPRINT@ $opprint @TRANSAVE@ $transave @TRANPRINT@ $tranprint \
+        @OPPRINT@ $opprint @TRANSAVE@ $transave @TRANPRINT@ $tranprint @RELTOL@ $reltol @TMAX@ $tmax \
         @TFALL@ [expr {2e-6 + [dict get $row cond t_settle]}] \
         @TRISE@ [expr {12e-6 + [dict get $row cond t_settle]}]]
     return [zt::fill bench_settling $map]

@@ -134,7 +134,9 @@ proc zt::cds::iph_at_range {f} {
 # carried their 1e-7 V (1e-6 V over 1 V) steps; the difference keeps 7 digits
 # of the error. "ZT buf_hold vr vs": the held levels as the vs read opens
 # (the buffer's second opinion starts its hold caps there).
-proc zt::cds::buffer_deck {corner view iph nwin} {
+# opts (scripts/settle_resolution.tcl): reltol (default 1e-4), tmax (the
+# transient's largest time step, default its step, ngspice's own default).
+proc zt::cds::buffer_deck {corner view iph nwin {opts {}}} {
     set tm [timing $nwin]
     set lim [expr {[dict get [zt::row settling] limit] * 1e-3}]
     set save ""; set m ""
@@ -165,8 +167,10 @@ proc zt::cds::buffer_deck {corner view iph nwin} {
             append m "meas tran ibuf find $ib at=$tq\nmeas tran gmf find $gm at=$tq\necho \"ZT buf_op \$&ibuf \$&gmf\"\n"
         }
     }
+    set reltol [expr {[dict exists $opts reltol] ? [dict get $opts reltol] : 1e-4}]
+    set tmax [expr {[dict exists $opts tmax] ? [dict get $opts tmax] : [tstep $tm]}]
     return [deck bench_buffer [list @CORNER@ $corner @VIEW@ $view @NWIN@ $nwin @IPH@ $iph @SAVE@ $save \
-        @TSTEP@ [tstep $tm] @TSTOP@ $stop @MEAS@ $m]]
+        @TSTEP@ [tstep $tm] @TSTOP@ $stop @TMAX@ $tmax @RELTOL@ $reltol @MEAS@ $m]]
 }
 
 # The buffer's gate: its settling figure (error in mV, or time in ns) against

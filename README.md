@@ -52,7 +52,7 @@ from Debian what is missing.
 | `lib/mc.tcl`, `benches/bench_mc_offset.sp`, `benches/bench_mc_pair.sp`, `scripts/mc.tcl` | Monte Carlo over the kit's mismatch sections, seeds fixed and listed: the offset row (same input on both samples, through the column buffer), INL and droop per seed, each row held at mean + 3 sigma; `make mc` runs the offset row's `seeds_full` (500) at every corner the rows name, CI the `seeds_ci` (40) |
 | `lib/grid.tcl`, `scripts/corners.tcl` | `make corners`: every bench over the spec's full grid (5 MOS corners x 1.08/1.20/1.32 V x -40/27/125 C) on the schematic, all cores, a table per row with the grid's worst point held against the limit (`build/corners/<top>/grid.md`) |
 | `benches/bench_buffer.sp` | the column buffer's settling into its load within its window |
-| `lib/settle_chain.tcl`, `benches/bench_settling_chain.sp`, `benches/bench_buffer_chain.sp` | the settling figures' second opinions, decks of the column built from the leaves' own subckts (not the compiled array): the column's own step with pd on a source (the extracted view's with the extraction's capacitance on the column lines and held nodes), and the column buffer's two reads from the held levels |
+| `lib/settle_chain.tcl`, `benches/bench_settling_chain.sp`, `benches/bench_buffer_chain.sp` | the settling figures' second opinions, decks of the column built from the leaves' own subckts (not the compiled array): the column's own step with pd on a source (the extracted view's with the extraction's capacitance on the column lines and held nodes), and the column buffer's two reads from the held levels; `scripts/settle_resolution.tcl` prints the benches' figures against them and each bench's errors at other reltols and time steps |
 | `benches/bench_sampling_ideal.sp`, `lib/sampling.tcl` | the ideal-threshold switch bench that referees the sampling-time forms (`make sdr_ideal`; a short form runs in CI) |
 | `lib/checker.tcl`, `scripts/check.tcl` | figures against the spec (a row's figures from its own bench only; a figure with a standard error held as figure + `se_k` standard errors); the UNMET list |
 | `scripts/drc.tcl`, `scripts/lvs_klayout.tcl`, `scripts/lvs_netgen.tcl` | sign-off gates; both LVS scripts also hold the schematic's top pin order to Magic's extraction (both tools pair pins by name) |
