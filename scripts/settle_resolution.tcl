@@ -15,12 +15,15 @@
 #      largest time step
 #   4. its second opinion, the buffer chain, as it runs, at reltol 1e-6 and
 #      with a 1 ns largest time step
+#   5. bench_settling and the leaf chain at the settling row's grid_held
+#      points (schematic), where the reset PMOS that bench_settling steps pd
+#      through is known to lag
 # Prints Markdown tables: each edge's (each read's) error and settling time,
 # the second opinion's, their ratio; each setting's errors beside the
 # figures as run. -out: run folders (default runs/settle_resolution, made
 # fresh). ZT_JOBS runs at once (default the machine's cores).
 source [file join [file dirname [info script]] .. lib zt.tcl]
-foreach f {floorplan netlist bench flow runner settle_chain} { source [file join $zt::root lib $f.tcl] }
+foreach f {floorplan netlist bench flow runner grid settle_chain} { source [file join $zt::root lib $f.tcl] }
 
 set out [file join $zt::root runs settle_resolution]
 foreach {k v} $argv {
@@ -100,8 +103,16 @@ foreach {name rt tm} [list run {*}$keep reltol_1e-6 1e-6 [lindex $keep 1] tmax_1
 }
 lassign $keep zt::chain::reltol zt::chain::tmax
 
+# 5. the grid_held points
+puts stderr "grid_held points"
+set held [zt::grid::held_points bench_settling]
+set hb [zt::bench::run_settling $net $top schematic $held [file join $out settling_held] ""]
+set hc [zt::chain::run_settling $held schematic $rows $cols [file join $out chain_held] {} $style]
+
 # the tables
 proc g {v} { return [format %.4g $v] }
+# the same scaled by k, "-" for no number (a bench that gave none)
+proc gs {v k} { return [expr {[string is double -strict $v] ? [format %.4g [expr {$v * $k}]] : "-"}] }
 proc ratio {a b} { return [expr {$b > 0 ? [format %.4f [expr {double($a) / $b}]] : "-"}] }
 puts "## bench_settling against the leaf chain (errors in mV, times in ns)\n"
 puts "| view | corner | edge | bench error | chain error | ratio | bench time | chain time | ratio |"
@@ -145,6 +156,15 @@ foreach {what d} [list bench_buffer $bb "buffer chain" $bc] {
         set l {}
         foreach c $corners { foreach w {s r} { lappend l [g [dict get $d $name $c $w err_mv]] } }
         puts "| $what | $name | [join $l { | }] |"
+    }
+}
+puts "\n## The settling row's grid_held points, schematic (errors in mV, times in ns)\n"
+puts "| point | edge | bench error | chain error | bench time | chain time |"
+puts "|---|---|---|---|---|---|"
+foreach c $held {
+    foreach e {fall rise} {
+        set r [dict get $hb $c raw]; set k [dict get $hc $c]
+        puts "| $c | $e | [gs [dict get $r err_$e] 1e3] | [gs [dict get $k err_$e] 1] | [gs [dict get $r ts_$e] 1e9] | [gs [dict get $k ts_$e] 1e9] |"
     }
 }
 puts "\nwall time [expr {[clock seconds] - $t0}] s, [zt::bench::jobs] runs at once"
