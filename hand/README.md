@@ -196,6 +196,147 @@ The column with its buffer (`leaves/col_buf`), 40 seeds at tt, schematic
 | buffer rising read: settled to 0.5 mV, ns | 520 / 555 / 528 | | slew + C_load / gm ln(70 mV / 0.5 mV): 453 / 474 / 466 | the bench, 12-17 % longer: the follower leaves weak inversion while it slews, and gm rises back only near the end |
 | current, one column at ff 1.32 V -40 C, uA | 7.24 a column of two (sink, buffer, shared references) | | sink + buffer (mirror ratio 0.3 uA) + 1.1 uA of references | within 3 % of the device sum; the buffer by its mirror ratio is 10-20 % above its operating point (0.24-0.28 uA) |
 
+## Settling figures against second opinions (issue 25)
+
+Each settling figure is held against a deck of the column built from the
+leaves' own subckts, not the compiled array (`lib/settle_chain.tcl`), within
+the spec's `second_tol` (1.25, and the figure scaled by 1.5 either way must
+fail: the real ratio must lie within about 0.84-1.19):
+
+- **The settling row** (`benches/bench_settling_chain.sp`; tests
+  `column.settling_vs_leaf_chain`, `array.settling_extracted_vs_leaf_chain`):
+  the column's own step, pd on a source with the read pixel's reset off (how
+  the case `c-settling-step` asks it, and how the next bench_settling will
+  make it), a column for each of the slice's on the shared references (each
+  with its idle pixel, sink, both T switches, hold caps and the buffer
+  following vr into its load). pd's low level comes from secant steps on
+  operating points; one transient from the reset level's operating point,
+  each edge's error t_settle on read against the level 3 t_settle on. The
+  extracted view's chain adds every capacitance the corner's extraction puts
+  on each column line and reset-held node, lumped to vss. Held: each edge's
+  settling time and error at each CI corner, and the row's worst figure.
+- **The column buffer** (`benches/bench_buffer_chain.sp`;
+  `column.buffer_vs_leaf_chain`): the hold caps behind their off T switches
+  started (`.ic`) at the levels bench_buffer's read left them at as its vs
+  read opens (bench_buffer now prints them), a buffer a column on one
+  reference, the spec's load, bench_buffer's read controls. Held: each read's
+  settled time and error at t_buf, and the two figures the bench reports (its
+  larger error, its longer time).
+
+Two things the chains had to carry to agree with the benches at all (each
+found on a deck without it, whose figures came out outside the tolerance;
+those decks are not kept): the slice's second column (the two buffers'
+outputs fall together in the vs read and kick their shared reference's vbp
+through each current source's Cgd; its recovery sets the vs read's tail,
+so a single buffer settled well inside the array's time; with one column
+the settling chain's ff rising tail fell outside the tolerance too, the
+second sink kicking the shared vbn), and, in the buffer chain, the read
+benches' 1 TOhm bench path on each held node (`lib/read.tcl`). At TT the
+error at t_buf is the held node's drift over the window's last 3 us (in
+bench_buffer's waveform out follows vr, which falls in a straight line from
+t_buf to the window's end), a few fA on 3 pF: the path alone draws vr
+(about 0.74 V at TT) / 1 TOhm = 0.74 pA, 0.25 uV/us, 0.74 uV over those
+3 us against the vr read's 4.6 uV (below). At SS 125 C the vs read's
+0.106 mV is that drift too (vs itself rises by as much over the same 3 us
+in bench_buffer's waveform: the hold's leak at 125 C), not the buffer's
+tail: bench_buffer's error at t_buf holds the hold's droop over the window
+as well as the buffer's settling. The settling chain's vs nodes (not read
+there) carry a 1 GOhm path instead: with none or 1 TOhm its operating
+points do not converge at reltol 1e-4 (Newton, gmin and source stepping all
+fail; without the hold caps, the kit's MIM plates each behind 55 mOhm, they
+converge even at 1e-5) and ngspice falls back to a transient start, several
+times slower, with the same errors.
+
+The figures (b355ef1, `tclsh scripts/settle_resolution.tcl`, ZT_JOBS=2,
+190 s on 2 cores; the tests print the same lines at the CI corners):
+
+| view | corner | edge | bench_settling error, mV | chain | ratio | settling time, ns: bench | chain | ratio |
+|---|---|---|---|---|---|---|---|---|
+| schematic | tt | fall | 4.6e-7 | 2.2e-8 | (under the floor) | 396.1 | 400.5 | 0.989 |
+| schematic | tt | rise | 0.00748 | 0.007491 | 0.998 | 522.6 | 522.8 | 1.000 |
+| schematic | ss | fall | 1.3e-6 | 3.6e-8 | (under the floor) | 569.4 | 508.8 | 1.119 |
+| schematic | ss | rise | 0.1656 | 0.1657 | 1.000 | 822.9 | 822.9 | 1.000 |
+| schematic | ff | fall | 7.4e-9 | 3.8e-9 | (under the floor) | 316.9 | 319.2 | 0.993 |
+| schematic | ff | rise | 8.887e-5 | 8.778e-5 | (under the floor; 1.012) | 327.2 | 327.2 | 1.000 |
+| extracted | tt | fall | 4.2e-7 | 1.9e-8 | (under the floor) | 400.9 | 408.6 | 0.981 |
+| extracted | tt | rise | 0.008511 | 0.008855 | 0.961 | 531.7 | 533.9 | 0.996 |
+| extracted | ss | fall | 1.12e-4 | 1.6e-7 | (under the floor) | 587.5 | 519.4 | 1.131 |
+| extracted | ss | rise | 0.1793 | 0.1854 | 0.967 | 833.7 | 838.2 | 0.995 |
+| extracted | ff | fall | 8.2e-9 | 9.0e-9 | (under the floor) | 320.5 | 325.5 | 0.985 |
+| extracted | ff | rise | 7.0e-5 | 8.33e-5 | (under the floor; 0.840) | 333.6 | 332.8 | 1.002 |
+
+The row's worst figure, held whatever its size: ss rising, 0.1656 mV
+against 0.1657 (schematic), 0.1793 against 0.1854 (extracted).
+
+| corner | read | bench_buffer error at t_buf, mV | chain | ratio | settled time, ns: bench | chain | ratio |
+|---|---|---|---|---|---|---|---|
+| tt | vs | 0.001554 | 0.001547 | 1.005 | 171.4 | 171.7 | 0.998 |
+| tt | vr | 0.004621 | 0.004641 | 0.996 | 520.0 | 520.0 | 1.000 |
+| ss | vs | 0.1060 | 0.1060 | 1.000 | 204.5 | 204.1 | 1.002 |
+| ss | vr | 0.02563 | 0.02561 | 1.001 | 554.5 | 554.5 | 1.000 |
+| ff | vs | 0.002744 | 0.002732 | 1.004 | 145.7 | 145.8 | 0.999 |
+| ff | vr | 0.01436 | 0.01439 | 0.998 | 528.2 | 528.2 | 1.000 |
+
+**Where the reset PMOS limits.** bench_settling steps vrst with the reset
+on, so its pd follows through the reset PMOS. At the CI corners that PMOS
+slows only the falling edge at ss (125 C): the settling time runs 1.12
+(schematic) and 1.13 (extracted) times the chain's, inside the tolerance,
+and the extracted error at 1 us, 1.1e-4 mV against the chain's 1.6e-7, is
+the PMOS's tail on pd; both under the floor. At the settling row's
+grid_held point ss_1v08_m40c it is the figure: the falling edge's error
+34.05 mV (settled in 9603 ns) against the chain's 2e-8 mV (433 ns); the
+rising edge there, which ends at the reset level where the PMOS is strong,
+agrees (0.0049 against 0.004895 mV, 505.7 against 505.6 ns), as the case
+`c-settling-step`'s own bench found (0.005 mV, 520 ns; its falling edge
+426 ns, "0.001 mV", which the chain puts far lower). The grid_held points
+are not held to the chain in the tests: the row stands missed there until
+bench_settling makes the column's own step.
+
+**Resolution.** Until 575412a both benches read each error as the
+difference of two levels, each read by `meas`, which keeps 7 digits of
+what it reads: 1e-7 V at a level under 1 V. The rising edge at ff read
+1e-7 V, the falling edges 0 (35921b3, `tests/test_column.tcl`
+column.settling_meets_row_at_ci_corners: "ff settling 0.0001 mV (fall 0,
+rise 1E-07 V)", "tt ... rise 7.4E-06 V"); the difference read as one now
+gives 8.887e-8 V and 7.480e-6 V. Each bench at other settings (b355ef1,
+the same run; errors in mV, schematic):
+
+| bench | setting | tt fall | tt rise | ss fall | ss rise | ff fall | ff rise |
+|---|---|---|---|---|---|---|---|
+| bench_settling | as run (reltol 1e-4, 2 ns) | 4.6e-7 | 0.007480 | 1.34e-6 | 0.1656 | 7.4e-9 | 8.887e-5 |
+| bench_settling | reltol 1e-6 | 4.6e-7 | 0.007481 | 1.03e-5 | 0.1657 | 1.9e-8 | 8.904e-5 |
+| bench_settling | 0.5 ns | 4.5e-7 | 0.007483 | 1.68e-6 | 0.1656 | 3.3e-9 | 8.875e-5 |
+| leaf chain | as run (reltol 1e-4, 2 ns) | 2.2e-8 | 0.007491 | 3.6e-8 | 0.1657 | 3.8e-9 | 8.778e-5 |
+| leaf chain | reltol 1e-5 | 1.7e-8 | 0.007491 | 9.2e-8 | 0.1657 | 1.3e-7 | 8.796e-5 |
+| leaf chain | reltol 1e-6 | 1.3e-7 | 0.007491 | 8.6e-8 | 0.1657 | 4.4e-8 | 8.762e-5 |
+| leaf chain | 5 ns | 5.7e-8 | 0.007470 | 3.2e-8 | 0.1655 | 2.6e-7 | 8.754e-5 |
+| leaf chain | 0.5 ns | 2.8e-9 | 0.007495 | 4.8e-8 | 0.1657 | 9.7e-10 | 8.771e-5 |
+| bench_buffer (vs, vr) | as run (reltol 1e-4, 5 ns) | 0.001554 | 0.004621 | 0.1060 | 0.02563 | 0.002744 | 0.01436 |
+| bench_buffer | reltol 1e-6 | 0.001558 | 0.004616 | 0.1058 | 0.02563 | 0.002744 | 0.01437 |
+| bench_buffer | 1 ns | 0.001561 | 0.004599 | 0.1060 | 0.02565 | 0.002755 | 0.01434 |
+| buffer chain | as run (reltol 1e-4, 5 ns) | 0.001547 | 0.004641 | 0.1060 | 0.02561 | 0.002732 | 0.01439 |
+| buffer chain | reltol 1e-6 | 0.001553 | 0.004632 | 0.1059 | 0.02561 | 0.002734 | 0.01438 |
+| buffer chain | 1 ns | 0.001547 | 0.004641 | 0.1060 | 0.02561 | 0.002732 | 0.01439 |
+
+(For the buffer rows the columns are each corner's vs read, then vr read.)
+The rising edges and every buffer read move by 0.5 % or less; the falling
+edges, 1e-9 to 1e-5 mV, move by their own size and more (bench_settling's
+ss fall 1.3e-6 mV at reltol 1e-4, 1.0e-5 at 1e-6; the chain's ff fall
+3.8e-9 to 2.6e-7): there an error is numerics, not a figure. Between that
+and 0.001 mV the rising edges at ff (7e-5 to 9e-5 mV, 2e-7 of the step,
+ten and more time constants down) are resolved by each bench, but turn on
+what the two constructions do not share: the schematic's agree within
+1.2 %, the extracted's (the extraction's couplings against the chain's
+capacitance lumped to vss) within 16 %. So the floor, spec `benches
+settling floor_mv` and `benches buffer floor_mv`: 0.001 mV (2e-6 of the
+step, 1/500 of the row). A corner's error pair is let off the ratio only
+where both are under it (`zt::check::under_floor`, the harness's
+`expect_second_or_floor`); one over is held, and a bench that reads nothing
+where its second opinion reads something fails; each edge's settling time
+is held at every corner, so an edge a bench did not make fails there; the
+row's worst figure is held whatever its size. Every buffer read is over the
+floor and held.
+
 ## The column's headroom (headroom.tcl)
 
 The study is of the column as it was at the first milestone, kept as a record
