@@ -10,7 +10,7 @@ namespace eval zt::chain {
     # reltol of the chain decks (bench_settling's and bench_buffer's): each
     # error is read against a later level of the same transient
     variable reltol 1e-4
-    # the transients' largest time step (s)
+    # the settling chain's largest time step (s)
     variable tmax 2e-9
     # the falling edge starts at t0 (s) after the operating point; each
     # edge's final level is read nfin t_settle after it
@@ -22,6 +22,9 @@ namespace eval zt::chain {
     variable gain1 0.8
     # the bench path on each vs_<k> of the settling chain (ohm)
     variable rvs 1e9
+    # the buffer chain's largest time step (s; "": its time step, t_gap / 4,
+    # as bench_buffer's)
+    variable buffer_tmax ""
 }
 foreach {f p} {bench ::zt::bench::pool fill ::zt::fill} {
     if {[info commands $p] eq ""} { source [file join [file dirname [info script]] $f.tcl] }
@@ -127,7 +130,8 @@ proc zt::chain::settling_figures {raw} {
 
 # Run the chain at corners, in parallel (ZT_JOBS): rows and cols, the
 # slice's; xcaps {corner {col_0 F vr_0 F ...} ...} for the extracted view (a
-# corner without one runs the schematic's chain). Returns dict corner -> the figures, rundir beside them.
+# corner without one runs the schematic's chain). Returns dict corner -> the
+# figures, rundir beside them.
 proc zt::chain::run_settling {corners view rows cols rundir {xcaps {}} {style ""}} {
     set tasks {}
     foreach c $corners {
@@ -144,10 +148,11 @@ proc zt::chain::run_settling {corners view rows cols rundir {xcaps {}} {style ""
 
 # bench_buffer_chain for a corner: hold {vr V vs V}, the levels every
 # column's hold caps start at (bench_buffer's column 0's, as its vs read
-# opens); cols, the slice's. The controls: rdr on
-# until t_a, then the vs read and the vr read, each window nwin t_buf long
-# between the 50 % points of its edges, t_gap apart (spec read, buffer).
+# opens); cols, the slice's. The controls: rdr on until t_a, then the vs
+# read and the vr read, each window nwin t_buf long between the 50 % points
+# of its edges, t_gap apart (spec read, buffer).
 proc zt::chain::buffer_deck {corner view hold cols {style ""}} {
+    variable reltol; variable buffer_tmax
     set s [zt::spec]
     set c [zt::corner $corner]
     set nwin [dict get $s benches buffer nwin]
@@ -193,10 +198,10 @@ proc zt::chain::buffer_deck {corner view hold cols {style ""}} {
         @MODELS@ [file join [zt::kit] libs.tech ngspice models] @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] \
         @LEAVES@ [file join $::zt::root leaves] @SWITCH@ $sw @CAPS@ [leaf caps $style] \
         @BUF@ [leaf buffer $style] @BUF_REF@ [ref_sub [leaf buffer $style]] @NWIN@ $nwin \
-        @TEMP@ [dict get $c temp] @RELTOL@ $::zt::chain::reltol @VDD@ [dict get $c vdd] \
+        @TEMP@ [dict get $c temp] @RELTOL@ $reltol @VDD@ [dict get $c vdd] \
         @VR@ [dict get $hold vr] @IREFB@ [dict get $s buffer iref] \
         @COLUMNS@ $col @CONTROLS@ [string trimright $ctl \n] \
-        @TSTEP@ [expr {$tg / 4.0}] @TMAX@ [expr {$tg / 4.0}] @TSTOP@ [expr {$dr + $w + $te + $tg}] \
+        @TSTEP@ [expr {$tg / 4.0}] @TMAX@ [expr {$buffer_tmax ne "" ? $buffer_tmax : $tg / 4.0}] @TSTOP@ [expr {$dr + $w + $te + $tg}] \
         @MEAS@ [string trimright $m \n]]]
 }
 

@@ -97,11 +97,12 @@ dict for {key r} [zt::bench::pool $tasks] {
 # 4. the buffer chain
 puts stderr "the buffer chain"
 set bc [dict create]
-foreach {name rt tm} [list run {*}$keep reltol_1e-6 1e-6 [lindex $keep 1] tmax_1ns [lindex $keep 0] 1e-9] {
-    set zt::chain::reltol $rt; set zt::chain::tmax $tm
+set keepb [list $zt::chain::reltol $zt::chain::buffer_tmax]
+foreach {name rt tm} [list run {*}$keepb reltol_1e-6 1e-6 [lindex $keepb 1] tmax_1ns [lindex $keepb 0] 1e-9] {
+    set zt::chain::reltol $rt; set zt::chain::buffer_tmax $tm
     dict set bc $name [zt::chain::run_buffer $holds schematic $cols [file join $out bufchain_$name] $style]
 }
-lassign $keep zt::chain::reltol zt::chain::tmax
+lassign $keepb zt::chain::reltol zt::chain::buffer_tmax
 
 # 5. the grid_held points
 puts stderr "grid_held points"
