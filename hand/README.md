@@ -247,8 +247,8 @@ fail; without the hold caps, the kit's MIM plates each behind 55 mOhm, they
 converge even at 1e-5) and ngspice falls back to a transient start, several
 times slower, with the same errors.
 
-The figures (b355ef1, `tclsh scripts/settle_resolution.tcl`, ZT_JOBS=2,
-190 s on 2 cores; the tests print the same lines at the CI corners):
+The figures (ae8ab77, `tclsh scripts/settle_resolution.tcl`, ZT_JOBS=2,
+193 s on 2 cores; the tests print the same lines at the CI corners):
 
 | view | corner | edge | bench_settling error, mV | chain | ratio | settling time, ns: bench | chain | ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -258,12 +258,12 @@ The figures (b355ef1, `tclsh scripts/settle_resolution.tcl`, ZT_JOBS=2,
 | schematic | ss | rise | 0.1656 | 0.1657 | 1.000 | 822.9 | 822.9 | 1.000 |
 | schematic | ff | fall | 7.4e-9 | 3.8e-9 | (under the floor) | 316.9 | 319.2 | 0.993 |
 | schematic | ff | rise | 8.887e-5 | 8.778e-5 | (under the floor; 1.012) | 327.2 | 327.2 | 1.000 |
-| extracted | tt | fall | 4.2e-7 | 1.9e-8 | (under the floor) | 400.9 | 408.6 | 0.981 |
+| extracted | tt | fall | 4.1e-7 | 2.2e-8 | (under the floor) | 400.9 | 408.6 | 0.981 |
 | extracted | tt | rise | 0.008511 | 0.008855 | 0.961 | 531.7 | 533.9 | 0.996 |
 | extracted | ss | fall | 1.12e-4 | 1.6e-7 | (under the floor) | 587.5 | 519.4 | 1.131 |
 | extracted | ss | rise | 0.1793 | 0.1854 | 0.967 | 833.7 | 838.2 | 0.995 |
-| extracted | ff | fall | 8.2e-9 | 9.0e-9 | (under the floor) | 320.5 | 325.5 | 0.985 |
-| extracted | ff | rise | 7.0e-5 | 8.33e-5 | (under the floor; 0.840) | 333.6 | 332.8 | 1.002 |
+| extracted | ff | fall | 8.4e-9 | 8.5e-10 | (under the floor) | 320.5 | 325.5 | 0.985 |
+| extracted | ff | rise | 7.0e-5 | 8.32e-5 | (under the floor; 0.842) | 333.6 | 332.8 | 1.002 |
 
 The row's worst figure, held whatever its size: ss rising, 0.1656 mV
 against 0.1657 (schematic), 0.1793 against 0.1854 (extracted).
@@ -298,7 +298,7 @@ what it reads: 1e-7 V at a level under 1 V. The rising edge at ff read
 1e-7 V, the falling edges 0 (35921b3, `tests/test_column.tcl`
 column.settling_meets_row_at_ci_corners: "ff settling 0.0001 mV (fall 0,
 rise 1E-07 V)", "tt ... rise 7.4E-06 V"); the difference read as one now
-gives 8.887e-8 V and 7.480e-6 V. Each bench at other settings (b355ef1,
+gives 8.887e-8 V and 7.480e-6 V. Each bench at other settings (ae8ab77,
 the same run; errors in mV, schematic):
 
 | bench | setting | tt fall | tt rise | ss fall | ss rise | ff fall | ff rise |
@@ -316,18 +316,21 @@ the same run; errors in mV, schematic):
 | bench_buffer | 1 ns | 0.001561 | 0.004599 | 0.1060 | 0.02565 | 0.002755 | 0.01434 |
 | buffer chain | as run (reltol 1e-4, 5 ns) | 0.001547 | 0.004641 | 0.1060 | 0.02561 | 0.002732 | 0.01439 |
 | buffer chain | reltol 1e-6 | 0.001553 | 0.004632 | 0.1059 | 0.02561 | 0.002734 | 0.01438 |
-| buffer chain | 1 ns | 0.001547 | 0.004641 | 0.1060 | 0.02561 | 0.002732 | 0.01439 |
+| buffer chain | 1 ns | 0.001554 | 0.004619 | 0.1060 | 0.02563 | 0.002742 | 0.01437 |
 
 (For the buffer rows the columns are each corner's vs read, then vr read.)
 The rising edges and every buffer read move by 0.5 % or less; the falling
-edges, 1e-9 to 1e-5 mV, move by their own size and more (bench_settling's
+edges, 1e-5 mV and under, move by their own size and more (bench_settling's
 ss fall 1.3e-6 mV at reltol 1e-4, 1.0e-5 at 1e-6; the chain's ff fall
 3.8e-9 to 2.6e-7): there an error is numerics, not a figure. Between that
 and 0.001 mV the rising edges at ff (7e-5 to 9e-5 mV, 2e-7 of the step,
 ten and more time constants down) are resolved by each bench, but turn on
 what the two constructions do not share: the schematic's agree within
 1.2 %, the extracted's (the extraction's couplings against the chain's
-capacitance lumped to vss) within 16 %. So the floor, spec `benches
+capacitance lumped to vss) within 16 %. The extraction itself comes out with
+its elements in another order each build (the same elements and values),
+and that alone moves the extracted errors under the floor from run to run
+(ff fall, chain: 9.0e-9 mV in b355ef1's run, 8.5e-10 in ae8ab77's). So the floor, spec `benches
 settling floor_mv` and `benches buffer floor_mv`: 0.001 mV (2e-6 of the
 step, 1/500 of the row). A corner's error pair is let off the ratio only
 where both are under it (`zt::check::under_floor`, the harness's
