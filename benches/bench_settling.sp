@@ -10,7 +10,7 @@
 .temp @TEMP@
 * reltol 1e-4: the error read is 0.1 % of the step, so the simulator's own
 * tolerance sits well under it (1e-3 default would be comparable)
-.options num_threads=1 reltol=1e-4
+.options num_threads=1 reltol=@RELTOL@
 .param vdd=@VDD@ vtop=@VTOP@
 * the step: row 0 is in reset (PMOS on), so pd follows vrst. vrst starts at the
 * read's reset level (vtop = vdd - vrst_below, spec read) and falls by the
@@ -41,7 +41,7 @@ set numdgt=10
 * and vss out differed by 10 %); at the default 1e-3 it converges everywhere
 option reltol=1e-3
 op
-option reltol=1e-4
+option reltol=@RELTOL@
 let colhi = v(@OUT@)
 let ivdd = -i(vdd)
 let ivrst = -i(vrst)
@@ -69,15 +69,25 @@ alterparam tr = 1n
 alterparam t2 = 12u
 reset
 @TRANSAVE@
-tran 2n 22u
+tran 2n 22u 0 @TMAX@
 meas tran vhi0 find v(@OUT@) at=1.99u
 meas tran vf_fall find v(@OUT@) at=11.99u
 meas tran v_fall find v(@OUT@) at=@TFALL@
 meas tran vf_rise find v(@OUT@) at=21.99u
 meas tran v_rise find v(@OUT@) at=@TRISE@
 let step = vhi0 - vf_fall
-let err_fall = abs(v_fall - vf_fall)
-let err_rise = abs(v_rise - vf_rise)
+* each error read as a difference from the level at its read: meas keeps 7
+* digits of what it reads, so the two levels' own difference came in steps
+* of their last digit (1e-7 V at a level under 1 V); the difference keeps 7
+* digits of the error
+let dfall = v(@OUT@) - v_fall
+let drise = v(@OUT@) - v_rise
+meas tran df1 find dfall at=@TFALL@
+meas tran df9 find dfall at=11.99u
+meas tran dr1 find drise at=@TRISE@
+meas tran dr9 find drise at=21.99u
+let err_fall = abs(df1 - df9)
+let err_rise = abs(dr1 - dr9)
 echo "ZT step $&step"
 echo "ZT err_fall $&err_fall"
 echo "ZT err_rise $&err_rise"
