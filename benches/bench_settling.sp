@@ -1,5 +1,6 @@
-* bench_settling: a 0.5 V step at the pixel output (column line), through the
-* nmos switch onto the reset hold cap, column bias at 5 uA; error at 1 us.
+* bench_settling: the column's own 0.5 V step (the pixel's follower output, pd
+* driven), through the reset-sample switch onto its hold cap, column bias at
+* 5 uA; error at 1 us after each edge.
 * Template: @KEY@ fields are filled per corner by lib/bench.tcl from spec/spec.tcl.
 * corner @CORNER@ view @VIEW@
 .lib @MODELS@/cornerMOSlv.lib @MOS@
@@ -12,19 +13,22 @@
 * tolerance sits well under it (1e-3 default would be comparable)
 .options num_threads=1 reltol=@RELTOL@
 .param vdd=@VDD@ vtop=@VTOP@
-* the step: row 0 is in reset (PMOS on), so pd follows vrst. vrst starts at the
-* read's reset level (vtop = vdd - vrst_below, spec read) and falls by the
-* amount that moves the column 0.5 V (found on a slow ramp first, since pd has
-* no DC definition once the reset PMOS is in weak inversion), holds 10 us, and
-* comes back. tr is the edge time: 40 us for the ramp, 1 ns for the step.
+* the step: row 0 selected and out of reset, pd on an ideal source (each
+* column's, below), as a read moves the column when light or the
+* select moves pd. pd starts at the read's reset level (vtop = vdd -
+* vrst_below, spec read) and falls by the amount that moves the column 0.5 V
+* (found on a slow ramp first), holds 10 us, and comes back. tr is the edge
+* time: 40 us for the ramp, 1 ns for the step. The other rows sit in reset
+* at vrst, deselected.
 .param vlo=0.3 t1=2u tr=40u t2=60u
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vrst vrst 0 pwl(0 {vtop} {t1} {vtop} {t1+tr} {vlo} {t2} {vlo} {t2+tr} {vtop})
+Vrst vrst 0 {vtop}
+@PDSRC@
 * bias: bench reference current into the bench-only reference (col_bias_ref)
 Iref vdd vbn @IREF@
 Xref vbn vss col_bias_ref
-* controls: row 0 selected and in reset, other rows idle; reset switch tracking
+* controls: row 0 selected and out of reset, other rows idle; reset switch tracking
 @ROWSRC@
 Vshr shr 0 {vdd}
 Vshs shs 0 0
@@ -53,7 +57,7 @@ echo "ZT colhi $&colhi"
 echo "ZT ivdd $&ivdd"
 echo "ZT ivrst $&ivrst"
 @OPPRINT@
-* 2. slow ramp of vrst from the reset level to 0.3 V: the vrst that puts the column 0.5 V down
+* 2. slow ramp of pd from the reset level to 0.3 V: the pd that puts the column 0.5 V down
 tran 20n 44u
 let vlo = -1
 meas tran tlo when v(@OUT@)=$target fall=1

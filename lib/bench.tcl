@@ -72,13 +72,22 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
     set rows [rows_of $ports]
     set iref [dict get $col iref]
     if {[dict exists $opts iref]} { set iref [dict get $opts iref] }
-    # Every row is held in reset: a pixel out of reset has a floating pd whose
-    # DC level the kit's diode model (a breakdown fit) cannot settle, and the
-    # operating point fails at SS 125 C. Row 0 alone is selected (sel_n low).
+    # The column's own step: row 0 selected and out of reset, each column's
+    # pd of it on an ideal source (pdsrc, the template's step), as the read
+    # moves the column when light or the select moves pd; the other rows in
+    # reset and deselected. (A pixel out of reset with its pd left floating
+    # has a DC level the kit's diode model, a breakdown fit, cannot settle:
+    # the operating point failed at SS 125 C. Stepped through the reset PMOS
+    # instead, pd lagged where that PMOS turns off: at SS 1.08 V -40 C the
+    # falling edge read 34 mV at 1 us, pd's lag, not the column's.)
     set rowsrc ""
     for {set r 0} {$r < $rows} {incr r} {
-        append rowsrc "Vrstn$r rst_n_$r 0 0\n"
+        append rowsrc "Vrstn$r rst_n_$r 0 [expr {$r == 0 ? {{vdd}} : 0}]\n"
         append rowsrc "Vseln$r sel_n_$r 0 [expr {$r == 0 ? 0 : {{vdd}}}]\n"
+    }
+    set pdsrc ""
+    for {set k 0} {$k < [cols_of $ports]} {incr k} {
+        append pdsrc "Vpd$k x1.pd_0_$k 0 pwl(0 {vtop} {t1} {vtop} {t1+tr} {vlo} {t2} {vlo} {t2+tr} {vtop})\n"
     }
     # Operating-point figures for the hand check: only the schematic keeps
     # the hierarchical device names.
@@ -135,7 +144,7 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
         @NETLIST@ [file normalize $netlist] \
         @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] @IREF@ $iref \
         @VTOP@ [expr {[dict get $c vdd] - [dict get [zt::spec] read vrst_below]}] \
-        @ROWSRC@ $rowsrc @PORTCONN@ [join $ports { }] @TOP@ $top @OUT@ vr_0 \
+        @ROWSRC@ $rowsrc @PDSRC@ [string trimright $pdsrc \n] @PORTCONN@ [join $ports { }] @TOP@ $top @OUT@ vr_0 \
         @STEP@ [dict get $row cond step_v] @LIMIT_V@ $limit_v \
         @REFNET@ bench_refs.spice @BUFFER@ [buffer_parts $ports $bufctl] \
         @OPPRINT@ $opprint @TRANSAVE@ $transave @TRANPRINT@ $tranprint @RELTOL@ $reltol @TMAX@ $tmax \

@@ -221,9 +221,8 @@ test array.settling_extracted_vs_leaf_chain {
     # the column lines and held nodes, lumped to vss (lib/settle_chain.tcl),
     # as column.settling_vs_leaf_chain holds the schematic's: each edge's
     # settling time and error (let off under the floor only where both are
-    # under it), the worst figure whatever its size. At ss the falling edge's
-    # pd lags behind the reset PMOS (bench_settling steps vrst through it):
-    # its error there, under the floor, is the PMOS's tail, not the column's.
+    # under it), the worst figure whatever its size. Both step pd on an
+    # ideal source with the reset off (the column's own step).
     set floor [dict get [zt::spec] benches settling floor_mv]
     set ch [settling_chain $style extracted]
     set worst ""

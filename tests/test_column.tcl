@@ -82,9 +82,8 @@ test column.settling_vs_leaf_chain {
     # CI corner each edge's settling time and its error at t_settle, the
     # error let off under the spec's floor only where both are under it
     # (expect_second_or_floor); the row's worst figure held whatever its
-    # size. bench_settling steps vrst through the reset PMOS: at ss (125 C)
-    # pd lags on the falling edge, whose settling time runs about an eighth
-    # over the chain's, its error under the floor in both.
+    # size. Both step pd on an ideal source with the reset off (the column's
+    # own step); the bench on the compiled array, the chain on the leaves.
     set floor [dict get [zt::spec] benches settling floor_mv]
     set step [dict get [zt::row settling] cond step_v]
     set ch [settling_chain $style schematic]
@@ -112,10 +111,11 @@ test column.hand_rows_settling_vs_bench {
     puts "  style $style"
     # the hand's settling times (hand/rows.tcl: the hold cap on the chain's DC
     # current at each of its levels, pd stepped) against bench_settling's,
-    # each edge at each CI corner. The bench steps vrst with the reset on, so
-    # its pd is not a clean step (the follower's Cgs kicks pd as the column
-    # falls, and at SS the reset PMOS, in weak inversion at the low level,
-    # recovers it slowly): the hand's SS fall came out 11 % long.
+    # each edge at each CI corner. Both step pd cleanly (the bench on an
+    # ideal source, the reset off). When the bench stepped vrst through the
+    # reset PMOS, the follower's Cgs kicked pd as the column fell and at SS
+    # the PMOS, in weak inversion at the low level, recovered it slowly: the
+    # hand's SS fall came out 11 % long against that bench.
     dict for {c d} [settling_schematic $style] {
         set raw [dict get $d raw]
         set st [dict get [hand_an $style] $c settling]
@@ -185,4 +185,43 @@ test column.fault_bias_quarter_fails_settling {
         set v2 [zt::check::row_verdict settling $row $res]
         expect {[dict get $v2 verdict] eq $want} "limit at ${f}x the figure: $want"
     }
+}
+
+test column.settling_case_c_settling_step {
+  foreach style [styles] {
+    puts "  style $style"
+    # the case c-settling-step: the settling row with the column's own step
+    # (row 0 selected and out of reset, pd on an ideal source) at SS 1.08 V
+    # -40 C (mos_ss, cap_wcs, dio_ss), the point spec grid_held names for
+    # the row: each edge's error at t_settle under 0.01 mV (the case's
+    # independent bench: 0.001 and 0.005 mV), the row passing there, and each
+    # edge against the leaf chain's (lib/settle_chain.tcl: let off under the
+    # spec's floor only where both are under it; the worst figure held)
+    set p ss_1v08_m40c
+    expect {$p in [dict get [zt::spec] grid_held settling]} "$p is a grid_held point of the settling row"
+    set c [zt::corner $p]
+    expect {[dict get $c mos] eq "mos_ss" && [dict get $c cap] eq "cap_wcs" && [dict get $c dio] eq "dio_ss" && [dict get $c vdd] == 1.08 && [dict get $c temp] == -40} "$p is the case's corner ($c)"
+    set rd [srun case_settling $style]
+    set res [file join $rd results]
+    set r [dict get [zt::bench::run_settling [slice_netlist $style] [top_of $style] schematic [list $p] $rd $res] $p]
+    set deck [zt::read_file [file join $rd settling_schematic_$p deck.sp]]
+    expect {[regexp {\nVrstn0 rst_n_0 0 \{vdd\}\n} $deck] && [regexp {\nVseln0 sel_n_0 0 0\n} $deck]} "row 0 selected and out of reset"
+    expect {[regexp {\nVpd0 x1\.pd_0_0 0 pwl\(} $deck]} "pd_0_0 on an ideal source (the step)"
+    set raw [dict get $r raw]
+    set k [dict get [zt::chain::run_settling [list $p] schematic [zt::bench::rows_of [zt::bench::top_ports [slice_netlist $style] [top_of $style]]] \
+        [zt::bench::cols_of [zt::bench::top_ports [slice_netlist $style] [top_of $style]]] [file join $rd chain] {} $style] $p]
+    puts [format "  %s: the column's step %.4f V; error fall %s rise %s mV (chain %s / %s); settled fall %.0f rise %.0f ns (chain %.0f / %.0f)" $p \
+        [dict get $raw step] [zt::check::fmt [expr {1e3 * [dict get $raw err_fall]}]] [zt::check::fmt [expr {1e3 * [dict get $raw err_rise]}]] \
+        [zt::check::fmt [dict get $k err_fall]] [zt::check::fmt [dict get $k err_rise]] \
+        [expr {1e9 * [dict get $raw ts_fall]}] [expr {1e9 * [dict get $raw ts_rise]}] [expr {1e9 * [dict get $k ts_fall]}] [expr {1e9 * [dict get $k ts_rise]}]]
+    expect {abs([dict get $raw step] - [dict get [zt::row settling] cond step_v]) < 0.01} "a 0.5 V step of the column"
+    foreach e {fall rise} {
+        expect {1e3 * [dict get $raw err_$e] < 0.01} "$e: the error at 1 us under 0.01 mV ([expr {1e3 * [dict get $raw err_$e]}] mV)"
+        expect_second "$p $e: settling time to the limit" [dict get $raw ts_$e] [dict get $k ts_$e]
+        expect_second_or_floor "$p $e: error at t_settle (mV)" [expr {1e3 * [dict get $raw err_$e]}] [dict get $k err_$e] [dict get [zt::spec] benches settling floor_mv]
+    }
+    expect_second "$p the row's figure" [dict get $r figures settling] [dict get $k settling]
+    set v [zt::check::row_verdict settling [dict merge [zt::row settling] [list cond [list corners $p]]] [zt::check::load_results $res]]
+    expect {[dict get $v verdict] eq "pass"} "the settling row passes at $p ($v)"
+  }
 }

@@ -8,7 +8,7 @@ extraction (`<top>.pex.<corner>.spice`) drop into the same deck.
 
 | bench | rows it measures | what it does |
 |---|---|---|
-| `bench_settling.sp` | settling, current | All rows held in reset, row 0 selected, the reset switch tracking. `vrst` (the PMOS reset's source, so pd follows it) first ramps slowly to find the level that moves the column 0.5 V, then steps down and back up with 1 ns edges. The error is read 1 us after each edge against the value 10 us after it; the worse direction is the figure. The operating point gives the supply current (per column) and, on the schematic, the device currents and small-signal figures the hand check uses. |
+| `bench_settling.sp` | settling, current | The column's own step: row 0 selected and out of reset, each column's pd of it on an ideal source, the other rows in reset and deselected, the reset switch tracking. pd first ramps slowly to find the level that moves the column 0.5 V, then steps down and back up with 1 ns edges (until issue 26 the bench stepped `vrst` through the reset PMOS, and at SS 1.08 V -40 C pd lagged where that PMOS turns off: 34 mV at 1 us, pd's lag and not the column's). The error is read 1 us after each edge against the value 10 us after it; the worse direction is the figure. The operating point gives the supply current (per column) and, on the schematic, the device currents and small-signal figures the hand check uses. |
 | `bench_sampling_ideal.sp` | sdr_nmos_diff (its reference) | The seed paper's model, in a bench only: a sine into S switches whose control is K times (clock − input − Vth) (K = 1e6 so ngspice lands on the crossing), finite-slope PULSE clocks per style (nmos falling, pmos rising, nmos_diff, cmos with and without skew), 64 coherent held samples read from the hold caps, analysed in `lib/sampling.tcl` by projection onto the harmonics of the input phase. `make sdr_ideal` runs the full sweep, CI the short form; both held against `hand/sampling.tcl`. |
 
 | `cds_array.sp` | (included by the four below) | The compiled array under the CDS read of row 0, filled per corner and view by `lib/read.tcl` from the spec's `read` dict: supplies, the reset level vdd - vrst_below, the bias reference, the read's controls as periodic PULSE sources (start in reset with the row selected; integrate t_int deselected; select; shs open t_win; reset on for t_rst; shr open t_win with the reset still on), a photocurrent out of each row-0 (and row-1) photodiode by its hierarchical net name `x1.pd_<r>_<c>` (the layout labels the same nets, so the extracted view has them too), and a 1 TOhm path on each held node for the operating point. |
