@@ -3,7 +3,7 @@
 # from the figures of the one before; writes a result file per bench and
 # corner. Sources every CDS file it runs: a caller sources this one.
 namespace eval zt::cds {}
-foreach f {read measure stats caps benches_read benches_droop benches_noise} {
+foreach f {read measure stats caps benches_read inl_forced benches_droop benches_noise} {
     source [file join [file dirname [info script]] $f.tcl]
 }
 
