@@ -270,7 +270,7 @@ dict set zt_spec deliverables {
     bench.droop       {what "droop bench" status built tests {column.droop_vs_operating_point}}
     bench.cds_noise   {what "CDS noise bench: seeded sources sized from .noise, checked against .noise on a static case" status built
                        tests {column.noise_static_checks column.cds_rows_pass_on_schematic leaf.noise_source_density leaf.noise_rms_se_on_known_draws}}
-    bench.cds_inl     {what "CDS INL bench" status built tests {column.cds_inl_vs_dc_transfer}}
+    bench.cds_inl     {what "CDS INL bench" status built tests {column.cds_inl_vs_dc_transfer column.cds_inl_vs_forced_pd array.cds_inl_extracted_vs_forced_pd}}
     bench.distortion  {what "sine with a finite-slope clock through fourier, on transistor switches" status unbuilt
                        why "only the ideal-threshold switch bench exists (benches/bench_sampling_ideal.sp); no transistor-switch distortion bench"}
     runs.ci_corners   {what "CI corners: TT, SS 1.08 V 125 C, FF 1.32 V -40 C" status built

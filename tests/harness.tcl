@@ -159,6 +159,19 @@ proc cds_schematic {style} {
             [srun cds $style] [results_of $style]
     }]
 }
+# bench_inl (with its bench_read) on it at the grid points the spec holds the
+# INL row at beside its corners (grid_held): column.grid_held_points holds the
+# row there, column.cds_inl_vs_forced_pd its second opinion
+proc inl_held {style} {
+    return [fixture inl_held/$style {
+        set ip [zt::grid::held_points bench_inl]
+        set pairs {}; foreach p $ip { lappend pairs $p [slice_netlist $style] }
+        if {[llength $ip]} {
+            zt::cds::run_view $pairs [top_of $style] schematic {read inl} [srun held $style] \
+                [results_of $style] [dict create at [list inl $ip]]
+        } else { dict create }
+    }]
+}
 proc mc_n {} { return [dict get [zt::row offset_sigma] cond seeds_ci] }
 proc mc_where {} { return [dict get [zt::spec] mismatch corners_ci] }
 proc mc_ci {style} {

@@ -56,7 +56,13 @@ test column.cds_inl_vs_dc_transfer {
     # against the follower path's DC transfer over the same pd span (the hand
     # deck's dc sweep, pd on a source, the switch tracking): the same sign and
     # within 5 %; the bench's INL no more than the DC path's plus 0.3 % of the
-    # range (what the switch and the read's dynamics may add)
+    # range (what the read adds to the DC path: the column's lag behind the
+    # falling pd, the switch's charge, the buffer). Not the same quantity, so
+    # no bound from below here: the INL is held both ways against the same
+    # reads with pd forced (column.cds_inl_vs_forced_pd). Printed beside it
+    # the parts (hand/README.md): the column at the signal sample against
+    # dpd (colr - cols), its lag over the DC transfer at the range's end
+    # (cols less the DC column at that pd), the held pair and the buffer.
     set r [cds_schematic $style]
     set range [dict get [zt::row cds_inl] cond range_v]
     dict for {c d} [dict get $r inl] {
@@ -73,12 +79,102 @@ test column.cds_inl_vs_dc_transfer {
         set dcinl [expr {100.0 * $dev / $range}]
         puts [format "  %-3s bench gain %.4f INL %.3f %%; DC transfer gain %.4f INL %.3f %% over pd %.3f..%.3f V (%d points)" \
             $c [dict get $f gain] [dict get $f inl] $g $dcinl $lo $top [llength $xs]]
+        # the column at the signal sample, from the bench's own points
+        set cx {}; set cy {}
+        foreach p [lrange $pts 0 [expr {[dict get $f used] - 1}]] { lappend cx [dict get $p dpd]; lappend cy [expr {[dict get $p colr] - [dict get $p cols]}] }
+        lassign [zt::cds::fit $cx $cy] gc ac devc
+        set pe [lindex $pts [expr {[dict get $f used] - 1}]]
+        set dcc ""
+        set prev ""
+        foreach p [lsort -real -index 0 [dict get [hand_ops $style] $c dc]] {
+            if {$prev ne "" && [lindex $p 0] >= [dict get $pe pds]} {
+                lassign $prev x0 y0; lassign $p x1 y1
+                set dcc [expr {$y0 + ($y1 - $y0) * ([dict get $pe pds] - $x0) / ($x1 - $x0)}]
+                break
+            }
+            set prev $p
+        }
+        expect {$dcc ne ""} "$c DC transfer reaches the range's end"
+        puts [format "  %-3s parts: column at the signal sample INL %.3f %% (gain %.4f), its lag over the DC transfer at the range's end %+.2f mV; held pair %.3f %%; through the buffer %.3f %%" \
+            $c [expr {100.0 * $devc / $range}] $gc [expr {1e3 * ([dict get $pe cols] - $dcc)}] [dict get $f inl_caps] [dict get $f inl_buf]]
         expect {[llength $xs] > 20} "$c DC transfer covers the span"
         expect {abs([dict get $f gain] / $g - 1) < 0.05} "$c gain within 5 % of the DC transfer's"
         expect {[dict get $f inl] <= $dcinl + 0.3} "$c INL within the DC path's + 0.3 %"
         expect {[dict get $f used] >= 11 && [dict get $f span] >= 0.99 * $range} "$c range covered in 11 points or more"
     }
   }
+}
+
+test column.cds_inl_vs_forced_pd {
+  foreach style [styles] {
+    puts "  style $style"
+    # the INL's second opinion (lib/inl_forced.tcl): the INL bench's reads
+    # again with the photodiode forced by an ideal source, each level set
+    # (not measured) and ramping at the slope the light gives at the signal
+    # sample, from the dark read's own change to where the bench's range
+    # ends; held at the row's corners and at the grid points the spec holds
+    # the row at (grid_held). The figure within the spec's second_tol of it,
+    # and the figure scaled by 1.5 and by 1/1.5 failing (expect_second).
+    set inl [dict get [cds_schematic $style] inl]
+    set held [inl_held $style]
+    if {[dict exists $held inl]} { set inl [dict merge $inl [dict get $held inl]] }
+    set want [concat [dict get [zt::row cds_inl] cond corners] [zt::grid::held_points bench_inl]]
+    foreach c $want { expect {[dict exists $inl $c]} "$c: bench_inl has a figure there" }
+    set pairs {}
+    dict for {c -} $inl { lappend pairs $c [slice_netlist $style] }
+    set sec [zt::cds::inl_forced $pairs [top_of $style] schematic $inl [srun inl_forced $style]]
+    dict for {c d} $inl {
+        set f [dict get $d raw]; set s [dict get $sec $c]
+        expect {[string is double -strict [dict get $s inl]]} "$c: the forced levels give a figure ([expr {[dict exists $s note] ? [dict get $s note] : {}}])"
+        puts [format "  %-13s bench INL %.3f %% (caps %.3f, buffer %.3f, gain %.4f); forced pd %.3f %% (caps %.3f, buffer %.3f, gain %.4f); dark read: pd change %+.2f mV, slope %.2f mV/us" \
+            $c [dict get $f inl] [dict get $f inl_caps] [dict get $f inl_buf] [dict get $f gain] \
+            [dict get $s inl] [dict get $s inl_caps] [dict get $s inl_buf] [dict get $s gain] [expr {1e3 * [dict get $s d0]}] [expr {1e-3 * [dict get $s s0]}]]
+        # the forcing held: each read's measured pd change is its set level
+        expect {[dict get $s dpd_err] < 1e-4} "$c: each forced read's pd change within 0.1 mV of its level ([dict get $s dpd_err] V)"
+        expect_second "$c cds_inl schematic" [dict get $d figures cds_inl] [dict get $s inl]
+    }
+  }
+}
+
+test column.inl_forced_figures_on_known_curve {
+    # the forced INL's figures on made-up reads: vr - vs linear in the set
+    # level but for a bump e at the middle of 13 points symmetric about it
+    # (the best-fit slope keeps g, the line rises by e / n: the largest
+    # deviation is e (n - 1) / n, at the bump); the buffer's pair with a
+    # bump twice that; the figure is the larger; levels short of the range
+    # and a missing read give no figure
+    set n [dict get [zt::spec] benches inl points]
+    set range [dict get [zt::row cds_inl] cond range_v]
+    expect {$n % 2 == 1} "an odd count of points (the bump at the middle one)"
+    set g 0.84; set e 1e-3
+    set mk {{n g e range {skip -1} {short 1.0}} {
+        set t "ZT darkpd -0.002 1000\n"
+        set m [expr {($n - 1) / 2}]
+        for {set k 0} {$k < $n} {incr k} {
+            if {$k == $skip} continue
+            set dk [expr {-0.002 + $short * $range / $g * $k / ($n - 1.0)}]
+            set cds [expr {$g * $dk + ($k == $m ? $e : 0.0)}]
+            set cdsb [expr {0.99 * $g * $dk + ($k == $m ? 2 * $e : 0.0)}]
+            append t "ZT lvl $k $dk 1e5\n"
+            append t "ZT pt$k 0 $cds [expr {$dk + 1e-6}] 0.74 [expr {0.74 - $cds}] 1.15 [expr {1.15 - $dk}] 0.741 0.7 1.0 [expr {1.0 + $cdsb}]\n"
+        }
+        return $t
+    }}
+    set f [zt::cds::inl_forced_figures [apply $mk $n $g $e $range]]
+    set want [expr {100.0 * $e * ($n - 1) / $n / $range}]
+    puts [format "  caps %.5f %% (expected %.5f), buffer %.5f %%, figure %.5f %%, gain %.5f" [dict get $f inl_caps] $want [dict get $f inl_buf] [dict get $f inl] [dict get $f gain]]
+    expect {abs([dict get $f inl_caps] / $want - 1) < 1e-6} "the bump's deviation e (n - 1) / n at the caps"
+    expect {abs([dict get $f inl_buf] / (2 * $want) - 1) < 1e-6} "twice that through the buffer"
+    expect {[dict get $f inl] == [dict get $f inl_buf]} "the figure is the larger of the two"
+    expect {abs([dict get $f gain] / $g - 1) < 1e-9} "the slope is g"
+    expect {abs([dict get $f dpd_err] - 1e-6) < 1e-9} "the measured pd change against the set level"
+    expect {[dict get $f d0] == -0.002 && [dict get $f s0] == 1000} "the dark read's change and slope"
+    set f [zt::cds::inl_forced_figures [apply $mk $n $g $e $range -1 0.95]]
+    expect {[dict get $f inl] eq "failed"} "levels spanning 95 % of the range give no figure"
+    set f [zt::cds::inl_forced_figures [apply $mk $n $g $e $range 3]]
+    expect {[dict get $f inl] eq "failed"} "a level without its read gives no figure"
+    set f [zt::cds::inl_forced_figures [string map {"ZT darkpd" "ZT other"} [apply $mk $n $g $e $range]]]
+    expect {[dict get $f inl] eq "failed"} "no dark read, no figure"
 }
 
 test column.droop_vs_operating_point {

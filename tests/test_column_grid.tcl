@@ -106,11 +106,8 @@ test column.grid_held_points {
     set sp [zt::grid::held_points bench_settling]
     set res [results_of $style]
     zt::bench::run_settling [slice_netlist $style] [top_of $style] schematic $sp [srun held $style] $res
-    set ip [zt::grid::held_points bench_inl]
-    if {[llength $ip]} {
-        set pairs {}; foreach p $ip { lappend pairs $p [slice_netlist $style] }
-        zt::cds::run_view $pairs [top_of $style] schematic {read inl} [srun held $style] $res [dict create at [list inl $ip]]
-    }
+    # bench_inl at its grid points (a fixture: the INL's second opinion reads it too)
+    inl_held $style
     set all [zt::check::load_results $res]
     set v [zt::check::verdicts $s $all]
     dict for {row pts} $held {
