@@ -78,6 +78,34 @@ test array.cds_extracted_near_hand {
   }
 }
 
+test array.cds_inl_extracted_vs_forced_pd {
+    # the extracted view's INL at its corners against its second opinion on
+    # the same extraction (lib/inl_forced.tcl: the INL bench's reads with the
+    # photodiode forced by an ideal source, each level set and ramping at the
+    # light's slope; each corner on its RC pair): within the spec's
+    # second_tol, and the figure scaled by 1.5 and by 1/1.5 failing
+  foreach style [styles] {
+    set r [cds_extracted $style]
+    set b [array_build $style]; set t [top_of $style]
+    set inl [dict get $r inl]
+    foreach c [dict get [zt::row cds_inl] cond corners] { expect {[dict exists $inl $c]} "$style: extracted bench_inl has a figure at $c" }
+    set pairs {}
+    dict for {c -} $inl { lappend pairs $c [zt::flow::pex_netlist $b $t $c] }
+    set sec [zt::cds::inl_forced $pairs $t extracted $inl [srun inl_forced_ext $style]]
+    dict for {c d} $inl {
+        set f [dict get $d raw]; set s [dict get $sec $c]
+        expect {[string is double -strict [dict get $s inl]]} "$style: $c the forced levels give a figure ([expr {[dict exists $s note] ? [dict get $s note] : {}}])"
+        puts [format "  %-6s %-3s extracted: bench INL %.3f %% (caps %.3f, buffer %.3f, gain %.4f); forced pd %.3f %% (caps %.3f, buffer %.3f, gain %.4f)" \
+            $style $c [dict get $f inl] [dict get $f inl_caps] [dict get $f inl_buf] [dict get $f gain] \
+            [dict get $s inl] [dict get $s inl_caps] [dict get $s inl_buf] [dict get $s gain]]
+        expect {[dict get $s dpd_err] < 1e-4} "$style: $c each forced read's pd change within 0.1 mV of its level ([dict get $s dpd_err] V)"
+        set arr [zt::read_file [file join [dict get $s rundir] array.sp]]
+        expect {[string first [file normalize [zt::flow::pex_netlist $b $t $c]] $arr] >= 0} "$style: $c the forced deck includes $c's RC extraction"
+        expect_second "$style $c cds_inl extracted" [dict get $d figures cds_inl] [dict get $s inl]
+    }
+  }
+}
+
 test array.mc_offset_extracted {
     # the offset row after extraction: the CI Monte Carlo on tt's RC
     # extraction (view extracted), held against the limit and against the
