@@ -178,7 +178,7 @@ holds each bench figure within 2x of them):
 | figure | bench (schematic) | hand | which is right, and why |
 |---|---|---|---|
 | CDS noise ss / ff_hot, uV | 99.9 / 122.7 | 74.9 / 83.8 | the bench. The hand's static case holds pd on an ideal source. In the read pd floats: when the reset releases, the charge on pd is fixed with the column's noise of that instant across the follower's Cgs, and at the signal sample it returns at the column as about k/(1-k) of it (k = Cgs / (Cgs + Cpd), about 0.2 with the 55 fF cap). The column's noise at the release is wide-band: the hold caps are off the column then (325 uV rms at the column in the bench, against 60 uV on a tracking hold cap). 0.25 x 0.85 x 325 uV = 70 uV, added in quadrature to the hand's 84 uV, gives 109 uV at ff_hot; the rest is the floating pd's lower effective gm during the signal sample. Before the pd cap (k 0.7-0.9) this term was 450 uV. It needs the bench's sources to reach 250 MHz: at 10 ns steps the figure was 20-30 % low. |
-| CDS INL tt / ss / ff, % | 0.32 / 0.31 / 0.28 | 0.21 / 0.29 / 0.17 | both, within 0.15 %: the bench adds the T-switch's signal-dependent charge and the read's settling, the hand is the follower path alone. The bench's gain (0.81-0.86) is within 3 % of the DC transfer's. |
+| CDS INL tt / ss / ff, % (ss 1.08 V -40 C, grid_held) | 0.339 / 0.308 / 0.311 (0.853); extracted 0.333 / 0.311 / 0.298 | 0.21 / 0.29 / 0.17; the DC transfer 0.218 / 0.304 / 0.180 | the bench. The hand and the DC transfer are the follower path with pd still and the switch tracking; the read samples while the light still integrates, and three things it adds change the figure, each printed by `column.cds_inl_vs_dc_transfer` from the bench's own points. (1) The column lags the falling pd (the follower's current is short by what discharges the hold cap), more the more light: at the range's end the column at the signal sample sits +11.4 / +17.0 / +7.7 mV above the DC transfer's column at that pd. The lag bends the transfer against the DC path's own bend: against dpd the column at the signal sample has 0.098 / 0.183 / 0.105 % INL (the DC transfer 0.218 / 0.304 / 0.180) and 1.5-3.3 % less gain (0.8347 / 0.8044 / 0.8551 against the DC transfer's 0.8536 / 0.8318 / 0.8683; the test holds the bench's gain within 5 % of it). (2) The T-switch: at the reset level it is barely on, so the held level's offset from the column at the sample (vs - cols) changes fastest at the top of the range: at tt -1.50 mV at the dark point, -0.34 mV one point down (the falling column drags the barely-on T), then steadily to -3.72 mV at the range's end (ss -0.36, +0.77, ... -2.75; ff -2.03, -1.28, ... -4.69): the held pair 0.312 / 0.285 / 0.284 %. (3) The buffer's read adds 0.02-0.03 %: 0.339 / 0.308 / 0.311 %. The DC path leaves (1) and (2) out, so it is no second opinion of the INL from below (the bench is 1.6 and 1.7x its figure at tt and ff, 1.01x at ss) and its check stays one-sided (bench <= DC + 0.3 %). The second opinion is the same reads with pd forced (`lib/inl_forced.tcl`): each level set and ramping through the signal sample at the light's slope there (the dark read's own slope plus the light's; pd falls in the dark too, 1.41 / 9.29 / 0.23 mV/us at tt / ss / ff, and at ss that slope sets how the barely-on T samples the top point), the same column, switch, caps and buffer: 0.336 / 0.307 / 0.305 (0.867), extracted 0.335 / 0.311 / 0.300, bench / forced 1.010 / 1.004 / 1.022 (0.984), extracted 0.994 / 0.999 / 0.994 (`column.cds_inl_vs_forced_pd`, `array.cds_inl_extracted_vs_forced_pd`, held within the spec's second_tol). Figures: 70d61f1, tests/test_column_cds.tcl and tests/test_array_cds.tcl each run alone after sourcing tests/harness.tcl. |
 | droop ff_hot, mV | 0.083 | 0.066 | the bench's transient leaks 23 % (held high) to 76 % (held low) more than its own operating point (5-8 pA more); not explained yet. Both are 60x under the limit. |
 | settling | see `column.hand_rows_settling_vs_bench` | | within 20 % at each edge and corner |
 
