@@ -9,12 +9,13 @@
 # read. bench_inl makes them with a photocurrent on a floating pd and reads
 # the pd's change dpd. Here pd is a source: each level dk is set, not
 # measured, and ramps at the slope the light gives at the sample, sk = s0 +
-# (dk - d0) / T (the light's charge on the pd's capacitance over T, the time
-# from the reset's release to the sample; d0 and s0 the photodiode's own
-# change and slope in a dark read of the same deck, pd floating: the reset's
-# release, the select's kicks and the leak). Levels:
-# the spec's points from d0 to where bench_inl's range ends. Everything after
-# pd (column, sink, switches, caps, buffer) is the same netlist, run again.
+# (dk - d0) / T (the light's charge on the pd's capacitance, taken the same
+# at every level, over T, the time from the reset's release to the sample;
+# d0 and s0 the photodiode's own change and slope in a dark read of the same
+# deck, pd floating: the reset's release, the select's kicks, what pd loses
+# in the dark). Levels: the spec's points from d0 to where bench_inl's range
+# ends. Everything after pd (column, sink, switches, caps, buffer) is the
+# same netlist, run again.
 namespace eval zt::cds {}
 foreach {f p} {read ::zt::cds::timing measure ::zt::cds::meas_reads stats ::zt::cds::fit} {
     if {[info commands $p] eq ""} { source [file join [file dirname [info script]] $f.tcl] }
