@@ -105,18 +105,24 @@ dict set zt_spec grid_rows {
 # cheap enough to run on every landing: CI runs the row's bench there too and
 # the checker holds the row there as at its own corners (a condition added,
 # no limit changed). From the grid of 2026-12-17 (build/corners/<top>/grid.md):
-#   settling: ss 1.08 V -40 C, 34 mV at 1 us (and ss 1.08 V 27 C 2.5 mV, fs
-#     1.08 V -40 C 11 mV), against 0.18 mV at the CI corners: the column's
-#     reset level sits where the cold slow NMOS T-switch with its gate at
-#     1.08 V barely conducts, so vr does not settle to it in the window
-#   cds_inl: the same point, 0.85 % (0.34 % at the CI corners): the bottom of
-#     the range meets the sink's edge
+#   cds_inl: ss 1.08 V -40 C, 0.85 % (0.34 % at the CI corners): the bottom
+#     of the range meets the sink's edge
 #   current: ss 1.32 V -40 C, 7.52 uA (7.24 at ff 1.32 V -40 C)
-# The noise row's grid worst (tt 1.32 V 125 C, 129 uV against ff_hot's 123)
-# and the droop row's (ff 1.08 V 125 C, 0.39 mV) keep margin (14 %, 92 %) and
-# cost 10 minutes a run: make corners holds them.
+# Settling holds none: with the column's own step (bench_settling, pd on an
+# ideal source; issue 26) its grid worst is the CI corner ss itself (0.166 mV
+# at 1 us, the rising edge: it ends at the reset level, where the T-switch's
+# pair is weakly inverted, 39 kOhm at 125 C, and the follower pushes as far
+# as the PMOS select in its drain lets it; the second worst ss 1.20 V 125 C,
+# 0.125 mV), the 45 points run at 1dfd632 (zt::bench::run_settling over
+# zt::grid::points_for settling). The grid before named ss 1.08 V -40 C (34 mV):
+# that bench stepped pd through the reset PMOS, which at the step's bottom
+# barely conducts, so pd lagged, not the column; the column's own step there
+# settles to 0.0049 mV (column.settling_case_c_settling_step runs it).
+# The noise row's and the droop row's grid worsts (make corners) were taken
+# before the noise moved to the buffer's output (issue 24): the noise row
+# misses at its own corners (row_misses); the droop's (ff 1.08 V 125 C,
+# 0.39 mV) keeps margin (92 %) and costs minutes a run: make corners holds it.
 dict set zt_spec grid_held {
-    settling {ss_1v08_m40c}
     cds_inl  {ss_1v08_m40c}
     current  {ss_1v32_m40c}
 }

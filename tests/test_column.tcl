@@ -192,13 +192,14 @@ test column.settling_case_c_settling_step {
     puts "  style $style"
     # the case c-settling-step: the settling row with the column's own step
     # (row 0 selected and out of reset, pd on an ideal source) at SS 1.08 V
-    # -40 C (mos_ss, cap_wcs, dio_ss), the point spec grid_held names for
-    # the row: each edge's error at t_settle under 0.01 mV (the case's
+    # -40 C (mos_ss, cap_wcs, dio_ss), the point the grid named for the row
+    # when the bench stepped pd through the reset PMOS: each edge's error at
+    # t_settle under 0.01 mV (the case's
     # independent bench: 0.001 and 0.005 mV), the row passing there, and each
     # edge against the leaf chain's (lib/settle_chain.tcl: let off under the
     # spec's floor only where both are under it; the worst figure held)
     set p ss_1v08_m40c
-    expect {$p in [dict get [zt::spec] grid_held settling]} "$p is a grid_held point of the settling row"
+    expect {$p in [zt::grid::points_for settling]} "$p is a point of the settling row's grid"
     set c [zt::corner $p]
     expect {[dict get $c mos] eq "mos_ss" && [dict get $c cap] eq "cap_wcs" && [dict get $c dio] eq "dio_ss" && [dict get $c vdd] == 1.08 && [dict get $c temp] == -40} "$p is the case's corner ($c)"
     set rd [srun case_settling $style]

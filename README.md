@@ -180,11 +180,24 @@ Longer targets, each from a fresh clone:
 
 Where the grid finds a row worse than at its own corners and the bench is
 cheap, the spec's `grid_held` names the point: CI runs the bench there too and
-the checker holds the row there (today settling and INL at SS 1.08 V -40 C,
-current at SS 1.32 V -40 C). Settling misses at SS 1.08 V -40 C (34 mV at
-1 us: the cold slow NMOS T-switch, gate at 1.08 V, barely conducts at the
-reset level) and stands in UNMET; the next release's bootstrapped switch is
-the specification's answer to it (next release).
+the checker holds the row there (today INL at SS 1.08 V -40 C, current at
+SS 1.32 V -40 C).
+
+Settling is measured on the column's own step (`bench_settling`: row 0
+selected and out of reset, pd on an ideal source, 1 ns edges; issue 26). It
+meets the row at every grid point; its worst is the CI corner SS 1.08 V
+125 C, 0.166 mV at 1 us on the rising edge: that edge ends at the reset
+level, where the T-switch's pair is weakly inverted (39 kOhm at 125 C) and
+the follower pushes only as far as the PMOS select in its drain lets it, so
+it settles to 0.5 mV in 823 ns of the 1 us window; falling edges are
+bias-limited slews and settle in 320-510 ns. Until issue 26 the bench
+stepped pd through the pixel's reset PMOS, and at SS 1.08 V -40 C, where
+that PMOS barely conducts at the step's bottom, pd lagged (34 mV at 1 us):
+that miss in UNMET was the bench's, not the column's, and the sentence that
+blamed the T-switch was false. The column's own step there settles to
+0.0049 mV (`column.settling_case_c_settling_step`, the case
+c-settling-step). Figures from the 45-point run at 1dfd632
+(`zt::bench::run_settling` over `zt::grid::points_for settling`).
 
 Each prints a Markdown report (`build/corners/<top>/grid.md`,
 `build/mc/<top>/mc.md`, with the offset histogram) and its wall time; the

@@ -118,10 +118,11 @@ Per corner (tt 1.20 V 27 C, ss 1.08 V 125 C, ff 1.32 V -40 C, ff_hot 1.32 V 125 
   one-pole form C (R_col + R_on) ln(70 mV / 0.5 mV) gives (ss 548 ns against
   622 ns). Against bench_settling (commit 09f58bf): tt 259 / 362 ns against
   267 / 366 ns, ff 205 / 238 against 214 / 241, ss rise 548 against 554; the ss
-  fall is 11 % long (329 against 297 ns): the bench steps vrst, the follower's
-  Cgs kicks pd 6 mV low as the column falls (seen in v(pd) of the bench), which
-  keeps the follower off and the sink's current up, and the reset PMOS restores
-  pd within about 0.3 us. The hand takes pd as a clean step.
+  fall was 11 % long (329 against 297 ns): that bench stepped vrst, the
+  follower's Cgs kicked pd 6 mV low as the column fell (seen in v(pd) of the
+  bench), which kept the follower off and the sink's current up, and the reset
+  PMOS restored pd within about 0.3 us. The hand takes pd as a clean step, as
+  bench_settling has since issue 26 (pd on an ideal source).
 - **Droop.** The off T (gate 0 V) at every bias a hold sees: the column at its
   reset level with the row selected (top), with no row selected (none, 0 V), with
   a saturated pixel (sat, pd at 0 V); the held node at the top (hi) and the
@@ -315,8 +316,14 @@ against 0.1657 (schematic), 0.1793 against 0.1854 (extracted).
 | ff | vs | 0.002744 | 0.002732 | 1.004 | 145.7 | 145.8 | 0.999 |
 | ff | vr | 0.01436 | 0.01439 | 0.998 | 528.2 | 528.2 | 1.000 |
 
-**Where the reset PMOS limits.** bench_settling steps vrst with the reset
-on, so its pd follows through the reset PMOS. At the CI corners that PMOS
+**Where the reset PMOS limited (before issue 26).** The figures above are
+from ae8ab77, when bench_settling stepped vrst with the reset on, so its pd
+followed through the reset PMOS. Since issue 26 (1dfd632) bench_settling
+makes the column's own step as the chain does (pd on an ideal source, the
+reset off): at ss_1v08_m40c both give 0.004895 mV rising, 434 / 433 ns
+falling and 506 / 506 ns rising (column.settling_case_c_settling_step), and
+the ss falling edge's 1.12 below is gone (509 ns, as the chain's 508.8).
+What that bench did: At the CI corners that PMOS
 slows only the falling edge at ss (125 C): the settling time runs 1.12
 (schematic) and 1.13 (extracted) times the chain's, inside the tolerance,
 and the extracted error at 1 us, 1.1e-4 mV against the chain's 1.6e-7, is
