@@ -26,7 +26,8 @@ proc zt::cds::cols_at {pairs c top} {
 # range, the noise transients; 4a the buffer's settling at the INL corners;
 # 4 droop; 5 droop's operating points. Read, INL, buffer and noise run with
 # the column buffer's read after the hold (timing 1; the noise's over every
-# read, noise_array_opts); droop without. Writes
+# read, noise_array_opts); droop without (its raw result also holds the
+# figure's second opinion, droop_second, and the held nodes' coupling). Writes
 # results/<bench>_<corner>_<view>.tcl; returns dict bench -> corner ->
 # {figures raw rundir}. opts: iref (bias), schematic (the netlist whose leaf
 # subckts the noise static deck uses; default the first netlist), noise_samples
@@ -167,21 +168,25 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
             if {$resultdir ne ""} { zt::bench::write_result [file join $resultdir bench_buffer_${c}_$view.tcl] bench_buffer $c $view {} $f }
         }
     }
-    # 4. droop: vs at the bottom of the range from the INL points
-    set tasks {}
+    # 4. droop: vs at the bottom of the range from the INL points; each node
+    # the held nodes couple to (the extraction's capacitances) measured too
+    set tasks {}; set coup [dict create]
     foreach c [dict get $at droop] {
         set vdd [dict get [zt::corner $c] vdd]
         set vrst [expr {$vdd - [dict get [timing] vrst_below]}]
         set ib [iph_at_range [dict get $inl $c figures]]
+        dict set coup $c [droop_coupling [dict get $pairs $c] $top]
         lappend tasks [list $c [file join $rundir droop_${view}_$c] [droop_deck $c $view $vdd $vrst $ib \
-            [zt::bench::cols_of [zt::bench::top_ports [dict get $pairs $c] $top]]] [dict get $files $c]]
+            [zt::bench::cols_of [zt::bench::top_ports [dict get $pairs $c] $top]] "" \
+            [droop_couple_nodes [dict get $coup $c]]] [dict get $files $c]]
     }
     set held [dict create]; set tasks2 {}
     dict for {c r} [zt::bench::pool $tasks $prog] {
         set vdd [dict get [zt::corner $c] vdd]
         set vrst [expr {$vdd - [dict get [timing] vrst_below]}]
-        set h [parse_droop [zt::read_file [file join [dict get $r rundir] ngspice.out]]]
-        dict set held $c [dict create held $h rundir [dict get $r rundir] iph_b [iph_at_range [dict get $inl $c figures]]]
+        set text [zt::read_file [file join [dict get $r rundir] ngspice.out]]
+        set h [parse_droop $text]
+        dict set held $c [dict create held $h swings [parse_droop $text dk] rundir [dict get $r rundir] iph_b [iph_at_range [dict get $inl $c figures]]]
         # not over the grid: the operating point is a second opinion held at
         # the CI corners, and at some grid points (fs 1.32 V 125 C) it does not
         # converge (ngspice falls back to a transient op whose currents are
@@ -197,6 +202,11 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
         set op [expr {[dict exists $opr $c] ? [parse_droop [zt::read_file [file join [dict get $opr $c rundir] ngspice.out]] do] : {}}]
         set f [droop_figures $c [dict get $held $c held] $op]
         dict set f iph_b [dict get $held $c iph_b]
+        # the figure's second opinion: the operating point's leak plus the
+        # coupled kick ("" without the operating point: the grid)
+        dict set f second [droop_second $c [dict get $held $c held] $op [dict get $coup $c] \
+            [dict get $held $c swings] [droop_couple_nodes [dict get $coup $c]]]
+        dict set f coupling [dict get $coup $c]
         set fig [dict create droop [dict get $f droop]]
         dict set out droop $c [dict create figures $fig raw $f rundir [dict get $held $c rundir]]
         if {$resultdir ne ""} { zt::bench::write_result [file join $resultdir bench_droop_${c}_$view.tcl] bench_droop $c $view $fig $f }
