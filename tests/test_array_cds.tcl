@@ -62,6 +62,8 @@ test array.cds_extracted_near_hand {
             if {$row eq "droop"} {
                 # the hand models the leak; the figure also holds the kick the
                 # hold's first edges couple in through the extracted parasitics
+                # (both held against the second opinion in
+                # array.droop_second_opinion_extracted)
                 set lk [dict get $d raw leak]
                 puts [format "  %-6s %-6s droop %.4f mV, of which leak %.4f mV (hand %.4f)" $style $c $m $lk $h]
                 expect {$lk / $h > 0.5 && $lk / $h < 2.0} "$style: $c droop's leak $lk mV within 2x of hand $h"
@@ -74,6 +76,43 @@ test array.cds_extracted_near_hand {
                 expect {$m / $h > 0.5 && $m / $h < 2.0} "$style: $c $row $m within 2x of hand $h"
             }
         }
+    }
+  }
+}
+
+test array.droop_second_opinion_extracted {
+    # the extracted droop figure against zt::cds::droop_second: each case's
+    # leak from the operating point on the extracted netlist plus the kick
+    # the extraction's capacitances on the held node couple in from the nodes
+    # that move over the hold (each node's change measured in the same
+    # transient). Held with expect_second; each case and cap besides within a
+    # tenth of the figure of its second opinion.
+  foreach style [styles] {
+    set r [cds_extracted $style]
+    dict for {c d} [dict get $r droop] {
+        set f [dict get $d raw]
+        set s [dict get $f second]
+        expect {$s ne ""} "$style: $c droop has its second opinion"
+        foreach h {vr_0 vs_0} {
+            set cp [dict get $f coupling $h couple]
+            expect {[dict size $cp] > 0 && [dict get $f coupling $h total] > 0} "$style: $c the extraction puts coupling capacitances on $h"
+            # the largest couplings, for the record
+            set big {}
+            foreach {n v} $cp { lappend big [list $n $v] }
+            set big [lrange [lsort -real -decreasing -index 1 $big] 0 2]
+            puts [format "  %-6s %-6s %s: %.1f fF in all, largest couplings %s" $style $c $h [expr {1e15 * [dict get $f coupling $h total]}] \
+                [join [lmap x $big {format "%s %.3f fF" [lindex $x 0] [expr {1e15 * [lindex $x 1]}]}] ", "]]
+        }
+        set fig [dict get $d figures droop]
+        dict for {name k} [dict get $f cases] {
+            foreach n {vr vs} {
+                set e [dict get $s cases $name $n]
+                puts [format "  %-6s %-6s %-8s %s: transient %+.4f mV, second %+.4f mV (leak %+.4f, kick %+.4f)" $style $c $name $n \
+                    [dict get $k d$n] [dict get $e total] [dict get $e leak] [dict get $e kick]]
+                expect {abs([dict get $k d$n] - [dict get $e total]) < 0.1 * $fig} "$style: $c $name $n: the transient's [dict get $k d$n] mV within a tenth of the figure of its second opinion [dict get $e total] mV"
+            }
+        }
+        expect_second "$style extracted $c droop" $fig [dict get $s droop]
     }
   }
 }

@@ -88,10 +88,13 @@ test column.droop_vs_operating_point {
     # column's own step has coupled its kick through the switch, scaled to
     # t_hold) against the leak the operating point gives with the held node on
     # a source (I * t_hold / C): same sign and within 2x where it is above the
-    # transient's resolution (10 uV). Measured: the transient leaks 22 % (held
-    # high) to 75 % (held low) more than the operating point, 5-8 pA at 40x
-    # under the limit (not explained yet). The worst figure is the largest
-    # single-cap change over every case, kick included.
+    # transient's resolution (10 uV). The two agreed only within 22-75 %
+    # until bench_droop ran at gmin 1e-15: ngspice's source stepping, which
+    # its operating point reaches, had left gmin from every node to ground
+    # in the transient (benches/bench_droop.sp; the figures before and after
+    # in hand/README.md, the droop row). The worst figure is the largest
+    # single-cap change over every case, kick included (held against its
+    # second opinion in column.droop_second_opinion).
     set r [cds_schematic $style]
     dict for {c d} [dict get $r droop] {
         set f [dict get $d raw]
@@ -114,6 +117,79 @@ test column.droop_vs_operating_point {
         expect {[tcl::mathfunc::min {*}$cols] < 0.15 && [tcl::mathfunc::max {*}$cols] > 0.6} "$c column low and high in the hold"
     }
   }
+}
+
+test column.droop_second_opinion {
+  foreach style [styles] {
+    puts "  style $style"
+    # the droop figure (the transient's worst single-cap change over t_hold)
+    # against zt::cds::droop_second: each case's leak from the operating point
+    # (I t_hold / C) plus the kick the held node's capacitances couple in from
+    # the nodes that move over the hold (the schematic has none: the leak
+    # alone). Held with expect_second; each case and cap besides within a
+    # tenth of the figure of its second opinion.
+    set r [cds_schematic $style]
+    dict for {c d} [dict get $r droop] {
+        set f [dict get $d raw]
+        set s [dict get $f second]
+        expect {$s ne ""} "$c: the droop has its second opinion"
+        foreach h {vr_0 vs_0} {
+            expect {[dict get $f coupling $h total] == 0.0 && ![dict size [dict get $f coupling $h couple]]} "$c: no capacitance on $h in the schematic"
+        }
+        set fig [dict get $d figures droop]
+        dict for {name k} [dict get $f cases] {
+            foreach n {vr vs} {
+                set e [dict get $s cases $name $n]
+                puts [format "  %-3s %-8s %s: transient %+.4f mV, second %+.4f mV (leak %+.4f, kick %+.4f)" $c $name $n \
+                    [dict get $k d$n] [dict get $e total] [dict get $e leak] [dict get $e kick]]
+                expect {abs([dict get $k d$n] - [dict get $e total]) < 0.1 * $fig} "$c $name $n: the transient's [dict get $k d$n] mV within a tenth of the figure of its second opinion [dict get $e total] mV"
+            }
+        }
+        expect_second "$style $c droop" $fig [dict get $s droop]
+    }
+  }
+}
+
+test column.droop_second_computation {
+    # droop_coupling and droop_second on a netlist written here: the top
+    # subckt's C elements on vr_0 and vs_0 (a port and an inner node, a value
+    # on a continued line, ground and a zero left out of the coupling, a C
+    # in another subckt not read), and the second opinion's leak and kick
+    # from given currents and swings
+    set d [file join $::T(run) droop_second]
+    file mkdir $d
+    set net [file join $d t.spice]
+    zt::write_file $net [join {
+        ".subckt other vr_0 vss" "C9 vr_0 vss 1p" ".ends other"
+        ".subckt tt vdd vss col_0 vr_0 vs_0"
+        "C1 vr_0 col_0 0.2f" "C2 a_1# vr_0 1.5f" "C3 vr_0 vss" "+ 30f" "C4 vr_0 vdd 0" "C5 vs_0 col_0 2e-16"
+        "C6 vr_0 a_1# 0.5f" "X1 vr_0 vss cap_cmim w=7u l=36u"
+        ".ends tt"
+    } \n]
+    set cp [zt::cds::droop_coupling $net tt]
+    expect {abs([dict get $cp vr_0 total] - 32.2e-15) < 1e-21} "vr_0's capacitance: every C on it, ground and zero included ([dict get $cp vr_0 total])"
+    expect {[lsort [dict keys [dict get $cp vr_0 couple]]] eq {col_0 x1.a_1#}} "vr_0 couples to a port by its name and an inner node as x1.<name> ([dict get $cp vr_0 couple])"
+    expect {abs([dict get $cp vr_0 couple x1.a_1#] - 2e-15) < 1e-21 && abs([dict get $cp vs_0 total] - 2e-16) < 1e-22} "two Cs between the same nodes add ($cp)"
+    set nodes [zt::cds::droop_couple_nodes $cp]
+    expect {$nodes eq {col_0 x1.a_1#}} "the nodes droop_deck measures: each once ($nodes)"
+    expect {[zt::cds::spice_value 0.4887f] == 0.4887e-15 && [zt::cds::spice_value 2MEG] == 2e6 && [zt::cds::spice_value 1e-3] == 1e-3} "SPICE values with their suffixes"
+    # one case: vr leaks 30 pA out, the column falls 1 V, the inner node rises 0.5 V
+    set c [lindex [dict get [zt::row droop] cond corners] 0]
+    set held [dict create top_none {vr0 0.96 vs0 0.95}]
+    set op [dict create top_none {ir 30e-12 is -10e-12}]
+    set sw [dict create top_none {-1.0 0.5}]
+    set s [zt::cds::droop_second $c $held $op $cp $sw $nodes]
+    set hc [zt::caps::hold_cap [dict get [zt::corner $c] cap]]
+    set th [dict get [zt::row droop] cond t_hold]
+    set Cr [expr {[dict get $hc vr] + 32.2e-15}]; set Cs [expr {[dict get $hc vs] + 2e-16}]
+    set wr [expr {1e3 * (-30e-12 * $th + 0.2e-15 * -1.0 + 2e-15 * 0.5) / $Cr}]
+    set ws [expr {1e3 * (10e-12 * $th + 2e-16 * -1.0) / $Cs}]
+    puts [format "  vr %+.5f mV (want %+.5f), vs %+.5f mV (want %+.5f)" [dict get $s cases top_none vr total] $wr [dict get $s cases top_none vs total] $ws]
+    expect {abs([dict get $s cases top_none vr total] - $wr) < 1e-9 && abs([dict get $s cases top_none vs total] - $ws) < 1e-9} "the leak I t / C and the kick sum C_k dV_k / C on each cap"
+    expect {abs([dict get $s droop] - max(abs($wr), abs($ws))) < 1e-9 && [dict get $s case] eq "top_none"} "the second opinion is the worst single cap"
+    # a case without its operating point or its swings gives none
+    expect {[zt::cds::droop_second $c $held {} $cp $sw $nodes] eq ""} "no operating point, no second opinion"
+    expect {[zt::cds::droop_second $c $held $op $cp [dict create top_none {-1.0}] $nodes] eq ""} "a swing missing, no second opinion"
 }
 
 test column.noise_static_checks {
