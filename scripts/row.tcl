@@ -17,7 +17,8 @@
 #   -top     the top subckt (default the netlist's file name less .spice)
 #   -samples the noise bench's CDS samples (default the spec's benches noise samples)
 #   -seeds   the Monte Carlo seeds of offset_sigma (default the row's seeds_ci)
-# Prints the figure at each corner and a last line with the verdict.
+# Prints the figure at each corner (and its second opinion where the bench
+# gives one: the droop) and a last line with the verdict.
 # Exit 0 when the row passes, 1 when it fails (a figure past the limit or a
 # bench that gave none), 2 on bad input or when a run gives no result.
 source [file join [file dirname [info script]] .. lib zt.tcl]
@@ -104,6 +105,13 @@ foreach x $results {
         set fs [zt::check::fmt [dict get $x figures $row]]
         if {[dict exists $x figures ${row}_se]} { append fs " +- [zt::check::fmt [dict get $x figures ${row}_se]]" }
         puts [format "%s %s %s: %s %s (limit %s)" $row [dict get $x corner] [dict get $x view] $fs $u [dict get $r limit]]
+        # a figure with a second opinion in its raw result (the droop's
+        # droop_second): both, and their ratio (zt::check::second)
+        if {[dict exists $x raw second droop]} {
+            set sd [zt::check::second [dict get $x figures $row] [dict get $x raw second droop]]
+            puts [format "  second opinion: %s %s, ratio %s (within %s each way: %s)" [zt::check::fmt [dict get $x raw second droop]] $u \
+                [zt::check::fmt [dict get $sd ratio]] [dict get $sd tol] [expr {[dict get $sd ok] ? "yes" : "no"}]]
+        }
     }
 }
 set v [zt::check::row_verdict $row $r $results]
