@@ -44,7 +44,7 @@ from Debian what is missing.
 | `spec/milestone.tcl` | the spec table as fixed at the first milestone, with the hand analysis behind each row (no row revised); `make milestone` and a test hold `spec/spec.tcl` to it |
 | `lib/read.tcl`, `benches/cds_array.sp` | the CDS read of the compiled array: its timing (from the spec's `read` dict), its control sources, the array include |
 | `lib/measure.tcl`, `lib/stats.tcl` | the read benches' `.control` measurement lines and the parse of their `ZT ...` lines; the fit and rms the figures use |
-| `lib/benches_read.tcl`, `lib/benches_droop.tcl`, `lib/benches_noise.tcl`, `benches/bench_{read,inl,buffer,droop,droop_op,noise_static,noise}.sp` | the benches built on the read, deck and figures per bench: read, CDS INL and the buffer's settling; hold droop; CDS noise |
+| `lib/benches_read.tcl`, `lib/benches_droop.tcl`, `lib/benches_noise.tcl`, `benches/bench_{read,inl,buffer,droop,droop_op,noise_static,noise}.sp` | the benches built on the read, deck and figures per bench: read, CDS INL and the buffer's settling; hold droop and its second opinion; CDS noise |
 | `lib/runner.tcl` | `zt::cds::run_view`: the read benches of one view in five stages (`make cds` on the schematic; the sign-off report and the tests run them on the schematic and the extraction); sources the files above |
 | `lib/caps.tcl` | the hold cap of each node from the cds_caps leaf and the kit's MIM density at a cap corner (the droop and noise figures and the hand analysis read it here) |
 | `lib/fill.tcl` | `zt::fill`: the one template filler (every bench, hand and leaf deck); an unfilled `@KEY@` field or a map key the template lacks is an error |

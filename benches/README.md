@@ -14,7 +14,7 @@ extraction (`<top>.pex.<corner>.spice`) drop into the same deck.
 | `cds_array.sp` | (included by the four below) | The compiled array under the CDS read of row 0, filled per corner and view by `lib/read.tcl` from the spec's `read` dict: supplies, the reset level vdd - vrst_below, the bias reference, the read's controls as periodic PULSE sources (start in reset with the row selected; integrate t_int deselected; select; shs open t_win; reset on for t_rst; shr open t_win with the reset still on), a photocurrent out of each row-0 (and row-1) photodiode by its hierarchical net name `x1.pd_<r>_<c>` (the layout labels the same nets, so the extracted view has them too), and a 1 TOhm path on each held node for the operating point. |
 | `bench_read.sp` | (calibration, the report's plot) | One read dark and one at the probe photocurrent (`benches read iprobe`): the CDS per ampere the other benches scale their light by, and the probe read's waveform (`read_wave.txt`, plotted at SS in the sign-off report). |
 | `bench_inl.sp` | cds_inl | One read at each of `benches inl points` photocurrents from dark to the one that moves vr - vs by the row's range (re-scaled once if it falls short). INL: the largest deviation of vr - vs from its best-fit line against the photodiode's own change between the two samples (pd read where each sample switch starts to open), in % of the range; the same against the photocurrent (the photodiode's C(V) included) is printed beside it. |
-| `bench_droop.sp`, `bench_droop_op.sp` | droop | One read (dark: the held signal at the top of the range; lit to the range: at its bottom), then t_hold from the end of the reset sample's window with the column where the array can put it: no row selected, a saturated pixel on row 1 selected (its pd held low by a bench switch), a pixel in reset selected. Figure: the worst single-cap change over t_hold, including the kick the hold's first edges couple in (0.1-0.18 mV on the extraction); vr - vs beside it, and the leak part (the change after the first 0.5 us, scaled to t_hold). The second deck holds each held node on a source at the level the transient held it and reads the leak: I * t_hold / C is the check (the transient leaks 22-76 % more than it, 5-8 pA, not explained yet). |
+| `bench_droop.sp`, `bench_droop_op.sp` | droop | One read (dark: the held signal at the top of the range; lit to the range: at its bottom), then t_hold from the end of the reset sample's window with the column where the array can put it: no row selected, a saturated pixel on row 1 selected (its pd held low by a bench switch), a pixel in reset selected. Figure: the worst single-cap change over t_hold, including the kick the hold's first edges couple in (on the extraction up to +0.25 mV, mostly the T's middle node coming back to vdd through 1.14 fF to vr_0: `array.droop_second_opinion_extracted` at 14688d0); vr - vs beside it, and the leak part (the change after the first 0.5 us, scaled to t_hold); each node the netlist's capacitances couple to a held node is measured over the hold as well. The second deck holds each held node on a source at the level the transient held it and reads the leak. The figure's second opinion (`zt::cds::droop_second`): that leak, I * t_hold / C, plus the kick, the sum of C_k dV_k / C over the coupled nodes; within 1 % of the figure on both views (hand/README.md, the droop row, names the run). Both decks run at gmin 1e-15: at ngspice's 1e-12 the transient kept 9 pS from the held node to ground (bench_droop.sp). |
 | `bench_noise_static.sp`, `bench_noise.sp` | cds_noise (the sources' step: 2 ns, see spec `benches noise`) | The static case (one column from the schematic's leaf subckts, pd on an ideal source at the reset level, the reset switch tracking): `.noise` at the column and an AC impedance give the column's current noise a + b/f; a switch and its hold cap alone give kT/C at -40, 27 and 125 C and the switch's resistance; the column buffer alone on the spec's load (its input on an ideal source at the column's level) gives its full-band output spectrum, its own current noise at its output (its reference ideal) and its reference's at vbp, each a + b/f. `bench_noise.sp` then adds seeded Gaussian sources (devices make no noise in a transient): into each column's node a current, white plus a sum of Lorentzians (`benches noise lorentz`, each node in amperes so its capacitor does not cut the time step) for the 1/f part, sized so its one-sided density is a + b/f (`leaf.noise_source_density` holds it against its own periodogram; ngspice's TRNOISE would give the 1/f part directly, but it draws from a generator `setseed` does not reach: two runs of one deck differed), and each sample switch's thermal noise as a TRRANDOM current across it gated by its control (a series source would need a node the array does not have; ungated it would random-walk the held cap). Run on the static case (its transient rms against the `.noise` it was sized from) and on the array, dark, every column read at every read and then read out by its buffer (vs, then vr, each for t_buf onto the spec's load: the read's timing with the buffer's phase; the buffer's own current noise into each column's out, its reference's into vbp, sized as the column's), for `benches noise samples` samples; the figure is the rms of the buffer's vr read less its vs read, each as the load holds it at the end of its window, over every column's reads (the first, from the cold start, left out; each column's own mean out) with its standard error, and the checker holds figure + `se_k` standard errors against the row. The rms of vr - vs at the hold caps is printed beside it as a part. A figure under the load's sqrt(2kT/C) (no band limit is built before the load) is a bench bug: no figure, the row fails. |
 
 Ideal sources (supplies, the 1 uA bias reference, the step, the photocurrents,

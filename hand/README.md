@@ -179,7 +179,7 @@ holds each bench figure within 2x of them):
 |---|---|---|---|
 | CDS noise ss / ff_hot, uV | 99.9 / 122.7 | 74.9 / 83.8 | the bench. The hand's static case holds pd on an ideal source. In the read pd floats: when the reset releases, the charge on pd is fixed with the column's noise of that instant across the follower's Cgs, and at the signal sample it returns at the column as about k/(1-k) of it (k = Cgs / (Cgs + Cpd), about 0.2 with the 55 fF cap). The column's noise at the release is wide-band: the hold caps are off the column then (325 uV rms at the column in the bench, against 60 uV on a tracking hold cap). 0.25 x 0.85 x 325 uV = 70 uV, added in quadrature to the hand's 84 uV, gives 109 uV at ff_hot; the rest is the floating pd's lower effective gm during the signal sample. Before the pd cap (k 0.7-0.9) this term was 450 uV. It needs the bench's sources to reach 250 MHz: at 10 ns steps the figure was 20-30 % low. |
 | CDS INL tt / ss / ff, % | 0.32 / 0.31 / 0.28 | 0.21 / 0.29 / 0.17 | both, within 0.15 %: the bench adds the T-switch's signal-dependent charge and the read's settling, the hand is the follower path alone. The bench's gain (0.81-0.86) is within 3 % of the DC transfer's. |
-| droop ff_hot, mV | 0.083 | 0.066 | the bench's transient leaks 23 % (held high) to 76 % (held low) more than its own operating point (5-8 pA more); not explained yet. Both are 60x under the limit. |
+| droop ff_hot, mV | 0.0501 (extracted 0.2164) | 0.066 | the bench. Its second opinion (`zt::cds::droop_second`: the operating point's leak I t / C plus the kick, the sum of C_k dV_k / C over the nodes the netlist's capacitances couple to the held node) gives 0.0499 on the schematic (ratio 1.003) and 0.2181 on the extraction (0.992); every case and cap within 2 uV of it (at 14688d0: the schematic by `tclsh scripts/row.tcl <build> droop ff_hot`, both views by the tests `column.droop_second_opinion` and `array.droop_second_opinion_extracted` on fixtures of `run_view` with `{read inl droop}` at ff_hot). The hand is the T-switch's held-side NMOS alone (its gate's tunnelling and its junction at the held end: the droop table of `make hand`); on the bench's held node the column buffer's read switches (`leaves/col_buf`, issue 7, after the hand's droop analysis) feed current back in through the PMOS's drain junction to its n-well at vdd, and the bench's 1 TOhm path takes 1 pA. The extracted figure is mostly kick (the transient's change after its first 0.5 us is within 15 % of the operating point's leak): the gate's fall at the end of the reset sample's window pulls the T's middle node down, the clamp brings it back to vdd at the start of the hold, 0.59 V up (the deck's `ZT dk` lines), and the layout puts 1.14 fF between it and vr_0: 0.59 V x 1.14 fF / 2.8 pF = +0.24 mV; a column falling 0.96 V takes 0.05 mV back through 0.16 fF. Until 7e5a86b the schematic's transient leaked 32 % more than its operating point held high (0.0657 against 0.0499 mV on vr) and 19 % less held low (0.0323 against 0.0401 on vs; at 35921b3, `run_view` with `{read inl droop}` at ff_hot, the figures of `column.droop_vs_operating_point`), a conductance of 9 pS to ground: ngspice 45's source stepping, the third try of the transient's operating point at t = 0 at the bench's tolerances, leaves gmin (1e-12 S) from every node to ground on the matrix diagonal for the transient op and the transient after it, on the held node and the inner nodes of its 8 MIM caps: -9 pS x V t / C is -15.7 uV at 0.96 V and -7.4 uV at 0.45 V, the difference to within 0.4 uV. A 0 V source between a held node on a source and its caps carried a DC current in that transient, and none with the source stepping skipped (`srcsteps=0`) or at gmin 1e-15, which the droop benches now run at. The operating point was right. |
 | settling | see `column.hand_rows_settling_vs_bench` | | within 20 % at each edge and corner |
 
 ## Benches against the hand (issue 7: buffer and Monte Carlo)
