@@ -153,7 +153,8 @@ foreach {b what} $heads { foreach row [zt::rows_of bench_$b] {
                 droop { set k [dict get $raw cases [dict get $raw case]]
                         set e 0.0; dict for {case kk} [dict get $raw cases] { foreach x [list [dict get $kk exp_vr] [dict get $kk exp_vs]] { if {[string is double -strict $x]} { set e [expr {max($e, abs($x))}] } } }
                         set det [format "worst case %s; vr - vs there %.4f mV; the leak part (after the hold's first 0.5 us) %.4f mV, the operating point's leak %.4f mV" \
-                            [dict get $raw case] [dict get $k dcds] [dict get $raw leak] $e] }
+                            [dict get $raw case] [dict get $k dcds] [dict get $raw leak] $e]
+                        if {[dict exists $raw second droop]} { append det [format "; second opinion (the operating point's leak plus the coupled kick) %.4f mV" [dict get $raw second droop]] } }
                 noise { set det [format "part at the hold caps %.1f +- %.1f uV (their sqrt(2kT/C) %.1f uV); the load's sqrt(2kT/C) %.1f uV; %d samples (%d reads x %d columns, the first read left out), lag-1 correlation %.2f; margin with %s standard errors" \
                             [dict get $raw cds_noise_caps] [dict get $raw cds_noise_caps_se] [dict get $raw floor_uv] [dict get $raw floor_out_uv] \
                             [dict get $raw samples] [dict get $raw reads] [dict get $raw cols] [dict get $raw rho1] [dict get $spec se_k]]
