@@ -8,10 +8,11 @@
 .include array.sp
 * the droop is tens of microvolts on a node near 1 V: tolerances under it.
 * gmin 1e-15 (ngspice's default 1e-12): at these tolerances the operating
-* point at t = 0 fails its direct and gmin-stepping tries and goes on to
-* source stepping, which leaves gmin from every node to ground on the matrix
-* diagonal for the transient op and the transient after it (skipping the
-* source stepping, or gmin 1e-15, takes it away). At 1e-12 S a held node
+* point at t = 0 fails its direct and gmin-stepping tries (at ff_hot, on the
+* schematic and the extraction) and goes on to source stepping, which leaves
+* gmin from every node to ground on the matrix diagonal for the transient op
+* and the transient after it (skipping the source stepping, or gmin 1e-15,
+* takes it away). At 1e-12 S a held node
 * carries 9 pS (itself and the inner nodes of its 8 MIM caps), 8.6 pA at
 * 0.96 V beside a leak of about 27 pA: hand/README.md, the droop row
 .options num_threads=1 reltol=1e-5 vntol=1e-8 abstol=1e-14 gmin=1e-15
