@@ -113,6 +113,17 @@ proc zt::check::under_floor {figure other floor} {
     return [expr {$figure < $floor && $other < $floor}]
 }
 
+# The second opinion a result file records beside a row's figure (raw
+# `second`: the figure's own number, as the noise bench writes it, or a dict
+# holding it under the row's name, as the droop bench's), or "" when none.
+proc zt::check::second_of {result row} {
+    if {![dict exists $result raw second]} { return "" }
+    set v [dict get $result raw second]
+    if {[string is double -strict $v]} { return $v }
+    if {[llength $v] % 2 == 0 && [dict exists $v $row]} { return [dict get $v $row] }
+    return ""
+}
+
 # Verdicts of every spec row: dict row -> verdict dict. A row is held at its
 # own corners and at the grid points the spec's grid_held names for it (where
 # make corners found it worse than at the CI corners; CI runs them).

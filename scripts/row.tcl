@@ -20,7 +20,8 @@
 #   -second  hold each figure against its second opinion (the independent
 #            computation its bench records beside it, raw `second`; spec
 #            second_tol) in place of the limit
-# Prints the figure at each corner and a last line with the verdict.
+# Prints the figure at each corner (and its second opinion where the bench
+# gives one) and a last line with the verdict.
 # Exit 0 when the row passes, 1 when it fails (a figure past the limit or a
 # bench that gave none); with -second, 0 when every figure agrees with its
 # second opinion, 1 when one does not; 2 on bad input, when a run gives no
@@ -111,6 +112,14 @@ foreach x $results {
         set fs [zt::check::fmt [dict get $x figures $row]]
         if {[dict exists $x figures ${row}_se]} { append fs " +- [zt::check::fmt [dict get $x figures ${row}_se]]" }
         puts [format "%s %s %s: %s %s (limit %s)" $row [dict get $x corner] [dict get $x view] $fs $u [dict get $r limit]]
+        # a figure with a second opinion in its raw result: both, and their
+        # ratio (zt::check::second)
+        set so [zt::check::second_of $x $row]
+        if {$so ne ""} {
+            set sd [zt::check::second [dict get $x figures $row] $so]
+            puts [format "  second opinion: %s %s, ratio %s (within %s each way: %s)" [zt::check::fmt $so] $u \
+                [zt::check::fmt [dict get $sd ratio]] [dict get $sd tol] [expr {[dict get $sd ok] ? "yes" : "no"}]]
+        }
     }
 }
 if {[dict exists $opt -second]} {
@@ -119,10 +128,11 @@ if {[dict exists $opt -second]} {
     foreach x $results {
         if {![dict exists $x figures $row] || [dict get $x corner] ni $corners} continue
         set at "[dict get $x corner] [dict get $x view]"
-        if {![dict exists $x raw second]} { zt::die "$row at $at: its bench records no second opinion" }
-        set s2 [zt::check::second [dict get $x figures $row] [dict get $x raw second]]
+        set so [zt::check::second_of $x $row]
+        if {$so eq ""} { zt::die "$row at $at: its bench records no second opinion" }
+        set s2 [zt::check::second [dict get $x figures $row] $so]
         puts [format "%s %s: figure %s, second opinion %s %s, ratio %s (within %s each way): %s" $row $at \
-            [zt::check::fmt [dict get $x figures $row]] [zt::check::fmt [dict get $x raw second]] $u \
+            [zt::check::fmt [dict get $x figures $row]] [zt::check::fmt $so] $u \
             [zt::check::fmt [dict get $s2 ratio]] [dict get $s2 tol] [expr {[dict get $s2 ok] ? "agree" : "DISAGREE"}]]
         incr n
         if {![dict get $s2 ok]} { lappend bad $at }
