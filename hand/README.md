@@ -208,18 +208,43 @@ shows the figure scaled by 1.5 and by 1/1.5 failing at the two's real ratio
   signal sample as -g k / (1 - g k) n_r (g the follower path's gain). The
   samples are taken as independent. The buffer's own part is its `.noise`
   spectrum weighted by 4 sin^2(pi f dt) for its two reads dt apart. Against
-  the transient (schematic, 20 samples a corner for the terms, 200 for the
-  figures; @FD_RUN@): @FD_TABLE@
+  the transient (schematic; the second opinion's terms from 9c19e6c's
+  decks, the transient's figures over 200 samples from the column level's
+  run on 3f908ea's benches, `tclsh tests/run.tcl column`):
+
+  | corner | part | vr / vs / release on vs, uV | second opinion, uV | transient, uV | ratio |
+  |---|---|---|---|---|---|
+  | ss | at the caps | 57.3 / 62.5 / 64.6 | 106.6 | 110.8 +- 5.6 | 1.04 |
+  | ss | at the output (buffer 462.3) | | 474.5 | 463.4 +- 23.3 | 0.98 |
+  | ff_hot | at the caps | 61.8 / 65.8 / 61.0 | 108.9 | 112.0 +- 6.0 | 1.03 |
+  | ff_hot | at the output (buffer 446.0) | | 459.1 | 454.8 +- 22.9 | 0.99 |
+
+  (g 0.81, k 0.18: the release's term is what the hand's budget leaves out,
+  and what "the floating pd" paragraph above estimated at 70 uV.)
   The noise_over_sqrt2 case (the figure reported at 1/sqrt(2)) is a planted
   fault; the copy's `scripts/row.tcl ... cds_noise ff_hot -samples 60 -second`
-  fails it: @SQRT2_RUN@.
+  fails it (a7a6679's copy, `tclsh scripts/row.tcl <2x2 netlist> cds_noise
+  ff_hot -samples 60 -second`): figure 302.2 uV against 459.1, ratio 0.658,
+  exit 1; the project the same way: 427.4 against 459.1, ratio 0.931, exit 0.
 - **The kT/C proof** now runs on the noise bench's own transient sources (the
   switch alone on its hold cap, its thermal noise drawn as `bench_noise`
   draws it, sized from its `.noise` at each temperature; `bench_noise_ktc`),
   0.1 V under the column's level, where the switch's time constant on its cap
   is 15-110 ns over the three temperatures at SS (at the column's level it is
   6 us at -40 C, and 0.3 V lower under 3 ns, where two source steps of 2 ns
-  cut its band: the transient then fell 17 % short, measured). @KTC_TABLE@
+  cut its band: the transient then fell 17 % short, measured). Its samples
+  are taken six of the switch's time constants apart (0.1 us at least), 600
+  of them (the decks `zt::cds::noise_ktc_deck` builds at 9c19e6c, run
+  outside the test runner on the compiled 2x2 schematic; the tests print the
+  same lines in `column.noise_static_checks`):
+
+  | corner | -40 C | 27 C | 125 C |
+  |---|---|---|---|
+  | ss: transient / sqrt(kT/C), uV | 29.9 / 31.0 (0.966) | 35.8 / 35.2 (1.019) | 41.2 / 40.5 (1.017) |
+  | ff_hot | 34.1 / 34.2 (0.997) | 38.5 / 38.8 (0.991) | 43.2 / 44.7 (0.966) |
+
+  each with a standard error of 2.9 %; the lag-1 correlation of the samples
+  under 0.07.
 
 ## Benches against the hand (issue 7: buffer and Monte Carlo)
 
