@@ -142,3 +142,57 @@ proc zt::gate::subckt_text {text name} {
     if {$in} { error ".subckt $name has no .ends" }
     return "[join $out \n]\n"
 }
+
+# What a run of the kit's run_drc.py left out of its full deck, read from the
+# logs its decks wrote in rundir (<stem>_<top>_<deck>.log; drcdir is the
+# kit's klayout/tech/drc folder). The full deck: the maximal deck
+# (sg13g2_maximal, off with --disable_extra_rules), the antenna deck (only
+# with --antenna), the density deck when density is 1, and the main deck
+# with every class of its tables: one log "main" (--mp=1) on tables "main"
+# whose switch lines ("FEOL enabled: true", BEOL, OFFGRID, ANGLE, PIN,
+# FORBIDDEN, RECOMMENDED, and any other) all say true but "PreCheck DRC
+# enabled", false; or (--mp>1) one log for each table run_drc.py lists from
+# rule_decks/{feol,beol,forbidden,geometry,pin}, each with recommended rules
+# on and precheck off. Returns one phrase per part missing, "" for none: a
+# switch line missing from a log counts as missing (the check cannot read it).
+proc zt::gate::drc_left_out {rundir stem top drcdir density} {
+    set pre "${stem}_${top}_"
+    set logs [dict create]
+    foreach lf [glob -nocomplain -directory $rundir -- "${pre}*.log"] {
+        dict set logs [string range [file rootname [file tail $lf]] [string length $pre] end] $lf
+    }
+    set out {}
+    set want {sg13g2_maximal antenna}
+    if {$density} { lappend want density }
+    foreach d $want { if {![dict exists $logs $d]} { lappend out "no $d deck" } }
+    if {[dict exists $logs main]} {
+        set t [slurp [dict get $logs main]]
+        if {![regexp -line {tables selected: main\s*$} $t]} { lappend out "main deck not on its table main" }
+        set sw [dict create]
+        foreach {- name v} [regexp -all -inline -line {: ([A-Za-z_ ]+) enabled: (true|false)\.?\s*$} $t] {
+            dict set sw $name $v
+        }
+        foreach name {FEOL BEOL OFFGRID ANGLE PIN FORBIDDEN RECOMMENDED {PreCheck DRC}} {
+            if {![dict exists $sw $name]} { lappend out "main deck log has no line '$name enabled'" }
+        }
+        dict for {name v} $sw {
+            set on [expr {$name eq "PreCheck DRC" ? "false" : "true"}]
+            if {$v ne $on} { lappend out "$name [expr {$on ? {off} : {on}}] in the main deck" }
+        }
+        return $out
+    }
+    if {![dict size [dict remove $logs sg13g2_maximal antenna density]]} { lappend out "no main deck (no log main, nor one of its tables)"; return $out }
+    foreach sub {feol beol forbidden geometry pin} {
+        set files [glob -nocomplain -directory [file join $drcdir rule_decks $sub] *.drc]
+        if {![llength $files]} { lappend out "kit has no rule_decks/$sub tables" }
+        foreach f [lsort $files] {
+            set p [split [file rootname [file tail $f]] _]
+            set name [expr {[llength $p] >= 3 ? [join [lrange $p 2 end] _] : [file rootname [file tail $f]]}]
+            if {![dict exists $logs $name]} { lappend out "no log of the main deck's $sub table $name"; continue }
+            set t [slurp [dict get $logs $name]]
+            if {![regexp -line {RECOMMENDED enabled: true\s*$} $t]} { lappend out "RECOMMENDED not on in table $name" }
+            if {![regexp -line {PreCheck DRC enabled: false\s*$} $t]} { lappend out "PreCheck DRC not off in table $name" }
+        }
+    }
+    return $out
+}

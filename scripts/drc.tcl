@@ -1,12 +1,33 @@
 # drc.tcl GDS TOPCELL RUNDIR ?--density?
 #
-# Runs the IHP SG13G2 KLayout DRC (the kit's run_drc.py: main tables plus the
-# maximal deck; density only with --density) and counts what it found by
-# reading every .lyrdb it wrote, never by its exit code.
+# Runs the IHP SG13G2 KLayout DRC, the kit's full deck through its run_drc.py
+# ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc), and counts what it found
+# by reading every .lyrdb it wrote, never by its exit code. The full deck, as
+# run_drc.py runs it with the options below:
+#   - the main deck (ihp-sg13g2.drc on its tables "main"): the front-end
+#     tables (rule_decks/feol: NWell, PWell:block, nBuLay, Activ and its
+#     filler, ThickGateOx, GatPoly and its filler, pSD, Cont, ContBar, npn
+#     substrate tie, Schottky diode, latch-up), the back-end tables
+#     (rule_decks/beol: Metal1 to TopMetal2 and their fillers, the vias, MIM,
+#     passivation, pads, seal ring, metal slits, LBE), the recommended rules
+#     among them (named ...R: TM2.bR, MIM.gR, Pad.fR, the npn emitter
+#     counts), and the geometry (offgrid, angle), forbidden-layer and pin
+#     tables;
+#   - the maximal deck (rule_decks/sg13g2_maximal.drc, the kit's "extra"
+#     rules, front-end and back-end, none of them in the main deck's tables);
+#   - the antenna deck (rule_decks/antenna.drc: Ant.a to Ant.i);
+#   - density (rule_decks/density.drc) only with --density.
 #
 #   options passed: --run_mode=deep --density_thr=1 --mp=$ZT_DRC_MP (default 1:
 #   the fastest measured for small cells), --antenna (off in run_drc.py by
-#   default; part of the full deck) and --no_density unless --density.
+#   default; part of the full deck) and --no_density unless --density. None
+#   of run_drc.py's switches that drop a part is passed (--no_feol,
+#   --no_beol, --no_offgrid, --no_angle, --no_recommended,
+#   --disable_extra_rules, --precheck_drc, --table), and after the run the
+#   decks' own logs are read to hold that every part ran
+#   (zt::gate::drc_left_out in lib/gate.tcl): a part left out is a tool error.
+#   tests/test_array_drc.tcl holds a layout just past and just inside a rule
+#   of each part (front-end, back-end, maximal, antenna, geometry).
 #
 # Prints one line:  DRC <top> errors=N [rule=count ...] (T s)
 # Writes RUNDIR/drc_summary.tcl, a Tcl dict:
@@ -106,6 +127,11 @@ foreach lf $decklogs {
         fail "tool error: deck did not complete: $lf"
     }
 }
+# The run must have been the full deck: every class of the main deck's tables,
+# the maximal deck and the antenna deck (and density when asked), as the
+# decks' own logs say; a part left out is a tool error, never a pass.
+set left [zt::gate::drc_left_out $rundir $stem $top [file dirname $rundrc] $density]
+if {[llength $left]} { fail "tool error: the run left out part of the full deck: [join $left {; }] (see $rundir)" }
 set reports [lsort [glob -nocomplain -directory $rundir *.lyrdb]]
 if {[llength $reports] == 0} { fail "tool error: no .lyrdb written (see $outf)" }
 
