@@ -329,6 +329,8 @@ dict set zt_spec deliverables {
                        tests {column.fault_switch_missized_fails_offset}}
     fault.clock_edge  {what "planted: a swapped clock edge, the HD2 sign test fails" status unbuilt
                        why "needs the transistor-switch distortion bench (bench.distortion)"}
+    drc.deck_parts    {what "each part of the kit's full DRC deck the gate runs (the main deck's front-end, back-end with a recommended rule, and geometry tables, the maximal deck, the antenna deck) fails the gate one grid step past a rule, naming it, and passes just inside; the case c-drc-feol holds its answers (Act.b)" status built
+                       tests {array.drc_case_c_drc_feol array.drc_cases_cover_each_part array.drc_cases_just_inside_pass array.drc_front_end_case_fails array.drc_back_end_case_fails array.drc_maximal_deck_case_fails array.drc_antenna_case_fails array.drc_geometry_case_fails}}
     gap.redundant_via2 {what "a redundant Via2 removed from a pixel's vss frame" status gap
                        why "DRC and both LVS pass it: the frame stays one net through its other vias, and no check counts vias"}
     lvs.leaf_port_rename {what "a port renamed in the .subckt line of cds_caps or col_bias (the array connects leaves by position, so the top-level LVS does not see it): caught by each leaf's LVS against its own subcircuit" status built
