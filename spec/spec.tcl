@@ -325,6 +325,20 @@ dict set zt_spec deliverables {
                        tests {array.fault_row_select_short_to_column_fails_lvs}}
     fault.spacing_cut {what "planted: a metal spacing cut in one tile, DRC fails" status built
                        tests {array.fault_spacing_cut_fails_drc}}
+    fault.drc_no_feol {what "planted: the DRC gate run without the kit's front-end tables (--no_feol, the issue 28 report), the planted front-end case does not get the project's answer" status built
+                       tests {array.fault_drc_no_feol_caught}}
+    fault.drc_no_beol {what "planted: the DRC gate run without the kit's back-end tables (--no_beol), the planted back-end case does not get the project's answer" status built
+                       tests {array.fault_drc_no_beol_caught}}
+    fault.drc_no_extra_rules {what "planted: the DRC gate run without the kit's maximal deck (--disable_extra_rules), the planted maximal-deck case does not get the project's answer" status built
+                       tests {array.fault_drc_no_extra_rules_caught}}
+    fault.drc_no_antenna {what "planted: the DRC gate run without the kit's antenna deck (no --antenna), the planted antenna case does not get the project's answer" status built
+                       tests {array.fault_drc_no_antenna_caught}}
+    fault.drc_no_offgrid {what "planted: the DRC gate run without the offgrid table (--no_offgrid), the planted geometry case does not get the project's answer" status built
+                       tests {array.fault_drc_no_offgrid_caught}}
+    fault.drc_no_angle {what "planted: the DRC gate run without the angle table (--no_angle), the planted geometry case does not get the project's answer" status built
+                       tests {array.fault_drc_no_angle_caught}}
+    fault.drc_no_recommended {what "planted: the DRC gate run without the kit's recommended rules (--no_recommended), the planted back-end case does not get the project's answer" status built
+                       tests {array.fault_drc_no_recommended_caught}}
     fault.switch_missized {what "planted: a key device mis-sized (column 0's signal switch), the offset row fails" status built
                        tests {column.fault_switch_missized_fails_offset}}
     fault.clock_edge  {what "planted: a swapped clock edge, the HD2 sign test fails" status unbuilt

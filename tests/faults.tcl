@@ -14,6 +14,13 @@
 set ::FAULTS {
     bias_quarter     {gate "settling row at ss (scripts/row.tcl)"              test column.fault_bias_quarter_fails_settling}
     caps_quarter     {gate "CDS noise row at ff_hot (scripts/row.tcl)"         test column.fault_caps_quarter_fails_noise}
+    drc_no_angle     {gate "KLayout full-deck DRC on the planted geometry case" test array.fault_drc_no_angle_caught}
+    drc_no_antenna   {gate "KLayout full-deck DRC on the planted antenna case"  test array.fault_drc_no_antenna_caught}
+    drc_no_beol      {gate "KLayout full-deck DRC on the planted back-end case" test array.fault_drc_no_beol_caught}
+    drc_no_extra_rules {gate "KLayout full-deck DRC on the planted maximal-deck case" test array.fault_drc_no_extra_rules_caught}
+    drc_no_feol      {gate "KLayout full-deck DRC on the planted front-end case" test array.fault_drc_no_feol_caught}
+    drc_no_offgrid   {gate "KLayout full-deck DRC on the planted geometry case" test array.fault_drc_no_offgrid_caught}
+    drc_no_recommended {gate "KLayout full-deck DRC on the planted back-end case (its recommended rule TM2.bR)" test array.fault_drc_no_recommended_caught}
     no_shield        {gate "the layout script's tile check (compile.tcl)"       test array.layout_check_fails_on_missing_shield}
     noise_over_sqrt2 {gate "CDS noise figure's second opinion at ff_hot (scripts/row.tcl -second)" test column.fault_noise_over_sqrt2_fails_second_opinion
                       patch fixtures/c-second-opinion/noise_over_sqrt2.patch}

@@ -6,8 +6,10 @@
 # gate naming exactly those rules, and the same cases just inside must pass
 # (tests/cases/make_drc_cases.tcl writes them into the run folder). The case
 # c-drc-feol's two files, read as they are from ../shared/cases/c-drc-feol
-# beside the project, hold their answers. Every gate run happens once, all
-# at once.
+# beside the project, hold their answers. A copy of the project with one
+# part switched off in scripts/drc.tcl (the planted faults drc_no_*) must not
+# give the project's answer on that part's case. Every gate run happens once,
+# all at once.
 
 # The generator's layouts and manifest (drc_cases.tcl: ok, parts, cases).
 proc drc_cases {} {
@@ -21,10 +23,23 @@ proc drc_cases {} {
 # A file of the case c-drc-feol, where CI has it: beside the project.
 proc c_drc_feol {name} { return [file normalize [file join $zt::root .. shared cases c-drc-feol $name.gds]] }
 
+# The planted faults that switch a part of the deck off: the part's case the
+# copy's gate runs on, and the word its check of the decks' logs says.
+set ::DRC_PART_FAULTS {
+    drc_no_angle       {case geometry says ANGLE}
+    drc_no_antenna     {case antenna  says antenna}
+    drc_no_beol        {case beol     says BEOL}
+    drc_no_extra_rules {case extra    says sg13g2_maximal}
+    drc_no_feol        {case feol     says FEOL}
+    drc_no_offgrid     {case geometry says OFFGRID}
+    drc_no_recommended {case beol     says RECOMMENDED}
+}
+
 # Every gate run of this file, at once: the case's two files (shared/<name>),
 # the layout with every case just inside (ok), each part's past layout
-# (part/<part>). Returns dict job -> {rc verdict line rules}; rules from the
-# run's drc_summary.tcl ({} when the gate wrote none).
+# (part/<part>), each fault's copy on its part's layout (fault/<fault>).
+# Returns dict job -> {rc verdict line rules}; rules from the run's
+# drc_summary.tcl ({} when the gate wrote none).
 proc drc_reach_gates {} {
     return [fixture drc_reach_gates {
         set c [drc_cases]
@@ -36,6 +51,10 @@ proc drc_reach_gates {} {
         dict set jobs ok [list $r/ok [zt::flow::drc_cmd [dict get $c ok gds] [dict get $c ok top] $r/ok]]
         dict for {p d} [dict get $c parts] {
             dict set jobs part/$p [list $r/part_$p [zt::flow::drc_cmd [dict get $d gds] [dict get $d top] $r/part_$p]]
+        }
+        dict for {f d} $::DRC_PART_FAULTS {
+            set pd [dict get $c parts [dict get $d case]]
+            dict set jobs fault/$f [list $r/fault_$f [fault_gate_cmd $f drc [dict get $pd gds] [dict get $pd top] $r/fault_$f]]
         }
         set out [dict create]
         dict for {k v} [zt::flow::parallel $jobs] {
@@ -65,6 +84,29 @@ proc expect_drc_part {part} {
     puts "  drc_$part: [dict get [drc_job part/$part] line]"
     set p [drc_answer_problems part/$part fail $rules]
     expect {![llength $p]} "drc_$part fails naming exactly $rules ([join $p {; }])"
+}
+# A part switched off in a copy's scripts/drc.tcl: the copy's gate on that
+# part's layout does not give the project's answer, and either its check of
+# the decks' logs names the part (a tool error) or the part's rules go unnamed.
+proc expect_drc_fault_caught {f} {
+    set d [dict get $::DRC_PART_FAULTS $f]
+    set part [dict get $d case]
+    set rules [dict get [drc_cases] parts $part rules]
+    set p [drc_answer_problems part/$part fail $rules]
+    expect {![llength $p]} "the project's gate fails drc_$part naming $rules ([join $p {; }])"
+    set g [drc_job fault/$f]
+    puts "  $f copy on drc_$part: [dict get $g line]"
+    set p [drc_answer_problems fault/$f fail $rules]
+    expect {[llength $p] > 0} "the $f copy's gate does not give the project's answer on drc_$part"
+    if {[dict get $g verdict] eq "error"} {
+        set line [dict get $g line]
+        expect {[string match "*left out part of the full deck:*[dict get $d says]*" $line]} \
+            "the $f copy's gate stops on its check of the decks' logs, naming [dict get $d says] ($line)"
+    } else {
+        set unnamed {}
+        foreach r $rules { if {![dict exists [dict get $g rules] $r]} { lappend unnamed $r } }
+        expect {[llength $unnamed] > 0} "the $f copy's gate leaves a rule of drc_$part unnamed ([dict get $g rules])"
+    }
 }
 
 test array.drc_case_c_drc_feol {
@@ -138,4 +180,34 @@ test array.drc_antenna_case_fails {
 }
 test array.drc_geometry_case_fails {
     expect_drc_part geometry
+}
+
+test array.drc_part_faults_listed {
+    # the faults that switch a part off are the drc_no_* faults of the list
+    set listed [lsearch -all -inline [dict keys $::FAULTS] drc_no_*]
+    expect {$listed eq [dict keys $::DRC_PART_FAULTS]} "drc_no_* in ::FAULTS ($listed) are the ones run here"
+    dict for {f d} $::DRC_PART_FAULTS {
+        expect {[dict get $::FAULTS $f test] eq "array.fault_${f}_caught"} "$f is held by array.fault_${f}_caught"
+    }
+}
+test array.fault_drc_no_feol_caught {
+    expect_drc_fault_caught drc_no_feol
+}
+test array.fault_drc_no_beol_caught {
+    expect_drc_fault_caught drc_no_beol
+}
+test array.fault_drc_no_extra_rules_caught {
+    expect_drc_fault_caught drc_no_extra_rules
+}
+test array.fault_drc_no_antenna_caught {
+    expect_drc_fault_caught drc_no_antenna
+}
+test array.fault_drc_no_offgrid_caught {
+    expect_drc_fault_caught drc_no_offgrid
+}
+test array.fault_drc_no_angle_caught {
+    expect_drc_fault_caught drc_no_angle
+}
+test array.fault_drc_no_recommended_caught {
+    expect_drc_fault_caught drc_no_recommended
 }
