@@ -54,7 +54,9 @@ from Debian what is missing.
 | `benches/bench_buffer.sp` | the column buffer's settling into its load within its window |
 | `benches/bench_sampling_ideal.sp`, `lib/sampling.tcl` | the ideal-threshold switch bench that referees the sampling-time forms (`make sdr_ideal`; a short form runs in CI) |
 | `lib/checker.tcl`, `scripts/check.tcl` | figures against the spec (a row's figures from its own bench only; a figure with a standard error held as figure + `se_k` standard errors); the UNMET list |
-| `scripts/drc.tcl`, `scripts/lvs_klayout.tcl`, `scripts/lvs_netgen.tcl` | sign-off gates; both LVS scripts also hold the schematic's top pin order to Magic's extraction (both tools pair pins by name) |
+| `scripts/drc.tcl` | the DRC sign-off gate: the kit's full deck through its `run_drc.py` (`--antenna --no_density --mp=1`): the main deck with every class of its tables (front-end `rule_decks/feol`, back-end `rule_decks/beol` with their recommended `...R` rules, geometry: offgrid and angle, forbidden layers, pins), the maximal deck (`sg13g2_maximal.drc`, the kit's extra rules, front- and back-end) and the antenna deck; density only with `--density`. It reads the decks' own logs to hold that every part ran: a part left out is a tool error (exit 2), never a pass |
+| `tests/test_array_drc.tcl`, `tests/cases/make_drc_cases.tcl` | the DRC gate's reach: for each part (front-end, back-end with TM2.bR, maximal, antenna, geometry) a layout written at test time with that part's cases one grid step past their rules must fail naming exactly them, and all cases just inside must pass; the case `../shared/cases/c-drc-feol` (Act.b at 0.20 um fails, 0.21 um passes; a missing file fails); a copy with each part switched off (faults `drc_no_*`) must not give the project's answer |
+| `scripts/lvs_klayout.tcl`, `scripts/lvs_netgen.tcl` | LVS sign-off gates; both also hold the schematic's top pin order to Magic's extraction (both tools pair pins by name) |
 | `scripts/lvs_leaves.tcl` | the leaf LVS: each leaf cell of the GDS through both tools against its own subcircuit of the compiled netlist (Magic writes `<leaf>.lvs.spice` per leaf) |
 | spec `lvs` | each LVS tool's tolerance for MOS W/L and the MIM cap, with the kit file and line it was read at |
 | `scripts/row.tcl` | one spec row's bench on a compiled schematic at named corners, the row held at those corners: exit 0 pass, 1 fail, 2 error |
