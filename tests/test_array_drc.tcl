@@ -149,6 +149,7 @@ test array.drc_cases_cover_each_part {
     }
     foreach cs [dict get $c cases] {
         set part [dict get $cs part]; set rule [dict get $cs rule]
+        puts "  $part $rule: [dict get $cs what]; inside [dict get $cs inside], past [dict get $cs past]"
         set in {}
         foreach q $parts { foreach pat $names($q) { if {[string match $pat $rule]} { lappend in $q; break } } }
         expect {$in eq [list $part]} "$rule is written by the $part decks alone (found in: $in)"

@@ -25,10 +25,12 @@
 #   geometry  the main deck's geometry tables (rule_decks/geometry: offgrid,
 #             --no_offgrid; angle, --no_angle)
 #
-# Each case is drawn in a slot of its own, 20 um from the next, so no two
-# cases meet in any rule. "inside" is the rule's limit or the nearest value
-# on the 5 nm grid that keeps it, "past" one grid step beyond (one database
-# unit, 1 nm, for the offgrid case).
+# Each case is drawn in a slot of its own, the slots 20 um apart (the widest
+# case, TM2.bR's, is 13 um wide), so that a layout's outcome is its cases'
+# own: drc_ok passes, and each drc_<part> names its part's rules and no
+# other (tests/test_array_drc.tcl holds both). "inside" is the rule's limit
+# or the nearest value on the 5 nm grid that keeps it, "past" one grid step
+# beyond (one database unit, 1 nm, for the offgrid case).
 #
 # Exit 0 on success; on any error one line on stderr and exit 2.
 
