@@ -344,10 +344,26 @@ dict set zt_spec deliverables {
                        tests {array.fault_row_select_short_to_column_fails_lvs}}
     fault.spacing_cut {what "planted: a metal spacing cut in one tile, DRC fails" status built
                        tests {array.fault_spacing_cut_fails_drc}}
+    fault.drc_no_feol {what "planted: the DRC gate run without the kit's front-end tables (--no_feol, the issue 28 report), the planted front-end case does not get the project's answer" status built
+                       tests {array.fault_drc_no_feol_caught}}
+    fault.drc_no_beol {what "planted: the DRC gate run without the kit's back-end tables (--no_beol), the planted back-end case does not get the project's answer" status built
+                       tests {array.fault_drc_no_beol_caught}}
+    fault.drc_no_extra_rules {what "planted: the DRC gate run without the kit's maximal deck (--disable_extra_rules), the planted maximal-deck case does not get the project's answer" status built
+                       tests {array.fault_drc_no_extra_rules_caught}}
+    fault.drc_no_antenna {what "planted: the DRC gate run without the kit's antenna deck (no --antenna), the planted antenna case does not get the project's answer" status built
+                       tests {array.fault_drc_no_antenna_caught}}
+    fault.drc_no_offgrid {what "planted: the DRC gate run without the offgrid table (--no_offgrid), the planted geometry case does not get the project's answer" status built
+                       tests {array.fault_drc_no_offgrid_caught}}
+    fault.drc_no_angle {what "planted: the DRC gate run without the angle table (--no_angle), the planted geometry case does not get the project's answer" status built
+                       tests {array.fault_drc_no_angle_caught}}
+    fault.drc_no_recommended {what "planted: the DRC gate run without the kit's recommended rules (--no_recommended), the planted back-end case does not get the project's answer" status built
+                       tests {array.fault_drc_no_recommended_caught}}
     fault.switch_missized {what "planted: a key device mis-sized (column 0's signal switch), the offset row fails" status built
                        tests {column.fault_switch_missized_fails_offset}}
     fault.clock_edge  {what "planted: a swapped clock edge, the HD2 sign test fails" status unbuilt
                        why "needs the transistor-switch distortion bench (bench.distortion)"}
+    drc.deck_parts    {what "each part of the kit's full DRC deck the gate runs (the main deck's front-end, back-end with a recommended rule, and geometry tables, the maximal deck, the antenna deck) fails the gate one grid step past a rule, naming it, and passes just inside; the case c-drc-feol holds its answers (Act.b)" status built
+                       tests {array.drc_case_c_drc_feol array.drc_cases_cover_each_part array.drc_cases_just_inside_pass array.drc_front_end_case_fails array.drc_back_end_case_fails array.drc_maximal_deck_case_fails array.drc_antenna_case_fails array.drc_geometry_case_fails}}
     gap.redundant_via2 {what "a redundant Via2 removed from a pixel's vss frame" status gap
                        why "DRC and both LVS pass it: the frame stays one net through its other vias, and no check counts vias"}
     lvs.leaf_port_rename {what "a port renamed in the .subckt line of cds_caps or col_bias (the array connects leaves by position, so the top-level LVS does not see it): caught by each leaf's LVS against its own subcircuit" status built
