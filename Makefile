@@ -9,7 +9,7 @@ TCLSH ?= tclsh
 
 TOP := zt_$(ROWS)x$(COLS)_$(STYLE)
 
-.PHONY: all signoff compile test hand cds corners mc sdr_ideal sdr_ideal_short milestone check clean
+.PHONY: all signoff compile test hand cds corners mc sdr_ideal sdr_ideal_short milestone check sizes mim clean
 all: signoff
 
 compile:
@@ -42,6 +42,19 @@ sdr_ideal:
 	$(TCLSH) scripts/sdr_ideal.tcl full
 sdr_ideal_short:
 	$(TCLSH) scripts/sdr_ideal.tcl short
+
+# each size of the spec's sizes (SIZES="RxC ..." to choose) in every built
+# style, all views, through the full DRC deck, both LVS tools and the leaf
+# LVS, with its MIM area against the kit's MIM.gR: a table with each step's
+# wall time and a verdict per size, build/sizes/sizes.md (not in CI: the
+# 32x64 compile alone takes over 8 minutes on 2 cores)
+sizes:
+	$(TCLSH) scripts/sizes.tcl $(SIZES)
+
+# the MIM area of each size (netlist views, no layout; seconds) against the
+# kit's MIM.gR, as CI's leaf.mim_area_of_each_size_against_mim_gr holds it
+mim:
+	$(TCLSH) scripts/mim_budget.tcl
 
 # the spec table against its milestone record
 milestone:

@@ -4,7 +4,9 @@ namespace eval zt::flow {}
 
 # Run several shell commands at once (each in the background, output to a
 # file) and wait for all. jobs: dict name -> {dir cmd}. Returns dict name ->
-# {rc N out TEXT}. Each command is one ngspice/klayout/netgen run with one thread.
+# {rc N out TEXT secs S}, S the job's wall time from its start to the poll
+# that saw it end (within 0.2 s). Each command is one ngspice/klayout/netgen
+# run with one thread.
 # At most max run at once (0: ZT_JOBS when set, else all of them), the next
 # starting as one ends.
 proc zt::flow::parallel {jobs {max 0}} {
@@ -17,6 +19,7 @@ proc zt::flow::parallel {jobs {max 0}} {
     set left [dict keys $jobs]
     set running {}
     set out [dict create]
+    set started [dict create]
     # a progress line every 30 s of waiting: which jobs run, how many are done
     set next [expr {[clock milliseconds] + 30000}]
     while {[llength $left] || [llength $running]} {
@@ -30,6 +33,7 @@ proc zt::flow::parallel {jobs {max 0}} {
             set cmd [lindex [dict get $jobs $name] 1]
             file mkdir $dir
             file delete -force $dir/job.rc
+            dict set started $name [clock milliseconds]
             exec sh -c "( $cmd ) > '$dir/job.out' 2>&1; echo \$? > '$dir/job.rc'" < /dev/null &
             lappend running $name
         }
@@ -38,7 +42,8 @@ proc zt::flow::parallel {jobs {max 0}} {
             set dir [lindex [dict get $jobs $name] 0]
             if {![file exists $dir/job.rc] || [file size $dir/job.rc] == 0} { lappend still $name; continue }
             dict set out $name [dict create rc [string trim [zt::read_file $dir/job.rc]] \
-                out [zt::read_file $dir/job.out]]
+                out [zt::read_file $dir/job.out] \
+                secs [format %.1f [expr {([clock milliseconds] - [dict get $started $name]) / 1000.0}]]]
         }
         set running $still
         if {[llength $running]} { after 200 }
@@ -78,7 +83,8 @@ proc zt::flow::verdict {rc} {
 
 # Run the layout gates on a build folder at once: DRC, both LVS tools on the
 # top (with the pin-order check) and the leaf LVS (each leaf through both
-# tools). Returns dict drc/lvs_klayout/lvs_netgen/lvs_leaves -> {rc verdict line}.
+# tools). Returns dict drc/lvs_klayout/lvs_netgen/lvs_leaves -> {rc verdict
+# line secs dir}: secs the gate's wall time, dir its run folder.
 proc zt::flow::gates {build top rundir} {
     set jobs [dict create \
         drc         [list $rundir/drc [drc_cmd $build/$top.gds $top $rundir/drc]] \
@@ -89,7 +95,8 @@ proc zt::flow::gates {build top rundir} {
     set out [dict create]
     dict for {k v} $r {
         set line [lindex [split [string trim [dict get $v out]] \n] end]
-        dict set out $k [dict create rc [dict get $v rc] verdict [verdict [dict get $v rc]] line $line]
+        dict set out $k [dict create rc [dict get $v rc] verdict [verdict [dict get $v rc]] line $line \
+            secs [dict get $v secs] dir [lindex [dict get $jobs $k] 0]]
     }
     return $out
 }
