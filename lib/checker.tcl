@@ -134,7 +134,9 @@ proc zt::check::unmet_rows {spec verdicts} {
     return $out
 }
 
-# The deliverables in UNMET: every item not built, in the spec's order. ran:
+# The deliverables in UNMET: every item not built (unbuilt, miss, gap, and
+# outside_ci: built and checked only by a make target CI does not run), in
+# the spec's order. ran:
 # optional dict test -> pass|fail of the tests this run ran; a built item one
 # of whose tests failed here is listed too (status "test failed").
 # Returns a list of {id status why}.
@@ -151,8 +153,8 @@ proc zt::check::unmet_items {spec {ran {}}} {
                 }
                 if {[llength $bad]} { lappend out [list $id "test failed" "[dict get $it what]: [join $bad {, }] failed in this run"] }
             }
-            unbuilt - miss - gap { lappend out [list $id $st "[dict get $it what]: [dict get $it why]"] }
-            default { lappend out [list $id "bad status" "status '$st' is not built, unbuilt, miss or gap"] }
+            unbuilt - miss - gap - outside_ci { lappend out [list $id $st "[dict get $it what]: [dict get $it why]"] }
+            default { lappend out [list $id "bad status" "status '$st' is not built, unbuilt, miss, gap or outside_ci"] }
         }
     }
     return $out

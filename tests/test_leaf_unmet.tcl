@@ -75,7 +75,7 @@ test leaf.deliverables_name_existing_tests {
     expect {![llength $bad]} "every built item names tests of the suite ($bad)"
     dict for {id it} [dict get $s deliverables] {
         set st [dict get $it status]
-        expect {$st in {built unbuilt miss gap}} "$id status $st"
+        expect {$st in {built unbuilt miss gap outside_ci}} "$id status $st"
         if {$st ne "built"} { expect {[dict exists $it why] && [string length [dict get $it why]] > 10} "$id says why it is $st" }
         expect {[dict exists $it what]} "$id says what it is"
     }
@@ -95,7 +95,7 @@ test leaf.unmet_lists_rows_and_items {
     expect {[string match "*UNMET (0): none*" $rep]} "all met and built: none ($rep)"
     set miss [zt::check::verdicts $s [list [synth tt s {hi 1.5}]]]
     expect {[zt::check::unmet $s $miss] eq {hi}} "a row missed alone"
-    foreach {st extra} {unbuilt {why "not drawn"} miss {why "off by 2 dB" tests {leaf.t2}} gap {why "no check sees it"}} {
+    foreach {st extra} {unbuilt {why "not drawn"} miss {why "off by 2 dB" tests {leaf.t2}} gap {why "no check sees it"} outside_ci {why "checked by make x at abc"}} {
         set s2 $s
         dict set s2 deliverables b [dict merge [dict create what "thing b" status $st] $extra]
         set un [zt::check::unmet $s2 $ok]
