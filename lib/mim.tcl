@@ -9,9 +9,13 @@
 #                              through its subcircuits: dict {area plates by}
 #   zt::mim::gds_area py gds top layer
 #                              KLayout's merged area of the MIM layer in a GDS
+#   zt::mim::deck_total reports
+#                              the total MIM area the deck states where it
+#                              flags MIM.gR ("" where it does not)
 #   zt::mim::size_area rows cols style out
 #                              compile the size's netlist view (no layout) into
 #                              out and count its plates
+#   zt::mim::agree a b         two counts of one area within half a um2
 #   zt::mim::held spec size area gr
 #                              one size's area against the rule, with the spec's
 #                              listing: dict {verdict pass|miss|fail pct why}
@@ -191,6 +195,21 @@ print("AREA %.6f" % (a * ly.dbu * ly.dbu))
     return $a
 }
 
+# The total MIM area the deck states where it flags MIM.gR ("Total used MIM
+# area is N" in its message, in the DRC gate's reports): the area, or "" when
+# no report states it. Two totals that differ are an error.
+proc zt::mim::deck_total {reports} {
+    set got {}
+    foreach f $reports {
+        foreach {- n} [regexp -all -inline {Total used MIM area is ([0-9.eE+]+)} [read_utf8 $f]] {
+            if {![string is double -strict $n]} { error "deck_total: '$n' in $f is not a number" }
+            if {$n ni $got} { lappend got $n }
+        }
+    }
+    if {[llength $got] > 1} { error "deck_total: the reports state [join $got { and }]" }
+    return [lindex $got 0]
+}
+
 # One size's netlist view compiled into out (compile.tcl -views netlist: no
 # layout, under a second) and its plates counted: dict {area plates build}.
 proc zt::mim::size_area {rows cols style out} {
@@ -200,6 +219,11 @@ proc zt::mim::size_area {rows cols style out} {
     set b [file join $out $top]
     return [dict merge [netlist_area [file join $b $top.spice] $top] [dict create build $b]]
 }
+
+# Do two counts of one area agree (the netlist's and the GDS's, um2)? Within
+# half a um2: the plates sit on the 5 nm grid, so a plate off by one grid
+# step along 36 um moves the area by 0.18 um2 and a whole plate by tens.
+proc zt::mim::agree {a b} { return [expr {abs($a - $b) <= 0.5}] }
 
 # An area as the listing names it: whole um2 when it is one, else 2 decimals.
 proc zt::mim::fmt {a} {

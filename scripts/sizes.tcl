@@ -7,7 +7,8 @@
 # (zt::flow::gates). Each size's MIM is counted on its netlist (the cap_cmim
 # plates) and measured on its GDS (KLayout's merged area of the layer the
 # rule sums), and held against the kit's MIM.gR as its deck applies it
-# (lib/mim.tcl). `make sizes` runs it; CI does not (the 32x64 compile alone
+# (lib/mim.tcl); where the deck flags MIM.gR, the total it states is held
+# to the count too. `make sizes` runs it; CI does not (the 32x64 compile alone
 # takes over 8 minutes on 2 cores): CI holds every size's MIM area to MIM.gR
 # on the netlist (leaf.mim_area_of_each_size_against_mim_gr).
 #
@@ -22,8 +23,9 @@
 #   FAIL   anything else: a gate that fails or errs, a DRC item of another
 #          rule, an over-figure size not listed, a listed miss that is not
 #          over, the netlist's and the GDS's MIM areas apart by more than
-#          0.5 um2, or the deck's MIM.gR items not where the count puts the
-#          area over the figure
+#          0.5 um2 (or the deck's stated total apart from them, or not
+#          read where it flags MIM.gR), or the deck's MIM.gR items not where
+#          the count puts the area over the figure
 # Exit 0 when every size is clean or a listed miss, 1 otherwise, 2 on bad
 # arguments, no kit or a kit deck the MIM reader cannot read.
 source [file join [file dirname [info script]] .. lib zt.tcl]
@@ -61,6 +63,7 @@ set out [file normalize [file join $zt::root build sizes]]
 file mkdir $out
 set t_all [clock milliseconds]
 proc secs_since {t0} { return [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] }
+proc lvs_word {v} { return [string map {pass match fail mismatch} $v] }
 proc say {msg} { puts stderr "sizes: [clock format [clock seconds] -format %H:%M:%S] $msg"; flush stderr }
 
 set rowsout {}
@@ -91,8 +94,13 @@ foreach sz $sizes {
         set t_gates [secs_since $t0]
         # the DRC items by rule, from the gate's summary (none when it erred)
         set rules {}
+        set total ""
         set sf [file join [dict get $g drc dir] drc_summary.tcl]
-        if {[file isfile $sf]} { set rules [dict get [zt::read_file $sf] rules] }
+        if {[file isfile $sf]} {
+            set sum [zt::read_file $sf]
+            set rules [dict get $sum rules]
+            if {[catch {zt::mim::deck_total [dict get $sum reports]} total]} { lappend fails $total; set total "" }
+        }
         set na_a [dict get $na area]
         set h [zt::mim::held $spec $size $na_a $gr]
         # the verdict
@@ -102,8 +110,11 @@ foreach sz $sizes {
         if {[dict get $g drc verdict] eq "error"} { lappend fails "drc error: [dict get $g drc line]" }
         set other [dict remove $rules [dict get $gr rule]]
         if {[dict size $other]} { lappend fails "DRC items of other rules: $other" }
-        if {abs($na_a - $ga) > 0.5} { lappend fails "MIM: the netlist's [zt::mim::fmt $na_a] um2 against the GDS's [zt::mim::fmt $ga] um2" }
+        if {![zt::mim::agree $na_a $ga]} { lappend fails "MIM: the netlist's [zt::mim::fmt $na_a] um2 against the GDS's [zt::mim::fmt $ga] um2" }
         set flagged [dict exists $rules [dict get $gr rule]]
+        if {$flagged && ($total eq "" || ![zt::mim::agree $na_a $total])} {
+            lappend fails "MIM: the deck's stated total '$total' against the count's [zt::mim::fmt $na_a] um2"
+        }
         if {[dict get $g drc verdict] ne "error" && $flagged != [dict get $h over]} {
             lappend fails "the deck [expr {$flagged ? "flags" : "does not flag"}] [dict get $gr rule] where the count puts the area [expr {[dict get $h over] ? "over" : "within"}] the figure"
         }
@@ -117,9 +128,9 @@ foreach sz $sizes {
             set v "clean: DRC 0 items on the full deck, LVS KLayout, netgen and leaves match, MIM [dict get $h why]"
         }
         lappend verdicts "$size $style $v"
-        lappend rowsout [dict create size $size style $style na $na_a ga $ga pct [dict get $h pct] rules $rules \
-            drc [dict get $g drc verdict] lvsk [dict get $g lvs_klayout verdict] lvsn [dict get $g lvs_netgen verdict] \
-            lvsl [dict get $g lvs_leaves verdict] t_compile $t_compile t_mim $t_mim \
+        lappend rowsout [dict create size $size style $style na $na_a ga $ga total $total pct [dict get $h pct] rules $rules \
+            drc [dict get $g drc verdict] lvsk [lvs_word [dict get $g lvs_klayout verdict]] \
+            lvsn [lvs_word [dict get $g lvs_netgen verdict]] lvsl [lvs_word [dict get $g lvs_leaves verdict]] t_compile $t_compile t_mim $t_mim \
             t_drc [dict get $g drc secs] t_lvsk [dict get $g lvs_klayout secs] t_lvsn [dict get $g lvs_netgen secs] \
             t_lvsl [dict get $g lvs_leaves secs] t_gates $t_gates]
         say "$top: $v"
@@ -131,16 +142,17 @@ set t "# Sizes: each specified size compiled and signed off\n\n"
 append t "Commit $commit, `$cmdline`, [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC, [exec nproc] cores visible.\n"
 append t "Kit: [dict get $gr rule] [zt::mim::fmt [dict get $gr limit]] um2 ([dict get $gr deck]:[dict get $gr line], key [dict get $gr key]; layer [join [dict get $gr layer] /]).\n"
 append t "Gates: the kit's full DRC deck (scripts/drc.tcl: run_drc.py --run_mode=deep --antenna --no_density), run_lvs.py --run_mode=deep (lvs_klayout.tcl), netgen with the kit's setup (lvs_netgen.tcl), each leaf through both (lvs_leaves.tcl); wall times in s, the gates run at once ($jobs at a time).\n\n"
-append t "| size | style | MIM netlist (um2) | MIM GDS (um2) | of MIM.gR | DRC items by rule | LVS KLayout | LVS netgen | LVS leaves | compile | MIM count | DRC | LVS KLayout | LVS netgen | LVS leaves | gates (at once) |\n"
-append t "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+append t "| size | style | MIM netlist (um2) | MIM GDS (um2) | MIM the deck states (um2) | of MIM.gR | DRC items by rule | LVS KLayout | LVS netgen | LVS leaves | compile | MIM count | DRC | LVS KLayout | LVS netgen | LVS leaves | gates (at once) |\n"
+append t "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
 foreach r $rowsout {
     if {[dict exists $r error]} {
-        append t "| [dict get $r size] | [dict get $r style] | compile failed: [string map {| / \n { }} [dict get $r error]] |||||||||||||\n"
+        append t "| [dict get $r size] | [dict get $r style] | compile failed: [string map {| / \n { }} [dict get $r error]] ||||||||||||||\n"
         continue
     }
     set rl [expr {[llength [dict get $r rules]] ? [join [lmap {k v} [dict get $r rules] {string cat $k = $v}] {, }] : "0"}]
-    append t [format "| %s | %s | %s | %s | %.1f %% | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |\n" \
-        [dict get $r size] [dict get $r style] [zt::mim::fmt [dict get $r na]] [zt::mim::fmt [dict get $r ga]] [dict get $r pct] \
+    append t [format "| %s | %s | %s | %s | %s | %.1f %% | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |\n" \
+        [dict get $r size] [dict get $r style] [zt::mim::fmt [dict get $r na]] [zt::mim::fmt [dict get $r ga]] \
+        [expr {[dict get $r total] eq "" ? "-" : [zt::mim::fmt [dict get $r total]]}] [dict get $r pct] \
         $rl [dict get $r lvsk] [dict get $r lvsn] [dict get $r lvsl] [dict get $r t_compile] [dict get $r t_mim] \
         [dict get $r t_drc] [dict get $r t_lvsk] [dict get $r t_lvsn] [dict get $r t_lvsl] [dict get $r t_gates]]
 }
