@@ -269,7 +269,11 @@ dict set zt_spec benches {
 #   miss     tests {...} why {...}: built and run, and it shows the
 #            specification's claim not holding (its best figure in why)
 #   gap      why {...}: a damage the gates do not catch (a known gap)
-# UNMET lists every row not met, then every item not built.
+#   outside_ci why {...}: built and checked by a make target that CI does
+#            not run: what ran, at which commit, and what it found; CI does
+#            not show it, so it stands in UNMET
+# UNMET lists every row not met, then every item not built (every status
+# but built).
 dict set zt_spec deliverables {
     leaf.pix3t        {what "3T pixel, photodiode as the kit's junction diode plus a bench current" status built
                        tests {leaf.pix3t_bench_photodiode_and_follower leaf.netlists_parse_and_cover_devices}}
@@ -312,7 +316,7 @@ dict set zt_spec deliverables {
     layout.shields    {what "shield metal between column lines" status built
                        tests {array.layout_check_fails_on_missing_shield array.drc_klayout_full_deck_clean}}
     sim.resim_16x16   {what "DRC, LVS, RC extraction, then re-simulation of the 16x16 array" status unbuilt
-                       why "the 16x16 array is not compiled; extraction and re-simulation run on the 2x2 slice only"}
+                       why "no bench re-simulates the 16x16 array (the extracted benches run on the 2x2 slice only); its DRC, both LVS and its RC extractions run in make sizes, outside CI (spec sizes_run)"}
     proof.ideal_switch_closed_forms {what "an ideal-threshold switch matches the closed forms within 1 dB for x 0.01 to 0.1" status miss
                        tests {leaf.sampling_bench_within_1dB_of_corrected leaf.sampling_seed_forms_disproved_where_wrong}
                        why "the bench holds the corrected forms within 1 dB but misses the specification's nmos_diff, cmos and skewed cmos forms by more than 1 dB (nmos_diff 72.6 dB against 82.1 at x = 0.05); nmos and pmos hold within 0.1 dB"}
@@ -321,7 +325,7 @@ dict set zt_spec deliverables {
     proof.noise_ktc   {what "the noise bench matches kT/C within 10 % at each temperature (its own transient sources on a switch and its hold cap at -40, 27 and 125 C)" status built
                        tests {column.noise_static_checks}}
     proof.sizes_clean {what "all compiled sizes DRC-clean and LVS-matched" status unbuilt
-                       why "only the 2x2 slice is compiled and signed off in CI; none of 1x8, 8x8, 16x16, 32x64 is"}
+                       why "(written below from sizes_run)"}
     fault.no_shield   {what "the layout script fails on a missing shield" status built
                        tests {array.layout_check_fails_on_missing_shield}}
     fault.no_ring     {what "the layout script fails on a missing guard ring" status unbuilt
@@ -347,21 +351,83 @@ dict set zt_spec deliverables {
     lvs.leaf_port_rename {what "a port renamed in the .subckt line of cds_caps or col_bias (the array connects leaves by position, so the top-level LVS does not see it): caught by each leaf's LVS against its own subcircuit" status built
                        tests {array.lvs_leaf_port_rename_caught array.lvs_leaves_match}}
 }
-# Views at each size the specification names: GDS, LEF, SPICE, extracted
-# netlists, the Verilog-A column model and the datasheet.
-foreach zt_size {1x8 8x8 16x16 32x64} {
-    foreach {zt_view zt_why} {
-        gds       "not compiled in CI at this size (the 2x2 slice is)"
-        lef       "no LEF writer"
-        spice     "not compiled in CI at this size (the 2x2 slice is)"
-        extracted "not compiled in CI at this size (the 2x2 slice is)"
-        veriloga  "no Verilog-A column model"
-        datasheet "no datasheet writer (the sign-off report covers the 2x2 slice)"
-    } {
-        dict set zt_spec deliverables view.$zt_view.$zt_size [list what "$zt_view view at $zt_size" status unbuilt why $zt_why]
+# The sizes' sign-off outside CI: the last run of `make sizes`
+# (scripts/sizes.tcl: each size of `sizes` compiled with all its views, then
+# the kit's full DRC deck, both LVS tools on the top and the leaf LVS), its
+# commit and command, and what it found at each size: drc, the DRC items by
+# rule ({} none); lvs, each LVS gate's verdict; mim, the size's MIM area in
+# um2 (its netlist's plates, equal to KLayout's merged MIM of its GDS); and
+# mim_gr, the kit's MIM.gR figure the run read (um2). CI does not run it
+# (the 32x64 compile alone takes over 8 minutes on 2 cores); CI holds every
+# size's MIM area to the kit's MIM.gR on its netlist and holds this record's
+# mim and mim_gr to what it computes (leaf.mim_area_of_each_size_against_mim_gr).
+# The view and proof deliverables of each size are written from this record.
+dict set zt_spec sizes_run {
+    commit f6a372f command "taskset -c 4,5 make sizes (ZT_JOBS=2)" mim_gr 174800
+    sizes {
+        1x8   {drc {} lvs {klayout match netgen match leaves match} mim 32544}
+        8x8   {drc {} lvs {klayout match netgen match leaves match} mim 34560}
+        16x16 {drc {} lvs {klayout match netgen match leaves match} mim 73728}
+        32x64 {drc {MIM.gR 2} lvs {klayout match netgen match leaves match} mim 331776}
     }
 }
-unset zt_size zt_view zt_why
+# Views at each size the specification names: GDS, LEF, SPICE, extracted
+# netlists, the Verilog-A column model and the datasheet. GDS, SPICE and the
+# extractions at each size are written from sizes_run: a size the full deck
+# flags on MIM.gR alone is a miss of its GDS view naming its MIM area and the
+# kit's figure, a clean size is built and checked outside CI, and anything
+# else is an error here (a state with no deliverable written for it).
+# proof.sizes_clean likewise: a miss while a size is, else outside CI. LEF,
+# Verilog-A and the datasheet are not written at any size.
+set zt_spec [apply {{spec} {
+    set run [dict get $spec sizes_run]
+    set at "make sizes at [dict get $run commit]"
+    set clean {}; set over {}; set unmatched {}
+    foreach sz [dict get $spec sizes] {
+        set size [join $sz x]
+        set r [dict get $run sizes $size]
+        set lvs [dict get $r lvs]
+        set lvs_ok [expr {[lsort -unique [dict values $lvs]] eq "match"}]
+        if {!$lvs_ok} { lappend unmatched $size }
+        set lvs_t "LVS [join [lmap {k v} $lvs {string cat [string map {klayout KLayout leaves "leaf LVS"} $k] " " $v}] {, }]"
+        set drc [dict get $r drc]
+        if {![dict size $drc] && $lvs_ok} {
+            lappend clean $size
+            dict set spec deliverables view.gds.$size [list what "gds view at $size" status outside_ci \
+                why "compiled and signed off by $at: DRC 0 items on the kit's full deck, $lvs_t; CI lays out only the 2x2 slice"]
+        } elseif {[dict keys $drc] eq "MIM.gR"} {
+            set m [dict get $r mim]; set g [dict get $run mim_gr]
+            set f [format "%s um2 of MIM, %.1f %% of the kit's %s um2 a chip" $m [expr {100.0 * $m / $g}] $g]
+            lappend over "$size ($f; [dict get $drc MIM.gR] items)"
+            dict set spec deliverables view.gds.$size [list what "gds view at $size" status miss \
+                tests {leaf.mim_area_of_each_size_against_mim_gr} \
+                why "the kit's full deck flags MIM.gR: $f ([dict get $drc MIM.gR] items, $at); no other DRC item, $lvs_t"]
+        } else {
+            error "spec sizes_run: $size has DRC items {$drc} and $lvs_t: no deliverable is written for that"
+        }
+        foreach {view st why} [list \
+            lef       unbuilt    "no LEF writer" \
+            spice     outside_ci "compiled in CI at this size for its MIM count (netlist view only); matched against its layout by $at: $lvs_t" \
+            extracted outside_ci "Magic's extractions (LVS and each CI corner's RC) made by $at; netgen matched the LVS one against the schematic ([dict get $lvs netgen]); no bench runs on them" \
+            veriloga  unbuilt    "no Verilog-A column model" \
+            datasheet unbuilt    "no datasheet writer (the sign-off report covers the 2x2 slice)"] {
+            dict set spec deliverables view.$view.$size [list what "$view view at $size" status $st why $why]
+        }
+    }
+    set why "CI signs off the 2x2 slice only and holds each size's MIM area to the kit's MIM.gR on its netlist; $at:"
+    if {[llength $over]} { append why " not DRC-clean, MIM.gR: [join $over {, }];" }
+    if {[llength $clean]} { append why " DRC 0 items on the full deck and LVS matched: [join $clean {, }];" }
+    if {[llength $unmatched]} { append why " LVS not matched: [join $unmatched {, }]" } else { append why " every size LVS-matched (KLayout, netgen, leaves)" }
+    set item [dict create what "all compiled sizes DRC-clean and LVS-matched" why $why]
+    if {[llength $over] || [llength $unmatched]} {
+        dict set item status miss
+        dict set item tests {leaf.mim_area_of_each_size_against_mim_gr}
+    } else {
+        dict set item status outside_ci
+    }
+    dict set spec deliverables proof.sizes_clean $item
+    return $spec
+}} $zt_spec]
 
 # A statistical figure (the CDS noise: an rms over a finite count of samples)
 # comes with its standard error; the checker holds figure + se_k standard

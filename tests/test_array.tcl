@@ -258,6 +258,27 @@ test array.cell_height_stretch_measured {
   }
 }
 
+test array.mim_area_netlist_vs_gds {
+  foreach style [styles] {
+    # the MIM count CI holds every size to (the netlist's cap_cmim plates,
+    # leaf.mim_area_of_each_size_against_mim_gr) against KLayout's merged
+    # area of the layer the kit's MIM.gR sums, on the slice's GDS; make sizes
+    # does the same at every specified size
+    set b [array_build $style]; set t [top_of $style]
+    set gr [zt::mim::gr [zt::kit]]
+    set n [zt::mim::netlist_area $b/$t.spice $t]
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set g [zt::mim::gds_area $py $b/$t.gds $t [dict get $gr layer]]
+    puts [format "  %s: MIM %s um2 on the netlist (%d plates), %s um2 on the GDS (layer %s), %.1f %% of %s" $style \
+        [zt::mim::fmt [dict get $n area]] [dict get $n plates] [zt::mim::fmt $g] [join [dict get $gr layer] /] \
+        [expr {100.0 * $g / [dict get $gr limit]}] [dict get $gr rule]]
+    expect {[dict get $n area] > 0 && [zt::mim::agree [dict get $n area] $g]} "$style: the netlist's and the GDS's MIM agree"
+    # one plate more or less on either side is caught
+    set plate [expr {[dict get $n area] / [dict get $n plates]}]
+    foreach k {1 -1} { expect {![zt::mim::agree [dict get $n area] [expr {$g + $k * $plate}]]} "$style: a plate's area ($plate um2) apart does not agree" }
+  }
+}
+
 test array.row_gates_edges_on_measured_figures {
   foreach style [styles] {
     # each measured row, on this run's real figures (schematic and extracted):
