@@ -53,12 +53,26 @@ test top.nokit_compile_and_gates {
         expect {[llength [split [string trim $msg] \n]] == 1} "one line"
         expect {[llength $files] == 0 && [llength $tmps] == 0} "no partial build folder"
         set d [file join $::T(run) nokit]
-        foreach {s a} [list drc.tcl [list x.gds t $d] lvs_klayout.tcl [list x.gds t x.cdl $d] lvs_netgen.tcl [list x.spice y.spice t $d]] {
+        foreach {s a} [list drc.tcl [list x.gds t $d] lvs_klayout.tcl [list x.gds t x.cdl $d] lvs_netgen.tcl [list x.spice y.spice t $d] \
+                sizes.tcl {} mim_budget.tcl [list -out $d/mim]] {
             lassign [run_cmd tclsh [zt::flow::script $s] {*}$a] rc msg
             expect {$rc == 2 && [string match "*nokit*" $msg]} "$s with no kit says nokit ($msg)"
         }
     }
     set ::env(PDK_ROOT) $saved
+}
+
+test top.sizes_scripts_bad_input_one_line_error {
+    # make sizes and make mim on bad arguments: one line, exit 2, before any
+    # compile (a size outside 1..256 is refused as compile.tcl refuses it)
+    set d [zt::fresh_dir [file join $::T(run) sizes_bad]]
+    foreach {s args want} [list sizes.tcl {foo} usage sizes.tcl {8x8 0x8} "rows must be" sizes.tcl {8x300} "cols must be" \
+            mim_budget.tcl {-bogus} usage mim_budget.tcl [list -out $d/m extra] usage] {
+        lassign [run_cmd tclsh [zt::flow::script $s] {*}$args] rc msg
+        expect {$rc == 2 && [llength [split [string trim $msg] \n]] == 1 && [string match "*$want*" $msg]} \
+            "$s $args: one line saying $want, exit 2 (exit $rc: $msg)"
+    }
+    expect {![file exists [file join $zt::root build sizes zt_0x8_[first_style]]]} "nothing compiled"
 }
 
 test top.readme_names_the_two_commands {
