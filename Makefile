@@ -46,8 +46,8 @@ sdr_ideal_short:
 # each size of the spec's sizes (SIZES="RxC ..." to choose) in every built
 # style, all views, through the full DRC deck, both LVS tools and the leaf
 # LVS, with its MIM area against the kit's MIM.gR: a table with each step's
-# wall time and a verdict per size, build/sizes/sizes.md (not in CI: the
-# 32x64 compile alone takes over 8 minutes on 2 cores)
+# wall time and a verdict per size, build/sizes/sizes.md (not in CI: 484 s
+# on 2 cores at 08bbf35, README "Sizes and the kit's MIM budget")
 sizes:
 	$(TCLSH) scripts/sizes.tcl $(SIZES)
 

@@ -8,9 +8,10 @@
 # plates) and measured on its GDS (KLayout's merged area of the layer the
 # rule sums), and held against the kit's MIM.gR as its deck applies it
 # (lib/mim.tcl); where the deck flags MIM.gR, the total it states is held
-# to the count too. `make sizes` runs it; CI does not (the 32x64 compile alone
-# takes over 8 minutes on 2 cores): CI holds every size's MIM area to MIM.gR
-# on the netlist (leaf.mim_area_of_each_size_against_mim_gr).
+# to the count too. `make sizes` runs it; CI does not (484 s on 2 cores at
+# 08bbf35, 279 s of it the 32x64 compile: README, "Sizes and the kit's MIM
+# budget"): CI holds every size's MIM area to MIM.gR on the netlist
+# (leaf.mim_area_of_each_size_against_mim_gr).
 #
 # Prints, and writes to build/sizes/sizes.md: the commit and command, one
 # table row per size and style (MIM area from the netlist and the GDS and its

@@ -358,12 +358,13 @@ dict set zt_spec deliverables {
 # rule ({} none); lvs, each LVS gate's verdict; mim, the size's MIM area in
 # um2 (its netlist's plates, equal to KLayout's merged MIM of its GDS); and
 # mim_gr, the kit's MIM.gR figure the run read (um2). CI does not run it
-# (the 32x64 compile alone takes over 8 minutes on 2 cores); CI holds every
+# (484 s on 2 cores at 08bbf35, 279 s of it the 32x64 compile; README has
+# the run's table and times); CI holds every
 # size's MIM area to the kit's MIM.gR on its netlist and holds this record's
 # mim and mim_gr to what it computes (leaf.mim_area_of_each_size_against_mim_gr).
 # The view and proof deliverables of each size are written from this record.
 dict set zt_spec sizes_run {
-    commit f6a372f command "taskset -c 4,5 make sizes (ZT_JOBS=2)" mim_gr 174800
+    commit 08bbf35 command "taskset -c 4,5 make sizes (ZT_JOBS=2)" mim_gr 174800
     sizes {
         1x8   {drc {} lvs {klayout match netgen match leaves match} mim 32544}
         8x8   {drc {} lvs {klayout match netgen match leaves match} mim 34560}

@@ -59,6 +59,8 @@ from Debian what is missing.
 | `benches/bench_sampling_ideal.sp`, `lib/sampling.tcl` | the ideal-threshold switch bench that referees the sampling-time forms (`make sdr_ideal`; a short form runs in CI) |
 | `lib/checker.tcl`, `scripts/check.tcl` | figures against the spec (a row's figures from its own bench only; a figure with a standard error held as figure + `se_k` standard errors); the UNMET list |
 | `scripts/drc.tcl`, `scripts/lvs_klayout.tcl`, `scripts/lvs_netgen.tcl` | sign-off gates; both LVS scripts also hold the schematic's top pin order to Magic's extraction (both tools pair pins by name) |
+| `scripts/sizes.tcl` | `make sizes`: each size of spec `sizes` compiled with all its views through DRC, both LVS tools and the leaf LVS, with its MIM area; a table with each step's wall time and a verdict per size (`build/sizes/sizes.md`) |
+| `lib/mim.tcl`, `scripts/mim_budget.tcl` | a size's MIM area from its netlist's cap_cmim plates (and KLayout's merged MIM of a GDS, and the total the deck states), the kit's MIM.gR read from its deck and rule files, a size held against it with the spec's listing; `make mim` prints each specified size's area and share of it |
 | `scripts/lvs_leaves.tcl` | the leaf LVS: each leaf cell of the GDS through both tools against its own subcircuit of the compiled netlist (Magic writes `<leaf>.lvs.spice` per leaf) |
 | spec `lvs` | each LVS tool's tolerance for MOS W/L and the MIM cap, with the kit file and line it was read at |
 | `scripts/row.tcl` | one spec row's bench on a compiled schematic at named corners, the row held at those corners: exit 0 pass, 1 fail, 2 error |
@@ -97,6 +99,91 @@ netlists' comments, `hand/README.md` and the sign-off report):
 - **Read** (spec `read`): reset level vdd - 0.05 V (where the NMOS switch still
   passes the column's top); select, sample the signal (1 us), reset 0.2 us,
   sample the reset level with the reset on (1 us), integrate 0.2 us deselected.
+
+## Sizes and the kit's MIM budget (issue 27)
+
+The specification names four sizes (spec `sizes`: 1x8, 8x8, 16x16, 32x64)
+and asks that every compiled size be DRC-clean and LVS-matched. All four
+compile, and all four match in both LVS tools and the leaf LVS. **32x64 is
+not DRC-clean with today's caps**: the kit's full deck flags MIM.gR, its
+recommended maximum of MIM a chip, 174,800 um2 (read by `zt::mim::gr` from
+`beol/6_11_mim.drc` and the rule files it takes the figure from), because
+the array holds 331,776 um2 of it, 189.8 %. 1x8, 8x8 and 16x16 are clean.
+UNMET says so: `view.gds.32x64` and `proof.sizes_clean` are misses naming the
+area and the figure, and what only `make sizes` checks (the GDS, SPICE and
+extracted views of the other sizes, the SPICE and extracted views of 32x64)
+stands as `outside_ci` with the commit and the result. The spec's
+`sizes_run` records the run below, and the deliverables of each size are
+written from that record.
+
+What runs where:
+
+- CI lays out and signs off the 2x2 slice only. It holds every specified
+  size's MIM area, counted on the size's compiled netlist view (its
+  cap_cmim plates, through the subcircuits; no layout, seconds), to MIM.gR as
+  the deck applies it: `leaf.mim_area_of_each_size_against_mim_gr` (the case
+  c-mim-budget, its known answers in `tests/fixtures/c-mim-budget`) fails a
+  size over the figure unless the spec lists it as a miss naming its area
+  and the figure, and a listed miss that is not over. Its edges
+  (`tests/test_leaf_mim.tcl`): the made-up sizes 32x33 (within) and 32x34
+  (over), the figure moved to each size's area (equal passes, as in the
+  deck, 0.01 um2 under fails), and copies of the kit's deck missing, garbled
+  or contradicting itself, each an error. `array.mim_area_netlist_vs_gds`
+  holds the count to KLayout's merged MIM (36/0) on the slice's GDS.
+- `make mim` prints the same per size in about a second.
+- `make sizes` (`scripts/sizes.tcl`) compiles each size with all its views
+  and runs the full DRC deck, both LVS tools and the leaf LVS on it; it holds
+  the netlist's MIM count to the GDS's and, where the deck flags MIM.gR, to
+  the total the deck states. It is not in CI: the run below takes 8 minutes
+  on 2 cores, and CI must end within 60 with the rest of the tests.
+
+`taskset -c 4,5 make sizes` with ZT_JOBS=2 at 08bbf35 (the gates run two at
+a time; wall times in s; MIM the netlist's count, equal to the GDS's and, at
+32x64, to the deck's stated total):
+
+| size | MIM (um2) | of MIM.gR | DRC items | LVS KLayout | LVS netgen | leaf LVS | compile | DRC | LVS KLayout | LVS netgen | leaf LVS | gates, at once |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1x8 | 32,544 | 18.6 % | 0 | match | match | match | 3.6 | 33.3 | 5.6 | 0.2 | 25.3 | 33.3 |
+| 8x8 | 34,560 | 19.8 % | 0 | match | match | match | 5.2 | 34.9 | 6.6 | 0.2 | 24.5 | 34.9 |
+| 16x16 | 73,728 | 42.2 % | 0 | match | match | match | 20.3 | 45.4 | 7.8 | 0.6 | 25.7 | 45.4 |
+| 32x64 | 331,776 | 189.8 % | MIM.gR 2 | match | match | match | 279.0 | 61.6 | 13.1 | 4.8 | 24.5 | 61.6 |
+
+Verdicts: 1x8, 8x8 and 16x16 clean; 32x64 the listed miss (MIM.gR alone,
+every LVS match); 484.5 s in all, exit 0. The DRC at each size ran the
+main, maximal and antenna decks (`--no_density`, as on the slice).
+
+**Why 32x64 misses, and what would fit** (analysis; nothing is resized
+here). From `make mim` at 08bbf35: a column holds 4,032 um2 of hold caps
+(cds_caps: 16 plates of 7 x 36 um, 3 pF a side) and 36 um2 a pixel (Cpd,
+8 x 4.5 um). At 32 rows that is 5,184 um2 a column; 64 columns need
+331,776 um2, and the figure holds 33 columns (32x33: 171,072 um2, 32x34:
+176,256). The hold caps alone at 64 columns are 64 x 4,032 = 258,048 um2,
+148 % of the figure. For 32x64 to fit beside the pixels' caps as they are,
+a column's hold caps would have 1,579 um2, 39 % of today's: about 1.2 pF a
+side. Routes, each a design change of its own:
+
+- Smaller hold caps: they are 3 pF for the noise (`leaves/cds_caps`: at
+  2 pF the worst corner measured 124-133 uV at the caps against the 150 uV
+  row), the noise row already misses at the buffer's output, and at 1 pF
+  the planted quarter-bias fault would no longer fail settling. Not without
+  a new noise budget.
+- Hold caps of another device the specification allows: MOS gate
+  capacitance (sg13_lv_nmos/pmos) takes no MIM, but it moves with the held
+  level over the 0.5 V range (INL) and its gate leaks at 125 C (droop); both
+  rows would need their analysis again.
+- Fewer hold-cap pairs: columns sharing one S/H divide the hold caps' area:
+  2:1 gives 32 x 4,032 + 73,728 = 202,752 um2 (still over), 4:1 gives
+  16 x 4,032 + 73,728 = 138,240 um2 (79 %), at two and four times the
+  row's read time.
+- The pixels' Cpd is 73,728 um2 at 32x64 (42 % of the figure); it is there
+  for the CDS noise (450 uV without it, "The column").
+
+MIM.gR is a figure for a whole chip, and the deck runs it among its
+recommended rules (`--no_recommended` would drop it; the gate runs the full
+deck, as the specification asks). Whatever else the chip holds in MIM (the
+next release's column ADC loads the buffer with a 10 x 13 um MIM a column,
+spec `buffer`) comes out of the same 174,800 um2: even 16x16 leaves the rest
+of the chip 57.8 % of it.
 
 ## Adding a style
 
@@ -203,8 +290,9 @@ The spec also lists the specification's deliverables: each leaf and switch
 style, bench, corner and Monte Carlo run, layout feature, view at each size,
 the 16x16 extracted re-simulation, each proof and each planted fault. Each is
 `built` with the tests that show it, or `unbuilt`, `miss` (built, and it shows
-the specification's claim not holding) or `gap` (a damage the gates do not
-catch), each with its reason.
+the specification's claim not holding), `gap` (a damage the gates do not
+catch) or `outside_ci` (built and checked by a make target CI does not run:
+what ran, at which commit, what it found), each with its reason.
 
 UNMET is one list: every row not met (binding or stretch, with its figure and
 where), then every deliverable not built. `make test` and CI print it after
