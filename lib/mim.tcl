@@ -51,8 +51,8 @@ proc zt::mim::read_utf8 {path} {
 # comment, must give the same figure: where they differ the deck is not what
 # this reader understands, and that is an error, as is a missing file, a
 # missing or doubled line, or a figure that is not a number.
-# Returns dict {rule MIM.gR key Mim_gR limit 174800.0 layer {36 0} deck PATH
-# line N files {PATH ...} comment 174800.0}.
+# Returns dict {rule MIM.gR key KEY limit FIGURE layer {LAYER DATATYPE}
+# deck PATH line N files {PATH ...} comment FIGURE}, the figure in um2.
 proc zt::mim::gr {kit} {
     variable drc_dir; variable deck; variable layers; variable json_default; variable json_tech; variable rule
     set dir [file join $kit {*}$drc_dir]

@@ -409,7 +409,7 @@ set zt_spec [apply {{spec} {
         foreach {view st why} [list \
             lef       unbuilt    "no LEF writer" \
             spice     outside_ci "compiled in CI at this size for its MIM count (netlist view only); matched against its layout by $at: $lvs_t" \
-            extracted outside_ci "Magic's extractions (LVS and each CI corner's RC) made by $at; netgen matched the LVS one against the schematic ([dict get $lvs netgen]); no bench runs on them" \
+            extracted outside_ci "Magic's extractions (LVS and each CI corner's RC) made by $at; the LVS one against the schematic in netgen: [dict get $lvs netgen]; no bench runs on them" \
             veriloga  unbuilt    "no Verilog-A column model" \
             datasheet unbuilt    "no datasheet writer (the sign-off report covers the 2x2 slice)"] {
             dict set spec deliverables view.$view.$size [list what "$view view at $size" status $st why $why]
