@@ -294,7 +294,7 @@ test column.noise_static_checks {
     # the kT/C proof on the noise bench's own transient sources (a switch on
     # its hold cap, its thermal noise drawn as bench_noise draws it, sized
     # from its .noise at each temperature): within 10 % of sqrt(kT/C) at -40,
-    # 27 and 125 C, and more than 3 of its standard errors inside that; the
+    # 27 and 125 C, held with se_k of its standard errors inside that; the
     # same from .noise within 10 %; the transient of the static case within
     # 15 % of the .noise it was sized from; the CDS figure (the buffer's
     # output) above sqrt(2kT/C) of the spec's load, and its part at the hold
@@ -309,7 +309,8 @@ test column.noise_static_checks {
                 $c $t [dict get $k tran_uv] [dict get $k se_uv] [dict get $k samples] [dict get $k rho1] $m $h]
             expect {abs([dict get $k ktc_uv] / $h - 1) < 1e-9} "$c the proof's kT/C is the hold cap's"
             expect {abs([dict get $k tran_uv] / $h - 1) < 0.10} "$c the bench's transient sources give kT/C within 10 % at $t C"
-            expect {0.10 * $h - abs([dict get $k tran_uv] - $h) > 3 * [dict get $k se_uv]} "$c at $t C inside 10 % by more than 3 standard errors"
+            set sk [dict get [zt::spec] se_k]
+            expect {0.10 * $h - abs([dict get $k tran_uv] - $h) > $sk * [dict get $k se_uv]} "$c at $t C inside 10 % by more than $sk standard errors (the spec's se_k, as the checker holds a statistical figure)"
             expect {abs($m / $h - 1) < 0.10} "$c kT/C at $t C within 10 % (.noise)"
         }
         set st [dict get $f static_tran_uv]; set sn [dict get $f static_noise_uv]
