@@ -136,22 +136,24 @@ test array.drc_cases_cover_each_part {
     expect {[lsort [dict keys [dict get $c parts]]] eq $parts} "a past layout per part ([dict keys [dict get $c parts]])"
     set decks [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc rule_decks]
     set globs {feol feol/*.drc beol beol/*.drc extra sg13g2_maximal.drc antenna antenna.drc geometry geometry/*.drc}
+    # (an array of its own: the tests share one interpreter)
+    array unset drc_rule_names
     foreach part $parts {
-        set names($part) {}
+        set drc_rule_names($part) {}
         set files [glob -nocomplain -directory $decks {*}[dict get $globs $part]]
         expect {[llength $files] > 0} "the kit has $part decks ([dict get $globs $part])"
         foreach f $files {
             foreach {- n} [regexp -all -inline {\.output\(\s*['"]([^'"]+)['"]} [zt::read_file $f]] {
-                lappend names($part) [regsub -all {#\{[^\}]*\}} $n *]
+                lappend drc_rule_names($part) [regsub -all {#\{[^\}]*\}} $n *]
             }
         }
-        expect {[llength $names($part)] > 0} "the $part decks' rule names read"
+        expect {[llength $drc_rule_names($part)] > 0} "the $part decks' rule names read"
     }
     foreach cs [dict get $c cases] {
         set part [dict get $cs part]; set rule [dict get $cs rule]
         puts "  $part $rule: [dict get $cs what]; inside [dict get $cs inside], past [dict get $cs past]"
         set in {}
-        foreach q $parts { foreach pat $names($q) { if {[string match $pat $rule]} { lappend in $q; break } } }
+        foreach q $parts { foreach pat $drc_rule_names($q) { if {[string match $pat $rule]} { lappend in $q; break } } }
         expect {$in eq [list $part]} "$rule is written by the $part decks alone (found in: $in)"
         expect {$rule in [dict get $c parts $part rules]} "$rule is planted in drc_$part"
         set step [expr {abs([dict get $cs past] - [dict get $cs inside])}]
