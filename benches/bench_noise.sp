@@ -11,10 +11,16 @@
 * sized from.
 * corner @CORNER@ view @VIEW@ case @CASE@
 @CIRCUIT@
-* rshunt: 1 TOhm from every node to ground (under a pA at the supply). The
-* extracted SS transient, with the random sources' steps, stopped at their
-* first steps ("timestep too small") without it: measured; with it it runs.
-.options num_threads=1 reltol=1e-4 rshunt=1e12
+* rshunt: 1 TOhm from every node to ground (under a pA at the supply);
+* method gear in place of the trapezoidal rule. With the random sources'
+* steps the extracted transients stopped at t_init ("timestep too small")
+* without rshunt, and with it alone in some builds (Magic writes an
+* extraction's elements in another order each build): measured on two
+* builds' extractions at SS and FF 125 C. On the schematic the same draws
+* under gear gave 448.1 / 397.2 uV at the output and 101.5 / 104.3 uV at the
+* caps (ss / ff_hot, 20 samples), against 448.8 / 392.1 and 103.1 / 110.3
+* under the trapezoidal rule.
+.options num_threads=1 reltol=1e-4 rshunt=1e12 method=gear
 @SOURCES@
 .control
 set noaskquit

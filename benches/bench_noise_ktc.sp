@@ -11,7 +11,8 @@
 .lib @MODELS@/cornerDIO.lib @DIO@
 .include @NETLIST@
 .temp @TEMP@
-.options num_threads=1 reltol=1e-4
+* the noise bench's own options (benches/bench_noise.sp)
+.options num_threads=1 reltol=1e-4 rshunt=1e12 method=gear
 Vdd vdd 0 @VDD@
 Vk kcol 0 @VCOL@
 Vshr shr 0 @VDD@
