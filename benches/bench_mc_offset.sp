@@ -6,10 +6,10 @@
 * level, then the bottom of the CDS range), each its own transient.
 * The kit's mismatch sections are loaded (array.sp); setseed then reset
 * draws this seed's devices, the same ones for each level. One seed per
-* ngspice run.
+* ngspice run. reltol: lib/mc.tcl (zt::mc::offset_deck).
 * corner @CORNER@ view @VIEW@ seed @SEED@
 .include array.sp
-.options num_threads=1 reltol=1e-4
+.options num_threads=1 reltol=@RELTOL@
 .control
 set noaskquit
 set numdgt=10

@@ -56,47 +56,75 @@ proc zt::mc::offset_files {corner view netlist top} {
     return [zt::cds::run_files [mm $corner] $view $netlist $top [dict create buf 1 hold_reset 1]]
 }
 
-# The deck: one single read per level, each its own transient (vrst at the
-# reset level less the level's drop; setseed before each reset, so every
-# level sees the same devices), each starting as the reads do, the held
-# nodes on the column and the buffer's gate on vr. Measured per read k and
-# column c: the held pair at the read's end and the buffer's two reads,
-# "ZT mc k c vr vs bs br".
-# gain: the read chain's gain from pd to the column (bench_inl's, nominal):
-# a level drop at the column is drop / gain at vrst.
-proc zt::mc::offset_deck {corner view seed cols gain} {
-    set tm [zt::cds::timing 1]
-    set vdd [dict get [zt::corner $corner] vdd]
-    set vtop [expr {$vdd - [dict get $tm vrst_below]}]
-    set t ""; set k 0
+# The offset's measurement after one read's transient, for one column: the
+# held pair at the read's end and the buffer's two reads (vs, then vr, each at
+# the end of its window), echoed as "ZT <tag> vr vs bs br d db": the four
+# levels, then vr - vs and br - bs, each measured in ngspice as a difference
+# (a level is echoed to 6 digits: the buffer's reads near 1.2 V, at the dark
+# level, came in 10 uV steps; br - bs is read on out less bs's echoed value).
+# tm: zt::cds::timing with the buffer's phase.
+proc zt::mc::offset_meas {tm tag vr vs out} {
     dict with tm {
         set tmk [expr {$s0 + $period}]
         set tbs [expr {$s0 + $o_rds + $w_buf}]
         set tbr [expr {$s0 + $o_rdr + $w_buf}]
-        set stop [expr {$tmk + $t_gap}]
     }
+    set t "meas tran m_vr find v($vr) at=$tmk\nmeas tran m_vs find v($vs) at=$tmk\n"
+    append t "meas tran m_bs find v($out) at=$tbs\nmeas tran m_br find v($out) at=$tbr\n"
+    append t "let zt_d = v($vr) - v($vs)\nmeas tran m_d find zt_d at=$tmk\n"
+    append t "set zt_ref = \"\$&m_bs\"\nlet zt_q = v($out) - (\$zt_ref)\n"
+    append t "meas tran m_q0 find zt_q at=$tbs\nmeas tran m_q1 find zt_q at=$tbr\nlet m_db = m_q1 - m_q0\n"
+    append t "echo \"ZT $tag \$&m_vr \$&m_vs \$&m_bs \$&m_br \$&m_d \$&m_db\"\n"
+    return $t
+}
+
+# The vrst that puts the column a level's drop under its reset level:
+# gain, the read chain's gain from pd to the column (bench_inl's, nominal).
+proc zt::mc::level_vrst {corner drop gain} {
+    set vdd [dict get [zt::corner $corner] vdd]
+    set vtop [expr {$vdd - [dict get [zt::spec] read vrst_below]}]
+    return [format %.4f [expr {$vtop - $drop / $gain}]]
+}
+
+# The deck: one single read per level, each its own transient (vrst at the
+# reset level less the level's drop; setseed before each reset, so every
+# level sees the same devices), each starting as the reads do, the held
+# nodes on the column and the buffer's gate on vr. Measured per read k and
+# column c (offset_meas): "ZT mc k c vr vs bs br d db".
+# gain: the read chain's gain from pd to the column (bench_inl's, nominal):
+# a level drop at the column is drop / gain at vrst.
+# reltol: the transient's, reltol_default unless given. At 1e-4 a run's
+# integration error moved every column's offset of that run alike, by a
+# share of the offset's own sigma at the bottom level, more on the
+# extraction (hand/README.md, issue 7's table); column.mc_offset_converged
+# and array.mc_offset_extracted hold the first seed at 1e-5 to itself at 1e-6.
+namespace eval zt::mc { variable reltol_default 1e-5 }
+proc zt::mc::offset_deck {corner view seed cols gain {reltol ""}} {
+    variable reltol_default
+    if {$reltol eq ""} { set reltol $reltol_default }
+    set tm [zt::cds::timing 1]
+    set t ""; set k 0
+    set stop [expr {[dict get $tm s0] + [dict get $tm period] + [dict get $tm t_gap]}]
     foreach {name drop} [levels] {
-        append t "* level $name\nalterparam per = 1\nalterparam vrst = [format %.4f [expr {$vtop - $drop / $gain}]]\n"
+        append t "* level $name\nalterparam per = 1\nalterparam vrst = [level_vrst $corner $drop $gain]\n"
         append t "setseed $seed\nreset\ntran [zt::cds::tstep $tm] $stop\n"
         for {set c 0} {$c < $cols} {incr c} {
-            append t "meas tran m_vr find v(vr_$c) at=$tmk\nmeas tran m_vs find v(vs_$c) at=$tmk\n"
-            append t "meas tran m_bs find v(out_$c) at=$tbs\nmeas tran m_br find v(out_$c) at=$tbr\n"
-            append t "echo \"ZT mc $k $c \$&m_vr \$&m_vs \$&m_bs \$&m_br\"\n"
+            append t [offset_meas $tm "mc $k $c" vr_$c vs_$c out_$c]
         }
         incr k
     }
-    return [zt::fill bench_mc_offset [list @CORNER@ [mm $corner] @VIEW@ $view @SEED@ $seed @LEVELS@ $t]]
+    return [zt::fill bench_mc_offset [list @CORNER@ [mm $corner] @VIEW@ $view @SEED@ $seed @RELTOL@ $reltol @LEVELS@ $t]]
 }
 
-# Parse one seed's output: list of {level col vr vs bs br}.
+# Parse one seed's output: list of {level col vr vs bs br d db}.
 proc zt::mc::parse_offset {text} {
     set lv [dict keys [levels]]
     set out {}
     foreach l [split $text \n] {
         set w [regexp -all -inline {\S+} $l]
         if {[lrange $w 0 1] ne {ZT mc}} continue
-        lassign [lrange $w 2 end] k c vr vs bs br
-        lappend out [list [lindex $lv $k] $c $vr $vs $bs $br]
+        lassign [lrange $w 2 end] k c vr vs bs br d db
+        lappend out [list [lindex $lv $k] $c $vr $vs $bs $br $d $db]
     }
     return $out
 }
@@ -105,13 +133,14 @@ proc zt::mc::parse_offset {text} {
 # {figures {offset_sigma mV} raw {...}}; writes results/bench_mc_<corner>_<view>.tcl.
 # raw: seeds, per level the offsets (mV) at the held pair (caps) and through
 # the buffer (buf), their mean and sigma, and every sample {seed col caps buf}.
-proc zt::mc::run_offset {netlist top view corner n gain rundir resultdir {tag ""}} {
+# reltol: offset_deck's.
+proc zt::mc::run_offset {netlist top view corner n gain rundir resultdir {tag ""} {reltol ""}} {
     set cols [zt::bench::cols_of [zt::bench::top_ports $netlist $top]]
     set files [offset_files $corner $view $netlist $top]
     set tasks {}
     foreach seed [seeds $n] {
         lappend tasks [list $seed [file join $rundir mc${tag}_offset_${view}_${corner}_$seed] \
-            [offset_deck $corner $view $seed $cols $gain] $files]
+            [offset_deck $corner $view $seed $cols $gain $reltol] $files]
     }
     set res [zt::bench::pool $tasks [list zt::mc::progress "offset $view $corner"]]
     return [offset_result $res $n $cols $view $corner $resultdir]
@@ -133,10 +162,11 @@ proc zt::mc::offset_result {res n cols view corner resultdir} {
         set rows [parse_offset [zt::read_file [file join [dict get $res $seed rundir] ngspice.out]]]
         if {[llength $rows] != [llength $lv] * $cols} { lappend bad $seed; continue }
         foreach r $rows {
-            lassign $r l c vr vs bs br
-            if {![string is double -strict $vr] || ![string is double -strict $br] || \
-                ![string is double -strict $vs] || ![string is double -strict $bs]} { lappend bad $seed; continue }
-            dict lappend samples $l [list $seed $c [expr {1e3 * ($vr - $vs)}] [expr {1e3 * ($br - $bs)}]]
+            set num 1
+            foreach x [lrange $r 2 end] { if {![string is double -strict $x]} { set num 0 } }
+            if {!$num} { lappend bad $seed; continue }
+            lassign $r l c vr vs bs br d db
+            dict lappend samples $l [list $seed $c [expr {1e3 * $d}] [expr {1e3 * $db}]]
         }
     }
     set raw [dict create seeds [seeds $n] cols $cols bad $bad]

@@ -168,6 +168,27 @@ proc mc_ci {style} {
     }]
 }
 
+# The offset Monte Carlo's first seed run again at reltol rt against the run
+# r made at its own reltol (zt::mc::reltol_default): the largest change (mV)
+# of any of the seed's offsets, each column and level, held and through the
+# buffer. An error e common to a run's offsets adds e^2 to the figure's
+# sigma^2: 0.2 sigma adds 2 %.
+proc mc_offset_rerun_change {r netlist top view c gain rundir rt} {
+    set seed [lindex [zt::mc::seeds 1] 0]
+    set b [zt::mc::run_offset $netlist $top $view $c 1 $gain $rundir "" rerun $rt]
+    set worst 0.0
+    foreach l [dict keys [zt::mc::levels]] {
+        set first [lmap x [dict get $r raw $l samples] {expr {[lindex $x 0] == $seed ? $x : [continue]}}]
+        set again [dict get $b raw $l samples]
+        if {[llength $first] != [llength $again] || ![llength $first]} { error "$l: seed $seed gave [llength $again] offsets, the run [llength $first]" }
+        foreach x $first y $again {
+            if {[lrange $x 0 1] ne [lrange $y 0 1]} { error "$l: seed and column differ ($x, $y)" }
+            foreach i {2 3} { set worst [expr {max($worst, abs([lindex $x $i] - [lindex $y $i]))}] }
+        }
+    }
+    return $worst
+}
+
 # the planted faults: patches applied to copies of the project (tests/faults/)
 source [file join $zt::root tests faults.tcl]
 

@@ -81,7 +81,8 @@ test array.cds_extracted_near_hand {
 test array.mc_offset_extracted {
     # the offset row after extraction: the CI Monte Carlo on tt's RC
     # extraction (view extracted), held against the limit and against the
-    # schematic's within 1.5x; its mean (the layout's systematic part) printed
+    # schematic's within 1.5x, converged at its reltol; its mean (the layout's
+    # systematic part) printed
   foreach style [styles] {
     set c [lindex [dict get [zt::spec] mismatch corners_ci offset_sigma] 0]
     set n [dict get [zt::row offset_sigma] cond seeds_ci]
@@ -95,6 +96,11 @@ test array.mc_offset_extracted {
             [dict get $r raw $l sigma_buf] [dict get $r raw $l mean_buf] [dict get $s raw $l sigma_buf] [dict get $s raw $l mean_buf]]
     }
     set fx [dict get $r figures offset_sigma]; set fs [dict get $s figures offset_sigma]
+    # converged at its reltol: the first seed again at 1e-6 moves none of
+    # its offsets by 0.2 of the figure
+    set ch [mc_offset_rerun_change $r $net $t extracted $c [zt::mc::inputs [cds_schematic $style] $c gain] [srun mc_ext_rerun $style] 1e-6]
+    puts [format "  %-6s first seed at reltol 1e-6: its offsets within %.1f uV of reltol %s's (figure %.1f uV)" $style [expr {1e3 * $ch}] $zt::mc::reltol_default [expr {1e3 * $fx}]]
+    expect {$ch < 0.2 * $fx} "$style: the first seed's offsets at reltol 1e-6 within 0.2 x the figure of reltol $zt::mc::reltol_default's ([expr {1e3 * $ch}] uV)"
     set v [zt::check::row_verdict offset_sigma [zt::row offset_sigma] [list [list bench [zt::measure offset_sigma] corner $c view extracted figures [dict get $r figures]]]]
     expect {[dict get $v verdict] eq "pass"} "$style: offset passes after extraction ($fx mV)"
     expect {$fx / $fs > 0.67 && $fx / $fs < 1.5} "$style: extracted offset $fx within 1.5x of the schematic's $fs"

@@ -2,7 +2,8 @@
 # seeds; offset and INL at tt, droop at ff_hot, spec mismatch corners_ci) on
 # the compiled 2x2 schematic of every built style, each row held by the
 # spec's one rule; the offset against its second bench (the sample pair
-# alone) and the hand analysis; the run repeated to the last digit; a switch
+# alone) and the hand analysis; the run repeated to the last digit and
+# converged at its reltol; a switch
 # of one column's pair mis-sized failing the offset row (the first style);
 # the decks against the spec.
 
@@ -109,6 +110,21 @@ test column.mc_offset_repeats_exactly {
     set s0 [lindex [dict get $a raw dark samples] 0]
     set s1 [lindex [dict get $a raw dark samples] 2]
     expect {[lindex $s0 2] != [lindex $s1 2]} "seeds differ from each other"
+  }
+}
+
+test column.mc_offset_converged {
+  foreach style [styles] {
+    puts "  style $style"
+    # the Monte Carlo's transients are converged at their reltol: the first
+    # seed run again at reltol 1e-6 moves none of its offsets by 0.2 of the
+    # figure (an error common to a run's offsets that size adds 2 % to it)
+    set c [lindex [dict get [mc_where] offset_sigma] 0]
+    set r [dict get [mc_ci $style] offset_sigma $c]
+    set f [dict get $r figures offset_sigma]
+    set ch [mc_offset_rerun_change $r [slice_netlist $style] [top_of $style] schematic $c [mc_gain $style $c] [srun mc_rerun $style] 1e-6]
+    puts [format "  first seed at reltol 1e-6: its offsets within %.1f uV of reltol %s's (figure %.1f uV)" [expr {1e3 * $ch}] $zt::mc::reltol_default [expr {1e3 * $f}]]
+    expect {$ch < 0.2 * $f} "the first seed's offsets at reltol 1e-6 within 0.2 x the figure of reltol $zt::mc::reltol_default's ([expr {1e3 * $ch}] uV)"
   }
 }
 
