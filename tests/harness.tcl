@@ -5,7 +5,7 @@
 # the planted faults (tests/faults.tcl). A background job sources it with
 # ::T(run) already set to its parent's run folder.
 source [file join [file dirname [info script]] .. lib zt.tcl]
-foreach f {floorplan netlist cdl bench checker flow runner mc grid plot} { source [file join $zt::root lib $f.tcl] }
+foreach f {floorplan netlist cdl bench checker flow runner mc sens grid plot} { source [file join $zt::root lib $f.tcl] }
 source [file join $zt::root hand hand.tcl]
 # Inside the tests a fatal error (no kit, a missing tool) fails the test that
 # met it, with its one-line message, instead of ending the run.
