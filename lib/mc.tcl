@@ -191,63 +191,6 @@ proc zt::mc::offset_result {res n cols view corner resultdir} {
     return [dict create figures $f raw $raw view $view]
 }
 
-# The second bench (bench_mc_pair): the two sample switches and their caps
-# alone, on an ideal source at each level, with the read's windows (both
-# switches on until t_init, as the array bench's held nodes start on their
-# column). "ZT pair k vr vs" per level k.
-# coltop: the column's reset level (bench_read's, nominal); levels drop from it.
-proc zt::mc::pair_deck {corner seed netlist coltop} {
-    set kit [zt::kit]
-    set c [zt::corner [mm $corner]]
-    set tm [zt::cds::timing]
-    set vtop $coltop
-    dict with tm {
-        set ctl ""
-        foreach {n o} [list shs $o_shs shr $o_shr] {
-            set d [expr {$s0 + $o}]
-            append ctl "V$n $n 0 pwl(0 {vdd} $t_init {vdd} [expr {$t_init + $t_edge}] 0 $d 0 [expr {$d + $t_edge}] {vdd} "
-            append ctl "[expr {$d + $t_win}] {vdd} [expr {$d + $t_win + $t_edge}] 0)\n"
-        }
-        set tmk [expr {$s0 + $o_shr_end + $t_gap}]
-    }
-    set lv ""; set k 0
-    foreach {name drop} [levels] {
-        append lv "* level $name\nalterparam vin = [format %.4f [expr {$vtop - $drop}]]\nsetseed $seed\nreset\n"
-        append lv "tran [zt::cds::tstep $tm] [expr {$tmk + [dict get $tm t_gap]}]\n"
-        append lv "meas tran m_vr find v(vr) at=$tmk\nmeas tran m_vs find v(vs) at=$tmk\necho \"ZT pair $k \$&m_vr \$&m_vs\"\n"
-        incr k
-    }
-    return [zt::fill bench_mc_pair [list @CORNER@ [mm $corner] @SEED@ $seed \
-        @MODELS@ [file join $kit libs.tech ngspice models] @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] \
-        @NETLIST@ [file normalize $netlist] @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] @VTOP@ $vtop \
-        @CONTROLS@ $ctl @LEVELS@ $lv @SWITCH@ [zt::bench::switch_leaf $netlist]]]
-}
-
-# Run it over n seeds: per level {n mean sigma} of vr - vs (mV).
-proc zt::mc::run_pair {netlist corner n coltop rundir} {
-    set tasks {}
-    foreach seed [seeds $n] {
-        lappend tasks [list $seed [file join $rundir mc_pair_${corner}_$seed] [pair_deck $corner $seed $netlist $coltop]]
-    }
-    set res [zt::bench::pool $tasks]
-    set lv [dict keys [levels]]
-    set vals [dict create]
-    foreach seed [seeds $n] {
-        foreach l [split [zt::read_file [file join [dict get $res $seed rundir] ngspice.out]] \n] {
-            if {[regexp {^ZT pair (\d+) (\S+) (\S+)} $l -> k vr vs] && [string is double -strict $vr] && [string is double -strict $vs]} {
-                dict lappend vals [lindex $lv $k] [expr {1e3 * ($vr - $vs)}]
-            }
-        }
-    }
-    set out [dict create]
-    foreach l $lv {
-        if {![dict exists $vals $l] || [llength [dict get $vals $l]] < 2} { dict set out $l {n 0}; continue }
-        lassign [stats [dict get $vals $l]] m sg
-        dict set out $l [dict create n [llength [dict get $vals $l]] mean $m sigma $sg]
-    }
-    return $out
-}
-
 # ------------------------------------------------------------------ INL, droop
 
 # One deck run once per seed (setseed before each reset), spread over the

@@ -189,6 +189,18 @@ proc mc_offset_rerun_change {r netlist top view c gain rundir rt} {
     return $worst
 }
 
+# The offset row's second opinion on a style's schematic at the row's CI
+# corner (zt::sens::run: the kit's sigmas propagated through one column's
+# sensitivities, no draw), at the Monte Carlo's levels and gain; the column
+# level holds the schematic's Monte Carlo to it, the array level the
+# extraction's to its recomputation on the extracted netlist.
+proc offset_second {style} {
+    return [fixture offset_second/$style {
+        set c [lindex [dict get [mc_where] offset_sigma] 0]
+        zt::sens::run [slice_netlist $style] $style $c [zt::mc::inputs [cds_schematic $style] $c gain] [srun sens $style]
+    }]
+}
+
 # the planted faults: patches applied to copies of the project (tests/faults/)
 source [file join $zt::root tests faults.tcl]
 

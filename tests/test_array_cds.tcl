@@ -80,31 +80,52 @@ test array.cds_extracted_near_hand {
 
 test array.mc_offset_extracted {
     # the offset row after extraction: the CI Monte Carlo on tt's RC
-    # extraction (view extracted), held against the limit and against the
-    # schematic's within 1.5x, converged at its reltol; its mean (the layout's
-    # systematic part) printed
+    # extraction (view extracted), held against the limit and against its
+    # second opinion, zt::sens::extracted at the worse level: the schematic's
+    # terms that carry 95 % of its power recomputed on the extracted netlist
+    # (each device's fingers, which Magic extracts as instances of their own,
+    # moved together in column 0 by + and in column 1 by - the step that
+    # gives their independent draws in power), the rest carried from the
+    # schematic with the fingers' count; within the spec's second_tol, a
+    # factor 1.5 either way failing. Its mean (the layout's systematic part)
+    # printed beside the schematic's
   foreach style [styles] {
     set c [lindex [dict get [zt::spec] mismatch corners_ci offset_sigma] 0]
     set n [dict get [zt::row offset_sigma] cond seeds_ci]
     set t [top_of $style]
     set net [zt::flow::pex_netlist [array_build $style] $t $c]
-    set r [zt::mc::run_offset $net $t extracted $c $n [zt::mc::inputs [cds_schematic $style] $c gain] \
-        [srun mc_ext $style] [results_of $style]]
+    set gain [zt::mc::inputs [cds_schematic $style] $c gain]
+    set r [zt::mc::run_offset $net $t extracted $c $n $gain [srun mc_ext $style] [results_of $style]]
     set s [dict get [mc_ci $style] offset_sigma $c]
     foreach l [dict keys [zt::mc::levels]] {
         puts [format "  %-6s %-6s extracted sigma %.4f mV mean %+.4f mV; schematic sigma %.4f mV mean %+.4f mV (through the buffer)" $style $l \
             [dict get $r raw $l sigma_buf] [dict get $r raw $l mean_buf] [dict get $s raw $l sigma_buf] [dict get $s raw $l mean_buf]]
     }
-    set fx [dict get $r figures offset_sigma]; set fs [dict get $s figures offset_sigma]
-    # converged at its reltol: the first seed again at 1e-6 moves none of
-    # its offsets by 0.2 of the figure
-    set ch [mc_offset_rerun_change $r $net $t extracted $c [zt::mc::inputs [cds_schematic $style] $c gain] [srun mc_ext_rerun $style] 1e-6]
-    puts [format "  %-6s first seed at reltol 1e-6: its offsets within %.1f uV of reltol %s's (figure %.1f uV)" $style [expr {1e3 * $ch}] $zt::mc::reltol_default [expr {1e3 * $fx}]]
-    expect {$ch < 0.2 * $fx} "$style: the first seed's offsets at reltol 1e-6 within 0.2 x the figure of reltol $zt::mc::reltol_default's ([expr {1e3 * $ch}] uV)"
+    set fx [dict get $r figures offset_sigma]
     set v [zt::check::row_verdict offset_sigma [zt::row offset_sigma] [list [list bench [zt::measure offset_sigma] corner $c view extracted figures [dict get $r figures]]]]
     expect {[dict get $v verdict] eq "pass"} "$style: offset passes after extraction ($fx mV)"
-    expect {$fx / $fs > 0.67 && $fx / $fs < 1.5} "$style: extracted offset $fx within 1.5x of the schematic's $fs"
+    # converged at its reltol: the first seed again at 1e-6 moves none of
+    # its offsets by 0.2 of the figure
+    set ch [mc_offset_rerun_change $r $net $t extracted $c $gain [srun mc_ext_rerun $style] 1e-6]
+    puts [format "  %-6s first seed at reltol 1e-6: its offsets within %.1f uV of reltol %s's (figure %.1f uV)" $style [expr {1e3 * $ch}] $zt::mc::reltol_default [expr {1e3 * $fx}]]
+    expect {$ch < 0.2 * $fx} "$style: the first seed's offsets at reltol 1e-6 within 0.2 x the figure of reltol $zt::mc::reltol_default's ([expr {1e3 * $ch}] uV)"
+    set sch [offset_second $style]
+    set l [dict get $sch worst_level]
+    expect {[dict get $r raw worst_level] eq $l} "$style: the extraction's worse level is the schematic's ($l)"
+    set x [zt::sens::extracted $net $t $style $c $l $gain $sch [srun sens_ext $style]]
+    expect {![llength [dict get $x bad]]} "$style: every recomputed parameter moved and read ([join [dict get $x bad] {; }])"
+    expect {[dict get $x share_recomputed] >= 0.95} "$style: the recomputed terms carry [format %.3f [dict get $x share_recomputed]] of the schematic's power"
+    # the extraction draws each finger: a device of ng fingers is ng instances
+    dict for {path nf} [dict get $x fingers] {
+        expect {$nf == [dict get $sch devices $path ng]} "$style: $path extracted as [dict get $sch devices $path ng] instances (got $nf)"
+    }
+    puts [format "  %-6s %-6s second opinion %.4f mV (schematic's %.4f mV; %d terms recomputed, %d carried)" $style $l \
+        [expr {1e-3 * [dict get $x sigma_buf]}] [expr {1e-3 * [dict get $sch $l sigma_buf]}] [dict get $x recomputed] [dict get $x carried]]
+    expect_second "$style extracted offset sigma, $l level, through the buffer" $fx [expr {1e-3 * [dict get $x sigma_buf]}]
     set arr [zt::read_file [file join [srun mc_ext $style] mc_offset_extracted_${c}_[lindex [zt::mc::seeds $n] 0] array.sp]]
     expect {[string first [file normalize $net] $arr] >= 0} "$style: the extracted decks include $c's RC extraction"
+    set arr [zt::read_file [file join [srun sens_ext $style] sensx_${c}_$l array.sp]]
+    expect {[string first [file normalize $net] $arr] >= 0 && [regexp "cornerMOSlv.lib [dict get [zt::corner $c] mos]\n" $arr]} \
+        "$style: the second opinion runs $c's RC extraction on the nominal models"
   }
 }

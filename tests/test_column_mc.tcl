@@ -1,11 +1,10 @@
 # Column level, mismatch: the CI Monte Carlo (the offset row's seeds_ci
 # seeds; offset and INL at tt, droop at ff_hot, spec mismatch corners_ci) on
 # the compiled 2x2 schematic of every built style, each row held by the
-# spec's one rule; the offset against its second bench (the sample pair
-# alone) and the hand analysis; the run repeated to the last digit and
-# converged at its reltol; a switch
-# of one column's pair mis-sized failing the offset row (the first style);
-# the decks against the spec.
+# spec's one rule; the offset against its second opinion (the kit's sigmas
+# through one column's sensitivities, lib/sens.tcl); the run repeated to the
+# last digit and converged at its reltol; a switch of one column's pair mis-sized failing the offset row
+# (the first style); the decks against the spec.
 
 proc mc_gain {style c} { return [zt::mc::inputs [cds_schematic $style] $c gain] }
 
@@ -46,48 +45,63 @@ test column.mc_rows_pass_by_the_rule {
   }
 }
 
-test column.mc_offset_vs_second_bench_and_hand {
+test column.mc_offset_vs_second_opinion {
   foreach style [styles] {
     puts "  style $style"
-    # the array's offset (held pair) against the switch pair alone on an ideal
-    # source at the same column levels: within 1.5x each way at the level that
-    # sets the figure (the bottom: the pair carries channel charge there), 2x
-    # at the other (dark: the pair is barely on, the turn-on kick settles
-    # through it and, in the array, the follower's output resistance, so the
-    # array's few uV sit above the pair's: 10 against 7 uV measured); the
-    # pair bench against the hand's Pelgrom and charge terms (sqrt 2 of one
-    # sample's sigma): the hand leaves out the threshold's own dependence on
-    # L near minimum length (measured -1.0 mV/nm at tt), so it is low, by
-    # under 2x. The buffer's own offset cancels: through it the sigma stays
-    # within 20 uV rss of the held pair's, where a buffer per level would add
-    # sqrt(2) x the follower's Vth sigma.
+    # the array's offset (the CI Monte Carlo: every column of every seed,
+    # through the buffer) against its second opinion, zt::sens::run: one
+    # column built from its leaves on the nominal models, each mismatch
+    # parameter of every device that carries one sample and not the other
+    # moved by + and - one kit sigma, the half-differences summed in power,
+    # no draw. Held at each level within the spec's second_tol, a factor 1.5
+    # either way failing (expect_second). The follower, select and sink are
+    # common to both samples, and the buffer reads both through one follower:
+    # through it the sigma stays within 20 uV rss of the held pair's, where a
+    # buffer per level would add sqrt(2) x the follower's Vth sigma.
     set c [lindex [dict get [mc_where] offset_sigma] 0]
     set r [dict get [mc_ci $style] offset_sigma $c]
-    set coltop [zt::mc::inputs [cds_schematic $style] $c coltop]
-    set pair [zt::mc::run_pair [slice_netlist $style] $c [mc_n] $coltop [srun mc_pair $style]]
-    set hand [dict get [hand_an $style] $c offset parts]
-    set mm [zt::hand::rows::mismatch_params]
+    set s [offset_second $style]
     set bl [zt::floorplan::shared buffer]
     set d [zt::leafspice::parse [zt::leafspice::leaf_path $zt::root $bl]]
     set fi [zt::leaf::inst $bl follower]
     foreach dev [dict get $d $bl devices] { if {[dict get $dev name] eq $fi} { set p [dict get $dev params] } }
     set pvt [expr {0.0022 * 1e3 / sqrt([zt::leafspice::um [dict get $p w]] * [zt::leafspice::um [dict get $p l]])}]
-    foreach {l hl} {dark reset bottom signal} {
+    # the devices it moves: both switches' every device and the buffer's
+    # devices on vr or vs, never the pixel, the sink or the buffer's follower
+    set sw [zt::bench::switch_leaf [slice_netlist $style]]
+    set devs [dict keys [dict get $s devices]]
+    foreach inst {xshs_0 xshr_0} {
+        foreach role {pass pass_col} {
+            set dv "$inst.[string tolower [zt::leaf::inst $sw $role]]"
+            expect {$dv in $devs} "the second opinion moves $dv ($role)"
+        }
+    }
+    foreach dv [list xbuf_0.[string tolower $fi] xpix_0_0.[string tolower [zt::leaf::inst [zt::floorplan::shared pixel] follower]]] {
+        expect {$dv ni $devs} "the second opinion leaves $dv, common to both samples"
+    }
+    foreach l [dict keys [zt::mc::levels]] {
         set a [dict get $r raw $l]
-        set sp [dict get $pair $l sigma]
-        set sh [expr {sqrt(2) * 1e3 * [dict get $hand $hl sigma]}]
-        puts [format "  %-6s array held %.4f buffer %.4f mV; pair bench %.4f mV; hand %.4f mV (pair/hand %.2f, array/pair %.2f)" \
-            $l [dict get $a sigma_caps] [dict get $a sigma_buf] $sp $sh [expr {$sp / $sh}] [expr {[dict get $a sigma_caps] / $sp}]]
-        expect {[dict get $pair $l n] == [mc_n]} "$l: the pair bench's seeds all read"
-        set k [expr {$l eq [dict get $r raw worst_level] ? 1.5 : 2.0}]
-        expect {[dict get $a sigma_caps] / $sp > 1.0 / $k && [dict get $a sigma_caps] / $sp < $k} "$l array offset within ${k}x of the pair bench's"
+        set o [dict get $s $l]
+        expect {![llength [dict get $o bad]]} "$l: every parameter moved and read ([join [dict get $o bad] {; }])"
+        expect {[llength [dict get $o terms]] == [dict get $s pars]} "$l: [dict get $s pars] terms"
+        puts [format "  %-6s Monte Carlo held %.4f buffer %.4f mV; second opinion held %.4f buffer %.4f mV (%d parameters)" \
+            $l [dict get $a sigma_caps] [dict get $a sigma_buf] [expr {1e-3 * [dict get $o sigma_caps]}] \
+            [expr {1e-3 * [dict get $o sigma_buf]}] [llength [dict get $o terms]]]
+        expect_second "$style offset sigma, $l level, through the buffer" [dict get $a sigma_buf] [expr {1e-3 * [dict get $o sigma_buf]}]
+        # first order holds: each term that carries 1 % of the power moves the
+        # offset by about as much each way, in opposite directions
+        foreach t [dict get $o terms] {
+            lassign $t path par sg cp cm bp bm
+            if {(($bp - $bm) / 2.0) ** 2 < 0.01 * [dict get $o sigma_buf] ** 2} continue
+            expect {$bp * $bm < 0 && abs(abs($bp) / abs($bm) - 1) < 0.25} "$l: $path $par moves the offset $bp and $bm uV at + and - one sigma"
+        }
         expect {abs([dict get $a sigma_buf] ** 2 - [dict get $a sigma_caps] ** 2) < 0.02 ** 2} "$l buffer adds under 20 uV rss"
         expect {[dict get $a sigma_buf] < 0.1 * sqrt(2) * $pvt} "$l buffer's offset cancels (a follower per level: [format %.2f [expr {sqrt(2) * $pvt}]] mV)"
     }
-    set sp [dict get $pair bottom sigma]; set sh [expr {sqrt(2) * 1e3 * [dict get $hand signal sigma]}]
-    expect {$sp / $sh > 0.8 && $sp / $sh < 2.0} "pair bench at the bottom level within 0.8-2x of the hand (low, by L's Vth term)"
-    # the offset bench's figure is the buffer's, at the worse level
+    # the offset bench's figure is the buffer's, at the worse level, the same
+    # level as the second opinion's
     expect {[dict get $r figures offset_sigma] == max([dict get $r raw dark sigma_buf], [dict get $r raw bottom sigma_buf])} "figure is the worse level through the buffer"
+    expect {[dict get $s worst_level] eq [dict get $r raw worst_level]} "the second opinion's worse level is the Monte Carlo's ([dict get $s worst_level])"
   }
 }
 

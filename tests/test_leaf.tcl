@@ -459,7 +459,7 @@ test leaf.style_added_by_the_spec_alone {
         expect {[regexp "\nXshr_0 \[^\n\]* $sw\n" $t] && [regexp "\n.subckt $sw " $t]} "shr_0 is an instance of $sw, copied from its leaf"
         expect {[zt::bench::switch_leaf $dir/build/$top/$top.spice] eq $sw} "the benches find its switch leaf in the netlist"
         # the decks that name devices (the settling bench's operating-point
-        # prints, the static noise bench, the Monte Carlo pair) are the first
+        # prints, the static noise bench, the offset's second opinion) are the first
         # style's, the netlist path and top name aside
         set top0 [zt::floorplan::top_name 2 2 $first]
         zt::write_file $dir/first/$top0.spice $t0
@@ -468,7 +468,11 @@ test leaf.style_added_by_the_spec_alone {
         expect {[string map $m [zt::bench::settling_deck tt schematic $n1 $top {}]] eq [zt::bench::settling_deck tt schematic $n0 $top0 {}]} "settling deck follows the style"
         expect {[string first [zt::leaf::op x1.xshr_0 $sw pass gds] [zt::bench::settling_deck tt schematic $n1 $top {}]] >= 0} "its op prints reach $sw's pass device"
         expect {[string map $m [zt::cds::noise_static_deck ff_hot schematic $n1]] eq [zt::cds::noise_static_deck ff_hot schematic $n0]} "static noise deck follows the style"
-        expect {[string map $m [zt::mc::pair_deck tt 1 $n1 1.1]] eq [zt::mc::pair_deck tt 1 $n0 1.1]} "Monte Carlo pair deck follows the style"
+        expect {[string map $m [zt::sens::deck $n1 zz_made_up tt bottom 0.8 {}]] eq [zt::sens::deck $n0 $first tt bottom 0.8 {}]} "the offset's second-opinion deck follows the style"
+        set moved [lmap d [zt::sens::sample_devices [zt::sens::column $n1 zz_made_up]] {string cat [dict get $d inst] . [dict get $d dev]}]
+        foreach inst {xshs_0 xshr_0} {
+            expect {"$inst.[string tolower [zt::leaf::inst $sw pass]]" in $moved} "the offset's second opinion moves $sw's pass device in $inst"
+        }
         lassign [run_cmd env ZT_SPEC=$dir/spec.tcl tclsh [file join $zt::root compile.tcl] 2 2 zz_bad_tile -views netlist -out $dir/build] rc msg
         expect {$rc != 0 && [llength [split [string trim $msg] \n]] == 1 && [string match "*clock*" $msg]} "compile refuses the bad style in one line ($msg)"
     } finally {

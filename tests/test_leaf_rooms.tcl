@@ -68,7 +68,6 @@ test leaf.fill_every_deck_builder_fills_its_template {
         bench_noise_static [zt::cds::noise_static_deck $c schematic $net] \
         bench_settling [zt::bench::settling_deck $c schematic $net $top {}] \
         bench_mc_offset [zt::mc::offset_deck $c schematic 1 2 0.8] \
-        bench_mc_pair [zt::mc::pair_deck $c 1 $net 1.0] \
         bench_offset_sens [zt::sens::deck $net [first_style] $c bottom 0.8 \
             [zt::sens::params [zt::sens::sample_devices [zt::sens::column $net [first_style]]] [zt::sens::kit_sigmas]]] \
         bench_offset_sens_array [zt::sens::array_deck $c extracted bottom "tran 5e-9 1e-6\n"] \
