@@ -392,7 +392,7 @@ proc zt::sens::extracted {pexnet top style corner level gain sch rundir {share 0
         lassign $t path p sg cp cm bp bm
         list $path $p [expr {($cp - $cm) / 2.0}] [expr {($bp - $bm) / 2.0}]
     }]
-    set half [lsort -real -decreasing -index 3 [lmap h $half {lreplace $h 3 3 [expr {abs([lindex $h 3])}]}]]
+    set half [lsort -real -decreasing -index 4 [lmap h $half {linsert $h end [expr {abs([lindex $h 3])}]}]]
     set tot 0.0; foreach h $half { set tot [expr {$tot + [lindex $h 3] ** 2}] }
     set pick {}; set rest {}; set acc 0.0
     foreach h $half {
