@@ -9,7 +9,7 @@
 * per mismatch parameter and sign, each parameter moved by one of the
 * kit's sigmas (alter), echoed back as the device holds it, and set back.
 * The offset is measured as the Monte Carlo's (zt::mc::offset_meas).
-* reltol 1e-5, as the Monte Carlo's (bench_mc_offset).
+* reltol: the Monte Carlo's (zt::mc::reltol_default, lib/mc.tcl).
 * corner @CORNER@ level @LEVEL@
 .lib @MODELS@/cornerMOSlv.lib @MOS@
 .lib @MODELS@/cornerCAP.lib @CAP@
@@ -17,7 +17,7 @@
 .include @NETLIST@
 .include bench_refs.spice
 .temp @TEMP@
-.options num_threads=1 reltol=1e-5
+.options num_threads=1 reltol=@RELTOL@
 .param vdd=@VDD@ vrst=@VRST@
 Vdd vdd 0 {vdd}
 Vss vss 0 0

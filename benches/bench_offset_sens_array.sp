@@ -6,10 +6,10 @@
 * that draw one device's mismatch moved together, column 0's by + the step
 * and column 1's by - it (the columns share no node the offset reads), each
 * echoed back as the instance holds it, and set back.
-* reltol 1e-5, as the Monte Carlo's (bench_mc_offset).
+* reltol: the Monte Carlo's (zt::mc::reltol_default, lib/mc.tcl).
 * corner @CORNER@ view @VIEW@ level @LEVEL@
 .include array.sp
-.options num_threads=1 reltol=1e-5
+.options num_threads=1 reltol=@RELTOL@
 .control
 set noaskquit
 @RUNS@

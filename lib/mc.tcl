@@ -60,7 +60,7 @@ proc zt::mc::offset_files {corner view netlist top} {
 # held pair at the read's end and the buffer's two reads (vs, then vr, each at
 # the end of its window), echoed as "ZT <tag> vr vs bs br d db": the four
 # levels, then vr - vs and br - bs, each measured in ngspice as a difference
-# (a level is echoed to 6 digits: the buffer's reads near 1.2 V, at the dark
+# (a level is echoed to 6 digits: the buffer's reads near 1 V, at the dark
 # level, came in 10 uV steps; br - bs is read on out less bs's echoed value).
 # tm: zt::cds::timing with the buffer's phase.
 proc zt::mc::offset_meas {tm tag vr vs out} {

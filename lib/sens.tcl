@@ -192,7 +192,7 @@ proc zt::sens::deck {netlist style corner level gain pars {vcol ""}} {
         foreach e $els { append r "alter $e\[$p\] = [format %.12g $nom]\n" }
     }
     lassign [controls $tm] ctl init
-    return [zt::fill bench_offset_sens [list @CORNER@ $corner @LEVEL@ $level \
+    return [zt::fill bench_offset_sens [list @CORNER@ $corner @LEVEL@ $level @RELTOL@ $zt::mc::reltol_default \
         @MODELS@ [file join $kit libs.tech ngspice models] @MOS@ [dict get $c mos] @CAP@ [dict get $c cap] @DIO@ [dict get $c dio] \
         @NETLIST@ [file normalize $netlist] @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] \
         @VRST@ [zt::mc::level_vrst $corner $drop $gain] \
@@ -286,7 +286,8 @@ proc zt::sens::run {netlist style corner gain rundir {which sample} {coltop ""}}
 
 # The array's deck (bench_offset_sens_array) around a level's runs.
 proc zt::sens::array_deck {corner view level runs} {
-    return [zt::fill bench_offset_sens_array [list @CORNER@ $corner @VIEW@ $view @LEVEL@ $level @RUNS@ $runs]]
+    return [zt::fill bench_offset_sens_array [list @CORNER@ $corner @VIEW@ $view @LEVEL@ $level \
+        @RELTOL@ $zt::mc::reltol_default @RUNS@ $runs]]
 }
 
 # The instances of an extracted netlist that draw a schematic device's
