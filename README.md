@@ -49,7 +49,8 @@ from Debian what is missing.
 | `lib/caps.tcl` | the hold cap of each node from the cds_caps leaf and the kit's MIM density at a cap corner (the droop and noise figures and the hand analysis read it here) |
 | `lib/fill.tcl` | `zt::fill`: the one template filler (every bench, hand and leaf deck); an unfilled `@KEY@` field or a map key the template lacks is an error |
 | `lib/plot.tcl` | PNG plots for the report (gnuplot): the read's waveform at SS, the Monte Carlo offset histogram |
-| `lib/mc.tcl`, `benches/bench_mc_offset.sp`, `benches/bench_mc_pair.sp`, `scripts/mc.tcl` | Monte Carlo over the kit's mismatch sections, seeds fixed and listed: the offset row (same input on both samples, through the column buffer), INL and droop per seed, each row held at mean + 3 sigma; `make mc` runs the offset row's `seeds_full` (500) at every corner the rows name, CI the `seeds_ci` (40) |
+| `lib/mc.tcl`, `benches/bench_mc_offset.sp`, `scripts/mc.tcl` | Monte Carlo over the kit's mismatch sections, seeds fixed and listed: the offset row (same input on both samples, through the column buffer), INL and droop per seed, each row held at mean + 3 sigma; `make mc` runs the offset row's `seeds_full` (500) at every corner the rows name, CI the `seeds_ci` (40) |
+| `lib/sens.tcl`, `benches/bench_offset_sens.sp`, `benches/bench_offset_sens_array.sp`, `scripts/offset_sens.tcl` | the offset row's second opinion, computed and not drawn: one column from its leaves on the nominal models, each mismatch parameter of the devices that carry one sample moved by + and - one kit sigma, the offset's changes summed in power; on the extraction the terms that carry 95 % of the power recomputed with each device's fingers; the script prints it term by term |
 | `lib/grid.tcl`, `scripts/corners.tcl` | `make corners`: every bench over the spec's full grid (5 MOS corners x 1.08/1.20/1.32 V x -40/27/125 C) on the schematic, all cores, a table per row with the grid's worst point held against the limit (`build/corners/<top>/grid.md`) |
 | `benches/bench_buffer.sp` | the column buffer's settling into its load within its window |
 | `benches/bench_sampling_ideal.sp`, `lib/sampling.tcl` | the ideal-threshold switch bench that referees the sampling-time forms (`make sdr_ideal`; a short form runs in CI) |
@@ -107,8 +108,8 @@ tiles below the pixels, and the leaf LVS checks each leaf the list uses.
 Nothing outside a leaf names its devices: each leaf's netlist opens with
 role lines (`* zt role pass XMs2`, `* zt role follower XMsf`, ...; read by
 `zt::leaf` in `lib/leafspice.tcl`), and the benches' operating-point prints,
-the hand analysis, the Monte Carlo's pair bench and the tests reach devices
-through them; bench templates that build the switch alone take its subckt
+the hand analysis and the tests reach devices through them (the offset's
+second opinion finds the devices that carry one sample by their nets); bench templates that build the switch alone take its subckt
 as `@SWITCH@` from the compiled netlist or the style.
 
 A new style touches four files, three of them new, and no others:
@@ -166,6 +167,22 @@ CDS range in its window inside the 8 uA current row. The row stands in UNMET
 as a listed miss (spec `row_misses`) with its figure. Until the noise row
 was moved here (issue 24) it was held at the hold caps, a node nothing
 outside the column reads.
+
+The offset row's figure is held against a second opinion that draws
+nothing (`lib/sens.tcl`): one column built from its leaves on the nominal
+models, each mismatch parameter of the devices that carry one sample (both
+T-switches, the buffer's transmission gates, the hold caps) moved by one kit
+sigma each way, the offset's changes summed in power; on the extraction the
+terms that carry 95 % of that power are recomputed with each device's
+fingers, which Magic extracts, and the kit draws, one by one. The Monte Carlo
+came to 0.94 and 1.03 of it on the schematic (the bottom of the range, which
+sets the figure, and dark) and 0.93 on the extraction at the bottom of the
+range (664800e, `tests/test_column_mc.tcl` and `tests/test_array_cds.tcl`);
+`scripts/offset_sens.tcl` prints it term by term, and hand/README.md (issue
+7's table) says why the pair bench it replaced was low. The offset bench runs
+at reltol 1e-5 (at 1e-4 a run's integration error moved its columns' offsets
+alike, most of the extraction's figure); the tests hold its first seed to
+itself at 1e-6.
 
 Longer targets, each from a fresh clone:
 

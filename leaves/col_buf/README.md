@@ -43,7 +43,7 @@ come within the settling row's 0.5 mV of the level's final value inside t_buf.
   this W 10 / L 0.3) straight into the offset row; a differential pair would need
   30 um2 a device (the milestone's hand figure) for 0.5 mV. Measured (40 seeds, tt):
   through the buffer the column offset sigma is within a few uV rss of the held
-  pair's (tests `column.mc_offset_vs_second_bench_and_hand`).
+  pair's (tests `column.mc_offset_vs_second_opinion`).
 - **vs first, then vr.** The follower's gate keeps the level it read last and shares
   charge with the next one (Cg / C_hold, about 0.15 %). Read after the previous
   read's vr, which sits at the reset level like the vr now, vs takes a share of
