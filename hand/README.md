@@ -199,7 +199,7 @@ the extraction's at 35921b3 from its `zt::mc::run_offset` on its tt extraction:
 |---|---|---|---|---|
 | offset sigma, same input on both samples, column 0.5 V under its reset level, uV | 71.4 (held pair), 70.6 (through the buffer) | 75.8 / 75.2: the second opinion (`lib/sens.tcl`: the same column on the nominal models, each of the 42 mismatch parameters of the devices that carry one sample moved by one kit sigma each way, the changes summed in power; the bench is 0.94 of it); 59.3 / 59.4 the same with the column on an ideal source, the pair bench's form, whose Monte Carlo gave 60.3 | 38 (sqrt 2 x one sample's 27) | the array bench, as its second opinion says. The second opinion draws nothing, so the array's 1.22x over the pair bench was not another draw of the same devices: it is the column's own source. On an ideal source the column-side NMOS of each T (XMs1) reaches the held node through its threshold only (its delvto term 14-17 uV, its L term under 2 uV); on the column, which the follower holds through its own 1/gm, XMs1's L term is 20-24 uV and its delvto term under 4 uV, and XMs2's L term rises from 27-30 to 38-42 uV: the channel charge the T pushes onto the column comes back through XMs2 before it is off. Every device common to both samples (the pixel, the sink, the buffer's follower and source) adds under 0.1 % of the power. The hand's L term takes the channel charge in proportion to L only; near minimum length the threshold moves with L too (-1.0 mV/nm at tt, measured on W 8 / L 0.13 at 0.13 and 0.132 um), which adds a quarter to that term (dQ/Q = dL/L + dVth/vov: 1.5 % + 0.4 % for 2 nm); and it has no column source. |
 | the same, at the reset level (dark), uV | 9.5 / 10.3 | 9.2 / 10.0 (the bench 1.03 of it); on an ideal source 8.9 / 9.8; the pair bench 7.3 | 1.3 | the benches. Here the source barely matters; the array's 10 / 13 against the pair's 7 (35921b3) had two other causes: the buffer's transmission gates, whose W terms carry 27 % of the power through the buffer (2.3-2.7 uV each) and which the pair bench had not, and the buffer's reads echoed to 6 digits, in 10 uV steps near 1 V (now measured as a difference in ngspice). The hand takes the T below threshold there (vov -0.05 V) as overlap only; in fact its turn-on kick (1.7 mV) settles back through a barely-on switch within the 1 us window, and what is left follows each threshold to first order over the kit's spread (every term's change at + and - one sigma within 25 % of the other). Not the row's figure (the bottom level is 7x larger). |
-| offset sigma after extraction (tt RC), column 0.5 V under its reset level, uV | 49.7 through the buffer (80.0 with 35921b3's deck at reltol 1e-4, whose integration error moved a run's columns alike; 49.5-49.7 over three builds: Magic writes the extraction's elements in another order each time) | 53.2: the second opinion recomputed on the extraction (`zt::sens::extracted`: the six terms that carry 99 % of the schematic's power, each device's fingers moved together, column 0 up and column 1 down; the rest carried; the bench is 0.93 of it) | | both, with the kit as it draws. Magic extracts each finger as an instance of its own and the kit draws w, l, delvto and factuo per instance: the two fingers of XMs1 and of XMs2 draw their L apart, so each L term falls by sqrt 2 (XMs2's from 41 to 25 uV), while delvto and factuo scale with the area and stay; the layout takes a tenth or so more off each switch term (XMs2's delvto 23 against 27 uV). So the extraction's offset is 0.70 of the schematic's. Neither view is the device's truth: the kit's L and W sigmas are one figure for any size, given per instance. At the dark level the recomputation gives 7.4 uV against the bench's 5.8 (0.78) and is not held; why is not settled. |
+| offset sigma after extraction (tt RC), column 0.5 V under its reset level, uV | 49.7 through the buffer (80.0 with 35921b3's deck at reltol 1e-4, whose integration error moved a run's columns alike; it moves in its last digit from build to build: Magic writes the extraction's elements in another order each time) | 53.2: the second opinion recomputed on the extraction (`zt::sens::extracted`: the six terms that carry 99 % of the schematic's power, each device's fingers moved together, column 0 up and column 1 down; the rest carried; the bench is 0.93 of it) | | both, with the kit as it draws. Magic extracts each finger as an instance of its own and the kit draws w, l, delvto and factuo per instance: the two fingers of XMs1 and of XMs2 draw their L apart, so each L term falls by sqrt 2 (XMs2's from 41 to 25 uV), while delvto and factuo scale with the area and stay; the layout takes a tenth or so more off each switch term (XMs2's delvto 23 against 27 uV). So the extraction's offset is 0.70 of the schematic's. Neither view is the device's truth: the kit's L and W sigmas are one figure for any size, given per instance. At the dark level the recomputation gives 7.4 uV against the bench's 5.8 (0.78) and is not held; why is not settled. |
 | buffer's own offset | cancels: through the buffer 72 against 73 uV at the held pair | | a follower per level: sqrt 2 x 2.2 mV um / sqrt(3 um2) = 1.8 mV | the architecture: one follower reads both levels |
 | buffer rising read: slew, V/us | 1.21 / 1.25 / 1.12 (tt / ss / ff) | | Ibuf / C_load: 1.31 / 1.38 / 1.20 | both within 10 %: the bench's load also holds the follower's own capacitance on out (about 17 fF) |
 | buffer rising read: settled to 0.5 mV, ns | 520 / 555 / 528 | | slew + C_load / gm ln(70 mV / 0.5 mV): 453 / 474 / 466 | the bench, 12-17 % longer: the follower leaves weak inversion while it slews, and gm rises back only near the end |
