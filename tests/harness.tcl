@@ -5,7 +5,7 @@
 # the planted faults (tests/faults.tcl). A background job sources it with
 # ::T(run) already set to its parent's run folder.
 source [file join [file dirname [info script]] .. lib zt.tcl]
-foreach f {floorplan netlist cdl bench checker flow runner mc grid plot settle_chain mim} { source [file join $zt::root lib $f.tcl] }
+foreach f {floorplan netlist cdl bench checker flow runner mc sens grid plot settle_chain mim} { source [file join $zt::root lib $f.tcl] }
 source [file join $zt::root hand hand.tcl]
 # Inside the tests a fatal error (no kit, a missing tool) fails the test that
 # met it, with its one-line message, instead of ending the run.
@@ -211,6 +211,39 @@ proc mc_ci {style} {
     return [fixture mc_ci/$style {
         zt::mc::run_all [slice_netlist $style] [top_of $style] schematic [mc_n] [mc_where] [cds_schematic $style] \
             [srun mc $style] [results_of $style]
+    }]
+}
+
+# The offset Monte Carlo's first seed run again at reltol rt against the run
+# r made at its own reltol (zt::mc::reltol_default): the largest change (mV)
+# of any of the seed's offsets, each column and level, held and through the
+# buffer. An error e common to a run's offsets adds e^2 to the figure's
+# sigma^2: 0.2 sigma adds 2 %.
+proc mc_offset_rerun_change {r netlist top view c gain rundir rt} {
+    set seed [lindex [zt::mc::seeds 1] 0]
+    set b [zt::mc::run_offset $netlist $top $view $c 1 $gain $rundir "" rerun $rt]
+    set worst 0.0
+    foreach l [dict keys [zt::mc::levels]] {
+        set first [lmap x [dict get $r raw $l samples] {expr {[lindex $x 0] == $seed ? $x : [continue]}}]
+        set again [dict get $b raw $l samples]
+        if {[llength $first] != [llength $again] || ![llength $first]} { error "$l: seed $seed gave [llength $again] offsets, the run [llength $first]" }
+        foreach x $first y $again {
+            if {[lrange $x 0 1] ne [lrange $y 0 1]} { error "$l: seed and column differ ($x, $y)" }
+            foreach i {2 3} { set worst [expr {max($worst, abs([lindex $x $i] - [lindex $y $i]))}] }
+        }
+    }
+    return $worst
+}
+
+# The offset row's second opinion on a style's schematic at the row's CI
+# corner (zt::sens::run: the kit's sigmas propagated through one column's
+# sensitivities, no draw), at the Monte Carlo's levels and gain; the column
+# level holds the schematic's Monte Carlo to it, the array level the
+# extraction's to its recomputation on the extracted netlist.
+proc offset_second {style} {
+    return [fixture offset_second/$style {
+        set c [lindex [dict get [mc_where] offset_sigma] 0]
+        zt::sens::run [slice_netlist $style] $style $c [zt::mc::inputs [cds_schematic $style] $c gain] [srun sens $style]
     }]
 }
 
