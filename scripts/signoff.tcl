@@ -3,7 +3,7 @@
 # and both LVS gates, every row's bench on the schematic and on the extracted
 # netlist (each corner with its paired RC extraction), hold every figure
 # against the spec, and write a one-page report: build/<top>/signoff/signoff.md.
-# `make` runs it; it keeps within 15 minutes on 2 cores by taking the short
+# `make` runs it; it keeps its time down (README gives a measured run) by taking the short
 # forms of the two statistical benches: the CDS noise over the spec's
 # samples_ci samples (at the row's corners on both views, as CI's extraction), and the Monte
 # Carlo of the offset row only (the row whose figure is itself a Monte
@@ -91,7 +91,7 @@ set v [zt::check::verdicts $spec [zt::check::load_results $so/results]]
 # the one-page report
 set t "# Sign-off: $top\n\n"
 append t "Built [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC from [file tail $zt::root].\n\n"
-append t "Short forms, so that this report takes under 15 minutes on 2 cores: the CDS noise over [dict get $spec benches noise samples_ci] samples "
+append t "Short forms (this report's own wall time is at its end): the CDS noise over [dict get $spec benches noise samples_ci] samples "
 append t "(the schematic and the extraction at the row's corners); the Monte Carlo of the offset row only. "
 append t "The long forms: `make cds` (the noise over [dict get $spec benches noise samples] samples), `make mc` (every row's Monte Carlo), `make corners` (the full grid); "
 append t "CI runs the noise over [dict get $spec benches noise samples] samples and every row's [dict get $spec rows offset_sigma cond seeds_ci]-seed Monte Carlo.\n\n"

@@ -14,8 +14,10 @@ UNMET. It writes a one-page sign-off report to
 `build/zt_2x2_nmos/signoff/signoff.md`; it names
 each step as it starts, prints a progress line at least every 30 s while runs
 go on, and ends with its wall time per step; it takes the short forms of the
-noise and of the Monte Carlo, named in the report, to stay within 15 minutes
-on 2 cores):
+noise and of the Monte Carlo, named in the report. It took 964 s (16 min) on
+2 cores: `taskset -c 2,3 make` on a fresh clone of 197d730 with an empty
+HOME, beside a CI run on two other cores of the machine; the two noise
+steps 349 and 442 s of it):
 
     make
 
