@@ -521,10 +521,10 @@ ff_hot over 60 samples (a standard error of about 9 %: held at figure + 2
 standard errors, 163 and 167 uV, over the row), the part at the hold caps 99
 and 116 uV; the current row (`tclsh scripts/row.tcl <copy's slice> current
 ff,ss_1v32_m40c`) 9.42 uA at ff and 10.0 uA at ss 1.32 V -40 C against the
-8 uA row (the built column: 7.24 and 7.52 uA). This run kept the read's start
-conductance (`noise_array_opts` without `noinit`): without it the copy's SS
-transient stopped at 100 ns ("timestep too small" at the reset source),
-where the built column's runs do not.
+8 uA row (the built column: 7.24 and 7.52 uA). The noise bench at 3f908ea
+read without the read's start conductance; this run kept it (without it the
+copy's SS transient stopped at 100 ns, "timestep too small" at the reset
+source), as the bench does since b4336f4.
 
 Each attempt misses a row: a1 the noise, a2 the buffer's settling, a3 the
 current (and, on the bench, the noise). The row stands in UNMET as a listed
