@@ -79,6 +79,40 @@ proc expect_second_or_floor {what figure other floor} {
     }
     expect_second $what $figure $other
 }
+# bench_settling's figures (dict corner -> {figures raw}) against the leaf
+# chain's (dict corner -> its figures): each edge's settling time held to a
+# ratio, each edge's error let off under floor only where both are under it,
+# and the row's worst figure held whatever its size. what: the label.
+proc expect_settling_vs_chain {what bench chain floor} {
+    set worst ""
+    dict for {c d} $bench {
+        set raw [dict get $d raw]; set k [dict get $chain $c]
+        foreach e {fall rise} {
+            expect_second "$what$c $e: settling time to the limit" [dict get $raw ts_$e] [dict get $k ts_$e]
+            expect_second_or_floor "$what$c $e: error at t_settle (mV)" [expr {1e3 * [dict get $raw err_$e]}] [dict get $k err_$e] $floor
+        }
+        set fig [dict get $d figures settling]
+        if {$worst eq "" || $fig > [lindex $worst 1]} { set worst [list $c $fig [dict get $k settling]] }
+    }
+    lassign $worst c fig other
+    expect_second "${what}the row's worst figure ($c)" $fig $other
+}
+# A droop result (its figures and raw, raw second from zt::cds::droop_second)
+# against its second opinion: each case's change on each cap within a tenth
+# of the figure of its own, and the figure held with expect_second.
+proc expect_droop_vs_second {what d} {
+    set f [dict get $d raw]; set s [dict get $f second]
+    set fig [dict get $d figures droop]
+    dict for {name k} [dict get $f cases] {
+        foreach n {vr vs} {
+            set e [dict get $s cases $name $n]
+            puts [format "  %s %-8s %s: transient %+.4f mV, second %+.4f mV (leak %+.4f, kick %+.4f)" $what $name $n \
+                [dict get $k d$n] [dict get $e total] [dict get $e leak] [dict get $e kick]]
+            expect {abs([dict get $k d$n] - [dict get $e total]) < 0.1 * $fig} "$what $name $n: the transient's [dict get $k d$n] mV within a tenth of the figure of its second opinion [dict get $e total] mV"
+        }
+    }
+    expect_second "$what droop" $fig [dict get $s droop]
+}
 # Memoised shared work: the first caller computes, later ones reuse.
 proc fixture {key script} {
     if {![info exists ::FIX($key)]} { set ::FIX($key) [uplevel 1 $script] }

@@ -225,19 +225,10 @@ test array.settling_extracted_vs_leaf_chain {
     # ideal source with the reset off (the column's own step).
     set floor [dict get [zt::spec] benches settling floor_mv]
     set ch [settling_chain $style extracted]
-    set worst ""
     dict for {c d} [settling_extracted $style] {
-        set raw [dict get $d raw]; set k [dict get $ch $c]
-        expect {[string match "*Cxvr_0 vr_0 vss *" [zt::read_file [file join [dict get $k rundir] deck.sp]]]} "$style: $c chain carries the extraction's capacitance"
-        foreach e {fall rise} {
-            expect_second "$style $c $e: settling time to the limit" [dict get $raw ts_$e] [dict get $k ts_$e]
-            expect_second_or_floor "$style $c $e: error at t_settle (mV)" [expr {1e3 * [dict get $raw err_$e]}] [dict get $k err_$e] $floor
-        }
-        set fig [dict get $d figures settling]
-        if {$worst eq "" || $fig > [lindex $worst 1]} { set worst [list $c $fig [dict get $k settling]] }
+        expect {[string match "*Cxvr_0 vr_0 vss *" [zt::read_file [file join [dict get $ch $c rundir] deck.sp]]]} "$style: $c chain carries the extraction's capacitance"
     }
-    lassign $worst c fig other
-    expect_second "$style: the extracted row's worst figure ($c)" $fig $other
+    expect_settling_vs_chain "$style extracted " [settling_extracted $style] $ch $floor
   }
 }
 

@@ -136,16 +136,7 @@ test array.droop_second_opinion_extracted {
             puts [format "  %-6s %-6s %s: %.1f fF in all, largest couplings %s" $style $c $h [expr {1e15 * [dict get $f coupling $h total]}] \
                 [join [lmap x $big {format "%s %.3f fF" [lindex $x 0] [expr {1e15 * [lindex $x 1]}]}] ", "]]
         }
-        set fig [dict get $d figures droop]
-        dict for {name k} [dict get $f cases] {
-            foreach n {vr vs} {
-                set e [dict get $s cases $name $n]
-                puts [format "  %-6s %-6s %-8s %s: transient %+.4f mV, second %+.4f mV (leak %+.4f, kick %+.4f)" $style $c $name $n \
-                    [dict get $k d$n] [dict get $e total] [dict get $e leak] [dict get $e kick]]
-                expect {abs([dict get $k d$n] - [dict get $e total]) < 0.1 * $fig} "$style: $c $name $n: the transient's [dict get $k d$n] mV within a tenth of the figure of its second opinion [dict get $e total] mV"
-            }
-        }
-        expect_second "$style extracted $c droop" $fig [dict get $s droop]
+        expect_droop_vs_second "$style extracted $c" $d
     }
   }
 }

@@ -87,22 +87,14 @@ test column.settling_vs_leaf_chain {
     set floor [dict get [zt::spec] benches settling floor_mv]
     set step [dict get [zt::row settling] cond step_v]
     set ch [settling_chain $style schematic]
-    set worst ""
     dict for {c d} [settling_schematic $style] {
-        set raw [dict get $d raw]; set k [dict get $ch $c]
+        set k [dict get $ch $c]
         puts [format "  %-3s chain: step %.4f V, error fall %s rise %s mV, settled fall %.0f rise %.0f ns" $c [dict get $k step] \
             [zt::check::fmt [dict get $k err_fall]] [zt::check::fmt [dict get $k err_rise]] \
             [expr {1e9 * [dict get $k ts_fall]}] [expr {1e9 * [dict get $k ts_rise]}]]
         expect {abs([dict get $k step] - $step) < 1e-3} "$c the chain's step [dict get $k step] V is the row's $step V"
-        foreach e {fall rise} {
-            expect_second "$c $e: settling time to the limit" [dict get $raw ts_$e] [dict get $k ts_$e]
-            expect_second_or_floor "$c $e: error at t_settle (mV)" [expr {1e3 * [dict get $raw err_$e]}] [dict get $k err_$e] $floor
-        }
-        set fig [dict get $d figures settling]
-        if {$worst eq "" || $fig > [lindex $worst 1]} { set worst [list $c $fig [dict get $k settling]] }
     }
-    lassign $worst c fig other
-    expect_second "the row's worst figure ($c)" $fig $other
+    expect_settling_vs_chain "" [settling_schematic $style] $ch $floor
   }
 }
 

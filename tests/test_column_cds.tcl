@@ -232,16 +232,7 @@ test column.droop_second_opinion {
         foreach h {vr_0 vs_0} {
             expect {[dict get $f coupling $h total] == 0.0 && ![dict size [dict get $f coupling $h couple]]} "$c: no capacitance on $h in the schematic"
         }
-        set fig [dict get $d figures droop]
-        dict for {name k} [dict get $f cases] {
-            foreach n {vr vs} {
-                set e [dict get $s cases $name $n]
-                puts [format "  %-3s %-8s %s: transient %+.4f mV, second %+.4f mV (leak %+.4f, kick %+.4f)" $c $name $n \
-                    [dict get $k d$n] [dict get $e total] [dict get $e leak] [dict get $e kick]]
-                expect {abs([dict get $k d$n] - [dict get $e total]) < 0.1 * $fig} "$c $name $n: the transient's [dict get $k d$n] mV within a tenth of the figure of its second opinion [dict get $e total] mV"
-            }
-        }
-        expect_second "$style $c droop" $fig [dict get $s droop]
+        expect_droop_vs_second "$style $c" $d
     }
   }
 }
