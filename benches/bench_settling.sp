@@ -12,6 +12,14 @@
 * reltol 1e-4: the error read is 0.1 % of the step, so the simulator's own
 * tolerance sits well under it (1e-3 default would be comparable)
 .options num_threads=1 reltol=@RELTOL@
+* rshunt: 1 TOhm from every node to ground. Without it the operating point's
+* Newton, gmin and source stepping all failed (held nodes behind open
+* switches have no DC path) and ngspice's transient op stopped with the caps
+* still charging: at SS 1.32 V -40 C the gate-drive sources carried 0.3-0.9 uA
+* that no gate draws and vdd read 8 % under the devices' sum. With it the
+* operating point converges directly (each gate source a few pA); at 1.3 V a
+* node it adds 1.3 pA, far under the figures read (uA of supply, a 5 uA sink).
+.options rshunt=@RSHUNT@
 .param vdd=@VDD@ vtop=@VTOP@
 * the step: row 0 selected and out of reset, pd on an ideal source (each
 * column's, below), as a read moves the column when light or the
@@ -39,13 +47,14 @@ set noaskquit
 * numdgt asks for ten digits; echo of a vector still gives six significant
 * digits (measured here), which is enough for figures read at 0.1 mV and up
 set numdgt=10
-* 1. operating point at the reset level: column level, supply currents. At
-* reltol 1e-4 this operating point did not converge at TT and FF (ngspice fell
-* back to a transient start that stops with the caps still charging: vdd in
-* and vss out differed by 10 %); at the default 1e-3 it converges everywhere
+* 1. operating point at the reset level: column level, supply currents, and
+* the current of every gate-drive source (ig_*): a DC solution draws none
+* through a gate, so the current row is a figure only where each is under the
+* spec's benches settling igate_max (lib/bench.tcl settling_figures). Then
+* the operating point solved again from there at reltol 1e-7, abstol 1e-15
+* (its supplies and gate currents, *_tight): the current row's second opinion.
 option reltol=1e-3
 op
-option reltol=@RELTOL@
 let colhi = v(@OUT@)
 let ivdd = -i(vdd)
 let ivrst = -i(vrst)
@@ -56,7 +65,16 @@ set colhi = $&colhi
 echo "ZT colhi $&colhi"
 echo "ZT ivdd $&ivdd"
 echo "ZT ivrst $&ivrst"
+@IGATE@
 @OPPRINT@
+option reltol=1e-7 abstol=1e-15
+op
+let ivdd_tight = -i(vdd)
+let ivrst_tight = -i(vrst)
+echo "ZT ivdd_tight $&ivdd_tight"
+echo "ZT ivrst_tight $&ivrst_tight"
+@IGATE_TIGHT@
+option reltol=@RELTOL@ abstol=1e-12
 * 2. slow ramp of pd from the reset level to 0.3 V: the pd that puts the column 0.5 V down
 tran 20n 44u
 let vlo = -1

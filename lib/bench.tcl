@@ -135,6 +135,19 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
     set bufctl "Vrds rds 0 0\nVrdsn rds_n 0 {vdd}\nVrdr rdr 0 {vdd}\nVrdrn rdr_n 0 0\n"
     set limit_v [expr {[dict get $row limit] * 1e-3}]
     if {[dict exists $opts limit_mv]} { set limit_v [expr {[dict get $opts limit_mv] * 1e-3}] }
+    # every gate-drive source's current at each operating point (ig_<source>,
+    # ig_<source>_tight): the rows' controls, each column's pd, the switches'
+    # and the buffer's controls
+    set gates {Vshr Vshs Vrds Vrdsn Vrdr Vrdrn}
+    for {set r 0} {$r < $rows} {incr r} { lappend gates Vrstn$r Vseln$r }
+    for {set k 0} {$k < [cols_of $ports]} {incr k} { lappend gates Vpd$k }
+    set igate ""; set igate_t ""
+    foreach g $gates {
+        set n [string tolower $g]
+        append igate "let ig_$n = i($n)\necho \"ZT ig_$n \$&ig_$n\"\n"
+        append igate_t "let ig_${n}_t = i($n)\necho \"ZT ig_${n}_tight \$&ig_${n}_t\"\n"
+    }
+    set sb [dict get [zt::spec] benches settling]
     set reltol [expr {[dict exists $opts reltol] ? [dict get $opts reltol] : 1e-4}]
     set tmax [expr {[dict exists $opts tmax] ? [dict get $opts tmax] : 2e-9}]
     set map [list \
@@ -147,7 +160,8 @@ proc zt::bench::settling_deck {corner view netlist top opts} {
         @ROWSRC@ $rowsrc @PDSRC@ [string trimright $pdsrc \n] @PORTCONN@ [join $ports { }] @TOP@ $top @OUT@ vr_0 \
         @STEP@ [dict get $row cond step_v] @LIMIT_V@ $limit_v \
         @REFNET@ bench_refs.spice @BUFFER@ [buffer_parts $ports $bufctl] \
-        @OPPRINT@ $opprint @TRANSAVE@ $transave @TRANPRINT@ $tranprint @RELTOL@ $reltol @TMAX@ $tmax \
+        @OPPRINT@ $opprint @IGATE@ [string trimright $igate \n] @IGATE_TIGHT@ [string trimright $igate_t \n] \
+        @RSHUNT@ [dict get $sb rshunt] @TRANSAVE@ $transave @TRANPRINT@ $tranprint @RELTOL@ $reltol @TMAX@ $tmax \
         @TFALL@ [expr {2e-6 + [dict get $row cond t_settle]}] \
         @TRISE@ [expr {12e-6 + [dict get $row cond t_settle]}]]
     return [zt::fill bench_settling $map]
@@ -287,11 +301,51 @@ proc zt::bench::settling_figures {raw ncols} {
         dict set f settling [expr {$err * 1e3}]
     }
     # Column current: all that the supplies give (vdd, which also feeds the
-    # bias reference, and vrst where it sources), over the number of columns.
-    set ivrst [dict get $raw ivrst]
-    set itot [expr {[dict get $raw ivdd] + ($ivrst > 0 ? $ivrst : 0)}]
-    dict set f current [expr {$itot / $ncols * 1e6}]
+    # bias reference, and vrst where it sources), over the number of columns,
+    # at an operating point that is a DC solution: no gate-drive source may
+    # carry more than the spec's igate_max (a transient op that stopped with
+    # the caps still charging left 0.3-0.9 uA in them and vdd 8 % low).
+    lassign [gate_worst $raw ""] gname gi
+    if {$gname eq ""} {
+        dict set f current failed
+        dict set f current_note "bench gave no gate-drive source currents (ig_*)"
+    } elseif {$gi > [dict get [zt::spec] benches settling igate_max]} {
+        dict set f current failed
+        dict set f current_note [format "operating point not a DC solution: %s carries %.3g A" $gname $gi]
+    } else {
+        dict set f current [current_of $raw "" $ncols]
+    }
     return $f
+}
+# The column current (uA) from a bench_settling raw result's supplies: ivdd
+# and ivrst where it sources, over ncols; sfx "" (the operating point) or
+# _tight (the same solved at reltol 1e-7, abstol 1e-15).
+proc zt::bench::current_of {raw sfx ncols} {
+    set ivrst [dict get $raw ivrst$sfx]
+    set itot [expr {[dict get $raw ivdd$sfx] + ($ivrst > 0 ? $ivrst : 0)}]
+    return [expr {$itot / $ncols * 1e6}]
+}
+# The gate-drive source carrying the most current at an operating point of a
+# bench_settling raw result (sfx "" or _tight): {name amperes}, or {"" 0}
+# where the raw result holds none (or one that is not a number).
+proc zt::bench::gate_worst {raw sfx} {
+    set name ""; set worst 0.0
+    dict for {k v} $raw {
+        if {![regexp "^ig_(.*)$sfx\$" $k -> g] || ($sfx eq "" && [string match *_tight $k])} continue
+        if {![string is double -strict $v] || [catch {expr {abs($v) < 1e300}} ok] || !$ok} { return {"" 0} }
+        if {$name eq "" || abs($v) > $worst} { set name $g; set worst [expr {abs($v)}] }
+    }
+    return [list $name $worst]
+}
+# The current row's second opinion from a bench_settling raw result: the
+# supplies at the operating point solved again at reltol 1e-7 (abstol 1e-15),
+# where no gate-drive source carries more than igate_max; "" where the tight
+# solution is missing or carries gate current.
+proc zt::bench::current_second {raw ncols} {
+    lassign [gate_worst $raw _tight] g gi
+    if {$g eq "" || $gi > [dict get [zt::spec] benches settling igate_max]} { return "" }
+    foreach k {ivdd_tight ivrst_tight} { if {![dict exists $raw $k] || ![string is double -strict [dict get $raw $k]]} { return "" } }
+    return [current_of $raw _tight $ncols]
 }
 
 # Write one result file: {bench corner view figures raw}.
@@ -324,6 +378,7 @@ proc zt::bench::run_settling_each {pairs top view rundir resultdir {opts {}}} {
         lassign $cr ch rd ncols
         set raw [finish $ch $rd]
         set fig [settling_figures $raw $ncols]
+        dict set raw second [dict create current [current_second $raw $ncols]]
         if {$resultdir ne ""} {
             write_result [file join $resultdir bench_settling_${corner}_$view.tcl] bench_settling $corner $view $fig $raw
         }

@@ -112,6 +112,8 @@ foreach x $results {
         set fs [zt::check::fmt [dict get $x figures $row]]
         if {[dict exists $x figures ${row}_se]} { append fs " +- [zt::check::fmt [dict get $x figures ${row}_se]]" }
         puts [format "%s %s %s: %s %s (limit %s)" $row [dict get $x corner] [dict get $x view] $fs $u [dict get $r limit]]
+        # why a bench gave no figure, where it says
+        if {[dict exists $x figures ${row}_note]} { puts "  note: [dict get $x figures ${row}_note]" }
         # a figure with a second opinion in its raw result: both, and their
         # ratio (zt::check::second)
         set so [zt::check::second_of $x $row]

@@ -254,14 +254,21 @@ dict set zt_spec read {t_rst 0.2e-6 t_int 0.2e-6 t_gap 20e-9 t_edge 1e-9 vrst_be
 #          (the reset PMOS's lag of pd, the extraction's couplings); a corner
 #          is let off only where both are under it, and the row's worst
 #          figure is held whatever its size (hand/README.md, "Settling
-#          figures against second opinions", has the runs)
+#          figures against second opinions", has the runs);
+#          rshunt, the bench's 1 TOhm from every node to ground (its
+#          operating point converges directly with it; without it ngspice
+#          fell back to a transient op that stopped with the caps charging);
+#          igate_max, the most a gate-drive source may carry at the operating
+#          point the current row is read at: over it the point is no DC
+#          solution and the bench gives no current figure (10 nA: 0.1 % of
+#          the supply current of two columns)
 dict set zt_spec benches {
     read  {iprobe 10e-9}
     inl   {points 13}
     droop {iph_sat 20e-9}
     noise {samples 200 samples_ci 100 fault_samples 60 ts 2e-9 seed 11 lorentz {3e3 1e4 3e4 1e5 3e5 1e6 3e6 1e7} static_samples 200 ktc_samples 600 ktc_dt 0.1e-6 ktc_below 0.1}
     buffer {nwin 4 floor_mv 0.001}
-    settling {floor_mv 0.001}
+    settling {floor_mv 0.001 rshunt 1e12 igate_max 10e-9}
 }
 
 # Deliverables: everything the specification asks to be built, beside its

@@ -25,6 +25,7 @@ set ::FAULTS {
     noise_over_sqrt2 {gate "CDS noise figure's second opinion at ff_hot (scripts/row.tcl -second)" test column.fault_noise_over_sqrt2_fails_second_opinion
                       patch fixtures/c-second-opinion/noise_over_sqrt2.patch}
     row_select_short {gate "KLayout and netgen LVS"                            test array.fault_row_select_short_to_column_fails_lvs}
+    settling_no_rshunt {gate "current row at ss_1v32_m40c (scripts/row.tcl)" test column.fault_settling_no_rshunt_fails_current}
     spacing_cut      {gate "KLayout full-deck DRC, rule M2.b"                  test array.fault_spacing_cut_fails_drc}
     switch_missized  {gate "offset sigma row, Monte Carlo at tt (scripts/row.tcl)" test column.fault_switch_missized_fails_offset}
     via_open         {gate "KLayout and netgen LVS"                            test array.fault_cap_via_open_fails_lvs}
@@ -130,6 +131,7 @@ proc fault_row_args {name} {
     set s [zt::spec]
     switch -- $name {
         bias_quarter    { return [list settling ss] }
+        settling_no_rshunt { return [list current ss_1v32_m40c] }
         caps_quarter    { return [list cds_noise ff_hot -samples [dict get $s benches noise fault_samples]] }
         noise_over_sqrt2 { return [list cds_noise ff_hot -samples [dict get $s benches noise fault_samples] -second] }
         switch_missized { return [list offset_sigma [lindex [dict get $s mismatch corners_ci offset_sigma] 0] \
@@ -137,7 +139,7 @@ proc fault_row_args {name} {
         default { error "fault $name has no row gate" }
     }
 }
-proc fault_rows {} { return {bias_quarter caps_quarter noise_over_sqrt2 switch_missized} }
+proc fault_rows {} { return {bias_quarter caps_quarter noise_over_sqrt2 settling_no_rshunt switch_missized} }
 # A fault's row gate, run as a background job (bg_result: started by the run
 # ahead of the column level, or here).
 proc fault_row_gate {name} {

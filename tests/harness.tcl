@@ -113,6 +113,32 @@ proc expect_droop_vs_second {what d} {
     }
     expect_second "$what droop" $fig [dict get $s droop]
 }
+# A current figure (uA a column) against its two second opinions at one
+# point: the device sum the schematic bench prints (sink and buffer currents
+# at the operating point plus both references; dev "" on the extraction,
+# whose device names are flat) and the supplies at the operating point solved
+# again at reltol 1e-7 (zt::bench::current_second: no gate source over
+# igate_max there). Each within 3 %; the figure 5 % under fails each.
+proc expect_current_vs_seconds {what d ncols} {
+    set raw [dict get $d raw]
+    set fig [dict get $d figures current]
+    expect {[zt::check::number $fig]} "$what: a current figure ($fig[expr {[dict exists $d figures current_note] ? ": [dict get $d figures current_note]" : ""}])"
+    lassign [zt::bench::gate_worst $raw ""] g gi
+    expect {$g ne "" && $gi <= [dict get [zt::spec] benches settling igate_max]} "$what: the operating point is a DC solution (the most a gate source carries: $g $gi A)"
+    set tight [zt::bench::current_second $raw $ncols]
+    expect {[zt::check::number $tight]} "$what: the supplies at reltol 1e-7 with no gate source over igate_max ($tight)"
+    set others [list "the supplies at reltol 1e-7" $tight]
+    if {[dict exists $raw isink]} {
+        set s [zt::spec]
+        set iref [expr {[dict get $s column iref] + [dict get $s buffer iref]}]
+        lappend others "the device sum" [expr {([dict get $raw isink] + [dict get $raw ibuf] + $iref) / $ncols * 1e6}]
+    }
+    foreach {name o} $others {
+        puts [format "  %s: current %.4f uA, %s %.4f uA (ratio %.4f)" $what $fig $name $o [expr {$fig / $o}]]
+        expect {abs($fig / $o - 1) < 0.03} "$what: current $fig uA within 3 % of $name $o uA"
+        expect {abs(0.95 * $fig / $o - 1) >= 0.03} "$what: the figure 5 % under ([expr {0.95 * $fig}] uA) fails against $name"
+    }
+}
 # Memoised shared work: the first caller computes, later ones reuse.
 proc fixture {key script} {
     if {![info exists ::FIX($key)]} { set ::FIX($key) [uplevel 1 $script] }
@@ -190,6 +216,24 @@ proc settling_schematic {style} {
         zt::bench::run_settling [slice_netlist $style] [top_of $style] schematic [dict get [zt::spec] ci_corners] \
             [srun sim $style] [results_of $style]
     }]
+}
+# bench_settling on it at the grid points the spec holds its rows at beside
+# their corners (grid_held, zt::grid::held_points): column.grid_held_points
+# holds the rows there, column.current_vs_device_currents the current.
+proc settling_held {style} {
+    return [fixture settling_held/$style {
+        set sp [zt::grid::held_points bench_settling]
+        if {[llength $sp]} {
+            zt::bench::run_settling [slice_netlist $style] [top_of $style] schematic $sp [srun held $style] [results_of $style]
+        } else { dict create }
+    }]
+}
+# Every point a row is held at: its own corners and the spec's grid_held.
+proc row_held_points {row} {
+    set s [zt::spec]
+    set out [dict get $s rows $row cond corners]
+    if {[dict exists $s grid_held $row]} { foreach p [dict get $s grid_held $row] { if {$p ni $out} { lappend out $p } } }
+    return $out
 }
 # The settling row's second opinion (lib/settle_chain.tcl: a deck of the
 # column's leaves, pd stepped on a source) at the CI corners, for a view:

@@ -208,6 +208,8 @@ test array.settling_extracted_meets_row {
         expect {$k > 0.97 && $k < 1.3} "$style: $c extracted/schematic settling time $k"
         set k [expr {[dict get $d figures current] / [dict get $sch $c figures current]}]
         expect {abs($k - 1) < 0.03} "$style: $c extracted current matches the schematic ($k)"
+        # at a DC operating point, and against the supplies solved at reltol 1e-7
+        expect_current_vs_seconds "$style $c extracted" $d 2
     }
     set v [zt::check::row_verdict settling [zt::row settling] [zt::check::load_results [results_of $style]]]
     expect {[dict get $v verdict] eq "pass"} "$style: settling passes over schematic and extracted at its corners"

@@ -135,9 +135,8 @@ test column.current_vs_device_currents {
     dict for {c d} [settling_schematic $style] {
         set raw [dict get $d raw]
         set ncol 2
-        set dev [expr {([dict get $raw isink] + [dict get $raw ibuf] + $iref) / $ncol * 1e6}]
+        expect_current_vs_seconds $c $d $ncol
         set fig [dict get $d figures current]
-        expect {abs($fig / $dev - 1) < 0.03} "$c current $fig uA = device sum $dev uA within 3%"
         expect {[dict get $raw ibuf] / $ncol > 0.15e-6} "$c each column's buffer draws its bias ([dict get $raw ibuf] A for $ncol)"
         # the hand's sink current at the column's top (hand/rows.tcl), the
         # buffer's by its mirror ratio, shared references
@@ -149,6 +148,33 @@ test column.current_vs_device_currents {
         set nom [expr {([dict get $s column ibias] * $ncol + $iref) / $ncol * 1e6}]
         expect {$fig / $nom > 0.8 && $fig / $nom < 1.4} "$c current $fig uA within -20/+40 % of the design's $nom uA"
     }
+  }
+}
+
+test column.current_case_c_current_grid {
+  foreach style [styles] {
+    puts "  style $style"
+    # the case c-current-grid: at every point the current row is held (its
+    # corners and the spec's grid_held), bench_settling's figure within 3 %
+    # of the device sum it prints and of the supplies at an operating point
+    # solved at reltol 1e-7 where no gate source carries over igate_max; the
+    # row's worst where the device sums put it
+    set pts [row_held_points current]
+    set runs [dict merge [settling_schematic $style] [settling_held $style]]
+    set worst ""
+    foreach p $pts {
+        expect {[dict exists $runs $p]} "the current row's point $p was run"
+        set d [dict get $runs $p]
+        expect_current_vs_seconds $p $d 2
+        set dev [expr {[dict get $d raw isink] + [dict get $d raw ibuf]}]
+        if {$worst eq "" || $dev > [lindex $worst 1]} { set worst [list $p $dev] }
+    }
+    set v [zt::check::verdicts [zt::spec] [zt::check::load_results [results_of $style]]]
+    set cv [dict get $v current]
+    puts "  current row: worst [zt::check::fmt [dict get $cv worst]] uA at [dict get $cv corner]/[dict get $cv view]; the device sums' greatest at [lindex $worst 0]"
+    expect {[dict get $cv corner] eq [lindex $worst 0]} "the row's worst stands where the device sums are greatest ([lindex $worst 0]), not at [dict get $cv corner]"
+    set f [dict get $runs [lindex $worst 0] figures current]
+    expect {abs([dict get $cv worst] - $f) < 0.03 * $f} "the row's worst [dict get $cv worst] uA is the schematic's figure there ($f uA) within the extraction's 3 %"
   }
 }
 
@@ -177,6 +203,27 @@ test column.fault_bias_quarter_fails_settling {
         set v2 [zt::check::row_verdict settling $row $res]
         expect {[dict get $v2 verdict] eq $want} "limit at ${f}x the figure: $want"
     }
+}
+
+test column.fault_settling_no_rshunt_fails_current {
+    # planted fault tests/faults/settling_no_rshunt.patch (bench_settling
+    # without its shunt, the deck the current row was read from before) on a
+    # copy of the project: the copy's current gate at ss 1.32 V -40 C gives
+    # no figure (a gate-drive source over igate_max at its operating point)
+    # and fails, where the unpatched bench gives a figure that passes
+    set p ss_1v32_m40c
+    expect {$p in [row_held_points current]} "the gate's point $p is one the current row is held at"
+    expect {[fault_row_args settling_no_rshunt] eq [list current $p]} "the gate: current at $p"
+    set good [dict get [settling_held [first_style]] $p]
+    expect {[zt::check::number [dict get $good figures current]]} "unfaulted: a current figure at $p ([dict get $good figures current])"
+    set r [fault_row_gate settling_no_rshunt]
+    puts "  faulted: [dict get $r line]"
+    expect {[dict get $r rc] == 1} "the faulted copy's current gate fails at $p (exit [dict get $r rc]: [dict get $r line])"
+    set res [zt::check::load_results [dict get $r results]]
+    expect {[llength $res] == 1} "the copy wrote its one result"
+    set f [lindex $res 0]
+    puts "  faulted figure: [dict get $f figures current] ([expr {[dict exists $f figures current_note] ? [dict get $f figures current_note] : "no note"}])"
+    expect {[dict get $f figures current] eq "failed" && [string match "*not a DC solution*" [dict get $f figures current_note]]} "the copy gives no current figure: its operating point is no DC solution"
 }
 
 test column.settling_case_c_settling_step {

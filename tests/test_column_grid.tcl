@@ -103,9 +103,8 @@ test column.grid_held_points {
     dict for {row pts} $held {
         foreach p $pts { expect {$p in [zt::grid::points_for $row]} "$row held at $p, a point of its grid" }
     }
-    set sp [zt::grid::held_points bench_settling]
     set res [results_of $style]
-    zt::bench::run_settling [slice_netlist $style] [top_of $style] schematic $sp [srun held $style] $res
+    settling_held $style
     # bench_inl at its grid points (a fixture: the INL's second opinion reads it too)
     inl_held $style
     set all [zt::check::load_results $res]

@@ -635,3 +635,40 @@ test leaf.checker_under_floor_edges {
         expect {[string is double -strict $s] && $s > 0 && $s < 0.01 * [dict get [zt::row settling] limit]} "a floor ($s mV) is a number far under the row's [dict get [zt::row settling] limit] mV"
     }
 }
+
+test leaf.current_figure_only_at_a_dc_operating_point {
+    # bench_settling's current figure (zt::bench::settling_figures) is taken
+    # only where no gate-drive source carries more than the spec's igate_max
+    # at the operating point: just under gives the supplies over the columns,
+    # just over, no ig_* line or one that is no number gives no figure; the
+    # source carrying the most is found whichever order the lines come in
+    set lim [dict get [zt::spec] benches settling igate_max]
+    expect {$lim > 0 && $lim <= 1e-8} "igate_max $lim A: at most 10 nA, 0.1 % of two columns' supply"
+    set base [dict create done 1 step 0.5 err_fall 1e-6 err_rise 1e-6 ivdd 15.2e-6 ivrst -1e-11 \
+        ivdd_tight 15.1e-6 ivrst_tight 2e-6]
+    foreach {k want} {0.98 7.6 1.02 failed} {
+        set raw [dict merge $base [dict create ig_vshr [expr {-$k * $lim}] ig_vseln0 1e-12]]
+        set f [zt::bench::settling_figures $raw 2]
+        set got [dict get $f current]
+        expect {$want eq "failed" ? $got eq "failed" && [string match "*vshr*" [dict get $f current_note]] : abs($got - $want) < 1e-9} \
+            "a gate source at ${k}x igate_max: current $want (got $got)"
+    }
+    foreach bad [list {} [dict create ig_vshr nan ig_vshs 1e-12]] {
+        set f [zt::bench::settling_figures [dict merge $base $bad] 2]
+        expect {[dict get $f current] eq "failed"} "gate currents [expr {$bad eq {} ? "missing" : "not numbers"}]: no figure"
+    }
+    # the worst gate source in either order, the tight ones apart
+    foreach order {{ig_vshr 1e-9 ig_vpd0 -5e-9} {ig_vpd0 -5e-9 ig_vshr 1e-9}} {
+        set raw [dict merge $base $order [dict create ig_vshr_tight 9e-6]]
+        lassign [zt::bench::gate_worst $raw ""] g i
+        expect {$g eq "vpd0" && $i == 5e-9} "the most (not the least) a gate source carries, either order: $g $i"
+        lassign [zt::bench::gate_worst $raw _tight] g i
+        expect {$g eq "vshr" && $i == 9e-6} "the tight solution's apart: $g $i"
+    }
+    # the second opinion: the tight supplies (vrst where it sources), none
+    # where a tight gate source is over igate_max
+    set raw [dict merge $base [dict create ig_vshr_tight 1e-12]]
+    expect {abs([zt::bench::current_second $raw 2] - 8.55) < 1e-9} "second opinion (15.1 + 2.0) / 2 uA ([zt::bench::current_second $raw 2])"
+    dict set raw ig_vshr_tight [expr {1.02 * $lim}]
+    expect {[zt::bench::current_second $raw 2] eq ""} "no second opinion where a tight gate source is over igate_max"
+}
