@@ -107,7 +107,9 @@ dict set zt_spec grid_rows {
 # no limit changed). From the grid of 2026-12-17 (build/corners/<top>/grid.md):
 #   cds_inl: ss 1.08 V -40 C, 0.85 % (0.34 % at the CI corners): the bottom
 #     of the range meets the sink's edge
-#   current: ss 1.32 V -40 C, 7.52 uA (7.24 at ff 1.32 V -40 C)
+#   current: ss 1.32 V -40 C, 7.595 uA (7.256 at ff 1.32 V -40 C; both on
+#     88967d3's bench, whose operating point is a DC solution: the grid's
+#     7.52 was read where ngspice's transient op had stopped)
 # Settling holds none: with the column's own step (bench_settling, pd on an
 # ideal source; issue 26) its grid worst is the CI corner ss itself (0.166 mV
 # at 1 us, the rising edge: it ends at the reset level, where the T-switch's

@@ -291,6 +291,20 @@ cheap, the spec's `grid_held` names the point: CI runs the bench there too and
 the checker holds the row there (today INL at SS 1.08 V -40 C, current at
 SS 1.32 V -40 C).
 
+The current row is read at `bench_settling`'s operating point (the column
+at its reset level): all that vdd, and vrst where it sources, gives, over the
+columns. The deck puts 1 TOhm from every node to ground (spec `benches
+settling rshunt`): without it the operating point failed Newton, gmin and
+source stepping, and ngspice's transient op stopped with the caps still
+charging, the gate-drive sources carrying 0.3-0.9 uA and vdd 8 % under the
+devices' sum (6.98 uA at SS 1.32 V -40 C). The bench gives no figure where a
+gate-drive source carries over `igate_max` (10 nA), and each figure is held
+at every point the row is held against the device sum and against the
+supplies solved again at reltol 1e-7 (`column.current_case_c_current_grid`,
+3 %): 7.595 uA at SS 1.32 V -40 C, the row's worst (margin 5 %), 7.256 uA at
+FF 1.32 V -40 C (88967d3, `tclsh scripts/row.tcl <2x2 nmos slice> current
+ss_1v32_m40c,ff`).
+
 Settling is measured on the column's own step (`bench_settling`: row 0
 selected and out of reset, pd on an ideal source, 1 ns edges; issue 26). It
 meets the row at every grid point; its worst is the CI corner SS 1.08 V

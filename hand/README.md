@@ -267,7 +267,7 @@ the extraction's at 35921b3 from its `zt::mc::run_offset` on its tt extraction:
 | buffer's own offset | cancels: through the buffer 72 against 73 uV at the held pair | | a follower per level: sqrt 2 x 2.2 mV um / sqrt(3 um2) = 1.8 mV | the architecture: one follower reads both levels |
 | buffer rising read: slew, V/us | 1.21 / 1.25 / 1.12 (tt / ss / ff) | | Ibuf / C_load: 1.31 / 1.38 / 1.20 | both within 10 %: the bench's load also holds the follower's own capacitance on out (about 17 fF) |
 | buffer rising read: settled to 0.5 mV, ns | 520 / 555 / 528 | | slew + C_load / gm ln(70 mV / 0.5 mV): 453 / 474 / 466 | the bench, 12-17 % longer: the follower leaves weak inversion while it slews, and gm rises back only near the end |
-| current, one column at ff 1.32 V -40 C, uA | 7.24 a column of two (sink, buffer, shared references) | | sink + buffer (mirror ratio 0.3 uA) + 1.1 uA of references | within 3 % of the device sum; the buffer by its mirror ratio is 10-20 % above its operating point (0.24-0.28 uA) |
+| current, one column at ff 1.32 V -40 C, uA | 7.256 a column of two (sink, buffer, shared references); 7.595 at ss 1.32 V -40 C, the row's worst (88967d3, `tclsh scripts/row.tcl <2x2 nmos slice> current ss_1v32_m40c,ff,tt`) | 7.264 / 7.595: the supplies at the same operating point solved again at reltol 1e-7, abstol 1e-15; 7.256 / 7.595 the device sum | sink + buffer (mirror ratio 0.3 uA) + 1.1 uA of references | the bench, within 0.1 % of both second opinions at every point the row is held (`column.current_case_c_current_grid`); the buffer by its mirror ratio is 10-20 % above its operating point (0.24-0.28 uA). Until 88967d3 the bench's operating point failed Newton, gmin and source stepping (held nodes behind open switches have no DC path) and ngspice's transient op stopped with the caps still charging: the gate-drive sources carried 0.3-0.9 uA and vdd read 6.98 uA at ss 1.32 V -40 C, 8 % under the devices' sum (7.52 at ae0c0f6: where that op stopped moved from build to build). With 1 TOhm from every node to ground (spec `benches settling rshunt`) it converges directly, each gate source a few pA; the bench gives no figure where one carries over 10 nA (`igate_max`; the planted fault `settling_no_rshunt` is caught so). |
 
 ## Settling figures against second opinions (issue 25)
 
@@ -521,7 +521,7 @@ ff_hot over 60 samples (a standard error of about 9 %: held at figure + 2
 standard errors, 163 and 167 uV, over the row), the part at the hold caps 99
 and 116 uV; the current row (`tclsh scripts/row.tcl <copy's slice> current
 ff,ss_1v32_m40c`) 9.42 uA at ff and 10.0 uA at ss 1.32 V -40 C against the
-8 uA row (the built column: 7.24 and 7.52 uA). The noise bench at 3f908ea
+8 uA row (the built column: 7.26 and 7.60 uA; the attempt's copy on 88967d3's bench, whose operating point is a DC solution, gives the same 9.419 and 9.997 uA). The noise bench at 3f908ea
 read without the read's start conductance; this run kept it (without it the
 copy's SS transient stopped at 100 ns, "timestep too small" at the reset
 source), as the bench does since b4336f4.
