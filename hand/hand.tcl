@@ -215,7 +215,7 @@ proc zt::hand::milestone_report {an} {
 # operating-point decks in rundir (fresh).
 proc zt::hand::full_report {rundir} {
     set t [report]
-    set an [rows::analyse [rows::run $rows::corners $rundir]]
+    set an [rows::analyse [rows::run [rows::held_corners] $rundir]]
     append t "\n" [rows::report $an]
     if {[info commands ::zt::hand::headroom::run] ne ""} {
         append t "\n" [zt::hand::headroom::report [zt::hand::headroom::run [file join $rundir headroom]]]

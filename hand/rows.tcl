@@ -61,11 +61,22 @@ namespace eval zt::hand::rows {
     # .noise band of the static check: 1 kHz to 100 GHz
     variable fmin 1e3
     variable fmax 1e11
-    # the corners the hand analysis is printed at: CI's and the droop corner
-    variable corners {tt ss ff ff_hot}
     variable k 1.380649e-23
 }
 foreach f {rows_deck rows_report} { source [file join $::zt::root hand $f.tcl] }
+
+# The corners the hand analysis is run and printed at: CI's and every corner
+# a row of the spec is held at (its cond corners and grid_held; not layout).
+proc zt::hand::rows::held_corners {} {
+    set s [zt::spec]
+    set out [dict get $s ci_corners]
+    dict for {name row} [dict get $s rows] {
+        set cs [dict get $row cond corners]
+        if {[dict exists $s grid_held $name]} { lappend cs {*}[dict get $s grid_held $name] }
+        foreach c $cs { if {$c ne "layout" && $c ni $out} { lappend out $c } }
+    }
+    return $out
+}
 
 # The style analysed and the leaf it puts in a tile (switch, pixel, bias).
 proc zt::hand::rows::style {} {

@@ -258,3 +258,95 @@ proc zt::check::where {v} {
     if {[llength [dict get $v bad]]} { append at " no figure at [join [dict get $v bad] ,]" }
     return [string trim $at]
 }
+
+# Where a corner stands for a row (the spec's row_fixes and nominal; the
+# grid's edges): "outside" where it breaks what the row's condition fixes,
+# "typical" where every part the condition leaves free (MOS corner, supply,
+# temperature) is nominal, "extreme" where one free part is at the grid's
+# edge (a skewed MOS corner, the least or greatest supply or temperature),
+# "between" otherwise. A _mm corner (mismatch sections) stands as its base.
+proc zt::check::corner_kind {spec row corner} {
+    set c [zt::corner $corner]
+    set mos [regsub {_mismatch$} [dict get $c mos] ""]
+    set at [dict create mos $mos vdd [dict get $c vdd] temp [dict get $c temp]]
+    set fix [expr {[dict exists $spec row_fixes $row] ? [dict get $spec row_fixes $row] : {}}]
+    set nom [dict get $spec nominal]
+    set g [dict get $spec grid]
+    set kind typical
+    foreach k {mos vdd temp} {
+        set v [dict get $at $k]
+        if {[dict exists $fix $k]} {
+            if {![same_part $v [dict get $fix $k]]} { return outside }
+            continue
+        }
+        if {[same_part $v [dict get $nom $k]]} continue
+        if {$k eq "mos"} {
+            set edge [expr {$v in [dict get $g mos]}]
+        } else {
+            set l [lsort -real [dict get $g $k]]
+            set edge [expr {[same_part $v [lindex $l 0]] || [same_part $v [lindex $l end]]}]
+        }
+        if {$edge} { set kind extreme } elseif {$kind ne "extreme"} { set kind between }
+    }
+    return $kind
+}
+proc zt::check::same_part {a b} {
+    if {[string is double -strict $a] && [string is double -strict $b]} { return [expr {abs($a - $b) < 1e-9}] }
+    return [expr {$a eq $b}]
+}
+# A corner as a point: its MOS corner, supply and temperature (two names of
+# one point, ff and ff_1v32_m40c, are one point).
+proc zt::check::corner_point {corner} {
+    set c [zt::corner $corner]
+    return [list [regsub {_mismatch$} [dict get $c mos] ""] [format %.3f [dict get $c vdd]] [format %.1f [dict get $c temp]]]
+}
+
+# Is every binding row held at a typical corner and at least two extreme
+# ones, inside its condition? For each binding row: the corners the spec
+# holds it at (its cond corners and grid_held), and, for each view in views,
+# those of them where the results hold a result of the row's bench (a figure
+# or a failed one). A set passes with one typical corner or more and two
+# extreme points or more; a corner outside the row's condition counts as
+# neither. Returns dict row -> {verdict pass|fail why {...} spec {typical
+# {..} extreme {..} outside {..} between {..}} <view> {...}}; stretch rows
+# are not gated (left out).
+proc zt::check::corner_cover {spec results {views {schematic extracted}}} {
+    set out [dict create]
+    dict for {name row} [dict get $spec rows] {
+        if {[dict get $row kind] ne "binding"} continue
+        set held [expr {[dict exists $row cond corners] ? [dict get $row cond corners] : {}}]
+        if {[dict exists $spec grid_held $name]} { foreach p [dict get $spec grid_held $name] { if {$p ni $held} { lappend held $p } } }
+        set sets [dict create spec $held]
+        foreach v $views {
+            set got {}
+            foreach r $results {
+                if {[dict get $r bench] ne [dict get $row measure] || [dict get $r view] ne $v} continue
+                if {![dict exists $r figures $name]} continue
+                set c [dict get $r corner]
+                if {$c in $held && $c ni $got} { lappend got $c }
+            }
+            dict set sets $v $got
+        }
+        set d [dict create verdict pass why {}]
+        dict for {k cs} $sets {
+            set by [dict create typical {} extreme {} outside {} between {}]
+            set pts [dict create typical {} extreme {}]
+            foreach c $cs {
+                set kind [corner_kind $spec $name $c]
+                dict lappend by $kind $c
+                if {$kind in {typical extreme}} {
+                    set p [corner_point $c]
+                    if {$p ni [dict get $pts $kind]} { dict lappend pts $kind $p }
+                }
+            }
+            dict set d $k $by
+            set nt [llength [dict get $pts typical]]; set ne [llength [dict get $pts extreme]]
+            if {$nt < 1 || $ne < 2} {
+                dict set d verdict fail
+                dict lappend d why "$k: [expr {$nt < 1 ? "no typical corner" : "typical [join [dict get $by typical] ,]"}], [expr {$ne}] extreme point[expr {$ne == 1 ? "" : "s"}] ([join [dict get $by extreme] ,])[expr {[llength [dict get $by outside]] ? "; outside the row's condition: [join [dict get $by outside] ,]" : ""}]"
+            }
+        }
+        dict set out $name $d
+    }
+    return $out
+}

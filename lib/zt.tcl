@@ -50,7 +50,8 @@ proc zt::bench_corners {bench} {
 }
 # A corner's dict {mos cap dio vdd temp rc}: a spec corner (tt, ss, ff,
 # ff_hot), or a grid point <mos>_<vdd>v_<temp>c (ss_1v08_125c, ff_1v32_m40c)
-# with the cap and diode corners the spec pairs with its MOS corner; an
+# with the cap and diode corners and the extraction style the spec pairs
+# with its MOS corner (grid_pair); an
 # optional suffix _mm loads the kit's mismatch sections instead.
 proc zt::corner {name} {
     set s [zt::spec]
@@ -60,7 +61,7 @@ proc zt::corner {name} {
         set c [dict get $s corners $name]
     } elseif {[regexp {^(tt|ss|ff|sf|fs)_([0-9])v([0-9]{2})_(m?)([0-9]+)c$} $name -> m v1 v2 neg t]} {
         set c [dict merge [dict get $s grid_pair mos_$m] \
-            [dict create mos mos_$m vdd $v1.$v2 temp [expr {$neg eq "m" ? -$t : $t}] rc ngspice()]]
+            [dict create mos mos_$m vdd $v1.$v2 temp [expr {$neg eq "m" ? -$t : $t}]]]
     } else {
         error "no corner '$name' in the spec (nor a grid point <mos>_<vdd>v_<temp>c)"
     }

@@ -3,7 +3,8 @@
 #   tclsh scripts/milestone.tcl check   compare spec/spec.tcl with the record (exit 1 on any difference)
 # The record holds, per row, every field a limit is made of (limit, side,
 # unit, kind, cond), each the specification's, and the hand analysis behind
-# the row (field hand). None of them may change.
+# the row (field hand). None of them may change, but for corners added to a
+# row's (cond_equal).
 source [file join [file dirname [info script]] .. lib zt.tcl]
 
 namespace eval zt::milestone {
@@ -51,13 +52,18 @@ proc zt::milestone::diff {spec rec} {
     }
     return $out
 }
-# Conditions compare key by key, numbers as numbers.
+# Conditions compare key by key, numbers as numbers; a row's corners may
+# grow (a row held at more corners than the record, as the specification's
+# CI check asks a typical and two extreme ones, eases nothing) but never
+# lose one: b's corners hold every corner of a's.
 proc zt::milestone::cond_equal {a b} {
     if {[dict size $a] != [dict size $b]} { return 0 }
     dict for {k v} $a {
         if {![dict exists $b $k]} { return 0 }
         set w [dict get $b $k]
-        if {[string is double -strict $v] && [string is double -strict $w]} {
+        if {$k eq "corners"} {
+            foreach c $v { if {$c ni $w} { return 0 } }
+        } elseif {[string is double -strict $v] && [string is double -strict $w]} {
             if {$v != $w} { return 0 }
         } elseif {$v ne $w} { return 0 }
     }

@@ -10,8 +10,9 @@
 # Carlo). The long forms are their own targets: make cds (the noise over
 # samples on the schematic), make mc (every row's Monte Carlo), make corners
 # (the grid); CI runs the noise over samples and every row's 40-seed Monte
-# Carlo. Exit 0 when every gate ran and passed (rows in UNMET do not fail it
-# before the first release), 1 otherwise.
+# Carlo. Exit 0 when every gate ran and passed and every binding row has a
+# result at a typical corner and two extreme ones in both views (rows in
+# UNMET do not fail it before the first release), 1 otherwise.
 source [file join [file dirname [info script]] .. lib zt.tcl]
 foreach f {floorplan netlist bench checker flow runner mc grid plot} { source [file join $zt::root lib $f.tcl] }
 source [file join $zt::root hand hand.tcl]
@@ -42,13 +43,14 @@ set so [zt::fresh_dir [file join $build signoff]]
 file mkdir $so/results
 set gates [timed "drc+lvs (parallel)" { zt::flow::gates $build $top $so }]
 set corners [dict get $spec ci_corners]
-# the schematic also at the grid points the spec holds rows at (grid_held)
+# bench_settling at the CI corners, its rows' own corners (the current row's
+# at 1.32 V) and the grid points the spec holds them at (grid_held), both views
 set scorners $corners
-foreach p [zt::grid::held_points bench_settling] { if {$p ni $scorners} { lappend scorners $p } }
+foreach p [concat [zt::bench_corners bench_settling] [zt::grid::held_points bench_settling]] { if {$p ni $scorners} { lappend scorners $p } }
 set sch [timed "settling schematic" {
     zt::bench::run_settling $build/$top.spice $top schematic $scorners $so/sim $so/results }]
 set ext [timed "settling extracted" {
-    zt::flow::settling_extracted $build $top $corners $so/sim $so/results }]
+    zt::flow::settling_extracted $build $top $scorners $so/sim $so/results }]
 # the CDS read benches at every corner their rows name, schematic and extracted
 set cdsc [zt::cds::corners]
 set inlc [zt::bench_corners bench_inl]
@@ -84,7 +86,7 @@ if {[dict exists $cds schematic read ss]} {
     set png [zt::plot::read_wave [file join [dict get $cds schematic read ss rundir] read_wave.txt] \
         $so/read_ss.png "CDS read of row 0, SS 1.08 V 125 C, schematic, probe photocurrent"]
 }
-set an [timed "hand analysis of the rows" { zt::hand::rows::analyse [zt::hand::rows::run $zt::hand::rows::corners $so/hand_rows] }]
+set an [timed "hand analysis of the rows" { zt::hand::rows::analyse [zt::hand::rows::run [zt::hand::rows::held_corners] $so/hand_rows] }]
 set height [zt::flow::cell_height $build $so/results]
 set v [zt::check::verdicts $spec [zt::check::load_results $so/results]]
 
@@ -192,6 +194,17 @@ if {[file exists $gridmd]} {
     append t "\n## The full grid\n\nNot run here: `make corners` writes build/corners/$top/grid.md and the next sign-off shows it.\n"
 }
 if {$png ne ""} { append t "\n## The read (bench_read at SS)\n\n!\[CDS read at SS\]([file tail $png])\n" }
+# each binding row at a typical corner and two extreme ones, both views
+# (zt::check::corner_cover, as scripts/row_corners.tcl and CI hold it)
+set cover [zt::check::corner_cover $spec [zt::check::load_results $so/results]]
+append t "\n## Corners each binding row is held at\n\nThe specification's CI check holds each figure at typical and at least two extreme corners: each binding row's corners (spec), and those with a result in each view, typical / extreme inside the row's own condition.\n\n"
+append t "| row | spec | schematic | extracted | verdict |\n|---|---|---|---|---|\n"
+dict for {row d} $cover {
+    set cells {}
+    foreach k {spec schematic extracted} { lappend cells "[join [dict get $d $k typical] ,] / [join [dict get $d $k extreme] ,]" }
+    append t "| $row | [join $cells { | }] | [dict get $d verdict][expr {[llength [dict get $d why]] ? ": [join [dict get $d why] {; }]" : ""}] |\n"
+    if {[dict get $d verdict] ne "pass"} { set ok 0 }
+}
 append t "\n## Hand analysis beside it\n\nThe hand figure of each row is in its table's hand column (hand/rows.tcl at the same corners). `make hand` writes the whole hand analysis: the headroom grid, the noise budget, the sampling forms, the milestone table.\n"
 append t "\n## Spec\n\n```\n[zt::check::report $spec $v]```\n"
 if {[llength $times] != 2 * $nsteps} { error "signoff: [expr {[llength $times] / 2}] steps timed, $nsteps announced" }

@@ -26,19 +26,19 @@ dict set zt_spec rows cds_noise {
     title "CDS output noise, rms, at 125 C"
     limit 150 side max unit uV kind binding
     measure bench_noise
-    cond {temp 125 corners {ss ff_hot}}
+    cond {temp 125 corners {tt_1v20_125c ss ff_hot}}
 }
 dict set zt_spec rows offset_sigma {
     title "column offset sigma after CDS"
     limit 1.0 side max unit mV kind binding
     measure bench_mc
-    cond {seeds_ci 40 seeds_full 500 corners {tt}}
+    cond {seeds_ci 40 seeds_full 500 corners {tt ss ff}}
 }
 dict set zt_spec rows droop {
     title "hold droop over 5 us at 125 C, FF"
     limit 5.0 side max unit mV kind binding
     measure bench_droop
-    cond {t_hold 5e-6 corners {ff_hot}}
+    cond {t_hold 5e-6 corners {ff_1v20_125c ff_1v08_125c ff_hot}}
 }
 dict set zt_spec rows cds_inl {
     title "CDS INL over a 0.5 V input range"
@@ -50,7 +50,7 @@ dict set zt_spec rows current {
     title "column supply current at 1.32 V"
     limit 8.0 side max unit uA kind binding
     measure bench_settling
-    cond {vdd 1.32 corners {ff}}
+    cond {vdd 1.32 corners {tt_1v32_27c ff ss_1v32_m40c}}
 }
 dict set zt_spec rows sdr_nmos_diff {
     title "nmos_diff sampling SDR at A*w*tTR/Vdd = 0.05"
@@ -83,22 +83,55 @@ dict set zt_spec grid {
     temp {-40 27 125}
 }
 
-# Grid points: the cap and diode corners each MOS corner is paired with (the
-# skewed MOS corners take the typical cap and diode), and the conditions a row
-# fixes on the grid (its own cond: noise and droop at 125 C, current at 1.32 V);
-# every other row is held at every grid point. A grid point is named
-# <mos>_<vdd>v_<temp>c, e.g. ss_1v08_125c, ff_1v32_m40c (zt::corner knows them).
+# Grid points: the cap and diode corners and the extraction style each MOS
+# corner is paired with (the skewed MOS corners take the typical cap, diode
+# and extraction, as the named corners pair slow with high R and C and fast
+# with low), and the conditions a row fixes on the grid (its own cond: noise
+# and droop at 125 C, current at 1.32 V); every other row is held at every
+# grid point. A grid point is named <mos>_<vdd>v_<temp>c, e.g. ss_1v08_125c,
+# ff_1v32_m40c (zt::corner knows them); a row may name one as a corner.
 dict set zt_spec grid_pair {
-    mos_tt {cap cap_typ dio dio_tt}
-    mos_ss {cap cap_wcs dio dio_ss}
-    mos_ff {cap cap_bcs dio dio_ff}
-    mos_sf {cap cap_typ dio dio_tt}
-    mos_fs {cap cap_typ dio dio_tt}
+    mos_tt {cap cap_typ dio dio_tt rc ngspice()}
+    mos_ss {cap cap_wcs dio dio_ss rc ngspice(hrhc)}
+    mos_ff {cap cap_bcs dio dio_ff rc ngspice(lrlc)}
+    mos_sf {cap cap_typ dio dio_tt rc ngspice()}
+    mos_fs {cap cap_typ dio dio_tt rc ngspice()}
 }
 dict set zt_spec grid_rows {
     cds_noise {temp 125}
     droop     {temp 125}
     current   {vdd 1.32}
+}
+
+# Each binding row is held at a typical corner and at least two extreme ones,
+# each inside the row's own condition (the specification's CI check: "at
+# typical and at least two extreme corners"), on the schematic and on the
+# extraction (zt::check::corner_cover; CI's top.row_corners_typical_and_extremes
+# reads the corners from the spec and the run's result files).
+#   nominal: the typical corner's MOS corner, supply and temperature
+#   row_fixes: what each row's line of the specification fixes of a corner
+#     (noise at 125 C; droop at 125 C, FF; current at 1.32 V; the others
+#     nothing): the rest is free. A corner is typical where every free part
+#     is nominal, extreme where one is at the grid's edge (a skewed MOS
+#     corner, 1.08 or 1.32 V, -40 or 125 C); two extreme corners are two
+#     points (ff and ff_1v32_m40c are one).
+# The corners each binding row names (its cond corners) follow from these:
+#   settling, cds_inl: tt, ss (1.08 V 125 C), ff (1.32 V -40 C)
+#   offset_sigma: tt, ss, ff (the Monte Carlo at each, mismatch corners_ci)
+#   cds_noise: tt 1.20 V 125 C, ss (1.08 V 125 C), ff_hot (1.32 V 125 C)
+#   droop: ff 1.20 V 125 C, ff 1.08 V 125 C, ff_hot (1.32 V 125 C)
+#   current: tt 1.32 V 27 C, ff (1.32 V -40 C), ss 1.32 V -40 C (the grid's
+#     worst, held there since the grid of 2026-12-17)
+dict set zt_spec nominal {mos mos_tt vdd 1.20 temp 27}
+dict set zt_spec row_fixes {
+    settling     {}
+    cds_noise    {temp 125}
+    offset_sigma {}
+    droop        {mos mos_ff temp 125}
+    cds_inl      {}
+    current      {vdd 1.32}
+    sdr_nmos_diff {}
+    cell_height  {}
 }
 
 # Grid points where make corners found a row worse than at its own corners,
@@ -109,7 +142,8 @@ dict set zt_spec grid_rows {
 #     of the range meets the sink's edge
 #   current: ss 1.32 V -40 C, 7.595 uA (7.256 at ff 1.32 V -40 C; both on
 #     88967d3's bench, whose operating point is a DC solution: the grid's
-#     7.52 was read where ngspice's transient op had stopped)
+#     7.52 was read where ngspice's transient op had stopped); now one of the
+#     row's own corners (its extreme beside ff), so not listed here
 # Settling holds none: with the column's own step (bench_settling, pd on an
 # ideal source; issue 26) its grid worst is the CI corner ss itself (0.166 mV
 # at 1 us, the rising edge: it ends at the reset level, where the T-switch's
@@ -123,10 +157,10 @@ dict set zt_spec grid_rows {
 # The noise row's and the droop row's grid worsts (make corners) were taken
 # before the noise moved to the buffer's output (issue 24): the noise row
 # misses at its own corners (row_misses); the droop's (ff 1.08 V 125 C,
-# 0.39 mV) keeps margin (92 %) and costs minutes a run: make corners holds it.
+# 0.39 mV) is one of the droop row's own corners now (an extreme of its
+# condition, FF at 125 C).
 dict set zt_spec grid_held {
     cds_inl  {ss_1v08_m40c}
-    current  {ss_1v32_m40c}
 }
 
 # Rows that miss and are known to: each stays in UNMET with its figure, and
@@ -153,9 +187,12 @@ dict set zt_spec row_misses {
 #   rule: how a row is held over mismatch, the same for every row: its figure
 #         over the seeds, mean + k sigma (the offset row's figure is itself the
 #         sigma of the column offset, over every column of every seed)
-#   corners_ci: where CI runs each row's Monte Carlo (offset at its own tt, INL
-#         at tt, droop at its only corner ff_hot: at tt it leaks 0.003 mV and
-#         says nothing); make mc runs each row at every corner the row names
+#   corners_ci: where CI runs each row's Monte Carlo (offset at its own
+#         corners, tt, ss and ff: the offset row is the Monte Carlo's; INL at
+#         tt and droop at ff_hot, rows held by their nominal benches at their
+#         corners, the Monte Carlo a check beside them: droop at tt leaks
+#         0.003 mV and says nothing); make mc runs each row at every corner
+#         the row names
 #   droop_case: the droop bench's case run per seed (held low, no row
 #         selected: the worst case at ff_hot in the nominal bench)
 #   levels: the offset bench's two inputs, the same on both samples: the
@@ -166,7 +203,7 @@ dict set zt_spec mismatch {
     mos_suffix _mismatch cap_suffix _mismatch
     seed0 1001
     rule_k 3
-    corners_ci {offset_sigma {tt} cds_inl {tt} droop {ff_hot}}
+    corners_ci {offset_sigma {tt ss ff} cds_inl {tt} droop {ff_hot}}
     droop_case bot_none
     levels {dark 0.0 bottom 0.5}
 }

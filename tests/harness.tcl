@@ -167,7 +167,7 @@ proc hand_style {style script} {
 proc hand_ops {{style ""}} {
     if {$style eq ""} { set style [first_style] }
     return [fixture hand_ops/$style {
-        hand_style $style { zt::hand::rows::run $zt::hand::rows::corners [srun hand $style] }
+        hand_style $style { zt::hand::rows::run [zt::hand::rows::held_corners] [srun hand $style] }
     }]
 }
 proc hand_an {{style ""}} {
@@ -217,12 +217,20 @@ proc settling_schematic {style} {
             [srun sim $style] [results_of $style]
     }]
 }
-# bench_settling on it at the grid points the spec holds its rows at beside
-# their corners (grid_held, zt::grid::held_points): column.grid_held_points
-# holds the rows there, column.current_vs_device_currents the current.
+# The points bench_settling's rows are held at beyond the CI corners: the
+# rows' own corners (the current row's at 1.32 V) and the spec's grid_held.
+proc settling_more_points {} {
+    set out {}
+    foreach p [concat [zt::bench_corners bench_settling] [zt::grid::held_points bench_settling]] {
+        if {$p ni [dict get [zt::spec] ci_corners] && $p ni $out} { lappend out $p }
+    }
+    return $out
+}
+# bench_settling on it there (column.grid_held_points holds the rows there,
+# column.current_case_c_current_grid the current).
 proc settling_held {style} {
     return [fixture settling_held/$style {
-        set sp [zt::grid::held_points bench_settling]
+        set sp [settling_more_points]
         if {[llength $sp]} {
             zt::bench::run_settling [slice_netlist $style] [top_of $style] schematic $sp [srun held $style] [results_of $style]
         } else { dict create }
@@ -235,6 +243,39 @@ proc row_held_points {row} {
     if {[dict exists $s grid_held $row]} { foreach p [dict get $s grid_held $row] { if {$p ni $out} { lappend out $p } } }
     return $out
 }
+# bench_settling on the extraction at the CI corners, each on its RC extraction
+proc settling_extracted {style} {
+    return [fixture settling_extracted/$style {
+        zt::flow::settling_extracted [array_build $style] [top_of $style] [dict get [zt::spec] ci_corners] \
+            [srun sim $style] [results_of $style]
+    }]
+}
+# the same at the points its rows are held at beyond the CI corners (each
+# on the extraction its MOS corner pairs with)
+proc settling_extracted_held {style} {
+    return [fixture settling_extracted_held/$style {
+        zt::flow::settling_extracted [array_build $style] [top_of $style] [settling_more_points] \
+            [srun held_ext $style] [results_of $style]
+    }]
+}
+
+# The offset Monte Carlo on the extraction at each corner CI runs it at
+# (mismatch corners_ci offset_sigma), each corner on the extraction its MOS
+# corner pairs with, the chain's gain from the schematic's read there.
+proc mc_extracted {style} {
+    return [fixture mc_extracted/$style {
+        set n [dict get [zt::row offset_sigma] cond seeds_ci]
+        set t [top_of $style]
+        set out [dict create]
+        foreach c [dict get [zt::spec] mismatch corners_ci offset_sigma] {
+            set net [zt::flow::pex_netlist [array_build $style] $t $c]
+            dict set out $c [zt::mc::run_offset $net $t extracted $c $n [zt::mc::inputs [cds_schematic $style] $c gain] \
+                [srun mc_ext $style] [results_of $style]]
+        }
+        set out
+    }]
+}
+
 # The settling row's second opinion (lib/settle_chain.tcl: a deck of the
 # column's leaves, pd stepped on a source) at the CI corners, for a view:
 # the slice's rows and columns; the extracted view's chain with each

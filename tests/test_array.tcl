@@ -184,13 +184,6 @@ test array.extraction_pairs_rc_corner_per_spec {
   }
 }
 
-proc settling_extracted {style} {
-    return [fixture settling_extracted/$style {
-        zt::flow::settling_extracted [array_build $style] [top_of $style] [dict get [zt::spec] ci_corners] \
-            [srun sim $style] [results_of $style]
-    }]
-}
-
 test array.settling_extracted_meets_row {
   foreach style [styles] {
     set ext [settling_extracted $style]
@@ -213,6 +206,28 @@ test array.settling_extracted_meets_row {
     }
     set v [zt::check::row_verdict settling [zt::row settling] [zt::check::load_results [results_of $style]]]
     expect {[dict get $v verdict] eq "pass"} "$style: settling passes over schematic and extracted at its corners"
+  }
+}
+
+test array.current_extracted_at_its_corners {
+  foreach style [styles] {
+    # the current row on the extraction at every point it is held at (its
+    # corners at 1.32 V, on each MOS corner's extraction): a figure at a DC
+    # operating point, against the supplies re-solved at reltol 1e-7 and the
+    # schematic's figure there
+    set ext [dict merge [settling_extracted $style] [settling_extracted_held $style]]
+    set sch [dict merge [settling_schematic $style] [settling_held $style]]
+    foreach p [row_held_points current] {
+        expect {[dict exists $ext $p]} "$style: the current row's point $p ran on the extraction"
+        set deck [zt::read_file [file join [expr {$p in [dict get [zt::spec] ci_corners] ? [srun sim $style] : [srun held_ext $style]}] settling_extracted_$p deck.sp]]
+        set net [zt::flow::pex_netlist [array_build $style] [top_of $style] $p]
+        expect {[string first [file normalize $net] $deck] >= 0} "$style: $p runs [file tail $net]"
+        set rc [dict get [zt::corner $p] rc]
+        expect {[lindex [split [zt::read_file $net] \n] 0] eq "* zinnia-tiler: Magic extraction style $rc"} "$style: $p's extraction made with $rc"
+        expect_current_vs_seconds "$style $p extracted" [dict get $ext $p] 2
+        set k [expr {[dict get $ext $p figures current] / [dict get $sch $p figures current]}]
+        expect {abs($k - 1) < 0.03} "$style: $p extracted current within 3 % of the schematic's ($k)"
+    }
   }
 }
 

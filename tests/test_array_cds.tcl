@@ -141,6 +141,33 @@ test array.droop_second_opinion_extracted {
   }
 }
 
+test array.mc_offset_extracted_at_its_corners {
+    # the offset row's Monte Carlo on the extraction at each of its corners
+    # (a typical and two extreme ones): each a figure, the row passing there,
+    # each deck on its corner's extraction and models
+  foreach style [styles] {
+    set t [top_of $style]
+    set n [dict get [zt::row offset_sigma] cond seeds_ci]
+    set res {}
+    dict for {c r} [mc_extracted $style] {
+        set fx [dict get $r figures offset_sigma]
+        set s [dict get [mc_ci $style] offset_sigma $c figures offset_sigma]
+        puts [format "  %-6s %-3s extracted offset sigma %s mV (schematic %s mV)" $style $c [zt::check::fmt $fx] [zt::check::fmt $s]]
+        expect {[zt::check::number $fx] && $fx > 0} "$style: $c a figure ($fx)"
+        set arr [zt::read_file [file join [srun mc_ext $style] mc_offset_extracted_${c}_[lindex [zt::mc::seeds $n] 0] array.sp]]
+        set net [zt::flow::pex_netlist [array_build $style] $t $c]
+        expect {[string first [file normalize $net] $arr] >= 0} "$style: $c's decks run [file tail $net]"
+        expect {[lindex [split [zt::read_file $net] \n] 0] eq "* zinnia-tiler: Magic extraction style [dict get [zt::corner $c] rc]"} "$style: $c's extraction made with [dict get [zt::corner $c] rc]"
+        # the extraction's offset is 0.70 of the schematic's (hand/README.md: the kit draws each finger): within a factor 2 of it
+        expect {$fx / $s > 0.5 && $fx / $s < 1.25} "$style: $c extracted/schematic [expr {$fx / $s}] within 0.5-1.25"
+        lappend res [list bench [zt::measure offset_sigma] corner $c view extracted figures [dict get $r figures]]
+    }
+    expect {[lsort [dict keys [mc_extracted $style]]] eq [lsort [dict get [zt::row offset_sigma] cond corners]]} "$style: run at each of the row's corners"
+    set v [zt::check::row_verdict offset_sigma [zt::row offset_sigma] $res]
+    expect {[dict get $v verdict] eq "pass"} "$style: offset passes after extraction at its corners ($v)"
+  }
+}
+
 test array.mc_offset_extracted {
     # the offset row after extraction: the CI Monte Carlo on tt's RC
     # extraction (view extracted), held against the limit and against its
@@ -158,7 +185,7 @@ test array.mc_offset_extracted {
     set t [top_of $style]
     set net [zt::flow::pex_netlist [array_build $style] $t $c]
     set gain [zt::mc::inputs [cds_schematic $style] $c gain]
-    set r [zt::mc::run_offset $net $t extracted $c $n $gain [srun mc_ext $style] [results_of $style]]
+    set r [dict get [mc_extracted $style] $c]
     set s [dict get [mc_ci $style] offset_sigma $c]
     foreach l [dict keys [zt::mc::levels]] {
         puts [format "  %-6s %-6s extracted sigma %.4f mV mean %+.4f mV; schematic sigma %.4f mV mean %+.4f mV (through the buffer)" $style $l \

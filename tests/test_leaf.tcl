@@ -672,3 +672,89 @@ test leaf.current_figure_only_at_a_dc_operating_point {
     dict set raw ig_vshr_tight [expr {1.02 * $lim}]
     expect {[zt::bench::current_second $raw 2] eq ""} "no second opinion where a tight gate source is over igate_max"
 }
+
+test leaf.row_corners_typical_and_extremes_edges {
+    # zt::check::corner_cover on synthetic results: each binding row passes
+    # at its spec corners with a result in each view; a row at {tt} alone, at
+    # its typical and one extreme, without a typical, at a corner outside its
+    # condition, or at two names of one point fails; a view missing one
+    # corner's result fails that row alone; stretch rows are not gated
+    set s [zt::spec]
+    proc cover_results {spec {drop {}}} {
+        set out {}
+        dict for {name row} [dict get $spec rows] {
+            set cs [dict get $row cond corners]
+            if {[dict exists $spec grid_held $name]} { lappend cs {*}[dict get $spec grid_held $name] }
+            foreach c $cs {
+                foreach v {schematic extracted} {
+                    if {[list $name $c $v] in $drop} continue
+                    lappend out [dict create bench [dict get $row measure] corner $c view $v figures [dict create $name 1.0]]
+                }
+            }
+        }
+        return $out
+    }
+    set all [zt::check::corner_cover $s [cover_results $s]]
+    dict for {name d} $all { expect {[dict get $d verdict] eq "pass"} "$name passes at its corners ([dict get $d why])" }
+    expect {[lsort [dict keys $all]] eq [lsort [lmap {n r} [dict get $s rows] {expr {[dict get $r kind] eq "binding" ? $n : [continue]}}]]} "every binding row gated, no stretch row"
+    foreach {row cs want} {
+        settling {tt} fail
+        settling {tt ss} fail
+        settling {ss ff} fail
+        settling {tt ss ff} pass
+        settling {tt ss_1v08_m40c ff_1v32_125c} pass
+        droop {ff_hot} fail
+        droop {ff_1v20_125c ff_hot} fail
+        droop {tt_1v20_125c ff_1v08_125c ff_hot} fail
+        droop {ff_1v20_125c ff_1v08_125c ff_hot} pass
+        cds_noise {tt ss ff_hot} fail
+        current {tt_1v32_27c ff ff_1v32_m40c} fail
+        current {tt_1v32_27c ff ss_1v32_m40c} pass
+        offset_sigma {tt} fail
+    } {
+        set s2 $s
+        dict set s2 rows $row cond corners $cs
+        dict unset s2 grid_held $row
+        set v [zt::check::corner_cover $s2 [cover_results $s2]]
+        expect {[dict get $v $row verdict] eq $want} "$row held at {$cs}: $want ([dict get $v $row why])"
+        dict for {name d} $v { if {$name ne $row} { expect {[dict get $d verdict] eq "pass"} "$row's change leaves $name passing" } }
+    }
+    # the run's results: one extreme corner's result missing in one view
+    # fails that row alone, in that view alone; either extreme, either view
+    foreach {row c v} {settling ss extracted settling ff schematic droop ff_hot extracted current tt_1v32_27c schematic} {
+        set x [zt::check::corner_cover $s [cover_results $s [list [list $row $c $v]]]]
+        expect {[dict get $x $row verdict] eq "fail" && [string match "$v:*" [lindex [dict get $x $row why] 0]] && [llength [dict get $x $row why]] == 1} "$row without its $v result at $c fails in $v ([dict get $x $row why])"
+        dict for {name d} $x { if {$name ne $row} { expect {[dict get $d verdict] eq "pass"} "the missing $row result leaves $name passing" } }
+    }
+    # a result of another bench or another row at the corner does not count
+    set r [cover_results $s [list {settling ss schematic}]]
+    lappend r [dict create bench bench_inl corner ss view schematic figures {settling 1.0}]
+    expect {[dict get [zt::check::corner_cover $s $r] settling verdict] eq "fail"} "a settling figure from another bench does not count"
+    # corner kinds on each side of each part
+    foreach {row c want} {settling tt typical settling tt_1v20_m40c extreme settling ss_1v20_27c extreme settling tt_1v08_27c extreme
+            droop ff_1v20_125c typical droop ff_1v20_27c outside droop ss_1v20_125c outside cds_noise tt_1v20_125c typical cds_noise tt outside
+            current tt_1v32_27c typical current tt outside current ff extreme offset_sigma tt_mm typical offset_sigma ss_mm extreme} {
+        expect {[zt::check::corner_kind $s $row $c] eq $want} "$row at $c: $want (got [zt::check::corner_kind $s $row $c])"
+    }
+}
+
+test leaf.row_fixes_match_specification {
+    # what each row's line of the specification fixes of a corner (its
+    # temperature, supply, MOS corner) is the spec's row_fixes, no more and
+    # no less, and the spec's nominal is the typical corner tt's
+    set s [zt::spec]
+    set t [spec_table [spec_text]]
+    dict for {name row} $t {
+        set want [dict create]
+        dict for {k v} [dict get $row cond] { if {$k in {temp vdd mos}} { dict set want $k $v } }
+        expect {[dict exists $s row_fixes $name]} "$name has its row_fixes"
+        set have [dict get $s row_fixes $name]
+        expect {[dict size $have] == [dict size $want]} "$name fixes [dict keys $want] (the spec's row_fixes: [dict keys $have])"
+        dict for {k v} $want { expect {[dict exists $have $k] && [zt::check::same_part [dict get $have $k] $v]} "$name fixes $k at $v" }
+    }
+    foreach k {mos vdd temp} { expect {[zt::check::same_part [dict get $s nominal $k] [dict get $s corners tt $k]]} "nominal $k is tt's" }
+    # the extracted view of a grid point: the style its MOS corner pairs with, as the named corners'
+    foreach {p c} {tt_1v32_27c tt ss_1v32_m40c ss ff_1v08_125c ff sf_1v20_27c tt fs_1v20_27c tt} {
+        expect {[dict get [zt::corner $p] rc] eq [dict get $s corners $c rc]} "$p extracted with [dict get $s corners $c rc]"
+    }
+}

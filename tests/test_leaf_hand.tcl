@@ -326,10 +326,20 @@ test leaf.spec_fixed_at_milestone {
     set d [zt::milestone::diff [zt::spec] $rec]
     expect {![llength $d]} "spec matches spec/milestone.tcl: [join $d {; }]"
     foreach {field row val} {limit settling 0.6 side cds_noise min unit droop uV kind cds_inl stretch
-                             cond current {vdd 1.20 corners {ff}} limit sdr_nmos_diff 76.1 limit offset_sigma 2.0} {
+                             cond current {vdd 1.20 corners {ff}} limit sdr_nmos_diff 76.1 limit offset_sigma 2.0
+                             cond droop {t_hold 5e-6 corners {ff_1v20_125c ff_1v08_125c}}
+                             cond cds_noise {temp 125 corners {tt_1v20_125c ss}}} {
         set s [zt::spec]
         dict set s rows $row $field $val
         expect {[llength [zt::milestone::diff $s $rec]] == 1} "a changed $field of $row is caught"
+    }
+    # corners may be added to a row's, none dropped (the last two above drop
+    # the record's ff_hot); a row held at one more corner is no change
+    set s [zt::spec]
+    dict set s rows settling cond corners [concat [dict get $s rows settling cond corners] ss_1v08_m40c]
+    expect {![llength [zt::milestone::diff $s $rec]]} "a corner added to a row's is no change"
+    dict for {name row} [dict get $rec rows] {
+        foreach c [dict get $row cond corners] { expect {$c in [dict get [zt::spec] rows $name cond corners]} "$name keeps the record's corner $c" }
     }
     # the record keeps the hand analysis behind every row, and says no row was revised
     dict for {name row} [dict get $rec rows] {

@@ -104,3 +104,56 @@ test top.row_script_bad_input_one_line_error {
     expect {$rc == 2 && [string match "*nokit*" $msg] && [llength [split [string trim $msg] \n]] == 1} "row.tcl with no kit says nokit ($msg)"
     expect {![file exists $out]} "and writes nothing"
 }
+
+test top.row_corners_typical_and_extremes {
+  foreach style [styles] {
+    # the case c-row-corners: each binding row held at a typical corner and
+    # two extreme ones inside its condition, on the schematic and on the
+    # extraction, read from the spec and this run's result files by
+    # scripts/row_corners.tcl; the same check on a copy of the spec with the
+    # settling row cut to {tt}, and one with the droop row cut to {ff_hot},
+    # fails naming that row; a copy of the run's results without one
+    # extracted extreme of a row fails naming it; no results, a garbled spec
+    # or a result that does not parse is an error (exit 2), never a pass
+    foreach f {settling_schematic settling_held settling_extracted settling_extracted_held cds_schematic cds_extracted mc_ci mc_extracted} { $f $style }
+    set res [results_of $style]
+    set sc [zt::flow::script row_corners.tcl]
+    lassign [run_cmd tclsh $sc $res] rc msg
+    puts [join [lmap l [split $msg \n] {string cat "  " $l}] \n]
+    expect {$rc == 0 && [string match "*: PASS" [lindex [split [string trim $msg] \n] end]]} "$style: every binding row at a typical and two extreme corners in both views (exit $rc)"
+    set dir [zt::fresh_dir [file join $::T(run) row_corners $style]]
+    set s [zt::spec]
+    foreach {row cs} {settling {tt} droop {ff_hot}} {
+        set s2 $s
+        dict set s2 rows $row cond corners $cs
+        set f [file join $dir spec_$row.tcl]
+        zt::write_file $f "set zt_spec [list $s2]\n"
+        set ::env(ZT_SPEC) $f
+        lassign [run_cmd tclsh $sc $res] rc msg
+        unset ::env(ZT_SPEC)
+        set last [lindex [split [string trim $msg] \n] end]
+        expect {$rc == 1 && [string match "*FAIL ($row)" $last]} "$style: the spec with $row held at {$cs} alone fails naming $row alone (exit $rc: $last)"
+    }
+    # the run's results less one row's extracted extreme
+    set cut [file join $dir results_cut]
+    file mkdir $cut
+    foreach f [glob -directory $res *.tcl] { file copy -force $f $cut }
+    set gone [file join $cut bench_droop_ff_1v08_125c_extracted.tcl]
+    expect {[file exists $gone]} "$style: the run wrote the droop's extracted result at ff_1v08_125c"
+    file delete $gone
+    lassign [run_cmd tclsh $sc $cut] rc msg
+    set last [lindex [split [string trim $msg] \n] end]
+    expect {$rc == 1 && [string match "*FAIL (droop)" $last] && [string match "*droop: extracted:*" $msg]} "$style: without the droop's extracted ff 1.08 V 125 C result the check fails on droop's extraction (exit $rc: $last)"
+    # bad input: no folder, an empty one, a result that does not parse, a garbled spec
+    set empty [file join $dir empty]; file mkdir $empty
+    set badr [file join $dir badres]; file mkdir $badr; zt::write_file [file join $badr x.tcl] "bench bench_settling corner\n"
+    set gs [file join $dir garbled.tcl]; zt::write_file $gs "set zt_spec \{rows \{\n"
+    foreach {args env want} [list [list [file join $dir none]] "" "no result folder" [list $empty] "" "no result files" \
+            [list $badr] "" "does not parse" [list $res] $gs "spec" [list $res bogus] "" "unknown view" {} "" usage] {
+        if {$env ne ""} { set ::env(ZT_SPEC) $env }
+        lassign [run_cmd tclsh $sc {*}$args] rc msg
+        if {$env ne ""} { unset ::env(ZT_SPEC) }
+        expect {$rc == 2 && [llength [split [string trim $msg] \n]] == 1 && [string match "*$want*" $msg]} "$style: row_corners.tcl $args[expr {$env ne "" ? " (garbled spec)" : ""}]: one line saying $want, exit 2 (exit $rc: $msg)"
+    }
+  }
+}
