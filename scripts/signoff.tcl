@@ -9,8 +9,8 @@
 # Carlo of the offset row only (the row whose figure is itself a Monte
 # Carlo). The long forms are their own targets: make cds (the noise over
 # samples on the schematic), make mc (every row's Monte Carlo), make corners
-# (the grid); CI runs the noise over samples and every row's 40-seed Monte
-# Carlo. Exit 0 when every gate ran and passed and every binding row has a
+# (the grid); CI runs the noise over samples_ci too, and every row's 40-seed
+# Monte Carlo. Exit 0 when every gate ran and passed and every binding row has a
 # result at a typical corner and two extreme ones in both views (rows in
 # UNMET do not fail it before the first release), 1 otherwise.
 source [file join [file dirname [info script]] .. lib zt.tcl]
@@ -96,7 +96,7 @@ append t "Built [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] U
 append t "Short forms (this report's own wall time is at its end): the CDS noise over [dict get $spec benches noise samples_ci] samples "
 append t "(the schematic and the extraction at the row's corners); the Monte Carlo of the offset row only. "
 append t "The long forms: `make cds` (the noise over [dict get $spec benches noise samples] samples), `make mc` (every row's Monte Carlo), `make corners` (the full grid); "
-append t "CI runs the noise over [dict get $spec benches noise samples] samples and every row's [dict get $spec rows offset_sigma cond seeds_ci]-seed Monte Carlo.\n\n"
+append t "CI runs the noise over [dict get $spec benches noise samples_ci] samples too, on both views at the row's corners, and every row's [dict get $spec rows offset_sigma cond seeds_ci]-seed Monte Carlo.\n\n"
 append t "## Gates\n\n| gate | verdict | detail |\n|---|---|---|\n"
 set ok 1
 dict for {g d} $gates {

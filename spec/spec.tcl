@@ -271,10 +271,11 @@ dict set zt_spec read {t_rst 0.2e-6 t_int 0.2e-6 t_gap 20e-9 t_edge 1e-9 vrst_be
 #          three temperatures at SS; at the column's level 2 MOhm at -40 C,
 #          under 1 kOhm 0.3 V lower, where its 3 ns on the cap is under two
 #          2 ns source steps and the transient fell 17 % short: measured);
-#          samples_ci, CI's short form of the extracted view's noise at FF
-#          125 C (the schematic's over samples at both corners; make over
-#          samples everywhere): rms over 100 samples has a 7 % standard error,
-#          against 5 %; fault_samples, the samples of the planted quarter-cap
+#          samples_ci, CI's short form of the noise on both views at each
+#          of the row's three corners (make cds runs the schematic over
+#          samples): rms over 100 samples has a 7 % standard error, against
+#          5 %; a third corner for the row (issue 33) at 200 samples on the
+#          schematic would have taken CI past its 60 minutes; fault_samples, the samples of the planted quarter-cap
 #          fault's run (it measured 190 uV at the hold caps against the 150 uV
 #          row at 200 reads of one column: 60 samples, a 9 % standard error,
 #          still take the part at the caps over the row every time, in a

@@ -307,8 +307,9 @@ proc cds_schematic {style} {
     return [fixture cds_schematic/$style {
         set pairs {}
         foreach c [cds_corners] { lappend pairs $c [slice_netlist $style] }
+        # the noise over CI's short form, samples_ci (make cds: samples)
         zt::cds::run_view $pairs [top_of $style] schematic {read inl buffer droop noise} \
-            [srun cds $style] [results_of $style]
+            [srun cds $style] [results_of $style] [dict create noise_samples [dict get [zt::spec] benches noise samples_ci]]
     }]
 }
 # bench_inl (with its bench_read) on it at the grid points the spec holds the

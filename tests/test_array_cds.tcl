@@ -3,7 +3,7 @@
 # extraction the spec pairs with it (ff_hot on ff's low R, low C), against
 # the spec and against the hand analysis of the built column. CI's short
 # form: the noise bench at the row's corners over the spec's samples_ci
-# samples (100, both columns read; CI runs the schematic over samples, 200).
+# samples (100, both columns read), as on the schematic (make cds: samples).
 # Every built style.
 
 # (cds_extracted: tests/harness.tcl, a background job the run starts first)

@@ -314,7 +314,7 @@ test column.noise_static_checks {
         expect {[dict get $f cds_noise] > [dict get $f floor_out_uv]} "$c CDS noise at the output above the load's sqrt(2kT/C)"
         expect {[dict get $f cds_noise_caps] > [dict get $f floor_uv]} "$c CDS noise at the caps above their sqrt(2kT/C)"
         expect {[dict get $f cds_noise] > [dict get $f cds_noise_caps]} "$c the output carries more than the caps"
-        expect {[dict get $f samples] >= [dict get [zt::spec] benches noise samples]} "$c at least the spec's samples counted"
+        expect {[dict get $f samples] >= [dict get [zt::spec] benches noise samples_ci]} "$c at least CI's samples_ci counted"
         # the columns are samples of one figure: each column's own rms within
         # 4 of its standard errors of the other's (a column without sources,
         # or one read at the wrong node, sits far off)
@@ -420,8 +420,8 @@ test column.cds_benches_use_spec_values {
         set n [dict get $s benches noise]
         expect {[regexp "setseed [dict get $n seed]\n" $deck]} "$c noise seed"
         # both columns of the 2x2 read, each with its own sources, over enough
-        # reads for the spec's samples
-        set nr [expr {int(ceil([dict get $n samples] / 2.0)) + 1}]
+        # reads for CI's samples_ci
+        set nr [expr {int(ceil([dict get $n samples_ci] / 2.0)) + 1}]
         expect {[regexp -all "while kk < $nr\n" $deck] == 2} "$c noise: two columns over $nr reads"
         # each column's current noise sized from the static case's .noise fit
         # a + b/f: white values of rms sqrt(a / 2 ts) (in uA), and a
