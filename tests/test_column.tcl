@@ -7,6 +7,8 @@ test column.settling_meets_row_at_ci_corners {
   foreach style [styles] {
     puts "  style $style"
     set r [settling_schematic $style]
+    # the current row's corners beyond the CI corners (tt and ss at 1.32 V)
+    settling_held $style
     set res [zt::check::load_results [results_of $style]]
     # at the rows' own corners (the grid_held points are column.grid_held_points')
     set v [dict create settling [zt::check::row_verdict settling [zt::row settling] $res] \

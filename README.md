@@ -233,14 +233,43 @@ middle node, its clamp); a switch of another shape needs those read again.
 
 ## Corners and mismatch
 
-CI runs every bench at the spec's CI corners (TT, SS 1.08 V 125 C, FF 1.32 V
--40 C; FF 1.32 V 125 C for droop and noise) on the schematic and the
-extraction, and a 40-seed Monte Carlo (offset and INL at TT, droop at FF
-125 C). The CDS noise is a statistical figure: every column of the slice is
-read at every read (each with its own sources), the figure is the rms over
-`benches noise samples` samples (200 on the schematic, `samples_ci` 100 on
-the extraction at FF 125 C) with its standard error, and the row is held at
-figure + 2 standard errors (spec `se_k`).
+CI holds every binding row at a typical corner and at least two extreme
+ones, each inside the row's own condition (the specification's CI check: "at
+typical and at least two extreme corners"), on the schematic and on the
+extraction:
+
+| row | typical | extreme |
+|---|---|---|
+| settling, CDS INL | TT 1.20 V 27 C | SS 1.08 V 125 C, FF 1.32 V -40 C (INL also SS 1.08 V -40 C, `grid_held`) |
+| CDS noise (at 125 C) | TT 1.20 V | SS 1.08 V, FF 1.32 V |
+| droop (at 125 C, FF) | FF 1.20 V | FF 1.08 V, FF 1.32 V |
+| current (at 1.32 V) | TT 27 C | FF -40 C, SS -40 C (the grid's worst) |
+| offset sigma (40-seed Monte Carlo) | TT | SS, FF |
+
+The INL's and the droop's Monte Carlo run beside them at TT and at FF
+1.32 V 125 C. The spec's `nominal` and `row_fixes` say what is typical and
+what each row's condition fixes (a test holds `row_fixes` to the
+specification's table); a corner is extreme where one free part is at the
+grid's edge. `tclsh scripts/row_corners.tcl RESULTDIR` prints each row's
+corners from the spec and a run's result files and exits 1 where a row lacks
+a typical corner or two extreme points in a view (CI:
+`top.row_corners_typical_and_extremes`, which also fails it on spec copies
+with the settling row at TT alone and the droop row at FF 1.32 V 125 C alone;
+`make` prints the same table and fails without it). Each extracted run takes
+the extraction its MOS corner pairs with (spec `grid_pair`: SS with
+ngspice(hrhc), FF with ngspice(lrlc), the others ngspice()). Until issue 33
+noise and droop were held at SS and FF 125 C only, droop at FF 1.32 V 125 C
+alone, the offset at TT alone and the current at FF 1.32 V -40 C and its grid
+point; the droop at FF 1.08 V 125 C, seven times the one at 1.32 V, was held
+by no gate CI ran.
+
+The CDS noise is a statistical figure: every column of the slice is read at
+every read (each with its own sources), the figure is the rms over the
+samples with its standard error, and the row is held at figure + 2 standard
+errors (spec `se_k`). CI's short form counts `benches noise samples_ci` (100)
+on both views at the row's three corners, 7 % standard error; `make cds` runs
+the schematic over `samples` (200, 5 %). At 200 on the schematic, the third
+corner would have taken CI past its 60 minutes.
 
 **The CDS noise row misses, and is out of reach with this column and load.**
 The row is measured where the column hands its levels over: the column
@@ -288,8 +317,9 @@ Longer targets, each from a fresh clone:
 
 Where the grid finds a row worse than at its own corners and the bench is
 cheap, the spec's `grid_held` names the point: CI runs the bench there too and
-the checker holds the row there (today INL at SS 1.08 V -40 C, current at
-SS 1.32 V -40 C).
+the checker holds the row there (today INL at SS 1.08 V -40 C; the current's
+SS 1.32 V -40 C and the droop's FF 1.08 V 125 C are now among those rows' own
+corners).
 
 The current row is read at `bench_settling`'s operating point (the column
 at its reset level): all that vdd, and vrst where it sources, gives, over the
