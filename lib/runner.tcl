@@ -31,7 +31,9 @@ proc zt::cds::cols_at {pairs c top} {
 # results/<bench>_<corner>_<view>.tcl; returns dict bench -> corner ->
 # {figures raw rundir}. opts: iref (bias), schematic (the netlist whose leaf
 # subckts the noise static deck uses; default the first netlist), noise_samples
-# (the noise transient's samples, when not the spec's: a fault's short run), only
+# (the noise transient's samples, when not the spec's: a fault's short run,
+# CI's short form), proofs (1: the noise's static case and kT/C proof also
+# where noise_samples is given), only
 # ({bench corners ...}: a bench at some of its corners), at ({bench corners
 # ...}: other corners than the rows name, e.g. grid points), no_droop_op (the
 # grid: no operating-point second opinion for the droop).
@@ -123,8 +125,9 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
             [expr {[dict exists $opts noise_samples] ? [dict get $opts noise_samples] : ""}]] st rd
         # the static case's transient (the check of the sources against
         # .noise) and the kT/C proof on the sources at each temperature,
-        # once per schematic, not in a fault's short run
-        if {$view eq "schematic" && ![dict exists $opts noise_samples]} {
+        # once per schematic: at the spec's samples, or where opts proofs
+        # asks (CI's short form), not in a fault's short run
+        if {$view eq "schematic" && (![dict exists $opts noise_samples] || ([dict exists $opts proofs] && [dict get $opts proofs]))} {
             lappend tasks [list nst/$c [file join $rundir noisest_${view}_$c] $st [dict create bench_refs.spice [dict get $files $c bench_refs.spice]]]
             foreach t {-40 27 125} {
                 lappend tasks [list ktc/$c/$t [file join $rundir noisektc_${view}_${c}_$t] [noise_ktc_deck $c $sch [dict get $d raw] $sz $t]]

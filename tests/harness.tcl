@@ -309,7 +309,7 @@ proc cds_schematic {style} {
         foreach c [cds_corners] { lappend pairs $c [slice_netlist $style] }
         # the noise over CI's short form, samples_ci (make cds: samples)
         zt::cds::run_view $pairs [top_of $style] schematic {read inl buffer droop noise} \
-            [srun cds $style] [results_of $style] [dict create noise_samples [dict get [zt::spec] benches noise samples_ci]]
+            [srun cds $style] [results_of $style] [dict create noise_samples [dict get [zt::spec] benches noise samples_ci] proofs 1]
     }]
 }
 # bench_inl (with its bench_read) on it at the grid points the spec holds the

@@ -381,7 +381,7 @@ test column.cds_benches_use_spec_values {
         # read, INL and noise run with the column buffer's read after the hold
         set tm [zt::cds::timing [expr {$b in {read inl noise}}]]
         foreach c $corners {
-            set cd [dict get $s corners $c]
+            set cd [zt::corner $c]
             set rd [file join [srun cds $style] [expr {$b eq "noise" ? "noise" : $b}]_schematic_$c]
             set arr [zt::read_file $rd/array.sp]
             expect {[regexp "cornerMOSlv.lib [dict get $cd mos]\n" $arr]} "$b $c loads [dict get $cd mos]"
