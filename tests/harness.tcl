@@ -113,21 +113,32 @@ proc expect_droop_vs_second {what d} {
     }
     expect_second "$what droop" $fig [dict get $s droop]
 }
-# A current figure (uA a column) against its two second opinions at one
-# point: the device sum the schematic bench prints (sink and buffer currents
-# at the operating point plus both references; dev "" on the extraction,
-# whose device names are flat) and the supplies at the operating point solved
-# again at reltol 1e-7 (zt::bench::current_second: no gate source over
-# igate_max there). Each within 3 %; the figure 5 % under fails each.
-proc expect_current_vs_seconds {what d ncols} {
+# A current figure (uA a column) at a DC operating point (no gate-drive
+# source over igate_max) against its second opinions at one point: on the
+# schematic the device sum the bench prints (sink and buffer currents at the
+# operating point plus both references) and the supplies at the operating
+# point solved again at reltol 1e-7 (zt::bench::current_second: no gate
+# source over igate_max there); on the extraction (sch: the schematic's
+# figure at the point) the schematic's figure: the extraction's flat device
+# names give no device sum, and its operating point at reltol 1e-5 and
+# tighter fell back to ngspice's transient op (gate sources to 40 nA at SS,
+# measured), no DC solution to hold against. Each within 3 %; the figure 5 %
+# under fails each.
+proc expect_current_vs_seconds {what d ncols {sch ""}} {
     set raw [dict get $d raw]
     set fig [dict get $d figures current]
     expect {[zt::check::number $fig]} "$what: a current figure ($fig[expr {[dict exists $d figures current_note] ? ": [dict get $d figures current_note]" : ""}])"
     lassign [zt::bench::gate_worst $raw ""] g gi
     expect {$g ne "" && $gi <= [dict get [zt::spec] benches settling igate_max]} "$what: the operating point is a DC solution (the most a gate source carries: $g $gi A)"
-    set tight [zt::bench::current_second $raw $ncols]
-    expect {[zt::check::number $tight]} "$what: the supplies at reltol 1e-7 with no gate source over igate_max ($tight)"
-    set others [list "the supplies at reltol 1e-7" $tight]
+    if {$sch ne ""} {
+        expect {[zt::check::number $sch]} "$what: the schematic's figure ($sch)"
+        set others [list "the schematic's figure" $sch]
+    } else {
+        set tight [zt::bench::current_second $raw $ncols]
+        expect {[zt::check::number $tight]} "$what: the supplies at reltol 1e-7 with no gate source over igate_max ($tight)"
+        set others [list "the supplies at reltol 1e-7" $tight]
+        expect {[dict exists $raw isink] && [dict exists $raw ibuf]} "$what: the bench printed the device currents"
+    }
     if {[dict exists $raw isink]} {
         set s [zt::spec]
         set iref [expr {[dict get $s column iref] + [dict get $s buffer iref]}]

@@ -199,10 +199,8 @@ test array.settling_extracted_meets_row {
         # parasitics only add capacitance: slower or equal, but not by a factor
         set k [expr {[dict get $raw ts_fall] / [dict get $s ts_fall]}]
         expect {$k > 0.97 && $k < 1.3} "$style: $c extracted/schematic settling time $k"
-        set k [expr {[dict get $d figures current] / [dict get $sch $c figures current]}]
-        expect {abs($k - 1) < 0.03} "$style: $c extracted current matches the schematic ($k)"
-        # at a DC operating point, and against the supplies solved at reltol 1e-7
-        expect_current_vs_seconds "$style $c extracted" $d 2
+        # at a DC operating point, and against the schematic's figure
+        expect_current_vs_seconds "$style $c extracted" $d 2 [dict get $sch $c figures current]
     }
     set v [zt::check::row_verdict settling [zt::row settling] [zt::check::load_results [results_of $style]]]
     expect {[dict get $v verdict] eq "pass"} "$style: settling passes over schematic and extracted at its corners"
@@ -213,8 +211,7 @@ test array.current_extracted_at_its_corners {
   foreach style [styles] {
     # the current row on the extraction at every point it is held at (its
     # corners at 1.32 V, on each MOS corner's extraction): a figure at a DC
-    # operating point, against the supplies re-solved at reltol 1e-7 and the
-    # schematic's figure there
+    # operating point, against the schematic's figure there
     set ext [dict merge [settling_extracted $style] [settling_extracted_held $style]]
     set sch [dict merge [settling_schematic $style] [settling_held $style]]
     foreach p [row_held_points current] {
@@ -224,9 +221,7 @@ test array.current_extracted_at_its_corners {
         expect {[string first [file normalize $net] $deck] >= 0} "$style: $p runs [file tail $net]"
         set rc [dict get [zt::corner $p] rc]
         expect {[lindex [split [zt::read_file $net] \n] 0] eq "* zinnia-tiler: Magic extraction style $rc"} "$style: $p's extraction made with $rc"
-        expect_current_vs_seconds "$style $p extracted" [dict get $ext $p] 2
-        set k [expr {[dict get $ext $p figures current] / [dict get $sch $p figures current]}]
-        expect {abs($k - 1) < 0.03} "$style: $p extracted current within 3 % of the schematic's ($k)"
+        expect_current_vs_seconds "$style $p extracted" [dict get $ext $p] 2 [dict get $sch $p figures current]
     }
   }
 }
