@@ -12,6 +12,15 @@ proc zt::cds::progress {what key raw rd} {
     puts stderr "  [clock format [clock seconds] -format %H:%M:%S] $what $key done"
 }
 
+# Where a run's transient stopped: ngspice's "Timestep too small; time = T"
+# in its error output, T; "" where it ran through.
+proc zt::cds::tran_stopped {rundir} {
+    set f [file join $rundir ngspice.err]
+    if {![file exists $f]} { return "" }
+    if {[regexp {Timestep too small; time = ([^,]+),} [zt::read_file $f] -> t]} { return [string trim $t] }
+    return ""
+}
+
 # The columns of a corner's netlist (pairs: {corner netlist ...}).
 proc zt::cds::cols_at {pairs c top} {
     return [zt::bench::cols_of [zt::bench::top_ports [dict get $pairs $c] $top]]
@@ -142,6 +151,7 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
     # fill the cores beside them
     set tasks [concat $long $tasks]
     set ntext [dict create]
+    set again {}
     dict for {key r} [zt::bench::pool $tasks $prog] {
         lassign [split $key /] b c t
         set text [zt::read_file [file join [dict get $r rundir] ngspice.out]]
@@ -149,7 +159,33 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
             ktc { dict set ntext $c ktc $t [noise_ktc_figure $c $t $text] }
             inl { dict set inl $c [dict create figures [inl_figures $text [dict get $cur $c]] rundir [dict get $r rundir]] }
             nst { dict set ntext $c st $text }
-            nrd { dict set ntext $c rd $text; dict set ntext $c rundir [dict get $r rundir] }
+            nrd {
+                dict set ntext $c rd $text; dict set ntext $c rundir [dict get $r rundir]
+                set stop [tran_stopped [dict get $r rundir]]
+                if {$stop ne ""} { lappend again $c $stop [dict get $r rundir] }
+            }
+        }
+    }
+    # A noise transient that stopped ("timestep too small") runs once more,
+    # the same deck and draws under the trapezoidal rule: the extracted
+    # transients stopped at the start conductance's release under gear in
+    # some builds and under trap in others (Magic writes an extraction's
+    # elements in another order each build; measured at SS 125 C on
+    # 2b16943's CI build). The figure's raw result says which rule gave it.
+    set tasks {}
+    foreach {c stop rd} $again {
+        set deck [zt::read_file [file join $rd deck.sp]]
+        if {[string first "method=gear" $deck] < 0} continue
+        set files [dict create]
+        foreach f [glob -nocomplain -directory $rd *.sp *.spice] { if {[file tail $f] ne "deck.sp"} { dict set files [file tail $f] [zt::read_file $f] } }
+        lappend tasks [list nrd/$c ${rd}_trap [string map {method=gear method=trap} $deck] $files]
+        dict set ntext $c gear_stopped $stop
+    }
+    if {[llength $tasks]} {
+        dict for {key r} [zt::bench::pool $tasks $prog] {
+            lassign [split $key /] b c
+            dict set ntext $c rd [zt::read_file [file join [dict get $r rundir] ngspice.out]]
+            dict set ntext $c rundir [dict get $r rundir]
         }
     }
     dict for {c d} $inl {
@@ -165,6 +201,9 @@ proc zt::cds::run_view {pairs top view which rundir resultdir {opts {}}} {
         regexp {while kk < (\d+)} [zt::read_file [file join [dict get $d rundir] deck.sp]] -> nr
         set f [noise_figures $c [dict get $static $c raw] [dict get $sizes $c] [dict get $d rd] $st $cols $nr]
         if {[dict exists $d ktc]} { dict set f ktc_tran [dict get $d ktc] }
+        # the integration rule of the transient the figure is from
+        dict set f method [expr {[dict exists $d gear_stopped] ? "trap" : "gear"}]
+        if {[dict exists $d gear_stopped]} { dict set f gear_stopped [dict get $d gear_stopped] }
         set fig [dict create cds_noise [dict get $f cds_noise]]
         if {[dict exists $f cds_noise_se]} { dict set fig cds_noise_se [dict get $f cds_noise_se] }
         dict set out noise $c [dict create figures $fig raw $f rundir [dict get $d rundir]]

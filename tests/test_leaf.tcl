@@ -758,3 +758,17 @@ test leaf.row_fixes_match_specification {
         expect {[dict get [zt::corner $p] rc] eq [dict get $s corners $c rc]} "$p extracted with [dict get $s corners $c rc]"
     }
 }
+
+test leaf.noise_transient_stop_read_from_ngspice {
+    # zt::cds::tran_stopped: the time ngspice's "Timestep too small" names in a
+    # run's error output (the noise transient then runs again under the
+    # trapezoidal rule, lib/runner.tcl); nothing where it ran through or
+    # wrote no error output
+    source [file join $zt::root lib runner.tcl]
+    set d [zt::fresh_dir [file join $::T(run) tran_stopped]]
+    expect {[zt::cds::tran_stopped $d] eq ""} "no error output: not stopped"
+    zt::write_file [file join $d ngspice.err] "Note: Starting dynamic gmin stepping\nNote: Transient op finished successfully\n"
+    expect {[zt::cds::tran_stopped $d] eq ""} "notes only: not stopped"
+    zt::write_file [file join $d ngspice.err] "doAnalyses: TRAN:  Timestep too small; time = 1e-07, timestep = 2.5e-21: trouble with node \"vseln1#branch\"\n\ntran simulation(s) aborted\n"
+    expect {[zt::cds::tran_stopped $d] eq "1e-07"} "stopped at 1e-07 ([zt::cds::tran_stopped $d])"
+}
