@@ -192,8 +192,10 @@ test array.mc_offset_extracted {
             [dict get $r raw $l sigma_buf] [dict get $r raw $l mean_buf] [dict get $s raw $l sigma_buf] [dict get $s raw $l mean_buf]]
     }
     set fx [dict get $r figures offset_sigma]
-    set v [zt::check::row_verdict offset_sigma [zt::row offset_sigma] [list [list bench [zt::measure offset_sigma] corner $c view extracted figures [dict get $r figures]]]]
-    expect {[dict get $v verdict] eq "pass"} "$style: offset passes after extraction ($fx mV)"
+    set row [zt::row offset_sigma]
+    dict set row cond corners [list $c]
+    set v [zt::check::row_verdict offset_sigma $row [list [list bench [zt::measure offset_sigma] corner $c view extracted figures [dict get $r figures]]]]
+    expect {[dict get $v verdict] eq "pass"} "$style: offset passes after extraction at $c ($fx mV)"
     # converged at its reltol: the first seed again at 1e-6 moves none of
     # its offsets by 0.2 of the figure
     set ch [mc_offset_rerun_change $r $net $t extracted $c $gain [srun mc_ext_rerun $style] 1e-6]
