@@ -147,3 +147,33 @@ proc zt::spiceinit {dir} {
     }
     zt::write_file [file join $dir .spiceinit] $t
 }
+
+# The commit a checkout is at: git's short hash of HEAD in root, with
+# " with uncommitted changes" where tracked files differ from it. root must
+# be the top of its own checkout (a folder inside another checkout, such as
+# a copy of the project under runs/, is not at that checkout's commit).
+# Raises an error with the reason (no git, not a checkout, git failing);
+# the reason never holds root's path. The sign-off report's first line and
+# make sizes' report name their commit through it.
+proc zt::commit {root} {
+    set root [file normalize $root]
+    if {[auto_execok git] eq ""} { error "git is not on PATH" }
+    if {[catch {exec git -C $root rev-parse --show-toplevel 2>@1} top]} {
+        error "not a git checkout ([zt::commit_reason $top $root])"
+    }
+    if {[file normalize [string trim $top]] ne $root} { error "the tree is inside another git checkout, not the top of its own" }
+    if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} h]} {
+        error "git rev-parse HEAD failed ([zt::commit_reason $h $root])"
+    }
+    set h [string trim $h]
+    if {![regexp {^[0-9a-f]{4,40}$} $h]} { error "git rev-parse HEAD gave no hash" }
+    if {![catch {exec git -C $root status --porcelain --untracked-files=no 2>@1} st] && [string trim $st] ne ""} {
+        append h " with uncommitted changes"
+    }
+    return $h
+}
+# git's message, its first line, without the checkout's path.
+proc zt::commit_reason {msg root} {
+    regsub {\n?child process exited abnormally$} $msg "" msg
+    return [string map [list $root <root>] [lindex [split [string trim $msg] \n] 0]]
+}

@@ -52,13 +52,7 @@ foreach {rows cols} [concat {*}$sizes] {
     }
 }
 set jobs [expr {[info exists env(ZT_JOBS)] && $env(ZT_JOBS) ne "" ? $env(ZT_JOBS) : "all"}]
-set commit "(no git)"
-if {![catch {exec git -C $zt::root rev-parse --short HEAD} h]} {
-    set commit $h
-    if {![catch {exec git -C $zt::root status --porcelain --untracked-files=no} st] && [string trim $st] ne ""} {
-        append commit " with uncommitted changes"
-    }
-}
+if {[catch {zt::commit $zt::root} commit]} { set commit "unknown: $commit" }
 set cmdline "tclsh scripts/sizes.tcl[expr {[llength $argv] ? " [join $argv]" : ""}] (ZT_JOBS=$jobs)"
 set out [file normalize [file join $zt::root build sizes]]
 file mkdir $out
