@@ -68,9 +68,9 @@ proc zt::hand::bufnoise::analyse {runs an} {
         }
         set miss {}
         foreach c [zt::bench_corners bench_noise] {
-            set caps [zt::hand::rows::figure $an $c cds_noise]
-            set est [expr {hypot($caps, [dict get $f $c cds_uv])}]
-            dict set f $c caps_uv $caps
+            set e [estimate $runs $an $a $c]
+            set est [dict get $e row_uv]
+            dict set f $c caps_uv [dict get $e caps_uv]
             dict set f $c row_uv $est
             if {$est > $lim_n} { lappend miss "noise $c [format %.0f $est] uV" }
             if {[dict get $f $c err_mv] > $lim_s} { lappend miss "buffer settling $c [format %.3g [dict get $f $c err_mv]] mV" }
@@ -84,6 +84,27 @@ proc zt::hand::bufnoise::analyse {runs an} {
         dict set f misses $miss
         dict set out $a $f
     }
+    return $out
+}
+
+# The hand's estimate of the noise row at the buffer's output for attempt a
+# at corner c, from its run (runs: as run returns) and the hand analysis
+# (an): the attempt's buffer CDS (its .noise spectrum through the two reads'
+# difference, dt the noise read's timing) and the hand's part at the hold
+# caps (zt::hand::rows::figure), in power. {cds_uv caps_uv row_uv}
+proc zt::hand::bufnoise::estimate {runs an a c} {
+    set tm [zt::cds::noise_timing]
+    set dt [expr {[dict get $tm o_rdr] - [dict get $tm o_rds]}]
+    set cds [expr {1e6 * sqrt([zt::cds::cds_weighted [dict get $runs $a $c bsp] $dt])}]
+    set caps [zt::hand::rows::figure $an $c cds_noise]
+    return [dict create cds_uv $cds caps_uv $caps row_uv [expr {hypot($caps, $cds)}]]
+}
+# The hand's estimate of the row as measured (at the output, the column as
+# built) at each of the noise row's corners: corner -> estimate's dict. runs
+# needs the built attempt only (run ... built).
+proc zt::hand::bufnoise::output {runs an} {
+    set out [dict create]
+    foreach c [zt::bench_corners bench_noise] { dict set out $c [estimate $runs $an built $c] }
     return $out
 }
 

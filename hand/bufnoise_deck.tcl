@@ -26,13 +26,15 @@ proc zt::hand::bufnoise::deck {name at corner vtop} {
         @TSTOP@ [expr {$t0 + [dict get $s benches buffer nwin] * $tb + 20e-9}]]]
 }
 
-# Run every attempt at every corner (an: the hand analysis, for the column's
-# level at the reset); returns {attempt corner} -> raw (the ZT values, bsp
-# the spectrum {f s}).
-proc zt::hand::bufnoise::run {an rundir} {
+# Run every attempt (or those named) at every corner (an: the hand analysis,
+# for the column's level at the reset); returns {attempt corner} -> raw (the
+# ZT values, bsp the spectrum {f s}).
+proc zt::hand::bufnoise::run {an rundir {names ""}} {
     variable attempts
+    foreach a $names { if {![dict exists $attempts $a]} { error "bufnoise: no attempt '$a' (attempts: [dict keys $attempts])" } }
     set tasks {}
     dict for {a at} $attempts {
+        if {$names ne "" && $a ni $names} continue
         foreach c [corners] {
             lappend tasks [list $a/$c [file join $rundir ${a}_$c] [deck $a $at $c [dict get $an $c levels col_hi]]]
         }
