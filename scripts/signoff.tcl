@@ -13,7 +13,7 @@
 # Carlo. Exit 0 when every gate ran and passed (rows in UNMET do not fail it
 # before the first release), 1 otherwise.
 source [file join [file dirname [info script]] .. lib zt.tcl]
-foreach f {floorplan netlist bench checker flow runner mc grid plot} { source [file join $zt::root lib $f.tcl] }
+foreach f {floorplan netlist bench checker flow runner mc grid plot report} { source [file join $zt::root lib $f.tcl] }
 source [file join $zt::root hand hand.tcl]
 
 if {[llength $argv] != 3} { zt::die "usage: signoff.tcl rows cols style" }
@@ -84,13 +84,18 @@ if {[dict exists $cds schematic read ss]} {
     set png [zt::plot::read_wave [file join [dict get $cds schematic read ss rundir] read_wave.txt] \
         $so/read_ss.png "CDS read of row 0, SS 1.08 V 125 C, schematic, probe photocurrent"]
 }
-set an [timed "hand analysis of the rows" { zt::hand::rows::analyse [zt::hand::rows::run $zt::hand::rows::corners $so/hand_rows] }]
+# the hand's figure of each row at its corners; the noise row's at the
+# buffer's output (the built buffer alone, hand/bufnoise.tcl)
+set an [timed "hand analysis of the rows" {
+    set an [zt::hand::rows::analyse [zt::hand::rows::run $zt::hand::rows::corners $so/hand_rows]]
+    set hbuf [zt::hand::bufnoise::output [zt::hand::bufnoise::run $an $so/hand_bufnoise built] $an]
+    set an }]
 set height [zt::flow::cell_height $build $so/results]
 set v [zt::check::verdicts $spec [zt::check::load_results $so/results]]
 
 # the one-page report
 set t "# Sign-off: $top\n\n"
-append t "Built [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC from [file tail $zt::root].\n\n"
+append t "[zt::report::first_line $zt::root]\n\n"
 append t "Short forms (this report's own wall time is at its end): the CDS noise over [dict get $spec benches noise samples_ci] samples "
 append t "(the schematic and the extraction at the row's corners); the Monte Carlo of the offset row only. "
 append t "The long forms: `make cds` (the noise over [dict get $spec benches noise samples] samples), `make mc` (every row's Monte Carlo), `make corners` (the full grid); "
@@ -103,6 +108,7 @@ dict for {g d} $gates {
 }
 set mdrc [file join $build magic_drc.txt]
 if {[file exists $mdrc]} { append t "| magic drc(full) (second opinion) | - | [string trim [zt::read_file $mdrc]] |\n" }
+append t "\n## Extraction\n\n[zt::report::extraction_note [zt::report::pex_netlists $build $top]]\n"
 append t "\n## Settling (bench_settling, 0.5 V column step, error at 1 us)\n\n"
 append t "| corner | view | error fall / rise (mV) | figure (mV) | step (V) | ts fall / rise (ns) | current (uA/column) |\n|---|---|---|---|---|---|---|\n"
 foreach {view res} [list schematic $sch extracted $ext] {
@@ -127,45 +133,7 @@ foreach c [dict get $cr cond corners] {
         [expr {1e6 * ($per + $refs)}] $maxc [expr {1e6 * ($per + $refs / $maxc)}] [dict get $cr limit]]
 }
 # each row the read benches yield (the spec's measure), under its bench's heading
-set heads {inl "CDS INL (bench_inl: vr - vs against the photodiode's change, best-fit line, over the row's range)"
-        droop "Hold droop (bench_droop: worst single cap over t_hold, held level at both ends of the range, column low and high)"
-        noise "CDS noise (bench_noise: rms of the column buffer's vr read less its vs read on the spec's load, as the load holds each at the end of its window, over the samples, every column read, seeded sources sized from .noise; held with its standard error; the part at the hold caps in the detail)"}
-foreach {b what} $heads { foreach row [zt::rows_of bench_$b] {
-    set rw [dict get $spec rows $row]
-    append t "\n## $what\n\nLimit [dict get $rw limit] [dict get $rw unit] (the specification's).\n\n"
-    append t "| corner | view | figure ([dict get $rw unit]) | limit | margin | hand | detail |\n|---|---|---|---|---|---|---|\n"
-    foreach view {schematic extracted} {
-        if {![dict exists $cds $view $b]} continue
-        dict for {c d} [dict get $cds $view $b] {
-            set f [dict get $d figures $row]; set raw [dict get $d raw]
-            # a figure with a standard error is held with it (the checker's rule)
-            set se [expr {[dict exists $d figures ${row}_se] ? [dict get $d figures ${row}_se] : 0.0}]
-            set hf [expr {[zt::check::number $f] && [zt::check::number $se] ? [zt::check::held [dict get $rw side] $f $se] : ""}]
-            set margin [expr {$hf ne "" ? [format "%.3g (%.0f %%)" [expr {[dict get $rw limit] - $hf}] [expr {100.0 * (1 - $hf / [dict get $rw limit])}]] : "-"}]
-            set fs [zt::check::fmt $f]
-            if {$se > 0} { append fs " +- [zt::check::fmt $se]" }
-            set h [expr {[catch {zt::hand::rows::figure $an $c $row} hv] ? "-" : [format %.3g $hv]}]
-            # a bench that gave no figure: its note, and the row fails (no detail to print)
-            set kind [expr {[zt::check::number $f] ? $b : "none"}]
-            switch -- $kind {
-                none { set det "no figure: [expr {[dict exists $raw note] ? [dict get $raw note] : "see [dict get $d rundir]"}]" }
-                inl { set det [format "gain %.4f, %d points over %.3f V; against the photocurrent %.2f %%" [dict get $raw gain] [dict get $raw used] [dict get $raw span] [dict get $raw inl_iph]] }
-                droop { set k [dict get $raw cases [dict get $raw case]]
-                        set e 0.0; dict for {case kk} [dict get $raw cases] { foreach x [list [dict get $kk exp_vr] [dict get $kk exp_vs]] { if {[string is double -strict $x]} { set e [expr {max($e, abs($x))}] } } }
-                        set det [format "worst case %s; vr - vs there %.4f mV; the leak part (after the hold's first 0.5 us) %.4f mV, the operating point's leak %.4f mV" \
-                            [dict get $raw case] [dict get $k dcds] [dict get $raw leak] $e]
-                        if {[dict exists $raw second droop]} { append det [format "; second opinion (the operating point's leak plus the coupled kick) %.4f mV" [dict get $raw second droop]] } }
-                noise { set det [format "part at the hold caps %.1f +- %.1f uV (their sqrt(2kT/C) %.1f uV); the load's sqrt(2kT/C) %.1f uV; %d samples (%d reads x %d columns, the first read left out), lag-1 correlation %.2f; margin with %s standard errors" \
-                            [dict get $raw cds_noise_caps] [dict get $raw cds_noise_caps_se] [dict get $raw floor_uv] [dict get $raw floor_out_uv] \
-                            [dict get $raw samples] [dict get $raw reads] [dict get $raw cols] [dict get $raw rho1] [dict get $spec se_k]]
-                        if {[dict exists $raw static_tran_uv]} { append det [format "; static case: transient %.1f uV, .noise %.1f uV; kT/C at -40/27/125 C %.1f/%.1f/%.1f uV (hand %.1f/%.1f/%.1f)" \
-                            [dict get $raw static_tran_uv] [dict get $raw static_noise_uv] [dict get $raw ktc_-40] [dict get $raw ktc_27] [dict get $raw ktc_125] \
-                            [dict get $raw ktc_hand_-40] [dict get $raw ktc_hand_27] [dict get $raw ktc_hand_125]] } }
-            }
-            append t "| $c | $view | $fs | [dict get $rw limit] | $margin | $h | $det |\n"
-        }
-    }
-} }
+append t [zt::report::cds_sections $spec $cds $an $hbuf]
 append t "\n## Column buffer (bench_buffer: vs then vr read onto [expr {1e15 * [dict get $spec buffer load_f]}] fF, window [expr {1e9 * [dict get $spec buffer t_buf]}] ns each, full CDS range)\n\n"
 append t "Gate: within the settling row's [dict get $spec rows settling limit] mV of the window's final level at t_buf (a window [dict get $spec benches buffer nwin] t_buf long gives the final level).\n\n"
 append t "| corner | view | vs read: error at t_buf (mV) / settled (ns) | vr read: error (mV) / settled (ns) / slew (V/us) | time margin (ns) | buffer current (uA) |\n|---|---|---|---|---|---|\n"
@@ -192,7 +160,7 @@ if {[file exists $gridmd]} {
     append t "\n## The full grid\n\nNot run here: `make corners` writes build/corners/$top/grid.md and the next sign-off shows it.\n"
 }
 if {$png ne ""} { append t "\n## The read (bench_read at SS)\n\n!\[CDS read at SS\]([file tail $png])\n" }
-append t "\n## Hand analysis beside it\n\nThe hand figure of each row is in its table's hand column (hand/rows.tcl at the same corners). `make hand` writes the whole hand analysis: the headroom grid, the noise budget, the sampling forms, the milestone table.\n"
+append t "\n## Hand analysis beside it\n\nThe hand figure of each row is in its table's hand column (hand/rows.tcl at the same corners; the CDS noise's at the buffer's output, hand/bufnoise.tcl, with its part at the hold caps beside it). `make hand` writes the whole hand analysis: the headroom grid, the noise budget, the sampling forms, the milestone table.\n"
 append t "\n## Spec\n\n```\n[zt::check::report $spec $v]```\n"
 if {[llength $times] != 2 * $nsteps} { error "signoff: [expr {[llength $times] / 2}] steps timed, $nsteps announced" }
 append t "\n## Wall time (this machine, [exec nproc] cores, [zt::bench::jobs] runs at once)\n\n"

@@ -5,7 +5,7 @@
 # the planted faults (tests/faults.tcl). A background job sources it with
 # ::T(run) already set to its parent's run folder.
 source [file join [file dirname [info script]] .. lib zt.tcl]
-foreach f {floorplan netlist cdl bench checker flow runner mc sens grid plot settle_chain mim} { source [file join $zt::root lib $f.tcl] }
+foreach f {floorplan netlist cdl bench checker flow runner mc sens grid plot settle_chain mim report} { source [file join $zt::root lib $f.tcl] }
 source [file join $zt::root hand hand.tcl]
 # Inside the tests a fatal error (no kit, a missing tool) fails the test that
 # met it, with its one-line message, instead of ending the run.
@@ -147,6 +147,16 @@ proc hand_ops {{style ""}} {
 proc hand_an {{style ""}} {
     if {$style eq ""} { set style [first_style] }
     return [fixture hand_an/$style { hand_style $style { zt::hand::rows::analyse [hand_ops $style] } }]
+}
+
+# The hand's buffer-noise attempts (hand/bufnoise.tcl) run on a style's hand
+# analysis: {attempt corner} -> raw, run once (the leaf level holds the
+# attempts, the column level the report's hand figure at the output).
+proc hand_bufnoise {{style ""}} {
+    if {$style eq ""} { set style [first_style] }
+    return [fixture hand_bufnoise/$style {
+        hand_style $style { zt::hand::bufnoise::run [hand_an $style] [srun hand_bufnoise $style] }
+    }]
 }
 
 # The built styles (spec `styles`): the tests that compile, lay out, run DRC,
