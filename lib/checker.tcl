@@ -229,13 +229,68 @@ proc zt::check::report {spec verdicts {ran {}}} {
         set v [dict get $verdicts $name]
         append t [format "  row  %-14s %-20s %-10s limit %s %s (%s) %s\n" $name [verdict_word $row $v] \
             [figure $v] [dict get $row limit] [dict get $row unit] [dict get $row kind] [where $v]]
-        if {[dict exists $spec row_misses $name]} { append t "       listed miss: [dict get $spec row_misses $name why]\n" }
+        if {[dict exists $spec row_misses $name]} {
+            append t "       listed miss: [dict get $spec row_misses $name why]\n"
+            append t [best_lines $spec $name]
+        }
     }
     foreach i $items {
         lassign $i id st why
         append t [format "  item %-32s %s\n" "$id ($st)" $why]
     }
     return $t
+}
+# A listed miss's best figure (spec row_misses: NAME best), as UNMET prints
+# it under the miss: the figure per corner and the row it missed instead,
+# then where it was measured. An entry without a good one says so.
+proc zt::check::best_lines {spec name} {
+    set p [row_miss_problems [dict create rows [dict get $spec rows] row_misses [dict create $name [dict get $spec row_misses $name]]]]
+    if {[llength $p]} { return "       best reached: none recorded ([join $p {; }])\n" }
+    set b [dict get $spec row_misses $name best]
+    set at [join [lmap {c f} [dict get $b figures] {format "%s %s at %s" $f [dict get $b unit] $c}] ", "]
+    set t "       best reached: $at"
+    if {[dict exists $b missed]} {
+        set m [dict get $b missed]
+        append t ", missing the [dict get $m row] row ([join [lmap {c f} [dict get $m figures] {format "%s %s at %s" $f [dict get $m unit] $c}] {, }])"
+    }
+    append t "\n       measured: attempt [dict get $b attempt] ([dict get $b patch]) on [dict get $b commit], [dict get $b bench] over [dict get $b samples] samples: [dict get $b command]"
+    if {[dict exists $b missed command]} { append t "; [dict get $b missed command]" }
+    return "$t\n"
+}
+# What the spec's row_misses lacks: each entry names a row of the spec and
+# says why, and carries its best figure (best: figures, a number at each of
+# one or more corners; unit, the row's; attempt, bench, patch, commit,
+# command; samples, a count; missed, where given: a row of the spec, its
+# figures and unit). Returns one line a problem (none: an empty list).
+proc zt::check::row_miss_problems {spec} {
+    set out {}
+    if {![dict exists $spec row_misses]} { return {} }
+    dict for {name m} [dict get $spec row_misses] {
+        if {![dict exists $spec rows $name]} { lappend out "$name: no such row"; continue }
+        if {![dict exists $m why] || [string trim [dict get $m why]] eq ""} { lappend out "$name: no why" }
+        if {![dict exists $m best]} { lappend out "$name: no best figure (best)"; continue }
+        set b [dict get $m best]
+        foreach k {figures unit attempt bench patch commit command samples} {
+            if {![dict exists $b $k] || [string trim [dict get $b $k]] eq ""} { lappend out "$name: best has no $k" }
+        }
+        if {[llength $out]} continue
+        set figs [dict get $b figures]
+        if {[llength $figs] % 2 || ![llength $figs]} { lappend out "$name: best figures not {corner figure ...}"; continue }
+        dict for {c f} $figs {
+            if {[catch {zt::corner $c}]} { lappend out "$name: best at $c, no such corner" }
+            if {![number $f]} { lappend out "$name: best at $c is not a number ($f)" }
+        }
+        if {[dict get $b unit] ne [dict get $spec rows $name unit]} { lappend out "$name: best in [dict get $b unit], the row in [dict get $spec rows $name unit]" }
+        if {![string is integer -strict [dict get $b samples]] || [dict get $b samples] < 2} { lappend out "$name: best's samples not a count" }
+        if {![regexp {^[0-9a-f]{7,40}$} [dict get $b commit]]} { lappend out "$name: best's commit is not a hash ([dict get $b commit])" }
+        if {[dict exists $b missed]} {
+            set x [dict get $b missed]
+            if {![dict exists $x row] || ![dict exists $spec rows [dict get $x row]]} { lappend out "$name: best missed no row of the spec"; continue }
+            if {![dict exists $x figures] || ![dict exists $x unit] || ![llength [dict get $x figures]] || [llength [dict get $x figures]] % 2} { lappend out "$name: best missed has no figures and unit"; continue }
+            dict for {c f} [dict get $x figures] { if {![number $f]} { lappend out "$name: best missed at $c is not a number ($f)" } }
+        }
+    }
+    return $out
 }
 # A verdict's figure as printed: the worst figure, and where it came with a
 # standard error, "figure +- se (held H)": held is what met the limit.

@@ -138,8 +138,19 @@ dict set zt_spec grid_held {
 #     holds it at the end of its window): the load sampled full band carries
 #     sqrt(2kT/C) = 234.5 uV of CDS noise at 125 C on its own, over the
 #     150 uV row, and the buffer's current source and reference add to it
+# best: the best figure the recorded attempts reached at the row (the
+# specification: a row out of reach stays printed as unmet with the best
+# figure reached), UNMET prints it: figures per corner, unit, the attempt,
+# the bench and its samples, the patch, the commit and the command it ran
+# with, and missed: the row it missed instead, its figures and command. As
+# hand/README.md records it (its table of a3 on the noise bench;
+# leaf.row_miss_best_as_hand_readme_records holds the two equal).
 dict set zt_spec row_misses {
-    cds_noise {why "at the column buffer's output the 200 fF load's own sqrt(2kT/C) (234.5 uV at 125 C) exceeds the 150 uV row; analysis and attempts: hand/README.md, 'CDS noise at the buffer's output'"}
+    cds_noise {why "at the column buffer's output the 200 fF load's own sqrt(2kT/C) (234.5 uV at 125 C) exceeds the 150 uV row; analysis and attempts: hand/README.md, 'CDS noise at the buffer's output'"
+        best {figures {ss 136.5 ff_hot 141.5} unit uV attempt a3 bench bench_noise samples 60
+            patch hand/attempts/a3_band_limit_and_bias.patch commit 3f908ea
+            command "tclsh scripts/row.tcl <copy's slice> cds_noise ss,ff_hot -samples 60"
+            missed {row current figures {ff 9.42 ss_1v32_m40c 10.0} unit uA command "tclsh scripts/row.tcl <copy's slice> current ff,ss_1v32_m40c"}}}
 }
 
 # Mismatch (Monte Carlo): the kit's *_mismatch sections of cornerMOSlv.lib and

@@ -515,20 +515,27 @@ Run by `make hand` and by the test `leaf.hand_buffer_noise_attempts_out_of_reach
 
 a3 on the noise bench itself (`hand/attempts/a3_band_limit_and_bias.patch`
 applied to a copy of 3f908ea, its 2x2 compiled with `-views netlist`, then
-`tclsh scripts/row.tcl <copy's slice> cds_noise ss,ff_hot -samples 60`):
-the CDS noise at the buffer's output 136.5 uV at ss and 141.5 uV at
-ff_hot over 60 samples (a standard error of about 9 %: held at figure + 2
-standard errors, 163 and 167 uV, over the row), the part at the hold caps 99
-and 116 uV; the current row (`tclsh scripts/row.tcl <copy's slice> current
-ff,ss_1v32_m40c`) 9.42 uA at ff and 10.0 uA at ss 1.32 V -40 C against the
-8 uA row (the built column: 7.24 and 7.52 uA). The noise bench at 3f908ea
+`tclsh scripts/row.tcl <copy's slice> cds_noise ss,ff_hot -samples 60` for
+the noise and `tclsh scripts/row.tcl <copy's slice> current ff,ss_1v32_m40c`
+for the current row): the best figure the recorded attempts reached at the
+noise row, which spec `row_misses` carries as its `best` and UNMET prints
+(`leaf.row_miss_best_as_hand_readme_records` holds the spec to this table):
+
+| attempt | commit | samples | noise ss (uV) | noise ff_hot (uV) | held ss / ff_hot (uV) | at the hold caps ss / ff_hot (uV) | current ff (uA) | current ss_1v32_m40c (uA) |
+|---|---|---|---|---|---|---|---|---|
+| a3 | 3f908ea | 60 | 136.5 | 141.5 | 163 / 167 | 99 / 116 | 9.42 | 10.0 |
+
+The noise at the buffer's output over 60 samples has a standard error of
+about 9 %: held at figure + 2 standard errors, over the row. The current
+misses the 8 uA row (the built column: 7.24 and 7.52 uA). The noise bench at 3f908ea
 read without the read's start conductance; this run kept it (without it the
 copy's SS transient stopped at 100 ns, "timestep too small" at the reset
 source), as the bench does since b4336f4.
 
 Each attempt misses a row: a1 the noise, a2 the buffer's settling, a3 the
 current (and, on the bench, the noise). The row stands in UNMET as a listed
-miss (spec `row_misses`) with its figure. What would reach it lies outside
+miss (spec `row_misses`) with its figure and a3's on the bench (the table
+above) as the best reached. What would reach it lies outside
 this release: the column's sink off while the buffer drives (a read phase
 in which the column draws the buffer's current, not both), or an ADC input
 that band-limits what it samples (a specified input of the load, which the
