@@ -8,7 +8,15 @@ extraction and re-simulation. Target: 1.08 to 1.32 V, -40 to 125 °C.
 ## Two commands on a fresh machine
 
 Main job (builds the default 2x2 `nmos` slice's views: GDS, SPICE, CDL and
-the Magic extractions for LVS and for each RC corner; the specification's
+the Magic extractions for LVS and for each RC corner, these capacitance
+only: the extracted netlists the benches run hold capacitors and no
+resistor, `lib/layout.tcl` says why Magic's extresist is not run, so the
+extracted figures leave out the wires' resistance (its RC delay on the
+column lines, the control lines and the buffer's output) and the RC corner
+pairs differ only in capacitance; the sign-off report says the same,
+counted in the netlists, and
+`array.extraction_capacitance_only_as_the_readme_and_report_say` holds
+this sentence to the run's netlists; the specification's
 LEF, Verilog-A column model and datasheet are not built yet and stand in
 UNMET. It writes a one-page sign-off report to
 `build/zt_2x2_nmos/signoff/signoff.md`; it names
@@ -62,6 +70,7 @@ from Debian what is missing.
 | `lib/settle_chain.tcl`, `benches/bench_settling_chain.sp`, `benches/bench_buffer_chain.sp` | the settling figures' second opinions, decks of the column built from the leaves' own subckts (not the compiled array): the column's own step with pd on a source (the extracted view's with the extraction's capacitance on the column lines and held nodes), and the column buffer's two reads from the held levels; `scripts/settle_resolution.tcl` prints the benches' figures against them and each bench's errors at other reltols and time steps |
 | `benches/bench_sampling_ideal.sp`, `lib/sampling.tcl` | the ideal-threshold switch bench that referees the sampling-time forms (`make sdr_ideal`; a short form runs in CI) |
 | `lib/checker.tcl`, `scripts/check.tcl` | figures against the spec (a row's figures from its own bench only; a figure with a standard error held as figure + `se_k` standard errors); the UNMET list |
+| `lib/report.tcl` | the sign-off report's parts the tests build on their own: its first line (the commit it was built from, `zt::commit` in `lib/zt.tcl`, which `make sizes` names too), the Extraction paragraph counted in the extracted netlists, the tables of the read benches' rows with the hand's figure of each beside it |
 | `scripts/drc.tcl` | the DRC sign-off gate: the kit's full deck through its `run_drc.py` (`--antenna --no_density --mp=1`): the main deck with every class of its tables (front-end `rule_decks/feol`, back-end `rule_decks/beol` with their recommended `...R` rules, geometry: offgrid and angle, forbidden layers, pins), the maximal deck (`sg13g2_maximal.drc`, the kit's extra rules, front- and back-end) and the antenna deck; density only with `--density`. It reads the decks' own logs to hold that every part ran: a part left out is a tool error (exit 2), never a pass |
 | `tests/test_array_drc.tcl`, `tests/cases/make_drc_cases.tcl` | the DRC gate's reach: for each part (front-end, back-end with TM2.bR, maximal, antenna, geometry) a layout written at test time with that part's cases one grid step past their rules must fail naming exactly them, and all cases just inside must pass; the case `../shared/cases/c-drc-feol` (Act.b at 0.20 um fails, 0.21 um passes; a missing file fails); a copy with each part switched off (faults `drc_no_*`) must not give the project's answer |
 | `scripts/lvs_klayout.tcl`, `scripts/lvs_netgen.tcl` | LVS sign-off gates; both also hold the schematic's top pin order to Magic's extraction (both tools pair pins by name) |
@@ -249,9 +258,18 @@ load holds it at the end of its window (the figure at the hold caps is
 printed beside it as a part). The load sampled full band carries
 sqrt(2kT/C) = 234.5 uV of CDS noise at 125 C on its own, over the 150 uV
 row before anything else adds to it, and the buffer's current source and
-reference double its power: 463 +- 23 uV at SS 1.08 V 125 C and 455 +- 23 uV
-at FF 1.32 V 125 C (schematic, 200 samples; the part at the hold caps 111
-and 112 uV; run on 3f908ea's benches, `tclsh tests/run.tcl column`).
+reference add to it: the buffer alone on the load (its `.noise` spectrum
+through the two reads' difference, 1.02 us apart) carries 462 uV at SS
+1.08 V 125 C and 446 uV at FF 1.32 V 125 C, 1.90 to 1.97 times the load's
+sqrt(2kT/C) in amplitude, 3.6 to 3.9 times its power (hand/bufnoise.tcl's
+built attempt on 1d52134's leaves, printed by
+`leaf.hand_buffer_noise_attempts_out_of_reach`, `tclsh tests/run.tcl leaf`;
+`column.readme_buffer_noise_ratio_against_the_run` holds this sentence to
+the noise bench's own figure of the buffer alone, `buf_cds_uv`, and the
+load's sqrt(2kT/C) in the run). The row's figure there: 463 +- 23 uV at SS
+1.08 V 125 C and 455 +- 23 uV at FF 1.32 V 125 C (schematic, 200 samples;
+the part at the hold caps 111 and 112 uV; run on 3f908ea's benches,
+`tclsh tests/run.tcl column`).
 A figure there under the load's sqrt(2kT/C) is a bench bug, not a figure
 (`leaf.noise_figure_under_load_floor_is_a_bench_bug`). The analysis and the
 three recorded attempts (the reference filtered; a band limit of the
@@ -260,7 +278,9 @@ hand/README.md, "CDS noise at the buffer's output": each misses a row (the
 noise, the buffer's settling or the current), because the capacitance that
 brings the buffer's noise under the row is more than its bias slews over the
 CDS range in its window inside the 8 uA current row. The row stands in UNMET
-as a listed miss (spec `row_misses`) with its figure. Until the noise row
+as a listed miss (spec `row_misses`) with its figure and the best figure
+the recorded attempts reached (spec `row_misses` `best`, as hand/README.md
+records it: a3 on the noise bench, which missed the current row). Until the noise row
 was moved here (issue 24) it was held at the hold caps, a node nothing
 outside the column reads.
 

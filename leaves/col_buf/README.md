@@ -85,10 +85,12 @@ of 200 fF sampled full band carries sqrt(kT / C_load) = 165.8 uV at 125 C a
 sample from whatever drives it through a resistance (the follower's 1/gm),
 sqrt(2 kT / C_load) = 234.5 uV on the difference of the two reads, over the
 150 uV row by itself; the current source and the reference (mirrored into
-every column) add as much again: ngspice `.noise` of this leaf alone on the
+every column) add to it: ngspice `.noise` of this leaf alone on the
 load gives 332.5 uV a sample at SS 1.08 V 125 C (the case c-noise-output,
 `leaf.noise_output_case_buffer_dot_noise`), 446-462 uV on the difference of
-its two reads 1.02 us apart (hand/bufnoise.tcl). The row misses and stands
+its two reads 1.02 us apart (hand/bufnoise.tcl), 1.90 to 1.97 times the
+load's sqrt(2kT/C) in amplitude, 3.6 to 3.9 times its power (the run:
+README.md, "Corners and mismatch"). The row misses and stands
 in UNMET; hand/README.md, "CDS noise at the buffer's output", has the
 analysis and the attempts.
 
