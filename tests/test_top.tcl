@@ -104,3 +104,72 @@ test top.row_script_bad_input_one_line_error {
     expect {$rc == 2 && [string match "*nokit*" $msg] && [llength [split [string trim $msg] \n]] == 1} "row.tcl with no kit says nokit ($msg)"
     expect {![file exists $out]} "and writes nothing"
 }
+
+# The sign-off report's first line (zt::report::first_line) against a
+# checkout at root: it must name git's short hash of root's HEAD, and never
+# root's folder name (tail); where root is no checkout of its own,
+# "commit unknown: <reason>" and no hash. want: a hash, or "" for none.
+# Returns the problems (none: empty).
+proc first_line_problems {line tail want} {
+    set out {}
+    if {![regexp {^Built \d{4}-\d\d-\d\d \d\d:\d\d UTC} $line]} { lappend out "'$line' does not open with when it was built" }
+    if {[regexp "(^|\[^A-Za-z0-9_\])[string map {. \\.} $tail](\[^A-Za-z0-9_\]|$)" $line]} { lappend out "'$line' names the folder $tail" }
+    if {$want ne ""} {
+        if {![regexp "from commit ${want}(\\.| with uncommitted changes\\.)$" $line]} { lappend out "'$line' does not name commit $want" }
+    } elseif {![regexp {; commit unknown: \S.*\.$} $line]} { lappend out "'$line' does not say the commit is unknown, and why" }
+    return $out
+}
+
+test top.report_first_line_names_the_commit {
+    # the case c-report-text, item 4: the sign-off report's first line names
+    # the commit it was built from (git's short hash of HEAD in the
+    # checkout), not the checkout's folder name: on a checkout made here in
+    # a folder named r1, on the project's own checkout; a folder r1 that is
+    # no checkout, and one inside a checkout, say the commit is unknown and
+    # why. The line as it was ("from r1.") fails
+    set d [zt::fresh_dir [file join $::T(run) first_line]]
+    set r1 [file join $d r1]
+    file mkdir $r1
+    zt::write_file $r1/f.txt "one file\n"
+    set git [list git -C $r1 -c user.name=zt -c user.email=zt@localhost -c init.defaultBranch=main -c commit.gpgsign=false]
+    foreach c [list [list {*}$git init -q] [list {*}$git add f.txt] [list {*}$git commit -q -m one]] {
+        lassign [run_cmd {*}$c] rc msg
+        expect {$rc == 0} "[lrange $c 6 end] in r1 ($msg)"
+    }
+    lassign [run_cmd git -C $r1 rev-parse --short HEAD] rc h
+    expect {$rc == 0 && [regexp {^[0-9a-f]+$} $h]} "r1's HEAD ($h)"
+    set line [zt::report::first_line $r1]
+    puts "  r1: $line"
+    set p [first_line_problems $line r1 $h]
+    expect {![llength $p]} "r1 ([join $p {; }])"
+    # the project's own checkout
+    lassign [run_cmd git -C $zt::root rev-parse --short HEAD] rc hp
+    set line [zt::report::first_line $zt::root]
+    puts "  the project: $line"
+    expect {$rc == 0} "the project is a git checkout ($hp)"
+    set p [first_line_problems $line [file tail $zt::root] $hp]
+    expect {![llength $p]} "the project's checkout ([join $p {; }])"
+    # no checkout of its own: a plain folder r1, a folder r1 inside r1's checkout
+    set plain [file join $d plain r1]
+    file mkdir $plain
+    set inner [file join $r1 sub r1]
+    file mkdir $inner
+    foreach {what root} [list "a folder that is no checkout" $plain "a folder inside a checkout" $inner] {
+        # git looks no higher than the plain folder's parent (the run folder
+        # may sit inside the project's checkout)
+        set ::env(GIT_CEILING_DIRECTORIES) [file dirname $plain]
+        set line [zt::report::first_line $root]
+        unset ::env(GIT_CEILING_DIRECTORIES)
+        puts "  $what: $line"
+        set p [first_line_problems $line r1 ""]
+        expect {![llength $p]} "$what ([join $p {; }])"
+        expect {[string match "*commit unknown: [expr {$root eq $plain ? {not a git checkout} : {the tree is inside another}}]*" $line]} "$what: the reason"
+    }
+    # the line as the report wrote it before, from the folder's name
+    set old "Built [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC from [file tail $r1]."
+    expect {[llength [first_line_problems $old r1 $h]]} "the folder's name in place of the commit fails"
+    expect {[llength [first_line_problems [zt::report::first_line $r1] r1 [string map {0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 a a b b c c d d e e f f 0} $h]]]} "another commit than the checkout's fails"
+    # the sign-off writes its first line with it
+    set so [zt::read_file [file join $zt::root scripts signoff.tcl]]
+    expect {[string first {append t "[zt::report::first_line $zt::root]\n\n"} $so] >= 0 && [string first {file tail $zt::root} $so] < 0} "scripts/signoff.tcl's first line is zt::report::first_line's"
+}
