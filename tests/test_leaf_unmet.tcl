@@ -126,3 +126,103 @@ test leaf.unmet_holds_every_unbuilt_item_of_the_spec {
     }
     dict for {name row} [dict get $s rows] { expect {$name in $un} "$name unmeasured with no results is in UNMET" }
 }
+
+# A Markdown table of text whose header line starts with head: a list of
+# rows, each a dict header -> cell. No such table: an error.
+proc md_table {text head} {
+    set lines [split $text \n]
+    set i [lsearch -glob $lines "$head*"]
+    if {$i < 0} { error "no table headed '$head'" }
+    set hs [lmap x [lrange [split [lindex $lines $i] |] 1 end-1] {string trim $x}]
+    set out {}
+    foreach l [lrange $lines [expr {$i + 2}] end] {
+        if {![string match |* $l]} break
+        set cs [lmap x [lrange [split $l |] 1 end-1] {string trim $x}]
+        set r [dict create]
+        foreach h $hs c $cs { dict set r $h $c }
+        lappend out $r
+    }
+    return $out
+}
+# A listed miss's best figure (spec row_misses NAME best) against
+# hand/README.md's table of the attempt on the bench (text: the README):
+# the attempt's row, its commit and samples, its noise at each corner and
+# the missed row's figure at each of its corners, each the same number.
+# Returns the differences (none: an empty list).
+proc best_vs_hand_readme {best text} {
+    set out {}
+    if {[catch {md_table $text "| attempt | commit | samples |"} rows]} { return [list "hand/README.md: $rows"] }
+    set r ""
+    foreach x $rows { if {[dict get $x attempt] eq [dict get $best attempt]} { set r $x } }
+    if {$r eq ""} { return [list "hand/README.md's table has no row [dict get $best attempt]"] }
+    foreach k {commit samples} {
+        if {[dict get $r $k] ne [dict get $best $k]} { lappend out "$k: hand/README.md [dict get $r $k], the spec [dict get $best $k]" }
+    }
+    set want [list noise [dict get $best unit] [dict get $best figures]]
+    if {[dict exists $best missed]} { lappend want [dict get $best missed row] [dict get $best missed unit] [dict get $best missed figures] }
+    foreach {what unit figs} $want {
+        dict for {c f} $figs {
+            set h "$what $c ($unit)"
+            if {![dict exists $r $h]} { lappend out "hand/README.md's table has no column '$h'"; continue }
+            set v [dict get $r $h]
+            if {![string is double -strict $v] || $v != $f} { lappend out "$h: hand/README.md $v, the spec $f" }
+        }
+    }
+    return $out
+}
+
+test leaf.row_miss_best_as_hand_readme_records {
+    # each listed miss's best figure (spec row_misses: best, which UNMET
+    # prints) is what hand/README.md records for that attempt on the bench
+    # (its table: commit, samples, the noise at each corner, the missed
+    # row's figures); a figure changed in one and not the other, or the
+    # table gone, fails
+    set s [zt::spec]
+    set text [zt::read_file [file join $zt::root hand README.md]]
+    expect {[dict size [dict get $s row_misses]] > 0} "the spec lists a miss"
+    dict for {name m} [dict get $s row_misses] {
+        expect {[dict exists $m best]} "$name has its best figure"
+        set b [dict get $m best]
+        set d [best_vs_hand_readme $b $text]
+        puts "  $name: best [dict get $b figures] [dict get $b unit], attempt [dict get $b attempt] at [dict get $b commit]; against hand/README.md: [expr {[llength $d] ? [join $d {; }] : {the same}}]"
+        expect {![llength $d]} "$name's best as hand/README.md records it ([join $d {; }])"
+        # the failing cases: a figure moved in the README, in the spec, the table gone
+        lassign [dict get $b figures] c f
+        set moved [regsub "\\| [string map {. \\.} $f] \\|" $text "| [expr {$f + 1}] |"]
+        expect {$moved ne $text && [llength [best_vs_hand_readme $b $moved]]} "$name: the README's $c figure moved by 1 fails"
+        set b2 $b; dict set b2 figures $c [expr {$f * 2}]
+        expect {[llength [best_vs_hand_readme $b2 $text]]} "$name: the spec's $c figure doubled fails"
+        set b3 $b; dict set b3 missed figures [lreplace [dict get $b missed figures] 1 1 7.9]
+        expect {[llength [best_vs_hand_readme $b3 $text]]} "$name: the missed row's figure changed in the spec fails"
+        expect {[llength [best_vs_hand_readme $b [string map {"| attempt | commit | samples |" "| attempt |"} $text]]]} "$name: the README without its table fails"
+    }
+}
+
+test leaf.row_miss_without_best_fails {
+    # the specification: a row out of reach stays printed as unmet with the
+    # best figure reached. Every listed miss carries one (spec row_misses
+    # best), and UNMET prints it; an entry without it, or with a figure that
+    # is not a number, a unit not the row's, no commit, is a problem, and
+    # UNMET says none was recorded
+    set s [zt::spec]
+    set p [zt::check::row_miss_problems $s]
+    expect {![llength $p]} "the spec's row_misses carry their best figures ([join $p {; }])"
+    dict for {name m} [dict get $s row_misses] {
+        expect {[string match "*best reached: *[lindex [dict get $m best figures] 1] [dict get $m best unit] at [lindex [dict get $m best figures] 0]*" [zt::check::best_lines $s $name]]} "$name: UNMET's lines print its best"
+        foreach {what edit} {
+            "no best" {dict unset s2 row_misses $name best}
+            "a figure not a number" {dict set s2 row_misses $name best figures [list [lindex [dict get $m best figures] 0] n/a]}
+            "the unit not the row's" {dict set s2 row_misses $name best unit mV}
+            "no commit" {dict set s2 row_misses $name best commit ""}
+            "no command" {dict unset s2 row_misses $name best command}
+            "a corner the spec lacks" {dict set s2 row_misses $name best figures {zz 1.0}}
+            "the missed row unknown" {dict set s2 row_misses $name best missed row nope}
+        } {
+            set s2 $s
+            eval $edit
+            set p2 [zt::check::row_miss_problems $s2]
+            expect {[llength $p2] > 0} "$name with $what is a problem"
+            expect {[string match "*best reached: none recorded*" [zt::check::best_lines $s2 $name]]} "$name with $what: UNMET says no best was recorded"
+        }
+    }
+}
