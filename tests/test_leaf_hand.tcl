@@ -353,7 +353,7 @@ test leaf.hand_buffer_noise_attempts_out_of_reach {
     # hand's figures; the built buffer's .noise here is the noise bench's
     # static deck's (the same leaf, the same load), within 5 %
     set an [hand_an]
-    set runs [zt::hand::bufnoise::run $an [file join $::T(run) hand_bufnoise]]
+    set runs [hand_bufnoise]
     set res [zt::hand::bufnoise::analyse $runs $an]
     puts [zt::hand::bufnoise::report $res]
     set k 1.380649e-23
