@@ -184,6 +184,78 @@ test array.extraction_pairs_rc_corner_per_spec {
   }
 }
 
+# A text's claim about what the extraction holds against the netlists (nr:
+# their R lines, all told): with none, the text must say it is capacitance
+# only, with no resistor, and what that leaves out (the wires' resistance,
+# its RC delay on the column lines, the control lines and the buffer's
+# output; the RC corner pairs differing only in capacitance); with some, it
+# must not say so. Returns the problems (none: empty).
+proc extraction_claim_problems {what text nr} {
+    set t [regsub -all {\s+} $text " "]
+    set out {}
+    set says [expr {[string first "capacitance only" $t] >= 0 || [string first "no resistor" $t] >= 0}]
+    if {$nr > 0} {
+        if {$says} { lappend out "$what says the extraction is capacitance only, the netlists hold $nr R lines" }
+        return $out
+    }
+    foreach w {"capacitance only" "no resistor" "the wires' resistance" "RC delay" "the column lines" "the control lines" "the buffer's output" "differ only in capacitance"} {
+        if {[string first $w $t] < 0} { lappend out "$what does not say '$w' (the netlists hold no resistor)" }
+    }
+    return $out
+}
+# README.md's section "Two commands on a fresh machine" (what make builds).
+proc readme_two_commands {text} {
+    set i [string first "\n## Two commands on a fresh machine\n" $text]
+    if {$i < 0} { error "README.md has no section 'Two commands on a fresh machine'" }
+    set j [string first "\n## " $text [expr {$i + 4}]]
+    return [string range $text $i [expr {$j < 0 ? "end" : $j}]]
+}
+
+test array.extraction_capacitance_only_as_the_readme_and_report_say {
+    # the case c-report-text, item 5: the extracted netlists the benches run
+    # (one a spec corner, the run's build) hold capacitors and no resistor;
+    # README.md (what make builds) and the sign-off report's Extraction
+    # paragraph (zt::report::extraction_note, counted in the netlists) say
+    # so and what it leaves out. Each claim is held to the netlists: a
+    # README without it fails, and a netlist with an R line makes the
+    # README's claim fail and the report's paragraph say resistance
+  foreach style [styles] {
+    set b [array_build $style]
+    set pairs [zt::report::pex_netlists $b [top_of $style]]
+    set nr 0
+    foreach {c p} $pairs {
+        set n [zt::report::rc_count $p]
+        puts "  $style $c [file tail $p]: [dict get $n c] C lines, [dict get $n r] R lines"
+        expect {[dict get $n c] > 0} "$style $c: the extraction holds capacitors"
+        incr nr [dict get $n r]
+    }
+    expect {[llength $pairs] >= 2 * [llength [dict get [zt::spec] ci_corners]]} "$style: a netlist at each CI corner ($pairs)"
+    set readme [readme_two_commands [zt::read_file [file join $zt::root README.md]]]
+    set note [zt::report::extraction_note $pairs]
+    puts "  report: $note"
+    foreach {what text} [list README.md $readme "the sign-off report" $note] {
+        set p [extraction_claim_problems $what $text $nr]
+        expect {![llength $p]} "$style: $what against the netlists ([join $p {; }])"
+    }
+    # the failing cases: the README without the claim; a netlist with an R line
+    set plain [regsub {, these capacitance\s+only:.*?counted in the netlists, and\s+`[^`]*`\s+holds\s+this sentence to the run's netlists} $readme ""]
+    expect {$plain ne $readme} "$style: the README's claim found"
+    expect {[llength [extraction_claim_problems README.md $plain $nr]]} "$style: a README that does not say capacitance only fails"
+    set d [zt::fresh_dir [file join $::T(run) extraction_claim $style]]
+    lassign $pairs c0 p0
+    zt::write_file $d/[file tail $p0] "[zt::read_file $p0]\nRpar1 col_0 col_0_m 12.5\n"
+    set rpairs [lreplace $pairs 1 1 $d/[file tail $p0]]
+    set rn 0; foreach {c p} $rpairs { incr rn [dict get [zt::report::rc_count $p] r] }
+    expect {$rn == $nr + 1} "$style: the R line counted ($rn)"
+    expect {[llength [extraction_claim_problems README.md $readme $rn]]} "$style: the README's claim fails on a netlist holding a resistor"
+    set rnote [zt::report::extraction_note $rpairs]
+    expect {[string match "*holds resistance*" $rnote] && ![llength [extraction_claim_problems report $rnote $rn]]} "$style: the report's paragraph then says resistance ($rnote)"
+    expect {[catch {zt::report::extraction_note [list $c0 $d/none.spice]}]} "$style: a netlist missing is an error"
+  }
+    set so [zt::read_file [file join $zt::root scripts signoff.tcl]]
+    expect {[string first {zt::report::extraction_note [zt::report::pex_netlists $build $top]} $so] >= 0} "scripts/signoff.tcl prints the extraction's paragraph"
+}
+
 proc settling_extracted {style} {
     return [fixture settling_extracted/$style {
         zt::flow::settling_extracted [array_build $style] [top_of $style] [dict get [zt::spec] ci_corners] \
