@@ -265,30 +265,33 @@ proc zt::check::best_lines {spec name} {
 proc zt::check::row_miss_problems {spec} {
     set out {}
     if {![dict exists $spec row_misses]} { return {} }
-    dict for {name m} [dict get $spec row_misses] {
-        if {![dict exists $spec rows $name]} { lappend out "$name: no such row"; continue }
-        if {![dict exists $m why] || [string trim [dict get $m why]] eq ""} { lappend out "$name: no why" }
-        if {![dict exists $m best]} { lappend out "$name: no best figure (best)"; continue }
-        set b [dict get $m best]
-        foreach k {figures unit attempt bench patch commit command samples} {
-            if {![dict exists $b $k] || [string trim [dict get $b $k]] eq ""} { lappend out "$name: best has no $k" }
-        }
-        if {[llength $out]} continue
-        set figs [dict get $b figures]
-        if {[llength $figs] % 2 || ![llength $figs]} { lappend out "$name: best figures not {corner figure ...}"; continue }
-        dict for {c f} $figs {
-            if {[catch {zt::corner $c}]} { lappend out "$name: best at $c, no such corner" }
-            if {![number $f]} { lappend out "$name: best at $c is not a number ($f)" }
-        }
-        if {[dict get $b unit] ne [dict get $spec rows $name unit]} { lappend out "$name: best in [dict get $b unit], the row in [dict get $spec rows $name unit]" }
-        if {![string is integer -strict [dict get $b samples]] || [dict get $b samples] < 2} { lappend out "$name: best's samples not a count" }
-        if {![regexp {^[0-9a-f]{7,40}$} [dict get $b commit]]} { lappend out "$name: best's commit is not a hash ([dict get $b commit])" }
-        if {[dict exists $b missed]} {
-            set x [dict get $b missed]
-            if {![dict exists $x row] || ![dict exists $spec rows [dict get $x row]]} { lappend out "$name: best missed no row of the spec"; continue }
-            if {![dict exists $x figures] || ![dict exists $x unit] || ![llength [dict get $x figures]] || [llength [dict get $x figures]] % 2} { lappend out "$name: best missed has no figures and unit"; continue }
-            dict for {c f} [dict get $x figures] { if {![number $f]} { lappend out "$name: best missed at $c is not a number ($f)" } }
-        }
+    dict for {name m} [dict get $spec row_misses] { lappend out {*}[row_miss_entry_problems $spec $name $m] }
+    return $out
+}
+proc zt::check::row_miss_entry_problems {spec name m} {
+    if {![dict exists $spec rows $name]} { return [list "$name: no such row"] }
+    set out {}
+    if {![dict exists $m why] || [string trim [dict get $m why]] eq ""} { lappend out "$name: no why" }
+    if {![dict exists $m best]} { return [lappend out "$name: no best figure (best)"] }
+    set b [dict get $m best]
+    foreach k {figures unit attempt bench patch commit command samples} {
+        if {![dict exists $b $k] || [string trim [dict get $b $k]] eq ""} { lappend out "$name: best has no $k" }
+    }
+    if {[llength $out]} { return $out }
+    set figs [dict get $b figures]
+    if {[llength $figs] % 2 || ![llength $figs]} { return [list "$name: best figures not {corner figure ...}"] }
+    dict for {c f} $figs {
+        if {[catch {zt::corner $c}]} { lappend out "$name: best at $c, no such corner" }
+        if {![number $f]} { lappend out "$name: best at $c is not a number ($f)" }
+    }
+    if {[dict get $b unit] ne [dict get $spec rows $name unit]} { lappend out "$name: best in [dict get $b unit], the row in [dict get $spec rows $name unit]" }
+    if {![string is integer -strict [dict get $b samples]] || [dict get $b samples] < 2} { lappend out "$name: best's samples not a count" }
+    if {![regexp {^[0-9a-f]{7,40}$} [dict get $b commit]]} { lappend out "$name: best's commit is not a hash ([dict get $b commit])" }
+    if {[dict exists $b missed]} {
+        set x [dict get $b missed]
+        if {![dict exists $x row] || ![dict exists $spec rows [dict get $x row]]} { return [lappend out "$name: best missed no row of the spec"] }
+        if {![dict exists $x figures] || ![dict exists $x unit] || ![llength [dict get $x figures]] || [llength [dict get $x figures]] % 2} { return [lappend out "$name: best missed has no figures and unit"] }
+        dict for {c f} [dict get $x figures] { if {![number $f]} { lappend out "$name: best missed at $c is not a number ($f)" } }
     }
     return $out
 }
