@@ -104,6 +104,27 @@ foreach f {rows headroom sampling bufnoise} {
     if {[file exists $p]} { source $p }
 }
 
+# The hand's figure of every row it has one for, at each corner of the
+# analysis (an: rows::analyse), as the sign-off report's hand column prints
+# it (zt::report::cds_sections): row -> corner -> text. The noise row is
+# measured at the buffer's output: its figure is the hand's estimate there
+# (hbuf: bufnoise::output, the column as built), the hand's part at the hold
+# caps labelled beside it.
+proc zt::hand::report_cells {an hbuf} {
+    set out [dict create]
+    dict for {row -} [dict get [zt::spec] rows] {
+        dict for {c -} $an {
+            if {$row eq "cds_noise"} {
+                if {![dict exists $hbuf $c]} continue
+                dict set out $row $c [format "%.3g at the output (%.3g at the caps)" [dict get $hbuf $c row_uv] [dict get $hbuf $c caps_uv]]
+            } elseif {![catch {rows::figure $an $c $row} hv]} {
+                dict set out $row $c [format %.3g $hv]
+            }
+        }
+    }
+    return $out
+}
+
 # Noise row: the hold cap that would just meet the limit at the worst noise
 # corner (the thermal part scales as 1/C, flicker through CDS stays), and the
 # MIM plate length two such caps need at the leaf's plate width.

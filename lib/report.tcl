@@ -2,7 +2,8 @@
 # so the tests build them on the run's own results without a sign-off: its
 # first line (the commit it was built from), what the extraction holds
 # (counted in the extracted netlists), and the tables of the rows the CDS
-# read benches yield with the hand's figure of each beside it.
+# read benches yield with the hand's figure of each beside it (given: lib/
+# is below hand/).
 namespace eval zt::report {}
 
 # The report's first line: when, and the commit of the checkout at root
@@ -63,28 +64,16 @@ extracted figure, and the RC corner pairs differ only in capacitance."
 
 # --- the rows of the CDS read benches -----------------------------------------
 
-# The hand's figure of a row at a corner, as the report's hand column prints
-# it. an: zt::hand::rows::analyse; hbuf: zt::hand::bufnoise::output (the
-# noise row's corners). The noise row is measured at the buffer's output:
-# its hand figure is the hand's estimate there (hand/bufnoise.tcl, the
-# column as built), with the hand's part at the hold caps labelled beside it.
-proc zt::report::hand_cell {an hbuf c row} {
-    if {$row eq "cds_noise"} {
-        if {![dict exists $hbuf $c]} { return "-" }
-        return [format "%.3g at the output (%.3g at the caps)" [dict get $hbuf $c row_uv] [dict get $hbuf $c caps_uv]]
-    }
-    if {[catch {zt::hand::rows::figure $an $c $row} hv]} { return "-" }
-    return [format %.3g $hv]
-}
-
 # The report's sections of the rows the read benches yield (the spec's
 # measure), each under its bench's heading, every corner of each view in
 # cds (view -> bench -> corner -> {figures raw rundir}, as zt::cds::run_view
-# returns), with the hand's figure (hand_cell) and the detail. Markdown.
-proc zt::report::cds_sections {spec cds an hbuf} {
+# returns), with the hand's figure and the detail. hand: row -> corner ->
+# the hand column's text (report_cells in hand/hand.tcl; lib/ calls nothing in
+# hand/), "-" where it has none. Markdown.
+proc zt::report::cds_sections {spec cds hand} {
     set heads {inl "CDS INL (bench_inl: vr - vs against the photodiode's change, best-fit line, over the row's range)"
         droop "Hold droop (bench_droop: worst single cap over t_hold, held level at both ends of the range, column low and high)"
-        noise "CDS noise (bench_noise: rms of the column buffer's vr read less its vs read on the spec's load, as the load holds each at the end of its window, over the samples, every column read, seeded sources sized from .noise; held with its standard error; the part at the hold caps in the detail; hand: the hand's estimate at the buffer's output, hand/bufnoise.tcl, the built buffer's CDS and the hand's part at the hold caps in power, that part beside it)"}
+        noise "CDS noise (bench_noise: rms of the column buffer's vr read less its vs read on the spec's load, as the load holds each at the end of its window, over the samples, every column read, seeded sources sized from .noise; held with its standard error; the part at the hold caps in the detail; hand: the hand's estimate at the buffer's output, the built buffer's CDS and the hand's part at the hold caps in power, hand/bufnoise.tcl, that part beside it)"}
     set t ""
     foreach {b what} $heads { foreach row [zt::rows_of bench_$b] {
         set rw [dict get $spec rows $row]
@@ -100,7 +89,7 @@ proc zt::report::cds_sections {spec cds an hbuf} {
                 set margin [expr {$hf ne "" ? [format "%.3g (%.0f %%)" [expr {[dict get $rw limit] - $hf}] [expr {100.0 * (1 - $hf / [dict get $rw limit])}]] : "-"}]
                 set fs [zt::check::fmt $f]
                 if {$se > 0} { append fs " +- [zt::check::fmt $se]" }
-                set h [hand_cell $an $hbuf $c $row]
+                set h [expr {[dict exists $hand $row $c] ? [dict get $hand $row $c] : "-"}]
                 # a bench that gave no figure: its note, and the row fails (no detail to print)
                 set kind [expr {[zt::check::number $f] ? $b : "none"}]
                 switch -- $kind {

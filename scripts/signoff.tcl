@@ -88,7 +88,7 @@ if {[dict exists $cds schematic read ss]} {
 # buffer's output (the built buffer alone, hand/bufnoise.tcl)
 set an [timed "hand analysis of the rows" {
     set an [zt::hand::rows::analyse [zt::hand::rows::run $zt::hand::rows::corners $so/hand_rows]]
-    set hbuf [zt::hand::bufnoise::output [zt::hand::bufnoise::run $an $so/hand_bufnoise built] $an]
+    set hand [zt::hand::report_cells $an [zt::hand::bufnoise::output [zt::hand::bufnoise::run $an $so/hand_bufnoise built] $an]]
     set an }]
 set height [zt::flow::cell_height $build $so/results]
 set v [zt::check::verdicts $spec [zt::check::load_results $so/results]]
@@ -133,7 +133,7 @@ foreach c [dict get $cr cond corners] {
         [expr {1e6 * ($per + $refs)}] $maxc [expr {1e6 * ($per + $refs / $maxc)}] [dict get $cr limit]]
 }
 # each row the read benches yield (the spec's measure), under its bench's heading
-append t [zt::report::cds_sections $spec $cds $an $hbuf]
+append t [zt::report::cds_sections $spec $cds $hand]
 append t "\n## Column buffer (bench_buffer: vs then vr read onto [expr {1e15 * [dict get $spec buffer load_f]}] fF, window [expr {1e9 * [dict get $spec buffer t_buf]}] ns each, full CDS range)\n\n"
 append t "Gate: within the settling row's [dict get $spec rows settling limit] mV of the window's final level at t_buf (a window [dict get $spec benches buffer nwin] t_buf long gives the final level).\n\n"
 append t "| corner | view | vs read: error at t_buf (mV) / settled (ns) | vr read: error (mV) / settled (ns) / slew (V/us) | time margin (ns) | buffer current (uA) |\n|---|---|---|---|---|---|\n"

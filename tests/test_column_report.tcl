@@ -130,8 +130,9 @@ proc noise_hand_problems {text res} {
 }
 
 test column.report_noise_hand_is_the_estimate_at_the_output {
-    # the sign-off report's CDS noise table (zt::report::cds_sections, what
-    # scripts/signoff.tcl prints) built from the run's results: its hand
+    # the sign-off report's CDS noise table (zt::report::cds_sections with
+    # zt::hand::report_cells, as scripts/signoff.tcl prints it) built from
+    # the run's results: its hand
     # column holds the hand's estimate at the buffer's output, where the row
     # is measured (hand/bufnoise.tcl: the built buffer's CDS and the hand's
     # part at the hold caps in power), the part at the caps labelled beside
@@ -143,7 +144,7 @@ test column.report_noise_hand_is_the_estimate_at_the_output {
     set res [hand_style $style { zt::hand::bufnoise::analyse $runs $an }]
     set hbuf [hand_style $style { zt::hand::bufnoise::output $runs $an }]
     set cds [dict create schematic [cds_schematic $style]]
-    set tab [hand_style $style { zt::report::cds_sections [zt::spec] $cds $an $hbuf }]
+    set tab [zt::report::cds_sections [zt::spec] $cds [hand_style $style { zt::hand::report_cells $an $hbuf }]]
     foreach l [split $tab \n] {
         if {[string match "*at the output (*" $l]} { lassign [lmap x [split $l |] {string trim $x}] - c view fig - - hand; puts "  $style $c $view: figure $fig uV, hand $hand" }
     }
@@ -151,7 +152,7 @@ test column.report_noise_hand_is_the_estimate_at_the_output {
     expect {![llength $p]} "$style: the noise table's hand column is the hand's estimate at the output ([join $p {; }])"
     # the failing cases: the caps' part in the hand column, unlabelled
     set caps [dict map {c e} $hbuf { dict set e row_uv [dict get $e caps_uv] }]
-    set bad [hand_style $style { zt::report::cds_sections [zt::spec] $cds $an $caps }]
+    set bad [zt::report::cds_sections [zt::spec] $cds [hand_style $style { zt::hand::report_cells $an $caps }]]
     set pb [noise_hand_problems $bad $res]
     expect {[llength $pb]} "$style: the caps' part in the hand column fails"
     puts "  the caps' part in the hand column: [lindex $pb 0]"
@@ -161,7 +162,7 @@ test column.report_noise_hand_is_the_estimate_at_the_output {
   }
     # the sign-off writes its tables with the same procs
     set so [zt::read_file [file join $zt::root scripts signoff.tcl]]
-    expect {[string match {*zt::report::cds_sections $spec $cds $an $hbuf*} $so] && [string match {*zt::hand::bufnoise::output*} $so]} "scripts/signoff.tcl writes the tables with zt::report::cds_sections and the hand's estimate at the output"
+    expect {[string first {zt::report::cds_sections $spec $cds $hand} $so] >= 0 && [string first {set hand [zt::hand::report_cells $an [zt::hand::bufnoise::output} $so] >= 0} "scripts/signoff.tcl writes the tables with zt::report::cds_sections and the hand's estimate at the output"
 }
 
 # --- UNMET's line for the listed miss -------------------------------------------

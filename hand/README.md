@@ -8,7 +8,7 @@ is typed twice. Tests: `tests/test_leaf_hand.tcl`, `tests/test_leaf_sampling.tcl
 
 | file | what |
 |---|---|
-| `hand.tcl` | design-time figures (kT/C, slew), the milestone table, `full_report` |
+| `hand.tcl` | design-time figures (kT/C, slew), the milestone table, `full_report`, `report_cells` (the sign-off report's hand column: each row's hand figure, the CDS noise's at the buffer's output from `bufnoise.tcl`) |
 | `rows.tcl`, `rows_deck.tcl`, `rows_report.tcl`, `bench_hand_op.sp` | every spec row from one operating-point deck a corner (tt, ss, ff, ff_hot): the analysis and the devices the deck reads (`rows.tcl`), the deck's fill and run (`rows_deck.tcl`), the printed tables (`rows_report.tcl`) |
 | `check_droop.sp`, `check_pedestal.sp`, `check_vth_mc.sp` | second opinions the tests hold the hand figures against |
 | `headroom.tcl`, `headroom_deck.tcl`, `headroom_report.tcl`, `bench_headroom.sp` | the milestone column's headroom over the full grid, its architecture options, and the built column beside them: the analysis and the devices the deck reads (`headroom.tcl`), the variants' netlists and the deck (`headroom_deck.tcl`), the report (`headroom_report.tcl`) |
