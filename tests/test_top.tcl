@@ -148,12 +148,12 @@ test top.row_corners_typical_and_extremes {
     set empty [file join $dir empty]; file mkdir $empty
     set badr [file join $dir badres]; file mkdir $badr; zt::write_file [file join $badr x.tcl] "bench bench_settling corner\n"
     set gs [file join $dir garbled.tcl]; zt::write_file $gs "set zt_spec \{rows \{\n"
-    foreach {args env want} [list [list [file join $dir none]] "" "no result folder" [list $empty] "" "no result files" \
+    foreach {args zspec want} [list [list [file join $dir none]] "" "no result folder" [list $empty] "" "no result files" \
             [list $badr] "" "does not parse" [list $res] $gs "spec" [list $res bogus] "" "unknown view" {} "" usage] {
-        if {$env ne ""} { set ::env(ZT_SPEC) $env }
+        if {$zspec ne ""} { set ::env(ZT_SPEC) $zspec }
         lassign [run_cmd tclsh $sc {*}$args] rc msg
-        if {$env ne ""} { unset ::env(ZT_SPEC) }
-        expect {$rc == 2 && [llength [split [string trim $msg] \n]] == 1 && [string match "*$want*" $msg]} "$style: row_corners.tcl $args[expr {$env ne "" ? " (garbled spec)" : ""}]: one line saying $want, exit 2 (exit $rc: $msg)"
+        if {$zspec ne ""} { unset ::env(ZT_SPEC) }
+        expect {$rc == 2 && [llength [split [string trim $msg] \n]] == 1 && [string match "*$want*" $msg]} "$style: row_corners.tcl $args[expr {$zspec ne "" ? " (garbled spec)" : ""}]: one line saying $want, exit 2 (exit $rc: $msg)"
     }
   }
 }
