@@ -278,7 +278,14 @@ samples with its standard error, and the row is held at figure + 2 standard
 errors (spec `se_k`). CI's short form counts `benches noise samples_ci` (100)
 on both views at the row's three corners, 7 % standard error; `make cds` runs
 the schematic over `samples` (200, 5 %). At 200 on the schematic, the third
-corner would have taken CI past its 60 minutes.
+corner would have taken CI past its 60 minutes. A noise transient that stops
+("timestep too small") runs once more, the same deck and draws, under the
+trapezoidal rule, and its result records the rule it came from (raw
+`method`, `gear_stopped`): the extracted SS transient stopped at the start
+conductance's release (100 ns) under gear in 2b16943's CI build and under
+the trapezoidal rule in an earlier one (Magic writes an extraction's
+elements in another order each build). One that stops under both gives no
+figure, and the row's tests fail.
 
 **The CDS noise row misses, and is out of reach with this column and load.**
 The row is measured where the column hands its levels over: the column
