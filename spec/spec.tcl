@@ -426,6 +426,8 @@ dict set zt_spec deliverables {
                        why "needs the transistor-switch distortion bench (bench.distortion)"}
     drc.deck_parts    {what "each part of the kit's full DRC deck the gate runs (the main deck's front-end, back-end with a recommended rule, and geometry tables, the maximal deck, the antenna deck) fails the gate one grid step past a rule, naming it, and passes just inside; the case c-drc-feol holds its answers (Act.b)" status built
                        tests {array.drc_case_c_drc_feol array.drc_cases_cover_each_part array.drc_cases_just_inside_pass array.drc_front_end_case_fails array.drc_back_end_case_fails array.drc_maximal_deck_case_fails array.drc_antenna_case_fails array.drc_geometry_case_fails}}
+    runs.ci_time      {what "CI ends within 60 minutes on 2 cores" status gap
+                       why "not shown: .ci/run at c10715b took 6748 s (191 passed, 0 failed) on a machine that ran the landed 2b16943's CI in 5680 s the same day (2102 s the day before), both beside other runs; no run alone on two cores since each binding row was held at a typical and two extreme corners (issue 33)"}
     gap.redundant_via2 {what "a redundant Via2 removed from a pixel's vss frame" status gap
                        why "DRC and both LVS pass it: the frame stays one net through its other vias, and no check counts vias"}
     lvs.leaf_port_rename {what "a port renamed in the .subckt line of cds_caps or col_bias (the array connects leaves by position, so the top-level LVS does not see it): caught by each leaf's LVS against its own subcircuit" status built

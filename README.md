@@ -36,6 +36,20 @@ longest shared work (each style's extracted CDS benches, the faults' row
 gates) runs as background jobs started ahead of the tests that read it
 (`tests/harness.tcl`), so two cores stay busy.
 
+**CI's time is not shown within the specification's 60 minutes.** `.ci/run`
+on a fresh clone of c10715b (`taskset -c 6,7`, empty HOME, CI=true): 191
+passed, 0 failed, tests 6748 s (112 min), with `make` on two other cores for
+its first 35 minutes and a CI run of the landed 2b16943 on two more from its
+63rd minute. The same day, on the same machine, 2b16943's own CI (which took
+2102 s alone on 2026-12-17) took 5680 s beside other runs, and the DRC case
+test took 356 s against 108 s the day before: this machine ran 2.7-3.3x
+slower than the one the 35-minute figure came from, and no run here was
+alone. The slowest part is the CDS noise transients (the schematic's three
+corners, 2923 s of test time with the kT/C proofs; the extraction's, a
+background job, 661 s of waiting), then the Monte Carlo (963 s) and the
+extracted offset Monte Carlo (319 s). The spec's deliverable `runs.ci_time`
+stands in UNMET until a run alone on two cores shows it.
+
 Both need the kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`; the Makefile
 sets `PDK=ihp-sg13g2`, whatever the machine's default kit is), tclsh 8.6,
 ngspice 45, Magic 8.3, KLayout 0.30 with its Python module (`$PYTHON_EXE`),
