@@ -22,10 +22,13 @@ UNMET. It writes a one-page sign-off report to
 `build/zt_2x2_nmos/signoff/signoff.md`; it names
 each step as it starts, prints a progress line at least every 30 s while runs
 go on, and ends with its wall time per step; it takes the short forms of the
-noise and of the Monte Carlo, named in the report. It took 964 s (16 min) on
-2 cores: `taskset -c 2,3 make` on a fresh clone of 197d730 with an empty
-HOME, beside a CI run on two other cores of the machine; the two noise
-steps 349 and 442 s of it):
+noise and of the Monte Carlo, named in the report. It took 4312 s (72 min)
+on 2 cores: `taskset -c 2,3 env ZT_JOBS=2 make` on a fresh clone of a3e4e8c
+with an empty HOME, beside two CI runs on four other cores of a machine that
+ran 2.7-3.3x slower than the 2026-12-17 one (where 197d730's took 964 s);
+the two noise steps 1333 and 2009 s of it, with each row now at three
+corners; exit 0, every binding row at a typical and two extreme corners in
+both views):
 
     make
 
