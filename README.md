@@ -44,7 +44,8 @@ on a fresh clone of c10715b (`taskset -c 6,7`, empty HOME, CI=true): 191
 passed, 0 failed, tests 6748 s (112 min), with `make` on two other cores for
 its first 35 minutes and a CI run of the landed 2b16943 on two more from its
 63rd minute. The same day, on the same machine, 2b16943's own CI (which took
-2102 s alone on 2026-12-17) took 5680 s beside other runs, and the DRC case
+2102 s alone on 2026-12-17) took 5680 s and 5362 s beside other runs (the
+second beside this CI and `make`: 175 passed, 0 failed), and the DRC case
 test took 356 s against 108 s the day before: this machine ran 2.7-3.3x
 slower than the one the 35-minute figure came from, and no run here was
 alone. The slowest part is the CDS noise transients (the schematic's three
